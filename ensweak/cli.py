@@ -1,0 +1,111 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import EnsweakError, netlist, topology
+from .checks import layout as layout_check
+from .layout import run_magic, write_script, write_whole
+
+CELLS = ["ulgm_ota"]
+
+def _views(args):
+    return Path(args.views)
+
+
+def _topology(args, cell):
+    return topology.load(cell, args.topologies) if args.topologies else topology.load(cell)
+
+
+def write_netlist(args, cell):
+    topo = _topology(args, cell)
+    path = _views(args) / "cells" / f"{cell}.spice"
+    write_whole(path, netlist.subcircuit(topo, f"ensweak netlist {cell}"))
+    print(f"ensweak: wrote {path}")
+
+
+def write_layout(args, cell):
+    topo = _topology(args, cell)
+    script = _views(args) / "layout" / f"{cell}.tcl"
+    write_script(topo, script, f"ensweak layout {cell}")
+    print(f"ensweak: wrote {script}")
+    if not args.no_magic:
+        build_gds(args, cell, script)
+
+
+def build_gds(args, cell, script=None):
+    script = Path(script or _views(args) / "layout" / f"{cell}.tcl")
+    if not script.is_file():
+        raise EnsweakError(f"{script}: no layout script; run `ensweak layout {cell}` first")
+    gds = Path(args.build) / "layout" / f"{cell}.gds"
+    run_magic(script, gds)
+    print(f"ensweak: wrote {gds}")
+
+
+def command_netlist(args):
+    for cell in args.cells:
+        write_netlist(args, cell)
+
+
+def command_layout(args):
+    for cell in args.cells:
+        write_layout(args, cell)
+
+
+def command_gds(args):
+    for cell in args.cells:
+        build_gds(args, cell)
+
+
+def command_design(args):
+    for cell in CELLS:
+        write_netlist(args, cell)
+        write_layout(args, cell)
+
+
+def command_check_layout(args):
+    for cell in args.cells:
+        topo = _topology(args, cell)
+        gds = Path(args.gds) if args.gds else Path(args.build) / "layout" / f"{cell}.gds"
+        report = layout_check.check(topo, gds)
+        print(report.text())
+        if not report.passed:
+            raise EnsweakError(f"layout check: {cell}: {len(report.missing)} planned units missing in {gds}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="ensweak", description="gm/ID sizing of weak-inversion circuits on SKY130")
+    top.add_argument("--topologies", help="folder of topology files (default: topologies/)")
+    top.add_argument("--views", default=".", help="folder that receives cells/ and layout/ (default: .)")
+    top.add_argument("--build", default="build", help="build folder (default: build)")
+    sub = top.add_subparsers(dest="command", required=True)
+
+    design = sub.add_parser("design", help="write the netlist and layout of every cell")
+    design.add_argument("--no-magic", action="store_true", help="write the layout scripts only")
+    design.set_defaults(run=command_design)
+
+    for name, function, about in (("netlist", command_netlist, "write cells/CELL.spice"),
+                                  ("layout", command_layout, "write layout/CELL.tcl and build its GDS"),
+                                  ("gds", command_gds, "build the GDS from the layout script as it stands"),
+                                  ("check-layout", command_check_layout, "check the GDS against the array plan")):
+        command = sub.add_parser(name, help=about)
+        command.add_argument("cells", nargs="+")
+        if name == "layout":
+            command.add_argument("--no-magic", action="store_true", help="write the script only")
+        if name == "check-layout":
+            command.add_argument("--gds", help="GDS to check (default: build/layout/CELL.gds)")
+        command.set_defaults(run=function)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except EnsweakError as error:
+        print(f"ensweak: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,26 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+
+def run_ensweak(*args, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "ensweak", *args], cwd=cwd,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+@pytest.fixture(scope="session")
+def ota_gds(tmp_path_factory):
+    """The OTA's GDS, built by Magic from the committed layout script."""
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH; the layout tests cannot run")
+    from ensweak.layout import run_magic
+    out = tmp_path_factory.mktemp("gds") / "ulgm_ota.gds"
+    run_magic(ROOT / "layout" / "ulgm_ota.tcl", out)
+    return out
