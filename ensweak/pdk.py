@@ -22,8 +22,8 @@ class Device:
 
 
 DEVICES = {
-    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", 0.15, 100.0),
-    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", 0.35, 100.0),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", 0.15, 20.0),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", 0.35, 20.0),
     # the native models stop at 0.908 um
     "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", 0.5, 0.9),
 }

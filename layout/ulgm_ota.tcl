@@ -36,22 +36,23 @@ proc port_label {name index x0 y0 x1 y1} {
 }
 
 load ulgm_ota_units
-set unit(p) [unit p sky130_fd_pr__pfet_01v8_lvt 8 4]
-set unit(pl) [unit pl sky130_fd_pr__pfet_01v8_lvt 4 16]
-set unit(nl) [unit nl sky130_fd_pr__nfet_01v8_lvt 4 16]
+set unit(pair) [unit pair sky130_fd_pr__pfet_01v8_lvt 8 4]
+set unit(bias) [unit bias sky130_fd_pr__pfet_01v8_lvt 8 8]
+set unit(conversion) [unit conversion sky130_fd_pr__pfet_01v8_lvt 2 20]
+set unit(division) [unit division sky130_fd_pr__nfet_01v8_lvt 4 16]
 
 load ulgm_ota
 box 0um 0um 0um 0um
 
 # division row 0
-place $unit(nl) dummy_division_0 20.115 5.205
-place $unit(nl) dummy_division_1 37.205 5.205
-place $unit(nl) dummy_division_2 54.295 5.205
-place $unit(nl) dummy_division_3 71.385 5.205
-place $unit(nl) dummy_division_4 88.475 5.205
-place $unit(nl) dummy_division_5 105.565 5.205
-place $unit(nl) dummy_division_6 122.655 5.205
-place $unit(nl) dummy_division_7 139.745 5.205
+place $unit(division) dummy_division_0 20.115 5.205
+place $unit(division) dummy_division_1 37.205 5.205
+place $unit(division) dummy_division_2 54.295 5.205
+place $unit(division) dummy_division_3 71.385 5.205
+place $unit(division) dummy_division_4 88.475 5.205
+place $unit(division) dummy_division_5 105.565 5.205
+place $unit(division) dummy_division_6 122.655 5.205
+place $unit(division) dummy_division_7 139.745 5.205
 rect psd 11.7 0.7 148.16 1.3
 rect psc 11.8 0.83 148.06 1.17
 rect locali 11.7 0.75 148.16 1.25
@@ -111,14 +112,14 @@ rect metal2 5.24 8.19 139.905 8.49
 rect metal2 5.24 0.85 148.32 1.15
 
 # division row 1
-place $unit(nl) dummy_division_8 20.115 16.295
-place $unit(nl) mwa_0 37.205 16.295
-place $unit(nl) mwb_0 54.295 16.295
-place $unit(nl) mwa_1 71.385 16.295
-place $unit(nl) mwb_1 88.475 16.295
-place $unit(nl) mna_0 105.565 16.295
-place $unit(nl) mwa_2 122.655 16.295
-place $unit(nl) dummy_division_9 139.745 16.295
+place $unit(division) dummy_division_8 20.115 16.295
+place $unit(division) mwa_0 37.205 16.295
+place $unit(division) mwb_0 54.295 16.295
+place $unit(division) mwa_1 71.385 16.295
+place $unit(division) mwb_1 88.475 16.295
+place $unit(division) mna_0 105.565 16.295
+place $unit(division) mwa_2 122.655 16.295
+place $unit(division) dummy_division_9 139.745 16.295
 rect psd 11.7 9.39 148.16 9.99
 rect psc 11.8 9.52 148.06 9.86
 rect locali 11.7 9.44 148.16 9.94
@@ -183,14 +184,14 @@ rect metal2 6.84 20.88 88.635 21.18
 rect metal2 5.24 9.54 148.32 9.84
 
 # division row 2
-place $unit(nl) dummy_division_10 20.115 28.985
-place $unit(nl) mwb_2 37.205 28.985
-place $unit(nl) mnb_0 54.295 28.985
-place $unit(nl) mwa_3 71.385 28.985
-place $unit(nl) mwb_3 88.475 28.985
-place $unit(nl) mwa_4 105.565 28.985
-place $unit(nl) mwb_4 122.655 28.985
-place $unit(nl) dummy_division_11 139.745 28.985
+place $unit(division) dummy_division_10 20.115 28.985
+place $unit(division) mwb_2 37.205 28.985
+place $unit(division) mnb_0 54.295 28.985
+place $unit(division) mwa_3 71.385 28.985
+place $unit(division) mwb_3 88.475 28.985
+place $unit(division) mwa_4 105.565 28.985
+place $unit(division) mwb_4 122.655 28.985
+place $unit(division) dummy_division_11 139.745 28.985
 rect psd 11.7 22.08 148.16 22.68
 rect psc 11.8 22.21 148.06 22.55
 rect locali 11.7 22.13 148.16 22.63
@@ -255,14 +256,14 @@ rect metal2 6.04 33.57 105.725 33.87
 rect metal2 5.24 22.23 148.32 22.53
 
 # division row 3
-place $unit(nl) dummy_division_12 20.115 41.675
-place $unit(nl) mwb_5 37.205 41.675
-place $unit(nl) mwa_5 54.295 41.675
-place $unit(nl) mwb_6 71.385 41.675
-place $unit(nl) mwa_6 88.475 41.675
-place $unit(nl) mnb_1 105.565 41.675
-place $unit(nl) mwb_7 122.655 41.675
-place $unit(nl) dummy_division_13 139.745 41.675
+place $unit(division) dummy_division_12 20.115 41.675
+place $unit(division) mwb_5 37.205 41.675
+place $unit(division) mwa_5 54.295 41.675
+place $unit(division) mwb_6 71.385 41.675
+place $unit(division) mwa_6 88.475 41.675
+place $unit(division) mnb_1 105.565 41.675
+place $unit(division) mwb_7 122.655 41.675
+place $unit(division) dummy_division_13 139.745 41.675
 rect psd 11.7 34.77 148.16 35.37
 rect psc 11.8 34.9 148.06 35.24
 rect locali 11.7 34.82 148.16 35.32
@@ -327,14 +328,14 @@ rect metal2 6.04 46.26 88.635 46.56
 rect metal2 5.24 34.92 148.32 35.22
 
 # division row 4
-place $unit(nl) dummy_division_14 20.115 54.365
-place $unit(nl) mwa_7 37.205 54.365
-place $unit(nl) mna_1 54.295 54.365
-place $unit(nl) mwb_8 71.385 54.365
-place $unit(nl) mwa_8 88.475 54.365
-place $unit(nl) mwb_9 105.565 54.365
-place $unit(nl) mwa_9 122.655 54.365
-place $unit(nl) dummy_division_15 139.745 54.365
+place $unit(division) dummy_division_14 20.115 54.365
+place $unit(division) mwa_7 37.205 54.365
+place $unit(division) mna_1 54.295 54.365
+place $unit(division) mwb_8 71.385 54.365
+place $unit(division) mwa_8 88.475 54.365
+place $unit(division) mwb_9 105.565 54.365
+place $unit(division) mwa_9 122.655 54.365
+place $unit(division) dummy_division_15 139.745 54.365
 rect psd 11.7 47.46 148.16 48.06
 rect psc 11.8 47.59 148.06 47.93
 rect locali 11.7 47.51 148.16 48.01
@@ -399,14 +400,14 @@ rect metal2 6.84 58.95 105.725 59.25
 rect metal2 5.24 47.61 148.32 47.91
 
 # division row 5
-place $unit(nl) dummy_division_16 20.115 64.655
-place $unit(nl) dummy_division_17 37.205 64.655
-place $unit(nl) dummy_division_18 54.295 64.655
-place $unit(nl) dummy_division_19 71.385 64.655
-place $unit(nl) dummy_division_20 88.475 64.655
-place $unit(nl) dummy_division_21 105.565 64.655
-place $unit(nl) dummy_division_22 122.655 64.655
-place $unit(nl) dummy_division_23 139.745 64.655
+place $unit(division) dummy_division_16 20.115 64.655
+place $unit(division) dummy_division_17 37.205 64.655
+place $unit(division) dummy_division_18 54.295 64.655
+place $unit(division) dummy_division_19 71.385 64.655
+place $unit(division) dummy_division_20 88.475 64.655
+place $unit(division) dummy_division_21 105.565 64.655
+place $unit(division) dummy_division_22 122.655 64.655
+place $unit(division) dummy_division_23 139.745 64.655
 rect psd 11.7 60.15 148.16 60.75
 rect psc 11.8 60.28 148.06 60.62
 rect locali 11.7 60.2 148.16 60.7
@@ -466,760 +467,704 @@ rect metal2 5.24 67.64 139.905 67.94
 rect metal2 5.24 60.3 148.32 60.6
 
 # conversion row 0
-place $unit(pl) dummy_conversion_0 20.17 74.97
-place $unit(pl) mcd_0 37.26 74.97
-place $unit(pl) mco_0 54.35 74.97
-place $unit(pl) mcd_1 71.44 74.97
-place $unit(pl) mco_1 88.53 74.97
-place $unit(pl) dummy_conversion_1 105.62 74.97
-rect nsd 11.7 68.84 114.09 69.44
-rect nsc 11.8 68.97 113.99 69.31
-rect locali 11.7 68.89 114.09 69.39
-rect mcon 11.8 68.97 113.99 69.31
-rect metal1 11.7 68.84 114.09 69.44
-rect via1 11.8 68.98 113.99 69.3
-rect nwell 11.3 68.34 114.49 79.475
+place $unit(conversion) dummy_conversion_0 22.17 73.97
+place $unit(conversion) mcd_0 43.26 73.97
+place $unit(conversion) mco_0 64.35 73.97
+place $unit(conversion) dummy_conversion_1 85.44 73.97
+rect nsd 11.7 68.84 95.91 69.44
+rect nsc 11.8 68.97 95.81 69.31
+rect locali 11.7 68.89 95.91 69.39
+rect mcon 11.8 68.97 95.81 69.31
+rect metal1 11.7 68.84 95.91 69.44
+rect via1 11.8 68.98 95.81 69.3
+rect nwell 11.3 68.34 96.31 77.475
 rect metal1 11.91 70.29 12.14 72.89
 via 12.025 70.29
-rect metal1 28.2 70.29 28.43 72.89
-via 28.315 70.29
-rect metal1 20.055 77.125 20.285 78.125
-via 20.17 78.125
-rect metal1 29 70.29 29.23 72.89
-via 29.115 70.29
-rect metal1 45.29 71.09 45.52 72.89
-via 45.405 71.09
-rect metal1 37.145 77.125 37.375 78.925
-via 37.26 78.925
-rect metal1 46.09 70.29 46.32 72.89
-via 46.205 70.29
-rect metal1 62.38 71.89 62.61 72.89
-via 62.495 71.89
-rect metal1 54.235 77.125 54.465 78.925
-via 54.35 78.925
-rect metal1 63.18 70.29 63.41 72.89
-via 63.295 70.29
-rect metal1 79.47 71.09 79.7 72.89
-via 79.585 71.09
-rect metal1 71.325 77.125 71.555 78.925
-via 71.44 78.925
-rect metal1 80.27 70.29 80.5 72.89
-via 80.385 70.29
-rect metal1 96.56 71.89 96.79 72.89
-via 96.675 71.89
-rect metal1 88.415 77.125 88.645 78.925
-via 88.53 78.925
-rect metal1 97.36 70.29 97.59 72.89
-via 97.475 70.29
-rect metal1 113.65 70.29 113.88 72.89
-via 113.765 70.29
-rect metal1 105.505 77.125 105.735 78.125
-via 105.62 78.125
-rect metal2 4.44 70.14 113.925 70.44
-rect metal2 7.64 70.94 79.745 71.24
-rect metal2 2.04 71.74 96.835 72.04
-rect metal2 4.44 77.975 105.78 78.275
-rect metal2 7.64 78.775 88.69 79.075
-rect metal2 4.44 68.99 114.25 69.29
+rect metal1 32.2 70.29 32.43 72.89
+via 32.315 70.29
+rect metal1 22.055 75.125 22.285 76.125
+via 22.17 76.125
+rect metal1 33 70.29 33.23 72.89
+via 33.115 70.29
+rect metal1 53.29 71.09 53.52 72.89
+via 53.405 71.09
+rect metal1 43.145 75.125 43.375 76.925
+via 43.26 76.925
+rect metal1 54.09 70.29 54.32 72.89
+via 54.205 70.29
+rect metal1 74.38 71.89 74.61 72.89
+via 74.495 71.89
+rect metal1 64.235 75.125 64.465 76.925
+via 64.35 76.925
+rect metal1 75.18 70.29 75.41 72.89
+via 75.295 70.29
+rect metal1 95.47 70.29 95.7 72.89
+via 95.585 70.29
+rect metal1 85.325 75.125 85.555 76.125
+via 85.44 76.125
+rect metal2 4.44 70.14 95.745 70.44
+rect metal2 7.64 70.94 53.565 71.24
+rect metal2 2.04 71.74 74.655 72.04
+rect metal2 4.44 75.975 85.6 76.275
+rect metal2 7.64 76.775 64.51 77.075
+rect metal2 4.44 68.99 96.07 69.29
 
 # conversion row 1
-place $unit(pl) dummy_conversion_2 20.17 86.105
-place $unit(pl) mcd_2 37.26 86.105
-place $unit(pl) mco_2 54.35 86.105
-place $unit(pl) mcd_3 71.44 86.105
-place $unit(pl) mco_3 88.53 86.105
-place $unit(pl) dummy_conversion_3 105.62 86.105
-rect nsd 11.7 79.975 114.09 80.575
-rect nsc 11.8 80.105 113.99 80.445
-rect locali 11.7 80.025 114.09 80.525
-rect mcon 11.8 80.105 113.99 80.445
-rect metal1 11.7 79.975 114.09 80.575
-rect via1 11.8 80.115 113.99 80.435
-rect nwell 11.3 79.475 114.49 90.61
-rect metal1 11.91 81.425 12.14 84.025
-via 12.025 81.425
-rect metal1 28.2 81.425 28.43 84.025
-via 28.315 81.425
-rect metal1 20.055 88.26 20.285 89.26
-via 20.17 89.26
-rect metal1 29 81.425 29.23 84.025
-via 29.115 81.425
-rect metal1 45.29 82.225 45.52 84.025
-via 45.405 82.225
-rect metal1 37.145 88.26 37.375 90.06
-via 37.26 90.06
-rect metal1 46.09 81.425 46.32 84.025
-via 46.205 81.425
-rect metal1 62.38 83.025 62.61 84.025
-via 62.495 83.025
-rect metal1 54.235 88.26 54.465 90.06
-via 54.35 90.06
-rect metal1 63.18 81.425 63.41 84.025
-via 63.295 81.425
-rect metal1 79.47 82.225 79.7 84.025
-via 79.585 82.225
-rect metal1 71.325 88.26 71.555 90.06
-via 71.44 90.06
-rect metal1 80.27 81.425 80.5 84.025
-via 80.385 81.425
-rect metal1 96.56 83.025 96.79 84.025
-via 96.675 83.025
-rect metal1 88.415 88.26 88.645 90.06
-via 88.53 90.06
-rect metal1 97.36 81.425 97.59 84.025
-via 97.475 81.425
-rect metal1 113.65 81.425 113.88 84.025
-via 113.765 81.425
-rect metal1 105.505 88.26 105.735 89.26
-via 105.62 89.26
-rect metal2 4.44 81.275 113.925 81.575
-rect metal2 7.64 82.075 79.745 82.375
-rect metal2 2.04 82.875 96.835 83.175
-rect metal2 4.44 89.11 105.78 89.41
-rect metal2 7.64 89.91 88.69 90.21
-rect metal2 4.44 80.125 114.25 80.425
+place $unit(conversion) dummy_conversion_2 22.17 83.105
+place $unit(conversion) mcd_1 43.26 83.105
+place $unit(conversion) mco_1 64.35 83.105
+place $unit(conversion) dummy_conversion_3 85.44 83.105
+rect nsd 11.7 77.975 95.91 78.575
+rect nsc 11.8 78.105 95.81 78.445
+rect locali 11.7 78.025 95.91 78.525
+rect mcon 11.8 78.105 95.81 78.445
+rect metal1 11.7 77.975 95.91 78.575
+rect via1 11.8 78.115 95.81 78.435
+rect nwell 11.3 77.475 96.31 86.61
+rect metal1 11.91 79.425 12.14 82.025
+via 12.025 79.425
+rect metal1 32.2 79.425 32.43 82.025
+via 32.315 79.425
+rect metal1 22.055 84.26 22.285 85.26
+via 22.17 85.26
+rect metal1 33 79.425 33.23 82.025
+via 33.115 79.425
+rect metal1 53.29 80.225 53.52 82.025
+via 53.405 80.225
+rect metal1 43.145 84.26 43.375 86.06
+via 43.26 86.06
+rect metal1 54.09 79.425 54.32 82.025
+via 54.205 79.425
+rect metal1 74.38 81.025 74.61 82.025
+via 74.495 81.025
+rect metal1 64.235 84.26 64.465 86.06
+via 64.35 86.06
+rect metal1 75.18 79.425 75.41 82.025
+via 75.295 79.425
+rect metal1 95.47 79.425 95.7 82.025
+via 95.585 79.425
+rect metal1 85.325 84.26 85.555 85.26
+via 85.44 85.26
+rect metal2 4.44 79.275 95.745 79.575
+rect metal2 7.64 80.075 53.565 80.375
+rect metal2 2.04 80.875 74.655 81.175
+rect metal2 4.44 85.11 85.6 85.41
+rect metal2 7.64 85.91 64.51 86.21
+rect metal2 4.44 78.125 96.07 78.425
 
 # conversion row 2
-place $unit(pl) dummy_conversion_4 20.17 97.24
-place $unit(pl) mco_4 37.26 97.24
-place $unit(pl) mcd_4 54.35 97.24
-place $unit(pl) mco_5 71.44 97.24
-place $unit(pl) mcd_5 88.53 97.24
-place $unit(pl) dummy_conversion_5 105.62 97.24
-rect nsd 11.7 91.11 114.09 91.71
-rect nsc 11.8 91.24 113.99 91.58
-rect locali 11.7 91.16 114.09 91.66
-rect mcon 11.8 91.24 113.99 91.58
-rect metal1 11.7 91.11 114.09 91.71
-rect via1 11.8 91.25 113.99 91.57
-rect nwell 11.3 90.61 114.49 101.745
-rect metal1 11.91 92.56 12.14 95.16
-via 12.025 92.56
-rect metal1 28.2 92.56 28.43 95.16
-via 28.315 92.56
-rect metal1 20.055 99.395 20.285 100.395
-via 20.17 100.395
-rect metal1 29 92.56 29.23 95.16
-via 29.115 92.56
-rect metal1 45.29 93.36 45.52 95.16
-via 45.405 93.36
-rect metal1 37.145 99.395 37.375 101.195
-via 37.26 101.195
-rect metal1 46.09 92.56 46.32 95.16
-via 46.205 92.56
-rect metal1 62.38 94.16 62.61 95.16
-via 62.495 94.16
-rect metal1 54.235 99.395 54.465 101.195
-via 54.35 101.195
-rect metal1 63.18 92.56 63.41 95.16
-via 63.295 92.56
-rect metal1 79.47 93.36 79.7 95.16
-via 79.585 93.36
-rect metal1 71.325 99.395 71.555 101.195
-via 71.44 101.195
-rect metal1 80.27 92.56 80.5 95.16
-via 80.385 92.56
-rect metal1 96.56 94.16 96.79 95.16
-via 96.675 94.16
-rect metal1 88.415 99.395 88.645 101.195
-via 88.53 101.195
-rect metal1 97.36 92.56 97.59 95.16
-via 97.475 92.56
-rect metal1 113.65 92.56 113.88 95.16
-via 113.765 92.56
-rect metal1 105.505 99.395 105.735 100.395
-via 105.62 100.395
-rect metal2 4.44 92.41 113.925 92.71
-rect metal2 2.04 93.21 79.745 93.51
-rect metal2 7.64 94.01 96.835 94.31
-rect metal2 4.44 100.245 105.78 100.545
-rect metal2 7.64 101.045 88.69 101.345
-rect metal2 4.44 91.26 114.25 91.56
+place $unit(conversion) dummy_conversion_4 22.17 92.24
+place $unit(conversion) mco_2 43.26 92.24
+place $unit(conversion) mcd_2 64.35 92.24
+place $unit(conversion) dummy_conversion_5 85.44 92.24
+rect nsd 11.7 87.11 95.91 87.71
+rect nsc 11.8 87.24 95.81 87.58
+rect locali 11.7 87.16 95.91 87.66
+rect mcon 11.8 87.24 95.81 87.58
+rect metal1 11.7 87.11 95.91 87.71
+rect via1 11.8 87.25 95.81 87.57
+rect nwell 11.3 86.61 96.31 95.745
+rect metal1 11.91 88.56 12.14 91.16
+via 12.025 88.56
+rect metal1 32.2 88.56 32.43 91.16
+via 32.315 88.56
+rect metal1 22.055 93.395 22.285 94.395
+via 22.17 94.395
+rect metal1 33 88.56 33.23 91.16
+via 33.115 88.56
+rect metal1 53.29 89.36 53.52 91.16
+via 53.405 89.36
+rect metal1 43.145 93.395 43.375 95.195
+via 43.26 95.195
+rect metal1 54.09 88.56 54.32 91.16
+via 54.205 88.56
+rect metal1 74.38 90.16 74.61 91.16
+via 74.495 90.16
+rect metal1 64.235 93.395 64.465 95.195
+via 64.35 95.195
+rect metal1 75.18 88.56 75.41 91.16
+via 75.295 88.56
+rect metal1 95.47 88.56 95.7 91.16
+via 95.585 88.56
+rect metal1 85.325 93.395 85.555 94.395
+via 85.44 94.395
+rect metal2 4.44 88.41 95.745 88.71
+rect metal2 2.04 89.21 53.565 89.51
+rect metal2 7.64 90.01 74.655 90.31
+rect metal2 4.44 94.245 85.6 94.545
+rect metal2 7.64 95.045 64.51 95.345
+rect metal2 4.44 87.26 96.07 87.56
 
 # conversion row 3
-place $unit(pl) dummy_conversion_6 20.17 108.375
-place $unit(pl) mco_6 37.26 108.375
-place $unit(pl) mcd_6 54.35 108.375
-place $unit(pl) mco_7 71.44 108.375
-place $unit(pl) mcd_7 88.53 108.375
-place $unit(pl) dummy_conversion_7 105.62 108.375
-rect nsd 11.7 102.245 114.09 102.845
-rect nsc 11.8 102.375 113.99 102.715
-rect locali 11.7 102.295 114.09 102.795
-rect mcon 11.8 102.375 113.99 102.715
-rect metal1 11.7 102.245 114.09 102.845
-rect via1 11.8 102.385 113.99 102.705
-rect nwell 11.3 101.745 114.49 112.88
-rect metal1 11.91 103.695 12.14 106.295
-via 12.025 103.695
-rect metal1 28.2 103.695 28.43 106.295
-via 28.315 103.695
-rect metal1 20.055 110.53 20.285 111.53
-via 20.17 111.53
-rect metal1 29 103.695 29.23 106.295
-via 29.115 103.695
-rect metal1 45.29 104.495 45.52 106.295
-via 45.405 104.495
-rect metal1 37.145 110.53 37.375 112.33
-via 37.26 112.33
-rect metal1 46.09 103.695 46.32 106.295
-via 46.205 103.695
-rect metal1 62.38 105.295 62.61 106.295
-via 62.495 105.295
-rect metal1 54.235 110.53 54.465 112.33
-via 54.35 112.33
-rect metal1 63.18 103.695 63.41 106.295
-via 63.295 103.695
-rect metal1 79.47 104.495 79.7 106.295
-via 79.585 104.495
-rect metal1 71.325 110.53 71.555 112.33
-via 71.44 112.33
-rect metal1 80.27 103.695 80.5 106.295
-via 80.385 103.695
-rect metal1 96.56 105.295 96.79 106.295
-via 96.675 105.295
-rect metal1 88.415 110.53 88.645 112.33
-via 88.53 112.33
-rect metal1 97.36 103.695 97.59 106.295
-via 97.475 103.695
-rect metal1 113.65 103.695 113.88 106.295
-via 113.765 103.695
-rect metal1 105.505 110.53 105.735 111.53
-via 105.62 111.53
-rect metal2 4.44 103.545 113.925 103.845
-rect metal2 2.04 104.345 79.745 104.645
-rect metal2 7.64 105.145 96.835 105.445
-rect metal2 4.44 111.38 105.78 111.68
-rect metal2 7.64 112.18 88.69 112.48
-rect metal2 4.44 102.395 114.25 102.695
+place $unit(conversion) dummy_conversion_6 22.17 101.375
+place $unit(conversion) mco_3 43.26 101.375
+place $unit(conversion) mcd_3 64.35 101.375
+place $unit(conversion) dummy_conversion_7 85.44 101.375
+rect nsd 11.7 96.245 95.91 96.845
+rect nsc 11.8 96.375 95.81 96.715
+rect locali 11.7 96.295 95.91 96.795
+rect mcon 11.8 96.375 95.81 96.715
+rect metal1 11.7 96.245 95.91 96.845
+rect via1 11.8 96.385 95.81 96.705
+rect nwell 11.3 95.745 111.94 104.88
+rect metal1 11.91 97.695 12.14 100.295
+via 12.025 97.695
+rect metal1 32.2 97.695 32.43 100.295
+via 32.315 97.695
+rect metal1 22.055 102.53 22.285 103.53
+via 22.17 103.53
+rect metal1 33 97.695 33.23 100.295
+via 33.115 97.695
+rect metal1 53.29 98.495 53.52 100.295
+via 53.405 98.495
+rect metal1 43.145 102.53 43.375 104.33
+via 43.26 104.33
+rect metal1 54.09 97.695 54.32 100.295
+via 54.205 97.695
+rect metal1 74.38 99.295 74.61 100.295
+via 74.495 99.295
+rect metal1 64.235 102.53 64.465 104.33
+via 64.35 104.33
+rect metal1 75.18 97.695 75.41 100.295
+via 75.295 97.695
+rect metal1 95.47 97.695 95.7 100.295
+via 95.585 97.695
+rect metal1 85.325 102.53 85.555 103.53
+via 85.44 103.53
+rect metal2 4.44 97.545 95.745 97.845
+rect metal2 2.04 98.345 53.565 98.645
+rect metal2 7.64 99.145 74.655 99.445
+rect metal2 4.44 103.38 85.6 103.68
+rect metal2 7.64 104.18 64.51 104.48
+rect metal2 4.44 96.395 96.07 96.695
 
 # bias row 0
-place $unit(p) dummy_bias_0 14.17 123.11
-place $unit(p) mb2_0 19.26 123.11
-place $unit(p) mb1_0 24.35 123.11
-place $unit(p) mt1_0 29.44 123.11
-place $unit(p) mb2_1 34.53 123.11
-place $unit(p) mt2_0 39.62 123.11
-place $unit(p) mb2_2 44.71 123.11
-place $unit(p) mt1_1 49.8 123.11
-place $unit(p) mb1_1 54.89 123.11
-place $unit(p) mb2_3 59.98 123.11
-place $unit(p) dummy_bias_1 65.07 123.11
-rect nsd 11.7 113.38 67.54 113.98
-rect nsc 11.8 113.51 67.44 113.85
-rect locali 11.7 113.43 67.54 113.93
-rect mcon 11.8 113.51 67.44 113.85
-rect metal1 11.7 113.38 67.54 113.98
-rect via1 11.8 113.52 67.44 113.84
-rect nwell 11.3 112.88 67.94 127.615
-rect metal1 11.91 114.83 12.14 119.03
-via 12.025 114.83
-rect metal1 16.2 114.83 16.43 119.03
-via 16.315 114.83
-rect metal1 14.055 127.265 14.285 128.265
-via 14.17 128.265
-rect metal1 17 114.83 17.23 119.03
-via 17.115 114.83
-rect metal1 21.29 115.63 21.52 119.03
-via 21.405 115.63
-rect metal1 19.145 127.265 19.375 129.065
-via 19.26 129.065
-rect metal1 22.09 114.83 22.32 119.03
-via 22.205 114.83
-rect metal1 26.38 116.43 26.61 119.03
-via 26.495 116.43
-rect metal1 24.235 127.265 24.465 129.865
-via 24.35 129.865
-rect metal1 27.18 114.83 27.41 119.03
-via 27.295 114.83
-rect metal1 31.47 117.23 31.7 119.03
-via 31.585 117.23
-rect metal1 29.325 127.265 29.555 129.865
-via 29.44 129.865
-rect metal1 32.27 114.83 32.5 119.03
-via 32.385 114.83
-rect metal1 36.56 115.63 36.79 119.03
-via 36.675 115.63
-rect metal1 34.415 127.265 34.645 129.065
-via 34.53 129.065
-rect metal1 37.36 114.83 37.59 119.03
-via 37.475 114.83
-rect metal1 41.65 118.03 41.88 119.03
-via 41.765 118.03
-rect metal1 39.505 127.265 39.735 129.065
-via 39.62 129.065
-rect metal1 42.45 114.83 42.68 119.03
-via 42.565 114.83
-rect metal1 46.74 115.63 46.97 119.03
-via 46.855 115.63
-rect metal1 44.595 127.265 44.825 129.065
-via 44.71 129.065
-rect metal1 47.54 114.83 47.77 119.03
-via 47.655 114.83
-rect metal1 51.83 117.23 52.06 119.03
-via 51.945 117.23
-rect metal1 49.685 127.265 49.915 129.865
-via 49.8 129.865
-rect metal1 52.63 114.83 52.86 119.03
-via 52.745 114.83
-rect metal1 56.92 116.43 57.15 119.03
-via 57.035 116.43
-rect metal1 54.775 127.265 55.005 129.865
-via 54.89 129.865
-rect metal1 57.72 114.83 57.95 119.03
-via 57.835 114.83
-rect metal1 62.01 115.63 62.24 119.03
-via 62.125 115.63
-rect metal1 59.865 127.265 60.095 129.065
-via 59.98 129.065
-rect metal1 62.81 114.83 63.04 119.03
-via 62.925 114.83
-rect metal1 67.1 114.83 67.33 119.03
-via 67.215 114.83
-rect metal1 64.955 127.265 65.185 128.265
-via 65.07 128.265
-rect metal2 4.44 114.68 67.375 114.98
-rect metal2 3.64 115.48 62.285 115.78
-rect metal2 2.84 116.28 57.195 116.58
-rect metal2 8.44 117.08 52.105 117.38
-rect metal2 9.24 117.88 41.925 118.18
-rect metal2 4.44 128.115 65.23 128.415
-rect metal2 3.64 128.915 60.14 129.215
-rect metal2 2.84 129.715 55.05 130.015
-rect metal2 4.44 113.53 67.7 113.83
+place $unit(bias) dummy_bias_0 16.17 115.11
+place $unit(bias) mb2_0 25.26 115.11
+place $unit(bias) mb1_0 34.35 115.11
+place $unit(bias) mt1_0 43.44 115.11
+place $unit(bias) mb2_1 52.53 115.11
+place $unit(bias) mt2_0 61.62 115.11
+place $unit(bias) mb2_2 70.71 115.11
+place $unit(bias) mt1_1 79.8 115.11
+place $unit(bias) mb1_1 88.89 115.11
+place $unit(bias) mb2_3 97.98 115.11
+place $unit(bias) dummy_bias_1 107.07 115.11
+rect nsd 11.7 105.38 111.54 105.98
+rect nsc 11.8 105.51 111.44 105.85
+rect locali 11.7 105.43 111.54 105.93
+rect mcon 11.8 105.51 111.44 105.85
+rect metal1 11.7 105.38 111.54 105.98
+rect via1 11.8 105.52 111.44 105.84
+rect nwell 11.3 104.88 111.94 119.615
+rect metal1 11.91 106.83 12.14 111.03
+via 12.025 106.83
+rect metal1 20.2 106.83 20.43 111.03
+via 20.315 106.83
+rect metal1 16.055 119.265 16.285 120.265
+via 16.17 120.265
+rect metal1 21 106.83 21.23 111.03
+via 21.115 106.83
+rect metal1 29.29 107.63 29.52 111.03
+via 29.405 107.63
+rect metal1 25.145 119.265 25.375 121.065
+via 25.26 121.065
+rect metal1 30.09 106.83 30.32 111.03
+via 30.205 106.83
+rect metal1 38.38 108.43 38.61 111.03
+via 38.495 108.43
+rect metal1 34.235 119.265 34.465 121.865
+via 34.35 121.865
+rect metal1 39.18 106.83 39.41 111.03
+via 39.295 106.83
+rect metal1 47.47 109.23 47.7 111.03
+via 47.585 109.23
+rect metal1 43.325 119.265 43.555 121.865
+via 43.44 121.865
+rect metal1 48.27 106.83 48.5 111.03
+via 48.385 106.83
+rect metal1 56.56 107.63 56.79 111.03
+via 56.675 107.63
+rect metal1 52.415 119.265 52.645 121.065
+via 52.53 121.065
+rect metal1 57.36 106.83 57.59 111.03
+via 57.475 106.83
+rect metal1 65.65 110.03 65.88 111.03
+via 65.765 110.03
+rect metal1 61.505 119.265 61.735 121.065
+via 61.62 121.065
+rect metal1 66.45 106.83 66.68 111.03
+via 66.565 106.83
+rect metal1 74.74 107.63 74.97 111.03
+via 74.855 107.63
+rect metal1 70.595 119.265 70.825 121.065
+via 70.71 121.065
+rect metal1 75.54 106.83 75.77 111.03
+via 75.655 106.83
+rect metal1 83.83 109.23 84.06 111.03
+via 83.945 109.23
+rect metal1 79.685 119.265 79.915 121.865
+via 79.8 121.865
+rect metal1 84.63 106.83 84.86 111.03
+via 84.745 106.83
+rect metal1 92.92 108.43 93.15 111.03
+via 93.035 108.43
+rect metal1 88.775 119.265 89.005 121.865
+via 88.89 121.865
+rect metal1 93.72 106.83 93.95 111.03
+via 93.835 106.83
+rect metal1 102.01 107.63 102.24 111.03
+via 102.125 107.63
+rect metal1 97.865 119.265 98.095 121.065
+via 97.98 121.065
+rect metal1 102.81 106.83 103.04 111.03
+via 102.925 106.83
+rect metal1 111.1 106.83 111.33 111.03
+via 111.215 106.83
+rect metal1 106.955 119.265 107.185 120.265
+via 107.07 120.265
+rect metal2 4.44 106.68 111.375 106.98
+rect metal2 3.64 107.48 102.285 107.78
+rect metal2 2.84 108.28 93.195 108.58
+rect metal2 8.44 109.08 84.105 109.38
+rect metal2 9.24 109.88 65.925 110.18
+rect metal2 4.44 120.115 107.23 120.415
+rect metal2 3.64 120.915 98.14 121.215
+rect metal2 2.84 121.715 89.05 122.015
+rect metal2 4.44 105.53 111.7 105.83
 
 # replica row 0
-place $unit(p) dummy_replica_0 14.17 139.045
-place $unit(p) mr1_0 19.26 139.045
-place $unit(p) mr2_0 24.35 139.045
-place $unit(p) mr2_1 29.44 139.045
-place $unit(p) mr1_1 34.53 139.045
-place $unit(p) dummy_replica_1 39.62 139.045
-rect nsd 11.7 130.915 42.09 131.515
-rect nsc 11.8 131.045 41.99 131.385
-rect locali 11.7 130.965 42.09 131.465
-rect mcon 11.8 131.045 41.99 131.385
-rect metal1 11.7 130.915 42.09 131.515
-rect via1 11.8 131.055 41.99 131.375
-rect nwell 11.3 130.415 42.49 143.55
-rect metal1 11.91 132.365 12.14 134.965
-via 12.025 132.365
-rect metal1 16.2 132.365 16.43 134.965
-via 16.315 132.365
-rect metal1 14.055 143.2 14.285 144.2
-via 14.17 144.2
-rect metal1 17 132.365 17.23 134.965
-via 17.115 132.365
-rect metal1 21.29 133.165 21.52 134.965
-via 21.405 133.165
-rect metal1 19.145 143.2 19.375 145
-via 19.26 145
-rect metal1 22.09 132.365 22.32 134.965
-via 22.205 132.365
-rect metal1 26.38 133.965 26.61 134.965
-via 26.495 133.965
-rect metal1 24.235 143.2 24.465 145.8
-via 24.35 145.8
-rect metal1 27.18 132.365 27.41 134.965
-via 27.295 132.365
-rect metal1 31.47 133.965 31.7 134.965
-via 31.585 133.965
-rect metal1 29.325 143.2 29.555 145.8
-via 29.44 145.8
-rect metal1 32.27 132.365 32.5 134.965
-via 32.385 132.365
-rect metal1 36.56 133.165 36.79 134.965
-via 36.675 133.165
-rect metal1 34.415 143.2 34.645 145
-via 34.53 145
-rect metal1 37.36 132.365 37.59 134.965
-via 37.475 132.365
-rect metal1 41.65 132.365 41.88 134.965
-via 41.765 132.365
-rect metal1 39.505 143.2 39.735 144.2
-via 39.62 144.2
-rect metal2 9.24 132.215 41.925 132.515
-rect metal2 6.04 133.015 36.835 133.315
-rect metal2 6.84 133.815 31.745 134.115
-rect metal2 9.24 144.05 39.78 144.35
-rect metal2 1.24 144.85 34.69 145.15
-rect metal2 0.44 145.65 29.6 145.95
-rect metal2 9.24 131.065 42.25 131.365
+place $unit(pair) dummy_replica_0 14.17 131.045
+place $unit(pair) mr1_0 19.26 131.045
+place $unit(pair) mr2_0 24.35 131.045
+place $unit(pair) mr2_1 29.44 131.045
+place $unit(pair) mr1_1 34.53 131.045
+place $unit(pair) dummy_replica_1 39.62 131.045
+rect nsd 11.7 122.915 42.09 123.515
+rect nsc 11.8 123.045 41.99 123.385
+rect locali 11.7 122.965 42.09 123.465
+rect mcon 11.8 123.045 41.99 123.385
+rect metal1 11.7 122.915 42.09 123.515
+rect via1 11.8 123.055 41.99 123.375
+rect nwell 11.3 122.415 42.49 135.55
+rect metal1 11.91 124.365 12.14 126.965
+via 12.025 124.365
+rect metal1 16.2 124.365 16.43 126.965
+via 16.315 124.365
+rect metal1 14.055 135.2 14.285 136.2
+via 14.17 136.2
+rect metal1 17 124.365 17.23 126.965
+via 17.115 124.365
+rect metal1 21.29 125.165 21.52 126.965
+via 21.405 125.165
+rect metal1 19.145 135.2 19.375 137
+via 19.26 137
+rect metal1 22.09 124.365 22.32 126.965
+via 22.205 124.365
+rect metal1 26.38 125.965 26.61 126.965
+via 26.495 125.965
+rect metal1 24.235 135.2 24.465 137.8
+via 24.35 137.8
+rect metal1 27.18 124.365 27.41 126.965
+via 27.295 124.365
+rect metal1 31.47 125.965 31.7 126.965
+via 31.585 125.965
+rect metal1 29.325 135.2 29.555 137.8
+via 29.44 137.8
+rect metal1 32.27 124.365 32.5 126.965
+via 32.385 124.365
+rect metal1 36.56 125.165 36.79 126.965
+via 36.675 125.165
+rect metal1 34.415 135.2 34.645 137
+via 34.53 137
+rect metal1 37.36 124.365 37.59 126.965
+via 37.475 124.365
+rect metal1 41.65 124.365 41.88 126.965
+via 41.765 124.365
+rect metal1 39.505 135.2 39.735 136.2
+via 39.62 136.2
+rect metal2 9.24 124.215 41.925 124.515
+rect metal2 6.04 125.015 36.835 125.315
+rect metal2 6.84 125.815 31.745 126.115
+rect metal2 9.24 136.05 39.78 136.35
+rect metal2 1.24 136.85 34.69 137.15
+rect metal2 0.44 137.65 29.6 137.95
+rect metal2 9.24 123.065 42.25 123.365
 
 # pair row 0
-place $unit(p) dummy_pair_0 14.17 153.38
-place $unit(p) dummy_pair_1 19.26 153.38
-place $unit(p) dummy_pair_2 24.35 153.38
-place $unit(p) dummy_pair_3 29.44 153.38
-place $unit(p) dummy_pair_4 34.53 153.38
-place $unit(p) dummy_pair_5 39.62 153.38
-place $unit(p) dummy_pair_6 44.71 153.38
-place $unit(p) dummy_pair_7 49.8 153.38
-place $unit(p) dummy_pair_8 54.89 153.38
-place $unit(p) dummy_pair_9 59.98 153.38
-rect nsd 11.7 146.85 62.45 147.45
-rect nsc 11.8 146.98 62.35 147.32
-rect locali 11.7 146.9 62.45 147.4
-rect mcon 11.8 146.98 62.35 147.32
-rect metal1 11.7 146.85 62.45 147.45
-rect via1 11.8 146.99 62.35 147.31
-rect nwell 11.3 146.35 62.85 159.085
-rect metal1 11.91 148.3 12.14 149.3
-via 12.025 148.3
-rect metal1 16.2 148.3 16.43 149.3
-via 16.315 148.3
-rect metal1 14.055 157.535 14.285 158.535
-via 14.17 158.535
-rect metal1 17 148.3 17.23 149.3
-via 17.115 148.3
-rect metal1 21.29 148.3 21.52 149.3
-via 21.405 148.3
-rect metal1 19.145 157.535 19.375 158.535
-via 19.26 158.535
-rect metal1 22.09 148.3 22.32 149.3
-via 22.205 148.3
-rect metal1 26.38 148.3 26.61 149.3
-via 26.495 148.3
-rect metal1 24.235 157.535 24.465 158.535
-via 24.35 158.535
-rect metal1 27.18 148.3 27.41 149.3
-via 27.295 148.3
-rect metal1 31.47 148.3 31.7 149.3
-via 31.585 148.3
-rect metal1 29.325 157.535 29.555 158.535
-via 29.44 158.535
-rect metal1 32.27 148.3 32.5 149.3
-via 32.385 148.3
-rect metal1 36.56 148.3 36.79 149.3
-via 36.675 148.3
-rect metal1 34.415 157.535 34.645 158.535
-via 34.53 158.535
-rect metal1 37.36 148.3 37.59 149.3
-via 37.475 148.3
-rect metal1 41.65 148.3 41.88 149.3
-via 41.765 148.3
-rect metal1 39.505 157.535 39.735 158.535
-via 39.62 158.535
-rect metal1 42.45 148.3 42.68 149.3
-via 42.565 148.3
-rect metal1 46.74 148.3 46.97 149.3
-via 46.855 148.3
-rect metal1 44.595 157.535 44.825 158.535
-via 44.71 158.535
-rect metal1 47.54 148.3 47.77 149.3
-via 47.655 148.3
-rect metal1 51.83 148.3 52.06 149.3
-via 51.945 148.3
-rect metal1 49.685 157.535 49.915 158.535
-via 49.8 158.535
-rect metal1 52.63 148.3 52.86 149.3
-via 52.745 148.3
-rect metal1 56.92 148.3 57.15 149.3
-via 57.035 148.3
-rect metal1 54.775 157.535 55.005 158.535
-via 54.89 158.535
-rect metal1 57.72 148.3 57.95 149.3
-via 57.835 148.3
-rect metal1 62.01 148.3 62.24 149.3
-via 62.125 148.3
-rect metal1 59.865 157.535 60.095 158.535
-via 59.98 158.535
-rect metal2 8.44 148.15 62.285 148.45
-rect metal2 8.44 158.385 60.14 158.685
-rect metal2 8.44 147 62.61 147.3
+place $unit(pair) dummy_pair_0 14.17 145.38
+place $unit(pair) dummy_pair_1 19.26 145.38
+place $unit(pair) dummy_pair_2 24.35 145.38
+place $unit(pair) dummy_pair_3 29.44 145.38
+place $unit(pair) dummy_pair_4 34.53 145.38
+place $unit(pair) dummy_pair_5 39.62 145.38
+place $unit(pair) dummy_pair_6 44.71 145.38
+place $unit(pair) dummy_pair_7 49.8 145.38
+place $unit(pair) dummy_pair_8 54.89 145.38
+place $unit(pair) dummy_pair_9 59.98 145.38
+rect nsd 11.7 138.85 62.45 139.45
+rect nsc 11.8 138.98 62.35 139.32
+rect locali 11.7 138.9 62.45 139.4
+rect mcon 11.8 138.98 62.35 139.32
+rect metal1 11.7 138.85 62.45 139.45
+rect via1 11.8 138.99 62.35 139.31
+rect nwell 11.3 138.35 62.85 151.085
+rect metal1 11.91 140.3 12.14 141.3
+via 12.025 140.3
+rect metal1 16.2 140.3 16.43 141.3
+via 16.315 140.3
+rect metal1 14.055 149.535 14.285 150.535
+via 14.17 150.535
+rect metal1 17 140.3 17.23 141.3
+via 17.115 140.3
+rect metal1 21.29 140.3 21.52 141.3
+via 21.405 140.3
+rect metal1 19.145 149.535 19.375 150.535
+via 19.26 150.535
+rect metal1 22.09 140.3 22.32 141.3
+via 22.205 140.3
+rect metal1 26.38 140.3 26.61 141.3
+via 26.495 140.3
+rect metal1 24.235 149.535 24.465 150.535
+via 24.35 150.535
+rect metal1 27.18 140.3 27.41 141.3
+via 27.295 140.3
+rect metal1 31.47 140.3 31.7 141.3
+via 31.585 140.3
+rect metal1 29.325 149.535 29.555 150.535
+via 29.44 150.535
+rect metal1 32.27 140.3 32.5 141.3
+via 32.385 140.3
+rect metal1 36.56 140.3 36.79 141.3
+via 36.675 140.3
+rect metal1 34.415 149.535 34.645 150.535
+via 34.53 150.535
+rect metal1 37.36 140.3 37.59 141.3
+via 37.475 140.3
+rect metal1 41.65 140.3 41.88 141.3
+via 41.765 140.3
+rect metal1 39.505 149.535 39.735 150.535
+via 39.62 150.535
+rect metal1 42.45 140.3 42.68 141.3
+via 42.565 140.3
+rect metal1 46.74 140.3 46.97 141.3
+via 46.855 140.3
+rect metal1 44.595 149.535 44.825 150.535
+via 44.71 150.535
+rect metal1 47.54 140.3 47.77 141.3
+via 47.655 140.3
+rect metal1 51.83 140.3 52.06 141.3
+via 51.945 140.3
+rect metal1 49.685 149.535 49.915 150.535
+via 49.8 150.535
+rect metal1 52.63 140.3 52.86 141.3
+via 52.745 140.3
+rect metal1 56.92 140.3 57.15 141.3
+via 57.035 140.3
+rect metal1 54.775 149.535 55.005 150.535
+via 54.89 150.535
+rect metal1 57.72 140.3 57.95 141.3
+via 57.835 140.3
+rect metal1 62.01 140.3 62.24 141.3
+via 62.125 140.3
+rect metal1 59.865 149.535 60.095 150.535
+via 59.98 150.535
+rect metal2 8.44 140.15 62.285 140.45
+rect metal2 8.44 150.385 60.14 150.685
+rect metal2 8.44 139 62.61 139.3
 
 # pair row 1
-place $unit(p) dummy_pair_10 14.17 167.715
-place $unit(p) mp1_0 19.26 167.715
-place $unit(p) mp2_0 24.35 167.715
-place $unit(p) mp1_1 29.44 167.715
-place $unit(p) mp2_1 34.53 167.715
-place $unit(p) mp1_2 39.62 167.715
-place $unit(p) mp2_2 44.71 167.715
-place $unit(p) mp1_3 49.8 167.715
-place $unit(p) mp2_3 54.89 167.715
-place $unit(p) dummy_pair_11 59.98 167.715
-rect nsd 11.7 159.585 62.45 160.185
-rect nsc 11.8 159.715 62.35 160.055
-rect locali 11.7 159.635 62.45 160.135
-rect mcon 11.8 159.715 62.35 160.055
-rect metal1 11.7 159.585 62.45 160.185
-rect via1 11.8 159.725 62.35 160.045
-rect nwell 11.3 159.085 62.85 175.02
-rect metal1 11.91 161.035 12.14 163.635
-via 12.025 161.035
-rect metal1 16.2 161.035 16.43 163.635
-via 16.315 161.035
-rect metal1 14.055 171.87 14.285 172.87
-via 14.17 172.87
-rect metal1 17 161.035 17.23 163.635
-via 17.115 161.035
-rect metal1 21.29 161.835 21.52 163.635
-via 21.405 161.835
-rect metal1 19.145 171.87 19.375 173.67
-via 19.26 173.67
-rect metal1 22.09 161.035 22.32 163.635
-via 22.205 161.035
-rect metal1 26.38 162.635 26.61 163.635
-via 26.495 162.635
-rect metal1 24.235 171.87 24.465 174.47
-via 24.35 174.47
-rect metal1 27.18 161.035 27.41 163.635
-via 27.295 161.035
-rect metal1 31.47 161.835 31.7 163.635
-via 31.585 161.835
-rect metal1 29.325 171.87 29.555 173.67
-via 29.44 173.67
-rect metal1 32.27 161.035 32.5 163.635
-via 32.385 161.035
-rect metal1 36.56 162.635 36.79 163.635
-via 36.675 162.635
-rect metal1 34.415 171.87 34.645 174.47
-via 34.53 174.47
-rect metal1 37.36 161.035 37.59 163.635
-via 37.475 161.035
-rect metal1 41.65 161.835 41.88 163.635
-via 41.765 161.835
-rect metal1 39.505 171.87 39.735 173.67
-via 39.62 173.67
-rect metal1 42.45 161.035 42.68 163.635
-via 42.565 161.035
-rect metal1 46.74 162.635 46.97 163.635
-via 46.855 162.635
-rect metal1 44.595 171.87 44.825 174.47
-via 44.71 174.47
-rect metal1 47.54 161.035 47.77 163.635
-via 47.655 161.035
-rect metal1 51.83 161.835 52.06 163.635
-via 51.945 161.835
-rect metal1 49.685 171.87 49.915 173.67
-via 49.8 173.67
-rect metal1 52.63 161.035 52.86 163.635
-via 52.745 161.035
-rect metal1 56.92 162.635 57.15 163.635
-via 57.035 162.635
-rect metal1 54.775 171.87 55.005 174.47
-via 54.89 174.47
-rect metal1 57.72 161.035 57.95 163.635
-via 57.835 161.035
-rect metal1 62.01 161.035 62.24 163.635
-via 62.125 161.035
-rect metal1 59.865 171.87 60.095 172.87
-via 59.98 172.87
-rect metal2 8.44 160.885 62.285 161.185
-rect metal2 6.04 161.685 52.105 161.985
-rect metal2 6.84 162.485 57.195 162.785
-rect metal2 8.44 172.72 60.14 173.02
-rect metal2 0.44 173.52 49.96 173.82
-rect metal2 1.24 174.32 55.05 174.62
-rect metal2 8.44 159.735 62.61 160.035
+place $unit(pair) dummy_pair_10 14.17 159.715
+place $unit(pair) mp1_0 19.26 159.715
+place $unit(pair) mp2_0 24.35 159.715
+place $unit(pair) mp1_1 29.44 159.715
+place $unit(pair) mp2_1 34.53 159.715
+place $unit(pair) mp1_2 39.62 159.715
+place $unit(pair) mp2_2 44.71 159.715
+place $unit(pair) mp1_3 49.8 159.715
+place $unit(pair) mp2_3 54.89 159.715
+place $unit(pair) dummy_pair_11 59.98 159.715
+rect nsd 11.7 151.585 62.45 152.185
+rect nsc 11.8 151.715 62.35 152.055
+rect locali 11.7 151.635 62.45 152.135
+rect mcon 11.8 151.715 62.35 152.055
+rect metal1 11.7 151.585 62.45 152.185
+rect via1 11.8 151.725 62.35 152.045
+rect nwell 11.3 151.085 62.85 167.02
+rect metal1 11.91 153.035 12.14 155.635
+via 12.025 153.035
+rect metal1 16.2 153.035 16.43 155.635
+via 16.315 153.035
+rect metal1 14.055 163.87 14.285 164.87
+via 14.17 164.87
+rect metal1 17 153.035 17.23 155.635
+via 17.115 153.035
+rect metal1 21.29 153.835 21.52 155.635
+via 21.405 153.835
+rect metal1 19.145 163.87 19.375 165.67
+via 19.26 165.67
+rect metal1 22.09 153.035 22.32 155.635
+via 22.205 153.035
+rect metal1 26.38 154.635 26.61 155.635
+via 26.495 154.635
+rect metal1 24.235 163.87 24.465 166.47
+via 24.35 166.47
+rect metal1 27.18 153.035 27.41 155.635
+via 27.295 153.035
+rect metal1 31.47 153.835 31.7 155.635
+via 31.585 153.835
+rect metal1 29.325 163.87 29.555 165.67
+via 29.44 165.67
+rect metal1 32.27 153.035 32.5 155.635
+via 32.385 153.035
+rect metal1 36.56 154.635 36.79 155.635
+via 36.675 154.635
+rect metal1 34.415 163.87 34.645 166.47
+via 34.53 166.47
+rect metal1 37.36 153.035 37.59 155.635
+via 37.475 153.035
+rect metal1 41.65 153.835 41.88 155.635
+via 41.765 153.835
+rect metal1 39.505 163.87 39.735 165.67
+via 39.62 165.67
+rect metal1 42.45 153.035 42.68 155.635
+via 42.565 153.035
+rect metal1 46.74 154.635 46.97 155.635
+via 46.855 154.635
+rect metal1 44.595 163.87 44.825 166.47
+via 44.71 166.47
+rect metal1 47.54 153.035 47.77 155.635
+via 47.655 153.035
+rect metal1 51.83 153.835 52.06 155.635
+via 51.945 153.835
+rect metal1 49.685 163.87 49.915 165.67
+via 49.8 165.67
+rect metal1 52.63 153.035 52.86 155.635
+via 52.745 153.035
+rect metal1 56.92 154.635 57.15 155.635
+via 57.035 154.635
+rect metal1 54.775 163.87 55.005 166.47
+via 54.89 166.47
+rect metal1 57.72 153.035 57.95 155.635
+via 57.835 153.035
+rect metal1 62.01 153.035 62.24 155.635
+via 62.125 153.035
+rect metal1 59.865 163.87 60.095 164.87
+via 59.98 164.87
+rect metal2 8.44 152.885 62.285 153.185
+rect metal2 6.04 153.685 52.105 153.985
+rect metal2 6.84 154.485 57.195 154.785
+rect metal2 8.44 164.72 60.14 165.02
+rect metal2 0.44 165.52 49.96 165.82
+rect metal2 1.24 166.32 55.05 166.62
+rect metal2 8.44 151.735 62.61 152.035
 
 # pair row 2
-place $unit(p) dummy_pair_12 14.17 183.65
-place $unit(p) mp2_4 19.26 183.65
-place $unit(p) mp1_4 24.35 183.65
-place $unit(p) mp2_5 29.44 183.65
-place $unit(p) mp1_5 34.53 183.65
-place $unit(p) mp2_6 39.62 183.65
-place $unit(p) mp1_6 44.71 183.65
-place $unit(p) mp2_7 49.8 183.65
-place $unit(p) mp1_7 54.89 183.65
-place $unit(p) dummy_pair_13 59.98 183.65
-rect nsd 11.7 175.52 62.45 176.12
-rect nsc 11.8 175.65 62.35 175.99
-rect locali 11.7 175.57 62.45 176.07
-rect mcon 11.8 175.65 62.35 175.99
-rect metal1 11.7 175.52 62.45 176.12
-rect via1 11.8 175.66 62.35 175.98
-rect nwell 11.3 175.02 62.85 190.955
-rect metal1 11.91 176.97 12.14 179.57
-via 12.025 176.97
-rect metal1 16.2 176.97 16.43 179.57
-via 16.315 176.97
-rect metal1 14.055 187.805 14.285 188.805
-via 14.17 188.805
-rect metal1 17 176.97 17.23 179.57
-via 17.115 176.97
-rect metal1 21.29 177.77 21.52 179.57
-via 21.405 177.77
-rect metal1 19.145 187.805 19.375 189.605
-via 19.26 189.605
-rect metal1 22.09 176.97 22.32 179.57
-via 22.205 176.97
-rect metal1 26.38 178.57 26.61 179.57
-via 26.495 178.57
-rect metal1 24.235 187.805 24.465 190.405
-via 24.35 190.405
-rect metal1 27.18 176.97 27.41 179.57
-via 27.295 176.97
-rect metal1 31.47 177.77 31.7 179.57
-via 31.585 177.77
-rect metal1 29.325 187.805 29.555 189.605
-via 29.44 189.605
-rect metal1 32.27 176.97 32.5 179.57
-via 32.385 176.97
-rect metal1 36.56 178.57 36.79 179.57
-via 36.675 178.57
-rect metal1 34.415 187.805 34.645 190.405
-via 34.53 190.405
-rect metal1 37.36 176.97 37.59 179.57
-via 37.475 176.97
-rect metal1 41.65 177.77 41.88 179.57
-via 41.765 177.77
-rect metal1 39.505 187.805 39.735 189.605
-via 39.62 189.605
-rect metal1 42.45 176.97 42.68 179.57
-via 42.565 176.97
-rect metal1 46.74 178.57 46.97 179.57
-via 46.855 178.57
-rect metal1 44.595 187.805 44.825 190.405
-via 44.71 190.405
-rect metal1 47.54 176.97 47.77 179.57
-via 47.655 176.97
-rect metal1 51.83 177.77 52.06 179.57
-via 51.945 177.77
-rect metal1 49.685 187.805 49.915 189.605
-via 49.8 189.605
-rect metal1 52.63 176.97 52.86 179.57
-via 52.745 176.97
-rect metal1 56.92 178.57 57.15 179.57
-via 57.035 178.57
-rect metal1 54.775 187.805 55.005 190.405
-via 54.89 190.405
-rect metal1 57.72 176.97 57.95 179.57
-via 57.835 176.97
-rect metal1 62.01 176.97 62.24 179.57
-via 62.125 176.97
-rect metal1 59.865 187.805 60.095 188.805
-via 59.98 188.805
-rect metal2 8.44 176.82 62.285 177.12
-rect metal2 6.84 177.62 52.105 177.92
-rect metal2 6.04 178.42 57.195 178.72
-rect metal2 8.44 188.655 60.14 188.955
-rect metal2 1.24 189.455 49.96 189.755
-rect metal2 0.44 190.255 55.05 190.555
-rect metal2 8.44 175.67 62.61 175.97
+place $unit(pair) dummy_pair_12 14.17 175.65
+place $unit(pair) mp2_4 19.26 175.65
+place $unit(pair) mp1_4 24.35 175.65
+place $unit(pair) mp2_5 29.44 175.65
+place $unit(pair) mp1_5 34.53 175.65
+place $unit(pair) mp2_6 39.62 175.65
+place $unit(pair) mp1_6 44.71 175.65
+place $unit(pair) mp2_7 49.8 175.65
+place $unit(pair) mp1_7 54.89 175.65
+place $unit(pair) dummy_pair_13 59.98 175.65
+rect nsd 11.7 167.52 62.45 168.12
+rect nsc 11.8 167.65 62.35 167.99
+rect locali 11.7 167.57 62.45 168.07
+rect mcon 11.8 167.65 62.35 167.99
+rect metal1 11.7 167.52 62.45 168.12
+rect via1 11.8 167.66 62.35 167.98
+rect nwell 11.3 167.02 62.85 182.955
+rect metal1 11.91 168.97 12.14 171.57
+via 12.025 168.97
+rect metal1 16.2 168.97 16.43 171.57
+via 16.315 168.97
+rect metal1 14.055 179.805 14.285 180.805
+via 14.17 180.805
+rect metal1 17 168.97 17.23 171.57
+via 17.115 168.97
+rect metal1 21.29 169.77 21.52 171.57
+via 21.405 169.77
+rect metal1 19.145 179.805 19.375 181.605
+via 19.26 181.605
+rect metal1 22.09 168.97 22.32 171.57
+via 22.205 168.97
+rect metal1 26.38 170.57 26.61 171.57
+via 26.495 170.57
+rect metal1 24.235 179.805 24.465 182.405
+via 24.35 182.405
+rect metal1 27.18 168.97 27.41 171.57
+via 27.295 168.97
+rect metal1 31.47 169.77 31.7 171.57
+via 31.585 169.77
+rect metal1 29.325 179.805 29.555 181.605
+via 29.44 181.605
+rect metal1 32.27 168.97 32.5 171.57
+via 32.385 168.97
+rect metal1 36.56 170.57 36.79 171.57
+via 36.675 170.57
+rect metal1 34.415 179.805 34.645 182.405
+via 34.53 182.405
+rect metal1 37.36 168.97 37.59 171.57
+via 37.475 168.97
+rect metal1 41.65 169.77 41.88 171.57
+via 41.765 169.77
+rect metal1 39.505 179.805 39.735 181.605
+via 39.62 181.605
+rect metal1 42.45 168.97 42.68 171.57
+via 42.565 168.97
+rect metal1 46.74 170.57 46.97 171.57
+via 46.855 170.57
+rect metal1 44.595 179.805 44.825 182.405
+via 44.71 182.405
+rect metal1 47.54 168.97 47.77 171.57
+via 47.655 168.97
+rect metal1 51.83 169.77 52.06 171.57
+via 51.945 169.77
+rect metal1 49.685 179.805 49.915 181.605
+via 49.8 181.605
+rect metal1 52.63 168.97 52.86 171.57
+via 52.745 168.97
+rect metal1 56.92 170.57 57.15 171.57
+via 57.035 170.57
+rect metal1 54.775 179.805 55.005 182.405
+via 54.89 182.405
+rect metal1 57.72 168.97 57.95 171.57
+via 57.835 168.97
+rect metal1 62.01 168.97 62.24 171.57
+via 62.125 168.97
+rect metal1 59.865 179.805 60.095 180.805
+via 59.98 180.805
+rect metal2 8.44 168.82 62.285 169.12
+rect metal2 6.84 169.62 52.105 169.92
+rect metal2 6.04 170.42 57.195 170.72
+rect metal2 8.44 180.655 60.14 180.955
+rect metal2 1.24 181.455 49.96 181.755
+rect metal2 0.44 182.255 55.05 182.555
+rect metal2 8.44 167.67 62.61 167.97
 
 # pair row 3
-place $unit(p) dummy_pair_14 14.17 197.985
-place $unit(p) dummy_pair_15 19.26 197.985
-place $unit(p) dummy_pair_16 24.35 197.985
-place $unit(p) dummy_pair_17 29.44 197.985
-place $unit(p) dummy_pair_18 34.53 197.985
-place $unit(p) dummy_pair_19 39.62 197.985
-place $unit(p) dummy_pair_20 44.71 197.985
-place $unit(p) dummy_pair_21 49.8 197.985
-place $unit(p) dummy_pair_22 54.89 197.985
-place $unit(p) dummy_pair_23 59.98 197.985
-rect nsd 11.7 191.455 62.45 192.055
-rect nsc 11.8 191.585 62.35 191.925
-rect locali 11.7 191.505 62.45 192.005
-rect mcon 11.8 191.585 62.35 191.925
-rect metal1 11.7 191.455 62.45 192.055
-rect via1 11.8 191.595 62.35 191.915
-rect nwell 11.3 190.955 62.85 202.49
-rect metal1 11.91 192.905 12.14 193.905
-via 12.025 192.905
-rect metal1 16.2 192.905 16.43 193.905
-via 16.315 192.905
-rect metal1 14.055 202.14 14.285 203.14
-via 14.17 203.14
-rect metal1 17 192.905 17.23 193.905
-via 17.115 192.905
-rect metal1 21.29 192.905 21.52 193.905
-via 21.405 192.905
-rect metal1 19.145 202.14 19.375 203.14
-via 19.26 203.14
-rect metal1 22.09 192.905 22.32 193.905
-via 22.205 192.905
-rect metal1 26.38 192.905 26.61 193.905
-via 26.495 192.905
-rect metal1 24.235 202.14 24.465 203.14
-via 24.35 203.14
-rect metal1 27.18 192.905 27.41 193.905
-via 27.295 192.905
-rect metal1 31.47 192.905 31.7 193.905
-via 31.585 192.905
-rect metal1 29.325 202.14 29.555 203.14
-via 29.44 203.14
-rect metal1 32.27 192.905 32.5 193.905
-via 32.385 192.905
-rect metal1 36.56 192.905 36.79 193.905
-via 36.675 192.905
-rect metal1 34.415 202.14 34.645 203.14
-via 34.53 203.14
-rect metal1 37.36 192.905 37.59 193.905
-via 37.475 192.905
-rect metal1 41.65 192.905 41.88 193.905
-via 41.765 192.905
-rect metal1 39.505 202.14 39.735 203.14
-via 39.62 203.14
-rect metal1 42.45 192.905 42.68 193.905
-via 42.565 192.905
-rect metal1 46.74 192.905 46.97 193.905
-via 46.855 192.905
-rect metal1 44.595 202.14 44.825 203.14
-via 44.71 203.14
-rect metal1 47.54 192.905 47.77 193.905
-via 47.655 192.905
-rect metal1 51.83 192.905 52.06 193.905
-via 51.945 192.905
-rect metal1 49.685 202.14 49.915 203.14
-via 49.8 203.14
-rect metal1 52.63 192.905 52.86 193.905
-via 52.745 192.905
-rect metal1 56.92 192.905 57.15 193.905
-via 57.035 192.905
-rect metal1 54.775 202.14 55.005 203.14
-via 54.89 203.14
-rect metal1 57.72 192.905 57.95 193.905
-via 57.835 192.905
-rect metal1 62.01 192.905 62.24 193.905
-via 62.125 192.905
-rect metal1 59.865 202.14 60.095 203.14
-via 59.98 203.14
-rect metal2 8.44 192.755 62.285 193.055
-rect metal2 8.44 202.99 60.14 203.29
-rect metal2 8.44 191.605 62.61 191.905
+place $unit(pair) dummy_pair_14 14.17 189.985
+place $unit(pair) dummy_pair_15 19.26 189.985
+place $unit(pair) dummy_pair_16 24.35 189.985
+place $unit(pair) dummy_pair_17 29.44 189.985
+place $unit(pair) dummy_pair_18 34.53 189.985
+place $unit(pair) dummy_pair_19 39.62 189.985
+place $unit(pair) dummy_pair_20 44.71 189.985
+place $unit(pair) dummy_pair_21 49.8 189.985
+place $unit(pair) dummy_pair_22 54.89 189.985
+place $unit(pair) dummy_pair_23 59.98 189.985
+rect nsd 11.7 183.455 62.45 184.055
+rect nsc 11.8 183.585 62.35 183.925
+rect locali 11.7 183.505 62.45 184.005
+rect mcon 11.8 183.585 62.35 183.925
+rect metal1 11.7 183.455 62.45 184.055
+rect via1 11.8 183.595 62.35 183.915
+rect nwell 11.3 182.955 62.85 194.49
+rect metal1 11.91 184.905 12.14 185.905
+via 12.025 184.905
+rect metal1 16.2 184.905 16.43 185.905
+via 16.315 184.905
+rect metal1 14.055 194.14 14.285 195.14
+via 14.17 195.14
+rect metal1 17 184.905 17.23 185.905
+via 17.115 184.905
+rect metal1 21.29 184.905 21.52 185.905
+via 21.405 184.905
+rect metal1 19.145 194.14 19.375 195.14
+via 19.26 195.14
+rect metal1 22.09 184.905 22.32 185.905
+via 22.205 184.905
+rect metal1 26.38 184.905 26.61 185.905
+via 26.495 184.905
+rect metal1 24.235 194.14 24.465 195.14
+via 24.35 195.14
+rect metal1 27.18 184.905 27.41 185.905
+via 27.295 184.905
+rect metal1 31.47 184.905 31.7 185.905
+via 31.585 184.905
+rect metal1 29.325 194.14 29.555 195.14
+via 29.44 195.14
+rect metal1 32.27 184.905 32.5 185.905
+via 32.385 184.905
+rect metal1 36.56 184.905 36.79 185.905
+via 36.675 184.905
+rect metal1 34.415 194.14 34.645 195.14
+via 34.53 195.14
+rect metal1 37.36 184.905 37.59 185.905
+via 37.475 184.905
+rect metal1 41.65 184.905 41.88 185.905
+via 41.765 184.905
+rect metal1 39.505 194.14 39.735 195.14
+via 39.62 195.14
+rect metal1 42.45 184.905 42.68 185.905
+via 42.565 184.905
+rect metal1 46.74 184.905 46.97 185.905
+via 46.855 184.905
+rect metal1 44.595 194.14 44.825 195.14
+via 44.71 195.14
+rect metal1 47.54 184.905 47.77 185.905
+via 47.655 184.905
+rect metal1 51.83 184.905 52.06 185.905
+via 51.945 184.905
+rect metal1 49.685 194.14 49.915 195.14
+via 49.8 195.14
+rect metal1 52.63 184.905 52.86 185.905
+via 52.745 184.905
+rect metal1 56.92 184.905 57.15 185.905
+via 57.035 184.905
+rect metal1 54.775 194.14 55.005 195.14
+via 54.89 195.14
+rect metal1 57.72 184.905 57.95 185.905
+via 57.835 184.905
+rect metal1 62.01 184.905 62.24 185.905
+via 62.125 184.905
+rect metal1 59.865 194.14 60.095 195.14
+via 59.98 195.14
+rect metal2 8.44 184.755 62.285 185.055
+rect metal2 8.44 194.99 60.14 195.29
+rect metal2 8.44 183.605 62.61 183.905
 
 # trunks
-rect metal1 0.44 145.64 0.76 190.565
-via 0.6 145.8
-via 0.6 173.67
-via 0.6 190.405
-rect metal1 1.24 144.84 1.56 189.765
-via 1.4 145
-via 1.4 174.47
-via 1.4 189.605
-rect metal1 2.04 13.08 2.36 104.655
+rect metal1 0.44 137.64 0.76 182.565
+via 0.6 137.8
+via 0.6 165.67
+via 0.6 182.405
+rect metal1 1.24 136.84 1.56 181.765
+via 1.4 137
+via 1.4 166.47
+via 1.4 181.605
+rect metal1 2.04 13.08 2.36 98.655
 via 2.2 13.24
 via 2.2 50.51
 via 2.2 71.89
-via 2.2 83.025
-via 2.2 93.36
-via 2.2 104.495
-rect metal1 2.84 116.27 3.16 130.025
-via 3 116.43
-via 3 129.865
-rect metal1 3.64 115.47 3.96 129.225
-via 3.8 115.63
-via 3.8 129.065
-rect metal1 4.44 68.98 4.76 128.425
+via 2.2 81.025
+via 2.2 89.36
+via 2.2 98.495
+rect metal1 2.84 108.27 3.16 122.025
+via 3 108.43
+via 3 121.865
+rect metal1 3.64 107.47 3.96 121.225
+via 3.8 107.63
+via 3.8 121.065
+rect metal1 4.44 68.98 4.76 120.425
 via 4.6 70.29
-via 4.6 78.125
+via 4.6 76.125
 via 4.6 69.14
-via 4.6 81.425
-via 4.6 89.26
-via 4.6 80.275
-via 4.6 92.56
-via 4.6 100.395
-via 4.6 91.41
-via 4.6 103.695
-via 4.6 111.53
-via 4.6 102.545
-via 4.6 114.83
-via 4.6 128.265
-via 4.6 113.68
+via 4.6 79.425
+via 4.6 85.26
+via 4.6 78.275
+via 4.6 88.56
+via 4.6 94.395
+via 4.6 87.41
+via 4.6 97.695
+via 4.6 103.53
+via 4.6 96.545
+via 4.6 106.83
+via 4.6 120.265
+via 4.6 105.68
 rect metal1 5.24 0.84 5.56 67.95
 via 5.4 2.15
 via 5.4 8.34
@@ -1239,7 +1184,7 @@ via 5.4 47.76
 via 5.4 61.6
 via 5.4 67.79
 via 5.4 60.45
-rect metal1 6.04 11.48 6.36 178.73
+rect metal1 6.04 11.48 6.36 170.73
 via 6.2 11.64
 via 6.2 20.23
 via 6.2 25.93
@@ -1248,10 +1193,10 @@ via 6.2 37.82
 via 6.2 46.41
 via 6.2 49.71
 via 6.2 58.3
-via 6.2 133.165
-via 6.2 161.835
-via 6.2 178.57
-rect metal1 6.84 12.28 7.16 177.93
+via 6.2 125.165
+via 6.2 153.835
+via 6.2 170.57
+rect metal1 6.84 12.28 7.16 169.93
 via 7 12.44
 via 7 21.03
 via 7 24.33
@@ -1260,47 +1205,47 @@ via 7 37.02
 via 7 45.61
 via 7 51.31
 via 7 59.1
-via 7 133.965
-via 7 162.635
-via 7 177.77
-rect metal1 7.64 24.97 7.96 112.49
+via 7 125.965
+via 7 154.635
+via 7 169.77
+rect metal1 7.64 24.97 7.96 104.49
 via 7.8 25.13
 via 7.8 38.62
 via 7.8 71.09
-via 7.8 78.925
-via 7.8 82.225
-via 7.8 90.06
-via 7.8 94.16
-via 7.8 101.195
-via 7.8 105.295
-via 7.8 112.33
-rect metal1 8.44 117.07 8.76 203.3
-via 8.6 117.23
-via 8.6 148.3
-via 8.6 158.535
-via 8.6 147.15
-via 8.6 161.035
-via 8.6 172.87
-via 8.6 159.885
-via 8.6 176.97
-via 8.6 188.805
-via 8.6 175.82
-via 8.6 192.905
-via 8.6 203.14
-via 8.6 191.755
-rect metal1 9.24 117.87 9.56 144.36
-via 9.4 118.03
-via 9.4 132.365
-via 9.4 144.2
-via 9.4 131.215
+via 7.8 76.925
+via 7.8 80.225
+via 7.8 86.06
+via 7.8 90.16
+via 7.8 95.195
+via 7.8 99.295
+via 7.8 104.33
+rect metal1 8.44 109.07 8.76 195.3
+via 8.6 109.23
+via 8.6 140.3
+via 8.6 150.535
+via 8.6 139.15
+via 8.6 153.035
+via 8.6 164.87
+via 8.6 151.885
+via 8.6 168.97
+via 8.6 180.805
+via 8.6 167.82
+via 8.6 184.905
+via 8.6 195.14
+via 8.6 183.755
+rect metal1 9.24 109.87 9.56 136.36
+via 9.4 110.03
+via 9.4 124.365
+via 9.4 136.2
+via 9.4 123.215
 
 # ports
-port_label inp 1 0.5 168 0.7 168.2
-port_label inn 2 1.3 167.2 1.5 167.4
-port_label out 3 2.1 58.77 2.3 58.97
-port_label ib1 4 2.9 123.05 3.1 123.25
-port_label ib2 5 3.7 122.25 3.9 122.45
-port_label vdd 6 4.5 98.6 4.7 98.8
+port_label inp 1 0.5 160.005 0.7 160.205
+port_label inn 2 1.3 159.2 1.5 159.4
+port_label out 3 2.1 55.77 2.3 55.97
+port_label ib1 4 2.9 115.05 3.1 115.25
+port_label ib2 5 3.7 114.25 3.9 114.45
+port_label vdd 6 4.5 94.6 4.7 94.8
 port_label vss 7 5.3 34.295 5.5 34.495
 
 gds write ulgm_ota.gds
