@@ -21,6 +21,7 @@ class Device:
         return f"sky130_fd_pr__{self.name}"
 
 
+# the combined library's lvt bins stop at L = 20.2 um
 DEVICES = {
     "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", 0.15, 20.0),
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", 0.35, 20.0),

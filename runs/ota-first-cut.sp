@@ -26,7 +26,15 @@ foreach t -20 27 85
     let vsd_tail = v(vdd)[1] - v(x1.s1)[1]
     let vgs_division = v(x1.na)[1]
     let vsg_conversion = v(vdd)[1] - v(x1.nx)[1]
-    echo "point temp=$t vdd=$v gm_nav=$&gm_nav iout_pa=$&iout_pa vsd_tail=$&vsd_tail vgs_division=$&vgs_division vsg_conversion=$&vsg_conversion"
+    set gm_s = $&gm_nav
+    set iout_s = $&iout_pa
+    set tail_s = $&vsd_tail
+    set division_s = $&vgs_division
+    set conversion_s = $&vsg_conversion
+    op
+    let idd_na = -i(vdd) * 1e9
+    let gmid_pair = @m.x1.xmp1_0.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.x1.xmp1_0.msky130_fd_pr__pfet_01v8_lvt[id]
+    echo "point temp=$t vdd=$v gm_nav=$gm_s iout_pa=$iout_s idd_na=$&idd_na gmid_pair=$&gmid_pair vsd_tail=$tail_s vgs_division=$division_s vsg_conversion=$conversion_s"
   end
 end
 .endc

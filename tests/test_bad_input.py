@@ -24,8 +24,8 @@ def test_layout_writer_stops_with_one_line(case, reason, tmp_path):
 
 
 @pytest.mark.parametrize("device, low, high", [
-    ("nfet_01v8_lvt", 0.145, None),
-    ("pfet_01v8_lvt", 0.345, None),
+    ("nfet_01v8_lvt", 0.145, 20.005),
+    ("pfet_01v8_lvt", 0.345, 20.005),
     ("nfet_03v3_nvt", 0.495, 0.905),
 ])
 def test_length_just_past_each_end_is_refused(device, low, high):
@@ -33,10 +33,9 @@ def test_length_just_past_each_end_is_refused(device, low, high):
     pdk.check_size(device, 1.0, dev.l_min)
     with pytest.raises(EnsweakError, match="outside"):
         pdk.check_size(device, 1.0, low)
-    if high is not None:
-        pdk.check_size(device, 1.0, dev.l_max)
-        with pytest.raises(EnsweakError, match="outside"):
-            pdk.check_size(device, 1.0, high)
+    pdk.check_size(device, 1.0, dev.l_max)
+    with pytest.raises(EnsweakError, match="outside"):
+        pdk.check_size(device, 1.0, high)
 
 
 def test_width_under_minimum_and_off_grid_are_refused():

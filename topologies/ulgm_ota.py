@@ -5,8 +5,8 @@ with its inputs crossed, feed the nodes na and nb, so the replica cancels a
 fraction c = 1/4 of the signal current. Each node is loaded by an nfet diode,
 and a narrow nfet of 1/K of its width (K = 5) carries the divided current on.
 A pfet mirror turns the two narrow currents into one output current, so
-Gm = gm(input device) (1 - c) / K. The sizes are the first cut of
-runs/ota-first-cut.md.
+Gm = gm(input device) (1 - c) / K. The sizes are the hand-sized first
+cut of the report ulgm_ota first-cut sizing in runs/.
 """
 
 NAME = "ulgm_ota"
