@@ -83,13 +83,15 @@ With an even number of rows the lower half is the upper half turned by 180
 degrees. Every row has a dummy at each end, and an array marked with dummy rows
 gets a full row of dummies above and below.
 
-Each row has, from the bottom up, a tap strip, the source and drain tracks, the
-units and the gate tracks. Tracks are metal2, one per net and row, and every
-source, drain and gate reaches its track by a metal1 strap and a via. A tap
-strip is a substrate or well tap with local interconnect, metal1 and metal2
-along the whole row, tied to the row's bulk net. A pfet row sits in its own
-n-well on that net, and rows of one array on the same net share one well. The
-input pair's well is its source node ``s1`` and the replica's is ``s2``.
+Each row has, from the bottom up, a tap strip, the units and the gate tracks.
+Tracks are metal2, one per net and row. The source and drain tracks run over the
+units, and a via drops each onto its stripe, so a unit of width W has room for
+(W - 0.32 um) / 0.8 um + 1 of them and the tool refuses a row that needs more.
+Each gate reaches its track above the row by a metal1 strap. A tap strip is a
+substrate or well tap with local interconnect, metal1 and metal2 along the
+whole row, tied to the row's bulk net. A pfet row sits in an n-well on that
+net, and rows of one array on the same net share one well. The input pair's
+well is its source node ``s1`` and the replica's is ``s2``.
 
 A metal1 trunk for every port and every net on more than one track runs up the
 left side of the cell, and each track of that net runs to it. Every port is

@@ -45,1208 +45,966 @@ load ulgm_ota
 box 0um 0um 0um 0um
 
 # division row 0
-place $unit(division) dummy_division_0 20.115 5.205
-place $unit(division) dummy_division_1 37.205 5.205
-place $unit(division) dummy_division_2 54.295 5.205
-place $unit(division) dummy_division_3 71.385 5.205
-place $unit(division) dummy_division_4 88.475 5.205
-place $unit(division) dummy_division_5 105.565 5.205
-place $unit(division) dummy_division_6 122.655 5.205
-place $unit(division) dummy_division_7 139.745 5.205
+place $unit(division) dummy_division_0 20.115 4.255
+place $unit(division) dummy_division_1 37.205 4.255
+place $unit(division) dummy_division_2 54.295 4.255
+place $unit(division) dummy_division_3 71.385 4.255
+place $unit(division) dummy_division_4 88.475 4.255
+place $unit(division) dummy_division_5 105.565 4.255
+place $unit(division) dummy_division_6 122.655 4.255
+place $unit(division) dummy_division_7 139.745 4.255
 rect psd 11.7 0.7 148.16 1.3
 rect psc 11.8 0.83 148.06 1.17
 rect locali 11.7 0.75 148.16 1.25
 rect mcon 11.8 0.83 148.06 1.17
 rect metal1 11.7 0.7 148.16 1.3
 rect via1 11.8 0.84 148.06 1.16
-rect metal1 11.855 2.15 12.085 3.15
-via 11.97 2.15
-rect metal1 28.145 2.15 28.375 3.15
-via 28.26 2.15
-rect metal1 20 7.34 20.23 8.34
-via 20.115 8.34
-rect metal1 28.945 2.15 29.175 3.15
-via 29.06 2.15
-rect metal1 45.235 2.15 45.465 3.15
-via 45.35 2.15
-rect metal1 37.09 7.34 37.32 8.34
-via 37.205 8.34
-rect metal1 46.035 2.15 46.265 3.15
-via 46.15 2.15
-rect metal1 62.325 2.15 62.555 3.15
-via 62.44 2.15
-rect metal1 54.18 7.34 54.41 8.34
-via 54.295 8.34
-rect metal1 63.125 2.15 63.355 3.15
-via 63.24 2.15
-rect metal1 79.415 2.15 79.645 3.15
-via 79.53 2.15
-rect metal1 71.27 7.34 71.5 8.34
-via 71.385 8.34
-rect metal1 80.215 2.15 80.445 3.15
-via 80.33 2.15
-rect metal1 96.505 2.15 96.735 3.15
-via 96.62 2.15
-rect metal1 88.36 7.34 88.59 8.34
-via 88.475 8.34
-rect metal1 97.305 2.15 97.535 3.15
-via 97.42 2.15
-rect metal1 113.595 2.15 113.825 3.15
-via 113.71 2.15
-rect metal1 105.45 7.34 105.68 8.34
-via 105.565 8.34
-rect metal1 114.395 2.15 114.625 3.15
-via 114.51 2.15
-rect metal1 130.685 2.15 130.915 3.15
-via 130.8 2.15
-rect metal1 122.54 7.34 122.77 8.34
-via 122.655 8.34
-rect metal1 131.485 2.15 131.715 3.15
-via 131.6 2.15
-rect metal1 147.775 2.15 148.005 3.15
-via 147.89 2.15
-rect metal1 139.63 7.34 139.86 8.34
-via 139.745 8.34
-rect metal2 5.24 2 148.05 2.3
-rect metal2 5.24 8.19 139.905 8.49
+via 11.97 2.26
+via 28.26 2.26
+rect metal1 20 6.39 20.23 7.39
+via 20.115 7.39
+via 29.06 2.26
+via 45.35 2.26
+rect metal1 37.09 6.39 37.32 7.39
+via 37.205 7.39
+via 46.15 2.26
+via 62.44 2.26
+rect metal1 54.18 6.39 54.41 7.39
+via 54.295 7.39
+via 63.24 2.26
+via 79.53 2.26
+rect metal1 71.27 6.39 71.5 7.39
+via 71.385 7.39
+via 80.33 2.26
+via 96.62 2.26
+rect metal1 88.36 6.39 88.59 7.39
+via 88.475 7.39
+via 97.42 2.26
+via 113.71 2.26
+rect metal1 105.45 6.39 105.68 7.39
+via 105.565 7.39
+via 114.51 2.26
+via 130.8 2.26
+rect metal1 122.54 6.39 122.77 7.39
+via 122.655 7.39
+via 131.6 2.26
+via 147.89 2.26
+rect metal1 139.63 6.39 139.86 7.39
+via 139.745 7.39
+rect metal2 5.24 2.11 148.05 2.41
+rect metal2 5.24 7.24 139.905 7.54
 rect metal2 5.24 0.85 148.32 1.15
 
 # division row 1
-place $unit(division) dummy_division_8 20.115 16.295
-place $unit(division) mwa_0 37.205 16.295
-place $unit(division) mwb_0 54.295 16.295
-place $unit(division) mwa_1 71.385 16.295
-place $unit(division) mwb_1 88.475 16.295
-place $unit(division) mna_0 105.565 16.295
-place $unit(division) mwa_2 122.655 16.295
-place $unit(division) dummy_division_9 139.745 16.295
-rect psd 11.7 9.39 148.16 9.99
-rect psc 11.8 9.52 148.06 9.86
-rect locali 11.7 9.44 148.16 9.94
-rect mcon 11.8 9.52 148.06 9.86
-rect metal1 11.7 9.39 148.16 9.99
-rect via1 11.8 9.53 148.06 9.85
-rect metal1 11.855 10.84 12.085 14.24
-via 11.97 10.84
-rect metal1 28.145 10.84 28.375 14.24
-via 28.26 10.84
-rect metal1 20 18.43 20.23 19.43
-via 20.115 19.43
-rect metal1 28.945 10.84 29.175 14.24
-via 29.06 10.84
-rect metal1 45.235 11.64 45.465 14.24
-via 45.35 11.64
-rect metal1 37.09 18.43 37.32 20.23
-via 37.205 20.23
-rect metal1 46.035 10.84 46.265 14.24
-via 46.15 10.84
-rect metal1 62.325 12.44 62.555 14.24
-via 62.44 12.44
-rect metal1 54.18 18.43 54.41 21.03
-via 54.295 21.03
-rect metal1 63.125 10.84 63.355 14.24
-via 63.24 10.84
-rect metal1 79.415 11.64 79.645 14.24
-via 79.53 11.64
-rect metal1 71.27 18.43 71.5 20.23
-via 71.385 20.23
-rect metal1 80.215 10.84 80.445 14.24
-via 80.33 10.84
-rect metal1 96.505 12.44 96.735 14.24
-via 96.62 12.44
-rect metal1 88.36 18.43 88.59 21.03
-via 88.475 21.03
-rect metal1 97.305 10.84 97.535 14.24
-via 97.42 10.84
-rect metal1 113.595 13.24 113.825 14.24
-via 113.71 13.24
-rect metal1 105.45 18.43 105.68 20.23
-via 105.565 20.23
-rect metal1 114.395 10.84 114.625 14.24
-via 114.51 10.84
-rect metal1 130.685 11.64 130.915 14.24
-via 130.8 11.64
-rect metal1 122.54 18.43 122.77 20.23
-via 122.655 20.23
-rect metal1 131.485 10.84 131.715 14.24
-via 131.6 10.84
-rect metal1 147.775 10.84 148.005 14.24
-via 147.89 10.84
-rect metal1 139.63 18.43 139.86 19.43
-via 139.745 19.43
-rect metal2 5.24 10.69 148.05 10.99
-rect metal2 6.04 11.49 130.96 11.79
-rect metal2 6.84 12.29 96.78 12.59
-rect metal2 2.04 13.09 113.87 13.39
-rect metal2 5.24 19.28 139.905 19.58
-rect metal2 6.04 20.08 122.815 20.38
-rect metal2 6.84 20.88 88.635 21.18
-rect metal2 5.24 9.54 148.32 9.84
+place $unit(division) dummy_division_8 20.115 11.995
+place $unit(division) mwa_0 37.205 11.995
+place $unit(division) mwb_0 54.295 11.995
+place $unit(division) mwa_1 71.385 11.995
+place $unit(division) mwb_1 88.475 11.995
+place $unit(division) mna_0 105.565 11.995
+place $unit(division) mwa_2 122.655 11.995
+place $unit(division) dummy_division_9 139.745 11.995
+rect psd 11.7 8.44 148.16 9.04
+rect psc 11.8 8.57 148.06 8.91
+rect locali 11.7 8.49 148.16 8.99
+rect mcon 11.8 8.57 148.06 8.91
+rect metal1 11.7 8.44 148.16 9.04
+rect via1 11.8 8.58 148.06 8.9
+via 11.97 10
+via 28.26 10
+rect metal1 20 14.13 20.23 15.13
+via 20.115 15.13
+via 29.06 10
+via 45.35 10.8
+rect metal1 37.09 14.13 37.32 15.93
+via 37.205 15.93
+via 46.15 10
+via 62.44 11.6
+rect metal1 54.18 14.13 54.41 16.73
+via 54.295 16.73
+via 63.24 10
+via 79.53 10.8
+rect metal1 71.27 14.13 71.5 15.93
+via 71.385 15.93
+via 80.33 10
+via 96.62 11.6
+rect metal1 88.36 14.13 88.59 16.73
+via 88.475 16.73
+via 97.42 10
+via 113.71 12.4
+rect metal1 105.45 14.13 105.68 15.93
+via 105.565 15.93
+via 114.51 10
+via 130.8 10.8
+rect metal1 122.54 14.13 122.77 15.93
+via 122.655 15.93
+via 131.6 10
+via 147.89 10
+rect metal1 139.63 14.13 139.86 15.13
+via 139.745 15.13
+rect metal2 5.24 9.85 148.05 10.15
+rect metal2 6.04 10.65 130.96 10.95
+rect metal2 6.84 11.45 96.78 11.75
+rect metal2 2.04 12.25 113.87 12.55
+rect metal2 5.24 14.98 139.905 15.28
+rect metal2 6.04 15.78 122.815 16.08
+rect metal2 6.84 16.58 88.635 16.88
+rect metal2 5.24 8.59 148.32 8.89
 
 # division row 2
-place $unit(division) dummy_division_10 20.115 28.985
-place $unit(division) mwb_2 37.205 28.985
-place $unit(division) mnb_0 54.295 28.985
-place $unit(division) mwa_3 71.385 28.985
-place $unit(division) mwb_3 88.475 28.985
-place $unit(division) mwa_4 105.565 28.985
-place $unit(division) mwb_4 122.655 28.985
-place $unit(division) dummy_division_11 139.745 28.985
-rect psd 11.7 22.08 148.16 22.68
-rect psc 11.8 22.21 148.06 22.55
-rect locali 11.7 22.13 148.16 22.63
-rect mcon 11.8 22.21 148.06 22.55
-rect metal1 11.7 22.08 148.16 22.68
-rect via1 11.8 22.22 148.06 22.54
-rect metal1 11.855 23.53 12.085 26.93
-via 11.97 23.53
-rect metal1 28.145 23.53 28.375 26.93
-via 28.26 23.53
-rect metal1 20 31.12 20.23 32.12
-via 20.115 32.12
-rect metal1 28.945 23.53 29.175 26.93
-via 29.06 23.53
-rect metal1 45.235 24.33 45.465 26.93
-via 45.35 24.33
-rect metal1 37.09 31.12 37.32 32.92
-via 37.205 32.92
-rect metal1 46.035 23.53 46.265 26.93
-via 46.15 23.53
-rect metal1 62.325 25.13 62.555 26.93
-via 62.44 25.13
-rect metal1 54.18 31.12 54.41 32.92
-via 54.295 32.92
-rect metal1 63.125 23.53 63.355 26.93
-via 63.24 23.53
-rect metal1 79.415 25.93 79.645 26.93
-via 79.53 25.93
-rect metal1 71.27 31.12 71.5 33.72
-via 71.385 33.72
-rect metal1 80.215 23.53 80.445 26.93
-via 80.33 23.53
-rect metal1 96.505 24.33 96.735 26.93
-via 96.62 24.33
-rect metal1 88.36 31.12 88.59 32.92
-via 88.475 32.92
-rect metal1 97.305 23.53 97.535 26.93
-via 97.42 23.53
-rect metal1 113.595 25.93 113.825 26.93
-via 113.71 25.93
-rect metal1 105.45 31.12 105.68 33.72
-via 105.565 33.72
-rect metal1 114.395 23.53 114.625 26.93
-via 114.51 23.53
-rect metal1 130.685 24.33 130.915 26.93
-via 130.8 24.33
-rect metal1 122.54 31.12 122.77 32.92
-via 122.655 32.92
-rect metal1 131.485 23.53 131.715 26.93
-via 131.6 23.53
-rect metal1 147.775 23.53 148.005 26.93
-via 147.89 23.53
-rect metal1 139.63 31.12 139.86 32.12
-via 139.745 32.12
-rect metal2 5.24 23.38 148.05 23.68
-rect metal2 6.84 24.18 130.96 24.48
-rect metal2 7.64 24.98 62.6 25.28
-rect metal2 6.04 25.78 113.87 26.08
-rect metal2 5.24 31.97 139.905 32.27
-rect metal2 6.84 32.77 122.815 33.07
-rect metal2 6.04 33.57 105.725 33.87
-rect metal2 5.24 22.23 148.32 22.53
+place $unit(division) dummy_division_10 20.115 21.335
+place $unit(division) mwb_2 37.205 21.335
+place $unit(division) mnb_0 54.295 21.335
+place $unit(division) mwa_3 71.385 21.335
+place $unit(division) mwb_3 88.475 21.335
+place $unit(division) mwa_4 105.565 21.335
+place $unit(division) mwb_4 122.655 21.335
+place $unit(division) dummy_division_11 139.745 21.335
+rect psd 11.7 17.78 148.16 18.38
+rect psc 11.8 17.91 148.06 18.25
+rect locali 11.7 17.83 148.16 18.33
+rect mcon 11.8 17.91 148.06 18.25
+rect metal1 11.7 17.78 148.16 18.38
+rect via1 11.8 17.92 148.06 18.24
+via 11.97 19.34
+via 28.26 19.34
+rect metal1 20 23.47 20.23 24.47
+via 20.115 24.47
+via 29.06 19.34
+via 45.35 20.14
+rect metal1 37.09 23.47 37.32 25.27
+via 37.205 25.27
+via 46.15 19.34
+via 62.44 20.94
+rect metal1 54.18 23.47 54.41 25.27
+via 54.295 25.27
+via 63.24 19.34
+via 79.53 21.74
+rect metal1 71.27 23.47 71.5 26.07
+via 71.385 26.07
+via 80.33 19.34
+via 96.62 20.14
+rect metal1 88.36 23.47 88.59 25.27
+via 88.475 25.27
+via 97.42 19.34
+via 113.71 21.74
+rect metal1 105.45 23.47 105.68 26.07
+via 105.565 26.07
+via 114.51 19.34
+via 130.8 20.14
+rect metal1 122.54 23.47 122.77 25.27
+via 122.655 25.27
+via 131.6 19.34
+via 147.89 19.34
+rect metal1 139.63 23.47 139.86 24.47
+via 139.745 24.47
+rect metal2 5.24 19.19 148.05 19.49
+rect metal2 6.84 19.99 130.96 20.29
+rect metal2 7.64 20.79 62.6 21.09
+rect metal2 6.04 21.59 113.87 21.89
+rect metal2 5.24 24.32 139.905 24.62
+rect metal2 6.84 25.12 122.815 25.42
+rect metal2 6.04 25.92 105.725 26.22
+rect metal2 5.24 17.93 148.32 18.23
 
 # division row 3
-place $unit(division) dummy_division_12 20.115 41.675
-place $unit(division) mwb_5 37.205 41.675
-place $unit(division) mwa_5 54.295 41.675
-place $unit(division) mwb_6 71.385 41.675
-place $unit(division) mwa_6 88.475 41.675
-place $unit(division) mnb_1 105.565 41.675
-place $unit(division) mwb_7 122.655 41.675
-place $unit(division) dummy_division_13 139.745 41.675
-rect psd 11.7 34.77 148.16 35.37
-rect psc 11.8 34.9 148.06 35.24
-rect locali 11.7 34.82 148.16 35.32
-rect mcon 11.8 34.9 148.06 35.24
-rect metal1 11.7 34.77 148.16 35.37
-rect via1 11.8 34.91 148.06 35.23
-rect metal1 11.855 36.22 12.085 39.62
-via 11.97 36.22
-rect metal1 28.145 36.22 28.375 39.62
-via 28.26 36.22
-rect metal1 20 43.81 20.23 44.81
-via 20.115 44.81
-rect metal1 28.945 36.22 29.175 39.62
-via 29.06 36.22
-rect metal1 45.235 37.02 45.465 39.62
-via 45.35 37.02
-rect metal1 37.09 43.81 37.32 45.61
-via 37.205 45.61
-rect metal1 46.035 36.22 46.265 39.62
-via 46.15 36.22
-rect metal1 62.325 37.82 62.555 39.62
-via 62.44 37.82
-rect metal1 54.18 43.81 54.41 46.41
-via 54.295 46.41
-rect metal1 63.125 36.22 63.355 39.62
-via 63.24 36.22
-rect metal1 79.415 37.02 79.645 39.62
-via 79.53 37.02
-rect metal1 71.27 43.81 71.5 45.61
-via 71.385 45.61
-rect metal1 80.215 36.22 80.445 39.62
-via 80.33 36.22
-rect metal1 96.505 37.82 96.735 39.62
-via 96.62 37.82
-rect metal1 88.36 43.81 88.59 46.41
-via 88.475 46.41
-rect metal1 97.305 36.22 97.535 39.62
-via 97.42 36.22
-rect metal1 113.595 38.62 113.825 39.62
-via 113.71 38.62
-rect metal1 105.45 43.81 105.68 45.61
-via 105.565 45.61
-rect metal1 114.395 36.22 114.625 39.62
-via 114.51 36.22
-rect metal1 130.685 37.02 130.915 39.62
-via 130.8 37.02
-rect metal1 122.54 43.81 122.77 45.61
-via 122.655 45.61
-rect metal1 131.485 36.22 131.715 39.62
-via 131.6 36.22
-rect metal1 147.775 36.22 148.005 39.62
-via 147.89 36.22
-rect metal1 139.63 43.81 139.86 44.81
-via 139.745 44.81
-rect metal2 5.24 36.07 148.05 36.37
-rect metal2 6.84 36.87 130.96 37.17
-rect metal2 6.04 37.67 96.78 37.97
-rect metal2 7.64 38.47 113.87 38.77
-rect metal2 5.24 44.66 139.905 44.96
-rect metal2 6.84 45.46 122.815 45.76
-rect metal2 6.04 46.26 88.635 46.56
-rect metal2 5.24 34.92 148.32 35.22
+place $unit(division) dummy_division_12 20.115 30.675
+place $unit(division) mwb_5 37.205 30.675
+place $unit(division) mwa_5 54.295 30.675
+place $unit(division) mwb_6 71.385 30.675
+place $unit(division) mwa_6 88.475 30.675
+place $unit(division) mnb_1 105.565 30.675
+place $unit(division) mwb_7 122.655 30.675
+place $unit(division) dummy_division_13 139.745 30.675
+rect psd 11.7 27.12 148.16 27.72
+rect psc 11.8 27.25 148.06 27.59
+rect locali 11.7 27.17 148.16 27.67
+rect mcon 11.8 27.25 148.06 27.59
+rect metal1 11.7 27.12 148.16 27.72
+rect via1 11.8 27.26 148.06 27.58
+via 11.97 28.68
+via 28.26 28.68
+rect metal1 20 32.81 20.23 33.81
+via 20.115 33.81
+via 29.06 28.68
+via 45.35 29.48
+rect metal1 37.09 32.81 37.32 34.61
+via 37.205 34.61
+via 46.15 28.68
+via 62.44 30.28
+rect metal1 54.18 32.81 54.41 35.41
+via 54.295 35.41
+via 63.24 28.68
+via 79.53 29.48
+rect metal1 71.27 32.81 71.5 34.61
+via 71.385 34.61
+via 80.33 28.68
+via 96.62 30.28
+rect metal1 88.36 32.81 88.59 35.41
+via 88.475 35.41
+via 97.42 28.68
+via 113.71 31.08
+rect metal1 105.45 32.81 105.68 34.61
+via 105.565 34.61
+via 114.51 28.68
+via 130.8 29.48
+rect metal1 122.54 32.81 122.77 34.61
+via 122.655 34.61
+via 131.6 28.68
+via 147.89 28.68
+rect metal1 139.63 32.81 139.86 33.81
+via 139.745 33.81
+rect metal2 5.24 28.53 148.05 28.83
+rect metal2 6.84 29.33 130.96 29.63
+rect metal2 6.04 30.13 96.78 30.43
+rect metal2 7.64 30.93 113.87 31.23
+rect metal2 5.24 33.66 139.905 33.96
+rect metal2 6.84 34.46 122.815 34.76
+rect metal2 6.04 35.26 88.635 35.56
+rect metal2 5.24 27.27 148.32 27.57
 
 # division row 4
-place $unit(division) dummy_division_14 20.115 54.365
-place $unit(division) mwa_7 37.205 54.365
-place $unit(division) mna_1 54.295 54.365
-place $unit(division) mwb_8 71.385 54.365
-place $unit(division) mwa_8 88.475 54.365
-place $unit(division) mwb_9 105.565 54.365
-place $unit(division) mwa_9 122.655 54.365
-place $unit(division) dummy_division_15 139.745 54.365
-rect psd 11.7 47.46 148.16 48.06
-rect psc 11.8 47.59 148.06 47.93
-rect locali 11.7 47.51 148.16 48.01
-rect mcon 11.8 47.59 148.06 47.93
-rect metal1 11.7 47.46 148.16 48.06
-rect via1 11.8 47.6 148.06 47.92
-rect metal1 11.855 48.91 12.085 52.31
-via 11.97 48.91
-rect metal1 28.145 48.91 28.375 52.31
-via 28.26 48.91
-rect metal1 20 56.5 20.23 57.5
-via 20.115 57.5
-rect metal1 28.945 48.91 29.175 52.31
-via 29.06 48.91
-rect metal1 45.235 49.71 45.465 52.31
-via 45.35 49.71
-rect metal1 37.09 56.5 37.32 58.3
-via 37.205 58.3
-rect metal1 46.035 48.91 46.265 52.31
-via 46.15 48.91
-rect metal1 62.325 50.51 62.555 52.31
-via 62.44 50.51
-rect metal1 54.18 56.5 54.41 58.3
-via 54.295 58.3
-rect metal1 63.125 48.91 63.355 52.31
-via 63.24 48.91
-rect metal1 79.415 51.31 79.645 52.31
-via 79.53 51.31
-rect metal1 71.27 56.5 71.5 59.1
-via 71.385 59.1
-rect metal1 80.215 48.91 80.445 52.31
-via 80.33 48.91
-rect metal1 96.505 49.71 96.735 52.31
-via 96.62 49.71
-rect metal1 88.36 56.5 88.59 58.3
-via 88.475 58.3
-rect metal1 97.305 48.91 97.535 52.31
-via 97.42 48.91
-rect metal1 113.595 51.31 113.825 52.31
-via 113.71 51.31
-rect metal1 105.45 56.5 105.68 59.1
-via 105.565 59.1
-rect metal1 114.395 48.91 114.625 52.31
-via 114.51 48.91
-rect metal1 130.685 49.71 130.915 52.31
-via 130.8 49.71
-rect metal1 122.54 56.5 122.77 58.3
-via 122.655 58.3
-rect metal1 131.485 48.91 131.715 52.31
-via 131.6 48.91
-rect metal1 147.775 48.91 148.005 52.31
-via 147.89 48.91
-rect metal1 139.63 56.5 139.86 57.5
-via 139.745 57.5
-rect metal2 5.24 48.76 148.05 49.06
-rect metal2 6.04 49.56 130.96 49.86
-rect metal2 2.04 50.36 62.6 50.66
-rect metal2 6.84 51.16 113.87 51.46
-rect metal2 5.24 57.35 139.905 57.65
-rect metal2 6.04 58.15 122.815 58.45
-rect metal2 6.84 58.95 105.725 59.25
-rect metal2 5.24 47.61 148.32 47.91
+place $unit(division) dummy_division_14 20.115 40.015
+place $unit(division) mwa_7 37.205 40.015
+place $unit(division) mna_1 54.295 40.015
+place $unit(division) mwb_8 71.385 40.015
+place $unit(division) mwa_8 88.475 40.015
+place $unit(division) mwb_9 105.565 40.015
+place $unit(division) mwa_9 122.655 40.015
+place $unit(division) dummy_division_15 139.745 40.015
+rect psd 11.7 36.46 148.16 37.06
+rect psc 11.8 36.59 148.06 36.93
+rect locali 11.7 36.51 148.16 37.01
+rect mcon 11.8 36.59 148.06 36.93
+rect metal1 11.7 36.46 148.16 37.06
+rect via1 11.8 36.6 148.06 36.92
+via 11.97 38.02
+via 28.26 38.02
+rect metal1 20 42.15 20.23 43.15
+via 20.115 43.15
+via 29.06 38.02
+via 45.35 38.82
+rect metal1 37.09 42.15 37.32 43.95
+via 37.205 43.95
+via 46.15 38.02
+via 62.44 39.62
+rect metal1 54.18 42.15 54.41 43.95
+via 54.295 43.95
+via 63.24 38.02
+via 79.53 40.42
+rect metal1 71.27 42.15 71.5 44.75
+via 71.385 44.75
+via 80.33 38.02
+via 96.62 38.82
+rect metal1 88.36 42.15 88.59 43.95
+via 88.475 43.95
+via 97.42 38.02
+via 113.71 40.42
+rect metal1 105.45 42.15 105.68 44.75
+via 105.565 44.75
+via 114.51 38.02
+via 130.8 38.82
+rect metal1 122.54 42.15 122.77 43.95
+via 122.655 43.95
+via 131.6 38.02
+via 147.89 38.02
+rect metal1 139.63 42.15 139.86 43.15
+via 139.745 43.15
+rect metal2 5.24 37.87 148.05 38.17
+rect metal2 6.04 38.67 130.96 38.97
+rect metal2 2.04 39.47 62.6 39.77
+rect metal2 6.84 40.27 113.87 40.57
+rect metal2 5.24 43 139.905 43.3
+rect metal2 6.04 43.8 122.815 44.1
+rect metal2 6.84 44.6 105.725 44.9
+rect metal2 5.24 36.61 148.32 36.91
 
 # division row 5
-place $unit(division) dummy_division_16 20.115 64.655
-place $unit(division) dummy_division_17 37.205 64.655
-place $unit(division) dummy_division_18 54.295 64.655
-place $unit(division) dummy_division_19 71.385 64.655
-place $unit(division) dummy_division_20 88.475 64.655
-place $unit(division) dummy_division_21 105.565 64.655
-place $unit(division) dummy_division_22 122.655 64.655
-place $unit(division) dummy_division_23 139.745 64.655
-rect psd 11.7 60.15 148.16 60.75
-rect psc 11.8 60.28 148.06 60.62
-rect locali 11.7 60.2 148.16 60.7
-rect mcon 11.8 60.28 148.06 60.62
-rect metal1 11.7 60.15 148.16 60.75
-rect via1 11.8 60.29 148.06 60.61
-rect metal1 11.855 61.6 12.085 62.6
-via 11.97 61.6
-rect metal1 28.145 61.6 28.375 62.6
-via 28.26 61.6
-rect metal1 20 66.79 20.23 67.79
-via 20.115 67.79
-rect metal1 28.945 61.6 29.175 62.6
-via 29.06 61.6
-rect metal1 45.235 61.6 45.465 62.6
-via 45.35 61.6
-rect metal1 37.09 66.79 37.32 67.79
-via 37.205 67.79
-rect metal1 46.035 61.6 46.265 62.6
-via 46.15 61.6
-rect metal1 62.325 61.6 62.555 62.6
-via 62.44 61.6
-rect metal1 54.18 66.79 54.41 67.79
-via 54.295 67.79
-rect metal1 63.125 61.6 63.355 62.6
-via 63.24 61.6
-rect metal1 79.415 61.6 79.645 62.6
-via 79.53 61.6
-rect metal1 71.27 66.79 71.5 67.79
-via 71.385 67.79
-rect metal1 80.215 61.6 80.445 62.6
-via 80.33 61.6
-rect metal1 96.505 61.6 96.735 62.6
-via 96.62 61.6
-rect metal1 88.36 66.79 88.59 67.79
-via 88.475 67.79
-rect metal1 97.305 61.6 97.535 62.6
-via 97.42 61.6
-rect metal1 113.595 61.6 113.825 62.6
-via 113.71 61.6
-rect metal1 105.45 66.79 105.68 67.79
-via 105.565 67.79
-rect metal1 114.395 61.6 114.625 62.6
-via 114.51 61.6
-rect metal1 130.685 61.6 130.915 62.6
-via 130.8 61.6
-rect metal1 122.54 66.79 122.77 67.79
-via 122.655 67.79
-rect metal1 131.485 61.6 131.715 62.6
-via 131.6 61.6
-rect metal1 147.775 61.6 148.005 62.6
-via 147.89 61.6
-rect metal1 139.63 66.79 139.86 67.79
-via 139.745 67.79
-rect metal2 5.24 61.45 148.05 61.75
-rect metal2 5.24 67.64 139.905 67.94
-rect metal2 5.24 60.3 148.32 60.6
+place $unit(division) dummy_division_16 20.115 49.355
+place $unit(division) dummy_division_17 37.205 49.355
+place $unit(division) dummy_division_18 54.295 49.355
+place $unit(division) dummy_division_19 71.385 49.355
+place $unit(division) dummy_division_20 88.475 49.355
+place $unit(division) dummy_division_21 105.565 49.355
+place $unit(division) dummy_division_22 122.655 49.355
+place $unit(division) dummy_division_23 139.745 49.355
+rect psd 11.7 45.8 148.16 46.4
+rect psc 11.8 45.93 148.06 46.27
+rect locali 11.7 45.85 148.16 46.35
+rect mcon 11.8 45.93 148.06 46.27
+rect metal1 11.7 45.8 148.16 46.4
+rect via1 11.8 45.94 148.06 46.26
+via 11.97 47.36
+via 28.26 47.36
+rect metal1 20 51.49 20.23 52.49
+via 20.115 52.49
+via 29.06 47.36
+via 45.35 47.36
+rect metal1 37.09 51.49 37.32 52.49
+via 37.205 52.49
+via 46.15 47.36
+via 62.44 47.36
+rect metal1 54.18 51.49 54.41 52.49
+via 54.295 52.49
+via 63.24 47.36
+via 79.53 47.36
+rect metal1 71.27 51.49 71.5 52.49
+via 71.385 52.49
+via 80.33 47.36
+via 96.62 47.36
+rect metal1 88.36 51.49 88.59 52.49
+via 88.475 52.49
+via 97.42 47.36
+via 113.71 47.36
+rect metal1 105.45 51.49 105.68 52.49
+via 105.565 52.49
+via 114.51 47.36
+via 130.8 47.36
+rect metal1 122.54 51.49 122.77 52.49
+via 122.655 52.49
+via 131.6 47.36
+via 147.89 47.36
+rect metal1 139.63 51.49 139.86 52.49
+via 139.745 52.49
+rect metal2 5.24 47.21 148.05 47.51
+rect metal2 5.24 52.34 139.905 52.64
+rect metal2 5.24 45.95 148.32 46.25
 
 # conversion row 0
-place $unit(conversion) dummy_conversion_0 22.17 73.97
-place $unit(conversion) mcd_0 43.26 73.97
-place $unit(conversion) mco_0 64.35 73.97
-place $unit(conversion) dummy_conversion_1 85.44 73.97
-rect nsd 11.7 68.84 95.91 69.44
-rect nsc 11.8 68.97 95.81 69.31
-rect locali 11.7 68.89 95.91 69.39
-rect mcon 11.8 68.97 95.81 69.31
-rect metal1 11.7 68.84 95.91 69.44
-rect via1 11.8 68.98 95.81 69.3
-rect nwell 11.3 68.34 96.31 77.475
-rect metal1 11.91 70.29 12.14 72.89
-via 12.025 70.29
-rect metal1 32.2 70.29 32.43 72.89
-via 32.315 70.29
-rect metal1 22.055 75.125 22.285 76.125
-via 22.17 76.125
-rect metal1 33 70.29 33.23 72.89
-via 33.115 70.29
-rect metal1 53.29 71.09 53.52 72.89
-via 53.405 71.09
-rect metal1 43.145 75.125 43.375 76.925
-via 43.26 76.925
-rect metal1 54.09 70.29 54.32 72.89
-via 54.205 70.29
-rect metal1 74.38 71.89 74.61 72.89
-via 74.495 71.89
-rect metal1 64.235 75.125 64.465 76.925
-via 64.35 76.925
-rect metal1 75.18 70.29 75.41 72.89
-via 75.295 70.29
-rect metal1 95.47 70.29 95.7 72.89
-via 95.585 70.29
-rect metal1 85.325 75.125 85.555 76.125
-via 85.44 76.125
-rect metal2 4.44 70.14 95.745 70.44
-rect metal2 7.64 70.94 53.565 71.24
-rect metal2 2.04 71.74 74.655 72.04
-rect metal2 4.44 75.975 85.6 76.275
-rect metal2 7.64 76.775 64.51 77.075
-rect metal2 4.44 68.99 96.07 69.29
+place $unit(conversion) dummy_conversion_0 22.17 56.12
+place $unit(conversion) mcd_0 43.26 56.12
+place $unit(conversion) mco_0 64.35 56.12
+place $unit(conversion) dummy_conversion_1 85.44 56.12
+rect nsd 11.7 53.54 95.91 54.14
+rect nsc 11.8 53.67 95.81 54.01
+rect locali 11.7 53.59 95.91 54.09
+rect mcon 11.8 53.67 95.81 54.01
+rect metal1 11.7 53.54 95.91 54.14
+rect via1 11.8 53.68 95.81 54
+rect nwell 11.3 53.04 96.31 59.625
+via 12.025 55.1
+via 32.315 55.1
+rect metal1 22.055 57.275 22.285 58.275
+via 22.17 58.275
+via 33.115 55.1
+via 53.405 55.9
+rect metal1 43.145 57.275 43.375 59.075
+via 43.26 59.075
+via 54.205 55.1
+via 74.495 56.7
+rect metal1 64.235 57.275 64.465 59.075
+via 64.35 59.075
+via 75.295 55.1
+via 95.585 55.1
+rect metal1 85.325 57.275 85.555 58.275
+via 85.44 58.275
+rect metal2 4.44 54.95 95.745 55.25
+rect metal2 7.64 55.75 53.565 56.05
+rect metal2 2.04 56.55 74.655 56.85
+rect metal2 4.44 58.125 85.6 58.425
+rect metal2 7.64 58.925 64.51 59.225
+rect metal2 4.44 53.69 96.07 53.99
 
 # conversion row 1
-place $unit(conversion) dummy_conversion_2 22.17 83.105
-place $unit(conversion) mcd_1 43.26 83.105
-place $unit(conversion) mco_1 64.35 83.105
-place $unit(conversion) dummy_conversion_3 85.44 83.105
-rect nsd 11.7 77.975 95.91 78.575
-rect nsc 11.8 78.105 95.81 78.445
-rect locali 11.7 78.025 95.91 78.525
-rect mcon 11.8 78.105 95.81 78.445
-rect metal1 11.7 77.975 95.91 78.575
-rect via1 11.8 78.115 95.81 78.435
-rect nwell 11.3 77.475 96.31 86.61
-rect metal1 11.91 79.425 12.14 82.025
-via 12.025 79.425
-rect metal1 32.2 79.425 32.43 82.025
-via 32.315 79.425
-rect metal1 22.055 84.26 22.285 85.26
-via 22.17 85.26
-rect metal1 33 79.425 33.23 82.025
-via 33.115 79.425
-rect metal1 53.29 80.225 53.52 82.025
-via 53.405 80.225
-rect metal1 43.145 84.26 43.375 86.06
-via 43.26 86.06
-rect metal1 54.09 79.425 54.32 82.025
-via 54.205 79.425
-rect metal1 74.38 81.025 74.61 82.025
-via 74.495 81.025
-rect metal1 64.235 84.26 64.465 86.06
-via 64.35 86.06
-rect metal1 75.18 79.425 75.41 82.025
-via 75.295 79.425
-rect metal1 95.47 79.425 95.7 82.025
-via 95.585 79.425
-rect metal1 85.325 84.26 85.555 85.26
-via 85.44 85.26
-rect metal2 4.44 79.275 95.745 79.575
-rect metal2 7.64 80.075 53.565 80.375
-rect metal2 2.04 80.875 74.655 81.175
-rect metal2 4.44 85.11 85.6 85.41
-rect metal2 7.64 85.91 64.51 86.21
-rect metal2 4.44 78.125 96.07 78.425
+place $unit(conversion) dummy_conversion_2 22.17 62.705
+place $unit(conversion) mcd_1 43.26 62.705
+place $unit(conversion) mco_1 64.35 62.705
+place $unit(conversion) dummy_conversion_3 85.44 62.705
+rect nsd 11.7 60.125 95.91 60.725
+rect nsc 11.8 60.255 95.81 60.595
+rect locali 11.7 60.175 95.91 60.675
+rect mcon 11.8 60.255 95.81 60.595
+rect metal1 11.7 60.125 95.91 60.725
+rect via1 11.8 60.265 95.81 60.585
+rect nwell 11.3 59.625 96.31 66.21
+via 12.025 61.685
+via 32.315 61.685
+rect metal1 22.055 63.86 22.285 64.86
+via 22.17 64.86
+via 33.115 61.685
+via 53.405 62.485
+rect metal1 43.145 63.86 43.375 65.66
+via 43.26 65.66
+via 54.205 61.685
+via 74.495 63.285
+rect metal1 64.235 63.86 64.465 65.66
+via 64.35 65.66
+via 75.295 61.685
+via 95.585 61.685
+rect metal1 85.325 63.86 85.555 64.86
+via 85.44 64.86
+rect metal2 4.44 61.535 95.745 61.835
+rect metal2 7.64 62.335 53.565 62.635
+rect metal2 2.04 63.135 74.655 63.435
+rect metal2 4.44 64.71 85.6 65.01
+rect metal2 7.64 65.51 64.51 65.81
+rect metal2 4.44 60.275 96.07 60.575
 
 # conversion row 2
-place $unit(conversion) dummy_conversion_4 22.17 92.24
-place $unit(conversion) mco_2 43.26 92.24
-place $unit(conversion) mcd_2 64.35 92.24
-place $unit(conversion) dummy_conversion_5 85.44 92.24
-rect nsd 11.7 87.11 95.91 87.71
-rect nsc 11.8 87.24 95.81 87.58
-rect locali 11.7 87.16 95.91 87.66
-rect mcon 11.8 87.24 95.81 87.58
-rect metal1 11.7 87.11 95.91 87.71
-rect via1 11.8 87.25 95.81 87.57
-rect nwell 11.3 86.61 96.31 95.745
-rect metal1 11.91 88.56 12.14 91.16
-via 12.025 88.56
-rect metal1 32.2 88.56 32.43 91.16
-via 32.315 88.56
-rect metal1 22.055 93.395 22.285 94.395
-via 22.17 94.395
-rect metal1 33 88.56 33.23 91.16
-via 33.115 88.56
-rect metal1 53.29 89.36 53.52 91.16
-via 53.405 89.36
-rect metal1 43.145 93.395 43.375 95.195
-via 43.26 95.195
-rect metal1 54.09 88.56 54.32 91.16
-via 54.205 88.56
-rect metal1 74.38 90.16 74.61 91.16
-via 74.495 90.16
-rect metal1 64.235 93.395 64.465 95.195
-via 64.35 95.195
-rect metal1 75.18 88.56 75.41 91.16
-via 75.295 88.56
-rect metal1 95.47 88.56 95.7 91.16
-via 95.585 88.56
-rect metal1 85.325 93.395 85.555 94.395
-via 85.44 94.395
-rect metal2 4.44 88.41 95.745 88.71
-rect metal2 2.04 89.21 53.565 89.51
-rect metal2 7.64 90.01 74.655 90.31
-rect metal2 4.44 94.245 85.6 94.545
-rect metal2 7.64 95.045 64.51 95.345
-rect metal2 4.44 87.26 96.07 87.56
+place $unit(conversion) dummy_conversion_4 22.17 69.29
+place $unit(conversion) mco_2 43.26 69.29
+place $unit(conversion) mcd_2 64.35 69.29
+place $unit(conversion) dummy_conversion_5 85.44 69.29
+rect nsd 11.7 66.71 95.91 67.31
+rect nsc 11.8 66.84 95.81 67.18
+rect locali 11.7 66.76 95.91 67.26
+rect mcon 11.8 66.84 95.81 67.18
+rect metal1 11.7 66.71 95.91 67.31
+rect via1 11.8 66.85 95.81 67.17
+rect nwell 11.3 66.21 96.31 72.795
+via 12.025 68.27
+via 32.315 68.27
+rect metal1 22.055 70.445 22.285 71.445
+via 22.17 71.445
+via 33.115 68.27
+via 53.405 69.07
+rect metal1 43.145 70.445 43.375 72.245
+via 43.26 72.245
+via 54.205 68.27
+via 74.495 69.87
+rect metal1 64.235 70.445 64.465 72.245
+via 64.35 72.245
+via 75.295 68.27
+via 95.585 68.27
+rect metal1 85.325 70.445 85.555 71.445
+via 85.44 71.445
+rect metal2 4.44 68.12 95.745 68.42
+rect metal2 2.04 68.92 53.565 69.22
+rect metal2 7.64 69.72 74.655 70.02
+rect metal2 4.44 71.295 85.6 71.595
+rect metal2 7.64 72.095 64.51 72.395
+rect metal2 4.44 66.86 96.07 67.16
 
 # conversion row 3
-place $unit(conversion) dummy_conversion_6 22.17 101.375
-place $unit(conversion) mco_3 43.26 101.375
-place $unit(conversion) mcd_3 64.35 101.375
-place $unit(conversion) dummy_conversion_7 85.44 101.375
-rect nsd 11.7 96.245 95.91 96.845
-rect nsc 11.8 96.375 95.81 96.715
-rect locali 11.7 96.295 95.91 96.795
-rect mcon 11.8 96.375 95.81 96.715
-rect metal1 11.7 96.245 95.91 96.845
-rect via1 11.8 96.385 95.81 96.705
-rect nwell 11.3 95.745 111.94 104.88
-rect metal1 11.91 97.695 12.14 100.295
-via 12.025 97.695
-rect metal1 32.2 97.695 32.43 100.295
-via 32.315 97.695
-rect metal1 22.055 102.53 22.285 103.53
-via 22.17 103.53
-rect metal1 33 97.695 33.23 100.295
-via 33.115 97.695
-rect metal1 53.29 98.495 53.52 100.295
-via 53.405 98.495
-rect metal1 43.145 102.53 43.375 104.33
-via 43.26 104.33
-rect metal1 54.09 97.695 54.32 100.295
-via 54.205 97.695
-rect metal1 74.38 99.295 74.61 100.295
-via 74.495 99.295
-rect metal1 64.235 102.53 64.465 104.33
-via 64.35 104.33
-rect metal1 75.18 97.695 75.41 100.295
-via 75.295 97.695
-rect metal1 95.47 97.695 95.7 100.295
-via 95.585 97.695
-rect metal1 85.325 102.53 85.555 103.53
-via 85.44 103.53
-rect metal2 4.44 97.545 95.745 97.845
-rect metal2 2.04 98.345 53.565 98.645
-rect metal2 7.64 99.145 74.655 99.445
-rect metal2 4.44 103.38 85.6 103.68
-rect metal2 7.64 104.18 64.51 104.48
-rect metal2 4.44 96.395 96.07 96.695
+place $unit(conversion) dummy_conversion_6 22.17 75.875
+place $unit(conversion) mco_3 43.26 75.875
+place $unit(conversion) mcd_3 64.35 75.875
+place $unit(conversion) dummy_conversion_7 85.44 75.875
+rect nsd 11.7 73.295 95.91 73.895
+rect nsc 11.8 73.425 95.81 73.765
+rect locali 11.7 73.345 95.91 73.845
+rect mcon 11.8 73.425 95.81 73.765
+rect metal1 11.7 73.295 95.91 73.895
+rect via1 11.8 73.435 95.81 73.755
+rect nwell 11.3 72.795 111.94 79.38
+via 12.025 74.855
+via 32.315 74.855
+rect metal1 22.055 77.03 22.285 78.03
+via 22.17 78.03
+via 33.115 74.855
+via 53.405 75.655
+rect metal1 43.145 77.03 43.375 78.83
+via 43.26 78.83
+via 54.205 74.855
+via 74.495 76.455
+rect metal1 64.235 77.03 64.465 78.83
+via 64.35 78.83
+via 75.295 74.855
+via 95.585 74.855
+rect metal1 85.325 77.03 85.555 78.03
+via 85.44 78.03
+rect metal2 4.44 74.705 95.745 75.005
+rect metal2 2.04 75.505 53.565 75.805
+rect metal2 7.64 76.305 74.655 76.605
+rect metal2 4.44 77.88 85.6 78.18
+rect metal2 7.64 78.68 64.51 78.98
+rect metal2 4.44 73.445 96.07 73.745
 
 # bias row 0
-place $unit(bias) dummy_bias_0 16.17 115.11
-place $unit(bias) mb2_0 25.26 115.11
-place $unit(bias) mb1_0 34.35 115.11
-place $unit(bias) mt1_0 43.44 115.11
-place $unit(bias) mb2_1 52.53 115.11
-place $unit(bias) mt2_0 61.62 115.11
-place $unit(bias) mb2_2 70.71 115.11
-place $unit(bias) mt1_1 79.8 115.11
-place $unit(bias) mb1_1 88.89 115.11
-place $unit(bias) mb2_3 97.98 115.11
-place $unit(bias) dummy_bias_1 107.07 115.11
-rect nsd 11.7 105.38 111.54 105.98
-rect nsc 11.8 105.51 111.44 105.85
-rect locali 11.7 105.43 111.54 105.93
-rect mcon 11.8 105.51 111.44 105.85
-rect metal1 11.7 105.38 111.54 105.98
-rect via1 11.8 105.52 111.44 105.84
-rect nwell 11.3 104.88 111.94 119.615
-rect metal1 11.91 106.83 12.14 111.03
-via 12.025 106.83
-rect metal1 20.2 106.83 20.43 111.03
-via 20.315 106.83
-rect metal1 16.055 119.265 16.285 120.265
-via 16.17 120.265
-rect metal1 21 106.83 21.23 111.03
-via 21.115 106.83
-rect metal1 29.29 107.63 29.52 111.03
-via 29.405 107.63
-rect metal1 25.145 119.265 25.375 121.065
-via 25.26 121.065
-rect metal1 30.09 106.83 30.32 111.03
-via 30.205 106.83
-rect metal1 38.38 108.43 38.61 111.03
-via 38.495 108.43
-rect metal1 34.235 119.265 34.465 121.865
-via 34.35 121.865
-rect metal1 39.18 106.83 39.41 111.03
-via 39.295 106.83
-rect metal1 47.47 109.23 47.7 111.03
-via 47.585 109.23
-rect metal1 43.325 119.265 43.555 121.865
-via 43.44 121.865
-rect metal1 48.27 106.83 48.5 111.03
-via 48.385 106.83
-rect metal1 56.56 107.63 56.79 111.03
-via 56.675 107.63
-rect metal1 52.415 119.265 52.645 121.065
-via 52.53 121.065
-rect metal1 57.36 106.83 57.59 111.03
-via 57.475 106.83
-rect metal1 65.65 110.03 65.88 111.03
-via 65.765 110.03
-rect metal1 61.505 119.265 61.735 121.065
-via 61.62 121.065
-rect metal1 66.45 106.83 66.68 111.03
-via 66.565 106.83
-rect metal1 74.74 107.63 74.97 111.03
-via 74.855 107.63
-rect metal1 70.595 119.265 70.825 121.065
-via 70.71 121.065
-rect metal1 75.54 106.83 75.77 111.03
-via 75.655 106.83
-rect metal1 83.83 109.23 84.06 111.03
-via 83.945 109.23
-rect metal1 79.685 119.265 79.915 121.865
-via 79.8 121.865
-rect metal1 84.63 106.83 84.86 111.03
-via 84.745 106.83
-rect metal1 92.92 108.43 93.15 111.03
-via 93.035 108.43
-rect metal1 88.775 119.265 89.005 121.865
-via 88.89 121.865
-rect metal1 93.72 106.83 93.95 111.03
-via 93.835 106.83
-rect metal1 102.01 107.63 102.24 111.03
-via 102.125 107.63
-rect metal1 97.865 119.265 98.095 121.065
-via 97.98 121.065
-rect metal1 102.81 106.83 103.04 111.03
-via 102.925 106.83
-rect metal1 111.1 106.83 111.33 111.03
-via 111.215 106.83
-rect metal1 106.955 119.265 107.185 120.265
-via 107.07 120.265
-rect metal2 4.44 106.68 111.375 106.98
-rect metal2 3.64 107.48 102.285 107.78
-rect metal2 2.84 108.28 93.195 108.58
-rect metal2 8.44 109.08 84.105 109.38
-rect metal2 9.24 109.88 65.925 110.18
-rect metal2 4.44 120.115 107.23 120.415
-rect metal2 3.64 120.915 98.14 121.215
-rect metal2 2.84 121.715 89.05 122.015
-rect metal2 4.44 105.53 111.7 105.83
+place $unit(bias) dummy_bias_0 16.17 85.46
+place $unit(bias) mb2_0 25.26 85.46
+place $unit(bias) mb1_0 34.35 85.46
+place $unit(bias) mt1_0 43.44 85.46
+place $unit(bias) mb2_1 52.53 85.46
+place $unit(bias) mt2_0 61.62 85.46
+place $unit(bias) mb2_2 70.71 85.46
+place $unit(bias) mt1_1 79.8 85.46
+place $unit(bias) mb1_1 88.89 85.46
+place $unit(bias) mb2_3 97.98 85.46
+place $unit(bias) dummy_bias_1 107.07 85.46
+rect nsd 11.7 79.88 111.54 80.48
+rect nsc 11.8 80.01 111.44 80.35
+rect locali 11.7 79.93 111.54 80.43
+rect mcon 11.8 80.01 111.44 80.35
+rect metal1 11.7 79.88 111.54 80.48
+rect via1 11.8 80.02 111.44 80.34
+rect nwell 11.3 79.38 111.94 89.965
+via 12.025 81.44
+via 20.315 81.44
+rect metal1 16.055 89.615 16.285 90.615
+via 16.17 90.615
+via 21.115 81.44
+via 29.405 82.24
+rect metal1 25.145 89.615 25.375 91.415
+via 25.26 91.415
+via 30.205 81.44
+via 38.495 83.04
+rect metal1 34.235 89.615 34.465 92.215
+via 34.35 92.215
+via 39.295 81.44
+via 47.585 83.84
+rect metal1 43.325 89.615 43.555 92.215
+via 43.44 92.215
+via 48.385 81.44
+via 56.675 82.24
+rect metal1 52.415 89.615 52.645 91.415
+via 52.53 91.415
+via 57.475 81.44
+via 65.765 84.64
+rect metal1 61.505 89.615 61.735 91.415
+via 61.62 91.415
+via 66.565 81.44
+via 74.855 82.24
+rect metal1 70.595 89.615 70.825 91.415
+via 70.71 91.415
+via 75.655 81.44
+via 83.945 83.84
+rect metal1 79.685 89.615 79.915 92.215
+via 79.8 92.215
+via 84.745 81.44
+via 93.035 83.04
+rect metal1 88.775 89.615 89.005 92.215
+via 88.89 92.215
+via 93.835 81.44
+via 102.125 82.24
+rect metal1 97.865 89.615 98.095 91.415
+via 97.98 91.415
+via 102.925 81.44
+via 111.215 81.44
+rect metal1 106.955 89.615 107.185 90.615
+via 107.07 90.615
+rect metal2 4.44 81.29 111.375 81.59
+rect metal2 3.64 82.09 102.285 82.39
+rect metal2 2.84 82.89 93.195 83.19
+rect metal2 8.44 83.69 84.105 83.99
+rect metal2 9.24 84.49 65.925 84.79
+rect metal2 4.44 90.465 107.23 90.765
+rect metal2 3.64 91.265 98.14 91.565
+rect metal2 2.84 92.065 89.05 92.365
+rect metal2 4.44 80.03 111.7 80.33
 
 # replica row 0
-place $unit(pair) dummy_replica_0 14.17 131.045
-place $unit(pair) mr1_0 19.26 131.045
-place $unit(pair) mr2_0 24.35 131.045
-place $unit(pair) mr2_1 29.44 131.045
-place $unit(pair) mr1_1 34.53 131.045
-place $unit(pair) dummy_replica_1 39.62 131.045
-rect nsd 11.7 122.915 42.09 123.515
-rect nsc 11.8 123.045 41.99 123.385
-rect locali 11.7 122.965 42.09 123.465
-rect mcon 11.8 123.045 41.99 123.385
-rect metal1 11.7 122.915 42.09 123.515
-rect via1 11.8 123.055 41.99 123.375
-rect nwell 11.3 122.415 42.49 135.55
-rect metal1 11.91 124.365 12.14 126.965
-via 12.025 124.365
-rect metal1 16.2 124.365 16.43 126.965
-via 16.315 124.365
-rect metal1 14.055 135.2 14.285 136.2
-via 14.17 136.2
-rect metal1 17 124.365 17.23 126.965
-via 17.115 124.365
-rect metal1 21.29 125.165 21.52 126.965
-via 21.405 125.165
-rect metal1 19.145 135.2 19.375 137
-via 19.26 137
-rect metal1 22.09 124.365 22.32 126.965
-via 22.205 124.365
-rect metal1 26.38 125.965 26.61 126.965
-via 26.495 125.965
-rect metal1 24.235 135.2 24.465 137.8
-via 24.35 137.8
-rect metal1 27.18 124.365 27.41 126.965
-via 27.295 124.365
-rect metal1 31.47 125.965 31.7 126.965
-via 31.585 125.965
-rect metal1 29.325 135.2 29.555 137.8
-via 29.44 137.8
-rect metal1 32.27 124.365 32.5 126.965
-via 32.385 124.365
-rect metal1 36.56 125.165 36.79 126.965
-via 36.675 125.165
-rect metal1 34.415 135.2 34.645 137
-via 34.53 137
-rect metal1 37.36 124.365 37.59 126.965
-via 37.475 124.365
-rect metal1 41.65 124.365 41.88 126.965
-via 41.765 124.365
-rect metal1 39.505 135.2 39.735 136.2
-via 39.62 136.2
-rect metal2 9.24 124.215 41.925 124.515
-rect metal2 6.04 125.015 36.835 125.315
-rect metal2 6.84 125.815 31.745 126.115
-rect metal2 9.24 136.05 39.78 136.35
-rect metal2 1.24 136.85 34.69 137.15
-rect metal2 0.44 137.65 29.6 137.95
-rect metal2 9.24 123.065 42.25 123.365
+place $unit(pair) dummy_replica_0 14.17 98.845
+place $unit(pair) mr1_0 19.26 98.845
+place $unit(pair) mr2_0 24.35 98.845
+place $unit(pair) mr2_1 29.44 98.845
+place $unit(pair) mr1_1 34.53 98.845
+place $unit(pair) dummy_replica_1 39.62 98.845
+rect nsd 11.7 93.265 42.09 93.865
+rect nsc 11.8 93.395 41.99 93.735
+rect locali 11.7 93.315 42.09 93.815
+rect mcon 11.8 93.395 41.99 93.735
+rect metal1 11.7 93.265 42.09 93.865
+rect via1 11.8 93.405 41.99 93.725
+rect nwell 11.3 92.765 42.49 103.35
+via 12.025 94.825
+via 16.315 94.825
+rect metal1 14.055 103 14.285 104
+via 14.17 104
+via 17.115 94.825
+via 21.405 95.625
+rect metal1 19.145 103 19.375 104.8
+via 19.26 104.8
+via 22.205 94.825
+via 26.495 96.425
+rect metal1 24.235 103 24.465 105.6
+via 24.35 105.6
+via 27.295 94.825
+via 31.585 96.425
+rect metal1 29.325 103 29.555 105.6
+via 29.44 105.6
+via 32.385 94.825
+via 36.675 95.625
+rect metal1 34.415 103 34.645 104.8
+via 34.53 104.8
+via 37.475 94.825
+via 41.765 94.825
+rect metal1 39.505 103 39.735 104
+via 39.62 104
+rect metal2 9.24 94.675 41.925 94.975
+rect metal2 6.04 95.475 36.835 95.775
+rect metal2 6.84 96.275 31.745 96.575
+rect metal2 9.24 103.85 39.78 104.15
+rect metal2 1.24 104.65 34.69 104.95
+rect metal2 0.44 105.45 29.6 105.75
+rect metal2 9.24 93.415 42.25 93.715
 
 # pair row 0
-place $unit(pair) dummy_pair_0 14.17 145.38
-place $unit(pair) dummy_pair_1 19.26 145.38
-place $unit(pair) dummy_pair_2 24.35 145.38
-place $unit(pair) dummy_pair_3 29.44 145.38
-place $unit(pair) dummy_pair_4 34.53 145.38
-place $unit(pair) dummy_pair_5 39.62 145.38
-place $unit(pair) dummy_pair_6 44.71 145.38
-place $unit(pair) dummy_pair_7 49.8 145.38
-place $unit(pair) dummy_pair_8 54.89 145.38
-place $unit(pair) dummy_pair_9 59.98 145.38
-rect nsd 11.7 138.85 62.45 139.45
-rect nsc 11.8 138.98 62.35 139.32
-rect locali 11.7 138.9 62.45 139.4
-rect mcon 11.8 138.98 62.35 139.32
-rect metal1 11.7 138.85 62.45 139.45
-rect via1 11.8 138.99 62.35 139.31
-rect nwell 11.3 138.35 62.85 151.085
-rect metal1 11.91 140.3 12.14 141.3
-via 12.025 140.3
-rect metal1 16.2 140.3 16.43 141.3
-via 16.315 140.3
-rect metal1 14.055 149.535 14.285 150.535
-via 14.17 150.535
-rect metal1 17 140.3 17.23 141.3
-via 17.115 140.3
-rect metal1 21.29 140.3 21.52 141.3
-via 21.405 140.3
-rect metal1 19.145 149.535 19.375 150.535
-via 19.26 150.535
-rect metal1 22.09 140.3 22.32 141.3
-via 22.205 140.3
-rect metal1 26.38 140.3 26.61 141.3
-via 26.495 140.3
-rect metal1 24.235 149.535 24.465 150.535
-via 24.35 150.535
-rect metal1 27.18 140.3 27.41 141.3
-via 27.295 140.3
-rect metal1 31.47 140.3 31.7 141.3
-via 31.585 140.3
-rect metal1 29.325 149.535 29.555 150.535
-via 29.44 150.535
-rect metal1 32.27 140.3 32.5 141.3
-via 32.385 140.3
-rect metal1 36.56 140.3 36.79 141.3
-via 36.675 140.3
-rect metal1 34.415 149.535 34.645 150.535
-via 34.53 150.535
-rect metal1 37.36 140.3 37.59 141.3
-via 37.475 140.3
-rect metal1 41.65 140.3 41.88 141.3
-via 41.765 140.3
-rect metal1 39.505 149.535 39.735 150.535
-via 39.62 150.535
-rect metal1 42.45 140.3 42.68 141.3
-via 42.565 140.3
-rect metal1 46.74 140.3 46.97 141.3
-via 46.855 140.3
-rect metal1 44.595 149.535 44.825 150.535
-via 44.71 150.535
-rect metal1 47.54 140.3 47.77 141.3
-via 47.655 140.3
-rect metal1 51.83 140.3 52.06 141.3
-via 51.945 140.3
-rect metal1 49.685 149.535 49.915 150.535
-via 49.8 150.535
-rect metal1 52.63 140.3 52.86 141.3
-via 52.745 140.3
-rect metal1 56.92 140.3 57.15 141.3
-via 57.035 140.3
-rect metal1 54.775 149.535 55.005 150.535
-via 54.89 150.535
-rect metal1 57.72 140.3 57.95 141.3
-via 57.835 140.3
-rect metal1 62.01 140.3 62.24 141.3
-via 62.125 140.3
-rect metal1 59.865 149.535 60.095 150.535
-via 59.98 150.535
-rect metal2 8.44 140.15 62.285 140.45
-rect metal2 8.44 150.385 60.14 150.685
-rect metal2 8.44 139 62.61 139.3
+place $unit(pair) dummy_pair_0 14.17 112.23
+place $unit(pair) dummy_pair_1 19.26 112.23
+place $unit(pair) dummy_pair_2 24.35 112.23
+place $unit(pair) dummy_pair_3 29.44 112.23
+place $unit(pair) dummy_pair_4 34.53 112.23
+place $unit(pair) dummy_pair_5 39.62 112.23
+place $unit(pair) dummy_pair_6 44.71 112.23
+place $unit(pair) dummy_pair_7 49.8 112.23
+place $unit(pair) dummy_pair_8 54.89 112.23
+place $unit(pair) dummy_pair_9 59.98 112.23
+rect nsd 11.7 106.65 62.45 107.25
+rect nsc 11.8 106.78 62.35 107.12
+rect locali 11.7 106.7 62.45 107.2
+rect mcon 11.8 106.78 62.35 107.12
+rect metal1 11.7 106.65 62.45 107.25
+rect via1 11.8 106.79 62.35 107.11
+rect nwell 11.3 106.15 62.85 117.935
+via 12.025 108.21
+via 16.315 108.21
+rect metal1 14.055 116.385 14.285 117.385
+via 14.17 117.385
+via 17.115 108.21
+via 21.405 108.21
+rect metal1 19.145 116.385 19.375 117.385
+via 19.26 117.385
+via 22.205 108.21
+via 26.495 108.21
+rect metal1 24.235 116.385 24.465 117.385
+via 24.35 117.385
+via 27.295 108.21
+via 31.585 108.21
+rect metal1 29.325 116.385 29.555 117.385
+via 29.44 117.385
+via 32.385 108.21
+via 36.675 108.21
+rect metal1 34.415 116.385 34.645 117.385
+via 34.53 117.385
+via 37.475 108.21
+via 41.765 108.21
+rect metal1 39.505 116.385 39.735 117.385
+via 39.62 117.385
+via 42.565 108.21
+via 46.855 108.21
+rect metal1 44.595 116.385 44.825 117.385
+via 44.71 117.385
+via 47.655 108.21
+via 51.945 108.21
+rect metal1 49.685 116.385 49.915 117.385
+via 49.8 117.385
+via 52.745 108.21
+via 57.035 108.21
+rect metal1 54.775 116.385 55.005 117.385
+via 54.89 117.385
+via 57.835 108.21
+via 62.125 108.21
+rect metal1 59.865 116.385 60.095 117.385
+via 59.98 117.385
+rect metal2 8.44 108.06 62.285 108.36
+rect metal2 8.44 117.235 60.14 117.535
+rect metal2 8.44 106.8 62.61 107.1
 
 # pair row 1
-place $unit(pair) dummy_pair_10 14.17 159.715
-place $unit(pair) mp1_0 19.26 159.715
-place $unit(pair) mp2_0 24.35 159.715
-place $unit(pair) mp1_1 29.44 159.715
-place $unit(pair) mp2_1 34.53 159.715
-place $unit(pair) mp1_2 39.62 159.715
-place $unit(pair) mp2_2 44.71 159.715
-place $unit(pair) mp1_3 49.8 159.715
-place $unit(pair) mp2_3 54.89 159.715
-place $unit(pair) dummy_pair_11 59.98 159.715
-rect nsd 11.7 151.585 62.45 152.185
-rect nsc 11.8 151.715 62.35 152.055
-rect locali 11.7 151.635 62.45 152.135
-rect mcon 11.8 151.715 62.35 152.055
-rect metal1 11.7 151.585 62.45 152.185
-rect via1 11.8 151.725 62.35 152.045
-rect nwell 11.3 151.085 62.85 167.02
-rect metal1 11.91 153.035 12.14 155.635
-via 12.025 153.035
-rect metal1 16.2 153.035 16.43 155.635
-via 16.315 153.035
-rect metal1 14.055 163.87 14.285 164.87
-via 14.17 164.87
-rect metal1 17 153.035 17.23 155.635
-via 17.115 153.035
-rect metal1 21.29 153.835 21.52 155.635
-via 21.405 153.835
-rect metal1 19.145 163.87 19.375 165.67
-via 19.26 165.67
-rect metal1 22.09 153.035 22.32 155.635
-via 22.205 153.035
-rect metal1 26.38 154.635 26.61 155.635
-via 26.495 154.635
-rect metal1 24.235 163.87 24.465 166.47
-via 24.35 166.47
-rect metal1 27.18 153.035 27.41 155.635
-via 27.295 153.035
-rect metal1 31.47 153.835 31.7 155.635
-via 31.585 153.835
-rect metal1 29.325 163.87 29.555 165.67
-via 29.44 165.67
-rect metal1 32.27 153.035 32.5 155.635
-via 32.385 153.035
-rect metal1 36.56 154.635 36.79 155.635
-via 36.675 154.635
-rect metal1 34.415 163.87 34.645 166.47
-via 34.53 166.47
-rect metal1 37.36 153.035 37.59 155.635
-via 37.475 153.035
-rect metal1 41.65 153.835 41.88 155.635
-via 41.765 153.835
-rect metal1 39.505 163.87 39.735 165.67
-via 39.62 165.67
-rect metal1 42.45 153.035 42.68 155.635
-via 42.565 153.035
-rect metal1 46.74 154.635 46.97 155.635
-via 46.855 154.635
-rect metal1 44.595 163.87 44.825 166.47
-via 44.71 166.47
-rect metal1 47.54 153.035 47.77 155.635
-via 47.655 153.035
-rect metal1 51.83 153.835 52.06 155.635
-via 51.945 153.835
-rect metal1 49.685 163.87 49.915 165.67
-via 49.8 165.67
-rect metal1 52.63 153.035 52.86 155.635
-via 52.745 153.035
-rect metal1 56.92 154.635 57.15 155.635
-via 57.035 154.635
-rect metal1 54.775 163.87 55.005 166.47
-via 54.89 166.47
-rect metal1 57.72 153.035 57.95 155.635
-via 57.835 153.035
-rect metal1 62.01 153.035 62.24 155.635
-via 62.125 153.035
-rect metal1 59.865 163.87 60.095 164.87
-via 59.98 164.87
-rect metal2 8.44 152.885 62.285 153.185
-rect metal2 6.04 153.685 52.105 153.985
-rect metal2 6.84 154.485 57.195 154.785
-rect metal2 8.44 164.72 60.14 165.02
-rect metal2 0.44 165.52 49.96 165.82
-rect metal2 1.24 166.32 55.05 166.62
-rect metal2 8.44 151.735 62.61 152.035
+place $unit(pair) dummy_pair_10 14.17 124.015
+place $unit(pair) mp1_0 19.26 124.015
+place $unit(pair) mp2_0 24.35 124.015
+place $unit(pair) mp1_1 29.44 124.015
+place $unit(pair) mp2_1 34.53 124.015
+place $unit(pair) mp1_2 39.62 124.015
+place $unit(pair) mp2_2 44.71 124.015
+place $unit(pair) mp1_3 49.8 124.015
+place $unit(pair) mp2_3 54.89 124.015
+place $unit(pair) dummy_pair_11 59.98 124.015
+rect nsd 11.7 118.435 62.45 119.035
+rect nsc 11.8 118.565 62.35 118.905
+rect locali 11.7 118.485 62.45 118.985
+rect mcon 11.8 118.565 62.35 118.905
+rect metal1 11.7 118.435 62.45 119.035
+rect via1 11.8 118.575 62.35 118.895
+rect nwell 11.3 117.935 62.85 131.32
+via 12.025 119.995
+via 16.315 119.995
+rect metal1 14.055 128.17 14.285 129.17
+via 14.17 129.17
+via 17.115 119.995
+via 21.405 120.795
+rect metal1 19.145 128.17 19.375 129.97
+via 19.26 129.97
+via 22.205 119.995
+via 26.495 121.595
+rect metal1 24.235 128.17 24.465 130.77
+via 24.35 130.77
+via 27.295 119.995
+via 31.585 120.795
+rect metal1 29.325 128.17 29.555 129.97
+via 29.44 129.97
+via 32.385 119.995
+via 36.675 121.595
+rect metal1 34.415 128.17 34.645 130.77
+via 34.53 130.77
+via 37.475 119.995
+via 41.765 120.795
+rect metal1 39.505 128.17 39.735 129.97
+via 39.62 129.97
+via 42.565 119.995
+via 46.855 121.595
+rect metal1 44.595 128.17 44.825 130.77
+via 44.71 130.77
+via 47.655 119.995
+via 51.945 120.795
+rect metal1 49.685 128.17 49.915 129.97
+via 49.8 129.97
+via 52.745 119.995
+via 57.035 121.595
+rect metal1 54.775 128.17 55.005 130.77
+via 54.89 130.77
+via 57.835 119.995
+via 62.125 119.995
+rect metal1 59.865 128.17 60.095 129.17
+via 59.98 129.17
+rect metal2 8.44 119.845 62.285 120.145
+rect metal2 6.04 120.645 52.105 120.945
+rect metal2 6.84 121.445 57.195 121.745
+rect metal2 8.44 129.02 60.14 129.32
+rect metal2 0.44 129.82 49.96 130.12
+rect metal2 1.24 130.62 55.05 130.92
+rect metal2 8.44 118.585 62.61 118.885
 
 # pair row 2
-place $unit(pair) dummy_pair_12 14.17 175.65
-place $unit(pair) mp2_4 19.26 175.65
-place $unit(pair) mp1_4 24.35 175.65
-place $unit(pair) mp2_5 29.44 175.65
-place $unit(pair) mp1_5 34.53 175.65
-place $unit(pair) mp2_6 39.62 175.65
-place $unit(pair) mp1_6 44.71 175.65
-place $unit(pair) mp2_7 49.8 175.65
-place $unit(pair) mp1_7 54.89 175.65
-place $unit(pair) dummy_pair_13 59.98 175.65
-rect nsd 11.7 167.52 62.45 168.12
-rect nsc 11.8 167.65 62.35 167.99
-rect locali 11.7 167.57 62.45 168.07
-rect mcon 11.8 167.65 62.35 167.99
-rect metal1 11.7 167.52 62.45 168.12
-rect via1 11.8 167.66 62.35 167.98
-rect nwell 11.3 167.02 62.85 182.955
-rect metal1 11.91 168.97 12.14 171.57
-via 12.025 168.97
-rect metal1 16.2 168.97 16.43 171.57
-via 16.315 168.97
-rect metal1 14.055 179.805 14.285 180.805
-via 14.17 180.805
-rect metal1 17 168.97 17.23 171.57
-via 17.115 168.97
-rect metal1 21.29 169.77 21.52 171.57
-via 21.405 169.77
-rect metal1 19.145 179.805 19.375 181.605
-via 19.26 181.605
-rect metal1 22.09 168.97 22.32 171.57
-via 22.205 168.97
-rect metal1 26.38 170.57 26.61 171.57
-via 26.495 170.57
-rect metal1 24.235 179.805 24.465 182.405
-via 24.35 182.405
-rect metal1 27.18 168.97 27.41 171.57
-via 27.295 168.97
-rect metal1 31.47 169.77 31.7 171.57
-via 31.585 169.77
-rect metal1 29.325 179.805 29.555 181.605
-via 29.44 181.605
-rect metal1 32.27 168.97 32.5 171.57
-via 32.385 168.97
-rect metal1 36.56 170.57 36.79 171.57
-via 36.675 170.57
-rect metal1 34.415 179.805 34.645 182.405
-via 34.53 182.405
-rect metal1 37.36 168.97 37.59 171.57
-via 37.475 168.97
-rect metal1 41.65 169.77 41.88 171.57
-via 41.765 169.77
-rect metal1 39.505 179.805 39.735 181.605
-via 39.62 181.605
-rect metal1 42.45 168.97 42.68 171.57
-via 42.565 168.97
-rect metal1 46.74 170.57 46.97 171.57
-via 46.855 170.57
-rect metal1 44.595 179.805 44.825 182.405
-via 44.71 182.405
-rect metal1 47.54 168.97 47.77 171.57
-via 47.655 168.97
-rect metal1 51.83 169.77 52.06 171.57
-via 51.945 169.77
-rect metal1 49.685 179.805 49.915 181.605
-via 49.8 181.605
-rect metal1 52.63 168.97 52.86 171.57
-via 52.745 168.97
-rect metal1 56.92 170.57 57.15 171.57
-via 57.035 170.57
-rect metal1 54.775 179.805 55.005 182.405
-via 54.89 182.405
-rect metal1 57.72 168.97 57.95 171.57
-via 57.835 168.97
-rect metal1 62.01 168.97 62.24 171.57
-via 62.125 168.97
-rect metal1 59.865 179.805 60.095 180.805
-via 59.98 180.805
-rect metal2 8.44 168.82 62.285 169.12
-rect metal2 6.84 169.62 52.105 169.92
-rect metal2 6.04 170.42 57.195 170.72
-rect metal2 8.44 180.655 60.14 180.955
-rect metal2 1.24 181.455 49.96 181.755
-rect metal2 0.44 182.255 55.05 182.555
-rect metal2 8.44 167.67 62.61 167.97
+place $unit(pair) dummy_pair_12 14.17 137.4
+place $unit(pair) mp2_4 19.26 137.4
+place $unit(pair) mp1_4 24.35 137.4
+place $unit(pair) mp2_5 29.44 137.4
+place $unit(pair) mp1_5 34.53 137.4
+place $unit(pair) mp2_6 39.62 137.4
+place $unit(pair) mp1_6 44.71 137.4
+place $unit(pair) mp2_7 49.8 137.4
+place $unit(pair) mp1_7 54.89 137.4
+place $unit(pair) dummy_pair_13 59.98 137.4
+rect nsd 11.7 131.82 62.45 132.42
+rect nsc 11.8 131.95 62.35 132.29
+rect locali 11.7 131.87 62.45 132.37
+rect mcon 11.8 131.95 62.35 132.29
+rect metal1 11.7 131.82 62.45 132.42
+rect via1 11.8 131.96 62.35 132.28
+rect nwell 11.3 131.32 62.85 144.705
+via 12.025 133.38
+via 16.315 133.38
+rect metal1 14.055 141.555 14.285 142.555
+via 14.17 142.555
+via 17.115 133.38
+via 21.405 134.18
+rect metal1 19.145 141.555 19.375 143.355
+via 19.26 143.355
+via 22.205 133.38
+via 26.495 134.98
+rect metal1 24.235 141.555 24.465 144.155
+via 24.35 144.155
+via 27.295 133.38
+via 31.585 134.18
+rect metal1 29.325 141.555 29.555 143.355
+via 29.44 143.355
+via 32.385 133.38
+via 36.675 134.98
+rect metal1 34.415 141.555 34.645 144.155
+via 34.53 144.155
+via 37.475 133.38
+via 41.765 134.18
+rect metal1 39.505 141.555 39.735 143.355
+via 39.62 143.355
+via 42.565 133.38
+via 46.855 134.98
+rect metal1 44.595 141.555 44.825 144.155
+via 44.71 144.155
+via 47.655 133.38
+via 51.945 134.18
+rect metal1 49.685 141.555 49.915 143.355
+via 49.8 143.355
+via 52.745 133.38
+via 57.035 134.98
+rect metal1 54.775 141.555 55.005 144.155
+via 54.89 144.155
+via 57.835 133.38
+via 62.125 133.38
+rect metal1 59.865 141.555 60.095 142.555
+via 59.98 142.555
+rect metal2 8.44 133.23 62.285 133.53
+rect metal2 6.84 134.03 52.105 134.33
+rect metal2 6.04 134.83 57.195 135.13
+rect metal2 8.44 142.405 60.14 142.705
+rect metal2 1.24 143.205 49.96 143.505
+rect metal2 0.44 144.005 55.05 144.305
+rect metal2 8.44 131.97 62.61 132.27
 
 # pair row 3
-place $unit(pair) dummy_pair_14 14.17 189.985
-place $unit(pair) dummy_pair_15 19.26 189.985
-place $unit(pair) dummy_pair_16 24.35 189.985
-place $unit(pair) dummy_pair_17 29.44 189.985
-place $unit(pair) dummy_pair_18 34.53 189.985
-place $unit(pair) dummy_pair_19 39.62 189.985
-place $unit(pair) dummy_pair_20 44.71 189.985
-place $unit(pair) dummy_pair_21 49.8 189.985
-place $unit(pair) dummy_pair_22 54.89 189.985
-place $unit(pair) dummy_pair_23 59.98 189.985
-rect nsd 11.7 183.455 62.45 184.055
-rect nsc 11.8 183.585 62.35 183.925
-rect locali 11.7 183.505 62.45 184.005
-rect mcon 11.8 183.585 62.35 183.925
-rect metal1 11.7 183.455 62.45 184.055
-rect via1 11.8 183.595 62.35 183.915
-rect nwell 11.3 182.955 62.85 194.49
-rect metal1 11.91 184.905 12.14 185.905
-via 12.025 184.905
-rect metal1 16.2 184.905 16.43 185.905
-via 16.315 184.905
-rect metal1 14.055 194.14 14.285 195.14
-via 14.17 195.14
-rect metal1 17 184.905 17.23 185.905
-via 17.115 184.905
-rect metal1 21.29 184.905 21.52 185.905
-via 21.405 184.905
-rect metal1 19.145 194.14 19.375 195.14
-via 19.26 195.14
-rect metal1 22.09 184.905 22.32 185.905
-via 22.205 184.905
-rect metal1 26.38 184.905 26.61 185.905
-via 26.495 184.905
-rect metal1 24.235 194.14 24.465 195.14
-via 24.35 195.14
-rect metal1 27.18 184.905 27.41 185.905
-via 27.295 184.905
-rect metal1 31.47 184.905 31.7 185.905
-via 31.585 184.905
-rect metal1 29.325 194.14 29.555 195.14
-via 29.44 195.14
-rect metal1 32.27 184.905 32.5 185.905
-via 32.385 184.905
-rect metal1 36.56 184.905 36.79 185.905
-via 36.675 184.905
-rect metal1 34.415 194.14 34.645 195.14
-via 34.53 195.14
-rect metal1 37.36 184.905 37.59 185.905
-via 37.475 184.905
-rect metal1 41.65 184.905 41.88 185.905
-via 41.765 184.905
-rect metal1 39.505 194.14 39.735 195.14
-via 39.62 195.14
-rect metal1 42.45 184.905 42.68 185.905
-via 42.565 184.905
-rect metal1 46.74 184.905 46.97 185.905
-via 46.855 184.905
-rect metal1 44.595 194.14 44.825 195.14
-via 44.71 195.14
-rect metal1 47.54 184.905 47.77 185.905
-via 47.655 184.905
-rect metal1 51.83 184.905 52.06 185.905
-via 51.945 184.905
-rect metal1 49.685 194.14 49.915 195.14
-via 49.8 195.14
-rect metal1 52.63 184.905 52.86 185.905
-via 52.745 184.905
-rect metal1 56.92 184.905 57.15 185.905
-via 57.035 184.905
-rect metal1 54.775 194.14 55.005 195.14
-via 54.89 195.14
-rect metal1 57.72 184.905 57.95 185.905
-via 57.835 184.905
-rect metal1 62.01 184.905 62.24 185.905
-via 62.125 184.905
-rect metal1 59.865 194.14 60.095 195.14
-via 59.98 195.14
-rect metal2 8.44 184.755 62.285 185.055
-rect metal2 8.44 194.99 60.14 195.29
-rect metal2 8.44 183.605 62.61 183.905
+place $unit(pair) dummy_pair_14 14.17 150.785
+place $unit(pair) dummy_pair_15 19.26 150.785
+place $unit(pair) dummy_pair_16 24.35 150.785
+place $unit(pair) dummy_pair_17 29.44 150.785
+place $unit(pair) dummy_pair_18 34.53 150.785
+place $unit(pair) dummy_pair_19 39.62 150.785
+place $unit(pair) dummy_pair_20 44.71 150.785
+place $unit(pair) dummy_pair_21 49.8 150.785
+place $unit(pair) dummy_pair_22 54.89 150.785
+place $unit(pair) dummy_pair_23 59.98 150.785
+rect nsd 11.7 145.205 62.45 145.805
+rect nsc 11.8 145.335 62.35 145.675
+rect locali 11.7 145.255 62.45 145.755
+rect mcon 11.8 145.335 62.35 145.675
+rect metal1 11.7 145.205 62.45 145.805
+rect via1 11.8 145.345 62.35 145.665
+rect nwell 11.3 144.705 62.85 155.29
+via 12.025 146.765
+via 16.315 146.765
+rect metal1 14.055 154.94 14.285 155.94
+via 14.17 155.94
+via 17.115 146.765
+via 21.405 146.765
+rect metal1 19.145 154.94 19.375 155.94
+via 19.26 155.94
+via 22.205 146.765
+via 26.495 146.765
+rect metal1 24.235 154.94 24.465 155.94
+via 24.35 155.94
+via 27.295 146.765
+via 31.585 146.765
+rect metal1 29.325 154.94 29.555 155.94
+via 29.44 155.94
+via 32.385 146.765
+via 36.675 146.765
+rect metal1 34.415 154.94 34.645 155.94
+via 34.53 155.94
+via 37.475 146.765
+via 41.765 146.765
+rect metal1 39.505 154.94 39.735 155.94
+via 39.62 155.94
+via 42.565 146.765
+via 46.855 146.765
+rect metal1 44.595 154.94 44.825 155.94
+via 44.71 155.94
+via 47.655 146.765
+via 51.945 146.765
+rect metal1 49.685 154.94 49.915 155.94
+via 49.8 155.94
+via 52.745 146.765
+via 57.035 146.765
+rect metal1 54.775 154.94 55.005 155.94
+via 54.89 155.94
+via 57.835 146.765
+via 62.125 146.765
+rect metal1 59.865 154.94 60.095 155.94
+via 59.98 155.94
+rect metal2 8.44 146.615 62.285 146.915
+rect metal2 8.44 155.79 60.14 156.09
+rect metal2 8.44 145.355 62.61 145.655
 
 # trunks
-rect metal1 0.44 137.64 0.76 182.565
-via 0.6 137.8
-via 0.6 165.67
-via 0.6 182.405
-rect metal1 1.24 136.84 1.56 181.765
-via 1.4 137
-via 1.4 166.47
-via 1.4 181.605
-rect metal1 2.04 13.08 2.36 98.655
-via 2.2 13.24
-via 2.2 50.51
-via 2.2 71.89
-via 2.2 81.025
-via 2.2 89.36
-via 2.2 98.495
-rect metal1 2.84 108.27 3.16 122.025
-via 3 108.43
-via 3 121.865
-rect metal1 3.64 107.47 3.96 121.225
-via 3.8 107.63
-via 3.8 121.065
-rect metal1 4.44 68.98 4.76 120.425
-via 4.6 70.29
-via 4.6 76.125
-via 4.6 69.14
-via 4.6 79.425
-via 4.6 85.26
-via 4.6 78.275
-via 4.6 88.56
-via 4.6 94.395
-via 4.6 87.41
-via 4.6 97.695
-via 4.6 103.53
-via 4.6 96.545
-via 4.6 106.83
-via 4.6 120.265
-via 4.6 105.68
-rect metal1 5.24 0.84 5.56 67.95
-via 5.4 2.15
-via 5.4 8.34
+rect metal1 0.44 105.44 0.76 144.315
+via 0.6 105.6
+via 0.6 129.97
+via 0.6 144.155
+rect metal1 1.24 104.64 1.56 143.515
+via 1.4 104.8
+via 1.4 130.77
+via 1.4 143.355
+rect metal1 2.04 12.24 2.36 75.815
+via 2.2 12.4
+via 2.2 39.62
+via 2.2 56.7
+via 2.2 63.285
+via 2.2 69.07
+via 2.2 75.655
+rect metal1 2.84 82.88 3.16 92.375
+via 3 83.04
+via 3 92.215
+rect metal1 3.64 82.08 3.96 91.575
+via 3.8 82.24
+via 3.8 91.415
+rect metal1 4.44 53.68 4.76 90.775
+via 4.6 55.1
+via 4.6 58.275
+via 4.6 53.84
+via 4.6 61.685
+via 4.6 64.86
+via 4.6 60.425
+via 4.6 68.27
+via 4.6 71.445
+via 4.6 67.01
+via 4.6 74.855
+via 4.6 78.03
+via 4.6 73.595
+via 4.6 81.44
+via 4.6 90.615
+via 4.6 80.18
+rect metal1 5.24 0.84 5.56 52.65
+via 5.4 2.26
+via 5.4 7.39
 via 5.4 1
-via 5.4 10.84
-via 5.4 19.43
-via 5.4 9.69
-via 5.4 23.53
-via 5.4 32.12
-via 5.4 22.38
-via 5.4 36.22
-via 5.4 44.81
-via 5.4 35.07
-via 5.4 48.91
-via 5.4 57.5
-via 5.4 47.76
-via 5.4 61.6
-via 5.4 67.79
-via 5.4 60.45
-rect metal1 6.04 11.48 6.36 170.73
-via 6.2 11.64
-via 6.2 20.23
-via 6.2 25.93
-via 6.2 33.72
-via 6.2 37.82
-via 6.2 46.41
-via 6.2 49.71
-via 6.2 58.3
-via 6.2 125.165
-via 6.2 153.835
-via 6.2 170.57
-rect metal1 6.84 12.28 7.16 169.93
-via 7 12.44
-via 7 21.03
-via 7 24.33
-via 7 32.92
-via 7 37.02
-via 7 45.61
-via 7 51.31
-via 7 59.1
-via 7 125.965
-via 7 154.635
-via 7 169.77
-rect metal1 7.64 24.97 7.96 104.49
-via 7.8 25.13
-via 7.8 38.62
-via 7.8 71.09
-via 7.8 76.925
-via 7.8 80.225
-via 7.8 86.06
-via 7.8 90.16
-via 7.8 95.195
-via 7.8 99.295
-via 7.8 104.33
-rect metal1 8.44 109.07 8.76 195.3
-via 8.6 109.23
-via 8.6 140.3
-via 8.6 150.535
-via 8.6 139.15
-via 8.6 153.035
-via 8.6 164.87
-via 8.6 151.885
-via 8.6 168.97
-via 8.6 180.805
-via 8.6 167.82
-via 8.6 184.905
-via 8.6 195.14
-via 8.6 183.755
-rect metal1 9.24 109.87 9.56 136.36
-via 9.4 110.03
-via 9.4 124.365
-via 9.4 136.2
-via 9.4 123.215
+via 5.4 10
+via 5.4 15.13
+via 5.4 8.74
+via 5.4 19.34
+via 5.4 24.47
+via 5.4 18.08
+via 5.4 28.68
+via 5.4 33.81
+via 5.4 27.42
+via 5.4 38.02
+via 5.4 43.15
+via 5.4 36.76
+via 5.4 47.36
+via 5.4 52.49
+via 5.4 46.1
+rect metal1 6.04 10.64 6.36 135.14
+via 6.2 10.8
+via 6.2 15.93
+via 6.2 21.74
+via 6.2 26.07
+via 6.2 30.28
+via 6.2 35.41
+via 6.2 38.82
+via 6.2 43.95
+via 6.2 95.625
+via 6.2 120.795
+via 6.2 134.98
+rect metal1 6.84 11.44 7.16 134.34
+via 7 11.6
+via 7 16.73
+via 7 20.14
+via 7 25.27
+via 7 29.48
+via 7 34.61
+via 7 40.42
+via 7 44.75
+via 7 96.425
+via 7 121.595
+via 7 134.18
+rect metal1 7.64 20.78 7.96 78.99
+via 7.8 20.94
+via 7.8 31.08
+via 7.8 55.9
+via 7.8 59.075
+via 7.8 62.485
+via 7.8 65.66
+via 7.8 69.87
+via 7.8 72.245
+via 7.8 76.455
+via 7.8 78.83
+rect metal1 8.44 83.68 8.76 156.1
+via 8.6 83.84
+via 8.6 108.21
+via 8.6 117.385
+via 8.6 106.95
+via 8.6 119.995
+via 8.6 129.17
+via 8.6 118.735
+via 8.6 133.38
+via 8.6 142.555
+via 8.6 132.12
+via 8.6 146.765
+via 8.6 155.94
+via 8.6 145.505
+rect metal1 9.24 84.48 9.56 104.16
+via 9.4 84.64
+via 9.4 94.825
+via 9.4 104
+via 9.4 93.565
 
 # ports
-port_label inp 1 0.5 160.005 0.7 160.205
-port_label inn 2 1.3 159.2 1.5 159.4
-port_label out 3 2.1 55.77 2.3 55.97
-port_label ib1 4 2.9 115.05 3.1 115.25
-port_label ib2 5 3.7 114.25 3.9 114.45
-port_label vdd 6 4.5 94.6 4.7 94.8
-port_label vss 7 5.3 34.295 5.5 34.495
+port_label inp 1 0.5 124.78 0.7 124.98
+port_label inn 2 1.3 123.975 1.5 124.175
+port_label out 3 2.1 43.93 2.3 44.13
+port_label ib1 4 2.9 87.53 3.1 87.73
+port_label ib2 5 3.7 86.73 3.9 86.93
+port_label vdd 6 4.5 72.125 4.7 72.325
+port_label vss 7 5.3 26.645 5.5 26.845
 
 gds write ulgm_ota.gds
 quit -noprompt

@@ -75,10 +75,9 @@ def script(plan, gds_path, command):
         terminals = row.shape.terminals()
         for slot in row.slots:
             for terminal in ("s", "d"):
-                x0, y0, x1, _ = terminals[terminal]
+                x0, _, x1, _ = terminals[terminal]
                 x = snap(slot.x + (x0 + x1) / 2)
                 track = row.sd_tracks[slot.nets[terminal]]
-                out.append(_rect("metal1", x - 0.115, track, x + 0.115, slot.y + y0 + 0.1))
                 out.append(f"via {_f(x)} {_f(track)}")
                 vias[("sd", slot.nets[terminal])].append(x)
             gx0, _, gx1, gy1 = terminals["g"]

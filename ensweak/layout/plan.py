@@ -9,7 +9,7 @@ TRACK_WIDTH = 0.3
 VIA = 0.32
 UNIT_GAP = 0.8
 TAP_HEIGHT = 0.8
-TAP_GAP = 0.6
+TAP_GAP = 0.7
 DEVICE_GAP = 0.9
 ROW_GAP = 0.8
 CHANNEL_MARGIN = 1.5
@@ -118,12 +118,16 @@ def build(topo):
         pitch = snap(2 * shape.stripe_x + UNIT_GAP)
         row.base = snap(y)
         row.tap = (snap(y), snap(y + TAP_HEIGHT))
-        y += TAP_HEIGHT + TAP_GAP + TRACK_WIDTH / 2
-        for net in _sd_nets(row):
-            row.sd_tracks[net] = snap(y)
-            y += TRACK_PITCH
-        diff_bottom = y - TRACK_PITCH + DEVICE_GAP
+        # source and drain tracks run over the units and drop onto the stripes
+        diff_bottom = y + TAP_HEIGHT + TAP_GAP
         row.center = snap(diff_bottom - shape.diff_bottom)
+        nets = _sd_nets(row)
+        room = int((shape.diff_top - shape.diff_bottom - VIA) / TRACK_PITCH + 1e-9) + 1
+        if len(nets) > room:
+            raise EnsweakError(f"array '{row.array}': row {row.index} needs {len(nets)} source and drain "
+                               f"tracks, and a unit of W = {shape.w:g} um has room for {room}")
+        for index, net in enumerate(nets):
+            row.sd_tracks[net] = snap(diff_bottom + VIA / 2 + index * TRACK_PITCH)
         y = row.center + shape.gate_bar[3] + DEVICE_GAP
         for net in _gate_nets(row):
             row.gate_tracks[net] = snap(y)

@@ -116,3 +116,7 @@ the fall of Gm with temperature.
   weak-inversion saturation by 2 %.
 - The systematic output current at tt, 27 C (76 pA) is an offset of 7 mV, from
   the VDS difference between the diodes and the narrow devices.
+- The layout of this cut is 22,999 um2 by `signoff run signoff/ensweak.toml`
+  on 2026-12-24, against the 10,000 um2 goal of the OTA. Half of the 48 units
+  of the division array are dummies, and the arrays are stacked in one column,
+  which leaves the space beside the narrower pfet arrays empty.
