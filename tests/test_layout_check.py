@@ -36,7 +36,8 @@ def _move_instance(gds, out, slot, dx=None):
 def test_intact_layout_passes(ota, ota_gds):
     report = layout_check.check(ota, ota_gds)
     assert report.passed, report.text()
-    assert report.checked == sum(len(plan_module.build(ota).array_slots(a)) for a in ("pair", "division"))
+    # pair: 4 rows of 8 + 2; division: 6 rows of 6 + 2
+    assert report.checked == 4 * 10 + 6 * 8
 
 
 @pytest.mark.parametrize("array", ["pair", "division"])
@@ -94,3 +95,18 @@ def test_command_fails_on_a_missing_dummy(ota, ota_gds, tmp_path):
     assert result.returncode == 1
     assert "FAIL" in result.stdout
     assert result.stderr.count("\n") == 1 and "planned units missing" in result.stderr
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("paint bogus_layer", "Unrecognized layer"),
+    ("bogus_command 1 2", "Error parsing"),
+])
+def test_a_magic_complaint_fails_the_build(line, reason, tmp_path):
+    from conftest import ROOT
+    from ensweak.layout import run_magic
+    script = tmp_path / "broken.tcl"
+    text = (ROOT / "layout" / "ulgm_ota.tcl").read_text()
+    script.write_text(text.replace("\n# trunks\n", f"\n{line}\n# trunks\n"))
+    with pytest.raises(EnsweakError, match=reason):
+        run_magic(script, tmp_path / "out" / "ulgm_ota.gds")
+    assert not (tmp_path / "out" / "ulgm_ota.gds").exists()

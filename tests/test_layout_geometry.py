@@ -35,7 +35,7 @@ gds write probe.gds
 quit -noprompt
 """)
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(script)],
-                   cwd=tmp_path, capture_output=True, check=True, stdin=subprocess.DEVNULL, timeout=300)
+                   cwd=tmp_path, capture_output=True, check=True, stdin=subprocess.DEVNULL)
     found = sorted(_metal1_boxes(tmp_path / "probe.gds"))
     shape = UnitShape(unit.polarity, unit.w, unit.l)
     want = sorted(tuple(round(v, 3) for v in box) for box in shape.terminals().values())

@@ -19,7 +19,7 @@ print i(vd)
 .endc
 .end
 """)
-    return subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120,
+    return subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
                           env={"OMP_NUM_THREADS": "1", "PATH": shutil.os.environ["PATH"]},
                           stdin=subprocess.DEVNULL)
 

@@ -7,6 +7,9 @@ from pathlib import Path
 from .. import EnsweakError, pdk
 from . import magic, plan as plan_module
 
+# Magic goes on after most of these, so the log decides
+FAILURES = ("Error", "Unrecognized", "Unknown", "Invalid", "Usage", "Bad ")
+
 
 def write_script(topo, path, command):
     layout_plan = plan_module.build(topo)
@@ -15,7 +18,7 @@ def write_script(topo, path, command):
     return layout_plan
 
 
-def run_magic(script_path, gds_path, limit_s=600):
+def run_magic(script_path, gds_path):
     """Run Magic in batch on a layout script and move the GDS into place."""
     if shutil.which("magic") is None:
         raise EnsweakError("magic: not found on PATH")
@@ -24,15 +27,10 @@ def run_magic(script_path, gds_path, limit_s=600):
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix="ensweak-magic-", dir=gds_path.parent) as work:
         command = ["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(script_path)]
-        try:
-            result = subprocess.run(command, cwd=work, capture_output=True, text=True,
-                                    timeout=limit_s, stdin=subprocess.DEVNULL)
-        except subprocess.TimeoutExpired:
-            raise EnsweakError(f"magic: {script_path.name} did not finish in {limit_s} s") from None
+        result = subprocess.run(command, cwd=work, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         log = Path(work) / "magic.log"
         log.write_text(result.stdout + result.stderr)
-        errors = [line for line in (result.stdout + result.stderr).splitlines()
-                  if line.startswith("Error") or "error" in line.lower() and "unit" in line.lower()]
+        errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith(FAILURES)]
         built = Path(work) / gds_path.name
         if result.returncode != 0 or errors or not built.is_file():
             shutil.copy(log, gds_path.with_suffix(".magic.log"))
