@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of the tool and of its two blocks was reviewed before design work, and
-a second set of cases was raised later by reading the plan and the
-specification. Each finding below has its failing case, its severity, the fix
-that the project takes and the test or run that covers it. A finding whose test
-belongs to a part that is not built yet names that part, and its row stays in
-``signoff/pending`` until the part lands.
+The first table holds the findings of the design review that was held on the
+plan before design work. A second set of cases was raised later by reading the
+plan and the specification, and a third comes from the first cut of the OTA.
+Each finding has its failing case, its severity, the fix that the project takes
+and the test or run that covers it. A finding whose test belongs to a part that
+is not built yet names that part, and its row stays in ``signoff/pending`` until
+the part lands.
 
 Plan review
 -----------

@@ -80,7 +80,7 @@ def script(plan, gds_path, command):
                 track = row.sd_tracks[slot.nets[terminal]]
                 out.append(f"via {_f(x)} {_f(track)}")
                 vias[("sd", slot.nets[terminal])].append(x)
-            gx0, _, gx1, gy1 = terminals["g"]
+            gy1 = terminals["g"][3]
             track = row.gate_tracks[slot.nets["g"]]
             out.append(_rect("metal1", slot.x - 0.115, slot.y + gy1 - 0.1, slot.x + 0.115, track))
             out.append(f"via {_f(slot.x)} {_f(track)}")

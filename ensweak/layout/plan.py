@@ -63,9 +63,6 @@ class Plan:
     width: float
     height: float
 
-    def array_slots(self, array):
-        return [slot for slot in self.slots if slot.array == array]
-
 
 def build(topo):
     """Place every unit of the topology and assign tracks and trunks."""
