@@ -9,12 +9,12 @@ pinned to the cores named.
 |---|---|---|---|
 | ngspice model load (combined library, tt, one operating point of a resistor) | `taskset -c 2 ngspice -b load.sp`, three runs | 1 | 3.49, 3.50, 3.66 s |
 | layout of ulgm_ota (Magic, from the committed script) | `taskset -c 0 python3 -m ensweak gds ulgm_ota`, two runs | 1 | 0.93, 0.93 s |
-| DRC of ulgm_ota (KLayout deck and Magic's full rules) | signoff, within the CI run below | 2 | 5.1 s |
-| LVS of ulgm_ota | signoff, within the CI run below | 2 | 1.9 s |
-| extraction of ulgm_ota | signoff, within the CI run below | 2 | 1.7 s |
-| the two layout faults (a copy each, Magic, DRC or LVS) | signoff, within the CI run below | 2 | 8.8 s |
-| pytest (40 tests, two of them ngspice runs) | within the CI run below | 2 | 16.8 s |
-| whole CI on a clean clone | `taskset -c 0,1 bash .ci/run` with an empty HOME | 2 | 36.9 s |
+| DRC of ulgm_ota (KLayout deck and Magic's full rules) | signoff, within the CI run below | 2 | 8.6 s |
+| LVS of ulgm_ota | signoff, within the CI run below | 2 | 3.0 s |
+| extraction of ulgm_ota | signoff, within the CI run below | 2 | 2.6 s |
+| the two layout faults (a copy each, Magic, DRC or LVS) | signoff, within the CI run below | 2 | 10.2 s |
+| pytest (45 tests, two of them ngspice runs) | within the CI run below | 2 | 20.6 s |
+| whole CI on a clean clone with the shared folder beside it | `taskset -c 0,1 bash .ci/run` with an empty HOME | 2 | 47.9 s |
 
 `load.sp` is a two-line deck: the kit's combined library at tt and a 1 kOhm
 resistor on a 1 V source, with one `op`.
