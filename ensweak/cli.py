@@ -8,6 +8,7 @@ from .layout import run_magic, write_script, write_whole
 
 CELLS = ["ulgm_ota"]
 
+
 def _views(args):
     return Path(args.views)
 

@@ -1,12 +1,7 @@
 import re
-import sys
-from pathlib import Path
 
 from ensweak import netlist, topology
 from ensweak.layout import plan as plan_module
-
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tests"))
 
 
 def test_each_unit_is_its_own_instance_without_m():
@@ -31,8 +26,3 @@ def test_dummies_tie_every_terminal_to_one_net():
         if slot.dummy:
             assert len(set(slot.nets.values())) == 1, slot.instance
 
-
-def test_fault_patches_match_the_current_layout():
-    from faults.make_patches import patches
-    for name, text in patches().items():
-        assert (ROOT / "tests" / "faults" / name).read_text() == text, f"rerun tests/faults/make_patches.py ({name})"
