@@ -2,9 +2,16 @@ PYTHON ?= python3
 ENSWEAK = $(PYTHON) -m ensweak
 CELLS = ulgm_ota
 
-.PHONY: all design gds views test pytest signoff clean
+.PHONY: all luts mismatch design gds views test pytest signoff clean
 
-all: design
+all: luts mismatch design
+
+# lookup tables and Pelgrom fits in build/luts; current ones are kept
+luts:
+	$(ENSWEAK) luts
+
+mismatch:
+	$(ENSWEAK) mismatch
 
 # regenerate the committed netlists and layout scripts and build the GDS
 design:
@@ -18,7 +25,7 @@ gds:
 views:
 	$(ENSWEAK) --views build/views design --no-magic
 
-test: views gds pytest signoff
+test: views gds luts mismatch pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -29,9 +29,11 @@ Plan review
      - Native tables over L 0.5 to 0.9 um and VGS from -0.6 V, lvt tables
        from -0.2 V. The tool refuses an L outside a device's modelled range.
      - ``tests/test_bad_input.py`` refuses an L just past each end of each
-       device (the lvt bins end at 20.2 um, checked against ngspice in
-       ``tests/test_pdk_models.py``). The native table build comes with the
-       lookup tables (``brief:luts``).
+       of the six devices, and ``tests/test_pdk_models.py`` shows that
+       ngspice finds no model just past each of those ends. In
+       ``tests/test_luts.py`` the native table ends at L = 0.9 um with finite
+       values, and a read past either end of a table is refused. The native
+       tables start at VGS = -0.6 V.
    * - R2
      - The kit's process sections load nominal resistors, while sign-off
        puts in each corner's resistor files, so a predicted reference
@@ -39,8 +41,9 @@ Plan review
      - breaks the prediction row
      - Each table's corner is composed as the specification defines it, with
        sign-off's ngspice settings.
-     - R of one resistor at ss against the high-corner sheet value, with the
-       lookup tables (``brief:luts``).
+     - ``tests/test_resistors.py``: res_high_po of 0.35/100 um at ss and 27 C
+       against the hand value from the high-corner sheet, head factor and the
+       ss poly bias, within 1 %, and tt lower by the expected ratio.
    * - R3
      - ngspice drops the temperature coefficients of res_xhigh_po, whose body
        is voltage dependent. A reference on it looks flat in simulation and
@@ -48,8 +51,11 @@ Plan review
      - hidden silicon miss
      - The reference resistor is res_high_po. res_xhigh_po is not used where
        temperature matters.
-     - Simulated R(T) of each resistor against its card, with res_xhigh_po as
-       a listed miss (``brief:luts``). The choice of resistor comes with the
+     - ``tests/test_resistors.py`` holds each resistor's simulated R(T)
+       against the tc1, tc2 and tnom read from its card. res_high_po passes,
+       and res_xhigh_po is a listed miss (R(-20)/R(27) and R(85)/R(27) read
+       1.0000 against 1.122 and 0.866), with the row
+       ``sizing:luts:res_xhigh_po/tc``. The choice of resistor comes with the
        bias block (``brief:nano_bias``).
    * - R4
      - 800 runs of 4 to 8 s were booked as 18 minutes on 2 cores, which is 27
@@ -106,8 +112,11 @@ Plan review
        by 1.37 (0.974 + 0.26/W), so the check could never pass.
      - costs rework
      - Each fit is compared with its own device's kit expression.
-     - The fitted native coefficient at two widths against the kit expression
-       (``brief:mismatch``).
+     - ``tests/test_mismatch.py`` holds the native's fit at W = 0.42 and
+       4 um (L = 0.9 um) against 1.37 (0.974 + 0.26/W) x 6.0 mV um within
+       10 % (0.953 and 1.000), and every device's fit against its own kit
+       expression. The lvt pfet and the native at 1/0.5 um are listed misses,
+       explained in the report Pelgrom fits in ``runs/``.
 
 Second review
 -------------
@@ -181,3 +190,55 @@ Findings of the first cut
      - blocks a table or a netlist
      - The tool refuses an lvt L over 20 um.
      - ``tests/test_pdk_models.py`` and ``tests/test_bad_input.py``
+
+Findings of the tables
+----------------------
+
+These cases came up while the lookup tables and the Pelgrom fits were built
+and tested.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Tables at W = 4 um alone misread ID/W of an lvt nfet at L = 2 um by
+       -16.3 % at W = 1 um and +16.5 % at W = 16 um (VGS = 0.3 V), because
+       the kit's models are binned in W.
+     - breaks the prediction row
+     - The tables carry W = 1, 2, 4, 8 and 16 um and are read linearly in
+       log W.
+     - ``tests/test_luts.py``: the width tests at W = 1 and 16 um and
+       between the nodes at 1.5, 3, 6 and 12 um.
+   * - T2
+     - gm read linearly between VSB nodes while ID was read on its
+       logarithm put gm/ID 3.9 % (lvt nfet) and 6.1 % (hvt pfet) high at
+       VSB = 0.15 V.
+     - skews the sizing
+     - ID, gm, gds and gmbs are read on their logarithms.
+     - ``tests/test_luts.py``: gm/ID between the VSB nodes against a fresh
+       operating point within 1 %.
+   * - T3
+     - The lvt pfet's gate voltage in weak inversion follows only 0.89 to
+       0.93 of its threshold shift, so its fitted A_VT is 9.96 mV um against
+       the kit's 10.89, 11.3 % low at 1/0.5 um.
+     - an offset prediction from the kit's constant reads high
+     - The sizing uses the fitted coefficient, which is what a weak-inversion
+       pair shows at its input. The miss stays listed
+       (``sizing:mismatch:pfet_01v8_lvt``).
+     - The report Pelgrom fits in ``runs/`` (``python3 -m ensweak mismatch``
+       and ``python3 runs/mismatch-probe.py``); listed miss in
+       ``tests/test_mismatch.py``.
+   * - T4
+     - The native at 1/0.5 um follows 0.70 to 0.93 of its threshold shift
+       between 0.01 and 10 nA per square, 0.846 of the kit at the fit's
+       0.1 nA, because that current lies near its leakage floor.
+     - none for the start-up device at L = 0.9 um, which agrees within 5 %
+     - None. The miss stays listed (``sizing:mismatch:nfet_03v3_nvt``).
+     - As T3.
+

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import EnsweakError, netlist, topology
+from . import EnsweakError, luts, mismatch, netlist, resistors, topology
 from .checks import layout as layout_check
 from .layout import run_magic, write_script, write_whole
 
@@ -63,6 +63,21 @@ def command_design(args):
         write_layout(args, cell)
 
 
+def command_luts(args):
+    folder = Path(args.build) / "luts"
+    luts.build(args.devices, args.corners, args.temperatures, folder, args.jobs, args.force)
+    resistors.build(folder, args.force)
+
+
+def command_mismatch(args):
+    report = mismatch.build(args.devices, Path(args.build) / "luts", args.jobs, args.force)
+    print(f"{'device':16} {'A_VT mV um':>11} {'kit':>7} {'A_beta % um':>12}  worst geometry")
+    for name, fit in report["devices"].items():
+        verdict = "agrees" if fit["agrees"] else f"misses by more than {mismatch.TOLERANCE:.0%}"
+        print(f"{name:16} {fit['a_vt_mv_um']:11.3f} {fit['kit_a_vt_mv_um']:7.3f} {fit['a_beta_pct_um']:12.3f}  "
+              f"{fit['worst_geometry_error']:+.1%} ({verdict})")
+
+
 def command_check_layout(args):
     for cell in args.cells:
         topo = _topology(args, cell)
@@ -83,6 +98,20 @@ def parser():
     design = sub.add_parser("design", help="write the netlist and layout of every cell")
     design.add_argument("--no-magic", action="store_true", help="write the layout scripts only")
     design.set_defaults(run=command_design)
+
+    tables = sub.add_parser("luts", help="build the device and resistor tables in BUILD/luts")
+    tables.add_argument("--devices", nargs="+", help="devices (default: every device of the kit file)")
+    tables.add_argument("--corners", nargs="+", help="corners (default: tt ss ff sf fs)")
+    tables.add_argument("--temperatures", nargs="+", type=int, help="temperatures in C (default: -20 27 85)")
+    tables.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    tables.add_argument("--force", action="store_true", help="rebuild tables that are current")
+    tables.set_defaults(run=command_luts)
+
+    fits = sub.add_parser("mismatch", help="fit the Pelgrom coefficients into BUILD/luts/mismatch.json")
+    fits.add_argument("--devices", nargs="+", help="devices (default: every device of the kit file)")
+    fits.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    fits.add_argument("--force", action="store_true", help="refit when the inputs are unchanged")
+    fits.set_defaults(run=command_mismatch)
 
     for name, function, about in (("netlist", command_netlist, "write cells/CELL.spice"),
                                   ("layout", command_layout, "write layout/CELL.tcl and build its GDS"),

@@ -24,3 +24,15 @@ def ota_gds(tmp_path_factory):
     out = tmp_path_factory.mktemp("gds") / "ulgm_ota.gds"
     run_magic(ROOT / "layout" / "ulgm_ota.tcl", out)
     return out
+
+
+@pytest.fixture(scope="session")
+def lut_folder():
+    """build/luts with every device table, the resistor table and the Pelgrom fits, built where stale."""
+    from ensweak import luts, mismatch, resistors
+    folder = ROOT / "build" / "luts"
+    quiet = lambda line: None  # noqa: E731
+    luts.build(folder=folder, log=quiet)
+    resistors.build(folder, log=quiet)
+    mismatch.build(folder=folder, log=quiet)
+    return folder

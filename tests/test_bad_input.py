@@ -27,6 +27,9 @@ def test_layout_writer_stops_with_one_line(case, reason, tmp_path):
     ("nfet_01v8_lvt", 0.145, 20.005),
     ("pfet_01v8_lvt", 0.345, 20.005),
     ("nfet_03v3_nvt", 0.495, 0.905),
+    ("nfet_01v8", 0.145, 20.005),
+    ("pfet_01v8", 0.145, 20.005),
+    ("pfet_01v8_hvt", 0.145, 20.005),
 ])
 def test_length_just_past_each_end_is_refused(device, low, high):
     dev = pdk.device(device)

@@ -21,13 +21,16 @@ failed is listed in `signoff/pending`.
     make test
 
 This writes fresh netlists and layout scripts into `build/views`, builds the GDS
-with Magic, runs pytest and then `signoff run signoff/ensweak.toml`.
+with Magic, builds or reuses the lookup tables and mismatch coefficients, runs
+pytest and then `signoff run signoff/ensweak.toml`.
 
 ## Use
 
 | Command | Result |
 |---|---|
-| `make` | `ensweak design`: `cells/CELL.spice`, `layout/CELL.tcl` and `build/layout/CELL.gds` for every cell |
+| `make` | the lookup tables, the mismatch coefficients and `ensweak design`: `cells/CELL.spice`, `layout/CELL.tcl` and `build/layout/CELL.gds` for every cell |
+| `ensweak luts` | the device tables (6 devices, 5 corners, 3 temperatures) and the resistor table in `build/luts`, keeping current ones |
+| `ensweak mismatch` | the Pelgrom coefficients of every device in `build/luts/mismatch.json` |
 | `ensweak layout CELL` | the layout script of one cell and its GDS |
 | `ensweak gds CELL` | the GDS from the committed layout script as it stands |
 | `ensweak check-layout CELL` | the GDS held to the array plan of the topology (every unit and dummy of the matched arrays) |
