@@ -64,17 +64,20 @@ Plan review
      - The budget is kept from counts and measured times in
        the CI budget report in ``runs/``, each bench timed once on 2 cores
        when written.
-     - The CI budget report in ``runs/`` holds the model load, layout, DRC,
-       LVS and extraction times and the whole CI on 2 cores. Bench times come with
-       the benches (``brief:ci_budget:benches``).
+     - The CI budget report in ``runs/`` holds the model load, the lookup
+       tables and Pelgrom fits, layout, DRC, LVS and extraction times and the
+       whole CI on 2 cores. Bench times come with the benches
+       (``brief:ci_budget:benches``).
    * - R5
      - A weak-inversion plateau read at 1/1000 of a device's current lands on
        the leakage and gmin floor, so a device at IC = 1 passes.
      - hides a weak-inversion miss
      - The plateau is the largest gm/ID over a VGS sweep of the same device at
        the same bias, with gmin = 1e-15.
-     - Cases at 0.85 of the plateau, at IC = 1 and at IC = 0.05, with the wi
-       bench (``brief:bench:wi``).
+     - The tables' plateau is the largest gm/ID over their VGS axis at
+       gmin = 1e-15, picked correctly wherever it lies
+       (``tests/test_luts.py``). Cases at 0.85 of the plateau, at IC = 1 and at
+       IC = 0.05 come with the wi bench (``brief:bench:wi``).
    * - R6
      - A plain weak-inversion beta multiplier gives 16 to 21 %/V of line
        sensitivity through DIBL.

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import EnsweakError, ngspice, pdk
+from .layout import write_whole
 from .luts import BUILD
 
 FORMAT = 1
@@ -158,11 +159,7 @@ def build(devices=None, folder=BUILD, jobs=None, force=False, log=print):
     for name in devices:
         points = sorted(results[name], key=lambda p: p["w"] * p["l"])
         report["devices"][name] = judge(name, points)
-    handle, temporary = tempfile.mkstemp(prefix=".mismatch.", dir=folder)
-    with os.fdopen(handle, "w") as stream:
-        json.dump(report, stream, indent=1)
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, target)
+    write_whole(target, json.dumps(report, indent=1))
     return report
 
 

@@ -1,9 +1,9 @@
 import json
-import os
 import tempfile
 from pathlib import Path
 
 from . import EnsweakError, ngspice, pdk
+from .layout import write_whole
 from .luts import BUILD
 
 FORMAT = 1
@@ -83,11 +83,7 @@ def build(folder=BUILD, force=False, log=print):
                                           "per_um": per_um, "ends": short - per_um * LENGTHS[0]}
             log(f"ensweak: resistors at {corner}")
     report = {"header": info, "resistors": table}
-    handle, temporary = tempfile.mkstemp(prefix=".resistors.", dir=folder)
-    with os.fdopen(handle, "w") as stream:
-        json.dump(report, stream, indent=1)
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, target)
+    write_whole(target, json.dumps(report, indent=1))
     return report
 
 
