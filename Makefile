@@ -2,9 +2,12 @@ PYTHON ?= python3
 ENSWEAK = $(PYTHON) -m ensweak
 CELLS = ulgm_ota
 
-.PHONY: all luts mismatch design gds views test pytest signoff clean
+.PHONY: all install luts mismatch size design gds views test pytest signoff clean
 
-all: luts mismatch design
+all: install luts mismatch size design
+
+install:
+	$(PYTHON) -m pip install --quiet -e ".[test]"
 
 # lookup tables and Pelgrom fits in build/luts; current ones are kept
 luts:
@@ -13,7 +16,11 @@ luts:
 mismatch:
 	$(ENSWEAK) mismatch
 
-# regenerate the committed netlists and layout scripts and build the GDS
+# the sizing result in design/, from the spec file, the topology and the tables
+size: luts mismatch
+	$(ENSWEAK) size ulgm_ota
+
+# regenerate the committed netlists, layout scripts and benches and build the GDS
 design:
 	$(ENSWEAK) design
 
@@ -21,11 +28,12 @@ design:
 gds:
 	$(ENSWEAK) gds $(CELLS)
 
-# fresh views in build/views, which signoff holds the committed ones to
-views:
-	$(ENSWEAK) --views build/views design --no-magic
+# a fresh sizing and fresh views in build/views, which signoff holds the committed ones to
+views: luts mismatch
+	$(ENSWEAK) --views build/views --designs build/views/design size ulgm_ota
+	$(ENSWEAK) --views build/views --designs build/views/design design --no-magic
 
-test: views gds luts mismatch pytest signoff
+test: luts mismatch views gds pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -3,7 +3,8 @@ Design review
 
 The first table holds the findings of the design review that was held on the
 plan before design work. A second set of cases was raised later by reading the
-plan and the specification, and a third comes from the first cut of the OTA.
+plan and the specification, a third comes from the first cut of the OTA, and
+the plan's second review round added the N and H findings.
 Each finding has its failing case, its severity, the fix that the project takes
 and the test or run that covers it. A finding whose test belongs to a part that
 is not built yet names that part, and its row stays in ``signoff/pending`` until
@@ -76,8 +77,10 @@ Plan review
        the same bias, with gmin = 1e-15.
      - The tables' plateau is the largest gm/ID over their VGS axis at
        gmin = 1e-15, picked correctly wherever it lies
-       (``tests/test_luts.py``). Cases at 0.85 of the plateau, at IC = 1 and at
-       IC = 0.05 come with the wi bench (``brief:bench:wi``).
+       (``tests/test_luts.py``). The wi bench's measure reads a diode biased
+       at 0.85 of its plateau, at IC = 1 (0.618), at IC = 0.05 (0.955) and at
+       0.906 and 0.926 within 0.005 of the ratio found by a separate sweep
+       (``tests/test_wi.py``).
    * - R6
      - A plain weak-inversion beta multiplier gives 16 to 21 %/V of line
        sensitivity through DIBL.
@@ -181,18 +184,72 @@ Findings of the first cut
        60 mV, its own VDS cuts its current, and the output carries up to
        0.77 nA at zero input (83 mV of systematic offset).
      - degrades the OTA at hot fast corners
-     - Open. The first cut uses 2/20 um units to halve the error of an
-       earlier cut. A diode of about 0.7 nA needs W/L near 0.03, so series
-       stacks or another mirror arrangement are for the sizing tool.
-     - The report ulgm_ota first-cut sizing in ``runs/``, section Check
-       against ngspice, made by ``bash runs/ota-first-cut.sh``;
-       ``brief:sizing``
+     - The sized OTA converts with pfet_01v8_hvt (12 units of 11.805/2 um
+       at 0.0063 nA per square), which does not leak when hot. Its
+       systematic offset at ff and fs, 85 C is -1.3 to +0.5 mV.
+     - The offset bench (row offset_systematic) on the extracted OTA at
+       every point of the grid, in sign-off; the OTA design study in
+       ``runs/``.
    * - F2
      - The lvt model bins end at L = 20.2 um, so a table or a device past
        20 um stops ngspice.
      - blocks a table or a netlist
      - The tool refuses an lvt L over 20 um.
      - ``tests/test_pdk_models.py`` and ``tests/test_bad_input.py``
+
+Second round of the plan review
+-------------------------------
+
+These findings of the plan's second review round concern the OTA and the
+sizing tool, which are built now. N3 to N5, H1 and H3 concern benches, faults
+and the bias block that are not built yet, and their parts have ``brief:``
+rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - A leakage rule on every bias device refuses every lvt pfet in weak
+       inversion, which passes 13 to 16 % of its current at VGS = 0 and
+       85 C.
+     - blocks the sizer
+     - The sizer holds leakage at VGS = 0 under 1 % only for devices the
+       topology names as off. Bias devices are judged by their VDS at 1.0 V
+       and their mirror error at 85 C.
+     - ``tests/test_sizing.py``: an lvt pfet tail is refused by its mirror
+       error or gm/ID, naming the device and the point. The OTA names no
+       device as off, so the leakage rule has no case yet.
+   * - N2
+     - An lvt pfet with its source on the supply cannot be in weak inversion
+       at -20 C and hold a nA current at 85 C.
+     - blocks rows 2 and weak_inversion together
+     - Tables for pfet_01v8_hvt and nfet_01v8. The topology lets the sizer
+       choose hvt, lvt or standard pfets for the tail and the conversion
+       mirror, and it chooses pfet_01v8_hvt for both.
+     - The OTA design study in ``runs/`` (arrangement E, lvt tail and
+       conversion, is refused by the sizer); the wi bench in sign-off.
+   * - H2
+     - At fs, 85 C the first cut's output current is zero only near
+       Vid = -140 mV.
+     - breaks the filter at a corner, hidden
+     - The project's own row offset_systematic, within +/-3 mV at every
+       point of the grid, on a large-signal sweep.
+     - The offset bench in sign-off on the extracted OTA; the sizer predicts
+       the offset at every point and aims within 2.5 mV.
+   * - H4
+     - Ten of the first cut's fourteen devices read 0.69 to 0.89 of their
+       plateau somewhere on the grid.
+     - breaks the invariant
+     - As N2, and the sizer refuses any device under 0.935 of its plateau at
+       any point.
+     - The wi bench (row weak_inversion) on the extracted OTA at every
+       corner, at -20 and 85 C and at 1.0 and 1.4 V.
 
 Findings of the tables
 ----------------------

@@ -1,13 +1,13 @@
 Ensweak reference manual
 ========================
 
-Ensweak turns a topology into a SPICE netlist and a Magic Tcl layout script for
-SKY130, and sign-off judges the result. The tool is proved on two blocks, the
-ultra-low-gm OTA ``ulgm_ota`` and the nanoamp bias block ``nano_bias`` that
-feeds it. This release holds the OTA with hand-sized devices and the lookup tables and
-mismatch coefficients that the sizing will read. The sizing, the bias block and
-the benches follow, and each open part has a ``brief:`` row in
-``signoff/pending``.
+Ensweak sizes weak-inversion circuits on SKY130 from a spec file, a topology
+and lookup tables that it builds with ngspice, and writes a SPICE netlist, a
+Magic Tcl layout script and the benches that sign-off runs. The tool is proved
+on two blocks, the ultra-low-gm OTA ``ulgm_ota`` and the nanoamp bias block
+``nano_bias`` that feeds it. This release sizes and lays out the OTA. The
+bias block, the predictor and most benches follow, and each open part has a
+``brief:`` row in ``signoff/pending``.
 
 Commands
 --------
@@ -17,9 +17,13 @@ Commands
 
    * - Command
      - Result
+   * - ``ensweak size CELL``
+     - ``design/CELL.toml``, the sizing result, from ``specs/ensweak.toml``,
+       the topology and the tables (``make size``); ``--option KEY=VALUE``
+       sets an option of the topology
    * - ``ensweak design``
-     - ``cells/CELL.spice``, ``layout/CELL.tcl`` and ``build/layout/CELL.gds``
-       for every cell (``make``)
+     - ``cells/CELL.spice``, ``layout/CELL.tcl``, ``benches/offset.sp`` and
+       ``build/layout/CELL.gds`` for every cell, from its sizing result
    * - ``ensweak netlist CELL``
      - ``cells/CELL.spice``
    * - ``ensweak layout CELL``
@@ -34,9 +38,11 @@ Commands
      - the Pelgrom coefficients in ``build/luts/mismatch.json`` (``make
        mismatch``)
 
-``--views DIR`` writes ``cells/`` and ``layout/`` under DIR, which ``make
-views`` uses to build fresh copies in ``build/views`` for sign-off's
-comparison. ``--topologies DIR`` reads the topology files from DIR. Bad input
+``make`` installs the package and runs ``luts``, ``mismatch``, ``size`` and
+``design``. ``--views DIR`` writes ``cells/``, ``layout/`` and ``benches/``
+under DIR and ``--designs DIR`` reads and writes the sizing results there,
+which ``make views`` uses to size afresh and build fresh copies in
+``build/views`` for sign-off's comparison. ``--topologies DIR`` reads the topology files from DIR. Bad input
 stops the tool with one line that names the file, the key and the reason, and
 no partial file is left: every output is written to a temporary file and moved
 into place.
@@ -44,7 +50,9 @@ into place.
 Topologies
 ----------
 
-A topology is a Python file in ``topologies/`` with these names.
+A topology is a Python file in ``topologies/``. A sized topology, such as
+``ulgm_ota``, keeps the structure, roles, ratios and equations, and the sizes
+come from its sizing result in ``design/``.
 
 .. list-table::
    :header-rows: 1
@@ -55,13 +63,22 @@ A topology is a Python file in ``topologies/`` with these names.
      - the cell name and the kit, which must be ``sky130``
    * - ``PORTS``
      - the port order of the subcircuit and of the layout's labels
-   * - ``UNITS``
-     - unit devices by key: device, W and L in um
-   * - ``DEVICES``
-     - name: unit key, number of units, drain, gate, source, bulk, role
+   * - ``OPTIONS``
+     - the options of the arrangement and their values in the committed design
+   * - ``define(options)``
+     - returns the groups (the flavours and L the sizer may choose, and its
+       starting point), the devices (group, share of the group's scale,
+       drain, gate, source, bulk, role), the arrays, the sense of each bias pin,
+       the held pins of the test fixture, the devices meant to be off, c, K,
+       the bias currents for a tail current, and ``solve``, the operating
+       point at Vid = 0 from the tables
    * - ``ARRAYS``
      - the devices that share an array, its rows, its dummy net, and whether
        it has dummy rows and is held by the layout check (``matched``)
+
+A hand-sized topology gives ``UNITS`` (unit devices by key, with device, W and
+L in um) and ``DEVICES`` with a number of units in place of the share, and
+needs no sizing result.
 
 The devices are ``nfet_01v8_lvt``, ``nfet_01v8``, ``pfet_01v8`` and
 ``pfet_01v8_hvt`` (L from 0.15 um), ``pfet_01v8_lvt`` (L from 0.35 um) and
@@ -142,7 +159,7 @@ worker per core. The six devices give 90 tables.
    * - VDS
      - 0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0 and 1.4 V
    * - VSB
-     - 0, 0.1, 0.2 and 0.4 V
+     - 0, 0.1, 0.2, 0.4, 0.6 and 0.8 V
 
 Every point holds id, gm, gds, gmbs, cgg, cgs, cgd and vth. The kit's models
 are binned in W, with bin edges at 1, 3, 5 and 7 um, and ID/W of an lvt nfet at
@@ -215,6 +232,78 @@ sampling error, while 1,000 give about 2 %.
    * - every other device
      - 1/0.5, 4/2, 8/8
 
+Spec file
+---------
+
+``specs/ensweak.toml`` holds the design targets of the OTA. Each target that
+has a limit is checked against the row of ``signoff/ensweak.limits.toml``, or
+of ``signoff/ensweak.toml`` for the project's own row ``offset_systematic``,
+and the derivation of each number is given beside it in the file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Target
+     - Held to
+   * - ``gm``
+     - 10 nA/V at code 8, tt, 27 C, 1.2 V
+     - row gm_trimmed
+   * - ``supply_share``
+     - 30 nA, the OTA's part of the supply current with ib1 and ib2
+     - row supply_current
+   * - ``offset_sigma``
+     - 0.8 of the limit, 2.4 mV
+     - row offset_sigma
+   * - ``offset_systematic``
+     - 2.5 mV
+     - row offset_systematic
+   * - ``gm_supply_sensitivity``
+     - 20 %/V, 100 (Gm(1.4 V) - Gm(1.0 V)) / (Gm(1.2 V) 0.4 V)
+     - a budget of 24 %/V
+   * - ``gmid_ratio``
+     - 0.935
+     - above row weak_inversion
+   * - ``vds_margin``
+     - 4 UT
+     - at least 4 UT
+   * - ``mirror_error``
+     - 5 % at 85 C
+     - below 10 %
+
+Sizing
+------
+
+``ensweak size`` chooses the flavour, L and current density of every group of
+the topology by a coordinate search over the choices the topology allows. At
+each candidate it sets the tail current for the Gm target at tt, 27 C and
+1.2 V, derives W per share from the current and density, splits it into units
+of at most 14 um (a pfet's diffusion must end within 15 um of its n-tap) and
+at least 4 um (room for the division row's tracks), snaps W to the 5 nm grid,
+raises the unit count until the arrays place it, and predicts the operating
+point from the tables at the corners, at -20 and 85 C and at each supply. A
+candidate is ranked first by the least margin of the checks, then by the least
+margin of the targets, then by its gate area.
+
+The checks are the gm/ID of every current-carrying device over its plateau
+(at least ``gmid_ratio``), the VDS of every device at 1.0 V (at least
+``vds_margin`` UT), the error of each tail copy of ``ib1`` at 85 C (at most
+``mirror_error``), and leakage at VGS = 0 under 1 % for the devices meant to be
+off, of which the OTA has none. The targets are the systematic offset, the
+supply sensitivity of Gm, the offset sigma and the supply current. The chosen
+design is checked again at all 45 points of the grid. A design that breaks a
+check is refused with the check, the device, the point and the margin, and
+nothing is written. Otherwise the least margin of each check and target and
+where it lies are printed and written to ``design/CELL.toml``, with the bias
+currents, each group's flavour, W, L, scale and density and the predicted Gm,
+current and offset sigma at tt, 27 C, 1.2 V. The whole grid's prediction goes
+to ``build/design/CELL.json``.
+
+The offset sigma is the root sum of squares of the fitted A_VT / sqrt(W L) of
+each signal-path device times its gain to the input: 1 / (1 - c) for the pair,
+c / (1 - c) for the replica, gm_narrow (K - 1) / K / Gm for the narrow and wide
+division devices and gm / Gm for the conversion mirror.
+
 The OTA
 -------
 
@@ -228,19 +317,56 @@ The OTA
    * - ``out``
      - output current, flowing out of the cell when ``inp`` is above ``inn``
    * - ``ib1``
-     - bias current sunk by the bias block, tail of the input pair
+     - bias current sunk by the bias block, 5.54 nA, through the tail's
+       reference device; at 1.0 V the pin sits at least 0.44 V above ``vss``
+       (sf, -20 C), room for a cascoded sink
    * - ``ib2``
-     - bias current sunk by the bias block, tail of the replica pair
+     - bias current sunk by the bias block, 5.54 nA, out of the tail's gate
+       line; at 1.0 V the pin sits 0.14 V above ``vss`` at sf, -20 C and up to
+       0.45 V at fs, 85 C, room for an uncascoded nfet sink only
    * - ``vdd``, ``vss``
      - supply; ``vss`` is the only net that taps the substrate
 
-A pfet input pair drives nfet diodes at ``na`` and ``nb``, and a replica pair
-of a quarter of the tail current with crossed inputs cancels a fraction c of
-the signal. A narrow nfet of 1/K of each diode's width carries the divided
-current on, and a pfet mirror turns the two narrow currents into one output,
-so Gm = gm (1 - c) / K with gm of one input device. The first cut has c = 1/4,
-K = 5 and 5 nA on each of ``ib1`` and ``ib2``. Its hand calculation and its
-check in ngspice are in the report ulgm_ota first-cut sizing in ``runs/``.
+An lvt pfet input pair with its wells on ``vdd`` drives nfet_01v8 diodes at
+``na`` and ``nb``, and a replica pair at 1/8 of the tail current with crossed
+inputs cancels c = 1/8 of the signal. A narrow nfet carries 1/K of each node's
+current on (K = 7), and an hvt pfet mirror turns the two narrow currents into
+one output, so Gm = gm (1 - c) / K with gm of one input device. The tails and
+the reference device of ``ib1`` are hvt pfets on one gate line, which is the
+``ib2`` pin. An lvt nfet follower on ``ib1`` drives the line and ``ib2`` sinks
+its current, so the reference device carries exactly ``ib1`` whatever ``ib2``
+is. Both bias pins sink current, as in the first cut, but ``ib2`` now biases
+the follower and no longer sets the replica's tail, which is 1/8 of the
+reference device's copy.
+
+Every pfet with its source on ``vdd`` is pfet_01v8_hvt, because an lvt pfet
+there cannot be in weak inversion at -20 C and hold a nA current at 85 C.
+The sizes are in ``design/ulgm_ota.toml``, and the choice of this arrangement
+over the others is the OTA design study in ``runs/``. The pin voltages above
+are the sizer's prediction (``build/design/ulgm_ota.json`` of the sizing of
+2026-12-24).
+
+Benches
+-------
+
+Until the bias block exists, the benches feed ``ib1`` and ``ib2`` from ideal
+current sources at the currents of the sizing result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+   * - ``wi``
+     - ``python3 -m ensweak.checks.wi ulgm_ota`` on sign-off's netlist: gm/ID
+       of every current-carrying device at its operating point over its
+       plateau, the largest gm/ID of a probe of the same flavour, W and L at
+       the same VDS and VSB over VGS from -0.6 to 1.2 V in 5 mV steps with
+       gmin = 1e-15, printed as ``gmid_ratio_min`` with the device that sets it
+   * - ``offset``
+     - ``benches/offset.sp``: the Vid at which the output current crosses zero
+       on a sweep from -0.2 to 0.2 V in 2 mV steps, with the inputs about
+       VDD/2 and the output held at VDD/2, printed as ``vos_mv``
 
 Bias block
 ----------

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import EnsweakError, luts, mismatch, netlist, resistors, topology
+from . import EnsweakError, benches, luts, mismatch, netlist, resistors, sizing, topology
 from .checks import layout as layout_check
 from .layout import run_magic, write_script, write_whole
 
@@ -14,7 +14,8 @@ def _views(args):
 
 
 def _topology(args, cell):
-    return topology.load(cell, args.topologies) if args.topologies else topology.load(cell)
+    design = Path(args.designs) / f"{cell}.toml" if args.designs else None
+    return topology.load(cell, args.topologies or topology.TOPOLOGY_DIR, design)
 
 
 def write_netlist(args, cell):
@@ -57,10 +58,19 @@ def command_gds(args):
         build_gds(args, cell)
 
 
+def write_benches(args, cell):
+    topo = _topology(args, cell)
+    design = topology.design_file(cell, Path(args.designs) / f"{cell}.toml" if args.designs else None)
+    path = _views(args) / "benches" / "offset.sp"
+    write_whole(path, benches.offset(cell, topo.ports, design, "ensweak design"))
+    print(f"ensweak: wrote {path}")
+
+
 def command_design(args):
     for cell in CELLS:
         write_netlist(args, cell)
         write_layout(args, cell)
+        write_benches(args, cell)
 
 
 def command_luts(args):
@@ -78,6 +88,25 @@ def command_mismatch(args):
               f"{fit['worst_geometry_error']:+.1%} ({verdict})")
 
 
+def command_size(args):
+    options = {}
+    for item in args.option or []:
+        key, equals, value = item.partition("=")
+        if not equals:
+            raise EnsweakError(f"option '{item}': write it as KEY=VALUE")
+        options[key] = int(value) if value.isdigit() else value
+    out = Path(args.designs) if args.designs else topology.DESIGN_DIR
+    grid = out / f"{args.cell}.grid.json" if args.designs else Path(args.build) / "design" / f"{args.cell}.json"
+    path, design, summary, least = sizing.size(args.cell, options, Path(args.build) / "luts", out=out,
+                                               jobs=args.jobs, grid=grid)
+    for name, group in design.groups.items():
+        print(f"ensweak: {name:10} {group.flavour:14} {group.scale:3d} x W {group.w:g} / L {group.l:g} um, "
+              f"{group.realized * 1e9:.3g} nA per square")
+    print(f"ensweak: Gm {summary['gm'] * 1e9:.2f} nA/V, {summary['current'] * 1e9:.1f} nA, offset sigma "
+          f"{summary['sigma'] * 1e3:.2f} mV, gate area {summary['area']:.0f} um2 at tt, 27 C, 1.2 V")
+    print(f"ensweak: wrote {path}")
+
+
 def command_check_layout(args):
     for cell in args.cells:
         topo = _topology(args, cell)
@@ -93,6 +122,7 @@ def parser():
     top.add_argument("--topologies", help="folder of topology files (default: topologies/)")
     top.add_argument("--views", default=".", help="folder that receives cells/ and layout/ (default: .)")
     top.add_argument("--build", default="build", help="build folder (default: build)")
+    top.add_argument("--designs", help="folder of sizing results (default: design/)")
     sub = top.add_subparsers(dest="command", required=True)
 
     design = sub.add_parser("design", help="write the netlist and layout of every cell")
@@ -112,6 +142,12 @@ def parser():
     fits.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
     fits.add_argument("--force", action="store_true", help="refit when the inputs are unchanged")
     fits.set_defaults(run=command_mismatch)
+
+    sizer = sub.add_parser("size", help="size a cell from the spec file and the tables into design/CELL.toml")
+    sizer.add_argument("cell")
+    sizer.add_argument("--option", action="append", help="topology option as KEY=VALUE")
+    sizer.add_argument("--jobs", type=int, help="sizing candidates judged at once (default: one per core)")
+    sizer.set_defaults(run=command_size)
 
     for name, function, about in (("netlist", command_netlist, "write cells/CELL.spice"),
                                   ("layout", command_layout, "write layout/CELL.tcl and build its GDS"),

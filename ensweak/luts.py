@@ -15,7 +15,8 @@ FORMAT = 2
 WIDTHS = (1.0, 2.0, 4.0, 8.0, 16.0)
 W_UM = 4.0
 VDS = (0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4)
-VSB = (0.0, 0.1, 0.2, 0.4)
+# the input pair sits with its well on vdd, so its VSB reaches VDD/2 less its VSG
+VSB = (0.0, 0.1, 0.2, 0.4, 0.6, 0.8)
 VGS_STEP = 0.01
 VGS_START = {"nfet_03v3_nvt": -0.6}
 VGS_STOP = 1.4
@@ -229,18 +230,18 @@ class Table:
     data: dict
 
     @classmethod
-    def load(cls, device_name, corner, temperature, folder=BUILD):
+    def load(cls, device_name, corner, temperature, folder=BUILD, quantities=QUANTITIES):
         file = path(device_name, corner, temperature, folder)
         info = read_header(file)
         if info != header(device_name, corner, temperature):
             raise EnsweakError(f"{file}: stale table (grid, ngspice or model files changed); run `ensweak luts`")
         try:
             with np.load(file, allow_pickle=False) as stored:
-                data = {key: np.array(stored[key], dtype=float) for key in (*QUANTITIES, "noise_low", "noise_high")}
+                data = {key: np.array(stored[key], dtype=float) for key in (*quantities, "noise_low", "noise_high")}
         except Exception as error:
             raise EnsweakError(f"{file}: garbled table ({type(error).__name__})") from None
         shape = (len(info["grid"]["w"]), len(info["grid"]["l"]), len(VSB), len(VDS), len(info["grid"]["vgs"]))
-        if any(data[key].shape != shape for key in QUANTITIES):
+        if any(data[key].shape != shape for key in quantities):
             raise EnsweakError(f"{file}: garbled table (arrays do not fit the grid)")
         return cls(file, info, data)
 
@@ -343,6 +344,63 @@ class Table:
     def density_for_gm_id(self, target, l, vds, vsb=0.0, w=W_UM):
         return float(self.density(self.vgs_for_gm_id(target, l, vds, vsb, w), l, vds, vsb, w))
 
+    def slice(self, w, l):
+        """The table at one W and L, for many fast look-ups at any VGS, VDS and VSB."""
+        return Slice(self, w, l)
+
     def noise(self, which="low"):
         """Drain current noise in A^2/Hz at the noise subset, (L, VGS), at the noise width of the header."""
         return self.data["noise_low" if which == "low" else "noise_high"]
+
+
+class Slice:
+    """ID/W and gm/ID of one W and L over (VSB, VDS, VGS), blended once from the table's nodes."""
+
+    def __init__(self, table, w, l):
+        self.table = table
+        self.w, self.l = w, l
+        self.vgs = table.vgs
+        widths = np.array(table.info["grid"]["w"]).reshape(-1, 1, 1, 1, 1)
+        log_id = np.log(np.maximum(table.data["id"] / widths, 1e-40))
+        log_gm = np.log(np.maximum(table.data["gm"] / widths, 1e-40))
+        self._log_id = 0.0
+        self._log_gm = 0.0
+        for wi, ww in table._weights(table._log_w, np.log(w), "W", "um", logarithmic=True):
+            for li, lw in table._weights(table._log_l, np.log(l), "L", "um", logarithmic=True):
+                self._log_id = self._log_id + ww * lw * log_id[wi, li]
+                self._log_gm = self._log_gm + ww * lw * log_gm[wi, li]
+        self._vsb = np.array(VSB)
+        self._vds = np.array(VDS)
+
+    def _column(self, values, vds, vsb):
+        total = 0.0
+        for bi, bw in self.table._weights(self._vsb, vsb, "VSB", "V"):
+            for di, dw in self.table._weights(self._vds, vds, "VDS", "V"):
+                total = total + bw * dw * values[bi, di]
+        return total
+
+    def log_density(self, vds, vsb):
+        """log of ID/W in A/um over the table's VGS axis."""
+        return self._column(self._log_id, vds, vsb)
+
+    def gm_id(self, vds, vsb):
+        """gm/ID over the table's VGS axis."""
+        return np.exp(self._column(self._log_gm, vds, vsb) - self._column(self._log_id, vds, vsb))
+
+    def density(self, vgs, vds, vsb=0.0):
+        column = self.log_density(vds, vsb)
+        return float(np.exp(np.interp(vgs, self.vgs, column)))
+
+    def vgs_for(self, density, vds, vsb=0.0):
+        """VGS at which ID/W equals density, on the rising part of the curve."""
+        column = np.maximum.accumulate(self.log_density(vds, vsb))
+        target = np.log(density)
+        if not column[0] <= target <= column[-1]:
+            raise EnsweakError(f"{self.table.file.name}: {density:.3g} A/um at W = {self.w:g}, L = {self.l:g} um, "
+                               f"VDS = {vds:.3f} V is outside the table's VGS range")
+        return float(np.interp(target, column, self.vgs))
+
+    def ratio(self, vgs, vds, vsb=0.0):
+        """gm/ID at VGS over the largest gm/ID of the same VDS and VSB."""
+        curve = self.gm_id(vds, vsb)
+        return float(np.interp(vgs, self.vgs, curve) / curve.max())

@@ -1,10 +1,12 @@
 import importlib.util
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import EnsweakError, pdk
 
 TOPOLOGY_DIR = Path(__file__).resolve().parent.parent / "topologies"
+DESIGN_DIR = TOPOLOGY_DIR.parent / "design"
 TERMINALS = ("d", "g", "s", "b")
 
 
@@ -42,17 +44,74 @@ class Topology:
 
 
 
-def load(name, directory=TOPOLOGY_DIR):
+def module(name, directory=TOPOLOGY_DIR):
     path = Path(directory) / f"{name}.py"
     if not path.is_file():
         raise EnsweakError(f"{path}: no topology named '{name}'")
     spec = importlib.util.spec_from_file_location(f"ensweak_topology_{name}", path)
-    module = importlib.util.module_from_spec(spec)
+    loaded = importlib.util.module_from_spec(spec)
     try:
-        spec.loader.exec_module(module)
+        spec.loader.exec_module(loaded)
     except Exception as error:
         raise EnsweakError(f"{path}: {type(error).__name__}: {error}") from None
-    return from_module(module, path)
+    loaded.PATH = path
+    return loaded
+
+
+def cell(loaded, options):
+    """The structure, roles, ratios and equations of a sized topology under its options."""
+    try:
+        defined = loaded.define(options)
+    except (KeyError, TypeError, ValueError) as error:
+        raise EnsweakError(f"{loaded.PATH}: options {options}: {error}") from None
+    polarity = {}
+    for group_name, group in defined["groups"].items():
+        kinds = {pdk.device(flavour).polarity for flavour in group["flavours"]}
+        if len(kinds) != 1:
+            raise EnsweakError(f"{loaded.PATH}: group '{group_name}' mixes nfets and pfets")
+        for length in group["lengths"]:
+            pdk.check_size(group["flavours"][0], pdk.device(group["flavours"][0]).w_min, length)
+        polarity[group_name] = kinds.pop()
+    for device_name, row in defined["devices"].items():
+        if row[0] not in defined["groups"]:
+            raise EnsweakError(f"{loaded.PATH}: device '{device_name}': unknown group '{row[0]}'")
+    return dict(defined, polarity=polarity, path=loaded.PATH, name=loaded.NAME)
+
+
+def design_file(name, design=None):
+    return Path(design) if design else DESIGN_DIR / f"{name}.toml"
+
+
+def load(name, directory=TOPOLOGY_DIR, design=None):
+    loaded = module(name, directory)
+    if not hasattr(loaded, "define"):
+        return from_module(loaded, loaded.PATH)
+    path = design_file(name, design)
+    if not path.is_file():
+        raise EnsweakError(f"{path}: no sizing of {name}; run `ensweak size {name}`")
+    try:
+        with open(path, "rb") as stream:
+            sized = tomllib.load(stream)
+        options = sized["options"]
+        groups = sized["groups"]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise EnsweakError(f"{path}: garbled sizing ({type(error).__name__}: {error})") from None
+    defined = cell(loaded, options)
+
+    class Sized:
+        pass
+
+    shaped = Sized()
+    shaped.NAME, shaped.KIT, shaped.PORTS = loaded.NAME, loaded.KIT, loaded.PORTS
+    try:
+        shaped.UNITS = {key: {"device": groups[key]["flavour"], "w": groups[key]["w"], "l": groups[key]["l"]}
+                        for key in defined["groups"]}
+        shaped.DEVICES = {key: (row[0], row[1] * int(groups[row[0]]["scale"]), *row[2:])
+                          for key, row in defined["devices"].items()}
+    except (KeyError, TypeError, ValueError) as error:
+        raise EnsweakError(f"{path}: garbled sizing (group {error})") from None
+    shaped.ARRAYS = defined["arrays"]
+    return from_module(shaped, loaded.PATH)
 
 
 def from_module(module, path):

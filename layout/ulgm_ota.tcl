@@ -36,894 +36,1818 @@ proc port_label {name index x0 y0 x1 y1} {
 }
 
 load ulgm_ota_units
-set unit(pair) [unit pair sky130_fd_pr__pfet_01v8_lvt 8 4]
-set unit(bias) [unit bias sky130_fd_pr__pfet_01v8_lvt 8 8]
-set unit(conversion) [unit conversion sky130_fd_pr__pfet_01v8_lvt 2 20]
-set unit(division) [unit division sky130_fd_pr__nfet_01v8_lvt 4 16]
+set unit(pair) [unit pair sky130_fd_pr__pfet_01v8_lvt 7.56 2]
+set unit(tail) [unit tail sky130_fd_pr__pfet_01v8_hvt 13.85 2]
+set unit(division) [unit division sky130_fd_pr__nfet_01v8 4 8]
+set unit(conversion) [unit conversion sky130_fd_pr__pfet_01v8_hvt 11.81 2]
+set unit(follower) [unit follower sky130_fd_pr__nfet_01v8_lvt 10.23 2]
 
 load ulgm_ota
 box 0um 0um 0um 0um
 
 # division row 0
-place $unit(division) dummy_division_0 20.115 4.255
-place $unit(division) dummy_division_1 37.205 4.255
-place $unit(division) dummy_division_2 54.295 4.255
-place $unit(division) dummy_division_3 71.385 4.255
-place $unit(division) dummy_division_4 88.475 4.255
-place $unit(division) dummy_division_5 105.565 4.255
-place $unit(division) dummy_division_6 122.655 4.255
-place $unit(division) dummy_division_7 139.745 4.255
-rect psd 11.7 0.7 148.16 1.3
-rect psc 11.8 0.83 148.06 1.17
-rect locali 11.7 0.75 148.16 1.25
-rect mcon 11.8 0.83 148.06 1.17
-rect metal1 11.7 0.7 148.16 1.3
-rect via1 11.8 0.84 148.06 1.16
+place $unit(division) dummy_division_0 16.115 4.255
+place $unit(division) dummy_division_1 25.205 4.255
+place $unit(division) dummy_division_2 34.295 4.255
+place $unit(division) dummy_division_3 43.385 4.255
+place $unit(division) dummy_division_4 52.475 4.255
+place $unit(division) dummy_division_5 61.565 4.255
+place $unit(division) dummy_division_6 70.655 4.255
+place $unit(division) dummy_division_7 79.745 4.255
+place $unit(division) dummy_division_8 88.835 4.255
+place $unit(division) dummy_division_9 97.925 4.255
+place $unit(division) dummy_division_10 107.015 4.255
+place $unit(division) dummy_division_11 116.105 4.255
+place $unit(division) dummy_division_12 125.195 4.255
+place $unit(division) dummy_division_13 134.285 4.255
+place $unit(division) dummy_division_14 143.375 4.255
+place $unit(division) dummy_division_15 152.465 4.255
+rect psd 11.7 0.7 156.88 1.3
+rect psc 11.8 0.83 156.78 1.17
+rect locali 11.7 0.75 156.88 1.25
+rect mcon 11.8 0.83 156.78 1.17
+rect metal1 11.7 0.7 156.88 1.3
+rect via1 11.8 0.84 156.78 1.16
 via 11.97 2.26
-via 28.26 2.26
-rect metal1 20 6.39 20.23 7.39
-via 20.115 7.39
-via 29.06 2.26
-via 45.35 2.26
-rect metal1 37.09 6.39 37.32 7.39
-via 37.205 7.39
-via 46.15 2.26
-via 62.44 2.26
-rect metal1 54.18 6.39 54.41 7.39
-via 54.295 7.39
-via 63.24 2.26
-via 79.53 2.26
-rect metal1 71.27 6.39 71.5 7.39
-via 71.385 7.39
-via 80.33 2.26
-via 96.62 2.26
-rect metal1 88.36 6.39 88.59 7.39
-via 88.475 7.39
-via 97.42 2.26
-via 113.71 2.26
-rect metal1 105.45 6.39 105.68 7.39
-via 105.565 7.39
-via 114.51 2.26
-via 130.8 2.26
-rect metal1 122.54 6.39 122.77 7.39
-via 122.655 7.39
-via 131.6 2.26
-via 147.89 2.26
-rect metal1 139.63 6.39 139.86 7.39
-via 139.745 7.39
-rect metal2 5.24 2.11 148.05 2.41
-rect metal2 5.24 7.24 139.905 7.54
-rect metal2 5.24 0.85 148.32 1.15
+via 20.26 2.26
+rect metal1 16 6.39 16.23 7.39
+via 16.115 7.39
+via 21.06 2.26
+via 29.35 2.26
+rect metal1 25.09 6.39 25.32 7.39
+via 25.205 7.39
+via 30.15 2.26
+via 38.44 2.26
+rect metal1 34.18 6.39 34.41 7.39
+via 34.295 7.39
+via 39.24 2.26
+via 47.53 2.26
+rect metal1 43.27 6.39 43.5 7.39
+via 43.385 7.39
+via 48.33 2.26
+via 56.62 2.26
+rect metal1 52.36 6.39 52.59 7.39
+via 52.475 7.39
+via 57.42 2.26
+via 65.71 2.26
+rect metal1 61.45 6.39 61.68 7.39
+via 61.565 7.39
+via 66.51 2.26
+via 74.8 2.26
+rect metal1 70.54 6.39 70.77 7.39
+via 70.655 7.39
+via 75.6 2.26
+via 83.89 2.26
+rect metal1 79.63 6.39 79.86 7.39
+via 79.745 7.39
+via 84.69 2.26
+via 92.98 2.26
+rect metal1 88.72 6.39 88.95 7.39
+via 88.835 7.39
+via 93.78 2.26
+via 102.07 2.26
+rect metal1 97.81 6.39 98.04 7.39
+via 97.925 7.39
+via 102.87 2.26
+via 111.16 2.26
+rect metal1 106.9 6.39 107.13 7.39
+via 107.015 7.39
+via 111.96 2.26
+via 120.25 2.26
+rect metal1 115.99 6.39 116.22 7.39
+via 116.105 7.39
+via 121.05 2.26
+via 129.34 2.26
+rect metal1 125.08 6.39 125.31 7.39
+via 125.195 7.39
+via 130.14 2.26
+via 138.43 2.26
+rect metal1 134.17 6.39 134.4 7.39
+via 134.285 7.39
+via 139.23 2.26
+via 147.52 2.26
+rect metal1 143.26 6.39 143.49 7.39
+via 143.375 7.39
+via 148.32 2.26
+via 156.61 2.26
+rect metal1 152.35 6.39 152.58 7.39
+via 152.465 7.39
+rect metal2 5.24 2.11 156.77 2.41
+rect metal2 5.24 7.24 152.625 7.54
+rect metal2 5.24 0.85 157.04 1.15
 
 # division row 1
-place $unit(division) dummy_division_8 20.115 11.995
-place $unit(division) mwa_0 37.205 11.995
-place $unit(division) mwb_0 54.295 11.995
-place $unit(division) mwa_1 71.385 11.995
-place $unit(division) mwb_1 88.475 11.995
-place $unit(division) mna_0 105.565 11.995
-place $unit(division) mwa_2 122.655 11.995
-place $unit(division) dummy_division_9 139.745 11.995
-rect psd 11.7 8.44 148.16 9.04
-rect psc 11.8 8.57 148.06 8.91
-rect locali 11.7 8.49 148.16 8.99
-rect mcon 11.8 8.57 148.06 8.91
-rect metal1 11.7 8.44 148.16 9.04
-rect via1 11.8 8.58 148.06 8.9
+place $unit(division) dummy_division_16 16.115 11.995
+place $unit(division) mwa_0 25.205 11.995
+place $unit(division) mwb_0 34.295 11.995
+place $unit(division) mwa_1 43.385 11.995
+place $unit(division) mwb_1 52.475 11.995
+place $unit(division) mna_0 61.565 11.995
+place $unit(division) mwa_2 70.655 11.995
+place $unit(division) mwb_2 79.745 11.995
+place $unit(division) mnb_0 88.835 11.995
+place $unit(division) mwa_3 97.925 11.995
+place $unit(division) mwb_3 107.015 11.995
+place $unit(division) mwa_4 116.105 11.995
+place $unit(division) mwb_4 125.195 11.995
+place $unit(division) mwa_5 134.285 11.995
+place $unit(division) mwb_5 143.375 11.995
+place $unit(division) dummy_division_17 152.465 11.995
+rect psd 11.7 8.44 156.88 9.04
+rect psc 11.8 8.57 156.78 8.91
+rect locali 11.7 8.49 156.88 8.99
+rect mcon 11.8 8.57 156.78 8.91
+rect metal1 11.7 8.44 156.88 9.04
+rect via1 11.8 8.58 156.78 8.9
 via 11.97 10
-via 28.26 10
-rect metal1 20 14.13 20.23 15.13
-via 20.115 15.13
-via 29.06 10
-via 45.35 10.8
-rect metal1 37.09 14.13 37.32 15.93
-via 37.205 15.93
-via 46.15 10
-via 62.44 11.6
-rect metal1 54.18 14.13 54.41 16.73
-via 54.295 16.73
-via 63.24 10
-via 79.53 10.8
-rect metal1 71.27 14.13 71.5 15.93
-via 71.385 15.93
-via 80.33 10
-via 96.62 11.6
-rect metal1 88.36 14.13 88.59 16.73
-via 88.475 16.73
-via 97.42 10
-via 113.71 12.4
-rect metal1 105.45 14.13 105.68 15.93
-via 105.565 15.93
-via 114.51 10
-via 130.8 10.8
-rect metal1 122.54 14.13 122.77 15.93
-via 122.655 15.93
-via 131.6 10
-via 147.89 10
-rect metal1 139.63 14.13 139.86 15.13
-via 139.745 15.13
-rect metal2 5.24 9.85 148.05 10.15
-rect metal2 6.04 10.65 130.96 10.95
-rect metal2 6.84 11.45 96.78 11.75
-rect metal2 2.04 12.25 113.87 12.55
-rect metal2 5.24 14.98 139.905 15.28
-rect metal2 6.04 15.78 122.815 16.08
-rect metal2 6.84 16.58 88.635 16.88
-rect metal2 5.24 8.59 148.32 8.89
+via 20.26 10
+rect metal1 16 14.13 16.23 15.13
+via 16.115 15.13
+via 21.06 10
+via 29.35 10.8
+rect metal1 25.09 14.13 25.32 15.93
+via 25.205 15.93
+via 30.15 10
+via 38.44 11.6
+rect metal1 34.18 14.13 34.41 16.73
+via 34.295 16.73
+via 39.24 10
+via 47.53 10.8
+rect metal1 43.27 14.13 43.5 15.93
+via 43.385 15.93
+via 48.33 10
+via 56.62 11.6
+rect metal1 52.36 14.13 52.59 16.73
+via 52.475 16.73
+via 57.42 10
+via 65.71 12.4
+rect metal1 61.45 14.13 61.68 15.93
+via 61.565 15.93
+via 66.51 10
+via 74.8 10.8
+rect metal1 70.54 14.13 70.77 15.93
+via 70.655 15.93
+via 75.6 10
+via 83.89 11.6
+rect metal1 79.63 14.13 79.86 16.73
+via 79.745 16.73
+via 84.69 10
+via 92.98 13.2
+rect metal1 88.72 14.13 88.95 16.73
+via 88.835 16.73
+via 93.78 10
+via 102.07 10.8
+rect metal1 97.81 14.13 98.04 15.93
+via 97.925 15.93
+via 102.87 10
+via 111.16 11.6
+rect metal1 106.9 14.13 107.13 16.73
+via 107.015 16.73
+via 111.96 10
+via 120.25 10.8
+rect metal1 115.99 14.13 116.22 15.93
+via 116.105 15.93
+via 121.05 10
+via 129.34 11.6
+rect metal1 125.08 14.13 125.31 16.73
+via 125.195 16.73
+via 130.14 10
+via 138.43 10.8
+rect metal1 134.17 14.13 134.4 15.93
+via 134.285 15.93
+via 139.23 10
+via 147.52 11.6
+rect metal1 143.26 14.13 143.49 16.73
+via 143.375 16.73
+via 148.32 10
+via 156.61 10
+rect metal1 152.35 14.13 152.58 15.13
+via 152.465 15.13
+rect metal2 5.24 9.85 156.77 10.15
+rect metal2 6.04 10.65 138.59 10.95
+rect metal2 6.84 11.45 147.68 11.75
+rect metal2 2.04 12.25 65.87 12.55
+rect metal2 7.64 13.05 93.14 13.35
+rect metal2 5.24 14.98 152.625 15.28
+rect metal2 6.04 15.78 134.445 16.08
+rect metal2 6.84 16.58 143.535 16.88
+rect metal2 5.24 8.59 157.04 8.89
 
 # division row 2
-place $unit(division) dummy_division_10 20.115 21.335
-place $unit(division) mwb_2 37.205 21.335
-place $unit(division) mnb_0 54.295 21.335
-place $unit(division) mwa_3 71.385 21.335
-place $unit(division) mwb_3 88.475 21.335
-place $unit(division) mwa_4 105.565 21.335
-place $unit(division) mwb_4 122.655 21.335
-place $unit(division) dummy_division_11 139.745 21.335
-rect psd 11.7 17.78 148.16 18.38
-rect psc 11.8 17.91 148.06 18.25
-rect locali 11.7 17.83 148.16 18.33
-rect mcon 11.8 17.91 148.06 18.25
-rect metal1 11.7 17.78 148.16 18.38
-rect via1 11.8 17.92 148.06 18.24
+place $unit(division) dummy_division_18 16.115 21.335
+place $unit(division) mwb_6 25.205 21.335
+place $unit(division) mwa_6 34.295 21.335
+place $unit(division) mwb_7 43.385 21.335
+place $unit(division) mwa_7 52.475 21.335
+place $unit(division) mwb_8 61.565 21.335
+place $unit(division) mwa_8 70.655 21.335
+place $unit(division) mnb_1 79.745 21.335
+place $unit(division) mwb_9 88.835 21.335
+place $unit(division) mwa_9 97.925 21.335
+place $unit(division) mna_1 107.015 21.335
+place $unit(division) mwb_10 116.105 21.335
+place $unit(division) mwa_10 125.195 21.335
+place $unit(division) mwb_11 134.285 21.335
+place $unit(division) mwa_11 143.375 21.335
+place $unit(division) dummy_division_19 152.465 21.335
+rect psd 11.7 17.78 156.88 18.38
+rect psc 11.8 17.91 156.78 18.25
+rect locali 11.7 17.83 156.88 18.33
+rect mcon 11.8 17.91 156.78 18.25
+rect metal1 11.7 17.78 156.88 18.38
+rect via1 11.8 17.92 156.78 18.24
 via 11.97 19.34
-via 28.26 19.34
-rect metal1 20 23.47 20.23 24.47
-via 20.115 24.47
-via 29.06 19.34
-via 45.35 20.14
-rect metal1 37.09 23.47 37.32 25.27
-via 37.205 25.27
-via 46.15 19.34
-via 62.44 20.94
-rect metal1 54.18 23.47 54.41 25.27
-via 54.295 25.27
-via 63.24 19.34
-via 79.53 21.74
-rect metal1 71.27 23.47 71.5 26.07
-via 71.385 26.07
-via 80.33 19.34
-via 96.62 20.14
-rect metal1 88.36 23.47 88.59 25.27
-via 88.475 25.27
-via 97.42 19.34
-via 113.71 21.74
-rect metal1 105.45 23.47 105.68 26.07
-via 105.565 26.07
-via 114.51 19.34
-via 130.8 20.14
-rect metal1 122.54 23.47 122.77 25.27
-via 122.655 25.27
-via 131.6 19.34
-via 147.89 19.34
-rect metal1 139.63 23.47 139.86 24.47
-via 139.745 24.47
-rect metal2 5.24 19.19 148.05 19.49
-rect metal2 6.84 19.99 130.96 20.29
-rect metal2 7.64 20.79 62.6 21.09
-rect metal2 6.04 21.59 113.87 21.89
-rect metal2 5.24 24.32 139.905 24.62
-rect metal2 6.84 25.12 122.815 25.42
-rect metal2 6.04 25.92 105.725 26.22
-rect metal2 5.24 17.93 148.32 18.23
+via 20.26 19.34
+rect metal1 16 23.47 16.23 24.47
+via 16.115 24.47
+via 21.06 19.34
+via 29.35 20.14
+rect metal1 25.09 23.47 25.32 25.27
+via 25.205 25.27
+via 30.15 19.34
+via 38.44 20.94
+rect metal1 34.18 23.47 34.41 26.07
+via 34.295 26.07
+via 39.24 19.34
+via 47.53 20.14
+rect metal1 43.27 23.47 43.5 25.27
+via 43.385 25.27
+via 48.33 19.34
+via 56.62 20.94
+rect metal1 52.36 23.47 52.59 26.07
+via 52.475 26.07
+via 57.42 19.34
+via 65.71 20.14
+rect metal1 61.45 23.47 61.68 25.27
+via 61.565 25.27
+via 66.51 19.34
+via 74.8 20.94
+rect metal1 70.54 23.47 70.77 26.07
+via 70.655 26.07
+via 75.6 19.34
+via 83.89 21.74
+rect metal1 79.63 23.47 79.86 25.27
+via 79.745 25.27
+via 84.69 19.34
+via 92.98 20.14
+rect metal1 88.72 23.47 88.95 25.27
+via 88.835 25.27
+via 93.78 19.34
+via 102.07 20.94
+rect metal1 97.81 23.47 98.04 26.07
+via 97.925 26.07
+via 102.87 19.34
+via 111.16 22.54
+rect metal1 106.9 23.47 107.13 26.07
+via 107.015 26.07
+via 111.96 19.34
+via 120.25 20.14
+rect metal1 115.99 23.47 116.22 25.27
+via 116.105 25.27
+via 121.05 19.34
+via 129.34 20.94
+rect metal1 125.08 23.47 125.31 26.07
+via 125.195 26.07
+via 130.14 19.34
+via 138.43 20.14
+rect metal1 134.17 23.47 134.4 25.27
+via 134.285 25.27
+via 139.23 19.34
+via 147.52 20.94
+rect metal1 143.26 23.47 143.49 26.07
+via 143.375 26.07
+via 148.32 19.34
+via 156.61 19.34
+rect metal1 152.35 23.47 152.58 24.47
+via 152.465 24.47
+rect metal2 5.24 19.19 156.77 19.49
+rect metal2 6.84 19.99 138.59 20.29
+rect metal2 6.04 20.79 147.68 21.09
+rect metal2 7.64 21.59 84.05 21.89
+rect metal2 2.04 22.39 111.32 22.69
+rect metal2 5.24 24.32 152.625 24.62
+rect metal2 6.84 25.12 134.445 25.42
+rect metal2 6.04 25.92 143.535 26.22
+rect metal2 5.24 17.93 157.04 18.23
 
 # division row 3
-place $unit(division) dummy_division_12 20.115 30.675
-place $unit(division) mwb_5 37.205 30.675
-place $unit(division) mwa_5 54.295 30.675
-place $unit(division) mwb_6 71.385 30.675
-place $unit(division) mwa_6 88.475 30.675
-place $unit(division) mnb_1 105.565 30.675
-place $unit(division) mwb_7 122.655 30.675
-place $unit(division) dummy_division_13 139.745 30.675
-rect psd 11.7 27.12 148.16 27.72
-rect psc 11.8 27.25 148.06 27.59
-rect locali 11.7 27.17 148.16 27.67
-rect mcon 11.8 27.25 148.06 27.59
-rect metal1 11.7 27.12 148.16 27.72
-rect via1 11.8 27.26 148.06 27.58
+place $unit(division) dummy_division_20 16.115 30.675
+place $unit(division) dummy_division_21 25.205 30.675
+place $unit(division) dummy_division_22 34.295 30.675
+place $unit(division) dummy_division_23 43.385 30.675
+place $unit(division) dummy_division_24 52.475 30.675
+place $unit(division) dummy_division_25 61.565 30.675
+place $unit(division) dummy_division_26 70.655 30.675
+place $unit(division) dummy_division_27 79.745 30.675
+place $unit(division) dummy_division_28 88.835 30.675
+place $unit(division) dummy_division_29 97.925 30.675
+place $unit(division) dummy_division_30 107.015 30.675
+place $unit(division) dummy_division_31 116.105 30.675
+place $unit(division) dummy_division_32 125.195 30.675
+place $unit(division) dummy_division_33 134.285 30.675
+place $unit(division) dummy_division_34 143.375 30.675
+place $unit(division) dummy_division_35 152.465 30.675
+rect psd 11.7 27.12 156.88 27.72
+rect psc 11.8 27.25 156.78 27.59
+rect locali 11.7 27.17 156.88 27.67
+rect mcon 11.8 27.25 156.78 27.59
+rect metal1 11.7 27.12 156.88 27.72
+rect via1 11.8 27.26 156.78 27.58
 via 11.97 28.68
-via 28.26 28.68
-rect metal1 20 32.81 20.23 33.81
-via 20.115 33.81
-via 29.06 28.68
-via 45.35 29.48
-rect metal1 37.09 32.81 37.32 34.61
-via 37.205 34.61
-via 46.15 28.68
-via 62.44 30.28
-rect metal1 54.18 32.81 54.41 35.41
-via 54.295 35.41
-via 63.24 28.68
-via 79.53 29.48
-rect metal1 71.27 32.81 71.5 34.61
-via 71.385 34.61
-via 80.33 28.68
-via 96.62 30.28
-rect metal1 88.36 32.81 88.59 35.41
-via 88.475 35.41
-via 97.42 28.68
-via 113.71 31.08
-rect metal1 105.45 32.81 105.68 34.61
-via 105.565 34.61
-via 114.51 28.68
-via 130.8 29.48
-rect metal1 122.54 32.81 122.77 34.61
-via 122.655 34.61
-via 131.6 28.68
-via 147.89 28.68
-rect metal1 139.63 32.81 139.86 33.81
-via 139.745 33.81
-rect metal2 5.24 28.53 148.05 28.83
-rect metal2 6.84 29.33 130.96 29.63
-rect metal2 6.04 30.13 96.78 30.43
-rect metal2 7.64 30.93 113.87 31.23
-rect metal2 5.24 33.66 139.905 33.96
-rect metal2 6.84 34.46 122.815 34.76
-rect metal2 6.04 35.26 88.635 35.56
-rect metal2 5.24 27.27 148.32 27.57
-
-# division row 4
-place $unit(division) dummy_division_14 20.115 40.015
-place $unit(division) mwa_7 37.205 40.015
-place $unit(division) mna_1 54.295 40.015
-place $unit(division) mwb_8 71.385 40.015
-place $unit(division) mwa_8 88.475 40.015
-place $unit(division) mwb_9 105.565 40.015
-place $unit(division) mwa_9 122.655 40.015
-place $unit(division) dummy_division_15 139.745 40.015
-rect psd 11.7 36.46 148.16 37.06
-rect psc 11.8 36.59 148.06 36.93
-rect locali 11.7 36.51 148.16 37.01
-rect mcon 11.8 36.59 148.06 36.93
-rect metal1 11.7 36.46 148.16 37.06
-rect via1 11.8 36.6 148.06 36.92
-via 11.97 38.02
-via 28.26 38.02
-rect metal1 20 42.15 20.23 43.15
-via 20.115 43.15
-via 29.06 38.02
-via 45.35 38.82
-rect metal1 37.09 42.15 37.32 43.95
-via 37.205 43.95
-via 46.15 38.02
-via 62.44 39.62
-rect metal1 54.18 42.15 54.41 43.95
-via 54.295 43.95
-via 63.24 38.02
-via 79.53 40.42
-rect metal1 71.27 42.15 71.5 44.75
-via 71.385 44.75
-via 80.33 38.02
-via 96.62 38.82
-rect metal1 88.36 42.15 88.59 43.95
-via 88.475 43.95
-via 97.42 38.02
-via 113.71 40.42
-rect metal1 105.45 42.15 105.68 44.75
-via 105.565 44.75
-via 114.51 38.02
-via 130.8 38.82
-rect metal1 122.54 42.15 122.77 43.95
-via 122.655 43.95
-via 131.6 38.02
-via 147.89 38.02
-rect metal1 139.63 42.15 139.86 43.15
-via 139.745 43.15
-rect metal2 5.24 37.87 148.05 38.17
-rect metal2 6.04 38.67 130.96 38.97
-rect metal2 2.04 39.47 62.6 39.77
-rect metal2 6.84 40.27 113.87 40.57
-rect metal2 5.24 43 139.905 43.3
-rect metal2 6.04 43.8 122.815 44.1
-rect metal2 6.84 44.6 105.725 44.9
-rect metal2 5.24 36.61 148.32 36.91
-
-# division row 5
-place $unit(division) dummy_division_16 20.115 49.355
-place $unit(division) dummy_division_17 37.205 49.355
-place $unit(division) dummy_division_18 54.295 49.355
-place $unit(division) dummy_division_19 71.385 49.355
-place $unit(division) dummy_division_20 88.475 49.355
-place $unit(division) dummy_division_21 105.565 49.355
-place $unit(division) dummy_division_22 122.655 49.355
-place $unit(division) dummy_division_23 139.745 49.355
-rect psd 11.7 45.8 148.16 46.4
-rect psc 11.8 45.93 148.06 46.27
-rect locali 11.7 45.85 148.16 46.35
-rect mcon 11.8 45.93 148.06 46.27
-rect metal1 11.7 45.8 148.16 46.4
-rect via1 11.8 45.94 148.06 46.26
-via 11.97 47.36
-via 28.26 47.36
-rect metal1 20 51.49 20.23 52.49
-via 20.115 52.49
-via 29.06 47.36
-via 45.35 47.36
-rect metal1 37.09 51.49 37.32 52.49
-via 37.205 52.49
-via 46.15 47.36
-via 62.44 47.36
-rect metal1 54.18 51.49 54.41 52.49
-via 54.295 52.49
-via 63.24 47.36
-via 79.53 47.36
-rect metal1 71.27 51.49 71.5 52.49
-via 71.385 52.49
-via 80.33 47.36
-via 96.62 47.36
-rect metal1 88.36 51.49 88.59 52.49
-via 88.475 52.49
-via 97.42 47.36
-via 113.71 47.36
-rect metal1 105.45 51.49 105.68 52.49
-via 105.565 52.49
-via 114.51 47.36
-via 130.8 47.36
-rect metal1 122.54 51.49 122.77 52.49
-via 122.655 52.49
-via 131.6 47.36
-via 147.89 47.36
-rect metal1 139.63 51.49 139.86 52.49
-via 139.745 52.49
-rect metal2 5.24 47.21 148.05 47.51
-rect metal2 5.24 52.34 139.905 52.64
-rect metal2 5.24 45.95 148.32 46.25
+via 20.26 28.68
+rect metal1 16 32.81 16.23 33.81
+via 16.115 33.81
+via 21.06 28.68
+via 29.35 28.68
+rect metal1 25.09 32.81 25.32 33.81
+via 25.205 33.81
+via 30.15 28.68
+via 38.44 28.68
+rect metal1 34.18 32.81 34.41 33.81
+via 34.295 33.81
+via 39.24 28.68
+via 47.53 28.68
+rect metal1 43.27 32.81 43.5 33.81
+via 43.385 33.81
+via 48.33 28.68
+via 56.62 28.68
+rect metal1 52.36 32.81 52.59 33.81
+via 52.475 33.81
+via 57.42 28.68
+via 65.71 28.68
+rect metal1 61.45 32.81 61.68 33.81
+via 61.565 33.81
+via 66.51 28.68
+via 74.8 28.68
+rect metal1 70.54 32.81 70.77 33.81
+via 70.655 33.81
+via 75.6 28.68
+via 83.89 28.68
+rect metal1 79.63 32.81 79.86 33.81
+via 79.745 33.81
+via 84.69 28.68
+via 92.98 28.68
+rect metal1 88.72 32.81 88.95 33.81
+via 88.835 33.81
+via 93.78 28.68
+via 102.07 28.68
+rect metal1 97.81 32.81 98.04 33.81
+via 97.925 33.81
+via 102.87 28.68
+via 111.16 28.68
+rect metal1 106.9 32.81 107.13 33.81
+via 107.015 33.81
+via 111.96 28.68
+via 120.25 28.68
+rect metal1 115.99 32.81 116.22 33.81
+via 116.105 33.81
+via 121.05 28.68
+via 129.34 28.68
+rect metal1 125.08 32.81 125.31 33.81
+via 125.195 33.81
+via 130.14 28.68
+via 138.43 28.68
+rect metal1 134.17 32.81 134.4 33.81
+via 134.285 33.81
+via 139.23 28.68
+via 147.52 28.68
+rect metal1 143.26 32.81 143.49 33.81
+via 143.375 33.81
+via 148.32 28.68
+via 156.61 28.68
+rect metal1 152.35 32.81 152.58 33.81
+via 152.465 33.81
+rect metal2 5.24 28.53 156.77 28.83
+rect metal2 5.24 33.66 152.625 33.96
+rect metal2 5.24 27.27 157.04 27.57
 
 # conversion row 0
-place $unit(conversion) dummy_conversion_0 22.17 56.12
-place $unit(conversion) mcd_0 43.26 56.12
-place $unit(conversion) mco_0 64.35 56.12
-place $unit(conversion) dummy_conversion_1 85.44 56.12
-rect nsd 11.7 53.54 95.91 54.14
-rect nsc 11.8 53.67 95.81 54.01
-rect locali 11.7 53.59 95.91 54.09
-rect mcon 11.8 53.67 95.81 54.01
-rect metal1 11.7 53.54 95.91 54.14
-rect via1 11.8 53.68 95.81 54
-rect nwell 11.3 53.04 96.31 59.625
-via 12.025 55.1
-via 32.315 55.1
-rect metal1 22.055 57.275 22.285 58.275
-via 22.17 58.275
-via 33.115 55.1
-via 53.405 55.9
-rect metal1 43.145 57.275 43.375 59.075
-via 43.26 59.075
-via 54.205 55.1
-via 74.495 56.7
-rect metal1 64.235 57.275 64.465 59.075
-via 64.35 59.075
-via 75.295 55.1
-via 95.585 55.1
-rect metal1 85.325 57.275 85.555 58.275
-via 85.44 58.275
-rect metal2 4.44 54.95 95.745 55.25
-rect metal2 7.64 55.75 53.565 56.05
-rect metal2 2.04 56.55 74.655 56.85
-rect metal2 4.44 58.125 85.6 58.425
-rect metal2 7.64 58.925 64.51 59.225
-rect metal2 4.44 53.69 96.07 53.99
+place $unit(conversion) dummy_conversion_0 13.17 42.345
+place $unit(conversion) mcd_0 16.26 42.345
+place $unit(conversion) mco_0 19.35 42.345
+place $unit(conversion) mcd_1 22.44 42.345
+place $unit(conversion) mco_1 25.53 42.345
+place $unit(conversion) mcd_2 28.62 42.345
+place $unit(conversion) mco_2 31.71 42.345
+place $unit(conversion) mcd_3 34.8 42.345
+place $unit(conversion) mco_3 37.89 42.345
+place $unit(conversion) mcd_4 40.98 42.345
+place $unit(conversion) mco_4 44.07 42.345
+place $unit(conversion) mcd_5 47.16 42.345
+place $unit(conversion) mco_5 50.25 42.345
+place $unit(conversion) dummy_conversion_1 53.34 42.345
+rect nsd 11.7 34.86 54.81 35.46
+rect nsc 11.8 34.99 54.71 35.33
+rect locali 11.7 34.91 54.81 35.41
+rect mcon 11.8 34.99 54.71 35.33
+rect metal1 11.7 34.86 54.81 35.46
+rect via1 11.8 35 54.71 35.32
+rect nwell 11.3 34.36 55.21 50.755
+via 12.025 36.42
+via 14.315 36.42
+rect metal1 13.055 48.405 13.285 49.405
+via 13.17 49.405
+via 15.115 36.42
+via 17.405 37.22
+rect metal1 16.145 48.405 16.375 50.205
+via 16.26 50.205
+via 18.205 36.42
+via 20.495 38.02
+rect metal1 19.235 48.405 19.465 50.205
+via 19.35 50.205
+via 21.295 36.42
+via 23.585 37.22
+rect metal1 22.325 48.405 22.555 50.205
+via 22.44 50.205
+via 24.385 36.42
+via 26.675 38.02
+rect metal1 25.415 48.405 25.645 50.205
+via 25.53 50.205
+via 27.475 36.42
+via 29.765 37.22
+rect metal1 28.505 48.405 28.735 50.205
+via 28.62 50.205
+via 30.565 36.42
+via 32.855 38.02
+rect metal1 31.595 48.405 31.825 50.205
+via 31.71 50.205
+via 33.655 36.42
+via 35.945 37.22
+rect metal1 34.685 48.405 34.915 50.205
+via 34.8 50.205
+via 36.745 36.42
+via 39.035 38.02
+rect metal1 37.775 48.405 38.005 50.205
+via 37.89 50.205
+via 39.835 36.42
+via 42.125 37.22
+rect metal1 40.865 48.405 41.095 50.205
+via 40.98 50.205
+via 42.925 36.42
+via 45.215 38.02
+rect metal1 43.955 48.405 44.185 50.205
+via 44.07 50.205
+via 46.015 36.42
+via 48.305 37.22
+rect metal1 47.045 48.405 47.275 50.205
+via 47.16 50.205
+via 49.105 36.42
+via 51.395 38.02
+rect metal1 50.135 48.405 50.365 50.205
+via 50.25 50.205
+via 52.195 36.42
+via 54.485 36.42
+rect metal1 53.225 48.405 53.455 49.405
+via 53.34 49.405
+rect metal2 4.44 36.27 54.645 36.57
+rect metal2 7.64 37.07 48.465 37.37
+rect metal2 2.04 37.87 51.555 38.17
+rect metal2 4.44 49.255 53.5 49.555
+rect metal2 7.64 50.055 50.41 50.355
+rect metal2 4.44 35.01 54.97 35.31
 
 # conversion row 1
-place $unit(conversion) dummy_conversion_2 22.17 62.705
-place $unit(conversion) mcd_1 43.26 62.705
-place $unit(conversion) mco_1 64.35 62.705
-place $unit(conversion) dummy_conversion_3 85.44 62.705
-rect nsd 11.7 60.125 95.91 60.725
-rect nsc 11.8 60.255 95.81 60.595
-rect locali 11.7 60.175 95.91 60.675
-rect mcon 11.8 60.255 95.81 60.595
-rect metal1 11.7 60.125 95.91 60.725
-rect via1 11.8 60.265 95.81 60.585
-rect nwell 11.3 59.625 96.31 66.21
-via 12.025 61.685
-via 32.315 61.685
-rect metal1 22.055 63.86 22.285 64.86
-via 22.17 64.86
-via 33.115 61.685
-via 53.405 62.485
-rect metal1 43.145 63.86 43.375 65.66
-via 43.26 65.66
-via 54.205 61.685
-via 74.495 63.285
-rect metal1 64.235 63.86 64.465 65.66
-via 64.35 65.66
-via 75.295 61.685
-via 95.585 61.685
-rect metal1 85.325 63.86 85.555 64.86
-via 85.44 64.86
-rect metal2 4.44 61.535 95.745 61.835
-rect metal2 7.64 62.335 53.565 62.635
-rect metal2 2.04 63.135 74.655 63.435
-rect metal2 4.44 64.71 85.6 65.01
-rect metal2 7.64 65.51 64.51 65.81
-rect metal2 4.44 60.275 96.07 60.575
+place $unit(conversion) dummy_conversion_2 13.17 58.74
+place $unit(conversion) mco_6 16.26 58.74
+place $unit(conversion) mcd_6 19.35 58.74
+place $unit(conversion) mco_7 22.44 58.74
+place $unit(conversion) mcd_7 25.53 58.74
+place $unit(conversion) mco_8 28.62 58.74
+place $unit(conversion) mcd_8 31.71 58.74
+place $unit(conversion) mco_9 34.8 58.74
+place $unit(conversion) mcd_9 37.89 58.74
+place $unit(conversion) mco_10 40.98 58.74
+place $unit(conversion) mcd_10 44.07 58.74
+place $unit(conversion) mco_11 47.16 58.74
+place $unit(conversion) mcd_11 50.25 58.74
+place $unit(conversion) dummy_conversion_3 53.34 58.74
+rect nsd 11.7 51.255 54.81 51.855
+rect nsc 11.8 51.385 54.71 51.725
+rect locali 11.7 51.305 54.81 51.805
+rect mcon 11.8 51.385 54.71 51.725
+rect metal1 11.7 51.255 54.81 51.855
+rect via1 11.8 51.395 54.71 51.715
+rect nwell 11.3 50.755 228.25 67.15
+via 12.025 52.815
+via 14.315 52.815
+rect metal1 13.055 64.8 13.285 65.8
+via 13.17 65.8
+via 15.115 52.815
+via 17.405 53.615
+rect metal1 16.145 64.8 16.375 66.6
+via 16.26 66.6
+via 18.205 52.815
+via 20.495 54.415
+rect metal1 19.235 64.8 19.465 66.6
+via 19.35 66.6
+via 21.295 52.815
+via 23.585 53.615
+rect metal1 22.325 64.8 22.555 66.6
+via 22.44 66.6
+via 24.385 52.815
+via 26.675 54.415
+rect metal1 25.415 64.8 25.645 66.6
+via 25.53 66.6
+via 27.475 52.815
+via 29.765 53.615
+rect metal1 28.505 64.8 28.735 66.6
+via 28.62 66.6
+via 30.565 52.815
+via 32.855 54.415
+rect metal1 31.595 64.8 31.825 66.6
+via 31.71 66.6
+via 33.655 52.815
+via 35.945 53.615
+rect metal1 34.685 64.8 34.915 66.6
+via 34.8 66.6
+via 36.745 52.815
+via 39.035 54.415
+rect metal1 37.775 64.8 38.005 66.6
+via 37.89 66.6
+via 39.835 52.815
+via 42.125 53.615
+rect metal1 40.865 64.8 41.095 66.6
+via 40.98 66.6
+via 42.925 52.815
+via 45.215 54.415
+rect metal1 43.955 64.8 44.185 66.6
+via 44.07 66.6
+via 46.015 52.815
+via 48.305 53.615
+rect metal1 47.045 64.8 47.275 66.6
+via 47.16 66.6
+via 49.105 52.815
+via 51.395 54.415
+rect metal1 50.135 64.8 50.365 66.6
+via 50.25 66.6
+via 52.195 52.815
+via 54.485 52.815
+rect metal1 53.225 64.8 53.455 65.8
+via 53.34 65.8
+rect metal2 4.44 52.665 54.645 52.965
+rect metal2 2.04 53.465 48.465 53.765
+rect metal2 7.64 54.265 51.555 54.565
+rect metal2 4.44 65.65 53.5 65.95
+rect metal2 7.64 66.45 50.41 66.75
+rect metal2 4.44 51.405 54.97 51.705
 
-# conversion row 2
-place $unit(conversion) dummy_conversion_4 22.17 69.29
-place $unit(conversion) mco_2 43.26 69.29
-place $unit(conversion) mcd_2 64.35 69.29
-place $unit(conversion) dummy_conversion_5 85.44 69.29
-rect nsd 11.7 66.71 95.91 67.31
-rect nsc 11.8 66.84 95.81 67.18
-rect locali 11.7 66.76 95.91 67.26
-rect mcon 11.8 66.84 95.81 67.18
-rect metal1 11.7 66.71 95.91 67.31
-rect via1 11.8 66.85 95.81 67.17
-rect nwell 11.3 66.21 96.31 72.795
-via 12.025 68.27
-via 32.315 68.27
-rect metal1 22.055 70.445 22.285 71.445
-via 22.17 71.445
-via 33.115 68.27
-via 53.405 69.07
-rect metal1 43.145 70.445 43.375 72.245
-via 43.26 72.245
-via 54.205 68.27
-via 74.495 69.87
-rect metal1 64.235 70.445 64.465 72.245
-via 64.35 72.245
-via 75.295 68.27
-via 95.585 68.27
-rect metal1 85.325 70.445 85.555 71.445
-via 85.44 71.445
-rect metal2 4.44 68.12 95.745 68.42
-rect metal2 2.04 68.92 53.565 69.22
-rect metal2 7.64 69.72 74.655 70.02
-rect metal2 4.44 71.295 85.6 71.595
-rect metal2 7.64 72.095 64.51 72.395
-rect metal2 4.44 66.86 96.07 67.16
+# tail row 0
+place $unit(tail) dummy_tail_0 13.17 76.155
+place $unit(tail) mb1_0 16.26 76.155
+place $unit(tail) mt1_0 19.35 76.155
+place $unit(tail) mb1_1 22.44 76.155
+place $unit(tail) mt1_1 25.53 76.155
+place $unit(tail) mb1_2 28.62 76.155
+place $unit(tail) mt1_2 31.71 76.155
+place $unit(tail) mt2_0 34.8 76.155
+place $unit(tail) mb1_3 37.89 76.155
+place $unit(tail) mt1_3 40.98 76.155
+place $unit(tail) mb1_4 44.07 76.155
+place $unit(tail) mt1_4 47.16 76.155
+place $unit(tail) mb1_5 50.25 76.155
+place $unit(tail) mt1_5 53.34 76.155
+place $unit(tail) mb1_6 56.43 76.155
+place $unit(tail) mt1_6 59.52 76.155
+place $unit(tail) mb1_7 62.61 76.155
+place $unit(tail) mt1_7 65.7 76.155
+place $unit(tail) mb1_8 68.79 76.155
+place $unit(tail) mt1_8 71.88 76.155
+place $unit(tail) mb1_9 74.97 76.155
+place $unit(tail) mt1_9 78.06 76.155
+place $unit(tail) mb1_10 81.15 76.155
+place $unit(tail) mt1_10 84.24 76.155
+place $unit(tail) mt2_1 87.33 76.155
+place $unit(tail) mb1_11 90.42 76.155
+place $unit(tail) mt1_11 93.51 76.155
+place $unit(tail) mb1_12 96.6 76.155
+place $unit(tail) mt1_12 99.69 76.155
+place $unit(tail) mb1_13 102.78 76.155
+place $unit(tail) mt1_13 105.87 76.155
+place $unit(tail) mb1_14 108.96 76.155
+place $unit(tail) mt1_14 112.05 76.155
+place $unit(tail) mb1_15 115.14 76.155
+place $unit(tail) mt1_15 118.23 76.155
+place $unit(tail) mt1_16 121.32 76.155
+place $unit(tail) mb1_16 124.41 76.155
+place $unit(tail) mt1_17 127.5 76.155
+place $unit(tail) mb1_17 130.59 76.155
+place $unit(tail) mt1_18 133.68 76.155
+place $unit(tail) mb1_18 136.77 76.155
+place $unit(tail) mt1_19 139.86 76.155
+place $unit(tail) mb1_19 142.95 76.155
+place $unit(tail) mt1_20 146.04 76.155
+place $unit(tail) mb1_20 149.13 76.155
+place $unit(tail) mt2_2 152.22 76.155
+place $unit(tail) mt1_21 155.31 76.155
+place $unit(tail) mb1_21 158.4 76.155
+place $unit(tail) mt1_22 161.49 76.155
+place $unit(tail) mb1_22 164.58 76.155
+place $unit(tail) mt1_23 167.67 76.155
+place $unit(tail) mb1_23 170.76 76.155
+place $unit(tail) mt1_24 173.85 76.155
+place $unit(tail) mb1_24 176.94 76.155
+place $unit(tail) mt1_25 180.03 76.155
+place $unit(tail) mb1_25 183.12 76.155
+place $unit(tail) mt1_26 186.21 76.155
+place $unit(tail) mb1_26 189.3 76.155
+place $unit(tail) mt1_27 192.39 76.155
+place $unit(tail) mb1_27 195.48 76.155
+place $unit(tail) mt1_28 198.57 76.155
+place $unit(tail) mb1_28 201.66 76.155
+place $unit(tail) mt2_3 204.75 76.155
+place $unit(tail) mt1_29 207.84 76.155
+place $unit(tail) mb1_29 210.93 76.155
+place $unit(tail) mt1_30 214.02 76.155
+place $unit(tail) mb1_30 217.11 76.155
+place $unit(tail) mt1_31 220.2 76.155
+place $unit(tail) mb1_31 223.29 76.155
+place $unit(tail) dummy_tail_1 226.38 76.155
+rect nsd 11.7 67.65 227.85 68.25
+rect nsc 11.8 67.78 227.75 68.12
+rect locali 11.7 67.7 227.85 68.2
+rect mcon 11.8 67.78 227.75 68.12
+rect metal1 11.7 67.65 227.85 68.25
+rect via1 11.8 67.79 227.75 68.11
+rect nwell 11.3 67.15 228.25 83.585
+via 12.025 69.21
+via 14.315 69.21
+rect metal1 13.055 83.235 13.285 84.235
+via 13.17 84.235
+via 15.115 69.21
+via 17.405 70.01
+rect metal1 16.145 83.235 16.375 85.035
+via 16.26 85.035
+via 18.205 69.21
+via 20.495 70.81
+rect metal1 19.235 83.235 19.465 85.035
+via 19.35 85.035
+via 21.295 69.21
+via 23.585 70.01
+rect metal1 22.325 83.235 22.555 85.035
+via 22.44 85.035
+via 24.385 69.21
+via 26.675 70.81
+rect metal1 25.415 83.235 25.645 85.035
+via 25.53 85.035
+via 27.475 69.21
+via 29.765 70.01
+rect metal1 28.505 83.235 28.735 85.035
+via 28.62 85.035
+via 30.565 69.21
+via 32.855 70.81
+rect metal1 31.595 83.235 31.825 85.035
+via 31.71 85.035
+via 33.655 69.21
+via 35.945 71.61
+rect metal1 34.685 83.235 34.915 85.035
+via 34.8 85.035
+via 36.745 69.21
+via 39.035 70.01
+rect metal1 37.775 83.235 38.005 85.035
+via 37.89 85.035
+via 39.835 69.21
+via 42.125 70.81
+rect metal1 40.865 83.235 41.095 85.035
+via 40.98 85.035
+via 42.925 69.21
+via 45.215 70.01
+rect metal1 43.955 83.235 44.185 85.035
+via 44.07 85.035
+via 46.015 69.21
+via 48.305 70.81
+rect metal1 47.045 83.235 47.275 85.035
+via 47.16 85.035
+via 49.105 69.21
+via 51.395 70.01
+rect metal1 50.135 83.235 50.365 85.035
+via 50.25 85.035
+via 52.195 69.21
+via 54.485 70.81
+rect metal1 53.225 83.235 53.455 85.035
+via 53.34 85.035
+via 55.285 69.21
+via 57.575 70.01
+rect metal1 56.315 83.235 56.545 85.035
+via 56.43 85.035
+via 58.375 69.21
+via 60.665 70.81
+rect metal1 59.405 83.235 59.635 85.035
+via 59.52 85.035
+via 61.465 69.21
+via 63.755 70.01
+rect metal1 62.495 83.235 62.725 85.035
+via 62.61 85.035
+via 64.555 69.21
+via 66.845 70.81
+rect metal1 65.585 83.235 65.815 85.035
+via 65.7 85.035
+via 67.645 69.21
+via 69.935 70.01
+rect metal1 68.675 83.235 68.905 85.035
+via 68.79 85.035
+via 70.735 69.21
+via 73.025 70.81
+rect metal1 71.765 83.235 71.995 85.035
+via 71.88 85.035
+via 73.825 69.21
+via 76.115 70.01
+rect metal1 74.855 83.235 75.085 85.035
+via 74.97 85.035
+via 76.915 69.21
+via 79.205 70.81
+rect metal1 77.945 83.235 78.175 85.035
+via 78.06 85.035
+via 80.005 69.21
+via 82.295 70.01
+rect metal1 81.035 83.235 81.265 85.035
+via 81.15 85.035
+via 83.095 69.21
+via 85.385 70.81
+rect metal1 84.125 83.235 84.355 85.035
+via 84.24 85.035
+via 86.185 69.21
+via 88.475 71.61
+rect metal1 87.215 83.235 87.445 85.035
+via 87.33 85.035
+via 89.275 69.21
+via 91.565 70.01
+rect metal1 90.305 83.235 90.535 85.035
+via 90.42 85.035
+via 92.365 69.21
+via 94.655 70.81
+rect metal1 93.395 83.235 93.625 85.035
+via 93.51 85.035
+via 95.455 69.21
+via 97.745 70.01
+rect metal1 96.485 83.235 96.715 85.035
+via 96.6 85.035
+via 98.545 69.21
+via 100.835 70.81
+rect metal1 99.575 83.235 99.805 85.035
+via 99.69 85.035
+via 101.635 69.21
+via 103.925 70.01
+rect metal1 102.665 83.235 102.895 85.035
+via 102.78 85.035
+via 104.725 69.21
+via 107.015 70.81
+rect metal1 105.755 83.235 105.985 85.035
+via 105.87 85.035
+via 107.815 69.21
+via 110.105 70.01
+rect metal1 108.845 83.235 109.075 85.035
+via 108.96 85.035
+via 110.905 69.21
+via 113.195 70.81
+rect metal1 111.935 83.235 112.165 85.035
+via 112.05 85.035
+via 113.995 69.21
+via 116.285 70.01
+rect metal1 115.025 83.235 115.255 85.035
+via 115.14 85.035
+via 117.085 69.21
+via 119.375 70.81
+rect metal1 118.115 83.235 118.345 85.035
+via 118.23 85.035
+via 120.175 69.21
+via 122.465 70.81
+rect metal1 121.205 83.235 121.435 85.035
+via 121.32 85.035
+via 123.265 69.21
+via 125.555 70.01
+rect metal1 124.295 83.235 124.525 85.035
+via 124.41 85.035
+via 126.355 69.21
+via 128.645 70.81
+rect metal1 127.385 83.235 127.615 85.035
+via 127.5 85.035
+via 129.445 69.21
+via 131.735 70.01
+rect metal1 130.475 83.235 130.705 85.035
+via 130.59 85.035
+via 132.535 69.21
+via 134.825 70.81
+rect metal1 133.565 83.235 133.795 85.035
+via 133.68 85.035
+via 135.625 69.21
+via 137.915 70.01
+rect metal1 136.655 83.235 136.885 85.035
+via 136.77 85.035
+via 138.715 69.21
+via 141.005 70.81
+rect metal1 139.745 83.235 139.975 85.035
+via 139.86 85.035
+via 141.805 69.21
+via 144.095 70.01
+rect metal1 142.835 83.235 143.065 85.035
+via 142.95 85.035
+via 144.895 69.21
+via 147.185 70.81
+rect metal1 145.925 83.235 146.155 85.035
+via 146.04 85.035
+via 147.985 69.21
+via 150.275 70.01
+rect metal1 149.015 83.235 149.245 85.035
+via 149.13 85.035
+via 151.075 69.21
+via 153.365 71.61
+rect metal1 152.105 83.235 152.335 85.035
+via 152.22 85.035
+via 154.165 69.21
+via 156.455 70.81
+rect metal1 155.195 83.235 155.425 85.035
+via 155.31 85.035
+via 157.255 69.21
+via 159.545 70.01
+rect metal1 158.285 83.235 158.515 85.035
+via 158.4 85.035
+via 160.345 69.21
+via 162.635 70.81
+rect metal1 161.375 83.235 161.605 85.035
+via 161.49 85.035
+via 163.435 69.21
+via 165.725 70.01
+rect metal1 164.465 83.235 164.695 85.035
+via 164.58 85.035
+via 166.525 69.21
+via 168.815 70.81
+rect metal1 167.555 83.235 167.785 85.035
+via 167.67 85.035
+via 169.615 69.21
+via 171.905 70.01
+rect metal1 170.645 83.235 170.875 85.035
+via 170.76 85.035
+via 172.705 69.21
+via 174.995 70.81
+rect metal1 173.735 83.235 173.965 85.035
+via 173.85 85.035
+via 175.795 69.21
+via 178.085 70.01
+rect metal1 176.825 83.235 177.055 85.035
+via 176.94 85.035
+via 178.885 69.21
+via 181.175 70.81
+rect metal1 179.915 83.235 180.145 85.035
+via 180.03 85.035
+via 181.975 69.21
+via 184.265 70.01
+rect metal1 183.005 83.235 183.235 85.035
+via 183.12 85.035
+via 185.065 69.21
+via 187.355 70.81
+rect metal1 186.095 83.235 186.325 85.035
+via 186.21 85.035
+via 188.155 69.21
+via 190.445 70.01
+rect metal1 189.185 83.235 189.415 85.035
+via 189.3 85.035
+via 191.245 69.21
+via 193.535 70.81
+rect metal1 192.275 83.235 192.505 85.035
+via 192.39 85.035
+via 194.335 69.21
+via 196.625 70.01
+rect metal1 195.365 83.235 195.595 85.035
+via 195.48 85.035
+via 197.425 69.21
+via 199.715 70.81
+rect metal1 198.455 83.235 198.685 85.035
+via 198.57 85.035
+via 200.515 69.21
+via 202.805 70.01
+rect metal1 201.545 83.235 201.775 85.035
+via 201.66 85.035
+via 203.605 69.21
+via 205.895 71.61
+rect metal1 204.635 83.235 204.865 85.035
+via 204.75 85.035
+via 206.695 69.21
+via 208.985 70.81
+rect metal1 207.725 83.235 207.955 85.035
+via 207.84 85.035
+via 209.785 69.21
+via 212.075 70.01
+rect metal1 210.815 83.235 211.045 85.035
+via 210.93 85.035
+via 212.875 69.21
+via 215.165 70.81
+rect metal1 213.905 83.235 214.135 85.035
+via 214.02 85.035
+via 215.965 69.21
+via 218.255 70.01
+rect metal1 216.995 83.235 217.225 85.035
+via 217.11 85.035
+via 219.055 69.21
+via 221.345 70.81
+rect metal1 220.085 83.235 220.315 85.035
+via 220.2 85.035
+via 222.145 69.21
+via 224.435 70.01
+rect metal1 223.175 83.235 223.405 85.035
+via 223.29 85.035
+via 225.235 69.21
+via 227.525 69.21
+rect metal1 226.265 83.235 226.495 84.235
+via 226.38 84.235
+rect metal2 4.44 69.06 227.685 69.36
+rect metal2 2.84 69.86 224.595 70.16
+rect metal2 8.44 70.66 221.505 70.96
+rect metal2 9.24 71.46 206.055 71.76
+rect metal2 4.44 84.085 226.54 84.385
+rect metal2 3.64 84.885 223.45 85.185
+rect metal2 4.44 67.8 228.01 68.1
 
-# conversion row 3
-place $unit(conversion) dummy_conversion_6 22.17 75.875
-place $unit(conversion) mco_3 43.26 75.875
-place $unit(conversion) mcd_3 64.35 75.875
-place $unit(conversion) dummy_conversion_7 85.44 75.875
-rect nsd 11.7 73.295 95.91 73.895
-rect nsc 11.8 73.425 95.81 73.765
-rect locali 11.7 73.345 95.91 73.845
-rect mcon 11.8 73.425 95.81 73.765
-rect metal1 11.7 73.295 95.91 73.895
-rect via1 11.8 73.435 95.81 73.755
-rect nwell 11.3 72.795 111.94 79.38
-via 12.025 74.855
-via 32.315 74.855
-rect metal1 22.055 77.03 22.285 78.03
-via 22.17 78.03
-via 33.115 74.855
-via 53.405 75.655
-rect metal1 43.145 77.03 43.375 78.83
-via 43.26 78.83
-via 54.205 74.855
-via 74.495 76.455
-rect metal1 64.235 77.03 64.465 78.83
-via 64.35 78.83
-via 75.295 74.855
-via 95.585 74.855
-rect metal1 85.325 77.03 85.555 78.03
-via 85.44 78.03
-rect metal2 4.44 74.705 95.745 75.005
-rect metal2 2.04 75.505 53.565 75.805
-rect metal2 7.64 76.305 74.655 76.605
-rect metal2 4.44 77.88 85.6 78.18
-rect metal2 7.64 78.68 64.51 78.98
-rect metal2 4.44 73.445 96.07 73.745
-
-# bias row 0
-place $unit(bias) dummy_bias_0 16.17 85.46
-place $unit(bias) mb2_0 25.26 85.46
-place $unit(bias) mb1_0 34.35 85.46
-place $unit(bias) mt1_0 43.44 85.46
-place $unit(bias) mb2_1 52.53 85.46
-place $unit(bias) mt2_0 61.62 85.46
-place $unit(bias) mb2_2 70.71 85.46
-place $unit(bias) mt1_1 79.8 85.46
-place $unit(bias) mb1_1 88.89 85.46
-place $unit(bias) mb2_3 97.98 85.46
-place $unit(bias) dummy_bias_1 107.07 85.46
-rect nsd 11.7 79.88 111.54 80.48
-rect nsc 11.8 80.01 111.44 80.35
-rect locali 11.7 79.93 111.54 80.43
-rect mcon 11.8 80.01 111.44 80.35
-rect metal1 11.7 79.88 111.54 80.48
-rect via1 11.8 80.02 111.44 80.34
-rect nwell 11.3 79.38 111.94 89.965
-via 12.025 81.44
-via 20.315 81.44
-rect metal1 16.055 89.615 16.285 90.615
-via 16.17 90.615
-via 21.115 81.44
-via 29.405 82.24
-rect metal1 25.145 89.615 25.375 91.415
-via 25.26 91.415
-via 30.205 81.44
-via 38.495 83.04
-rect metal1 34.235 89.615 34.465 92.215
-via 34.35 92.215
-via 39.295 81.44
-via 47.585 83.84
-rect metal1 43.325 89.615 43.555 92.215
-via 43.44 92.215
-via 48.385 81.44
-via 56.675 82.24
-rect metal1 52.415 89.615 52.645 91.415
-via 52.53 91.415
-via 57.475 81.44
-via 65.765 84.64
-rect metal1 61.505 89.615 61.735 91.415
-via 61.62 91.415
-via 66.565 81.44
-via 74.855 82.24
-rect metal1 70.595 89.615 70.825 91.415
-via 70.71 91.415
-via 75.655 81.44
-via 83.945 83.84
-rect metal1 79.685 89.615 79.915 92.215
-via 79.8 92.215
-via 84.745 81.44
-via 93.035 83.04
-rect metal1 88.775 89.615 89.005 92.215
-via 88.89 92.215
-via 93.835 81.44
-via 102.125 82.24
-rect metal1 97.865 89.615 98.095 91.415
-via 97.98 91.415
-via 102.925 81.44
-via 111.215 81.44
-rect metal1 106.955 89.615 107.185 90.615
-via 107.07 90.615
-rect metal2 4.44 81.29 111.375 81.59
-rect metal2 3.64 82.09 102.285 82.39
-rect metal2 2.84 82.89 93.195 83.19
-rect metal2 8.44 83.69 84.105 83.99
-rect metal2 9.24 84.49 65.925 84.79
-rect metal2 4.44 90.465 107.23 90.765
-rect metal2 3.64 91.265 98.14 91.565
-rect metal2 2.84 92.065 89.05 92.365
-rect metal2 4.44 80.03 111.7 80.33
-
-# replica row 0
-place $unit(pair) dummy_replica_0 14.17 98.845
-place $unit(pair) mr1_0 19.26 98.845
-place $unit(pair) mr2_0 24.35 98.845
-place $unit(pair) mr2_1 29.44 98.845
-place $unit(pair) mr1_1 34.53 98.845
-place $unit(pair) dummy_replica_1 39.62 98.845
-rect nsd 11.7 93.265 42.09 93.865
-rect nsc 11.8 93.395 41.99 93.735
-rect locali 11.7 93.315 42.09 93.815
-rect mcon 11.8 93.395 41.99 93.735
-rect metal1 11.7 93.265 42.09 93.865
-rect via1 11.8 93.405 41.99 93.725
-rect nwell 11.3 92.765 42.49 103.35
-via 12.025 94.825
-via 16.315 94.825
-rect metal1 14.055 103 14.285 104
-via 14.17 104
-via 17.115 94.825
-via 21.405 95.625
-rect metal1 19.145 103 19.375 104.8
-via 19.26 104.8
-via 22.205 94.825
-via 26.495 96.425
-rect metal1 24.235 103 24.465 105.6
-via 24.35 105.6
-via 27.295 94.825
-via 31.585 96.425
-rect metal1 29.325 103 29.555 105.6
-via 29.44 105.6
-via 32.385 94.825
-via 36.675 95.625
-rect metal1 34.415 103 34.645 104.8
-via 34.53 104.8
-via 37.475 94.825
-via 41.765 94.825
-rect metal1 39.505 103 39.735 104
-via 39.62 104
-rect metal2 9.24 94.675 41.925 94.975
-rect metal2 6.04 95.475 36.835 95.775
-rect metal2 6.84 96.275 31.745 96.575
-rect metal2 9.24 103.85 39.78 104.15
-rect metal2 1.24 104.65 34.69 104.95
-rect metal2 0.44 105.45 29.6 105.75
-rect metal2 9.24 93.415 42.25 93.715
+# follower row 0
+place $unit(follower) dummy_follower_0 13.115 92.755
+place $unit(follower) mf_0 16.205 92.755
+place $unit(follower) dummy_follower_1 19.295 92.755
+rect psd 11.7 86.085 20.71 86.685
+rect psc 11.8 86.215 20.61 86.555
+rect locali 11.7 86.135 20.71 86.635
+rect mcon 11.8 86.215 20.61 86.555
+rect metal1 11.7 86.085 20.71 86.685
+rect via1 11.8 86.225 20.61 86.545
+via 11.97 87.645
+via 14.26 87.645
+rect metal1 13 98.005 13.23 99.005
+via 13.115 99.005
+via 15.06 88.445
+via 17.35 89.245
+rect metal1 16.09 98.005 16.32 99.805
+via 16.205 99.805
+via 18.15 87.645
+via 20.44 87.645
+rect metal1 19.18 98.005 19.41 99.005
+via 19.295 99.005
+rect metal2 5.24 87.495 20.6 87.795
+rect metal2 3.64 88.295 15.22 88.595
+rect metal2 4.44 89.095 17.51 89.395
+rect metal2 5.24 98.855 19.455 99.155
+rect metal2 2.84 99.655 16.365 99.955
+rect metal2 5.24 86.235 20.87 86.535
 
 # pair row 0
-place $unit(pair) dummy_pair_0 14.17 112.23
-place $unit(pair) dummy_pair_1 19.26 112.23
-place $unit(pair) dummy_pair_2 24.35 112.23
-place $unit(pair) dummy_pair_3 29.44 112.23
-place $unit(pair) dummy_pair_4 34.53 112.23
-place $unit(pair) dummy_pair_5 39.62 112.23
-place $unit(pair) dummy_pair_6 44.71 112.23
-place $unit(pair) dummy_pair_7 49.8 112.23
-place $unit(pair) dummy_pair_8 54.89 112.23
-place $unit(pair) dummy_pair_9 59.98 112.23
-rect nsd 11.7 106.65 62.45 107.25
-rect nsc 11.8 106.78 62.35 107.12
-rect locali 11.7 106.7 62.45 107.2
-rect mcon 11.8 106.78 62.35 107.12
-rect metal1 11.7 106.65 62.45 107.25
-rect via1 11.8 106.79 62.35 107.11
-rect nwell 11.3 106.15 62.85 117.935
-via 12.025 108.21
-via 16.315 108.21
-rect metal1 14.055 116.385 14.285 117.385
-via 14.17 117.385
-via 17.115 108.21
-via 21.405 108.21
-rect metal1 19.145 116.385 19.375 117.385
-via 19.26 117.385
-via 22.205 108.21
-via 26.495 108.21
-rect metal1 24.235 116.385 24.465 117.385
-via 24.35 117.385
-via 27.295 108.21
-via 31.585 108.21
-rect metal1 29.325 116.385 29.555 117.385
-via 29.44 117.385
-via 32.385 108.21
-via 36.675 108.21
-rect metal1 34.415 116.385 34.645 117.385
-via 34.53 117.385
-via 37.475 108.21
-via 41.765 108.21
-rect metal1 39.505 116.385 39.735 117.385
-via 39.62 117.385
-via 42.565 108.21
-via 46.855 108.21
-rect metal1 44.595 116.385 44.825 117.385
-via 44.71 117.385
-via 47.655 108.21
-via 51.945 108.21
-rect metal1 49.685 116.385 49.915 117.385
-via 49.8 117.385
-via 52.745 108.21
-via 57.035 108.21
-rect metal1 54.775 116.385 55.005 117.385
-via 54.89 117.385
-via 57.835 108.21
-via 62.125 108.21
-rect metal1 59.865 116.385 60.095 117.385
-via 59.98 117.385
-rect metal2 8.44 108.06 62.285 108.36
-rect metal2 8.44 117.235 60.14 117.535
-rect metal2 8.44 106.8 62.61 107.1
+place $unit(pair) dummy_pair_0 13.17 106.215
+place $unit(pair) dummy_pair_1 16.26 106.215
+place $unit(pair) dummy_pair_2 19.35 106.215
+place $unit(pair) dummy_pair_3 22.44 106.215
+place $unit(pair) dummy_pair_4 25.53 106.215
+place $unit(pair) dummy_pair_5 28.62 106.215
+place $unit(pair) dummy_pair_6 31.71 106.215
+place $unit(pair) dummy_pair_7 34.8 106.215
+place $unit(pair) dummy_pair_8 37.89 106.215
+place $unit(pair) dummy_pair_9 40.98 106.215
+place $unit(pair) dummy_pair_10 44.07 106.215
+place $unit(pair) dummy_pair_11 47.16 106.215
+place $unit(pair) dummy_pair_12 50.25 106.215
+place $unit(pair) dummy_pair_13 53.34 106.215
+place $unit(pair) dummy_pair_14 56.43 106.215
+place $unit(pair) dummy_pair_15 59.52 106.215
+place $unit(pair) dummy_pair_16 62.61 106.215
+place $unit(pair) dummy_pair_17 65.7 106.215
+place $unit(pair) dummy_pair_18 68.79 106.215
+place $unit(pair) dummy_pair_19 71.88 106.215
+place $unit(pair) dummy_pair_20 74.97 106.215
+place $unit(pair) dummy_pair_21 78.06 106.215
+place $unit(pair) dummy_pair_22 81.15 106.215
+place $unit(pair) dummy_pair_23 84.24 106.215
+place $unit(pair) dummy_pair_24 87.33 106.215
+place $unit(pair) dummy_pair_25 90.42 106.215
+place $unit(pair) dummy_pair_26 93.51 106.215
+place $unit(pair) dummy_pair_27 96.6 106.215
+place $unit(pair) dummy_pair_28 99.69 106.215
+place $unit(pair) dummy_pair_29 102.78 106.215
+place $unit(pair) dummy_pair_30 105.87 106.215
+place $unit(pair) dummy_pair_31 108.96 106.215
+place $unit(pair) dummy_pair_32 112.05 106.215
+place $unit(pair) dummy_pair_33 115.14 106.215
+place $unit(pair) dummy_pair_34 118.23 106.215
+place $unit(pair) dummy_pair_35 121.32 106.215
+place $unit(pair) dummy_pair_36 124.41 106.215
+place $unit(pair) dummy_pair_37 127.5 106.215
+rect nsd 11.7 100.855 128.97 101.455
+rect nsc 11.8 100.985 128.87 101.325
+rect locali 11.7 100.905 128.97 101.405
+rect mcon 11.8 100.985 128.87 101.325
+rect metal1 11.7 100.855 128.97 101.455
+rect via1 11.8 100.995 128.87 101.315
+rect nwell 11.3 100.355 129.37 111.7
+via 12.025 102.415
+via 14.315 102.415
+rect metal1 13.055 110.15 13.285 111.15
+via 13.17 111.15
+via 15.115 102.415
+via 17.405 102.415
+rect metal1 16.145 110.15 16.375 111.15
+via 16.26 111.15
+via 18.205 102.415
+via 20.495 102.415
+rect metal1 19.235 110.15 19.465 111.15
+via 19.35 111.15
+via 21.295 102.415
+via 23.585 102.415
+rect metal1 22.325 110.15 22.555 111.15
+via 22.44 111.15
+via 24.385 102.415
+via 26.675 102.415
+rect metal1 25.415 110.15 25.645 111.15
+via 25.53 111.15
+via 27.475 102.415
+via 29.765 102.415
+rect metal1 28.505 110.15 28.735 111.15
+via 28.62 111.15
+via 30.565 102.415
+via 32.855 102.415
+rect metal1 31.595 110.15 31.825 111.15
+via 31.71 111.15
+via 33.655 102.415
+via 35.945 102.415
+rect metal1 34.685 110.15 34.915 111.15
+via 34.8 111.15
+via 36.745 102.415
+via 39.035 102.415
+rect metal1 37.775 110.15 38.005 111.15
+via 37.89 111.15
+via 39.835 102.415
+via 42.125 102.415
+rect metal1 40.865 110.15 41.095 111.15
+via 40.98 111.15
+via 42.925 102.415
+via 45.215 102.415
+rect metal1 43.955 110.15 44.185 111.15
+via 44.07 111.15
+via 46.015 102.415
+via 48.305 102.415
+rect metal1 47.045 110.15 47.275 111.15
+via 47.16 111.15
+via 49.105 102.415
+via 51.395 102.415
+rect metal1 50.135 110.15 50.365 111.15
+via 50.25 111.15
+via 52.195 102.415
+via 54.485 102.415
+rect metal1 53.225 110.15 53.455 111.15
+via 53.34 111.15
+via 55.285 102.415
+via 57.575 102.415
+rect metal1 56.315 110.15 56.545 111.15
+via 56.43 111.15
+via 58.375 102.415
+via 60.665 102.415
+rect metal1 59.405 110.15 59.635 111.15
+via 59.52 111.15
+via 61.465 102.415
+via 63.755 102.415
+rect metal1 62.495 110.15 62.725 111.15
+via 62.61 111.15
+via 64.555 102.415
+via 66.845 102.415
+rect metal1 65.585 110.15 65.815 111.15
+via 65.7 111.15
+via 67.645 102.415
+via 69.935 102.415
+rect metal1 68.675 110.15 68.905 111.15
+via 68.79 111.15
+via 70.735 102.415
+via 73.025 102.415
+rect metal1 71.765 110.15 71.995 111.15
+via 71.88 111.15
+via 73.825 102.415
+via 76.115 102.415
+rect metal1 74.855 110.15 75.085 111.15
+via 74.97 111.15
+via 76.915 102.415
+via 79.205 102.415
+rect metal1 77.945 110.15 78.175 111.15
+via 78.06 111.15
+via 80.005 102.415
+via 82.295 102.415
+rect metal1 81.035 110.15 81.265 111.15
+via 81.15 111.15
+via 83.095 102.415
+via 85.385 102.415
+rect metal1 84.125 110.15 84.355 111.15
+via 84.24 111.15
+via 86.185 102.415
+via 88.475 102.415
+rect metal1 87.215 110.15 87.445 111.15
+via 87.33 111.15
+via 89.275 102.415
+via 91.565 102.415
+rect metal1 90.305 110.15 90.535 111.15
+via 90.42 111.15
+via 92.365 102.415
+via 94.655 102.415
+rect metal1 93.395 110.15 93.625 111.15
+via 93.51 111.15
+via 95.455 102.415
+via 97.745 102.415
+rect metal1 96.485 110.15 96.715 111.15
+via 96.6 111.15
+via 98.545 102.415
+via 100.835 102.415
+rect metal1 99.575 110.15 99.805 111.15
+via 99.69 111.15
+via 101.635 102.415
+via 103.925 102.415
+rect metal1 102.665 110.15 102.895 111.15
+via 102.78 111.15
+via 104.725 102.415
+via 107.015 102.415
+rect metal1 105.755 110.15 105.985 111.15
+via 105.87 111.15
+via 107.815 102.415
+via 110.105 102.415
+rect metal1 108.845 110.15 109.075 111.15
+via 108.96 111.15
+via 110.905 102.415
+via 113.195 102.415
+rect metal1 111.935 110.15 112.165 111.15
+via 112.05 111.15
+via 113.995 102.415
+via 116.285 102.415
+rect metal1 115.025 110.15 115.255 111.15
+via 115.14 111.15
+via 117.085 102.415
+via 119.375 102.415
+rect metal1 118.115 110.15 118.345 111.15
+via 118.23 111.15
+via 120.175 102.415
+via 122.465 102.415
+rect metal1 121.205 110.15 121.435 111.15
+via 121.32 111.15
+via 123.265 102.415
+via 125.555 102.415
+rect metal1 124.295 110.15 124.525 111.15
+via 124.41 111.15
+via 126.355 102.415
+via 128.645 102.415
+rect metal1 127.385 110.15 127.615 111.15
+via 127.5 111.15
+rect metal2 4.44 102.265 128.805 102.565
+rect metal2 4.44 111 127.66 111.3
+rect metal2 4.44 101.005 129.13 101.305
 
 # pair row 1
-place $unit(pair) dummy_pair_10 14.17 124.015
-place $unit(pair) mp1_0 19.26 124.015
-place $unit(pair) mp2_0 24.35 124.015
-place $unit(pair) mp1_1 29.44 124.015
-place $unit(pair) mp2_1 34.53 124.015
-place $unit(pair) mp1_2 39.62 124.015
-place $unit(pair) mp2_2 44.71 124.015
-place $unit(pair) mp1_3 49.8 124.015
-place $unit(pair) mp2_3 54.89 124.015
-place $unit(pair) dummy_pair_11 59.98 124.015
-rect nsd 11.7 118.435 62.45 119.035
-rect nsc 11.8 118.565 62.35 118.905
-rect locali 11.7 118.485 62.45 118.985
-rect mcon 11.8 118.565 62.35 118.905
-rect metal1 11.7 118.435 62.45 119.035
-rect via1 11.8 118.575 62.35 118.895
-rect nwell 11.3 117.935 62.85 131.32
-via 12.025 119.995
-via 16.315 119.995
-rect metal1 14.055 128.17 14.285 129.17
-via 14.17 129.17
-via 17.115 119.995
-via 21.405 120.795
-rect metal1 19.145 128.17 19.375 129.97
-via 19.26 129.97
-via 22.205 119.995
-via 26.495 121.595
-rect metal1 24.235 128.17 24.465 130.77
-via 24.35 130.77
-via 27.295 119.995
-via 31.585 120.795
-rect metal1 29.325 128.17 29.555 129.97
-via 29.44 129.97
-via 32.385 119.995
-via 36.675 121.595
-rect metal1 34.415 128.17 34.645 130.77
-via 34.53 130.77
-via 37.475 119.995
-via 41.765 120.795
-rect metal1 39.505 128.17 39.735 129.97
-via 39.62 129.97
-via 42.565 119.995
-via 46.855 121.595
-rect metal1 44.595 128.17 44.825 130.77
-via 44.71 130.77
-via 47.655 119.995
-via 51.945 120.795
-rect metal1 49.685 128.17 49.915 129.97
-via 49.8 129.97
-via 52.745 119.995
-via 57.035 121.595
-rect metal1 54.775 128.17 55.005 130.77
-via 54.89 130.77
-via 57.835 119.995
-via 62.125 119.995
-rect metal1 59.865 128.17 60.095 129.17
-via 59.98 129.17
-rect metal2 8.44 119.845 62.285 120.145
-rect metal2 6.04 120.645 52.105 120.945
-rect metal2 6.84 121.445 57.195 121.745
-rect metal2 8.44 129.02 60.14 129.32
-rect metal2 0.44 129.82 49.96 130.12
-rect metal2 1.24 130.62 55.05 130.92
-rect metal2 8.44 118.585 62.61 118.885
+place $unit(pair) dummy_pair_38 13.17 117.56
+place $unit(pair) mp1_0 16.26 117.56
+place $unit(pair) mp2_0 19.35 117.56
+place $unit(pair) mp1_1 22.44 117.56
+place $unit(pair) mp2_1 25.53 117.56
+place $unit(pair) mr1_0 28.62 117.56
+place $unit(pair) mp1_2 31.71 117.56
+place $unit(pair) mp2_2 34.8 117.56
+place $unit(pair) mp1_3 37.89 117.56
+place $unit(pair) mp2_3 40.98 117.56
+place $unit(pair) mr2_0 44.07 117.56
+place $unit(pair) mp1_4 47.16 117.56
+place $unit(pair) mp2_4 50.25 117.56
+place $unit(pair) mp1_5 53.34 117.56
+place $unit(pair) mp2_5 56.43 117.56
+place $unit(pair) mp1_6 59.52 117.56
+place $unit(pair) mp2_6 62.61 117.56
+place $unit(pair) mp1_7 65.7 117.56
+place $unit(pair) mp2_7 68.79 117.56
+place $unit(pair) mp1_8 71.88 117.56
+place $unit(pair) mp2_8 74.97 117.56
+place $unit(pair) mp1_9 78.06 117.56
+place $unit(pair) mp2_9 81.15 117.56
+place $unit(pair) mr1_1 84.24 117.56
+place $unit(pair) mp1_10 87.33 117.56
+place $unit(pair) mp2_10 90.42 117.56
+place $unit(pair) mp1_11 93.51 117.56
+place $unit(pair) mp2_11 96.6 117.56
+place $unit(pair) mr2_1 99.69 117.56
+place $unit(pair) mp1_12 102.78 117.56
+place $unit(pair) mp2_12 105.87 117.56
+place $unit(pair) mp1_13 108.96 117.56
+place $unit(pair) mp2_13 112.05 117.56
+place $unit(pair) mp1_14 115.14 117.56
+place $unit(pair) mp2_14 118.23 117.56
+place $unit(pair) mp1_15 121.32 117.56
+place $unit(pair) mp2_15 124.41 117.56
+place $unit(pair) dummy_pair_39 127.5 117.56
+rect nsd 11.7 112.2 128.97 112.8
+rect nsc 11.8 112.33 128.87 112.67
+rect locali 11.7 112.25 128.97 112.75
+rect mcon 11.8 112.33 128.87 112.67
+rect metal1 11.7 112.2 128.97 112.8
+rect via1 11.8 112.34 128.87 112.66
+rect nwell 11.3 111.7 129.37 124.645
+via 12.025 113.76
+via 14.315 113.76
+rect metal1 13.055 121.495 13.285 122.495
+via 13.17 122.495
+via 15.115 114.56
+via 17.405 115.36
+rect metal1 16.145 121.495 16.375 123.295
+via 16.26 123.295
+via 18.205 114.56
+via 20.495 116.16
+rect metal1 19.235 121.495 19.465 124.095
+via 19.35 124.095
+via 21.295 114.56
+via 23.585 115.36
+rect metal1 22.325 121.495 22.555 123.295
+via 22.44 123.295
+via 24.385 114.56
+via 26.675 116.16
+rect metal1 25.415 121.495 25.645 124.095
+via 25.53 124.095
+via 27.475 116.96
+via 29.765 115.36
+rect metal1 28.505 121.495 28.735 124.095
+via 28.62 124.095
+via 30.565 114.56
+via 32.855 115.36
+rect metal1 31.595 121.495 31.825 123.295
+via 31.71 123.295
+via 33.655 114.56
+via 35.945 116.16
+rect metal1 34.685 121.495 34.915 124.095
+via 34.8 124.095
+via 36.745 114.56
+via 39.035 115.36
+rect metal1 37.775 121.495 38.005 123.295
+via 37.89 123.295
+via 39.835 114.56
+via 42.125 116.16
+rect metal1 40.865 121.495 41.095 124.095
+via 40.98 124.095
+via 42.925 116.96
+via 45.215 116.16
+rect metal1 43.955 121.495 44.185 123.295
+via 44.07 123.295
+via 46.015 114.56
+via 48.305 115.36
+rect metal1 47.045 121.495 47.275 123.295
+via 47.16 123.295
+via 49.105 114.56
+via 51.395 116.16
+rect metal1 50.135 121.495 50.365 124.095
+via 50.25 124.095
+via 52.195 114.56
+via 54.485 115.36
+rect metal1 53.225 121.495 53.455 123.295
+via 53.34 123.295
+via 55.285 114.56
+via 57.575 116.16
+rect metal1 56.315 121.495 56.545 124.095
+via 56.43 124.095
+via 58.375 114.56
+via 60.665 115.36
+rect metal1 59.405 121.495 59.635 123.295
+via 59.52 123.295
+via 61.465 114.56
+via 63.755 116.16
+rect metal1 62.495 121.495 62.725 124.095
+via 62.61 124.095
+via 64.555 114.56
+via 66.845 115.36
+rect metal1 65.585 121.495 65.815 123.295
+via 65.7 123.295
+via 67.645 114.56
+via 69.935 116.16
+rect metal1 68.675 121.495 68.905 124.095
+via 68.79 124.095
+via 70.735 114.56
+via 73.025 115.36
+rect metal1 71.765 121.495 71.995 123.295
+via 71.88 123.295
+via 73.825 114.56
+via 76.115 116.16
+rect metal1 74.855 121.495 75.085 124.095
+via 74.97 124.095
+via 76.915 114.56
+via 79.205 115.36
+rect metal1 77.945 121.495 78.175 123.295
+via 78.06 123.295
+via 80.005 114.56
+via 82.295 116.16
+rect metal1 81.035 121.495 81.265 124.095
+via 81.15 124.095
+via 83.095 116.96
+via 85.385 115.36
+rect metal1 84.125 121.495 84.355 124.095
+via 84.24 124.095
+via 86.185 114.56
+via 88.475 115.36
+rect metal1 87.215 121.495 87.445 123.295
+via 87.33 123.295
+via 89.275 114.56
+via 91.565 116.16
+rect metal1 90.305 121.495 90.535 124.095
+via 90.42 124.095
+via 92.365 114.56
+via 94.655 115.36
+rect metal1 93.395 121.495 93.625 123.295
+via 93.51 123.295
+via 95.455 114.56
+via 97.745 116.16
+rect metal1 96.485 121.495 96.715 124.095
+via 96.6 124.095
+via 98.545 116.96
+via 100.835 116.16
+rect metal1 99.575 121.495 99.805 123.295
+via 99.69 123.295
+via 101.635 114.56
+via 103.925 115.36
+rect metal1 102.665 121.495 102.895 123.295
+via 102.78 123.295
+via 104.725 114.56
+via 107.015 116.16
+rect metal1 105.755 121.495 105.985 124.095
+via 105.87 124.095
+via 107.815 114.56
+via 110.105 115.36
+rect metal1 108.845 121.495 109.075 123.295
+via 108.96 123.295
+via 110.905 114.56
+via 113.195 116.16
+rect metal1 111.935 121.495 112.165 124.095
+via 112.05 124.095
+via 113.995 114.56
+via 116.285 115.36
+rect metal1 115.025 121.495 115.255 123.295
+via 115.14 123.295
+via 117.085 114.56
+via 119.375 116.16
+rect metal1 118.115 121.495 118.345 124.095
+via 118.23 124.095
+via 120.175 114.56
+via 122.465 115.36
+rect metal1 121.205 121.495 121.435 123.295
+via 121.32 123.295
+via 123.265 114.56
+via 125.555 116.16
+rect metal1 124.295 121.495 124.525 124.095
+via 124.41 124.095
+via 126.355 113.76
+via 128.645 113.76
+rect metal1 127.385 121.495 127.615 122.495
+via 127.5 122.495
+rect metal2 4.44 113.61 128.805 113.91
+rect metal2 8.44 114.41 123.425 114.71
+rect metal2 6.04 115.21 122.625 115.51
+rect metal2 6.84 116.01 125.715 116.31
+rect metal2 9.24 116.81 98.705 117.11
+rect metal2 4.44 122.345 127.66 122.645
+rect metal2 0.44 123.145 121.48 123.445
+rect metal2 1.24 123.945 124.57 124.245
+rect metal2 4.44 112.35 129.13 112.65
 
 # pair row 2
-place $unit(pair) dummy_pair_12 14.17 137.4
-place $unit(pair) mp2_4 19.26 137.4
-place $unit(pair) mp1_4 24.35 137.4
-place $unit(pair) mp2_5 29.44 137.4
-place $unit(pair) mp1_5 34.53 137.4
-place $unit(pair) mp2_6 39.62 137.4
-place $unit(pair) mp1_6 44.71 137.4
-place $unit(pair) mp2_7 49.8 137.4
-place $unit(pair) mp1_7 54.89 137.4
-place $unit(pair) dummy_pair_13 59.98 137.4
-rect nsd 11.7 131.82 62.45 132.42
-rect nsc 11.8 131.95 62.35 132.29
-rect locali 11.7 131.87 62.45 132.37
-rect mcon 11.8 131.95 62.35 132.29
-rect metal1 11.7 131.82 62.45 132.42
-rect via1 11.8 131.96 62.35 132.28
-rect nwell 11.3 131.32 62.85 144.705
-via 12.025 133.38
-via 16.315 133.38
-rect metal1 14.055 141.555 14.285 142.555
-via 14.17 142.555
-via 17.115 133.38
-via 21.405 134.18
-rect metal1 19.145 141.555 19.375 143.355
-via 19.26 143.355
-via 22.205 133.38
-via 26.495 134.98
-rect metal1 24.235 141.555 24.465 144.155
-via 24.35 144.155
-via 27.295 133.38
-via 31.585 134.18
-rect metal1 29.325 141.555 29.555 143.355
-via 29.44 143.355
-via 32.385 133.38
-via 36.675 134.98
-rect metal1 34.415 141.555 34.645 144.155
-via 34.53 144.155
-via 37.475 133.38
-via 41.765 134.18
-rect metal1 39.505 141.555 39.735 143.355
-via 39.62 143.355
-via 42.565 133.38
-via 46.855 134.98
-rect metal1 44.595 141.555 44.825 144.155
-via 44.71 144.155
-via 47.655 133.38
-via 51.945 134.18
-rect metal1 49.685 141.555 49.915 143.355
-via 49.8 143.355
-via 52.745 133.38
-via 57.035 134.98
-rect metal1 54.775 141.555 55.005 144.155
-via 54.89 144.155
-via 57.835 133.38
-via 62.125 133.38
-rect metal1 59.865 141.555 60.095 142.555
-via 59.98 142.555
-rect metal2 8.44 133.23 62.285 133.53
-rect metal2 6.84 134.03 52.105 134.33
-rect metal2 6.04 134.83 57.195 135.13
-rect metal2 8.44 142.405 60.14 142.705
-rect metal2 1.24 143.205 49.96 143.505
-rect metal2 0.44 144.005 55.05 144.305
-rect metal2 8.44 131.97 62.61 132.27
+place $unit(pair) dummy_pair_40 13.17 130.505
+place $unit(pair) mp2_16 16.26 130.505
+place $unit(pair) mp1_16 19.35 130.505
+place $unit(pair) mp2_17 22.44 130.505
+place $unit(pair) mp1_17 25.53 130.505
+place $unit(pair) mp2_18 28.62 130.505
+place $unit(pair) mp1_18 31.71 130.505
+place $unit(pair) mp2_19 34.8 130.505
+place $unit(pair) mp1_19 37.89 130.505
+place $unit(pair) mr2_2 40.98 130.505
+place $unit(pair) mp2_20 44.07 130.505
+place $unit(pair) mp1_20 47.16 130.505
+place $unit(pair) mp2_21 50.25 130.505
+place $unit(pair) mp1_21 53.34 130.505
+place $unit(pair) mr1_2 56.43 130.505
+place $unit(pair) mp2_22 59.52 130.505
+place $unit(pair) mp1_22 62.61 130.505
+place $unit(pair) mp2_23 65.7 130.505
+place $unit(pair) mp1_23 68.79 130.505
+place $unit(pair) mp2_24 71.88 130.505
+place $unit(pair) mp1_24 74.97 130.505
+place $unit(pair) mp2_25 78.06 130.505
+place $unit(pair) mp1_25 81.15 130.505
+place $unit(pair) mp2_26 84.24 130.505
+place $unit(pair) mp1_26 87.33 130.505
+place $unit(pair) mp2_27 90.42 130.505
+place $unit(pair) mp1_27 93.51 130.505
+place $unit(pair) mr2_3 96.6 130.505
+place $unit(pair) mp2_28 99.69 130.505
+place $unit(pair) mp1_28 102.78 130.505
+place $unit(pair) mp2_29 105.87 130.505
+place $unit(pair) mp1_29 108.96 130.505
+place $unit(pair) mr1_3 112.05 130.505
+place $unit(pair) mp2_30 115.14 130.505
+place $unit(pair) mp1_30 118.23 130.505
+place $unit(pair) mp2_31 121.32 130.505
+place $unit(pair) mp1_31 124.41 130.505
+place $unit(pair) dummy_pair_41 127.5 130.505
+rect nsd 11.7 125.145 128.97 125.745
+rect nsc 11.8 125.275 128.87 125.615
+rect locali 11.7 125.195 128.97 125.695
+rect mcon 11.8 125.275 128.87 125.615
+rect metal1 11.7 125.145 128.97 125.745
+rect via1 11.8 125.285 128.87 125.605
+rect nwell 11.3 124.645 129.37 137.59
+via 12.025 126.705
+via 14.315 126.705
+rect metal1 13.055 134.44 13.285 135.44
+via 13.17 135.44
+via 15.115 127.505
+via 17.405 128.305
+rect metal1 16.145 134.44 16.375 136.24
+via 16.26 136.24
+via 18.205 127.505
+via 20.495 129.105
+rect metal1 19.235 134.44 19.465 137.04
+via 19.35 137.04
+via 21.295 127.505
+via 23.585 128.305
+rect metal1 22.325 134.44 22.555 136.24
+via 22.44 136.24
+via 24.385 127.505
+via 26.675 129.105
+rect metal1 25.415 134.44 25.645 137.04
+via 25.53 137.04
+via 27.475 127.505
+via 29.765 128.305
+rect metal1 28.505 134.44 28.735 136.24
+via 28.62 136.24
+via 30.565 127.505
+via 32.855 129.105
+rect metal1 31.595 134.44 31.825 137.04
+via 31.71 137.04
+via 33.655 127.505
+via 35.945 128.305
+rect metal1 34.685 134.44 34.915 136.24
+via 34.8 136.24
+via 36.745 127.505
+via 39.035 129.105
+rect metal1 37.775 134.44 38.005 137.04
+via 37.89 137.04
+via 39.835 129.905
+via 42.125 128.305
+rect metal1 40.865 134.44 41.095 137.04
+via 40.98 137.04
+via 42.925 127.505
+via 45.215 128.305
+rect metal1 43.955 134.44 44.185 136.24
+via 44.07 136.24
+via 46.015 127.505
+via 48.305 129.105
+rect metal1 47.045 134.44 47.275 137.04
+via 47.16 137.04
+via 49.105 127.505
+via 51.395 128.305
+rect metal1 50.135 134.44 50.365 136.24
+via 50.25 136.24
+via 52.195 127.505
+via 54.485 129.105
+rect metal1 53.225 134.44 53.455 137.04
+via 53.34 137.04
+via 55.285 129.905
+via 57.575 129.105
+rect metal1 56.315 134.44 56.545 136.24
+via 56.43 136.24
+via 58.375 127.505
+via 60.665 128.305
+rect metal1 59.405 134.44 59.635 136.24
+via 59.52 136.24
+via 61.465 127.505
+via 63.755 129.105
+rect metal1 62.495 134.44 62.725 137.04
+via 62.61 137.04
+via 64.555 127.505
+via 66.845 128.305
+rect metal1 65.585 134.44 65.815 136.24
+via 65.7 136.24
+via 67.645 127.505
+via 69.935 129.105
+rect metal1 68.675 134.44 68.905 137.04
+via 68.79 137.04
+via 70.735 127.505
+via 73.025 128.305
+rect metal1 71.765 134.44 71.995 136.24
+via 71.88 136.24
+via 73.825 127.505
+via 76.115 129.105
+rect metal1 74.855 134.44 75.085 137.04
+via 74.97 137.04
+via 76.915 127.505
+via 79.205 128.305
+rect metal1 77.945 134.44 78.175 136.24
+via 78.06 136.24
+via 80.005 127.505
+via 82.295 129.105
+rect metal1 81.035 134.44 81.265 137.04
+via 81.15 137.04
+via 83.095 127.505
+via 85.385 128.305
+rect metal1 84.125 134.44 84.355 136.24
+via 84.24 136.24
+via 86.185 127.505
+via 88.475 129.105
+rect metal1 87.215 134.44 87.445 137.04
+via 87.33 137.04
+via 89.275 127.505
+via 91.565 128.305
+rect metal1 90.305 134.44 90.535 136.24
+via 90.42 136.24
+via 92.365 127.505
+via 94.655 129.105
+rect metal1 93.395 134.44 93.625 137.04
+via 93.51 137.04
+via 95.455 129.905
+via 97.745 128.305
+rect metal1 96.485 134.44 96.715 137.04
+via 96.6 137.04
+via 98.545 127.505
+via 100.835 128.305
+rect metal1 99.575 134.44 99.805 136.24
+via 99.69 136.24
+via 101.635 127.505
+via 103.925 129.105
+rect metal1 102.665 134.44 102.895 137.04
+via 102.78 137.04
+via 104.725 127.505
+via 107.015 128.305
+rect metal1 105.755 134.44 105.985 136.24
+via 105.87 136.24
+via 107.815 127.505
+via 110.105 129.105
+rect metal1 108.845 134.44 109.075 137.04
+via 108.96 137.04
+via 110.905 129.905
+via 113.195 129.105
+rect metal1 111.935 134.44 112.165 136.24
+via 112.05 136.24
+via 113.995 127.505
+via 116.285 128.305
+rect metal1 115.025 134.44 115.255 136.24
+via 115.14 136.24
+via 117.085 127.505
+via 119.375 129.105
+rect metal1 118.115 134.44 118.345 137.04
+via 118.23 137.04
+via 120.175 127.505
+via 122.465 128.305
+rect metal1 121.205 134.44 121.435 136.24
+via 121.32 136.24
+via 123.265 127.505
+via 125.555 129.105
+rect metal1 124.295 134.44 124.525 137.04
+via 124.41 137.04
+via 126.355 126.705
+via 128.645 126.705
+rect metal1 127.385 134.44 127.615 135.44
+via 127.5 135.44
+rect metal2 4.44 126.555 128.805 126.855
+rect metal2 8.44 127.355 123.425 127.655
+rect metal2 6.84 128.155 122.625 128.455
+rect metal2 6.04 128.955 125.715 129.255
+rect metal2 9.24 129.755 111.065 130.055
+rect metal2 4.44 135.29 127.66 135.59
+rect metal2 1.24 136.09 121.48 136.39
+rect metal2 0.44 136.89 124.57 137.19
+rect metal2 4.44 125.295 129.13 125.595
 
 # pair row 3
-place $unit(pair) dummy_pair_14 14.17 150.785
-place $unit(pair) dummy_pair_15 19.26 150.785
-place $unit(pair) dummy_pair_16 24.35 150.785
-place $unit(pair) dummy_pair_17 29.44 150.785
-place $unit(pair) dummy_pair_18 34.53 150.785
-place $unit(pair) dummy_pair_19 39.62 150.785
-place $unit(pair) dummy_pair_20 44.71 150.785
-place $unit(pair) dummy_pair_21 49.8 150.785
-place $unit(pair) dummy_pair_22 54.89 150.785
-place $unit(pair) dummy_pair_23 59.98 150.785
-rect nsd 11.7 145.205 62.45 145.805
-rect nsc 11.8 145.335 62.35 145.675
-rect locali 11.7 145.255 62.45 145.755
-rect mcon 11.8 145.335 62.35 145.675
-rect metal1 11.7 145.205 62.45 145.805
-rect via1 11.8 145.345 62.35 145.665
-rect nwell 11.3 144.705 62.85 155.29
-via 12.025 146.765
-via 16.315 146.765
-rect metal1 14.055 154.94 14.285 155.94
-via 14.17 155.94
-via 17.115 146.765
-via 21.405 146.765
-rect metal1 19.145 154.94 19.375 155.94
-via 19.26 155.94
-via 22.205 146.765
-via 26.495 146.765
-rect metal1 24.235 154.94 24.465 155.94
-via 24.35 155.94
-via 27.295 146.765
-via 31.585 146.765
-rect metal1 29.325 154.94 29.555 155.94
-via 29.44 155.94
-via 32.385 146.765
-via 36.675 146.765
-rect metal1 34.415 154.94 34.645 155.94
-via 34.53 155.94
-via 37.475 146.765
-via 41.765 146.765
-rect metal1 39.505 154.94 39.735 155.94
-via 39.62 155.94
-via 42.565 146.765
-via 46.855 146.765
-rect metal1 44.595 154.94 44.825 155.94
-via 44.71 155.94
-via 47.655 146.765
-via 51.945 146.765
-rect metal1 49.685 154.94 49.915 155.94
-via 49.8 155.94
-via 52.745 146.765
-via 57.035 146.765
-rect metal1 54.775 154.94 55.005 155.94
-via 54.89 155.94
-via 57.835 146.765
-via 62.125 146.765
-rect metal1 59.865 154.94 60.095 155.94
-via 59.98 155.94
-rect metal2 8.44 146.615 62.285 146.915
-rect metal2 8.44 155.79 60.14 156.09
-rect metal2 8.44 145.355 62.61 145.655
+place $unit(pair) dummy_pair_42 13.17 143.45
+place $unit(pair) dummy_pair_43 16.26 143.45
+place $unit(pair) dummy_pair_44 19.35 143.45
+place $unit(pair) dummy_pair_45 22.44 143.45
+place $unit(pair) dummy_pair_46 25.53 143.45
+place $unit(pair) dummy_pair_47 28.62 143.45
+place $unit(pair) dummy_pair_48 31.71 143.45
+place $unit(pair) dummy_pair_49 34.8 143.45
+place $unit(pair) dummy_pair_50 37.89 143.45
+place $unit(pair) dummy_pair_51 40.98 143.45
+place $unit(pair) dummy_pair_52 44.07 143.45
+place $unit(pair) dummy_pair_53 47.16 143.45
+place $unit(pair) dummy_pair_54 50.25 143.45
+place $unit(pair) dummy_pair_55 53.34 143.45
+place $unit(pair) dummy_pair_56 56.43 143.45
+place $unit(pair) dummy_pair_57 59.52 143.45
+place $unit(pair) dummy_pair_58 62.61 143.45
+place $unit(pair) dummy_pair_59 65.7 143.45
+place $unit(pair) dummy_pair_60 68.79 143.45
+place $unit(pair) dummy_pair_61 71.88 143.45
+place $unit(pair) dummy_pair_62 74.97 143.45
+place $unit(pair) dummy_pair_63 78.06 143.45
+place $unit(pair) dummy_pair_64 81.15 143.45
+place $unit(pair) dummy_pair_65 84.24 143.45
+place $unit(pair) dummy_pair_66 87.33 143.45
+place $unit(pair) dummy_pair_67 90.42 143.45
+place $unit(pair) dummy_pair_68 93.51 143.45
+place $unit(pair) dummy_pair_69 96.6 143.45
+place $unit(pair) dummy_pair_70 99.69 143.45
+place $unit(pair) dummy_pair_71 102.78 143.45
+place $unit(pair) dummy_pair_72 105.87 143.45
+place $unit(pair) dummy_pair_73 108.96 143.45
+place $unit(pair) dummy_pair_74 112.05 143.45
+place $unit(pair) dummy_pair_75 115.14 143.45
+place $unit(pair) dummy_pair_76 118.23 143.45
+place $unit(pair) dummy_pair_77 121.32 143.45
+place $unit(pair) dummy_pair_78 124.41 143.45
+place $unit(pair) dummy_pair_79 127.5 143.45
+rect nsd 11.7 138.09 128.97 138.69
+rect nsc 11.8 138.22 128.87 138.56
+rect locali 11.7 138.14 128.97 138.64
+rect mcon 11.8 138.22 128.87 138.56
+rect metal1 11.7 138.09 128.97 138.69
+rect via1 11.8 138.23 128.87 138.55
+rect nwell 11.3 137.59 129.37 147.735
+via 12.025 139.65
+via 14.315 139.65
+rect metal1 13.055 147.385 13.285 148.385
+via 13.17 148.385
+via 15.115 139.65
+via 17.405 139.65
+rect metal1 16.145 147.385 16.375 148.385
+via 16.26 148.385
+via 18.205 139.65
+via 20.495 139.65
+rect metal1 19.235 147.385 19.465 148.385
+via 19.35 148.385
+via 21.295 139.65
+via 23.585 139.65
+rect metal1 22.325 147.385 22.555 148.385
+via 22.44 148.385
+via 24.385 139.65
+via 26.675 139.65
+rect metal1 25.415 147.385 25.645 148.385
+via 25.53 148.385
+via 27.475 139.65
+via 29.765 139.65
+rect metal1 28.505 147.385 28.735 148.385
+via 28.62 148.385
+via 30.565 139.65
+via 32.855 139.65
+rect metal1 31.595 147.385 31.825 148.385
+via 31.71 148.385
+via 33.655 139.65
+via 35.945 139.65
+rect metal1 34.685 147.385 34.915 148.385
+via 34.8 148.385
+via 36.745 139.65
+via 39.035 139.65
+rect metal1 37.775 147.385 38.005 148.385
+via 37.89 148.385
+via 39.835 139.65
+via 42.125 139.65
+rect metal1 40.865 147.385 41.095 148.385
+via 40.98 148.385
+via 42.925 139.65
+via 45.215 139.65
+rect metal1 43.955 147.385 44.185 148.385
+via 44.07 148.385
+via 46.015 139.65
+via 48.305 139.65
+rect metal1 47.045 147.385 47.275 148.385
+via 47.16 148.385
+via 49.105 139.65
+via 51.395 139.65
+rect metal1 50.135 147.385 50.365 148.385
+via 50.25 148.385
+via 52.195 139.65
+via 54.485 139.65
+rect metal1 53.225 147.385 53.455 148.385
+via 53.34 148.385
+via 55.285 139.65
+via 57.575 139.65
+rect metal1 56.315 147.385 56.545 148.385
+via 56.43 148.385
+via 58.375 139.65
+via 60.665 139.65
+rect metal1 59.405 147.385 59.635 148.385
+via 59.52 148.385
+via 61.465 139.65
+via 63.755 139.65
+rect metal1 62.495 147.385 62.725 148.385
+via 62.61 148.385
+via 64.555 139.65
+via 66.845 139.65
+rect metal1 65.585 147.385 65.815 148.385
+via 65.7 148.385
+via 67.645 139.65
+via 69.935 139.65
+rect metal1 68.675 147.385 68.905 148.385
+via 68.79 148.385
+via 70.735 139.65
+via 73.025 139.65
+rect metal1 71.765 147.385 71.995 148.385
+via 71.88 148.385
+via 73.825 139.65
+via 76.115 139.65
+rect metal1 74.855 147.385 75.085 148.385
+via 74.97 148.385
+via 76.915 139.65
+via 79.205 139.65
+rect metal1 77.945 147.385 78.175 148.385
+via 78.06 148.385
+via 80.005 139.65
+via 82.295 139.65
+rect metal1 81.035 147.385 81.265 148.385
+via 81.15 148.385
+via 83.095 139.65
+via 85.385 139.65
+rect metal1 84.125 147.385 84.355 148.385
+via 84.24 148.385
+via 86.185 139.65
+via 88.475 139.65
+rect metal1 87.215 147.385 87.445 148.385
+via 87.33 148.385
+via 89.275 139.65
+via 91.565 139.65
+rect metal1 90.305 147.385 90.535 148.385
+via 90.42 148.385
+via 92.365 139.65
+via 94.655 139.65
+rect metal1 93.395 147.385 93.625 148.385
+via 93.51 148.385
+via 95.455 139.65
+via 97.745 139.65
+rect metal1 96.485 147.385 96.715 148.385
+via 96.6 148.385
+via 98.545 139.65
+via 100.835 139.65
+rect metal1 99.575 147.385 99.805 148.385
+via 99.69 148.385
+via 101.635 139.65
+via 103.925 139.65
+rect metal1 102.665 147.385 102.895 148.385
+via 102.78 148.385
+via 104.725 139.65
+via 107.015 139.65
+rect metal1 105.755 147.385 105.985 148.385
+via 105.87 148.385
+via 107.815 139.65
+via 110.105 139.65
+rect metal1 108.845 147.385 109.075 148.385
+via 108.96 148.385
+via 110.905 139.65
+via 113.195 139.65
+rect metal1 111.935 147.385 112.165 148.385
+via 112.05 148.385
+via 113.995 139.65
+via 116.285 139.65
+rect metal1 115.025 147.385 115.255 148.385
+via 115.14 148.385
+via 117.085 139.65
+via 119.375 139.65
+rect metal1 118.115 147.385 118.345 148.385
+via 118.23 148.385
+via 120.175 139.65
+via 122.465 139.65
+rect metal1 121.205 147.385 121.435 148.385
+via 121.32 148.385
+via 123.265 139.65
+via 125.555 139.65
+rect metal1 124.295 147.385 124.525 148.385
+via 124.41 148.385
+via 126.355 139.65
+via 128.645 139.65
+rect metal1 127.385 147.385 127.615 148.385
+via 127.5 148.385
+rect metal2 4.44 139.5 128.805 139.8
+rect metal2 4.44 148.235 127.66 148.535
+rect metal2 4.44 138.24 129.13 138.54
 
 # trunks
-rect metal1 0.44 105.44 0.76 144.315
-via 0.6 105.6
-via 0.6 129.97
-via 0.6 144.155
-rect metal1 1.24 104.64 1.56 143.515
-via 1.4 104.8
-via 1.4 130.77
-via 1.4 143.355
-rect metal1 2.04 12.24 2.36 75.815
+rect metal1 0.44 123.135 0.76 137.2
+via 0.6 123.295
+via 0.6 137.04
+rect metal1 1.24 123.935 1.56 136.4
+via 1.4 124.095
+via 1.4 136.24
+rect metal1 2.04 12.24 2.36 53.775
 via 2.2 12.4
-via 2.2 39.62
-via 2.2 56.7
-via 2.2 63.285
-via 2.2 69.07
-via 2.2 75.655
-rect metal1 2.84 82.88 3.16 92.375
-via 3 83.04
-via 3 92.215
-rect metal1 3.64 82.08 3.96 91.575
-via 3.8 82.24
-via 3.8 91.415
-rect metal1 4.44 53.68 4.76 90.775
-via 4.6 55.1
-via 4.6 58.275
-via 4.6 53.84
-via 4.6 61.685
-via 4.6 64.86
-via 4.6 60.425
-via 4.6 68.27
-via 4.6 71.445
-via 4.6 67.01
-via 4.6 74.855
-via 4.6 78.03
-via 4.6 73.595
-via 4.6 81.44
-via 4.6 90.615
-via 4.6 80.18
-rect metal1 5.24 0.84 5.56 52.65
+via 2.2 22.54
+via 2.2 38.02
+via 2.2 53.615
+rect metal1 2.84 69.85 3.16 99.965
+via 3 70.01
+via 3 99.805
+rect metal1 3.64 84.875 3.96 88.605
+via 3.8 85.035
+via 3.8 88.445
+rect metal1 4.44 35 4.76 148.545
+via 4.6 36.42
+via 4.6 49.405
+via 4.6 35.16
+via 4.6 52.815
+via 4.6 65.8
+via 4.6 51.555
+via 4.6 69.21
+via 4.6 84.235
+via 4.6 67.95
+via 4.6 89.245
+via 4.6 102.415
+via 4.6 111.15
+via 4.6 101.155
+via 4.6 113.76
+via 4.6 122.495
+via 4.6 112.5
+via 4.6 126.705
+via 4.6 135.44
+via 4.6 125.445
+via 4.6 139.65
+via 4.6 148.385
+via 4.6 138.39
+rect metal1 5.24 0.84 5.56 99.165
 via 5.4 2.26
 via 5.4 7.39
 via 5.4 1
@@ -936,75 +1860,47 @@ via 5.4 18.08
 via 5.4 28.68
 via 5.4 33.81
 via 5.4 27.42
-via 5.4 38.02
-via 5.4 43.15
-via 5.4 36.76
-via 5.4 47.36
-via 5.4 52.49
-via 5.4 46.1
-rect metal1 6.04 10.64 6.36 135.14
+via 5.4 87.645
+via 5.4 99.005
+via 5.4 86.385
+rect metal1 6.04 10.64 6.36 129.265
 via 6.2 10.8
 via 6.2 15.93
-via 6.2 21.74
+via 6.2 20.94
 via 6.2 26.07
-via 6.2 30.28
-via 6.2 35.41
-via 6.2 38.82
-via 6.2 43.95
-via 6.2 95.625
-via 6.2 120.795
-via 6.2 134.98
-rect metal1 6.84 11.44 7.16 134.34
+via 6.2 115.36
+via 6.2 129.105
+rect metal1 6.84 11.44 7.16 128.465
 via 7 11.6
 via 7 16.73
 via 7 20.14
 via 7 25.27
-via 7 29.48
-via 7 34.61
-via 7 40.42
-via 7 44.75
-via 7 96.425
-via 7 121.595
-via 7 134.18
-rect metal1 7.64 20.78 7.96 78.99
-via 7.8 20.94
-via 7.8 31.08
-via 7.8 55.9
-via 7.8 59.075
-via 7.8 62.485
-via 7.8 65.66
-via 7.8 69.87
-via 7.8 72.245
-via 7.8 76.455
-via 7.8 78.83
-rect metal1 8.44 83.68 8.76 156.1
-via 8.6 83.84
-via 8.6 108.21
-via 8.6 117.385
-via 8.6 106.95
-via 8.6 119.995
-via 8.6 129.17
-via 8.6 118.735
-via 8.6 133.38
-via 8.6 142.555
-via 8.6 132.12
-via 8.6 146.765
-via 8.6 155.94
-via 8.6 145.505
-rect metal1 9.24 84.48 9.56 104.16
-via 9.4 84.64
-via 9.4 94.825
-via 9.4 104
-via 9.4 93.565
+via 7 116.16
+via 7 128.305
+rect metal1 7.64 13.04 7.96 66.76
+via 7.8 13.2
+via 7.8 21.74
+via 7.8 37.22
+via 7.8 50.205
+via 7.8 54.415
+via 7.8 66.6
+rect metal1 8.44 70.65 8.76 127.665
+via 8.6 70.81
+via 8.6 114.56
+via 8.6 127.505
+rect metal1 9.24 71.45 9.56 130.065
+via 9.4 71.61
+via 9.4 116.96
+via 9.4 129.905
 
 # ports
-port_label inp 1 0.5 124.78 0.7 124.98
-port_label inn 2 1.3 123.975 1.5 124.175
-port_label out 3 2.1 43.93 2.3 44.13
-port_label ib1 4 2.9 87.53 3.1 87.73
-port_label ib2 5 3.7 86.73 3.9 86.93
-port_label vdd 6 4.5 72.125 4.7 72.325
-port_label vss 7 5.3 26.645 5.5 26.845
+port_label inp 1 0.5 130.065 0.7 130.265
+port_label inn 2 1.3 130.07 1.5 130.27
+port_label out 3 2.1 32.91 2.3 33.11
+port_label ib1 4 2.9 84.81 3.1 85.01
+port_label ib2 5 3.7 86.64 3.9 86.84
+port_label vdd 6 4.5 91.67 4.7 91.87
+port_label vss 7 5.3 49.9 5.5 50.1
 
 gds write ulgm_ota.gds
 quit -noprompt

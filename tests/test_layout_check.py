@@ -36,8 +36,8 @@ def _move_instance(gds, out, slot, dx=None):
 def test_intact_layout_passes(ota, ota_gds):
     report = layout_check.check(ota, ota_gds)
     assert report.passed, report.text()
-    # pair: 4 rows of 8 + 2; division: 6 rows of 6 + 2
-    assert report.checked == 4 * 10 + 6 * 8
+    # pair: 4 rows of 36 + 2; division: 4 rows of 14 + 2
+    assert report.checked == 4 * 38 + 4 * 16
 
 
 @pytest.mark.parametrize("array", ["pair", "division"])

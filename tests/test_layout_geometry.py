@@ -20,7 +20,7 @@ def _metal1_boxes(gds):
             for b in (p.bbox().to_dtype(layout.dbu) for p in region.each())]
 
 
-@pytest.mark.parametrize("key", ["pair", "bias", "conversion", "division"])
+@pytest.mark.parametrize("key", ["pair", "tail", "conversion", "division", "follower"])
 def test_generator_terminals_are_where_the_model_puts_them(key, tmp_path):
     if shutil.which("magic") is None:
         pytest.fail("magic is not on PATH")

@@ -1,51 +1,136 @@
 """Ultra-low-gm OTA: current division and current cancellation in weak inversion.
 
-A pfet input pair (inp, inn) and a replica pair at a quarter of its current,
+An lvt pfet input pair (inp, inn) and a replica pair at 1/8 of its current,
 with its inputs crossed, feed the nodes na and nb, so the replica cancels a
-fraction c = 1/4 of the signal current. Each node is loaded by an nfet diode,
-and a narrow nfet of 1/K of its width (K = 5) carries the divided current on.
-A pfet mirror turns the two narrow currents into one output current, so
-Gm = gm(input device) (1 - c) / K. The sizes are the hand-sized first
-cut of the report ulgm_ota first-cut sizing in runs/.
+fraction c = 1/8 of the signal current. Each node is loaded by an nfet diode,
+and a narrow nfet carries 1/K of the node current on (K = 7). An hvt pfet
+mirror turns the two narrow currents into one output current, so
+Gm = gm(input device) (1 - c) / K.
+
+The tail and the ib1 reference device share a gate line, which is the ib2
+pin. A follower on ib1 drives the line and ib2 sinks its current, so the
+reference device carries exactly ib1 whatever ib2 is. Both bias pins sink
+current. The pair's wells sit on vdd.
 """
 
 NAME = "ulgm_ota"
 KIT = "sky130"
 PORTS = ["inp", "inn", "out", "ib1", "ib2", "vdd", "vss"]
 
-UNITS = {
-    "pair": {"device": "pfet_01v8_lvt", "w": 8.0, "l": 4.0},
-    "bias": {"device": "pfet_01v8_lvt", "w": 8.0, "l": 8.0},
-    # a narrow, long pfet keeps the sub-nA diode nx off zero VSG when hot
-    "conversion": {"device": "pfet_01v8_lvt", "w": 2.0, "l": 20.0},
-    "division": {"device": "nfet_01v8_lvt", "w": 4.0, "l": 16.0},
-}
+# drive: "follower" (gate line on ib2) or "diode" (reference device diode-connected on ib1, ib2 unused)
+# replica: replica units per 8 pair units, so c = replica / 8
+# wide: wide diode units per narrow unit, so K = wide + 1
+# tail, division, conversion: one flavour for the group, or "any" of those listed below
+OPTIONS = {"drive": "follower", "replica": 1, "wide": 6, "tail": "any", "division": "any", "conversion": "any"}
 
-# name: unit, units, drain, gate, source, bulk, role
-DEVICES = {
-    "mp1": ("pair", 8, "na", "inp", "s1", "s1", "input pair"),
-    "mp2": ("pair", 8, "nb", "inn", "s1", "s1", "input pair"),
-    "mr1": ("pair", 2, "na", "inn", "s2", "s2", "replica"),
-    "mr2": ("pair", 2, "nb", "inp", "s2", "s2", "replica"),
-    "mb1": ("bias", 2, "ib1", "ib1", "vdd", "vdd", "mirror"),
-    "mt1": ("bias", 2, "s1", "ib1", "vdd", "vdd", "tail"),
-    "mb2": ("bias", 4, "ib2", "ib2", "vdd", "vdd", "mirror"),
-    "mt2": ("bias", 1, "s2", "ib2", "vdd", "vdd", "tail"),
-    "mwa": ("division", 10, "na", "na", "vss", "vss", "wide diode"),
-    "mna": ("division", 2, "out", "na", "vss", "vss", "narrow output"),
-    "mwb": ("division", 10, "nb", "nb", "vss", "vss", "wide diode"),
-    "mnb": ("division", 2, "nx", "nb", "vss", "vss", "narrow output"),
-    "mcd": ("conversion", 4, "nx", "nx", "vdd", "vdd", "mirror"),
-    "mco": ("conversion", 4, "out", "nx", "vdd", "vdd", "mirror"),
-}
 
-# arrays from the bottom of the cell up; a dummy ties all four terminals to its net
-ARRAYS = [
-    {"name": "division", "devices": ["mwa", "mna", "mwb", "mnb"], "rows": 4,
-     "dummy": "vss", "dummy_rows": True, "matched": True},
-    {"name": "conversion", "devices": ["mcd", "mco"], "rows": 4, "dummy": "vdd"},
-    {"name": "bias", "devices": ["mb1", "mt1", "mb2", "mt2"], "rows": 1, "dummy": "vdd"},
-    {"name": "replica", "devices": ["mr1", "mr2"], "rows": 1, "dummy": "s2"},
-    {"name": "pair", "devices": ["mp1", "mp2"], "rows": 2, "dummy": "s1",
-     "dummy_rows": True, "matched": True},
-]
+def define(options):
+    drive, replica, wide = options["drive"], int(options["replica"]), int(options["wide"])
+    if drive not in ("follower", "diode"):
+        raise ValueError(f"drive '{drive}': follower or diode")
+    if not 0 < replica < 8 or wide < 1:
+        raise ValueError("replica must lie in 1 to 7 and wide must be 1 or more")
+    line = "ib2" if drive == "follower" else "ib1"
+
+    # the sizer picks flavour, L and current density of each group from these, starting from
+    # the sizes of the feasibility study (flavour, L in um, A per square)
+    groups = {
+        "pair": {"flavours": ["pfet_01v8_lvt"], "lengths": [0.5, 1.0, 2.0, 4.0],
+                 "start": ("pfet_01v8_lvt", 1.0, 0.01e-9)},
+        "tail": {"flavours": ["pfet_01v8_hvt", "pfet_01v8_lvt", "pfet_01v8"], "lengths": [1.0, 2.0, 4.0],
+                 "start": ("pfet_01v8_hvt", 2.0, 0.025e-9)},
+        "division": {"flavours": ["nfet_01v8", "nfet_01v8_lvt"], "lengths": [8.0, 16.0],
+                     "start": ("nfet_01v8", 16.0, 0.36e-9)},
+        "conversion": {"flavours": ["pfet_01v8_hvt", "pfet_01v8_lvt"], "lengths": [2.0, 4.0],
+                       "start": ("pfet_01v8_hvt", 4.0, 0.008e-9)},
+    }
+    for name in ("tail", "division", "conversion"):
+        chosen = options[name]
+        if chosen != "any":
+            if chosen not in groups[name]["flavours"]:
+                raise ValueError(f"{name} '{chosen}': one of {', '.join(groups[name]['flavours'])} or any")
+            groups[name]["flavours"] = [chosen]
+            groups[name]["start"] = (chosen, *groups[name]["start"][1:])
+
+    # name: group, share of the group's scale, drain, gate, source, bulk, role
+    devices = {
+        "mp1": ("pair", 8, "na", "inp", "s1", "vdd", "input pair"),
+        "mp2": ("pair", 8, "nb", "inn", "s1", "vdd", "input pair"),
+        "mr1": ("pair", replica, "na", "inn", "s2", "vdd", "replica"),
+        "mr2": ("pair", replica, "nb", "inp", "s2", "vdd", "replica"),
+        "mb1": ("tail", 8, "ib1", line, "vdd", "vdd", "mirror"),
+        "mt1": ("tail", 8, "s1", line, "vdd", "vdd", "tail"),
+        "mt2": ("tail", replica, "s2", line, "vdd", "vdd", "tail"),
+        "mwa": ("division", wide, "na", "na", "vss", "vss", "wide diode"),
+        "mna": ("division", 1, "out", "na", "vss", "vss", "narrow output"),
+        "mwb": ("division", wide, "nb", "nb", "vss", "vss", "wide diode"),
+        "mnb": ("division", 1, "nx", "nb", "vss", "vss", "narrow output"),
+        "mcd": ("conversion", 1, "nx", "nx", "vdd", "vdd", "mirror"),
+        "mco": ("conversion", 1, "out", "nx", "vdd", "vdd", "mirror"),
+    }
+    arrays = [
+        {"name": "division", "devices": ["mwa", "mna", "mwb", "mnb"], "rows": 2,
+         "dummy": "vss", "dummy_rows": True, "matched": True},
+        {"name": "conversion", "devices": ["mcd", "mco"], "rows": 2, "dummy": "vdd"},
+        {"name": "tail", "devices": ["mb1", "mt1", "mt2"], "rows": 1, "dummy": "vdd"},
+        {"name": "pair", "devices": ["mp1", "mp2", "mr1", "mr2"], "rows": 2, "dummy": "vdd",
+         "dummy_rows": True, "matched": True},
+    ]
+    bias = {"ib1": "sink"}
+    if drive == "follower":
+        groups["follower"] = {"flavours": ["nfet_01v8_lvt"], "lengths": [2.0],
+                              "start": ("nfet_01v8_lvt", 2.0, 0.31e-9)}
+        devices["mf"] = ("follower", 1, "vdd", "ib1", "ib2", "vss", "follower")
+        arrays.insert(3, {"name": "follower", "devices": ["mf"], "rows": 1, "dummy": "vss"})
+        bias["ib2"] = "sink"
+    else:
+        bias["ib2"] = "open"
+    return {
+        "groups": groups,
+        "devices": devices,
+        "arrays": arrays,
+        "bias": bias,
+        # ib2 sinks the follower's current, as much as ib1
+        "currents": lambda tail: {"ib1": tail * 8 / 8, "ib2": tail if drive == "follower" else 0.0},
+        "held": {"inp": 0.5, "inn": 0.5, "out": 0.5},
+        "off": [],
+        "c": replica / 8,
+        "k": wide + 1,
+        "solve": lambda point: solve(point, drive),
+    }
+
+
+def solve(point, drive):
+    """Node voltages and branch currents at Vid = 0 with inp, inn and out at VDD/2."""
+    vdd = point.vdd
+    ib1, ib2 = point.bias["ib1"], point.bias["ib2"]
+    v = {"vdd": vdd, "vss": 0.0, "inp": vdd / 2, "inn": vdd / 2, "out": vdd / 2,
+         "ib1": vdd / 2, "ib2": vdd / 2, "s1": vdd - 0.1, "s2": vdd - 0.1, "na": 0.3, "nb": 0.3, "nx": vdd / 2}
+    current = {"mb1": ib1}
+    line = "ib2" if drive == "follower" else "ib1"
+    for _ in range(40):
+        vsg = point.vgs("mb1", ib1, vdd - v["ib1"], 0.0)
+        if drive == "follower":
+            v["ib2"] = vdd - vsg
+            current["mf"] = ib2
+            v["ib1"] = v["ib2"] + point.vgs("mf", ib2, vdd - v["ib2"], v["ib2"])
+        else:
+            v["ib1"] = vdd - vsg
+        current["mt1"] = point.current("mt1", vsg, vdd - v["s1"], 0.0)
+        current["mt2"] = point.current("mt2", vsg, vdd - v["s2"], 0.0)
+        for side, tail, pair in (("s1", "mt1", ("mp1", "mp2")), ("s2", "mt2", ("mr1", "mr2"))):
+            half = current[tail] / 2
+            current[pair[0]] = current[pair[1]] = half
+            v[side] = vdd / 2 + point.vgs(pair[0], half, v[side] - v["na"], vdd - v[side])
+        node = current["mp1"] + current["mr1"]
+        for diode, narrow, net, drain in (("mwa", "mna", "na", "out"), ("mwb", "mnb", "nb", "nx")):
+            share = point.current(narrow, v[net], v[drain], 0.0)
+            current[diode] = max(node - share, node * 1e-3)
+            v[net] = point.vgs(diode, current[diode], v[net], 0.0)
+            current[narrow] = point.current(narrow, v[net], v[drain], 0.0)
+        current["mcd"] = current["mnb"]
+        vsg_conversion = point.vgs("mcd", current["mcd"], vdd - v["nx"], 0.0)
+        v["nx"] = vdd - vsg_conversion
+        current["mco"] = point.current("mco", vsg_conversion, vdd / 2, 0.0)
+    assert line in v
+    return v, current

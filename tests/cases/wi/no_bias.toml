@@ -1,0 +1,3 @@
+[fixture]
+held = {inp = 0.5, inn = 0.5, out = 0.5}
+off = []
