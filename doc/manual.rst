@@ -71,7 +71,8 @@ come from its sizing result in ``design/``.
        drain, gate, source, bulk, role), the arrays, the sense of each bias pin,
        the held pins of the test fixture, the devices meant to be off, c, K,
        the bias currents for a tail current, and ``solve``, the operating
-       point at Vid = 0 from the tables
+       point at Vid = 0 from the tables. A group with ``fixed`` (W and unit
+       count) is not searched, such as the OTA's compensation capacitor
    * - ``ARRAYS``
      - the devices that share an array, its rows, its dummy net, and whether
        it has dummy rows and is held by the layout check (``matched``)
@@ -335,7 +336,11 @@ one output, so Gm = gm (1 - c) / K with gm of one input device. The tails and
 the reference device of ``ib1`` are hvt pfets on one gate line, which is the
 ``ib2`` pin. An lvt nfet follower on ``ib1`` drives the line and ``ib2`` sinks
 its current, so the reference device carries exactly ``ib1`` whatever ``ib2``
-is. Both bias pins sink current, as in the first cut, but ``ib2`` now biases
+is. The line carries about 2,000 um2 of tail gates, so a capacitor of 12 lvt
+nfets of 10/10 um (6.5 pF or more) on ``ib1`` makes that node the loop's
+dominant pole. Without it the line rings for milliseconds after a step of
+``ib1``; with it the line settles within 0.26 ms and starts within 1 ms of the
+later of the two bias currents (report OTA design study in ``runs/``). Both bias pins sink current, as in the first cut, but ``ib2`` now biases
 the follower and no longer sets the replica's tail, which is 1/8 of the
 reference device's copy.
 
@@ -362,7 +367,9 @@ current sources at the currents of the sizing result.
        of every current-carrying device at its operating point over its
        plateau, the largest gm/ID of a probe of the same flavour, W and L at
        the same VDS and VSB over VGS from -0.6 to 1.2 V in 5 mV steps with
-       gmin = 1e-15, printed as ``gmid_ratio_min`` with the device that sets it
+       gmin = 1e-15, printed as ``gmid_ratio_min`` with the device that sets it.
+       A device whose drain and source share a net (a dummy or a capacitor)
+       carries no channel current and is left out, as is one under 10 fA
    * - ``offset``
      - ``benches/offset.sp``: the Vid at which the output current crosses zero
        on a sweep from -0.2 to 0.2 V in 2 mV steps, with the inputs about

@@ -100,8 +100,8 @@ def command_size(args):
     path, design, summary, least = sizing.size(args.cell, options, Path(args.build) / "luts", out=out,
                                                jobs=args.jobs, grid=grid)
     for name, group in design.groups.items():
-        print(f"ensweak: {name:10} {group.flavour:14} {group.scale:3d} x W {group.w:g} / L {group.l:g} um, "
-              f"{group.realized * 1e9:.3g} nA per square")
+        density = f", {group.realized * 1e9:.3g} nA per square" if group.realized else ""
+        print(f"ensweak: {name:12} {group.flavour:14} {group.scale:3d} x W {group.w:g} / L {group.l:g} um{density}")
     print(f"ensweak: Gm {summary['gm'] * 1e9:.2f} nA/V, {summary['current'] * 1e9:.1f} nA, offset sigma "
           f"{summary['sigma'] * 1e3:.2f} mV, gate area {summary['area']:.0f} um2 at tt, 27 C, 1.2 V")
     print(f"ensweak: wrote {path}")

@@ -267,7 +267,7 @@ class Table:
 
         widths = np.array(self.info["grid"]["w"]).reshape(-1, 1, 1, 1, 1)
         splines = {}
-        for quantity in QUANTITIES:
+        for quantity in (quantity for quantity in QUANTITIES if quantity in self.data):
             values = self.data[quantity] / (widths if quantity != "vth" else 1.0)
             if quantity in LOGARITHMIC:
                 values = np.log(np.maximum(values, 1e-40))
@@ -306,8 +306,8 @@ class Table:
 
     def per_width(self, quantity, vgs, l, vds, vsb=0.0, w=W_UM):
         """gm, gds, gmbs, cgg, cgs or cgd per um of W, or vth, at any point."""
-        if quantity not in QUANTITIES[1:]:
-            raise EnsweakError(f"{self.file.name}: no quantity '{quantity}'")
+        if quantity not in QUANTITIES[1:] or quantity not in self.data:
+            raise EnsweakError(f"{self.file.name}: no quantity '{quantity}' loaded")
         return self._blend(quantity, vgs, l, vds, vsb, w)
 
     def gm_id(self, vgs, l, vds, vsb=0.0, w=W_UM):

@@ -173,6 +173,10 @@ def size_groups(cell, design, tables):
     design.bias = {pin: currents[pin] for pin, sense in cell["bias"].items() if sense != "open"}
     per_share = share_currents(cell, design.tail)
     for name, group in design.groups.items():
+        if "fixed" in cell["groups"][name]:
+            group.w, group.scale = cell["groups"][name]["fixed"]
+            pdk.check_size(group.flavour, group.w, group.l)
+            continue
         width = per_share[name] * group.l / group.density
         scale = max(1, math.ceil(width / MAX_UNIT_W - 1e-9))
         while not placeable(cell, name, scale):
@@ -321,7 +325,8 @@ def search(cell, tables, targets, fits, options, jobs=None, log=print, passes=4)
             for corner in pdk.CORNERS:
                 for temperature in pdk.TEMPERATURES:
                     tables.slice(flavour, corner, temperature, 4.0, group["lengths"][0])
-    groups = {name: Group(*group["start"]) for name, group in cell["groups"].items()}
+    groups = {name: Group(*group["start"]) if "fixed" not in group else Group(group["flavours"][0], group["lengths"][0], 0.0)
+              for name, group in cell["groups"].items()}
     design = Design(dict(options), groups, 5e-9)
     _CONTEXT["arguments"] = (cell, tables, targets, fits)
     jobs = jobs or len(os.sched_getaffinity(0))
@@ -332,6 +337,8 @@ def search(cell, tables, targets, fits, options, jobs=None, log=print, passes=4)
         for number in range(passes):
             moved = False
             for name, group in cell["groups"].items():
+                if "fixed" in group:
+                    continue
                 candidates = []
                 for flavour in group["flavours"]:
                     for l in group["lengths"]:

@@ -350,3 +350,25 @@ def test_luts_refuses_unknown_names(args, reason, tmp_path):
     assert len(lines) == 1
     assert lines[0].startswith("ensweak: ") and reason in lines[0]
     assert not [item for item in build.rglob("*") if item.is_file()]
+
+
+@pytest.mark.parametrize("device_name, w, l, vds, vsb", [("pfet_01v8_hvt", 13.85, 2.0, 0.3, 0.0),
+                                                        ("pfet_01v8_lvt", 7.56, 2.0, 0.5, 0.45)])
+def test_slice_agrees_with_the_table_and_inverts_its_density(device_name, w, l, vds, vsb, lut_folder):
+    table = luts.Table.load(device_name, "sf", -20, lut_folder)
+    table_slice = table.slice(w, l)
+    for vgs in (0.2, 0.45, 0.7):
+        assert relative(table_slice.density(vgs, vds, vsb), float(table.density(vgs, l, vds, vsb, w))) == \
+            pytest.approx(0, abs=0.02)
+        assert table_slice.vgs_for(table_slice.density(vgs, vds, vsb), vds, vsb) == pytest.approx(vgs, abs=1e-3)
+    plateau, _ = table.plateau(l, vds, vsb, w)
+    assert table_slice.ratio(0.45, vds, vsb) == pytest.approx(float(table.gm_id(0.45, l, vds, vsb, w)) / plateau,
+                                                              abs=0.01)
+
+
+def test_slice_refuses_a_density_outside_the_table(lut_folder):
+    table_slice = luts.Table.load("nfet_01v8", "tt", 27, lut_folder, ("id", "gm")).slice(4.0, 8.0)
+    with pytest.raises(EnsweakError, match=r"outside the table's VGS range"):
+        table_slice.vgs_for(1.0, 0.3)
+    with pytest.raises(EnsweakError, match=r"no quantity 'gds' loaded"):
+        luts.Table.load("nfet_01v8", "tt", 27, lut_folder, ("id", "gm")).per_width("gds", 0.4, 8.0, 0.3)

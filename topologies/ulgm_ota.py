@@ -81,7 +81,12 @@ def define(options):
         groups["follower"] = {"flavours": ["nfet_01v8_lvt"], "lengths": [2.0],
                               "start": ("nfet_01v8_lvt", 2.0, 0.31e-9)}
         devices["mf"] = ("follower", 1, "vdd", "ib1", "ib2", "vss", "follower")
+        # the gate line carries some 2,000 um2 of tail gates, so without a capacitor on ib1 the loop rings
+        # for milliseconds; 12 units of 10/10 um give 6.5 pF or more (5.4 fF/um2 at 0.45 V, sf, -20 C)
+        groups["compensation"] = {"flavours": ["nfet_01v8_lvt"], "lengths": [10.0], "fixed": (10.0, 12)}
+        devices["mc"] = ("compensation", 1, "vss", "ib1", "vss", "vss", "capacitor")
         arrays.insert(3, {"name": "follower", "devices": ["mf"], "rows": 1, "dummy": "vss"})
+        arrays.insert(4, {"name": "compensation", "devices": ["mc"], "rows": 1, "dummy": "vss"})
         bias["ib2"] = "sink"
     else:
         bias["ib2"] = "open"

@@ -37,7 +37,8 @@ class Transistor:
 
     @property
     def dummy(self):
-        return len({net.lower() for net in self.nets}) == 1
+        """A dummy, or a capacitor, whose drain and source share a net and so carry no channel current."""
+        return self.nets[0].lower() == self.nets[2].lower()
 
     @property
     def probe(self):
