@@ -184,9 +184,10 @@ Findings of the first cut
        60 mV, its own VDS cuts its current, and the output carries up to
        0.77 nA at zero input (83 mV of systematic offset).
      - degrades the OTA at hot fast corners
-     - The sized OTA converts with pfet_01v8_hvt (12 units of 11.805/2 um
-       at 0.0063 nA per square), which does not leak when hot. Its
-       systematic offset at ff and fs, 85 C is -1.3 to +0.5 mV.
+     - The sized OTA converts with pfet_01v8_hvt (two devices of 28 units of
+       13.98/2 um at 0.0022 nA per square), which does not leak when hot.
+       Its systematic offset at ff and fs, 85 C is -1.53 to -0.26 mV on the
+       extracted netlist (sign-off run of 2026-12-24).
      - The offset bench (row offset_systematic) on the extracted OTA at
        every point of the grid, in sign-off; the OTA design study in
        ``runs/``.

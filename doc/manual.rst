@@ -283,8 +283,11 @@ of at most 14 um (a pfet's diffusion must end within 15 um of its n-tap) and
 at least 4 um (room for the division row's tracks), snaps W to the 5 nm grid,
 raises the unit count until the arrays place it, and predicts the operating
 point from the tables at the corners, at -20 and 85 C and at each supply. A
-candidate is ranked first by the least margin of the checks, then by the least
-margin of the targets, then by its gate area.
+candidate is ranked first by the least margin of the checks (down to zero),
+then by the least margin of the targets (down to zero) less 2 % for every
+doubling of its gate area. A design that meets every target is therefore
+ranked by area alone, and a target is missed rather than bought with an
+unreasonable area.
 
 The checks are the gm/ID of every current-carrying device over its plateau
 (at least ``gmid_ratio``), the VDS of every device at 1.0 V (at least
@@ -318,11 +321,11 @@ The OTA
    * - ``out``
      - output current, flowing out of the cell when ``inp`` is above ``inn``
    * - ``ib1``
-     - bias current sunk by the bias block, 5.54 nA, through the tail's
-       reference device; at 1.0 V the pin sits at least 0.44 V above ``vss``
+     - bias current sunk by the bias block, 4.69 nA, through the tail's
+       reference device; at 1.0 V the pin sits at least 0.43 V above ``vss``
        (sf, -20 C), room for a cascoded sink
    * - ``ib2``
-     - bias current sunk by the bias block, 5.54 nA, out of the tail's gate
+     - bias current sunk by the bias block, 4.69 nA, out of the tail's gate
        line; at 1.0 V the pin sits 0.14 V above ``vss`` at sf, -20 C and up to
        0.45 V at fs, 85 C, room for an uncascoded nfet sink only
    * - ``vdd``, ``vss``
@@ -330,19 +333,22 @@ The OTA
 
 An lvt pfet input pair with its wells on ``vdd`` drives nfet_01v8 diodes at
 ``na`` and ``nb``, and a replica pair at 1/8 of the tail current with crossed
-inputs cancels c = 1/8 of the signal. A narrow nfet carries 1/K of each node's
-current on (K = 7), and an hvt pfet mirror turns the two narrow currents into
-one output, so Gm = gm (1 - c) / K with gm of one input device. The tails and
-the reference device of ``ib1`` are hvt pfets on one gate line, which is the
-``ib2`` pin. An lvt nfet follower on ``ib1`` drives the line and ``ib2`` sinks
-its current, so the reference device carries exactly ``ib1`` whatever ``ib2``
-is. The line carries about 2,000 um2 of tail gates, so a capacitor of 12 lvt
-nfets of 10/10 um (6.5 pF or more) on ``ib1`` makes that node the loop's
-dominant pole. Without it the line rings for milliseconds after a step of
-``ib1``; with it the line settles within 0.26 ms and starts within 1 ms of the
-later of the two bias currents (report OTA design study in ``runs/``). Both bias pins sink current, as in the first cut, but ``ib2`` now biases
-the follower and no longer sets the replica's tail, which is 1/8 of the
-reference device's copy.
+inputs cancels c = 1/8 of the signal. A narrow nfet of 1/K of each diode's
+width (K = 6) mirrors its current, and an hvt pfet mirror turns the two narrow
+currents into one output, so Gm = gm (1 - c) / K with gm of one input device.
+
+The tails and the reference device of ``ib1`` are hvt pfets on one gate line,
+which is the ``ib2`` pin. An lvt nfet follower on ``ib1`` drives the line and
+``ib2`` sinks its current, so the reference device carries exactly ``ib1``
+whatever ``ib2`` is. Both bias pins sink current, as in the first cut, but
+``ib2`` now biases the follower and no longer sets the replica's tail, which is
+1/8 of the reference device's copy. The line carries about 1,600 um2 of tail
+gates, so a capacitor of 12 lvt nfets of 10/10 um (6.5 pF or more) on ``ib1``
+makes that node the loop's dominant pole. Without it the line overshoots a
+10 % step of ``ib1`` by 76 to 83 % and takes 1 to 2.4 ms to settle; with it
+the overshoot is 0.5 % at most, the line settles within 0.26 ms and it starts
+within 1.2 ms of the later of the two bias currents (report OTA design study in
+``runs/``).
 
 Every pfet with its source on ``vdd`` is pfet_01v8_hvt, because an lvt pfet
 there cannot be in weak inversion at -20 C and hold a nA current at 85 C.

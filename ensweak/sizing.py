@@ -19,6 +19,10 @@ NOMINAL = ("tt", 27, 1.2)
 # points where a margin is least in practice; the whole grid is checked before anything is written
 SEARCH = [point for point in GRID if point[1] != 27] + [NOMINAL]
 FRACTIONS = (1 / 32, 1 / 16, 1 / 8, 1 / 4, 1 / 2, 0.7)
+# share of a target's margin that doubling the gate area must buy
+AREA_WEIGHT = 0.02
+# largest current at VGS = 0 of a device meant to be off, as a share of the current it must not disturb
+LEAKAGE = 0.01
 # a pfet's diffusion must end within 15 um of its row's n-tap (LU.3)
 MAX_UNIT_W = 14.0
 # a unit under 4 um has no room for the five source and drain tracks of the division row
@@ -26,8 +30,6 @@ MIN_UNIT_W = 4.0
 VDS_RANGE = (luts.VDS[0], luts.VDS[-1])
 VSB_RANGE = (luts.VSB[0], luts.VSB[-1])
 DESIGN_DIR = Path("design")
-# devices that set the gm of the cell and carry its signal; the rest carry bias
-SIGNAL_ROLES = ("input pair", "replica", "wide diode", "narrow output")
 
 
 def thermal_voltage(temperature):
@@ -126,52 +128,32 @@ def evaluate(cell, design, tables, corner, temperature, vdd):
         devices[name] = {"id": currents[name], "vgs": vgs, "vds": vds, "vsb": vsb,
                          "gm_id": point.gm_id(name, vgs, vds, vsb), "ratio": point.ratio(name, vgs, vds, vsb)}
     gm = {name: entry["gm_id"] * entry["id"] for name, entry in devices.items()}
-    c = cell["c"]
-    share_a = gm["mna"] / (gm["mna"] + gm["mwa"])
-    share_b = gm["mnb"] / (gm["mnb"] + gm["mwb"])
-    mirror = gm["mco"] / gm["mcd"]
-    input_gm = gm["mp1"] - gm["mr1"]
-    transconductance = input_gm / 2 * (share_a + share_b * mirror)
-    output = currents["mco"] - currents["mna"]
+    transconductance = cell["transconductance"](gm)
+    output = cell["output"](currents)
     # every current the cell draws from vdd, ib1 and ib2 included, passes a device on vdd
     supply = sum(currents[name] for name, row in cell["devices"].items()
                  if "vdd" in (row[2], row[4]) and name in currents)
     return {"point": (corner, temperature, vdd), "nodes": nodes, "devices": devices, "gm": transconductance,
-            "offset": -output / transconductance, "supply": supply, "ut": point.ut, "device_gm": gm}
+            "offset": -output / transconductance, "supply": supply, "ut": point.ut, "device_gm": gm,
+            "currents": currents}
 
 
 def offset_sigma(cell, design, fits, result):
     """Input-referred sigma of the offset from the fitted A_VT of each signal-path device."""
-    gm = result["device_gm"]
-    total = 0.0
     terms = {}
-    for name, row in cell["devices"].items():
-        group_name, share, *_, role = row
-        if name not in gm:
-            continue
+    for name, gain in cell["gains"](result["device_gm"], result["gm"]).items():
+        group_name, share = cell["devices"][name][:2]
         group = design.groups[group_name]
         area = share * group.scale * group.w * group.l
-        sigma = fits[group.flavour] * 1e-3 / math.sqrt(area)
-        if role in ("input pair", "replica"):
-            gain = gm[name] / (gm["mp1"] - gm["mr1"])
-        elif role in ("wide diode", "narrow output"):
-            narrow = "mna" if name in ("mwa", "mna") else "mnb"
-            diode = "mwa" if narrow == "mna" else "mwb"
-            gain = gm[narrow] * gm[diode] / (gm[narrow] + gm[diode]) / result["gm"]
-        elif group_name == "conversion":
-            gain = gm[name] / result["gm"]
-        else:
-            continue
-        terms[name] = sigma * gain
-        total += terms[name] ** 2
-    return math.sqrt(total), terms
+        terms[name] = fits[group.flavour] * 1e-3 / math.sqrt(area) * gain
+    return math.sqrt(sum(term ** 2 for term in terms.values())), terms
 
 
 def size_groups(cell, design, tables):
     """Unit W and scale of every group from its current, density and L, placeable in its arrays."""
     currents = cell["currents"](design.tail)
     design.bias = {pin: currents[pin] for pin, sense in cell["bias"].items() if sense != "open"}
-    per_share = share_currents(cell, design.tail)
+    per_share = cell["shares"](design.tail)
     for name, group in design.groups.items():
         if "fixed" in cell["groups"][name]:
             group.w, group.scale = cell["groups"][name]["fixed"]
@@ -202,19 +184,6 @@ def placeable(cell, group, scale):
     return True
 
 
-def share_currents(cell, tail):
-    """Current of one share of each group at the nominal bias."""
-    c = cell["c"]
-    k = cell["k"]
-    replica = c * 8
-    node = tail / 2 * (1 + c)
-    out = {"pair": tail / 16, "tail": tail / 8, "division": node / k, "conversion": node / k}
-    if "follower" in cell["groups"]:
-        out["follower"] = cell["currents"](tail)["ib2"]
-    assert replica > 0
-    return out
-
-
 def margins(cell, design, tables, targets, fits, points):
     """Every check at the given points: the least margin of each and where it lies."""
     least = {}
@@ -238,11 +207,11 @@ def margins(cell, design, tables, targets, fits, points):
                 limit = targets.vds_margin * result["ut"]
                 note("vds", entry["vds"] / limit - 1, f"{name} at {where}: {entry['vds'] * 1e3:.1f} mV")
         if temperature == max(pdk.TEMPERATURES):
-            reference = cell["devices"]["mb1"][1]
-            for name in ("mt1", "mt2"):
-                share = cell["devices"][name][1]
-                error = 100 * (result["devices"][name]["id"] / (design.bias["ib1"] * share / reference) - 1)
-                note("mirror", 1 - abs(error) / targets.mirror_error, f"{name} at {where}: {error:+.2f} %")
+            for reference, (pin, copies) in cell["mirrors"].items():
+                for name in copies:
+                    ratio = cell["devices"][name][1] / cell["devices"][reference][1]
+                    error = 100 * (result["devices"][name]["id"] / (design.bias[pin] * ratio) - 1)
+                    note("mirror", 1 - abs(error) / targets.mirror_error, f"{name} at {where}: {error:+.2f} %")
         note("offset", 1 - abs(result["offset"]) / targets.offset_systematic,
              f"{where}: {result['offset'] * 1e3:+.2f} mV")
     for corner in pdk.CORNERS:
@@ -259,10 +228,19 @@ def margins(cell, design, tables, targets, fits, points):
     for key, result in results.items():
         note("current", 1 - result["supply"] / targets.supply_share,
              f"{result['supply'] * 1e9:.1f} nA at {key[0]}, {key[1]} C, {key[2]} V")
-    off = cell["off"]
-    if off:
-        raise EnsweakError(f"{cell['path']}: devices meant to be off ({', '.join(off)}) need the leakage check")
+    for key, result in results.items():
+        point = Point(cell, design, tables, *key)
+        for name, reference in cell["off"].items():
+            _, vds, vsb = terminals(cell, name, result["nodes"])
+            share = leakage(point, name, vds, vsb) / result["currents"][reference]
+            note("leakage", 1 - share / LEAKAGE, f"{name} at {key[0]}, {key[1]} C, {key[2]} V: {100 * share:.2f} % "
+                                                 f"of {reference}")
     return least, results
+
+
+def leakage(point, name, vds, vsb):
+    """Current of a device meant to be off at VGS = 0."""
+    return point.current(name, 0.0, abs(vds), vsb)
 
 
 def score(least, checks):
@@ -286,7 +264,7 @@ def edge(tables, flavour, l, target, w=4.0):
         below = np.nonzero(branch < target)[0]
         index = peak + (below[0] if below.size else len(branch) - 1)
         vgs = table_slice.vgs[index]
-        least = min(least, table_slice.density(vgs, vds, 0.0) * w / (w / l))
+        least = min(least, table_slice.density(vgs, vds, 0.0) * l)
     return least
 
 
@@ -312,14 +290,15 @@ def _judge(candidate):
         tune_tail(cell, candidate, tables, targets)
         least, _ = margins(cell, candidate, tables, targets, fits, SEARCH)
     except EnsweakError:
-        return (-math.inf, -math.inf, 0.0), candidate, (-math.inf, -math.inf)
+        return (-math.inf, -math.inf), candidate, (-math.inf, -math.inf)
     hard, soft = score(least, HARD), score(least, SOFT)
-    # the checks come first, then the design targets, then the least area
-    return (min(hard, 0.0), min(soft, 0.0), -area(cell, candidate)), candidate, (hard, soft)
+    # the checks come first; then a missed target's margin is worth its gate area at AREA_WEIGHT a doubling
+    value = min(soft, 0.0) - AREA_WEIGHT * math.log2(area(cell, candidate))
+    return (min(hard, 0.0), value), candidate, (hard, soft)
 
 
 def search(cell, tables, targets, fits, options, jobs=None, log=print, passes=4):
-    """Coordinate search over flavour, L and density of each group: checks first, then targets, then area."""
+    """Coordinate search over flavour, L and density of each group: checks first, then targets against area."""
     for group in cell["groups"].values():
         for flavour in group["flavours"]:
             for corner in pdk.CORNERS:
@@ -370,13 +349,14 @@ CHECKS = {
     "vds": "VDS over its least at 1.0 V",
     "mirror": "bias mirror error at 85 C",
     "solve": "operating point",
+    "leakage": "leakage at VGS = 0 of a device meant to be off",
     "offset": "systematic offset",
     "supply": "supply sensitivity of Gm",
     "sigma": "offset sigma",
     "current": "supply current",
 }
 # a design that breaks a check is refused; a missed target is written with its margin
-HARD = ("gmid_ratio", "vds", "mirror", "solve")
+HARD = ("gmid_ratio", "vds", "mirror", "solve", "leakage")
 SOFT = ("offset", "supply", "sigma", "current")
 
 
@@ -441,7 +421,7 @@ def write(name, cell, design, least, summary, out=DESIGN_DIR):
     lines += [f"{key} = {json.dumps(value)}" for key, value in design.options.items()]
     lines += ["", "[fixture]",
               "held = {" + ", ".join(f"{pin} = {value:g}" for pin, value in cell["held"].items()) + "}",
-              f"off = {json.dumps(cell['off'])}",
+              f"off = {json.dumps(list(cell['off']))}",
               f"open = {json.dumps([pin for pin, sense in cell['bias'].items() if sense == 'open'])}"]
     for pin, sense in cell["bias"].items():
         if sense == "open":

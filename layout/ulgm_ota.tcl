@@ -36,11 +36,11 @@ proc port_label {name index x0 y0 x1 y1} {
 }
 
 load ulgm_ota_units
-set unit(pair) [unit pair sky130_fd_pr__pfet_01v8_lvt 7.56 2]
-set unit(tail) [unit tail sky130_fd_pr__pfet_01v8_hvt 13.85 2]
+set unit(pair) [unit pair sky130_fd_pr__pfet_01v8_lvt 8.96 2]
+set unit(tail) [unit tail sky130_fd_pr__pfet_01v8_hvt 11.72 2]
 set unit(division) [unit division sky130_fd_pr__nfet_01v8 4 8]
-set unit(conversion) [unit conversion sky130_fd_pr__pfet_01v8_hvt 11.81 2]
-set unit(follower) [unit follower sky130_fd_pr__nfet_01v8_lvt 10.23 2]
+set unit(conversion) [unit conversion sky130_fd_pr__pfet_01v8_hvt 13.98 2]
+set unit(follower) [unit follower sky130_fd_pr__nfet_01v8_lvt 12.11 2]
 set unit(compensation) [unit compensation sky130_fd_pr__nfet_01v8_lvt 10 10]
 
 load ulgm_ota
@@ -423,1515 +423,1675 @@ rect metal2 5.24 33.66 152.625 33.96
 rect metal2 5.24 27.27 157.04 27.57
 
 # conversion row 0
-place $unit(conversion) dummy_conversion_0 13.17 42.345
-place $unit(conversion) mcd_0 16.26 42.345
-place $unit(conversion) mco_0 19.35 42.345
-place $unit(conversion) mcd_1 22.44 42.345
-place $unit(conversion) mco_1 25.53 42.345
-place $unit(conversion) mcd_2 28.62 42.345
-place $unit(conversion) mco_2 31.71 42.345
-place $unit(conversion) mcd_3 34.8 42.345
-place $unit(conversion) mco_3 37.89 42.345
-place $unit(conversion) mcd_4 40.98 42.345
-place $unit(conversion) mco_4 44.07 42.345
-place $unit(conversion) mcd_5 47.16 42.345
-place $unit(conversion) mco_5 50.25 42.345
-place $unit(conversion) dummy_conversion_1 53.34 42.345
-rect nsd 11.7 34.86 54.81 35.46
-rect nsc 11.8 34.99 54.71 35.33
-rect locali 11.7 34.91 54.81 35.41
-rect mcon 11.8 34.99 54.71 35.33
-rect metal1 11.7 34.86 54.81 35.46
-rect via1 11.8 35 54.71 35.32
-rect nwell 11.3 34.36 55.21 50.755
+place $unit(conversion) dummy_conversion_0 13.17 43.43
+place $unit(conversion) mcd_0 16.26 43.43
+place $unit(conversion) mco_0 19.35 43.43
+place $unit(conversion) mcd_1 22.44 43.43
+place $unit(conversion) mco_1 25.53 43.43
+place $unit(conversion) mcd_2 28.62 43.43
+place $unit(conversion) mco_2 31.71 43.43
+place $unit(conversion) mcd_3 34.8 43.43
+place $unit(conversion) mco_3 37.89 43.43
+place $unit(conversion) mcd_4 40.98 43.43
+place $unit(conversion) mco_4 44.07 43.43
+place $unit(conversion) mcd_5 47.16 43.43
+place $unit(conversion) mco_5 50.25 43.43
+place $unit(conversion) mcd_6 53.34 43.43
+place $unit(conversion) mco_6 56.43 43.43
+place $unit(conversion) mcd_7 59.52 43.43
+place $unit(conversion) mco_7 62.61 43.43
+place $unit(conversion) mcd_8 65.7 43.43
+place $unit(conversion) mco_8 68.79 43.43
+place $unit(conversion) mcd_9 71.88 43.43
+place $unit(conversion) mco_9 74.97 43.43
+place $unit(conversion) mcd_10 78.06 43.43
+place $unit(conversion) mco_10 81.15 43.43
+place $unit(conversion) mcd_11 84.24 43.43
+place $unit(conversion) mco_11 87.33 43.43
+place $unit(conversion) mcd_12 90.42 43.43
+place $unit(conversion) mco_12 93.51 43.43
+place $unit(conversion) mcd_13 96.6 43.43
+place $unit(conversion) mco_13 99.69 43.43
+place $unit(conversion) dummy_conversion_1 102.78 43.43
+rect nsd 11.7 34.86 104.25 35.46
+rect nsc 11.8 34.99 104.15 35.33
+rect locali 11.7 34.91 104.25 35.41
+rect mcon 11.8 34.99 104.15 35.33
+rect metal1 11.7 34.86 104.25 35.46
+rect via1 11.8 35 104.15 35.32
+rect nwell 11.3 34.36 104.65 52.925
 via 12.025 36.42
 via 14.315 36.42
-rect metal1 13.055 48.405 13.285 49.405
-via 13.17 49.405
+rect metal1 13.055 50.575 13.285 51.575
+via 13.17 51.575
 via 15.115 36.42
 via 17.405 37.22
-rect metal1 16.145 48.405 16.375 50.205
-via 16.26 50.205
+rect metal1 16.145 50.575 16.375 52.375
+via 16.26 52.375
 via 18.205 36.42
 via 20.495 38.02
-rect metal1 19.235 48.405 19.465 50.205
-via 19.35 50.205
+rect metal1 19.235 50.575 19.465 52.375
+via 19.35 52.375
 via 21.295 36.42
 via 23.585 37.22
-rect metal1 22.325 48.405 22.555 50.205
-via 22.44 50.205
+rect metal1 22.325 50.575 22.555 52.375
+via 22.44 52.375
 via 24.385 36.42
 via 26.675 38.02
-rect metal1 25.415 48.405 25.645 50.205
-via 25.53 50.205
+rect metal1 25.415 50.575 25.645 52.375
+via 25.53 52.375
 via 27.475 36.42
 via 29.765 37.22
-rect metal1 28.505 48.405 28.735 50.205
-via 28.62 50.205
+rect metal1 28.505 50.575 28.735 52.375
+via 28.62 52.375
 via 30.565 36.42
 via 32.855 38.02
-rect metal1 31.595 48.405 31.825 50.205
-via 31.71 50.205
+rect metal1 31.595 50.575 31.825 52.375
+via 31.71 52.375
 via 33.655 36.42
 via 35.945 37.22
-rect metal1 34.685 48.405 34.915 50.205
-via 34.8 50.205
+rect metal1 34.685 50.575 34.915 52.375
+via 34.8 52.375
 via 36.745 36.42
 via 39.035 38.02
-rect metal1 37.775 48.405 38.005 50.205
-via 37.89 50.205
+rect metal1 37.775 50.575 38.005 52.375
+via 37.89 52.375
 via 39.835 36.42
 via 42.125 37.22
-rect metal1 40.865 48.405 41.095 50.205
-via 40.98 50.205
+rect metal1 40.865 50.575 41.095 52.375
+via 40.98 52.375
 via 42.925 36.42
 via 45.215 38.02
-rect metal1 43.955 48.405 44.185 50.205
-via 44.07 50.205
+rect metal1 43.955 50.575 44.185 52.375
+via 44.07 52.375
 via 46.015 36.42
 via 48.305 37.22
-rect metal1 47.045 48.405 47.275 50.205
-via 47.16 50.205
+rect metal1 47.045 50.575 47.275 52.375
+via 47.16 52.375
 via 49.105 36.42
 via 51.395 38.02
-rect metal1 50.135 48.405 50.365 50.205
-via 50.25 50.205
+rect metal1 50.135 50.575 50.365 52.375
+via 50.25 52.375
 via 52.195 36.42
-via 54.485 36.42
-rect metal1 53.225 48.405 53.455 49.405
-via 53.34 49.405
-rect metal2 4.44 36.27 54.645 36.57
-rect metal2 7.64 37.07 48.465 37.37
-rect metal2 2.04 37.87 51.555 38.17
-rect metal2 4.44 49.255 53.5 49.555
-rect metal2 7.64 50.055 50.41 50.355
-rect metal2 4.44 35.01 54.97 35.31
+via 54.485 37.22
+rect metal1 53.225 50.575 53.455 52.375
+via 53.34 52.375
+via 55.285 36.42
+via 57.575 38.02
+rect metal1 56.315 50.575 56.545 52.375
+via 56.43 52.375
+via 58.375 36.42
+via 60.665 37.22
+rect metal1 59.405 50.575 59.635 52.375
+via 59.52 52.375
+via 61.465 36.42
+via 63.755 38.02
+rect metal1 62.495 50.575 62.725 52.375
+via 62.61 52.375
+via 64.555 36.42
+via 66.845 37.22
+rect metal1 65.585 50.575 65.815 52.375
+via 65.7 52.375
+via 67.645 36.42
+via 69.935 38.02
+rect metal1 68.675 50.575 68.905 52.375
+via 68.79 52.375
+via 70.735 36.42
+via 73.025 37.22
+rect metal1 71.765 50.575 71.995 52.375
+via 71.88 52.375
+via 73.825 36.42
+via 76.115 38.02
+rect metal1 74.855 50.575 75.085 52.375
+via 74.97 52.375
+via 76.915 36.42
+via 79.205 37.22
+rect metal1 77.945 50.575 78.175 52.375
+via 78.06 52.375
+via 80.005 36.42
+via 82.295 38.02
+rect metal1 81.035 50.575 81.265 52.375
+via 81.15 52.375
+via 83.095 36.42
+via 85.385 37.22
+rect metal1 84.125 50.575 84.355 52.375
+via 84.24 52.375
+via 86.185 36.42
+via 88.475 38.02
+rect metal1 87.215 50.575 87.445 52.375
+via 87.33 52.375
+via 89.275 36.42
+via 91.565 37.22
+rect metal1 90.305 50.575 90.535 52.375
+via 90.42 52.375
+via 92.365 36.42
+via 94.655 38.02
+rect metal1 93.395 50.575 93.625 52.375
+via 93.51 52.375
+via 95.455 36.42
+via 97.745 37.22
+rect metal1 96.485 50.575 96.715 52.375
+via 96.6 52.375
+via 98.545 36.42
+via 100.835 38.02
+rect metal1 99.575 50.575 99.805 52.375
+via 99.69 52.375
+via 101.635 36.42
+via 103.925 36.42
+rect metal1 102.665 50.575 102.895 51.575
+via 102.78 51.575
+rect metal2 4.44 36.27 104.085 36.57
+rect metal2 7.64 37.07 97.905 37.37
+rect metal2 2.04 37.87 100.995 38.17
+rect metal2 4.44 51.425 102.94 51.725
+rect metal2 7.64 52.225 99.85 52.525
+rect metal2 4.44 35.01 104.41 35.31
 
 # conversion row 1
-place $unit(conversion) dummy_conversion_2 13.17 58.74
-place $unit(conversion) mco_6 16.26 58.74
-place $unit(conversion) mcd_6 19.35 58.74
-place $unit(conversion) mco_7 22.44 58.74
-place $unit(conversion) mcd_7 25.53 58.74
-place $unit(conversion) mco_8 28.62 58.74
-place $unit(conversion) mcd_8 31.71 58.74
-place $unit(conversion) mco_9 34.8 58.74
-place $unit(conversion) mcd_9 37.89 58.74
-place $unit(conversion) mco_10 40.98 58.74
-place $unit(conversion) mcd_10 44.07 58.74
-place $unit(conversion) mco_11 47.16 58.74
-place $unit(conversion) mcd_11 50.25 58.74
-place $unit(conversion) dummy_conversion_3 53.34 58.74
-rect nsd 11.7 51.255 54.81 51.855
-rect nsc 11.8 51.385 54.71 51.725
-rect locali 11.7 51.305 54.81 51.805
-rect mcon 11.8 51.385 54.71 51.725
-rect metal1 11.7 51.255 54.81 51.855
-rect via1 11.8 51.395 54.71 51.715
-rect nwell 11.3 50.755 228.25 67.15
-via 12.025 52.815
-via 14.315 52.815
-rect metal1 13.055 64.8 13.285 65.8
-via 13.17 65.8
-via 15.115 52.815
-via 17.405 53.615
-rect metal1 16.145 64.8 16.375 66.6
-via 16.26 66.6
-via 18.205 52.815
-via 20.495 54.415
-rect metal1 19.235 64.8 19.465 66.6
-via 19.35 66.6
-via 21.295 52.815
-via 23.585 53.615
-rect metal1 22.325 64.8 22.555 66.6
-via 22.44 66.6
-via 24.385 52.815
-via 26.675 54.415
-rect metal1 25.415 64.8 25.645 66.6
-via 25.53 66.6
-via 27.475 52.815
-via 29.765 53.615
-rect metal1 28.505 64.8 28.735 66.6
-via 28.62 66.6
-via 30.565 52.815
-via 32.855 54.415
-rect metal1 31.595 64.8 31.825 66.6
-via 31.71 66.6
-via 33.655 52.815
-via 35.945 53.615
-rect metal1 34.685 64.8 34.915 66.6
-via 34.8 66.6
-via 36.745 52.815
-via 39.035 54.415
-rect metal1 37.775 64.8 38.005 66.6
-via 37.89 66.6
-via 39.835 52.815
-via 42.125 53.615
-rect metal1 40.865 64.8 41.095 66.6
-via 40.98 66.6
-via 42.925 52.815
-via 45.215 54.415
-rect metal1 43.955 64.8 44.185 66.6
-via 44.07 66.6
-via 46.015 52.815
-via 48.305 53.615
-rect metal1 47.045 64.8 47.275 66.6
-via 47.16 66.6
-via 49.105 52.815
-via 51.395 54.415
-rect metal1 50.135 64.8 50.365 66.6
-via 50.25 66.6
-via 52.195 52.815
-via 54.485 52.815
-rect metal1 53.225 64.8 53.455 65.8
-via 53.34 65.8
-rect metal2 4.44 52.665 54.645 52.965
-rect metal2 2.04 53.465 48.465 53.765
-rect metal2 7.64 54.265 51.555 54.565
-rect metal2 4.44 65.65 53.5 65.95
-rect metal2 7.64 66.45 50.41 66.75
-rect metal2 4.44 51.405 54.97 51.705
+place $unit(conversion) dummy_conversion_2 13.17 61.995
+place $unit(conversion) mco_14 16.26 61.995
+place $unit(conversion) mcd_14 19.35 61.995
+place $unit(conversion) mco_15 22.44 61.995
+place $unit(conversion) mcd_15 25.53 61.995
+place $unit(conversion) mco_16 28.62 61.995
+place $unit(conversion) mcd_16 31.71 61.995
+place $unit(conversion) mco_17 34.8 61.995
+place $unit(conversion) mcd_17 37.89 61.995
+place $unit(conversion) mco_18 40.98 61.995
+place $unit(conversion) mcd_18 44.07 61.995
+place $unit(conversion) mco_19 47.16 61.995
+place $unit(conversion) mcd_19 50.25 61.995
+place $unit(conversion) mco_20 53.34 61.995
+place $unit(conversion) mcd_20 56.43 61.995
+place $unit(conversion) mco_21 59.52 61.995
+place $unit(conversion) mcd_21 62.61 61.995
+place $unit(conversion) mco_22 65.7 61.995
+place $unit(conversion) mcd_22 68.79 61.995
+place $unit(conversion) mco_23 71.88 61.995
+place $unit(conversion) mcd_23 74.97 61.995
+place $unit(conversion) mco_24 78.06 61.995
+place $unit(conversion) mcd_24 81.15 61.995
+place $unit(conversion) mco_25 84.24 61.995
+place $unit(conversion) mcd_25 87.33 61.995
+place $unit(conversion) mco_26 90.42 61.995
+place $unit(conversion) mcd_26 93.51 61.995
+place $unit(conversion) mco_27 96.6 61.995
+place $unit(conversion) mcd_27 99.69 61.995
+place $unit(conversion) dummy_conversion_3 102.78 61.995
+rect nsd 11.7 53.425 104.25 54.025
+rect nsc 11.8 53.555 104.15 53.895
+rect locali 11.7 53.475 104.25 53.975
+rect mcon 11.8 53.555 104.15 53.895
+rect metal1 11.7 53.425 104.25 54.025
+rect via1 11.8 53.565 104.15 53.885
+rect nwell 11.3 52.925 228.25 71.49
+via 12.025 54.985
+via 14.315 54.985
+rect metal1 13.055 69.14 13.285 70.14
+via 13.17 70.14
+via 15.115 54.985
+via 17.405 55.785
+rect metal1 16.145 69.14 16.375 70.94
+via 16.26 70.94
+via 18.205 54.985
+via 20.495 56.585
+rect metal1 19.235 69.14 19.465 70.94
+via 19.35 70.94
+via 21.295 54.985
+via 23.585 55.785
+rect metal1 22.325 69.14 22.555 70.94
+via 22.44 70.94
+via 24.385 54.985
+via 26.675 56.585
+rect metal1 25.415 69.14 25.645 70.94
+via 25.53 70.94
+via 27.475 54.985
+via 29.765 55.785
+rect metal1 28.505 69.14 28.735 70.94
+via 28.62 70.94
+via 30.565 54.985
+via 32.855 56.585
+rect metal1 31.595 69.14 31.825 70.94
+via 31.71 70.94
+via 33.655 54.985
+via 35.945 55.785
+rect metal1 34.685 69.14 34.915 70.94
+via 34.8 70.94
+via 36.745 54.985
+via 39.035 56.585
+rect metal1 37.775 69.14 38.005 70.94
+via 37.89 70.94
+via 39.835 54.985
+via 42.125 55.785
+rect metal1 40.865 69.14 41.095 70.94
+via 40.98 70.94
+via 42.925 54.985
+via 45.215 56.585
+rect metal1 43.955 69.14 44.185 70.94
+via 44.07 70.94
+via 46.015 54.985
+via 48.305 55.785
+rect metal1 47.045 69.14 47.275 70.94
+via 47.16 70.94
+via 49.105 54.985
+via 51.395 56.585
+rect metal1 50.135 69.14 50.365 70.94
+via 50.25 70.94
+via 52.195 54.985
+via 54.485 55.785
+rect metal1 53.225 69.14 53.455 70.94
+via 53.34 70.94
+via 55.285 54.985
+via 57.575 56.585
+rect metal1 56.315 69.14 56.545 70.94
+via 56.43 70.94
+via 58.375 54.985
+via 60.665 55.785
+rect metal1 59.405 69.14 59.635 70.94
+via 59.52 70.94
+via 61.465 54.985
+via 63.755 56.585
+rect metal1 62.495 69.14 62.725 70.94
+via 62.61 70.94
+via 64.555 54.985
+via 66.845 55.785
+rect metal1 65.585 69.14 65.815 70.94
+via 65.7 70.94
+via 67.645 54.985
+via 69.935 56.585
+rect metal1 68.675 69.14 68.905 70.94
+via 68.79 70.94
+via 70.735 54.985
+via 73.025 55.785
+rect metal1 71.765 69.14 71.995 70.94
+via 71.88 70.94
+via 73.825 54.985
+via 76.115 56.585
+rect metal1 74.855 69.14 75.085 70.94
+via 74.97 70.94
+via 76.915 54.985
+via 79.205 55.785
+rect metal1 77.945 69.14 78.175 70.94
+via 78.06 70.94
+via 80.005 54.985
+via 82.295 56.585
+rect metal1 81.035 69.14 81.265 70.94
+via 81.15 70.94
+via 83.095 54.985
+via 85.385 55.785
+rect metal1 84.125 69.14 84.355 70.94
+via 84.24 70.94
+via 86.185 54.985
+via 88.475 56.585
+rect metal1 87.215 69.14 87.445 70.94
+via 87.33 70.94
+via 89.275 54.985
+via 91.565 55.785
+rect metal1 90.305 69.14 90.535 70.94
+via 90.42 70.94
+via 92.365 54.985
+via 94.655 56.585
+rect metal1 93.395 69.14 93.625 70.94
+via 93.51 70.94
+via 95.455 54.985
+via 97.745 55.785
+rect metal1 96.485 69.14 96.715 70.94
+via 96.6 70.94
+via 98.545 54.985
+via 100.835 56.585
+rect metal1 99.575 69.14 99.805 70.94
+via 99.69 70.94
+via 101.635 54.985
+via 103.925 54.985
+rect metal1 102.665 69.14 102.895 70.14
+via 102.78 70.14
+rect metal2 4.44 54.835 104.085 55.135
+rect metal2 2.04 55.635 97.905 55.935
+rect metal2 7.64 56.435 100.995 56.735
+rect metal2 4.44 69.99 102.94 70.29
+rect metal2 7.64 70.79 99.85 71.09
+rect metal2 4.44 53.575 104.41 53.875
 
 # tail row 0
-place $unit(tail) dummy_tail_0 13.17 76.155
-place $unit(tail) mb1_0 16.26 76.155
-place $unit(tail) mt1_0 19.35 76.155
-place $unit(tail) mb1_1 22.44 76.155
-place $unit(tail) mt1_1 25.53 76.155
-place $unit(tail) mb1_2 28.62 76.155
-place $unit(tail) mt1_2 31.71 76.155
-place $unit(tail) mt2_0 34.8 76.155
-place $unit(tail) mb1_3 37.89 76.155
-place $unit(tail) mt1_3 40.98 76.155
-place $unit(tail) mb1_4 44.07 76.155
-place $unit(tail) mt1_4 47.16 76.155
-place $unit(tail) mb1_5 50.25 76.155
-place $unit(tail) mt1_5 53.34 76.155
-place $unit(tail) mb1_6 56.43 76.155
-place $unit(tail) mt1_6 59.52 76.155
-place $unit(tail) mb1_7 62.61 76.155
-place $unit(tail) mt1_7 65.7 76.155
-place $unit(tail) mb1_8 68.79 76.155
-place $unit(tail) mt1_8 71.88 76.155
-place $unit(tail) mb1_9 74.97 76.155
-place $unit(tail) mt1_9 78.06 76.155
-place $unit(tail) mb1_10 81.15 76.155
-place $unit(tail) mt1_10 84.24 76.155
-place $unit(tail) mt2_1 87.33 76.155
-place $unit(tail) mb1_11 90.42 76.155
-place $unit(tail) mt1_11 93.51 76.155
-place $unit(tail) mb1_12 96.6 76.155
-place $unit(tail) mt1_12 99.69 76.155
-place $unit(tail) mb1_13 102.78 76.155
-place $unit(tail) mt1_13 105.87 76.155
-place $unit(tail) mb1_14 108.96 76.155
-place $unit(tail) mt1_14 112.05 76.155
-place $unit(tail) mb1_15 115.14 76.155
-place $unit(tail) mt1_15 118.23 76.155
-place $unit(tail) mt1_16 121.32 76.155
-place $unit(tail) mb1_16 124.41 76.155
-place $unit(tail) mt1_17 127.5 76.155
-place $unit(tail) mb1_17 130.59 76.155
-place $unit(tail) mt1_18 133.68 76.155
-place $unit(tail) mb1_18 136.77 76.155
-place $unit(tail) mt1_19 139.86 76.155
-place $unit(tail) mb1_19 142.95 76.155
-place $unit(tail) mt1_20 146.04 76.155
-place $unit(tail) mb1_20 149.13 76.155
-place $unit(tail) mt2_2 152.22 76.155
-place $unit(tail) mt1_21 155.31 76.155
-place $unit(tail) mb1_21 158.4 76.155
-place $unit(tail) mt1_22 161.49 76.155
-place $unit(tail) mb1_22 164.58 76.155
-place $unit(tail) mt1_23 167.67 76.155
-place $unit(tail) mb1_23 170.76 76.155
-place $unit(tail) mt1_24 173.85 76.155
-place $unit(tail) mb1_24 176.94 76.155
-place $unit(tail) mt1_25 180.03 76.155
-place $unit(tail) mb1_25 183.12 76.155
-place $unit(tail) mt1_26 186.21 76.155
-place $unit(tail) mb1_26 189.3 76.155
-place $unit(tail) mt1_27 192.39 76.155
-place $unit(tail) mb1_27 195.48 76.155
-place $unit(tail) mt1_28 198.57 76.155
-place $unit(tail) mb1_28 201.66 76.155
-place $unit(tail) mt2_3 204.75 76.155
-place $unit(tail) mt1_29 207.84 76.155
-place $unit(tail) mb1_29 210.93 76.155
-place $unit(tail) mt1_30 214.02 76.155
-place $unit(tail) mb1_30 217.11 76.155
-place $unit(tail) mt1_31 220.2 76.155
-place $unit(tail) mb1_31 223.29 76.155
-place $unit(tail) dummy_tail_1 226.38 76.155
-rect nsd 11.7 67.65 227.85 68.25
-rect nsc 11.8 67.78 227.75 68.12
-rect locali 11.7 67.7 227.85 68.2
-rect mcon 11.8 67.78 227.75 68.12
-rect metal1 11.7 67.65 227.85 68.25
-rect via1 11.8 67.79 227.75 68.11
-rect nwell 11.3 67.15 228.25 83.585
-via 12.025 69.21
-via 14.315 69.21
-rect metal1 13.055 83.235 13.285 84.235
-via 13.17 84.235
-via 15.115 69.21
-via 17.405 70.01
-rect metal1 16.145 83.235 16.375 85.035
-via 16.26 85.035
-via 18.205 69.21
-via 20.495 70.81
-rect metal1 19.235 83.235 19.465 85.035
-via 19.35 85.035
-via 21.295 69.21
-via 23.585 70.01
-rect metal1 22.325 83.235 22.555 85.035
-via 22.44 85.035
-via 24.385 69.21
-via 26.675 70.81
-rect metal1 25.415 83.235 25.645 85.035
-via 25.53 85.035
-via 27.475 69.21
-via 29.765 70.01
-rect metal1 28.505 83.235 28.735 85.035
-via 28.62 85.035
-via 30.565 69.21
-via 32.855 70.81
-rect metal1 31.595 83.235 31.825 85.035
-via 31.71 85.035
-via 33.655 69.21
-via 35.945 71.61
-rect metal1 34.685 83.235 34.915 85.035
-via 34.8 85.035
-via 36.745 69.21
-via 39.035 70.01
-rect metal1 37.775 83.235 38.005 85.035
-via 37.89 85.035
-via 39.835 69.21
-via 42.125 70.81
-rect metal1 40.865 83.235 41.095 85.035
-via 40.98 85.035
-via 42.925 69.21
-via 45.215 70.01
-rect metal1 43.955 83.235 44.185 85.035
-via 44.07 85.035
-via 46.015 69.21
-via 48.305 70.81
-rect metal1 47.045 83.235 47.275 85.035
-via 47.16 85.035
-via 49.105 69.21
-via 51.395 70.01
-rect metal1 50.135 83.235 50.365 85.035
-via 50.25 85.035
-via 52.195 69.21
-via 54.485 70.81
-rect metal1 53.225 83.235 53.455 85.035
-via 53.34 85.035
-via 55.285 69.21
-via 57.575 70.01
-rect metal1 56.315 83.235 56.545 85.035
-via 56.43 85.035
-via 58.375 69.21
-via 60.665 70.81
-rect metal1 59.405 83.235 59.635 85.035
-via 59.52 85.035
-via 61.465 69.21
-via 63.755 70.01
-rect metal1 62.495 83.235 62.725 85.035
-via 62.61 85.035
-via 64.555 69.21
-via 66.845 70.81
-rect metal1 65.585 83.235 65.815 85.035
-via 65.7 85.035
-via 67.645 69.21
-via 69.935 70.01
-rect metal1 68.675 83.235 68.905 85.035
-via 68.79 85.035
-via 70.735 69.21
-via 73.025 70.81
-rect metal1 71.765 83.235 71.995 85.035
-via 71.88 85.035
-via 73.825 69.21
-via 76.115 70.01
-rect metal1 74.855 83.235 75.085 85.035
-via 74.97 85.035
-via 76.915 69.21
-via 79.205 70.81
-rect metal1 77.945 83.235 78.175 85.035
-via 78.06 85.035
-via 80.005 69.21
-via 82.295 70.01
-rect metal1 81.035 83.235 81.265 85.035
-via 81.15 85.035
-via 83.095 69.21
-via 85.385 70.81
-rect metal1 84.125 83.235 84.355 85.035
-via 84.24 85.035
-via 86.185 69.21
-via 88.475 71.61
-rect metal1 87.215 83.235 87.445 85.035
-via 87.33 85.035
-via 89.275 69.21
-via 91.565 70.01
-rect metal1 90.305 83.235 90.535 85.035
-via 90.42 85.035
-via 92.365 69.21
-via 94.655 70.81
-rect metal1 93.395 83.235 93.625 85.035
-via 93.51 85.035
-via 95.455 69.21
-via 97.745 70.01
-rect metal1 96.485 83.235 96.715 85.035
-via 96.6 85.035
-via 98.545 69.21
-via 100.835 70.81
-rect metal1 99.575 83.235 99.805 85.035
-via 99.69 85.035
-via 101.635 69.21
-via 103.925 70.01
-rect metal1 102.665 83.235 102.895 85.035
-via 102.78 85.035
-via 104.725 69.21
-via 107.015 70.81
-rect metal1 105.755 83.235 105.985 85.035
-via 105.87 85.035
-via 107.815 69.21
-via 110.105 70.01
-rect metal1 108.845 83.235 109.075 85.035
-via 108.96 85.035
-via 110.905 69.21
-via 113.195 70.81
-rect metal1 111.935 83.235 112.165 85.035
-via 112.05 85.035
-via 113.995 69.21
-via 116.285 70.01
-rect metal1 115.025 83.235 115.255 85.035
-via 115.14 85.035
-via 117.085 69.21
-via 119.375 70.81
-rect metal1 118.115 83.235 118.345 85.035
-via 118.23 85.035
-via 120.175 69.21
-via 122.465 70.81
-rect metal1 121.205 83.235 121.435 85.035
-via 121.32 85.035
-via 123.265 69.21
-via 125.555 70.01
-rect metal1 124.295 83.235 124.525 85.035
-via 124.41 85.035
-via 126.355 69.21
-via 128.645 70.81
-rect metal1 127.385 83.235 127.615 85.035
-via 127.5 85.035
-via 129.445 69.21
-via 131.735 70.01
-rect metal1 130.475 83.235 130.705 85.035
-via 130.59 85.035
-via 132.535 69.21
-via 134.825 70.81
-rect metal1 133.565 83.235 133.795 85.035
-via 133.68 85.035
-via 135.625 69.21
-via 137.915 70.01
-rect metal1 136.655 83.235 136.885 85.035
-via 136.77 85.035
-via 138.715 69.21
-via 141.005 70.81
-rect metal1 139.745 83.235 139.975 85.035
-via 139.86 85.035
-via 141.805 69.21
-via 144.095 70.01
-rect metal1 142.835 83.235 143.065 85.035
-via 142.95 85.035
-via 144.895 69.21
-via 147.185 70.81
-rect metal1 145.925 83.235 146.155 85.035
-via 146.04 85.035
-via 147.985 69.21
-via 150.275 70.01
-rect metal1 149.015 83.235 149.245 85.035
-via 149.13 85.035
-via 151.075 69.21
-via 153.365 71.61
-rect metal1 152.105 83.235 152.335 85.035
-via 152.22 85.035
-via 154.165 69.21
-via 156.455 70.81
-rect metal1 155.195 83.235 155.425 85.035
-via 155.31 85.035
-via 157.255 69.21
-via 159.545 70.01
-rect metal1 158.285 83.235 158.515 85.035
-via 158.4 85.035
-via 160.345 69.21
-via 162.635 70.81
-rect metal1 161.375 83.235 161.605 85.035
-via 161.49 85.035
-via 163.435 69.21
-via 165.725 70.01
-rect metal1 164.465 83.235 164.695 85.035
-via 164.58 85.035
-via 166.525 69.21
-via 168.815 70.81
-rect metal1 167.555 83.235 167.785 85.035
-via 167.67 85.035
-via 169.615 69.21
-via 171.905 70.01
-rect metal1 170.645 83.235 170.875 85.035
-via 170.76 85.035
-via 172.705 69.21
-via 174.995 70.81
-rect metal1 173.735 83.235 173.965 85.035
-via 173.85 85.035
-via 175.795 69.21
-via 178.085 70.01
-rect metal1 176.825 83.235 177.055 85.035
-via 176.94 85.035
-via 178.885 69.21
-via 181.175 70.81
-rect metal1 179.915 83.235 180.145 85.035
-via 180.03 85.035
-via 181.975 69.21
-via 184.265 70.01
-rect metal1 183.005 83.235 183.235 85.035
-via 183.12 85.035
-via 185.065 69.21
-via 187.355 70.81
-rect metal1 186.095 83.235 186.325 85.035
-via 186.21 85.035
-via 188.155 69.21
-via 190.445 70.01
-rect metal1 189.185 83.235 189.415 85.035
-via 189.3 85.035
-via 191.245 69.21
-via 193.535 70.81
-rect metal1 192.275 83.235 192.505 85.035
-via 192.39 85.035
-via 194.335 69.21
-via 196.625 70.01
-rect metal1 195.365 83.235 195.595 85.035
-via 195.48 85.035
-via 197.425 69.21
-via 199.715 70.81
-rect metal1 198.455 83.235 198.685 85.035
-via 198.57 85.035
-via 200.515 69.21
-via 202.805 70.01
-rect metal1 201.545 83.235 201.775 85.035
-via 201.66 85.035
-via 203.605 69.21
-via 205.895 71.61
-rect metal1 204.635 83.235 204.865 85.035
-via 204.75 85.035
-via 206.695 69.21
-via 208.985 70.81
-rect metal1 207.725 83.235 207.955 85.035
-via 207.84 85.035
-via 209.785 69.21
-via 212.075 70.01
-rect metal1 210.815 83.235 211.045 85.035
-via 210.93 85.035
-via 212.875 69.21
-via 215.165 70.81
-rect metal1 213.905 83.235 214.135 85.035
-via 214.02 85.035
-via 215.965 69.21
-via 218.255 70.01
-rect metal1 216.995 83.235 217.225 85.035
-via 217.11 85.035
-via 219.055 69.21
-via 221.345 70.81
-rect metal1 220.085 83.235 220.315 85.035
-via 220.2 85.035
-via 222.145 69.21
-via 224.435 70.01
-rect metal1 223.175 83.235 223.405 85.035
-via 223.29 85.035
-via 225.235 69.21
-via 227.525 69.21
-rect metal1 226.265 83.235 226.495 84.235
-via 226.38 84.235
-rect metal2 4.44 69.06 227.685 69.36
-rect metal2 2.84 69.86 224.595 70.16
-rect metal2 8.44 70.66 221.505 70.96
-rect metal2 9.24 71.46 206.055 71.76
-rect metal2 4.44 84.085 226.54 84.385
-rect metal2 3.64 84.885 223.45 85.185
-rect metal2 4.44 67.8 228.01 68.1
+place $unit(tail) dummy_tail_0 13.17 79.43
+place $unit(tail) mb1_0 16.26 79.43
+place $unit(tail) mt1_0 19.35 79.43
+place $unit(tail) mb1_1 22.44 79.43
+place $unit(tail) mt1_1 25.53 79.43
+place $unit(tail) mb1_2 28.62 79.43
+place $unit(tail) mt1_2 31.71 79.43
+place $unit(tail) mt2_0 34.8 79.43
+place $unit(tail) mb1_3 37.89 79.43
+place $unit(tail) mt1_3 40.98 79.43
+place $unit(tail) mb1_4 44.07 79.43
+place $unit(tail) mt1_4 47.16 79.43
+place $unit(tail) mb1_5 50.25 79.43
+place $unit(tail) mt1_5 53.34 79.43
+place $unit(tail) mb1_6 56.43 79.43
+place $unit(tail) mt1_6 59.52 79.43
+place $unit(tail) mb1_7 62.61 79.43
+place $unit(tail) mt1_7 65.7 79.43
+place $unit(tail) mb1_8 68.79 79.43
+place $unit(tail) mt1_8 71.88 79.43
+place $unit(tail) mb1_9 74.97 79.43
+place $unit(tail) mt1_9 78.06 79.43
+place $unit(tail) mb1_10 81.15 79.43
+place $unit(tail) mt1_10 84.24 79.43
+place $unit(tail) mt2_1 87.33 79.43
+place $unit(tail) mb1_11 90.42 79.43
+place $unit(tail) mt1_11 93.51 79.43
+place $unit(tail) mb1_12 96.6 79.43
+place $unit(tail) mt1_12 99.69 79.43
+place $unit(tail) mb1_13 102.78 79.43
+place $unit(tail) mt1_13 105.87 79.43
+place $unit(tail) mb1_14 108.96 79.43
+place $unit(tail) mt1_14 112.05 79.43
+place $unit(tail) mb1_15 115.14 79.43
+place $unit(tail) mt1_15 118.23 79.43
+place $unit(tail) mt1_16 121.32 79.43
+place $unit(tail) mb1_16 124.41 79.43
+place $unit(tail) mt1_17 127.5 79.43
+place $unit(tail) mb1_17 130.59 79.43
+place $unit(tail) mt1_18 133.68 79.43
+place $unit(tail) mb1_18 136.77 79.43
+place $unit(tail) mt1_19 139.86 79.43
+place $unit(tail) mb1_19 142.95 79.43
+place $unit(tail) mt1_20 146.04 79.43
+place $unit(tail) mb1_20 149.13 79.43
+place $unit(tail) mt2_2 152.22 79.43
+place $unit(tail) mt1_21 155.31 79.43
+place $unit(tail) mb1_21 158.4 79.43
+place $unit(tail) mt1_22 161.49 79.43
+place $unit(tail) mb1_22 164.58 79.43
+place $unit(tail) mt1_23 167.67 79.43
+place $unit(tail) mb1_23 170.76 79.43
+place $unit(tail) mt1_24 173.85 79.43
+place $unit(tail) mb1_24 176.94 79.43
+place $unit(tail) mt1_25 180.03 79.43
+place $unit(tail) mb1_25 183.12 79.43
+place $unit(tail) mt1_26 186.21 79.43
+place $unit(tail) mb1_26 189.3 79.43
+place $unit(tail) mt1_27 192.39 79.43
+place $unit(tail) mb1_27 195.48 79.43
+place $unit(tail) mt1_28 198.57 79.43
+place $unit(tail) mb1_28 201.66 79.43
+place $unit(tail) mt2_3 204.75 79.43
+place $unit(tail) mt1_29 207.84 79.43
+place $unit(tail) mb1_29 210.93 79.43
+place $unit(tail) mt1_30 214.02 79.43
+place $unit(tail) mb1_30 217.11 79.43
+place $unit(tail) mt1_31 220.2 79.43
+place $unit(tail) mb1_31 223.29 79.43
+place $unit(tail) dummy_tail_1 226.38 79.43
+rect nsd 11.7 71.99 227.85 72.59
+rect nsc 11.8 72.12 227.75 72.46
+rect locali 11.7 72.04 227.85 72.54
+rect mcon 11.8 72.12 227.75 72.46
+rect metal1 11.7 71.99 227.85 72.59
+rect via1 11.8 72.13 227.75 72.45
+rect nwell 11.3 71.49 228.25 85.795
+via 12.025 73.55
+via 14.315 73.55
+rect metal1 13.055 85.445 13.285 86.445
+via 13.17 86.445
+via 15.115 73.55
+via 17.405 74.35
+rect metal1 16.145 85.445 16.375 87.245
+via 16.26 87.245
+via 18.205 73.55
+via 20.495 75.15
+rect metal1 19.235 85.445 19.465 87.245
+via 19.35 87.245
+via 21.295 73.55
+via 23.585 74.35
+rect metal1 22.325 85.445 22.555 87.245
+via 22.44 87.245
+via 24.385 73.55
+via 26.675 75.15
+rect metal1 25.415 85.445 25.645 87.245
+via 25.53 87.245
+via 27.475 73.55
+via 29.765 74.35
+rect metal1 28.505 85.445 28.735 87.245
+via 28.62 87.245
+via 30.565 73.55
+via 32.855 75.15
+rect metal1 31.595 85.445 31.825 87.245
+via 31.71 87.245
+via 33.655 73.55
+via 35.945 75.95
+rect metal1 34.685 85.445 34.915 87.245
+via 34.8 87.245
+via 36.745 73.55
+via 39.035 74.35
+rect metal1 37.775 85.445 38.005 87.245
+via 37.89 87.245
+via 39.835 73.55
+via 42.125 75.15
+rect metal1 40.865 85.445 41.095 87.245
+via 40.98 87.245
+via 42.925 73.55
+via 45.215 74.35
+rect metal1 43.955 85.445 44.185 87.245
+via 44.07 87.245
+via 46.015 73.55
+via 48.305 75.15
+rect metal1 47.045 85.445 47.275 87.245
+via 47.16 87.245
+via 49.105 73.55
+via 51.395 74.35
+rect metal1 50.135 85.445 50.365 87.245
+via 50.25 87.245
+via 52.195 73.55
+via 54.485 75.15
+rect metal1 53.225 85.445 53.455 87.245
+via 53.34 87.245
+via 55.285 73.55
+via 57.575 74.35
+rect metal1 56.315 85.445 56.545 87.245
+via 56.43 87.245
+via 58.375 73.55
+via 60.665 75.15
+rect metal1 59.405 85.445 59.635 87.245
+via 59.52 87.245
+via 61.465 73.55
+via 63.755 74.35
+rect metal1 62.495 85.445 62.725 87.245
+via 62.61 87.245
+via 64.555 73.55
+via 66.845 75.15
+rect metal1 65.585 85.445 65.815 87.245
+via 65.7 87.245
+via 67.645 73.55
+via 69.935 74.35
+rect metal1 68.675 85.445 68.905 87.245
+via 68.79 87.245
+via 70.735 73.55
+via 73.025 75.15
+rect metal1 71.765 85.445 71.995 87.245
+via 71.88 87.245
+via 73.825 73.55
+via 76.115 74.35
+rect metal1 74.855 85.445 75.085 87.245
+via 74.97 87.245
+via 76.915 73.55
+via 79.205 75.15
+rect metal1 77.945 85.445 78.175 87.245
+via 78.06 87.245
+via 80.005 73.55
+via 82.295 74.35
+rect metal1 81.035 85.445 81.265 87.245
+via 81.15 87.245
+via 83.095 73.55
+via 85.385 75.15
+rect metal1 84.125 85.445 84.355 87.245
+via 84.24 87.245
+via 86.185 73.55
+via 88.475 75.95
+rect metal1 87.215 85.445 87.445 87.245
+via 87.33 87.245
+via 89.275 73.55
+via 91.565 74.35
+rect metal1 90.305 85.445 90.535 87.245
+via 90.42 87.245
+via 92.365 73.55
+via 94.655 75.15
+rect metal1 93.395 85.445 93.625 87.245
+via 93.51 87.245
+via 95.455 73.55
+via 97.745 74.35
+rect metal1 96.485 85.445 96.715 87.245
+via 96.6 87.245
+via 98.545 73.55
+via 100.835 75.15
+rect metal1 99.575 85.445 99.805 87.245
+via 99.69 87.245
+via 101.635 73.55
+via 103.925 74.35
+rect metal1 102.665 85.445 102.895 87.245
+via 102.78 87.245
+via 104.725 73.55
+via 107.015 75.15
+rect metal1 105.755 85.445 105.985 87.245
+via 105.87 87.245
+via 107.815 73.55
+via 110.105 74.35
+rect metal1 108.845 85.445 109.075 87.245
+via 108.96 87.245
+via 110.905 73.55
+via 113.195 75.15
+rect metal1 111.935 85.445 112.165 87.245
+via 112.05 87.245
+via 113.995 73.55
+via 116.285 74.35
+rect metal1 115.025 85.445 115.255 87.245
+via 115.14 87.245
+via 117.085 73.55
+via 119.375 75.15
+rect metal1 118.115 85.445 118.345 87.245
+via 118.23 87.245
+via 120.175 73.55
+via 122.465 75.15
+rect metal1 121.205 85.445 121.435 87.245
+via 121.32 87.245
+via 123.265 73.55
+via 125.555 74.35
+rect metal1 124.295 85.445 124.525 87.245
+via 124.41 87.245
+via 126.355 73.55
+via 128.645 75.15
+rect metal1 127.385 85.445 127.615 87.245
+via 127.5 87.245
+via 129.445 73.55
+via 131.735 74.35
+rect metal1 130.475 85.445 130.705 87.245
+via 130.59 87.245
+via 132.535 73.55
+via 134.825 75.15
+rect metal1 133.565 85.445 133.795 87.245
+via 133.68 87.245
+via 135.625 73.55
+via 137.915 74.35
+rect metal1 136.655 85.445 136.885 87.245
+via 136.77 87.245
+via 138.715 73.55
+via 141.005 75.15
+rect metal1 139.745 85.445 139.975 87.245
+via 139.86 87.245
+via 141.805 73.55
+via 144.095 74.35
+rect metal1 142.835 85.445 143.065 87.245
+via 142.95 87.245
+via 144.895 73.55
+via 147.185 75.15
+rect metal1 145.925 85.445 146.155 87.245
+via 146.04 87.245
+via 147.985 73.55
+via 150.275 74.35
+rect metal1 149.015 85.445 149.245 87.245
+via 149.13 87.245
+via 151.075 73.55
+via 153.365 75.95
+rect metal1 152.105 85.445 152.335 87.245
+via 152.22 87.245
+via 154.165 73.55
+via 156.455 75.15
+rect metal1 155.195 85.445 155.425 87.245
+via 155.31 87.245
+via 157.255 73.55
+via 159.545 74.35
+rect metal1 158.285 85.445 158.515 87.245
+via 158.4 87.245
+via 160.345 73.55
+via 162.635 75.15
+rect metal1 161.375 85.445 161.605 87.245
+via 161.49 87.245
+via 163.435 73.55
+via 165.725 74.35
+rect metal1 164.465 85.445 164.695 87.245
+via 164.58 87.245
+via 166.525 73.55
+via 168.815 75.15
+rect metal1 167.555 85.445 167.785 87.245
+via 167.67 87.245
+via 169.615 73.55
+via 171.905 74.35
+rect metal1 170.645 85.445 170.875 87.245
+via 170.76 87.245
+via 172.705 73.55
+via 174.995 75.15
+rect metal1 173.735 85.445 173.965 87.245
+via 173.85 87.245
+via 175.795 73.55
+via 178.085 74.35
+rect metal1 176.825 85.445 177.055 87.245
+via 176.94 87.245
+via 178.885 73.55
+via 181.175 75.15
+rect metal1 179.915 85.445 180.145 87.245
+via 180.03 87.245
+via 181.975 73.55
+via 184.265 74.35
+rect metal1 183.005 85.445 183.235 87.245
+via 183.12 87.245
+via 185.065 73.55
+via 187.355 75.15
+rect metal1 186.095 85.445 186.325 87.245
+via 186.21 87.245
+via 188.155 73.55
+via 190.445 74.35
+rect metal1 189.185 85.445 189.415 87.245
+via 189.3 87.245
+via 191.245 73.55
+via 193.535 75.15
+rect metal1 192.275 85.445 192.505 87.245
+via 192.39 87.245
+via 194.335 73.55
+via 196.625 74.35
+rect metal1 195.365 85.445 195.595 87.245
+via 195.48 87.245
+via 197.425 73.55
+via 199.715 75.15
+rect metal1 198.455 85.445 198.685 87.245
+via 198.57 87.245
+via 200.515 73.55
+via 202.805 74.35
+rect metal1 201.545 85.445 201.775 87.245
+via 201.66 87.245
+via 203.605 73.55
+via 205.895 75.95
+rect metal1 204.635 85.445 204.865 87.245
+via 204.75 87.245
+via 206.695 73.55
+via 208.985 75.15
+rect metal1 207.725 85.445 207.955 87.245
+via 207.84 87.245
+via 209.785 73.55
+via 212.075 74.35
+rect metal1 210.815 85.445 211.045 87.245
+via 210.93 87.245
+via 212.875 73.55
+via 215.165 75.15
+rect metal1 213.905 85.445 214.135 87.245
+via 214.02 87.245
+via 215.965 73.55
+via 218.255 74.35
+rect metal1 216.995 85.445 217.225 87.245
+via 217.11 87.245
+via 219.055 73.55
+via 221.345 75.15
+rect metal1 220.085 85.445 220.315 87.245
+via 220.2 87.245
+via 222.145 73.55
+via 224.435 74.35
+rect metal1 223.175 85.445 223.405 87.245
+via 223.29 87.245
+via 225.235 73.55
+via 227.525 73.55
+rect metal1 226.265 85.445 226.495 86.445
+via 226.38 86.445
+rect metal2 4.44 73.4 227.685 73.7
+rect metal2 2.84 74.2 224.595 74.5
+rect metal2 8.44 75 221.505 75.3
+rect metal2 9.24 75.8 206.055 76.1
+rect metal2 4.44 86.295 226.54 86.595
+rect metal2 3.64 87.095 223.45 87.395
+rect metal2 4.44 72.14 228.01 72.44
 
 # follower row 0
-place $unit(follower) dummy_follower_0 13.115 92.755
-place $unit(follower) mf_0 16.205 92.755
-place $unit(follower) dummy_follower_1 19.295 92.755
-rect psd 11.7 86.085 20.71 86.685
-rect psc 11.8 86.215 20.61 86.555
-rect locali 11.7 86.135 20.71 86.635
-rect mcon 11.8 86.215 20.61 86.555
-rect metal1 11.7 86.085 20.71 86.685
-rect via1 11.8 86.225 20.61 86.545
-via 11.97 87.645
-via 14.26 87.645
-rect metal1 13 98.005 13.23 99.005
-via 13.115 99.005
-via 15.06 88.445
-via 17.35 89.245
-rect metal1 16.09 98.005 16.32 99.805
-via 16.205 99.805
-via 18.15 87.645
-via 20.44 87.645
-rect metal1 19.18 98.005 19.41 99.005
-via 19.295 99.005
-rect metal2 5.24 87.495 20.6 87.795
-rect metal2 3.64 88.295 15.22 88.595
-rect metal2 4.44 89.095 17.51 89.395
-rect metal2 5.24 98.855 19.455 99.155
-rect metal2 2.84 99.655 16.365 99.955
-rect metal2 5.24 86.235 20.87 86.535
+place $unit(follower) dummy_follower_0 13.115 95.905
+place $unit(follower) mf_0 16.205 95.905
+place $unit(follower) dummy_follower_1 19.295 95.905
+rect psd 11.7 88.295 20.71 88.895
+rect psc 11.8 88.425 20.61 88.765
+rect locali 11.7 88.345 20.71 88.845
+rect mcon 11.8 88.425 20.61 88.765
+rect metal1 11.7 88.295 20.71 88.895
+rect via1 11.8 88.435 20.61 88.755
+via 11.97 89.855
+via 14.26 89.855
+rect metal1 13 102.095 13.23 103.095
+via 13.115 103.095
+via 15.06 90.655
+via 17.35 91.455
+rect metal1 16.09 102.095 16.32 103.895
+via 16.205 103.895
+via 18.15 89.855
+via 20.44 89.855
+rect metal1 19.18 102.095 19.41 103.095
+via 19.295 103.095
+rect metal2 5.24 89.705 20.6 90.005
+rect metal2 3.64 90.505 15.22 90.805
+rect metal2 4.44 91.305 17.51 91.605
+rect metal2 5.24 102.945 19.455 103.245
+rect metal2 2.84 103.745 16.365 104.045
+rect metal2 5.24 88.445 20.87 88.745
 
 # compensation row 0
-place $unit(compensation) dummy_compensation_0 17.115 107.41
-place $unit(compensation) mc_0 28.205 107.41
-place $unit(compensation) mc_1 39.295 107.41
-place $unit(compensation) mc_2 50.385 107.41
-place $unit(compensation) mc_3 61.475 107.41
-place $unit(compensation) mc_4 72.565 107.41
-place $unit(compensation) mc_5 83.655 107.41
-place $unit(compensation) mc_6 94.745 107.41
-place $unit(compensation) mc_7 105.835 107.41
-place $unit(compensation) mc_8 116.925 107.41
-place $unit(compensation) mc_9 128.015 107.41
-place $unit(compensation) mc_10 139.105 107.41
-place $unit(compensation) mc_11 150.195 107.41
-place $unit(compensation) dummy_compensation_1 161.285 107.41
-rect psd 11.7 100.855 166.7 101.455
-rect psc 11.8 100.985 166.6 101.325
-rect locali 11.7 100.905 166.7 101.405
-rect mcon 11.8 100.985 166.6 101.325
-rect metal1 11.7 100.855 166.7 101.455
-rect via1 11.8 100.995 166.6 101.315
-via 11.97 102.415
-via 22.26 102.415
-rect metal1 17 112.545 17.23 113.545
-via 17.115 113.545
-via 23.06 102.415
-via 33.35 102.415
-rect metal1 28.09 112.545 28.32 114.345
-via 28.205 114.345
-via 34.15 102.415
-via 44.44 102.415
-rect metal1 39.18 112.545 39.41 114.345
-via 39.295 114.345
-via 45.24 102.415
-via 55.53 102.415
-rect metal1 50.27 112.545 50.5 114.345
-via 50.385 114.345
-via 56.33 102.415
-via 66.62 102.415
-rect metal1 61.36 112.545 61.59 114.345
-via 61.475 114.345
-via 67.42 102.415
-via 77.71 102.415
-rect metal1 72.45 112.545 72.68 114.345
-via 72.565 114.345
-via 78.51 102.415
-via 88.8 102.415
-rect metal1 83.54 112.545 83.77 114.345
-via 83.655 114.345
-via 89.6 102.415
-via 99.89 102.415
-rect metal1 94.63 112.545 94.86 114.345
-via 94.745 114.345
-via 100.69 102.415
-via 110.98 102.415
-rect metal1 105.72 112.545 105.95 114.345
-via 105.835 114.345
-via 111.78 102.415
-via 122.07 102.415
-rect metal1 116.81 112.545 117.04 114.345
-via 116.925 114.345
-via 122.87 102.415
-via 133.16 102.415
-rect metal1 127.9 112.545 128.13 114.345
-via 128.015 114.345
-via 133.96 102.415
-via 144.25 102.415
-rect metal1 138.99 112.545 139.22 114.345
-via 139.105 114.345
-via 145.05 102.415
-via 155.34 102.415
-rect metal1 150.08 112.545 150.31 114.345
-via 150.195 114.345
-via 156.14 102.415
-via 166.43 102.415
-rect metal1 161.17 112.545 161.4 113.545
-via 161.285 113.545
-rect metal2 5.24 102.265 166.59 102.565
-rect metal2 5.24 113.395 161.445 113.695
-rect metal2 2.84 114.195 150.355 114.495
-rect metal2 5.24 101.005 166.86 101.305
+place $unit(compensation) dummy_compensation_0 17.115 111.5
+place $unit(compensation) mc_0 28.205 111.5
+place $unit(compensation) mc_1 39.295 111.5
+place $unit(compensation) mc_2 50.385 111.5
+place $unit(compensation) mc_3 61.475 111.5
+place $unit(compensation) mc_4 72.565 111.5
+place $unit(compensation) mc_5 83.655 111.5
+place $unit(compensation) mc_6 94.745 111.5
+place $unit(compensation) mc_7 105.835 111.5
+place $unit(compensation) mc_8 116.925 111.5
+place $unit(compensation) mc_9 128.015 111.5
+place $unit(compensation) mc_10 139.105 111.5
+place $unit(compensation) mc_11 150.195 111.5
+place $unit(compensation) dummy_compensation_1 161.285 111.5
+rect psd 11.7 104.945 166.7 105.545
+rect psc 11.8 105.075 166.6 105.415
+rect locali 11.7 104.995 166.7 105.495
+rect mcon 11.8 105.075 166.6 105.415
+rect metal1 11.7 104.945 166.7 105.545
+rect via1 11.8 105.085 166.6 105.405
+via 11.97 106.505
+via 22.26 106.505
+rect metal1 17 116.635 17.23 117.635
+via 17.115 117.635
+via 23.06 106.505
+via 33.35 106.505
+rect metal1 28.09 116.635 28.32 118.435
+via 28.205 118.435
+via 34.15 106.505
+via 44.44 106.505
+rect metal1 39.18 116.635 39.41 118.435
+via 39.295 118.435
+via 45.24 106.505
+via 55.53 106.505
+rect metal1 50.27 116.635 50.5 118.435
+via 50.385 118.435
+via 56.33 106.505
+via 66.62 106.505
+rect metal1 61.36 116.635 61.59 118.435
+via 61.475 118.435
+via 67.42 106.505
+via 77.71 106.505
+rect metal1 72.45 116.635 72.68 118.435
+via 72.565 118.435
+via 78.51 106.505
+via 88.8 106.505
+rect metal1 83.54 116.635 83.77 118.435
+via 83.655 118.435
+via 89.6 106.505
+via 99.89 106.505
+rect metal1 94.63 116.635 94.86 118.435
+via 94.745 118.435
+via 100.69 106.505
+via 110.98 106.505
+rect metal1 105.72 116.635 105.95 118.435
+via 105.835 118.435
+via 111.78 106.505
+via 122.07 106.505
+rect metal1 116.81 116.635 117.04 118.435
+via 116.925 118.435
+via 122.87 106.505
+via 133.16 106.505
+rect metal1 127.9 116.635 128.13 118.435
+via 128.015 118.435
+via 133.96 106.505
+via 144.25 106.505
+rect metal1 138.99 116.635 139.22 118.435
+via 139.105 118.435
+via 145.05 106.505
+via 155.34 106.505
+rect metal1 150.08 116.635 150.31 118.435
+via 150.195 118.435
+via 156.14 106.505
+via 166.43 106.505
+rect metal1 161.17 116.635 161.4 117.635
+via 161.285 117.635
+rect metal2 5.24 106.355 166.59 106.655
+rect metal2 5.24 117.485 161.445 117.785
+rect metal2 2.84 118.285 150.355 118.585
+rect metal2 5.24 105.095 166.86 105.395
 
 # pair row 0
-place $unit(pair) dummy_pair_0 13.17 120.755
-place $unit(pair) dummy_pair_1 16.26 120.755
-place $unit(pair) dummy_pair_2 19.35 120.755
-place $unit(pair) dummy_pair_3 22.44 120.755
-place $unit(pair) dummy_pair_4 25.53 120.755
-place $unit(pair) dummy_pair_5 28.62 120.755
-place $unit(pair) dummy_pair_6 31.71 120.755
-place $unit(pair) dummy_pair_7 34.8 120.755
-place $unit(pair) dummy_pair_8 37.89 120.755
-place $unit(pair) dummy_pair_9 40.98 120.755
-place $unit(pair) dummy_pair_10 44.07 120.755
-place $unit(pair) dummy_pair_11 47.16 120.755
-place $unit(pair) dummy_pair_12 50.25 120.755
-place $unit(pair) dummy_pair_13 53.34 120.755
-place $unit(pair) dummy_pair_14 56.43 120.755
-place $unit(pair) dummy_pair_15 59.52 120.755
-place $unit(pair) dummy_pair_16 62.61 120.755
-place $unit(pair) dummy_pair_17 65.7 120.755
-place $unit(pair) dummy_pair_18 68.79 120.755
-place $unit(pair) dummy_pair_19 71.88 120.755
-place $unit(pair) dummy_pair_20 74.97 120.755
-place $unit(pair) dummy_pair_21 78.06 120.755
-place $unit(pair) dummy_pair_22 81.15 120.755
-place $unit(pair) dummy_pair_23 84.24 120.755
-place $unit(pair) dummy_pair_24 87.33 120.755
-place $unit(pair) dummy_pair_25 90.42 120.755
-place $unit(pair) dummy_pair_26 93.51 120.755
-place $unit(pair) dummy_pair_27 96.6 120.755
-place $unit(pair) dummy_pair_28 99.69 120.755
-place $unit(pair) dummy_pair_29 102.78 120.755
-place $unit(pair) dummy_pair_30 105.87 120.755
-place $unit(pair) dummy_pair_31 108.96 120.755
-place $unit(pair) dummy_pair_32 112.05 120.755
-place $unit(pair) dummy_pair_33 115.14 120.755
-place $unit(pair) dummy_pair_34 118.23 120.755
-place $unit(pair) dummy_pair_35 121.32 120.755
-place $unit(pair) dummy_pair_36 124.41 120.755
-place $unit(pair) dummy_pair_37 127.5 120.755
-rect nsd 11.7 115.395 128.97 115.995
-rect nsc 11.8 115.525 128.87 115.865
-rect locali 11.7 115.445 128.97 115.945
-rect mcon 11.8 115.525 128.87 115.865
-rect metal1 11.7 115.395 128.97 115.995
-rect via1 11.8 115.535 128.87 115.855
-rect nwell 11.3 114.895 129.37 126.24
-via 12.025 116.955
-via 14.315 116.955
-rect metal1 13.055 124.69 13.285 125.69
-via 13.17 125.69
-via 15.115 116.955
-via 17.405 116.955
-rect metal1 16.145 124.69 16.375 125.69
-via 16.26 125.69
-via 18.205 116.955
-via 20.495 116.955
-rect metal1 19.235 124.69 19.465 125.69
-via 19.35 125.69
-via 21.295 116.955
-via 23.585 116.955
-rect metal1 22.325 124.69 22.555 125.69
-via 22.44 125.69
-via 24.385 116.955
-via 26.675 116.955
-rect metal1 25.415 124.69 25.645 125.69
-via 25.53 125.69
-via 27.475 116.955
-via 29.765 116.955
-rect metal1 28.505 124.69 28.735 125.69
-via 28.62 125.69
-via 30.565 116.955
-via 32.855 116.955
-rect metal1 31.595 124.69 31.825 125.69
-via 31.71 125.69
-via 33.655 116.955
-via 35.945 116.955
-rect metal1 34.685 124.69 34.915 125.69
-via 34.8 125.69
-via 36.745 116.955
-via 39.035 116.955
-rect metal1 37.775 124.69 38.005 125.69
-via 37.89 125.69
-via 39.835 116.955
-via 42.125 116.955
-rect metal1 40.865 124.69 41.095 125.69
-via 40.98 125.69
-via 42.925 116.955
-via 45.215 116.955
-rect metal1 43.955 124.69 44.185 125.69
-via 44.07 125.69
-via 46.015 116.955
-via 48.305 116.955
-rect metal1 47.045 124.69 47.275 125.69
-via 47.16 125.69
-via 49.105 116.955
-via 51.395 116.955
-rect metal1 50.135 124.69 50.365 125.69
-via 50.25 125.69
-via 52.195 116.955
-via 54.485 116.955
-rect metal1 53.225 124.69 53.455 125.69
-via 53.34 125.69
-via 55.285 116.955
-via 57.575 116.955
-rect metal1 56.315 124.69 56.545 125.69
-via 56.43 125.69
-via 58.375 116.955
-via 60.665 116.955
-rect metal1 59.405 124.69 59.635 125.69
-via 59.52 125.69
-via 61.465 116.955
-via 63.755 116.955
-rect metal1 62.495 124.69 62.725 125.69
-via 62.61 125.69
-via 64.555 116.955
-via 66.845 116.955
-rect metal1 65.585 124.69 65.815 125.69
-via 65.7 125.69
-via 67.645 116.955
-via 69.935 116.955
-rect metal1 68.675 124.69 68.905 125.69
-via 68.79 125.69
-via 70.735 116.955
-via 73.025 116.955
-rect metal1 71.765 124.69 71.995 125.69
-via 71.88 125.69
-via 73.825 116.955
-via 76.115 116.955
-rect metal1 74.855 124.69 75.085 125.69
-via 74.97 125.69
-via 76.915 116.955
-via 79.205 116.955
-rect metal1 77.945 124.69 78.175 125.69
-via 78.06 125.69
-via 80.005 116.955
-via 82.295 116.955
-rect metal1 81.035 124.69 81.265 125.69
-via 81.15 125.69
-via 83.095 116.955
-via 85.385 116.955
-rect metal1 84.125 124.69 84.355 125.69
-via 84.24 125.69
-via 86.185 116.955
-via 88.475 116.955
-rect metal1 87.215 124.69 87.445 125.69
-via 87.33 125.69
-via 89.275 116.955
-via 91.565 116.955
-rect metal1 90.305 124.69 90.535 125.69
-via 90.42 125.69
-via 92.365 116.955
-via 94.655 116.955
-rect metal1 93.395 124.69 93.625 125.69
-via 93.51 125.69
-via 95.455 116.955
-via 97.745 116.955
-rect metal1 96.485 124.69 96.715 125.69
-via 96.6 125.69
-via 98.545 116.955
-via 100.835 116.955
-rect metal1 99.575 124.69 99.805 125.69
-via 99.69 125.69
-via 101.635 116.955
-via 103.925 116.955
-rect metal1 102.665 124.69 102.895 125.69
-via 102.78 125.69
-via 104.725 116.955
-via 107.015 116.955
-rect metal1 105.755 124.69 105.985 125.69
-via 105.87 125.69
-via 107.815 116.955
-via 110.105 116.955
-rect metal1 108.845 124.69 109.075 125.69
-via 108.96 125.69
-via 110.905 116.955
-via 113.195 116.955
-rect metal1 111.935 124.69 112.165 125.69
-via 112.05 125.69
-via 113.995 116.955
-via 116.285 116.955
-rect metal1 115.025 124.69 115.255 125.69
-via 115.14 125.69
-via 117.085 116.955
-via 119.375 116.955
-rect metal1 118.115 124.69 118.345 125.69
-via 118.23 125.69
-via 120.175 116.955
-via 122.465 116.955
-rect metal1 121.205 124.69 121.435 125.69
-via 121.32 125.69
-via 123.265 116.955
-via 125.555 116.955
-rect metal1 124.295 124.69 124.525 125.69
-via 124.41 125.69
-via 126.355 116.955
-via 128.645 116.955
-rect metal1 127.385 124.69 127.615 125.69
-via 127.5 125.69
-rect metal2 4.44 116.805 128.805 117.105
-rect metal2 4.44 125.54 127.66 125.84
-rect metal2 4.44 115.545 129.13 115.845
+place $unit(pair) dummy_pair_0 13.17 125.545
+place $unit(pair) dummy_pair_1 16.26 125.545
+place $unit(pair) dummy_pair_2 19.35 125.545
+place $unit(pair) dummy_pair_3 22.44 125.545
+place $unit(pair) dummy_pair_4 25.53 125.545
+place $unit(pair) dummy_pair_5 28.62 125.545
+place $unit(pair) dummy_pair_6 31.71 125.545
+place $unit(pair) dummy_pair_7 34.8 125.545
+place $unit(pair) dummy_pair_8 37.89 125.545
+place $unit(pair) dummy_pair_9 40.98 125.545
+place $unit(pair) dummy_pair_10 44.07 125.545
+place $unit(pair) dummy_pair_11 47.16 125.545
+place $unit(pair) dummy_pair_12 50.25 125.545
+place $unit(pair) dummy_pair_13 53.34 125.545
+place $unit(pair) dummy_pair_14 56.43 125.545
+place $unit(pair) dummy_pair_15 59.52 125.545
+place $unit(pair) dummy_pair_16 62.61 125.545
+place $unit(pair) dummy_pair_17 65.7 125.545
+place $unit(pair) dummy_pair_18 68.79 125.545
+place $unit(pair) dummy_pair_19 71.88 125.545
+place $unit(pair) dummy_pair_20 74.97 125.545
+place $unit(pair) dummy_pair_21 78.06 125.545
+place $unit(pair) dummy_pair_22 81.15 125.545
+place $unit(pair) dummy_pair_23 84.24 125.545
+place $unit(pair) dummy_pair_24 87.33 125.545
+place $unit(pair) dummy_pair_25 90.42 125.545
+place $unit(pair) dummy_pair_26 93.51 125.545
+place $unit(pair) dummy_pair_27 96.6 125.545
+place $unit(pair) dummy_pair_28 99.69 125.545
+place $unit(pair) dummy_pair_29 102.78 125.545
+place $unit(pair) dummy_pair_30 105.87 125.545
+place $unit(pair) dummy_pair_31 108.96 125.545
+place $unit(pair) dummy_pair_32 112.05 125.545
+place $unit(pair) dummy_pair_33 115.14 125.545
+place $unit(pair) dummy_pair_34 118.23 125.545
+place $unit(pair) dummy_pair_35 121.32 125.545
+place $unit(pair) dummy_pair_36 124.41 125.545
+place $unit(pair) dummy_pair_37 127.5 125.545
+rect nsd 11.7 119.485 128.97 120.085
+rect nsc 11.8 119.615 128.87 119.955
+rect locali 11.7 119.535 128.97 120.035
+rect mcon 11.8 119.615 128.87 119.955
+rect metal1 11.7 119.485 128.97 120.085
+rect via1 11.8 119.625 128.87 119.945
+rect nwell 11.3 118.985 129.37 131.73
+via 12.025 121.045
+via 14.315 121.045
+rect metal1 13.055 130.18 13.285 131.18
+via 13.17 131.18
+via 15.115 121.045
+via 17.405 121.045
+rect metal1 16.145 130.18 16.375 131.18
+via 16.26 131.18
+via 18.205 121.045
+via 20.495 121.045
+rect metal1 19.235 130.18 19.465 131.18
+via 19.35 131.18
+via 21.295 121.045
+via 23.585 121.045
+rect metal1 22.325 130.18 22.555 131.18
+via 22.44 131.18
+via 24.385 121.045
+via 26.675 121.045
+rect metal1 25.415 130.18 25.645 131.18
+via 25.53 131.18
+via 27.475 121.045
+via 29.765 121.045
+rect metal1 28.505 130.18 28.735 131.18
+via 28.62 131.18
+via 30.565 121.045
+via 32.855 121.045
+rect metal1 31.595 130.18 31.825 131.18
+via 31.71 131.18
+via 33.655 121.045
+via 35.945 121.045
+rect metal1 34.685 130.18 34.915 131.18
+via 34.8 131.18
+via 36.745 121.045
+via 39.035 121.045
+rect metal1 37.775 130.18 38.005 131.18
+via 37.89 131.18
+via 39.835 121.045
+via 42.125 121.045
+rect metal1 40.865 130.18 41.095 131.18
+via 40.98 131.18
+via 42.925 121.045
+via 45.215 121.045
+rect metal1 43.955 130.18 44.185 131.18
+via 44.07 131.18
+via 46.015 121.045
+via 48.305 121.045
+rect metal1 47.045 130.18 47.275 131.18
+via 47.16 131.18
+via 49.105 121.045
+via 51.395 121.045
+rect metal1 50.135 130.18 50.365 131.18
+via 50.25 131.18
+via 52.195 121.045
+via 54.485 121.045
+rect metal1 53.225 130.18 53.455 131.18
+via 53.34 131.18
+via 55.285 121.045
+via 57.575 121.045
+rect metal1 56.315 130.18 56.545 131.18
+via 56.43 131.18
+via 58.375 121.045
+via 60.665 121.045
+rect metal1 59.405 130.18 59.635 131.18
+via 59.52 131.18
+via 61.465 121.045
+via 63.755 121.045
+rect metal1 62.495 130.18 62.725 131.18
+via 62.61 131.18
+via 64.555 121.045
+via 66.845 121.045
+rect metal1 65.585 130.18 65.815 131.18
+via 65.7 131.18
+via 67.645 121.045
+via 69.935 121.045
+rect metal1 68.675 130.18 68.905 131.18
+via 68.79 131.18
+via 70.735 121.045
+via 73.025 121.045
+rect metal1 71.765 130.18 71.995 131.18
+via 71.88 131.18
+via 73.825 121.045
+via 76.115 121.045
+rect metal1 74.855 130.18 75.085 131.18
+via 74.97 131.18
+via 76.915 121.045
+via 79.205 121.045
+rect metal1 77.945 130.18 78.175 131.18
+via 78.06 131.18
+via 80.005 121.045
+via 82.295 121.045
+rect metal1 81.035 130.18 81.265 131.18
+via 81.15 131.18
+via 83.095 121.045
+via 85.385 121.045
+rect metal1 84.125 130.18 84.355 131.18
+via 84.24 131.18
+via 86.185 121.045
+via 88.475 121.045
+rect metal1 87.215 130.18 87.445 131.18
+via 87.33 131.18
+via 89.275 121.045
+via 91.565 121.045
+rect metal1 90.305 130.18 90.535 131.18
+via 90.42 131.18
+via 92.365 121.045
+via 94.655 121.045
+rect metal1 93.395 130.18 93.625 131.18
+via 93.51 131.18
+via 95.455 121.045
+via 97.745 121.045
+rect metal1 96.485 130.18 96.715 131.18
+via 96.6 131.18
+via 98.545 121.045
+via 100.835 121.045
+rect metal1 99.575 130.18 99.805 131.18
+via 99.69 131.18
+via 101.635 121.045
+via 103.925 121.045
+rect metal1 102.665 130.18 102.895 131.18
+via 102.78 131.18
+via 104.725 121.045
+via 107.015 121.045
+rect metal1 105.755 130.18 105.985 131.18
+via 105.87 131.18
+via 107.815 121.045
+via 110.105 121.045
+rect metal1 108.845 130.18 109.075 131.18
+via 108.96 131.18
+via 110.905 121.045
+via 113.195 121.045
+rect metal1 111.935 130.18 112.165 131.18
+via 112.05 131.18
+via 113.995 121.045
+via 116.285 121.045
+rect metal1 115.025 130.18 115.255 131.18
+via 115.14 131.18
+via 117.085 121.045
+via 119.375 121.045
+rect metal1 118.115 130.18 118.345 131.18
+via 118.23 131.18
+via 120.175 121.045
+via 122.465 121.045
+rect metal1 121.205 130.18 121.435 131.18
+via 121.32 131.18
+via 123.265 121.045
+via 125.555 121.045
+rect metal1 124.295 130.18 124.525 131.18
+via 124.41 131.18
+via 126.355 121.045
+via 128.645 121.045
+rect metal1 127.385 130.18 127.615 131.18
+via 127.5 131.18
+rect metal2 4.44 120.895 128.805 121.195
+rect metal2 4.44 131.03 127.66 131.33
+rect metal2 4.44 119.635 129.13 119.935
 
 # pair row 1
-place $unit(pair) dummy_pair_38 13.17 132.1
-place $unit(pair) mp1_0 16.26 132.1
-place $unit(pair) mp2_0 19.35 132.1
-place $unit(pair) mp1_1 22.44 132.1
-place $unit(pair) mp2_1 25.53 132.1
-place $unit(pair) mr1_0 28.62 132.1
-place $unit(pair) mp1_2 31.71 132.1
-place $unit(pair) mp2_2 34.8 132.1
-place $unit(pair) mp1_3 37.89 132.1
-place $unit(pair) mp2_3 40.98 132.1
-place $unit(pair) mr2_0 44.07 132.1
-place $unit(pair) mp1_4 47.16 132.1
-place $unit(pair) mp2_4 50.25 132.1
-place $unit(pair) mp1_5 53.34 132.1
-place $unit(pair) mp2_5 56.43 132.1
-place $unit(pair) mp1_6 59.52 132.1
-place $unit(pair) mp2_6 62.61 132.1
-place $unit(pair) mp1_7 65.7 132.1
-place $unit(pair) mp2_7 68.79 132.1
-place $unit(pair) mp1_8 71.88 132.1
-place $unit(pair) mp2_8 74.97 132.1
-place $unit(pair) mp1_9 78.06 132.1
-place $unit(pair) mp2_9 81.15 132.1
-place $unit(pair) mr1_1 84.24 132.1
-place $unit(pair) mp1_10 87.33 132.1
-place $unit(pair) mp2_10 90.42 132.1
-place $unit(pair) mp1_11 93.51 132.1
-place $unit(pair) mp2_11 96.6 132.1
-place $unit(pair) mr2_1 99.69 132.1
-place $unit(pair) mp1_12 102.78 132.1
-place $unit(pair) mp2_12 105.87 132.1
-place $unit(pair) mp1_13 108.96 132.1
-place $unit(pair) mp2_13 112.05 132.1
-place $unit(pair) mp1_14 115.14 132.1
-place $unit(pair) mp2_14 118.23 132.1
-place $unit(pair) mp1_15 121.32 132.1
-place $unit(pair) mp2_15 124.41 132.1
-place $unit(pair) dummy_pair_39 127.5 132.1
-rect nsd 11.7 126.74 128.97 127.34
-rect nsc 11.8 126.87 128.87 127.21
-rect locali 11.7 126.79 128.97 127.29
-rect mcon 11.8 126.87 128.87 127.21
-rect metal1 11.7 126.74 128.97 127.34
-rect via1 11.8 126.88 128.87 127.2
-rect nwell 11.3 126.24 129.37 139.185
-via 12.025 128.3
-via 14.315 128.3
-rect metal1 13.055 136.035 13.285 137.035
-via 13.17 137.035
-via 15.115 129.1
-via 17.405 129.9
-rect metal1 16.145 136.035 16.375 137.835
-via 16.26 137.835
-via 18.205 129.1
-via 20.495 130.7
-rect metal1 19.235 136.035 19.465 138.635
-via 19.35 138.635
-via 21.295 129.1
-via 23.585 129.9
-rect metal1 22.325 136.035 22.555 137.835
-via 22.44 137.835
-via 24.385 129.1
-via 26.675 130.7
-rect metal1 25.415 136.035 25.645 138.635
-via 25.53 138.635
-via 27.475 131.5
-via 29.765 129.9
-rect metal1 28.505 136.035 28.735 138.635
-via 28.62 138.635
-via 30.565 129.1
-via 32.855 129.9
-rect metal1 31.595 136.035 31.825 137.835
-via 31.71 137.835
-via 33.655 129.1
-via 35.945 130.7
-rect metal1 34.685 136.035 34.915 138.635
-via 34.8 138.635
-via 36.745 129.1
-via 39.035 129.9
-rect metal1 37.775 136.035 38.005 137.835
-via 37.89 137.835
-via 39.835 129.1
-via 42.125 130.7
-rect metal1 40.865 136.035 41.095 138.635
-via 40.98 138.635
-via 42.925 131.5
-via 45.215 130.7
-rect metal1 43.955 136.035 44.185 137.835
-via 44.07 137.835
-via 46.015 129.1
-via 48.305 129.9
-rect metal1 47.045 136.035 47.275 137.835
-via 47.16 137.835
-via 49.105 129.1
-via 51.395 130.7
-rect metal1 50.135 136.035 50.365 138.635
-via 50.25 138.635
-via 52.195 129.1
-via 54.485 129.9
-rect metal1 53.225 136.035 53.455 137.835
-via 53.34 137.835
-via 55.285 129.1
-via 57.575 130.7
-rect metal1 56.315 136.035 56.545 138.635
-via 56.43 138.635
-via 58.375 129.1
-via 60.665 129.9
-rect metal1 59.405 136.035 59.635 137.835
-via 59.52 137.835
-via 61.465 129.1
-via 63.755 130.7
-rect metal1 62.495 136.035 62.725 138.635
-via 62.61 138.635
-via 64.555 129.1
-via 66.845 129.9
-rect metal1 65.585 136.035 65.815 137.835
-via 65.7 137.835
-via 67.645 129.1
-via 69.935 130.7
-rect metal1 68.675 136.035 68.905 138.635
-via 68.79 138.635
-via 70.735 129.1
-via 73.025 129.9
-rect metal1 71.765 136.035 71.995 137.835
-via 71.88 137.835
-via 73.825 129.1
-via 76.115 130.7
-rect metal1 74.855 136.035 75.085 138.635
-via 74.97 138.635
-via 76.915 129.1
-via 79.205 129.9
-rect metal1 77.945 136.035 78.175 137.835
-via 78.06 137.835
-via 80.005 129.1
-via 82.295 130.7
-rect metal1 81.035 136.035 81.265 138.635
-via 81.15 138.635
-via 83.095 131.5
-via 85.385 129.9
-rect metal1 84.125 136.035 84.355 138.635
-via 84.24 138.635
-via 86.185 129.1
-via 88.475 129.9
-rect metal1 87.215 136.035 87.445 137.835
-via 87.33 137.835
-via 89.275 129.1
-via 91.565 130.7
-rect metal1 90.305 136.035 90.535 138.635
-via 90.42 138.635
-via 92.365 129.1
-via 94.655 129.9
-rect metal1 93.395 136.035 93.625 137.835
-via 93.51 137.835
-via 95.455 129.1
-via 97.745 130.7
-rect metal1 96.485 136.035 96.715 138.635
-via 96.6 138.635
-via 98.545 131.5
-via 100.835 130.7
-rect metal1 99.575 136.035 99.805 137.835
-via 99.69 137.835
-via 101.635 129.1
-via 103.925 129.9
-rect metal1 102.665 136.035 102.895 137.835
-via 102.78 137.835
-via 104.725 129.1
-via 107.015 130.7
-rect metal1 105.755 136.035 105.985 138.635
-via 105.87 138.635
-via 107.815 129.1
-via 110.105 129.9
-rect metal1 108.845 136.035 109.075 137.835
-via 108.96 137.835
-via 110.905 129.1
-via 113.195 130.7
-rect metal1 111.935 136.035 112.165 138.635
-via 112.05 138.635
-via 113.995 129.1
-via 116.285 129.9
-rect metal1 115.025 136.035 115.255 137.835
-via 115.14 137.835
-via 117.085 129.1
-via 119.375 130.7
-rect metal1 118.115 136.035 118.345 138.635
-via 118.23 138.635
-via 120.175 129.1
-via 122.465 129.9
-rect metal1 121.205 136.035 121.435 137.835
-via 121.32 137.835
-via 123.265 129.1
-via 125.555 130.7
-rect metal1 124.295 136.035 124.525 138.635
-via 124.41 138.635
-via 126.355 128.3
-via 128.645 128.3
-rect metal1 127.385 136.035 127.615 137.035
-via 127.5 137.035
-rect metal2 4.44 128.15 128.805 128.45
-rect metal2 8.44 128.95 123.425 129.25
-rect metal2 6.04 129.75 122.625 130.05
-rect metal2 6.84 130.55 125.715 130.85
-rect metal2 9.24 131.35 98.705 131.65
-rect metal2 4.44 136.885 127.66 137.185
-rect metal2 0.44 137.685 121.48 137.985
-rect metal2 1.24 138.485 124.57 138.785
-rect metal2 4.44 126.89 129.13 127.19
+place $unit(pair) dummy_pair_38 13.17 138.29
+place $unit(pair) mp1_0 16.26 138.29
+place $unit(pair) mp2_0 19.35 138.29
+place $unit(pair) mp1_1 22.44 138.29
+place $unit(pair) mp2_1 25.53 138.29
+place $unit(pair) mr1_0 28.62 138.29
+place $unit(pair) mp1_2 31.71 138.29
+place $unit(pair) mp2_2 34.8 138.29
+place $unit(pair) mp1_3 37.89 138.29
+place $unit(pair) mp2_3 40.98 138.29
+place $unit(pair) mr2_0 44.07 138.29
+place $unit(pair) mp1_4 47.16 138.29
+place $unit(pair) mp2_4 50.25 138.29
+place $unit(pair) mp1_5 53.34 138.29
+place $unit(pair) mp2_5 56.43 138.29
+place $unit(pair) mp1_6 59.52 138.29
+place $unit(pair) mp2_6 62.61 138.29
+place $unit(pair) mp1_7 65.7 138.29
+place $unit(pair) mp2_7 68.79 138.29
+place $unit(pair) mp1_8 71.88 138.29
+place $unit(pair) mp2_8 74.97 138.29
+place $unit(pair) mp1_9 78.06 138.29
+place $unit(pair) mp2_9 81.15 138.29
+place $unit(pair) mr1_1 84.24 138.29
+place $unit(pair) mp1_10 87.33 138.29
+place $unit(pair) mp2_10 90.42 138.29
+place $unit(pair) mp1_11 93.51 138.29
+place $unit(pair) mp2_11 96.6 138.29
+place $unit(pair) mr2_1 99.69 138.29
+place $unit(pair) mp1_12 102.78 138.29
+place $unit(pair) mp2_12 105.87 138.29
+place $unit(pair) mp1_13 108.96 138.29
+place $unit(pair) mp2_13 112.05 138.29
+place $unit(pair) mp1_14 115.14 138.29
+place $unit(pair) mp2_14 118.23 138.29
+place $unit(pair) mp1_15 121.32 138.29
+place $unit(pair) mp2_15 124.41 138.29
+place $unit(pair) dummy_pair_39 127.5 138.29
+rect nsd 11.7 132.23 128.97 132.83
+rect nsc 11.8 132.36 128.87 132.7
+rect locali 11.7 132.28 128.97 132.78
+rect mcon 11.8 132.36 128.87 132.7
+rect metal1 11.7 132.23 128.97 132.83
+rect via1 11.8 132.37 128.87 132.69
+rect nwell 11.3 131.73 129.37 146.075
+via 12.025 133.79
+via 14.315 133.79
+rect metal1 13.055 142.925 13.285 143.925
+via 13.17 143.925
+via 15.115 134.59
+via 17.405 135.39
+rect metal1 16.145 142.925 16.375 144.725
+via 16.26 144.725
+via 18.205 134.59
+via 20.495 136.19
+rect metal1 19.235 142.925 19.465 145.525
+via 19.35 145.525
+via 21.295 134.59
+via 23.585 135.39
+rect metal1 22.325 142.925 22.555 144.725
+via 22.44 144.725
+via 24.385 134.59
+via 26.675 136.19
+rect metal1 25.415 142.925 25.645 145.525
+via 25.53 145.525
+via 27.475 136.99
+via 29.765 135.39
+rect metal1 28.505 142.925 28.735 145.525
+via 28.62 145.525
+via 30.565 134.59
+via 32.855 135.39
+rect metal1 31.595 142.925 31.825 144.725
+via 31.71 144.725
+via 33.655 134.59
+via 35.945 136.19
+rect metal1 34.685 142.925 34.915 145.525
+via 34.8 145.525
+via 36.745 134.59
+via 39.035 135.39
+rect metal1 37.775 142.925 38.005 144.725
+via 37.89 144.725
+via 39.835 134.59
+via 42.125 136.19
+rect metal1 40.865 142.925 41.095 145.525
+via 40.98 145.525
+via 42.925 136.99
+via 45.215 136.19
+rect metal1 43.955 142.925 44.185 144.725
+via 44.07 144.725
+via 46.015 134.59
+via 48.305 135.39
+rect metal1 47.045 142.925 47.275 144.725
+via 47.16 144.725
+via 49.105 134.59
+via 51.395 136.19
+rect metal1 50.135 142.925 50.365 145.525
+via 50.25 145.525
+via 52.195 134.59
+via 54.485 135.39
+rect metal1 53.225 142.925 53.455 144.725
+via 53.34 144.725
+via 55.285 134.59
+via 57.575 136.19
+rect metal1 56.315 142.925 56.545 145.525
+via 56.43 145.525
+via 58.375 134.59
+via 60.665 135.39
+rect metal1 59.405 142.925 59.635 144.725
+via 59.52 144.725
+via 61.465 134.59
+via 63.755 136.19
+rect metal1 62.495 142.925 62.725 145.525
+via 62.61 145.525
+via 64.555 134.59
+via 66.845 135.39
+rect metal1 65.585 142.925 65.815 144.725
+via 65.7 144.725
+via 67.645 134.59
+via 69.935 136.19
+rect metal1 68.675 142.925 68.905 145.525
+via 68.79 145.525
+via 70.735 134.59
+via 73.025 135.39
+rect metal1 71.765 142.925 71.995 144.725
+via 71.88 144.725
+via 73.825 134.59
+via 76.115 136.19
+rect metal1 74.855 142.925 75.085 145.525
+via 74.97 145.525
+via 76.915 134.59
+via 79.205 135.39
+rect metal1 77.945 142.925 78.175 144.725
+via 78.06 144.725
+via 80.005 134.59
+via 82.295 136.19
+rect metal1 81.035 142.925 81.265 145.525
+via 81.15 145.525
+via 83.095 136.99
+via 85.385 135.39
+rect metal1 84.125 142.925 84.355 145.525
+via 84.24 145.525
+via 86.185 134.59
+via 88.475 135.39
+rect metal1 87.215 142.925 87.445 144.725
+via 87.33 144.725
+via 89.275 134.59
+via 91.565 136.19
+rect metal1 90.305 142.925 90.535 145.525
+via 90.42 145.525
+via 92.365 134.59
+via 94.655 135.39
+rect metal1 93.395 142.925 93.625 144.725
+via 93.51 144.725
+via 95.455 134.59
+via 97.745 136.19
+rect metal1 96.485 142.925 96.715 145.525
+via 96.6 145.525
+via 98.545 136.99
+via 100.835 136.19
+rect metal1 99.575 142.925 99.805 144.725
+via 99.69 144.725
+via 101.635 134.59
+via 103.925 135.39
+rect metal1 102.665 142.925 102.895 144.725
+via 102.78 144.725
+via 104.725 134.59
+via 107.015 136.19
+rect metal1 105.755 142.925 105.985 145.525
+via 105.87 145.525
+via 107.815 134.59
+via 110.105 135.39
+rect metal1 108.845 142.925 109.075 144.725
+via 108.96 144.725
+via 110.905 134.59
+via 113.195 136.19
+rect metal1 111.935 142.925 112.165 145.525
+via 112.05 145.525
+via 113.995 134.59
+via 116.285 135.39
+rect metal1 115.025 142.925 115.255 144.725
+via 115.14 144.725
+via 117.085 134.59
+via 119.375 136.19
+rect metal1 118.115 142.925 118.345 145.525
+via 118.23 145.525
+via 120.175 134.59
+via 122.465 135.39
+rect metal1 121.205 142.925 121.435 144.725
+via 121.32 144.725
+via 123.265 134.59
+via 125.555 136.19
+rect metal1 124.295 142.925 124.525 145.525
+via 124.41 145.525
+via 126.355 133.79
+via 128.645 133.79
+rect metal1 127.385 142.925 127.615 143.925
+via 127.5 143.925
+rect metal2 4.44 133.64 128.805 133.94
+rect metal2 8.44 134.44 123.425 134.74
+rect metal2 6.04 135.24 122.625 135.54
+rect metal2 6.84 136.04 125.715 136.34
+rect metal2 9.24 136.84 98.705 137.14
+rect metal2 4.44 143.775 127.66 144.075
+rect metal2 0.44 144.575 121.48 144.875
+rect metal2 1.24 145.375 124.57 145.675
+rect metal2 4.44 132.38 129.13 132.68
 
 # pair row 2
-place $unit(pair) dummy_pair_40 13.17 145.045
-place $unit(pair) mp2_16 16.26 145.045
-place $unit(pair) mp1_16 19.35 145.045
-place $unit(pair) mp2_17 22.44 145.045
-place $unit(pair) mp1_17 25.53 145.045
-place $unit(pair) mp2_18 28.62 145.045
-place $unit(pair) mp1_18 31.71 145.045
-place $unit(pair) mp2_19 34.8 145.045
-place $unit(pair) mp1_19 37.89 145.045
-place $unit(pair) mr2_2 40.98 145.045
-place $unit(pair) mp2_20 44.07 145.045
-place $unit(pair) mp1_20 47.16 145.045
-place $unit(pair) mp2_21 50.25 145.045
-place $unit(pair) mp1_21 53.34 145.045
-place $unit(pair) mr1_2 56.43 145.045
-place $unit(pair) mp2_22 59.52 145.045
-place $unit(pair) mp1_22 62.61 145.045
-place $unit(pair) mp2_23 65.7 145.045
-place $unit(pair) mp1_23 68.79 145.045
-place $unit(pair) mp2_24 71.88 145.045
-place $unit(pair) mp1_24 74.97 145.045
-place $unit(pair) mp2_25 78.06 145.045
-place $unit(pair) mp1_25 81.15 145.045
-place $unit(pair) mp2_26 84.24 145.045
-place $unit(pair) mp1_26 87.33 145.045
-place $unit(pair) mp2_27 90.42 145.045
-place $unit(pair) mp1_27 93.51 145.045
-place $unit(pair) mr2_3 96.6 145.045
-place $unit(pair) mp2_28 99.69 145.045
-place $unit(pair) mp1_28 102.78 145.045
-place $unit(pair) mp2_29 105.87 145.045
-place $unit(pair) mp1_29 108.96 145.045
-place $unit(pair) mr1_3 112.05 145.045
-place $unit(pair) mp2_30 115.14 145.045
-place $unit(pair) mp1_30 118.23 145.045
-place $unit(pair) mp2_31 121.32 145.045
-place $unit(pair) mp1_31 124.41 145.045
-place $unit(pair) dummy_pair_41 127.5 145.045
-rect nsd 11.7 139.685 128.97 140.285
-rect nsc 11.8 139.815 128.87 140.155
-rect locali 11.7 139.735 128.97 140.235
-rect mcon 11.8 139.815 128.87 140.155
-rect metal1 11.7 139.685 128.97 140.285
-rect via1 11.8 139.825 128.87 140.145
-rect nwell 11.3 139.185 129.37 152.13
-via 12.025 141.245
-via 14.315 141.245
-rect metal1 13.055 148.98 13.285 149.98
-via 13.17 149.98
-via 15.115 142.045
-via 17.405 142.845
-rect metal1 16.145 148.98 16.375 150.78
-via 16.26 150.78
-via 18.205 142.045
-via 20.495 143.645
-rect metal1 19.235 148.98 19.465 151.58
-via 19.35 151.58
-via 21.295 142.045
-via 23.585 142.845
-rect metal1 22.325 148.98 22.555 150.78
-via 22.44 150.78
-via 24.385 142.045
-via 26.675 143.645
-rect metal1 25.415 148.98 25.645 151.58
-via 25.53 151.58
-via 27.475 142.045
-via 29.765 142.845
-rect metal1 28.505 148.98 28.735 150.78
-via 28.62 150.78
-via 30.565 142.045
-via 32.855 143.645
-rect metal1 31.595 148.98 31.825 151.58
-via 31.71 151.58
-via 33.655 142.045
-via 35.945 142.845
-rect metal1 34.685 148.98 34.915 150.78
-via 34.8 150.78
-via 36.745 142.045
-via 39.035 143.645
-rect metal1 37.775 148.98 38.005 151.58
-via 37.89 151.58
-via 39.835 144.445
-via 42.125 142.845
-rect metal1 40.865 148.98 41.095 151.58
-via 40.98 151.58
-via 42.925 142.045
-via 45.215 142.845
-rect metal1 43.955 148.98 44.185 150.78
-via 44.07 150.78
-via 46.015 142.045
-via 48.305 143.645
-rect metal1 47.045 148.98 47.275 151.58
-via 47.16 151.58
-via 49.105 142.045
-via 51.395 142.845
-rect metal1 50.135 148.98 50.365 150.78
-via 50.25 150.78
-via 52.195 142.045
-via 54.485 143.645
-rect metal1 53.225 148.98 53.455 151.58
-via 53.34 151.58
-via 55.285 144.445
-via 57.575 143.645
-rect metal1 56.315 148.98 56.545 150.78
-via 56.43 150.78
-via 58.375 142.045
-via 60.665 142.845
-rect metal1 59.405 148.98 59.635 150.78
-via 59.52 150.78
-via 61.465 142.045
-via 63.755 143.645
-rect metal1 62.495 148.98 62.725 151.58
-via 62.61 151.58
-via 64.555 142.045
-via 66.845 142.845
-rect metal1 65.585 148.98 65.815 150.78
-via 65.7 150.78
-via 67.645 142.045
-via 69.935 143.645
-rect metal1 68.675 148.98 68.905 151.58
-via 68.79 151.58
-via 70.735 142.045
-via 73.025 142.845
-rect metal1 71.765 148.98 71.995 150.78
-via 71.88 150.78
-via 73.825 142.045
-via 76.115 143.645
-rect metal1 74.855 148.98 75.085 151.58
-via 74.97 151.58
-via 76.915 142.045
-via 79.205 142.845
-rect metal1 77.945 148.98 78.175 150.78
-via 78.06 150.78
-via 80.005 142.045
-via 82.295 143.645
-rect metal1 81.035 148.98 81.265 151.58
-via 81.15 151.58
-via 83.095 142.045
-via 85.385 142.845
-rect metal1 84.125 148.98 84.355 150.78
-via 84.24 150.78
-via 86.185 142.045
-via 88.475 143.645
-rect metal1 87.215 148.98 87.445 151.58
-via 87.33 151.58
-via 89.275 142.045
-via 91.565 142.845
-rect metal1 90.305 148.98 90.535 150.78
-via 90.42 150.78
-via 92.365 142.045
-via 94.655 143.645
-rect metal1 93.395 148.98 93.625 151.58
-via 93.51 151.58
-via 95.455 144.445
-via 97.745 142.845
-rect metal1 96.485 148.98 96.715 151.58
-via 96.6 151.58
-via 98.545 142.045
-via 100.835 142.845
-rect metal1 99.575 148.98 99.805 150.78
-via 99.69 150.78
-via 101.635 142.045
-via 103.925 143.645
-rect metal1 102.665 148.98 102.895 151.58
-via 102.78 151.58
-via 104.725 142.045
-via 107.015 142.845
-rect metal1 105.755 148.98 105.985 150.78
-via 105.87 150.78
-via 107.815 142.045
-via 110.105 143.645
-rect metal1 108.845 148.98 109.075 151.58
-via 108.96 151.58
-via 110.905 144.445
-via 113.195 143.645
-rect metal1 111.935 148.98 112.165 150.78
-via 112.05 150.78
-via 113.995 142.045
-via 116.285 142.845
-rect metal1 115.025 148.98 115.255 150.78
-via 115.14 150.78
-via 117.085 142.045
-via 119.375 143.645
-rect metal1 118.115 148.98 118.345 151.58
-via 118.23 151.58
-via 120.175 142.045
-via 122.465 142.845
-rect metal1 121.205 148.98 121.435 150.78
-via 121.32 150.78
-via 123.265 142.045
-via 125.555 143.645
-rect metal1 124.295 148.98 124.525 151.58
-via 124.41 151.58
-via 126.355 141.245
-via 128.645 141.245
-rect metal1 127.385 148.98 127.615 149.98
-via 127.5 149.98
-rect metal2 4.44 141.095 128.805 141.395
-rect metal2 8.44 141.895 123.425 142.195
-rect metal2 6.84 142.695 122.625 142.995
-rect metal2 6.04 143.495 125.715 143.795
-rect metal2 9.24 144.295 111.065 144.595
-rect metal2 4.44 149.83 127.66 150.13
-rect metal2 1.24 150.63 121.48 150.93
-rect metal2 0.44 151.43 124.57 151.73
-rect metal2 4.44 139.835 129.13 140.135
+place $unit(pair) dummy_pair_40 13.17 152.635
+place $unit(pair) mp2_16 16.26 152.635
+place $unit(pair) mp1_16 19.35 152.635
+place $unit(pair) mp2_17 22.44 152.635
+place $unit(pair) mp1_17 25.53 152.635
+place $unit(pair) mp2_18 28.62 152.635
+place $unit(pair) mp1_18 31.71 152.635
+place $unit(pair) mp2_19 34.8 152.635
+place $unit(pair) mp1_19 37.89 152.635
+place $unit(pair) mr2_2 40.98 152.635
+place $unit(pair) mp2_20 44.07 152.635
+place $unit(pair) mp1_20 47.16 152.635
+place $unit(pair) mp2_21 50.25 152.635
+place $unit(pair) mp1_21 53.34 152.635
+place $unit(pair) mr1_2 56.43 152.635
+place $unit(pair) mp2_22 59.52 152.635
+place $unit(pair) mp1_22 62.61 152.635
+place $unit(pair) mp2_23 65.7 152.635
+place $unit(pair) mp1_23 68.79 152.635
+place $unit(pair) mp2_24 71.88 152.635
+place $unit(pair) mp1_24 74.97 152.635
+place $unit(pair) mp2_25 78.06 152.635
+place $unit(pair) mp1_25 81.15 152.635
+place $unit(pair) mp2_26 84.24 152.635
+place $unit(pair) mp1_26 87.33 152.635
+place $unit(pair) mp2_27 90.42 152.635
+place $unit(pair) mp1_27 93.51 152.635
+place $unit(pair) mr2_3 96.6 152.635
+place $unit(pair) mp2_28 99.69 152.635
+place $unit(pair) mp1_28 102.78 152.635
+place $unit(pair) mp2_29 105.87 152.635
+place $unit(pair) mp1_29 108.96 152.635
+place $unit(pair) mr1_3 112.05 152.635
+place $unit(pair) mp2_30 115.14 152.635
+place $unit(pair) mp1_30 118.23 152.635
+place $unit(pair) mp2_31 121.32 152.635
+place $unit(pair) mp1_31 124.41 152.635
+place $unit(pair) dummy_pair_41 127.5 152.635
+rect nsd 11.7 146.575 128.97 147.175
+rect nsc 11.8 146.705 128.87 147.045
+rect locali 11.7 146.625 128.97 147.125
+rect mcon 11.8 146.705 128.87 147.045
+rect metal1 11.7 146.575 128.97 147.175
+rect via1 11.8 146.715 128.87 147.035
+rect nwell 11.3 146.075 129.37 160.42
+via 12.025 148.135
+via 14.315 148.135
+rect metal1 13.055 157.27 13.285 158.27
+via 13.17 158.27
+via 15.115 148.935
+via 17.405 149.735
+rect metal1 16.145 157.27 16.375 159.07
+via 16.26 159.07
+via 18.205 148.935
+via 20.495 150.535
+rect metal1 19.235 157.27 19.465 159.87
+via 19.35 159.87
+via 21.295 148.935
+via 23.585 149.735
+rect metal1 22.325 157.27 22.555 159.07
+via 22.44 159.07
+via 24.385 148.935
+via 26.675 150.535
+rect metal1 25.415 157.27 25.645 159.87
+via 25.53 159.87
+via 27.475 148.935
+via 29.765 149.735
+rect metal1 28.505 157.27 28.735 159.07
+via 28.62 159.07
+via 30.565 148.935
+via 32.855 150.535
+rect metal1 31.595 157.27 31.825 159.87
+via 31.71 159.87
+via 33.655 148.935
+via 35.945 149.735
+rect metal1 34.685 157.27 34.915 159.07
+via 34.8 159.07
+via 36.745 148.935
+via 39.035 150.535
+rect metal1 37.775 157.27 38.005 159.87
+via 37.89 159.87
+via 39.835 151.335
+via 42.125 149.735
+rect metal1 40.865 157.27 41.095 159.87
+via 40.98 159.87
+via 42.925 148.935
+via 45.215 149.735
+rect metal1 43.955 157.27 44.185 159.07
+via 44.07 159.07
+via 46.015 148.935
+via 48.305 150.535
+rect metal1 47.045 157.27 47.275 159.87
+via 47.16 159.87
+via 49.105 148.935
+via 51.395 149.735
+rect metal1 50.135 157.27 50.365 159.07
+via 50.25 159.07
+via 52.195 148.935
+via 54.485 150.535
+rect metal1 53.225 157.27 53.455 159.87
+via 53.34 159.87
+via 55.285 151.335
+via 57.575 150.535
+rect metal1 56.315 157.27 56.545 159.07
+via 56.43 159.07
+via 58.375 148.935
+via 60.665 149.735
+rect metal1 59.405 157.27 59.635 159.07
+via 59.52 159.07
+via 61.465 148.935
+via 63.755 150.535
+rect metal1 62.495 157.27 62.725 159.87
+via 62.61 159.87
+via 64.555 148.935
+via 66.845 149.735
+rect metal1 65.585 157.27 65.815 159.07
+via 65.7 159.07
+via 67.645 148.935
+via 69.935 150.535
+rect metal1 68.675 157.27 68.905 159.87
+via 68.79 159.87
+via 70.735 148.935
+via 73.025 149.735
+rect metal1 71.765 157.27 71.995 159.07
+via 71.88 159.07
+via 73.825 148.935
+via 76.115 150.535
+rect metal1 74.855 157.27 75.085 159.87
+via 74.97 159.87
+via 76.915 148.935
+via 79.205 149.735
+rect metal1 77.945 157.27 78.175 159.07
+via 78.06 159.07
+via 80.005 148.935
+via 82.295 150.535
+rect metal1 81.035 157.27 81.265 159.87
+via 81.15 159.87
+via 83.095 148.935
+via 85.385 149.735
+rect metal1 84.125 157.27 84.355 159.07
+via 84.24 159.07
+via 86.185 148.935
+via 88.475 150.535
+rect metal1 87.215 157.27 87.445 159.87
+via 87.33 159.87
+via 89.275 148.935
+via 91.565 149.735
+rect metal1 90.305 157.27 90.535 159.07
+via 90.42 159.07
+via 92.365 148.935
+via 94.655 150.535
+rect metal1 93.395 157.27 93.625 159.87
+via 93.51 159.87
+via 95.455 151.335
+via 97.745 149.735
+rect metal1 96.485 157.27 96.715 159.87
+via 96.6 159.87
+via 98.545 148.935
+via 100.835 149.735
+rect metal1 99.575 157.27 99.805 159.07
+via 99.69 159.07
+via 101.635 148.935
+via 103.925 150.535
+rect metal1 102.665 157.27 102.895 159.87
+via 102.78 159.87
+via 104.725 148.935
+via 107.015 149.735
+rect metal1 105.755 157.27 105.985 159.07
+via 105.87 159.07
+via 107.815 148.935
+via 110.105 150.535
+rect metal1 108.845 157.27 109.075 159.87
+via 108.96 159.87
+via 110.905 151.335
+via 113.195 150.535
+rect metal1 111.935 157.27 112.165 159.07
+via 112.05 159.07
+via 113.995 148.935
+via 116.285 149.735
+rect metal1 115.025 157.27 115.255 159.07
+via 115.14 159.07
+via 117.085 148.935
+via 119.375 150.535
+rect metal1 118.115 157.27 118.345 159.87
+via 118.23 159.87
+via 120.175 148.935
+via 122.465 149.735
+rect metal1 121.205 157.27 121.435 159.07
+via 121.32 159.07
+via 123.265 148.935
+via 125.555 150.535
+rect metal1 124.295 157.27 124.525 159.87
+via 124.41 159.87
+via 126.355 148.135
+via 128.645 148.135
+rect metal1 127.385 157.27 127.615 158.27
+via 127.5 158.27
+rect metal2 4.44 147.985 128.805 148.285
+rect metal2 8.44 148.785 123.425 149.085
+rect metal2 6.84 149.585 122.625 149.885
+rect metal2 6.04 150.385 125.715 150.685
+rect metal2 9.24 151.185 111.065 151.485
+rect metal2 4.44 158.12 127.66 158.42
+rect metal2 1.24 158.92 121.48 159.22
+rect metal2 0.44 159.72 124.57 160.02
+rect metal2 4.44 146.725 129.13 147.025
 
 # pair row 3
-place $unit(pair) dummy_pair_42 13.17 157.99
-place $unit(pair) dummy_pair_43 16.26 157.99
-place $unit(pair) dummy_pair_44 19.35 157.99
-place $unit(pair) dummy_pair_45 22.44 157.99
-place $unit(pair) dummy_pair_46 25.53 157.99
-place $unit(pair) dummy_pair_47 28.62 157.99
-place $unit(pair) dummy_pair_48 31.71 157.99
-place $unit(pair) dummy_pair_49 34.8 157.99
-place $unit(pair) dummy_pair_50 37.89 157.99
-place $unit(pair) dummy_pair_51 40.98 157.99
-place $unit(pair) dummy_pair_52 44.07 157.99
-place $unit(pair) dummy_pair_53 47.16 157.99
-place $unit(pair) dummy_pair_54 50.25 157.99
-place $unit(pair) dummy_pair_55 53.34 157.99
-place $unit(pair) dummy_pair_56 56.43 157.99
-place $unit(pair) dummy_pair_57 59.52 157.99
-place $unit(pair) dummy_pair_58 62.61 157.99
-place $unit(pair) dummy_pair_59 65.7 157.99
-place $unit(pair) dummy_pair_60 68.79 157.99
-place $unit(pair) dummy_pair_61 71.88 157.99
-place $unit(pair) dummy_pair_62 74.97 157.99
-place $unit(pair) dummy_pair_63 78.06 157.99
-place $unit(pair) dummy_pair_64 81.15 157.99
-place $unit(pair) dummy_pair_65 84.24 157.99
-place $unit(pair) dummy_pair_66 87.33 157.99
-place $unit(pair) dummy_pair_67 90.42 157.99
-place $unit(pair) dummy_pair_68 93.51 157.99
-place $unit(pair) dummy_pair_69 96.6 157.99
-place $unit(pair) dummy_pair_70 99.69 157.99
-place $unit(pair) dummy_pair_71 102.78 157.99
-place $unit(pair) dummy_pair_72 105.87 157.99
-place $unit(pair) dummy_pair_73 108.96 157.99
-place $unit(pair) dummy_pair_74 112.05 157.99
-place $unit(pair) dummy_pair_75 115.14 157.99
-place $unit(pair) dummy_pair_76 118.23 157.99
-place $unit(pair) dummy_pair_77 121.32 157.99
-place $unit(pair) dummy_pair_78 124.41 157.99
-place $unit(pair) dummy_pair_79 127.5 157.99
-rect nsd 11.7 152.63 128.97 153.23
-rect nsc 11.8 152.76 128.87 153.1
-rect locali 11.7 152.68 128.97 153.18
-rect mcon 11.8 152.76 128.87 153.1
-rect metal1 11.7 152.63 128.97 153.23
-rect via1 11.8 152.77 128.87 153.09
-rect nwell 11.3 152.13 129.37 162.275
-via 12.025 154.19
-via 14.315 154.19
-rect metal1 13.055 161.925 13.285 162.925
-via 13.17 162.925
-via 15.115 154.19
-via 17.405 154.19
-rect metal1 16.145 161.925 16.375 162.925
-via 16.26 162.925
-via 18.205 154.19
-via 20.495 154.19
-rect metal1 19.235 161.925 19.465 162.925
-via 19.35 162.925
-via 21.295 154.19
-via 23.585 154.19
-rect metal1 22.325 161.925 22.555 162.925
-via 22.44 162.925
-via 24.385 154.19
-via 26.675 154.19
-rect metal1 25.415 161.925 25.645 162.925
-via 25.53 162.925
-via 27.475 154.19
-via 29.765 154.19
-rect metal1 28.505 161.925 28.735 162.925
-via 28.62 162.925
-via 30.565 154.19
-via 32.855 154.19
-rect metal1 31.595 161.925 31.825 162.925
-via 31.71 162.925
-via 33.655 154.19
-via 35.945 154.19
-rect metal1 34.685 161.925 34.915 162.925
-via 34.8 162.925
-via 36.745 154.19
-via 39.035 154.19
-rect metal1 37.775 161.925 38.005 162.925
-via 37.89 162.925
-via 39.835 154.19
-via 42.125 154.19
-rect metal1 40.865 161.925 41.095 162.925
-via 40.98 162.925
-via 42.925 154.19
-via 45.215 154.19
-rect metal1 43.955 161.925 44.185 162.925
-via 44.07 162.925
-via 46.015 154.19
-via 48.305 154.19
-rect metal1 47.045 161.925 47.275 162.925
-via 47.16 162.925
-via 49.105 154.19
-via 51.395 154.19
-rect metal1 50.135 161.925 50.365 162.925
-via 50.25 162.925
-via 52.195 154.19
-via 54.485 154.19
-rect metal1 53.225 161.925 53.455 162.925
-via 53.34 162.925
-via 55.285 154.19
-via 57.575 154.19
-rect metal1 56.315 161.925 56.545 162.925
-via 56.43 162.925
-via 58.375 154.19
-via 60.665 154.19
-rect metal1 59.405 161.925 59.635 162.925
-via 59.52 162.925
-via 61.465 154.19
-via 63.755 154.19
-rect metal1 62.495 161.925 62.725 162.925
-via 62.61 162.925
-via 64.555 154.19
-via 66.845 154.19
-rect metal1 65.585 161.925 65.815 162.925
-via 65.7 162.925
-via 67.645 154.19
-via 69.935 154.19
-rect metal1 68.675 161.925 68.905 162.925
-via 68.79 162.925
-via 70.735 154.19
-via 73.025 154.19
-rect metal1 71.765 161.925 71.995 162.925
-via 71.88 162.925
-via 73.825 154.19
-via 76.115 154.19
-rect metal1 74.855 161.925 75.085 162.925
-via 74.97 162.925
-via 76.915 154.19
-via 79.205 154.19
-rect metal1 77.945 161.925 78.175 162.925
-via 78.06 162.925
-via 80.005 154.19
-via 82.295 154.19
-rect metal1 81.035 161.925 81.265 162.925
-via 81.15 162.925
-via 83.095 154.19
-via 85.385 154.19
-rect metal1 84.125 161.925 84.355 162.925
-via 84.24 162.925
-via 86.185 154.19
-via 88.475 154.19
-rect metal1 87.215 161.925 87.445 162.925
-via 87.33 162.925
-via 89.275 154.19
-via 91.565 154.19
-rect metal1 90.305 161.925 90.535 162.925
-via 90.42 162.925
-via 92.365 154.19
-via 94.655 154.19
-rect metal1 93.395 161.925 93.625 162.925
-via 93.51 162.925
-via 95.455 154.19
-via 97.745 154.19
-rect metal1 96.485 161.925 96.715 162.925
-via 96.6 162.925
-via 98.545 154.19
-via 100.835 154.19
-rect metal1 99.575 161.925 99.805 162.925
-via 99.69 162.925
-via 101.635 154.19
-via 103.925 154.19
-rect metal1 102.665 161.925 102.895 162.925
-via 102.78 162.925
-via 104.725 154.19
-via 107.015 154.19
-rect metal1 105.755 161.925 105.985 162.925
-via 105.87 162.925
-via 107.815 154.19
-via 110.105 154.19
-rect metal1 108.845 161.925 109.075 162.925
-via 108.96 162.925
-via 110.905 154.19
-via 113.195 154.19
-rect metal1 111.935 161.925 112.165 162.925
-via 112.05 162.925
-via 113.995 154.19
-via 116.285 154.19
-rect metal1 115.025 161.925 115.255 162.925
-via 115.14 162.925
-via 117.085 154.19
-via 119.375 154.19
-rect metal1 118.115 161.925 118.345 162.925
-via 118.23 162.925
-via 120.175 154.19
-via 122.465 154.19
-rect metal1 121.205 161.925 121.435 162.925
-via 121.32 162.925
-via 123.265 154.19
-via 125.555 154.19
-rect metal1 124.295 161.925 124.525 162.925
-via 124.41 162.925
-via 126.355 154.19
-via 128.645 154.19
-rect metal1 127.385 161.925 127.615 162.925
-via 127.5 162.925
-rect metal2 4.44 154.04 128.805 154.34
-rect metal2 4.44 162.775 127.66 163.075
-rect metal2 4.44 152.78 129.13 153.08
+place $unit(pair) dummy_pair_42 13.17 166.98
+place $unit(pair) dummy_pair_43 16.26 166.98
+place $unit(pair) dummy_pair_44 19.35 166.98
+place $unit(pair) dummy_pair_45 22.44 166.98
+place $unit(pair) dummy_pair_46 25.53 166.98
+place $unit(pair) dummy_pair_47 28.62 166.98
+place $unit(pair) dummy_pair_48 31.71 166.98
+place $unit(pair) dummy_pair_49 34.8 166.98
+place $unit(pair) dummy_pair_50 37.89 166.98
+place $unit(pair) dummy_pair_51 40.98 166.98
+place $unit(pair) dummy_pair_52 44.07 166.98
+place $unit(pair) dummy_pair_53 47.16 166.98
+place $unit(pair) dummy_pair_54 50.25 166.98
+place $unit(pair) dummy_pair_55 53.34 166.98
+place $unit(pair) dummy_pair_56 56.43 166.98
+place $unit(pair) dummy_pair_57 59.52 166.98
+place $unit(pair) dummy_pair_58 62.61 166.98
+place $unit(pair) dummy_pair_59 65.7 166.98
+place $unit(pair) dummy_pair_60 68.79 166.98
+place $unit(pair) dummy_pair_61 71.88 166.98
+place $unit(pair) dummy_pair_62 74.97 166.98
+place $unit(pair) dummy_pair_63 78.06 166.98
+place $unit(pair) dummy_pair_64 81.15 166.98
+place $unit(pair) dummy_pair_65 84.24 166.98
+place $unit(pair) dummy_pair_66 87.33 166.98
+place $unit(pair) dummy_pair_67 90.42 166.98
+place $unit(pair) dummy_pair_68 93.51 166.98
+place $unit(pair) dummy_pair_69 96.6 166.98
+place $unit(pair) dummy_pair_70 99.69 166.98
+place $unit(pair) dummy_pair_71 102.78 166.98
+place $unit(pair) dummy_pair_72 105.87 166.98
+place $unit(pair) dummy_pair_73 108.96 166.98
+place $unit(pair) dummy_pair_74 112.05 166.98
+place $unit(pair) dummy_pair_75 115.14 166.98
+place $unit(pair) dummy_pair_76 118.23 166.98
+place $unit(pair) dummy_pair_77 121.32 166.98
+place $unit(pair) dummy_pair_78 124.41 166.98
+place $unit(pair) dummy_pair_79 127.5 166.98
+rect nsd 11.7 160.92 128.97 161.52
+rect nsc 11.8 161.05 128.87 161.39
+rect locali 11.7 160.97 128.97 161.47
+rect mcon 11.8 161.05 128.87 161.39
+rect metal1 11.7 160.92 128.97 161.52
+rect via1 11.8 161.06 128.87 161.38
+rect nwell 11.3 160.42 129.37 171.965
+via 12.025 162.48
+via 14.315 162.48
+rect metal1 13.055 171.615 13.285 172.615
+via 13.17 172.615
+via 15.115 162.48
+via 17.405 162.48
+rect metal1 16.145 171.615 16.375 172.615
+via 16.26 172.615
+via 18.205 162.48
+via 20.495 162.48
+rect metal1 19.235 171.615 19.465 172.615
+via 19.35 172.615
+via 21.295 162.48
+via 23.585 162.48
+rect metal1 22.325 171.615 22.555 172.615
+via 22.44 172.615
+via 24.385 162.48
+via 26.675 162.48
+rect metal1 25.415 171.615 25.645 172.615
+via 25.53 172.615
+via 27.475 162.48
+via 29.765 162.48
+rect metal1 28.505 171.615 28.735 172.615
+via 28.62 172.615
+via 30.565 162.48
+via 32.855 162.48
+rect metal1 31.595 171.615 31.825 172.615
+via 31.71 172.615
+via 33.655 162.48
+via 35.945 162.48
+rect metal1 34.685 171.615 34.915 172.615
+via 34.8 172.615
+via 36.745 162.48
+via 39.035 162.48
+rect metal1 37.775 171.615 38.005 172.615
+via 37.89 172.615
+via 39.835 162.48
+via 42.125 162.48
+rect metal1 40.865 171.615 41.095 172.615
+via 40.98 172.615
+via 42.925 162.48
+via 45.215 162.48
+rect metal1 43.955 171.615 44.185 172.615
+via 44.07 172.615
+via 46.015 162.48
+via 48.305 162.48
+rect metal1 47.045 171.615 47.275 172.615
+via 47.16 172.615
+via 49.105 162.48
+via 51.395 162.48
+rect metal1 50.135 171.615 50.365 172.615
+via 50.25 172.615
+via 52.195 162.48
+via 54.485 162.48
+rect metal1 53.225 171.615 53.455 172.615
+via 53.34 172.615
+via 55.285 162.48
+via 57.575 162.48
+rect metal1 56.315 171.615 56.545 172.615
+via 56.43 172.615
+via 58.375 162.48
+via 60.665 162.48
+rect metal1 59.405 171.615 59.635 172.615
+via 59.52 172.615
+via 61.465 162.48
+via 63.755 162.48
+rect metal1 62.495 171.615 62.725 172.615
+via 62.61 172.615
+via 64.555 162.48
+via 66.845 162.48
+rect metal1 65.585 171.615 65.815 172.615
+via 65.7 172.615
+via 67.645 162.48
+via 69.935 162.48
+rect metal1 68.675 171.615 68.905 172.615
+via 68.79 172.615
+via 70.735 162.48
+via 73.025 162.48
+rect metal1 71.765 171.615 71.995 172.615
+via 71.88 172.615
+via 73.825 162.48
+via 76.115 162.48
+rect metal1 74.855 171.615 75.085 172.615
+via 74.97 172.615
+via 76.915 162.48
+via 79.205 162.48
+rect metal1 77.945 171.615 78.175 172.615
+via 78.06 172.615
+via 80.005 162.48
+via 82.295 162.48
+rect metal1 81.035 171.615 81.265 172.615
+via 81.15 172.615
+via 83.095 162.48
+via 85.385 162.48
+rect metal1 84.125 171.615 84.355 172.615
+via 84.24 172.615
+via 86.185 162.48
+via 88.475 162.48
+rect metal1 87.215 171.615 87.445 172.615
+via 87.33 172.615
+via 89.275 162.48
+via 91.565 162.48
+rect metal1 90.305 171.615 90.535 172.615
+via 90.42 172.615
+via 92.365 162.48
+via 94.655 162.48
+rect metal1 93.395 171.615 93.625 172.615
+via 93.51 172.615
+via 95.455 162.48
+via 97.745 162.48
+rect metal1 96.485 171.615 96.715 172.615
+via 96.6 172.615
+via 98.545 162.48
+via 100.835 162.48
+rect metal1 99.575 171.615 99.805 172.615
+via 99.69 172.615
+via 101.635 162.48
+via 103.925 162.48
+rect metal1 102.665 171.615 102.895 172.615
+via 102.78 172.615
+via 104.725 162.48
+via 107.015 162.48
+rect metal1 105.755 171.615 105.985 172.615
+via 105.87 172.615
+via 107.815 162.48
+via 110.105 162.48
+rect metal1 108.845 171.615 109.075 172.615
+via 108.96 172.615
+via 110.905 162.48
+via 113.195 162.48
+rect metal1 111.935 171.615 112.165 172.615
+via 112.05 172.615
+via 113.995 162.48
+via 116.285 162.48
+rect metal1 115.025 171.615 115.255 172.615
+via 115.14 172.615
+via 117.085 162.48
+via 119.375 162.48
+rect metal1 118.115 171.615 118.345 172.615
+via 118.23 172.615
+via 120.175 162.48
+via 122.465 162.48
+rect metal1 121.205 171.615 121.435 172.615
+via 121.32 172.615
+via 123.265 162.48
+via 125.555 162.48
+rect metal1 124.295 171.615 124.525 172.615
+via 124.41 172.615
+via 126.355 162.48
+via 128.645 162.48
+rect metal1 127.385 171.615 127.615 172.615
+via 127.5 172.615
+rect metal2 4.44 162.33 128.805 162.63
+rect metal2 4.44 172.465 127.66 172.765
+rect metal2 4.44 161.07 129.13 161.37
 
 # trunks
-rect metal1 0.44 137.675 0.76 151.74
-via 0.6 137.835
-via 0.6 151.58
-rect metal1 1.24 138.475 1.56 150.94
-via 1.4 138.635
-via 1.4 150.78
-rect metal1 2.04 12.24 2.36 53.775
+rect metal1 0.44 144.565 0.76 160.03
+via 0.6 144.725
+via 0.6 159.87
+rect metal1 1.24 145.365 1.56 159.23
+via 1.4 145.525
+via 1.4 159.07
+rect metal1 2.04 12.24 2.36 55.945
 via 2.2 12.4
 via 2.2 22.54
 via 2.2 38.02
-via 2.2 53.615
-rect metal1 2.84 69.85 3.16 114.505
-via 3 70.01
-via 3 99.805
-via 3 114.345
-rect metal1 3.64 84.875 3.96 88.605
-via 3.8 85.035
-via 3.8 88.445
-rect metal1 4.44 35 4.76 163.085
+via 2.2 55.785
+rect metal1 2.84 74.19 3.16 118.595
+via 3 74.35
+via 3 103.895
+via 3 118.435
+rect metal1 3.64 87.085 3.96 90.815
+via 3.8 87.245
+via 3.8 90.655
+rect metal1 4.44 35 4.76 172.775
 via 4.6 36.42
-via 4.6 49.405
+via 4.6 51.575
 via 4.6 35.16
-via 4.6 52.815
-via 4.6 65.8
-via 4.6 51.555
-via 4.6 69.21
-via 4.6 84.235
-via 4.6 67.95
-via 4.6 89.245
-via 4.6 116.955
-via 4.6 125.69
-via 4.6 115.695
-via 4.6 128.3
-via 4.6 137.035
-via 4.6 127.04
-via 4.6 141.245
-via 4.6 149.98
-via 4.6 139.985
-via 4.6 154.19
-via 4.6 162.925
-via 4.6 152.93
-rect metal1 5.24 0.84 5.56 113.705
+via 4.6 54.985
+via 4.6 70.14
+via 4.6 53.725
+via 4.6 73.55
+via 4.6 86.445
+via 4.6 72.29
+via 4.6 91.455
+via 4.6 121.045
+via 4.6 131.18
+via 4.6 119.785
+via 4.6 133.79
+via 4.6 143.925
+via 4.6 132.53
+via 4.6 148.135
+via 4.6 158.27
+via 4.6 146.875
+via 4.6 162.48
+via 4.6 172.615
+via 4.6 161.22
+rect metal1 5.24 0.84 5.56 117.795
 via 5.4 2.26
 via 5.4 7.39
 via 5.4 1
@@ -1944,50 +2104,50 @@ via 5.4 18.08
 via 5.4 28.68
 via 5.4 33.81
 via 5.4 27.42
-via 5.4 87.645
-via 5.4 99.005
-via 5.4 86.385
-via 5.4 102.415
-via 5.4 113.545
-via 5.4 101.155
-rect metal1 6.04 10.64 6.36 143.805
+via 5.4 89.855
+via 5.4 103.095
+via 5.4 88.595
+via 5.4 106.505
+via 5.4 117.635
+via 5.4 105.245
+rect metal1 6.04 10.64 6.36 150.695
 via 6.2 10.8
 via 6.2 15.93
 via 6.2 20.94
 via 6.2 26.07
-via 6.2 129.9
-via 6.2 143.645
-rect metal1 6.84 11.44 7.16 143.005
+via 6.2 135.39
+via 6.2 150.535
+rect metal1 6.84 11.44 7.16 149.895
 via 7 11.6
 via 7 16.73
 via 7 20.14
 via 7 25.27
-via 7 130.7
-via 7 142.845
-rect metal1 7.64 13.04 7.96 66.76
+via 7 136.19
+via 7 149.735
+rect metal1 7.64 13.04 7.96 71.1
 via 7.8 13.2
 via 7.8 21.74
 via 7.8 37.22
-via 7.8 50.205
-via 7.8 54.415
-via 7.8 66.6
-rect metal1 8.44 70.65 8.76 142.205
-via 8.6 70.81
-via 8.6 129.1
-via 8.6 142.045
-rect metal1 9.24 71.45 9.56 144.605
-via 9.4 71.61
-via 9.4 131.5
-via 9.4 144.445
+via 7.8 52.375
+via 7.8 56.585
+via 7.8 70.94
+rect metal1 8.44 74.99 8.76 149.095
+via 8.6 75.15
+via 8.6 134.59
+via 8.6 148.935
+rect metal1 9.24 75.79 9.56 151.495
+via 9.4 75.95
+via 9.4 136.99
+via 9.4 151.335
 
 # ports
-port_label inp 1 0.5 144.61 0.7 144.81
-port_label inn 2 1.3 144.605 1.5 144.805
-port_label out 3 2.1 32.91 2.3 33.11
-port_label ib1 4 2.9 92.08 3.1 92.28
-port_label ib2 5 3.7 86.64 3.9 86.84
-port_label vdd 6 4.5 98.94 4.7 99.14
-port_label vss 7 5.3 57.17 5.5 57.37
+port_label inp 1 0.5 152.2 0.7 152.4
+port_label inn 2 1.3 152.2 1.5 152.4
+port_label out 3 2.1 33.99 2.3 34.19
+port_label ib1 4 2.9 96.29 3.1 96.49
+port_label ib2 5 3.7 88.85 3.9 89.05
+port_label vdd 6 4.5 103.79 4.7 103.99
+port_label vss 7 5.3 59.22 5.5 59.42
 
 gds write ulgm_ota.gds
 quit -noprompt

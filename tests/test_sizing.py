@@ -8,7 +8,7 @@ from ensweak import EnsweakError, sizing, spec, topology
 
 DESIGN = ROOT / "design" / "ulgm_ota.toml"
 # slope factors of the pair and the division, from their gm/ID plateaus at tt, 27 C (28.3 /V at W 7.56,
-# L 2 um, VDS 0.5 V, VSB 0.2 V, and 27.1 /V at W 4, L 8 um, VDS 0.3 V)
+# L 2 um, VDS 0.5 V, VSB 0.2 V, and 27.1 /V at W 4, L 8 um, VDS 0.3 V), as in the hand calculation in runs/
 N_PAIR = 1.37
 N_DIVISION = 1.43
 UT = sizing.thermal_voltage(27)
@@ -44,11 +44,10 @@ def test_gm_current_and_sigma_against_the_hand_calculation(cell, committed):
 
     # fitted A_VT of runs/ mismatch fit report, mV um
     narrow_gm = node / k / (N_DIVISION * UT)
-    divider = narrow_gm * (k - 1) / k / gm
     terms = [sigma_vt("pair", 8, 9.961) / (1 - c)] * 2
     terms += [sigma_vt("pair", cell["devices"]["mr1"][1], 9.961) * c / (1 - c)] * 2
-    terms += [sigma_vt("division", 1, 3.967) * divider] * 2
-    terms += [sigma_vt("division", cell["devices"]["mwa"][1], 3.967) * divider] * 2
+    terms += [sigma_vt("division", 1, 3.967) * narrow_gm / gm] * 2
+    terms += [sigma_vt("division", cell["devices"]["mwa"][1], 3.967) * narrow_gm / gm] * 2
     terms += [sigma_vt("conversion", 1, 5.503) * narrow_gm / gm] * 2
     sigma = math.sqrt(sum(term ** 2 for term in terms))
 
@@ -117,3 +116,34 @@ def test_a_garbled_design_file_fails_with_one_line(cell, tmp_path):
     path.write_text(DESIGN.read_text().replace("[groups.tail]", "[groups.tails]"))
     with pytest.raises(EnsweakError, match=r"garbled sizing"):
         sizing.read(cell, path)
+
+
+@pytest.mark.parametrize("share, refused", [(0.0101, True), (0.0099, False)])
+def test_an_off_device_just_over_one_percent_is_refused(share, refused, cell, lut_folder, monkeypatch):
+    design = sizing.read(cell, DESIGN)
+    off = dict(cell, off={"mc": "mt2"})
+    tables = sizing.Tables(lut_folder)
+    point = ("ff", 85, 1.4)
+    reference = sizing.evaluate(off, design, tables, *point)["currents"]["mt2"]
+    monkeypatch.setattr(sizing, "leakage", lambda *arguments: share * reference)
+    least, _ = sizing.margins(off, design, tables, spec.load()[spec.CELL], {}, [point])
+    assert least["leakage"][1].startswith(f"mc at ff, 85 C, 1.4 V: {100 * share:.2f} % of mt2")
+    if refused:
+        with pytest.raises(EnsweakError, match=r"leakage at VGS = 0 of a device meant to be off fails by 1.0%"):
+            sizing.verdict("ulgm_ota", {"leakage": least["leakage"]})
+    else:
+        sizing.verdict("ulgm_ota", {"leakage": least["leakage"]})
+
+
+def test_bias_devices_are_not_judged_by_leakage(cell, lut_folder):
+    design = sizing.read(cell, DESIGN)
+    design.groups["tail"].flavour = "pfet_01v8_lvt"
+    least, _ = sizing.margins(cell, design, sizing.Tables(lut_folder), spec.load()[spec.CELL], {}, [("ff", 85, 1.4)])
+    assert "leakage" not in least
+
+
+def test_leakage_is_the_current_at_zero_gate_voltage(cell, lut_folder):
+    design = sizing.read(cell, DESIGN)
+    point = sizing.Point(cell, design, sizing.Tables(lut_folder), "fs", 85, 1.0)
+    assert sizing.leakage(point, "mt1", 0.4, 0.0) == pytest.approx(point.current("mt1", 0.0, 0.4, 0.0))
+    assert sizing.leakage(point, "mt1", 0.4, 0.0) < point.current("mt1", 0.3, 0.4, 0.0)

@@ -2,9 +2,9 @@
 
 An lvt pfet input pair (inp, inn) and a replica pair at 1/8 of its current,
 with its inputs crossed, feed the nodes na and nb, so the replica cancels a
-fraction c = 1/8 of the signal current. Each node is loaded by an nfet diode,
-and a narrow nfet carries 1/K of the node current on (K = 7). An hvt pfet
-mirror turns the two narrow currents into one output current, so
+fraction c = 1/8 of the signal current. Each node is loaded by a wide nfet
+diode, and a narrow nfet of 1/K of its width (K = 6) mirrors its current. An
+hvt pfet mirror turns the two narrow currents into one output current, so
 Gm = gm(input device) (1 - c) / K.
 
 The tail and the ib1 reference device share a gate line, which is the ib2
@@ -19,7 +19,7 @@ PORTS = ["inp", "inn", "out", "ib1", "ib2", "vdd", "vss"]
 
 # drive: "follower" (gate line on ib2) or "diode" (reference device diode-connected on ib1, ib2 unused)
 # replica: replica units per 8 pair units, so c = replica / 8
-# wide: wide diode units per narrow unit, so K = wide + 1
+# wide: wide diode units per narrow unit, which is K
 # tail, division, conversion: one flavour for the group, or "any" of those listed below
 OPTIONS = {"drive": "follower", "replica": 1, "wide": 6, "tail": "any", "division": "any", "conversion": "any"}
 
@@ -35,9 +35,11 @@ def define(options):
     # the sizer picks flavour, L and current density of each group from these, starting from
     # the sizes of the feasibility study (flavour, L in um, A per square)
     groups = {
-        "pair": {"flavours": ["pfet_01v8_lvt"], "lengths": [0.5, 1.0, 2.0, 4.0],
+        "pair": {"flavours": ["pfet_01v8_lvt"], "lengths": [0.5, 1.0, 2.0],
                  "start": ("pfet_01v8_lvt", 1.0, 0.01e-9)},
-        "tail": {"flavours": ["pfet_01v8_hvt", "pfet_01v8_lvt", "pfet_01v8"], "lengths": [1.0, 2.0, 4.0],
+        # the tail's gates load the follower's gate line, so L stops at 2 um to keep its capacitance and
+        # the compensation capacitor small
+        "tail": {"flavours": ["pfet_01v8_hvt", "pfet_01v8_lvt", "pfet_01v8"], "lengths": [1.0, 2.0],
                  "start": ("pfet_01v8_hvt", 2.0, 0.025e-9)},
         "division": {"flavours": ["nfet_01v8", "nfet_01v8_lvt"], "lengths": [8.0, 16.0],
                      "start": ("nfet_01v8", 16.0, 0.36e-9)},
@@ -81,8 +83,8 @@ def define(options):
         groups["follower"] = {"flavours": ["nfet_01v8_lvt"], "lengths": [2.0],
                               "start": ("nfet_01v8_lvt", 2.0, 0.31e-9)}
         devices["mf"] = ("follower", 1, "vdd", "ib1", "ib2", "vss", "follower")
-        # the gate line carries some 2,000 um2 of tail gates, so without a capacitor on ib1 the loop rings
-        # for milliseconds; 12 units of 10/10 um give 6.5 pF or more (5.4 fF/um2 at 0.45 V, sf, -20 C)
+        # the gate line carries some 1,600 um2 of tail gates, so without a capacitor on ib1 the loop
+        # overshoots a step by some 80 %; 12 units of 10/10 um give 6.5 pF or more (5.4 fF/um2 at 0.45 V)
         groups["compensation"] = {"flavours": ["nfet_01v8_lvt"], "lengths": [10.0], "fixed": (10.0, 12)}
         devices["mc"] = ("compensation", 1, "vss", "ib1", "vss", "vss", "capacitor")
         arrays.insert(3, {"name": "follower", "devices": ["mf"], "rows": 1, "dummy": "vss"})
@@ -90,17 +92,43 @@ def define(options):
         bias["ib2"] = "sink"
     else:
         bias["ib2"] = "open"
+    c, k = replica / 8, wide
+
+    def shares(tail):
+        node = tail / 2 * (1 + c)
+        current = {"pair": tail / 16, "tail": tail / 8, "division": node / wide, "conversion": node / wide}
+        if drive == "follower":
+            current["follower"] = tail
+        return current
+
+    def transconductance(gm):
+        return (gm["mp1"] - gm["mr1"]) / 2 * (gm["mna"] / gm["mwa"] + gm["mnb"] / gm["mwb"] * gm["mco"] / gm["mcd"])
+
+    def gains(gm, total):
+        """Gain from each signal-path device's threshold to the input."""
+        return {"mp1": gm["mp1"] / (gm["mp1"] - gm["mr1"]), "mp2": gm["mp2"] / (gm["mp2"] - gm["mr2"]),
+                "mr1": gm["mr1"] / (gm["mp1"] - gm["mr1"]), "mr2": gm["mr2"] / (gm["mp2"] - gm["mr2"]),
+                "mna": gm["mna"] / total, "mwa": gm["mna"] / total, "mnb": gm["mnb"] / total,
+                "mwb": gm["mnb"] / total, "mcd": gm["mcd"] / total, "mco": gm["mco"] / total}
+
     return {
         "groups": groups,
         "devices": devices,
         "arrays": arrays,
         "bias": bias,
-        # ib2 sinks the follower's current, as much as ib1
-        "currents": lambda tail: {"ib1": tail * 8 / 8, "ib2": tail if drive == "follower" else 0.0},
+        # ib1 is the tail current, and ib2 sinks as much through the follower
+        "currents": lambda tail: {"ib1": tail, "ib2": tail if drive == "follower" else 0.0},
+        "shares": shares,
+        "mirrors": {"mb1": ("ib1", ["mt1", "mt2"])},
+        "transconductance": transconductance,
+        # current into the output node at Vid = 0
+        "output": lambda current: current["mco"] - current["mna"],
+        "gains": gains,
         "held": {"inp": 0.5, "inn": 0.5, "out": 0.5},
-        "off": [],
-        "c": replica / 8,
-        "k": wide + 1,
+        # devices meant to be off, each with the device whose current its leakage must not disturb
+        "off": {},
+        "c": c,
+        "k": k,
         "solve": lambda point: solve(point, drive),
     }
 
@@ -108,7 +136,7 @@ def define(options):
 def solve(point, drive):
     """Node voltages and branch currents at Vid = 0 with inp, inn and out at VDD/2."""
     vdd = point.vdd
-    ib1, ib2 = point.bias["ib1"], point.bias["ib2"]
+    ib1, ib2 = point.bias["ib1"], point.bias.get("ib2", 0.0)
     v = {"vdd": vdd, "vss": 0.0, "inp": vdd / 2, "inn": vdd / 2, "out": vdd / 2,
          "ib1": vdd / 2, "ib2": vdd / 2, "s1": vdd - 0.1, "s2": vdd - 0.1, "na": 0.3, "nb": 0.3, "nx": vdd / 2}
     current = {"mb1": ib1}
@@ -127,10 +155,8 @@ def solve(point, drive):
             half = current[tail] / 2
             current[pair[0]] = current[pair[1]] = half
             v[side] = vdd / 2 + point.vgs(pair[0], half, v[side] - v["na"], vdd - v[side])
-        node = current["mp1"] + current["mr1"]
         for diode, narrow, net, drain in (("mwa", "mna", "na", "out"), ("mwb", "mnb", "nb", "nx")):
-            share = point.current(narrow, v[net], v[drain], 0.0)
-            current[diode] = max(node - share, node * 1e-3)
+            current[diode] = current["mp1"] + current["mr1"]
             v[net] = point.vgs(diode, current[diode], v[net], 0.0)
             current[narrow] = point.current(narrow, v[net], v[drain], 0.0)
         current["mcd"] = current["mnb"]
