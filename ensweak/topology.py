@@ -2,6 +2,7 @@ import importlib.util
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from types import SimpleNamespace
 
 from . import EnsweakError, pdk
 
@@ -98,11 +99,7 @@ def load(name, directory=TOPOLOGY_DIR, design=None):
         raise EnsweakError(f"{path}: garbled sizing ({type(error).__name__}: {error})") from None
     defined = cell(loaded, options)
 
-    class Sized:
-        pass
-
-    shaped = Sized()
-    shaped.NAME, shaped.KIT, shaped.PORTS = loaded.NAME, loaded.KIT, loaded.PORTS
+    shaped = SimpleNamespace(NAME=loaded.NAME, KIT=loaded.KIT, PORTS=loaded.PORTS)
     try:
         shaped.UNITS = {key: {"device": groups[key]["flavour"], "w": groups[key]["w"], "l": groups[key]["l"]}
                         for key in defined["groups"]}

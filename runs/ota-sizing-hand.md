@@ -1,8 +1,8 @@
 # Hand calculation of the sized OTA
 
 The figures of `design/ulgm_ota.toml` at tt, 27 C and 1.2 V, as written by
-`ensweak size ulgm_ota` on 2026-12-24, against a calculation by hand from the
-same currents and areas. `tests/test_sizing.py` repeats the calculation on
+`ensweak size ulgm_ota` on 2026-12-24, against a closed-form hand calculation
+from the same currents and areas. `tests/test_sizing.py` repeats the calculation on
 every run and holds the sizer within 15 % for Gm and the offset sigma and 5 %
 for the current.
 
