@@ -6,7 +6,7 @@ and lookup tables that it builds with ngspice, and writes a SPICE netlist, a
 Magic Tcl layout script and the benches that sign-off runs. The tool is proved
 on two blocks, the ultra-low-gm OTA ``ulgm_ota`` and the nanoamp bias block
 ``nano_bias`` that feeds it. This release sizes and lays out the OTA. The
-bias block, the predictor and most benches follow, and each open part has a
+bias block and most benches follow, and each open part has a
 ``brief:`` row in ``signoff/pending``.
 
 Commands
@@ -21,6 +21,11 @@ Commands
      - ``design/CELL.toml``, the sizing result, from ``specs/ensweak.toml``,
        the topology and the tables (``make size``); ``--option KEY=VALUE``
        sets an option of the topology
+   * - ``ensweak verify CELL``
+     - the sizing's predicted ID, gm/ID and inner node voltages beside
+       ngspice's operating point of ``cells/CELL.spice`` at every point of the
+       grid; exit 1 when a miss over 10 % has no ``sizing:predict`` row in
+       ``signoff/pending`` or such a row has no miss
    * - ``ensweak design``
      - ``cells/CELL.spice``, ``layout/CELL.tcl``, ``benches/offset.sp`` and
        ``build/layout/CELL.gds`` for every cell, from its sizing result
@@ -302,6 +307,13 @@ where it lies are printed and written to ``design/CELL.toml``, with the bias
 currents, each group's flavour, W, L, scale and density and the predicted Gm,
 current and offset sigma at tt, 27 C, 1.2 V. The whole grid's prediction goes
 to ``build/design/CELL.json``.
+
+``ensweak verify`` runs the same prediction at all 45 points and an operating
+point of the netlist in ngspice with the fixture of the sizing result, and
+sums the units of each device. A predicted ID or gm/ID more than 10 % off
+ngspice's is a miss, written to ``signoff/pending`` as
+``sizing:predict:CELL/DEVICE/QUANTITY/CORNER/TEMP/VDD``. A device on one side
+only fails the run.
 
 The offset sigma is the root sum of squares of the fitted A_VT / sqrt(W L) of
 each signal-path device times its gain to the input: 1 / (1 - c) for the pair,

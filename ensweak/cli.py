@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import EnsweakError, benches, luts, mismatch, netlist, resistors, sizing, topology
+from . import EnsweakError, benches, luts, mismatch, netlist, predict, resistors, sizing, topology
 from .checks import layout as layout_check
 from .layout import run_magic, write_script, write_whole
 
@@ -107,6 +107,37 @@ def command_size(args):
     print(f"ensweak: wrote {path}")
 
 
+def command_verify(args):
+    cell = args.cell
+    design = topology.design_file(cell, Path(args.designs) / f"{cell}.toml" if args.designs else None)
+    netlist_path = _views(args) / "cells" / f"{cell}.spice"
+    results = predict.verify(cell, netlist_path, design, Path(args.build) / "luts", Path(args.build) / "verify",
+                             args.jobs)
+    found = {}
+    for point, predicted, simulated, missed in results:
+        print(f"{cell} at {point[0]}, {point[1]} C, {point[2]} V")
+        print(f"  {'device':8} {'ID predicted':>13} {'simulated':>11} {'gm/ID predicted':>16} {'simulated':>10}")
+        for device, entry in sorted(predicted["devices"].items()):
+            other = simulated["devices"][device]
+            print(f"  {device:8} {entry['id'] * 1e9:10.4f} nA {other['id'] * 1e9:8.4f} nA "
+                  f"{entry['gm_id']:13.2f} /V {other['gm_id']:7.2f} /V")
+        print("  nodes   " + ", ".join(f"{net} {predicted['nodes'][net]:.3f}/{simulated['nodes'][net]:.3f} V"
+                                       for net in sorted(simulated["nodes"])))
+        found.update(missed)
+    listed = predict.pending_keys(cell)
+    for row, error in sorted(found.items()):
+        print(f"ensweak: miss {row} {error:+.1f} %{'' if row in listed else ' (no pending row)'}")
+    unlisted = sorted(set(found) - listed)
+    stale = sorted(listed - set(found))
+    worst = max(((abs(error), error, device, quantity, point) for point, predicted, simulated, _ in results
+                 for (device, quantity), error in predict.errors(predicted, simulated).items()))
+    print(f"ensweak: largest error {worst[1]:+.2f} % ({worst[2]} {worst[3]} at {worst[4][0]}, {worst[4][1]} C, "
+          f"{worst[4][2]} V); {len(found)} misses over {predict.LIMIT_PCT:g} % at {len(results)} points")
+    if unlisted or stale:
+        raise EnsweakError(f"verify: {len(unlisted)} misses without a row in {predict.PENDING} and "
+                           f"{len(stale)} rows without a miss ({(unlisted + stale)[0]})")
+
+
 def command_check_layout(args):
     for cell in args.cells:
         topo = _topology(args, cell)
@@ -148,6 +179,11 @@ def parser():
     sizer.add_argument("--option", action="append", help="topology option as KEY=VALUE")
     sizer.add_argument("--jobs", type=int, help="sizing candidates judged at once (default: one per core)")
     sizer.set_defaults(run=command_size)
+
+    check = sub.add_parser("verify", help="predicted operating point beside ngspice's at every point of the grid")
+    check.add_argument("cell")
+    check.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    check.set_defaults(run=command_verify)
 
     for name, function, about in (("netlist", command_netlist, "write cells/CELL.spice"),
                                   ("layout", command_layout, "write layout/CELL.tcl and build its GDS"),

@@ -396,6 +396,16 @@ def verdict(name, least):
         raise EnsweakError(f"{name}: refused, {CHECKS[check]} fails by {-value:.1%} at {where}")
 
 
+def read_options(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)["options"]
+    except FileNotFoundError:
+        raise EnsweakError(f"{path}: no sizing; run `ensweak size`") from None
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise EnsweakError(f"{path}: garbled sizing ({type(error).__name__}: {error})") from None
+
+
 def read(cell, path):
     """The design of a sizing result, to predict and check it again."""
     try:

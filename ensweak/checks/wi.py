@@ -233,7 +233,7 @@ def header(corner, temperature, vdd):
     return [*pdk.models(corner), f".temp {temperature:g}", f".param vdd={vdd:g}"]
 
 
-def _fixture_lines(cell, fixture, vdd):
+def fixture_lines(cell, fixture, vdd):
     pins = {port.lower(): port for port in cell.ports}
     named = ["vdd", "vss", *fixture.held, *fixture.bias, *fixture.open]
     for pin in named:
@@ -273,7 +273,7 @@ def operating_point(cell, header_lines, fixture, vdd, folder):
     """ID, gm, VDS and VSB of every measured transistor, in its own sense, from one op."""
     transistors = measured(cell, fixture)
     lines = [f"* wi operating point of {cell.name}", *header_lines, f".option gmin={GMIN:g}", *cell.lines,
-             *_fixture_lines(cell, fixture, vdd), ".control", "op"]
+             *fixture_lines(cell, fixture, vdd), ".control", "op"]
     for transistor in transistors:
         lines += [f"print {transistor.probe}[{quantity}]" for quantity in ("id", "gm", "vds", "vbs")]
     lines += [".endc", ".end", ""]

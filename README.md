@@ -33,6 +33,7 @@ failed is listed in `signoff/pending`.
 | `ensweak luts` | the device tables (6 devices, 5 corners, 3 temperatures) and the resistor table in `build/luts`, keeping current ones |
 | `ensweak mismatch` | the Pelgrom coefficients of every device in `build/luts/mismatch.json` |
 | `ensweak size CELL` | the sizing result `design/CELL.toml` from `specs/ensweak.toml`, the topology and the tables, or a refusal naming the check, device and point that fail |
+| `ensweak verify CELL` | the predicted operating point beside ngspice's at every point of the grid, held to the `sizing:predict` rows of `signoff/pending` |
 | `ensweak design` | `cells/CELL.spice`, `layout/CELL.tcl`, `benches/offset.sp` and `build/layout/CELL.gds` for every cell |
 | `ensweak layout CELL` | the layout script of one cell and its GDS |
 | `ensweak gds CELL` | the GDS from the committed layout script as it stands |
