@@ -13,6 +13,8 @@ reference device carries exactly ib1 whatever ib2 is. Both bias pins sink
 current. The pair's wells sit on vdd.
 """
 
+from ensweak import EnsweakError
+
 NAME = "ulgm_ota"
 KIT = "sky130"
 PORTS = ["inp", "inn", "out", "ib1", "ib2", "vdd", "vss"]
@@ -140,8 +142,8 @@ def solve(point, drive):
     v = {"vdd": vdd, "vss": 0.0, "inp": vdd / 2, "inn": vdd / 2, "out": vdd / 2,
          "ib1": vdd / 2, "ib2": vdd / 2, "s1": vdd - 0.1, "s2": vdd - 0.1, "na": 0.3, "nb": 0.3, "nx": vdd / 2}
     current = {"mb1": ib1}
-    line = "ib2" if drive == "follower" else "ib1"
     for _ in range(40):
+        before = dict(v)
         vsg = point.vgs("mb1", ib1, vdd - v["ib1"], 0.0)
         if drive == "follower":
             v["ib2"] = vdd - vsg
@@ -163,5 +165,8 @@ def solve(point, drive):
         vsg_conversion = point.vgs("mcd", current["mcd"], vdd - v["nx"], 0.0)
         v["nx"] = vdd - vsg_conversion
         current["mco"] = point.current("mco", vsg_conversion, vdd / 2, 0.0)
-    assert line in v
+    moved = max(abs(v[net] - before[net]) for net in v)
+    if moved > 1e-4:
+        raise EnsweakError(f"ulgm_ota: no operating point at {point.corner}, {point.temperature} C, {point.vdd} V "
+                           f"(a node still moves {moved * 1e3:.2f} mV after 40 steps)")
     return v, current
