@@ -119,8 +119,9 @@ units, and a via drops each onto its stripe, so a unit of width W has room for
 Each gate reaches its track above the row by a metal1 strap. A tap strip is a
 substrate or well tap with local interconnect, metal1 and metal2 along the
 whole row, tied to the row's bulk net. A pfet row sits in an n-well on that
-net, and rows of one array on the same net share one well. The input pair's
-well is its source node ``s1`` and the replica's is ``s2``.
+net, and rows of one array on the same net share one well. The wells of the
+input pair and the replica are on ``vdd``, which adds body effect where it
+helps, at the hot corners where ``s1`` is low.
 
 A metal1 trunk for every port and every net on more than one track runs up the
 left side of the cell, and each track of that net runs to it. Every port is
