@@ -396,21 +396,27 @@ def verdict(name, least):
         raise EnsweakError(f"{name}: refused, {CHECKS[check]} fails by {-value:.1%} at {where}")
 
 
-def read_options(path):
+def _sizing_file(path):
     try:
         with open(path, "rb") as stream:
-            return tomllib.load(stream)["options"]
+            return tomllib.load(stream)
     except FileNotFoundError:
         raise EnsweakError(f"{path}: no sizing; run `ensweak size`") from None
-    except (tomllib.TOMLDecodeError, KeyError) as error:
-        raise EnsweakError(f"{path}: garbled sizing ({type(error).__name__}: {error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise EnsweakError(f"{path}: garbled sizing (TOMLDecodeError: {error})") from None
+
+
+def read_options(path):
+    sized = _sizing_file(path)
+    if not isinstance(sized.get("options"), dict):
+        raise EnsweakError(f"{path}: garbled sizing (no [options])")
+    return sized["options"]
 
 
 def read(cell, path):
     """The design of a sizing result, to predict and check it again."""
+    sized = _sizing_file(path)
     try:
-        with open(path, "rb") as stream:
-            sized = tomllib.load(stream)
         groups = {name: Group(entry["flavour"], float(entry["l"]), float(entry["density"]), float(entry["w"]),
                               int(entry["scale"]), float(entry["density"]))
                   for name, entry in sized["groups"].items()}
@@ -418,11 +424,10 @@ def read(cell, path):
         if set(groups) != set(cell["groups"]):
             raise ValueError(f"groups {', '.join(sorted(groups))} do not match the topology's")
         tail = float(sized["predicted"]["tail"])
-    except FileNotFoundError:
-        raise EnsweakError(f"{path}: no sizing; run `ensweak size`") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        options = dict(sized["options"])
+    except (KeyError, TypeError, ValueError) as error:
         raise EnsweakError(f"{path}: garbled sizing ({type(error).__name__}: {error})") from None
-    return Design(dict(sized["options"]), groups, tail, bias)
+    return Design(options, groups, tail, bias)
 
 
 def write(name, cell, design, least, summary, out=DESIGN_DIR):
