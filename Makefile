@@ -2,7 +2,7 @@ PYTHON ?= python3
 ENSWEAK = $(PYTHON) -m ensweak
 CELLS = ulgm_ota
 
-.PHONY: all install luts mismatch size design gds views test pytest signoff clean
+.PHONY: all install luts mismatch size design gds views test pytest signoff offset-sigma mc clean
 
 all: install luts mismatch size design
 
@@ -33,13 +33,24 @@ views: luts mismatch
 	$(ENSWEAK) --views build/views --designs build/views/design size ulgm_ota
 	$(ENSWEAK) --views build/views --designs build/views/design design --no-magic
 
-test: luts mismatch views gds pytest signoff
+test: luts mismatch views gds pytest signoff offset-sigma
 
 pytest:
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run signoff/ensweak.toml
+
+# the 40-sample offset sigma of the sign-off run beside the predicted one
+offset-sigma:
+	$(PYTHON) -m ensweak.mcreport ci
+
+# 500 mismatch samples of the offset at tt, 27 C, 1.2 V and their report in runs/; signoff sim exits 1
+# while the copy rows of the mc bench wait for the bias block, and the report refuses a run that is
+# short of samples
+mc:
+	-OMP_NUM_THREADS=1 signoff sim signoff/ensweak.toml mc --samples 500 --corner tt --at vdd=1.2 --at temp=27
+	$(PYTHON) -m ensweak.mcreport report
 
 clean:
 	rm -rf build

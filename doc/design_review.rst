@@ -202,7 +202,7 @@ Second round of the plan review
 -------------------------------
 
 These findings of the plan's second review round concern the OTA and the
-sizing tool, which are built now. N3 to N5, H1 and H3 concern benches, faults
+sizing tool, which are built now. N3 to N5 and H3 concern benches, faults
 and the bias block that are not built yet, and their parts have ``brief:``
 rows.
 
@@ -235,6 +235,19 @@ rows.
        mirror, and it chooses pfet_01v8_hvt for both.
      - The OTA design study in ``runs/`` (arrangement E, lvt tail and
        conversion, is refused by the sizer); the wi bench in sign-off.
+   * - H1
+     - The first cut's offset sigma is 3.00 mV over 200 samples, at the
+       3 mV limit, so a 40-sample estimate fails at random about half the
+       time.
+     - row offset_sigma fails at random
+     - The spec file's design target is 80 % of the limit (2.4 mV), and the
+       sizer predicts 1.21 mV at tt, 27 C, 1.2 V.
+     - ``make mc`` (report OTA input offset over mismatch samples in
+       ``runs/``): 500 samples on the extracted OTA give 1.227 mV (95 %
+       interval 1.155 to 1.308 mV) against the predicted 1.213 mV. The mc
+       bench in sign-off reads 1.08 mV at -20 C and 1.00 mV at 85 C over 40
+       samples, and ``tests/test_mcreport.py`` fails when the report was made
+       for other sizes.
    * - H2
      - At fs, 85 C the first cut's output current is zero only near
        Vid = -140 mV.
@@ -251,6 +264,44 @@ rows.
        any point.
      - The wi bench (row weak_inversion) on the extracted OTA at every
        corner, at -20 and 85 C and at 1.0 and 1.4 V.
+
+Findings of the extracted OTA
+-----------------------------
+
+These cases came up when the sized OTA was characterised in sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - At 85 C the drain diffusions on ``nx`` leak 0.12 nA into it, a
+       quarter of the conversion mirror's 0.46 nA, and those on ``ib1`` 2.5 %
+       of the reference device's current. The predictor, which left them out,
+       read the conversion mirror 34.5 % high on the extracted OTA at sf,
+       85 C, 1.0 V, while the schematic without diffusions agreed.
+     - breaks the prediction row
+     - The netlist carries each unit's diffusion as the generator draws it,
+       a drain junction table holds the reverse current per unit, and the
+       topology's equations count it on every node. The leakage of ``mcd``
+       and ``mco`` is alike, so it cancels at the output.
+     - The predict bench in sign-off; ``tests/test_predict_bench.py``
+       compares the extracted operating point with the schematic's at sf,
+       85 C, 1.0 V within 1 %.
+   * - X2
+     - The narrow division devices carry 75 % of the input-referred noise
+       power at 10 Hz, which reaches the input multiplied by K, and the
+       input pair only 5 %. The noise reads 2.80 to 3.62 uV/rtHz over the
+       corners against the 3 uV/rtHz goal.
+     - misses the stretch row noise_10hz
+     - None yet; the row stays listed (``brief:noise:ulgm_ota``).
+     - ``tests/test_noise.py``: ngspice's breakdown by device, and a hand
+       estimate from the tables' noise within 0.8 to 1.25 of ngspice.
 
 Findings of the tables
 ----------------------

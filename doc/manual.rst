@@ -27,8 +27,10 @@ Commands
        grid; exit 1 when a miss over 10 % has no ``sizing:predict`` row in
        ``signoff/pending`` or such a row has no miss
    * - ``ensweak design``
-     - ``cells/CELL.spice``, ``layout/CELL.tcl``, ``benches/offset.sp`` and
-       ``build/layout/CELL.gds`` for every cell, from its sizing result
+     - ``cells/CELL.spice``, ``layout/CELL.tcl``, the bench decks
+       ``benches/offset.sp``, ``mc.sp``, ``ac.sp``, ``noise.sp`` and
+       ``linrange.sp`` and ``build/layout/CELL.gds`` for every cell, from its
+       sizing result
    * - ``ensweak netlist CELL``
      - ``cells/CELL.spice``
    * - ``ensweak layout CELL``
@@ -38,10 +40,20 @@ Commands
    * - ``ensweak check-layout CELL``
      - the GDS held to the array plan, exit 1 on a missing unit or dummy
    * - ``ensweak luts``
-     - the device and resistor tables in ``build/luts`` (``make luts``)
+     - the device, resistor and drain junction tables in ``build/luts``
+       (``make luts``)
    * - ``ensweak mismatch``
      - the Pelgrom coefficients in ``build/luts/mismatch.json`` (``make
        mismatch``)
+   * - ``make mc``
+     - 500 mismatch samples of the mc bench on the extracted OTA at tt, 27 C
+       and 1.2 V through ``signoff sim``, and ``runs/ota-offset-mc.md`` from
+       them (``python3 -m ensweak.mcreport report``), which holds the sizes it
+       was made for
+   * - ``python3 -m ensweak.mcreport ci``
+     - the 40-sample offset sigma of the last sign-off run at each point of
+       the offset_sigma row, with its 95 % interval and the predicted sigma
+       (the last step of ``make test``)
 
 ``make`` installs the package and runs ``luts``, ``mismatch``, ``size`` and
 ``design``. ``--views DIR`` writes ``cells/``, ``layout/`` and ``benches/``
@@ -97,7 +109,10 @@ Netlists
 Every unit of the layout plan is one instance in the netlist, dummies
 included, so a device of eight units is eight lines. A dummy ties its drain,
 gate, source and bulk to the array's dummy net, which LVS drops as a shorted
-device. No instance carries ``m=``.
+device. No instance carries ``m=``. Each instance carries the drain and source
+diffusion that the kit's generator draws for one unit, 0.29 um beyond the gate
+(``ad`` = ``as`` = 0.29 W, ``pd`` = ``ps`` = 2 (W + 0.29)), which is exactly
+what the extraction reports, so the schematic leaks as the layout does.
 
 Layout
 ------
@@ -205,6 +220,15 @@ and temperature. ngspice drops the temperature coefficients of
 does not move with temperature although its card gives about -2.47e-3 per K.
 It is therefore not used where temperature matters.
 
+The drain junction table ``build/luts/junctions.json`` holds the reverse
+current of one unit's drain diffusion, drawn as above, for every device at
+W = 4 and 16 um, every corner and temperature and reverse bias from 0 to
+1.4 V in steps of 0.1 V, read as ``ibd`` with the transistor off and
+``gmin = 1e-15`` (ngspice's default of 1e-12 S across each junction would
+read as 1 pA/V). Area and perimeter both grow linearly with W, so the two
+widths give any other. At 85 C a 13.98 um hvt pfet unit leaks 4.3 pA at
+0.6 V, against 9 fA at 27 C.
+
 Mismatch coefficients
 ---------------------
 
@@ -311,7 +335,10 @@ to ``build/design/CELL.json``.
 
 ``ensweak verify`` runs the same prediction at all 45 points and an operating
 point of the netlist in ngspice with the fixture of the sizing result, and
-sums the units of each device. A predicted ID or gm/ID more than 10 % off
+sums the units of each device. The prediction counts the reverse current of
+every drain and source diffusion on a node (table above), because at 85 C the
+diffusions on ``nx`` carry a quarter of the conversion mirror's current and
+those on ``ib1`` 2.5 % of the reference device's. A predicted ID or gm/ID more than 10 % off
 ngspice's is a miss, written to ``signoff/pending`` as
 ``sizing:predict:CELL/DEVICE/QUANTITY/CORNER/TEMP/VDD``. A device on one side
 only fails the run.
@@ -389,10 +416,113 @@ current sources at the currents of the sizing result.
        gmin = 1e-15, printed as ``gmid_ratio_min`` with the device that sets it.
        A device whose drain and source share a net (a dummy or a capacitor)
        carries no channel current and is left out, as is one under 10 fA
+   * - ``predict``
+     - ``python3 -m ensweak.checks.predict ulgm_ota`` on sign-off's netlist:
+       the sizing's predicted ID and gm/ID of every device against ngspice's
+       operating point, the extracted units matched to the schematic's devices
+       by type, gate, bulk and the unordered drain and source nets and summed,
+       printed as ``err_max_pct`` with the device, quantity and point; the
+       table of every figure is left in the run folder as ``predict.txt``. A
+       unit that matches no device, or a device without units, fails
    * - ``offset``
      - ``benches/offset.sp``: the Vid at which the output current crosses zero
-       on a sweep from -0.2 to 0.2 V in 2 mV steps, with the inputs about
-       VDD/2 and the output held at VDD/2, printed as ``vos_mv``
+       with the inputs about VDD/2 and the output held at VDD/2, printed as
+       ``vos_mv``. A sweep from -0.2 to 0.2 V in 20 mV steps finds the
+       crossing and a second one in 0.5 mV steps within 4 mV of it places it
+   * - ``mc``
+     - ``benches/mc.sp``: the offset of one mismatch sample, found as above
+       (row offset_sigma); the copy errors of the bias block come with it
+   * - ``ac``
+     - ``benches/ac.sp``: Gm as the AC current into the output source with
+       Vid driven, and the output admittance with the output source driven,
+       with the 32 pF integrating capacitor of a 50 Hz gm-C stage at 10 nA/V
+       on the output. That capacitor and the next stage's gate carry no DC
+       current, so the loaded DC gain is Gm over the output conductance,
+       read at 1 mHz and printed as ``gain_db``, with ``gm_f3db_hz``, the
+       frequency where Gm has fallen by 3 dB
+   * - ``noise``
+     - ``benches/noise.sp``: ``.noise`` of the output current, read through a
+       1 Ohm CCVS in series with the output source, referred to Vid and
+       printed at 10 Hz as ``vn_10hz_uv`` in uV/rtHz. The bias sources are
+       noiseless
+   * - ``linrange``
+     - ``benches/linrange.sp`` writes the output current over Vid from -0.1 to
+       0.1 V in 2 mV steps, and ``python3 -m ensweak.checks.linrange`` finds
+       the offset, the slope there by central differences, and the first
+       point on either side where the slope leaves 10 % of it, each edge
+       placed by linear interpolation; printed as ``vin_mvpp``. An edge
+       beyond the sweep, no crossing or several crossings fail
+
+Under sign-off's HSPICE compatibility mode (``ngbehavior=hsa``) ngspice
+falls back to gmin stepping at every point of a DC sweep of the OTA, some
+0.13 s a point, while without it each point starts from the last one. The
+sweeps are therefore short: the offset takes 38 points and the linear range
+101.
+
+OTA datasheet
+-------------
+
+The figures are from the sign-off run of 2026-12-24 (10:10 UTC) on the
+extracted OTA, with ``ib1`` and ``ib2`` fed by ideal sinks at the currents of
+the sizing result. Rows that need the bias block are not measured yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - Status
+   * - weak_inversion
+     - 0.916 min
+     - 0.9388 to 0.9685
+     - sf, -20 C, 1.4 V
+     - met
+   * - prediction
+     - 10 % max
+     - 0.072 to 0.525 %
+     - sf, 85 C, 1.4 V
+     - met
+   * - offset_sigma (40 samples)
+     - 3 mV max
+     - 1.08 mV at -20 C, 1.00 mV at 85 C
+     - tt, -20 C
+     - met
+   * - offset_systematic (project row)
+     - +/-3 mV
+     - -1.53 to +1.91 mV
+     - sf, -20 C, 1.0 V
+     - met
+   * - dc_gain (stretch)
+     - 40 dB min
+     - 43.5 to 44.8 dB
+     - sf, -20 C, 1.0 V
+     - met
+   * - noise_10hz (stretch)
+     - 3 uV/rtHz max
+     - 2.80 to 3.62 uV/rtHz
+     - sf, 85 C
+     - missed at 10 of 15 points
+   * - linear_range (stretch)
+     - 100 mVpp min
+     - 41.0 to 55.7 mVpp
+     - ff, -20 C
+     - missed
+   * - ota_area (stretch)
+     - 10,000 um2 max
+     - 39,229 um2
+     -
+     - missed
+
+The predicted offset sigma at tt and 1.2 V is 1.234 mV at -20 C and 1.174 mV
+at 85 C, inside the 95 % intervals of the 40-sample figures (0.885 to
+1.387 mV and 0.821 to 1.286 mV). On 500 samples at tt, 27 C, 1.2 V the
+simulated sigma is 1.227 mV (95 % interval 1.155 to 1.308 mV) against the
+predicted 1.213 mV (report OTA input offset over mismatch samples in
+``runs/``). Gm falls by 3 dB at 476 to 954 Hz over the points of the ac
+bench, and 75 % of the input noise power at 10 Hz at tt, 27 C comes from the
+narrow division devices.
 
 Bias block
 ----------

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import EnsweakError, benches, luts, mismatch, netlist, predict, resistors, sizing, topology
+from . import EnsweakError, benches, junctions, luts, mismatch, netlist, predict, resistors, sizing, topology
 from .checks import layout as layout_check
 from .layout import run_magic, write_script, write_whole
 
@@ -61,9 +61,10 @@ def command_gds(args):
 def write_benches(args, cell):
     topo = _topology(args, cell)
     design = topology.design_file(cell, Path(args.designs) / f"{cell}.toml" if args.designs else None)
-    path = _views(args) / "benches" / "offset.sp"
-    write_whole(path, benches.offset(cell, topo.ports, design, "ensweak design"))
-    print(f"ensweak: wrote {path}")
+    for name, deck in benches.BENCHES.items():
+        path = _views(args) / "benches" / f"{name}.sp"
+        write_whole(path, deck(cell, topo.ports, design, "ensweak design"))
+        print(f"ensweak: wrote {path}")
 
 
 def command_design(args):
@@ -77,6 +78,7 @@ def command_luts(args):
     folder = Path(args.build) / "luts"
     luts.build(args.devices, args.corners, args.temperatures, folder, args.jobs, args.force)
     resistors.build(folder, args.force)
+    junctions.build(folder, args.force)
 
 
 def command_mismatch(args):
@@ -129,10 +131,10 @@ def command_verify(args):
         print(f"ensweak: miss {row} {error:+.1f} %{'' if row in listed else ' (no pending row)'}")
     unlisted = sorted(set(found) - listed)
     stale = sorted(listed - set(found))
-    worst = max(((abs(error), error, device, quantity, point) for point, predicted, simulated, _ in results
-                 for (device, quantity), error in predict.errors(predicted, simulated).items()))
-    print(f"ensweak: largest error {worst[1]:+.2f} % ({worst[2]} {worst[3]} at {worst[4][0]}, {worst[4][1]} C, "
-          f"{worst[4][2]} V); {len(found)} misses over {predict.LIMIT_PCT:g} % at {len(results)} points")
+    error, device, quantity, point = max(((*predict.largest(predict.errors(predicted, simulated)), point)
+                                          for point, predicted, simulated, _ in results), key=lambda item: abs(item[0]))
+    print(f"ensweak: largest error {error:+.2f} % ({device} {quantity} at {point[0]}, {point[1]} C, {point[2]} V); "
+          f"{len(found)} misses over {predict.LIMIT_PCT:g} % at {len(results)} points")
     if unlisted or stale:
         raise EnsweakError(f"verify: {len(unlisted)} misses without a row in {predict.PENDING} and "
                            f"{len(stale)} rows without a miss ({(unlisted + stale)[0]})")

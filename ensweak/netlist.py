@@ -1,4 +1,4 @@
-from . import pdk
+from . import junctions, pdk
 from .layout import plan as plan_module
 
 
@@ -11,8 +11,11 @@ def subcircuit(topo, command):
         unit = topo.units[_unit_of(layout_plan, slot)]
         model = pdk.device(unit.device).model
         nets = " ".join(slot.nets[terminal] for terminal in ("d", "g", "s", "b"))
-        # each unit is its own instance: ngspice can drop m= on a subcircuit
-        lines.append(f"x{slot.instance} {nets} {model} w={unit.w:g} l={unit.l:g} nf=1")
+        area, perimeter = junctions.diffusion(unit.w)
+        # each unit is its own instance, because ngspice can drop m= on a subcircuit, and carries the
+        # diffusion that the generator draws, whose leakage matters at 85 C
+        lines.append(f"x{slot.instance} {nets} {model} w={unit.w:g} l={unit.l:g} nf=1 ad={area:.6g} "
+                     f"as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
     lines += [f".ends {topo.name}", ""]
     return "\n".join(lines)
 

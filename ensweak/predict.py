@@ -19,23 +19,27 @@ def device_of(instance):
 
 
 def simulate(netlist, cell_name, design_path, point, work):
-    """ngspice's ID, gm/ID of every device (its units summed) and the cell's inner node voltages."""
+    """ngspice's ID, gm/ID of every device of the schematic netlist at a point of the grid."""
     corner, temperature, vdd = point
     cell = wi.read_cell(netlist, cell_name)
-    fixture = wi.read_design(design_path)
+    names = {transistor.name: device_of(transistor.name) for transistor in cell.transistors}
+    return operating_point(cell, wi.read_design(design_path), wi.header(corner, temperature, vdd), vdd, names, work)
+
+
+def operating_point(cell, fixture, header_lines, vdd, names, work):
+    """ID, gm/ID of every device (its units summed, each unit named to its device by names) and the inner node voltages."""
     transistors = wi.measured(cell, fixture)
     nets = sorted({net for transistor in transistors for net in transistor.nets} - set(cell.ports))
-    names = [f"{transistor.probe}[{quantity}]" for transistor in transistors for quantity in ("id", "gm")]
-    names += [f"v(xdut.{net})" for net in nets]
-    lines = [f"* operating point of {cell_name} at {corner}, {temperature} C, {vdd} V",
-             *wi.header(corner, temperature, vdd), ".option gmin=1e-15", *cell.lines,
-             *wi.fixture_lines(cell, fixture, vdd), ".control", "op", *[f"print {name}" for name in names],
+    probes = [f"{transistor.probe}[{quantity}]" for transistor in transistors for quantity in ("id", "gm")]
+    probes += [f"v(xdut.{net})" for net in nets]
+    lines = [f"* operating point of {cell.name} at {vdd:g} V", *header_lines, ".option gmin=1e-15", *cell.lines,
+             *wi.fixture_lines(cell, fixture, vdd), ".control", "op", *[f"print {name}" for name in probes],
              ".endc", ".end", ""]
     work = Path(work)
-    found = ngspice.values(ngspice.run("\n".join(lines), work, "op"), names, work / "op.log")
+    found = ngspice.values(ngspice.run("\n".join(lines), work, "op"), probes, work / "op.log")
     devices = {}
     for transistor in transistors:
-        entry = devices.setdefault(device_of(transistor.name), {"id": 0.0, "gm": 0.0})
+        entry = devices.setdefault(names[transistor.name], {"id": 0.0, "gm": 0.0})
         entry["id"] += abs(found[f"{transistor.probe}[id]"])
         entry["gm"] += found[f"{transistor.probe}[gm]"]
     return {"devices": {name: {"id": entry["id"], "gm_id": entry["gm"] / entry["id"]}
@@ -43,11 +47,59 @@ def simulate(netlist, cell_name, design_path, point, work):
             "nodes": {net: found[f"v(xdut.{net})"] for net in nets}}
 
 
+def terminal_key(transistor):
+    """Type, gate, bulk and the unordered drain and source of a transistor, which extraction keeps."""
+    drain, gate, source, bulk = (net.lower() for net in transistor.nets)
+    return transistor.device, gate, frozenset((drain, source)), bulk
+
+
+def match(schematic, extracted):
+    """The schematic device of every extracted transistor that is no dummy, found by its terminal nets and type."""
+    devices = {}
+    for transistor in schematic.transistors:
+        if transistor.dummy:
+            continue
+        key, name = terminal_key(transistor), device_of(transistor.name)
+        if devices.setdefault(key, name) != name:
+            raise EnsweakError(f"predict: {devices[key]} and {name} of {schematic.path} share their terminal nets")
+    names = {}
+    for transistor in extracted.transistors:
+        if transistor.dummy:
+            continue
+        name = devices.get(terminal_key(transistor))
+        if name is None:
+            drain, gate, source, bulk = transistor.nets
+            raise EnsweakError(f"predict: {transistor.name} of {extracted.path} ({transistor.device}, d {drain} "
+                               f"g {gate} s {source} b {bulk}) matches no device of {schematic.path}")
+        names[transistor.name] = name
+    missing = sorted(set(devices.values()) - set(names.values()))
+    if missing:
+        raise EnsweakError(f"predict: device {missing[0]} of {schematic.path} has no unit in {extracted.path}")
+    return names
+
+
+def prediction(cell_name, design_path, folder, point):
+    """The sizing's operating point of every device at a point of the grid."""
+    loaded = topology.module(cell_name)
+    cell = topology.cell(loaded, sizing.read_options(design_path))
+    result = sizing.evaluate(cell, sizing.read(cell, design_path), sizing.Tables(folder), *point)
+    return {"devices": {name: {"id": entry["id"], "gm_id": entry["gm_id"]} for name, entry in result["devices"].items()},
+            "nodes": result["nodes"]}
+
+
 def errors(predicted, simulated):
     """Error in % of every predicted ID and gm/ID against ngspice's, by device and quantity."""
     return {(device, quantity): 100 * (entry[quantity] / simulated["devices"][device][quantity] - 1)
             for device, entry in predicted["devices"].items() if device in simulated["devices"]
             for quantity in QUANTITIES}
+
+
+def largest(found):
+    """The error of greatest size with its device and quantity; of equal sizes, the first in name order."""
+    if not found:
+        raise EnsweakError("predict: no device to compare")
+    (device, quantity), error = max(sorted(found.items()), key=lambda item: abs(item[1]))
+    return error, device, quantity
 
 
 def misses(cell_name, point, predicted, simulated):
@@ -75,12 +127,7 @@ def pending_keys(cell_name, path=PENDING):
 
 def _point(arguments):
     netlist, cell_name, design_path, point, work, folder = arguments
-    loaded = topology.module(cell_name)
-    cell = topology.cell(loaded, sizing.read_options(design_path))
-    result = sizing.evaluate(cell, sizing.read(cell, design_path), sizing.Tables(folder), *point)
-    predicted = {"devices": {name: {"id": entry["id"], "gm_id": entry["gm_id"]}
-                             for name, entry in result["devices"].items()}, "nodes": result["nodes"]}
-    return point, predicted, simulate(netlist, cell_name, design_path, point, work)
+    return point, prediction(cell_name, design_path, folder, point), simulate(netlist, cell_name, design_path, point, work)
 
 
 def verify(cell_name, netlist, design_path, folder, work, jobs=None):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import EnsweakError, luts, mismatch, pdk, spec, topology
+from . import EnsweakError, junctions, luts, mismatch, pdk, spec, topology
 from .layout import write_whole
 from .layout.arrays import common_centroid
 
@@ -43,6 +43,9 @@ class Tables:
         self.folder = folder
         self.tables = {}
         self.slices = {}
+        self.junctions = None
+        self.curves = {}
+        self.reverse = junctions.reverse_grid()
 
     def slice(self, flavour, corner, temperature, w, l):
         key = (flavour, corner, temperature, w, l)
@@ -52,6 +55,14 @@ class Tables:
                 self.tables[table_key] = luts.Table.load(flavour, corner, temperature, self.folder, ("id", "gm"))
             self.slices[key] = self.tables[table_key].slice(w, l)
         return self.slices[key]
+
+    def junction(self, flavour, corner, temperature, w, reverse):
+        key = (flavour, corner, temperature, w)
+        if key not in self.curves:
+            if self.junctions is None:
+                self.junctions = junctions.load(self.folder)
+            self.curves[key] = junctions.curve(self.junctions, flavour, corner, temperature, w)
+        return float(np.interp(reverse, self.reverse, self.curves[key]))
 
 
 @dataclass
@@ -98,6 +109,21 @@ class Point:
         vds, vsb = np.clip(vds, *VDS_RANGE), np.clip(vsb, *VSB_RANGE)
         return self._slice(name).density(vgs, vds, vsb) * self.width(name)
 
+    def junction(self, node, nodes):
+        """Net reverse current in A that the drain and source diffusions on a node push into it."""
+        total = 0.0
+        for group_name, share, drain, _, source, bulk, _ in self.cell["devices"].values():
+            count = (drain == node) + (source == node)
+            if not count or drain == source:
+                continue
+            group = self.design.groups[group_name]
+            # a pfet's p+ diffusion leaks in from its n-well, an nfet's n+ diffusion out to its p-well
+            sign = 1 if self.cell["polarity"][group_name] == "p" else -1
+            reverse = sign * (nodes[bulk] - nodes[node])
+            total += sign * count * share * group.scale * self.tables.junction(
+                group.flavour, self.corner, self.temperature, group.w, reverse)
+        return total
+
     def gm_id(self, name, vgs, vds, vsb):
         vds, vsb = np.clip(vds, *VDS_RANGE), np.clip(vsb, *VSB_RANGE)
         table_slice = self._slice(name)
@@ -129,7 +155,7 @@ def evaluate(cell, design, tables, corner, temperature, vdd):
                          "gm_id": point.gm_id(name, vgs, vds, vsb), "ratio": point.ratio(name, vgs, vds, vsb)}
     gm = {name: entry["gm_id"] * entry["id"] for name, entry in devices.items()}
     transconductance = cell["transconductance"](gm)
-    output = cell["output"](currents)
+    output = cell["output"](currents, lambda node: point.junction(node, nodes))
     # every current the cell draws from vdd, ib1 and ib2 included, passes a device on vdd
     supply = sum(currents[name] for name, row in cell["devices"].items()
                  if "vdd" in (row[2], row[4]) and name in currents)

@@ -28,11 +28,20 @@ def ota_gds(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def lut_folder():
-    """build/luts with every device table, the resistor table and the Pelgrom fits, built where stale."""
-    from ensweak import luts, mismatch, resistors
+    """build/luts with every device table, the resistor and junction tables and the Pelgrom fits, built where stale."""
+    from ensweak import junctions, luts, mismatch, resistors
     folder = ROOT / "build" / "luts"
     quiet = lambda line: None  # noqa: E731
     luts.build(folder=folder, log=quiet)
     resistors.build(folder, log=quiet)
+    junctions.build(folder, log=quiet)
     mismatch.build(folder=folder, log=quiet)
     return folder
+
+
+def schematic_deck(bench, point, netlist=ROOT / "cells" / "ulgm_ota.spice", cell="ulgm_ota"):
+    """A bench's lines on the schematic as signoff builds the deck: models, temperature, supply, cell, bench."""
+    from ensweak.checks import wi
+    corner, temperature, vdd = point
+    return "\n".join([f"* {cell} at {corner}, {temperature} C, {vdd} V", *wi.header(*point),
+                      *wi.read_cell(netlist, cell).lines, *bench, ""])

@@ -72,7 +72,7 @@ def test_a_garbled_netlist_fails_with_one_line(tmp_path):
 
 
 def test_a_missing_table_fails_with_one_line(tmp_path):
-    with pytest.raises(EnsweakError, match=r"no such table; run `ensweak luts`"):
+    with pytest.raises(EnsweakError, match=r"no (such|junction) table; run `ensweak luts`"):
         predict.verify("ulgm_ota", NETLIST, DESIGN, tmp_path / "luts", tmp_path / "work", jobs=1)
 
 

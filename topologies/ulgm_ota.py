@@ -123,8 +123,8 @@ def define(options):
         "shares": shares,
         "mirrors": {"mb1": ("ib1", ["mt1", "mt2"])},
         "transconductance": transconductance,
-        # current into the output node at Vid = 0
-        "output": lambda current: current["mco"] - current["mna"],
+        # current into the output node at Vid = 0, junction leakage of its diffusions included
+        "output": lambda current, junction: current["mco"] - current["mna"] + junction("out"),
         "gains": gains,
         "held": {"inp": 0.5, "inn": 0.5, "out": 0.5},
         # devices meant to be off, each with the device whose current its leakage must not disturb
@@ -141,27 +141,29 @@ def solve(point, drive):
     ib1, ib2 = point.bias["ib1"], point.bias.get("ib2", 0.0)
     v = {"vdd": vdd, "vss": 0.0, "inp": vdd / 2, "inn": vdd / 2, "out": vdd / 2,
          "ib1": vdd / 2, "ib2": vdd / 2, "s1": vdd - 0.1, "s2": vdd - 0.1, "na": 0.3, "nb": 0.3, "nx": vdd / 2}
-    current = {"mb1": ib1}
+    current = {}
     for _ in range(40):
         before = dict(v)
-        vsg = point.vgs("mb1", ib1, vdd - v["ib1"], 0.0)
+        # at 85 C the drain diffusions on each node leak a share of its current, up to a quarter on nx
+        current["mb1"] = ib1 - point.junction("ib1", v)
+        vsg = point.vgs("mb1", current["mb1"], vdd - v["ib1"], 0.0)
         if drive == "follower":
             v["ib2"] = vdd - vsg
-            current["mf"] = ib2
-            v["ib1"] = v["ib2"] + point.vgs("mf", ib2, vdd - v["ib2"], v["ib2"])
+            current["mf"] = ib2 - point.junction("ib2", v)
+            v["ib1"] = v["ib2"] + point.vgs("mf", current["mf"], vdd - v["ib2"], v["ib2"])
         else:
             v["ib1"] = vdd - vsg
         current["mt1"] = point.current("mt1", vsg, vdd - v["s1"], 0.0)
         current["mt2"] = point.current("mt2", vsg, vdd - v["s2"], 0.0)
         for side, tail, pair in (("s1", "mt1", ("mp1", "mp2")), ("s2", "mt2", ("mr1", "mr2"))):
-            half = current[tail] / 2
+            half = (current[tail] + point.junction(side, v)) / 2
             current[pair[0]] = current[pair[1]] = half
             v[side] = vdd / 2 + point.vgs(pair[0], half, v[side] - v["na"], vdd - v[side])
         for diode, narrow, net, drain in (("mwa", "mna", "na", "out"), ("mwb", "mnb", "nb", "nx")):
-            current[diode] = current["mp1"] + current["mr1"]
+            current[diode] = current["mp1"] + current["mr1"] + point.junction(net, v)
             v[net] = point.vgs(diode, current[diode], v[net], 0.0)
             current[narrow] = point.current(narrow, v[net], v[drain], 0.0)
-        current["mcd"] = current["mnb"]
+        current["mcd"] = current["mnb"] - point.junction("nx", v)
         vsg_conversion = point.vgs("mcd", current["mcd"], vdd - v["nx"], 0.0)
         v["nx"] = vdd - vsg_conversion
         current["mco"] = point.current("mco", vsg_conversion, vdd / 2, 0.0)

@@ -355,7 +355,7 @@ def measure(netlist, cell_name, header_lines, fixture, work, vdd):
     return result
 
 
-def _environment(name):
+def environment(name):
     value = os.environ.get(name)
     if not value:
         raise EnsweakError(f"{name} is not set")
@@ -369,11 +369,11 @@ def main(argv=None):
     parser.add_argument("--design", help="design file with [fixture] and [bias] (default design/CELL.toml)")
     arguments = parser.parse_args(argv)
     try:
-        netlist = Path(_environment("SIGNOFF_NETLIST"))
-        header_path = Path(_environment("SIGNOFF_HEADER"))
-        work = Path(_environment("SIGNOFF_DIR"))
+        netlist = Path(environment("SIGNOFF_NETLIST"))
+        header_path = Path(environment("SIGNOFF_HEADER"))
+        work = Path(environment("SIGNOFF_DIR"))
         try:
-            vdd = float(_environment("SIGNOFF_VDD"))
+            vdd = float(environment("SIGNOFF_VDD"))
         except ValueError:
             raise EnsweakError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']} is not a number") from None
         if not header_path.is_file():

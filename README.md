@@ -18,7 +18,9 @@ lookup tables and mismatch coefficients in `build/luts`, sizes the OTA into
 `design/ulgm_ota.toml` and writes its netlist, layout script, GDS and benches.
 `make test` sizes the OTA afresh and writes fresh views into `build/views`,
 builds the GDS with Magic, runs pytest and then `signoff run
-signoff/ensweak.toml`.
+signoff/ensweak.toml`, and prints the 40-sample offset sigma of that run beside
+the predicted one. `make mc` runs 500 mismatch samples of the OTA's offset and
+writes their report to `runs/`.
 
 The flow needs ngspice, Magic, Netgen and KLayout on PATH and the SKY130 kit in
 `$PDK_ROOT/sky130A`. It also needs `signoff`, the sign-off command of the
@@ -30,11 +32,11 @@ failed is listed in `signoff/pending`.
 
 | Command | Result |
 |---|---|
-| `ensweak luts` | the device tables (6 devices, 5 corners, 3 temperatures) and the resistor table in `build/luts`, keeping current ones |
+| `ensweak luts` | the device tables (6 devices, 5 corners, 3 temperatures), the resistor table and the drain junction table in `build/luts`, keeping current ones |
 | `ensweak mismatch` | the Pelgrom coefficients of every device in `build/luts/mismatch.json` |
 | `ensweak size CELL` | the sizing result `design/CELL.toml` from `specs/ensweak.toml`, the topology and the tables, or a refusal naming the check, device and point that fail |
 | `ensweak verify CELL` | the predicted operating point beside ngspice's at every point of the grid, held to the `sizing:predict` rows of `signoff/pending` |
-| `ensweak design` | `cells/CELL.spice`, `layout/CELL.tcl`, `benches/offset.sp` and `build/layout/CELL.gds` for every cell |
+| `ensweak design` | `cells/CELL.spice`, `layout/CELL.tcl`, the bench decks in `benches/` and `build/layout/CELL.gds` for every cell |
 | `ensweak layout CELL` | the layout script of one cell and its GDS |
 | `ensweak gds CELL` | the GDS from the committed layout script as it stands |
 | `ensweak check-layout CELL` | the GDS held to the array plan of the topology (every unit and dummy of the matched arrays) |
