@@ -462,8 +462,8 @@ sweeps are therefore short: the offset takes 38 points and the linear range
 OTA datasheet
 -------------
 
-The figures are from the sign-off run of 2026-12-24 (10:10 UTC) on the
-extracted OTA, with ``ib1`` and ``ib2`` fed by ideal sinks at the currents of
+The figures are from the sign-off run within the clean-clone CI run of
+2026-12-24 on commit 445cdcd, on the extracted OTA, with ``ib1`` and ``ib2`` fed by ideal sinks at the currents of
 the sizing result. Rows that need the bias block are not measured yet.
 
 .. list-table::
@@ -506,8 +506,8 @@ the sizing result. Rows that need the bias block are not measured yet.
      - missed at 10 of 15 points
    * - linear_range (stretch)
      - 100 mVpp min
-     - 41.0 to 55.7 mVpp
-     - ff, -20 C
+     - 41.0 to 55.8 mVpp
+     - fs, -20 C
      - missed
    * - ota_area (stretch)
      - 10,000 um2 max

@@ -13,33 +13,44 @@ pinned to the cores named.
 | Pelgrom fits (18 Monte Carlo runs of 1000 devices) | `make mismatch` within the CI run below | 2 | 0:23 |
 | sizing of ulgm_ota and its views in `build/views` | `make views` within the CI run below | 2 | 3:54 |
 | layout of ulgm_ota (Magic, from the committed script) | `taskset -c 0 python3 -m ensweak gds ulgm_ota`, two runs, first cut | 1 | 0.93, 0.93 s |
-| DRC of ulgm_ota (KLayout deck and Magic's full rules) | signoff, within the CI run below | 2 | 10.9 s |
-| LVS of ulgm_ota | signoff, within the CI run below | 2 | 4.6 s |
-| extraction of ulgm_ota | signoff, within the CI run below | 2 | 4.0 s |
-| wi bench, 20 runs (5 corners, -20 and 85 C, 1.0 and 1.4 V) | signoff, within the CI run below | 2 | 1.2 to 5.3 s a run, 35.6 s in all |
-| offset bench, 45 runs (5 corners, 3 temperatures, 3 supplies) | signoff, within the CI run below | 2 | 2.0 to 40.8 s a run, 728 s in all |
-| the spec check with both benches | signoff, within the CI run below | 2 | 390 s |
-| the two layout faults (a copy each, Magic, DRC or LVS) | signoff, within the CI run below | 2 | 20.1 s |
-| pytest (297 passed, 4 listed misses) | within the CI run below | 2 | 36.1 s |
-| whole CI on a clean clone with the shared folder beside it, tables and fits built from nothing | `taskset -c 0,1 bash .ci/run` with an empty HOME | 2 | 18:47.1 |
+| DRC of ulgm_ota (KLayout deck and Magic's full rules) | signoff, within the CI run of 445cdcd | 2 | 14.3 s |
+| LVS of ulgm_ota | signoff, within the CI run of 445cdcd | 2 | 5.6 s |
+| extraction of ulgm_ota | signoff, within the CI run of 445cdcd | 2 | 4.8 s |
+| wi bench, 20 runs (5 corners, -20 and 85 C, 1.0 and 1.4 V) | signoff, within the CI run of 445cdcd | 2 | 1.3 to 1.5 s a run, 27 s in all |
+| predict bench, 20 runs (as wi) | signoff, within the CI run of 445cdcd | 2 | 1.2 to 1.5 s a run, 26 s in all |
+| offset bench, 45 runs (5 corners, 3 temperatures, 3 supplies) | signoff, within the CI run of 445cdcd | 2 | 0.9 to 8.3 s a run, 138 s in all |
+| mc bench, 80 runs (40 samples at tt, -20 and 85 C, 1.2 V) | signoff, within the CI run of 445cdcd | 2 | 0.9 to 11.5 s a run, 175 s in all |
+| ac bench, 20 runs (5 corners, -20 and 85 C, 1.0 and 1.4 V) | signoff, within the CI run of 445cdcd | 2 | 0.7 to 1.1 s a run, 16 s in all |
+| noise bench, 15 runs (5 corners, 3 temperatures) | signoff, within the CI run of 445cdcd | 2 | 0.6 to 1.0 s a run, 11 s in all |
+| linrange bench, 15 runs with the post script (5 corners, 3 temperatures) | signoff, within the CI run of 445cdcd | 2 | 1.5 to 20.7 s a run, 88 s in all |
+| the spec check with all seven benches | signoff, within the CI run of 445cdcd | 2 | 251 s |
+| the two layout faults (a copy each, Magic, DRC or LVS) | signoff, within the CI run of 445cdcd | 2 | 20.7 s |
+| pytest (418 passed, 4 listed misses) | within the CI run of 445cdcd | 2 | 147.7 s |
+| whole CI on a clean clone with the shared folder beside it, tables and fits built from nothing | `taskset -c 0,1 bash .ci/run` with an empty HOME, commit 445cdcd | 2 | 17:25.5 |
+| earlier whole CI, wi and offset benches only (offset sweep of 201 points) | as above, commit 47fe8b1 | 2 | 18:47.1 |
 
 `load.sp` is a two-line deck: the kit's combined library at tt and a 1 kOhm
 resistor on a 1 V source, with one `op`. `composed.sp` holds the same resistor
 and the same model files, included one by one as `ensweak.pdk.models("tt")`
 lists them; ngspice reads them some 20 times faster than through `.lib`.
-The rows of the CI run are from `report.json`, the run folders and the log,
-time-stamped line by line, of the clean-clone CI run of 2026-12-24 that took
-18:47.1 while four other cores of the machine ran the OTA design study. The
-model-load and layout rows are from earlier runs of the same day. The offset
-deck runs 201 points of a DC sweep, and at some corners ngspice falls back to
-gmin stepping on many of them, which sets its longest runs.
+The rows of the CI run of 445cdcd are from its `report.json` and its run
+folders (the time from the first to the last file a run wrote), in a clean
+clone on 2026-12-24 with nothing else running on the machine. The table,
+fit, sizing and model-load rows are from the earlier runs of the same day and
+were not measured again. Under sign-off's HSPICE compatibility (`ngbehavior=hsa`)
+ngspice falls back to gmin stepping at every point of a DC sweep of the OTA,
+some 0.13 s a point (27.6 s for a sweep of 201 points against 2.4 s without
+that mode, measured on one core). The offset and mc decks therefore find the
+crossing on 21 coarse points and place it on 17 fine ones, and the linrange
+deck sweeps 101 points; the whole spec check fell from 390 s with two benches
+to 251 s with seven.
 
 ## What is not in it yet
 
-Only the wi and offset benches exist. The decks of the other locked rows (gm,
-mc, line, startup, trim and predict) and the 105 reruns of the two simulated
-faults are not timed. At the measured model load of 3.5 s they cost at least
-415 x 3.5 s / 2 cores = 12 minutes before any simulation time, and each bench
-is timed here when it is written (`brief:ci_budget:benches`). A bench deck
-that includes the model files one by one, as signoff's header and the table
-decks do, loads in about 0.2 s instead.
+The gm, line, startup and trim benches and the reruns of the two simulated
+faults (division_width and startup_open) are not written. The architecture
+counts 45 gm, 15 line, 60 startup and 20 trim decks and 105 fault reruns. At
+the 2 to 5 s that a deck of the OTA takes here they would add some 10 to 15
+minutes on 2 cores before the start-up transients and co-simulations, which
+are timed when their benches are written (`brief:ci_budget:benches`).
+`make mc` (500 samples, outside CI) took 8:47 on 8 cores.
