@@ -7,7 +7,7 @@ import numpy as np
 from . import EnsweakError, ngspice, pdk
 from .layout import write_whole
 from .layout.geometry import STRIPE_OFFSET
-from .luts import BUILD
+from .luts import BUILD, json_current
 
 FORMAT = 1
 # the kit's generator draws a contacted diffusion of 0.29 um beyond the gate on either side of a unit
@@ -75,13 +75,9 @@ def measure(corner, temperature, work):
 def build(folder=BUILD, force=False, log=print):
     info = header()
     target = output(folder)
-    if not force and target.is_file():
-        try:
-            if json.loads(target.read_text()).get("header") == info:
-                log(f"ensweak: {target} is current")
-                return load(folder)
-        except json.JSONDecodeError:
-            pass
+    if not force and json_current(target, info):
+        log(f"ensweak: {target} is current")
+        return load(folder)
     Path(folder).mkdir(parents=True, exist_ok=True)
     table = {}
     with tempfile.TemporaryDirectory(prefix="junctions.", dir=folder) as work:

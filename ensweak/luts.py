@@ -52,6 +52,16 @@ def grid(device_name):
                                          "frequencies": list(NOISE_FREQUENCIES)}}
 
 
+def json_current(target, info):
+    """Whether a JSON table exists with the header the tool would write now."""
+    if not Path(target).is_file():
+        return False
+    try:
+        return json.loads(Path(target).read_text()).get("header") == info
+    except json.JSONDecodeError:
+        return False
+
+
 def header(device_name, corner, temperature):
     return {"format": FORMAT, "device": device_name, "corner": corner, "temperature": temperature,
             "grid": grid(device_name), "quantities": list(QUANTITIES), "ngspice": ngspice.version(),

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import EnsweakError, ngspice, pdk
 from .layout import write_whole
-from .luts import BUILD
+from .luts import BUILD, json_current
 
 FORMAT = 1
 DEVICES = ("res_high_po", "res_xhigh_po")
@@ -58,13 +58,9 @@ def measure(corner, temperature, work):
 def build(folder=BUILD, force=False, log=print):
     info = header()
     target = output(folder)
-    if not force and target.is_file():
-        try:
-            if json.loads(target.read_text()).get("header") == info:
-                log(f"ensweak: {target} is current")
-                return load(folder)
-        except json.JSONDecodeError:
-            pass
+    if not force and json_current(target, info):
+        log(f"ensweak: {target} is current")
+        return load(folder)
     Path(folder).mkdir(parents=True, exist_ok=True)
     table = {device: {} for device in DEVICES}
     with tempfile.TemporaryDirectory(prefix="resistors.", dir=folder) as work:

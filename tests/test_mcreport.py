@@ -98,19 +98,12 @@ def test_garbled_sigma_fails(tmp_path):
         mcreport.read_samples(path, *NOMINAL, 5)
 
 
-def test_garbled_sample_fails(tmp_path):
+@pytest.mark.parametrize("printed, words", [("nan", "garbled vos_mv"), ("0.677871", "does not follow")])
+def test_a_sample_garbled_or_off_the_sigma_fails(tmp_path, printed, words):
     path = fixture(tmp_path)
     log = path.parent / "mc" / "tt_temp_27.0_vdd_1.2_sample_3" / "run.log"
-    log.write_text(log.read_text().replace("vos_mv = 0.577871", "vos_mv = nan"))
-    with pytest.raises(EnsweakError, match="garbled vos_mv"):
-        mcreport.read_samples(path, *NOMINAL, 5)
-
-
-def test_sample_that_disagrees_with_the_sigma_fails(tmp_path):
-    path = fixture(tmp_path)
-    log = path.parent / "mc" / "tt_temp_27.0_vdd_1.2_sample_3" / "run.log"
-    log.write_text(log.read_text().replace("vos_mv = 0.577871", "vos_mv = 0.677871"))
-    with pytest.raises(EnsweakError, match="does not follow"):
+    log.write_text(log.read_text().replace("vos_mv = 0.577871", f"vos_mv = {printed}"))
+    with pytest.raises(EnsweakError, match=words):
         mcreport.read_samples(path, *NOMINAL, 5)
 
 

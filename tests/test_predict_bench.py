@@ -120,7 +120,7 @@ def test_the_command_prints_the_largest_error(command_run):
     assert len(figures) == 1
     assert re.search(r"^predict: largest error [-+][0-9.]+ % at m\w+ (id|gm_id), sf, 85 C, 1 V, over 28 figures "
                      r"of 14 devices$", stdout, re.M)
-    # the figure by hand from the table the command writes: the largest |predicted / simulated - 1|
+    # the figure recomputed from the table that the command writes: the largest |predicted / simulated - 1|
     rows = [line.split() for line in (work / "predict.txt").read_text().splitlines()[1:]]
     by_hand = max(abs(100 * (float(predicted) / float(simulated) - 1)) for _, _, predicted, simulated, _ in rows)
     assert float(figures[0]) == pytest.approx(by_hand, abs=2e-3)
