@@ -245,7 +245,7 @@ rows.
      - ``make mc`` (report OTA input offset over mismatch samples in
        ``runs/``): 500 samples on the extracted OTA give 1.227 mV (95 %
        interval 1.155 to 1.308 mV) against the predicted 1.213 mV. The mc
-       bench in sign-off reads 1.08 mV at -20 C and 1.00 mV at 85 C over 40
+       bench in sign-off (CI run of 445cdcd) reads 1.08 mV at -20 C and 1.00 mV at 85 C over 40
        samples, and ``tests/test_mcreport.py`` fails when the report was made
        for other sizes.
    * - H2
@@ -284,7 +284,9 @@ These cases came up when the sized OTA was characterised in sign-off.
        quarter of the conversion mirror's 0.46 nA, and those on ``ib1`` 2.5 %
        of the reference device's current. The predictor, which left them out,
        read the conversion mirror 34.5 % high on the extracted OTA at sf,
-       85 C, 1.0 V, while the schematic without diffusions agreed.
+       85 C, 1.0 V, while the schematic without diffusions agreed
+       (``signoff sim signoff/ensweak.toml predict`` of 2026-12-24 on the
+       design of d25f5e8).
      - breaks the prediction row
      - The netlist carries each unit's diffusion as the generator draws it,
        a drain junction table holds the reverse current per unit, and the
@@ -296,8 +298,9 @@ These cases came up when the sized OTA was characterised in sign-off.
    * - X2
      - The narrow division devices carry 75 % of the input-referred noise
        power at 10 Hz, which reaches the input multiplied by K, and the
-       input pair only 5 %. The noise reads 2.80 to 3.62 uV/rtHz over the
-       corners against the 3 uV/rtHz goal.
+       input pair only 5 % (``tests/test_noise.py`` at tt, 27 C). The noise
+       reads 2.80 to 3.62 uV/rtHz over the corners against the 3 uV/rtHz
+       goal (sign-off run in the CI run of 445cdcd).
      - misses the stretch row noise_10hz
      - None yet; the row stays listed (``brief:noise:ulgm_ota``).
      - ``tests/test_noise.py``: ngspice's breakdown by device, and a hand

@@ -227,7 +227,7 @@ W = 4 and 16 um, every corner and temperature and reverse bias from 0 to
 ``gmin = 1e-15`` (ngspice's default of 1e-12 S across each junction would
 read as 1 pA/V). Area and perimeter both grow linearly with W, so the two
 widths give any other. At 85 C a 13.98 um hvt pfet unit leaks 4.3 pA at
-0.6 V, against 9 fA at 27 C.
+0.6 V, against 9 fA at 27 C (the table built on 2026-12-24, tt).
 
 Mismatch coefficients
 ---------------------
@@ -338,7 +338,8 @@ point of the netlist in ngspice with the fixture of the sizing result, and
 sums the units of each device. The prediction counts the reverse current of
 every drain and source diffusion on a node (table above), because at 85 C the
 diffusions on ``nx`` carry a quarter of the conversion mirror's current and
-those on ``ib1`` 2.5 % of the reference device's. A predicted ID or gm/ID more than 10 % off
+those on ``ib1`` 2.5 % of the reference device's (predict bench at sf, 85 C,
+1.0 V, ``signoff sim`` of 2026-12-24). A predicted ID or gm/ID more than 10 % off
 ngspice's is a miss, written to ``signoff/pending`` as
 ``sizing:predict:CELL/DEVICE/QUANTITY/CORNER/TEMP/VDD``. A device on one side
 only fails the run.
@@ -455,7 +456,8 @@ current sources at the currents of the sizing result.
 
 Under sign-off's HSPICE compatibility mode (``ngbehavior=hsa``) ngspice
 falls back to gmin stepping at every point of a DC sweep of the OTA, some
-0.13 s a point, while without it each point starts from the last one. The
+0.13 s a point, while without it each point starts from the last one (the
+timing runs in the CI budget report in ``runs/``). The
 sweeps are therefore short: the offset takes 38 points and the linear range
 101.
 
@@ -522,7 +524,7 @@ simulated sigma is 1.227 mV (95 % interval 1.155 to 1.308 mV) against the
 predicted 1.213 mV (report OTA input offset over mismatch samples in
 ``runs/``). Gm falls by 3 dB at 476 to 954 Hz over the points of the ac
 bench, and 75 % of the input noise power at 10 Hz at tt, 27 C comes from the
-narrow division devices.
+narrow division devices (``tests/test_noise.py``).
 
 Bias block
 ----------
