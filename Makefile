@@ -1,6 +1,6 @@
 PYTHON ?= python3
 ENSWEAK = $(PYTHON) -m ensweak
-CELLS = ulgm_ota
+CELLS = ulgm_ota nano_bias
 
 .PHONY: all install luts mismatch size design gds views test pytest signoff offset-sigma mc clean
 
@@ -17,8 +17,10 @@ mismatch:
 	$(ENSWEAK) mismatch
 
 # the sizing result in design/, from the spec file, the topology and the tables
+# the bias block is sized after the OTA, whose ib pins set its copy current and load its copies
 size: luts mismatch
 	$(ENSWEAK) size ulgm_ota
+	$(ENSWEAK) size nano_bias
 
 # regenerate the committed netlists, layout scripts and benches and build the GDS
 design:
@@ -31,6 +33,7 @@ gds:
 # a fresh sizing and fresh views in build/views, which signoff holds the committed ones to
 views: luts mismatch
 	$(ENSWEAK) --views build/views --designs build/views/design size ulgm_ota
+	$(ENSWEAK) --views build/views --designs build/views/design size nano_bias
 	$(ENSWEAK) --views build/views --designs build/views/design design --no-magic
 
 test: luts mismatch views gds pytest signoff offset-sigma

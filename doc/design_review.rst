@@ -56,8 +56,10 @@ Plan review
        against the tc1, tc2 and tnom read from its card. res_high_po passes,
        and res_xhigh_po is a listed miss (R(-20)/R(27) and R(85)/R(27) read
        1.0000 against 1.122 and 0.866), with the row
-       ``sizing:luts:res_xhigh_po/tc``. The choice of resistor comes with the
-       bias block (``brief:nano_bias``).
+       ``sizing:luts:res_xhigh_po/tc``. The bias block's resistor is 24
+       segments of res_high_po (``topologies/nano_bias.py``), and the sizer
+       reads its R at each corner and temperature from the resistor table
+       (report Bias block: hand figures against the sizer, in ``runs/``).
    * - R4
      - 800 runs of 4 to 8 s were booked as 18 minutes on 2 cores, which is 27
        to 53 minutes, and the transients were not timed.
@@ -87,8 +89,11 @@ Plan review
      - breaks the line row
      - The core mirrors and copies are cascoded, or the core's supply is
        regulated, with headroom checked at ss, -20 C and 1.0 V.
-     - The line bench on the bias block at every corner, before its layout
-       (``brief:nano_bias``, ``brief:bench:line``).
+     - Low-voltage cascodes on both core mirrors, every copy, the DAC, its
+       reference and the line, and every diode drawn through its cascode. The
+       line bench on the extracted block with two ulgm_ota as loads reads
+       1.22 to 1.74 %/V over the 15 points of its row (sign-off run of
+       2026-12-24), against 2.12 %/V predicted at worst.
    * - R7
      - With the start-up net open the core stays at its leakage current,
        which is also its final value, so the start-up time reads near zero
@@ -97,22 +102,31 @@ Plan review
      - The on-state value comes from an operating point with a nodeset at the
        predicted working point and must exceed half the predicted current. A
        reference that never enters the band prints the whole window.
-     - The planted fault of the start-up net opened and a flat-leakage case of
-       the measure (``brief:fault:startup_open``, ``brief:bench:startup``).
+     - ``tests/test_startup.py``: a flat-leakage waveform prints the 2000 us
+       window, as does an on-state current at or under half the predicted
+       one. The planted fault ``startup_open`` (``tests/faults/``) opens the
+       lowest native's source in the netlist and the layout, and sign-off
+       must see row startup_time fail under it.
    * - R8
      - Copy error and line sensitivity as fractions pass a 3 % copy sigma as
        0.03 against 2 and a 25 %/V reference as 0.25 against 5.
      - hides misses
      - Both are printed in percent.
-     - One printed value of each against a hand calculation, with the mc and
-       line benches (``brief:bench:mc``, ``brief:bench:line``).
+     - ``tests/test_bias_benches.py`` runs the line bench on the schematics
+       at tt, 27 C and holds the printed ``sens_pct_v`` to 100 (max - min) /
+       I(1.2 V) / 0.4 V of the currents that the same run wrote, within
+       0.2 %. The copy error waits for the mc bench of both blocks
+       (``brief:bench:mc``).
    * - R9
      - A 10 nA copy in moderate inversion (0.7/16 um) gives 5.7 % sigma.
      - breaks the copy rows
      - Copies run in weak inversion and are sized by area to a sigma of 1.5 %
        or less.
-     - ``make mc`` with 500 samples against the sizer's prediction
-       (``brief:make_mc``, ``brief:nano_bias``).
+     - Each copy is 2 units of nfet_01v8 4.4/16 um in weak inversion against
+       a line diode of 8, predicted at 0.93 % and 0.932 % by hand (report
+       Bias block: hand figures against the sizer, in ``runs/``). The
+       simulated sigma comes with the mc bench of both blocks and ``make mc``
+       (``brief:bench:mc``).
    * - R10
      - The native mismatch fit was held to 6.0 mV um, while the kit scales it
        by 1.37 (0.974 + 0.26/W), so the check could never pass.
@@ -127,9 +141,10 @@ Plan review
 Second review
 -------------
 
-These cases were raised by reading the plan and the specification. None of the
-parts they concern is built yet, so none has been simulated. The rules are in
-the reference manual, section Bias block.
+These cases were raised by reading the plan and the specification. The bias
+block is built, and the benches that would show these cases, which run both
+blocks in one deck, are not. The rules are in the reference manual, section
+Bias block.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +163,10 @@ the reference manual, section Bias block.
      - The trim DAC scales the line common to all four copies. At the
        calibrated code the gm bench fails when ib3 or ib4 leaves its design
        ratio to ib1 and ib2.
-     - ``brief:review2:trim_all_copies``
+     - The DAC sets the current of the line diode that all four copies
+       mirror (``topologies/nano_bias.py``). The gm bench that must fail when
+       ``ib3`` or ``ib4`` leaves its ratio is not written
+       (``brief:review2:trim_all_copies``).
    * - S2
      - Trimmed gm and the DAC steps are simulated without mismatch. An offset
        sigma of 3 mV from the mirrors is about 4 % of gm sigma, so a
@@ -201,10 +219,10 @@ Findings of the first cut
 Second round of the plan review
 -------------------------------
 
-These findings of the plan's second review round concern the OTA and the
-sizing tool, which are built now. N3 to N5 and H3 concern benches, faults
-and the bias block that are not built yet, and their parts have ``brief:``
-rows.
+These findings of the plan's second review round concern the OTA, the bias
+block and the sizing tool, which are built now. N3 and H3 and the rest of N4
+concern benches and faults of both blocks together that are not built yet,
+and their parts have ``brief:`` rows.
 
 .. list-table::
    :header-rows: 1
@@ -235,6 +253,30 @@ rows.
        mirror, and it chooses pfet_01v8_hvt for both.
      - The OTA design study in ``runs/`` (arrangement E, lvt tail and
        conversion, is refused by the sizer); the wi bench in sign-off.
+   * - N4
+     - A fault patched into the topology is sized back by the sizer, and a copy
+       patched in its ratio also moves the bench's design ratio, so planted
+       faults escape.
+     - planted faults escape
+     - Fault patches act on what the netlist and layout writers read.
+     - ``startup_open`` patches the generated netlist and layout script of
+       the bias block, not its topology or the spec file. The faults of the
+       division width and of a copy's units come with the benches of both
+       blocks (``brief:fault:division_width``).
+   * - N5
+     - Every 1 ms ramp settled before it ended in the feasibility runs, so a
+       time from the ramp's end is negative or missing for a third of the
+       start-up points, and sign-off fails a figure that meets a lone maximum
+       only by being negative.
+     - fails a good design
+     - A reference inside the band at the end of the ramp prints 0. The
+       measure is a post script that reads the waveform, so no crossing
+       measure of the deck can fail (the bench has no ``may_fail``).
+     - ``tests/test_startup.py``: a waveform that settles during the ramp
+       prints 0, one 1.9 % short of the on-state current at the ramp's end
+       prints 0 and one 2.1 % short does not. In the sign-off run of
+       2026-12-24, 15 of the 60 points of row startup_time print 0, and the
+       largest is 517.9 us (sf, -20 C, 1.0 V, 1 ms ramp).
    * - H1
      - The first cut's offset sigma is 3.00 mV over 200 samples, at the
        3 mV limit, so a 40-sample estimate fails at random about half the

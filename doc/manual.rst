@@ -5,9 +5,9 @@ Ensweak sizes weak-inversion circuits on SKY130 from a spec file, a topology
 and lookup tables that it builds with ngspice, and writes a SPICE netlist, a
 Magic Tcl layout script and the benches that sign-off runs. The tool is proved
 on two blocks, the ultra-low-gm OTA ``ulgm_ota`` and the nanoamp bias block
-``nano_bias`` that feeds it. This release sizes and lays out the OTA. The
-bias block and most benches follow, and each open part has a
-``brief:`` row in ``signoff/pending``.
+``nano_bias`` that feeds it. This release sizes and lays out both. The
+benches that need both blocks in one deck, the trim register and the hand-over
+views follow, and each open part has a ``brief:`` row in ``signoff/pending``.
 
 Commands
 --------
@@ -27,10 +27,11 @@ Commands
        grid; exit 1 when a miss over 10 % has no ``sizing:predict`` row in
        ``signoff/pending`` or such a row has no miss
    * - ``ensweak design``
-     - ``cells/CELL.spice``, ``layout/CELL.tcl``, the bench decks
-       ``benches/offset.sp``, ``mc.sp``, ``ac.sp``, ``noise.sp`` and
-       ``linrange.sp`` and ``build/layout/CELL.gds`` for every cell, from its
-       sizing result
+     - ``cells/CELL.spice``, ``layout/CELL.tcl`` and ``build/layout/CELL.gds``
+       for every cell, and the bench decks, ``benches/offset.sp``, ``mc.sp``,
+       ``ac.sp``, ``noise.sp`` and ``linrange.sp`` of the OTA and
+       ``benches/line.sp`` and ``startup.sp`` of the bias block, from the
+       sizing results
    * - ``ensweak netlist CELL``
      - ``cells/CELL.spice``
    * - ``ensweak layout CELL``
@@ -38,7 +39,8 @@ Commands
    * - ``ensweak gds CELL``
      - the GDS from the layout script as it stands (``make gds``)
    * - ``ensweak check-layout CELL``
-     - the GDS held to the array plan, exit 1 on a missing unit or dummy
+     - the GDS held to the array plan, exit 1 on a missing unit or dummy or a
+       missing or broken guard ring
    * - ``ensweak luts``
      - the device, resistor and drain junction tables in ``build/luts``
        (``make luts``)
@@ -56,7 +58,8 @@ Commands
        (the last step of ``make test``)
 
 ``make`` installs the package and runs ``luts``, ``mismatch``, ``size`` and
-``design``. ``--views DIR`` writes ``cells/``, ``layout/`` and ``benches/``
+``design``. ``make size`` sizes the OTA first and then the bias block, whose
+copy current and loads are the OTA's. ``--views DIR`` writes ``cells/``, ``layout/`` and ``benches/``
 under DIR and ``--designs DIR`` reads and writes the sizing results there,
 which ``make views`` uses to size afresh and build fresh copies in
 ``build/views`` for sign-off's comparison. ``--topologies DIR`` reads the topology files from DIR. Bad input
@@ -91,8 +94,15 @@ come from its sizing result in ``design/``.
        point at Vid = 0 from the tables. A group with ``fixed`` (W and unit
        count) is not searched, such as the OTA's compensation capacitor
    * - ``ARRAYS``
-     - the devices that share an array, its rows, its dummy net, and whether
-       it has dummy rows and is held by the layout check (``matched``)
+     - the devices that share an array, its rows, its dummy net, whether it
+       has dummy rows and is held by the layout check (``matched``), and
+       ``"pattern": "sequence"`` for units placed in the order listed without
+       a common centroid; an array may hold the resistor instead of devices
+   * - rings
+     - ``define`` of the bias block also returns its guard rings (kind ``p``
+       on ``vss`` or ``n`` on ``vdd``, and the arrays they enclose) and its
+       resistor (kit device, W, its two end nets and bulk); the sizer gives
+       the resistor's segment count and length
 
 A hand-sized topology gives ``UNITS`` (unit devices by key, with device, W and
 L in um) and ``DEVICES`` with a number of units in place of the share, and
@@ -107,7 +117,10 @@ Netlists
 --------
 
 Every unit of the layout plan is one instance in the netlist, dummies
-included, so a device of eight units is eight lines. A dummy ties its drain,
+included, so a device of eight units is eight lines. A resistor is one line
+per segment of ``sky130_fd_pr__res_high_po_0p35``, joined end to end through
+the nets ``r_1`` and on, with a dummy segment at each end whose terminals are
+both on ``vss``, as Magic extracts them. A dummy ties its drain,
 gate, source and bulk to the array's dummy net, which LVS drops as a shorted
 device. No instance carries ``m=``. Each instance carries the drain and source
 diffusion that the kit's generator draws for one unit, 0.29 um beyond the gate
@@ -121,8 +134,9 @@ The layout script draws each unit with the kit's fet generator (nf 1, guard
 ring off, gate contact on top) and places copies of that cell. Arrays are
 stacked from the bottom of the cell up in the order of the topology.
 
-Arrays are common-centroid. A one-row array is mirrored about its middle, so a
-device with an odd number of units must sit in the middle, and only one may.
+Arrays are common-centroid unless they are marked ``sequence``. A one-row array
+is mirrored about its middle, so a device with an odd number of units must sit
+in the middle, and only one may.
 With an even number of rows the lower half is the upper half turned by 180
 degrees. Every row has a dummy at each end, and an array marked with dummy rows
 gets a full row of dummies above and below.
@@ -130,7 +144,9 @@ gets a full row of dummies above and below.
 Each row has, from the bottom up, a tap strip, the units and the gate tracks.
 Tracks are metal2, one per net and row. The source and drain tracks run over the
 units, and a via drops each onto its stripe, so a unit of width W has room for
-(W - 0.32 um) / 0.8 um + 1 of them and the tool refuses a row that needs more.
+(W - 0.32 um) / 0.8 um + 1 of them. The nets that do not fit get tracks under
+the units, with metal1 straps from their stripes, and the units move up by a
+track pitch for each.
 Each gate reaches its track above the row by a metal1 strap. A tap strip is a
 substrate or well tap with local interconnect, metal1 and metal2 along the
 whole row, tied to the row's bulk net. A pfet row sits in an n-well on that
@@ -143,6 +159,18 @@ left side of the cell, and each track of that net runs to it. Every port is
 labelled on its trunk in the top cell. Only metal1 and metal2 are used for
 wiring.
 
+The resistor is a stack of horizontal segments drawn by the kit's
+``res_high_po_0p35`` generator at a pitch of 0.83 um, joined in series by
+metal1 at alternate ends, with a dummy segment below and above on ``vss`` and a
+tap strip under the stack. A guard ring is a closed loop of tap diffusion with
+contacts and local interconnect around the rows of its arrays, p+ on ``vss``
+or n+ in an n-well on ``vdd``, tied to its net's trunk at its lower left
+corner; the plan leaves room for it above and below those rows. The natives
+are drawn by the kit's generator, which marks them as thick-oxide devices, and
+Magic grows the thick-oxide marker 0.185 um past each one, so a native row with
+native dummies has one marker over the whole row and no marker edge crosses a
+device.
+
 Layout check
 ------------
 
@@ -151,8 +179,14 @@ over diffusion) of the flattened top cell and looks for each unit and dummy of
 the arrays marked ``matched`` at the place and size that the plan gives it,
 within 10 nm. A missing or moved dummy or unit fails with its name, row and
 column. A missing or unreadable GDS, a GDS with another top cell, or a topology
-with no matched array fails as well. The guard-ring part of the check comes
-with the bias block.
+with no matched array fails as well.
+
+For every guard ring of the topology the GDS must hold a closed loop of tap
+diffusion under the ring's implant (p+ for ``p``, n+ inside an n-well for
+``n``) and a closed loop of local interconnect over it, each with a hole that
+holds the bounding box of all rows of the ring's arrays, within 10 nm. A ring
+that is missing, drawn with the other implant, cut anywhere or around part of
+the rows fails with its name.
 
 Lookup tables
 -------------
@@ -172,7 +206,9 @@ worker per core. The six devices give 90 tables.
    * - Axis
      - Points
    * - W
-     - 1, 2, 4, 8 and 16 um
+     - 1, 2, 4, 8 and 16 um, and 0.42 um for the native, whose leakage per um
+       at 0.42 um is 4.6 times lower than at 1 um (sf, 85 C, VGS = -0.35 V,
+       single-device ngspice run of 2026-12-24)
    * - L
      - the device's least L, then 0.18, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8,
        4, 5.6, 8, 11.3 and 16 um; the native 0.5 to 0.9 um in steps of 0.1
@@ -302,6 +338,37 @@ and the derivation of each number is given beside it in the file.
      - 5 % at 85 C
      - below 10 %
 
+The table ``[nano_bias]`` holds the targets of the bias block. A spec file
+without it still sizes the OTA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Target
+     - Held to
+   * - ``supply_share``
+     - 240 nA, the block's own current from ``vdd``, the largest over the codes
+     - with the OTA's share, row supply_current
+   * - ``copy_sigma``
+     - 1.5 %, predicted sigma of each copy against the line diode
+     - under rows copy1_match to copy4_match
+   * - ``copy_error``
+     - 1 %, predicted mean error of each copy at every point of the grid
+     - under 2 %
+   * - ``line_sensitivity``
+     - 2.5 %/V, predicted, of ib1
+     - under row line_sensitivity
+   * - ``vds_margin``
+     - 4 UT
+     - at least 4 UT
+   * - ``startup_leakage``
+     - 1 % of Iref, the natives' current once the core runs
+     - at most 1 %
+   * - ``trim_low``, ``trim_high``, ``trim_step``
+     - 0.80 and 1.25 of the code-8 current at codes 0 and 15, steps of 4 %
+     - at most 0.80, at least 1.25, at most 4 %
+
 Sizing
 ------
 
@@ -348,6 +415,42 @@ The offset sigma is the root sum of squares of the fitted A_VT / sqrt(W L) of
 each signal-path device times its gain to the input: 1 / (1 - c) for the pair,
 c / (1 - c) for the replica, gm_narrow (K - 1) / K / Gm for the narrow and wide
 division devices and gm / Gm for the conversion mirror.
+
+The bias block's devices, ratios and flavours are fixed in its topology, and
+``ensweak size nano_bias`` sets the length of the resistor. It first predicts
+ulgm_ota from its sizing result at every point of the grid, for the voltages
+at which the OTA holds its ``ib1`` and ``ib2`` pins, and takes the OTA's
+``ib1`` current as the target of each copy. A bisection on the resistor's
+length, in 24 equal segments, then gives that current in copy ``ib1`` at
+tt, 27 C, 1.2 V and code 8, with the pins at the OTA's voltages. The core is
+solved from the tables with body effect: for a branch current I2 of the K
+device, the pfet diode's gate follows, then the nfet diode's current through
+the pfet mirror and its gate, and the K device's current at that gate less
+I2 R(T) on its source is set equal to I2 by bisection on the non-zero
+solution. The cascode nodes, the bias branches, the DAC, the line and the
+copies follow from the tables in turn until no node moves by 1 uV.
+
+Every point of the grid is then checked at all 16 codes. The checks, which
+refuse a design, are the operating point, the VDS of every device that
+carries current at code 8 at 1.0 V against ``vds_margin``, the natives'
+leakage against Iref, the trim range at codes 0 and 15 and every step. The
+targets, printed and written with their margins, are the VDS of the copies'
+cascodes at the OTA's pin voltages, the copies' mean error against a quarter
+of the line diode's current, the line sensitivity of ``ib1`` from its
+predicted currents at 1.0, 1.2 and 1.4 V, the predicted copy sigma and the
+largest supply current over the codes. The tables hold no VDS under 50 mV,
+where the lower natives of the start-up stack sit when off, so below it their
+current is taken as the table's at 50 mV times (1 - exp(-VDS/UT)) /
+(1 - exp(-50 mV/UT)). The result holds the resistor, each group's flavour, W
+and L, the predicted Iref, line and copy currents, the block's current, the
+copy sigma, the working point at tt, 27 C, 1.2 V that the benches take as
+their nodeset, and the least margins.
+
+``ensweak verify nano_bias`` compares the prediction with ngspice at code 8
+with the pins held as the sizing result's fixture says, at half ``vdd`` for
+``ib1`` and ``ib3`` and a quarter for ``ib2`` and ``ib4``. The start-up
+devices, the capacitor, the switches, which sit below the tables' least VDS
+when on, and the DAC bits that code 8 leaves off are not predicted.
 
 The OTA
 -------
@@ -401,8 +504,10 @@ are the sizer's prediction (``build/design/ulgm_ota.json`` of the sizing of
 Benches
 -------
 
-Until the bias block exists, the benches feed ``ib1`` and ``ib2`` from ideal
-current sources at the currents of the sizing result.
+The OTA's benches feed ``ib1`` and ``ib2`` from ideal current sources at the
+currents of the sizing result, until the benches that run both blocks in one
+deck are written. The bias block's benches hold the trim at code 8 and read
+``ib1`` through a 0 V source in series with it.
 
 .. list-table::
    :header-rows: 1
@@ -453,6 +558,45 @@ current sources at the currents of the sizing result.
        point on either side where the slope leaves 10 % of it, each edge
        placed by linear interpolation; printed as ``vin_mvpp``. An edge
        beyond the sweep, no crossing or several crossings fail
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+   * - ``line``
+     - ``benches/line.sp``: the bias block with two ulgm_ota on its copies,
+       ``ib1`` and ``ib2`` of the first and ``ib3`` and ``ib4`` of the
+       second, their inputs and outputs at VDD/2. The supply is swept from
+       1.0 to 1.4 V in 50 mV steps, ``ib1`` is written to ``line.txt``, and
+       100 (max - min) / I(1.2 V) / 0.4 V is printed as ``sens_pct_v`` in
+       %/V (row line_sensitivity)
+   * - ``startup``
+     - ``benches/startup.sp``: each copy loaded by a diode-connected
+       pfet_01v8_hvt of the width of the OTA's ``ib1`` reference device. An
+       operating point with a nodeset at the sizing's working point gives the
+       on-state current, printed as ``ion_na`` with the predicted
+       ``ipred_na``; then the supply ramps from 0 V over ``tramp`` with every
+       node at 0 and the transient runs 2 ms past the ramp with Gear
+       integration and steps of 2 us at most, writing ``ib1`` to
+       ``startup.txt``. ``python3 -m
+       ensweak.checks.startup`` prints ``t_start_us``, the time from the end
+       of the ramp to the last entry into 2 % of the on-state current,
+       interpolated at the band's edge: 0 if ``ib1`` is inside the band at
+       the end of the ramp and stays there, and the whole window, 2000 us, if
+       it is outside the band at the end or the on-state current is not above
+       half the predicted one (row startup_time). A missing or garbled file or
+       value fails
+
+The start-up bench loads the copies with diodes because the OTA's own bias
+loop has a 6.5 pF capacitor on its ``ib1`` node, which the copy charges at a
+few nA: with two ulgm_ota as loads ``ib1`` settles 1,050 to 1,210 us after a
+10 us ramp at tt and ss, -20 C, 1.0 V, against 296 us with the diodes
+(schematic runs of 2026-12-24), and that time is the OTA's, not the
+reference's. With the trapezoidal rule the current of a source that holds a
+node drifted by 3 % over the 2 ms after the ramp while every node voltage
+stood still (ss, -20 C, 1.0 V, schematic run of 2026-12-24), so the bench
+integrates with Gear.
 
 Under sign-off's HSPICE compatibility mode (``ngbehavior=hsa``) ngspice
 falls back to gmin stepping at every point of a DC sweep of the OTA, some
@@ -529,15 +673,68 @@ narrow division devices (``tests/test_noise.py``).
 Bias block
 ----------
 
-The bias block is not built yet. These rules stand for it.
+.. list-table::
+   :header-rows: 1
 
-- The reference is a weak-inversion beta multiplier on res_high_po, with
-  cascoded core mirrors and copies (or a regulated core supply), started by a
-  native nfet that is driven well below its threshold once the core runs.
-- The trim DAC scales the line common to all four copies, so ``ib3`` and
-  ``ib4`` of the second OTA are trimmed with ``ib1`` and ``ib2``. At the
-  calibrated code the gm bench fails when ``ib3`` or ``ib4`` departs from its
-  design ratio to ``ib1`` and ``ib2``.
+   * - Port
+     - Use
+   * - ``vdd``, ``vss``
+     - supply; ``vss`` taps the substrate, as in the OTA
+   * - ``trim0`` to ``trim3``
+     - trim code at logic levels, ``trim3`` the most significant bit; code 8
+       gives the nominal current
+   * - ``ib1`` to ``ib4``
+     - copies sunk from ulgm_ota's ``ib1`` and ``ib2`` and from a second
+       OTA's, a quarter of the line current each, 4.69 nA at code 8, tt,
+       27 C and 1.2 V
+
+The reference is a beta multiplier. The nfet diode m1 (2 units of
+nfet_01v8_lvt 4/16 um) and the K device m2 (16 units, K = 8) share the gate
+line ``ng``, m2's source sits on 24 segments of res_high_po 0.35/138 um
+(3.32 Mohm at tt, 27 C), and the pfet mirror m3, m4 (pfet_01v8_lvt 2/16 um)
+forces equal branch currents, 18.6 nA at tt, 27 C. Both mirrors have
+low-voltage cascodes, nfet_01v8_lvt 4/2 um under ``vbn`` and pfet_01v8_lvt
+4/4 um under ``vbp``. ``vbp`` is the gate of a narrow pfet diode fed by a copy
+of m1, and ``vbn`` the gate of an nfet_01v8 diode fed by a copy of that pfet
+diode, so both bias branches hang off ``ng``. The pfet mirror runs at some
+150 nA per square, because its gate voltage must leave 4 UT to each of m4
+and its cascode at fs, 85 C, while the nfet side runs near 37 nA per square.
+
+mdd copies m4 into ``nd``, a diode of 28 units of nfet_01v8 2/16 um. The DAC
+units mirror ``nd`` into ``pl``, a pfet diode: 20 fixed units and groups of 1,
+2, 4 and 8 units switched by nfet_01v8 4/1 um switches on ``trim0`` to
+``trim3``, each group under its own cascode. mlf copies ``pl`` into the line
+diode ``nl``, 8 units of nfet_01v8 4.4/16 um, and each copy is 2 of those
+units under a cascode unit that runs at the density of the line diode's
+cascode, so copies and line diode share their VDS. Every diode of the chain is
+drawn through its cascode, so each mirror's two sides see the same VDS at
+every supply. The copies' errors are referred to the line diode's current,
+the branch that all four mirror.
+
+Three natives in series, nfet_03v3_nvt 0.42/0.9 um, inject into ``ng`` while
+the kick node is high, a fourth lifts ``vbn`` and an nfet pulls ``vbp`` down,
+so that no cascode bias can hold the core at zero. A pfet of 10/10 um with its
+source, drain and well on ``vdd`` couples ``kick`` up with the supply, and
+mkd, a copy of m1, pulls it to ``vss`` once the core runs. The natives then
+sit at VGS = -V(ng) and -V(vbn), and the stack of three leaks at most 0.55 %
+of Iref into ``ng`` (sizing, sf, 85 C, 1.4 V).
+
+The substrate ring on ``vss`` encloses the nfet core, its cascodes, the bias
+branches' nfets and the resistor; the n-well ring on ``vdd`` encloses the pfet
+core, its cascodes and the pfet bias diodes.
+
+The copies ``ib2`` and ``ib4`` feed the OTA's tail gate line, which ulgm_ota
+holds at 0.144 V at sf, -20 C, 1.0 V, so their cascodes keep only 4 mV of VDS
+there (row ``sizing:target:nano_bias/load``). ``ib2`` sets the follower's
+current and not Gm, which ``ib1`` sets through the OTA's reference device.
+
+These rules stand for the benches that run both blocks in one deck, which are
+not written yet.
+
+- The trim scales the line common to all four copies, so ``ib3`` and ``ib4``
+  of the second OTA are trimmed with ``ib1`` and ``ib2``. At the calibrated
+  code the gm bench fails when ``ib3`` or ``ib4`` departs from its design
+  ratio to ``ib1`` and ``ib2``.
 - The DAC's range and step are sized so that a part at 3 sigma of offset and
   copy mismatch, with resistors at either corner, still trims into the gm row,
   and ``make mc`` simulates trimmed gm and the 16 DAC steps with mismatch at

@@ -2,11 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import EnsweakError, benches, junctions, luts, mismatch, netlist, predict, resistors, sizing, topology
+from . import EnsweakError, benches, junctions, luts, mismatch, netlist, predict, reference, resistors, sizing, topology
 from .checks import layout as layout_check
 from .layout import run_magic, write_script, write_whole
 
-CELLS = ["ulgm_ota"]
+CELLS = ["ulgm_ota", "nano_bias"]
 
 
 def _views(args):
@@ -61,7 +61,8 @@ def command_gds(args):
 def write_benches(args, cell):
     topo = _topology(args, cell)
     design = topology.design_file(cell, Path(args.designs) / f"{cell}.toml" if args.designs else None)
-    for name, deck in benches.BENCHES.items():
+    decks = benches.BIAS_BENCHES if cell == reference.NAME else benches.BENCHES
+    for name, deck in decks.items():
         path = _views(args) / "benches" / f"{name}.sp"
         write_whole(path, deck(cell, topo.ports, design, "ensweak design"))
         print(f"ensweak: wrote {path}")
@@ -99,6 +100,11 @@ def command_size(args):
         options[key] = int(value) if value.isdigit() else value
     out = Path(args.designs) if args.designs else topology.DESIGN_DIR
     grid = out / f"{args.cell}.grid.json" if args.designs else Path(args.build) / "design" / f"{args.cell}.json"
+    if args.cell == reference.NAME:
+        if options:
+            raise EnsweakError(f"{args.cell} takes no options")
+        size_reference(args, out, grid)
+        return
     path, design, summary, least = sizing.size(args.cell, options, Path(args.build) / "luts", out=out,
                                                jobs=args.jobs, grid=grid)
     for name, group in design.groups.items():
@@ -106,6 +112,19 @@ def command_size(args):
         print(f"ensweak: {name:12} {group.flavour:14} {group.scale:3d} x W {group.w:g} / L {group.l:g} um{density}")
     print(f"ensweak: Gm {summary['gm'] * 1e9:.2f} nA/V, {summary['current'] * 1e9:.1f} nA, offset sigma "
           f"{summary['sigma'] * 1e3:.2f} mV, gate area {summary['area']:.0f} um2 at tt, 27 C, 1.2 V")
+    print(f"ensweak: wrote {path}")
+
+
+def size_reference(args, out, grid):
+    ota = Path(args.designs) / "ulgm_ota.toml" if args.designs else None
+    path, design, summary, _ = reference.size(Path(args.build) / "luts", out=out, grid=grid, ota_design=ota,
+                                              jobs=args.jobs)
+    print(f"ensweak: resistor {design.segments} x {design.segment:g} um of res_high_po at W 0.35 um, "
+          f"{summary['resistance'] * 1e-6:.3f} Mohm at tt, 27 C")
+    print(f"ensweak: Iref {summary['iref'] * 1e9:.3f} nA, line {summary['line'] * 1e9:.3f} nA, ib1 "
+          f"{summary['copy'] * 1e9:.4f} nA (the OTA takes {summary['target'] * 1e9:.4f} nA), block "
+          f"{summary['supply'] * 1e9:.1f} nA, copy sigma {summary['sigma']:.2f} %, gate area {summary['area']:.0f} um2 "
+          f"at tt, 27 C, 1.2 V, code 8")
     print(f"ensweak: wrote {path}")
 
 
@@ -123,8 +142,9 @@ def command_verify(args):
             other = simulated["devices"][device]
             print(f"  {device:8} {entry['id'] * 1e9:10.4f} nA {other['id'] * 1e9:8.4f} nA "
                   f"{entry['gm_id']:13.2f} /V {other['gm_id']:7.2f} /V")
+        # the resistor's joints are not predicted
         print("  nodes   " + ", ".join(f"{net} {predicted['nodes'][net]:.3f}/{simulated['nodes'][net]:.3f} V"
-                                       for net in sorted(simulated["nodes"])))
+                                       for net in sorted(simulated["nodes"]) if net in predicted["nodes"]))
         found.update(missed)
     listed = predict.pending_keys(cell)
     for row, error in sorted(found.items()):
@@ -147,7 +167,9 @@ def command_check_layout(args):
         report = layout_check.check(topo, gds)
         print(report.text())
         if not report.passed:
-            raise EnsweakError(f"layout check: {cell}: {len(report.missing)} planned units missing in {gds}")
+            broken = [ring.name for ring in report.rings if not ring.intact]
+            raise EnsweakError(f"layout check: {cell}: {len(report.missing)} planned units missing and "
+                               f"{len(broken)} guard rings missing or broken in {gds}")
 
 
 def parser():

@@ -13,6 +13,8 @@ from . import EnsweakError, ngspice, pdk
 FORMAT = 2
 # the kit's models are binned in W, so ID/W moves with W and the tables carry a W axis
 WIDTHS = (1.0, 2.0, 4.0, 8.0, 16.0)
+# the start-up natives are drawn at the least width, where their leakage per um is several times lower
+WIDTHS_NATIVE = (0.42, *WIDTHS)
 W_UM = 4.0
 VDS = (0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4)
 # the input pair sits with its well on vdd, so its VSB reaches VDD/2 less its VSG
@@ -41,6 +43,10 @@ def lengths(device_name):
     return tuple(sorted({dev.l_min, *(l for l in L_STEPS if dev.l_min <= l <= 16.0)}))
 
 
+def widths(device_name):
+    return WIDTHS_NATIVE if pdk.device(device_name).name == "nfet_03v3_nvt" else WIDTHS
+
+
 def grid(device_name):
     start = VGS_START.get(device_name, -0.2)
     count = int(round((VGS_STOP - start) / VGS_STEP)) + 1
@@ -48,7 +54,7 @@ def grid(device_name):
     noise_count = int(round((VGS_STOP - start) / NOISE_VGS_STEP)) + 1
     noise_vgs = np.round(np.linspace(start, VGS_STOP, noise_count), 6)
     return {"l": list(lengths(device_name)), "vgs": vgs.tolist(), "vds": list(VDS), "vsb": list(VSB),
-            "w": list(WIDTHS), "noise": {"vgs": noise_vgs.tolist(), "vds": NOISE_VDS, "vsb": 0.0, "w": W_UM,
+            "w": list(widths(device_name)), "noise": {"vgs": noise_vgs.tolist(), "vds": NOISE_VDS, "vsb": 0.0, "w": W_UM,
                                          "frequencies": list(NOISE_FREQUENCIES)}}
 
 

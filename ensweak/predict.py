@@ -2,7 +2,7 @@ import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import EnsweakError, ngspice, sizing, topology
+from . import EnsweakError, ngspice, reference, sizing, topology
 from .checks import wi
 
 QUANTITIES = ("id", "gm_id")
@@ -80,6 +80,8 @@ def match(schematic, extracted):
 
 def prediction(cell_name, design_path, folder, point):
     """The sizing's operating point of every device at a point of the grid."""
+    if cell_name == reference.NAME:
+        return reference.prediction(design_path, folder, point)
     loaded = topology.module(cell_name)
     cell = topology.cell(loaded, sizing.read_options(design_path))
     result = sizing.evaluate(cell, sizing.read(cell, design_path), sizing.Tables(folder), *point)

@@ -12,10 +12,15 @@ LIMITS_FILE = ROOT / "signoff" / "ensweak.limits.toml"
 OWN_FILE = ROOT / "signoff" / "ensweak.toml"
 
 CELL = "ulgm_ota"
+BIAS = "nano_bias"
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "\u00b5": 1e-6, "\u03bc": 1e-6, "m": 1e-3, "k": 1e3}
 UNPREFIXED = {"%/V", "%", "UT"}
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 VDS_MARGIN_LEAST = 4.0
+# the trim must span 0.80 to 1.25 of the nominal current in steps of 4 % or less (design review S2)
+TRIM_LOW = 0.80
+TRIM_HIGH = 1.25
+TRIM_STEP = 4.0
 
 # key and unit of each target, None for a plain number
 KEYS = {
@@ -41,6 +46,33 @@ class Targets:
     gmid_ratio: float
     vds_margin: float
     mirror_error: float
+
+
+# targets of the bias block
+BIAS_KEYS = {
+    "supply_share": "A",
+    "copy_sigma": "%",
+    "copy_error": "%",
+    "line_sensitivity": "%/V",
+    "vds_margin": "UT",
+    "startup_leakage": "%",
+    "trim_low": None,
+    "trim_high": None,
+    "trim_step": "%",
+}
+
+
+@dataclass(frozen=True)
+class BiasTargets:
+    supply_share: float
+    copy_sigma: float
+    copy_error: float
+    line_sensitivity: float
+    vds_margin: float
+    startup_leakage: float
+    trim_low: float
+    trim_high: float
+    trim_step: float
 
 
 @dataclass(frozen=True)
@@ -128,39 +160,82 @@ def load(path=SPEC_FILE, limits=LIMITS_FILE, own=OWN_FILE):
     document = read(path, CELL)
 
     for name, body in document.items():
-        if name != CELL and isinstance(body, dict):
-            raise EnsweakError(f"{path}: {name}: unknown table, the only cell is {CELL}")
-        if name != CELL:
-            raise EnsweakError(f"{path}: {name}: unknown key, targets go in [{CELL}]")
+        if name not in (CELL, BIAS) and isinstance(body, dict):
+            raise EnsweakError(f"{path}: {name}: unknown table, the cells are {CELL} and {BIAS}")
+        if not isinstance(body, dict):
+            raise EnsweakError(f"{path}: {name}: unknown key, targets go in [{CELL}] or [{BIAS}]")
     if not isinstance(document.get(CELL), dict):
         raise EnsweakError(f"{path}: {CELL}: table missing")
 
-    return {CELL: targets(path, document[CELL], Rows(limits, own))}
+    rows = Rows(limits, own)
+    loaded = {CELL: targets(path, document[CELL], rows)}
+    if BIAS in document:
+        loaded[BIAS] = bias_targets(path, document[BIAS], rows, loaded[CELL])
+    return loaded
 
 
-def targets(path, table, rows):
+def values_of(path, cell, table, keys):
+    """Each key of a cell's table in SI units, or in its unit where SI has none; unknown and missing keys stop."""
     for key in table:
-        if key not in KEYS:
-            raise EnsweakError(f"{path}: {CELL}.{key}: unknown key, expected one of {', '.join(KEYS)}")
-    for key in KEYS:
+        if key not in keys:
+            raise EnsweakError(f"{path}: {cell}.{key}: unknown key, expected one of {', '.join(keys)}")
+    for key in keys:
         if key not in table:
-            raise EnsweakError(f"{path}: {CELL}.{key}: missing")
-
-    # values
+            raise EnsweakError(f"{path}: {cell}.{key}: missing")
     values = {}
-    for key, unit in KEYS.items():
+    for key, unit in keys.items():
         raw = table[key]
         if unit is None:
             if isinstance(raw, bool) or not isinstance(raw, (int, float)) or not math.isfinite(raw):
-                raise EnsweakError(f"{path}: {CELL}.{key}: {raw!r} is not a plain number")
+                raise EnsweakError(f"{path}: {cell}.{key}: {raw!r} is not a plain number")
             values[key] = float(raw)
             continue
         if not isinstance(raw, str):
-            raise EnsweakError(f"{path}: {CELL}.{key}: {raw!r} has no unit, write it as a string in {unit}")
+            raise EnsweakError(f"{path}: {cell}.{key}: {raw!r} has no unit, write it as a string in {unit}")
         try:
             values[key] = quantity(raw, unit)
         except ValueError as error:
-            raise EnsweakError(f"{path}: {CELL}.{key}: {error}") from None
+            raise EnsweakError(f"{path}: {cell}.{key}: {error}") from None
+    return values
+
+
+def bias_targets(path, table, rows, ota):
+    values = values_of(path, BIAS, table, BIAS_KEYS)
+
+    def fail(key, reason):
+        raise EnsweakError(f"{path}: {BIAS}.{key}: {table[key]!r} {reason}")
+
+    row = rows.find("limits", "supply_current", f"{BIAS}.supply_share", "A", ("max",))
+    if values["supply_share"] <= 0:
+        fail("supply_share", "is not above 0")
+    if not at_most(values["supply_share"] + ota.supply_share, row.high):
+        fail("supply_share", f"and the OTA's {ota.supply_share * 1e9:g} nA are above row {row.name} ({row.text})")
+
+    row = rows.find("limits", "copy1_match", f"{BIAS}.copy_sigma", "%", ("max",))
+    if not 0 < values["copy_sigma"] < row.high:
+        fail("copy_sigma", f"is not above 0 and under row {row.name} ({row.text})")
+    if not 0 < values["copy_error"] < row.high:
+        fail("copy_error", f"is not above 0 and under the {row.high:g} % that a copy's mean error may take")
+
+    row = rows.find("limits", "line_sensitivity", f"{BIAS}.line_sensitivity", "%/V", ("max",))
+    if not 0 < values["line_sensitivity"] < row.high:
+        fail("line_sensitivity", f"is not above 0 and under row {row.name} ({row.text})")
+
+    if values["vds_margin"] < VDS_MARGIN_LEAST:
+        fail("vds_margin", f"is under the least drain margin of {VDS_MARGIN_LEAST:g} UT")
+    if not 0 < values["startup_leakage"] <= 1:
+        fail("startup_leakage", "is not above 0 and at most 1 % of Iref")
+    if not 0 < values["trim_low"] <= TRIM_LOW:
+        fail("trim_low", f"is not above 0 and at most {TRIM_LOW:g} of the nominal current")
+    if values["trim_high"] < TRIM_HIGH:
+        fail("trim_high", f"is under {TRIM_HIGH:g} of the nominal current")
+    if not (values["trim_step"] > 0 and at_most(values["trim_step"], TRIM_STEP)):
+        fail("trim_step", f"is not above 0 and at most {TRIM_STEP:g} %")
+    return BiasTargets(**values)
+
+
+def targets(path, table, rows):
+    values = values_of(path, CELL, table, KEYS)
 
     def fail(key, reason):
         raise EnsweakError(f"{path}: {CELL}.{key}: {table[key]!r} {reason}")

@@ -1,6 +1,6 @@
 import importlib.util
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -34,6 +34,26 @@ class Device:
         return self.nets[terminal]
 
 
+@dataclass(frozen=True)
+class Resistor:
+    """A resistor drawn as equal segments in series, from ends[0] to ends[1], with a dummy at each end."""
+    name: str
+    device: str
+    w: float
+    l: float
+    segments: int
+    ends: tuple
+    bulk: str
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__{self.device}_{self.w:.2f}".replace(".", "p")
+
+    def nets(self):
+        """The net at each joint, ends included."""
+        return [self.ends[0], *(f"{self.name}_{index}" for index in range(1, self.segments)), self.ends[1]]
+
+
 @dataclass
 class Topology:
     name: str
@@ -42,6 +62,8 @@ class Topology:
     devices: dict
     arrays: list
     path: Path
+    resistors: dict = field(default_factory=dict)
+    rings: list = field(default_factory=list)
 
 
 
@@ -108,6 +130,16 @@ def load(name, directory=TOPOLOGY_DIR, design=None):
     except (KeyError, TypeError, ValueError) as error:
         raise EnsweakError(f"{path}: garbled sizing (group {error})") from None
     shaped.ARRAYS = defined["arrays"]
+    if "resistor" in defined:
+        drawn = defined["resistor"]
+        try:
+            sized_resistor = sized["resistor"]
+            shaped.RESISTORS = {drawn["name"]: {"device": drawn["device"], "w": drawn["w"], "l": sized_resistor["l"],
+                                                "segments": sized_resistor["segments"], "ends": drawn["ends"],
+                                                "bulk": drawn["bulk"]}}
+        except (KeyError, TypeError) as error:
+            raise EnsweakError(f"{path}: garbled sizing (resistor {error})") from None
+    shaped.RINGS = defined.get("rings", [])
     return from_module(shaped, loaded.PATH)
 
 
@@ -146,9 +178,26 @@ def from_module(module, path):
             raise EnsweakError(f"{path}: device '{key}': unit count {count!r} is not a positive integer")
         devices[key] = Device(key, unit, count, dict(zip(TERMINALS, (d, g, s, b))), role)
 
+    resistors = {}
+    for key, entry in getattr(module, "RESISTORS", {}).items():
+        try:
+            resistor = Resistor(key, entry["device"], float(entry["w"]), float(entry["l"]), int(entry["segments"]),
+                                tuple(entry["ends"]), entry["bulk"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise EnsweakError(f"{path}: resistor '{key}': {error}") from None
+        if resistor.segments < 1 or resistor.l <= 0 or len(resistor.ends) != 2:
+            raise EnsweakError(f"{path}: resistor '{key}': needs one segment or more, a length and two ends")
+        resistors[key] = resistor
+
     arrays = list(need("ARRAYS"))
     placed = []
+    drawn = []
     for array in arrays:
+        if "resistor" in array:
+            if array["resistor"] not in resistors:
+                raise EnsweakError(f"{path}: array '{array['name']}': unknown resistor '{array['resistor']}'")
+            drawn.append(array["resistor"])
+            continue
         for key in array["devices"]:
             if key not in devices:
                 raise EnsweakError(f"{path}: array '{array['name']}': unknown device '{key}'")
@@ -162,5 +211,15 @@ def from_module(module, path):
     twice = sorted({key for key in placed if placed.count(key) > 1})
     if twice:
         raise EnsweakError(f"{path}: devices in two arrays: {', '.join(twice)}")
+    if sorted(drawn) != sorted(resistors):
+        raise EnsweakError(f"{path}: each resistor must be drawn in exactly one array")
 
-    return Topology(name, ports, units, devices, arrays, Path(path))
+    rings = list(getattr(module, "RINGS", []))
+    names = {array["name"] for array in arrays}
+    for ring in rings:
+        unknown = sorted(set(ring["arrays"]) - names)
+        if unknown or ring.get("kind") not in ("n", "p"):
+            raise EnsweakError(f"{path}: ring '{ring.get('name')}': kind n or p around known arrays "
+                               f"({', '.join(unknown) or ring.get('kind')})")
+
+    return Topology(name, ports, units, devices, arrays, Path(path), resistors, rings)

@@ -1,3 +1,5 @@
+import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,6 +10,26 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
+
+
+FIGURE = re.compile(r"^([a-z_]+) = ([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)$")
+
+
+def run_post(module, folder):
+    """A post script run as signoff runs it, in folder as $SIGNOFF_DIR, or with none when folder is None."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    if folder is None:
+        environment.pop("SIGNOFF_DIR")
+    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def figures(result):
+    """The figures that a post script printed; a failed run or an unparsed line fails the test."""
+    assert result.returncode == 0, result.stderr
+    found = [FIGURE.match(line) for line in result.stdout.splitlines()]
+    assert all(found), result.stdout
+    return {match[1]: float(match[2]) for match in found}
 
 
 def run_ensweak(*args, cwd=ROOT):

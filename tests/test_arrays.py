@@ -1,7 +1,7 @@
 import pytest
 
 from ensweak import EnsweakError, topology
-from ensweak.layout.arrays import DUMMY, centroid, common_centroid, interleave, with_dummies
+from ensweak.layout.arrays import DUMMY, centroid, common_centroid, in_order, interleave, pattern_of, with_dummies
 
 
 @pytest.mark.parametrize("counts, rows", [
@@ -53,3 +53,18 @@ def test_ota_matched_arrays_have_dummy_rows_and_row_end_dummies():
     matched = [array for array in ota.arrays if array.get("matched")]
     assert {array["name"] for array in matched} == {"pair", "division"}
     assert all(array.get("dummy_rows") for array in matched)
+
+
+def test_a_sequence_keeps_the_listed_order_and_allows_odd_counts():
+    assert in_order({"m3c": 3, "m4c": 3}) == [["m3c"] * 3 + ["m4c"] * 3]
+    assert in_order({"b": 1, "a": 1}) == [["b", "a"]]
+    array = {"name": "core_p", "pattern": "sequence"}
+    assert with_dummies(pattern_of(array, {"m3": 1, "m4": 1}), False) == [[DUMMY, "m3", "m4", DUMMY]]
+
+
+def test_pattern_of_refuses_a_sequence_of_rows_and_unknown_patterns():
+    with pytest.raises(EnsweakError, match="a sequence is one row"):
+        pattern_of({"name": "x", "pattern": "sequence", "rows": 2}, {"a": 2})
+    with pytest.raises(EnsweakError, match="unknown pattern 'spiral'"):
+        pattern_of({"name": "x", "pattern": "spiral"}, {"a": 2})
+    assert pattern_of({"name": "x", "rows": 2}, {"a": 2, "b": 2}) == common_centroid({"a": 2, "b": 2}, 2)

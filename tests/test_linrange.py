@@ -1,13 +1,10 @@
 import math
-import os
 import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, figures, run_post
 from ensweak import EnsweakError
 from ensweak.benches import LINRANGE_DATA, LINRANGE_SWEEP
 from ensweak.checks import linrange
@@ -18,7 +15,6 @@ VID = np.linspace(START, STOP, int(round((STOP - START) / STEP)) + 1)
 # x / (2 n UT) at the edge of a tanh pair, where 1 - tanh^2 = 0.9
 EDGE = math.atanh(math.sqrt(0.1))
 UT = 1.380649e-23 * 300.15 / 1.602176634e-19
-FIGURE = re.compile(r"^([a-z_]+) = ([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)$")
 
 
 def pair(vid, offset, scale, current=2e-9):
@@ -33,18 +29,7 @@ def write(folder, vid, iout):
 
 
 def run_command(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    if folder is None:
-        environment.pop("SIGNOFF_DIR")
-    return subprocess.run([sys.executable, "-m", "ensweak.checks.linrange"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    found = [FIGURE.match(line) for line in result.stdout.splitlines()]
-    assert all(found), result.stdout
-    return {match[1]: float(match[2]) for match in found}
+    return run_post("ensweak.checks.linrange", folder)
 
 
 # hand calculation

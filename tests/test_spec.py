@@ -83,7 +83,7 @@ def test_target_just_past_its_limit_is_refused(case, key, row, bound):
 
 @pytest.mark.parametrize("case, key, reason", [
     ("unknown_key", "ulgm_ota.dc_gain", "unknown key"),
-    ("unknown_table", "nano_bias", "unknown table"),
+    ("unknown_table", "bandgap", "unknown table"),
     ("missing_key", "ulgm_ota.vds_margin", "missing"),
     ("unit_double", "ulgm_ota.gm", "does not parse as a number in A/V"),
     ("unit_word", "ulgm_ota.gm", "does not parse as a number in A/V"),

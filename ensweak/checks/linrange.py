@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,6 +8,7 @@ import numpy as np
 
 from .. import EnsweakError
 from ..benches import LINRANGE_DATA as DATA
+from . import wrdata
 
 # the edge is where dIout/dVid leaves this fraction of its value at the offset
 TOLERANCE = 0.10
@@ -35,28 +35,7 @@ class Result:
 
 def read(path):
     """Vid and Iout from the two columns that wrdata writes."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise EnsweakError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise EnsweakError(f"{path}: unreadable ({error})") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = []
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise EnsweakError(f"{path}:{number}: garbled line '{line.strip()[:60]}', "
-                               f"expected Vid and Iout as two numbers")
-        rows.append(values)
-    if not rows:
-        raise EnsweakError(f"{path}: no data")
+    rows = [values for _, values in wrdata.pairs(path, "Vid and Iout")]
     if len(rows) < MINIMUM_POINTS:
         raise EnsweakError(f"{path}: {len(rows)} points, at least {MINIMUM_POINTS} are needed")
     data = np.array(rows)
@@ -160,10 +139,8 @@ def main(argv=None):
                                                  f"for signoff")
     parser.parse_args(argv)
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise EnsweakError("SIGNOFF_DIR is not set")
-        path = Path(folder) / DATA
+        folder = wrdata.run_folder()
+        path = folder / DATA
         try:
             result = measure(*read(path))
         except EnsweakError as error:

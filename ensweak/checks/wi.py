@@ -152,6 +152,9 @@ def read_cell(path, cell):
             continue
         if kind != "x":
             raise EnsweakError(f"{path}:{number}: unexpected line in {cell}: '{text[:60]}'")
+        # a kit resistor: two terminals and its body, then its subcircuit
+        if len(words) >= 5 and words[4].lower().startswith(f"{PREFIX}res_"):
+            continue
         transistor = _transistor(path, number, words)
         if transistor.name.lower() in names:
             raise EnsweakError(f"{path}:{number}: {transistor.name} appears twice in {cell}")
@@ -219,8 +222,6 @@ def read_design(path):
         if sense not in SENSES:
             raise EnsweakError(f"{path}: [bias.{pin}] sense must be one of {', '.join(SENSES)}")
         bias[pin] = (float(current), sense)
-    if not bias:
-        raise EnsweakError(f"{path}: [bias] names no pin")
     return Fixture({pin: float(value) for pin, value in held.items()}, bias, tuple(off), tuple(unused))
 
 
@@ -260,13 +261,22 @@ def fixture_lines(cell, fixture, vdd):
 
 
 def measured(cell, fixture):
-    """Transistors of the measure: not dummies and not meant to be off."""
+    """Transistors of the measure: not dummies and not meant to be off.
+
+    The off list names instances, or devices whose units are the instances xNAME_0, xNAME_1 and so on.
+    """
+    def owner(transistor):
+        found = re.fullmatch(r"x(\w+?)_\d+", transistor.name.lower())
+        return found[1] if found else None
+
     names = {transistor.name.lower() for transistor in cell.transistors}
+    devices = {owner(transistor) for transistor in cell.transistors}
     for name in fixture.off:
-        if name.lower() not in names:
+        if name.lower() not in names and name.lower() not in devices:
             raise EnsweakError(f"fixture: device {name} of the off list is not in {cell.name} of {cell.path}")
     off = {name.lower() for name in fixture.off}
-    return [transistor for transistor in cell.transistors if not transistor.dummy and transistor.name.lower() not in off]
+    return [transistor for transistor in cell.transistors if not transistor.dummy
+            and transistor.name.lower() not in off and owner(transistor) not in off]
 
 
 def operating_point(cell, header_lines, fixture, vdd, folder):

@@ -42,6 +42,24 @@ def common_centroid(counts, rows):
     raise EnsweakError(f"an array of {rows} rows: one row or an even number of rows")
 
 
+def in_order(counts, rows=1):
+    """One row of units, device by device in the order given, with no common centroid."""
+    if rows != 1:
+        raise EnsweakError(f"a sequence of {rows} rows: a sequence is one row")
+    return [[key for key, count in counts.items() for _ in range(count)]]
+
+
+def pattern_of(array, counts):
+    """Rows of device names for an array, by its pattern."""
+    kind = array.get("pattern", "centroid")
+    rows = array.get("rows", 1)
+    if kind == "sequence":
+        return in_order(counts, rows)
+    if kind == "centroid":
+        return common_centroid(counts, rows)
+    raise EnsweakError(f"array '{array['name']}': unknown pattern '{kind}' (centroid or sequence)")
+
+
 def centroid(pattern, key):
     points = [(x, y) for y, row in enumerate(pattern) for x, name in enumerate(row) if name == key]
     return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))

@@ -11,6 +11,9 @@ GENERATOR = {
           "poly_top": 0.285, "half_width": 0.415},
     "p": {"diff_dy": -0.18, "gate_bottom": 0.025, "gate_top": 0.255, "gate_inset": 0.02,
           "poly_top": 0.305, "half_width": 0.47},
+    # the native is nnfet in mvndiff, and its thick-oxide marker reaches 0.185 um past the diffusion
+    "nfet_03v3_nvt": {"diff_dy": -0.155, "gate_bottom": 0.005, "gate_top": 0.235, "gate_inset": 0.02,
+                      "poly_top": 0.285, "half_width": 0.475},
 }
 STRIPE_OFFSET = 0.145
 STRIPE_WIDTH = 0.23
@@ -27,10 +30,11 @@ class UnitShape:
     polarity: str
     w: float
     l: float
+    device: str = ""
 
     @property
     def _g(self):
-        return GENERATOR[self.polarity]
+        return GENERATOR.get(self.device) or GENERATOR[self.polarity]
 
     @property
     def stripe_x(self):
@@ -64,3 +68,40 @@ class UnitShape:
         s = (snap(-self.stripe_x - half), self.diff_bottom, snap(-self.stripe_x + half), self.diff_top)
         d = (snap(self.stripe_x - half), self.diff_bottom, snap(self.stripe_x + half), self.diff_top)
         return {"s": s, "d": d, "g": self.gate_bar}
+
+
+# the res_high_po_0p35 generator (vias 1, full_metal 1) draws a body 0.16 um shorter than l, and the
+# offsets along the segment run out from the end of that body; tests/test_layout_geometry.py holds them to Magic
+RESISTOR = {"w": 0.35, "length_delta": -0.16, "metal1": (0.025, 2.13), "metal1_half_width": 0.125,
+            "implant_reach": 2.36, "implant_half_width": 0.635}
+
+
+@dataclass(frozen=True)
+class SegmentShape:
+    """One resistor segment turned to lie along x, centred on its origin."""
+
+    w: float
+    l: float
+
+    @property
+    def body_half(self):
+        return snap((self.l + RESISTOR["length_delta"]) / 2)
+
+    @property
+    def half_length(self):
+        """Half the length of the segment with its ends and implant."""
+        return snap(self.body_half + RESISTOR["implant_reach"])
+
+    @property
+    def half_width(self):
+        return RESISTOR["implant_half_width"]
+
+    def end(self, side):
+        """The metal1 of one end (side -1 left, +1 right) as (x0, y0, x1, y1)."""
+        inner, outer = (snap(self.body_half + offset) for offset in RESISTOR["metal1"])
+        half = RESISTOR["metal1_half_width"]
+        return (-outer, -half, -inner, half) if side < 0 else (inner, -half, outer, half)
+
+    def end_x(self, side):
+        x0, _, x1, _ = self.end(side)
+        return snap((x0 + x1) / 2)

@@ -1,8 +1,8 @@
 from dataclasses import dataclass, field
 
 from .. import EnsweakError
-from .arrays import DUMMY, common_centroid, with_dummies
-from .geometry import UnitShape, snap
+from .arrays import DUMMY, pattern_of, with_dummies
+from .geometry import RESISTOR, SegmentShape, UnitShape, snap
 
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
@@ -14,6 +14,11 @@ DEVICE_GAP = 0.9
 ROW_GAP = 0.8
 CHANNEL_MARGIN = 1.5
 WELL_MARGIN = 0.4
+SEGMENT_PITCH = 0.83
+RING_WIDTH = 0.6
+RING_MARGIN = 1.0
+RING_CLEARANCE = 1.2
+RING_WELL = 0.3
 
 
 @dataclass
@@ -50,6 +55,27 @@ class Row:
     x0: float = 0.0
     x1: float = 0.0
     top: float = 0.0
+    # "fet", or "resistor" for the segments of one resistor, which keep a p+ tap like an nfet row
+    kind: str = "fet"
+    resistor: object = None
+
+
+@dataclass
+class Ring:
+    """A closed band of tap around the rows of some arrays, whose outside edge is outer (x0, y0, x1, y1)."""
+
+    name: str
+    kind: str
+    net: str
+    arrays: list
+    first: int
+    last: int
+    outer: tuple = ()
+
+    @property
+    def inner(self):
+        x0, y0, x1, y1 = self.outer
+        return (snap(x0 + RING_WIDTH), snap(y0 + RING_WIDTH), snap(x1 - RING_WIDTH), snap(y1 - RING_WIDTH))
 
 
 @dataclass
@@ -62,6 +88,8 @@ class Plan:
     trunks: dict
     width: float
     height: float
+    resistors: dict = field(default_factory=dict)
+    rings: list = field(default_factory=list)
 
 
 def build(topo):
@@ -70,12 +98,15 @@ def build(topo):
     dummy_counts = {}
     unit_counts = {}
     for array in topo.arrays:
+        if "resistor" in array:
+            rows.append(_segment_row(array, topo.resistors[array["resistor"]]))
+            continue
         devices = [topo.devices[key] for key in array["devices"]]
         unit_key = devices[0].unit
         unit = topo.units[unit_key]
-        shape = UnitShape(unit.polarity, unit.w, unit.l)
+        shape = UnitShape(unit.polarity, unit.w, unit.l, unit.device)
         counts = {device.name: device.units for device in devices}
-        pattern = with_dummies(common_centroid(counts, array.get("rows", 1)), array.get("dummy_rows", False))
+        pattern = with_dummies(pattern_of(array, counts), array.get("dummy_rows", False))
         dummy_net = array["dummy"]
         dummy_counts[array["name"]] = 0
         for index, names in enumerate(pattern):
@@ -98,51 +129,166 @@ def build(topo):
                                    f"({', '.join(sorted(bulks))})")
             row.tap_net = bulks.pop()
             rows.append(row)
+    rings = [_ring(ring, rows) for ring in topo.rings]
+    ordered = sorted(rings, key=lambda ring: ring.first)
+    for lower, upper in zip(ordered, ordered[1:]):
+        if upper.first <= lower.last:
+            raise EnsweakError(f"rings '{lower.name}' and '{upper.name}' share rows")
 
-    # nets that need a vertical trunk: ports and nets on more than one track
+    # nets that need a vertical trunk: ports, nets on more than one track and the nets of the rings
     uses = {}
     for row in rows:
-        for net in _sd_nets(row) + _gate_nets(row) + [row.tap_net]:
+        for net in _track_nets(row):
             uses[net] = uses.get(net, 0) + 1
     trunk_nets = list(topo.ports)
     trunk_nets += sorted(net for net, count in uses.items() if count > 1 and net not in trunk_nets)
+    trunk_nets += sorted({ring.net for ring in rings} - set(trunk_nets))
     trunks = {net: snap(0.6 + index * TRACK_PITCH) for index, net in enumerate(trunk_nets)}
+    # a ring's left side fits in the channel beside the trunks, as it has no metal but its tie
     x_start = snap(0.6 + len(trunk_nets) * TRACK_PITCH + CHANNEL_MARGIN)
 
     y = 0.6
-    for row in rows:
-        shape = row.shape
-        pitch = snap(2 * shape.stripe_x + UNIT_GAP)
-        row.base = snap(y)
-        row.tap = (snap(y), snap(y + TAP_HEIGHT))
-        # source and drain tracks run over the units and drop onto the stripes
-        diff_bottom = y + TAP_HEIGHT + TAP_GAP
-        row.center = snap(diff_bottom - shape.diff_bottom)
-        nets = _sd_nets(row)
-        room = int((shape.diff_top - shape.diff_bottom - VIA) / TRACK_PITCH + 1e-9) + 1
-        if len(nets) > room:
-            raise EnsweakError(f"array '{row.array}': row {row.index} needs {len(nets)} source and drain "
-                               f"tracks, and a unit of W = {shape.w:g} um has room for {room}")
-        for index, net in enumerate(nets):
-            row.sd_tracks[net] = snap(diff_bottom + VIA / 2 + index * TRACK_PITCH)
-        y = row.center + shape.gate_bar[3] + DEVICE_GAP
-        for net in _gate_nets(row):
-            row.gate_tracks[net] = snap(y)
-            y += TRACK_PITCH
-        row.top = snap(y - TRACK_PITCH + TRACK_WIDTH / 2)
-        y = row.top + ROW_GAP
-        x = x_start + shape.half_width
-        for slot in row.slots:
-            slot.x = snap(x)
-            slot.y = row.center
-            x += pitch
-        row.x0 = snap(x_start)
-        row.x1 = snap(row.slots[-1].x + shape.half_width)
+    bottoms = {}
+    for number, row in enumerate(rows):
+        for ring in rings:
+            if ring.first == number:
+                bottoms[ring.name] = snap(y + RING_CLEARANCE)
+                y = bottoms[ring.name] + RING_WIDTH + RING_MARGIN
+        if row.kind == "resistor":
+            y = _place_segments(row, y, x_start)
+        else:
+            y = _place_units(row, y, x_start)
+        for ring in rings:
+            if ring.last == number:
+                inside = rows[ring.first:ring.last + 1]
+                ring.outer = (snap(min(r.x0 for r in inside) - RING_MARGIN - RING_WIDTH), bottoms[ring.name],
+                              snap(max(r.x1 for r in inside) + RING_MARGIN + RING_WIDTH),
+                              snap(row.top + RING_MARGIN + RING_WIDTH))
+                y = ring.outer[3] + RING_CLEARANCE + ROW_GAP
 
-    width = snap(max(row.x1 for row in rows) + 1.0)
+    width = snap(max([row.x1 for row in rows] + [ring.outer[2] for ring in rings]) + 1.0)
     height = snap(y + 0.4)
     slots = [slot for row in rows for slot in row.slots]
-    return Plan(topo.name, list(topo.ports), dict(topo.units), rows, slots, trunks, width, height)
+    return Plan(topo.name, list(topo.ports), dict(topo.units), rows, slots, trunks, width, height,
+                dict(topo.resistors), rings)
+
+
+def _place_units(row, y, x_start):
+    """Tap, units, source and drain tracks and gate tracks of a row of transistors from y up; the next free y."""
+    shape = row.shape
+    pitch = snap(2 * shape.stripe_x + UNIT_GAP)
+    row.base = snap(y)
+    row.tap = (snap(y), snap(y + TAP_HEIGHT))
+    nets = _sd_nets(row)
+    room = int((shape.diff_top - shape.diff_bottom - VIA) / TRACK_PITCH + 1e-9) + 1
+    if len(nets) <= room:
+        # source and drain tracks run over the units and drop onto the stripes
+        diff_bottom = y + TAP_HEIGHT + TAP_GAP
+        over = nets
+    else:
+        # the nets that reach fewest stripes get tracks under the units instead, each stripe strapped down to its own
+        stripes = [slot.nets[terminal] for slot in row.slots for terminal in ("s", "d")]
+        ranked = sorted(nets, key=lambda net: -stripes.count(net))
+        over, under = ranked[:room], ranked[room:]
+        for index, net in enumerate(under):
+            row.sd_tracks[net] = snap(y + TAP_HEIGHT + TAP_GAP + VIA / 2 + index * TRACK_PITCH)
+        diff_bottom = y + TAP_HEIGHT + TAP_GAP + len(under) * TRACK_PITCH
+    row.center = snap(diff_bottom - shape.diff_bottom)
+    for index, net in enumerate(over):
+        row.sd_tracks[net] = snap(diff_bottom + VIA / 2 + index * TRACK_PITCH)
+    y = row.center + shape.gate_bar[3] + DEVICE_GAP
+    for net in _gate_nets(row):
+        row.gate_tracks[net] = snap(y)
+        y += TRACK_PITCH
+    row.top = snap(y - TRACK_PITCH + TRACK_WIDTH / 2)
+    y = row.top + ROW_GAP
+    x = x_start + shape.half_width
+    for slot in row.slots:
+        slot.x = snap(x)
+        slot.y = row.center
+        x += pitch
+    row.x0 = snap(x_start)
+    row.x1 = snap(row.slots[-1].x + shape.half_width)
+    return y
+
+
+def _segment_row(array, resistor):
+    """A resistor as one stack of segments lying along x, with a dummy segment under and over it."""
+    if resistor.segments < 2:
+        raise EnsweakError(f"array '{array['name']}': resistor '{resistor.name}' needs two segments or more")
+    if resistor.device != "res_high_po" or resistor.w != RESISTOR["w"]:
+        raise EnsweakError(f"array '{array['name']}': resistor '{resistor.name}': only res_high_po of "
+                           f"W = {RESISTOR['w']} um is drawn")
+    row = Row(array["name"], 0, resistor.name, "n", SegmentShape(resistor.w, resistor.l), dummy_row=False,
+              kind="resistor", resistor=resistor)
+    nets = resistor.nets()
+    bulk = resistor.bulk
+    dummies = [Slot(f"dummy_{array['name']}_{index}", DUMMY, array["name"], 0, column, 0.0, 0.0,
+                    {"a": bulk, "b": bulk}) for index, column in enumerate((0, resistor.segments + 1))]
+    segments = [Slot(f"{resistor.name}_{index}", resistor.name, array["name"], 0, index + 1, 0.0, 0.0,
+                     {"a": nets[index], "b": nets[index + 1]}) for index in range(resistor.segments)]
+    row.slots = [dummies[0], *segments, dummies[1]]
+    row.tap_net = bulk
+    # the chain's ends get tracks unless they are on the bulk net, which the upper dummy's track carries
+    for net in dict.fromkeys(resistor.ends):
+        if net != bulk:
+            row.sd_tracks[net] = 0.0
+    row.sd_tracks[bulk] = 0.0
+    return row
+
+
+def _place_segments(row, y, x_start):
+    """Tap and segments of a resistor row from y up, the ends' tracks on their segments; the next free y."""
+    shape = row.shape
+    row.base = snap(y)
+    row.tap = (snap(y), snap(y + TAP_HEIGHT))
+    first = snap(y + TAP_HEIGHT + TAP_GAP + shape.half_width)
+    x = snap(x_start + shape.half_length)
+    for index, slot in enumerate(row.slots):
+        slot.x = x
+        slot.y = snap(first + index * SEGMENT_PITCH)
+    row.center = first
+    for net in row.sd_tracks:
+        if net == row.resistor.bulk:
+            row.sd_tracks[net] = row.slots[-1].y
+        else:
+            row.sd_tracks[net] = row.slots[1].y if net == row.resistor.ends[0] else row.slots[-2].y
+    row.top = snap(row.slots[-1].y + shape.half_width)
+    row.x0 = snap(x_start)
+    row.x1 = snap(x + shape.half_length)
+    return row.top + ROW_GAP
+
+
+def ends(slot):
+    """Nets at the left and right end of a resistor segment; the chain turns back at every segment."""
+    a, b = slot.nets["a"], slot.nets["b"]
+    return (a, b) if slot.column % 2 else (b, a)
+
+
+def _ring(ring, rows):
+    inside = [number for number, row in enumerate(rows) if row.array in ring["arrays"]]
+    if not inside:
+        raise EnsweakError(f"ring '{ring['name']}': no rows of {', '.join(ring['arrays'])}")
+    first, last = inside[0], inside[-1]
+    if inside != list(range(first, last + 1)):
+        raise EnsweakError(f"ring '{ring['name']}': its arrays must be next to each other")
+    for row in rows[first:last + 1]:
+        well = row.polarity == "p"
+        if well != (ring["kind"] == "n") or row.tap_net != ring["net"]:
+            raise EnsweakError(f"ring '{ring['name']}': array '{row.array}' is not on the ring's own "
+                               f"{'well' if ring['kind'] == 'n' else 'substrate'} net {ring['net']}")
+    return Ring(ring["name"], ring["kind"], ring["net"], list(ring["arrays"]), first, last)
+
+
+def ring_of(plan, number):
+    """The ring around row number, or None."""
+    return next((ring for ring in plan.rings if ring.first <= number <= ring.last), None)
+
+
+def _track_nets(row):
+    if row.kind == "resistor":
+        return list(row.sd_tracks) + [row.tap_net]
+    return _sd_nets(row) + _gate_nets(row) + [row.tap_net]
 
 
 def _sd_nets(row):

@@ -1,6 +1,6 @@
 """Writes the layout fault patches of tests/faults from the current layout plan.
 
-Run it from the project root after the layout of ulgm_ota changes:
+Run it from the project root after the layout of either cell changes:
     python3 tests/faults/make_patches.py
 """
 import difflib
@@ -34,6 +34,18 @@ DRC must fail.
 """
 
 
+STARTUP_HEADER = """\
+Deliberate test bug, not a fix: signoff applies it to a copy of the project.
+Written by tests/faults/make_patches.py. It drops the via that ties the source
+of the lowest start-up native mst of nano_bias to the ng track, and the netlist
+gives that source a net of its own, so nothing starts the core once the supply
+has ramped. Row startup_time must fail.
+
+"""
+BIAS_SCRIPT = "layout/nano_bias.tcl"
+BIAS_NETLIST = "cells/nano_bias.spice"
+
+
 def _f(value):
     return f"{snap(value):g}"
 
@@ -43,9 +55,31 @@ def _insert_after(lines, anchor, new):
     return lines[:index + 1] + [new] + lines[index + 1:]
 
 
-def _patch(header, before, after):
-    diff = difflib.unified_diff(before, after, f"a/{SCRIPT}", f"b/{SCRIPT}", lineterm="")
+def _patch(header, before, after, script=SCRIPT):
+    diff = difflib.unified_diff(before, after, f"a/{script}", f"b/{script}", lineterm="")
     return header + "\n".join(diff) + "\n"
+
+
+def startup_open():
+    """The fault of the start-up native's source opened, in the layout script and the netlist alike."""
+    bias = topology.load("nano_bias")
+    layout_plan = plan_module.build(bias)
+    row = next(r for r in layout_plan.rows for s in r.slots if s.instance == "mst_0")
+    slot = next(s for s in row.slots if s.instance == "mst_0")
+    x0, _, x1, _ = row.shape.terminals()["s"]
+    x = _f(slot.x + (x0 + x1) / 2)
+    lines = (ROOT / BIAS_SCRIPT).read_text().splitlines()
+    start = lines.index(f"place $unit({row.unit}) mst_0 {_f(slot.x)} {_f(slot.y)}")
+    via = next(index for index in range(start, len(lines)) if lines[index].startswith(f"via {x} "))
+    layout = _patch(STARTUP_HEADER, lines, lines[:via] + lines[via + 1:], BIAS_SCRIPT)
+
+    netlist = (ROOT / BIAS_NETLIST).read_text().splitlines()
+    index = next(index for index, line in enumerate(netlist) if line.startswith("xmst_0 "))
+    words = netlist[index].split()
+    assert words[3] == "ng", netlist[index]
+    words[3] = "ng_open"
+    opened = netlist[:index] + [" ".join(words)] + netlist[index + 1:]
+    return layout + _patch("", netlist, opened, BIAS_NETLIST)
 
 
 def patches():
@@ -69,7 +103,8 @@ def patches():
     edge = y + TRACK_WIDTH / 2 + 0.1
     square = f"rect metal2 {_f(x)} {_f(edge)} {_f(x + 0.3)} {_f(edge + 0.3)}"
     spacing = _patch(SPACING_HEADER, lines, _insert_after(lines, track, square))
-    return {"mirror_finger_short.patch": short, "metal_spacing_cut.patch": spacing}
+    return {"mirror_finger_short.patch": short, "metal_spacing_cut.patch": spacing,
+            "startup_open.patch": startup_open()}
 
 
 if __name__ == "__main__":

@@ -8,5 +8,5 @@ gmid_ratio = 0.935
 vds_margin = "4 UT"
 mirror_error = "5 %"
 
-[nano_bias]
+[bandgap]
 supply_share = "112 nA"

@@ -6,7 +6,9 @@ writes the devices' flavour, W, L and unit counts with a predicted operating
 point, a SPICE netlist, a Magic Tcl layout script that draws every device with
 the kit's generators, and the benches that sign-off runs. It is being proved on
 the ultra-low-gm OTA (ulgm_ota, 10 nA/V) and on the nanoamp bias block that
-feeds it.
+feeds it (nano_bias: a cascoded beta multiplier, a 4-bit trim of the line that
+feeds four copies, and a start-up from native devices), both sized and laid
+out.
 
 ## Set-up and use
 
@@ -15,8 +17,9 @@ feeds it.
 
 `make` installs the package with its Python dependencies, builds or reuses the
 lookup tables and mismatch coefficients in `build/luts`, sizes the OTA into
-`design/ulgm_ota.toml` and writes its netlist, layout script, GDS and benches.
-`make test` sizes the OTA afresh and writes fresh views into `build/views`,
+`design/ulgm_ota.toml` and then the bias block into `design/nano_bias.toml`,
+and writes the netlists, layout scripts, GDS and benches of both.
+`make test` sizes both afresh and writes fresh views into `build/views`,
 builds the GDS with Magic, runs pytest and then `signoff run
 signoff/ensweak.toml`, and prints the 40-sample offset sigma of that run beside
 the predicted one. `make mc` runs 500 mismatch samples of the OTA's offset and
@@ -39,7 +42,7 @@ failed is listed in `signoff/pending`.
 | `ensweak design` | `cells/CELL.spice`, `layout/CELL.tcl`, the bench decks in `benches/` and `build/layout/CELL.gds` for every cell |
 | `ensweak layout CELL` | the layout script of one cell and its GDS |
 | `ensweak gds CELL` | the GDS from the committed layout script as it stands |
-| `ensweak check-layout CELL` | the GDS held to the array plan of the topology (every unit and dummy of the matched arrays) |
+| `ensweak check-layout CELL` | the GDS held to the array plan of the topology (every unit and dummy of the matched arrays, and every guard ring) |
 
 Topologies live in `topologies/`, design targets in `specs/`, sizing results in
 `design/`, generated views in `cells/`, `layout/` and `benches/`, reports of
