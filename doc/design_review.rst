@@ -92,8 +92,8 @@ Plan review
      - Low-voltage cascodes on both core mirrors, every copy, the DAC, its
        reference and the line, and every diode drawn through its cascode. The
        line bench on the extracted block with two ulgm_ota as loads reads
-       1.22 to 1.74 %/V over the 15 points of its row (sign-off run of
-       2026-12-24), against 2.12 %/V predicted at worst.
+       1.22 to 1.74 %/V over the 15 points of its row (sign-off run within
+       the CI run of commit 2da48a8), against 2.12 %/V predicted at worst.
    * - R7
      - With the start-up net open the core stays at its leakage current,
        which is also its final value, so the start-up time reads near zero
@@ -106,7 +106,8 @@ Plan review
        window, as does an on-state current at or under half the predicted
        one. The planted fault ``startup_open`` (``tests/faults/``) opens the
        lowest native's source in the netlist and the layout, and sign-off
-       must see row startup_time fail under it.
+       must see row startup_time fail under it, which it did in the CI run
+       of commit 2da48a8.
    * - R8
      - Copy error and line sensitivity as fractions pass a 3 % copy sigma as
        0.03 against 2 and a 25 %/V reference as 0.25 against 5.
@@ -274,9 +275,9 @@ and their parts have ``brief:`` rows.
        measure of the deck can fail (the bench has no ``may_fail``).
      - ``tests/test_startup.py``: a waveform that settles during the ramp
        prints 0, one 1.9 % short of the on-state current at the ramp's end
-       prints 0 and one 2.1 % short does not. In the sign-off run of
-       2026-12-24, 15 of the 60 points of row startup_time print 0, and the
-       largest is 517.9 us (sf, -20 C, 1.0 V, 1 ms ramp).
+       prints 0 and one 2.1 % short does not. In the sign-off run within the
+       CI run of commit 2da48a8, 15 of the 60 points of row startup_time
+       print 0, and the largest is 525.0 us (sf, -20 C, 1.0 V, 1 ms ramp).
    * - H1
      - The first cut's offset sigma is 3.00 mV over 200 samples, at the
        3 mV limit, so a 40-sample estimate fails at random about half the

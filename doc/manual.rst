@@ -723,6 +723,38 @@ The substrate ring on ``vss`` encloses the nfet core, its cascodes, the bias
 branches' nfets and the resistor; the n-well ring on ``vdd`` encloses the pfet
 core, its cascodes and the pfet bias diodes.
 
+The sign-off run within the clean-clone CI run of commit 2da48a8 found both
+cells clean in DRC and LVS and measured on the extracted bias block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - Status
+   * - line_sensitivity
+     - 5 %/V max
+     - 1.22 to 1.74 %/V
+     - fs, -20 C
+     - met
+   * - startup_time
+     - 1000 us max
+     - 0 to 525.0 us, 0 at 15 of 60 points
+     - sf, -20 C, 1.0 V, 1 ms ramp
+     - met
+   * - bias_area (stretch)
+     - 40,000 um2 max
+     - 95,946 um2
+     -
+     - missed
+
+With the lowest native's source opened (fault ``startup_open``) row
+startup_time failed, as it must. ``ensweak verify nano_bias`` found the
+predicted ID and gm/ID of every device within 4.2 % of ngspice at all 45
+points (largest at mpl, gm/ID, fs, 85 C, 1.0 V; run of 2026-12-24).
+
 The copies ``ib2`` and ``ib4`` feed the OTA's tail gate line, which ulgm_ota
 holds at 0.144 V at sf, -20 C, 1.0 V, so their cascodes keep only 4 mV of VDS
 there (row ``sizing:target:nano_bias/load``). ``ib2`` sets the follower's

@@ -145,9 +145,11 @@ def _sized(design_path):
     try:
         with open(design_path, "rb") as stream:
             sized = tomllib.load(stream)
-        sized["predicted"]["nodes"], sized["predicted"]["copy"], sized["predicted"]["code"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (OSError, tomllib.TOMLDecodeError) as error:
         raise EnsweakError(f"{design_path}: no predicted working point ({type(error).__name__}: {error})") from None
+    missing = [key for key in ("nodes", "copy", "code") if key not in sized.get("predicted", {})]
+    if missing:
+        raise EnsweakError(f"{design_path}: no predicted working point (no {missing[0]} in [predicted])")
     return sized
 
 

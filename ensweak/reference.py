@@ -36,7 +36,8 @@ class Point(sizing.Point):
         super().__init__(cell, design, tables, corner, temperature, vdd)
         self.code = code
         self.loads = loads
-        self.resistance = tables.resistance(corner, temperature, design) if hasattr(tables, "resistance") else 0.0
+        resistor = cell["resistor"]
+        self.resistance = tables.resistance(resistor["device"], resistor["w"], corner, temperature, design)
 
 
 class Tables(sizing.Tables):
@@ -44,15 +45,18 @@ class Tables(sizing.Tables):
         super().__init__(folder)
         self.resistor_table = None
 
-    def resistance(self, corner, temperature, design):
+    def resistance(self, device, w, corner, temperature, design):
+        """R of the whole resistor, its segments in series."""
         if self.resistor_table is None:
             self.resistor_table = resistors.load(self.folder)
-        return design.segments * resistors.resistance(self.resistor_table, "res_high_po", corner, temperature,
-                                                      0.35, design.segment)
+        return design.segments * resistors.resistance(self.resistor_table, device, corner, temperature, w,
+                                                      design.segment)
 
 
-def cell():
-    return topology.cell(topology.module(NAME), {})
+def defined_cell():
+    """The bias block's structure and equations, with its module for the start-up leakage."""
+    module = topology.module(NAME)
+    return dict(topology.cell(module, {}), module=module)
 
 
 def fixed_groups(defined):
@@ -81,20 +85,21 @@ def evaluate(defined, design, tables, corner, temperature, vdd, code=None, loads
     supply = sum(currents[name] for name, row in defined["devices"].items()
                  if row[4] == "vdd" and name in currents and name not in defined["skipped"])
     leak = defined["module"].leakage(point, nodes)
-    copies = {pin: 100 * (currents[device] / (ratio * currents["mnl"]) - 1)
+    roles = defined["branches"]
+    copies = {pin: 100 * (currents[device] / (ratio * currents[roles["line_diode"]]) - 1)
               for pin, (device, ratio) in defined["copies"].items()}
     return {"point": (corner, temperature, vdd), "code": code, "nodes": nodes, "devices": devices,
-            "currents": currents, "iref": currents["m1"], "line": currents["mpl"], "supply": supply,
+            "currents": currents, "iref": currents[roles["reference"]], "line": currents[roles["dac"]],
+            "supply": supply,
             "leakage": leak, "copy_error": copies, "ut": point.ut, "resistance": point.resistance}
 
 
 def copy_sigma(defined, design, fits, result):
     """sigma in % of each copy's current against the line diode's, from the fitted A_VT of both."""
     out = {}
-    reference = "mnl"
     for pin, (device, _) in defined["copies"].items():
         terms = []
-        for name in (device, reference):
+        for name in (device, defined["branches"]["line_diode"]):
             group = design.groups[defined["devices"][name][0]]
             area = defined["devices"][name][1] * group.w * group.l
             terms.append(result["devices"][name]["gm_id"] * fits[group.flavour] * 1e-3 / math.sqrt(area))
@@ -102,7 +107,7 @@ def copy_sigma(defined, design, fits, result):
     return out
 
 
-def ota_pins(tables, folder, design_path):
+def ota_pins(tables, design_path):
     """The ib1 and ib2 pin voltages that ulgm_ota gives the copies at every point of the grid."""
     ota = topology.cell(topology.module("ulgm_ota"), sizing.read_options(design_path))
     ota_design = sizing.read(ota, design_path)
@@ -118,7 +123,8 @@ def tune(defined, design, tables, target, loads):
     low, high = LENGTHS
     for _ in range(40):
         design.length = math.sqrt(low * high)
-        current = evaluate(defined, design, tables, *sizing.NOMINAL, loads=loads)["currents"]["mk1"]
+        copy = defined["copies"]["ib1"][0]
+        current = evaluate(defined, design, tables, *sizing.NOMINAL, loads=loads)["currents"][copy]
         if current > target:
             low = design.length
         else:
@@ -188,7 +194,7 @@ def margins(defined, design, tables, targets, pins, fits, jobs=None):
         for temperature in pdk.TEMPERATURES:
             keys = [(corner, temperature, vdd) for vdd in sizing.SUPPLIES]
             if all(key in results for key in keys):
-                values = [results[key]["currents"]["mk1"] for key in keys]
+                values = [results[key]["currents"][defined["copies"]["ib1"][0]] for key in keys]
                 sensitivity = 100 * (max(values) - min(values)) / values[1] / (sizing.SUPPLIES[-1] - sizing.SUPPLIES[0])
                 notes.append(("line", 1 - sensitivity / targets.line_sensitivity,
                               f"{corner}, {temperature} C: {sensitivity:.2f} %/V"))
@@ -230,12 +236,11 @@ def size(folder=luts.BUILD, spec_path=spec.SPEC_FILE, out=topology.DESIGN_DIR, g
     targets = spec.load(spec_path).get(spec.BIAS)
     if targets is None:
         raise EnsweakError(f"{spec_path}: no [{spec.BIAS}] table of targets")
-    module = topology.module(NAME)
-    defined = dict(topology.cell(module, {}), module=module)
+    defined = defined_cell()
     tables = Tables(folder)
     fits = {flavour: entry["a_vt_mv_um"] for flavour, entry in mismatch.load(folder)["devices"].items()}
     ota_design = Path(ota_design or topology.design_file("ulgm_ota"))
-    pins, target = ota_pins(tables, folder, ota_design)
+    pins, target = ota_pins(tables, ota_design)
     design = Design(fixed_groups(defined), SEGMENTS, 0.0)
     tune(defined, design, tables, target, pins[sizing.NOMINAL])
     least, results, lines = margins(defined, design, tables, targets, pins, fits, jobs)
@@ -246,7 +251,8 @@ def size(folder=luts.BUILD, spec_path=spec.SPEC_FILE, out=topology.DESIGN_DIR, g
         value, check, where = min(failed)
         raise EnsweakError(f"{NAME}: refused, {CHECKS[check]} fails by {-value:.1%} at {where}")
     nominal = results[sizing.NOMINAL]
-    summary = {"iref": nominal["iref"], "copy": nominal["currents"]["mk1"], "line": nominal["line"],
+    copy = defined["copies"]["ib1"][0]
+    summary = {"iref": nominal["iref"], "copy": nominal["currents"][copy], "line": nominal["line"],
                "supply": nominal["supply"], "resistance": nominal["resistance"],
                "sigma": max(copy_sigma(defined, design, fits, nominal).values()),
                "area": sizing.area(defined, design), "target": target, "nodes": nominal["nodes"]}
@@ -310,8 +316,7 @@ def read(defined, path):
 
 def prediction(design_path, folder, point):
     """The sizing's operating point of every predicted device at a point of the grid, pins held as in verify."""
-    module = topology.module(NAME)
-    defined = dict(topology.cell(module, {}), module=module)
+    defined = defined_cell()
     result = evaluate(defined, read(defined, design_path), Tables(folder), *point)
     return {"devices": {name: {"id": entry["id"], "gm_id": entry["gm_id"]} for name, entry in result["devices"].items()},
             "nodes": result["nodes"]}

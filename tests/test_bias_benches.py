@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from ensweak import benches, ngspice
+from ensweak import EnsweakError, benches, ngspice
 from ensweak.checks import wi
 
 POINT = ("tt", 27, 1.2)
@@ -30,3 +30,17 @@ def test_line_sensitivity_is_the_spread_in_percent_per_volt(tmp_path):
     assert printed == pytest.approx(hand, rel=0.002)
     # ib1 flows into the bias block, some 4.7 nA at tt, 27 C
     assert 4.0e-9 < nominal < 5.5e-9
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "FileNotFoundError"),
+    ("[predicted]\ncopy = 4.7e-9\ncode = 8\n", "no nodes in [predicted]"),
+    ("[predicted\n", "TOMLDecodeError"),
+])
+def test_a_bias_bench_needs_the_predicted_working_point(tmp_path, text, reason):
+    design = tmp_path / "nano_bias.toml"
+    if text is not None:
+        design.write_text(text)
+    ports = wi.read_cell(ROOT / "cells" / "nano_bias.spice", "nano_bias").ports
+    with pytest.raises(EnsweakError, match=re.escape(reason)):
+        benches.line("nano_bias", ports, design, "ensweak design")

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ROOT
-from ensweak import EnsweakError, ngspice, pdk, reference, sizing, topology
+from ensweak import EnsweakError, ngspice, pdk, reference, sizing
 from ensweak.checks import wi
 
 DESIGN = ROOT / "design" / "nano_bias.toml"
@@ -9,8 +9,7 @@ DESIGN = ROOT / "design" / "nano_bias.toml"
 
 @pytest.fixture(scope="module")
 def bias(lut_folder):
-    module = topology.module(reference.NAME)
-    defined = dict(topology.cell(module, {}), module=module)
+    defined = reference.defined_cell()
     return defined, reference.read(defined, DESIGN), reference.Tables(lut_folder)
 
 

@@ -13,8 +13,8 @@ copies mirror nl, each sinking a quarter of the line current from its ib pin. ib
 current, as the inputs of ulgm_ota need.
 
 Three natives in series start the core from the kick node, which a pfet capacitor couples up with the
-supply. A third native lifts vbn and an nfet pulls vbp down while kick is high, so neither cascode
-bias can hold the core at zero. Once the core runs, mkd pulls kick to vss and the natives sit at
+supply; in series they leak a few times less than one once the core runs. A fourth native lifts vbn
+and an nfet pulls vbp down while kick is high, so neither cascode bias can hold the core at zero. Once the core runs, mkd pulls kick to vss and the natives sit at
 VGS = -V(ng) and -V(vbn).
 """
 
@@ -161,7 +161,9 @@ def define(options):
         "skipped": skipped,
         # the leakage of each start-up path, against the reference branch current
         "off": {"mst": "m1", "msv": "m1"},
+        # each copy and its ratio to the line diode, which the copy errors are referred to
         "copies": {f"ib{copy}": (f"mk{copy}", COPY_UNITS / LINE_UNITS) for copy in range(1, COPIES + 1)},
+        "branches": {"reference": "m1", "dac": "mpl", "line_diode": "mnl"},
         "codes": 2 ** BITS,
         "nominal_code": NOMINAL_CODE,
         "solve": solve,

@@ -26,16 +26,28 @@ pinned to the cores named.
 | the spec check with all seven benches | signoff, within the CI run of 445cdcd | 2 | 251 s |
 | the two layout faults (a copy each, Magic, DRC or LVS) | signoff, within the CI run of 445cdcd | 2 | 20.7 s |
 | pytest (418 passed, 4 listed misses) | within the CI run of 445cdcd | 2 | 147.7 s |
-| whole CI on a clean clone with the shared folder beside it, tables and fits built from nothing | `taskset -c 0,1 bash .ci/run` with an empty HOME, commit 445cdcd | 2 | 17:25.5 |
+| sizing of nano_bias (45 points, 16 codes each) | `taskset -c 0,1 python3 -m ensweak --designs DIR size nano_bias`, the tree after commit 2da48a8 | 2 | 83.4 s |
+| layout of nano_bias (Magic, from the committed script) | `taskset -c 0 python3 -m ensweak gds nano_bias`, the tree after commit 2da48a8 | 1 | 1.30 s |
+| DRC of both cells | signoff, within the CI run of 2da48a8 | 2 | 26 s |
+| LVS of both cells | signoff, within the CI run of 2da48a8 | 2 | 12 s |
+| extraction of both cells | signoff, within the CI run of 2da48a8 | 2 | 10 s |
+| line bench, 15 runs (5 corners, 3 temperatures, 9 supply points each) | signoff, within the CI run of 2da48a8 | 2 | 3.6 to 17.3 s a run, 147 s in all |
+| startup bench, 60 runs with the post script (5 corners, -20 and 85 C, 1.0 and 1.4 V, 3 ramps) | signoff, within the CI run of 2da48a8 | 2 | 2.6 to 6.3 s a run, 222 s in all |
+| the spec check with all nine benches | signoff, within the CI run of 2da48a8 | 2 | 518 s |
+| the three faults (the startup_open fault reruns the startup bench's 60 runs, 2.7 to 11.3 s each) | signoff, within the CI run of 2da48a8 | 2 | 212 s |
+| pytest (517 passed, 4 listed misses) | within the CI run of 2da48a8 | 2 | 182.3 s |
+| whole CI on a clean clone with the shared folder beside it, tables and fits built from nothing | `taskset -c 0,1 bash .ci/run` with an empty HOME, commit 2da48a8 | 2 | 30:00 |
+| earlier whole CI, the OTA alone | as above, commit 445cdcd | 2 | 17:25.5 |
 | earlier whole CI, wi and offset benches only (offset sweep of 201 points) | as above, commit 47fe8b1 | 2 | 18:47.1 |
 
 `load.sp` is a two-line deck: the kit's combined library at tt and a 1 kOhm
 resistor on a 1 V source, with one `op`. `composed.sp` holds the same resistor
 and the same model files, included one by one as `ensweak.pdk.models("tt")`
 lists them; ngspice reads them some 20 times faster than through `.lib`.
-The rows of the CI run of 445cdcd are from its `report.json` and its run
-folders (the time from the first to the last file a run wrote), in a clean
-clone on 2026-12-24 with nothing else running on the machine. The table,
+The rows of the CI runs of 445cdcd and 2da48a8 are from their sign-off
+output and run folders (the time from the first to the last file a run
+wrote), in clean clones on 2026-12-24; during the run of 2da48a8 other work
+ran on the machine's other cores. The table,
 fit, sizing and model-load rows are from the earlier runs of the same day and
 were not measured again. Under sign-off's HSPICE compatibility (`ngbehavior=hsa`)
 ngspice falls back to gmin stepping at every point of a DC sweep of the OTA,
@@ -45,12 +57,20 @@ crossing on 21 coarse points and place it on 17 fine ones, and the linrange
 deck sweeps 101 points; the whole spec check fell from 390 s with two benches
 to 251 s with seven.
 
+The line bench sweeps nine supply points, because each point of a DC sweep
+with two OTAs in the deck starts afresh under that mode, some 2 s a point;
+its figure at fs and ss, -20 C matched a sweep of 41 points within 0.01 %/V
+(schematic runs of 2026-12-24). The start-up transient takes steps of 2 us at
+most: without that bound ngspice took the printing step, a hundredth of the
+ramp, as its largest, and a run after a 10 us ramp took up to 60 s on a loaded
+machine instead of about 5 s.
+
 ## What is not in it yet
 
-The gm, line, startup and trim benches and the reruns of the two simulated
-faults (division_width and startup_open) are not written. The architecture
-counts 45 gm, 15 line, 60 startup and 20 trim decks and 105 fault reruns. At
-the 2 to 5 s that a deck of the OTA takes here they would add some 10 to 15
-minutes on 2 cores before the start-up transients and co-simulations, which
-are timed when their benches are written (`brief:ci_budget:benches`).
+The gm and trim benches and the rerun of the simulated fault division_width
+are not written. The architecture counts 45 gm and 20 trim decks and 45
+fault reruns. At the 2 to 10 s that a deck with both blocks is likely to take
+they would add some 5 to 10 minutes on 2 cores before the co-simulations,
+which are timed when their bench is written (`brief:ci_budget:benches`). The
+CI of 2da48a8 took 30:00 of the 45 minutes that the budget allows.
 `make mc` (500 samples, outside CI) took 8:47 on 8 cores.
