@@ -124,7 +124,8 @@ Plan review
      - Copies run in weak inversion and are sized by area to a sigma of 1.5 %
        or less.
      - Each copy is 2 units of nfet_01v8 4.4/16 um in weak inversion against
-       a line diode of 8, predicted at 0.93 % and 0.932 % by hand (report
+       a line diode of 8, predicted at 0.93 %, against 0.932 % from the closed-form sum of
+       both devices' terms (report
        Bias block: hand figures against the sizer, in ``runs/``). The
        simulated sigma comes with the mc bench of both blocks and ``make mc``
        (``brief:bench:mc``).
