@@ -692,7 +692,7 @@ The reference is a beta multiplier. The nfet diode m1 (2 units of
 nfet_01v8_lvt 4/16 um) and the K device m2 (16 units, K = 8) share the gate
 line ``ng``, m2's source sits on 24 segments of res_high_po 0.35/138 um
 (3.32 Mohm at tt, 27 C), and the pfet mirror m3, m4 (pfet_01v8_lvt 2/16 um)
-forces equal branch currents, 18.6 nA at tt, 27 C. Both mirrors have
+forces equal branch currents, 18.6 nA at tt, 27 C (sizing of 2026-12-24). Both mirrors have
 low-voltage cascodes, nfet_01v8_lvt 4/2 um under ``vbn`` and pfet_01v8_lvt
 4/4 um under ``vbp``. ``vbp`` is the gate of a narrow pfet diode fed by a copy
 of m1, and ``vbn`` the gate of an nfet_01v8 diode fed by a copy of that pfet

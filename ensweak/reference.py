@@ -2,7 +2,6 @@ import json
 import math
 import multiprocessing
 import os
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -295,13 +294,7 @@ def write_grid(results, lines, path):
 
 def read(defined, path):
     """The design of a sizing result of the bias block."""
-    try:
-        with open(path, "rb") as stream:
-            sized = tomllib.load(stream)
-    except FileNotFoundError:
-        raise EnsweakError(f"{path}: no sizing; run `ensweak size {NAME}`") from None
-    except tomllib.TOMLDecodeError as error:
-        raise EnsweakError(f"{path}: garbled sizing (TOMLDecodeError: {error})") from None
+    sized = sizing.read_file(path)
     try:
         groups = {name: sizing.Group(entry["flavour"], float(entry["l"]), 0.0, float(entry["w"]), int(entry["scale"]))
                   for name, entry in sized["groups"].items()}

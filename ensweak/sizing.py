@@ -422,7 +422,8 @@ def verdict(name, least):
         raise EnsweakError(f"{name}: refused, {CHECKS[check]} fails by {-value:.1%} at {where}")
 
 
-def _sizing_file(path):
+def read_file(path):
+    """The TOML of a sizing result; a missing or garbled file stops with one line."""
     try:
         with open(path, "rb") as stream:
             return tomllib.load(stream)
@@ -433,7 +434,7 @@ def _sizing_file(path):
 
 
 def read_options(path):
-    sized = _sizing_file(path)
+    sized = read_file(path)
     if not isinstance(sized.get("options"), dict):
         raise EnsweakError(f"{path}: garbled sizing (no [options])")
     return sized["options"]
@@ -441,7 +442,7 @@ def read_options(path):
 
 def read(cell, path):
     """The design of a sizing result, to predict and check it again."""
-    sized = _sizing_file(path)
+    sized = read_file(path)
     try:
         groups = {name: Group(entry["flavour"], float(entry["l"]), float(entry["density"]), float(entry["w"]),
                               int(entry["scale"]), float(entry["density"]))
