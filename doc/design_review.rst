@@ -4,7 +4,8 @@ Design review
 The first table holds the findings of the design review that was held on the
 plan before design work. A second set of cases was raised later by reading the
 plan and the specification, a third comes from the first cut of the OTA, and
-the plan's second review round added the N and H findings.
+the plan's second review round added the N and H findings; the last table
+comes from trying both blocks together.
 Each finding has its failing case, its severity, the fix that the project takes
 and the test or run that covers it. A finding whose test belongs to a part that
 is not built yet names that part, and its row stays in ``signoff/pending`` until
@@ -143,10 +144,10 @@ Plan review
 Second review
 -------------
 
-These cases were raised by reading the plan and the specification. The bias
-block is built, and the benches that would show these cases, which run both
-blocks in one deck, are not. The rules are in the reference manual, section
-Bias block.
+These cases were raised by reading the plan and the specification. The
+benches that show them run the bias block and two OTAs in one deck (reference
+manual, section Benches); the rules are in the reference manual, section Bias
+block.
 
 .. list-table::
    :header-rows: 1
@@ -163,28 +164,45 @@ Bias block.
        sits at 8.7 nA/V and the notch moves to about 46 Hz. No row sees it.
      - breaks the filter, hidden
      - The trim DAC scales the line common to all four copies. At the
-       calibrated code the gm bench fails when ib3 or ib4 leaves its design
-       ratio to ib1 and ib2.
-     - The DAC sets the current of the line diode that all four copies
-       mirror (``topologies/nano_bias.py``). The gm bench that must fail when
-       ``ib3`` or ``ib4`` leaves its ratio is not written
-       (``brief:review2:trim_all_copies``).
+       calibrated code the gm bench fails when ib3 or ib4 leaves ib1 or ib2
+       by more than 2 %, and the second OTA's Gm is held to 9 to 11 nA/V.
+     - Rows copy3_ratio, copy4_ratio and gm2_trimmed of the gm bench at
+       every point of the grid. Without mismatch ib3 and ib4 equal ib1 and
+       ib2 within 1e-6 %, and gm2 equals gm (``signoff sim signoff/ensweak.toml
+       gm`` of 2026-12-24). ``tests/test_system_benches.py``: a current of
+       1 % of ib1 planted on ib3 reads -1.0 % and lowers gm2 by 1 %.
    * - S2
      - Trimmed gm and the DAC steps are simulated without mismatch. An offset
        sigma of 3 mV from the mirrors is about 4 % of gm sigma, so a
        -3 sigma part with resistors 15 % high cannot be trimmed back.
      - parts out of trim range
-     - ``make mc`` adds trimmed gm and the 16 DAC steps at both resistor
-       corners, and the DAC's range and step are sized for 3 sigma.
-     - ``brief:review2:trim_mismatch``
+     - ``make mc`` simulates the trimmed Gm of both OTAs under mismatch at
+       tt, ss, sf and fs with sign-off's resistors and capacitors; the DAC's
+       range and step are to be sized for 3 sigma, and the 16 DAC steps under
+       mismatch are not simulated yet (``brief:review2:trim_mismatch``).
+     - Report Trim of Gm under mismatch in ``runs/`` (``make mc`` of
+       2026-12-24/25, 100 samples a corner): at sf 27 of 100 samples end at
+       code 15, and seeds 15, 21, 29 and 69 stay under 9 nA/V at -20 C,
+       1.0 V there (least 8.781 nA/V), so the top of the range is short as
+       the case says. The first OTA passes at all five points in 98, 100, 96
+       and 98 % of the samples at tt, ss, sf and fs, the second in 89, 89, 84
+       and 89 %. ``tests/test_trimreport.py`` refuses a report judged at the
+       calibration point alone.
    * - S3
      - The copy rows judge only sigma, so a copy built with four of its five
        units reads -20 % in every sample and passes, and a dead copy passes
        with a sigma of 0.
      - wrong bias passes
-     - The copy benches also bound the mean error of each copy against its
-       stated ratio, at every corner, supply and temperature.
-     - ``brief:review2:copy_mean``
+     - The copy bench bounds the mean error of each copy against its design
+       ratio to the reference branch within 2 %, at every corner, supply and
+       temperature, without mismatch.
+     - Rows copy1_mean to copy4_mean; the fault ``copy_units`` (ib3 built
+       with one of its two units) fails row copy3_mean. The rows miss by up
+       to 0.27 % at ff and fs, 85 C, 1.2 and 1.4 V (+2.27 % at fs, 85 C,
+       1.4 V; ``signoff sim signoff/ensweak.toml copy`` of 2026-12-24): on the
+       schematic the mirrors mdd to m4, the DAC to mnd and mlf to mpl each add
+       about +0.5 % there. The rows stay in ``signoff/pending`` with that
+       cause.
 
 Findings of the first cut
 -------------------------
@@ -222,9 +240,7 @@ Second round of the plan review
 -------------------------------
 
 These findings of the plan's second review round concern the OTA, the bias
-block and the sizing tool, which are built now. N3 and H3 and the rest of N4
-concern benches and faults of both blocks together that are not built yet,
-and their parts have ``brief:`` rows.
+block, the sizing tool and the benches that run both blocks together.
 
 .. list-table::
    :header-rows: 1
@@ -255,16 +271,32 @@ and their parts have ``brief:`` rows.
        mirror, and it chooses pfet_01v8_hvt for both.
      - The OTA design study in ``runs/`` (arrangement E, lvt tail and
        conversion, is refused by the sizer); the wi bench in sign-off.
+   * - N3
+     - The trim-yield run was planned at ss and ff, but the DAC's ends are
+       set by sf and fs, so a run at ss and ff would show full yield while a
+       -3 sigma part at sf cannot be trimmed.
+     - hides a trim-range miss
+     - ``make mc`` runs the trim under mismatch at tt, ss, sf and fs, with
+       sign-off's resistor and capacitor corner for each, and judges both
+       OTAs at 27 C, 1.2 V and at -20 and 85 C by 1.0 and 1.4 V.
+     - Report Trim of Gm under mismatch in ``runs/``: the codes run from 1
+       to 7 at fs and from 8 to 15 at sf, where 27 of 100 samples end at
+       code 15 and four fail at -20 C, 1.0 V (see S2).
    * - N4
      - A fault patched into the topology is sized back by the sizer, and a copy
        patched in its ratio also moves the bench's design ratio, so planted
        faults escape.
      - planted faults escape
-     - Fault patches act on what the netlist and layout writers read.
-     - ``startup_open`` patches the generated netlist and layout script of
-       the bias block, not its topology or the spec file. The faults of the
-       division width and of a copy's units come with the benches of both
-       blocks (``brief:fault:division_width``).
+     - Fault patches act on what the netlist and layout writers read, and
+       the benches take their design ratios from the topology and the
+       committed sizing, which no fault changes.
+     - ``division_width`` halves the wide diodes of the division mirror in
+       ``design/ulgm_ota.toml`` (wide 6 to 3), which ``make design`` writes
+       into the netlist and layout, and fails row gm_trimmed. The copies'
+       unit counts are the topology's, not the sizing result's, so
+       ``copy_units`` opens the drain of one of ib3's two units in the
+       generated netlist and layout script, as ``startup_open`` does with the
+       start-up native, and fails row copy3_mean.
    * - N5
      - Every 1 ms ramp settled before it ended in the feasibility runs, so a
        time from the ramp's end is negative or missing for a third of the
@@ -300,6 +332,20 @@ and their parts have ``brief:`` rows.
        point of the grid, on a large-signal sweep.
      - The offset bench in sign-off on the extracted OTA; the sizer predicts
        the offset at every point and aims within 2.5 mV.
+   * - H3
+     - At a fixed bias the first cut's Gm moved 7.6 to 14.2 % between 1.0
+       and 1.4 V, and a trim at each corner's 27 C and 1.2 V left 7.97 to
+       11.61 nA/V over the grid.
+     - threatens row gm_trimmed
+     - A design target for Gm's supply sensitivity in the spec file, and the
+       gm bench, which chooses the code at 27 C and 1.2 V on the real bias
+       and judges Gm at every point of the grid.
+     - Rows gm_trimmed and gm2_trimmed: 9.556 to 10.860 nA/V without
+       mismatch over the five corners, three temperatures and three supplies,
+       codes 4 (fs) to 13 (sf) (``signoff sim signoff/ensweak.toml gm`` of
+       2026-12-24). Gm still moves about 9 % from 1.0 to 1.4 V at -20 C, so
+       under mismatch most misses sit at -20 C, 1.4 V (report Trim of Gm under
+       mismatch in ``runs/``; ``sizing:target:ulgm_ota/gm_supply_sensitivity``).
    * - H4
      - Ten of the first cut's fourteen devices read 0.69 to 0.89 of their
        plateau somewhere on the grid.
@@ -401,3 +447,69 @@ and tested.
      - None. The miss stays listed (``sizing:mismatch:nfet_03v3_nvt``).
      - As T3.
 
+
+Findings of both blocks together
+--------------------------------
+
+A review tried both blocks together on the netlists of commit 5ca420c with
+benches written apart from the project's, one thread a run. Its three
+measurements stand beside what the project's benches show now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - One mismatch sample of both blocks with the offset found on a DC sweep
+       took 75.6 s at tt, -20 C (10.0 s at 85 C), against 0.9 to 11.5 s for
+       the OTA alone, and the 16 trim codes of one gm point took 53.8 s at
+       sf, -20 C, 1.0 V. Written so, the gm bench with its fault and the mc
+       bench would take CI on 2 cores from 30 to about 90 minutes.
+     - blocks landing
+     - The gm bench finds the code in three or four AC points at 27 C and
+       1.2 V inside the same run, changing the temperature with ``option
+       temp``; the mc bench finds the offset by a secant search on three
+       operating points.
+     - CI budget report in ``runs/``: one gm deck at sf, -20 C, 1.0 V took
+       11.3 s on 2 cores, the 45 gm runs 2:42 and the 80 mc runs 2:36 on 2
+       cores (``signoff sim`` of 2026-12-24). ``tests/test_system_benches.py``
+       holds the code search to the closest code in at most five AC points
+       on decks whose Gm is a set function of the code, and the secant's
+       offset to a 10 uV sweep within 5 uV.
+   * - B2
+     - At tt, 27 C, 1.2 V over 40 samples ib1 had a sigma of 6.8 %, 5.6 % of
+       it the core branch (corrected by trim) and 5.6 % ib1 against the core
+       branch, while ib3 against ib1 was 1.1 %; over 200 other samples ib1
+       against the reference branch had 4.8 % (4.4 to 5.3 %) and against the
+       line diode 0.8 %. The copies match each other and the line, not the
+       reference branch that the rows name.
+     - breaks rows copy1_match to copy4_match
+     - The mc bench measures each copy against the reference branch of the
+       same sample; the chain from that branch to the line is to be sized
+       for matching in the next repair.
+     - Report OTA input offset over mismatch samples in ``runs/`` (``make mc``
+       of 2026-12-24/25): over 500 samples at tt, 27 C, 1.2 V ib1 to ib4
+       against the reference branch have sigmas of 4.61 to 4.66 % (ib1 4.34
+       to 4.91 % at 95 %). Report Trim of Gm under mismatch: over 100 samples
+       at tt the core branch has 2.01 %, ib1 against it 4.26 % and ib1
+       5.36 %. Rows copy1_match to copy4_match stay in ``signoff/pending``
+       with their figures.
+   * - B3
+     - With sign-off's resistor corners Gm at 27 C, 1.2 V was 8.44 nA/V at
+       code 8 and 10.52 at code 15 at sf (9.66 at code 8 with nominal
+       resistors), and 11.80 at code 8 and 8.47 at code 0 at fs. Over 40
+       samples at sf seeds 2 and 25 reached only 8.96 and 9.27 nA/V at
+       code 15.
+     - parts out of trim range
+     - As S2 and N3: the trim under mismatch is judged over the grid at tt,
+       ss, sf and fs with sign-off's resistors.
+     - The gm bench reads 8.44 nA/V at code 8 at sf and 11.80 at fs, 27 C,
+       1.2 V, as measured, and chooses codes 13 and 4 there
+       (``signoff sim signoff/ensweak.toml gm`` of 2026-12-24). Report Trim of Gm under
+       mismatch: at sf 27 of 100 samples end at code 15 and four of them stay
+       under 9 nA/V at -20 C, 1.0 V.

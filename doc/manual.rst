@@ -5,9 +5,10 @@ Ensweak sizes weak-inversion circuits on SKY130 from a spec file, a topology
 and lookup tables that it builds with ngspice, and writes a SPICE netlist, a
 Magic Tcl layout script and the benches that sign-off runs. The tool is proved
 on two blocks, the ultra-low-gm OTA ``ulgm_ota`` and the nanoamp bias block
-``nano_bias`` that feeds it. This release sizes and lays out both. The
-benches that need both blocks in one deck, the trim register and the hand-over
-views follow, and each open part has a ``brief:`` row in ``signoff/pending``.
+``nano_bias`` that feeds it. This release sizes and lays out both, and the
+benches gm, copy, mc and trim_yield run both blocks in one deck. The trim
+register and the hand-over views follow, and each open part has a ``brief:``
+row in ``signoff/pending``.
 
 Commands
 --------
@@ -28,10 +29,10 @@ Commands
        ``signoff/pending`` or such a row has no miss
    * - ``ensweak design``
      - ``cells/CELL.spice``, ``layout/CELL.tcl`` and ``build/layout/CELL.gds``
-       for every cell, and the bench decks, ``benches/offset.sp``, ``mc.sp``,
+       for every cell, and the bench decks, ``benches/offset.sp``,
        ``ac.sp``, ``noise.sp`` and ``linrange.sp`` of the OTA and
-       ``benches/line.sp`` and ``startup.sp`` of the bias block, from the
-       sizing results
+       ``benches/line.sp``, ``startup.sp``, ``gm.sp``, ``copy.sp``, ``mc.sp``
+       and ``trim_yield.sp`` of the bias block, from the sizing results
    * - ``ensweak netlist CELL``
      - ``cells/CELL.spice``
    * - ``ensweak layout CELL``
@@ -48,10 +49,15 @@ Commands
      - the Pelgrom coefficients in ``build/luts/mismatch.json`` (``make
        mismatch``)
    * - ``make mc``
-     - 500 mismatch samples of the mc bench on the extracted OTA at tt, 27 C
-       and 1.2 V through ``signoff sim``, and ``runs/ota-offset-mc.md`` from
-       them (``python3 -m ensweak.mcreport report``), which holds the sizes it
-       was made for
+     - 500 mismatch samples of the mc bench on both extracted blocks at tt,
+       27 C and 1.2 V through ``signoff sim``, and ``runs/ota-offset-mc.md``
+       from them (``python3 -m ensweak.mcreport report``), which holds the
+       sizes it was made for; then 100 samples of the trim_yield bench at each
+       of tt, ss, sf and fs and ``runs/trim-yield-mc.md`` from them
+       (``python3 -m ensweak.trimreport report``). ``MC_JOBS`` sets the cores
+   * - ``python3 -m ensweak.trimreport check``
+     - exit 1 when the committed trim report was not judged at 27 C and 1.2 V
+       and at all four extremes of the grid of row gm_trimmed
    * - ``python3 -m ensweak.mcreport ci``
      - the 40-sample offset sigma of the last sign-off run at each point of
        the offset_sigma row, with its 95 % interval and the predicted sigma
@@ -504,10 +510,20 @@ are the sizer's prediction (``build/design/ulgm_ota.json`` of the sizing of
 Benches
 -------
 
-The OTA's benches feed ``ib1`` and ``ib2`` from ideal current sources at the
-currents of the sizing result, until the benches that run both blocks in one
-deck are written. The bias block's benches hold the trim at code 8 and read
-``ib1`` through a 0 V source in series with it.
+The OTA's own benches (offset, ac, noise, linrange, wi and predict) feed
+``ib1`` and ``ib2`` from ideal current sources at the currents of the sizing
+result; they judge the OTA's own figures. Every row that needs the bias block
+is measured with nano_bias feeding two ulgm_ota in one deck, as a gm-C filter
+uses them: ``ib1`` and ``ib2`` into the first OTA and ``ib3`` and ``ib4`` into
+the second, each copy read through a 0 V source ``vsK`` in series with it,
+both OTAs on the same inputs about VDD/2 and each output held at VDD/2. The
+trim pins are driven by VCVS of the supply at 0 or 1. The current of the
+reference branch, the one that the resistor sets, is read through a replica of
+the resistor (24 segments of res_high_po_0p35 at L = 138 um) held at the
+voltage of ``nr`` by a unity VCVS; the replica's own mismatch, some 0.1 % of
+sigma by the card's Pelgrom term over 24 segments, adds to the copies'. The
+line and start-up benches hold the trim at code 8 and read ``ib1`` through
+``vs1``.
 
 .. list-table::
    :header-rows: 1
@@ -535,9 +551,6 @@ deck are written. The bias block's benches hold the trim at code 8 and read
        with the inputs about VDD/2 and the output held at VDD/2, printed as
        ``vos_mv``. A sweep from -0.2 to 0.2 V in 20 mV steps finds the
        crossing and a second one in 0.5 mV steps within 4 mV of it places it
-   * - ``mc``
-     - ``benches/mc.sp``: the offset of one mismatch sample, found as above
-       (row offset_sigma); the copy errors of the bias block come with it
    * - ``ac``
      - ``benches/ac.sp``: Gm as the AC current into the output source with
        Vid driven, and the output admittance with the output source driven,
@@ -588,6 +601,50 @@ deck are written. The bias block's benches hold the trim at code 8 and read
        half the predicted one (row startup_time). A missing or garbled file or
        value fails
 
+   * - ``gm``
+     - ``benches/gm.sp``: Gm of the first OTA at code 8 and the row's point,
+       ``gm_untrimmed_nav`` (stretch row gm_untrimmed), as the AC current into
+       its output source at 1 mHz with Vid driven; the supply current at code
+       15; then at 27 C and 1.2 V the code search below; then, back at the
+       row's temperature and supply, Gm of both OTAs at that code,
+       ``gm_nav`` and ``gm2_nav`` (rows gm_trimmed and gm2_trimmed), the
+       supply current ``itotal_na``, the larger of code 15's and the
+       calibrated code's (row supply_current), ``code``, ``ib1_na`` and the
+       errors of ``ib3`` and ``ib4`` against ``ib1`` and ``ib2`` in percent
+       (rows copy3_ratio and copy4_ratio). The temperature is changed inside
+       the run with ``option temp`` and the row's is read back from a 1 Ohm
+       resistor, so the search costs no second run
+   * - ``copy``
+     - ``benches/copy.sp``: one operating point at code 8, ``iref_na`` and
+       each copy's ``ibK_na`` and ``ibK_pct`` = 100 (IK / (rK Iref) - 1),
+       rK the design ratio of the copy to the reference branch from the unit
+       counts of the topology (a quarter at code 8), without mismatch (rows
+       copy1_mean to copy4_mean)
+   * - ``mc``
+     - ``benches/mc.sp``: one mismatch sample, the copies' errors as in the
+       copy bench against the reference branch of the same sample (rows
+       copy1_match to copy4_match) and the first OTA's offset ``vos_mv``
+       (row offset_sigma), the Vid of zero output current found by a secant
+       search on three operating points: Vid = 0, 1 mV, the secant's zero,
+       and then the secant through that point and the farther of the first
+       two
+   * - ``trim_yield``
+     - ``benches/trim_yield.sp`` (``make mc`` alone): the copies at code 8 at
+       27 C and 1.2 V, the code search, and Gm of both OTAs at that code at
+       27 C and 1.2 V and at -20 and 85 C by 1.0 and 1.4 V, printed as
+       ``gm1_m20c_1v0_nav`` and so on
+
+The code search of the gm and trim_yield benches probes code 8 first, then the
+code at which Gm would reach the target of the spec file: with Gm taken as
+following the DAC's line current, (20 + code) units, until codes on both sides
+of the target are probed, and on the line through the two ends of that bracket
+afterwards. Each estimate is rounded towards the far side of the target and
+kept inside the bracket, and the search stops when the bracket is one step
+wide, taking the closer of its two codes, or the end code when the target lies
+beyond an end; three or four AC points in the runs so far. The design ratios
+are written into the decks from the topology and the committed sizing, so a
+fault that changes a built view leaves the bench's ratio as it was.
+
 The start-up bench loads the copies with diodes because the OTA's own bias
 loop has a 6.5 pF capacitor on its ``ib1`` node, which the copy charges at a
 few nA: with two ulgm_ota as loads ``ib1`` settles 1,050 to 1,210 us after a
@@ -610,7 +667,8 @@ OTA datasheet
 
 The figures are from the sign-off run within the clean-clone CI run of
 2026-12-24 on commit 445cdcd, on the extracted OTA, with ``ib1`` and ``ib2`` fed by ideal sinks at the currents of
-the sizing result. Rows that need the bias block are not measured yet.
+the sizing result. The rows that need the bias block are in the section Both
+blocks together.
 
 .. list-table::
    :header-rows: 1
@@ -708,8 +766,10 @@ diode ``nl``, 8 units of nfet_01v8 4.4/16 um, and each copy is 2 of those
 units under a cascode unit that runs at the density of the line diode's
 cascode, so copies and line diode share their VDS. Every diode of the chain is
 drawn through its cascode, so each mirror's two sides see the same VDS at
-every supply. The copies' errors are referred to the line diode's current,
-the branch that all four mirror.
+every supply. The copy rows refer each copy to the reference branch, the
+current that the resistor sets, so the chain from m4 through mdd, the DAC and
+mlf to the line diode counts in their errors, in its mismatch and in its
+systematic error (design review, findings S3 and B2).
 
 Three natives in series, nfet_03v3_nvt 0.42/0.9 um, inject into ``ng`` while
 the kick node is high, a fourth lifts ``vbn`` and an nfet pulls ``vbp`` down,
@@ -760,18 +820,94 @@ holds at 0.144 V at sf, -20 C, 1.0 V, so their cascodes keep only 4 mV of VDS
 there (row ``sizing:target:nano_bias/load``). ``ib2`` sets the follower's
 current and not Gm, which ``ib1`` sets through the OTA's reference device.
 
-These rules stand for the benches that run both blocks in one deck, which are
-not written yet.
+These rules stand for the benches that run both blocks in one deck.
 
 - The trim scales the line common to all four copies, so ``ib3`` and ``ib4``
   of the second OTA are trimmed with ``ib1`` and ``ib2``. At the calibrated
-  code the gm bench fails when ``ib3`` or ``ib4`` departs from its design
-  ratio to ``ib1`` and ``ib2``.
-- The DAC's range and step are sized so that a part at 3 sigma of offset and
-  copy mismatch, with resistors at either corner, still trims into the gm row,
-  and ``make mc`` simulates trimmed gm and the 16 DAC steps with mismatch at
-  both resistor corners.
+  code the gm bench fails when ``ib3`` or ``ib4`` departs from ``ib1`` or
+  ``ib2`` by more than 2 % (rows copy3_ratio and copy4_ratio), and the second
+  OTA's Gm is held to 9 to 11 nA/V as the first one's is (row gm2_trimmed).
+- The DAC's range and step are to be sized so that a part at 3 sigma of
+  offset and copy mismatch, with resistors at either corner, still trims into
+  the gm row. ``make mc`` simulates the trimmed Gm of both OTAs under mismatch
+  at tt, ss, sf and fs with sign-off's resistor and capacitor corners; the 16
+  DAC steps under mismatch are not simulated yet
+  (``brief:review2:trim_mismatch``).
 - Each copy is held to its stated ratio by its mean error as well as by its
-  sigma, at every corner, supply and temperature. A mean error over 2 %, the
-  sigma limit of the copy rows, fails, so a copy that is wrong in every sample
-  or dead fails.
+  sigma, at every corner, supply and temperature (rows copy1_mean to
+  copy4_mean of the copy bench). A mean error over 2 %, the sigma limit of the
+  copy rows, fails, so a copy that is wrong in every sample or dead fails; the
+  fault ``copy_units``, ``ib3`` built with one of its two units, is caught by
+  row copy3_mean.
+
+Both blocks together
+--------------------
+
+The figures are from ``signoff run signoff/ensweak.toml`` of 2026-12-25 on
+the tree of the change that brought the gm, copy, mc and trim_yield benches,
+on both extracted cells, nano_bias feeding two ulgm_ota (section Benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - Status
+   * - supply_current
+     - 300 nA max
+     - 126.0 to 220.6 nA
+     - fs, 85 C, 1.4 V
+     - met
+   * - gm_trimmed
+     - 9 to 11 nA/V
+     - 9.556 to 10.860 nA/V, codes 4 (fs) to 13 (sf)
+     - sf, 85 C, 1.0 V
+     - met
+   * - gm2_trimmed (project row)
+     - 9 to 11 nA/V
+     - 9.556 to 10.860 nA/V
+     - sf, 85 C, 1.0 V
+     - met
+   * - copy3_ratio, copy4_ratio (project rows)
+     - +/-2 %
+     - within 3.2e-7 %
+     -
+     - met
+   * - offset_sigma (40 samples, real bias)
+     - 3 mV max
+     - 1.04 mV at -20 C, 0.99 mV at 85 C
+     - tt, -20 C
+     - met
+   * - copy1_match to copy4_match (40 samples)
+     - 2 % max
+     - 4.58 to 4.93 % at -20 C, 3.47 to 3.73 % at 85 C
+     - tt, -20 C
+     - missed, pending
+   * - copy1_mean to copy4_mean (project rows)
+     - +/-2 %
+     - -0.12 to +2.27 %
+     - fs, 85 C, 1.4 V
+     - missed at 3 of 45 points, pending
+   * - gm_untrimmed (stretch)
+     - 7.5 to 12.5 nA/V
+     - 8.133 to 12.566 nA/V
+     - fs, -20 C, 1.4 V
+     - missed at 1 of 45 points
+
+Without mismatch the second OTA's Gm equals the first one's and ``ib3`` and
+``ib4`` equal ``ib1`` and ``ib2``, so rows gm2_trimmed and copy3_ratio and
+copy4_ratio bite only on mismatch or a fault. The copies match each other but
+not the reference branch: over 500 samples at tt, 27 C, 1.2 V each has a
+sigma of 4.61 to 4.66 % against it (report OTA input offset over mismatch
+samples in ``runs/``), of which the core branch itself, which the trim
+corrects, is about 2 % (report Trim of Gm under mismatch). Trimmed at 27 C
+and 1.2 V, the first OTA holds 9 to 11 nA/V at all five points of the trim
+report in 96 to 100 % of the samples at tt, ss, sf and fs, and the second in
+84 to 89 %; at sf 27 of 100 samples need code 15 and four of them stay under
+9 nA/V at -20 C, 1.0 V. The fault ``division_width`` read 11.63 to
+18.02 nA/V at code 0 and failed row gm_trimmed (``signoff run --only
+faults`` of 2026-12-24); the fault ``copy_units`` read -48.7 to -49.7 % on
+row copy3_mean, which sign-off cannot count as a catch while the row fails
+without the fault (``ensweak:faults:copy_units``).

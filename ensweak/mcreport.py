@@ -30,6 +30,9 @@ REPORT_POINT = ("tt", 27, 1.2)
 REPORT_SAMPLES = 500
 SIM_COMMAND = ("signoff sim signoff/ensweak.toml mc --samples {samples} --corner {corner} "
                "--at vdd={vdd:g} --at temp={temperature:g}")
+# the copies of the bias block against its reference branch, in the same samples
+COPY_ROWS = tuple((f"copy{index}_match", f"ib{index}_pct") for index in range(1, 5))
+COPY_UNIT = "%"
 CI_POINTS = (("tt", -20, 1.2), ("tt", 85, 1.2))
 CI_SAMPLES = 40
 CONFIDENCE = 0.95
@@ -59,9 +62,9 @@ def shown(path):
         return Path(path).as_posix()
 
 
-def corners(config=CONFIG):
-    """Temperature and supply of every [[corner]] of a signoff configuration and the files it includes."""
-    found, pending, seen = {}, [Path(config)], set()
+def configuration(config=CONFIG):
+    """Every table of a signoff configuration and of the files it includes, in the order read."""
+    found, pending, seen = [], [Path(config)], set()
     while pending:
         path = pending.pop()
         if path in seen:
@@ -70,19 +73,31 @@ def corners(config=CONFIG):
         try:
             with open(path, "rb") as stream:
                 loaded = tomllib.load(stream)
-            for corner in loaded.get("corner", []):
-                found[corner["name"]] = (float(corner["temp"]), float(corner["vdd"]))
         except FileNotFoundError:
             raise EnsweakError(f"{path}: no signoff configuration") from None
-        except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        except tomllib.TOMLDecodeError as error:
             raise EnsweakError(f"{path}: garbled signoff configuration ({type(error).__name__}: {error})") from None
+        found.append((path, loaded))
         included = loaded.get("include", [])
         pending += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
     return found
 
 
-def read_entries(path, config=CONFIG):
-    """Every sigma of the offset row in a signoff values.csv, with the point and sample count it came from."""
+def corners(config=CONFIG):
+    """Temperature and supply of every [[corner]] of a signoff configuration and the files it includes."""
+    found = {}
+    for path, loaded in configuration(config):
+        try:
+            for corner in loaded.get("corner", []):
+                found[corner["name"]] = (float(corner["temp"]), float(corner["vdd"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise EnsweakError(f"{path}: garbled signoff configuration ({type(error).__name__}: {error})") from None
+    return found
+
+
+def read_entries(path, config=CONFIG, row=ROW, unit=UNIT):
+    """Every sigma of a mismatch row (the offset row unless named) in a signoff values.csv, with the point and
+    sample count it came from."""
     path = Path(path)
     if not path.is_file():
         raise EnsweakError(f"{path}: no values; run signoff first")
@@ -93,7 +108,7 @@ def read_entries(path, config=CONFIG):
         if not {"row", "where", "value", "unit"} <= set(table.fieldnames or ()):
             raise EnsweakError(f"{path}: garbled values (columns {table.fieldnames})")
         for line, record in enumerate(table, start=2):
-            if record["row"] != ROW:
+            if record["row"] != row:
                 continue
             where = WHERE.fullmatch(record["where"] or "")
             if where is None or where["corner"] not in known:
@@ -106,41 +121,41 @@ def read_entries(path, config=CONFIG):
                 sigma = float(record["value"])
             except ValueError:
                 raise EnsweakError(f"{path}:{line}: garbled value '{record['value']}' at {record['where']}") from None
-            if not math.isfinite(sigma) or sigma <= 0 or record["unit"] != UNIT:
+            if not math.isfinite(sigma) or sigma <= 0 or record["unit"] != unit:
                 raise EnsweakError(f"{path}:{line}: garbled value '{record['value']} {record['unit']}' at {record['where']}")
             label = record["where"].split(",")[0]
             entries.append(Entry(where["corner"], temperature, vdd, sigma, int(where["count"]), label))
     return entries
 
 
-def find(path, corner, temperature, vdd, samples, config=CONFIG):
-    """The sigma of the offset row at one point, refused when it rests on fewer samples than asked."""
-    chosen = [entry for entry in read_entries(path, config)
+def find(path, corner, temperature, vdd, samples, config=CONFIG, row=ROW, unit=UNIT):
+    """The sigma of a mismatch row at one point, refused when it rests on fewer samples than asked."""
+    chosen = [entry for entry in read_entries(path, config, row, unit)
               if entry.corner == corner and math.isclose(entry.temperature, temperature)
               and math.isclose(entry.vdd, vdd)]
     if not chosen:
-        raise EnsweakError(f"{path}: no {ROW} value at {describe(corner, temperature, vdd)}")
+        raise EnsweakError(f"{path}: no {row} value at {describe(corner, temperature, vdd)}")
     if len(chosen) > 1:
-        raise EnsweakError(f"{path}: {len(chosen)} {ROW} values at {describe(corner, temperature, vdd)}")
+        raise EnsweakError(f"{path}: {len(chosen)} {row} values at {describe(corner, temperature, vdd)}")
     if chosen[0].count < samples:
-        raise EnsweakError(f"{path}: {ROW} at {describe(corner, temperature, vdd)} has {chosen[0].count} samples, "
+        raise EnsweakError(f"{path}: {row} at {describe(corner, temperature, vdd)} has {chosen[0].count} samples, "
                            f"fewer than the {samples} asked")
     return chosen[0]
 
 
-def run_value(log):
-    """The one vos_mv that a run printed."""
+def run_value(log, quantity=QUANTITY):
+    """The one value of a quantity, vos_mv unless named, that a run printed."""
     if not log.is_file():
         raise EnsweakError(f"{log}: no run log")
-    printed = re.findall(rf"^\s*{QUANTITY}\s*=\s*(\S+)\s*$", log.read_text(errors="replace"), re.M)
+    printed = re.findall(rf"^\s*{quantity}\s*=\s*(\S+)\s*$", log.read_text(errors="replace"), re.M)
     if len(printed) != 1:
-        raise EnsweakError(f"{log}: {QUANTITY} printed {len(printed)} times, not once")
+        raise EnsweakError(f"{log}: {quantity} printed {len(printed)} times, not once")
     try:
         value = float(printed[0])
     except ValueError:
-        raise EnsweakError(f"{log}: garbled {QUANTITY} '{printed[0]}'") from None
+        raise EnsweakError(f"{log}: garbled {quantity} '{printed[0]}'") from None
     if not math.isfinite(value):
-        raise EnsweakError(f"{log}: garbled {QUANTITY} '{printed[0]}'")
+        raise EnsweakError(f"{log}: garbled {quantity} '{printed[0]}'")
     return value
 
 
@@ -159,16 +174,17 @@ def run_folders(path, entry):
     return dict(sorted(folders.items()))
 
 
-def read_samples(path, corner, temperature, vdd, samples, config=CONFIG):
-    """The vos_mv of every sample at one point, by seed, from the run folders beside values.csv."""
+def read_samples(path, corner, temperature, vdd, samples, config=CONFIG, row=ROW, quantity=QUANTITY, unit=UNIT):
+    """The value of a row's quantity (vos_mv unless named) in every sample at one point, by seed, from the run
+    folders beside values.csv."""
     path = Path(path)
-    entry = find(path, corner, temperature, vdd, samples, config)
-    values = {seed: run_value(folder / "run.log") for seed, folder in run_folders(path, entry).items()}
+    entry = find(path, corner, temperature, vdd, samples, config, row, unit)
+    values = {seed: run_value(folder / "run.log", quantity) for seed, folder in run_folders(path, entry).items()}
 
     # the logs must give back the sigma that signoff judged
     if not math.isclose(statistics.stdev(values.values()), entry.sigma, rel_tol=1e-6):
-        raise EnsweakError(f"{path}: sigma {entry.sigma:.6g} {UNIT} at {entry.label} does not follow from the "
-                           f"{entry.count} run logs ({statistics.stdev(values.values()):.6g} {UNIT})")
+        raise EnsweakError(f"{path}: sigma {entry.sigma:.6g} {unit} of {row} at {entry.label} does not follow from "
+                           f"the {entry.count} run logs ({statistics.stdev(values.values()):.6g} {unit})")
     return values
 
 
@@ -211,20 +227,24 @@ def design_sizes(design=DESIGN):
         raise EnsweakError(f"{design}: garbled sizing ({type(error).__name__}: {error})") from None
 
 
-def report_sizes(report=REPORT):
-    """The sizes table of a written report."""
+def section(report, heading, what, command):
+    """The lines of a written report's section, up to the next heading."""
     report = Path(report)
     if not report.is_file():
-        raise EnsweakError(f"{report}: no report; run `{REPORT_COMMAND}`")
+        raise EnsweakError(f"{report}: no report; run `{command}`")
     lines = report.read_text().splitlines()
     try:
-        start = lines.index("## Sizes")
+        start = lines.index(heading)
     except ValueError:
-        raise EnsweakError(f"{report}: no sizes table") from None
+        raise EnsweakError(f"{report}: no {what}") from None
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].startswith("#")), len(lines))
+    return lines[start + 1:end]
+
+
+def report_sizes(report=REPORT):
+    """The sizes table of a written report."""
     sizes = {}
-    for line in lines[start + 1:]:
-        if line.startswith("#"):
-            break
+    for line in section(report, "## Sizes", "sizes table", REPORT_COMMAND):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if not line.startswith("|") or cells[0] in ("Group", "") or set(cells[0]) <= set("-"):
             continue
@@ -298,14 +318,18 @@ def write_report(values_path=SIM_VALUES, out=REPORT, design=DESIGN, folder=luts.
              "# OTA input offset over mismatch samples", "",
              f"The input offset of {CELL} was simulated on its extracted layout at {describe(corner, temperature, vdd)} "
              f"with `OMP_NUM_THREADS=1 {command}`, which ended on {day}. Each of the {count} samples is one "
-             f"mismatch draw (seeds {min(values)} to {max(values)}). benches/mc.sp takes the offset as the "
-             "differential input at which the output current is zero with the output held at VDD/2.", "",
+             f"mismatch draw (seeds {min(values)} to {max(values)}) of nano_bias feeding two {CELL}, both extracted. "
+             "benches/mc.sp takes the offset of the first OTA as the differential input at which its output current "
+             "is zero with the output held at VDD/2, found by a secant search on three operating points.", "",
              f"The predicted sigma comes from the Pelgrom fits in {shown(folder)} and the gain of every signal-path "
              f"device to the input at the same point. The interval assumes a normal population.", "",
              "## Sizes", "",
              f"The run was made for these groups of {shown(design)}.", "",
              "| Group | Flavour | Scale | W, um | L, um |", "|---|---|---|---|---|"]
     lines += [f"| {name} | {' | '.join(size)} |" for name, size in sizes.items()]
+    copies = {row: spread(read_samples(values_path, corner, temperature, vdd, samples, config, row, quantity,
+                                       COPY_UNIT).values())
+              for row, quantity in COPY_ROWS}
     lines += ["", "## Results", "",
               "| Quantity | Value |", "|---|---|",
               f"| Samples | {count} |",
@@ -316,10 +340,18 @@ def write_report(values_path=SIM_VALUES, out=REPORT, design=DESIGN, folder=luts.
               f"| Predicted against simulated sigma | {100 * error:+.1f} % |",
               f"| Systematic offset, predicted | {systematic:+.4f} mV |",
               f"| Worst sample | {worst:+.4f} mV (seed {worst_seed}) |",
-              "", verdict, ""]
+              "", verdict, "",
+              "## Copies against the reference branch", "",
+              "The same samples' copy errors, 100 (Ik / (rk Iref) - 1) with Iref the current that the resistor sets "
+              "and rk the design ratio at code 8 (rows copy1_match to copy4_match, whose limit is 2 % of sigma). The "
+              "sizer predicts a copy's sigma against the line diode only, which no pin shows.", "",
+              "| Row | Mean | Sigma | Sigma, 95 % interval |", "|---|---|---|---|"]
+    lines += [f"| {row} | {copy_mean:+.3f} % | {copy_sigma:.3f} % | {copy_low:.3f} to {copy_high:.3f} % |"
+              for row, (copy_mean, copy_sigma, copy_low, copy_high) in copies.items()]
+    lines.append("")
     write_whole(Path(out), "\n".join(lines))
     return {"count": count, "mean": mean, "sigma": sigma, "interval": (low, high), "predicted": predicted,
-            "error": error, "worst": (worst, worst_seed), "day": day}
+            "error": error, "worst": (worst, worst_seed), "day": day, "copies": copies}
 
 
 def ci_lines(values_path=SIGNOFF_VALUES, design=DESIGN, folder=luts.BUILD, config=CONFIG):

@@ -35,12 +35,12 @@ def test_committed_decks_are_the_generated_ones():
 
 @pytest.fixture(scope="module")
 def offset(tmp_path_factory):
-    return run(bench_lines("mc"), tmp_path_factory.mktemp("mc"), ["vos_mv"])["vos_mv"]
+    return run(bench_lines("offset"), tmp_path_factory.mktemp("offset"), ["vos_mv"])["vos_mv"]
 
 
 def test_offset_on_the_sweeps_agrees_with_one_fine_sweep(offset, tmp_path):
     # a second simulation steps 20 uV about the crossing that the coarse and fine sweeps found
-    lines = bench_lines("mc")
+    lines = bench_lines("offset")
     control = lines.index(".control")
     fine = [f"dc vid {(offset - 1) / 1e3:g} {(offset + 1) / 1e3:g} 2e-05", "meas dc vos_v when i(vout)=0",
             "let vos_mv = vos_v * 1000", "echo vos_mv = $&vos_mv", ".endc", ".end"]
@@ -51,20 +51,20 @@ def test_offset_on_the_sweeps_agrees_with_one_fine_sweep(offset, tmp_path):
 @pytest.mark.parametrize("planted_mv", [2.5, -2.5])
 def test_an_offset_planted_at_inp_reads_back_with_its_sense(offset, tmp_path, planted_mv):
     # a source in series with inp adds to Vid, so Iout crosses zero that much lower on the sweep
-    lines = with_line(bench_lines("mc"), "ep inp cm id 0 0.5", "ep inq cm id 0 0.5", f"vplant inp inq {planted_mv}m")
+    lines = with_line(bench_lines("offset"), "ep inp cm id 0 0.5", "ep inq cm id 0 0.5", f"vplant inp inq {planted_mv}m")
     found = run(lines, tmp_path, ["vos_mv"])["vos_mv"]
     assert found == pytest.approx(offset - planted_mv, abs=0.02)
 
 
 def test_an_offset_beyond_the_sweep_gives_no_figure(tmp_path):
-    lines = with_line(bench_lines("mc"), "ep inp cm id 0 0.5", "ep inq cm id 0 0.5", "vplant inp inq 0.25")
+    lines = with_line(bench_lines("offset"), "ep inp cm id 0 0.5", "ep inq cm id 0 0.5", "vplant inp inq 0.25")
     with pytest.raises(EnsweakError, match=r"measure\s+coarse_v\s+when.*out of interval"):
         run(lines, tmp_path, ["vos_mv"])
 
 
 def test_the_bias_sources_follow_the_design_file(tmp_path):
     fixture = wi.read_design(ROOT / "design" / "ulgm_ota.toml")
-    lines = bench_lines("mc")
+    lines = bench_lines("offset")
     for pin, (current, sense) in fixture.bias.items():
         assert (f"i{pin} {pin} 0 {current:.4e}" if sense == "sink" else f"i{pin} vdd {pin} {current:.4e}") in lines
 

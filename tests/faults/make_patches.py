@@ -42,6 +42,23 @@ gives that source a net of its own, so nothing starts the core once the supply
 has ramped. Row startup_time must fail.
 
 """
+COPY_HEADER = """\
+Deliberate test bug, not a fix: signoff applies it to a copy of the project.
+Written by tests/faults/make_patches.py. It drops the via that ties the drain
+of the second unit of the copy mk3 of nano_bias to its k3 track, and the netlist
+gives that drain a net of its own, so ib3 is built with one unit of two and
+carries half its current. Row copy3_mean must fail.
+
+"""
+DIVISION_HEADER = """\
+Deliberate test bug, not a fix: signoff applies it to a copy of the project.
+Written by tests/faults/make_patches.py. It halves the units of the wide diodes
+mwa and mwb of the OTA's division mirror in the sizing result that the netlist
+and layout writers read, so K falls from 6 to 3 and Gm doubles, past what code 0
+of the trim can bring back. Row gm_trimmed must fail.
+
+"""
+OTA_DESIGN = "design/ulgm_ota.toml"
 BIAS_SCRIPT = "layout/nano_bias.tcl"
 BIAS_NETLIST = "cells/nano_bias.spice"
 
@@ -60,26 +77,48 @@ def _patch(header, before, after, script=SCRIPT):
     return header + "\n".join(diff) + "\n"
 
 
-def startup_open():
-    """The fault of the start-up native's source opened, in the layout script and the netlist alike."""
+def _open_terminal(header, instance, terminal, net):
+    """A bias-block fault: the via of one unit's terminal dropped from the layout script, and the netlist giving
+    that terminal a net of its own."""
     bias = topology.load("nano_bias")
     layout_plan = plan_module.build(bias)
-    row = next(r for r in layout_plan.rows for s in r.slots if s.instance == "mst_0")
-    slot = next(s for s in row.slots if s.instance == "mst_0")
-    x0, _, x1, _ = row.shape.terminals()["s"]
+    row = next(r for r in layout_plan.rows for s in r.slots if s.instance == instance)
+    slot = next(s for s in row.slots if s.instance == instance)
+    x0, _, x1, _ = row.shape.terminals()[terminal]
     x = _f(slot.x + (x0 + x1) / 2)
     lines = (ROOT / BIAS_SCRIPT).read_text().splitlines()
-    start = lines.index(f"place $unit({row.unit}) mst_0 {_f(slot.x)} {_f(slot.y)}")
+    start = lines.index(f"place $unit({row.unit}) {instance} {_f(slot.x)} {_f(slot.y)}")
     via = next(index for index in range(start, len(lines)) if lines[index].startswith(f"via {x} "))
-    layout = _patch(STARTUP_HEADER, lines, lines[:via] + lines[via + 1:], BIAS_SCRIPT)
+    layout = _patch(header, lines, lines[:via] + lines[via + 1:], BIAS_SCRIPT)
 
     netlist = (ROOT / BIAS_NETLIST).read_text().splitlines()
-    index = next(index for index, line in enumerate(netlist) if line.startswith("xmst_0 "))
+    index = next(index for index, line in enumerate(netlist) if line.startswith(f"x{instance} "))
     words = netlist[index].split()
-    assert words[3] == "ng", netlist[index]
-    words[3] = "ng_open"
+    position = {"d": 1, "s": 3}[terminal]
+    assert words[position] == net, netlist[index]
+    words[position] = f"{net}_open"
     opened = netlist[:index] + [" ".join(words)] + netlist[index + 1:]
     return layout + _patch("", netlist, opened, BIAS_NETLIST)
+
+
+def startup_open():
+    """The fault of the start-up native's source opened, in the layout script and the netlist alike."""
+    return _open_terminal(STARTUP_HEADER, "mst_0", "s", "ng")
+
+
+def copy_units():
+    """The fault of ib3 built with one unit fewer: the drain of the copy's second unit opened."""
+    return _open_terminal(COPY_HEADER, "mk3_1", "d", "k3")
+
+
+def division_width():
+    """The fault of the wide division diode at half its W, in the OTA's sizing result."""
+    lines = (ROOT / OTA_DESIGN).read_text().splitlines()
+    index = next(index for index, line in enumerate(lines) if line.startswith("wide = "))
+    wide = int(lines[index].split("=")[1])
+    assert wide % 2 == 0, lines[index]
+    halved = lines[:index] + [f"wide = {wide // 2}"] + lines[index + 1:]
+    return _patch(DIVISION_HEADER, lines, halved, OTA_DESIGN)
 
 
 def patches():
@@ -104,7 +143,8 @@ def patches():
     square = f"rect metal2 {_f(x)} {_f(edge)} {_f(x + 0.3)} {_f(edge + 0.3)}"
     spacing = _patch(SPACING_HEADER, lines, _insert_after(lines, track, square))
     return {"mirror_finger_short.patch": short, "metal_spacing_cut.patch": spacing,
-            "startup_open.patch": startup_open()}
+            "startup_open.patch": startup_open(), "copy_units.patch": copy_units(),
+            "division_width.patch": division_width()}
 
 
 if __name__ == "__main__":

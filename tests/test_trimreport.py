@@ -1,0 +1,138 @@
+import math
+import shutil
+import statistics
+
+import pytest
+
+from conftest import CASES, ROOT
+from ensweak import EnsweakError, benches, trimreport
+
+POINTS = benches.YIELD_POINTS
+FIXTURE = ROOT / "tests" / "fixtures" / "trimreport"
+
+
+def log_text(code=9, gm=10.0, copies=(18.6, 4.68, 0.7), overrides=None):
+    """A run log as the trim_yield deck prints it, with every Gm at gm unless overridden by name."""
+    values = {"code": code, **dict(zip(trimreport.COPY_FIGURES, copies))}
+    for temperature, vdd in POINTS:
+        for ota in trimreport.OTAS:
+            values[f"gm{ota}_{benches.point_tag(temperature, vdd)}_nav"] = gm
+    values.update(overrides or {})
+    return "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" + "".join(
+        f"{name} = {value}\n" for name, value in values.items())
+
+
+def write_runs(folder, corner, texts):
+    for seed, text in enumerate(texts, start=1):
+        run = folder / f"{corner}_sample_{seed}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(text)
+    return folder
+
+
+def runs_of(values):
+    return {seed: value for seed, value in enumerate(values, start=1)}
+
+
+def test_the_limits_and_points_come_from_row_gm_trimmed():
+    low, high, temperatures, supplies = trimreport.row_limits()
+    assert (low, high) == (9.0, 11.0)
+    assert trimreport.required_points() == {(27.0, 1.2), (-20.0, 1.0), (-20.0, 1.4), (85.0, 1.0), (85.0, 1.4)}
+    assert set(POINTS) == trimreport.required_points()
+
+
+@pytest.mark.parametrize("points", [[(27, 1.2)], [(27, 1.2), (-20, 1.0), (-20, 1.4), (85, 1.0)],
+                                    [(-20, 1.0), (-20, 1.4), (85, 1.0), (85, 1.4)]])
+def test_a_trim_judged_short_of_the_grid_is_refused(points):
+    with pytest.raises(EnsweakError, match="not judged at"):
+        trimreport.check_points(points)
+
+
+def test_a_trim_report_judged_at_the_calibration_point_alone_is_refused():
+    with pytest.raises(EnsweakError, match="not judged at -20 C, 1 V"):
+        trimreport.check_report(CASES / "trimreport" / "calibration_only.md")
+
+
+def test_the_committed_trim_report_is_judged_over_the_grid():
+    trimreport.check_report(ROOT / trimreport.REPORT)
+    assert set(trimreport.report_points(ROOT / trimreport.REPORT)) == trimreport.required_points()
+
+
+@pytest.mark.parametrize("gm, passes", [(9.0, True), (11.0, True), (8.999, False), (11.001, False)])
+def test_a_gm_just_past_either_limit_fails(gm, passes):
+    tag = benches.point_tag(85, 1.4)
+    found = runs_of([{name: 10.0 for name in trimreport.figure_names(POINTS)} | {f"gm2_{tag}_nav": gm}])
+    passed, failures = trimreport.judge(found, POINTS, 9.0, 11.0)
+    assert passed[1] == [1]
+    assert passed[2] == ([1] if passes else [])
+    assert failures == ([] if passes else [(1, 2, 85, 1.4, gm)])
+
+
+@pytest.mark.parametrize("first, second", [(9.2, 10.9), (10.9, 9.2)])
+def test_least_and_greatest_gm_in_both_orders(first, second):
+    names = trimreport.figure_names(POINTS)
+    tag = benches.point_tag(-20, 1.0)
+    found = runs_of([{name: 10.0 for name in names} | {f"gm1_{tag}_nav": first},
+                     {name: 10.0 for name in names} | {f"gm1_{tag}_nav": second}])
+    least, greatest = trimreport.extremes(found, POINTS, 1)
+    assert least == (9.2, 1 if first == 9.2 else 2, -20, 1.0)
+    assert greatest == (10.9, 2 if first == 9.2 else 1, -20, 1.0)
+
+
+def test_copy_spread_against_hand_calculation():
+    found = runs_of([{"iref_na": 18.0, "ib1_na": 4.5, "ib1_pct": 1.0}, {"iref_na": 20.0, "ib1_na": 5.5, "ib1_pct": -1.0}])
+    core, against, copy = trimreport.copy_spread(found)
+    # two samples: sigma is |a - b| / sqrt(2)
+    assert core == pytest.approx(100 * 2 / math.sqrt(2) / 19.0)
+    assert against == pytest.approx(2 / math.sqrt(2))
+    assert copy == pytest.approx(100 * 1 / math.sqrt(2) / 5.0)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "no run log"),
+    (log_text(overrides={"ib1_pct": "nan"}), "garbled ib1_pct"),
+    (log_text(overrides={"code": "x9"}), "garbled code"),
+    (log_text() + "code = 9\n", "code printed 2 times"),
+    (log_text().replace("gm2_85c_1v4_nav = 10.0\n", ""), "gm2_85c_1v4_nav printed 0 times"),
+    (log_text(code=16), "code 16 is not one of 0 to 15"),
+    (log_text(code=2.5), "code 2.5 is not one of"),
+])
+def test_a_missing_or_garbled_run_fails(tmp_path, text, reason):
+    if text is not None:
+        (tmp_path / "run.log").write_text(text)
+    with pytest.raises(EnsweakError, match=reason):
+        trimreport.read_run(tmp_path / "run.log", POINTS)
+
+
+def test_a_corner_short_of_samples_is_refused(tmp_path):
+    write_runs(tmp_path, "sf", [log_text()] * 3)
+    with pytest.raises(EnsweakError, match="3 samples at sf, fewer than the 4 asked"):
+        trimreport.read_corner(tmp_path, "sf", 4, POINTS)
+
+
+def test_the_report_counts_yield_codes_and_failing_seeds(tmp_path):
+    tag = benches.point_tag(-20, 1.4)
+    write_runs(tmp_path / "runs", "tt", [log_text(code=9), log_text(code=9), log_text(code=10)])
+    write_runs(tmp_path / "runs", "sf", [log_text(code=15, overrides={f"gm1_{tag}_nav": 11.2}), log_text(code=13),
+                                         log_text(code=0, overrides={f"gm2_{tag}_nav": 8.7})])
+    out = tmp_path / "report.md"
+    _, failing = trimreport.write_report(tmp_path / "runs", out, corners=("tt", "sf"), samples=3)
+    assert failing == [("sf", 1, 1, -20, 1.4, 11.2), ("sf", 3, 2, -20, 1.4, 8.7)]
+    text = out.read_text()
+    assert "| tt | 1 | 3 of 3 | 100.0 % |" in text and "| sf | 1 | 2 of 3 | 66.7 % |" in text
+    assert "| sf | 2 | 2 of 3 | 66.7 % |" in text
+    assert "| sf | 1 | 15 | 1 | -20 C, 1.4 V | 11.2000 |" in text
+    assert "| tt | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 2 | 1 | 0 | 0 | 0 | 0 | 0 |" in text
+    assert "| sf | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 |" in text
+    trimreport.check_report(out)
+
+
+def test_runs_of_the_trim_bench_read_back(tmp_path):
+    # two run logs of the trim_yield deck from a signoff sim at sf, copied unchanged into tests/fixtures
+    shutil.copytree(FIXTURE, tmp_path / "runs")
+    found = trimreport.read_corner(tmp_path / "runs", "sf", 2, POINTS)
+    assert sorted(found) == [1, 2]
+    for values in found.values():
+        assert 0 <= values["code"] <= 15
+        assert all(8 < values[f"gm{ota}_{benches.point_tag(t, v)}_nav"] < 12 for ota in (1, 2) for t, v in POINTS)
+    assert statistics.fmean(values["iref_na"] for values in found.values()) > 10

@@ -23,7 +23,8 @@ and writes the netlists, layout scripts, GDS and benches of both.
 builds the GDS with Magic, runs pytest and then `signoff run
 signoff/ensweak.toml`, and prints the 40-sample offset sigma of that run beside
 the predicted one. `make mc` runs 500 mismatch samples of the OTA's offset and
-writes their report to `runs/`.
+the bias copies with the real bias block, then 100 samples of the trim at each
+of tt, ss, sf and fs, and writes both reports to `runs/`.
 
 The flow needs ngspice, Magic, Netgen and KLayout on PATH and the SKY130 kit in
 `$PDK_ROOT/sky130A`. It also needs `signoff`, the sign-off command of the

@@ -36,6 +36,13 @@ pinned to the cores named.
 | the spec check with all nine benches | signoff, within the CI run of 2da48a8 | 2 | 518 s |
 | the three faults (the startup_open fault reruns the startup bench's 60 runs, 2.7 to 11.3 s each) | signoff, within the CI run of 2da48a8 | 2 | 212 s |
 | pytest (517 passed, 4 listed misses) | within the CI run of 2da48a8 | 2 | 182.3 s |
+| gm bench, one deck at its slowest point (sf, -20 C, 1.0 V: 5 AC points, 3 of them the code search, and 2 operating points) | `taskset -c 0,1 signoff sim signoff/ensweak.toml gm -j 2 --corner sf --at vdd=1.0 --at temp=-20`, before the rest was written | 2 | 11.3 s (20.7 s with sign-off's extraction) |
+| mc bench, two samples at its slowest point (tt, -20 C) | `taskset -c 2,3 signoff sim signoff/ensweak.toml mc -j 2 --samples 2 --corner tt --at temp=-20`, before the rest was written | 2 | 5.1 and 5.7 s a run, 15.5 s with extraction |
+| gm bench, 45 runs (5 corners, 3 temperatures, 3 supplies) | `taskset -c 0,1 signoff sim signoff/ensweak.toml gm -j 2`, with the mc bench on two other cores | 2 | 2.4 to 14.3 s a run, 2:42 |
+| copy bench, 45 runs (as gm) | `taskset -c 0,1 signoff sim signoff/ensweak.toml copy -j 2` | 2 | 1.3 to 3.2 s a run, 0:54 |
+| mc bench with the bias block, 80 runs (40 samples at tt, -20 and 85 C, 1.2 V) | `taskset -c 2,3 signoff sim signoff/ensweak.toml mc -j 2`, with the gm bench on two other cores | 2 | 1.6 to 6.7 s a run, 2:36 |
+| the spec check with all twelve benches | `taskset -c 2-7 signoff run signoff/ensweak.toml -j 6` of 2026-12-25 | 6 | 280 s |
+| faults division_width and copy_units (45 gm and 45 copy runs in copies of the project) | `taskset -c 0,1 signoff run signoff/ensweak.toml --only faults -j 2`, which also reran the clean rows of every fault (340 runs), 1738 s in all, while `make mc` ran on six other cores | 2 | 45 gm runs in 2:5x... |
 | whole CI on a clean clone with the shared folder beside it, tables and fits built from nothing | `taskset -c 0,1 bash .ci/run` with an empty HOME, commit 2da48a8 | 2 | 30:00 |
 | earlier whole CI, the OTA alone | as above, commit 445cdcd | 2 | 17:25.5 |
 | earlier whole CI, wi and offset benches only (offset sweep of 201 points) | as above, commit 47fe8b1 | 2 | 18:47.1 |
@@ -52,10 +59,14 @@ fit, sizing and model-load rows are from the earlier runs of the same day and
 were not measured again. Under sign-off's HSPICE compatibility (`ngbehavior=hsa`)
 ngspice falls back to gmin stepping at every point of a DC sweep of the OTA,
 some 0.13 s a point (27.6 s for a sweep of 201 points against 2.4 s without
-that mode, measured on one core). The offset and mc decks therefore find the
-crossing on 21 coarse points and place it on 17 fine ones, and the linrange
+that mode, measured on one core). The offset deck therefore finds the
+crossing on 21 coarse points and places it on 17 fine ones, and the linrange
 deck sweeps 101 points; the whole spec check fell from 390 s with two benches
-to 251 s with seven.
+to 251 s with seven. With both blocks in the deck each operating point also
+starts with gmin stepping, about 1 s, so the mc deck finds the offset by a
+secant search on three operating points and the gm deck finds the code in
+three or four AC points, the search running at 27 C and 1.2 V inside the
+run of each point of the grid.
 
 The line bench sweeps nine supply points, because each point of a DC sweep
 with two OTAs in the deck starts afresh under that mode, some 2 s a point;
@@ -67,10 +78,8 @@ machine instead of about 5 s.
 
 ## What is not in it yet
 
-The gm and trim benches and the rerun of the simulated fault division_width
-are not written. The architecture counts 45 gm and 20 trim decks and 45
-fault reruns. At the 2 to 10 s that a deck with both blocks is likely to take
-they would add some 5 to 10 minutes on 2 cores before the co-simulations,
-which are timed when their bench is written (`brief:ci_budget:benches`). The
-CI of 2da48a8 took 30:00 of the 45 minutes that the budget allows.
-`make mc` (500 samples, outside CI) took 8:47 on 8 cores.
+The trim bench, which loads the codes through the co-simulated trim register,
+is not written; its decks are timed when it is (`brief:ci_budget:trim`).
+`make mc` runs outside CI: on 2026-12-24/25 its 500 mc samples with the bias
+block took 7:36 and its 400 trim_yield samples (100 at each of tt, ss, sf and
+fs) 13:30, each on six cores while other work ran on the other two.
