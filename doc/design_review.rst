@@ -197,7 +197,10 @@ block.
        ratio to the reference branch within 2 %, at every corner, supply and
        temperature, without mismatch.
      - Rows copy1_mean to copy4_mean; the fault ``copy_units`` (ib3 built
-       with one of its two units) fails row copy3_mean. The rows miss by up
+       with one of its two units) fails row copy3_mean (-48.7 to -49.7 %,
+       ``signoff run --only faults`` of 2026-12-24) and row copy3_ratio
+       (-49.84 to -49.76 %, ``signoff run --only faults`` of 2026-12-25),
+       and sign-off counts the catch on copy3_ratio. The rows miss by up
        to 0.27 % at ff and fs, 85 C, 1.2 and 1.4 V (+2.27 % at fs, 85 C,
        1.4 V; ``signoff sim signoff/ensweak.toml copy`` of 2026-12-24): on the
        schematic the mirrors mdd to m4, the DAC to mnd and mlf to mpl each add
@@ -296,7 +299,7 @@ block, the sizing tool and the benches that run both blocks together.
        unit counts are the topology's, not the sizing result's, so
        ``copy_units`` opens the drain of one of ib3's two units in the
        generated netlist and layout script, as ``startup_open`` does with the
-       start-up native, and fails row copy3_mean.
+       start-up native, and fails rows copy3_mean and copy3_ratio.
    * - N5
      - Every 1 ms ramp settled before it ended in the feasibility runs, so a
        time from the ramp's end is negative or missing for a third of the

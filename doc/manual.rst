@@ -836,16 +836,19 @@ These rules stand for the benches that run both blocks in one deck.
 - Each copy is held to its stated ratio by its mean error as well as by its
   sigma, at every corner, supply and temperature (rows copy1_mean to
   copy4_mean of the copy bench). A mean error over 2 %, the sigma limit of the
-  copy rows, fails, so a copy that is wrong in every sample or dead fails; the
-  fault ``copy_units``, ``ib3`` built with one of its two units, is caught by
-  row copy3_mean.
+  copy rows, fails, so a copy that is wrong in every sample or dead fails. The
+  fault ``copy_units``, ``ib3`` built with one of its two units, fails row
+  copy3_mean and row copy3_ratio; sign-off counts the catch on copy3_ratio, as
+  copy3_mean fails without the fault at ff and fs, 85 C.
 
 Both blocks together
 --------------------
 
 The figures are from ``signoff run signoff/ensweak.toml`` of 2026-12-25 on
 the tree of the change that brought the gm, copy, mc and trim_yield benches,
-on both extracted cells, nano_bias feeding two ulgm_ota (section Benches).
+on both extracted cells, nano_bias feeding two ulgm_ota (section Benches);
+the CI run of commit 1cc438b on a clean clone gave the same figures. The
+worst point is the one nearest a limit, as sign-off names it.
 
 .. list-table::
    :header-rows: 1
@@ -863,12 +866,12 @@ on both extracted cells, nano_bias feeding two ulgm_ota (section Benches).
    * - gm_trimmed
      - 9 to 11 nA/V
      - 9.556 to 10.860 nA/V, codes 4 (fs) to 13 (sf)
-     - sf, 85 C, 1.0 V
+     - tt, -20 C, 1.4 V
      - met
    * - gm2_trimmed (project row)
      - 9 to 11 nA/V
      - 9.556 to 10.860 nA/V
-     - sf, 85 C, 1.0 V
+     - tt, -20 C, 1.4 V
      - met
    * - copy3_ratio, copy4_ratio (project rows)
      - +/-2 %
@@ -908,6 +911,8 @@ report in 96 to 100 % of the samples at tt, ss, sf and fs, and the second in
 84 to 89 %; at sf 27 of 100 samples need code 15 and four of them stay under
 9 nA/V at -20 C, 1.0 V. The fault ``division_width`` read 11.63 to
 18.02 nA/V at code 0 and failed row gm_trimmed (``signoff run --only
-faults`` of 2026-12-24); the fault ``copy_units`` read -48.7 to -49.7 % on
-row copy3_mean, which sign-off cannot count as a catch while the row fails
-without the fault (``ensweak:faults:copy_units``).
+faults`` of 2026-12-24). The fault ``copy_units`` read -48.7 to -49.7 % on
+row copy3_mean in that run, which sign-off cannot count as a catch while the
+row fails without the fault, and -49.84 to -49.76 % on row copy3_ratio at all
+45 points, which it counts (``signoff run --only faults`` of 2026-12-25 on a
+clone of the tree with that fault alone).

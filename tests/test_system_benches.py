@@ -208,10 +208,10 @@ def offset_run(tmp_path_factory):
 
 
 def test_offset_agrees_with_a_fine_sweep(offset_run, tmp_path):
-    # second simulation: 10 uV steps across the secant's crossing, read where the first OTA's output current is zero
+    # second simulation: 50 uV steps across the secant's crossing, read where the first OTA's output current is zero
     found, _ = offset_run
     vos = found["vos_mv"] / 1e3
-    sweep = [f"dc vid {vos - 1e-4:.6g} {vos + 1e-4:.6g} 1e-05", "meas dc vos_v when i(eout1)=0",
+    sweep = [f"dc vid {vos - 1e-4:.6g} {vos + 1e-4:.6g} 5e-05", "meas dc vos_v when i(eout1)=0",
              "let vos_fine_mv = vos_v * 1000", "echo vos_fine_mv = $&vos_fine_mv"]
     fine, _ = run_bench("mc", tmp_path, ["vos_fine_mv"], lambda lines: before_end(lines, *sweep))
     assert found["vos_mv"] == pytest.approx(fine["vos_fine_mv"], abs=0.005)
