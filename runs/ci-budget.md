@@ -43,10 +43,11 @@ pinned to the cores named.
 | mc bench with the bias block, 80 runs (40 samples at tt, -20 and 85 C, 1.2 V) | `taskset -c 2,3 signoff sim signoff/ensweak.toml mc -j 2`, with the gm bench on two other cores | 2 | 1.6 to 6.7 s a run, 2:36 |
 | the spec check with all twelve benches | `taskset -c 2-7 signoff run signoff/ensweak.toml -j 6` of 2026-12-25 | 6 | 280 s |
 | faults division_width and copy_units (division_width: 45 faulted gm runs; copy_units then on row copy3_mean: 45 faulted copy runs) | `taskset -c 0,1 signoff run signoff/ensweak.toml --only faults -j 2` of 2026-12-24, while `make mc` ran on six other cores | 2 | 1738 s in all, as it also reran the clean rows of every fault (340 runs) |
-| the spec check with all twelve benches | signoff, within the CI run of 1cc438b | 2 | 830 s |
-| the five faults, two at a time (mirror_finger_short 17 s, metal_spacing_cut 52 s, startup_open 200 s, division_width 377 s, copy_units on row copy3_mean 141 s, each from its patch to its last run) | signoff, within the CI run of 1cc438b | 2 | 434 s |
-| pytest (584 passed, 4 listed misses) | within the CI run of 1cc438b | 2 | 308.2 s |
-| whole CI on a clean clone with the shared folder beside it, tables and fits built from nothing | `taskset -c 0,1 bash .ci/run` with an empty HOME, commit 1cc438b | 2 | 40:57.9 |
+| the spec check with all twelve benches | signoff, within the CI run of 6fc277b | 2 | 781 s |
+| the five faults, two at a time (mirror_finger_short 12 s, metal_spacing_cut 37 s, startup_open 183 s, division_width 343 s, copy_units on row copy3_ratio 383 s: 45 faulted gm runs, each from its patch to its last run) | signoff, within the CI run of 6fc277b | 2 | 583 s |
+| pytest (584 passed, 4 listed misses) | within the CI run of 6fc277b | 2 | 255.0 s |
+| whole CI on a clean clone with the shared folder beside it, tables and fits built from nothing | `taskset -c 0,1 bash .ci/run` with an empty HOME, commit 6fc277b | 2 | 39:31.8 |
+| earlier whole CI, copy_units counted on row copy3_mean | as above, commit 1cc438b | 2 | 40:57.9 |
 | earlier whole CI, the bias block with the line and start-up benches | as above, commit 2da48a8 | 2 | 30:00 |
 | earlier whole CI, the OTA alone | as above, commit 445cdcd | 2 | 17:25.5 |
 | earlier whole CI, wi and offset benches only (offset sweep of 201 points) | as above, commit 47fe8b1 | 2 | 18:47.1 |
@@ -55,12 +56,16 @@ pinned to the cores named.
 resistor on a 1 V source, with one `op`. `composed.sp` holds the same resistor
 and the same model files, included one by one as `ensweak.pdk.models("tt")`
 lists them; ngspice reads them some 20 times faster than through `.lib`.
-The rows of the CI runs of 445cdcd, 2da48a8 and 1cc438b are from their
-sign-off output and run folders (the time from the first to the last file a
-run wrote), in clean clones on 2026-12-24 and 2026-12-25; during the runs of
-2da48a8 and 1cc438b other work ran on the machine's other cores (in the
-latter a sign-off run of the copy_units fault on four cores and a pytest on
-two). The table,
+The rows of the CI runs of 445cdcd, 2da48a8, 1cc438b and 6fc277b are from
+their sign-off output and run folders (the time from the first to the last
+file a run wrote), in clean clones on 2026-12-24 and 2026-12-25; during the
+runs of 2da48a8 and 1cc438b other work ran on the machine's other cores (in
+the latter a sign-off run of the copy_units fault on four cores and a pytest
+on two), and during the run of 6fc277b the other six cores were idle. The
+fault copy_units moved from the copy bench to the gm bench with that commit,
+and the faults took 149 s more than in the run of 1cc438b; the spec check and
+pytest took 49 s and 53 s less, which was not traced further (other work
+shared the machine in the earlier run). The table,
 fit, sizing and model-load rows are from the earlier runs of the same day and
 were not measured again. Under sign-off's HSPICE compatibility (`ngbehavior=hsa`)
 ngspice falls back to gmin stepping at every point of a DC sweep of the OTA,
