@@ -6,11 +6,10 @@ import math
 import re
 import statistics
 import sys
-import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import EnsweakError, benches, topology
+from . import EnsweakError, benches, sizing, topology
 from .layout import write_whole
 from .mcreport import CONFIG, configuration, section
 
@@ -139,12 +138,10 @@ def copy_spread(runs):
 
 
 def predicted_copy_sigma(design=BIAS_DESIGN):
+    sized = sizing.read_file(design)
     try:
-        with open(design, "rb") as stream:
-            return float(tomllib.load(stream)["predicted"]["copy_sigma_pct"])
-    except FileNotFoundError:
-        raise EnsweakError(f"{design}: no sizing; run `ensweak size nano_bias`") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        return float(sized["predicted"]["copy_sigma_pct"])
+    except (KeyError, TypeError, ValueError) as error:
         raise EnsweakError(f"{design}: garbled sizing ({type(error).__name__}: {error})") from None
 
 

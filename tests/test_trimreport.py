@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import statistics
 
@@ -86,6 +87,26 @@ def test_copy_spread_against_hand_calculation():
     assert core == pytest.approx(100 * 2 / math.sqrt(2) / 19.0)
     assert against == pytest.approx(2 / math.sqrt(2))
     assert copy == pytest.approx(100 * 1 / math.sqrt(2) / 5.0)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "no sizing"),
+    ("[predicted\n", "garbled sizing"),
+    ("[predicted]\ncode = 8\n", "garbled sizing (KeyError"),
+    ("[predicted]\ncopy_sigma_pct = \"x\"\n", "garbled sizing (ValueError"),
+])
+def test_a_missing_or_garbled_sizing_fails(tmp_path, text, reason):
+    design = tmp_path / "nano_bias.toml"
+    if text is not None:
+        design.write_text(text)
+    with pytest.raises(EnsweakError, match=re.escape(reason)):
+        trimreport.predicted_copy_sigma(design)
+
+
+def test_the_predicted_copy_sigma_is_the_sizing_result_s(tmp_path):
+    design = tmp_path / "nano_bias.toml"
+    design.write_text("[predicted]\ncopy_sigma_pct = 0.75\n")
+    assert trimreport.predicted_copy_sigma(design) == 0.75
 
 
 @pytest.mark.parametrize("text, reason", [

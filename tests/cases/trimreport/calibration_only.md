@@ -1,4 +1,4 @@
-Written by hand for tests/test_trimreport.py: a trim report judged at the calibration point alone, which must be refused.
+Test input of tests/test_trimreport.py: a trim report judged at the calibration point alone, which must be refused.
 
 # Trim of Gm under mismatch
 
