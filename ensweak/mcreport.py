@@ -33,6 +33,12 @@ SIM_COMMAND = ("signoff sim signoff/ensweak.toml mc --samples {samples} --corner
 # the copies of the bias block against its reference branch, in the same samples
 COPY_ROWS = tuple((f"copy{index}_match", f"ib{index}_pct") for index in range(1, 5))
 COPY_UNIT = "%"
+# the bias block's predicted sigmas, each against the same samples' sigma of a figure of the mc deck; a current's
+# sigma is taken in percent of its mean, a copy error's is already in percent
+BIAS_DESIGN = topology.DESIGN_DIR / "nano_bias.toml"
+BIAS_PREDICTIONS = (("core_sigma_pct", "iref_na", "the reference branch (iref)", True),
+                    ("copy_sigma_pct", "ib1_pct", "ib1 against the reference branch", False),
+                    ("ib1_sigma_pct", "ib1_na", "ib1", True))
 CI_POINTS = (("tt", -20, 1.2), ("tt", 85, 1.2))
 CI_SAMPLES = 40
 CONFIDENCE = 0.95
@@ -214,6 +220,62 @@ def prediction(corner, temperature, vdd, design=DESIGN, folder=luts.BUILD):
     return sizing.offset_sigma(cell, sized, fits, result)[0], result["offset"]
 
 
+def predicted_bias_sigmas(design=BIAS_DESIGN):
+    """The bias block's predicted sigmas in percent at tt, 27 C, 1.2 V, by key of [predicted]."""
+    predicted = sizing.read_file(design).get("predicted")
+    if not isinstance(predicted, dict):
+        raise EnsweakError(f"{design}: garbled sizing (no [predicted])")
+    found = {}
+    for key, *_ in BIAS_PREDICTIONS:
+        if key not in predicted:
+            raise EnsweakError(f"{design}: no {key} in [predicted]; run `ensweak size nano_bias`")
+        value = predicted[key]
+        # TOML reads true as a bool, which float() would take as 1
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise EnsweakError(f"{design}: garbled {key} '{value}' in [predicted], not a sigma in percent")
+        found[key] = float(value)
+    return found
+
+
+def relative_spread(values):
+    """Mean, and sigma with its 95 % interval in percent of the mean, of samples of a positive quantity."""
+    mean, sigma, low, high = spread(values)
+    if mean <= 0:
+        raise EnsweakError(f"a sigma in percent of the mean needs a positive mean, not {mean:g}")
+    return mean, 100 * sigma / mean, 100 * low / mean, 100 * high / mean
+
+
+def verdict(predicted, sigma, low, high, subject="sigma"):
+    """The predicted sigma against the simulated one and its interval, held to the sizing's agreement."""
+    if sigma <= 0:
+        raise EnsweakError(f"the simulated {subject} is {sigma:g}, so no prediction can be held to it")
+    error = predicted / sigma - 1
+    side = "above" if error > 0 else "below"
+    placed = "inside" if low <= predicted <= high else "outside"
+    if abs(error) <= AGREEMENT:
+        return error, (f"The predicted {subject} lies {100 * abs(error):.1f} % {side} the simulated one, within the "
+                       f"{100 * AGREEMENT:.0f} % that the sizing is held to, and {placed} the 95 % interval.")
+    return error, (f"The prediction fails. The predicted {subject} lies {100 * abs(error):.1f} % {side} the "
+                   f"simulated one, outside the {100 * AGREEMENT:.0f} % that the sizing is held to, and {placed} the "
+                   "95 % interval.")
+
+
+def bias_comparison(samples, predicted):
+    """Each predicted sigma of the bias block against the simulated one of its figure over the samples, which map
+    a seed to that sample's figures."""
+    if len(samples) < 2:
+        raise EnsweakError(f"a sigma needs 2 samples or more, not {len(samples)}")
+    found = {}
+    for key, quantity, subject, relative in BIAS_PREDICTIONS:
+        values = [sample[quantity] for sample in samples.values()]
+        _, sigma, low, high = relative_spread(values) if relative else spread(values)
+        error, sentence = verdict(predicted[key], sigma, low, high, f"sigma of {subject}")
+        found[key] = {"quantity": quantity, "subject": subject, "sigma": sigma, "interval": (low, high),
+                      "predicted": predicted[key], "error": error, "passed": abs(error) <= AGREEMENT,
+                      "verdict": sentence}
+    return found
+
+
 def design_sizes(design=DESIGN):
     """Flavour, scale, W and L of every group of a design file, as text."""
     try:
@@ -286,32 +348,24 @@ def check_netlist(folder, sizes):
 
 
 def write_report(values_path=SIM_VALUES, out=REPORT, design=DESIGN, folder=luts.BUILD, config=CONFIG,
-                 samples=REPORT_SAMPLES):
+                 samples=REPORT_SAMPLES, bias_design=BIAS_DESIGN):
     """The Markdown report of the Monte Carlo run at the report's point."""
     corner, temperature, vdd = REPORT_POINT
     values_path = Path(values_path)
+    bias_predicted = predicted_bias_sigmas(bias_design)
     entry = find(values_path, corner, temperature, vdd, samples, config)
+    folders = run_folders(values_path, entry)
     sizes = design_sizes(design)
-    check_netlist(next(iter(run_folders(values_path, entry).values())), sizes)
+    check_netlist(next(iter(folders.values())), sizes)
 
     values = read_samples(values_path, corner, temperature, vdd, samples, config)
     count = len(values)
     mean, sigma, low, high = spread(values.values())
     predicted, systematic = (1e3 * value for value in prediction(corner, temperature, vdd, design, folder))
-    error = predicted / sigma - 1
+    error, offset_verdict = verdict(predicted, sigma, low, high)
     worst_seed = max(values, key=lambda seed: abs(values[seed]))
     worst = values[worst_seed]
     day = datetime.fromtimestamp(values_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
-
-    side = "above" if error > 0 else "below"
-    placed = "inside" if low <= predicted <= high else "outside"
-    if abs(error) <= AGREEMENT:
-        verdict = (f"The predicted sigma lies {100 * abs(error):.1f} % {side} the simulated one, within the "
-                   f"{100 * AGREEMENT:.0f} % that the sizing is held to, and {placed} the 95 % interval.")
-    else:
-        verdict = (f"The prediction fails. The predicted sigma lies {100 * abs(error):.1f} % {side} the simulated "
-                   f"one, outside the {100 * AGREEMENT:.0f} % that the sizing is held to, and {placed} the 95 % "
-                   "interval.")
 
     command = SIM_COMMAND.format(samples=count, corner=corner, vdd=vdd, temperature=temperature)
     lines = [f"Generated by `{REPORT_COMMAND}` from the values of the signoff run below; do not edit.", "",
@@ -340,18 +394,31 @@ def write_report(values_path=SIM_VALUES, out=REPORT, design=DESIGN, folder=luts.
               f"| Predicted against simulated sigma | {100 * error:+.1f} % |",
               f"| Systematic offset, predicted | {systematic:+.4f} mV |",
               f"| Worst sample | {worst:+.4f} mV (seed {worst_seed}) |",
-              "", verdict, "",
+              "", offset_verdict, "",
               "## Copies against the reference branch", "",
               "The same samples' copy errors, 100 (Ik / (rk Iref) - 1) with Iref the current that the resistor sets "
-              "and rk the design ratio at code 8 (rows copy1_match to copy4_match, whose limit is 2 % of sigma). The "
-              "sizer predicts a copy's sigma against the line diode only, which no pin shows.", "",
+              "and rk the design ratio at code 8 (rows copy1_match to copy4_match, whose limit is 2 % of sigma).", "",
               "| Row | Mean | Sigma | Sigma, 95 % interval |", "|---|---|---|---|"]
     lines += [f"| {row} | {copy_mean:+.3f} % | {copy_sigma:.3f} % | {copy_low:.3f} to {copy_high:.3f} % |"
               for row, (copy_mean, copy_sigma, copy_low, copy_high) in copies.items()]
-    lines.append("")
+
+    bias_samples = {seed: {quantity: run_value(folder / "run.log", quantity) for _, quantity, _, _ in BIAS_PREDICTIONS}
+                    for seed, folder in folders.items()}
+    bias = bias_comparison(bias_samples, bias_predicted)
+    lines += ["", f"The sizing result of nano_bias ({shown(bias_design)}, table [predicted]) gives three sigmas at "
+              f"{describe(corner, temperature, vdd)}, which are held to the same {len(bias_samples)} samples. The "
+              "sigma of iref (iref_na) and of ib1 (ib1_na) is taken in percent of its mean, and that of ib1 against "
+              "the reference branch is the sigma of ib1_pct. The sizer's copy_sigma_pct is the largest of the four "
+              "copies, which are drawn alike, so it is held to ib1's.", "",
+              "| Key | Sigma of | Sigma, simulated | Sigma, 95 % interval | Sigma, predicted | Predicted against "
+              f"simulated | Within {100 * AGREEMENT:.0f} % |", "|---|---|---|---|---|---|---|"]
+    lines += [f"| {key} | {found['subject']} | {found['sigma']:.3f} % | {found['interval'][0]:.3f} to "
+              f"{found['interval'][1]:.3f} % | {found['predicted']:.3f} % | {100 * found['error']:+.1f} % | "
+              f"{'yes' if found['passed'] else 'no'} |" for key, found in bias.items()]
+    lines += ["", *(found["verdict"] for found in bias.values()), ""]
     write_whole(Path(out), "\n".join(lines))
     return {"count": count, "mean": mean, "sigma": sigma, "interval": (low, high), "predicted": predicted,
-            "error": error, "worst": (worst, worst_seed), "day": day, "copies": copies}
+            "error": error, "worst": (worst, worst_seed), "day": day, "copies": copies, "bias": bias}
 
 
 def ci_lines(values_path=SIGNOFF_VALUES, design=DESIGN, folder=luts.BUILD, config=CONFIG):
@@ -381,8 +448,10 @@ def main(argv=None):
         if arguments.command == "report":
             found = write_report(arguments.values, arguments.out)
             low, high = found["interval"]
+            held = sum(1 for bias in found["bias"].values() if bias["passed"])
             print(f"mcreport: wrote {arguments.out}: sigma {found['sigma']:.4f} mV ({low:.4f} to {high:.4f}), "
-                  f"predicted {found['predicted']:.4f} mV ({100 * found['error']:+.1f} %)")
+                  f"predicted {found['predicted']:.4f} mV ({100 * found['error']:+.1f} %); {held} of "
+                  f"{len(found['bias'])} predicted sigmas of the bias block within {100 * AGREEMENT:.0f} %")
         else:
             print("\n".join(ci_lines(arguments.values)))
     except EnsweakError as error:

@@ -1,4 +1,6 @@
+import csv
 import math
+import re
 import shutil
 import tomllib
 
@@ -10,6 +12,9 @@ from ensweak import EnsweakError, mcreport
 SIM5 = ROOT / "tests" / "fixtures" / "mcreport" / "sim5"
 SIM5_VALUES = {1: -0.0160555, 2: -2.15361, 3: -0.0567149, 4: 0.988162, 5: 0.513095}
 NOMINAL = ("tt", 27, 1.2)
+BIAS_DESIGN = CASES / "mcreport" / "nano_bias.toml"
+# sigma of 1 over 3 samples: chi-square with 2 degrees of freedom is 0.05064 and 7.3778 (tables)
+THREE_LOW, THREE_HIGH = math.sqrt(2 / 7.3778), math.sqrt(2 / 0.05064)
 SIGNOFF_ROWS = ['offset_sigma,"tt temp=-20, sigma of 40 samples",1.25,mV,layout',
                 'offset_sigma,"tt temp=85, sigma of 40 samples",1.18,mV,layout']
 
@@ -156,16 +161,117 @@ def test_prediction_at_nominal_matches_the_design(lut_folder):
     assert sigma == pytest.approx(stated, rel=0.01)
 
 
+def bias_samples():
+    with open(CASES / "mcreport" / "bias_samples.csv", newline="") as stream:
+        rows = csv.DictReader(line for line in stream if not line.startswith("#"))
+        return {int(row.pop("seed")): {name: float(value) for name, value in row.items()} for row in rows}
+
+
+def bias_design(tmp_path, key=None, value=None):
+    """The design case, with one key of [predicted] set to a value, or left out when the value is None."""
+    text = BIAS_DESIGN.read_text()
+    if key is not None:
+        line = re.search(rf"^{key} = .*$", text, re.M)[0]
+        text = text.replace(line + "\n", "" if value is None else f"{key} = {value}\n")
+    path = tmp_path / "nano_bias.toml"
+    path.write_text(text)
+    return path
+
+
+def test_bias_sigmas_against_hand_calculation():
+    found = mcreport.bias_comparison(bias_samples(), mcreport.predicted_bias_sigmas(BIAS_DESIGN))
+    for key, sigma in (("core_sigma_pct", 10.0), ("copy_sigma_pct", 3.0), ("ib1_sigma_pct", 4.0)):
+        assert found[key]["sigma"] == pytest.approx(sigma)
+        assert found[key]["interval"] == pytest.approx((sigma * THREE_LOW, sigma * THREE_HIGH), rel=1e-3)
+    assert found["core_sigma_pct"]["error"] == pytest.approx(0.099)
+    assert found["copy_sigma_pct"]["error"] == pytest.approx(0.101)
+    assert found["ib1_sigma_pct"]["error"] == pytest.approx(-0.0975)
+    assert [found[key]["passed"] for key in found] == [True, False, True]
+    assert found["copy_sigma_pct"]["verdict"].startswith("The prediction fails. The predicted sigma of ib1 against "
+                                                         "the reference branch lies 10.1 % above")
+    assert "9.8 % below the simulated one, within the 10 %" in found["ib1_sigma_pct"]["verdict"]
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+@pytest.mark.parametrize("key, sigma", [("core_sigma_pct", 10.0), ("copy_sigma_pct", 3.0), ("ib1_sigma_pct", 4.0)])
+def test_a_prediction_just_past_10_percent_fails(tmp_path, key, sigma, factor, passes):
+    design = bias_design(tmp_path, key, f"{sigma * factor:.6f}")
+    found = mcreport.bias_comparison(bias_samples(), mcreport.predicted_bias_sigmas(design))[key]
+    assert found["passed"] == passes
+    assert found["verdict"].startswith("The prediction fails.") != passes
+
+
+@pytest.mark.parametrize("key", ["core_sigma_pct", "copy_sigma_pct", "ib1_sigma_pct"])
+@pytest.mark.parametrize("value, reason", [
+    (None, "no {key} in [predicted]"),
+    ('"3.0"', "garbled {key} '3.0'"),
+    ("true", "garbled {key} 'True'"),
+    ("nan", "garbled {key} 'nan'"),
+    ("0.0", "garbled {key} '0.0'"),
+    ("-3.0", "garbled {key} '-3.0'"),
+    ("3.0.1", "garbled sizing (TOMLDecodeError"),
+])
+def test_a_missing_or_garbled_predicted_sigma_fails(tmp_path, key, value, reason):
+    with pytest.raises(EnsweakError, match=re.escape(reason.format(key=key))):
+        mcreport.predicted_bias_sigmas(bias_design(tmp_path, key, value))
+
+
+@pytest.mark.parametrize("text, reason", [(None, "no sizing"), ("[options]\n", "garbled sizing (no [predicted])")])
+def test_a_bias_design_without_predictions_fails(tmp_path, text, reason):
+    design = tmp_path / "nano_bias.toml"
+    if text is not None:
+        design.write_text(text)
+    with pytest.raises(EnsweakError, match=re.escape(reason)):
+        mcreport.predicted_bias_sigmas(design)
+
+
+@pytest.mark.parametrize("samples, reason", [
+    ({1: {"iref_na": 20.0, "ib1_na": 5.0, "ib1_pct": 0.0}}, "2 samples or more, not 1"),
+    ({1: {"iref_na": -1.0, "ib1_na": 5.0, "ib1_pct": 0.0}, 2: {"iref_na": 0.5, "ib1_na": 5.2, "ib1_pct": 1.0}},
+     "positive mean"),
+    ({1: {"iref_na": 20.0, "ib1_na": 5.0, "ib1_pct": 0.0}, 2: {"iref_na": 21.0, "ib1_na": 5.0, "ib1_pct": 1.0}},
+     "simulated sigma of ib1 is 0"),
+])
+def test_bias_samples_without_a_sigma_fail(samples, reason):
+    with pytest.raises(EnsweakError, match=re.escape(reason)):
+        mcreport.bias_comparison(samples, mcreport.predicted_bias_sigmas(BIAS_DESIGN))
+
+
 def test_report_from_the_five_sample_run(tmp_path, lut_folder):
     out = tmp_path / "report.md"
-    found = mcreport.write_report(fixture(tmp_path), out, ROOT / "design" / "ulgm_ota.toml", lut_folder, samples=5)
+    found = mcreport.write_report(fixture(tmp_path), out, ROOT / "design" / "ulgm_ota.toml", lut_folder, samples=5,
+                                  bias_design=BIAS_DESIGN)
     text = out.read_text()
     assert text.startswith("Generated by `python3 -m ensweak.mcreport report`")
     assert found["count"] == 5 and found["worst"] == (-2.15361, 2)
     assert "| Sigma, simulated | 1.2017 mV |" in text
     # the copies' sigmas are those that signoff judged over the same five samples
     assert "| copy1_match | " in text and "| 2.503 % |" in text and "| 2.916 % |" in text
+    # the sigma of ib1_pct from the run logs is the one that signoff judged on row copy1_match
+    assert found["bias"]["copy_sigma_pct"]["sigma"] == pytest.approx(2.5029835677372714, rel=1e-6)
+    assert "| copy_sigma_pct | ib1 against the reference branch | 2.503 % |" in text
+    assert "| core_sigma_pct | the reference branch (iref) | 2.106 % |" in text
+    assert "| ib1_sigma_pct | ib1 | 4.308 % |" in text
     mcreport.check_sizes(out, ROOT / "design" / "ulgm_ota.toml")
+
+
+@pytest.mark.parametrize("key", ["core_sigma_pct", "copy_sigma_pct", "ib1_sigma_pct"])
+def test_report_without_a_predicted_sigma_fails(tmp_path, key):
+    out = tmp_path / "report.md"
+    with pytest.raises(EnsweakError, match=re.escape(f"no {key} in [predicted]")):
+        mcreport.write_report(fixture(tmp_path), out, ROOT / "design" / "ulgm_ota.toml", samples=5,
+                              bias_design=bias_design(tmp_path, key))
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("printed, reason", [(None, "iref_na printed 0 times"), ("nan", "garbled iref_na")])
+def test_report_with_a_sample_missing_or_garbling_iref_fails(tmp_path, lut_folder, printed, reason):
+    path = fixture(tmp_path)
+    log = path.parent / "mc" / "tt_temp_27.0_vdd_1.2_sample_2" / "run.log"
+    log.write_text(log.read_text().replace("iref_na = 19.3485\n", "" if printed is None else f"iref_na = {printed}\n"))
+    with pytest.raises(EnsweakError, match=reason):
+        mcreport.write_report(path, tmp_path / "report.md", ROOT / "design" / "ulgm_ota.toml", lut_folder, samples=5,
+                              bias_design=BIAS_DESIGN)
 
 
 def test_ci_lines(tmp_path, lut_folder):
