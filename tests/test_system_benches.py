@@ -14,6 +14,7 @@ POINT = ("tt", 27, 1.2)
 GM_FIGURES = ["gm_untrimmed_nav", "code", "gm_nav", "gm2_nav", "itotal_na", "ib1_na", "ib3_ratio_pct",
               "ib4_ratio_pct"]
 COPY_FIGURES = ["iref_na", *(f"ib{index}_{unit}" for index in range(1, 5) for unit in ("na", "pct"))]
+NOMINAL_FIGURES = ["gm1_nominal_nav", "gm2_nominal_nav", "code", "gm1_27c_1v2_nav", "ib1_pct"]
 
 
 def bench_lines(name):
@@ -200,6 +201,41 @@ def test_the_code_search_picks_the_closest_code(tmp_path, code_at_target, power,
     assert ngspice.values(text, ["code"])["code"] == chosen
     # a few AC points, not sixteen
     assert text.count("Doing analysis") <= 5
+
+
+@pytest.fixture(scope="module")
+def trim_run(tmp_path_factory):
+    return run_bench("trim_yield", tmp_path_factory.mktemp("trim_yield"), NOMINAL_FIGURES)
+
+
+def test_gm_at_the_nominal_code_is_the_gm_benchs_untrimmed_gm(trim_run, gm_run):
+    # second simulation: the gm bench reads code 8 at the row's point, here 27 C and 1.2 V
+    found, text = trim_run
+    untrimmed, _ = gm_run
+    assert found["gm1_nominal_nav"] == pytest.approx(untrimmed["gm_untrimmed_nav"], rel=1e-4)
+    # without mismatch both OTAs sit at the same Gm
+    assert found["gm2_nominal_nav"] == pytest.approx(found["gm1_nominal_nav"], rel=1e-4)
+    assert found["code"] == untrimmed["code"] == 9
+    assert found["gm1_27c_1v2_nav"] == pytest.approx(untrimmed["gm_nav"], rel=1e-4)
+    # the nominal point is read before the code search begins
+    assert text.index("gm1_nominal_nav =") < text.index("code =")
+
+
+def test_gm_at_the_nominal_code_sets_code_8_itself(trim_run, tmp_path):
+    # the fixture's trim sources set to code 7 (0111): the bench must still read code 8's Gm, 28/27 of code 7's
+    found, _ = trim_run
+
+    def code_7(lines):
+        for bit, level in enumerate((1, 1, 1, 0)):
+            lines = with_line(lines, f"et{bit} trim{bit} 0 vdd 0 {1 if bit == 3 else 0}",
+                              f"et{bit} trim{bit} 0 vdd 0 {level}")
+        return lines
+
+    planted, _ = run_bench("trim_yield", tmp_path, ["gm1_nominal_nav", "ib1_pct"], code_7)
+    assert planted["gm1_nominal_nav"] == pytest.approx(found["gm1_nominal_nav"], rel=1e-4)
+    # the copies are read at the fixture's code, before the bits are set, so ib1 falls by some 1/28
+    moved = (1 + planted["ib1_pct"] / 100) / (1 + found["ib1_pct"] / 100)
+    assert moved == pytest.approx(27 / 28, abs=0.01)
 
 
 @pytest.fixture(scope="module")
