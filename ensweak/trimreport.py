@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import EnsweakError, benches, sizing, topology
 from .layout import write_whole
-from .mcreport import CONFIG, configuration, section
+from .mcreport import CONFIG, configuration, section, spread
 
 BENCH = "trim_yield"
 ROW = "gm_trimmed"
@@ -25,6 +25,7 @@ REPORT_COMMAND = "python3 -m ensweak.trimreport report"
 SIM_COMMAND = "signoff sim signoff/ensweak.toml trim_yield --samples {samples} --corner {corners}"
 BIAS_DESIGN = topology.DESIGN_DIR / "nano_bias.toml"
 COPY_FIGURES = ("iref_na", "ib1_na", "ib1_pct")
+NOMINAL_FIGURES = tuple(f"gm{ota}_nominal_nav" for ota in OTAS)
 POINT_ROW = re.compile(r"\|\s*(-?\d+(?:\.\d+)?)\s*\|\s*(\d+(?:\.\d+)?)\s*\|")
 
 
@@ -60,7 +61,7 @@ def check_points(points, config=CONFIG, where="the runs"):
 
 
 def figure_names(points):
-    names = ["code", *COPY_FIGURES]
+    names = ["code", *COPY_FIGURES, *NOMINAL_FIGURES]
     for temperature, vdd in points:
         names += [f"gm{ota}_{benches.point_tag(temperature, vdd)}_nav" for ota in OTAS]
     return names
@@ -125,6 +126,15 @@ def extremes(runs, points, ota):
     return min(found), max(found)
 
 
+def nominal_spread(runs, ota):
+    """Mean Gm of one OTA at code 8, 27 C and 1.2 V, its sigma and the sigma's 95 % interval in percent of the
+    mean, and the number of samples."""
+    mean, sigma, low, high = spread(values[f"gm{ota}_nominal_nav"] for values in runs.values())
+    if mean <= 0:
+        raise EnsweakError(f"mean Gm of OTA {ota} at the nominal code is {mean:g} nA/V, so no sigma in percent of it")
+    return mean, 100 * sigma / mean, 100 * low / mean, 100 * high / mean, len(runs)
+
+
 def relative_sigma(values):
     values = list(values)
     return 100 * statistics.stdev(values) / statistics.fmean(values)
@@ -143,6 +153,18 @@ def predicted_copy_sigma(design=BIAS_DESIGN):
         return float(sized["predicted"]["copy_sigma_pct"])
     except (KeyError, TypeError, ValueError) as error:
         raise EnsweakError(f"{design}: garbled sizing ({type(error).__name__}: {error})") from None
+
+
+def nominal_code(design=BIAS_DESIGN):
+    """The code that the sizing predicts for nano_bias, at which the deck reads Gm before the code search."""
+    sized = sizing.read_file(design)
+    try:
+        code = sized["predicted"]["code"]
+    except (KeyError, TypeError) as error:
+        raise EnsweakError(f"{design}: garbled sizing ({type(error).__name__}: {error})") from None
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise EnsweakError(f"{design}: garbled sizing (code {code!r} is not one of 0 to {CODES - 1})")
+    return code
 
 
 def report_points(report):
@@ -194,13 +216,25 @@ def write_report(runs=RUNS, out=REPORT, corners=CORNERS, samples=SAMPLES, points
                          f"{100 * len(passed[ota]) / len(found):.1f} % | "
                          f"{least[0]:.4f} (seed {least[1]}, {least[2]:g} C, {least[3]:.1f} V) | "
                          f"{greatest[0]:.4f} (seed {greatest[1]}, {greatest[2]:g} C, {greatest[3]:.1f} V) |")
-    lines += ["", "## Failing samples", ""]
+    lines += ["", "## Failing samples", "",
+              "Every seed whose trimmed Gm lies outside the row's window, with each point where it does so.", ""]
     if failing:
         lines += ["| Corner | Seed | Code | OTA | Point | Gm, nA/V |", "|---|---|---|---|---|---|"]
         lines += [f"| {corner} | {seed} | {by_corner[corner][seed]['code']:.0f} | {ota} | {temperature:g} C, "
                   f"{vdd:.1f} V | {value:.4f} |" for corner, seed, ota, temperature, vdd, value in failing]
     else:
         lines.append("None.")
+    lines += ["", "## Gm at the nominal code", "",
+              f"Gm of each OTA at code {nominal_code(design)}, the sizing's nominal code, and 27 C, 1.2 V, read in "
+              "each sample before the code search. Its sigma is given in percent of the mean, with an interval that "
+              "assumes a normal population.", "",
+              "| Corner | OTA | Mean Gm, nA/V | Sigma, % | Sigma, 95 % interval, % | Samples |",
+              "|---|---|---|---|---|---|"]
+    for corner, found in by_corner.items():
+        for ota in OTAS:
+            mean, sigma, sigma_low, sigma_high, count = nominal_spread(found, ota)
+            lines.append(f"| {corner} | {ota} | {mean:.4f} | {sigma:.2f} | {sigma_low:.2f} to {sigma_high:.2f} | "
+                         f"{count} |")
     lines += ["", "## Codes", "", "Samples at each code chosen at 27 C and 1.2 V.", "",
               f"| Corner | {' | '.join(str(code) for code in range(CODES))} |", "|---" * (CODES + 1) + "|"]
     for corner, found in by_corner.items():

@@ -1,3 +1,4 @@
+import csv
 import math
 import re
 import shutil
@@ -15,6 +16,7 @@ FIXTURE = ROOT / "tests" / "fixtures" / "trimreport"
 def log_text(code=9, gm=10.0, copies=(18.6, 4.68, 0.7), overrides=None):
     """A run log as the trim_yield deck prints it, with every Gm at gm unless overridden by name."""
     values = {"code": code, **dict(zip(trimreport.COPY_FIGURES, copies))}
+    values.update({name: gm for name in trimreport.NOMINAL_FIGURES})
     for temperature, vdd in POINTS:
         for ota in trimreport.OTAS:
             values[f"gm{ota}_{benches.point_tag(temperature, vdd)}_nav"] = gm
@@ -115,6 +117,9 @@ def test_the_predicted_copy_sigma_is_the_sizing_result_s(tmp_path):
     (log_text(overrides={"code": "x9"}), "garbled code"),
     (log_text() + "code = 9\n", "code printed 2 times"),
     (log_text().replace("gm2_85c_1v4_nav = 10.0\n", ""), "gm2_85c_1v4_nav printed 0 times"),
+    (log_text().replace("gm1_nominal_nav = 10.0\n", ""), "gm1_nominal_nav printed 0 times"),
+    (log_text(overrides={"gm2_nominal_nav": "nan"}), "garbled gm2_nominal_nav"),
+    (log_text(overrides={"gm2_nominal_nav": "10.0nA"}), "garbled gm2_nominal_nav"),
     (log_text(code=16), "code 16 is not one of 0 to 15"),
     (log_text(code=2.5), "code 2.5 is not one of"),
 ])
@@ -157,3 +162,78 @@ def test_runs_of_the_trim_bench_read_back(tmp_path):
         assert 0 <= values["code"] <= 15
         assert all(8 < values[f"gm{ota}_{benches.point_tag(t, v)}_nav"] < 12 for ota in (1, 2) for t, v in POINTS)
     assert statistics.fmean(values["iref_na"] for values in found.values()) > 10
+    # at sf code 8 leaves Gm low, so the search moves up and Gm at 27 C and 1.2 V rises towards 10 nA/V
+    for values in found.values():
+        assert values["code"] > 8
+        for ota in (1, 2):
+            assert 7 < values[f"gm{ota}_nominal_nav"] < values[f"gm{ota}_27c_1v2_nav"]
+
+
+# sigma of 1 over 3 samples: chi-square with 2 degrees of freedom is 0.05064 and 7.3778 (tables)
+THREE_LOW, THREE_HIGH = math.sqrt(2 / 7.3778), math.sqrt(2 / 0.05064)
+
+
+def nominal_runs(folder):
+    """Run logs of the samples of nominal_gm.csv, by corner, with the trimmed Gm at 10 nA/V."""
+    with open(CASES / "trimreport" / "nominal_gm.csv", newline="") as stream:
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        write_runs(folder, corner, [log_text(overrides={name: row[name] for name in trimreport.NOMINAL_FIGURES})
+                                    for row in rows if row["corner"] == corner])
+    return folder
+
+
+@pytest.mark.parametrize("corner, ota, mean, sigma", [("tt", 1, 10.0, 10.0), ("tt", 2, 10.0, 2.0),
+                                                     ("sf", 1, 8.0, 5.0), ("sf", 2, 8.0, 10.0)])
+def test_gm_at_the_nominal_code_against_hand_calculation(tmp_path, corner, ota, mean, sigma):
+    found = trimreport.read_corner(nominal_runs(tmp_path), corner, 3, POINTS)
+    spread = trimreport.nominal_spread(found, ota)
+    assert spread == pytest.approx((mean, sigma, sigma * THREE_LOW, sigma * THREE_HIGH, 3), rel=1e-3)
+
+
+def test_the_report_gives_gm_at_the_nominal_code(tmp_path):
+    out = tmp_path / "report.md"
+    trimreport.write_report(nominal_runs(tmp_path / "runs"), out, corners=("tt", "sf"), samples=3)
+    rows = trimreport.section(out, "## Gm at the nominal code", "nominal table", "make mc")
+    assert "| tt | 1 | 10.0000 | 10.00 | 5.21 to 62.85 | 3 |" in rows
+    assert "| tt | 2 | 10.0000 | 2.00 | 1.04 to 12.57 | 3 |" in rows
+    assert "| sf | 1 | 8.0000 | 5.00 | 2.60 to 31.42 | 3 |" in rows
+    assert "| sf | 2 | 8.0000 | 10.00 | 5.21 to 62.85 | 3 |" in rows
+    assert any(line.startswith("Gm of each OTA at code 8, the sizing's nominal code,") for line in rows)
+    # every trimmed Gm is 10 nA/V, so the failing samples table stays and lists none
+    assert trimreport.section(out, "## Failing samples", "failing table", "make mc")[-2:] == ["None.", ""]
+
+
+@pytest.mark.parametrize("values, reason", [
+    ([10.0], "2 samples or more, not 1"),
+    ([-10.0, 9.0], "mean Gm of OTA 1 at the nominal code is -0.5 nA/V"),
+])
+def test_gm_at_the_nominal_code_without_a_sigma_fails(values, reason):
+    found = runs_of([{"gm1_nominal_nav": value} for value in values])
+    with pytest.raises(EnsweakError, match=re.escape(reason)):
+        trimreport.nominal_spread(found, 1)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "no sizing"),
+    ("[options]\n", "garbled sizing (KeyError"),
+    ("[predicted]\ncopy_sigma_pct = 0.9\n", "garbled sizing (KeyError"),
+    ("[predicted]\ncode = 16\n", "code 16 is not one of 0 to 15"),
+    ("[predicted]\ncode = -1\n", "code -1 is not one of"),
+    ("[predicted]\ncode = 8.0\n", "code 8.0 is not one of"),
+    ("[predicted]\ncode = \"8\"\n", "code '8' is not one of"),
+    ("[predicted]\ncode = true\n", "code True is not one of"),
+])
+def test_a_missing_or_garbled_nominal_code_fails(tmp_path, text, reason):
+    design = tmp_path / "nano_bias.toml"
+    if text is not None:
+        design.write_text(text)
+    with pytest.raises(EnsweakError, match=re.escape(reason)):
+        trimreport.nominal_code(design)
+
+
+@pytest.mark.parametrize("code", [0, 8, 15])
+def test_the_nominal_code_is_the_sizing_s(tmp_path, code):
+    design = tmp_path / "nano_bias.toml"
+    design.write_text(f"[predicted]\ncode = {code}\n")
+    assert trimreport.nominal_code(design) == code
