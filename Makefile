@@ -48,14 +48,14 @@ signoff:
 offset-sigma:
 	$(PYTHON) -m ensweak.mcreport ci
 
-# make mc: 500 mismatch samples of the offset and the copies at tt, 27 C, 1.2 V and their report, then 100 samples
+# make mc: 500 mismatch samples of the offset and the copies at tt, 27 C, 1.2 V and their report, then 250 samples
 # of the trim at each of tt, ss, sf and fs and the trim report, both in runs/; signoff sim exits 1 on the 500
 # samples while the copy rows, sigma against the reference branch, fail, and each report refuses a run short of samples
 MC_JOBS ?= $(shell nproc)
 mc:
 	-OMP_NUM_THREADS=1 signoff sim signoff/ensweak.toml mc -j $(MC_JOBS) --samples 500 --corner tt --at vdd=1.2 --at temp=27
 	$(PYTHON) -m ensweak.mcreport report
-	OMP_NUM_THREADS=1 signoff sim signoff/ensweak.toml trim_yield -j $(MC_JOBS) --samples 100 --corner tt,ss,sf,fs
+	OMP_NUM_THREADS=1 signoff sim signoff/ensweak.toml trim_yield -j $(MC_JOBS) --samples 250 --corner tt,ss,sf,fs
 	$(PYTHON) -m ensweak.trimreport report
 
 clean:

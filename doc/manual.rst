@@ -52,9 +52,12 @@ Commands
      - 500 mismatch samples of the mc bench on both extracted blocks at tt,
        27 C and 1.2 V through ``signoff sim``, and ``runs/ota-offset-mc.md``
        from them (``python3 -m ensweak.mcreport report``), which holds the
-       sizes it was made for; then 100 samples of the trim_yield bench at each
-       of tt, ss, sf and fs and ``runs/trim-yield-mc.md`` from them
-       (``python3 -m ensweak.trimreport report``). ``MC_JOBS`` sets the cores
+       sizes it was made for and the predicted sigmas of the offset, of
+       ``iref``, of ``ib1`` against it and of ``ib1``, each held to 10 % of the
+       simulated one; then 250 samples of the trim_yield bench at each of tt,
+       ss, sf and fs and ``runs/trim-yield-mc.md`` from them (``python3 -m
+       ensweak.trimreport report``), with Gm at code 8 before the trim beside
+       the trimmed yield. ``MC_JOBS`` sets the cores
    * - ``python3 -m ensweak.trimreport check``
      - exit 1 when the committed trim report was not judged at 27 C and 1.2 V
        and at all four extremes of the grid of row gm_trimmed
@@ -629,8 +632,9 @@ line and start-up benches hold the trim at code 8 and read ``ib1`` through
        and then the secant through that point and the farther of the first
        two
    * - ``trim_yield``
-     - ``benches/trim_yield.sp`` (``make mc`` alone): the copies at code 8 at
-       27 C and 1.2 V, the code search, and Gm of both OTAs at that code at
+     - ``benches/trim_yield.sp`` (``make mc`` alone): the copies and Gm of
+       both OTAs (``gm1_nominal_nav``, ``gm2_nominal_nav``) at code 8 at 27 C
+       and 1.2 V, the code search, and Gm of both OTAs at the chosen code at
        27 C and 1.2 V and at -20 and 85 C by 1.0 and 1.4 V, printed as
        ``gm1_m20c_1v0_nav`` and so on
 

@@ -16,7 +16,7 @@ from .mcreport import CONFIG, configuration, section, spread
 BENCH = "trim_yield"
 ROW = "gm_trimmed"
 CORNERS = ("tt", "ss", "sf", "fs")
-SAMPLES = 100
+SAMPLES = 250
 OTAS = (1, 2)
 CODES = 2 ** benches.BIAS_BITS
 RUNS = Path("build") / "signoff" / "ensweak.sim.trim_yield" / "spec" / BENCH

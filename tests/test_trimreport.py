@@ -237,3 +237,20 @@ def test_the_nominal_code_is_the_sizing_s(tmp_path, code):
     design = tmp_path / "nano_bias.toml"
     design.write_text(f"[predicted]\ncode = {code}\n")
     assert trimreport.nominal_code(design) == code
+
+
+def test_make_mc_runs_as_many_samples_as_the_report_asks():
+    lines = [line for line in (ROOT / "Makefile").read_text().splitlines()
+             if "signoff sim" in line and " trim_yield " in line]
+    assert len(lines) == 1
+    assert re.search(r"--samples (\d+)", lines[0])[1] == str(trimreport.SAMPLES) == "250"
+
+
+@pytest.mark.parametrize("count, passes", [(249, False), (250, True)])
+def test_a_run_one_sample_short_is_refused(tmp_path, count, passes):
+    write_runs(tmp_path, "fs", [log_text()] * count)
+    if passes:
+        assert len(trimreport.read_corner(tmp_path, "fs", trimreport.SAMPLES, POINTS)) == 250
+    else:
+        with pytest.raises(EnsweakError, match="249 samples at fs, fewer than the 250 asked"):
+            trimreport.read_corner(tmp_path, "fs", trimreport.SAMPLES, POINTS)

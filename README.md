@@ -23,7 +23,7 @@ and writes the netlists, layout scripts, GDS and benches of both.
 builds the GDS with Magic, runs pytest and then `signoff run
 signoff/ensweak.toml`, and prints the 40-sample offset sigma of that run beside
 the predicted one. `make mc` runs 500 mismatch samples of the OTA's offset and
-the bias copies with the real bias block, then 100 samples of the trim at each
+the bias copies with the real bias block, then 250 samples of the trim at each
 of tt, ss, sf and fs, and writes both reports to `runs/`.
 
 The flow needs ngspice, Magic, Netgen and KLayout on PATH and the SKY130 kit in
