@@ -183,6 +183,17 @@ def matching_constant(name):
     return float(found[1])
 
 
+def resistor_matching(model):
+    """Relative sigma of a resistor body of 1 um2, the body_pelgrom of the kit's subcircuit."""
+    path = pdk_root() / "libs.ref" / "sky130_fd_pr" / "spice" / f"{model}.model.spice"
+    if not path.is_file():
+        raise EnsweakError(f"{path}: no model file of {model}")
+    found = re.search(r"^\+\s*body_pelgrom\s*=\s*([-+0-9.eE]+)", path.read_text(), re.M)
+    if found is None:
+        raise EnsweakError(f"{path}: no body_pelgrom")
+    return float(found[1])
+
+
 def kit_sigma_vt(name, w, l):
     """sigma of the threshold shift in V by the kit's own expression for one device of W, L in um."""
     area = w * l

@@ -31,12 +31,20 @@ class Design:
 class Point(sizing.Point):
     """A point of the grid at one trim code, with the ib pins held at loads."""
 
-    def __init__(self, cell, design, tables, corner, temperature, vdd, code, loads):
+    def __init__(self, cell, design, tables, corner, temperature, vdd, code, loads, offsets=None):
         super().__init__(cell, design, tables, corner, temperature, vdd)
         self.code = code
         self.loads = loads
         resistor = cell["resistor"]
         self.resistance = tables.resistance(resistor["device"], resistor["w"], corner, temperature, design)
+        # threshold shifts in V, in each device's own sense: a positive one lowers its current
+        self.offsets = offsets or {}
+
+    def vgs(self, name, current, vds, vsb):
+        return super().vgs(name, current, vds, vsb) + self.offsets.get(name, 0.0)
+
+    def current(self, name, vgs, vds, vsb):
+        return super().current(name, vgs - self.offsets.get(name, 0.0), vds, vsb)
 
 
 class Tables(sizing.Tables):
@@ -67,11 +75,11 @@ def held(defined, vdd):
     return {pin: fraction * vdd for pin, fraction in defined["held"].items() if pin.startswith("ib")}
 
 
-def evaluate(defined, design, tables, corner, temperature, vdd, code=None, loads=None, start=None):
+def evaluate(defined, design, tables, corner, temperature, vdd, code=None, loads=None, start=None, offsets=None):
     """Predicted operating point of every predicted device at one point and code."""
     code = defined["nominal_code"] if code is None else code
     loads = held(defined, vdd) if loads is None else loads
-    point = Point(defined, design, tables, corner, temperature, vdd, code, loads)
+    point = Point(defined, design, tables, corner, temperature, vdd, code, loads, offsets)
     point.start = start
     nodes, currents = defined["solve"](point)
     devices = {}
@@ -93,17 +101,77 @@ def evaluate(defined, design, tables, corner, temperature, vdd, code=None, loads
             "leakage": leak, "copy_error": copies, "ut": point.ut, "resistance": point.resistance}
 
 
-def copy_sigma(defined, design, fits, result):
-    """sigma in % of each copy's current against the line diode's, from the fitted A_VT of both."""
+# threshold step of the sensitivities, each taken both ways, in V
+STEP = 1e-3
+# the spread figure of ib1 itself, beside the copies against the reference branch
+ALONE = "ib1_alone"
+
+
+def threshold_sigmas(defined, design, fits, names):
+    """sigma of each device's threshold in V from the fitted A_VT and its whole gate area, and of the resistor's
+    value as a fraction, from the kit's body matching over all its segments."""
     out = {}
-    for pin, (device, _) in defined["copies"].items():
-        terms = []
-        for name in (device, defined["branches"]["line_diode"]):
-            group = design.groups[defined["devices"][name][0]]
-            area = defined["devices"][name][1] * group.w * group.l
-            terms.append(result["devices"][name]["gm_id"] * fits[group.flavour] * 1e-3 / math.sqrt(area))
-        out[pin] = 100 * math.sqrt(sum(term ** 2 for term in terms))
+    for name in names:
+        group = design.groups[defined["devices"][name][0]]
+        area = defined["devices"][name][1] * group.scale * group.stack * group.w * group.l
+        out[name] = fits[group.flavour] * 1e-3 / math.sqrt(area)
+    resistor = defined["resistor"]
+    model = topology.Resistor(resistor["name"], resistor["device"], resistor["w"], 0.0, 1, (), "").model
+    out[resistor["name"]] = pdk.resistor_matching(model) / math.sqrt(resistor["w"] * design.length)
     return out
+
+
+def spread_figures(defined, currents):
+    """The currents whose mismatch spread is predicted: the reference branch, which the resistor sets, each copy
+    against it, and ib1 itself."""
+    branch = currents[defined["branches"]["resistor"]]
+    out = {"reference": branch}
+    out.update({pin: currents[device] / branch for pin, (device, _) in defined["copies"].items()})
+    out[ALONE] = currents[defined["copies"]["ib1"][0]]
+    return out
+
+
+def _shifted(job):
+    """The spread figures with one device's threshold, or the resistor's value, moved by step."""
+    name, step = job
+    defined, design, tables, key, loads, start = _CONTEXT["spread"]
+    if name == defined["resistor"]["name"]:
+        scaled = Design(design.groups, design.segments, design.length * (1 + step), design.bias)
+        result = evaluate(defined, scaled, tables, *key, loads=loads, start=start)
+    else:
+        result = evaluate(defined, design, tables, *key, loads=loads, start=start, offsets={name: step})
+    return spread_figures(defined, result["currents"])
+
+
+def spread(defined, design, tables, fits, key, loads, result, jobs=None):
+    """Predicted sigma in % of each spread figure at one point, and each device's share of its variance.
+
+    Each device's sensitivity comes from the whole operating point solved with its threshold moved by STEP
+    both ways, so the core's loop and every mirror on the way to a copy are counted."""
+    sigmas = threshold_sigmas(defined, design, fits, result["devices"])
+    base = spread_figures(defined, result["currents"])
+    _CONTEXT["spread"] = (defined, design, tables, key, loads, result["nodes"])
+    work = [(name, sign * (STEP if name in result["devices"] else sigmas[name])) for name in sigmas for sign in (1, -1)]
+    jobs = jobs or len(os.sched_getaffinity(0))
+    with multiprocessing.get_context("fork").Pool(jobs) as pool:
+        moved = pool.map(_shifted, work)
+    terms = {figure: {} for figure in base}
+    for index, name in enumerate(sigmas):
+        up, down = moved[2 * index], moved[2 * index + 1]
+        step = abs(work[2 * index][1])
+        for figure, value in base.items():
+            slope = (up[figure] - down[figure]) / (2 * step * value)
+            terms[figure][name] = (100 * slope * sigmas[name]) ** 2
+    out = {}
+    for figure, variances in terms.items():
+        total = sum(variances.values())
+        out[figure] = {"sigma": math.sqrt(total), "shares": {name: part / total for name, part in variances.items()}}
+    return out
+
+
+def copy_sigma(defined, spreads):
+    """The largest predicted sigma of a copy against the reference branch."""
+    return max(spreads[pin]["sigma"] for pin in defined["copies"])
 
 
 def ota_pins(tables, design_path):
@@ -197,10 +265,66 @@ def margins(defined, design, tables, targets, pins, fits, jobs=None):
                 sensitivity = 100 * (max(values) - min(values)) / values[1] / (sizing.SUPPLIES[-1] - sizing.SUPPLIES[0])
                 notes.append(("line", 1 - sensitivity / targets.line_sensitivity,
                               f"{corner}, {temperature} C: {sensitivity:.2f} %/V"))
+    spreads = None
     if sizing.NOMINAL in results:
-        sigma = max(copy_sigma(defined, design, fits, results[sizing.NOMINAL]).values())
+        spreads = spread(defined, design, tables, fits, sizing.NOMINAL, pins[sizing.NOMINAL], results[sizing.NOMINAL],
+                         jobs)
+        sigma = copy_sigma(defined, spreads)
         notes.append(("sigma", 1 - sigma / targets.copy_sigma, f"{sigma:.2f} % at tt, 27 C, 1.2 V"))
-    return least_margins(notes), results, lines
+    return least_margins(notes), results, lines, spreads
+
+
+SPREADS = {"reference": "reference branch", ALONE: "ib1"}
+# shares under this are left out of the log line
+LEAST_SHOWN = 0.005
+
+
+def shown_shares(shares):
+    ranked = sorted(shares.items(), key=lambda item: -item[1])
+    return ", ".join(f"{name} {100 * share:.1f} %" for name, share in ranked if share >= LEAST_SHOWN)
+
+
+def match(defined, design, tables, targets, fits, loads, jobs=None, log=print):
+    """Enlarge the matched groups until every copy's predicted sigma against the reference branch meets the target.
+
+    Each group climbs its own ladder of (W, stack, scale), whose steps keep W scale / stack, and so the current
+    density and every VGS, while the gate area grows. Each step takes the group whose next rung buys the most
+    variance per um2 of gate, judged from the devices' present shares, and the spread is solved again after it."""
+    while True:
+        result = evaluate(defined, design, tables, *sizing.NOMINAL, loads=loads)
+        spreads = spread(defined, design, tables, fits, sizing.NOMINAL, loads, result, jobs)
+        worst = max(defined["copies"], key=lambda pin: spreads[pin]["sigma"])
+        sigma = spreads[worst]["sigma"]
+        if sigma <= targets.copy_sigma:
+            return design
+        best = next_rung(defined, design, spreads[worst])
+        if best is None:
+            raise EnsweakError(f"{NAME}: refused, copy {worst} keeps a predicted sigma of {sigma:.2f} % against the "
+                               f"reference branch with every matched group at the top of its ladder")
+        name, (w, stack, scale) = best
+        log(f"ensweak: {worst} at {sigma:.2f} % against the reference branch; group {name} to W = {w:g} um, "
+            f"{stack} in series, scale {scale}")
+        group = design.groups[name]
+        group.w, group.stack, group.scale = w, stack, scale
+
+
+def next_rung(defined, design, entry):
+    """The matched group whose next rung buys the most of a figure's variance per um2 of gate, and that rung."""
+    best = None
+    for name, ladder in defined["matched"].items():
+        group = design.groups[name]
+        rung = (group.w, group.stack, group.scale)
+        if rung not in ladder or rung == ladder[-1]:
+            continue
+        w, stack, scale = ladder[ladder.index(rung) + 1]
+        members = [device for device, row in defined["devices"].items() if row[0] == name]
+        share = sum(entry["shares"].get(device, 0.0) for device in members)
+        before, after = group.w * group.stack * group.scale, w * stack * scale
+        gained = entry["sigma"] ** 2 * share * (1 - before / after)
+        cost = sum(defined["devices"][device][1] for device in members) * group.l * (after - before)
+        if best is None or gained / cost > best[0]:
+            best = (gained / cost, name, (w, stack, scale))
+    return best and best[1:]
 
 
 def least_margins(notes):
@@ -242,7 +366,12 @@ def size(folder=luts.BUILD, spec_path=spec.SPEC_FILE, out=topology.DESIGN_DIR, g
     pins, target = ota_pins(tables, ota_design)
     design = Design(fixed_groups(defined), SEGMENTS, 0.0)
     tune(defined, design, tables, target, pins[sizing.NOMINAL])
-    least, results, lines = margins(defined, design, tables, targets, pins, fits, jobs)
+    match(defined, design, tables, targets, fits, pins[sizing.NOMINAL], jobs, log)
+    tune(defined, design, tables, target, pins[sizing.NOMINAL])
+    least, results, lines, spreads = margins(defined, design, tables, targets, pins, fits, jobs)
+    for figure, entry in spreads.items():
+        log(f"ensweak: {SPREADS.get(figure, f'{figure} against the reference branch')}: sigma {entry['sigma']:.2f} % "
+            f"at tt, 27 C, 1.2 V; shares {shown_shares(entry['shares'])}")
     for check, (value, where) in sorted(least.items(), key=lambda item: item[1][0]):
         log(f"ensweak: least margin of {CHECKS[check]}: {value:+.1%} ({where})")
     failed = [(value, check, where) for check, (value, where) in least.items() if check in HARD and value < 0]
@@ -253,7 +382,7 @@ def size(folder=luts.BUILD, spec_path=spec.SPEC_FILE, out=topology.DESIGN_DIR, g
     copy = defined["copies"]["ib1"][0]
     summary = {"iref": nominal["iref"], "copy": nominal["currents"][copy], "line": nominal["line"],
                "supply": nominal["supply"], "resistance": nominal["resistance"],
-               "sigma": max(copy_sigma(defined, design, fits, nominal).values()),
+               "sigma": copy_sigma(defined, spreads), "spreads": spreads,
                "area": sizing.area(defined, design), "target": target, "nodes": nominal["nodes"]}
     path = write(defined, design, least, summary, out)
     write_grid(results, lines, grid or Path(folder).parent / "design" / f"{NAME}.json")
@@ -267,13 +396,18 @@ def write(defined, design, least, summary, out=topology.DESIGN_DIR):
              f"off = {json.dumps(defined['skipped'])}", "open = []", "", "[bias]"]
     for name, group in design.groups.items():
         lines += ["", f"[groups.{name}]", f'flavour = "{group.flavour}"', f"w = {group.w:g}", f"l = {group.l:g}",
-                  f"scale = {group.scale}"]
+                  f"scale = {group.scale}", f"stack = {group.stack}"]
     lines += ["", "[resistor]", f"segments = {design.segments}", f"l = {design.segment:g}"]
     lines += ["", "[predicted]", f"iref = {summary['iref']:.4e}", f"copy = {summary['copy']:.4e}",
               f"copy_target = {summary['target']:.4e}", f"line = {summary['line']:.4e}",
               f"current = {summary['supply']:.4e}", f"resistance = {summary['resistance']:.4e}",
-              f"copy_sigma_pct = {summary['sigma']:.3f}", f"gate_area_um2 = {summary['area']:.1f}",
-              f"code = {defined['nominal_code']}"]
+              f"copy_sigma_pct = {summary['sigma']:.3f}",
+              f"core_sigma_pct = {summary['spreads']['reference']['sigma']:.3f}",
+              f"ib1_sigma_pct = {summary['spreads'][ALONE]['sigma']:.3f}",
+              f"gate_area_um2 = {summary['area']:.1f}", f"code = {defined['nominal_code']}"]
+    # each device's share of the variance of copy ib1 against the reference branch, the largest first
+    shares = sorted(summary["spreads"]["ib1"]["shares"].items(), key=lambda item: -item[1])
+    lines += ["", "[predicted.ib1_shares]"] + [f"{name} = {share:.4f}" for name, share in shares]
     # the working point at tt, 27 C, 1.2 V that the start-up and line benches take as their nodeset
     lines += ["", "[predicted.nodes]"]
     lines += [f"{net} = {summary['nodes'][net]:.4f}" for net in NODESET]
@@ -296,7 +430,8 @@ def read(defined, path):
     """The design of a sizing result of the bias block."""
     sized = sizing.read_file(path)
     try:
-        groups = {name: sizing.Group(entry["flavour"], float(entry["l"]), 0.0, float(entry["w"]), int(entry["scale"]))
+        groups = {name: sizing.Group(entry["flavour"], float(entry["l"]), 0.0, float(entry["w"]), int(entry["scale"]),
+                                     stack=int(entry["stack"]))
                   for name, entry in sized["groups"].items()}
         if set(groups) != set(defined["groups"]):
             raise ValueError(f"groups {', '.join(sorted(groups))} do not match the topology's")

@@ -73,6 +73,8 @@ class Group:
     w: float = 0.0
     scale: int = 1
     realized: float = 0.0
+    # units in series in each string; a string conducts as one unit of L times stack
+    stack: int = 1
 
 
 @dataclass
@@ -99,7 +101,7 @@ class Point:
     def width(self, name):
         group_name, share = self.cell["devices"][name][:2]
         group = self.design.groups[group_name]
-        return share * group.scale * group.w
+        return share * group.scale * group.w / group.stack
 
     def vgs(self, name, current, vds, vsb):
         vds, vsb = np.clip(vds, *VDS_RANGE), np.clip(vsb, *VSB_RANGE)
@@ -274,8 +276,8 @@ def score(least, checks):
 
 
 def area(cell, design):
-    return sum(row[1] * design.groups[row[0]].scale * design.groups[row[0]].w * design.groups[row[0]].l
-               for row in cell["devices"].values())
+    return sum(row[1] * design.groups[row[0]].scale * design.groups[row[0]].stack * design.groups[row[0]].w
+               * design.groups[row[0]].l for row in cell["devices"].values())
 
 
 def edge(tables, flavour, l, target, w=4.0):

@@ -16,6 +16,8 @@ class Unit:
     device: str
     w: float
     l: float
+    # units in series in each string of a device, joined drain to source
+    stack: int = 1
 
     @property
     def polarity(self):
@@ -123,7 +125,8 @@ def load(name, directory=TOPOLOGY_DIR, design=None):
 
     shaped = SimpleNamespace(NAME=loaded.NAME, KIT=loaded.KIT, PORTS=loaded.PORTS)
     try:
-        shaped.UNITS = {key: {"device": groups[key]["flavour"], "w": groups[key]["w"], "l": groups[key]["l"]}
+        shaped.UNITS = {key: {"device": groups[key]["flavour"], "w": groups[key]["w"], "l": groups[key]["l"],
+                              "stack": int(groups[key].get("stack", 1))}
                         for key in defined["groups"]}
         shaped.DEVICES = {key: (row[0], row[1] * int(groups[row[0]]["scale"]), *row[2:])
                           for key, row in defined["devices"].items()}
@@ -159,9 +162,11 @@ def from_module(module, path):
     units = {}
     for key, unit in need("UNITS").items():
         try:
-            units[key] = Unit(unit["device"], float(unit["w"]), float(unit["l"]))
+            units[key] = Unit(unit["device"], float(unit["w"]), float(unit["l"]), unit.get("stack", 1))
         except (KeyError, TypeError, ValueError) as error:
             raise EnsweakError(f"{path}: unit '{key}': {error}") from None
+        if not isinstance(units[key].stack, int) or units[key].stack < 1:
+            raise EnsweakError(f"{path}: unit '{key}': stack {units[key].stack!r} is not a positive integer")
         try:
             pdk.check_size(units[key].device, units[key].w, units[key].l)
         except EnsweakError as error:

@@ -54,7 +54,7 @@ proc place_turned {cell name x y} {
 load nano_bias_units
 set unit(core_n) [unit core_n sky130_fd_pr__nfet_01v8_lvt 4 16]
 set unit(casc_n) [unit casc_n sky130_fd_pr__nfet_01v8_lvt 4 2]
-set unit(core_p) [unit core_p sky130_fd_pr__pfet_01v8_lvt 2 16]
+set unit(core_p) [unit core_p sky130_fd_pr__pfet_01v8_lvt 4 16]
 set unit(casc_p) [unit casc_p sky130_fd_pr__pfet_01v8_lvt 4 4]
 set unit(bias_p) [unit bias_p sky130_fd_pr__pfet_01v8_lvt 1.2 16]
 set unit(bias_n) [unit bias_n sky130_fd_pr__nfet_01v8 4 16]
@@ -64,2555 +64,3343 @@ set unit(switch) [unit switch sky130_fd_pr__nfet_01v8 4 1]
 set unit(pulldown) [unit pulldown sky130_fd_pr__nfet_01v8 1.2 4]
 set unit(native) [unit native sky130_fd_pr__nfet_03v3_nvt 0.42 0.9]
 set unit(cap) [unit cap sky130_fd_pr__pfet_01v8_lvt 10 10]
-set segment(r) [segment r sky130_fd_pr__res_high_po_0p35 0.35 138]
+set segment(r) [segment r sky130_fd_pr__res_high_po_0p35 0.35 137.98]
 
 load nano_bias
 box 0um 0um 0um 0um
 
-# core_p row 0
-place $unit(core_p) dummy_core_p_0 43.37 6.08
-place $unit(core_p) m3_0 60.46 6.08
-place $unit(core_p) m4_0 77.55 6.08
-place $unit(core_p) dummy_core_p_1 94.64 6.08
-rect nsd 34.9 3.5 103.11 4.1
-rect nsc 35 3.63 103.01 3.97
-rect locali 34.9 3.55 103.11 4.05
-rect mcon 35 3.63 103.01 3.97
-rect metal1 34.9 3.5 103.11 4.1
-rect via1 35 3.64 103.01 3.96
-rect nwell 34.5 3 103.51 9.585
+# mirror_p row 0
+place $unit(core_p) dummy_mirror_p_0 43.37 7.08
+place $unit(core_p) dummy_mirror_p_1 60.46 7.08
+place $unit(core_p) dummy_mirror_p_2 77.55 7.08
+place $unit(core_p) dummy_mirror_p_3 94.64 7.08
+place $unit(core_p) dummy_mirror_p_4 111.73 7.08
+place $unit(core_p) dummy_mirror_p_5 128.82 7.08
+rect nsd 34.9 3.5 137.29 4.1
+rect nsc 35 3.63 137.19 3.97
+rect locali 34.9 3.55 137.29 4.05
+rect mcon 35 3.63 137.19 3.97
+rect metal1 34.9 3.5 137.29 4.1
+rect via1 35 3.64 137.19 3.96
+rect nwell 34.5 3 137.69 10.785
 via 35.225 5.06
 via 51.515 5.06
-rect metal1 43.255 7.235 43.485 8.235
-via 43.37 8.235
+rect metal1 43.255 9.235 43.485 10.235
+via 43.37 10.235
 via 52.315 5.06
-via 68.605 5.86
-rect metal1 60.345 7.235 60.575 9.035
-via 60.46 9.035
+via 68.605 5.06
+rect metal1 60.345 9.235 60.575 10.235
+via 60.46 10.235
 via 69.405 5.06
-via 85.695 6.66
-rect metal1 77.435 7.235 77.665 9.035
-via 77.55 9.035
+via 85.695 5.06
+rect metal1 77.435 9.235 77.665 10.235
+via 77.55 10.235
 via 86.495 5.06
 via 102.785 5.06
-rect metal1 94.525 7.235 94.755 8.235
-via 94.64 8.235
-rect metal2 0.44 4.91 102.945 5.21
-rect metal2 22.04 5.71 68.765 6.01
-rect metal2 22.84 6.51 85.855 6.81
-rect metal2 0.44 8.085 94.8 8.385
-rect metal2 20.44 8.885 77.71 9.185
-rect metal2 0.44 3.65 103.27 3.95
+rect metal1 94.525 9.235 94.755 10.235
+via 94.64 10.235
+via 103.585 5.06
+via 119.875 5.06
+rect metal1 111.615 9.235 111.845 10.235
+via 111.73 10.235
+via 120.675 5.06
+via 136.965 5.06
+rect metal1 128.705 9.235 128.935 10.235
+via 128.82 10.235
+rect metal2 0.44 4.91 137.125 5.21
+rect metal2 0.44 10.085 128.98 10.385
+rect metal2 0.44 3.65 137.45 3.95
 
-# core_pc row 0
-place $unit(casc_p) dummy_core_pc_0 37.37 13.665
-place $unit(casc_p) m3c_0 42.46 13.665
-place $unit(casc_p) m3c_1 47.55 13.665
-place $unit(casc_p) m3c_2 52.64 13.665
-place $unit(casc_p) m4c_0 57.73 13.665
-place $unit(casc_p) m4c_1 62.82 13.665
-place $unit(casc_p) m4c_2 67.91 13.665
-place $unit(casc_p) dummy_core_pc_1 73 13.665
-rect nsd 34.9 10.085 75.47 10.685
-rect nsc 35 10.215 75.37 10.555
-rect locali 34.9 10.135 75.47 10.635
-rect mcon 35 10.215 75.37 10.555
-rect metal1 34.9 10.085 75.47 10.685
-rect via1 35 10.225 75.37 10.545
-rect nwell 34.5 9.585 86.42 18.17
-via 35.225 11.645
-via 39.515 11.645
-rect metal1 37.255 15.82 37.485 16.82
-via 37.37 16.82
-via 40.315 12.445
-via 44.605 13.245
-rect metal1 42.345 15.82 42.575 17.62
-via 42.46 17.62
-via 45.405 12.445
-via 49.695 13.245
-rect metal1 47.435 15.82 47.665 17.62
-via 47.55 17.62
-via 50.495 12.445
-via 54.785 13.245
-rect metal1 52.525 15.82 52.755 17.62
-via 52.64 17.62
-via 55.585 14.045
-via 59.875 14.845
-rect metal1 57.615 15.82 57.845 17.62
-via 57.73 17.62
-via 60.675 14.045
-via 64.965 14.845
-rect metal1 62.705 15.82 62.935 17.62
-via 62.82 17.62
-via 65.765 14.045
-via 70.055 14.845
-rect metal1 67.795 15.82 68.025 17.62
-via 67.91 17.62
-via 70.855 11.645
-via 75.145 11.645
-rect metal1 72.885 15.82 73.115 16.82
-via 73 16.82
-rect metal2 0.44 11.495 75.305 11.795
-rect metal2 22.04 12.295 50.655 12.595
-rect metal2 18.04 13.095 54.945 13.395
-rect metal2 22.84 13.895 65.925 14.195
-rect metal2 20.44 14.695 70.215 14.995
-rect metal2 0.44 16.67 73.16 16.97
-rect metal2 29.24 17.47 68.07 17.77
-rect metal2 0.44 10.235 75.63 10.535
+# mirror_p row 1
+place $unit(core_p) dummy_mirror_p_6 43.37 14.865
+place $unit(core_p) m3_0 60.46 14.865
+place $unit(core_p) m3_1 77.55 14.865
+place $unit(core_p) m3_2 94.64 14.865
+place $unit(core_p) m3_3 111.73 14.865
+place $unit(core_p) dummy_mirror_p_7 128.82 14.865
+rect nsd 34.9 11.285 137.29 11.885
+rect nsc 35 11.415 137.19 11.755
+rect locali 34.9 11.335 137.29 11.835
+rect mcon 35 11.415 137.19 11.755
+rect metal1 34.9 11.285 137.29 11.885
+rect via1 35 11.425 137.19 11.745
+rect nwell 34.5 10.785 137.69 19.37
+via 35.225 12.845
+via 51.515 12.845
+rect metal1 43.255 17.02 43.485 18.02
+via 43.37 18.02
+via 52.315 12.845
+rect metal1 60.345 17.02 60.575 18.82
+via 60.46 18.82
+rect metal1 77.435 17.02 77.665 18.82
+via 77.55 18.82
+rect metal1 94.525 17.02 94.755 18.82
+via 94.64 18.82
+via 119.875 13.645
+rect metal1 111.615 17.02 111.845 18.82
+via 111.73 18.82
+via 120.675 12.845
+via 136.965 12.845
+rect metal1 128.705 17.02 128.935 18.02
+via 128.82 18.02
+rect metal1 68.49 14.535 69.52 14.835
+rect metal1 85.58 14.535 86.61 14.835
+rect metal1 102.67 14.535 103.7 14.835
+rect metal2 0.44 12.695 137.125 12.995
+rect metal2 22.04 13.495 120.035 13.795
+rect metal2 0.44 17.87 128.98 18.17
+rect metal2 20.44 18.67 111.89 18.97
+rect metal2 0.44 11.435 137.45 11.735
+
+# mirror_p row 2
+place $unit(core_p) dummy_mirror_p_8 43.37 23.45
+place $unit(core_p) m4_0 60.46 23.45
+place $unit(core_p) m4_1 77.55 23.45
+place $unit(core_p) m4_2 94.64 23.45
+place $unit(core_p) m4_3 111.73 23.45
+place $unit(core_p) dummy_mirror_p_9 128.82 23.45
+rect nsd 34.9 19.87 137.29 20.47
+rect nsc 35 20 137.19 20.34
+rect locali 34.9 19.92 137.29 20.42
+rect mcon 35 20 137.19 20.34
+rect metal1 34.9 19.87 137.29 20.47
+rect via1 35 20.01 137.19 20.33
+rect nwell 34.5 19.37 137.69 27.955
+via 35.225 21.43
+via 51.515 21.43
+rect metal1 43.255 25.605 43.485 26.605
+via 43.37 26.605
+via 52.315 21.43
+rect metal1 60.345 25.605 60.575 27.405
+via 60.46 27.405
+rect metal1 77.435 25.605 77.665 27.405
+via 77.55 27.405
+rect metal1 94.525 25.605 94.755 27.405
+via 94.64 27.405
+via 119.875 22.23
+rect metal1 111.615 25.605 111.845 27.405
+via 111.73 27.405
+via 120.675 21.43
+via 136.965 21.43
+rect metal1 128.705 25.605 128.935 26.605
+via 128.82 26.605
+rect metal1 68.49 23.12 69.52 23.42
+rect metal1 85.58 23.12 86.61 23.42
+rect metal1 102.67 23.12 103.7 23.42
+rect metal2 0.44 21.28 137.125 21.58
+rect metal2 22.84 22.08 120.035 22.38
+rect metal2 0.44 26.455 128.98 26.755
+rect metal2 20.44 27.255 111.89 27.555
+rect metal2 0.44 20.02 137.45 20.32
+
+# mirror_p row 3
+place $unit(core_p) dummy_mirror_p_10 43.37 32.035
+place $unit(core_p) mdd_0 60.46 32.035
+place $unit(core_p) mdd_1 77.55 32.035
+place $unit(core_p) mdd_2 94.64 32.035
+place $unit(core_p) mdd_3 111.73 32.035
+place $unit(core_p) dummy_mirror_p_11 128.82 32.035
+rect nsd 34.9 28.455 137.29 29.055
+rect nsc 35 28.585 137.19 28.925
+rect locali 34.9 28.505 137.29 29.005
+rect mcon 35 28.585 137.19 28.925
+rect metal1 34.9 28.455 137.29 29.055
+rect via1 35 28.595 137.19 28.915
+rect nwell 34.5 27.955 137.69 36.54
+via 35.225 30.015
+via 51.515 30.015
+rect metal1 43.255 34.19 43.485 35.19
+via 43.37 35.19
+via 52.315 30.015
+rect metal1 60.345 34.19 60.575 35.99
+via 60.46 35.99
+rect metal1 77.435 34.19 77.665 35.99
+via 77.55 35.99
+rect metal1 94.525 34.19 94.755 35.99
+via 94.64 35.99
+via 119.875 30.815
+rect metal1 111.615 34.19 111.845 35.99
+via 111.73 35.99
+via 120.675 30.015
+via 136.965 30.015
+rect metal1 128.705 34.19 128.935 35.19
+via 128.82 35.19
+rect metal1 68.49 31.705 69.52 32.005
+rect metal1 85.58 31.705 86.61 32.005
+rect metal1 102.67 31.705 103.7 32.005
+rect metal2 0.44 29.865 137.125 30.165
+rect metal2 8.44 30.665 120.035 30.965
+rect metal2 0.44 35.04 128.98 35.34
+rect metal2 20.44 35.84 111.89 36.14
+rect metal2 0.44 28.605 137.45 28.905
+
+# mirror_p row 4
+place $unit(core_p) dummy_mirror_p_12 43.37 40.62
+place $unit(core_p) mpl_0 60.46 40.62
+place $unit(core_p) mpl_1 77.55 40.62
+place $unit(core_p) mpl_2 94.64 40.62
+place $unit(core_p) mpl_3 111.73 40.62
+place $unit(core_p) dummy_mirror_p_13 128.82 40.62
+rect nsd 34.9 37.04 137.29 37.64
+rect nsc 35 37.17 137.19 37.51
+rect locali 34.9 37.09 137.29 37.59
+rect mcon 35 37.17 137.19 37.51
+rect metal1 34.9 37.04 137.29 37.64
+rect via1 35 37.18 137.19 37.5
+rect nwell 34.5 36.54 137.69 45.125
+via 35.225 38.6
+via 51.515 38.6
+rect metal1 43.255 42.775 43.485 43.775
+via 43.37 43.775
+via 52.315 38.6
+rect metal1 60.345 42.775 60.575 44.575
+via 60.46 44.575
+rect metal1 77.435 42.775 77.665 44.575
+via 77.55 44.575
+rect metal1 94.525 42.775 94.755 44.575
+via 94.64 44.575
+via 119.875 39.4
+rect metal1 111.615 42.775 111.845 44.575
+via 111.73 44.575
+via 120.675 38.6
+via 136.965 38.6
+rect metal1 128.705 42.775 128.935 43.775
+via 128.82 43.775
+rect metal1 68.49 40.29 69.52 40.59
+rect metal1 85.58 40.29 86.61 40.59
+rect metal1 102.67 40.29 103.7 40.59
+rect metal2 0.44 38.45 137.125 38.75
+rect metal2 24.44 39.25 120.035 39.55
+rect metal2 0.44 43.625 128.98 43.925
+rect metal2 23.64 44.425 111.89 44.725
+rect metal2 0.44 37.19 137.45 37.49
+
+# mirror_p row 5
+place $unit(core_p) dummy_mirror_p_14 43.37 49.205
+place $unit(core_p) mlf_0 60.46 49.205
+place $unit(core_p) mlf_1 77.55 49.205
+place $unit(core_p) mlf_2 94.64 49.205
+place $unit(core_p) mlf_3 111.73 49.205
+place $unit(core_p) dummy_mirror_p_15 128.82 49.205
+rect nsd 34.9 45.625 137.29 46.225
+rect nsc 35 45.755 137.19 46.095
+rect locali 34.9 45.675 137.29 46.175
+rect mcon 35 45.755 137.19 46.095
+rect metal1 34.9 45.625 137.29 46.225
+rect via1 35 45.765 137.19 46.085
+rect nwell 34.5 45.125 137.69 53.71
+via 35.225 47.185
+via 51.515 47.185
+rect metal1 43.255 51.36 43.485 52.36
+via 43.37 52.36
+via 52.315 47.185
+rect metal1 60.345 51.36 60.575 53.16
+via 60.46 53.16
+rect metal1 77.435 51.36 77.665 53.16
+via 77.55 53.16
+rect metal1 94.525 51.36 94.755 53.16
+via 94.64 53.16
+via 119.875 47.985
+rect metal1 111.615 51.36 111.845 53.16
+via 111.73 53.16
+via 120.675 47.185
+via 136.965 47.185
+rect metal1 128.705 51.36 128.935 52.36
+via 128.82 52.36
+rect metal1 68.49 48.875 69.52 49.175
+rect metal1 85.58 48.875 86.61 49.175
+rect metal1 102.67 48.875 103.7 49.175
+rect metal2 0.44 47.035 137.125 47.335
+rect metal2 14.04 47.835 120.035 48.135
+rect metal2 0.44 52.21 128.98 52.51
+rect metal2 23.64 53.01 111.89 53.31
+rect metal2 0.44 45.775 137.45 46.075
+
+# mirror_p row 6
+place $unit(core_p) dummy_mirror_p_16 43.37 57.79
+place $unit(core_p) mlf_4 60.46 57.79
+place $unit(core_p) mlf_5 77.55 57.79
+place $unit(core_p) mlf_6 94.64 57.79
+place $unit(core_p) mlf_7 111.73 57.79
+place $unit(core_p) dummy_mirror_p_17 128.82 57.79
+rect nsd 34.9 54.21 137.29 54.81
+rect nsc 35 54.34 137.19 54.68
+rect locali 34.9 54.26 137.29 54.76
+rect mcon 35 54.34 137.19 54.68
+rect metal1 34.9 54.21 137.29 54.81
+rect via1 35 54.35 137.19 54.67
+rect nwell 34.5 53.71 137.69 62.295
+via 35.225 55.77
+via 51.515 55.77
+rect metal1 43.255 59.945 43.485 60.945
+via 43.37 60.945
+via 52.315 55.77
+rect metal1 60.345 59.945 60.575 61.745
+via 60.46 61.745
+rect metal1 77.435 59.945 77.665 61.745
+via 77.55 61.745
+rect metal1 94.525 59.945 94.755 61.745
+via 94.64 61.745
+via 119.875 56.57
+rect metal1 111.615 59.945 111.845 61.745
+via 111.73 61.745
+via 120.675 55.77
+via 136.965 55.77
+rect metal1 128.705 59.945 128.935 60.945
+via 128.82 60.945
+rect metal1 68.49 57.46 69.52 57.76
+rect metal1 85.58 57.46 86.61 57.76
+rect metal1 102.67 57.46 103.7 57.76
+rect metal2 0.44 55.62 137.125 55.92
+rect metal2 14.04 56.42 120.035 56.72
+rect metal2 0.44 60.795 128.98 61.095
+rect metal2 23.64 61.595 111.89 61.895
+rect metal2 0.44 54.36 137.45 54.66
+
+# mirror_p row 7
+place $unit(core_p) dummy_mirror_p_18 43.37 66.375
+place $unit(core_p) mpl_4 60.46 66.375
+place $unit(core_p) mpl_5 77.55 66.375
+place $unit(core_p) mpl_6 94.64 66.375
+place $unit(core_p) mpl_7 111.73 66.375
+place $unit(core_p) dummy_mirror_p_19 128.82 66.375
+rect nsd 34.9 62.795 137.29 63.395
+rect nsc 35 62.925 137.19 63.265
+rect locali 34.9 62.845 137.29 63.345
+rect mcon 35 62.925 137.19 63.265
+rect metal1 34.9 62.795 137.29 63.395
+rect via1 35 62.935 137.19 63.255
+rect nwell 34.5 62.295 137.69 70.88
+via 35.225 64.355
+via 51.515 64.355
+rect metal1 43.255 68.53 43.485 69.53
+via 43.37 69.53
+via 52.315 64.355
+rect metal1 60.345 68.53 60.575 70.33
+via 60.46 70.33
+rect metal1 77.435 68.53 77.665 70.33
+via 77.55 70.33
+rect metal1 94.525 68.53 94.755 70.33
+via 94.64 70.33
+via 119.875 65.155
+rect metal1 111.615 68.53 111.845 70.33
+via 111.73 70.33
+via 120.675 64.355
+via 136.965 64.355
+rect metal1 128.705 68.53 128.935 69.53
+via 128.82 69.53
+rect metal1 68.49 66.045 69.52 66.345
+rect metal1 85.58 66.045 86.61 66.345
+rect metal1 102.67 66.045 103.7 66.345
+rect metal2 0.44 64.205 137.125 64.505
+rect metal2 24.44 65.005 120.035 65.305
+rect metal2 0.44 69.38 128.98 69.68
+rect metal2 23.64 70.18 111.89 70.48
+rect metal2 0.44 62.945 137.45 63.245
+
+# mirror_p row 8
+place $unit(core_p) dummy_mirror_p_20 43.37 74.96
+place $unit(core_p) mdd_4 60.46 74.96
+place $unit(core_p) mdd_5 77.55 74.96
+place $unit(core_p) mdd_6 94.64 74.96
+place $unit(core_p) mdd_7 111.73 74.96
+place $unit(core_p) dummy_mirror_p_21 128.82 74.96
+rect nsd 34.9 71.38 137.29 71.98
+rect nsc 35 71.51 137.19 71.85
+rect locali 34.9 71.43 137.29 71.93
+rect mcon 35 71.51 137.19 71.85
+rect metal1 34.9 71.38 137.29 71.98
+rect via1 35 71.52 137.19 71.84
+rect nwell 34.5 70.88 137.69 79.465
+via 35.225 72.94
+via 51.515 72.94
+rect metal1 43.255 77.115 43.485 78.115
+via 43.37 78.115
+via 52.315 72.94
+rect metal1 60.345 77.115 60.575 78.915
+via 60.46 78.915
+rect metal1 77.435 77.115 77.665 78.915
+via 77.55 78.915
+rect metal1 94.525 77.115 94.755 78.915
+via 94.64 78.915
+via 119.875 73.74
+rect metal1 111.615 77.115 111.845 78.915
+via 111.73 78.915
+via 120.675 72.94
+via 136.965 72.94
+rect metal1 128.705 77.115 128.935 78.115
+via 128.82 78.115
+rect metal1 68.49 74.63 69.52 74.93
+rect metal1 85.58 74.63 86.61 74.93
+rect metal1 102.67 74.63 103.7 74.93
+rect metal2 0.44 72.79 137.125 73.09
+rect metal2 8.44 73.59 120.035 73.89
+rect metal2 0.44 77.965 128.98 78.265
+rect metal2 20.44 78.765 111.89 79.065
+rect metal2 0.44 71.53 137.45 71.83
+
+# mirror_p row 9
+place $unit(core_p) dummy_mirror_p_22 43.37 83.545
+place $unit(core_p) m4_4 60.46 83.545
+place $unit(core_p) m4_5 77.55 83.545
+place $unit(core_p) m4_6 94.64 83.545
+place $unit(core_p) m4_7 111.73 83.545
+place $unit(core_p) dummy_mirror_p_23 128.82 83.545
+rect nsd 34.9 79.965 137.29 80.565
+rect nsc 35 80.095 137.19 80.435
+rect locali 34.9 80.015 137.29 80.515
+rect mcon 35 80.095 137.19 80.435
+rect metal1 34.9 79.965 137.29 80.565
+rect via1 35 80.105 137.19 80.425
+rect nwell 34.5 79.465 137.69 88.05
+via 35.225 81.525
+via 51.515 81.525
+rect metal1 43.255 85.7 43.485 86.7
+via 43.37 86.7
+via 52.315 81.525
+rect metal1 60.345 85.7 60.575 87.5
+via 60.46 87.5
+rect metal1 77.435 85.7 77.665 87.5
+via 77.55 87.5
+rect metal1 94.525 85.7 94.755 87.5
+via 94.64 87.5
+via 119.875 82.325
+rect metal1 111.615 85.7 111.845 87.5
+via 111.73 87.5
+via 120.675 81.525
+via 136.965 81.525
+rect metal1 128.705 85.7 128.935 86.7
+via 128.82 86.7
+rect metal1 68.49 83.215 69.52 83.515
+rect metal1 85.58 83.215 86.61 83.515
+rect metal1 102.67 83.215 103.7 83.515
+rect metal2 0.44 81.375 137.125 81.675
+rect metal2 22.84 82.175 120.035 82.475
+rect metal2 0.44 86.55 128.98 86.85
+rect metal2 20.44 87.35 111.89 87.65
+rect metal2 0.44 80.115 137.45 80.415
+
+# mirror_p row 10
+place $unit(core_p) dummy_mirror_p_24 43.37 92.13
+place $unit(core_p) m3_4 60.46 92.13
+place $unit(core_p) m3_5 77.55 92.13
+place $unit(core_p) m3_6 94.64 92.13
+place $unit(core_p) m3_7 111.73 92.13
+place $unit(core_p) dummy_mirror_p_25 128.82 92.13
+rect nsd 34.9 88.55 137.29 89.15
+rect nsc 35 88.68 137.19 89.02
+rect locali 34.9 88.6 137.29 89.1
+rect mcon 35 88.68 137.19 89.02
+rect metal1 34.9 88.55 137.29 89.15
+rect via1 35 88.69 137.19 89.01
+rect nwell 34.5 88.05 137.69 96.635
+via 35.225 90.11
+via 51.515 90.11
+rect metal1 43.255 94.285 43.485 95.285
+via 43.37 95.285
+via 52.315 90.11
+rect metal1 60.345 94.285 60.575 96.085
+via 60.46 96.085
+rect metal1 77.435 94.285 77.665 96.085
+via 77.55 96.085
+rect metal1 94.525 94.285 94.755 96.085
+via 94.64 96.085
+via 119.875 90.91
+rect metal1 111.615 94.285 111.845 96.085
+via 111.73 96.085
+via 120.675 90.11
+via 136.965 90.11
+rect metal1 128.705 94.285 128.935 95.285
+via 128.82 95.285
+rect metal1 68.49 91.8 69.52 92.1
+rect metal1 85.58 91.8 86.61 92.1
+rect metal1 102.67 91.8 103.7 92.1
+rect metal2 0.44 89.96 137.125 90.26
+rect metal2 22.04 90.76 120.035 91.06
+rect metal2 0.44 95.135 128.98 95.435
+rect metal2 20.44 95.935 111.89 96.235
+rect metal2 0.44 88.7 137.45 89
+
+# mirror_p row 11
+place $unit(core_p) dummy_mirror_p_26 43.37 100.715
+place $unit(core_p) dummy_mirror_p_27 60.46 100.715
+place $unit(core_p) dummy_mirror_p_28 77.55 100.715
+place $unit(core_p) dummy_mirror_p_29 94.64 100.715
+place $unit(core_p) dummy_mirror_p_30 111.73 100.715
+place $unit(core_p) dummy_mirror_p_31 128.82 100.715
+rect nsd 34.9 97.135 137.29 97.735
+rect nsc 35 97.265 137.19 97.605
+rect locali 34.9 97.185 137.29 97.685
+rect mcon 35 97.265 137.19 97.605
+rect metal1 34.9 97.135 137.29 97.735
+rect via1 35 97.275 137.19 97.595
+rect nwell 34.5 96.635 137.69 104.42
+via 35.225 98.695
+via 51.515 98.695
+rect metal1 43.255 102.87 43.485 103.87
+via 43.37 103.87
+via 52.315 98.695
+via 68.605 98.695
+rect metal1 60.345 102.87 60.575 103.87
+via 60.46 103.87
+via 69.405 98.695
+via 85.695 98.695
+rect metal1 77.435 102.87 77.665 103.87
+via 77.55 103.87
+via 86.495 98.695
+via 102.785 98.695
+rect metal1 94.525 102.87 94.755 103.87
+via 94.64 103.87
+via 103.585 98.695
+via 119.875 98.695
+rect metal1 111.615 102.87 111.845 103.87
+via 111.73 103.87
+via 120.675 98.695
+via 136.965 98.695
+rect metal1 128.705 102.87 128.935 103.87
+via 128.82 103.87
+rect metal2 0.44 98.545 137.125 98.845
+rect metal2 0.44 103.72 128.98 104.02
+rect metal2 0.44 97.285 137.45 97.585
+
+# mirror_pc row 0
+place $unit(casc_p) dummy_mirror_pc_0 37.37 113.3
+place $unit(casc_p) m3c_0 42.46 113.3
+place $unit(casc_p) m3c_1 47.55 113.3
+place $unit(casc_p) m3c_2 52.64 113.3
+place $unit(casc_p) m4c_0 57.73 113.3
+place $unit(casc_p) m4c_1 62.82 113.3
+place $unit(casc_p) m4c_2 67.91 113.3
+place $unit(casc_p) mddc_0 73 113.3
+place $unit(casc_p) mddc_1 78.09 113.3
+place $unit(casc_p) mddc_2 83.18 113.3
+place $unit(casc_p) mplc_0 88.27 113.3
+place $unit(casc_p) mplc_1 93.36 113.3
+place $unit(casc_p) mplc_2 98.45 113.3
+place $unit(casc_p) mlfc_0 103.54 113.3
+place $unit(casc_p) mlfc_1 108.63 113.3
+place $unit(casc_p) mlfc_2 113.72 113.3
+place $unit(casc_p) dummy_mirror_pc_1 118.81 113.3
+rect nsd 34.9 104.92 121.28 105.52
+rect nsc 35 105.05 121.18 105.39
+rect locali 34.9 104.97 121.28 105.47
+rect mcon 35 105.05 121.18 105.39
+rect metal1 34.9 104.92 121.28 105.52
+rect via1 35 105.06 121.18 105.38
+rect nwell 34.5 104.42 121.68 117.805
+via 35.225 111.28
+via 39.515 111.28
+rect metal1 37.255 115.455 37.485 116.455
+via 37.37 116.455
+via 40.315 112.08
+via 44.605 112.88
+rect metal1 42.345 115.455 42.575 117.255
+via 42.46 117.255
+via 45.405 112.08
+via 49.695 112.88
+rect metal1 47.435 115.455 47.665 117.255
+via 47.55 117.255
+via 50.495 112.08
+via 54.785 112.88
+rect metal1 52.525 115.455 52.755 117.255
+via 52.64 117.255
+via 55.585 113.68
+via 59.875 114.48
+rect metal1 57.615 115.455 57.845 117.255
+via 57.73 117.255
+via 60.675 113.68
+via 64.965 114.48
+rect metal1 62.705 115.455 62.935 117.255
+via 62.82 117.255
+via 65.765 113.68
+via 70.055 114.48
+rect metal1 67.795 115.455 68.025 117.255
+via 67.91 117.255
+rect metal1 70.74 106.48 70.97 111.22
+via 70.855 106.48
+rect metal1 75.03 107.28 75.26 111.22
+via 75.145 107.28
+rect metal1 72.885 115.455 73.115 117.255
+via 73 117.255
+rect metal1 75.83 106.48 76.06 111.22
+via 75.945 106.48
+rect metal1 80.12 107.28 80.35 111.22
+via 80.235 107.28
+rect metal1 77.975 115.455 78.205 117.255
+via 78.09 117.255
+rect metal1 80.92 106.48 81.15 111.22
+via 81.035 106.48
+rect metal1 85.21 107.28 85.44 111.22
+via 85.325 107.28
+rect metal1 83.065 115.455 83.295 117.255
+via 83.18 117.255
+rect metal1 86.01 108.08 86.24 111.22
+via 86.125 108.08
+rect metal1 90.3 108.88 90.53 111.22
+via 90.415 108.88
+rect metal1 88.155 115.455 88.385 117.255
+via 88.27 117.255
+rect metal1 91.1 108.08 91.33 111.22
+via 91.215 108.08
+rect metal1 95.39 108.88 95.62 111.22
+via 95.505 108.88
+rect metal1 93.245 115.455 93.475 117.255
+via 93.36 117.255
+rect metal1 96.19 108.08 96.42 111.22
+via 96.305 108.08
+rect metal1 100.48 108.88 100.71 111.22
+via 100.595 108.88
+rect metal1 98.335 115.455 98.565 117.255
+via 98.45 117.255
+rect metal1 101.28 109.68 101.51 111.22
+via 101.395 109.68
+rect metal1 105.57 110.48 105.8 111.22
+via 105.685 110.48
+rect metal1 103.425 115.455 103.655 117.255
+via 103.54 117.255
+rect metal1 106.37 109.68 106.6 111.22
+via 106.485 109.68
+rect metal1 110.66 110.48 110.89 111.22
+via 110.775 110.48
+rect metal1 108.515 115.455 108.745 117.255
+via 108.63 117.255
+rect metal1 111.46 109.68 111.69 111.22
+via 111.575 109.68
+rect metal1 115.75 110.48 115.98 111.22
+via 115.865 110.48
+rect metal1 113.605 115.455 113.835 117.255
+via 113.72 117.255
+via 116.665 111.28
+via 120.955 111.28
+rect metal1 118.695 115.455 118.925 116.455
+via 118.81 116.455
+rect metal2 8.44 106.33 81.195 106.63
+rect metal2 16.44 107.13 85.485 107.43
+rect metal2 24.44 107.93 96.465 108.23
+rect metal2 23.64 108.73 100.755 109.03
+rect metal2 14.04 109.53 111.735 109.83
+rect metal2 18.84 110.33 116.025 110.63
+rect metal2 0.44 111.13 121.115 111.43
+rect metal2 22.04 111.93 50.655 112.23
+rect metal2 18.04 112.73 54.945 113.03
+rect metal2 22.84 113.53 65.925 113.83
+rect metal2 20.44 114.33 70.215 114.63
+rect metal2 0.44 116.305 118.97 116.605
+rect metal2 29.24 117.105 113.88 117.405
+rect metal2 0.44 105.07 121.44 105.37
 
 # bias_pd row 0
-place $unit(bias_p) dummy_bias_pd_0 43.37 20.85
-place $unit(bias_p) mbpd_0 60.46 20.85
-place $unit(bias_p) dummy_bias_pd_1 77.55 20.85
-rect nsd 34.9 18.67 86.02 19.27
-rect nsc 35 18.8 85.92 19.14
-rect locali 34.9 18.72 86.02 19.22
-rect mcon 35 18.8 85.92 19.14
-rect metal1 34.9 18.67 86.02 19.27
-rect via1 35 18.81 85.92 19.13
-rect nwell 34.5 18.17 86.42 23.955
-via 35.225 20.23
-via 51.515 20.23
-rect metal1 43.255 21.605 43.485 22.605
-via 43.37 22.605
-via 52.315 20.23
-via 68.605 21.03
-rect metal1 60.345 21.605 60.575 23.405
-via 60.46 23.405
-via 69.405 20.23
-via 85.695 20.23
-rect metal1 77.435 21.605 77.665 22.605
-via 77.55 22.605
-rect metal2 0.44 20.08 85.855 20.38
-rect metal2 29.24 20.88 68.765 21.18
-rect metal2 0.44 22.455 77.71 22.755
-rect metal2 29.24 23.255 60.62 23.555
-rect metal2 0.44 18.82 86.18 19.12
+place $unit(bias_p) dummy_bias_pd_0 43.37 120.485
+place $unit(bias_p) mbpd_0 60.46 120.485
+place $unit(bias_p) dummy_bias_pd_1 77.55 120.485
+rect nsd 34.9 118.305 86.02 118.905
+rect nsc 35 118.435 85.92 118.775
+rect locali 34.9 118.355 86.02 118.855
+rect mcon 35 118.435 85.92 118.775
+rect metal1 34.9 118.305 86.02 118.905
+rect via1 35 118.445 85.92 118.765
+rect nwell 34.5 117.805 86.42 123.59
+via 35.225 119.865
+via 51.515 119.865
+rect metal1 43.255 121.24 43.485 122.24
+via 43.37 122.24
+via 52.315 119.865
+via 68.605 120.665
+rect metal1 60.345 121.24 60.575 123.04
+via 60.46 123.04
+via 69.405 119.865
+via 85.695 119.865
+rect metal1 77.435 121.24 77.665 122.24
+via 77.55 122.24
+rect metal2 0.44 119.715 85.855 120.015
+rect metal2 29.24 120.515 68.765 120.815
+rect metal2 0.44 122.09 77.71 122.39
+rect metal2 29.24 122.89 60.62 123.19
+rect metal2 0.44 118.455 86.18 118.755
 
 # bias_pn row 0
-place $unit(bias_p) dummy_bias_pn_0 43.37 26.635
-place $unit(bias_p) mbn_0 60.46 26.635
-place $unit(bias_p) dummy_bias_pn_1 77.55 26.635
-rect nsd 34.9 24.455 86.02 25.055
-rect nsc 35 24.585 85.92 24.925
-rect locali 34.9 24.505 86.02 25.005
-rect mcon 35 24.585 85.92 24.925
-rect metal1 34.9 24.455 86.02 25.055
-rect via1 35 24.595 85.92 24.915
-rect nwell 34.5 23.955 86.42 27.74
-via 35.225 26.015
-via 51.515 26.015
-rect metal1 43.255 27.39 43.485 28.39
-via 43.37 28.39
-via 52.315 26.015
-via 68.605 26.815
-rect metal1 60.345 27.39 60.575 29.19
-via 60.46 29.19
-via 69.405 26.015
-via 85.695 26.015
-rect metal1 77.435 27.39 77.665 28.39
-via 77.55 28.39
-rect metal2 0.44 25.865 85.855 26.165
-rect metal2 28.44 26.665 68.765 26.965
-rect metal2 0.44 28.24 77.71 28.54
-rect metal2 29.24 29.04 60.62 29.34
-rect metal2 0.44 24.605 86.18 24.905
+place $unit(bias_p) dummy_bias_pn_0 43.37 126.27
+place $unit(bias_p) mbn_0 60.46 126.27
+place $unit(bias_p) dummy_bias_pn_1 77.55 126.27
+rect nsd 34.9 124.09 86.02 124.69
+rect nsc 35 124.22 85.92 124.56
+rect locali 34.9 124.14 86.02 124.64
+rect mcon 35 124.22 85.92 124.56
+rect metal1 34.9 124.09 86.02 124.69
+rect via1 35 124.23 85.92 124.55
+rect nwell 34.5 123.59 86.42 127.375
+via 35.225 125.65
+via 51.515 125.65
+rect metal1 43.255 127.025 43.485 128.025
+via 43.37 128.025
+via 52.315 125.65
+via 68.605 126.45
+rect metal1 60.345 127.025 60.575 128.825
+via 60.46 128.825
+via 69.405 125.65
+via 85.695 125.65
+rect metal1 77.435 127.025 77.665 128.025
+via 77.55 128.025
+rect metal2 0.44 125.5 85.855 125.8
+rect metal2 28.44 126.3 68.765 126.6
+rect metal2 0.44 127.875 77.71 128.175
+rect metal2 29.24 128.675 60.62 128.975
+rect metal2 0.44 124.24 86.18 124.54
 
 # core row 0
-place $unit(core_n) dummy_core_0 43.315 39.395
-place $unit(core_n) dummy_core_1 60.405 39.395
-place $unit(core_n) dummy_core_2 77.495 39.395
-place $unit(core_n) dummy_core_3 94.585 39.395
-place $unit(core_n) dummy_core_4 111.675 39.395
-place $unit(core_n) dummy_core_5 128.765 39.395
-place $unit(core_n) dummy_core_6 145.855 39.395
-place $unit(core_n) dummy_core_7 162.945 39.395
-place $unit(core_n) dummy_core_8 180.035 39.395
-place $unit(core_n) dummy_core_9 197.125 39.395
-place $unit(core_n) dummy_core_10 214.215 39.395
-rect psd 34.9 35.84 222.63 36.44
-rect psc 35 35.97 222.53 36.31
-rect locali 34.9 35.89 222.63 36.39
-rect mcon 35 35.97 222.53 36.31
-rect metal1 34.9 35.84 222.63 36.44
-rect via1 35 35.98 222.53 36.3
-via 35.17 37.4
-via 51.46 37.4
-rect metal1 43.2 41.53 43.43 42.53
-via 43.315 42.53
-via 52.26 37.4
-via 68.55 37.4
-rect metal1 60.29 41.53 60.52 42.53
-via 60.405 42.53
-via 69.35 37.4
-via 85.64 37.4
-rect metal1 77.38 41.53 77.61 42.53
-via 77.495 42.53
-via 86.44 37.4
-via 102.73 37.4
-rect metal1 94.47 41.53 94.7 42.53
-via 94.585 42.53
-via 103.53 37.4
-via 119.82 37.4
-rect metal1 111.56 41.53 111.79 42.53
-via 111.675 42.53
-via 120.62 37.4
-via 136.91 37.4
-rect metal1 128.65 41.53 128.88 42.53
-via 128.765 42.53
-via 137.71 37.4
-via 154 37.4
-rect metal1 145.74 41.53 145.97 42.53
-via 145.855 42.53
-via 154.8 37.4
-via 171.09 37.4
-rect metal1 162.83 41.53 163.06 42.53
-via 162.945 42.53
-via 171.89 37.4
-via 188.18 37.4
-rect metal1 179.92 41.53 180.15 42.53
-via 180.035 42.53
-via 188.98 37.4
-via 205.27 37.4
-rect metal1 197.01 41.53 197.24 42.53
-via 197.125 42.53
-via 206.07 37.4
-via 222.36 37.4
-rect metal1 214.1 41.53 214.33 42.53
-via 214.215 42.53
-rect metal2 1.24 37.25 222.52 37.55
-rect metal2 1.24 42.38 214.375 42.68
-rect metal2 1.24 35.99 222.79 36.29
+place $unit(core_n) dummy_core_0 43.315 139.03
+place $unit(core_n) dummy_core_1 60.405 139.03
+place $unit(core_n) dummy_core_2 77.495 139.03
+place $unit(core_n) dummy_core_3 94.585 139.03
+place $unit(core_n) dummy_core_4 111.675 139.03
+place $unit(core_n) dummy_core_5 128.765 139.03
+place $unit(core_n) dummy_core_6 145.855 139.03
+place $unit(core_n) dummy_core_7 162.945 139.03
+place $unit(core_n) dummy_core_8 180.035 139.03
+place $unit(core_n) dummy_core_9 197.125 139.03
+place $unit(core_n) dummy_core_10 214.215 139.03
+rect psd 34.9 135.475 222.63 136.075
+rect psc 35 135.605 222.53 135.945
+rect locali 34.9 135.525 222.63 136.025
+rect mcon 35 135.605 222.53 135.945
+rect metal1 34.9 135.475 222.63 136.075
+rect via1 35 135.615 222.53 135.935
+via 35.17 137.035
+via 51.46 137.035
+rect metal1 43.2 141.165 43.43 142.165
+via 43.315 142.165
+via 52.26 137.035
+via 68.55 137.035
+rect metal1 60.29 141.165 60.52 142.165
+via 60.405 142.165
+via 69.35 137.035
+via 85.64 137.035
+rect metal1 77.38 141.165 77.61 142.165
+via 77.495 142.165
+via 86.44 137.035
+via 102.73 137.035
+rect metal1 94.47 141.165 94.7 142.165
+via 94.585 142.165
+via 103.53 137.035
+via 119.82 137.035
+rect metal1 111.56 141.165 111.79 142.165
+via 111.675 142.165
+via 120.62 137.035
+via 136.91 137.035
+rect metal1 128.65 141.165 128.88 142.165
+via 128.765 142.165
+via 137.71 137.035
+via 154 137.035
+rect metal1 145.74 141.165 145.97 142.165
+via 145.855 142.165
+via 154.8 137.035
+via 171.09 137.035
+rect metal1 162.83 141.165 163.06 142.165
+via 162.945 142.165
+via 171.89 137.035
+via 188.18 137.035
+rect metal1 179.92 141.165 180.15 142.165
+via 180.035 142.165
+via 188.98 137.035
+via 205.27 137.035
+rect metal1 197.01 141.165 197.24 142.165
+via 197.125 142.165
+via 206.07 137.035
+via 222.36 137.035
+rect metal1 214.1 141.165 214.33 142.165
+via 214.215 142.165
+rect metal2 1.24 136.885 222.52 137.185
+rect metal2 1.24 142.015 214.375 142.315
+rect metal2 1.24 135.625 222.79 135.925
 
 # core row 1
-place $unit(core_n) dummy_core_11 43.315 47.135
-place $unit(core_n) m2_0 60.405 47.135
-place $unit(core_n) m2_1 77.495 47.135
-place $unit(core_n) m2_2 94.585 47.135
-place $unit(core_n) m2_3 111.675 47.135
-place $unit(core_n) m1_0 128.765 47.135
-place $unit(core_n) m2_4 145.855 47.135
-place $unit(core_n) m2_5 162.945 47.135
-place $unit(core_n) m2_6 180.035 47.135
-place $unit(core_n) m2_7 197.125 47.135
-place $unit(core_n) dummy_core_12 214.215 47.135
-rect psd 34.9 43.58 222.63 44.18
-rect psc 35 43.71 222.53 44.05
-rect locali 34.9 43.63 222.63 44.13
-rect mcon 35 43.71 222.53 44.05
-rect metal1 34.9 43.58 222.63 44.18
-rect via1 35 43.72 222.53 44.04
-via 35.17 45.14
-via 51.46 45.14
-rect metal1 43.2 49.27 43.43 50.27
-via 43.315 50.27
-via 52.26 45.94
-via 68.55 46.74
-rect metal1 60.29 49.27 60.52 51.07
-via 60.405 51.07
-via 69.35 45.94
-via 85.64 46.74
-rect metal1 77.38 49.27 77.61 51.07
-via 77.495 51.07
-via 86.44 45.94
-via 102.73 46.74
-rect metal1 94.47 49.27 94.7 51.07
-via 94.585 51.07
-via 103.53 45.94
-via 119.82 46.74
-rect metal1 111.56 49.27 111.79 51.07
-via 111.675 51.07
-via 120.62 45.14
-via 136.91 47.54
-rect metal1 128.65 49.27 128.88 51.07
-via 128.765 51.07
-via 137.71 45.94
-via 154 46.74
-rect metal1 145.74 49.27 145.97 51.07
-via 145.855 51.07
-via 154.8 45.94
-via 171.09 46.74
-rect metal1 162.83 49.27 163.06 51.07
-via 162.945 51.07
-via 171.89 45.94
-via 188.18 46.74
-rect metal1 179.92 49.27 180.15 51.07
-via 180.035 51.07
-via 188.98 45.94
-via 205.27 46.74
-rect metal1 197.01 49.27 197.24 51.07
-via 197.125 51.07
-via 206.07 45.14
-via 222.36 45.14
-rect metal1 214.1 49.27 214.33 50.27
-via 214.215 50.27
-rect metal2 1.24 44.99 222.52 45.29
-rect metal2 21.24 45.79 189.14 46.09
-rect metal2 15.64 46.59 205.43 46.89
-rect metal2 14.84 47.39 137.07 47.69
-rect metal2 1.24 50.12 214.375 50.42
-rect metal2 18.04 50.92 197.285 51.22
-rect metal2 1.24 43.73 222.79 44.03
+place $unit(core_n) dummy_core_11 43.315 146.77
+place $unit(core_n) m2_0 60.405 146.77
+place $unit(core_n) m2_1 77.495 146.77
+place $unit(core_n) m2_2 94.585 146.77
+place $unit(core_n) m2_3 111.675 146.77
+place $unit(core_n) m1_0 128.765 146.77
+place $unit(core_n) m2_4 145.855 146.77
+place $unit(core_n) m2_5 162.945 146.77
+place $unit(core_n) m2_6 180.035 146.77
+place $unit(core_n) m2_7 197.125 146.77
+place $unit(core_n) dummy_core_12 214.215 146.77
+rect psd 34.9 143.215 222.63 143.815
+rect psc 35 143.345 222.53 143.685
+rect locali 34.9 143.265 222.63 143.765
+rect mcon 35 143.345 222.53 143.685
+rect metal1 34.9 143.215 222.63 143.815
+rect via1 35 143.355 222.53 143.675
+via 35.17 144.775
+via 51.46 144.775
+rect metal1 43.2 148.905 43.43 149.905
+via 43.315 149.905
+via 52.26 145.575
+via 68.55 146.375
+rect metal1 60.29 148.905 60.52 150.705
+via 60.405 150.705
+via 69.35 145.575
+via 85.64 146.375
+rect metal1 77.38 148.905 77.61 150.705
+via 77.495 150.705
+via 86.44 145.575
+via 102.73 146.375
+rect metal1 94.47 148.905 94.7 150.705
+via 94.585 150.705
+via 103.53 145.575
+via 119.82 146.375
+rect metal1 111.56 148.905 111.79 150.705
+via 111.675 150.705
+via 120.62 144.775
+via 136.91 147.175
+rect metal1 128.65 148.905 128.88 150.705
+via 128.765 150.705
+via 137.71 145.575
+via 154 146.375
+rect metal1 145.74 148.905 145.97 150.705
+via 145.855 150.705
+via 154.8 145.575
+via 171.09 146.375
+rect metal1 162.83 148.905 163.06 150.705
+via 162.945 150.705
+via 171.89 145.575
+via 188.18 146.375
+rect metal1 179.92 148.905 180.15 150.705
+via 180.035 150.705
+via 188.98 145.575
+via 205.27 146.375
+rect metal1 197.01 148.905 197.24 150.705
+via 197.125 150.705
+via 206.07 144.775
+via 222.36 144.775
+rect metal1 214.1 148.905 214.33 149.905
+via 214.215 149.905
+rect metal2 1.24 144.625 222.52 144.925
+rect metal2 21.24 145.425 189.14 145.725
+rect metal2 15.64 146.225 205.43 146.525
+rect metal2 14.84 147.025 137.07 147.325
+rect metal2 1.24 149.755 214.375 150.055
+rect metal2 18.04 150.555 197.285 150.855
+rect metal2 1.24 143.365 222.79 143.665
 
 # core row 2
-place $unit(core_n) dummy_core_13 43.315 55.675
-place $unit(core_n) m2_8 60.405 55.675
-place $unit(core_n) m2_9 77.495 55.675
-place $unit(core_n) m2_10 94.585 55.675
-place $unit(core_n) m2_11 111.675 55.675
-place $unit(core_n) m1_1 128.765 55.675
-place $unit(core_n) m2_12 145.855 55.675
-place $unit(core_n) m2_13 162.945 55.675
-place $unit(core_n) m2_14 180.035 55.675
-place $unit(core_n) m2_15 197.125 55.675
-place $unit(core_n) dummy_core_14 214.215 55.675
-rect psd 34.9 52.12 222.63 52.72
-rect psc 35 52.25 222.53 52.59
-rect locali 34.9 52.17 222.63 52.67
-rect mcon 35 52.25 222.53 52.59
-rect metal1 34.9 52.12 222.63 52.72
-rect via1 35 52.26 222.53 52.58
-via 35.17 53.68
-via 51.46 53.68
-rect metal1 43.2 57.81 43.43 58.81
-via 43.315 58.81
-via 52.26 54.48
-via 68.55 55.28
-rect metal1 60.29 57.81 60.52 59.61
-via 60.405 59.61
-via 69.35 54.48
-via 85.64 55.28
-rect metal1 77.38 57.81 77.61 59.61
-via 77.495 59.61
-via 86.44 54.48
-via 102.73 55.28
-rect metal1 94.47 57.81 94.7 59.61
-via 94.585 59.61
-via 103.53 54.48
-via 119.82 55.28
-rect metal1 111.56 57.81 111.79 59.61
-via 111.675 59.61
-via 120.62 53.68
-via 136.91 56.08
-rect metal1 128.65 57.81 128.88 59.61
-via 128.765 59.61
-via 137.71 54.48
-via 154 55.28
-rect metal1 145.74 57.81 145.97 59.61
-via 145.855 59.61
-via 154.8 54.48
-via 171.09 55.28
-rect metal1 162.83 57.81 163.06 59.61
-via 162.945 59.61
-via 171.89 54.48
-via 188.18 55.28
-rect metal1 179.92 57.81 180.15 59.61
-via 180.035 59.61
-via 188.98 54.48
-via 205.27 55.28
-rect metal1 197.01 57.81 197.24 59.61
-via 197.125 59.61
-via 206.07 53.68
-via 222.36 53.68
-rect metal1 214.1 57.81 214.33 58.81
-via 214.215 58.81
-rect metal2 1.24 53.53 222.52 53.83
-rect metal2 21.24 54.33 189.14 54.63
-rect metal2 15.64 55.13 205.43 55.43
-rect metal2 14.84 55.93 137.07 56.23
-rect metal2 1.24 58.66 214.375 58.96
-rect metal2 18.04 59.46 197.285 59.76
-rect metal2 1.24 52.27 222.79 52.57
+place $unit(core_n) dummy_core_13 43.315 155.31
+place $unit(core_n) m2_8 60.405 155.31
+place $unit(core_n) m2_9 77.495 155.31
+place $unit(core_n) m2_10 94.585 155.31
+place $unit(core_n) m2_11 111.675 155.31
+place $unit(core_n) m1_1 128.765 155.31
+place $unit(core_n) m2_12 145.855 155.31
+place $unit(core_n) m2_13 162.945 155.31
+place $unit(core_n) m2_14 180.035 155.31
+place $unit(core_n) m2_15 197.125 155.31
+place $unit(core_n) dummy_core_14 214.215 155.31
+rect psd 34.9 151.755 222.63 152.355
+rect psc 35 151.885 222.53 152.225
+rect locali 34.9 151.805 222.63 152.305
+rect mcon 35 151.885 222.53 152.225
+rect metal1 34.9 151.755 222.63 152.355
+rect via1 35 151.895 222.53 152.215
+via 35.17 153.315
+via 51.46 153.315
+rect metal1 43.2 157.445 43.43 158.445
+via 43.315 158.445
+via 52.26 154.115
+via 68.55 154.915
+rect metal1 60.29 157.445 60.52 159.245
+via 60.405 159.245
+via 69.35 154.115
+via 85.64 154.915
+rect metal1 77.38 157.445 77.61 159.245
+via 77.495 159.245
+via 86.44 154.115
+via 102.73 154.915
+rect metal1 94.47 157.445 94.7 159.245
+via 94.585 159.245
+via 103.53 154.115
+via 119.82 154.915
+rect metal1 111.56 157.445 111.79 159.245
+via 111.675 159.245
+via 120.62 153.315
+via 136.91 155.715
+rect metal1 128.65 157.445 128.88 159.245
+via 128.765 159.245
+via 137.71 154.115
+via 154 154.915
+rect metal1 145.74 157.445 145.97 159.245
+via 145.855 159.245
+via 154.8 154.115
+via 171.09 154.915
+rect metal1 162.83 157.445 163.06 159.245
+via 162.945 159.245
+via 171.89 154.115
+via 188.18 154.915
+rect metal1 179.92 157.445 180.15 159.245
+via 180.035 159.245
+via 188.98 154.115
+via 205.27 154.915
+rect metal1 197.01 157.445 197.24 159.245
+via 197.125 159.245
+via 206.07 153.315
+via 222.36 153.315
+rect metal1 214.1 157.445 214.33 158.445
+via 214.215 158.445
+rect metal2 1.24 153.165 222.52 153.465
+rect metal2 21.24 153.965 189.14 154.265
+rect metal2 15.64 154.765 205.43 155.065
+rect metal2 14.84 155.565 137.07 155.865
+rect metal2 1.24 158.295 214.375 158.595
+rect metal2 18.04 159.095 197.285 159.395
+rect metal2 1.24 151.905 222.79 152.205
 
 # core row 3
-place $unit(core_n) dummy_core_15 43.315 64.215
-place $unit(core_n) dummy_core_16 60.405 64.215
-place $unit(core_n) dummy_core_17 77.495 64.215
-place $unit(core_n) dummy_core_18 94.585 64.215
-place $unit(core_n) dummy_core_19 111.675 64.215
-place $unit(core_n) dummy_core_20 128.765 64.215
-place $unit(core_n) dummy_core_21 145.855 64.215
-place $unit(core_n) dummy_core_22 162.945 64.215
-place $unit(core_n) dummy_core_23 180.035 64.215
-place $unit(core_n) dummy_core_24 197.125 64.215
-place $unit(core_n) dummy_core_25 214.215 64.215
-rect psd 34.9 60.66 222.63 61.26
-rect psc 35 60.79 222.53 61.13
-rect locali 34.9 60.71 222.63 61.21
-rect mcon 35 60.79 222.53 61.13
-rect metal1 34.9 60.66 222.63 61.26
-rect via1 35 60.8 222.53 61.12
-via 35.17 62.22
-via 51.46 62.22
-rect metal1 43.2 66.35 43.43 67.35
-via 43.315 67.35
-via 52.26 62.22
-via 68.55 62.22
-rect metal1 60.29 66.35 60.52 67.35
-via 60.405 67.35
-via 69.35 62.22
-via 85.64 62.22
-rect metal1 77.38 66.35 77.61 67.35
-via 77.495 67.35
-via 86.44 62.22
-via 102.73 62.22
-rect metal1 94.47 66.35 94.7 67.35
-via 94.585 67.35
-via 103.53 62.22
-via 119.82 62.22
-rect metal1 111.56 66.35 111.79 67.35
-via 111.675 67.35
-via 120.62 62.22
-via 136.91 62.22
-rect metal1 128.65 66.35 128.88 67.35
-via 128.765 67.35
-via 137.71 62.22
-via 154 62.22
-rect metal1 145.74 66.35 145.97 67.35
-via 145.855 67.35
-via 154.8 62.22
-via 171.09 62.22
-rect metal1 162.83 66.35 163.06 67.35
-via 162.945 67.35
-via 171.89 62.22
-via 188.18 62.22
-rect metal1 179.92 66.35 180.15 67.35
-via 180.035 67.35
-via 188.98 62.22
-via 205.27 62.22
-rect metal1 197.01 66.35 197.24 67.35
-via 197.125 67.35
-via 206.07 62.22
-via 222.36 62.22
-rect metal1 214.1 66.35 214.33 67.35
-via 214.215 67.35
-rect metal2 1.24 62.07 222.52 62.37
-rect metal2 1.24 67.2 214.375 67.5
-rect metal2 1.24 60.81 222.79 61.11
+place $unit(core_n) dummy_core_15 43.315 163.85
+place $unit(core_n) dummy_core_16 60.405 163.85
+place $unit(core_n) dummy_core_17 77.495 163.85
+place $unit(core_n) dummy_core_18 94.585 163.85
+place $unit(core_n) dummy_core_19 111.675 163.85
+place $unit(core_n) dummy_core_20 128.765 163.85
+place $unit(core_n) dummy_core_21 145.855 163.85
+place $unit(core_n) dummy_core_22 162.945 163.85
+place $unit(core_n) dummy_core_23 180.035 163.85
+place $unit(core_n) dummy_core_24 197.125 163.85
+place $unit(core_n) dummy_core_25 214.215 163.85
+rect psd 34.9 160.295 222.63 160.895
+rect psc 35 160.425 222.53 160.765
+rect locali 34.9 160.345 222.63 160.845
+rect mcon 35 160.425 222.53 160.765
+rect metal1 34.9 160.295 222.63 160.895
+rect via1 35 160.435 222.53 160.755
+via 35.17 161.855
+via 51.46 161.855
+rect metal1 43.2 165.985 43.43 166.985
+via 43.315 166.985
+via 52.26 161.855
+via 68.55 161.855
+rect metal1 60.29 165.985 60.52 166.985
+via 60.405 166.985
+via 69.35 161.855
+via 85.64 161.855
+rect metal1 77.38 165.985 77.61 166.985
+via 77.495 166.985
+via 86.44 161.855
+via 102.73 161.855
+rect metal1 94.47 165.985 94.7 166.985
+via 94.585 166.985
+via 103.53 161.855
+via 119.82 161.855
+rect metal1 111.56 165.985 111.79 166.985
+via 111.675 166.985
+via 120.62 161.855
+via 136.91 161.855
+rect metal1 128.65 165.985 128.88 166.985
+via 128.765 166.985
+via 137.71 161.855
+via 154 161.855
+rect metal1 145.74 165.985 145.97 166.985
+via 145.855 166.985
+via 154.8 161.855
+via 171.09 161.855
+rect metal1 162.83 165.985 163.06 166.985
+via 162.945 166.985
+via 171.89 161.855
+via 188.18 161.855
+rect metal1 179.92 165.985 180.15 166.985
+via 180.035 166.985
+via 188.98 161.855
+via 205.27 161.855
+rect metal1 197.01 165.985 197.24 166.985
+via 197.125 166.985
+via 206.07 161.855
+via 222.36 161.855
+rect metal1 214.1 165.985 214.33 166.985
+via 214.215 166.985
+rect metal2 1.24 161.705 222.52 162.005
+rect metal2 1.24 166.835 214.375 167.135
+rect metal2 1.24 160.445 222.79 160.745
 
 # core_casc row 0
-place $unit(casc_n) dummy_core_casc_0 36.315 71.955
-place $unit(casc_n) m2c_0 39.405 71.955
-place $unit(casc_n) m2c_1 42.495 71.955
-place $unit(casc_n) m2c_2 45.585 71.955
-place $unit(casc_n) m2c_3 48.675 71.955
-place $unit(casc_n) m1c_0 51.765 71.955
-place $unit(casc_n) m2c_4 54.855 71.955
-place $unit(casc_n) m2c_5 57.945 71.955
-place $unit(casc_n) m2c_6 61.035 71.955
-place $unit(casc_n) m2c_7 64.125 71.955
-place $unit(casc_n) dummy_core_casc_1 67.215 71.955
-rect psd 34.9 68.4 68.63 69
-rect psc 35 68.53 68.53 68.87
-rect locali 34.9 68.45 68.63 68.95
-rect mcon 35 68.53 68.53 68.87
-rect metal1 34.9 68.4 68.63 69
-rect via1 35 68.54 68.53 68.86
-via 35.17 69.96
-via 37.46 69.96
-rect metal1 36.2 74.09 36.43 75.09
-via 36.315 75.09
-via 38.26 70.76
-via 40.55 71.56
-rect metal1 39.29 74.09 39.52 75.89
-via 39.405 75.89
-via 41.35 70.76
-via 43.64 71.56
-rect metal1 42.38 74.09 42.61 75.89
-via 42.495 75.89
-via 44.44 70.76
-via 46.73 71.56
-rect metal1 45.47 74.09 45.7 75.89
-via 45.585 75.89
-via 47.53 70.76
-via 49.82 71.56
-rect metal1 48.56 74.09 48.79 75.89
-via 48.675 75.89
-via 50.62 72.36
-via 52.91 73.16
-rect metal1 51.65 74.09 51.88 75.89
-via 51.765 75.89
-via 53.71 70.76
-via 56 71.56
-rect metal1 54.74 74.09 54.97 75.89
-via 54.855 75.89
-via 56.8 70.76
-via 59.09 71.56
-rect metal1 57.83 74.09 58.06 75.89
-via 57.945 75.89
-via 59.89 70.76
-via 62.18 71.56
-rect metal1 60.92 74.09 61.15 75.89
-via 61.035 75.89
-via 62.98 70.76
-via 65.27 71.56
-rect metal1 64.01 74.09 64.24 75.89
-via 64.125 75.89
-via 66.07 69.96
-via 68.36 69.96
-rect metal1 67.1 74.09 67.33 75.09
-via 67.215 75.09
-rect metal2 1.24 69.81 68.52 70.11
-rect metal2 15.64 70.61 63.14 70.91
-rect metal2 20.44 71.41 65.43 71.71
-rect metal2 14.84 72.21 50.78 72.51
-rect metal2 18.04 73.01 53.07 73.31
-rect metal2 1.24 74.94 67.375 75.24
-rect metal2 28.44 75.74 64.285 76.04
-rect metal2 1.24 68.55 68.79 68.85
+place $unit(casc_n) dummy_core_casc_0 36.315 171.59
+place $unit(casc_n) m2c_0 39.405 171.59
+place $unit(casc_n) m2c_1 42.495 171.59
+place $unit(casc_n) m2c_2 45.585 171.59
+place $unit(casc_n) m2c_3 48.675 171.59
+place $unit(casc_n) m1c_0 51.765 171.59
+place $unit(casc_n) m2c_4 54.855 171.59
+place $unit(casc_n) m2c_5 57.945 171.59
+place $unit(casc_n) m2c_6 61.035 171.59
+place $unit(casc_n) m2c_7 64.125 171.59
+place $unit(casc_n) dummy_core_casc_1 67.215 171.59
+rect psd 34.9 168.035 68.63 168.635
+rect psc 35 168.165 68.53 168.505
+rect locali 34.9 168.085 68.63 168.585
+rect mcon 35 168.165 68.53 168.505
+rect metal1 34.9 168.035 68.63 168.635
+rect via1 35 168.175 68.53 168.495
+via 35.17 169.595
+via 37.46 169.595
+rect metal1 36.2 173.725 36.43 174.725
+via 36.315 174.725
+via 38.26 170.395
+via 40.55 171.195
+rect metal1 39.29 173.725 39.52 175.525
+via 39.405 175.525
+via 41.35 170.395
+via 43.64 171.195
+rect metal1 42.38 173.725 42.61 175.525
+via 42.495 175.525
+via 44.44 170.395
+via 46.73 171.195
+rect metal1 45.47 173.725 45.7 175.525
+via 45.585 175.525
+via 47.53 170.395
+via 49.82 171.195
+rect metal1 48.56 173.725 48.79 175.525
+via 48.675 175.525
+via 50.62 171.995
+via 52.91 172.795
+rect metal1 51.65 173.725 51.88 175.525
+via 51.765 175.525
+via 53.71 170.395
+via 56 171.195
+rect metal1 54.74 173.725 54.97 175.525
+via 54.855 175.525
+via 56.8 170.395
+via 59.09 171.195
+rect metal1 57.83 173.725 58.06 175.525
+via 57.945 175.525
+via 59.89 170.395
+via 62.18 171.195
+rect metal1 60.92 173.725 61.15 175.525
+via 61.035 175.525
+via 62.98 170.395
+via 65.27 171.195
+rect metal1 64.01 173.725 64.24 175.525
+via 64.125 175.525
+via 66.07 169.595
+via 68.36 169.595
+rect metal1 67.1 173.725 67.33 174.725
+via 67.215 174.725
+rect metal2 1.24 169.445 68.52 169.745
+rect metal2 15.64 170.245 63.14 170.545
+rect metal2 20.44 171.045 65.43 171.345
+rect metal2 14.84 171.845 50.78 172.145
+rect metal2 18.04 172.645 53.07 172.945
+rect metal2 1.24 174.575 67.375 174.875
+rect metal2 28.44 175.375 64.285 175.675
+rect metal2 1.24 168.185 68.79 168.485
 
 # core_casc row 1
-place $unit(casc_n) dummy_core_casc_2 36.315 80.495
-place $unit(casc_n) m2c_8 39.405 80.495
-place $unit(casc_n) m2c_9 42.495 80.495
-place $unit(casc_n) m2c_10 45.585 80.495
-place $unit(casc_n) m2c_11 48.675 80.495
-place $unit(casc_n) m1c_1 51.765 80.495
-place $unit(casc_n) m2c_12 54.855 80.495
-place $unit(casc_n) m2c_13 57.945 80.495
-place $unit(casc_n) m2c_14 61.035 80.495
-place $unit(casc_n) m2c_15 64.125 80.495
-place $unit(casc_n) dummy_core_casc_3 67.215 80.495
-rect psd 34.9 76.94 68.63 77.54
-rect psc 35 77.07 68.53 77.41
-rect locali 34.9 76.99 68.63 77.49
-rect mcon 35 77.07 68.53 77.41
-rect metal1 34.9 76.94 68.63 77.54
-rect via1 35 77.08 68.53 77.4
-via 35.17 78.5
-via 37.46 78.5
-rect metal1 36.2 82.63 36.43 83.63
-via 36.315 83.63
-via 38.26 79.3
-via 40.55 80.1
-rect metal1 39.29 82.63 39.52 84.43
-via 39.405 84.43
-via 41.35 79.3
-via 43.64 80.1
-rect metal1 42.38 82.63 42.61 84.43
-via 42.495 84.43
-via 44.44 79.3
-via 46.73 80.1
-rect metal1 45.47 82.63 45.7 84.43
-via 45.585 84.43
-via 47.53 79.3
-via 49.82 80.1
-rect metal1 48.56 82.63 48.79 84.43
-via 48.675 84.43
-via 50.62 80.9
-via 52.91 81.7
-rect metal1 51.65 82.63 51.88 84.43
-via 51.765 84.43
-via 53.71 79.3
-via 56 80.1
-rect metal1 54.74 82.63 54.97 84.43
-via 54.855 84.43
-via 56.8 79.3
-via 59.09 80.1
-rect metal1 57.83 82.63 58.06 84.43
-via 57.945 84.43
-via 59.89 79.3
-via 62.18 80.1
-rect metal1 60.92 82.63 61.15 84.43
-via 61.035 84.43
-via 62.98 79.3
-via 65.27 80.1
-rect metal1 64.01 82.63 64.24 84.43
-via 64.125 84.43
-via 66.07 78.5
-via 68.36 78.5
-rect metal1 67.1 82.63 67.33 83.63
-via 67.215 83.63
-rect metal2 1.24 78.35 68.52 78.65
-rect metal2 15.64 79.15 63.14 79.45
-rect metal2 20.44 79.95 65.43 80.25
-rect metal2 14.84 80.75 50.78 81.05
-rect metal2 18.04 81.55 53.07 81.85
-rect metal2 1.24 83.48 67.375 83.78
-rect metal2 28.44 84.28 64.285 84.58
-rect metal2 1.24 77.09 68.79 77.39
+place $unit(casc_n) dummy_core_casc_2 36.315 180.13
+place $unit(casc_n) m2c_8 39.405 180.13
+place $unit(casc_n) m2c_9 42.495 180.13
+place $unit(casc_n) m2c_10 45.585 180.13
+place $unit(casc_n) m2c_11 48.675 180.13
+place $unit(casc_n) m1c_1 51.765 180.13
+place $unit(casc_n) m2c_12 54.855 180.13
+place $unit(casc_n) m2c_13 57.945 180.13
+place $unit(casc_n) m2c_14 61.035 180.13
+place $unit(casc_n) m2c_15 64.125 180.13
+place $unit(casc_n) dummy_core_casc_3 67.215 180.13
+rect psd 34.9 176.575 68.63 177.175
+rect psc 35 176.705 68.53 177.045
+rect locali 34.9 176.625 68.63 177.125
+rect mcon 35 176.705 68.53 177.045
+rect metal1 34.9 176.575 68.63 177.175
+rect via1 35 176.715 68.53 177.035
+via 35.17 178.135
+via 37.46 178.135
+rect metal1 36.2 182.265 36.43 183.265
+via 36.315 183.265
+via 38.26 178.935
+via 40.55 179.735
+rect metal1 39.29 182.265 39.52 184.065
+via 39.405 184.065
+via 41.35 178.935
+via 43.64 179.735
+rect metal1 42.38 182.265 42.61 184.065
+via 42.495 184.065
+via 44.44 178.935
+via 46.73 179.735
+rect metal1 45.47 182.265 45.7 184.065
+via 45.585 184.065
+via 47.53 178.935
+via 49.82 179.735
+rect metal1 48.56 182.265 48.79 184.065
+via 48.675 184.065
+via 50.62 180.535
+via 52.91 181.335
+rect metal1 51.65 182.265 51.88 184.065
+via 51.765 184.065
+via 53.71 178.935
+via 56 179.735
+rect metal1 54.74 182.265 54.97 184.065
+via 54.855 184.065
+via 56.8 178.935
+via 59.09 179.735
+rect metal1 57.83 182.265 58.06 184.065
+via 57.945 184.065
+via 59.89 178.935
+via 62.18 179.735
+rect metal1 60.92 182.265 61.15 184.065
+via 61.035 184.065
+via 62.98 178.935
+via 65.27 179.735
+rect metal1 64.01 182.265 64.24 184.065
+via 64.125 184.065
+via 66.07 178.135
+via 68.36 178.135
+rect metal1 67.1 182.265 67.33 183.265
+via 67.215 183.265
+rect metal2 1.24 177.985 68.52 178.285
+rect metal2 15.64 178.785 63.14 179.085
+rect metal2 20.44 179.585 65.43 179.885
+rect metal2 14.84 180.385 50.78 180.685
+rect metal2 18.04 181.185 53.07 181.485
+rect metal2 1.24 183.115 67.375 183.415
+rect metal2 28.44 183.915 64.285 184.215
+rect metal2 1.24 176.725 68.79 177.025
 
 # aux_n row 0
-place $unit(core_n) dummy_aux_n_0 43.315 89.035
-place $unit(core_n) mbp_0 60.405 89.035
-place $unit(core_n) mkd_0 77.495 89.035
-place $unit(core_n) dummy_aux_n_1 94.585 89.035
-rect psd 34.9 85.48 103 86.08
-rect psc 35 85.61 102.9 85.95
-rect locali 34.9 85.53 103 86.03
-rect mcon 35 85.61 102.9 85.95
-rect metal1 34.9 85.48 103 86.08
-rect via1 35 85.62 102.9 85.94
-via 35.17 87.04
-via 51.46 87.04
-rect metal1 43.2 91.17 43.43 92.17
-via 43.315 92.17
-via 52.26 87.04
-via 68.55 87.84
-rect metal1 60.29 91.17 60.52 92.97
-via 60.405 92.97
-via 69.35 87.04
-via 85.64 88.64
-rect metal1 77.38 91.17 77.61 92.97
-via 77.495 92.97
-via 86.44 87.04
-via 102.73 87.04
-rect metal1 94.47 91.17 94.7 92.17
-via 94.585 92.17
-rect metal2 1.24 86.89 102.89 87.19
-rect metal2 29.24 87.69 68.71 87.99
-rect metal2 13.24 88.49 85.8 88.79
-rect metal2 1.24 92.02 94.745 92.32
-rect metal2 18.04 92.82 77.655 93.12
-rect metal2 1.24 85.63 103.16 85.93
+place $unit(core_n) dummy_aux_n_0 43.315 188.67
+place $unit(core_n) mbp_0 60.405 188.67
+place $unit(core_n) mkd_0 77.495 188.67
+place $unit(core_n) dummy_aux_n_1 94.585 188.67
+rect psd 34.9 185.115 103 185.715
+rect psc 35 185.245 102.9 185.585
+rect locali 34.9 185.165 103 185.665
+rect mcon 35 185.245 102.9 185.585
+rect metal1 34.9 185.115 103 185.715
+rect via1 35 185.255 102.9 185.575
+via 35.17 186.675
+via 51.46 186.675
+rect metal1 43.2 190.805 43.43 191.805
+via 43.315 191.805
+via 52.26 186.675
+via 68.55 187.475
+rect metal1 60.29 190.805 60.52 192.605
+via 60.405 192.605
+via 69.35 186.675
+via 85.64 188.275
+rect metal1 77.38 190.805 77.61 192.605
+via 77.495 192.605
+via 86.44 186.675
+via 102.73 186.675
+rect metal1 94.47 190.805 94.7 191.805
+via 94.585 191.805
+rect metal2 1.24 186.525 102.89 186.825
+rect metal2 29.24 187.325 68.71 187.625
+rect metal2 13.24 188.125 85.8 188.425
+rect metal2 1.24 191.655 94.745 191.955
+rect metal2 18.04 192.455 77.655 192.755
+rect metal2 1.24 185.265 103.16 185.565
 
 # bias_nd row 0
-place $unit(bias_n) dummy_bias_nd_0 43.315 97.575
-place $unit(bias_n) mbnd_0 60.405 97.575
-place $unit(bias_n) dummy_bias_nd_1 77.495 97.575
-rect psd 34.9 94.02 85.91 94.62
-rect psc 35 94.15 85.81 94.49
-rect locali 34.9 94.07 85.91 94.57
-rect mcon 35 94.15 85.81 94.49
-rect metal1 34.9 94.02 85.91 94.62
-rect via1 35 94.16 85.81 94.48
-via 35.17 95.58
-via 51.46 95.58
-rect metal1 43.2 99.71 43.43 100.71
-via 43.315 100.71
-via 52.26 95.58
-via 68.55 96.38
-rect metal1 60.29 99.71 60.52 101.51
-via 60.405 101.51
-via 69.35 95.58
-via 85.64 95.58
-rect metal1 77.38 99.71 77.61 100.71
-via 77.495 100.71
-rect metal2 1.24 95.43 85.8 95.73
-rect metal2 28.44 96.23 68.71 96.53
-rect metal2 1.24 100.56 77.655 100.86
-rect metal2 28.44 101.36 60.565 101.66
-rect metal2 1.24 94.17 86.07 94.47
+place $unit(bias_n) dummy_bias_nd_0 43.315 197.21
+place $unit(bias_n) mbnd_0 60.405 197.21
+place $unit(bias_n) dummy_bias_nd_1 77.495 197.21
+rect psd 34.9 193.655 85.91 194.255
+rect psc 35 193.785 85.81 194.125
+rect locali 34.9 193.705 85.91 194.205
+rect mcon 35 193.785 85.81 194.125
+rect metal1 34.9 193.655 85.91 194.255
+rect via1 35 193.795 85.81 194.115
+via 35.17 195.215
+via 51.46 195.215
+rect metal1 43.2 199.345 43.43 200.345
+via 43.315 200.345
+via 52.26 195.215
+via 68.55 196.015
+rect metal1 60.29 199.345 60.52 201.145
+via 60.405 201.145
+via 69.35 195.215
+via 85.64 195.215
+rect metal1 77.38 199.345 77.61 200.345
+via 77.495 200.345
+rect metal2 1.24 195.065 85.8 195.365
+rect metal2 28.44 195.865 68.71 196.165
+rect metal2 1.24 200.195 77.655 200.495
+rect metal2 28.44 200.995 60.565 201.295
+rect metal2 1.24 193.805 86.07 194.105
 
 # resistor row 0
-place_turned $segment(r) dummy_resistor_0 106.18 104.595
-place_turned $segment(r) r_0 106.18 105.425
-place_turned $segment(r) r_1 106.18 106.255
-place_turned $segment(r) r_2 106.18 107.085
-place_turned $segment(r) r_3 106.18 107.915
-place_turned $segment(r) r_4 106.18 108.745
-place_turned $segment(r) r_5 106.18 109.575
-place_turned $segment(r) r_6 106.18 110.405
-place_turned $segment(r) r_7 106.18 111.235
-place_turned $segment(r) r_8 106.18 112.065
-place_turned $segment(r) r_9 106.18 112.895
-place_turned $segment(r) r_10 106.18 113.725
-place_turned $segment(r) r_11 106.18 114.555
-place_turned $segment(r) r_12 106.18 115.385
-place_turned $segment(r) r_13 106.18 116.215
-place_turned $segment(r) r_14 106.18 117.045
-place_turned $segment(r) r_15 106.18 117.875
-place_turned $segment(r) r_16 106.18 118.705
-place_turned $segment(r) r_17 106.18 119.535
-place_turned $segment(r) r_18 106.18 120.365
-place_turned $segment(r) r_19 106.18 121.195
-place_turned $segment(r) r_20 106.18 122.025
-place_turned $segment(r) r_21 106.18 122.855
-place_turned $segment(r) r_22 106.18 123.685
-place_turned $segment(r) r_23 106.18 124.515
-place_turned $segment(r) dummy_resistor_1 106.18 125.345
-rect psd 34.9 102.56 177.46 103.16
-rect psc 35 102.69 177.36 103.03
-rect locali 34.9 102.61 177.46 103.11
-rect mcon 35 102.69 177.36 103.03
-rect metal1 34.9 102.56 177.46 103.16
-rect via1 35 102.7 177.36 103.02
-rect metal1 175.125 105.3 177.23 106.38
-rect metal1 35.13 106.13 37.235 107.21
-rect metal1 175.125 106.96 177.23 108.04
-rect metal1 35.13 107.79 37.235 108.87
-rect metal1 175.125 108.62 177.23 109.7
-rect metal1 35.13 109.45 37.235 110.53
-rect metal1 175.125 110.28 177.23 111.36
-rect metal1 35.13 111.11 37.235 112.19
-rect metal1 175.125 111.94 177.23 113.02
-rect metal1 35.13 112.77 37.235 113.85
-rect metal1 175.125 113.6 177.23 114.68
-rect metal1 35.13 114.43 37.235 115.51
-rect metal1 175.125 115.26 177.23 116.34
-rect metal1 35.13 116.09 37.235 117.17
-rect metal1 175.125 116.92 177.23 118
-rect metal1 35.13 117.75 37.235 118.83
-rect metal1 175.125 118.58 177.23 119.66
-rect metal1 35.13 119.41 37.235 120.49
-rect metal1 175.125 120.24 177.23 121.32
-rect metal1 35.13 121.07 37.235 122.15
-rect metal1 175.125 121.9 177.23 122.98
-rect metal1 35.13 122.73 37.235 123.81
-rect metal1 175.125 123.56 177.23 124.64
-rect metal1 35.13 124.39 37.235 125.47
-rect metal1 36.03 102.86 36.33 104.595
-rect metal1 176.03 102.86 176.33 104.595
-via 36.18 105.425
-via 36.18 125.345
-via 176.18 125.345
-rect metal2 21.24 105.275 36.34 105.575
-rect metal2 1.24 125.195 176.34 125.495
-rect metal2 1.24 102.71 177.62 103.01
-
-# trim_p row 0
-place $unit(core_p) dummy_trim_p_0 43.37 132.26
-place $unit(core_p) mdd_0 60.46 132.26
-place $unit(core_p) mpl_0 77.55 132.26
-place $unit(core_p) dummy_trim_p_1 94.64 132.26
-rect nsd 34.9 129.68 103.11 130.28
-rect nsc 35 129.81 103.01 130.15
-rect locali 34.9 129.73 103.11 130.23
-rect mcon 35 129.81 103.01 130.15
-rect metal1 34.9 129.68 103.11 130.28
-rect via1 35 129.82 103.01 130.14
-rect nwell 34.5 129.18 103.51 136.565
-via 35.225 131.24
-via 51.515 131.24
-rect metal1 43.255 133.415 43.485 134.415
-via 43.37 134.415
-via 52.315 131.24
-via 68.605 132.04
-rect metal1 60.345 133.415 60.575 135.215
-via 60.46 135.215
-via 69.405 131.24
-via 85.695 132.84
-rect metal1 77.435 133.415 77.665 136.015
-via 77.55 136.015
-via 86.495 131.24
-via 102.785 131.24
-rect metal1 94.525 133.415 94.755 134.415
-via 94.64 134.415
-rect metal2 0.44 131.09 102.945 131.39
-rect metal2 8.44 131.89 68.765 132.19
-rect metal2 24.44 132.69 85.855 132.99
-rect metal2 0.44 134.265 94.8 134.565
-rect metal2 20.44 135.065 60.62 135.365
-rect metal2 23.64 135.865 77.71 136.165
-rect metal2 0.44 129.83 103.27 130.13
-
-# trim_pc row 0
-place $unit(casc_p) dummy_trim_pc_0 37.37 140.645
-place $unit(casc_p) mddc_0 42.46 140.645
-place $unit(casc_p) mddc_1 47.55 140.645
-place $unit(casc_p) mddc_2 52.64 140.645
-place $unit(casc_p) mplc_0 57.73 140.645
-place $unit(casc_p) mplc_1 62.82 140.645
-place $unit(casc_p) mplc_2 67.91 140.645
-place $unit(casc_p) dummy_trim_pc_1 73 140.645
-rect nsd 34.9 137.065 75.47 137.665
-rect nsc 35 137.195 75.37 137.535
-rect locali 34.9 137.115 75.47 137.615
-rect mcon 35 137.195 75.37 137.535
-rect metal1 34.9 137.065 75.47 137.665
-rect via1 35 137.205 75.37 137.525
-rect nwell 34.5 136.565 86.42 145.15
-via 35.225 138.625
-via 39.515 138.625
-rect metal1 37.255 142.8 37.485 143.8
-via 37.37 143.8
-via 40.315 139.425
-via 44.605 140.225
-rect metal1 42.345 142.8 42.575 144.6
-via 42.46 144.6
-via 45.405 139.425
-via 49.695 140.225
-rect metal1 47.435 142.8 47.665 144.6
-via 47.55 144.6
-via 50.495 139.425
-via 54.785 140.225
-rect metal1 52.525 142.8 52.755 144.6
-via 52.64 144.6
-via 55.585 141.025
-via 59.875 141.825
-rect metal1 57.615 142.8 57.845 144.6
-via 57.73 144.6
-via 60.675 141.025
-via 64.965 141.825
-rect metal1 62.705 142.8 62.935 144.6
-via 62.82 144.6
-via 65.765 141.025
-via 70.055 141.825
-rect metal1 67.795 142.8 68.025 144.6
-via 67.91 144.6
-via 70.855 138.625
-via 75.145 138.625
-rect metal1 72.885 142.8 73.115 143.8
-via 73 143.8
-rect metal2 0.44 138.475 75.305 138.775
-rect metal2 8.44 139.275 50.655 139.575
-rect metal2 16.44 140.075 54.945 140.375
-rect metal2 24.44 140.875 65.925 141.175
-rect metal2 23.64 141.675 70.215 141.975
-rect metal2 0.44 143.65 73.16 143.95
-rect metal2 29.24 144.45 68.07 144.75
-rect metal2 0.44 137.215 75.63 137.515
-
-# line_p row 0
-place $unit(core_p) dummy_line_p_0 43.37 148.23
-place $unit(core_p) mlf_0 60.46 148.23
-place $unit(core_p) dummy_line_p_1 77.55 148.23
-rect nsd 34.9 145.65 86.02 146.25
-rect nsc 35 145.78 85.92 146.12
-rect locali 34.9 145.7 86.02 146.2
-rect mcon 35 145.78 85.92 146.12
-rect metal1 34.9 145.65 86.02 146.25
-rect via1 35 145.79 85.92 146.11
-rect nwell 34.5 145.15 86.42 151.735
-via 35.225 147.21
-via 51.515 147.21
-rect metal1 43.255 149.385 43.485 150.385
-via 43.37 150.385
-via 52.315 147.21
-via 68.605 148.01
-rect metal1 60.345 149.385 60.575 151.185
-via 60.46 151.185
-via 69.405 147.21
-via 85.695 147.21
-rect metal1 77.435 149.385 77.665 150.385
-via 77.55 150.385
-rect metal2 0.44 147.06 85.855 147.36
-rect metal2 14.04 147.86 68.765 148.16
-rect metal2 0.44 150.235 77.71 150.535
-rect metal2 23.64 151.035 60.62 151.335
-rect metal2 0.44 145.8 86.18 146.1
-
-# line_pc row 0
-place $unit(casc_p) dummy_line_pc_0 37.37 155.815
-place $unit(casc_p) mlfc_0 42.46 155.815
-place $unit(casc_p) mlfc_1 47.55 155.815
-place $unit(casc_p) mlfc_2 52.64 155.815
-place $unit(casc_p) dummy_line_pc_1 57.73 155.815
-rect nsd 34.9 152.235 60.2 152.835
-rect nsc 35 152.365 60.1 152.705
-rect locali 34.9 152.285 60.2 152.785
-rect mcon 35 152.365 60.1 152.705
-rect metal1 34.9 152.235 60.2 152.835
-rect via1 35 152.375 60.1 152.695
-rect nwell 34.5 151.735 68.42 160.32
-via 35.225 153.795
-via 39.515 153.795
-rect metal1 37.255 157.97 37.485 158.97
-via 37.37 158.97
-via 40.315 154.595
-via 44.605 155.395
-rect metal1 42.345 157.97 42.575 159.77
-via 42.46 159.77
-via 45.405 154.595
-via 49.695 155.395
-rect metal1 47.435 157.97 47.665 159.77
-via 47.55 159.77
-via 50.495 154.595
-via 54.785 155.395
-rect metal1 52.525 157.97 52.755 159.77
-via 52.64 159.77
-via 55.585 153.795
-via 59.875 153.795
-rect metal1 57.615 157.97 57.845 158.97
-via 57.73 158.97
-rect metal2 0.44 153.645 60.035 153.945
-rect metal2 14.04 154.445 50.655 154.745
-rect metal2 18.84 155.245 54.945 155.545
-rect metal2 0.44 158.82 57.89 159.12
-rect metal2 29.24 159.62 52.8 159.92
-rect metal2 0.44 152.385 60.36 152.685
+place_turned $segment(r) dummy_resistor_0 106.17 204.23
+place_turned $segment(r) r_0 106.17 205.06
+place_turned $segment(r) r_1 106.17 205.89
+place_turned $segment(r) r_2 106.17 206.72
+place_turned $segment(r) r_3 106.17 207.55
+place_turned $segment(r) r_4 106.17 208.38
+place_turned $segment(r) r_5 106.17 209.21
+place_turned $segment(r) r_6 106.17 210.04
+place_turned $segment(r) r_7 106.17 210.87
+place_turned $segment(r) r_8 106.17 211.7
+place_turned $segment(r) r_9 106.17 212.53
+place_turned $segment(r) r_10 106.17 213.36
+place_turned $segment(r) r_11 106.17 214.19
+place_turned $segment(r) r_12 106.17 215.02
+place_turned $segment(r) r_13 106.17 215.85
+place_turned $segment(r) r_14 106.17 216.68
+place_turned $segment(r) r_15 106.17 217.51
+place_turned $segment(r) r_16 106.17 218.34
+place_turned $segment(r) r_17 106.17 219.17
+place_turned $segment(r) r_18 106.17 220
+place_turned $segment(r) r_19 106.17 220.83
+place_turned $segment(r) r_20 106.17 221.66
+place_turned $segment(r) r_21 106.17 222.49
+place_turned $segment(r) r_22 106.17 223.32
+place_turned $segment(r) r_23 106.17 224.15
+place_turned $segment(r) dummy_resistor_1 106.17 224.98
+rect psd 34.9 202.195 177.44 202.795
+rect psc 35 202.325 177.34 202.665
+rect locali 34.9 202.245 177.44 202.745
+rect mcon 35 202.325 177.34 202.665
+rect metal1 34.9 202.195 177.44 202.795
+rect via1 35 202.335 177.34 202.655
+rect metal1 175.105 204.935 177.21 206.015
+rect metal1 35.13 205.765 37.235 206.845
+rect metal1 175.105 206.595 177.21 207.675
+rect metal1 35.13 207.425 37.235 208.505
+rect metal1 175.105 208.255 177.21 209.335
+rect metal1 35.13 209.085 37.235 210.165
+rect metal1 175.105 209.915 177.21 210.995
+rect metal1 35.13 210.745 37.235 211.825
+rect metal1 175.105 211.575 177.21 212.655
+rect metal1 35.13 212.405 37.235 213.485
+rect metal1 175.105 213.235 177.21 214.315
+rect metal1 35.13 214.065 37.235 215.145
+rect metal1 175.105 214.895 177.21 215.975
+rect metal1 35.13 215.725 37.235 216.805
+rect metal1 175.105 216.555 177.21 217.635
+rect metal1 35.13 217.385 37.235 218.465
+rect metal1 175.105 218.215 177.21 219.295
+rect metal1 35.13 219.045 37.235 220.125
+rect metal1 175.105 219.875 177.21 220.955
+rect metal1 35.13 220.705 37.235 221.785
+rect metal1 175.105 221.535 177.21 222.615
+rect metal1 35.13 222.365 37.235 223.445
+rect metal1 175.105 223.195 177.21 224.275
+rect metal1 35.13 224.025 37.235 225.105
+rect metal1 36.03 202.495 36.33 204.23
+rect metal1 176.01 202.495 176.31 204.23
+via 36.18 205.06
+via 36.18 224.98
+via 176.16 224.98
+rect metal2 21.24 204.91 36.34 205.21
+rect metal2 1.24 224.83 176.32 225.13
+rect metal2 1.24 202.345 177.6 202.645
 
 # cap row 0
-place $unit(cap) dummy_cap_0 40.37 167.4
-place $unit(cap) mkc_0 51.46 167.4
-place $unit(cap) dummy_cap_1 62.55 167.4
-rect nsd 34.9 160.82 68.02 161.42
-rect nsc 35 160.95 67.92 161.29
-rect locali 34.9 160.87 68.02 161.37
-rect mcon 35 160.95 67.92 161.29
-rect metal1 34.9 160.82 68.02 161.42
-rect via1 35 160.96 67.92 161.28
-rect nwell 34.5 160.32 68.42 172.905
-via 35.225 162.38
-via 45.515 162.38
-rect metal1 40.255 172.555 40.485 173.555
-via 40.37 173.555
-via 46.315 162.38
-via 56.605 162.38
-rect metal1 51.345 172.555 51.575 174.355
-via 51.46 174.355
-via 57.405 162.38
-via 67.695 162.38
-rect metal1 62.435 172.555 62.665 173.555
-via 62.55 173.555
-rect metal2 0.44 162.23 67.855 162.53
-rect metal2 0.44 173.405 62.71 173.705
-rect metal2 13.24 174.205 51.62 174.505
-rect metal2 0.44 160.97 68.18 161.27
+place $unit(cap) dummy_cap_0 40.37 235.895
+place $unit(cap) mkc_0 51.46 235.895
+place $unit(cap) dummy_cap_1 62.55 235.895
+rect nsd 34.9 229.315 68.02 229.915
+rect nsc 35 229.445 67.92 229.785
+rect locali 34.9 229.365 68.02 229.865
+rect mcon 35 229.445 67.92 229.785
+rect metal1 34.9 229.315 68.02 229.915
+rect via1 35 229.455 67.92 229.775
+rect nwell 34.5 228.815 68.42 241.4
+via 35.225 230.875
+via 45.515 230.875
+rect metal1 40.255 241.05 40.485 242.05
+via 40.37 242.05
+via 46.315 230.875
+via 56.605 230.875
+rect metal1 51.345 241.05 51.575 242.85
+via 51.46 242.85
+via 57.405 230.875
+via 67.695 230.875
+rect metal1 62.435 241.05 62.665 242.05
+via 62.55 242.05
+rect metal2 0.44 230.725 67.855 231.025
+rect metal2 0.44 241.9 62.71 242.2
+rect metal2 13.24 242.7 51.62 243
+rect metal2 0.44 229.465 68.18 229.765
 
 # dac_ref row 0
-place $unit(dac) dummy_dac_ref_0 43.315 177.96
-place $unit(dac) dummy_dac_ref_1 60.405 177.96
-place $unit(dac) dummy_dac_ref_2 77.495 177.96
-place $unit(dac) dummy_dac_ref_3 94.585 177.96
-place $unit(dac) dummy_dac_ref_4 111.675 177.96
-place $unit(dac) dummy_dac_ref_5 128.765 177.96
-place $unit(dac) dummy_dac_ref_6 145.855 177.96
-place $unit(dac) dummy_dac_ref_7 162.945 177.96
-place $unit(dac) dummy_dac_ref_8 180.035 177.96
-place $unit(dac) dummy_dac_ref_9 197.125 177.96
-place $unit(dac) dummy_dac_ref_10 214.215 177.96
-place $unit(dac) dummy_dac_ref_11 231.305 177.96
-place $unit(dac) dummy_dac_ref_12 248.395 177.96
-place $unit(dac) dummy_dac_ref_13 265.485 177.96
-rect psd 34.9 175.405 273.9 176.005
-rect psc 35 175.535 273.8 175.875
-rect locali 34.9 175.455 273.9 175.955
-rect mcon 35 175.535 273.8 175.875
-rect metal1 34.9 175.405 273.9 176.005
-rect via1 35 175.545 273.8 175.865
-via 35.17 176.965
-via 51.46 176.965
-rect metal1 43.2 179.095 43.43 180.095
-via 43.315 180.095
-via 52.26 176.965
-via 68.55 176.965
-rect metal1 60.29 179.095 60.52 180.095
-via 60.405 180.095
-via 69.35 176.965
-via 85.64 176.965
-rect metal1 77.38 179.095 77.61 180.095
-via 77.495 180.095
-via 86.44 176.965
-via 102.73 176.965
-rect metal1 94.47 179.095 94.7 180.095
-via 94.585 180.095
-via 103.53 176.965
-via 119.82 176.965
-rect metal1 111.56 179.095 111.79 180.095
-via 111.675 180.095
-via 120.62 176.965
-via 136.91 176.965
-rect metal1 128.65 179.095 128.88 180.095
-via 128.765 180.095
-via 137.71 176.965
-via 154 176.965
-rect metal1 145.74 179.095 145.97 180.095
-via 145.855 180.095
-via 154.8 176.965
-via 171.09 176.965
-rect metal1 162.83 179.095 163.06 180.095
-via 162.945 180.095
-via 171.89 176.965
-via 188.18 176.965
-rect metal1 179.92 179.095 180.15 180.095
-via 180.035 180.095
-via 188.98 176.965
-via 205.27 176.965
-rect metal1 197.01 179.095 197.24 180.095
-via 197.125 180.095
-via 206.07 176.965
-via 222.36 176.965
-rect metal1 214.1 179.095 214.33 180.095
-via 214.215 180.095
-via 223.16 176.965
-via 239.45 176.965
-rect metal1 231.19 179.095 231.42 180.095
-via 231.305 180.095
-via 240.25 176.965
-via 256.54 176.965
-rect metal1 248.28 179.095 248.51 180.095
-via 248.395 180.095
-via 257.34 176.965
-via 273.63 176.965
-rect metal1 265.37 179.095 265.6 180.095
-via 265.485 180.095
-rect metal2 1.24 176.815 273.79 177.115
-rect metal2 1.24 179.945 265.645 180.245
-rect metal2 1.24 175.555 274.06 175.855
+place $unit(dac) dummy_dac_ref_0 43.315 246.455
+place $unit(dac) dummy_dac_ref_1 60.405 246.455
+place $unit(dac) dummy_dac_ref_2 77.495 246.455
+place $unit(dac) dummy_dac_ref_3 94.585 246.455
+place $unit(dac) dummy_dac_ref_4 111.675 246.455
+place $unit(dac) dummy_dac_ref_5 128.765 246.455
+place $unit(dac) dummy_dac_ref_6 145.855 246.455
+place $unit(dac) dummy_dac_ref_7 162.945 246.455
+place $unit(dac) dummy_dac_ref_8 180.035 246.455
+place $unit(dac) dummy_dac_ref_9 197.125 246.455
+place $unit(dac) dummy_dac_ref_10 214.215 246.455
+place $unit(dac) dummy_dac_ref_11 231.305 246.455
+place $unit(dac) dummy_dac_ref_12 248.395 246.455
+place $unit(dac) dummy_dac_ref_13 265.485 246.455
+rect psd 34.9 243.9 273.9 244.5
+rect psc 35 244.03 273.8 244.37
+rect locali 34.9 243.95 273.9 244.45
+rect mcon 35 244.03 273.8 244.37
+rect metal1 34.9 243.9 273.9 244.5
+rect via1 35 244.04 273.8 244.36
+via 35.17 245.46
+via 51.46 245.46
+rect metal1 43.2 247.59 43.43 248.59
+via 43.315 248.59
+via 52.26 245.46
+via 68.55 245.46
+rect metal1 60.29 247.59 60.52 248.59
+via 60.405 248.59
+via 69.35 245.46
+via 85.64 245.46
+rect metal1 77.38 247.59 77.61 248.59
+via 77.495 248.59
+via 86.44 245.46
+via 102.73 245.46
+rect metal1 94.47 247.59 94.7 248.59
+via 94.585 248.59
+via 103.53 245.46
+via 119.82 245.46
+rect metal1 111.56 247.59 111.79 248.59
+via 111.675 248.59
+via 120.62 245.46
+via 136.91 245.46
+rect metal1 128.65 247.59 128.88 248.59
+via 128.765 248.59
+via 137.71 245.46
+via 154 245.46
+rect metal1 145.74 247.59 145.97 248.59
+via 145.855 248.59
+via 154.8 245.46
+via 171.09 245.46
+rect metal1 162.83 247.59 163.06 248.59
+via 162.945 248.59
+via 171.89 245.46
+via 188.18 245.46
+rect metal1 179.92 247.59 180.15 248.59
+via 180.035 248.59
+via 188.98 245.46
+via 205.27 245.46
+rect metal1 197.01 247.59 197.24 248.59
+via 197.125 248.59
+via 206.07 245.46
+via 222.36 245.46
+rect metal1 214.1 247.59 214.33 248.59
+via 214.215 248.59
+via 223.16 245.46
+via 239.45 245.46
+rect metal1 231.19 247.59 231.42 248.59
+via 231.305 248.59
+via 240.25 245.46
+via 256.54 245.46
+rect metal1 248.28 247.59 248.51 248.59
+via 248.395 248.59
+via 257.34 245.46
+via 273.63 245.46
+rect metal1 265.37 247.59 265.6 248.59
+via 265.485 248.59
+rect metal2 1.24 245.31 273.79 245.61
+rect metal2 1.24 248.44 265.645 248.74
+rect metal2 1.24 244.05 274.06 244.35
 
 # dac_ref row 1
-place $unit(dac) dummy_dac_ref_14 43.315 183.7
-place $unit(dac) mnd_0 60.405 183.7
-place $unit(dac) mfx_0 77.495 183.7
-place $unit(dac) mnd_1 94.585 183.7
-place $unit(dac) mfx_1 111.675 183.7
-place $unit(dac) mnd_2 128.765 183.7
-place $unit(dac) mnd_3 145.855 183.7
-place $unit(dac) mfx_2 162.945 183.7
-place $unit(dac) mnd_4 180.035 183.7
-place $unit(dac) mfx_3 197.125 183.7
-place $unit(dac) mnd_5 214.215 183.7
-place $unit(dac) mfx_4 231.305 183.7
-place $unit(dac) mnd_6 248.395 183.7
-place $unit(dac) dummy_dac_ref_15 265.485 183.7
-rect psd 34.9 181.145 273.9 181.745
-rect psc 35 181.275 273.8 181.615
-rect locali 34.9 181.195 273.9 181.695
-rect mcon 35 181.275 273.8 181.615
-rect metal1 34.9 181.145 273.9 181.745
-rect via1 35 181.285 273.8 181.605
-via 35.17 182.705
-via 51.46 182.705
-rect metal1 43.2 184.835 43.43 185.835
-via 43.315 185.835
-via 52.26 182.705
-via 68.55 183.505
-rect metal1 60.29 184.835 60.52 186.635
-via 60.405 186.635
-via 69.35 182.705
-via 85.64 184.305
-rect metal1 77.38 184.835 77.61 186.635
-via 77.495 186.635
-via 86.44 182.705
-via 102.73 183.505
-rect metal1 94.47 184.835 94.7 186.635
-via 94.585 186.635
-via 103.53 182.705
-via 119.82 184.305
-rect metal1 111.56 184.835 111.79 186.635
-via 111.675 186.635
-via 120.62 182.705
-via 136.91 183.505
-rect metal1 128.65 184.835 128.88 186.635
-via 128.765 186.635
-via 137.71 182.705
-via 154 183.505
-rect metal1 145.74 184.835 145.97 186.635
-via 145.855 186.635
-via 154.8 182.705
-via 171.09 184.305
-rect metal1 162.83 184.835 163.06 186.635
-via 162.945 186.635
-via 171.89 182.705
-via 188.18 183.505
-rect metal1 179.92 184.835 180.15 186.635
-via 180.035 186.635
-via 188.98 182.705
-via 205.27 184.305
-rect metal1 197.01 184.835 197.24 186.635
-via 197.125 186.635
-via 206.07 182.705
-via 222.36 183.505
-rect metal1 214.1 184.835 214.33 186.635
-via 214.215 186.635
-via 223.16 182.705
-via 239.45 184.305
-rect metal1 231.19 184.835 231.42 186.635
-via 231.305 186.635
-via 240.25 182.705
-via 256.54 183.505
-rect metal1 248.28 184.835 248.51 186.635
-via 248.395 186.635
-via 257.34 182.705
-via 273.63 182.705
-rect metal1 265.37 184.835 265.6 185.835
-via 265.485 185.835
-rect metal2 1.24 182.555 273.79 182.855
-rect metal2 17.24 183.355 256.7 183.655
-rect metal2 9.24 184.155 239.61 184.455
-rect metal2 1.24 185.685 265.645 185.985
-rect metal2 16.44 186.485 248.555 186.785
-rect metal2 1.24 181.295 274.06 181.595
+place $unit(dac) dummy_dac_ref_14 43.315 252.195
+place $unit(dac) mnd_0 60.405 252.195
+place $unit(dac) mfx_0 77.495 252.195
+place $unit(dac) mnd_1 94.585 252.195
+place $unit(dac) mfx_1 111.675 252.195
+place $unit(dac) mnd_2 128.765 252.195
+place $unit(dac) mnd_3 145.855 252.195
+place $unit(dac) mfx_2 162.945 252.195
+place $unit(dac) mnd_4 180.035 252.195
+place $unit(dac) mfx_3 197.125 252.195
+place $unit(dac) mnd_5 214.215 252.195
+place $unit(dac) mfx_4 231.305 252.195
+place $unit(dac) mnd_6 248.395 252.195
+place $unit(dac) dummy_dac_ref_15 265.485 252.195
+rect psd 34.9 249.64 273.9 250.24
+rect psc 35 249.77 273.8 250.11
+rect locali 34.9 249.69 273.9 250.19
+rect mcon 35 249.77 273.8 250.11
+rect metal1 34.9 249.64 273.9 250.24
+rect via1 35 249.78 273.8 250.1
+via 35.17 251.2
+via 51.46 251.2
+rect metal1 43.2 253.33 43.43 254.33
+via 43.315 254.33
+via 52.26 251.2
+via 68.55 252
+rect metal1 60.29 253.33 60.52 255.13
+via 60.405 255.13
+via 69.35 251.2
+via 85.64 252.8
+rect metal1 77.38 253.33 77.61 255.13
+via 77.495 255.13
+via 86.44 251.2
+via 102.73 252
+rect metal1 94.47 253.33 94.7 255.13
+via 94.585 255.13
+via 103.53 251.2
+via 119.82 252.8
+rect metal1 111.56 253.33 111.79 255.13
+via 111.675 255.13
+via 120.62 251.2
+via 136.91 252
+rect metal1 128.65 253.33 128.88 255.13
+via 128.765 255.13
+via 137.71 251.2
+via 154 252
+rect metal1 145.74 253.33 145.97 255.13
+via 145.855 255.13
+via 154.8 251.2
+via 171.09 252.8
+rect metal1 162.83 253.33 163.06 255.13
+via 162.945 255.13
+via 171.89 251.2
+via 188.18 252
+rect metal1 179.92 253.33 180.15 255.13
+via 180.035 255.13
+via 188.98 251.2
+via 205.27 252.8
+rect metal1 197.01 253.33 197.24 255.13
+via 197.125 255.13
+via 206.07 251.2
+via 222.36 252
+rect metal1 214.1 253.33 214.33 255.13
+via 214.215 255.13
+via 223.16 251.2
+via 239.45 252.8
+rect metal1 231.19 253.33 231.42 255.13
+via 231.305 255.13
+via 240.25 251.2
+via 256.54 252
+rect metal1 248.28 253.33 248.51 255.13
+via 248.395 255.13
+via 257.34 251.2
+via 273.63 251.2
+rect metal1 265.37 253.33 265.6 254.33
+via 265.485 254.33
+rect metal2 1.24 251.05 273.79 251.35
+rect metal2 17.24 251.85 256.7 252.15
+rect metal2 9.24 252.65 239.61 252.95
+rect metal2 1.24 254.18 265.645 254.48
+rect metal2 16.44 254.98 248.555 255.28
+rect metal2 1.24 249.79 274.06 250.09
 
 # dac_ref row 2
-place $unit(dac) dummy_dac_ref_16 43.315 190.24
-place $unit(dac) mnd_7 60.405 190.24
-place $unit(dac) mfx_5 77.495 190.24
-place $unit(dac) mnd_8 94.585 190.24
-place $unit(dac) mfx_6 111.675 190.24
-place $unit(dac) mnd_9 128.765 190.24
-place $unit(dac) mnd_10 145.855 190.24
-place $unit(dac) mfx_7 162.945 190.24
-place $unit(dac) mnd_11 180.035 190.24
-place $unit(dac) mfx_8 197.125 190.24
-place $unit(dac) mnd_12 214.215 190.24
-place $unit(dac) mfx_9 231.305 190.24
-place $unit(dac) mnd_13 248.395 190.24
-place $unit(dac) dummy_dac_ref_17 265.485 190.24
-rect psd 34.9 187.685 273.9 188.285
-rect psc 35 187.815 273.8 188.155
-rect locali 34.9 187.735 273.9 188.235
-rect mcon 35 187.815 273.8 188.155
-rect metal1 34.9 187.685 273.9 188.285
-rect via1 35 187.825 273.8 188.145
-via 35.17 189.245
-via 51.46 189.245
-rect metal1 43.2 191.375 43.43 192.375
-via 43.315 192.375
-via 52.26 189.245
-via 68.55 190.045
-rect metal1 60.29 191.375 60.52 193.175
-via 60.405 193.175
-via 69.35 189.245
-via 85.64 190.845
-rect metal1 77.38 191.375 77.61 193.175
-via 77.495 193.175
-via 86.44 189.245
-via 102.73 190.045
-rect metal1 94.47 191.375 94.7 193.175
-via 94.585 193.175
-via 103.53 189.245
-via 119.82 190.845
-rect metal1 111.56 191.375 111.79 193.175
-via 111.675 193.175
-via 120.62 189.245
-via 136.91 190.045
-rect metal1 128.65 191.375 128.88 193.175
-via 128.765 193.175
-via 137.71 189.245
-via 154 190.045
-rect metal1 145.74 191.375 145.97 193.175
-via 145.855 193.175
-via 154.8 189.245
-via 171.09 190.845
-rect metal1 162.83 191.375 163.06 193.175
-via 162.945 193.175
-via 171.89 189.245
-via 188.18 190.045
-rect metal1 179.92 191.375 180.15 193.175
-via 180.035 193.175
-via 188.98 189.245
-via 205.27 190.845
-rect metal1 197.01 191.375 197.24 193.175
-via 197.125 193.175
-via 206.07 189.245
-via 222.36 190.045
-rect metal1 214.1 191.375 214.33 193.175
-via 214.215 193.175
-via 223.16 189.245
-via 239.45 190.845
-rect metal1 231.19 191.375 231.42 193.175
-via 231.305 193.175
-via 240.25 189.245
-via 256.54 190.045
-rect metal1 248.28 191.375 248.51 193.175
-via 248.395 193.175
-via 257.34 189.245
-via 273.63 189.245
-rect metal1 265.37 191.375 265.6 192.375
-via 265.485 192.375
-rect metal2 1.24 189.095 273.79 189.395
-rect metal2 17.24 189.895 256.7 190.195
-rect metal2 9.24 190.695 239.61 190.995
-rect metal2 1.24 192.225 265.645 192.525
-rect metal2 16.44 193.025 248.555 193.325
-rect metal2 1.24 187.835 274.06 188.135
+place $unit(dac) dummy_dac_ref_16 43.315 258.735
+place $unit(dac) mnd_7 60.405 258.735
+place $unit(dac) mfx_5 77.495 258.735
+place $unit(dac) mnd_8 94.585 258.735
+place $unit(dac) mfx_6 111.675 258.735
+place $unit(dac) mnd_9 128.765 258.735
+place $unit(dac) mnd_10 145.855 258.735
+place $unit(dac) mfx_7 162.945 258.735
+place $unit(dac) mnd_11 180.035 258.735
+place $unit(dac) mfx_8 197.125 258.735
+place $unit(dac) mnd_12 214.215 258.735
+place $unit(dac) mfx_9 231.305 258.735
+place $unit(dac) mnd_13 248.395 258.735
+place $unit(dac) dummy_dac_ref_17 265.485 258.735
+rect psd 34.9 256.18 273.9 256.78
+rect psc 35 256.31 273.8 256.65
+rect locali 34.9 256.23 273.9 256.73
+rect mcon 35 256.31 273.8 256.65
+rect metal1 34.9 256.18 273.9 256.78
+rect via1 35 256.32 273.8 256.64
+via 35.17 257.74
+via 51.46 257.74
+rect metal1 43.2 259.87 43.43 260.87
+via 43.315 260.87
+via 52.26 257.74
+via 68.55 258.54
+rect metal1 60.29 259.87 60.52 261.67
+via 60.405 261.67
+via 69.35 257.74
+via 85.64 259.34
+rect metal1 77.38 259.87 77.61 261.67
+via 77.495 261.67
+via 86.44 257.74
+via 102.73 258.54
+rect metal1 94.47 259.87 94.7 261.67
+via 94.585 261.67
+via 103.53 257.74
+via 119.82 259.34
+rect metal1 111.56 259.87 111.79 261.67
+via 111.675 261.67
+via 120.62 257.74
+via 136.91 258.54
+rect metal1 128.65 259.87 128.88 261.67
+via 128.765 261.67
+via 137.71 257.74
+via 154 258.54
+rect metal1 145.74 259.87 145.97 261.67
+via 145.855 261.67
+via 154.8 257.74
+via 171.09 259.34
+rect metal1 162.83 259.87 163.06 261.67
+via 162.945 261.67
+via 171.89 257.74
+via 188.18 258.54
+rect metal1 179.92 259.87 180.15 261.67
+via 180.035 261.67
+via 188.98 257.74
+via 205.27 259.34
+rect metal1 197.01 259.87 197.24 261.67
+via 197.125 261.67
+via 206.07 257.74
+via 222.36 258.54
+rect metal1 214.1 259.87 214.33 261.67
+via 214.215 261.67
+via 223.16 257.74
+via 239.45 259.34
+rect metal1 231.19 259.87 231.42 261.67
+via 231.305 261.67
+via 240.25 257.74
+via 256.54 258.54
+rect metal1 248.28 259.87 248.51 261.67
+via 248.395 261.67
+via 257.34 257.74
+via 273.63 257.74
+rect metal1 265.37 259.87 265.6 260.87
+via 265.485 260.87
+rect metal2 1.24 257.59 273.79 257.89
+rect metal2 17.24 258.39 256.7 258.69
+rect metal2 9.24 259.19 239.61 259.49
+rect metal2 1.24 260.72 265.645 261.02
+rect metal2 16.44 261.52 248.555 261.82
+rect metal2 1.24 256.33 274.06 256.63
 
 # dac_ref row 3
-place $unit(dac) dummy_dac_ref_18 43.315 196.78
-place $unit(dac) mnd_14 60.405 196.78
-place $unit(dac) mfx_10 77.495 196.78
-place $unit(dac) mnd_15 94.585 196.78
-place $unit(dac) mfx_11 111.675 196.78
-place $unit(dac) mnd_16 128.765 196.78
-place $unit(dac) mfx_12 145.855 196.78
-place $unit(dac) mnd_17 162.945 196.78
-place $unit(dac) mnd_18 180.035 196.78
-place $unit(dac) mfx_13 197.125 196.78
-place $unit(dac) mnd_19 214.215 196.78
-place $unit(dac) mfx_14 231.305 196.78
-place $unit(dac) mnd_20 248.395 196.78
-place $unit(dac) dummy_dac_ref_19 265.485 196.78
-rect psd 34.9 194.225 273.9 194.825
-rect psc 35 194.355 273.8 194.695
-rect locali 34.9 194.275 273.9 194.775
-rect mcon 35 194.355 273.8 194.695
-rect metal1 34.9 194.225 273.9 194.825
-rect via1 35 194.365 273.8 194.685
-via 35.17 195.785
-via 51.46 195.785
-rect metal1 43.2 197.915 43.43 198.915
-via 43.315 198.915
-via 52.26 195.785
-via 68.55 196.585
-rect metal1 60.29 197.915 60.52 199.715
-via 60.405 199.715
-via 69.35 195.785
-via 85.64 197.385
-rect metal1 77.38 197.915 77.61 199.715
-via 77.495 199.715
-via 86.44 195.785
-via 102.73 196.585
-rect metal1 94.47 197.915 94.7 199.715
-via 94.585 199.715
-via 103.53 195.785
-via 119.82 197.385
-rect metal1 111.56 197.915 111.79 199.715
-via 111.675 199.715
-via 120.62 195.785
-via 136.91 196.585
-rect metal1 128.65 197.915 128.88 199.715
-via 128.765 199.715
-via 137.71 195.785
-via 154 197.385
-rect metal1 145.74 197.915 145.97 199.715
-via 145.855 199.715
-via 154.8 195.785
-via 171.09 196.585
-rect metal1 162.83 197.915 163.06 199.715
-via 162.945 199.715
-via 171.89 195.785
-via 188.18 196.585
-rect metal1 179.92 197.915 180.15 199.715
-via 180.035 199.715
-via 188.98 195.785
-via 205.27 197.385
-rect metal1 197.01 197.915 197.24 199.715
-via 197.125 199.715
-via 206.07 195.785
-via 222.36 196.585
-rect metal1 214.1 197.915 214.33 199.715
-via 214.215 199.715
-via 223.16 195.785
-via 239.45 197.385
-rect metal1 231.19 197.915 231.42 199.715
-via 231.305 199.715
-via 240.25 195.785
-via 256.54 196.585
-rect metal1 248.28 197.915 248.51 199.715
-via 248.395 199.715
-via 257.34 195.785
-via 273.63 195.785
-rect metal1 265.37 197.915 265.6 198.915
-via 265.485 198.915
-rect metal2 1.24 195.635 273.79 195.935
-rect metal2 17.24 196.435 256.7 196.735
-rect metal2 9.24 197.235 239.61 197.535
-rect metal2 1.24 198.765 265.645 199.065
-rect metal2 16.44 199.565 248.555 199.865
-rect metal2 1.24 194.375 274.06 194.675
+place $unit(dac) dummy_dac_ref_18 43.315 265.275
+place $unit(dac) mnd_14 60.405 265.275
+place $unit(dac) mfx_10 77.495 265.275
+place $unit(dac) mnd_15 94.585 265.275
+place $unit(dac) mfx_11 111.675 265.275
+place $unit(dac) mnd_16 128.765 265.275
+place $unit(dac) mfx_12 145.855 265.275
+place $unit(dac) mnd_17 162.945 265.275
+place $unit(dac) mnd_18 180.035 265.275
+place $unit(dac) mfx_13 197.125 265.275
+place $unit(dac) mnd_19 214.215 265.275
+place $unit(dac) mfx_14 231.305 265.275
+place $unit(dac) mnd_20 248.395 265.275
+place $unit(dac) dummy_dac_ref_19 265.485 265.275
+rect psd 34.9 262.72 273.9 263.32
+rect psc 35 262.85 273.8 263.19
+rect locali 34.9 262.77 273.9 263.27
+rect mcon 35 262.85 273.8 263.19
+rect metal1 34.9 262.72 273.9 263.32
+rect via1 35 262.86 273.8 263.18
+via 35.17 264.28
+via 51.46 264.28
+rect metal1 43.2 266.41 43.43 267.41
+via 43.315 267.41
+via 52.26 264.28
+via 68.55 265.08
+rect metal1 60.29 266.41 60.52 268.21
+via 60.405 268.21
+via 69.35 264.28
+via 85.64 265.88
+rect metal1 77.38 266.41 77.61 268.21
+via 77.495 268.21
+via 86.44 264.28
+via 102.73 265.08
+rect metal1 94.47 266.41 94.7 268.21
+via 94.585 268.21
+via 103.53 264.28
+via 119.82 265.88
+rect metal1 111.56 266.41 111.79 268.21
+via 111.675 268.21
+via 120.62 264.28
+via 136.91 265.08
+rect metal1 128.65 266.41 128.88 268.21
+via 128.765 268.21
+via 137.71 264.28
+via 154 265.88
+rect metal1 145.74 266.41 145.97 268.21
+via 145.855 268.21
+via 154.8 264.28
+via 171.09 265.08
+rect metal1 162.83 266.41 163.06 268.21
+via 162.945 268.21
+via 171.89 264.28
+via 188.18 265.08
+rect metal1 179.92 266.41 180.15 268.21
+via 180.035 268.21
+via 188.98 264.28
+via 205.27 265.88
+rect metal1 197.01 266.41 197.24 268.21
+via 197.125 268.21
+via 206.07 264.28
+via 222.36 265.08
+rect metal1 214.1 266.41 214.33 268.21
+via 214.215 268.21
+via 223.16 264.28
+via 239.45 265.88
+rect metal1 231.19 266.41 231.42 268.21
+via 231.305 268.21
+via 240.25 264.28
+via 256.54 265.08
+rect metal1 248.28 266.41 248.51 268.21
+via 248.395 268.21
+via 257.34 264.28
+via 273.63 264.28
+rect metal1 265.37 266.41 265.6 267.41
+via 265.485 267.41
+rect metal2 1.24 264.13 273.79 264.43
+rect metal2 17.24 264.93 256.7 265.23
+rect metal2 9.24 265.73 239.61 266.03
+rect metal2 1.24 267.26 265.645 267.56
+rect metal2 16.44 268.06 248.555 268.36
+rect metal2 1.24 262.87 274.06 263.17
 
 # dac_ref row 4
-place $unit(dac) dummy_dac_ref_20 43.315 203.32
-place $unit(dac) mnd_21 60.405 203.32
-place $unit(dac) mfx_15 77.495 203.32
-place $unit(dac) mnd_22 94.585 203.32
-place $unit(dac) mfx_16 111.675 203.32
-place $unit(dac) mnd_23 128.765 203.32
-place $unit(dac) mfx_17 145.855 203.32
-place $unit(dac) mnd_24 162.945 203.32
-place $unit(dac) mnd_25 180.035 203.32
-place $unit(dac) mfx_18 197.125 203.32
-place $unit(dac) mnd_26 214.215 203.32
-place $unit(dac) mfx_19 231.305 203.32
-place $unit(dac) mnd_27 248.395 203.32
-place $unit(dac) dummy_dac_ref_21 265.485 203.32
-rect psd 34.9 200.765 273.9 201.365
-rect psc 35 200.895 273.8 201.235
-rect locali 34.9 200.815 273.9 201.315
-rect mcon 35 200.895 273.8 201.235
-rect metal1 34.9 200.765 273.9 201.365
-rect via1 35 200.905 273.8 201.225
-via 35.17 202.325
-via 51.46 202.325
-rect metal1 43.2 204.455 43.43 205.455
-via 43.315 205.455
-via 52.26 202.325
-via 68.55 203.125
-rect metal1 60.29 204.455 60.52 206.255
-via 60.405 206.255
-via 69.35 202.325
-via 85.64 203.925
-rect metal1 77.38 204.455 77.61 206.255
-via 77.495 206.255
-via 86.44 202.325
-via 102.73 203.125
-rect metal1 94.47 204.455 94.7 206.255
-via 94.585 206.255
-via 103.53 202.325
-via 119.82 203.925
-rect metal1 111.56 204.455 111.79 206.255
-via 111.675 206.255
-via 120.62 202.325
-via 136.91 203.125
-rect metal1 128.65 204.455 128.88 206.255
-via 128.765 206.255
-via 137.71 202.325
-via 154 203.925
-rect metal1 145.74 204.455 145.97 206.255
-via 145.855 206.255
-via 154.8 202.325
-via 171.09 203.125
-rect metal1 162.83 204.455 163.06 206.255
-via 162.945 206.255
-via 171.89 202.325
-via 188.18 203.125
-rect metal1 179.92 204.455 180.15 206.255
-via 180.035 206.255
-via 188.98 202.325
-via 205.27 203.925
-rect metal1 197.01 204.455 197.24 206.255
-via 197.125 206.255
-via 206.07 202.325
-via 222.36 203.125
-rect metal1 214.1 204.455 214.33 206.255
-via 214.215 206.255
-via 223.16 202.325
-via 239.45 203.925
-rect metal1 231.19 204.455 231.42 206.255
-via 231.305 206.255
-via 240.25 202.325
-via 256.54 203.125
-rect metal1 248.28 204.455 248.51 206.255
-via 248.395 206.255
-via 257.34 202.325
-via 273.63 202.325
-rect metal1 265.37 204.455 265.6 205.455
-via 265.485 205.455
-rect metal2 1.24 202.175 273.79 202.475
-rect metal2 17.24 202.975 256.7 203.275
-rect metal2 9.24 203.775 239.61 204.075
-rect metal2 1.24 205.305 265.645 205.605
-rect metal2 16.44 206.105 248.555 206.405
-rect metal2 1.24 200.915 274.06 201.215
+place $unit(dac) dummy_dac_ref_20 43.315 271.815
+place $unit(dac) mnd_21 60.405 271.815
+place $unit(dac) mfx_15 77.495 271.815
+place $unit(dac) mnd_22 94.585 271.815
+place $unit(dac) mfx_16 111.675 271.815
+place $unit(dac) mnd_23 128.765 271.815
+place $unit(dac) mfx_17 145.855 271.815
+place $unit(dac) mnd_24 162.945 271.815
+place $unit(dac) mnd_25 180.035 271.815
+place $unit(dac) mfx_18 197.125 271.815
+place $unit(dac) mnd_26 214.215 271.815
+place $unit(dac) mfx_19 231.305 271.815
+place $unit(dac) mnd_27 248.395 271.815
+place $unit(dac) dummy_dac_ref_21 265.485 271.815
+rect psd 34.9 269.26 273.9 269.86
+rect psc 35 269.39 273.8 269.73
+rect locali 34.9 269.31 273.9 269.81
+rect mcon 35 269.39 273.8 269.73
+rect metal1 34.9 269.26 273.9 269.86
+rect via1 35 269.4 273.8 269.72
+via 35.17 270.82
+via 51.46 270.82
+rect metal1 43.2 272.95 43.43 273.95
+via 43.315 273.95
+via 52.26 270.82
+via 68.55 271.62
+rect metal1 60.29 272.95 60.52 274.75
+via 60.405 274.75
+via 69.35 270.82
+via 85.64 272.42
+rect metal1 77.38 272.95 77.61 274.75
+via 77.495 274.75
+via 86.44 270.82
+via 102.73 271.62
+rect metal1 94.47 272.95 94.7 274.75
+via 94.585 274.75
+via 103.53 270.82
+via 119.82 272.42
+rect metal1 111.56 272.95 111.79 274.75
+via 111.675 274.75
+via 120.62 270.82
+via 136.91 271.62
+rect metal1 128.65 272.95 128.88 274.75
+via 128.765 274.75
+via 137.71 270.82
+via 154 272.42
+rect metal1 145.74 272.95 145.97 274.75
+via 145.855 274.75
+via 154.8 270.82
+via 171.09 271.62
+rect metal1 162.83 272.95 163.06 274.75
+via 162.945 274.75
+via 171.89 270.82
+via 188.18 271.62
+rect metal1 179.92 272.95 180.15 274.75
+via 180.035 274.75
+via 188.98 270.82
+via 205.27 272.42
+rect metal1 197.01 272.95 197.24 274.75
+via 197.125 274.75
+via 206.07 270.82
+via 222.36 271.62
+rect metal1 214.1 272.95 214.33 274.75
+via 214.215 274.75
+via 223.16 270.82
+via 239.45 272.42
+rect metal1 231.19 272.95 231.42 274.75
+via 231.305 274.75
+via 240.25 270.82
+via 256.54 271.62
+rect metal1 248.28 272.95 248.51 274.75
+via 248.395 274.75
+via 257.34 270.82
+via 273.63 270.82
+rect metal1 265.37 272.95 265.6 273.95
+via 265.485 273.95
+rect metal2 1.24 270.67 273.79 270.97
+rect metal2 17.24 271.47 256.7 271.77
+rect metal2 9.24 272.27 239.61 272.57
+rect metal2 1.24 273.8 265.645 274.1
+rect metal2 16.44 274.6 248.555 274.9
+rect metal2 1.24 269.41 274.06 269.71
 
 # dac_ref row 5
-place $unit(dac) dummy_dac_ref_22 43.315 209.86
-place $unit(dac) dummy_dac_ref_23 60.405 209.86
-place $unit(dac) dummy_dac_ref_24 77.495 209.86
-place $unit(dac) dummy_dac_ref_25 94.585 209.86
-place $unit(dac) dummy_dac_ref_26 111.675 209.86
-place $unit(dac) dummy_dac_ref_27 128.765 209.86
-place $unit(dac) dummy_dac_ref_28 145.855 209.86
-place $unit(dac) dummy_dac_ref_29 162.945 209.86
-place $unit(dac) dummy_dac_ref_30 180.035 209.86
-place $unit(dac) dummy_dac_ref_31 197.125 209.86
-place $unit(dac) dummy_dac_ref_32 214.215 209.86
-place $unit(dac) dummy_dac_ref_33 231.305 209.86
-place $unit(dac) dummy_dac_ref_34 248.395 209.86
-place $unit(dac) dummy_dac_ref_35 265.485 209.86
-rect psd 34.9 207.305 273.9 207.905
-rect psc 35 207.435 273.8 207.775
-rect locali 34.9 207.355 273.9 207.855
-rect mcon 35 207.435 273.8 207.775
-rect metal1 34.9 207.305 273.9 207.905
-rect via1 35 207.445 273.8 207.765
-via 35.17 208.865
-via 51.46 208.865
-rect metal1 43.2 210.995 43.43 211.995
-via 43.315 211.995
-via 52.26 208.865
-via 68.55 208.865
-rect metal1 60.29 210.995 60.52 211.995
-via 60.405 211.995
-via 69.35 208.865
-via 85.64 208.865
-rect metal1 77.38 210.995 77.61 211.995
-via 77.495 211.995
-via 86.44 208.865
-via 102.73 208.865
-rect metal1 94.47 210.995 94.7 211.995
-via 94.585 211.995
-via 103.53 208.865
-via 119.82 208.865
-rect metal1 111.56 210.995 111.79 211.995
-via 111.675 211.995
-via 120.62 208.865
-via 136.91 208.865
-rect metal1 128.65 210.995 128.88 211.995
-via 128.765 211.995
-via 137.71 208.865
-via 154 208.865
-rect metal1 145.74 210.995 145.97 211.995
-via 145.855 211.995
-via 154.8 208.865
-via 171.09 208.865
-rect metal1 162.83 210.995 163.06 211.995
-via 162.945 211.995
-via 171.89 208.865
-via 188.18 208.865
-rect metal1 179.92 210.995 180.15 211.995
-via 180.035 211.995
-via 188.98 208.865
-via 205.27 208.865
-rect metal1 197.01 210.995 197.24 211.995
-via 197.125 211.995
-via 206.07 208.865
-via 222.36 208.865
-rect metal1 214.1 210.995 214.33 211.995
-via 214.215 211.995
-via 223.16 208.865
-via 239.45 208.865
-rect metal1 231.19 210.995 231.42 211.995
-via 231.305 211.995
-via 240.25 208.865
-via 256.54 208.865
-rect metal1 248.28 210.995 248.51 211.995
-via 248.395 211.995
-via 257.34 208.865
-via 273.63 208.865
-rect metal1 265.37 210.995 265.6 211.995
-via 265.485 211.995
-rect metal2 1.24 208.715 273.79 209.015
-rect metal2 1.24 211.845 265.645 212.145
-rect metal2 1.24 207.455 274.06 207.755
+place $unit(dac) dummy_dac_ref_22 43.315 278.355
+place $unit(dac) dummy_dac_ref_23 60.405 278.355
+place $unit(dac) dummy_dac_ref_24 77.495 278.355
+place $unit(dac) dummy_dac_ref_25 94.585 278.355
+place $unit(dac) dummy_dac_ref_26 111.675 278.355
+place $unit(dac) dummy_dac_ref_27 128.765 278.355
+place $unit(dac) dummy_dac_ref_28 145.855 278.355
+place $unit(dac) dummy_dac_ref_29 162.945 278.355
+place $unit(dac) dummy_dac_ref_30 180.035 278.355
+place $unit(dac) dummy_dac_ref_31 197.125 278.355
+place $unit(dac) dummy_dac_ref_32 214.215 278.355
+place $unit(dac) dummy_dac_ref_33 231.305 278.355
+place $unit(dac) dummy_dac_ref_34 248.395 278.355
+place $unit(dac) dummy_dac_ref_35 265.485 278.355
+rect psd 34.9 275.8 273.9 276.4
+rect psc 35 275.93 273.8 276.27
+rect locali 34.9 275.85 273.9 276.35
+rect mcon 35 275.93 273.8 276.27
+rect metal1 34.9 275.8 273.9 276.4
+rect via1 35 275.94 273.8 276.26
+via 35.17 277.36
+via 51.46 277.36
+rect metal1 43.2 279.49 43.43 280.49
+via 43.315 280.49
+via 52.26 277.36
+via 68.55 277.36
+rect metal1 60.29 279.49 60.52 280.49
+via 60.405 280.49
+via 69.35 277.36
+via 85.64 277.36
+rect metal1 77.38 279.49 77.61 280.49
+via 77.495 280.49
+via 86.44 277.36
+via 102.73 277.36
+rect metal1 94.47 279.49 94.7 280.49
+via 94.585 280.49
+via 103.53 277.36
+via 119.82 277.36
+rect metal1 111.56 279.49 111.79 280.49
+via 111.675 280.49
+via 120.62 277.36
+via 136.91 277.36
+rect metal1 128.65 279.49 128.88 280.49
+via 128.765 280.49
+via 137.71 277.36
+via 154 277.36
+rect metal1 145.74 279.49 145.97 280.49
+via 145.855 280.49
+via 154.8 277.36
+via 171.09 277.36
+rect metal1 162.83 279.49 163.06 280.49
+via 162.945 280.49
+via 171.89 277.36
+via 188.18 277.36
+rect metal1 179.92 279.49 180.15 280.49
+via 180.035 280.49
+via 188.98 277.36
+via 205.27 277.36
+rect metal1 197.01 279.49 197.24 280.49
+via 197.125 280.49
+via 206.07 277.36
+via 222.36 277.36
+rect metal1 214.1 279.49 214.33 280.49
+via 214.215 280.49
+via 223.16 277.36
+via 239.45 277.36
+rect metal1 231.19 279.49 231.42 280.49
+via 231.305 280.49
+via 240.25 277.36
+via 256.54 277.36
+rect metal1 248.28 279.49 248.51 280.49
+via 248.395 280.49
+via 257.34 277.36
+via 273.63 277.36
+rect metal1 265.37 279.49 265.6 280.49
+via 265.485 280.49
+rect metal2 1.24 277.21 273.79 277.51
+rect metal2 1.24 280.34 265.645 280.64
+rect metal2 1.24 275.95 274.06 276.25
 
 # dac_low row 0
-place $unit(dac) dummy_dac_low_0 43.315 215.6
-place $unit(dac) mu1_0 60.405 215.6
-place $unit(dac) mu0_0 77.495 215.6
-place $unit(dac) mu1_1 94.585 215.6
-place $unit(dac) dummy_dac_low_1 111.675 215.6
-rect psd 34.9 213.045 120.09 213.645
-rect psc 35 213.175 119.99 213.515
-rect locali 34.9 213.095 120.09 213.595
-rect mcon 35 213.175 119.99 213.515
-rect metal1 34.9 213.045 120.09 213.645
-rect via1 35 213.185 119.99 213.505
-via 35.17 214.605
-via 51.46 214.605
-rect metal1 43.2 216.735 43.43 217.735
-via 43.315 217.735
-via 52.26 214.605
-via 68.55 215.405
-rect metal1 60.29 216.735 60.52 218.535
-via 60.405 218.535
-via 69.35 214.605
-via 85.64 216.205
-rect metal1 77.38 216.735 77.61 218.535
-via 77.495 218.535
-via 86.44 214.605
-via 102.73 215.405
-rect metal1 94.47 216.735 94.7 218.535
-via 94.585 218.535
-via 103.53 214.605
-via 119.82 214.605
-rect metal1 111.56 216.735 111.79 217.735
-via 111.675 217.735
-rect metal2 1.24 214.455 119.98 214.755
-rect metal2 26.04 215.255 102.89 215.555
-rect metal2 25.24 216.055 85.8 216.355
-rect metal2 1.24 217.585 111.835 217.885
-rect metal2 16.44 218.385 94.745 218.685
-rect metal2 1.24 213.195 120.25 213.495
+place $unit(dac) dummy_dac_low_0 43.315 284.095
+place $unit(dac) mu1_0 60.405 284.095
+place $unit(dac) mu0_0 77.495 284.095
+place $unit(dac) mu1_1 94.585 284.095
+place $unit(dac) dummy_dac_low_1 111.675 284.095
+rect psd 34.9 281.54 120.09 282.14
+rect psc 35 281.67 119.99 282.01
+rect locali 34.9 281.59 120.09 282.09
+rect mcon 35 281.67 119.99 282.01
+rect metal1 34.9 281.54 120.09 282.14
+rect via1 35 281.68 119.99 282
+via 35.17 283.1
+via 51.46 283.1
+rect metal1 43.2 285.23 43.43 286.23
+via 43.315 286.23
+via 52.26 283.1
+via 68.55 283.9
+rect metal1 60.29 285.23 60.52 287.03
+via 60.405 287.03
+via 69.35 283.1
+via 85.64 284.7
+rect metal1 77.38 285.23 77.61 287.03
+via 77.495 287.03
+via 86.44 283.1
+via 102.73 283.9
+rect metal1 94.47 285.23 94.7 287.03
+via 94.585 287.03
+via 103.53 283.1
+via 119.82 283.1
+rect metal1 111.56 285.23 111.79 286.23
+via 111.675 286.23
+rect metal2 1.24 282.95 119.98 283.25
+rect metal2 26.04 283.75 102.89 284.05
+rect metal2 25.24 284.55 85.8 284.85
+rect metal2 1.24 286.08 111.835 286.38
+rect metal2 16.44 286.88 94.745 287.18
+rect metal2 1.24 281.69 120.25 281.99
 
 # dac_high row 0
-place $unit(dac) dummy_dac_high_0 43.315 222.14
-place $unit(dac) mu3_0 60.405 222.14
-place $unit(dac) mu2_0 77.495 222.14
-place $unit(dac) mu3_1 94.585 222.14
-place $unit(dac) mu3_2 111.675 222.14
-place $unit(dac) mu2_1 128.765 222.14
-place $unit(dac) mu3_3 145.855 222.14
-place $unit(dac) dummy_dac_high_1 162.945 222.14
-rect psd 34.9 219.585 171.36 220.185
-rect psc 35 219.715 171.26 220.055
-rect locali 34.9 219.635 171.36 220.135
-rect mcon 35 219.715 171.26 220.055
-rect metal1 34.9 219.585 171.36 220.185
-rect via1 35 219.725 171.26 220.045
-via 35.17 221.145
-via 51.46 221.145
-rect metal1 43.2 223.275 43.43 224.275
-via 43.315 224.275
-via 52.26 221.145
-via 68.55 221.945
-rect metal1 60.29 223.275 60.52 225.075
-via 60.405 225.075
-via 69.35 221.145
-via 85.64 222.745
-rect metal1 77.38 223.275 77.61 225.075
-via 77.495 225.075
-via 86.44 221.145
-via 102.73 221.945
-rect metal1 94.47 223.275 94.7 225.075
-via 94.585 225.075
-via 103.53 221.145
-via 119.82 221.945
-rect metal1 111.56 223.275 111.79 225.075
-via 111.675 225.075
-via 120.62 221.145
-via 136.91 222.745
-rect metal1 128.65 223.275 128.88 225.075
-via 128.765 225.075
-via 137.71 221.145
-via 154 221.945
-rect metal1 145.74 223.275 145.97 225.075
-via 145.855 225.075
-via 154.8 221.145
-via 171.09 221.145
-rect metal1 162.83 223.275 163.06 224.275
-via 162.945 224.275
-rect metal2 1.24 220.995 171.25 221.295
-rect metal2 27.64 221.795 154.16 222.095
-rect metal2 26.84 222.595 137.07 222.895
-rect metal2 1.24 224.125 163.105 224.425
-rect metal2 16.44 224.925 146.015 225.225
-rect metal2 1.24 219.735 171.52 220.035
+place $unit(dac) dummy_dac_high_0 43.315 290.635
+place $unit(dac) mu3_0 60.405 290.635
+place $unit(dac) mu2_0 77.495 290.635
+place $unit(dac) mu3_1 94.585 290.635
+place $unit(dac) mu3_2 111.675 290.635
+place $unit(dac) mu2_1 128.765 290.635
+place $unit(dac) mu3_3 145.855 290.635
+place $unit(dac) dummy_dac_high_1 162.945 290.635
+rect psd 34.9 288.08 171.36 288.68
+rect psc 35 288.21 171.26 288.55
+rect locali 34.9 288.13 171.36 288.63
+rect mcon 35 288.21 171.26 288.55
+rect metal1 34.9 288.08 171.36 288.68
+rect via1 35 288.22 171.26 288.54
+via 35.17 289.64
+via 51.46 289.64
+rect metal1 43.2 291.77 43.43 292.77
+via 43.315 292.77
+via 52.26 289.64
+via 68.55 290.44
+rect metal1 60.29 291.77 60.52 293.57
+via 60.405 293.57
+via 69.35 289.64
+via 85.64 291.24
+rect metal1 77.38 291.77 77.61 293.57
+via 77.495 293.57
+via 86.44 289.64
+via 102.73 290.44
+rect metal1 94.47 291.77 94.7 293.57
+via 94.585 293.57
+via 103.53 289.64
+via 119.82 290.44
+rect metal1 111.56 291.77 111.79 293.57
+via 111.675 293.57
+via 120.62 289.64
+via 136.91 291.24
+rect metal1 128.65 291.77 128.88 293.57
+via 128.765 293.57
+via 137.71 289.64
+via 154 290.44
+rect metal1 145.74 291.77 145.97 293.57
+via 145.855 293.57
+via 154.8 289.64
+via 171.09 289.64
+rect metal1 162.83 291.77 163.06 292.77
+via 162.945 292.77
+rect metal2 1.24 289.49 171.25 289.79
+rect metal2 27.64 290.29 154.16 290.59
+rect metal2 26.84 291.09 137.07 291.39
+rect metal2 1.24 292.62 163.105 292.92
+rect metal2 16.44 293.42 146.015 293.72
+rect metal2 1.24 288.23 171.52 288.53
 
 # dac_high row 1
-place $unit(dac) dummy_dac_high_2 43.315 228.68
-place $unit(dac) mu3_4 60.405 228.68
-place $unit(dac) mu2_2 77.495 228.68
-place $unit(dac) mu3_5 94.585 228.68
-place $unit(dac) mu3_6 111.675 228.68
-place $unit(dac) mu2_3 128.765 228.68
-place $unit(dac) mu3_7 145.855 228.68
-place $unit(dac) dummy_dac_high_3 162.945 228.68
-rect psd 34.9 226.125 171.36 226.725
-rect psc 35 226.255 171.26 226.595
-rect locali 34.9 226.175 171.36 226.675
-rect mcon 35 226.255 171.26 226.595
-rect metal1 34.9 226.125 171.36 226.725
-rect via1 35 226.265 171.26 226.585
-via 35.17 227.685
-via 51.46 227.685
-rect metal1 43.2 229.815 43.43 230.815
-via 43.315 230.815
-via 52.26 227.685
-via 68.55 228.485
-rect metal1 60.29 229.815 60.52 231.615
-via 60.405 231.615
-via 69.35 227.685
-via 85.64 229.285
-rect metal1 77.38 229.815 77.61 231.615
-via 77.495 231.615
-via 86.44 227.685
-via 102.73 228.485
-rect metal1 94.47 229.815 94.7 231.615
-via 94.585 231.615
-via 103.53 227.685
-via 119.82 228.485
-rect metal1 111.56 229.815 111.79 231.615
-via 111.675 231.615
-via 120.62 227.685
-via 136.91 229.285
-rect metal1 128.65 229.815 128.88 231.615
-via 128.765 231.615
-via 137.71 227.685
-via 154 228.485
-rect metal1 145.74 229.815 145.97 231.615
-via 145.855 231.615
-via 154.8 227.685
-via 171.09 227.685
-rect metal1 162.83 229.815 163.06 230.815
-via 162.945 230.815
-rect metal2 1.24 227.535 171.25 227.835
-rect metal2 27.64 228.335 154.16 228.635
-rect metal2 26.84 229.135 137.07 229.435
-rect metal2 1.24 230.665 163.105 230.965
-rect metal2 16.44 231.465 146.015 231.765
-rect metal2 1.24 226.275 171.52 226.575
+place $unit(dac) dummy_dac_high_2 43.315 297.175
+place $unit(dac) mu3_4 60.405 297.175
+place $unit(dac) mu2_2 77.495 297.175
+place $unit(dac) mu3_5 94.585 297.175
+place $unit(dac) mu3_6 111.675 297.175
+place $unit(dac) mu2_3 128.765 297.175
+place $unit(dac) mu3_7 145.855 297.175
+place $unit(dac) dummy_dac_high_3 162.945 297.175
+rect psd 34.9 294.62 171.36 295.22
+rect psc 35 294.75 171.26 295.09
+rect locali 34.9 294.67 171.36 295.17
+rect mcon 35 294.75 171.26 295.09
+rect metal1 34.9 294.62 171.36 295.22
+rect via1 35 294.76 171.26 295.08
+via 35.17 296.18
+via 51.46 296.18
+rect metal1 43.2 298.31 43.43 299.31
+via 43.315 299.31
+via 52.26 296.18
+via 68.55 296.98
+rect metal1 60.29 298.31 60.52 300.11
+via 60.405 300.11
+via 69.35 296.18
+via 85.64 297.78
+rect metal1 77.38 298.31 77.61 300.11
+via 77.495 300.11
+via 86.44 296.18
+via 102.73 296.98
+rect metal1 94.47 298.31 94.7 300.11
+via 94.585 300.11
+via 103.53 296.18
+via 119.82 296.98
+rect metal1 111.56 298.31 111.79 300.11
+via 111.675 300.11
+via 120.62 296.18
+via 136.91 297.78
+rect metal1 128.65 298.31 128.88 300.11
+via 128.765 300.11
+via 137.71 296.18
+via 154 296.98
+rect metal1 145.74 298.31 145.97 300.11
+via 145.855 300.11
+via 154.8 296.18
+via 171.09 296.18
+rect metal1 162.83 298.31 163.06 299.31
+via 162.945 299.31
+rect metal2 1.24 296.03 171.25 296.33
+rect metal2 27.64 296.83 154.16 297.13
+rect metal2 26.84 297.63 137.07 297.93
+rect metal2 1.24 299.16 163.105 299.46
+rect metal2 16.44 299.96 146.015 300.26
+rect metal2 1.24 294.77 171.52 295.07
 
 # dac_casc row 0
-place $unit(casc_n) dummy_dac_casc_0 36.315 236.22
-place $unit(casc_n) mfxc_0 39.405 236.22
-place $unit(casc_n) mfxc_1 42.495 236.22
-place $unit(casc_n) mu0c_0 45.585 236.22
-place $unit(casc_n) mu0c_1 48.675 236.22
-place $unit(casc_n) dummy_dac_casc_1 51.765 236.22
-rect psd 34.9 232.665 53.18 233.265
-rect psc 35 232.795 53.08 233.135
-rect locali 34.9 232.715 53.18 233.215
-rect mcon 35 232.795 53.08 233.135
-rect metal1 34.9 232.665 53.18 233.265
-rect via1 35 232.805 53.08 233.125
-via 35.17 234.225
-via 37.46 234.225
-rect metal1 36.2 238.355 36.43 239.355
-via 36.315 239.355
-via 38.26 235.025
-via 40.55 235.825
-rect metal1 39.29 238.355 39.52 240.155
-via 39.405 240.155
-via 41.35 235.025
-via 43.64 235.825
-rect metal1 42.38 238.355 42.61 240.155
-via 42.495 240.155
-via 44.44 236.625
-via 46.73 237.425
-rect metal1 45.47 238.355 45.7 240.155
-via 45.585 240.155
-via 47.53 236.625
-via 49.82 237.425
-rect metal1 48.56 238.355 48.79 240.155
-via 48.675 240.155
-via 50.62 234.225
-via 52.91 234.225
-rect metal1 51.65 238.355 51.88 239.355
-via 51.765 239.355
-rect metal2 1.24 234.075 53.07 234.375
-rect metal2 9.24 234.875 41.51 235.175
-rect metal2 23.64 235.675 43.8 235.975
-rect metal2 25.24 236.475 47.69 236.775
-rect metal2 30.04 237.275 49.98 237.575
-rect metal2 1.24 239.205 51.925 239.505
-rect metal2 28.44 240.005 48.835 240.305
-rect metal2 1.24 232.815 53.34 233.115
+place $unit(casc_n) dummy_dac_casc_0 36.315 304.715
+place $unit(casc_n) mfxc_0 39.405 304.715
+place $unit(casc_n) mfxc_1 42.495 304.715
+place $unit(casc_n) mu0c_0 45.585 304.715
+place $unit(casc_n) mu0c_1 48.675 304.715
+place $unit(casc_n) dummy_dac_casc_1 51.765 304.715
+rect psd 34.9 301.16 53.18 301.76
+rect psc 35 301.29 53.08 301.63
+rect locali 34.9 301.21 53.18 301.71
+rect mcon 35 301.29 53.08 301.63
+rect metal1 34.9 301.16 53.18 301.76
+rect via1 35 301.3 53.08 301.62
+via 35.17 302.72
+via 37.46 302.72
+rect metal1 36.2 306.85 36.43 307.85
+via 36.315 307.85
+via 38.26 303.52
+via 40.55 304.32
+rect metal1 39.29 306.85 39.52 308.65
+via 39.405 308.65
+via 41.35 303.52
+via 43.64 304.32
+rect metal1 42.38 306.85 42.61 308.65
+via 42.495 308.65
+via 44.44 305.12
+via 46.73 305.92
+rect metal1 45.47 306.85 45.7 308.65
+via 45.585 308.65
+via 47.53 305.12
+via 49.82 305.92
+rect metal1 48.56 306.85 48.79 308.65
+via 48.675 308.65
+via 50.62 302.72
+via 52.91 302.72
+rect metal1 51.65 306.85 51.88 307.85
+via 51.765 307.85
+rect metal2 1.24 302.57 53.07 302.87
+rect metal2 9.24 303.37 41.51 303.67
+rect metal2 23.64 304.17 43.8 304.47
+rect metal2 25.24 304.97 47.69 305.27
+rect metal2 30.04 305.77 49.98 306.07
+rect metal2 1.24 307.7 51.925 308
+rect metal2 28.44 308.5 48.835 308.8
+rect metal2 1.24 301.31 53.34 301.61
 
 # bit_casc row 0
-place $unit(casc_n) dummy_bit_casc_0 36.315 244.76
-place $unit(casc_n) mu1c_0 39.405 244.76
-place $unit(casc_n) mu1c_1 42.495 244.76
-place $unit(casc_n) mu2c_0 45.585 244.76
-place $unit(casc_n) mu2c_1 48.675 244.76
-place $unit(casc_n) dummy_bit_casc_1 51.765 244.76
-rect psd 34.9 241.205 53.18 241.805
-rect psc 35 241.335 53.08 241.675
-rect locali 34.9 241.255 53.18 241.755
-rect mcon 35 241.335 53.08 241.675
-rect metal1 34.9 241.205 53.18 241.805
-rect via1 35 241.345 53.08 241.665
-via 35.17 242.765
-via 37.46 242.765
-rect metal1 36.2 246.895 36.43 247.895
-via 36.315 247.895
-via 38.26 243.565
-via 40.55 244.365
-rect metal1 39.29 246.895 39.52 248.695
-via 39.405 248.695
-via 41.35 243.565
-via 43.64 244.365
-rect metal1 42.38 246.895 42.61 248.695
-via 42.495 248.695
-via 44.44 245.165
-via 46.73 245.965
-rect metal1 45.47 246.895 45.7 248.695
-via 45.585 248.695
-via 47.53 245.165
-via 49.82 245.965
-rect metal1 48.56 246.895 48.79 248.695
-via 48.675 248.695
-via 50.62 242.765
-via 52.91 242.765
-rect metal1 51.65 246.895 51.88 247.895
-via 51.765 247.895
-rect metal2 1.24 242.615 53.07 242.915
-rect metal2 26.04 243.415 41.51 243.715
-rect metal2 30.84 244.215 43.8 244.515
-rect metal2 26.84 245.015 47.69 245.315
-rect metal2 31.64 245.815 49.98 246.115
-rect metal2 1.24 247.745 51.925 248.045
-rect metal2 28.44 248.545 48.835 248.845
-rect metal2 1.24 241.355 53.34 241.655
+place $unit(casc_n) dummy_bit_casc_0 36.315 313.255
+place $unit(casc_n) mu1c_0 39.405 313.255
+place $unit(casc_n) mu1c_1 42.495 313.255
+place $unit(casc_n) mu2c_0 45.585 313.255
+place $unit(casc_n) mu2c_1 48.675 313.255
+place $unit(casc_n) dummy_bit_casc_1 51.765 313.255
+rect psd 34.9 309.7 53.18 310.3
+rect psc 35 309.83 53.08 310.17
+rect locali 34.9 309.75 53.18 310.25
+rect mcon 35 309.83 53.08 310.17
+rect metal1 34.9 309.7 53.18 310.3
+rect via1 35 309.84 53.08 310.16
+via 35.17 311.26
+via 37.46 311.26
+rect metal1 36.2 315.39 36.43 316.39
+via 36.315 316.39
+via 38.26 312.06
+via 40.55 312.86
+rect metal1 39.29 315.39 39.52 317.19
+via 39.405 317.19
+via 41.35 312.06
+via 43.64 312.86
+rect metal1 42.38 315.39 42.61 317.19
+via 42.495 317.19
+via 44.44 313.66
+via 46.73 314.46
+rect metal1 45.47 315.39 45.7 317.19
+via 45.585 317.19
+via 47.53 313.66
+via 49.82 314.46
+rect metal1 48.56 315.39 48.79 317.19
+via 48.675 317.19
+via 50.62 311.26
+via 52.91 311.26
+rect metal1 51.65 315.39 51.88 316.39
+via 51.765 316.39
+rect metal2 1.24 311.11 53.07 311.41
+rect metal2 26.04 311.91 41.51 312.21
+rect metal2 30.84 312.71 43.8 313.01
+rect metal2 26.84 313.51 47.69 313.81
+rect metal2 31.64 314.31 49.98 314.61
+rect metal2 1.24 316.24 51.925 316.54
+rect metal2 28.44 317.04 48.835 317.34
+rect metal2 1.24 309.85 53.34 310.15
 
 # top_casc row 0
-place $unit(casc_n) dummy_top_casc_0 36.315 253.3
-place $unit(casc_n) mu3c_0 39.405 253.3
-place $unit(casc_n) mu3c_1 42.495 253.3
-place $unit(casc_n) dummy_top_casc_1 45.585 253.3
-rect psd 34.9 249.745 47 250.345
-rect psc 35 249.875 46.9 250.215
-rect locali 34.9 249.795 47 250.295
-rect mcon 35 249.875 46.9 250.215
-rect metal1 34.9 249.745 47 250.345
-rect via1 35 249.885 46.9 250.205
-via 35.17 251.305
-via 37.46 251.305
-rect metal1 36.2 255.435 36.43 256.435
-via 36.315 256.435
-via 38.26 252.105
-via 40.55 252.905
-rect metal1 39.29 255.435 39.52 257.235
-via 39.405 257.235
-via 41.35 252.105
-via 43.64 252.905
-rect metal1 42.38 255.435 42.61 257.235
-via 42.495 257.235
-via 44.44 251.305
-via 46.73 251.305
-rect metal1 45.47 255.435 45.7 256.435
-via 45.585 256.435
-rect metal2 1.24 251.155 46.89 251.455
-rect metal2 27.64 251.955 41.51 252.255
-rect metal2 32.44 252.755 43.8 253.055
-rect metal2 1.24 256.285 45.745 256.585
-rect metal2 28.44 257.085 42.655 257.385
-rect metal2 1.24 249.895 47.16 250.195
+place $unit(casc_n) dummy_top_casc_0 36.315 321.795
+place $unit(casc_n) mu3c_0 39.405 321.795
+place $unit(casc_n) mu3c_1 42.495 321.795
+place $unit(casc_n) dummy_top_casc_1 45.585 321.795
+rect psd 34.9 318.24 47 318.84
+rect psc 35 318.37 46.9 318.71
+rect locali 34.9 318.29 47 318.79
+rect mcon 35 318.37 46.9 318.71
+rect metal1 34.9 318.24 47 318.84
+rect via1 35 318.38 46.9 318.7
+via 35.17 319.8
+via 37.46 319.8
+rect metal1 36.2 323.93 36.43 324.93
+via 36.315 324.93
+via 38.26 320.6
+via 40.55 321.4
+rect metal1 39.29 323.93 39.52 325.73
+via 39.405 325.73
+via 41.35 320.6
+via 43.64 321.4
+rect metal1 42.38 323.93 42.61 325.73
+via 42.495 325.73
+via 44.44 319.8
+via 46.73 319.8
+rect metal1 45.47 323.93 45.7 324.93
+via 45.585 324.93
+rect metal2 1.24 319.65 46.89 319.95
+rect metal2 27.64 320.45 41.51 320.75
+rect metal2 32.44 321.25 43.8 321.55
+rect metal2 1.24 324.78 45.745 325.08
+rect metal2 28.44 325.58 42.655 325.88
+rect metal2 1.24 318.39 47.16 318.69
 
 # switch row 0
-place $unit(switch) dummy_switch_0 35.815 262.64
-place $unit(switch) ms0_0 37.905 262.64
-place $unit(switch) ms1_0 39.995 262.64
-place $unit(switch) ms2_0 42.085 262.64
-place $unit(switch) ms3_0 44.175 262.64
-place $unit(switch) dummy_switch_1 46.265 262.64
-rect psd 34.9 258.285 47.18 258.885
-rect psc 35 258.415 47.08 258.755
-rect locali 34.9 258.335 47.18 258.835
-rect mcon 35 258.415 47.08 258.755
-rect metal1 34.9 258.285 47.18 258.885
-rect via1 35 258.425 47.08 258.745
-via 35.17 260.645
-via 36.46 260.645
-rect metal1 35.7 264.775 35.93 265.775
-via 35.815 265.775
-via 37.26 262.245
-via 38.55 261.445
-rect metal1 37.79 264.775 38.02 266.575
-via 37.905 266.575
-via 39.35 263.045
-via 40.64 261.445
-rect metal1 39.88 264.775 40.11 267.375
-via 39.995 267.375
-via 41.44 263.845
-via 42.73 261.445
-rect metal1 41.97 264.775 42.2 268.175
-via 42.085 268.175
-rect metal1 43.415 259.845 43.645 260.585
-via 43.53 259.845
-via 44.82 261.445
-rect metal1 44.06 264.775 44.29 268.975
-via 44.175 268.975
-via 45.62 260.645
-via 46.91 260.645
-rect metal1 46.15 264.775 46.38 265.775
-via 46.265 265.775
-rect metal2 32.44 259.695 43.69 259.995
-rect metal2 1.24 260.495 47.07 260.795
-rect metal2 23.64 261.295 44.98 261.595
-rect metal2 30.04 262.095 37.42 262.395
-rect metal2 30.84 262.895 39.51 263.195
-rect metal2 31.64 263.695 41.6 263.995
-rect metal2 1.24 265.625 46.425 265.925
-rect metal2 2.04 266.425 38.065 266.725
-rect metal2 2.84 267.225 40.155 267.525
-rect metal2 3.64 268.025 42.245 268.325
-rect metal2 4.44 268.825 44.335 269.125
-rect metal2 1.24 258.435 47.34 258.735
+place $unit(switch) dummy_switch_0 35.815 331.135
+place $unit(switch) ms0_0 37.905 331.135
+place $unit(switch) ms1_0 39.995 331.135
+place $unit(switch) ms2_0 42.085 331.135
+place $unit(switch) ms3_0 44.175 331.135
+place $unit(switch) dummy_switch_1 46.265 331.135
+rect psd 34.9 326.78 47.18 327.38
+rect psc 35 326.91 47.08 327.25
+rect locali 34.9 326.83 47.18 327.33
+rect mcon 35 326.91 47.08 327.25
+rect metal1 34.9 326.78 47.18 327.38
+rect via1 35 326.92 47.08 327.24
+via 35.17 329.14
+via 36.46 329.14
+rect metal1 35.7 333.27 35.93 334.27
+via 35.815 334.27
+via 37.26 330.74
+via 38.55 329.94
+rect metal1 37.79 333.27 38.02 335.07
+via 37.905 335.07
+via 39.35 331.54
+via 40.64 329.94
+rect metal1 39.88 333.27 40.11 335.87
+via 39.995 335.87
+via 41.44 332.34
+via 42.73 329.94
+rect metal1 41.97 333.27 42.2 336.67
+via 42.085 336.67
+rect metal1 43.415 328.34 43.645 329.08
+via 43.53 328.34
+via 44.82 329.94
+rect metal1 44.06 333.27 44.29 337.47
+via 44.175 337.47
+via 45.62 329.14
+via 46.91 329.14
+rect metal1 46.15 333.27 46.38 334.27
+via 46.265 334.27
+rect metal2 32.44 328.19 43.69 328.49
+rect metal2 1.24 328.99 47.07 329.29
+rect metal2 23.64 329.79 44.98 330.09
+rect metal2 30.04 330.59 37.42 330.89
+rect metal2 30.84 331.39 39.51 331.69
+rect metal2 31.64 332.19 41.6 332.49
+rect metal2 1.24 334.12 46.425 334.42
+rect metal2 2.04 334.92 38.065 335.22
+rect metal2 2.84 335.72 40.155 336.02
+rect metal2 3.64 336.52 42.245 336.82
+rect metal2 4.44 337.32 44.335 337.62
+rect metal2 1.24 326.93 47.34 327.23
 
 # line_casc row 0
-place $unit(casc_n) dummy_line_casc_0 36.315 273.58
-place $unit(casc_n) mnlc_0 39.405 273.58
-place $unit(casc_n) mndc_0 42.495 273.58
-place $unit(casc_n) mnlc_1 45.585 273.58
-place $unit(casc_n) dummy_line_casc_1 48.675 273.58
-rect psd 34.9 270.025 50.09 270.625
-rect psc 35 270.155 49.99 270.495
-rect locali 34.9 270.075 50.09 270.575
-rect mcon 35 270.155 49.99 270.495
-rect metal1 34.9 270.025 50.09 270.625
-rect via1 35 270.165 49.99 270.485
-via 35.17 271.585
-via 37.46 271.585
-rect metal1 36.2 275.715 36.43 276.715
-via 36.315 276.715
-via 38.26 272.385
-via 40.55 273.185
-rect metal1 39.29 275.715 39.52 277.515
-via 39.405 277.515
-via 41.35 273.985
-via 43.64 274.785
-rect metal1 42.38 275.715 42.61 277.515
-via 42.495 277.515
-via 44.44 272.385
-via 46.73 273.185
-rect metal1 45.47 275.715 45.7 277.515
-via 45.585 277.515
-via 47.53 271.585
-via 49.82 271.585
-rect metal1 48.56 275.715 48.79 276.715
-via 48.675 276.715
-rect metal2 1.24 271.435 49.98 271.735
-rect metal2 19.64 272.235 44.6 272.535
-rect metal2 18.84 273.035 46.89 273.335
-rect metal2 17.24 273.835 41.51 274.135
-rect metal2 16.44 274.635 43.8 274.935
-rect metal2 1.24 276.565 48.835 276.865
-rect metal2 28.44 277.365 45.745 277.665
-rect metal2 1.24 270.175 50.25 270.475
+place $unit(casc_n) dummy_line_casc_0 36.315 342.075
+place $unit(casc_n) mnlc_0 39.405 342.075
+place $unit(casc_n) mndc_0 42.495 342.075
+place $unit(casc_n) mnlc_1 45.585 342.075
+place $unit(casc_n) dummy_line_casc_1 48.675 342.075
+rect psd 34.9 338.52 50.09 339.12
+rect psc 35 338.65 49.99 338.99
+rect locali 34.9 338.57 50.09 339.07
+rect mcon 35 338.65 49.99 338.99
+rect metal1 34.9 338.52 50.09 339.12
+rect via1 35 338.66 49.99 338.98
+via 35.17 340.08
+via 37.46 340.08
+rect metal1 36.2 344.21 36.43 345.21
+via 36.315 345.21
+via 38.26 340.88
+via 40.55 341.68
+rect metal1 39.29 344.21 39.52 346.01
+via 39.405 346.01
+via 41.35 342.48
+via 43.64 343.28
+rect metal1 42.38 344.21 42.61 346.01
+via 42.495 346.01
+via 44.44 340.88
+via 46.73 341.68
+rect metal1 45.47 344.21 45.7 346.01
+via 45.585 346.01
+via 47.53 340.08
+via 49.82 340.08
+rect metal1 48.56 344.21 48.79 345.21
+via 48.675 345.21
+rect metal2 1.24 339.93 49.98 340.23
+rect metal2 19.64 340.73 44.6 341.03
+rect metal2 18.84 341.53 46.89 341.83
+rect metal2 17.24 342.33 41.51 342.63
+rect metal2 16.44 343.13 43.8 343.43
+rect metal2 1.24 345.06 48.835 345.36
+rect metal2 28.44 345.86 45.745 346.16
+rect metal2 1.24 338.67 50.25 338.97
 
 # line_casc row 1
-place $unit(casc_n) dummy_line_casc_2 36.315 282.12
-place $unit(casc_n) mnlc_2 39.405 282.12
-place $unit(casc_n) mndc_1 42.495 282.12
-place $unit(casc_n) mnlc_3 45.585 282.12
-place $unit(casc_n) dummy_line_casc_3 48.675 282.12
-rect psd 34.9 278.565 50.09 279.165
-rect psc 35 278.695 49.99 279.035
-rect locali 34.9 278.615 50.09 279.115
-rect mcon 35 278.695 49.99 279.035
-rect metal1 34.9 278.565 50.09 279.165
-rect via1 35 278.705 49.99 279.025
-via 35.17 280.125
-via 37.46 280.125
-rect metal1 36.2 284.255 36.43 285.255
-via 36.315 285.255
-via 38.26 280.925
-via 40.55 281.725
-rect metal1 39.29 284.255 39.52 286.055
-via 39.405 286.055
-via 41.35 282.525
-via 43.64 283.325
-rect metal1 42.38 284.255 42.61 286.055
-via 42.495 286.055
-via 44.44 280.925
-via 46.73 281.725
-rect metal1 45.47 284.255 45.7 286.055
-via 45.585 286.055
-via 47.53 280.125
-via 49.82 280.125
-rect metal1 48.56 284.255 48.79 285.255
-via 48.675 285.255
-rect metal2 1.24 279.975 49.98 280.275
-rect metal2 19.64 280.775 44.6 281.075
-rect metal2 18.84 281.575 46.89 281.875
-rect metal2 17.24 282.375 41.51 282.675
-rect metal2 16.44 283.175 43.8 283.475
-rect metal2 1.24 285.105 48.835 285.405
-rect metal2 28.44 285.905 45.745 286.205
-rect metal2 1.24 278.715 50.25 279.015
+place $unit(casc_n) dummy_line_casc_2 36.315 350.615
+place $unit(casc_n) mnlc_2 39.405 350.615
+place $unit(casc_n) mndc_1 42.495 350.615
+place $unit(casc_n) mnlc_3 45.585 350.615
+place $unit(casc_n) dummy_line_casc_3 48.675 350.615
+rect psd 34.9 347.06 50.09 347.66
+rect psc 35 347.19 49.99 347.53
+rect locali 34.9 347.11 50.09 347.61
+rect mcon 35 347.19 49.99 347.53
+rect metal1 34.9 347.06 50.09 347.66
+rect via1 35 347.2 49.99 347.52
+via 35.17 348.62
+via 37.46 348.62
+rect metal1 36.2 352.75 36.43 353.75
+via 36.315 353.75
+via 38.26 349.42
+via 40.55 350.22
+rect metal1 39.29 352.75 39.52 354.55
+via 39.405 354.55
+via 41.35 351.02
+via 43.64 351.82
+rect metal1 42.38 352.75 42.61 354.55
+via 42.495 354.55
+via 44.44 349.42
+via 46.73 350.22
+rect metal1 45.47 352.75 45.7 354.55
+via 45.585 354.55
+via 47.53 348.62
+via 49.82 348.62
+rect metal1 48.56 352.75 48.79 353.75
+via 48.675 353.75
+rect metal2 1.24 348.47 49.98 348.77
+rect metal2 19.64 349.27 44.6 349.57
+rect metal2 18.84 350.07 46.89 350.37
+rect metal2 17.24 350.87 41.51 351.17
+rect metal2 16.44 351.67 43.8 351.97
+rect metal2 1.24 353.6 48.835 353.9
+rect metal2 28.44 354.4 45.745 354.7
+rect metal2 1.24 347.21 50.25 347.51
 
 # line row 0
-place $unit(line) dummy_line_0 43.315 290.86
-place $unit(line) dummy_line_1 60.405 290.86
-place $unit(line) dummy_line_2 77.495 290.86
-place $unit(line) dummy_line_3 94.585 290.86
-place $unit(line) dummy_line_4 111.675 290.86
-place $unit(line) dummy_line_5 128.765 290.86
-place $unit(line) dummy_line_6 145.855 290.86
-place $unit(line) dummy_line_7 162.945 290.86
-place $unit(line) dummy_line_8 180.035 290.86
-place $unit(line) dummy_line_9 197.125 290.86
-rect psd 34.9 287.105 205.54 287.705
-rect psc 35 287.235 205.44 287.575
-rect locali 34.9 287.155 205.54 287.655
-rect mcon 35 287.235 205.44 287.575
-rect metal1 34.9 287.105 205.54 287.705
-rect via1 35 287.245 205.44 287.565
-via 35.17 288.665
-via 51.46 288.665
-rect metal1 43.2 293.195 43.43 294.195
-via 43.315 294.195
-via 52.26 288.665
-via 68.55 288.665
-rect metal1 60.29 293.195 60.52 294.195
-via 60.405 294.195
-via 69.35 288.665
-via 85.64 288.665
-rect metal1 77.38 293.195 77.61 294.195
-via 77.495 294.195
-via 86.44 288.665
-via 102.73 288.665
-rect metal1 94.47 293.195 94.7 294.195
-via 94.585 294.195
-via 103.53 288.665
-via 119.82 288.665
-rect metal1 111.56 293.195 111.79 294.195
-via 111.675 294.195
-via 120.62 288.665
-via 136.91 288.665
-rect metal1 128.65 293.195 128.88 294.195
-via 128.765 294.195
-via 137.71 288.665
-via 154 288.665
-rect metal1 145.74 293.195 145.97 294.195
-via 145.855 294.195
-via 154.8 288.665
-via 171.09 288.665
-rect metal1 162.83 293.195 163.06 294.195
-via 162.945 294.195
-via 171.89 288.665
-via 188.18 288.665
-rect metal1 179.92 293.195 180.15 294.195
-via 180.035 294.195
-via 188.98 288.665
-via 205.27 288.665
-rect metal1 197.01 293.195 197.24 294.195
-via 197.125 294.195
-rect metal2 1.24 288.515 205.43 288.815
-rect metal2 1.24 294.045 197.285 294.345
-rect metal2 1.24 287.255 205.7 287.555
+place $unit(line) dummy_line_0 43.315 359.355
+place $unit(line) dummy_line_1 60.405 359.355
+place $unit(line) dummy_line_2 77.495 359.355
+place $unit(line) dummy_line_3 94.585 359.355
+place $unit(line) dummy_line_4 111.675 359.355
+place $unit(line) dummy_line_5 128.765 359.355
+place $unit(line) dummy_line_6 145.855 359.355
+place $unit(line) dummy_line_7 162.945 359.355
+place $unit(line) dummy_line_8 180.035 359.355
+place $unit(line) dummy_line_9 197.125 359.355
+rect psd 34.9 355.6 205.54 356.2
+rect psc 35 355.73 205.44 356.07
+rect locali 34.9 355.65 205.54 356.15
+rect mcon 35 355.73 205.44 356.07
+rect metal1 34.9 355.6 205.54 356.2
+rect via1 35 355.74 205.44 356.06
+via 35.17 357.16
+via 51.46 357.16
+rect metal1 43.2 361.69 43.43 362.69
+via 43.315 362.69
+via 52.26 357.16
+via 68.55 357.16
+rect metal1 60.29 361.69 60.52 362.69
+via 60.405 362.69
+via 69.35 357.16
+via 85.64 357.16
+rect metal1 77.38 361.69 77.61 362.69
+via 77.495 362.69
+via 86.44 357.16
+via 102.73 357.16
+rect metal1 94.47 361.69 94.7 362.69
+via 94.585 362.69
+via 103.53 357.16
+via 119.82 357.16
+rect metal1 111.56 361.69 111.79 362.69
+via 111.675 362.69
+via 120.62 357.16
+via 136.91 357.16
+rect metal1 128.65 361.69 128.88 362.69
+via 128.765 362.69
+via 137.71 357.16
+via 154 357.16
+rect metal1 145.74 361.69 145.97 362.69
+via 145.855 362.69
+via 154.8 357.16
+via 171.09 357.16
+rect metal1 162.83 361.69 163.06 362.69
+via 162.945 362.69
+via 171.89 357.16
+via 188.18 357.16
+rect metal1 179.92 361.69 180.15 362.69
+via 180.035 362.69
+via 188.98 357.16
+via 205.27 357.16
+rect metal1 197.01 361.69 197.24 362.69
+via 197.125 362.69
+rect metal2 1.24 357.01 205.43 357.31
+rect metal2 1.24 362.54 197.285 362.84
+rect metal2 1.24 355.75 205.7 356.05
 
 # line row 1
-place $unit(line) dummy_line_10 43.315 299
-place $unit(line) mnl_0 60.405 299
-place $unit(line) mk1_0 77.495 299
-place $unit(line) mnl_1 94.585 299
-place $unit(line) mk2_0 111.675 299
-place $unit(line) mk3_0 128.765 299
-place $unit(line) mnl_2 145.855 299
-place $unit(line) mk4_0 162.945 299
-place $unit(line) mnl_3 180.035 299
-place $unit(line) dummy_line_11 197.125 299
-rect psd 34.9 295.245 205.54 295.845
-rect psc 35 295.375 205.44 295.715
-rect locali 34.9 295.295 205.54 295.795
-rect mcon 35 295.375 205.44 295.715
-rect metal1 34.9 295.245 205.54 295.845
-rect via1 35 295.385 205.44 295.705
-via 35.17 296.805
-via 51.46 296.805
-rect metal1 43.2 301.335 43.43 302.335
-via 43.315 302.335
-via 52.26 296.805
-via 68.55 297.605
-rect metal1 60.29 301.335 60.52 303.135
-via 60.405 303.135
-via 69.35 296.805
-via 85.64 298.405
-rect metal1 77.38 301.335 77.61 303.135
-via 77.495 303.135
-via 86.44 296.805
-via 102.73 297.605
-rect metal1 94.47 301.335 94.7 303.135
-via 94.585 303.135
-via 103.53 296.805
-via 119.82 299.205
-rect metal1 111.56 301.335 111.79 303.135
-via 111.675 303.135
-via 120.62 296.805
-via 136.91 300.005
-rect metal1 128.65 301.335 128.88 303.135
-via 128.765 303.135
-via 137.71 296.805
-via 154 297.605
-rect metal1 145.74 301.335 145.97 303.135
-via 145.855 303.135
-via 154.8 296.805
-via 171.09 300.805
-rect metal1 162.83 301.335 163.06 303.135
-via 162.945 303.135
-via 171.89 296.805
-via 188.18 297.605
-rect metal1 179.92 301.335 180.15 303.135
-via 180.035 303.135
-via 188.98 296.805
-via 205.27 296.805
-rect metal1 197.01 301.335 197.24 302.335
-via 197.125 302.335
-rect metal2 1.24 296.655 205.43 296.955
-rect metal2 19.64 297.455 188.34 297.755
-rect metal2 10.04 298.255 85.8 298.555
-rect metal2 10.84 299.055 119.98 299.355
-rect metal2 11.64 299.855 137.07 300.155
-rect metal2 12.44 300.655 171.25 300.955
-rect metal2 1.24 302.185 197.285 302.485
-rect metal2 18.84 302.985 180.195 303.285
-rect metal2 1.24 295.395 205.7 295.695
+place $unit(line) dummy_line_10 43.315 367.495
+place $unit(line) mnl_0 60.405 367.495
+place $unit(line) mnl_1 77.495 367.495
+place $unit(line) mk1_0 94.585 367.495
+place $unit(line) mk1_1 111.675 367.495
+place $unit(line) mnl_2 128.765 367.495
+place $unit(line) mnl_3 145.855 367.495
+place $unit(line) mk2_0 162.945 367.495
+place $unit(line) mk2_1 180.035 367.495
+place $unit(line) dummy_line_11 197.125 367.495
+rect psd 34.9 363.74 205.54 364.34
+rect psc 35 363.87 205.44 364.21
+rect locali 34.9 363.79 205.54 364.29
+rect mcon 35 363.87 205.44 364.21
+rect metal1 34.9 363.74 205.54 364.34
+rect via1 35 363.88 205.44 364.2
+via 35.17 365.3
+via 51.46 365.3
+rect metal1 43.2 369.83 43.43 370.83
+via 43.315 370.83
+via 52.26 365.3
+rect metal1 60.29 369.83 60.52 371.63
+via 60.405 371.63
+via 85.64 366.1
+rect metal1 77.38 369.83 77.61 371.63
+via 77.495 371.63
+via 86.44 365.3
+rect metal1 94.47 369.83 94.7 371.63
+via 94.585 371.63
+via 119.82 366.9
+rect metal1 111.56 369.83 111.79 371.63
+via 111.675 371.63
+via 120.62 365.3
+rect metal1 128.65 369.83 128.88 371.63
+via 128.765 371.63
+via 154 366.1
+rect metal1 145.74 369.83 145.97 371.63
+via 145.855 371.63
+via 154.8 365.3
+rect metal1 162.83 369.83 163.06 371.63
+via 162.945 371.63
+via 188.18 367.7
+rect metal1 179.92 369.83 180.15 371.63
+via 180.035 371.63
+via 188.98 365.3
+via 205.27 365.3
+rect metal1 197.01 369.83 197.24 370.83
+via 197.125 370.83
+rect metal1 68.435 367.19 69.465 367.49
+rect metal1 102.615 367.19 103.645 367.49
+rect metal1 136.795 367.19 137.825 367.49
+rect metal1 170.975 367.19 172.005 367.49
+rect metal2 1.24 365.15 205.43 365.45
+rect metal2 19.64 365.95 154.16 366.25
+rect metal2 10.04 366.75 119.98 367.05
+rect metal2 10.84 367.55 188.34 367.85
+rect metal2 1.24 370.68 197.285 370.98
+rect metal2 18.84 371.48 180.195 371.78
+rect metal2 1.24 363.89 205.7 364.19
 
 # line row 2
-place $unit(line) dummy_line_12 43.315 307.94
-place $unit(line) mnl_4 60.405 307.94
-place $unit(line) mk4_1 77.495 307.94
-place $unit(line) mnl_5 94.585 307.94
-place $unit(line) mk3_1 111.675 307.94
-place $unit(line) mk2_1 128.765 307.94
-place $unit(line) mnl_6 145.855 307.94
-place $unit(line) mk1_1 162.945 307.94
-place $unit(line) mnl_7 180.035 307.94
-place $unit(line) dummy_line_13 197.125 307.94
-rect psd 34.9 304.185 205.54 304.785
-rect psc 35 304.315 205.44 304.655
-rect locali 34.9 304.235 205.54 304.735
-rect mcon 35 304.315 205.44 304.655
-rect metal1 34.9 304.185 205.54 304.785
-rect via1 35 304.325 205.44 304.645
-via 35.17 305.745
-via 51.46 305.745
-rect metal1 43.2 310.275 43.43 311.275
-via 43.315 311.275
-via 52.26 305.745
-via 68.55 306.545
-rect metal1 60.29 310.275 60.52 312.075
-via 60.405 312.075
-via 69.35 305.745
-via 85.64 307.345
-rect metal1 77.38 310.275 77.61 312.075
-via 77.495 312.075
-via 86.44 305.745
-via 102.73 306.545
-rect metal1 94.47 310.275 94.7 312.075
-via 94.585 312.075
-via 103.53 305.745
-via 119.82 308.145
-rect metal1 111.56 310.275 111.79 312.075
-via 111.675 312.075
-via 120.62 305.745
-via 136.91 308.945
-rect metal1 128.65 310.275 128.88 312.075
-via 128.765 312.075
-via 137.71 305.745
-via 154 306.545
-rect metal1 145.74 310.275 145.97 312.075
-via 145.855 312.075
-via 154.8 305.745
-via 171.09 309.745
-rect metal1 162.83 310.275 163.06 312.075
-via 162.945 312.075
-via 171.89 305.745
-via 188.18 306.545
-rect metal1 179.92 310.275 180.15 312.075
-via 180.035 312.075
-via 188.98 305.745
-via 205.27 305.745
-rect metal1 197.01 310.275 197.24 311.275
-via 197.125 311.275
-rect metal2 1.24 305.595 205.43 305.895
-rect metal2 19.64 306.395 188.34 306.695
-rect metal2 12.44 307.195 85.8 307.495
-rect metal2 11.64 307.995 119.98 308.295
-rect metal2 10.84 308.795 137.07 309.095
-rect metal2 10.04 309.595 171.25 309.895
-rect metal2 1.24 311.125 197.285 311.425
-rect metal2 18.84 311.925 180.195 312.225
-rect metal2 1.24 304.335 205.7 304.635
+place $unit(line) dummy_line_12 43.315 376.435
+place $unit(line) mk3_0 60.405 376.435
+place $unit(line) mk3_1 77.495 376.435
+place $unit(line) mnl_4 94.585 376.435
+place $unit(line) mnl_5 111.675 376.435
+place $unit(line) mk4_0 128.765 376.435
+place $unit(line) mk4_1 145.855 376.435
+place $unit(line) mnl_6 162.945 376.435
+place $unit(line) mnl_7 180.035 376.435
+place $unit(line) dummy_line_13 197.125 376.435
+rect psd 34.9 372.68 205.54 373.28
+rect psc 35 372.81 205.44 373.15
+rect locali 34.9 372.73 205.54 373.23
+rect mcon 35 372.81 205.44 373.15
+rect metal1 34.9 372.68 205.54 373.28
+rect via1 35 372.82 205.44 373.14
+via 35.17 374.24
+via 51.46 374.24
+rect metal1 43.2 378.77 43.43 379.77
+via 43.315 379.77
+via 52.26 374.24
+rect metal1 60.29 378.77 60.52 380.57
+via 60.405 380.57
+via 85.64 375.04
+rect metal1 77.38 378.77 77.61 380.57
+via 77.495 380.57
+via 86.44 374.24
+rect metal1 94.47 378.77 94.7 380.57
+via 94.585 380.57
+via 119.82 375.84
+rect metal1 111.56 378.77 111.79 380.57
+via 111.675 380.57
+via 120.62 374.24
+rect metal1 128.65 378.77 128.88 380.57
+via 128.765 380.57
+via 154 376.64
+rect metal1 145.74 378.77 145.97 380.57
+via 145.855 380.57
+via 154.8 374.24
+rect metal1 162.83 378.77 163.06 380.57
+via 162.945 380.57
+via 188.18 375.84
+rect metal1 179.92 378.77 180.15 380.57
+via 180.035 380.57
+via 188.98 374.24
+via 205.27 374.24
+rect metal1 197.01 378.77 197.24 379.77
+via 197.125 379.77
+rect metal1 68.435 376.13 69.465 376.43
+rect metal1 102.615 376.13 103.645 376.43
+rect metal1 136.795 376.13 137.825 376.43
+rect metal1 170.975 376.13 172.005 376.43
+rect metal2 1.24 374.09 205.43 374.39
+rect metal2 11.64 374.89 85.8 375.19
+rect metal2 19.64 375.69 188.34 375.99
+rect metal2 12.44 376.49 154.16 376.79
+rect metal2 1.24 379.62 197.285 379.92
+rect metal2 18.84 380.42 180.195 380.72
+rect metal2 1.24 372.83 205.7 373.13
 
 # line row 3
-place $unit(line) dummy_line_14 43.315 316.88
-place $unit(line) dummy_line_15 60.405 316.88
-place $unit(line) dummy_line_16 77.495 316.88
-place $unit(line) dummy_line_17 94.585 316.88
-place $unit(line) dummy_line_18 111.675 316.88
-place $unit(line) dummy_line_19 128.765 316.88
-place $unit(line) dummy_line_20 145.855 316.88
-place $unit(line) dummy_line_21 162.945 316.88
-place $unit(line) dummy_line_22 180.035 316.88
-place $unit(line) dummy_line_23 197.125 316.88
-rect psd 34.9 313.125 205.54 313.725
-rect psc 35 313.255 205.44 313.595
-rect locali 34.9 313.175 205.54 313.675
-rect mcon 35 313.255 205.44 313.595
-rect metal1 34.9 313.125 205.54 313.725
-rect via1 35 313.265 205.44 313.585
-via 35.17 314.685
-via 51.46 314.685
-rect metal1 43.2 319.215 43.43 320.215
-via 43.315 320.215
-via 52.26 314.685
-via 68.55 314.685
-rect metal1 60.29 319.215 60.52 320.215
-via 60.405 320.215
-via 69.35 314.685
-via 85.64 314.685
-rect metal1 77.38 319.215 77.61 320.215
-via 77.495 320.215
-via 86.44 314.685
-via 102.73 314.685
-rect metal1 94.47 319.215 94.7 320.215
-via 94.585 320.215
-via 103.53 314.685
-via 119.82 314.685
-rect metal1 111.56 319.215 111.79 320.215
-via 111.675 320.215
-via 120.62 314.685
-via 136.91 314.685
-rect metal1 128.65 319.215 128.88 320.215
-via 128.765 320.215
-via 137.71 314.685
-via 154 314.685
-rect metal1 145.74 319.215 145.97 320.215
-via 145.855 320.215
-via 154.8 314.685
-via 171.09 314.685
-rect metal1 162.83 319.215 163.06 320.215
-via 162.945 320.215
-via 171.89 314.685
-via 188.18 314.685
-rect metal1 179.92 319.215 180.15 320.215
-via 180.035 320.215
-via 188.98 314.685
-via 205.27 314.685
-rect metal1 197.01 319.215 197.24 320.215
-via 197.125 320.215
-rect metal2 1.24 314.535 205.43 314.835
-rect metal2 1.24 320.065 197.285 320.365
-rect metal2 1.24 313.275 205.7 313.575
+place $unit(line) dummy_line_14 43.315 385.375
+place $unit(line) mnl_8 60.405 385.375
+place $unit(line) mnl_9 77.495 385.375
+place $unit(line) mk1_2 94.585 385.375
+place $unit(line) mk1_3 111.675 385.375
+place $unit(line) mnl_10 128.765 385.375
+place $unit(line) mnl_11 145.855 385.375
+place $unit(line) mk2_2 162.945 385.375
+place $unit(line) mk2_3 180.035 385.375
+place $unit(line) dummy_line_15 197.125 385.375
+rect psd 34.9 381.62 205.54 382.22
+rect psc 35 381.75 205.44 382.09
+rect locali 34.9 381.67 205.54 382.17
+rect mcon 35 381.75 205.44 382.09
+rect metal1 34.9 381.62 205.54 382.22
+rect via1 35 381.76 205.44 382.08
+via 35.17 383.18
+via 51.46 383.18
+rect metal1 43.2 387.71 43.43 388.71
+via 43.315 388.71
+via 52.26 383.18
+rect metal1 60.29 387.71 60.52 389.51
+via 60.405 389.51
+via 85.64 383.98
+rect metal1 77.38 387.71 77.61 389.51
+via 77.495 389.51
+via 86.44 383.18
+rect metal1 94.47 387.71 94.7 389.51
+via 94.585 389.51
+via 119.82 384.78
+rect metal1 111.56 387.71 111.79 389.51
+via 111.675 389.51
+via 120.62 383.18
+rect metal1 128.65 387.71 128.88 389.51
+via 128.765 389.51
+via 154 383.98
+rect metal1 145.74 387.71 145.97 389.51
+via 145.855 389.51
+via 154.8 383.18
+rect metal1 162.83 387.71 163.06 389.51
+via 162.945 389.51
+via 188.18 385.58
+rect metal1 179.92 387.71 180.15 389.51
+via 180.035 389.51
+via 188.98 383.18
+via 205.27 383.18
+rect metal1 197.01 387.71 197.24 388.71
+via 197.125 388.71
+rect metal1 68.435 385.07 69.465 385.37
+rect metal1 102.615 385.07 103.645 385.37
+rect metal1 136.795 385.07 137.825 385.37
+rect metal1 170.975 385.07 172.005 385.37
+rect metal2 1.24 383.03 205.43 383.33
+rect metal2 19.64 383.83 154.16 384.13
+rect metal2 10.04 384.63 119.98 384.93
+rect metal2 10.84 385.43 188.34 385.73
+rect metal2 1.24 388.56 197.285 388.86
+rect metal2 18.84 389.36 180.195 389.66
+rect metal2 1.24 381.77 205.7 382.07
+
+# line row 4
+place $unit(line) dummy_line_16 43.315 394.315
+place $unit(line) mk3_2 60.405 394.315
+place $unit(line) mk3_3 77.495 394.315
+place $unit(line) mnl_12 94.585 394.315
+place $unit(line) mnl_13 111.675 394.315
+place $unit(line) mk4_2 128.765 394.315
+place $unit(line) mk4_3 145.855 394.315
+place $unit(line) mnl_14 162.945 394.315
+place $unit(line) mnl_15 180.035 394.315
+place $unit(line) dummy_line_17 197.125 394.315
+rect psd 34.9 390.56 205.54 391.16
+rect psc 35 390.69 205.44 391.03
+rect locali 34.9 390.61 205.54 391.11
+rect mcon 35 390.69 205.44 391.03
+rect metal1 34.9 390.56 205.54 391.16
+rect via1 35 390.7 205.44 391.02
+via 35.17 392.12
+via 51.46 392.12
+rect metal1 43.2 396.65 43.43 397.65
+via 43.315 397.65
+via 52.26 392.12
+rect metal1 60.29 396.65 60.52 398.45
+via 60.405 398.45
+via 85.64 392.92
+rect metal1 77.38 396.65 77.61 398.45
+via 77.495 398.45
+via 86.44 392.12
+rect metal1 94.47 396.65 94.7 398.45
+via 94.585 398.45
+via 119.82 393.72
+rect metal1 111.56 396.65 111.79 398.45
+via 111.675 398.45
+via 120.62 392.12
+rect metal1 128.65 396.65 128.88 398.45
+via 128.765 398.45
+via 154 394.52
+rect metal1 145.74 396.65 145.97 398.45
+via 145.855 398.45
+via 154.8 392.12
+rect metal1 162.83 396.65 163.06 398.45
+via 162.945 398.45
+via 188.18 393.72
+rect metal1 179.92 396.65 180.15 398.45
+via 180.035 398.45
+via 188.98 392.12
+via 205.27 392.12
+rect metal1 197.01 396.65 197.24 397.65
+via 197.125 397.65
+rect metal1 68.435 394.01 69.465 394.31
+rect metal1 102.615 394.01 103.645 394.31
+rect metal1 136.795 394.01 137.825 394.31
+rect metal1 170.975 394.01 172.005 394.31
+rect metal2 1.24 391.97 205.43 392.27
+rect metal2 11.64 392.77 85.8 393.07
+rect metal2 19.64 393.57 188.34 393.87
+rect metal2 12.44 394.37 154.16 394.67
+rect metal2 1.24 397.5 197.285 397.8
+rect metal2 18.84 398.3 180.195 398.6
+rect metal2 1.24 390.71 205.7 391.01
+
+# line row 5
+place $unit(line) dummy_line_18 43.315 403.255
+place $unit(line) mnl_16 60.405 403.255
+place $unit(line) mnl_17 77.495 403.255
+place $unit(line) mk4_4 94.585 403.255
+place $unit(line) mk4_5 111.675 403.255
+place $unit(line) mnl_18 128.765 403.255
+place $unit(line) mnl_19 145.855 403.255
+place $unit(line) mk3_4 162.945 403.255
+place $unit(line) mk3_5 180.035 403.255
+place $unit(line) dummy_line_19 197.125 403.255
+rect psd 34.9 399.5 205.54 400.1
+rect psc 35 399.63 205.44 399.97
+rect locali 34.9 399.55 205.54 400.05
+rect mcon 35 399.63 205.44 399.97
+rect metal1 34.9 399.5 205.54 400.1
+rect via1 35 399.64 205.44 399.96
+via 35.17 401.06
+via 51.46 401.06
+rect metal1 43.2 405.59 43.43 406.59
+via 43.315 406.59
+via 52.26 401.06
+rect metal1 60.29 405.59 60.52 407.39
+via 60.405 407.39
+via 85.64 401.86
+rect metal1 77.38 405.59 77.61 407.39
+via 77.495 407.39
+via 86.44 401.06
+rect metal1 94.47 405.59 94.7 407.39
+via 94.585 407.39
+via 119.82 402.66
+rect metal1 111.56 405.59 111.79 407.39
+via 111.675 407.39
+via 120.62 401.06
+rect metal1 128.65 405.59 128.88 407.39
+via 128.765 407.39
+via 154 401.86
+rect metal1 145.74 405.59 145.97 407.39
+via 145.855 407.39
+via 154.8 401.06
+rect metal1 162.83 405.59 163.06 407.39
+via 162.945 407.39
+via 188.18 403.46
+rect metal1 179.92 405.59 180.15 407.39
+via 180.035 407.39
+via 188.98 401.06
+via 205.27 401.06
+rect metal1 197.01 405.59 197.24 406.59
+via 197.125 406.59
+rect metal1 68.435 402.95 69.465 403.25
+rect metal1 102.615 402.95 103.645 403.25
+rect metal1 136.795 402.95 137.825 403.25
+rect metal1 170.975 402.95 172.005 403.25
+rect metal2 1.24 400.91 205.43 401.21
+rect metal2 19.64 401.71 154.16 402.01
+rect metal2 12.44 402.51 119.98 402.81
+rect metal2 11.64 403.31 188.34 403.61
+rect metal2 1.24 406.44 197.285 406.74
+rect metal2 18.84 407.24 180.195 407.54
+rect metal2 1.24 399.65 205.7 399.95
+
+# line row 6
+place $unit(line) dummy_line_20 43.315 412.195
+place $unit(line) mk2_4 60.405 412.195
+place $unit(line) mk2_5 77.495 412.195
+place $unit(line) mnl_20 94.585 412.195
+place $unit(line) mnl_21 111.675 412.195
+place $unit(line) mk1_4 128.765 412.195
+place $unit(line) mk1_5 145.855 412.195
+place $unit(line) mnl_22 162.945 412.195
+place $unit(line) mnl_23 180.035 412.195
+place $unit(line) dummy_line_21 197.125 412.195
+rect psd 34.9 408.44 205.54 409.04
+rect psc 35 408.57 205.44 408.91
+rect locali 34.9 408.49 205.54 408.99
+rect mcon 35 408.57 205.44 408.91
+rect metal1 34.9 408.44 205.54 409.04
+rect via1 35 408.58 205.44 408.9
+via 35.17 410
+via 51.46 410
+rect metal1 43.2 414.53 43.43 415.53
+via 43.315 415.53
+via 52.26 410
+rect metal1 60.29 414.53 60.52 416.33
+via 60.405 416.33
+via 85.64 410.8
+rect metal1 77.38 414.53 77.61 416.33
+via 77.495 416.33
+via 86.44 410
+rect metal1 94.47 414.53 94.7 416.33
+via 94.585 416.33
+via 119.82 411.6
+rect metal1 111.56 414.53 111.79 416.33
+via 111.675 416.33
+via 120.62 410
+rect metal1 128.65 414.53 128.88 416.33
+via 128.765 416.33
+via 154 412.4
+rect metal1 145.74 414.53 145.97 416.33
+via 145.855 416.33
+via 154.8 410
+rect metal1 162.83 414.53 163.06 416.33
+via 162.945 416.33
+via 188.18 411.6
+rect metal1 179.92 414.53 180.15 416.33
+via 180.035 416.33
+via 188.98 410
+via 205.27 410
+rect metal1 197.01 414.53 197.24 415.53
+via 197.125 415.53
+rect metal1 68.435 411.89 69.465 412.19
+rect metal1 102.615 411.89 103.645 412.19
+rect metal1 136.795 411.89 137.825 412.19
+rect metal1 170.975 411.89 172.005 412.19
+rect metal2 1.24 409.85 205.43 410.15
+rect metal2 10.84 410.65 85.8 410.95
+rect metal2 19.64 411.45 188.34 411.75
+rect metal2 10.04 412.25 154.16 412.55
+rect metal2 1.24 415.38 197.285 415.68
+rect metal2 18.84 416.18 180.195 416.48
+rect metal2 1.24 408.59 205.7 408.89
+
+# line row 7
+place $unit(line) dummy_line_22 43.315 421.135
+place $unit(line) mnl_24 60.405 421.135
+place $unit(line) mnl_25 77.495 421.135
+place $unit(line) mk4_6 94.585 421.135
+place $unit(line) mk4_7 111.675 421.135
+place $unit(line) mnl_26 128.765 421.135
+place $unit(line) mnl_27 145.855 421.135
+place $unit(line) mk3_6 162.945 421.135
+place $unit(line) mk3_7 180.035 421.135
+place $unit(line) dummy_line_23 197.125 421.135
+rect psd 34.9 417.38 205.54 417.98
+rect psc 35 417.51 205.44 417.85
+rect locali 34.9 417.43 205.54 417.93
+rect mcon 35 417.51 205.44 417.85
+rect metal1 34.9 417.38 205.54 417.98
+rect via1 35 417.52 205.44 417.84
+via 35.17 418.94
+via 51.46 418.94
+rect metal1 43.2 423.47 43.43 424.47
+via 43.315 424.47
+via 52.26 418.94
+rect metal1 60.29 423.47 60.52 425.27
+via 60.405 425.27
+via 85.64 419.74
+rect metal1 77.38 423.47 77.61 425.27
+via 77.495 425.27
+via 86.44 418.94
+rect metal1 94.47 423.47 94.7 425.27
+via 94.585 425.27
+via 119.82 420.54
+rect metal1 111.56 423.47 111.79 425.27
+via 111.675 425.27
+via 120.62 418.94
+rect metal1 128.65 423.47 128.88 425.27
+via 128.765 425.27
+via 154 419.74
+rect metal1 145.74 423.47 145.97 425.27
+via 145.855 425.27
+via 154.8 418.94
+rect metal1 162.83 423.47 163.06 425.27
+via 162.945 425.27
+via 188.18 421.34
+rect metal1 179.92 423.47 180.15 425.27
+via 180.035 425.27
+via 188.98 418.94
+via 205.27 418.94
+rect metal1 197.01 423.47 197.24 424.47
+via 197.125 424.47
+rect metal1 68.435 420.83 69.465 421.13
+rect metal1 102.615 420.83 103.645 421.13
+rect metal1 136.795 420.83 137.825 421.13
+rect metal1 170.975 420.83 172.005 421.13
+rect metal2 1.24 418.79 205.43 419.09
+rect metal2 19.64 419.59 154.16 419.89
+rect metal2 12.44 420.39 119.98 420.69
+rect metal2 11.64 421.19 188.34 421.49
+rect metal2 1.24 424.32 197.285 424.62
+rect metal2 18.84 425.12 180.195 425.42
+rect metal2 1.24 417.53 205.7 417.83
+
+# line row 8
+place $unit(line) dummy_line_24 43.315 430.075
+place $unit(line) mk2_6 60.405 430.075
+place $unit(line) mk2_7 77.495 430.075
+place $unit(line) mnl_28 94.585 430.075
+place $unit(line) mnl_29 111.675 430.075
+place $unit(line) mk1_6 128.765 430.075
+place $unit(line) mk1_7 145.855 430.075
+place $unit(line) mnl_30 162.945 430.075
+place $unit(line) mnl_31 180.035 430.075
+place $unit(line) dummy_line_25 197.125 430.075
+rect psd 34.9 426.32 205.54 426.92
+rect psc 35 426.45 205.44 426.79
+rect locali 34.9 426.37 205.54 426.87
+rect mcon 35 426.45 205.44 426.79
+rect metal1 34.9 426.32 205.54 426.92
+rect via1 35 426.46 205.44 426.78
+via 35.17 427.88
+via 51.46 427.88
+rect metal1 43.2 432.41 43.43 433.41
+via 43.315 433.41
+via 52.26 427.88
+rect metal1 60.29 432.41 60.52 434.21
+via 60.405 434.21
+via 85.64 428.68
+rect metal1 77.38 432.41 77.61 434.21
+via 77.495 434.21
+via 86.44 427.88
+rect metal1 94.47 432.41 94.7 434.21
+via 94.585 434.21
+via 119.82 429.48
+rect metal1 111.56 432.41 111.79 434.21
+via 111.675 434.21
+via 120.62 427.88
+rect metal1 128.65 432.41 128.88 434.21
+via 128.765 434.21
+via 154 430.28
+rect metal1 145.74 432.41 145.97 434.21
+via 145.855 434.21
+via 154.8 427.88
+rect metal1 162.83 432.41 163.06 434.21
+via 162.945 434.21
+via 188.18 429.48
+rect metal1 179.92 432.41 180.15 434.21
+via 180.035 434.21
+via 188.98 427.88
+via 205.27 427.88
+rect metal1 197.01 432.41 197.24 433.41
+via 197.125 433.41
+rect metal1 68.435 429.77 69.465 430.07
+rect metal1 102.615 429.77 103.645 430.07
+rect metal1 136.795 429.77 137.825 430.07
+rect metal1 170.975 429.77 172.005 430.07
+rect metal2 1.24 427.73 205.43 428.03
+rect metal2 10.84 428.53 85.8 428.83
+rect metal2 19.64 429.33 188.34 429.63
+rect metal2 10.04 430.13 154.16 430.43
+rect metal2 1.24 433.26 197.285 433.56
+rect metal2 18.84 434.06 180.195 434.36
+rect metal2 1.24 426.47 205.7 426.77
+
+# line row 9
+place $unit(line) dummy_line_26 43.315 439.015
+place $unit(line) dummy_line_27 60.405 439.015
+place $unit(line) dummy_line_28 77.495 439.015
+place $unit(line) dummy_line_29 94.585 439.015
+place $unit(line) dummy_line_30 111.675 439.015
+place $unit(line) dummy_line_31 128.765 439.015
+place $unit(line) dummy_line_32 145.855 439.015
+place $unit(line) dummy_line_33 162.945 439.015
+place $unit(line) dummy_line_34 180.035 439.015
+place $unit(line) dummy_line_35 197.125 439.015
+rect psd 34.9 435.26 205.54 435.86
+rect psc 35 435.39 205.44 435.73
+rect locali 34.9 435.31 205.54 435.81
+rect mcon 35 435.39 205.44 435.73
+rect metal1 34.9 435.26 205.54 435.86
+rect via1 35 435.4 205.44 435.72
+via 35.17 436.82
+via 51.46 436.82
+rect metal1 43.2 441.35 43.43 442.35
+via 43.315 442.35
+via 52.26 436.82
+via 68.55 436.82
+rect metal1 60.29 441.35 60.52 442.35
+via 60.405 442.35
+via 69.35 436.82
+via 85.64 436.82
+rect metal1 77.38 441.35 77.61 442.35
+via 77.495 442.35
+via 86.44 436.82
+via 102.73 436.82
+rect metal1 94.47 441.35 94.7 442.35
+via 94.585 442.35
+via 103.53 436.82
+via 119.82 436.82
+rect metal1 111.56 441.35 111.79 442.35
+via 111.675 442.35
+via 120.62 436.82
+via 136.91 436.82
+rect metal1 128.65 441.35 128.88 442.35
+via 128.765 442.35
+via 137.71 436.82
+via 154 436.82
+rect metal1 145.74 441.35 145.97 442.35
+via 145.855 442.35
+via 154.8 436.82
+via 171.09 436.82
+rect metal1 162.83 441.35 163.06 442.35
+via 162.945 442.35
+via 171.89 436.82
+via 188.18 436.82
+rect metal1 179.92 441.35 180.15 442.35
+via 180.035 442.35
+via 188.98 436.82
+via 205.27 436.82
+rect metal1 197.01 441.35 197.24 442.35
+via 197.125 442.35
+rect metal2 1.24 436.67 205.43 436.97
+rect metal2 1.24 442.2 197.285 442.5
+rect metal2 1.24 435.41 205.7 435.71
 
 # copy_casc_a row 0
-place $unit(casc_n) dummy_copy_casc_a_0 36.315 324.82
-place $unit(casc_n) mk1c_0 39.405 324.82
-place $unit(casc_n) mk2c_0 42.495 324.82
-place $unit(casc_n) dummy_copy_casc_a_1 45.585 324.82
-rect psd 34.9 321.265 47 321.865
-rect psc 35 321.395 46.9 321.735
-rect locali 34.9 321.315 47 321.815
-rect mcon 35 321.395 46.9 321.735
-rect metal1 34.9 321.265 47 321.865
-rect via1 35 321.405 46.9 321.725
-via 35.17 322.825
-via 37.46 322.825
-rect metal1 36.2 326.955 36.43 327.955
-via 36.315 327.955
-via 38.26 323.625
-via 40.55 324.425
-rect metal1 39.29 326.955 39.52 328.755
-via 39.405 328.755
-via 41.35 325.225
-via 43.64 326.025
-rect metal1 42.38 326.955 42.61 328.755
-via 42.495 328.755
-via 44.44 322.825
-via 46.73 322.825
-rect metal1 45.47 326.955 45.7 327.955
-via 45.585 327.955
-rect metal2 1.24 322.675 46.89 322.975
-rect metal2 10.04 323.475 38.42 323.775
-rect metal2 5.24 324.275 40.71 324.575
-rect metal2 10.84 325.075 41.51 325.375
-rect metal2 6.04 325.875 43.8 326.175
-rect metal2 1.24 327.805 45.745 328.105
-rect metal2 28.44 328.605 42.655 328.905
-rect metal2 1.24 321.415 47.16 321.715
+place $unit(casc_n) dummy_copy_casc_a_0 36.315 446.955
+place $unit(casc_n) mk1c_0 39.405 446.955
+place $unit(casc_n) mk2c_0 42.495 446.955
+place $unit(casc_n) dummy_copy_casc_a_1 45.585 446.955
+rect psd 34.9 443.4 47 444
+rect psc 35 443.53 46.9 443.87
+rect locali 34.9 443.45 47 443.95
+rect mcon 35 443.53 46.9 443.87
+rect metal1 34.9 443.4 47 444
+rect via1 35 443.54 46.9 443.86
+via 35.17 444.96
+via 37.46 444.96
+rect metal1 36.2 449.09 36.43 450.09
+via 36.315 450.09
+via 38.26 445.76
+via 40.55 446.56
+rect metal1 39.29 449.09 39.52 450.89
+via 39.405 450.89
+via 41.35 447.36
+via 43.64 448.16
+rect metal1 42.38 449.09 42.61 450.89
+via 42.495 450.89
+via 44.44 444.96
+via 46.73 444.96
+rect metal1 45.47 449.09 45.7 450.09
+via 45.585 450.09
+rect metal2 1.24 444.81 46.89 445.11
+rect metal2 10.04 445.61 38.42 445.91
+rect metal2 5.24 446.41 40.71 446.71
+rect metal2 10.84 447.21 41.51 447.51
+rect metal2 6.04 448.01 43.8 448.31
+rect metal2 1.24 449.94 45.745 450.24
+rect metal2 28.44 450.74 42.655 451.04
+rect metal2 1.24 443.55 47.16 443.85
 
 # copy_casc_b row 0
-place $unit(casc_n) dummy_copy_casc_b_0 36.315 333.36
-place $unit(casc_n) mk3c_0 39.405 333.36
-place $unit(casc_n) mk4c_0 42.495 333.36
-place $unit(casc_n) dummy_copy_casc_b_1 45.585 333.36
-rect psd 34.9 329.805 47 330.405
-rect psc 35 329.935 46.9 330.275
-rect locali 34.9 329.855 47 330.355
-rect mcon 35 329.935 46.9 330.275
-rect metal1 34.9 329.805 47 330.405
-rect via1 35 329.945 46.9 330.265
-via 35.17 331.365
-via 37.46 331.365
-rect metal1 36.2 335.495 36.43 336.495
-via 36.315 336.495
-via 38.26 332.165
-via 40.55 332.965
-rect metal1 39.29 335.495 39.52 337.295
-via 39.405 337.295
-via 41.35 333.765
-via 43.64 334.565
-rect metal1 42.38 335.495 42.61 337.295
-via 42.495 337.295
-via 44.44 331.365
-via 46.73 331.365
-rect metal1 45.47 335.495 45.7 336.495
-via 45.585 336.495
-rect metal2 1.24 331.215 46.89 331.515
-rect metal2 11.64 332.015 38.42 332.315
-rect metal2 6.84 332.815 40.71 333.115
-rect metal2 12.44 333.615 41.51 333.915
-rect metal2 7.64 334.415 43.8 334.715
-rect metal2 1.24 336.345 45.745 336.645
-rect metal2 28.44 337.145 42.655 337.445
-rect metal2 1.24 329.955 47.16 330.255
+place $unit(casc_n) dummy_copy_casc_b_0 36.315 455.495
+place $unit(casc_n) mk3c_0 39.405 455.495
+place $unit(casc_n) mk4c_0 42.495 455.495
+place $unit(casc_n) dummy_copy_casc_b_1 45.585 455.495
+rect psd 34.9 451.94 47 452.54
+rect psc 35 452.07 46.9 452.41
+rect locali 34.9 451.99 47 452.49
+rect mcon 35 452.07 46.9 452.41
+rect metal1 34.9 451.94 47 452.54
+rect via1 35 452.08 46.9 452.4
+via 35.17 453.5
+via 37.46 453.5
+rect metal1 36.2 457.63 36.43 458.63
+via 36.315 458.63
+via 38.26 454.3
+via 40.55 455.1
+rect metal1 39.29 457.63 39.52 459.43
+via 39.405 459.43
+via 41.35 455.9
+via 43.64 456.7
+rect metal1 42.38 457.63 42.61 459.43
+via 42.495 459.43
+via 44.44 453.5
+via 46.73 453.5
+rect metal1 45.47 457.63 45.7 458.63
+via 45.585 458.63
+rect metal2 1.24 453.35 46.89 453.65
+rect metal2 11.64 454.15 38.42 454.45
+rect metal2 6.84 454.95 40.71 455.25
+rect metal2 12.44 455.75 41.51 456.05
+rect metal2 7.64 456.55 43.8 456.85
+rect metal2 1.24 458.48 45.745 458.78
+rect metal2 28.44 459.28 42.655 459.58
+rect metal2 1.24 452.09 47.16 452.39
 
 # pulldown row 0
-place $unit(pulldown) dummy_pulldown_0 37.315 340.5
-place $unit(pulldown) mkp_0 42.405 340.5
-place $unit(pulldown) dummy_pulldown_1 47.495 340.5
-rect psd 34.9 338.345 49.91 338.945
-rect psc 35 338.475 49.81 338.815
-rect locali 34.9 338.395 49.91 338.895
-rect mcon 35 338.475 49.81 338.815
-rect metal1 34.9 338.345 49.91 338.945
-rect via1 35 338.485 49.81 338.805
-via 35.17 339.905
-via 39.46 339.905
-rect metal1 37.2 341.235 37.43 342.235
-via 37.315 342.235
-via 40.26 339.905
-via 44.55 340.705
-rect metal1 42.29 341.235 42.52 343.035
-via 42.405 343.035
-via 45.35 339.905
-via 49.64 339.905
-rect metal1 47.38 341.235 47.61 342.235
-via 47.495 342.235
-rect metal2 1.24 339.755 49.8 340.055
-rect metal2 29.24 340.555 44.71 340.855
-rect metal2 1.24 342.085 47.655 342.385
-rect metal2 13.24 342.885 42.565 343.185
-rect metal2 1.24 338.495 50.07 338.795
+place $unit(pulldown) dummy_pulldown_0 37.315 462.635
+place $unit(pulldown) mkp_0 42.405 462.635
+place $unit(pulldown) dummy_pulldown_1 47.495 462.635
+rect psd 34.9 460.48 49.91 461.08
+rect psc 35 460.61 49.81 460.95
+rect locali 34.9 460.53 49.91 461.03
+rect mcon 35 460.61 49.81 460.95
+rect metal1 34.9 460.48 49.91 461.08
+rect via1 35 460.62 49.81 460.94
+via 35.17 462.04
+via 39.46 462.04
+rect metal1 37.2 463.37 37.43 464.37
+via 37.315 464.37
+via 40.26 462.04
+via 44.55 462.84
+rect metal1 42.29 463.37 42.52 465.17
+via 42.405 465.17
+via 45.35 462.04
+via 49.64 462.04
+rect metal1 47.38 463.37 47.61 464.37
+via 47.495 464.37
+rect metal2 1.24 461.89 49.8 462.19
+rect metal2 29.24 462.69 44.71 462.99
+rect metal2 1.24 464.22 47.655 464.52
+rect metal2 13.24 465.02 42.565 465.32
+rect metal2 1.24 460.63 50.07 460.93
 
 # native row 0
-place $unit(native) dummy_native_0 35.825 349.85
-place $unit(native) mst_0 37.815 349.85
-place $unit(native) mstb_0 39.805 349.85
-place $unit(native) mstc_0 41.795 349.85
-place $unit(native) msv_0 43.785 349.85
-place $unit(native) dummy_native_1 45.775 349.85
-rect psd 34.9 344.085 46.7 344.685
-rect psc 35 344.215 46.6 344.555
-rect locali 34.9 344.135 46.7 344.635
-rect mcon 35 344.215 46.6 344.555
-rect metal1 34.9 344.085 46.7 344.685
-rect via1 35 344.225 46.6 344.545
-via 35.23 349.645
-via 36.42 349.645
-rect metal1 35.71 350.195 35.94 351.195
-via 35.825 351.195
-rect metal1 37.105 348.045 37.335 349.585
-via 37.22 348.045
-rect metal1 38.295 345.645 38.525 349.585
-via 38.41 345.645
-rect metal1 37.7 350.195 37.93 351.995
-via 37.815 351.995
-rect metal1 39.095 345.645 39.325 349.585
-via 39.21 345.645
-rect metal1 40.285 346.445 40.515 349.585
-via 40.4 346.445
-rect metal1 39.69 350.195 39.92 351.995
-via 39.805 351.995
-rect metal1 41.085 346.445 41.315 349.585
-via 41.2 346.445
-rect metal1 42.275 347.245 42.505 349.585
-via 42.39 347.245
-rect metal1 41.68 350.195 41.91 351.995
-via 41.795 351.995
-rect metal1 43.075 348.845 43.305 349.585
-via 43.19 348.845
-rect metal1 44.265 347.245 44.495 349.585
-via 44.38 347.245
-rect metal1 43.67 350.195 43.9 351.995
-via 43.785 351.995
-via 45.18 349.645
-via 46.37 349.645
-rect metal1 45.66 350.195 45.89 351.195
-via 45.775 351.195
-rect metal2 38.25 345.495 39.37 345.795
-rect metal2 40.24 346.295 41.36 346.595
-rect metal2 0.44 347.095 44.54 347.395
-rect metal2 18.04 347.895 37.38 348.195
-rect metal2 28.44 348.695 43.35 348.995
-rect metal2 1.24 349.495 46.53 349.795
-rect metal2 1.24 351.045 45.935 351.345
-rect metal2 13.24 351.845 43.945 352.145
-rect metal2 1.24 344.235 46.86 344.535
+place $unit(native) dummy_native_0 35.825 471.985
+place $unit(native) mst_0 37.815 471.985
+place $unit(native) mstb_0 39.805 471.985
+place $unit(native) mstc_0 41.795 471.985
+place $unit(native) msv_0 43.785 471.985
+place $unit(native) dummy_native_1 45.775 471.985
+rect psd 34.9 466.22 46.7 466.82
+rect psc 35 466.35 46.6 466.69
+rect locali 34.9 466.27 46.7 466.77
+rect mcon 35 466.35 46.6 466.69
+rect metal1 34.9 466.22 46.7 466.82
+rect via1 35 466.36 46.6 466.68
+via 35.23 471.78
+via 36.42 471.78
+rect metal1 35.71 472.33 35.94 473.33
+via 35.825 473.33
+rect metal1 37.105 470.18 37.335 471.72
+via 37.22 470.18
+rect metal1 38.295 467.78 38.525 471.72
+via 38.41 467.78
+rect metal1 37.7 472.33 37.93 474.13
+via 37.815 474.13
+rect metal1 39.095 467.78 39.325 471.72
+via 39.21 467.78
+rect metal1 40.285 468.58 40.515 471.72
+via 40.4 468.58
+rect metal1 39.69 472.33 39.92 474.13
+via 39.805 474.13
+rect metal1 41.085 468.58 41.315 471.72
+via 41.2 468.58
+rect metal1 42.275 469.38 42.505 471.72
+via 42.39 469.38
+rect metal1 41.68 472.33 41.91 474.13
+via 41.795 474.13
+rect metal1 43.075 470.98 43.305 471.72
+via 43.19 470.98
+rect metal1 44.265 469.38 44.495 471.72
+via 44.38 469.38
+rect metal1 43.67 472.33 43.9 474.13
+via 43.785 474.13
+via 45.18 471.78
+via 46.37 471.78
+rect metal1 45.66 472.33 45.89 473.33
+via 45.775 473.33
+rect metal2 38.25 467.63 39.37 467.93
+rect metal2 40.24 468.43 41.36 468.73
+rect metal2 0.44 469.23 44.54 469.53
+rect metal2 18.04 470.03 37.38 470.33
+rect metal2 28.44 470.83 43.35 471.13
+rect metal2 1.24 471.63 46.53 471.93
+rect metal2 1.24 473.18 45.935 473.48
+rect metal2 13.24 473.98 43.945 474.28
+rect metal2 1.24 466.37 46.86 466.67
 
 # rings
 # reference_n ring
-rect nwell 33 1.5 105.01 31.24
-rect nsd 33.3 1.8 104.71 2.4
-rect nsc 33.43 1.93 104.58 2.27
-rect locali 33.35 1.85 104.66 2.35
-rect nsd 33.3 30.34 104.71 30.94
-rect nsc 33.43 30.47 104.58 30.81
-rect locali 33.35 30.39 104.66 30.89
-rect nsd 33.3 1.8 33.9 30.94
-rect nsc 33.43 1.93 33.77 30.81
-rect locali 33.35 1.85 33.85 30.89
-rect nsd 104.11 1.8 104.71 30.94
-rect nsc 104.24 1.93 104.58 30.81
-rect locali 104.16 1.85 104.66 30.89
+rect nwell 33 1.5 139.19 130.875
+rect nsd 33.3 1.8 138.89 2.4
+rect nsc 33.43 1.93 138.76 2.27
+rect locali 33.35 1.85 138.84 2.35
+rect nsd 33.3 129.975 138.89 130.575
+rect nsc 33.43 130.105 138.76 130.445
+rect locali 33.35 130.025 138.84 130.525
+rect nsd 33.3 1.8 33.9 130.575
+rect nsc 33.43 1.93 33.77 130.445
+rect locali 33.35 1.85 33.85 130.525
+rect nsd 138.29 1.8 138.89 130.575
+rect nsc 138.42 1.93 138.76 130.445
+rect locali 138.34 1.85 138.84 130.525
 rect mcon 33.43 1.93 33.77 2.27
 rect metal1 33.4 1.9 33.8 2.3
 via 33.6 2.1
 rect metal2 0.44 1.95 33.76 2.25
 # reference_p ring
-rect psd 33.3 34.14 224.23 34.74
-rect psc 33.43 34.27 224.1 34.61
-rect locali 33.35 34.19 224.18 34.69
-rect psd 33.3 126.98 224.23 127.58
-rect psc 33.43 127.11 224.1 127.45
-rect locali 33.35 127.03 224.18 127.53
-rect psd 33.3 34.14 33.9 127.58
-rect psc 33.43 34.27 33.77 127.45
-rect locali 33.35 34.19 33.85 127.53
-rect psd 223.63 34.14 224.23 127.58
-rect psc 223.76 34.27 224.1 127.45
-rect locali 223.68 34.19 224.18 127.53
-rect mcon 33.43 34.27 33.77 34.61
-rect metal1 33.4 34.24 33.8 34.64
-via 33.6 34.44
-rect metal2 1.24 34.29 33.76 34.59
+rect psd 33.3 133.775 224.23 134.375
+rect psc 33.43 133.905 224.1 134.245
+rect locali 33.35 133.825 224.18 134.325
+rect psd 33.3 226.615 224.23 227.215
+rect psc 33.43 226.745 224.1 227.085
+rect locali 33.35 226.665 224.18 227.165
+rect psd 33.3 133.775 33.9 227.215
+rect psc 33.43 133.905 33.77 227.085
+rect locali 33.35 133.825 33.85 227.165
+rect psd 223.63 133.775 224.23 227.215
+rect psc 223.76 133.905 224.1 227.085
+rect locali 223.68 133.825 224.18 227.165
+rect mcon 33.43 133.905 33.77 134.245
+rect metal1 33.4 133.875 33.8 134.275
+via 33.6 134.075
+rect metal2 1.24 133.925 33.76 134.225
 
 # trunks
-rect metal1 0.44 1.94 0.76 347.405
+rect metal1 0.44 1.94 0.76 469.54
 via 0.6 5.06
-via 0.6 8.235
+via 0.6 10.235
 via 0.6 3.8
-via 0.6 11.645
-via 0.6 16.82
-via 0.6 10.385
-via 0.6 20.23
-via 0.6 22.605
-via 0.6 18.97
-via 0.6 26.015
-via 0.6 28.39
-via 0.6 24.755
-via 0.6 131.24
-via 0.6 134.415
-via 0.6 129.98
-via 0.6 138.625
-via 0.6 143.8
-via 0.6 137.365
-via 0.6 147.21
-via 0.6 150.385
-via 0.6 145.95
-via 0.6 153.795
-via 0.6 158.97
-via 0.6 152.535
-via 0.6 162.38
-via 0.6 173.555
-via 0.6 161.12
-via 0.6 347.245
+via 0.6 12.845
+via 0.6 18.02
+via 0.6 11.585
+via 0.6 21.43
+via 0.6 26.605
+via 0.6 20.17
+via 0.6 30.015
+via 0.6 35.19
+via 0.6 28.755
+via 0.6 38.6
+via 0.6 43.775
+via 0.6 37.34
+via 0.6 47.185
+via 0.6 52.36
+via 0.6 45.925
+via 0.6 55.77
+via 0.6 60.945
+via 0.6 54.51
+via 0.6 64.355
+via 0.6 69.53
+via 0.6 63.095
+via 0.6 72.94
+via 0.6 78.115
+via 0.6 71.68
+via 0.6 81.525
+via 0.6 86.7
+via 0.6 80.265
+via 0.6 90.11
+via 0.6 95.285
+via 0.6 88.85
+via 0.6 98.695
+via 0.6 103.87
+via 0.6 97.435
+via 0.6 111.28
+via 0.6 116.455
+via 0.6 105.22
+via 0.6 119.865
+via 0.6 122.24
+via 0.6 118.605
+via 0.6 125.65
+via 0.6 128.025
+via 0.6 124.39
+via 0.6 230.875
+via 0.6 242.05
+via 0.6 229.615
+via 0.6 469.38
 via 0.6 2.1
-rect metal1 1.24 34.28 1.56 351.355
-via 1.4 37.4
-via 1.4 42.53
-via 1.4 36.14
-via 1.4 45.14
-via 1.4 50.27
-via 1.4 43.88
-via 1.4 53.68
-via 1.4 58.81
-via 1.4 52.42
-via 1.4 62.22
-via 1.4 67.35
-via 1.4 60.96
-via 1.4 69.96
-via 1.4 75.09
-via 1.4 68.7
-via 1.4 78.5
-via 1.4 83.63
-via 1.4 77.24
-via 1.4 87.04
-via 1.4 92.17
-via 1.4 85.78
-via 1.4 95.58
-via 1.4 100.71
-via 1.4 94.32
-via 1.4 125.345
-via 1.4 102.86
-via 1.4 176.965
-via 1.4 180.095
-via 1.4 175.705
-via 1.4 182.705
-via 1.4 185.835
-via 1.4 181.445
-via 1.4 189.245
-via 1.4 192.375
-via 1.4 187.985
-via 1.4 195.785
-via 1.4 198.915
-via 1.4 194.525
-via 1.4 202.325
-via 1.4 205.455
-via 1.4 201.065
-via 1.4 208.865
-via 1.4 211.995
-via 1.4 207.605
-via 1.4 214.605
-via 1.4 217.735
-via 1.4 213.345
-via 1.4 221.145
-via 1.4 224.275
-via 1.4 219.885
-via 1.4 227.685
-via 1.4 230.815
-via 1.4 226.425
-via 1.4 234.225
-via 1.4 239.355
-via 1.4 232.965
-via 1.4 242.765
-via 1.4 247.895
-via 1.4 241.505
-via 1.4 251.305
-via 1.4 256.435
-via 1.4 250.045
-via 1.4 260.645
-via 1.4 265.775
-via 1.4 258.585
-via 1.4 271.585
-via 1.4 276.715
-via 1.4 270.325
-via 1.4 280.125
-via 1.4 285.255
-via 1.4 278.865
-via 1.4 288.665
-via 1.4 294.195
-via 1.4 287.405
-via 1.4 296.805
-via 1.4 302.335
-via 1.4 295.545
-via 1.4 305.745
-via 1.4 311.275
-via 1.4 304.485
-via 1.4 314.685
-via 1.4 320.215
-via 1.4 313.425
-via 1.4 322.825
-via 1.4 327.955
-via 1.4 321.565
-via 1.4 331.365
-via 1.4 336.495
-via 1.4 330.105
-via 1.4 339.905
-via 1.4 342.235
-via 1.4 338.645
-via 1.4 349.645
-via 1.4 351.195
-via 1.4 344.385
-via 1.4 34.44
-rect metal1 2.04 266.415 2.36 266.735
-via 2.2 266.575
-rect metal1 2.84 267.215 3.16 267.535
-via 3 267.375
-rect metal1 3.64 268.015 3.96 268.335
-via 3.8 268.175
-rect metal1 4.44 268.815 4.76 269.135
-via 4.6 268.975
-rect metal1 5.24 324.265 5.56 324.585
-via 5.4 324.425
-rect metal1 6.04 325.865 6.36 326.185
-via 6.2 326.025
-rect metal1 6.84 332.805 7.16 333.125
-via 7 332.965
-rect metal1 7.64 334.405 7.96 334.725
-via 7.8 334.565
-rect metal1 8.44 131.88 8.76 139.585
-via 8.6 132.04
-via 8.6 139.425
-rect metal1 9.24 184.145 9.56 235.185
-via 9.4 184.305
-via 9.4 190.845
-via 9.4 197.385
-via 9.4 203.925
-via 9.4 235.025
-rect metal1 10.04 298.245 10.36 323.785
-via 10.2 298.405
-via 10.2 309.745
-via 10.2 323.625
-rect metal1 10.84 299.045 11.16 325.385
-via 11 299.205
-via 11 308.945
-via 11 325.225
-rect metal1 11.64 299.845 11.96 332.325
-via 11.8 300.005
-via 11.8 308.145
-via 11.8 332.165
-rect metal1 12.44 300.645 12.76 333.925
-via 12.6 300.805
-via 12.6 307.345
-via 12.6 333.765
-rect metal1 13.24 88.48 13.56 352.155
-via 13.4 88.64
-via 13.4 174.355
-via 13.4 343.035
-via 13.4 351.995
-rect metal1 14.04 147.85 14.36 154.755
-via 14.2 148.01
-via 14.2 154.595
-rect metal1 14.84 47.38 15.16 81.06
-via 15 47.54
-via 15 56.08
-via 15 72.36
-via 15 80.9
-rect metal1 15.64 46.58 15.96 79.46
-via 15.8 46.74
-via 15.8 55.28
-via 15.8 70.76
-via 15.8 79.3
-rect metal1 16.44 140.065 16.76 283.485
-via 16.6 140.225
-via 16.6 186.635
-via 16.6 193.175
-via 16.6 199.715
-via 16.6 206.255
-via 16.6 218.535
-via 16.6 225.075
-via 16.6 231.615
-via 16.6 274.785
-via 16.6 283.325
-rect metal1 17.24 183.345 17.56 282.685
-via 17.4 183.505
-via 17.4 190.045
-via 17.4 196.585
-via 17.4 203.125
-via 17.4 273.985
-via 17.4 282.525
-rect metal1 18.04 13.085 18.36 348.205
-via 18.2 13.245
-via 18.2 51.07
-via 18.2 59.61
-via 18.2 73.16
-via 18.2 81.7
-via 18.2 92.97
-via 18.2 348.045
-rect metal1 18.84 155.235 19.16 312.235
-via 19 155.395
-via 19 273.185
-via 19 281.725
-via 19 303.135
-via 19 312.075
-rect metal1 19.64 272.225 19.96 306.705
-via 19.8 272.385
-via 19.8 280.925
-via 19.8 297.605
-via 19.8 306.545
-rect metal1 20.44 8.875 20.76 135.375
-via 20.6 9.035
-via 20.6 14.845
-via 20.6 71.56
-via 20.6 80.1
-via 20.6 135.215
-rect metal1 21.24 45.78 21.56 105.585
-via 21.4 45.94
-via 21.4 54.48
-via 21.4 105.425
-rect metal1 22.04 5.7 22.36 12.605
-via 22.2 5.86
-via 22.2 12.445
-rect metal1 22.84 6.5 23.16 14.205
-via 23 6.66
-via 23 14.045
-rect metal1 23.64 135.855 23.96 261.605
-via 23.8 136.015
-via 23.8 141.825
-via 23.8 151.185
-via 23.8 235.825
-via 23.8 261.445
-rect metal1 24.44 132.68 24.76 141.185
-via 24.6 132.84
-via 24.6 141.025
-rect metal1 25.24 216.045 25.56 236.785
-via 25.4 216.205
-via 25.4 236.625
-rect metal1 26.04 215.245 26.36 243.725
-via 26.2 215.405
-via 26.2 243.565
-rect metal1 26.84 222.585 27.16 245.325
-via 27 222.745
-via 27 229.285
-via 27 245.165
-rect metal1 27.64 221.785 27.96 252.265
-via 27.8 221.945
-via 27.8 228.485
-via 27.8 252.105
-rect metal1 28.44 26.655 28.76 349.005
-via 28.6 26.815
-via 28.6 75.89
-via 28.6 84.43
-via 28.6 96.38
-via 28.6 101.51
-via 28.6 240.155
-via 28.6 248.695
-via 28.6 257.235
-via 28.6 277.515
-via 28.6 286.055
-via 28.6 328.755
-via 28.6 337.295
-via 28.6 348.845
-rect metal1 29.24 17.46 29.56 340.865
-via 29.4 17.62
-via 29.4 21.03
-via 29.4 23.405
-via 29.4 29.19
-via 29.4 87.84
-via 29.4 144.6
-via 29.4 159.77
-via 29.4 340.705
-rect metal1 30.04 237.265 30.36 262.405
-via 30.2 237.425
-via 30.2 262.245
-rect metal1 30.84 244.205 31.16 263.205
-via 31 244.365
-via 31 263.045
-rect metal1 31.64 245.805 31.96 264.005
-via 31.8 245.965
-via 31.8 263.845
-rect metal1 32.44 252.745 32.76 260.005
-via 32.6 252.905
-via 32.6 259.845
+rect metal1 1.24 133.915 1.56 473.49
+via 1.4 137.035
+via 1.4 142.165
+via 1.4 135.775
+via 1.4 144.775
+via 1.4 149.905
+via 1.4 143.515
+via 1.4 153.315
+via 1.4 158.445
+via 1.4 152.055
+via 1.4 161.855
+via 1.4 166.985
+via 1.4 160.595
+via 1.4 169.595
+via 1.4 174.725
+via 1.4 168.335
+via 1.4 178.135
+via 1.4 183.265
+via 1.4 176.875
+via 1.4 186.675
+via 1.4 191.805
+via 1.4 185.415
+via 1.4 195.215
+via 1.4 200.345
+via 1.4 193.955
+via 1.4 224.98
+via 1.4 202.495
+via 1.4 245.46
+via 1.4 248.59
+via 1.4 244.2
+via 1.4 251.2
+via 1.4 254.33
+via 1.4 249.94
+via 1.4 257.74
+via 1.4 260.87
+via 1.4 256.48
+via 1.4 264.28
+via 1.4 267.41
+via 1.4 263.02
+via 1.4 270.82
+via 1.4 273.95
+via 1.4 269.56
+via 1.4 277.36
+via 1.4 280.49
+via 1.4 276.1
+via 1.4 283.1
+via 1.4 286.23
+via 1.4 281.84
+via 1.4 289.64
+via 1.4 292.77
+via 1.4 288.38
+via 1.4 296.18
+via 1.4 299.31
+via 1.4 294.92
+via 1.4 302.72
+via 1.4 307.85
+via 1.4 301.46
+via 1.4 311.26
+via 1.4 316.39
+via 1.4 310
+via 1.4 319.8
+via 1.4 324.93
+via 1.4 318.54
+via 1.4 329.14
+via 1.4 334.27
+via 1.4 327.08
+via 1.4 340.08
+via 1.4 345.21
+via 1.4 338.82
+via 1.4 348.62
+via 1.4 353.75
+via 1.4 347.36
+via 1.4 357.16
+via 1.4 362.69
+via 1.4 355.9
+via 1.4 365.3
+via 1.4 370.83
+via 1.4 364.04
+via 1.4 374.24
+via 1.4 379.77
+via 1.4 372.98
+via 1.4 383.18
+via 1.4 388.71
+via 1.4 381.92
+via 1.4 392.12
+via 1.4 397.65
+via 1.4 390.86
+via 1.4 401.06
+via 1.4 406.59
+via 1.4 399.8
+via 1.4 410
+via 1.4 415.53
+via 1.4 408.74
+via 1.4 418.94
+via 1.4 424.47
+via 1.4 417.68
+via 1.4 427.88
+via 1.4 433.41
+via 1.4 426.62
+via 1.4 436.82
+via 1.4 442.35
+via 1.4 435.56
+via 1.4 444.96
+via 1.4 450.09
+via 1.4 443.7
+via 1.4 453.5
+via 1.4 458.63
+via 1.4 452.24
+via 1.4 462.04
+via 1.4 464.37
+via 1.4 460.78
+via 1.4 471.78
+via 1.4 473.33
+via 1.4 466.52
+via 1.4 134.075
+rect metal1 2.04 334.91 2.36 335.23
+via 2.2 335.07
+rect metal1 2.84 335.71 3.16 336.03
+via 3 335.87
+rect metal1 3.64 336.51 3.96 336.83
+via 3.8 336.67
+rect metal1 4.44 337.31 4.76 337.63
+via 4.6 337.47
+rect metal1 5.24 446.4 5.56 446.72
+via 5.4 446.56
+rect metal1 6.04 448 6.36 448.32
+via 6.2 448.16
+rect metal1 6.84 454.94 7.16 455.26
+via 7 455.1
+rect metal1 7.64 456.54 7.96 456.86
+via 7.8 456.7
+rect metal1 8.44 30.655 8.76 106.64
+via 8.6 30.815
+via 8.6 73.74
+via 8.6 106.48
+rect metal1 9.24 252.64 9.56 303.68
+via 9.4 252.8
+via 9.4 259.34
+via 9.4 265.88
+via 9.4 272.42
+via 9.4 303.52
+rect metal1 10.04 366.74 10.36 445.92
+via 10.2 366.9
+via 10.2 384.78
+via 10.2 412.4
+via 10.2 430.28
+via 10.2 445.76
+rect metal1 10.84 367.54 11.16 447.52
+via 11 367.7
+via 11 385.58
+via 11 410.8
+via 11 428.68
+via 11 447.36
+rect metal1 11.64 374.88 11.96 454.46
+via 11.8 375.04
+via 11.8 392.92
+via 11.8 403.46
+via 11.8 421.34
+via 11.8 454.3
+rect metal1 12.44 376.48 12.76 456.06
+via 12.6 376.64
+via 12.6 394.52
+via 12.6 402.66
+via 12.6 420.54
+via 12.6 455.9
+rect metal1 13.24 188.115 13.56 474.29
+via 13.4 188.275
+via 13.4 242.85
+via 13.4 465.17
+via 13.4 474.13
+rect metal1 14.04 47.825 14.36 109.84
+via 14.2 47.985
+via 14.2 56.57
+via 14.2 109.68
+rect metal1 14.84 147.015 15.16 180.695
+via 15 147.175
+via 15 155.715
+via 15 171.995
+via 15 180.535
+rect metal1 15.64 146.215 15.96 179.095
+via 15.8 146.375
+via 15.8 154.915
+via 15.8 170.395
+via 15.8 178.935
+rect metal1 16.44 107.12 16.76 351.98
+via 16.6 107.28
+via 16.6 255.13
+via 16.6 261.67
+via 16.6 268.21
+via 16.6 274.75
+via 16.6 287.03
+via 16.6 293.57
+via 16.6 300.11
+via 16.6 343.28
+via 16.6 351.82
+rect metal1 17.24 251.84 17.56 351.18
+via 17.4 252
+via 17.4 258.54
+via 17.4 265.08
+via 17.4 271.62
+via 17.4 342.48
+via 17.4 351.02
+rect metal1 18.04 112.72 18.36 470.34
+via 18.2 112.88
+via 18.2 150.705
+via 18.2 159.245
+via 18.2 172.795
+via 18.2 181.335
+via 18.2 192.605
+via 18.2 470.18
+rect metal1 18.84 110.32 19.16 434.37
+via 19 110.48
+via 19 341.68
+via 19 350.22
+via 19 371.63
+via 19 380.57
+via 19 389.51
+via 19 398.45
+via 19 407.39
+via 19 416.33
+via 19 425.27
+via 19 434.21
+rect metal1 19.64 340.72 19.96 429.64
+via 19.8 340.88
+via 19.8 349.42
+via 19.8 366.1
+via 19.8 375.84
+via 19.8 383.98
+via 19.8 393.72
+via 19.8 401.86
+via 19.8 411.6
+via 19.8 419.74
+via 19.8 429.48
+rect metal1 20.44 18.66 20.76 179.895
+via 20.6 18.82
+via 20.6 27.405
+via 20.6 35.99
+via 20.6 78.915
+via 20.6 87.5
+via 20.6 96.085
+via 20.6 114.48
+via 20.6 171.195
+via 20.6 179.735
+rect metal1 21.24 145.415 21.56 205.22
+via 21.4 145.575
+via 21.4 154.115
+via 21.4 205.06
+rect metal1 22.04 13.485 22.36 112.24
+via 22.2 13.645
+via 22.2 90.91
+via 22.2 112.08
+rect metal1 22.84 22.07 23.16 113.84
+via 23 22.23
+via 23 82.325
+via 23 113.68
+rect metal1 23.64 44.415 23.96 330.1
+via 23.8 44.575
+via 23.8 53.16
+via 23.8 61.745
+via 23.8 70.33
+via 23.8 108.88
+via 23.8 304.32
+via 23.8 329.94
+rect metal1 24.44 39.24 24.76 108.24
+via 24.6 39.4
+via 24.6 65.155
+via 24.6 108.08
+rect metal1 25.24 284.54 25.56 305.28
+via 25.4 284.7
+via 25.4 305.12
+rect metal1 26.04 283.74 26.36 312.22
+via 26.2 283.9
+via 26.2 312.06
+rect metal1 26.84 291.08 27.16 313.82
+via 27 291.24
+via 27 297.78
+via 27 313.66
+rect metal1 27.64 290.28 27.96 320.76
+via 27.8 290.44
+via 27.8 296.98
+via 27.8 320.6
+rect metal1 28.44 126.29 28.76 471.14
+via 28.6 126.45
+via 28.6 175.525
+via 28.6 184.065
+via 28.6 196.015
+via 28.6 201.145
+via 28.6 308.65
+via 28.6 317.19
+via 28.6 325.73
+via 28.6 346.01
+via 28.6 354.55
+via 28.6 450.89
+via 28.6 459.43
+via 28.6 470.98
+rect metal1 29.24 117.095 29.56 463
+via 29.4 117.255
+via 29.4 120.665
+via 29.4 123.04
+via 29.4 128.825
+via 29.4 187.475
+via 29.4 462.84
+rect metal1 30.04 305.76 30.36 330.9
+via 30.2 305.92
+via 30.2 330.74
+rect metal1 30.84 312.7 31.16 331.7
+via 31 312.86
+via 31 331.54
+rect metal1 31.64 314.3 31.96 332.5
+via 31.8 314.46
+via 31.8 332.34
+rect metal1 32.44 321.24 32.76 328.5
+via 32.6 321.4
+via 32.6 328.34
 
 # ports
-port_label vdd 1 0.5 174.57 0.7 174.77
-port_label vss 2 1.3 192.72 1.5 192.92
-port_label trim0 3 2.1 266.475 2.3 266.675
-port_label trim1 4 2.9 267.275 3.1 267.475
-port_label trim2 5 3.7 268.075 3.9 268.275
-port_label trim3 6 4.5 268.875 4.7 269.075
-port_label ib1 7 5.3 324.325 5.5 324.525
-port_label ib2 8 6.1 325.925 6.3 326.125
-port_label ib3 9 6.9 332.865 7.1 333.065
-port_label ib4 10 7.7 334.465 7.9 334.665
+port_label vdd 1 0.5 235.64 0.7 235.84
+port_label vss 2 1.3 303.6 1.5 303.8
+port_label trim0 3 2.1 334.97 2.3 335.17
+port_label trim1 4 2.9 335.77 3.1 335.97
+port_label trim2 5 3.7 336.57 3.9 336.77
+port_label trim3 6 4.5 337.37 4.7 337.57
+port_label ib1 7 5.3 446.46 5.5 446.66
+port_label ib2 8 6.1 448.06 6.3 448.26
+port_label ib3 9 6.9 455 7.1 455.2
+port_label ib4 10 7.7 456.6 7.9 456.8
 
 gds write nano_bias.gds
 quit -noprompt

@@ -93,3 +93,116 @@ def test_a_garbled_sizing_result_fails(bias, tmp_path, text, reason):
 def test_a_missing_sizing_result_fails(bias, tmp_path):
     with pytest.raises(EnsweakError, match="no sizing"):
         reference.read(bias[0], tmp_path / "absent.toml")
+
+
+# each copy's path from the reference branch at code 8: the mirror into the DAC, the DAC's two on groups against
+# its diode, the mirror into the line and the copy against the line diode
+CHAIN = ("m4", "mdd", "mnd", "mfx", "mu3", "mpl", "mlf", "mnl", "mk1")
+
+
+@pytest.fixture(scope="module")
+def nominal_spread(bias):
+    from ensweak import mismatch
+    defined, design, tables = bias
+    fits = {flavour: entry["a_vt_mv_um"] for flavour, entry in mismatch.load(tables.folder)["devices"].items()}
+    result = reference.evaluate(defined, design, tables, *sizing.NOMINAL)
+    loads = reference.held(defined, sizing.NOMINAL[2])
+    spreads = reference.spread(defined, design, tables, fits, sizing.NOMINAL, loads, result, jobs=2)
+    return result, fits, spreads
+
+
+def test_copy_spread_against_a_hand_sum_of_squares(bias, nominal_spread):
+    """ib1 against the reference branch at tt, 27 C, 1.2 V: gm/ID times the threshold sigma of each device on the
+    way, the DAC's groups weighted by their part of its current; the cascodes are left out of the hand sum."""
+    defined, design, _ = bias
+    result, fits, spreads = nominal_spread
+    currents = result["currents"]
+    dac = currents["mfx"] + currents["mu3"]
+    weight = {"mfx": currents["mfx"] / dac, "mu3": currents["mu3"] / dac}
+    terms = {}
+    for name in CHAIN:
+        group = design.groups[defined["devices"][name][0]]
+        area = defined["devices"][name][1] * group.scale * group.stack * group.w * group.l
+        sigma_vt = fits[group.flavour] * 1e-3 / area ** 0.5
+        terms[name] = (100 * result["devices"][name]["gm_id"] * sigma_vt * weight.get(name, 1.0)) ** 2
+    total = sum(terms.values())
+    printed = spreads["ib1"]
+    assert printed["sigma"] == pytest.approx(total ** 0.5, rel=0.03)
+    for name, term in terms.items():
+        assert printed["shares"][name] == pytest.approx(term / total, abs=0.02), name
+    assert sum(printed["shares"][name] for name in CHAIN) > 0.95
+
+
+@pytest.mark.parametrize("device, sense", [("mdd", -1), ("m4", 1)])
+def test_a_threshold_shift_moves_ib1_against_the_branch_in_its_sense(bias, device, sense):
+    """A higher threshold in the DAC's feed lowers its copy; in the diode it raises the diode's VSG and so the copy."""
+    defined, design, tables = bias
+    ratio = []
+    for step in (0.0, 1e-3):
+        currents = reference.evaluate(defined, design, tables, *sizing.NOMINAL, offsets={device: step})["currents"]
+        ratio.append(currents["mk1"] / currents["m2"])
+    assert (ratio[1] - ratio[0]) * sense > 0
+    assert 0.005 < abs(ratio[1] / ratio[0] - 1) < 0.05
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_copy_sigma_is_the_largest_copy_in_either_order(bias, order):
+    defined = bias[0]
+    values = dict(zip(("ib1", "ib2", "ib3", "ib4"), (1.2, 1.5, 1.1, 1.3)[::order]))
+    spreads = {pin: {"sigma": value, "shares": {}} for pin, value in values.items()}
+    spreads["reference"] = spreads[reference.ALONE] = {"sigma": 9.0, "shares": {}}
+    assert reference.copy_sigma(defined, spreads) == 1.5
+
+
+def _rungs(design, **rungs):
+    from copy import deepcopy
+    moved = deepcopy(design)
+    for name, (w, stack, scale) in rungs.items():
+        group = moved.groups[name]
+        group.w, group.stack, group.scale = w, stack, scale
+    return moved
+
+
+@pytest.mark.parametrize("shares, chosen", [({"m4": 0.5, "mnl": 0.5}, "core_p"), ({"m4": 0.01, "mnl": 0.9}, "line")])
+def test_next_rung_takes_the_most_variance_per_area(bias, shares, chosen):
+    defined, design, _ = bias
+    start = _rungs(design, core_p=(2.0, 1, 1), dac=(2.0, 1, 1), line=(4.4, 1, 1))
+    name, rung = reference.next_rung(defined, start, {"sigma": 2.0, "shares": shares})
+    assert name == chosen
+    assert rung == defined["matched"][chosen][1]
+
+
+def test_next_rung_is_none_at_the_top_of_every_ladder(bias):
+    defined, design, _ = bias
+    top = _rungs(design, **{name: ladder[-1] for name, ladder in defined["matched"].items()})
+    assert reference.next_rung(defined, top, {"sigma": 2.0, "shares": {"m4": 1.0}}) is None
+
+
+@pytest.mark.parametrize("above, moves", [(0.01, False), (-0.01, True)])
+def test_match_stops_at_its_target_and_climbs_just_past_it(bias, nominal_spread, above, moves):
+    from types import SimpleNamespace
+    defined, design, tables = bias
+    _, fits, spreads = nominal_spread
+    target = SimpleNamespace(copy_sigma=reference.copy_sigma(defined, spreads) + above)
+    loads = reference.held(defined, sizing.NOMINAL[2])
+    trial = _rungs(design)
+    reference.match(defined, trial, tables, target, fits, loads, jobs=2, log=lambda line: None)
+    before = {name: (group.w, group.stack, group.scale) for name, group in design.groups.items()}
+    after = {name: (group.w, group.stack, group.scale) for name, group in trial.groups.items()}
+    assert (before != after) == moves
+
+
+def test_match_refuses_a_target_out_of_reach(bias, nominal_spread):
+    from types import SimpleNamespace
+    defined, design, tables = bias
+    fits = nominal_spread[1]
+    top = _rungs(design, **{name: ladder[-1] for name, ladder in defined["matched"].items()})
+    with pytest.raises(EnsweakError, match="top of its ladder"):
+        reference.match(defined, top, tables, SimpleNamespace(copy_sigma=0.1), fits,
+                        reference.held(defined, sizing.NOMINAL[2]), jobs=2, log=lambda line: None)
+
+
+def test_resistor_matching_is_the_kit_s_body_term():
+    assert pdk.resistor_matching("sky130_fd_pr__res_high_po_0p35") == pytest.approx(0.0347)
+    with pytest.raises(EnsweakError, match="no model file"):
+        pdk.resistor_matching("nokit_res_high_po")

@@ -6,11 +6,15 @@ currents, so VGS(m1) - VGS(m2) = Iref R. Both mirrors carry low-voltage cascodes
 vbp come from two bias branches hanging off ng.
 
 The trim line starts from mdd, a copy of the pfet diode m4, which sets the current of the wide nfet
-diode nd. The DAC units mirror nd into the pfet diode pl: 20 fixed units and binary groups of 1, 2,
-4 and 8 units switched by trim0 to trim3, so code 8 is the nominal line current, code 0 gives 20/28
-of it and code 15 gives 35/28, in steps of 1/28. mlf copies pl into the line diode nl, and the four
-copies mirror nl, each sinking a quarter of the line current from its ib pin. ib1 to ib4 sink
-current, as the inputs of ulgm_ota need.
+diode nd. The DAC mirrors nd into the pfet diode pl: 19 fixed steps and binary groups of 1, 2, 4 and
+8 steps switched by trim0 to trim3, so code 7 is the nominal line current, code 0 gives 19/26 of it
+and code 15 gives 34/26, in steps of 1/26. A step is two units, so that every device of the DAC's
+arrays has an even count. mlf copies pl into the line diode nl, and the four copies mirror nl, each
+sinking a quarter of the line current from its ib pin. ib1 to ib4 sink current, as the inputs of
+ulgm_ota need.
+
+The pfet mirrors from m3 to mlf are strings of units in series, which keep the VGS of one unit of their
+W/L while their gate area grows, so that the cascodes keep their headroom at fs, 85 C.
 
 Three natives in series start the core from the kick node, which a pfet capacitor couples up with the
 supply; in series they leak a few times less than one once the core runs. A fourth native lifts vbn
@@ -28,14 +32,16 @@ PORTS = ["vdd", "vss", "trim0", "trim1", "trim2", "trim3", "ib1", "ib2", "ib3", 
 OPTIONS = {}
 
 BITS = 4
-FIXED_UNITS = 20
-NOMINAL_CODE = 8
+# the range is centred on the corners by the arithmetic in the manual, section on the trim range
+FIXED_STEPS = 19
+NOMINAL_CODE = 7
+STEP_UNITS = 2
 COPIES = 4
 # line diode and copy units; each copy is a quarter of the line current
 LINE_UNITS = 8
 COPY_UNITS = 2
-# nd carries the mdd current over 28 units, so a DAC unit passes 1/28 of it
-REFERENCE_UNITS = 28
+# nd carries the mdd current over the steps of the nominal code, so a step passes 1/26 of it
+REFERENCE_STEPS = FIXED_STEPS + NOMINAL_CODE
 
 
 def unit(flavour, w, l):
@@ -53,7 +59,7 @@ def define(options):
         # the bias diodes are narrow, so that their gate voltages clear the cascodes' by 4 UT
         "bias_p": unit("pfet_01v8_lvt", 1.2, 16.0),
         "bias_n": unit("nfet_01v8", 4.0, 16.0),
-        "dac": unit("nfet_01v8", 2.0, 16.0),
+        "dac": unit("nfet_01v8", 1.0, 16.0),
         "line": unit("nfet_01v8", 4.4, 16.0),
         "switch": unit("nfet_01v8", 4.0, 1.0),
         "pulldown": unit("nfet_01v8", 1.2, 4.0),
@@ -84,9 +90,9 @@ def define(options):
         "mkc": ("cap", 1, "vdd", "kick", "vdd", "vdd", "capacitor"),
         "mdd": ("core_p", 1, "dd", "np", "vdd", "vdd", "mirror"),
         "mddc": ("casc_p", 3, "nd", "vbp", "dd", "vdd", "cascode"),
-        "mnd": ("dac", REFERENCE_UNITS, "ndx", "nd", "vss", "vss", "diode"),
+        "mnd": ("dac", REFERENCE_STEPS * STEP_UNITS, "ndx", "nd", "vss", "vss", "diode"),
         "mndc": ("casc_n", 2, "nd", "vbn", "ndx", "vss", "cascode"),
-        "mfx": ("dac", FIXED_UNITS, "fx", "nd", "vss", "vss", "DAC unit"),
+        "mfx": ("dac", FIXED_STEPS * STEP_UNITS, "fx", "nd", "vss", "vss", "DAC unit"),
         "mfxc": ("casc_n", 2, "pl", "vbn", "fx", "vss", "cascode"),
         "mpl": ("core_p", 1, "plx", "pl", "vdd", "vdd", "diode"),
         "mplc": ("casc_p", 3, "pl", "vbp", "plx", "vdd", "cascode"),
@@ -96,8 +102,9 @@ def define(options):
         "mnlc": ("casc_n", 4, "nl", "vbn", "nlx", "vss", "cascode"),
     }
     for bit in range(BITS):
-        devices[f"mu{bit}"] = ("dac", 2 ** bit, f"u{bit}", "nd", "vss", "vss", "DAC unit")
-        devices[f"mu{bit}c"] = ("casc_n", 2, f"w{bit}", "vbn", f"u{bit}", "vss", "cascode")
+        devices[f"mu{bit}"] = ("dac", 2 ** bit * STEP_UNITS, f"u{bit}", "nd", "vss", "vss", "DAC unit")
+        # the least bit's cascode is one unit, so that its VGS keeps the cascode's VDS over 4 UT at sf, -20 C
+        devices[f"mu{bit}c"] = ("casc_n", 1 if bit == 0 else 2, f"w{bit}", "vbn", f"u{bit}", "vss", "cascode")
         devices[f"ms{bit}"] = ("switch", 1, "pl", f"trim{bit}", f"w{bit}", "vss", "switch")
     for copy in range(1, COPIES + 1):
         devices[f"mk{copy}"] = ("line", COPY_UNITS, f"k{copy}", "nl", "vss", "vss", "copy")
@@ -106,8 +113,10 @@ def define(options):
 
     # rows from the bottom; "sequence" places the units in the order listed, without a centroid
     arrays = [
-        {"name": "core_p", "devices": ["m3", "m4"], "pattern": "sequence", "dummy": "vdd"},
-        {"name": "core_pc", "devices": ["m3c", "m4c"], "pattern": "sequence", "dummy": "vdd"},
+        # every pfet mirror from the core to the line, in one array so that each pair shares a centroid
+        {"name": "mirror_p", "devices": ["m3", "m4", "mdd", "mpl", "mlf"], "rows": 10, "dummy": "vdd",
+         "dummy_rows": True, "matched": True},
+        {"name": "mirror_pc", "devices": ["m3c", "m4c", "mddc", "mplc", "mlfc"], "pattern": "sequence", "dummy": "vdd"},
         {"name": "bias_pd", "devices": ["mbpd"], "dummy": "vdd"},
         {"name": "bias_pn", "devices": ["mbn"], "dummy": "vdd"},
         {"name": "core", "devices": ["m1", "m2"], "rows": 2, "dummy": "vss", "dummy_rows": True, "matched": True},
@@ -115,20 +124,16 @@ def define(options):
         {"name": "aux_n", "devices": ["mbp", "mkd"], "pattern": "sequence", "dummy": "vss"},
         {"name": "bias_nd", "devices": ["mbnd"], "dummy": "vss"},
         {"name": "resistor", "resistor": "r", "dummy": "vss"},
-        {"name": "trim_p", "devices": ["mdd", "mpl"], "pattern": "sequence", "dummy": "vdd"},
-        {"name": "trim_pc", "devices": ["mddc", "mplc"], "pattern": "sequence", "dummy": "vdd"},
-        {"name": "line_p", "devices": ["mlf"], "dummy": "vdd"},
-        {"name": "line_pc", "devices": ["mlfc"], "dummy": "vdd"},
         {"name": "cap", "devices": ["mkc"], "dummy": "vdd"},
-        {"name": "dac_ref", "devices": ["mnd", "mfx"], "rows": 4, "dummy": "vss", "dummy_rows": True, "matched": True},
+        {"name": "dac_ref", "devices": ["mnd", "mfx"], "rows": 10, "dummy": "vss", "dummy_rows": True, "matched": True},
         {"name": "dac_low", "devices": ["mu0", "mu1"], "dummy": "vss"},
-        {"name": "dac_high", "devices": ["mu2", "mu3"], "rows": 2, "dummy": "vss"},
+        {"name": "dac_high", "devices": ["mu2", "mu3"], "rows": 4, "dummy": "vss"},
         {"name": "dac_casc", "devices": ["mfxc", "mu0c"], "pattern": "sequence", "dummy": "vss"},
         {"name": "bit_casc", "devices": ["mu1c", "mu2c"], "pattern": "sequence", "dummy": "vss"},
         {"name": "top_casc", "devices": ["mu3c"], "dummy": "vss"},
         {"name": "switch", "devices": ["ms0", "ms1", "ms2", "ms3"], "pattern": "sequence", "dummy": "vss"},
         {"name": "line_casc", "devices": ["mnlc", "mndc"], "rows": 2, "dummy": "vss"},
-        {"name": "line", "devices": ["mnl", "mk1", "mk2", "mk3", "mk4"], "rows": 2, "dummy": "vss",
+        {"name": "line", "devices": ["mnl", "mk1", "mk2", "mk3", "mk4"], "rows": 8, "dummy": "vss",
          "dummy_rows": True, "matched": True},
         {"name": "copy_casc_a", "devices": ["mk1c", "mk2c"], "pattern": "sequence", "dummy": "vss"},
         {"name": "copy_casc_b", "devices": ["mk3c", "mk4c"], "pattern": "sequence", "dummy": "vss"},
@@ -136,18 +141,18 @@ def define(options):
         {"name": "native", "devices": ["mst", "mstb", "mstc", "msv"], "pattern": "sequence", "dummy": "vss"},
     ]
     rings = [
-        {"name": "reference_n", "kind": "n", "net": "vdd", "arrays": ["core_p", "core_pc", "bias_pd", "bias_pn"]},
+        {"name": "reference_n", "kind": "n", "net": "vdd", "arrays": ["mirror_p", "mirror_pc", "bias_pd", "bias_pn"]},
         {"name": "reference_p", "kind": "p", "net": "vss",
          "arrays": ["core", "core_casc", "aux_n", "bias_nd", "resistor"]},
     ]
     resistor = {"name": "r", "device": "res_high_po", "w": 0.35, "ends": ("nr", "vss"), "bulk": "vss"}
 
-    # pins held in the prediction and in `ensweak verify`, in fractions of vdd: code 8, and each copy's
+    # pins held in the prediction and in `ensweak verify`, in fractions of vdd: the nominal code, and each copy's
     # drain at about the voltage that ulgm_ota gives it
-    held = {"trim0": 0.0, "trim1": 0.0, "trim2": 0.0, "trim3": 1.0,
-            "ib1": 0.5, "ib2": 0.25, "ib3": 0.5, "ib4": 0.25}
+    held = {f"trim{bit}": float(NOMINAL_CODE >> bit & 1) for bit in range(BITS)}
+    held.update({"ib1": 0.5, "ib2": 0.25, "ib3": 0.5, "ib4": 0.25})
     # not predicted: the start-up devices and the capacitor carry no current once the core runs, an on
-    # switch sits below the tables' least VDS, and the bits that code 8 leaves off carry no current
+    # switch sits below the tables' least VDS, and the bits that the nominal code leaves off carry no current
     skipped = ["mst", "mstb", "mstc", "msv", "mkp", "mkd", "mkc"] + [f"ms{bit}" for bit in range(BITS)]
     skipped += [f"{name}{bit}{end}" for bit in range(BITS) if not NOMINAL_CODE >> bit & 1
                 for name in ("mu",) for end in ("", "c")]
@@ -163,7 +168,13 @@ def define(options):
         "off": {"mst": "m1", "msv": "m1"},
         # each copy and its ratio to the line diode, which the copy errors are referred to
         "copies": {f"ib{copy}": (f"mk{copy}", COPY_UNITS / LINE_UNITS) for copy in range(1, COPIES + 1)},
-        "branches": {"reference": "m1", "dac": "mpl", "line_diode": "mnl"},
+        # the resistor's branch is the one the copies are matched to, as the system benches measure them
+        "branches": {"reference": "m1", "resistor": "m2", "dac": "mpl", "line_diode": "mnl"},
+        # rungs of (W, units in series, scale) that the sizer climbs for matching; W scale / stack stays, so the
+        # mirrors keep their VGS and the low-voltage cascodes their headroom
+        "matched": {"core_p": [(2.0, 1, 1), (2.0, 2, 2), (3.0, 3, 2), (4.0, 4, 2)],
+                    "dac": [(1.0, 1, 1), (1.0, 2, 2)],
+                    "line": [(4.4, 1, 1), (4.4, 2, 2), (4.4, 3, 3)]},
         "codes": 2 ** BITS,
         "nominal_code": NOMINAL_CODE,
         "solve": solve,
@@ -267,6 +278,13 @@ def core(point, v, resistance, guess=None):
 
     low, high = 1e-11, 1e-7
     steps = 60
+    # a wide mirror at a hot, fast corner passes more than the least current at VGS = 0, which no table holds
+    while low < high:
+        try:
+            branch(low)
+            break
+        except EnsweakError:
+            low *= 2
     # the last step's current brackets the next one closely
     if guess and branch(guess / 1.2)[0] > 0 > branch(guess * 1.2)[0]:
         low, high, steps = guess / 1.2, guess * 1.2, 30

@@ -151,6 +151,8 @@ def _units(plan, number, row, out):
         for terminal in ("s", "d"):
             x0, y0, x1, _ = terminals[terminal]
             x = snap(slot.x + (x0 + x1) / 2)
+            if slot.nets[terminal] in row.joints:
+                continue
             track = row.sd_tracks[slot.nets[terminal]]
             # a track under the units is reached by a strap down from the stripe
             if track < slot.y + y0:
@@ -162,6 +164,14 @@ def _units(plan, number, row, out):
         out.append(_rect("metal1", slot.x - 0.115, slot.y + gy1 - 0.1, slot.x + 0.115, track))
         out.append(f"via {_f(slot.x)} {_f(track)}")
         vias[("g", slot.nets["g"])].append(slot.x)
+
+    # a joint inside a string: the drain stripe strapped to the next unit's source stripe across the gap
+    _, y0, _, y1 = terminals["d"]
+    middle = (y0 + y1) / 2
+    for left, right in zip(row.slots, row.slots[1:]):
+        if left.nets["d"] in row.joints and left.nets["d"] == right.nets["s"]:
+            out.append(_rect("metal1", left.x + terminals["d"][0], left.y + middle - 0.15,
+                             right.x + terminals["s"][2], right.y + middle + 0.15))
 
     tracks = [(net, row.sd_tracks[net], vias[("sd", net)]) for net in row.sd_tracks]
     tracks += [(net, row.gate_tracks[net], vias[("g", net)]) for net in row.gate_tracks]

@@ -58,6 +58,8 @@ class Row:
     # "fet", or "resistor" for the segments of one resistor, which keep a p+ tap like an nfet row
     kind: str = "fet"
     resistor: object = None
+    # the joints inside strings of stacked units, each joined by a strap between neighbours and given no track
+    joints: set = field(default_factory=set)
 
 
 @dataclass
@@ -106,7 +108,9 @@ def build(topo):
         unit = topo.units[unit_key]
         shape = UnitShape(unit.polarity, unit.w, unit.l, unit.device)
         counts = {device.name: device.units for device in devices}
-        pattern = with_dummies(pattern_of(array, counts), array.get("dummy_rows", False))
+        # a stacked device is placed string by string, its units side by side from source to drain
+        strings = [[name for name in names for _ in range(unit.stack)] for names in pattern_of(array, counts)]
+        pattern = with_dummies(strings, array.get("dummy_rows", False))
         dummy_net = array["dummy"]
         dummy_counts[array["name"]] = 0
         for index, names in enumerate(pattern):
@@ -119,9 +123,16 @@ def build(topo):
                     nets = {"d": dummy_net, "g": dummy_net, "s": dummy_net,
                             "b": dummy_net if unit.polarity == "p" else "vss"}
                 else:
-                    instance = f"{name}_{unit_counts.get(name, 0)}"
-                    unit_counts[name] = unit_counts.get(name, 0) + 1
+                    number = unit_counts.get(name, 0)
+                    instance = f"{name}_{number}"
+                    unit_counts[name] = number + 1
                     nets = dict(topo.devices[name].nets)
+                    string, place = divmod(number, unit.stack)
+                    if place:
+                        nets["s"] = f"{name}_{string}_{place}"
+                        row.joints.add(nets["s"])
+                    if place < unit.stack - 1:
+                        nets["d"] = f"{name}_{string}_{place + 1}"
                 row.slots.append(Slot(instance, name, array["name"], index, column, 0.0, 0.0, nets))
             bulks = {slot.nets["b"] for slot in row.slots}
             if len(bulks) != 1:
@@ -295,7 +306,7 @@ def _sd_nets(row):
     nets = []
     for slot in row.slots:
         for terminal in ("s", "d"):
-            if slot.nets[terminal] not in nets:
+            if slot.nets[terminal] not in nets and slot.nets[terminal] not in row.joints:
                 nets.append(slot.nets[terminal])
     return nets
 
