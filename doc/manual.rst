@@ -106,7 +106,8 @@ come from its sizing result in ``design/``.
      - the devices that share an array, its rows, its dummy net, whether it
        has dummy rows and is held by the layout check (``matched``), and
        ``"pattern": "sequence"`` for units placed in the order listed without
-       a common centroid; an array may hold the resistor instead of devices
+       a common centroid, and the layout column (``"column"``, 0 by default);
+       an array may hold the resistor instead of devices
    * - rings
      - ``define`` of the bias block also returns its guard rings (kind ``p``
        on ``vss`` or ``n`` on ``vdd``, and the arrays they enclose) and its
@@ -141,7 +142,10 @@ Layout
 
 The layout script draws each unit with the kit's fet generator (nf 1, guard
 ring off, gate contact on top) and places copies of that cell. Arrays are
-stacked from the bottom of the cell up in the order of the topology.
+stacked from the bottom of the cell up in the order of the topology, in one
+column or in several side by side. Column 0 is at the left, and each further
+column starts 1 um right of the widest row or ring of the column before it. The
+arrays of a guard ring must be consecutive arrays of one column.
 
 Arrays are common-centroid unless they are marked ``sequence``. A one-row array
 is mirrored about its middle, so a device with an odd number of units must sit
@@ -163,10 +167,18 @@ net, and rows of one array on the same net share one well. The wells of the
 input pair and the replica are on ``vdd``, which adds body effect where it
 helps, at the hot corners where ``s1`` is low.
 
-A metal1 trunk for every port and every net on more than one track runs up the
-left side of the cell, and each track of that net runs to it. Every port is
-labelled on its trunk in the top cell. Only metal1 and metal2 are used for
-wiring.
+Each column has a channel of metal1 trunks at its left side, one for every net
+of its rows that is a port, runs on more than one track or is the net of one of
+its rings, and each track runs to the trunk of its net in its own column. The
+channel of column 0 holds a trunk for every port, and every port is labelled
+on that trunk in the top cell.
+
+A net with trunks in more than one column is joined by a bridge, a metal3 track
+0.4 um wide in a band above all columns, one track for each such net at a
+pitch of 0.8 um. Via1, a metal2 pad and via2 are stacked on every trunk that
+the bridge joins, and only those trunks run up into the band. Wiring is
+otherwise metal1 and metal2, and the kit's unit cells use only local
+interconnect and metal1, so the bridges are the only metal3 of a cell.
 
 The resistor is a stack of horizontal segments drawn by the kit's
 ``res_high_po_0p35`` generator at a pitch of 0.83 um, joined in series by

@@ -1,6 +1,6 @@
 from .. import pdk
 from .geometry import STRIPE_WIDTH, snap
-from .plan import RING_WELL, RING_WIDTH, TAP_HEIGHT, TRACK_WIDTH, VIA, WELL_MARGIN, ends, ring_of
+from .plan import BRIDGE_WIDTH, RING_WELL, RING_WIDTH, TAP_HEIGHT, TRACK_WIDTH, VIA, WELL_MARGIN, ends, ring_of
 
 PROCS = """\
 proc rect {layer x0 y0 x1 y1} {
@@ -79,7 +79,7 @@ def script(plan, gds_path, command):
     out += ["", f"load {plan.cell}", "box 0um 0um 0um 0um"]
 
     half = TRACK_WIDTH / 2
-    connections = {net: [] for net in plan.trunks}
+    connections = {(column, net): [] for column, channel in enumerate(plan.channels) for net in channel}
     for number, row in enumerate(plan.rows):
         out += ["", f"# {row.array} row {row.index}"]
         if row.kind == "resistor":
@@ -88,11 +88,12 @@ def script(plan, gds_path, command):
             tracks = _units(plan, number, row, out)
         tap_y = snap((row.tap[0] + row.tap[1]) / 2)
         tracks.append((row.tap_net, tap_y, [row.x0, row.x1]))
+        channel = plan.channels[row.column]
         for net, y, xs in tracks:
             left = min(xs)
-            if net in plan.trunks:
-                left = plan.trunks[net]
-                connections[net].append(y)
+            if net in channel:
+                left = channel[net]
+                connections[(row.column, net)].append(y)
             out.append(_rect("metal2", left - VIA / 2, y - half, max(xs) + VIA / 2, y + half))
 
     if plan.rings:
@@ -104,21 +105,29 @@ def script(plan, gds_path, command):
         out += [_rect("mcon", x - 0.17, y - 0.17, x + 0.17, y + 0.17),
                 _rect("metal1", x - 0.2, y - 0.2, x + 0.2, y + 0.2),
                 f"via {_f(x)} {_f(y)}",
-                _rect("metal2", plan.trunks[ring.net] - VIA / 2, y - half, x + VIA / 2, y + half)]
-        connections[ring.net].append(y)
+                _rect("metal2", plan.channels[ring.column][ring.net] - VIA / 2, y - half, x + VIA / 2, y + half)]
+        connections[(ring.column, ring.net)].append(y)
+
+    if plan.bridges:
+        out += ["", "# bridges"]
+    for bridge in plan.bridges:
+        out += _bridge(bridge)
+        for column, channel in enumerate(plan.channels):
+            if bridge.net in channel:
+                connections[(column, bridge.net)].append(bridge.y)
 
     out += ["", "# trunks"]
-    for net, ys in connections.items():
+    for (column, net), ys in connections.items():
         if not ys:
             continue
-        x = plan.trunks[net]
+        x = plan.channels[column][net]
         out.append(_rect("metal1", x - VIA / 2, min(ys) - VIA / 2, x + VIA / 2, max(ys) + VIA / 2))
         for y in ys:
             out.append(f"via {_f(x)} {_f(y)}")
 
     out += ["", "# ports"]
     for index, net in enumerate(plan.ports, start=1):
-        ys = connections.get(net) or []
+        ys = connections.get((0, net)) or []
         if not ys:
             continue
         x = plan.trunks[net]
@@ -139,7 +148,8 @@ def _units(plan, number, row, out):
         top, right = row.center + row.shape.top + 0.2, row.x1
         above = plan.rows[number + 1] if number + 1 < len(plan.rows) else None
         # rows on one well net share a well, which keeps nwell spacing out of the way
-        if (above is not None and above.polarity == "p" and above.tap_net == row.tap_net
+        if (above is not None and above.column == row.column and above.polarity == "p"
+                and above.tap_net == row.tap_net
                 and ring_of(plan, number) is ring_of(plan, number + 1)):
             top, right = above.tap[0] - WELL_MARGIN, max(row.x1, above.x1)
         out.append(_rect("nwell", row.x0 - WELL_MARGIN, row.tap[0] - WELL_MARGIN, right + WELL_MARGIN, top))
@@ -207,6 +217,18 @@ def _segments(row, out):
             out.append(f"via {_f(x)} {_f(y)}")
         tracks.append((net, y, xs))
     return tracks
+
+
+def _bridge(bridge):
+    """A metal3 track and, at each trunk it joins, a metal2 pad between via2 and the trunk's via1."""
+    half = BRIDGE_WIDTH / 2
+    y = bridge.y
+    lines = [_rect("metal3", min(bridge.xs) - half, y - half, max(bridge.xs) + half, y + half)]
+    for x in bridge.xs:
+        # via2 sits right over via1, as the kit's vias stack
+        lines += [_rect("metal2", x - 0.21, y - 0.21, x + 0.21, y + 0.21),
+                  _rect("via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)]
+    return [f"# {bridge.net} bridge", *lines]
 
 
 def _ring(ring):

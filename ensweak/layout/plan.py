@@ -19,6 +19,8 @@ RING_WIDTH = 0.6
 RING_MARGIN = 1.0
 RING_CLEARANCE = 1.2
 RING_WELL = 0.3
+COLUMN_GAP = 1.0
+BRIDGE_WIDTH = 0.4
 
 
 @dataclass
@@ -60,6 +62,7 @@ class Row:
     resistor: object = None
     # the joints inside strings of stacked units, each joined by a strap between neighbours and given no track
     joints: set = field(default_factory=set)
+    column: int = 0
 
 
 @dataclass
@@ -73,11 +76,21 @@ class Ring:
     first: int
     last: int
     outer: tuple = ()
+    column: int = 0
 
     @property
     def inner(self):
         x0, y0, x1, y1 = self.outer
         return (snap(x0 + RING_WIDTH), snap(y0 + RING_WIDTH), snap(x1 - RING_WIDTH), snap(y1 - RING_WIDTH))
+
+
+@dataclass
+class Bridge:
+    """A metal3 track at y that joins the trunks of one net at xs, one in each column that has the net."""
+
+    net: str
+    y: float
+    xs: list
 
 
 @dataclass
@@ -92,6 +105,9 @@ class Plan:
     height: float
     resistors: dict = field(default_factory=dict)
     rings: list = field(default_factory=list)
+    # the trunks of each column by net; the first is trunks, where the ports are labelled
+    channels: list = field(default_factory=list)
+    bridges: list = field(default_factory=list)
 
 
 def build(topo):
@@ -140,48 +156,88 @@ def build(topo):
                                    f"({', '.join(sorted(bulks))})")
             row.tap_net = bulks.pop()
             rows.append(row)
+    columns = _columns(topo.arrays)
+    for row in rows:
+        row.column = columns[row.array]
+    # column by column, each in list order
+    rows.sort(key=lambda row: row.column)
     rings = [_ring(ring, rows) for ring in topo.rings]
     ordered = sorted(rings, key=lambda ring: ring.first)
     for lower, upper in zip(ordered, ordered[1:]):
         if upper.first <= lower.last:
             raise EnsweakError(f"rings '{lower.name}' and '{upper.name}' share rows")
 
-    # nets that need a vertical trunk: ports, nets on more than one track and the nets of the rings
     uses = {}
     for row in rows:
         for net in _track_nets(row):
             uses[net] = uses.get(net, 0) + 1
-    trunk_nets = list(topo.ports)
-    trunk_nets += sorted(net for net, count in uses.items() if count > 1 and net not in trunk_nets)
-    trunk_nets += sorted({ring.net for ring in rings} - set(trunk_nets))
-    trunks = {net: snap(0.6 + index * TRACK_PITCH) for index, net in enumerate(trunk_nets)}
-    # a ring's left side fits in the channel beside the trunks, as it has no metal but its tie
-    x_start = snap(0.6 + len(trunk_nets) * TRACK_PITCH + CHANNEL_MARGIN)
-
-    y = 0.6
+    channels = []
+    tops = []
+    origin = 0.0
     bottoms = {}
-    for number, row in enumerate(rows):
-        for ring in rings:
-            if ring.first == number:
-                bottoms[ring.name] = snap(y + RING_CLEARANCE)
-                y = bottoms[ring.name] + RING_WIDTH + RING_MARGIN
-        if row.kind == "resistor":
-            y = _place_segments(row, y, x_start)
-        else:
-            y = _place_units(row, y, x_start)
-        for ring in rings:
-            if ring.last == number:
-                inside = rows[ring.first:ring.last + 1]
-                ring.outer = (snap(min(r.x0 for r in inside) - RING_MARGIN - RING_WIDTH), bottoms[ring.name],
-                              snap(max(r.x1 for r in inside) + RING_MARGIN + RING_WIDTH),
-                              snap(row.top + RING_MARGIN + RING_WIDTH))
-                y = ring.outer[3] + RING_CLEARANCE + ROW_GAP
+    for column in range(max(columns.values()) + 1):
+        members = [number for number, row in enumerate(rows) if row.column == column]
+        nets = {net for number in members for net in _track_nets(rows[number])}
+        own_rings = [ring for ring in rings if ring.column == column]
+
+        # nets that need a vertical trunk: ports, nets on more than one track and the nets of the rings;
+        # the first column carries every port, as its trunks hold the labels
+        trunk_nets = [net for net in topo.ports if column == 0 or net in nets]
+        trunk_nets += sorted(net for net, count in uses.items()
+                             if count > 1 and net in nets and net not in trunk_nets)
+        trunk_nets += sorted({ring.net for ring in own_rings} - set(trunk_nets))
+        channels.append({net: snap(origin + 0.6 + index * TRACK_PITCH) for index, net in enumerate(trunk_nets)})
+        # a ring's left side fits in the channel beside the trunks, as it has no metal but its tie
+        x_start = snap(origin + 0.6 + len(trunk_nets) * TRACK_PITCH + CHANNEL_MARGIN)
+
+        y = 0.6
+        for number in members:
+            row = rows[number]
+            for ring in own_rings:
+                if ring.first == number:
+                    bottoms[ring.name] = snap(y + RING_CLEARANCE)
+                    y = bottoms[ring.name] + RING_WIDTH + RING_MARGIN
+            if row.kind == "resistor":
+                y = _place_segments(row, y, x_start)
+            else:
+                y = _place_units(row, y, x_start)
+            for ring in own_rings:
+                if ring.last == number:
+                    inside = rows[ring.first:ring.last + 1]
+                    ring.outer = (snap(min(r.x0 for r in inside) - RING_MARGIN - RING_WIDTH), bottoms[ring.name],
+                                  snap(max(r.x1 for r in inside) + RING_MARGIN + RING_WIDTH),
+                                  snap(row.top + RING_MARGIN + RING_WIDTH))
+                    y = ring.outer[3] + RING_CLEARANCE + ROW_GAP
+        tops.append(y)
+        right = max([rows[number].x1 for number in members] + [ring.outer[2] for ring in own_rings])
+        origin = snap(right + COLUMN_GAP)
+
+    # nets with trunks in two columns or more meet on metal3 above every column
+    top = max(tops)
+    names = dict.fromkeys(net for channel in channels for net in channel)
+    joined = [net for net in names if sum(net in channel for channel in channels) > 1]
+    bridges = [Bridge(net, snap(top + index * TRACK_PITCH), [channel[net] for channel in channels if net in channel])
+               for index, net in enumerate(joined)]
 
     width = snap(max([row.x1 for row in rows] + [ring.outer[2] for ring in rings]) + 1.0)
-    height = snap(y + 0.4)
+    height = snap(top + len(bridges) * TRACK_PITCH + 0.4)
     slots = [slot for row in rows for slot in row.slots]
-    return Plan(topo.name, list(topo.ports), dict(topo.units), rows, slots, trunks, width, height,
-                dict(topo.resistors), rings)
+    return Plan(topo.name, list(topo.ports), dict(topo.units), rows, slots, channels[0], width, height,
+                dict(topo.resistors), rings, channels, bridges)
+
+
+def _columns(arrays):
+    """The column of each array by name, numbered from 0 with none left empty."""
+    columns = {}
+    for array in arrays:
+        column = array.get("column", 0)
+        if isinstance(column, bool) or not isinstance(column, int) or column < 0:
+            raise EnsweakError(f"array '{array['name']}': column {column!r} is not a whole number from 0 up")
+        columns[array["name"]] = column
+    empty = sorted(set(range(max(columns.values(), default=0) + 1)) - set(columns.values()))
+    if empty:
+        raise EnsweakError(f"no array in column {empty[0]}, while column {max(columns.values())} has some")
+    return columns
 
 
 def _place_units(row, y, x_start):
@@ -280,6 +336,10 @@ def _ring(ring, rows):
     inside = [number for number, row in enumerate(rows) if row.array in ring["arrays"]]
     if not inside:
         raise EnsweakError(f"ring '{ring['name']}': no rows of {', '.join(ring['arrays'])}")
+    columns = sorted({rows[number].column for number in inside})
+    if len(columns) > 1:
+        raise EnsweakError(f"ring '{ring['name']}': its arrays lie in columns {', '.join(map(str, columns))}, "
+                           f"and a ring holds rows of one column")
     first, last = inside[0], inside[-1]
     if inside != list(range(first, last + 1)):
         raise EnsweakError(f"ring '{ring['name']}': its arrays must be next to each other")
@@ -288,7 +348,7 @@ def _ring(ring, rows):
         if well != (ring["kind"] == "n") or row.tap_net != ring["net"]:
             raise EnsweakError(f"ring '{ring['name']}': array '{row.array}' is not on the ring's own "
                                f"{'well' if ring['kind'] == 'n' else 'substrate'} net {ring['net']}")
-    return Ring(ring["name"], ring["kind"], ring["net"], list(ring["arrays"]), first, last)
+    return Ring(ring["name"], ring["kind"], ring["net"], list(ring["arrays"]), first, last, column=columns[0])
 
 
 def ring_of(plan, number):
