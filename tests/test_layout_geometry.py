@@ -1,12 +1,16 @@
+import dataclasses
 import shutil
 import subprocess
 
 import klayout.db as db
 import pytest
 
+from conftest import CASES
 from ensweak import pdk, topology
+from ensweak.layout import magic, plan as plan_module, run_magic
 from ensweak.layout.geometry import SegmentShape, UnitShape
 from ensweak.layout.magic import PROCS, SEGMENT_PROCS
+from ensweak.layout.plan import BRIDGE_WIDTH
 
 METAL1 = (68, 20)
 RPM = (86, 20)
@@ -65,3 +69,38 @@ def test_segment_ends_are_where_the_model_puts_them(tmp_path):
     want = sorted(tuple(round(v, 3) for v in shape.end(side)) for side in (-1, 1))
     assert sorted(_boxes(gds, METAL1)) == want
     assert _boxes(gds, RPM) == [(-shape.half_length, -shape.half_width, shape.half_length, shape.half_width)]
+
+
+METAL3 = (70, 20)
+
+
+def _region(gds, layer):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def _bridge_region(layout_plan):
+    region = db.Region()
+    half = BRIDGE_WIDTH / 2
+    for bridge in layout_plan.bridges:
+        box = db.DBox(min(bridge.xs) - half, bridge.y - half, max(bridge.xs) + half, bridge.y + half)
+        region.insert(box.to_itype(0.001))
+    return region.merged()
+
+
+def test_metal3_of_a_built_two_column_cell_is_its_bridges(tmp_path):
+    strip = topology.load("strip_cell", CASES / "layout")
+    arrays = [dict(array, column=1) if array["name"] in ("mirror", "degeneration") else array
+              for array in strip.arrays]
+    layout_plan = plan_module.build(dataclasses.replace(strip, arrays=arrays))
+    script = tmp_path / "strip_cell.tcl"
+    script.write_text(magic.script(layout_plan, "strip_cell.gds", "test"))
+    gds = run_magic(script, tmp_path / "gds" / "strip_cell.gds")
+    bridges = _bridge_region(layout_plan)
+    assert not bridges.is_empty()
+    assert (_region(gds, METAL3) ^ bridges).is_empty()
+
+
+def test_the_one_column_ota_has_no_metal3(ota_gds):
+    assert _region(ota_gds, METAL3).is_empty()

@@ -5,8 +5,8 @@ import pytest
 
 from conftest import CASES
 from ensweak import EnsweakError, topology
-from ensweak.layout import plan as plan_module
-from ensweak.layout.plan import SEGMENT_PITCH, TAP_HEIGHT, TRACK_PITCH, VIA
+from ensweak.layout import magic, plan as plan_module
+from ensweak.layout.plan import COLUMN_GAP, SEGMENT_PITCH, TAP_HEIGHT, TRACK_PITCH, VIA
 
 
 def _mirror(width):
@@ -110,3 +110,158 @@ def test_a_resistor_that_cannot_be_drawn_is_refused(strip, change, reason):
     resistors = {"r": dataclasses.replace(strip.resistors["r"], **change)}
     with pytest.raises(EnsweakError, match=reason):
         plan_module.build(dataclasses.replace(strip, resistors=resistors))
+
+
+def _in_columns(strip, columns, rings=None):
+    """The strip cell with each array in its column, by name; arrays not named stay in column 0."""
+    arrays = [dict(array, column=columns[array["name"]]) if array["name"] in columns else dict(array)
+              for array in strip.arrays]
+    return dataclasses.replace(strip, arrays=arrays, rings=strip.rings if rings is None else rings)
+
+
+@pytest.fixture(scope="module")
+def two_columns(strip):
+    return plan_module.build(_in_columns(strip, {"mirror": 1, "degeneration": 1}))
+
+
+def test_a_column_starts_right_of_the_one_before(two_columns):
+    left = [row for row in two_columns.rows if row.column == 0]
+    right = [row for row in two_columns.rows if row.column == 1]
+    assert [row.array for row in left] == ["load", "start"]
+    assert [row.array for row in right] == ["mirror", "degeneration"]
+    edge = max([row.x1 for row in left] + [ring.outer[2] for ring in two_columns.rings if ring.column == 0])
+    # the first trunk of column 1 sits the column gap and the channel's own 0.6 um past that edge
+    assert min(two_columns.channels[1].values()) == pytest.approx(edge + COLUMN_GAP + 0.6)
+    assert max(two_columns.channels[1].values()) < min(row.x0 for row in right)
+    guard_p = next(ring for ring in two_columns.rings if ring.name == "guard_p")
+    assert guard_p.column == 1 and guard_p.outer[0] > max(two_columns.channels[1].values())
+    # each column is stacked from the bottom on its own, in list order
+    for rows in (left, right):
+        assert all(lower.top < upper.base for lower, upper in zip(rows, rows[1:]))
+    assert right[0].base < left[1].base
+    assert two_columns.width == pytest.approx(guard_p.outer[2] + 1.0)
+
+
+def test_column_0_keeps_a_trunk_for_every_port_and_labels_them_there(strip, two_columns):
+    assert two_columns.trunks is two_columns.channels[0]
+    assert list(two_columns.trunks)[:len(strip.ports)] == strip.ports
+    # column 1 gets the nets of its own rows that need a trunk, and no port it does not use
+    assert list(two_columns.channels[1]) == ["vss", "a", "b", "nr"]
+    script = magic.script(two_columns, "strip_cell.gds", "test")
+    labels = [line.split() for line in script.splitlines() if line.startswith("port_label")]
+    assert [words[1] for words in labels] == strip.ports
+    for words in labels:
+        assert float(words[3]) + 0.1 == pytest.approx(two_columns.trunks[words[1]])
+
+
+def test_bridges_join_exactly_the_nets_of_two_columns(two_columns):
+    shared = set(two_columns.channels[0]) & set(two_columns.channels[1])
+    assert {bridge.net for bridge in two_columns.bridges} == shared == {"vss", "a", "b"}
+    top = max(row.top for row in two_columns.rows)
+    ys = [bridge.y for bridge in two_columns.bridges]
+    assert min(ys) > top and all(b - a == pytest.approx(TRACK_PITCH) for a, b in zip(ys, ys[1:]))
+    for bridge in two_columns.bridges:
+        assert bridge.xs == [channel[bridge.net] for channel in two_columns.channels]
+    assert two_columns.height == pytest.approx(max(ys) + TRACK_PITCH + 0.4)
+
+
+def _rects(script, layer):
+    return [tuple(map(float, line.split()[2:6])) for line in script.splitlines()
+            if line.startswith(f"rect {layer} ")]
+
+
+def test_metal3_is_drawn_in_the_bridges_only_and_only_their_trunks_reach_them(two_columns):
+    script = magic.script(two_columns, "strip_cell.gds", "test")
+    bridges = script.split("\n# bridges\n")[1].split("\n# trunks\n")[0]
+    assert _rects(script, "metal3") == _rects(bridges, "metal3")
+    assert len(_rects(script, "metal3")) == len(two_columns.bridges)
+    assert len(_rects(script, "via2")) == sum(len(bridge.xs) for bridge in two_columns.bridges)
+    band = min(bridge.y for bridge in two_columns.bridges) - 0.2
+    trunks = script.split("\n# trunks\n")[1].split("\n# ports\n")[0]
+    reaching = set()
+    for x0, _, x1, y1 in _rects(trunks, "metal1"):
+        if y1 > band:
+            reaching.add((x0 + x1) / 2)
+    joined = {round(x, 3) for bridge in two_columns.bridges for x in bridge.xs}
+    assert {round(x, 3) for x in reaching} == joined
+
+
+def test_a_single_column_has_no_bridge_and_no_metal3(strip):
+    layout_plan = plan_module.build(strip)
+    assert layout_plan.bridges == [] and layout_plan.channels == [layout_plan.trunks]
+    assert "metal3" not in magic.script(layout_plan, "strip_cell.gds", "test")
+
+
+def test_a_ring_tie_goes_to_the_trunk_of_its_own_column(two_columns):
+    script = magic.script(two_columns, "strip_cell.gds", "test")
+    guard_p = next(ring for ring in two_columns.rings if ring.name == "guard_p")
+    y = guard_p.outer[1] + 0.3
+    ties = [rect for rect in _rects(script, "metal2")
+            if rect[1] == pytest.approx(y - 0.15) and rect[2] == pytest.approx(guard_p.outer[0] + 0.3 + VIA / 2)]
+    assert [rect[0] for rect in ties] == pytest.approx([two_columns.channels[1]["vss"] - VIA / 2])
+
+
+def test_a_well_merges_with_the_next_row_of_its_own_column_only(strip):
+    # load split so that its two pfets end column 0 and start column 1, on one well net
+    arrays = [dict(array) for array in strip.arrays if array["name"] != "load"]
+    arrays = [dict(arrays[0], column=1), *arrays[1:],
+              {"name": "load_a", "devices": ["m3"], "pattern": "sequence", "dummy": "vdd"},
+              {"name": "load_b", "devices": ["m4"], "pattern": "sequence", "dummy": "vdd", "column": 1}]
+    arrays = [arrays[-1], *arrays[:-1]]
+    topo = dataclasses.replace(strip, arrays=arrays, rings=[])
+    layout_plan = plan_module.build(topo)
+    names = [(row.array, row.column) for row in layout_plan.rows]
+    assert names.index(("load_a", 0)) + 1 == names.index(("load_b", 1))
+    script = magic.script(layout_plan, "strip_cell.gds", "test")
+    load_a = next(row for row in layout_plan.rows if row.array == "load_a")
+    wells = [rect for rect in _rects(script, "nwell") if rect[1] == pytest.approx(load_a.tap[0] - 0.4)]
+    assert len(wells) == 1 and wells[0][2] == pytest.approx(load_a.x1 + 0.4)
+    assert wells[0][3] == pytest.approx(load_a.center + load_a.shape.top + 0.2)
+
+
+def test_explicit_column_0_gives_the_plan_and_script_of_no_column(strip):
+    plain = plan_module.build(strip)
+    marked = plan_module.build(_in_columns(strip, {array["name"]: 0 for array in strip.arrays}))
+    assert marked == plain
+    assert magic.script(marked, "strip_cell.gds", "test") == magic.script(plain, "strip_cell.gds", "test")
+
+
+def test_the_ota_plan_is_one_column_without_bridges():
+    layout_plan = plan_module.build(topology.load("ulgm_ota"))
+    assert {row.column for row in layout_plan.rows} == {0}
+    assert layout_plan.bridges == [] and len(layout_plan.channels) == 1
+
+
+def test_a_ring_over_two_columns_is_refused(strip):
+    with pytest.raises(EnsweakError, match="ring 'guard_p': its arrays lie in columns 0, 1"):
+        plan_module.build(_in_columns(strip, {"degeneration": 1}))
+
+
+def test_a_ring_needs_its_arrays_next_to_each_other_within_the_column(strip):
+    ring = [{"name": "g", "kind": "p", "net": "vss", "arrays": ["mirror", "start"]}]
+    # the resistor sits between them in column 0, but not once it has a column of its own
+    with pytest.raises(EnsweakError, match="must be next to each other"):
+        plan_module.build(_in_columns(strip, {}, rings=ring))
+    apart = plan_module.build(_in_columns(strip, {"degeneration": 1}, rings=ring))
+    assert [ring.column for ring in apart.rings] == [0]
+    with pytest.raises(EnsweakError, match="must be next to each other"):
+        plan_module.build(_in_columns(strip, {"mirror": 1, "degeneration": 1, "start": 1}, rings=ring))
+
+
+@pytest.mark.parametrize("column, reason", [
+    (-1, "column -1 is not a whole number from 0 up"),
+    ("1", "column '1' is not a whole number"),
+    (1.0, "column 1.0 is not a whole number"),
+    (True, "column True is not a whole number"),
+    (None, "column None is not a whole number"),
+    (2, "no array in column 1, while column 2 has some"),
+])
+def test_a_column_that_cannot_be_placed_is_refused(strip, column, reason):
+    with pytest.raises(EnsweakError, match=reason):
+        plan_module.build(_in_columns(strip, {"start": column}, rings=[]))
+
+
+def test_the_highest_column_without_a_gap_is_placed(strip):
+    layout_plan = plan_module.build(_in_columns(strip, {"mirror": 1, "start": 2}, rings=[]))
+    assert len(layout_plan.channels) == 3
+    assert [row.column for row in layout_plan.rows] == [0, 0, 1, 2]
