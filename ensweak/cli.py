@@ -124,7 +124,7 @@ def size_reference(args, out, grid):
     print(f"ensweak: Iref {summary['iref'] * 1e9:.3f} nA, line {summary['line'] * 1e9:.3f} nA, ib1 "
           f"{summary['copy'] * 1e9:.4f} nA (the OTA takes {summary['target'] * 1e9:.4f} nA), block "
           f"{summary['supply'] * 1e9:.1f} nA, copy sigma {summary['sigma']:.2f} %, gate area {summary['area']:.0f} um2 "
-          f"at tt, 27 C, 1.2 V, code 8")
+          f"at tt, 27 C, 1.2 V, code {reference.defined_cell()['nominal_code']}")
     print(f"ensweak: wrote {path}")
 
 

@@ -58,3349 +58,4228 @@ set unit(core_p) [unit core_p sky130_fd_pr__pfet_01v8_lvt 4 16]
 set unit(casc_p) [unit casc_p sky130_fd_pr__pfet_01v8_lvt 4 4]
 set unit(bias_p) [unit bias_p sky130_fd_pr__pfet_01v8_lvt 1.2 16]
 set unit(bias_n) [unit bias_n sky130_fd_pr__nfet_01v8 4 16]
-set unit(dac) [unit dac sky130_fd_pr__nfet_01v8 2 16]
+set unit(dac) [unit dac sky130_fd_pr__nfet_01v8 1 16]
 set unit(line) [unit line sky130_fd_pr__nfet_01v8 4.4 16]
 set unit(switch) [unit switch sky130_fd_pr__nfet_01v8 4 1]
 set unit(pulldown) [unit pulldown sky130_fd_pr__nfet_01v8 1.2 4]
 set unit(native) [unit native sky130_fd_pr__nfet_03v3_nvt 0.42 0.9]
 set unit(cap) [unit cap sky130_fd_pr__pfet_01v8_lvt 10 10]
-set segment(r) [segment r sky130_fd_pr__res_high_po_0p35 0.35 137.98]
+set segment(r) [segment r sky130_fd_pr__res_high_po_0p35 0.35 138.21]
 
 load nano_bias
 box 0um 0um 0um 0um
 
-# mirror_p row 0
-place $unit(core_p) dummy_mirror_p_0 43.37 7.08
-place $unit(core_p) dummy_mirror_p_1 60.46 7.08
-place $unit(core_p) dummy_mirror_p_2 77.55 7.08
-place $unit(core_p) dummy_mirror_p_3 94.64 7.08
-place $unit(core_p) dummy_mirror_p_4 111.73 7.08
-place $unit(core_p) dummy_mirror_p_5 128.82 7.08
-rect nsd 34.9 3.5 137.29 4.1
-rect nsc 35 3.63 137.19 3.97
-rect locali 34.9 3.55 137.29 4.05
-rect mcon 35 3.63 137.19 3.97
-rect metal1 34.9 3.5 137.29 4.1
-rect via1 35 3.64 137.19 3.96
-rect nwell 34.5 3 137.69 10.785
-via 35.225 5.06
-via 51.515 5.06
-rect metal1 43.255 9.235 43.485 10.235
-via 43.37 10.235
-via 52.315 5.06
-via 68.605 5.06
-rect metal1 60.345 9.235 60.575 10.235
-via 60.46 10.235
-via 69.405 5.06
-via 85.695 5.06
-rect metal1 77.435 9.235 77.665 10.235
-via 77.55 10.235
-via 86.495 5.06
-via 102.785 5.06
-rect metal1 94.525 9.235 94.755 10.235
-via 94.64 10.235
-via 103.585 5.06
-via 119.875 5.06
-rect metal1 111.615 9.235 111.845 10.235
-via 111.73 10.235
-via 120.675 5.06
-via 136.965 5.06
-rect metal1 128.705 9.235 128.935 10.235
-via 128.82 10.235
-rect metal2 0.44 4.91 137.125 5.21
-rect metal2 0.44 10.085 128.98 10.385
-rect metal2 0.44 3.65 137.45 3.95
-
-# mirror_p row 1
-place $unit(core_p) dummy_mirror_p_6 43.37 14.865
-place $unit(core_p) m3_0 60.46 14.865
-place $unit(core_p) m3_1 77.55 14.865
-place $unit(core_p) m3_2 94.64 14.865
-place $unit(core_p) m3_3 111.73 14.865
-place $unit(core_p) dummy_mirror_p_7 128.82 14.865
-rect nsd 34.9 11.285 137.29 11.885
-rect nsc 35 11.415 137.19 11.755
-rect locali 34.9 11.335 137.29 11.835
-rect mcon 35 11.415 137.19 11.755
-rect metal1 34.9 11.285 137.29 11.885
-rect via1 35 11.425 137.19 11.745
-rect nwell 34.5 10.785 137.69 19.37
-via 35.225 12.845
-via 51.515 12.845
-rect metal1 43.255 17.02 43.485 18.02
-via 43.37 18.02
-via 52.315 12.845
-rect metal1 60.345 17.02 60.575 18.82
-via 60.46 18.82
-rect metal1 77.435 17.02 77.665 18.82
-via 77.55 18.82
-rect metal1 94.525 17.02 94.755 18.82
-via 94.64 18.82
-via 119.875 13.645
-rect metal1 111.615 17.02 111.845 18.82
-via 111.73 18.82
-via 120.675 12.845
-via 136.965 12.845
-rect metal1 128.705 17.02 128.935 18.02
-via 128.82 18.02
-rect metal1 68.49 14.535 69.52 14.835
-rect metal1 85.58 14.535 86.61 14.835
-rect metal1 102.67 14.535 103.7 14.835
-rect metal2 0.44 12.695 137.125 12.995
-rect metal2 22.04 13.495 120.035 13.795
-rect metal2 0.44 17.87 128.98 18.17
-rect metal2 20.44 18.67 111.89 18.97
-rect metal2 0.44 11.435 137.45 11.735
-
-# mirror_p row 2
-place $unit(core_p) dummy_mirror_p_8 43.37 23.45
-place $unit(core_p) m4_0 60.46 23.45
-place $unit(core_p) m4_1 77.55 23.45
-place $unit(core_p) m4_2 94.64 23.45
-place $unit(core_p) m4_3 111.73 23.45
-place $unit(core_p) dummy_mirror_p_9 128.82 23.45
-rect nsd 34.9 19.87 137.29 20.47
-rect nsc 35 20 137.19 20.34
-rect locali 34.9 19.92 137.29 20.42
-rect mcon 35 20 137.19 20.34
-rect metal1 34.9 19.87 137.29 20.47
-rect via1 35 20.01 137.19 20.33
-rect nwell 34.5 19.37 137.69 27.955
-via 35.225 21.43
-via 51.515 21.43
-rect metal1 43.255 25.605 43.485 26.605
-via 43.37 26.605
-via 52.315 21.43
-rect metal1 60.345 25.605 60.575 27.405
-via 60.46 27.405
-rect metal1 77.435 25.605 77.665 27.405
-via 77.55 27.405
-rect metal1 94.525 25.605 94.755 27.405
-via 94.64 27.405
-via 119.875 22.23
-rect metal1 111.615 25.605 111.845 27.405
-via 111.73 27.405
-via 120.675 21.43
-via 136.965 21.43
-rect metal1 128.705 25.605 128.935 26.605
-via 128.82 26.605
-rect metal1 68.49 23.12 69.52 23.42
-rect metal1 85.58 23.12 86.61 23.42
-rect metal1 102.67 23.12 103.7 23.42
-rect metal2 0.44 21.28 137.125 21.58
-rect metal2 22.84 22.08 120.035 22.38
-rect metal2 0.44 26.455 128.98 26.755
-rect metal2 20.44 27.255 111.89 27.555
-rect metal2 0.44 20.02 137.45 20.32
-
-# mirror_p row 3
-place $unit(core_p) dummy_mirror_p_10 43.37 32.035
-place $unit(core_p) mdd_0 60.46 32.035
-place $unit(core_p) mdd_1 77.55 32.035
-place $unit(core_p) mdd_2 94.64 32.035
-place $unit(core_p) mdd_3 111.73 32.035
-place $unit(core_p) dummy_mirror_p_11 128.82 32.035
-rect nsd 34.9 28.455 137.29 29.055
-rect nsc 35 28.585 137.19 28.925
-rect locali 34.9 28.505 137.29 29.005
-rect mcon 35 28.585 137.19 28.925
-rect metal1 34.9 28.455 137.29 29.055
-rect via1 35 28.595 137.19 28.915
-rect nwell 34.5 27.955 137.69 36.54
-via 35.225 30.015
-via 51.515 30.015
-rect metal1 43.255 34.19 43.485 35.19
-via 43.37 35.19
-via 52.315 30.015
-rect metal1 60.345 34.19 60.575 35.99
-via 60.46 35.99
-rect metal1 77.435 34.19 77.665 35.99
-via 77.55 35.99
-rect metal1 94.525 34.19 94.755 35.99
-via 94.64 35.99
-via 119.875 30.815
-rect metal1 111.615 34.19 111.845 35.99
-via 111.73 35.99
-via 120.675 30.015
-via 136.965 30.015
-rect metal1 128.705 34.19 128.935 35.19
-via 128.82 35.19
-rect metal1 68.49 31.705 69.52 32.005
-rect metal1 85.58 31.705 86.61 32.005
-rect metal1 102.67 31.705 103.7 32.005
-rect metal2 0.44 29.865 137.125 30.165
-rect metal2 8.44 30.665 120.035 30.965
-rect metal2 0.44 35.04 128.98 35.34
-rect metal2 20.44 35.84 111.89 36.14
-rect metal2 0.44 28.605 137.45 28.905
-
-# mirror_p row 4
-place $unit(core_p) dummy_mirror_p_12 43.37 40.62
-place $unit(core_p) mpl_0 60.46 40.62
-place $unit(core_p) mpl_1 77.55 40.62
-place $unit(core_p) mpl_2 94.64 40.62
-place $unit(core_p) mpl_3 111.73 40.62
-place $unit(core_p) dummy_mirror_p_13 128.82 40.62
-rect nsd 34.9 37.04 137.29 37.64
-rect nsc 35 37.17 137.19 37.51
-rect locali 34.9 37.09 137.29 37.59
-rect mcon 35 37.17 137.19 37.51
-rect metal1 34.9 37.04 137.29 37.64
-rect via1 35 37.18 137.19 37.5
-rect nwell 34.5 36.54 137.69 45.125
-via 35.225 38.6
-via 51.515 38.6
-rect metal1 43.255 42.775 43.485 43.775
-via 43.37 43.775
-via 52.315 38.6
-rect metal1 60.345 42.775 60.575 44.575
-via 60.46 44.575
-rect metal1 77.435 42.775 77.665 44.575
-via 77.55 44.575
-rect metal1 94.525 42.775 94.755 44.575
-via 94.64 44.575
-via 119.875 39.4
-rect metal1 111.615 42.775 111.845 44.575
-via 111.73 44.575
-via 120.675 38.6
-via 136.965 38.6
-rect metal1 128.705 42.775 128.935 43.775
-via 128.82 43.775
-rect metal1 68.49 40.29 69.52 40.59
-rect metal1 85.58 40.29 86.61 40.59
-rect metal1 102.67 40.29 103.7 40.59
-rect metal2 0.44 38.45 137.125 38.75
-rect metal2 24.44 39.25 120.035 39.55
-rect metal2 0.44 43.625 128.98 43.925
-rect metal2 23.64 44.425 111.89 44.725
-rect metal2 0.44 37.19 137.45 37.49
-
-# mirror_p row 5
-place $unit(core_p) dummy_mirror_p_14 43.37 49.205
-place $unit(core_p) mlf_0 60.46 49.205
-place $unit(core_p) mlf_1 77.55 49.205
-place $unit(core_p) mlf_2 94.64 49.205
-place $unit(core_p) mlf_3 111.73 49.205
-place $unit(core_p) dummy_mirror_p_15 128.82 49.205
-rect nsd 34.9 45.625 137.29 46.225
-rect nsc 35 45.755 137.19 46.095
-rect locali 34.9 45.675 137.29 46.175
-rect mcon 35 45.755 137.19 46.095
-rect metal1 34.9 45.625 137.29 46.225
-rect via1 35 45.765 137.19 46.085
-rect nwell 34.5 45.125 137.69 53.71
-via 35.225 47.185
-via 51.515 47.185
-rect metal1 43.255 51.36 43.485 52.36
-via 43.37 52.36
-via 52.315 47.185
-rect metal1 60.345 51.36 60.575 53.16
-via 60.46 53.16
-rect metal1 77.435 51.36 77.665 53.16
-via 77.55 53.16
-rect metal1 94.525 51.36 94.755 53.16
-via 94.64 53.16
-via 119.875 47.985
-rect metal1 111.615 51.36 111.845 53.16
-via 111.73 53.16
-via 120.675 47.185
-via 136.965 47.185
-rect metal1 128.705 51.36 128.935 52.36
-via 128.82 52.36
-rect metal1 68.49 48.875 69.52 49.175
-rect metal1 85.58 48.875 86.61 49.175
-rect metal1 102.67 48.875 103.7 49.175
-rect metal2 0.44 47.035 137.125 47.335
-rect metal2 14.04 47.835 120.035 48.135
-rect metal2 0.44 52.21 128.98 52.51
-rect metal2 23.64 53.01 111.89 53.31
-rect metal2 0.44 45.775 137.45 46.075
-
-# mirror_p row 6
-place $unit(core_p) dummy_mirror_p_16 43.37 57.79
-place $unit(core_p) mlf_4 60.46 57.79
-place $unit(core_p) mlf_5 77.55 57.79
-place $unit(core_p) mlf_6 94.64 57.79
-place $unit(core_p) mlf_7 111.73 57.79
-place $unit(core_p) dummy_mirror_p_17 128.82 57.79
-rect nsd 34.9 54.21 137.29 54.81
-rect nsc 35 54.34 137.19 54.68
-rect locali 34.9 54.26 137.29 54.76
-rect mcon 35 54.34 137.19 54.68
-rect metal1 34.9 54.21 137.29 54.81
-rect via1 35 54.35 137.19 54.67
-rect nwell 34.5 53.71 137.69 62.295
-via 35.225 55.77
-via 51.515 55.77
-rect metal1 43.255 59.945 43.485 60.945
-via 43.37 60.945
-via 52.315 55.77
-rect metal1 60.345 59.945 60.575 61.745
-via 60.46 61.745
-rect metal1 77.435 59.945 77.665 61.745
-via 77.55 61.745
-rect metal1 94.525 59.945 94.755 61.745
-via 94.64 61.745
-via 119.875 56.57
-rect metal1 111.615 59.945 111.845 61.745
-via 111.73 61.745
-via 120.675 55.77
-via 136.965 55.77
-rect metal1 128.705 59.945 128.935 60.945
-via 128.82 60.945
-rect metal1 68.49 57.46 69.52 57.76
-rect metal1 85.58 57.46 86.61 57.76
-rect metal1 102.67 57.46 103.7 57.76
-rect metal2 0.44 55.62 137.125 55.92
-rect metal2 14.04 56.42 120.035 56.72
-rect metal2 0.44 60.795 128.98 61.095
-rect metal2 23.64 61.595 111.89 61.895
-rect metal2 0.44 54.36 137.45 54.66
-
-# mirror_p row 7
-place $unit(core_p) dummy_mirror_p_18 43.37 66.375
-place $unit(core_p) mpl_4 60.46 66.375
-place $unit(core_p) mpl_5 77.55 66.375
-place $unit(core_p) mpl_6 94.64 66.375
-place $unit(core_p) mpl_7 111.73 66.375
-place $unit(core_p) dummy_mirror_p_19 128.82 66.375
-rect nsd 34.9 62.795 137.29 63.395
-rect nsc 35 62.925 137.19 63.265
-rect locali 34.9 62.845 137.29 63.345
-rect mcon 35 62.925 137.19 63.265
-rect metal1 34.9 62.795 137.29 63.395
-rect via1 35 62.935 137.19 63.255
-rect nwell 34.5 62.295 137.69 70.88
-via 35.225 64.355
-via 51.515 64.355
-rect metal1 43.255 68.53 43.485 69.53
-via 43.37 69.53
-via 52.315 64.355
-rect metal1 60.345 68.53 60.575 70.33
-via 60.46 70.33
-rect metal1 77.435 68.53 77.665 70.33
-via 77.55 70.33
-rect metal1 94.525 68.53 94.755 70.33
-via 94.64 70.33
-via 119.875 65.155
-rect metal1 111.615 68.53 111.845 70.33
-via 111.73 70.33
-via 120.675 64.355
-via 136.965 64.355
-rect metal1 128.705 68.53 128.935 69.53
-via 128.82 69.53
-rect metal1 68.49 66.045 69.52 66.345
-rect metal1 85.58 66.045 86.61 66.345
-rect metal1 102.67 66.045 103.7 66.345
-rect metal2 0.44 64.205 137.125 64.505
-rect metal2 24.44 65.005 120.035 65.305
-rect metal2 0.44 69.38 128.98 69.68
-rect metal2 23.64 70.18 111.89 70.48
-rect metal2 0.44 62.945 137.45 63.245
-
-# mirror_p row 8
-place $unit(core_p) dummy_mirror_p_20 43.37 74.96
-place $unit(core_p) mdd_4 60.46 74.96
-place $unit(core_p) mdd_5 77.55 74.96
-place $unit(core_p) mdd_6 94.64 74.96
-place $unit(core_p) mdd_7 111.73 74.96
-place $unit(core_p) dummy_mirror_p_21 128.82 74.96
-rect nsd 34.9 71.38 137.29 71.98
-rect nsc 35 71.51 137.19 71.85
-rect locali 34.9 71.43 137.29 71.93
-rect mcon 35 71.51 137.19 71.85
-rect metal1 34.9 71.38 137.29 71.98
-rect via1 35 71.52 137.19 71.84
-rect nwell 34.5 70.88 137.69 79.465
-via 35.225 72.94
-via 51.515 72.94
-rect metal1 43.255 77.115 43.485 78.115
-via 43.37 78.115
-via 52.315 72.94
-rect metal1 60.345 77.115 60.575 78.915
-via 60.46 78.915
-rect metal1 77.435 77.115 77.665 78.915
-via 77.55 78.915
-rect metal1 94.525 77.115 94.755 78.915
-via 94.64 78.915
-via 119.875 73.74
-rect metal1 111.615 77.115 111.845 78.915
-via 111.73 78.915
-via 120.675 72.94
-via 136.965 72.94
-rect metal1 128.705 77.115 128.935 78.115
-via 128.82 78.115
-rect metal1 68.49 74.63 69.52 74.93
-rect metal1 85.58 74.63 86.61 74.93
-rect metal1 102.67 74.63 103.7 74.93
-rect metal2 0.44 72.79 137.125 73.09
-rect metal2 8.44 73.59 120.035 73.89
-rect metal2 0.44 77.965 128.98 78.265
-rect metal2 20.44 78.765 111.89 79.065
-rect metal2 0.44 71.53 137.45 71.83
-
-# mirror_p row 9
-place $unit(core_p) dummy_mirror_p_22 43.37 83.545
-place $unit(core_p) m4_4 60.46 83.545
-place $unit(core_p) m4_5 77.55 83.545
-place $unit(core_p) m4_6 94.64 83.545
-place $unit(core_p) m4_7 111.73 83.545
-place $unit(core_p) dummy_mirror_p_23 128.82 83.545
-rect nsd 34.9 79.965 137.29 80.565
-rect nsc 35 80.095 137.19 80.435
-rect locali 34.9 80.015 137.29 80.515
-rect mcon 35 80.095 137.19 80.435
-rect metal1 34.9 79.965 137.29 80.565
-rect via1 35 80.105 137.19 80.425
-rect nwell 34.5 79.465 137.69 88.05
-via 35.225 81.525
-via 51.515 81.525
-rect metal1 43.255 85.7 43.485 86.7
-via 43.37 86.7
-via 52.315 81.525
-rect metal1 60.345 85.7 60.575 87.5
-via 60.46 87.5
-rect metal1 77.435 85.7 77.665 87.5
-via 77.55 87.5
-rect metal1 94.525 85.7 94.755 87.5
-via 94.64 87.5
-via 119.875 82.325
-rect metal1 111.615 85.7 111.845 87.5
-via 111.73 87.5
-via 120.675 81.525
-via 136.965 81.525
-rect metal1 128.705 85.7 128.935 86.7
-via 128.82 86.7
-rect metal1 68.49 83.215 69.52 83.515
-rect metal1 85.58 83.215 86.61 83.515
-rect metal1 102.67 83.215 103.7 83.515
-rect metal2 0.44 81.375 137.125 81.675
-rect metal2 22.84 82.175 120.035 82.475
-rect metal2 0.44 86.55 128.98 86.85
-rect metal2 20.44 87.35 111.89 87.65
-rect metal2 0.44 80.115 137.45 80.415
-
-# mirror_p row 10
-place $unit(core_p) dummy_mirror_p_24 43.37 92.13
-place $unit(core_p) m3_4 60.46 92.13
-place $unit(core_p) m3_5 77.55 92.13
-place $unit(core_p) m3_6 94.64 92.13
-place $unit(core_p) m3_7 111.73 92.13
-place $unit(core_p) dummy_mirror_p_25 128.82 92.13
-rect nsd 34.9 88.55 137.29 89.15
-rect nsc 35 88.68 137.19 89.02
-rect locali 34.9 88.6 137.29 89.1
-rect mcon 35 88.68 137.19 89.02
-rect metal1 34.9 88.55 137.29 89.15
-rect via1 35 88.69 137.19 89.01
-rect nwell 34.5 88.05 137.69 96.635
-via 35.225 90.11
-via 51.515 90.11
-rect metal1 43.255 94.285 43.485 95.285
-via 43.37 95.285
-via 52.315 90.11
-rect metal1 60.345 94.285 60.575 96.085
-via 60.46 96.085
-rect metal1 77.435 94.285 77.665 96.085
-via 77.55 96.085
-rect metal1 94.525 94.285 94.755 96.085
-via 94.64 96.085
-via 119.875 90.91
-rect metal1 111.615 94.285 111.845 96.085
-via 111.73 96.085
-via 120.675 90.11
-via 136.965 90.11
-rect metal1 128.705 94.285 128.935 95.285
-via 128.82 95.285
-rect metal1 68.49 91.8 69.52 92.1
-rect metal1 85.58 91.8 86.61 92.1
-rect metal1 102.67 91.8 103.7 92.1
-rect metal2 0.44 89.96 137.125 90.26
-rect metal2 22.04 90.76 120.035 91.06
-rect metal2 0.44 95.135 128.98 95.435
-rect metal2 20.44 95.935 111.89 96.235
-rect metal2 0.44 88.7 137.45 89
-
-# mirror_p row 11
-place $unit(core_p) dummy_mirror_p_26 43.37 100.715
-place $unit(core_p) dummy_mirror_p_27 60.46 100.715
-place $unit(core_p) dummy_mirror_p_28 77.55 100.715
-place $unit(core_p) dummy_mirror_p_29 94.64 100.715
-place $unit(core_p) dummy_mirror_p_30 111.73 100.715
-place $unit(core_p) dummy_mirror_p_31 128.82 100.715
-rect nsd 34.9 97.135 137.29 97.735
-rect nsc 35 97.265 137.19 97.605
-rect locali 34.9 97.185 137.29 97.685
-rect mcon 35 97.265 137.19 97.605
-rect metal1 34.9 97.135 137.29 97.735
-rect via1 35 97.275 137.19 97.595
-rect nwell 34.5 96.635 137.69 104.42
-via 35.225 98.695
-via 51.515 98.695
-rect metal1 43.255 102.87 43.485 103.87
-via 43.37 103.87
-via 52.315 98.695
-via 68.605 98.695
-rect metal1 60.345 102.87 60.575 103.87
-via 60.46 103.87
-via 69.405 98.695
-via 85.695 98.695
-rect metal1 77.435 102.87 77.665 103.87
-via 77.55 103.87
-via 86.495 98.695
-via 102.785 98.695
-rect metal1 94.525 102.87 94.755 103.87
-via 94.64 103.87
-via 103.585 98.695
-via 119.875 98.695
-rect metal1 111.615 102.87 111.845 103.87
-via 111.73 103.87
-via 120.675 98.695
-via 136.965 98.695
-rect metal1 128.705 102.87 128.935 103.87
-via 128.82 103.87
-rect metal2 0.44 98.545 137.125 98.845
-rect metal2 0.44 103.72 128.98 104.02
-rect metal2 0.44 97.285 137.45 97.585
-
-# mirror_pc row 0
-place $unit(casc_p) dummy_mirror_pc_0 37.37 113.3
-place $unit(casc_p) m3c_0 42.46 113.3
-place $unit(casc_p) m3c_1 47.55 113.3
-place $unit(casc_p) m3c_2 52.64 113.3
-place $unit(casc_p) m4c_0 57.73 113.3
-place $unit(casc_p) m4c_1 62.82 113.3
-place $unit(casc_p) m4c_2 67.91 113.3
-place $unit(casc_p) mddc_0 73 113.3
-place $unit(casc_p) mddc_1 78.09 113.3
-place $unit(casc_p) mddc_2 83.18 113.3
-place $unit(casc_p) mplc_0 88.27 113.3
-place $unit(casc_p) mplc_1 93.36 113.3
-place $unit(casc_p) mplc_2 98.45 113.3
-place $unit(casc_p) mlfc_0 103.54 113.3
-place $unit(casc_p) mlfc_1 108.63 113.3
-place $unit(casc_p) mlfc_2 113.72 113.3
-place $unit(casc_p) dummy_mirror_pc_1 118.81 113.3
-rect nsd 34.9 104.92 121.28 105.52
-rect nsc 35 105.05 121.18 105.39
-rect locali 34.9 104.97 121.28 105.47
-rect mcon 35 105.05 121.18 105.39
-rect metal1 34.9 104.92 121.28 105.52
-rect via1 35 105.06 121.18 105.38
-rect nwell 34.5 104.42 121.68 117.805
-via 35.225 111.28
-via 39.515 111.28
-rect metal1 37.255 115.455 37.485 116.455
-via 37.37 116.455
-via 40.315 112.08
-via 44.605 112.88
-rect metal1 42.345 115.455 42.575 117.255
-via 42.46 117.255
-via 45.405 112.08
-via 49.695 112.88
-rect metal1 47.435 115.455 47.665 117.255
-via 47.55 117.255
-via 50.495 112.08
-via 54.785 112.88
-rect metal1 52.525 115.455 52.755 117.255
-via 52.64 117.255
-via 55.585 113.68
-via 59.875 114.48
-rect metal1 57.615 115.455 57.845 117.255
-via 57.73 117.255
-via 60.675 113.68
-via 64.965 114.48
-rect metal1 62.705 115.455 62.935 117.255
-via 62.82 117.255
-via 65.765 113.68
-via 70.055 114.48
-rect metal1 67.795 115.455 68.025 117.255
-via 67.91 117.255
-rect metal1 70.74 106.48 70.97 111.22
-via 70.855 106.48
-rect metal1 75.03 107.28 75.26 111.22
-via 75.145 107.28
-rect metal1 72.885 115.455 73.115 117.255
-via 73 117.255
-rect metal1 75.83 106.48 76.06 111.22
-via 75.945 106.48
-rect metal1 80.12 107.28 80.35 111.22
-via 80.235 107.28
-rect metal1 77.975 115.455 78.205 117.255
-via 78.09 117.255
-rect metal1 80.92 106.48 81.15 111.22
-via 81.035 106.48
-rect metal1 85.21 107.28 85.44 111.22
-via 85.325 107.28
-rect metal1 83.065 115.455 83.295 117.255
-via 83.18 117.255
-rect metal1 86.01 108.08 86.24 111.22
-via 86.125 108.08
-rect metal1 90.3 108.88 90.53 111.22
-via 90.415 108.88
-rect metal1 88.155 115.455 88.385 117.255
-via 88.27 117.255
-rect metal1 91.1 108.08 91.33 111.22
-via 91.215 108.08
-rect metal1 95.39 108.88 95.62 111.22
-via 95.505 108.88
-rect metal1 93.245 115.455 93.475 117.255
-via 93.36 117.255
-rect metal1 96.19 108.08 96.42 111.22
-via 96.305 108.08
-rect metal1 100.48 108.88 100.71 111.22
-via 100.595 108.88
-rect metal1 98.335 115.455 98.565 117.255
-via 98.45 117.255
-rect metal1 101.28 109.68 101.51 111.22
-via 101.395 109.68
-rect metal1 105.57 110.48 105.8 111.22
-via 105.685 110.48
-rect metal1 103.425 115.455 103.655 117.255
-via 103.54 117.255
-rect metal1 106.37 109.68 106.6 111.22
-via 106.485 109.68
-rect metal1 110.66 110.48 110.89 111.22
-via 110.775 110.48
-rect metal1 108.515 115.455 108.745 117.255
-via 108.63 117.255
-rect metal1 111.46 109.68 111.69 111.22
-via 111.575 109.68
-rect metal1 115.75 110.48 115.98 111.22
-via 115.865 110.48
-rect metal1 113.605 115.455 113.835 117.255
-via 113.72 117.255
-via 116.665 111.28
-via 120.955 111.28
-rect metal1 118.695 115.455 118.925 116.455
-via 118.81 116.455
-rect metal2 8.44 106.33 81.195 106.63
-rect metal2 16.44 107.13 85.485 107.43
-rect metal2 24.44 107.93 96.465 108.23
-rect metal2 23.64 108.73 100.755 109.03
-rect metal2 14.04 109.53 111.735 109.83
-rect metal2 18.84 110.33 116.025 110.63
-rect metal2 0.44 111.13 121.115 111.43
-rect metal2 22.04 111.93 50.655 112.23
-rect metal2 18.04 112.73 54.945 113.03
-rect metal2 22.84 113.53 65.925 113.83
-rect metal2 20.44 114.33 70.215 114.63
-rect metal2 0.44 116.305 118.97 116.605
-rect metal2 29.24 117.105 113.88 117.405
-rect metal2 0.44 105.07 121.44 105.37
-
-# bias_pd row 0
-place $unit(bias_p) dummy_bias_pd_0 43.37 120.485
-place $unit(bias_p) mbpd_0 60.46 120.485
-place $unit(bias_p) dummy_bias_pd_1 77.55 120.485
-rect nsd 34.9 118.305 86.02 118.905
-rect nsc 35 118.435 85.92 118.775
-rect locali 34.9 118.355 86.02 118.855
-rect mcon 35 118.435 85.92 118.775
-rect metal1 34.9 118.305 86.02 118.905
-rect via1 35 118.445 85.92 118.765
-rect nwell 34.5 117.805 86.42 123.59
-via 35.225 119.865
-via 51.515 119.865
-rect metal1 43.255 121.24 43.485 122.24
-via 43.37 122.24
-via 52.315 119.865
-via 68.605 120.665
-rect metal1 60.345 121.24 60.575 123.04
-via 60.46 123.04
-via 69.405 119.865
-via 85.695 119.865
-rect metal1 77.435 121.24 77.665 122.24
-via 77.55 122.24
-rect metal2 0.44 119.715 85.855 120.015
-rect metal2 29.24 120.515 68.765 120.815
-rect metal2 0.44 122.09 77.71 122.39
-rect metal2 29.24 122.89 60.62 123.19
-rect metal2 0.44 118.455 86.18 118.755
-
-# bias_pn row 0
-place $unit(bias_p) dummy_bias_pn_0 43.37 126.27
-place $unit(bias_p) mbn_0 60.46 126.27
-place $unit(bias_p) dummy_bias_pn_1 77.55 126.27
-rect nsd 34.9 124.09 86.02 124.69
-rect nsc 35 124.22 85.92 124.56
-rect locali 34.9 124.14 86.02 124.64
-rect mcon 35 124.22 85.92 124.56
-rect metal1 34.9 124.09 86.02 124.69
-rect via1 35 124.23 85.92 124.55
-rect nwell 34.5 123.59 86.42 127.375
-via 35.225 125.65
-via 51.515 125.65
-rect metal1 43.255 127.025 43.485 128.025
-via 43.37 128.025
-via 52.315 125.65
-via 68.605 126.45
-rect metal1 60.345 127.025 60.575 128.825
-via 60.46 128.825
-via 69.405 125.65
-via 85.695 125.65
-rect metal1 77.435 127.025 77.665 128.025
-via 77.55 128.025
-rect metal2 0.44 125.5 85.855 125.8
-rect metal2 28.44 126.3 68.765 126.6
-rect metal2 0.44 127.875 77.71 128.175
-rect metal2 29.24 128.675 60.62 128.975
-rect metal2 0.44 124.24 86.18 124.54
-
 # core row 0
-place $unit(core_n) dummy_core_0 43.315 139.03
-place $unit(core_n) dummy_core_1 60.405 139.03
-place $unit(core_n) dummy_core_2 77.495 139.03
-place $unit(core_n) dummy_core_3 94.585 139.03
-place $unit(core_n) dummy_core_4 111.675 139.03
-place $unit(core_n) dummy_core_5 128.765 139.03
-place $unit(core_n) dummy_core_6 145.855 139.03
-place $unit(core_n) dummy_core_7 162.945 139.03
-place $unit(core_n) dummy_core_8 180.035 139.03
-place $unit(core_n) dummy_core_9 197.125 139.03
-place $unit(core_n) dummy_core_10 214.215 139.03
-rect psd 34.9 135.475 222.63 136.075
-rect psc 35 135.605 222.53 135.945
-rect locali 34.9 135.525 222.63 136.025
-rect mcon 35 135.605 222.53 135.945
-rect metal1 34.9 135.475 222.63 136.075
-rect via1 35 135.615 222.53 135.935
-via 35.17 137.035
-via 51.46 137.035
-rect metal1 43.2 141.165 43.43 142.165
-via 43.315 142.165
-via 52.26 137.035
-via 68.55 137.035
-rect metal1 60.29 141.165 60.52 142.165
-via 60.405 142.165
-via 69.35 137.035
-via 85.64 137.035
-rect metal1 77.38 141.165 77.61 142.165
-via 77.495 142.165
-via 86.44 137.035
-via 102.73 137.035
-rect metal1 94.47 141.165 94.7 142.165
-via 94.585 142.165
-via 103.53 137.035
-via 119.82 137.035
-rect metal1 111.56 141.165 111.79 142.165
-via 111.675 142.165
-via 120.62 137.035
-via 136.91 137.035
-rect metal1 128.65 141.165 128.88 142.165
-via 128.765 142.165
-via 137.71 137.035
-via 154 137.035
-rect metal1 145.74 141.165 145.97 142.165
-via 145.855 142.165
-via 154.8 137.035
-via 171.09 137.035
-rect metal1 162.83 141.165 163.06 142.165
-via 162.945 142.165
-via 171.89 137.035
-via 188.18 137.035
-rect metal1 179.92 141.165 180.15 142.165
-via 180.035 142.165
-via 188.98 137.035
-via 205.27 137.035
-rect metal1 197.01 141.165 197.24 142.165
-via 197.125 142.165
-via 206.07 137.035
-via 222.36 137.035
-rect metal1 214.1 141.165 214.33 142.165
-via 214.215 142.165
-rect metal2 1.24 136.885 222.52 137.185
-rect metal2 1.24 142.015 214.375 142.315
-rect metal2 1.24 135.625 222.79 135.925
+place $unit(core_n) dummy_core_0 27.315 7.055
+place $unit(core_n) dummy_core_1 44.405 7.055
+place $unit(core_n) dummy_core_2 61.495 7.055
+place $unit(core_n) dummy_core_3 78.585 7.055
+place $unit(core_n) dummy_core_4 95.675 7.055
+place $unit(core_n) dummy_core_5 112.765 7.055
+place $unit(core_n) dummy_core_6 129.855 7.055
+place $unit(core_n) dummy_core_7 146.945 7.055
+place $unit(core_n) dummy_core_8 164.035 7.055
+place $unit(core_n) dummy_core_9 181.125 7.055
+place $unit(core_n) dummy_core_10 198.215 7.055
+rect psd 18.9 3.5 206.63 4.1
+rect psc 19 3.63 206.53 3.97
+rect locali 18.9 3.55 206.63 4.05
+rect mcon 19 3.63 206.53 3.97
+rect metal1 18.9 3.5 206.63 4.1
+rect via1 19 3.64 206.53 3.96
+via 19.17 5.06
+via 35.46 5.06
+rect metal1 27.2 9.19 27.43 10.19
+via 27.315 10.19
+via 36.26 5.06
+via 52.55 5.06
+rect metal1 44.29 9.19 44.52 10.19
+via 44.405 10.19
+via 53.35 5.06
+via 69.64 5.06
+rect metal1 61.38 9.19 61.61 10.19
+via 61.495 10.19
+via 70.44 5.06
+via 86.73 5.06
+rect metal1 78.47 9.19 78.7 10.19
+via 78.585 10.19
+via 87.53 5.06
+via 103.82 5.06
+rect metal1 95.56 9.19 95.79 10.19
+via 95.675 10.19
+via 104.62 5.06
+via 120.91 5.06
+rect metal1 112.65 9.19 112.88 10.19
+via 112.765 10.19
+via 121.71 5.06
+via 138 5.06
+rect metal1 129.74 9.19 129.97 10.19
+via 129.855 10.19
+via 138.8 5.06
+via 155.09 5.06
+rect metal1 146.83 9.19 147.06 10.19
+via 146.945 10.19
+via 155.89 5.06
+via 172.18 5.06
+rect metal1 163.92 9.19 164.15 10.19
+via 164.035 10.19
+via 172.98 5.06
+via 189.27 5.06
+rect metal1 181.01 9.19 181.24 10.19
+via 181.125 10.19
+via 190.07 5.06
+via 206.36 5.06
+rect metal1 198.1 9.19 198.33 10.19
+via 198.215 10.19
+rect metal2 1.24 4.91 206.52 5.21
+rect metal2 1.24 10.04 198.375 10.34
+rect metal2 1.24 3.65 206.79 3.95
 
 # core row 1
-place $unit(core_n) dummy_core_11 43.315 146.77
-place $unit(core_n) m2_0 60.405 146.77
-place $unit(core_n) m2_1 77.495 146.77
-place $unit(core_n) m2_2 94.585 146.77
-place $unit(core_n) m2_3 111.675 146.77
-place $unit(core_n) m1_0 128.765 146.77
-place $unit(core_n) m2_4 145.855 146.77
-place $unit(core_n) m2_5 162.945 146.77
-place $unit(core_n) m2_6 180.035 146.77
-place $unit(core_n) m2_7 197.125 146.77
-place $unit(core_n) dummy_core_12 214.215 146.77
-rect psd 34.9 143.215 222.63 143.815
-rect psc 35 143.345 222.53 143.685
-rect locali 34.9 143.265 222.63 143.765
-rect mcon 35 143.345 222.53 143.685
-rect metal1 34.9 143.215 222.63 143.815
-rect via1 35 143.355 222.53 143.675
-via 35.17 144.775
-via 51.46 144.775
-rect metal1 43.2 148.905 43.43 149.905
-via 43.315 149.905
-via 52.26 145.575
-via 68.55 146.375
-rect metal1 60.29 148.905 60.52 150.705
-via 60.405 150.705
-via 69.35 145.575
-via 85.64 146.375
-rect metal1 77.38 148.905 77.61 150.705
-via 77.495 150.705
-via 86.44 145.575
-via 102.73 146.375
-rect metal1 94.47 148.905 94.7 150.705
-via 94.585 150.705
-via 103.53 145.575
-via 119.82 146.375
-rect metal1 111.56 148.905 111.79 150.705
-via 111.675 150.705
-via 120.62 144.775
-via 136.91 147.175
-rect metal1 128.65 148.905 128.88 150.705
-via 128.765 150.705
-via 137.71 145.575
-via 154 146.375
-rect metal1 145.74 148.905 145.97 150.705
-via 145.855 150.705
-via 154.8 145.575
-via 171.09 146.375
-rect metal1 162.83 148.905 163.06 150.705
-via 162.945 150.705
-via 171.89 145.575
-via 188.18 146.375
-rect metal1 179.92 148.905 180.15 150.705
-via 180.035 150.705
-via 188.98 145.575
-via 205.27 146.375
-rect metal1 197.01 148.905 197.24 150.705
-via 197.125 150.705
-via 206.07 144.775
-via 222.36 144.775
-rect metal1 214.1 148.905 214.33 149.905
-via 214.215 149.905
-rect metal2 1.24 144.625 222.52 144.925
-rect metal2 21.24 145.425 189.14 145.725
-rect metal2 15.64 146.225 205.43 146.525
-rect metal2 14.84 147.025 137.07 147.325
-rect metal2 1.24 149.755 214.375 150.055
-rect metal2 18.04 150.555 197.285 150.855
-rect metal2 1.24 143.365 222.79 143.665
+place $unit(core_n) dummy_core_11 27.315 14.795
+place $unit(core_n) m2_0 44.405 14.795
+place $unit(core_n) m2_1 61.495 14.795
+place $unit(core_n) m2_2 78.585 14.795
+place $unit(core_n) m2_3 95.675 14.795
+place $unit(core_n) m1_0 112.765 14.795
+place $unit(core_n) m2_4 129.855 14.795
+place $unit(core_n) m2_5 146.945 14.795
+place $unit(core_n) m2_6 164.035 14.795
+place $unit(core_n) m2_7 181.125 14.795
+place $unit(core_n) dummy_core_12 198.215 14.795
+rect psd 18.9 11.24 206.63 11.84
+rect psc 19 11.37 206.53 11.71
+rect locali 18.9 11.29 206.63 11.79
+rect mcon 19 11.37 206.53 11.71
+rect metal1 18.9 11.24 206.63 11.84
+rect via1 19 11.38 206.53 11.7
+via 19.17 12.8
+via 35.46 12.8
+rect metal1 27.2 16.93 27.43 17.93
+via 27.315 17.93
+via 36.26 13.6
+via 52.55 14.4
+rect metal1 44.29 16.93 44.52 18.73
+via 44.405 18.73
+via 53.35 13.6
+via 69.64 14.4
+rect metal1 61.38 16.93 61.61 18.73
+via 61.495 18.73
+via 70.44 13.6
+via 86.73 14.4
+rect metal1 78.47 16.93 78.7 18.73
+via 78.585 18.73
+via 87.53 13.6
+via 103.82 14.4
+rect metal1 95.56 16.93 95.79 18.73
+via 95.675 18.73
+via 104.62 12.8
+via 120.91 15.2
+rect metal1 112.65 16.93 112.88 18.73
+via 112.765 18.73
+via 121.71 13.6
+via 138 14.4
+rect metal1 129.74 16.93 129.97 18.73
+via 129.855 18.73
+via 138.8 13.6
+via 155.09 14.4
+rect metal1 146.83 16.93 147.06 18.73
+via 146.945 18.73
+via 155.89 13.6
+via 172.18 14.4
+rect metal1 163.92 16.93 164.15 18.73
+via 164.035 18.73
+via 172.98 13.6
+via 189.27 14.4
+rect metal1 181.01 16.93 181.24 18.73
+via 181.125 18.73
+via 190.07 12.8
+via 206.36 12.8
+rect metal1 198.1 16.93 198.33 17.93
+via 198.215 17.93
+rect metal2 1.24 12.65 206.52 12.95
+rect metal2 14.84 13.45 173.14 13.75
+rect metal2 10.84 14.25 189.43 14.55
+rect metal2 10.04 15.05 121.07 15.35
+rect metal2 1.24 17.78 198.375 18.08
+rect metal2 13.24 18.58 181.285 18.88
+rect metal2 1.24 11.39 206.79 11.69
 
 # core row 2
-place $unit(core_n) dummy_core_13 43.315 155.31
-place $unit(core_n) m2_8 60.405 155.31
-place $unit(core_n) m2_9 77.495 155.31
-place $unit(core_n) m2_10 94.585 155.31
-place $unit(core_n) m2_11 111.675 155.31
-place $unit(core_n) m1_1 128.765 155.31
-place $unit(core_n) m2_12 145.855 155.31
-place $unit(core_n) m2_13 162.945 155.31
-place $unit(core_n) m2_14 180.035 155.31
-place $unit(core_n) m2_15 197.125 155.31
-place $unit(core_n) dummy_core_14 214.215 155.31
-rect psd 34.9 151.755 222.63 152.355
-rect psc 35 151.885 222.53 152.225
-rect locali 34.9 151.805 222.63 152.305
-rect mcon 35 151.885 222.53 152.225
-rect metal1 34.9 151.755 222.63 152.355
-rect via1 35 151.895 222.53 152.215
-via 35.17 153.315
-via 51.46 153.315
-rect metal1 43.2 157.445 43.43 158.445
-via 43.315 158.445
-via 52.26 154.115
-via 68.55 154.915
-rect metal1 60.29 157.445 60.52 159.245
-via 60.405 159.245
-via 69.35 154.115
-via 85.64 154.915
-rect metal1 77.38 157.445 77.61 159.245
-via 77.495 159.245
-via 86.44 154.115
-via 102.73 154.915
-rect metal1 94.47 157.445 94.7 159.245
-via 94.585 159.245
-via 103.53 154.115
-via 119.82 154.915
-rect metal1 111.56 157.445 111.79 159.245
-via 111.675 159.245
-via 120.62 153.315
-via 136.91 155.715
-rect metal1 128.65 157.445 128.88 159.245
-via 128.765 159.245
-via 137.71 154.115
-via 154 154.915
-rect metal1 145.74 157.445 145.97 159.245
-via 145.855 159.245
-via 154.8 154.115
-via 171.09 154.915
-rect metal1 162.83 157.445 163.06 159.245
-via 162.945 159.245
-via 171.89 154.115
-via 188.18 154.915
-rect metal1 179.92 157.445 180.15 159.245
-via 180.035 159.245
-via 188.98 154.115
-via 205.27 154.915
-rect metal1 197.01 157.445 197.24 159.245
-via 197.125 159.245
-via 206.07 153.315
-via 222.36 153.315
-rect metal1 214.1 157.445 214.33 158.445
-via 214.215 158.445
-rect metal2 1.24 153.165 222.52 153.465
-rect metal2 21.24 153.965 189.14 154.265
-rect metal2 15.64 154.765 205.43 155.065
-rect metal2 14.84 155.565 137.07 155.865
-rect metal2 1.24 158.295 214.375 158.595
-rect metal2 18.04 159.095 197.285 159.395
-rect metal2 1.24 151.905 222.79 152.205
+place $unit(core_n) dummy_core_13 27.315 23.335
+place $unit(core_n) m2_8 44.405 23.335
+place $unit(core_n) m2_9 61.495 23.335
+place $unit(core_n) m2_10 78.585 23.335
+place $unit(core_n) m2_11 95.675 23.335
+place $unit(core_n) m1_1 112.765 23.335
+place $unit(core_n) m2_12 129.855 23.335
+place $unit(core_n) m2_13 146.945 23.335
+place $unit(core_n) m2_14 164.035 23.335
+place $unit(core_n) m2_15 181.125 23.335
+place $unit(core_n) dummy_core_14 198.215 23.335
+rect psd 18.9 19.78 206.63 20.38
+rect psc 19 19.91 206.53 20.25
+rect locali 18.9 19.83 206.63 20.33
+rect mcon 19 19.91 206.53 20.25
+rect metal1 18.9 19.78 206.63 20.38
+rect via1 19 19.92 206.53 20.24
+via 19.17 21.34
+via 35.46 21.34
+rect metal1 27.2 25.47 27.43 26.47
+via 27.315 26.47
+via 36.26 22.14
+via 52.55 22.94
+rect metal1 44.29 25.47 44.52 27.27
+via 44.405 27.27
+via 53.35 22.14
+via 69.64 22.94
+rect metal1 61.38 25.47 61.61 27.27
+via 61.495 27.27
+via 70.44 22.14
+via 86.73 22.94
+rect metal1 78.47 25.47 78.7 27.27
+via 78.585 27.27
+via 87.53 22.14
+via 103.82 22.94
+rect metal1 95.56 25.47 95.79 27.27
+via 95.675 27.27
+via 104.62 21.34
+via 120.91 23.74
+rect metal1 112.65 25.47 112.88 27.27
+via 112.765 27.27
+via 121.71 22.14
+via 138 22.94
+rect metal1 129.74 25.47 129.97 27.27
+via 129.855 27.27
+via 138.8 22.14
+via 155.09 22.94
+rect metal1 146.83 25.47 147.06 27.27
+via 146.945 27.27
+via 155.89 22.14
+via 172.18 22.94
+rect metal1 163.92 25.47 164.15 27.27
+via 164.035 27.27
+via 172.98 22.14
+via 189.27 22.94
+rect metal1 181.01 25.47 181.24 27.27
+via 181.125 27.27
+via 190.07 21.34
+via 206.36 21.34
+rect metal1 198.1 25.47 198.33 26.47
+via 198.215 26.47
+rect metal2 1.24 21.19 206.52 21.49
+rect metal2 14.84 21.99 173.14 22.29
+rect metal2 10.84 22.79 189.43 23.09
+rect metal2 10.04 23.59 121.07 23.89
+rect metal2 1.24 26.32 198.375 26.62
+rect metal2 13.24 27.12 181.285 27.42
+rect metal2 1.24 19.93 206.79 20.23
 
 # core row 3
-place $unit(core_n) dummy_core_15 43.315 163.85
-place $unit(core_n) dummy_core_16 60.405 163.85
-place $unit(core_n) dummy_core_17 77.495 163.85
-place $unit(core_n) dummy_core_18 94.585 163.85
-place $unit(core_n) dummy_core_19 111.675 163.85
-place $unit(core_n) dummy_core_20 128.765 163.85
-place $unit(core_n) dummy_core_21 145.855 163.85
-place $unit(core_n) dummy_core_22 162.945 163.85
-place $unit(core_n) dummy_core_23 180.035 163.85
-place $unit(core_n) dummy_core_24 197.125 163.85
-place $unit(core_n) dummy_core_25 214.215 163.85
-rect psd 34.9 160.295 222.63 160.895
-rect psc 35 160.425 222.53 160.765
-rect locali 34.9 160.345 222.63 160.845
-rect mcon 35 160.425 222.53 160.765
-rect metal1 34.9 160.295 222.63 160.895
-rect via1 35 160.435 222.53 160.755
-via 35.17 161.855
-via 51.46 161.855
-rect metal1 43.2 165.985 43.43 166.985
-via 43.315 166.985
-via 52.26 161.855
-via 68.55 161.855
-rect metal1 60.29 165.985 60.52 166.985
-via 60.405 166.985
-via 69.35 161.855
-via 85.64 161.855
-rect metal1 77.38 165.985 77.61 166.985
-via 77.495 166.985
-via 86.44 161.855
-via 102.73 161.855
-rect metal1 94.47 165.985 94.7 166.985
-via 94.585 166.985
-via 103.53 161.855
-via 119.82 161.855
-rect metal1 111.56 165.985 111.79 166.985
-via 111.675 166.985
-via 120.62 161.855
-via 136.91 161.855
-rect metal1 128.65 165.985 128.88 166.985
-via 128.765 166.985
-via 137.71 161.855
-via 154 161.855
-rect metal1 145.74 165.985 145.97 166.985
-via 145.855 166.985
-via 154.8 161.855
-via 171.09 161.855
-rect metal1 162.83 165.985 163.06 166.985
-via 162.945 166.985
-via 171.89 161.855
-via 188.18 161.855
-rect metal1 179.92 165.985 180.15 166.985
-via 180.035 166.985
-via 188.98 161.855
-via 205.27 161.855
-rect metal1 197.01 165.985 197.24 166.985
-via 197.125 166.985
-via 206.07 161.855
-via 222.36 161.855
-rect metal1 214.1 165.985 214.33 166.985
-via 214.215 166.985
-rect metal2 1.24 161.705 222.52 162.005
-rect metal2 1.24 166.835 214.375 167.135
-rect metal2 1.24 160.445 222.79 160.745
+place $unit(core_n) dummy_core_15 27.315 31.875
+place $unit(core_n) dummy_core_16 44.405 31.875
+place $unit(core_n) dummy_core_17 61.495 31.875
+place $unit(core_n) dummy_core_18 78.585 31.875
+place $unit(core_n) dummy_core_19 95.675 31.875
+place $unit(core_n) dummy_core_20 112.765 31.875
+place $unit(core_n) dummy_core_21 129.855 31.875
+place $unit(core_n) dummy_core_22 146.945 31.875
+place $unit(core_n) dummy_core_23 164.035 31.875
+place $unit(core_n) dummy_core_24 181.125 31.875
+place $unit(core_n) dummy_core_25 198.215 31.875
+rect psd 18.9 28.32 206.63 28.92
+rect psc 19 28.45 206.53 28.79
+rect locali 18.9 28.37 206.63 28.87
+rect mcon 19 28.45 206.53 28.79
+rect metal1 18.9 28.32 206.63 28.92
+rect via1 19 28.46 206.53 28.78
+via 19.17 29.88
+via 35.46 29.88
+rect metal1 27.2 34.01 27.43 35.01
+via 27.315 35.01
+via 36.26 29.88
+via 52.55 29.88
+rect metal1 44.29 34.01 44.52 35.01
+via 44.405 35.01
+via 53.35 29.88
+via 69.64 29.88
+rect metal1 61.38 34.01 61.61 35.01
+via 61.495 35.01
+via 70.44 29.88
+via 86.73 29.88
+rect metal1 78.47 34.01 78.7 35.01
+via 78.585 35.01
+via 87.53 29.88
+via 103.82 29.88
+rect metal1 95.56 34.01 95.79 35.01
+via 95.675 35.01
+via 104.62 29.88
+via 120.91 29.88
+rect metal1 112.65 34.01 112.88 35.01
+via 112.765 35.01
+via 121.71 29.88
+via 138 29.88
+rect metal1 129.74 34.01 129.97 35.01
+via 129.855 35.01
+via 138.8 29.88
+via 155.09 29.88
+rect metal1 146.83 34.01 147.06 35.01
+via 146.945 35.01
+via 155.89 29.88
+via 172.18 29.88
+rect metal1 163.92 34.01 164.15 35.01
+via 164.035 35.01
+via 172.98 29.88
+via 189.27 29.88
+rect metal1 181.01 34.01 181.24 35.01
+via 181.125 35.01
+via 190.07 29.88
+via 206.36 29.88
+rect metal1 198.1 34.01 198.33 35.01
+via 198.215 35.01
+rect metal2 1.24 29.73 206.52 30.03
+rect metal2 1.24 34.86 198.375 35.16
+rect metal2 1.24 28.47 206.79 28.77
 
 # core_casc row 0
-place $unit(casc_n) dummy_core_casc_0 36.315 171.59
-place $unit(casc_n) m2c_0 39.405 171.59
-place $unit(casc_n) m2c_1 42.495 171.59
-place $unit(casc_n) m2c_2 45.585 171.59
-place $unit(casc_n) m2c_3 48.675 171.59
-place $unit(casc_n) m1c_0 51.765 171.59
-place $unit(casc_n) m2c_4 54.855 171.59
-place $unit(casc_n) m2c_5 57.945 171.59
-place $unit(casc_n) m2c_6 61.035 171.59
-place $unit(casc_n) m2c_7 64.125 171.59
-place $unit(casc_n) dummy_core_casc_1 67.215 171.59
-rect psd 34.9 168.035 68.63 168.635
-rect psc 35 168.165 68.53 168.505
-rect locali 34.9 168.085 68.63 168.585
-rect mcon 35 168.165 68.53 168.505
-rect metal1 34.9 168.035 68.63 168.635
-rect via1 35 168.175 68.53 168.495
-via 35.17 169.595
-via 37.46 169.595
-rect metal1 36.2 173.725 36.43 174.725
-via 36.315 174.725
-via 38.26 170.395
-via 40.55 171.195
-rect metal1 39.29 173.725 39.52 175.525
-via 39.405 175.525
-via 41.35 170.395
-via 43.64 171.195
-rect metal1 42.38 173.725 42.61 175.525
-via 42.495 175.525
-via 44.44 170.395
-via 46.73 171.195
-rect metal1 45.47 173.725 45.7 175.525
-via 45.585 175.525
-via 47.53 170.395
-via 49.82 171.195
-rect metal1 48.56 173.725 48.79 175.525
-via 48.675 175.525
-via 50.62 171.995
-via 52.91 172.795
-rect metal1 51.65 173.725 51.88 175.525
-via 51.765 175.525
-via 53.71 170.395
-via 56 171.195
-rect metal1 54.74 173.725 54.97 175.525
-via 54.855 175.525
-via 56.8 170.395
-via 59.09 171.195
-rect metal1 57.83 173.725 58.06 175.525
-via 57.945 175.525
-via 59.89 170.395
-via 62.18 171.195
-rect metal1 60.92 173.725 61.15 175.525
-via 61.035 175.525
-via 62.98 170.395
-via 65.27 171.195
-rect metal1 64.01 173.725 64.24 175.525
-via 64.125 175.525
-via 66.07 169.595
-via 68.36 169.595
-rect metal1 67.1 173.725 67.33 174.725
-via 67.215 174.725
-rect metal2 1.24 169.445 68.52 169.745
-rect metal2 15.64 170.245 63.14 170.545
-rect metal2 20.44 171.045 65.43 171.345
-rect metal2 14.84 171.845 50.78 172.145
-rect metal2 18.04 172.645 53.07 172.945
-rect metal2 1.24 174.575 67.375 174.875
-rect metal2 28.44 175.375 64.285 175.675
-rect metal2 1.24 168.185 68.79 168.485
+place $unit(casc_n) dummy_core_casc_0 20.315 39.615
+place $unit(casc_n) m2c_0 23.405 39.615
+place $unit(casc_n) m2c_1 26.495 39.615
+place $unit(casc_n) m2c_2 29.585 39.615
+place $unit(casc_n) m2c_3 32.675 39.615
+place $unit(casc_n) m1c_0 35.765 39.615
+place $unit(casc_n) m2c_4 38.855 39.615
+place $unit(casc_n) m2c_5 41.945 39.615
+place $unit(casc_n) m2c_6 45.035 39.615
+place $unit(casc_n) m2c_7 48.125 39.615
+place $unit(casc_n) dummy_core_casc_1 51.215 39.615
+rect psd 18.9 36.06 52.63 36.66
+rect psc 19 36.19 52.53 36.53
+rect locali 18.9 36.11 52.63 36.61
+rect mcon 19 36.19 52.53 36.53
+rect metal1 18.9 36.06 52.63 36.66
+rect via1 19 36.2 52.53 36.52
+via 19.17 37.62
+via 21.46 37.62
+rect metal1 20.2 41.75 20.43 42.75
+via 20.315 42.75
+via 22.26 38.42
+via 24.55 39.22
+rect metal1 23.29 41.75 23.52 43.55
+via 23.405 43.55
+via 25.35 38.42
+via 27.64 39.22
+rect metal1 26.38 41.75 26.61 43.55
+via 26.495 43.55
+via 28.44 38.42
+via 30.73 39.22
+rect metal1 29.47 41.75 29.7 43.55
+via 29.585 43.55
+via 31.53 38.42
+via 33.82 39.22
+rect metal1 32.56 41.75 32.79 43.55
+via 32.675 43.55
+via 34.62 40.02
+via 36.91 40.82
+rect metal1 35.65 41.75 35.88 43.55
+via 35.765 43.55
+via 37.71 38.42
+via 40 39.22
+rect metal1 38.74 41.75 38.97 43.55
+via 38.855 43.55
+via 40.8 38.42
+via 43.09 39.22
+rect metal1 41.83 41.75 42.06 43.55
+via 41.945 43.55
+via 43.89 38.42
+via 46.18 39.22
+rect metal1 44.92 41.75 45.15 43.55
+via 45.035 43.55
+via 46.98 38.42
+via 49.27 39.22
+rect metal1 48.01 41.75 48.24 43.55
+via 48.125 43.55
+via 50.07 37.62
+via 52.36 37.62
+rect metal1 51.1 41.75 51.33 42.75
+via 51.215 42.75
+rect metal2 1.24 37.47 52.52 37.77
+rect metal2 10.84 38.27 47.14 38.57
+rect metal2 14.04 39.07 49.43 39.37
+rect metal2 10.04 39.87 34.78 40.17
+rect metal2 13.24 40.67 37.07 40.97
+rect metal2 1.24 42.6 51.375 42.9
+rect metal2 15.64 43.4 48.285 43.7
+rect metal2 1.24 36.21 52.79 36.51
 
 # core_casc row 1
-place $unit(casc_n) dummy_core_casc_2 36.315 180.13
-place $unit(casc_n) m2c_8 39.405 180.13
-place $unit(casc_n) m2c_9 42.495 180.13
-place $unit(casc_n) m2c_10 45.585 180.13
-place $unit(casc_n) m2c_11 48.675 180.13
-place $unit(casc_n) m1c_1 51.765 180.13
-place $unit(casc_n) m2c_12 54.855 180.13
-place $unit(casc_n) m2c_13 57.945 180.13
-place $unit(casc_n) m2c_14 61.035 180.13
-place $unit(casc_n) m2c_15 64.125 180.13
-place $unit(casc_n) dummy_core_casc_3 67.215 180.13
-rect psd 34.9 176.575 68.63 177.175
-rect psc 35 176.705 68.53 177.045
-rect locali 34.9 176.625 68.63 177.125
-rect mcon 35 176.705 68.53 177.045
-rect metal1 34.9 176.575 68.63 177.175
-rect via1 35 176.715 68.53 177.035
-via 35.17 178.135
-via 37.46 178.135
-rect metal1 36.2 182.265 36.43 183.265
-via 36.315 183.265
-via 38.26 178.935
-via 40.55 179.735
-rect metal1 39.29 182.265 39.52 184.065
-via 39.405 184.065
-via 41.35 178.935
-via 43.64 179.735
-rect metal1 42.38 182.265 42.61 184.065
-via 42.495 184.065
-via 44.44 178.935
-via 46.73 179.735
-rect metal1 45.47 182.265 45.7 184.065
-via 45.585 184.065
-via 47.53 178.935
-via 49.82 179.735
-rect metal1 48.56 182.265 48.79 184.065
-via 48.675 184.065
-via 50.62 180.535
-via 52.91 181.335
-rect metal1 51.65 182.265 51.88 184.065
-via 51.765 184.065
-via 53.71 178.935
-via 56 179.735
-rect metal1 54.74 182.265 54.97 184.065
-via 54.855 184.065
-via 56.8 178.935
-via 59.09 179.735
-rect metal1 57.83 182.265 58.06 184.065
-via 57.945 184.065
-via 59.89 178.935
-via 62.18 179.735
-rect metal1 60.92 182.265 61.15 184.065
-via 61.035 184.065
-via 62.98 178.935
-via 65.27 179.735
-rect metal1 64.01 182.265 64.24 184.065
-via 64.125 184.065
-via 66.07 178.135
-via 68.36 178.135
-rect metal1 67.1 182.265 67.33 183.265
-via 67.215 183.265
-rect metal2 1.24 177.985 68.52 178.285
-rect metal2 15.64 178.785 63.14 179.085
-rect metal2 20.44 179.585 65.43 179.885
-rect metal2 14.84 180.385 50.78 180.685
-rect metal2 18.04 181.185 53.07 181.485
-rect metal2 1.24 183.115 67.375 183.415
-rect metal2 28.44 183.915 64.285 184.215
-rect metal2 1.24 176.725 68.79 177.025
+place $unit(casc_n) dummy_core_casc_2 20.315 48.155
+place $unit(casc_n) m2c_8 23.405 48.155
+place $unit(casc_n) m2c_9 26.495 48.155
+place $unit(casc_n) m2c_10 29.585 48.155
+place $unit(casc_n) m2c_11 32.675 48.155
+place $unit(casc_n) m1c_1 35.765 48.155
+place $unit(casc_n) m2c_12 38.855 48.155
+place $unit(casc_n) m2c_13 41.945 48.155
+place $unit(casc_n) m2c_14 45.035 48.155
+place $unit(casc_n) m2c_15 48.125 48.155
+place $unit(casc_n) dummy_core_casc_3 51.215 48.155
+rect psd 18.9 44.6 52.63 45.2
+rect psc 19 44.73 52.53 45.07
+rect locali 18.9 44.65 52.63 45.15
+rect mcon 19 44.73 52.53 45.07
+rect metal1 18.9 44.6 52.63 45.2
+rect via1 19 44.74 52.53 45.06
+via 19.17 46.16
+via 21.46 46.16
+rect metal1 20.2 50.29 20.43 51.29
+via 20.315 51.29
+via 22.26 46.96
+via 24.55 47.76
+rect metal1 23.29 50.29 23.52 52.09
+via 23.405 52.09
+via 25.35 46.96
+via 27.64 47.76
+rect metal1 26.38 50.29 26.61 52.09
+via 26.495 52.09
+via 28.44 46.96
+via 30.73 47.76
+rect metal1 29.47 50.29 29.7 52.09
+via 29.585 52.09
+via 31.53 46.96
+via 33.82 47.76
+rect metal1 32.56 50.29 32.79 52.09
+via 32.675 52.09
+via 34.62 48.56
+via 36.91 49.36
+rect metal1 35.65 50.29 35.88 52.09
+via 35.765 52.09
+via 37.71 46.96
+via 40 47.76
+rect metal1 38.74 50.29 38.97 52.09
+via 38.855 52.09
+via 40.8 46.96
+via 43.09 47.76
+rect metal1 41.83 50.29 42.06 52.09
+via 41.945 52.09
+via 43.89 46.96
+via 46.18 47.76
+rect metal1 44.92 50.29 45.15 52.09
+via 45.035 52.09
+via 46.98 46.96
+via 49.27 47.76
+rect metal1 48.01 50.29 48.24 52.09
+via 48.125 52.09
+via 50.07 46.16
+via 52.36 46.16
+rect metal1 51.1 50.29 51.33 51.29
+via 51.215 51.29
+rect metal2 1.24 46.01 52.52 46.31
+rect metal2 10.84 46.81 47.14 47.11
+rect metal2 14.04 47.61 49.43 47.91
+rect metal2 10.04 48.41 34.78 48.71
+rect metal2 13.24 49.21 37.07 49.51
+rect metal2 1.24 51.14 51.375 51.44
+rect metal2 15.64 51.94 48.285 52.24
+rect metal2 1.24 44.75 52.79 45.05
 
 # aux_n row 0
-place $unit(core_n) dummy_aux_n_0 43.315 188.67
-place $unit(core_n) mbp_0 60.405 188.67
-place $unit(core_n) mkd_0 77.495 188.67
-place $unit(core_n) dummy_aux_n_1 94.585 188.67
-rect psd 34.9 185.115 103 185.715
-rect psc 35 185.245 102.9 185.585
-rect locali 34.9 185.165 103 185.665
-rect mcon 35 185.245 102.9 185.585
-rect metal1 34.9 185.115 103 185.715
-rect via1 35 185.255 102.9 185.575
-via 35.17 186.675
-via 51.46 186.675
-rect metal1 43.2 190.805 43.43 191.805
-via 43.315 191.805
-via 52.26 186.675
-via 68.55 187.475
-rect metal1 60.29 190.805 60.52 192.605
-via 60.405 192.605
-via 69.35 186.675
-via 85.64 188.275
-rect metal1 77.38 190.805 77.61 192.605
-via 77.495 192.605
-via 86.44 186.675
-via 102.73 186.675
-rect metal1 94.47 190.805 94.7 191.805
-via 94.585 191.805
-rect metal2 1.24 186.525 102.89 186.825
-rect metal2 29.24 187.325 68.71 187.625
-rect metal2 13.24 188.125 85.8 188.425
-rect metal2 1.24 191.655 94.745 191.955
-rect metal2 18.04 192.455 77.655 192.755
-rect metal2 1.24 185.265 103.16 185.565
+place $unit(core_n) dummy_aux_n_0 27.315 56.695
+place $unit(core_n) mbp_0 44.405 56.695
+place $unit(core_n) mkd_0 61.495 56.695
+place $unit(core_n) dummy_aux_n_1 78.585 56.695
+rect psd 18.9 53.14 87 53.74
+rect psc 19 53.27 86.9 53.61
+rect locali 18.9 53.19 87 53.69
+rect mcon 19 53.27 86.9 53.61
+rect metal1 18.9 53.14 87 53.74
+rect via1 19 53.28 86.9 53.6
+via 19.17 54.7
+via 35.46 54.7
+rect metal1 27.2 58.83 27.43 59.83
+via 27.315 59.83
+via 36.26 54.7
+via 52.55 55.5
+rect metal1 44.29 58.83 44.52 60.63
+via 44.405 60.63
+via 53.35 54.7
+via 69.64 56.3
+rect metal1 61.38 58.83 61.61 60.63
+via 61.495 60.63
+via 70.44 54.7
+via 86.73 54.7
+rect metal1 78.47 58.83 78.7 59.83
+via 78.585 59.83
+rect metal2 1.24 54.55 86.89 54.85
+rect metal2 16.44 55.35 52.71 55.65
+rect metal2 9.24 56.15 69.8 56.45
+rect metal2 1.24 59.68 78.745 59.98
+rect metal2 13.24 60.48 61.655 60.78
+rect metal2 1.24 53.29 87.16 53.59
 
 # bias_nd row 0
-place $unit(bias_n) dummy_bias_nd_0 43.315 197.21
-place $unit(bias_n) mbnd_0 60.405 197.21
-place $unit(bias_n) dummy_bias_nd_1 77.495 197.21
-rect psd 34.9 193.655 85.91 194.255
-rect psc 35 193.785 85.81 194.125
-rect locali 34.9 193.705 85.91 194.205
-rect mcon 35 193.785 85.81 194.125
-rect metal1 34.9 193.655 85.91 194.255
-rect via1 35 193.795 85.81 194.115
-via 35.17 195.215
-via 51.46 195.215
-rect metal1 43.2 199.345 43.43 200.345
-via 43.315 200.345
-via 52.26 195.215
-via 68.55 196.015
-rect metal1 60.29 199.345 60.52 201.145
-via 60.405 201.145
-via 69.35 195.215
-via 85.64 195.215
-rect metal1 77.38 199.345 77.61 200.345
-via 77.495 200.345
-rect metal2 1.24 195.065 85.8 195.365
-rect metal2 28.44 195.865 68.71 196.165
-rect metal2 1.24 200.195 77.655 200.495
-rect metal2 28.44 200.995 60.565 201.295
-rect metal2 1.24 193.805 86.07 194.105
+place $unit(bias_n) dummy_bias_nd_0 27.315 65.235
+place $unit(bias_n) mbnd_0 44.405 65.235
+place $unit(bias_n) dummy_bias_nd_1 61.495 65.235
+rect psd 18.9 61.68 69.91 62.28
+rect psc 19 61.81 69.81 62.15
+rect locali 18.9 61.73 69.91 62.23
+rect mcon 19 61.81 69.81 62.15
+rect metal1 18.9 61.68 69.91 62.28
+rect via1 19 61.82 69.81 62.14
+via 19.17 63.24
+via 35.46 63.24
+rect metal1 27.2 67.37 27.43 68.37
+via 27.315 68.37
+via 36.26 63.24
+via 52.55 64.04
+rect metal1 44.29 67.37 44.52 69.17
+via 44.405 69.17
+via 53.35 63.24
+via 69.64 63.24
+rect metal1 61.38 67.37 61.61 68.37
+via 61.495 68.37
+rect metal2 1.24 63.09 69.8 63.39
+rect metal2 15.64 63.89 52.71 64.19
+rect metal2 1.24 68.22 61.655 68.52
+rect metal2 15.64 69.02 44.565 69.32
+rect metal2 1.24 61.83 70.07 62.13
 
 # resistor row 0
-place_turned $segment(r) dummy_resistor_0 106.17 204.23
-place_turned $segment(r) r_0 106.17 205.06
-place_turned $segment(r) r_1 106.17 205.89
-place_turned $segment(r) r_2 106.17 206.72
-place_turned $segment(r) r_3 106.17 207.55
-place_turned $segment(r) r_4 106.17 208.38
-place_turned $segment(r) r_5 106.17 209.21
-place_turned $segment(r) r_6 106.17 210.04
-place_turned $segment(r) r_7 106.17 210.87
-place_turned $segment(r) r_8 106.17 211.7
-place_turned $segment(r) r_9 106.17 212.53
-place_turned $segment(r) r_10 106.17 213.36
-place_turned $segment(r) r_11 106.17 214.19
-place_turned $segment(r) r_12 106.17 215.02
-place_turned $segment(r) r_13 106.17 215.85
-place_turned $segment(r) r_14 106.17 216.68
-place_turned $segment(r) r_15 106.17 217.51
-place_turned $segment(r) r_16 106.17 218.34
-place_turned $segment(r) r_17 106.17 219.17
-place_turned $segment(r) r_18 106.17 220
-place_turned $segment(r) r_19 106.17 220.83
-place_turned $segment(r) r_20 106.17 221.66
-place_turned $segment(r) r_21 106.17 222.49
-place_turned $segment(r) r_22 106.17 223.32
-place_turned $segment(r) r_23 106.17 224.15
-place_turned $segment(r) dummy_resistor_1 106.17 224.98
-rect psd 34.9 202.195 177.44 202.795
-rect psc 35 202.325 177.34 202.665
-rect locali 34.9 202.245 177.44 202.745
-rect mcon 35 202.325 177.34 202.665
-rect metal1 34.9 202.195 177.44 202.795
-rect via1 35 202.335 177.34 202.655
-rect metal1 175.105 204.935 177.21 206.015
-rect metal1 35.13 205.765 37.235 206.845
-rect metal1 175.105 206.595 177.21 207.675
-rect metal1 35.13 207.425 37.235 208.505
-rect metal1 175.105 208.255 177.21 209.335
-rect metal1 35.13 209.085 37.235 210.165
-rect metal1 175.105 209.915 177.21 210.995
-rect metal1 35.13 210.745 37.235 211.825
-rect metal1 175.105 211.575 177.21 212.655
-rect metal1 35.13 212.405 37.235 213.485
-rect metal1 175.105 213.235 177.21 214.315
-rect metal1 35.13 214.065 37.235 215.145
-rect metal1 175.105 214.895 177.21 215.975
-rect metal1 35.13 215.725 37.235 216.805
-rect metal1 175.105 216.555 177.21 217.635
-rect metal1 35.13 217.385 37.235 218.465
-rect metal1 175.105 218.215 177.21 219.295
-rect metal1 35.13 219.045 37.235 220.125
-rect metal1 175.105 219.875 177.21 220.955
-rect metal1 35.13 220.705 37.235 221.785
-rect metal1 175.105 221.535 177.21 222.615
-rect metal1 35.13 222.365 37.235 223.445
-rect metal1 175.105 223.195 177.21 224.275
-rect metal1 35.13 224.025 37.235 225.105
-rect metal1 36.03 202.495 36.33 204.23
-rect metal1 176.01 202.495 176.31 204.23
-via 36.18 205.06
-via 36.18 224.98
-via 176.16 224.98
-rect metal2 21.24 204.91 36.34 205.21
-rect metal2 1.24 224.83 176.32 225.13
-rect metal2 1.24 202.345 177.6 202.645
-
-# cap row 0
-place $unit(cap) dummy_cap_0 40.37 235.895
-place $unit(cap) mkc_0 51.46 235.895
-place $unit(cap) dummy_cap_1 62.55 235.895
-rect nsd 34.9 229.315 68.02 229.915
-rect nsc 35 229.445 67.92 229.785
-rect locali 34.9 229.365 68.02 229.865
-rect mcon 35 229.445 67.92 229.785
-rect metal1 34.9 229.315 68.02 229.915
-rect via1 35 229.455 67.92 229.775
-rect nwell 34.5 228.815 68.42 241.4
-via 35.225 230.875
-via 45.515 230.875
-rect metal1 40.255 241.05 40.485 242.05
-via 40.37 242.05
-via 46.315 230.875
-via 56.605 230.875
-rect metal1 51.345 241.05 51.575 242.85
-via 51.46 242.85
-via 57.405 230.875
-via 67.695 230.875
-rect metal1 62.435 241.05 62.665 242.05
-via 62.55 242.05
-rect metal2 0.44 230.725 67.855 231.025
-rect metal2 0.44 241.9 62.71 242.2
-rect metal2 13.24 242.7 51.62 243
-rect metal2 0.44 229.465 68.18 229.765
+place_turned $segment(r) dummy_resistor_0 90.285 72.255
+place_turned $segment(r) r_0 90.285 73.085
+place_turned $segment(r) r_1 90.285 73.915
+place_turned $segment(r) r_2 90.285 74.745
+place_turned $segment(r) r_3 90.285 75.575
+place_turned $segment(r) r_4 90.285 76.405
+place_turned $segment(r) r_5 90.285 77.235
+place_turned $segment(r) r_6 90.285 78.065
+place_turned $segment(r) r_7 90.285 78.895
+place_turned $segment(r) r_8 90.285 79.725
+place_turned $segment(r) r_9 90.285 80.555
+place_turned $segment(r) r_10 90.285 81.385
+place_turned $segment(r) r_11 90.285 82.215
+place_turned $segment(r) r_12 90.285 83.045
+place_turned $segment(r) r_13 90.285 83.875
+place_turned $segment(r) r_14 90.285 84.705
+place_turned $segment(r) r_15 90.285 85.535
+place_turned $segment(r) r_16 90.285 86.365
+place_turned $segment(r) r_17 90.285 87.195
+place_turned $segment(r) r_18 90.285 88.025
+place_turned $segment(r) r_19 90.285 88.855
+place_turned $segment(r) r_20 90.285 89.685
+place_turned $segment(r) r_21 90.285 90.515
+place_turned $segment(r) r_22 90.285 91.345
+place_turned $segment(r) r_23 90.285 92.175
+place_turned $segment(r) dummy_resistor_1 90.285 93.005
+rect psd 18.9 70.22 161.67 70.82
+rect psc 19 70.35 161.57 70.69
+rect locali 18.9 70.27 161.67 70.77
+rect mcon 19 70.35 161.57 70.69
+rect metal1 18.9 70.22 161.67 70.82
+rect via1 19 70.36 161.57 70.68
+rect metal1 159.335 72.96 161.44 74.04
+rect metal1 19.13 73.79 21.235 74.87
+rect metal1 159.335 74.62 161.44 75.7
+rect metal1 19.13 75.45 21.235 76.53
+rect metal1 159.335 76.28 161.44 77.36
+rect metal1 19.13 77.11 21.235 78.19
+rect metal1 159.335 77.94 161.44 79.02
+rect metal1 19.13 78.77 21.235 79.85
+rect metal1 159.335 79.6 161.44 80.68
+rect metal1 19.13 80.43 21.235 81.51
+rect metal1 159.335 81.26 161.44 82.34
+rect metal1 19.13 82.09 21.235 83.17
+rect metal1 159.335 82.92 161.44 84
+rect metal1 19.13 83.75 21.235 84.83
+rect metal1 159.335 84.58 161.44 85.66
+rect metal1 19.13 85.41 21.235 86.49
+rect metal1 159.335 86.24 161.44 87.32
+rect metal1 19.13 87.07 21.235 88.15
+rect metal1 159.335 87.9 161.44 88.98
+rect metal1 19.13 88.73 21.235 89.81
+rect metal1 159.335 89.56 161.44 90.64
+rect metal1 19.13 90.39 21.235 91.47
+rect metal1 159.335 91.22 161.44 92.3
+rect metal1 19.13 92.05 21.235 93.13
+rect metal1 20.035 70.52 20.335 72.255
+rect metal1 160.235 70.52 160.535 72.255
+via 20.185 73.085
+via 20.185 93.005
+via 160.385 93.005
+rect metal2 14.84 72.935 20.345 73.235
+rect metal2 1.24 92.855 160.545 93.155
+rect metal2 1.24 70.37 161.83 70.67
 
 # dac_ref row 0
-place $unit(dac) dummy_dac_ref_0 43.315 246.455
-place $unit(dac) dummy_dac_ref_1 60.405 246.455
-place $unit(dac) dummy_dac_ref_2 77.495 246.455
-place $unit(dac) dummy_dac_ref_3 94.585 246.455
-place $unit(dac) dummy_dac_ref_4 111.675 246.455
-place $unit(dac) dummy_dac_ref_5 128.765 246.455
-place $unit(dac) dummy_dac_ref_6 145.855 246.455
-place $unit(dac) dummy_dac_ref_7 162.945 246.455
-place $unit(dac) dummy_dac_ref_8 180.035 246.455
-place $unit(dac) dummy_dac_ref_9 197.125 246.455
-place $unit(dac) dummy_dac_ref_10 214.215 246.455
-place $unit(dac) dummy_dac_ref_11 231.305 246.455
-place $unit(dac) dummy_dac_ref_12 248.395 246.455
-place $unit(dac) dummy_dac_ref_13 265.485 246.455
-rect psd 34.9 243.9 273.9 244.5
-rect psc 35 244.03 273.8 244.37
-rect locali 34.9 243.95 273.9 244.45
-rect mcon 35 244.03 273.8 244.37
-rect metal1 34.9 243.9 273.9 244.5
-rect via1 35 244.04 273.8 244.36
-via 35.17 245.46
-via 51.46 245.46
-rect metal1 43.2 247.59 43.43 248.59
-via 43.315 248.59
-via 52.26 245.46
-via 68.55 245.46
-rect metal1 60.29 247.59 60.52 248.59
-via 60.405 248.59
-via 69.35 245.46
-via 85.64 245.46
-rect metal1 77.38 247.59 77.61 248.59
-via 77.495 248.59
-via 86.44 245.46
-via 102.73 245.46
-rect metal1 94.47 247.59 94.7 248.59
-via 94.585 248.59
-via 103.53 245.46
-via 119.82 245.46
-rect metal1 111.56 247.59 111.79 248.59
-via 111.675 248.59
-via 120.62 245.46
-via 136.91 245.46
-rect metal1 128.65 247.59 128.88 248.59
-via 128.765 248.59
-via 137.71 245.46
-via 154 245.46
-rect metal1 145.74 247.59 145.97 248.59
-via 145.855 248.59
-via 154.8 245.46
-via 171.09 245.46
-rect metal1 162.83 247.59 163.06 248.59
-via 162.945 248.59
-via 171.89 245.46
-via 188.18 245.46
-rect metal1 179.92 247.59 180.15 248.59
-via 180.035 248.59
-via 188.98 245.46
-via 205.27 245.46
-rect metal1 197.01 247.59 197.24 248.59
-via 197.125 248.59
-via 206.07 245.46
-via 222.36 245.46
-rect metal1 214.1 247.59 214.33 248.59
-via 214.215 248.59
-via 223.16 245.46
-via 239.45 245.46
-rect metal1 231.19 247.59 231.42 248.59
-via 231.305 248.59
-via 240.25 245.46
-via 256.54 245.46
-rect metal1 248.28 247.59 248.51 248.59
-via 248.395 248.59
-via 257.34 245.46
-via 273.63 245.46
-rect metal1 265.37 247.59 265.6 248.59
-via 265.485 248.59
-rect metal2 1.24 245.31 273.79 245.61
-rect metal2 1.24 248.44 265.645 248.74
-rect metal2 1.24 244.05 274.06 244.35
+place $unit(dac) dummy_dac_ref_0 27.315 99.395
+place $unit(dac) dummy_dac_ref_1 44.405 99.395
+place $unit(dac) dummy_dac_ref_2 61.495 99.395
+place $unit(dac) dummy_dac_ref_3 78.585 99.395
+place $unit(dac) dummy_dac_ref_4 95.675 99.395
+place $unit(dac) dummy_dac_ref_5 112.765 99.395
+place $unit(dac) dummy_dac_ref_6 129.855 99.395
+place $unit(dac) dummy_dac_ref_7 146.945 99.395
+place $unit(dac) dummy_dac_ref_8 164.035 99.395
+place $unit(dac) dummy_dac_ref_9 181.125 99.395
+place $unit(dac) dummy_dac_ref_10 198.215 99.395
+rect psd 18.9 97.34 206.63 97.94
+rect psc 19 97.47 206.53 97.81
+rect locali 18.9 97.39 206.63 97.89
+rect mcon 19 97.47 206.53 97.81
+rect metal1 18.9 97.34 206.63 97.94
+rect via1 19 97.48 206.53 97.8
+via 19.17 98.9
+via 35.46 98.9
+rect metal1 27.2 100.03 27.43 101.03
+via 27.315 101.03
+via 36.26 98.9
+via 52.55 98.9
+rect metal1 44.29 100.03 44.52 101.03
+via 44.405 101.03
+via 53.35 98.9
+via 69.64 98.9
+rect metal1 61.38 100.03 61.61 101.03
+via 61.495 101.03
+via 70.44 98.9
+via 86.73 98.9
+rect metal1 78.47 100.03 78.7 101.03
+via 78.585 101.03
+via 87.53 98.9
+via 103.82 98.9
+rect metal1 95.56 100.03 95.79 101.03
+via 95.675 101.03
+via 104.62 98.9
+via 120.91 98.9
+rect metal1 112.65 100.03 112.88 101.03
+via 112.765 101.03
+via 121.71 98.9
+via 138 98.9
+rect metal1 129.74 100.03 129.97 101.03
+via 129.855 101.03
+via 138.8 98.9
+via 155.09 98.9
+rect metal1 146.83 100.03 147.06 101.03
+via 146.945 101.03
+via 155.89 98.9
+via 172.18 98.9
+rect metal1 163.92 100.03 164.15 101.03
+via 164.035 101.03
+via 172.98 98.9
+via 189.27 98.9
+rect metal1 181.01 100.03 181.24 101.03
+via 181.125 101.03
+via 190.07 98.9
+via 206.36 98.9
+rect metal1 198.1 100.03 198.33 101.03
+via 198.215 101.03
+rect metal2 1.24 98.75 206.52 99.05
+rect metal2 1.24 100.88 198.375 101.18
+rect metal2 1.24 97.49 206.79 97.79
 
 # dac_ref row 1
-place $unit(dac) dummy_dac_ref_14 43.315 252.195
-place $unit(dac) mnd_0 60.405 252.195
-place $unit(dac) mfx_0 77.495 252.195
-place $unit(dac) mnd_1 94.585 252.195
-place $unit(dac) mfx_1 111.675 252.195
-place $unit(dac) mnd_2 128.765 252.195
-place $unit(dac) mnd_3 145.855 252.195
-place $unit(dac) mfx_2 162.945 252.195
-place $unit(dac) mnd_4 180.035 252.195
-place $unit(dac) mfx_3 197.125 252.195
-place $unit(dac) mnd_5 214.215 252.195
-place $unit(dac) mfx_4 231.305 252.195
-place $unit(dac) mnd_6 248.395 252.195
-place $unit(dac) dummy_dac_ref_15 265.485 252.195
-rect psd 34.9 249.64 273.9 250.24
-rect psc 35 249.77 273.8 250.11
-rect locali 34.9 249.69 273.9 250.19
-rect mcon 35 249.77 273.8 250.11
-rect metal1 34.9 249.64 273.9 250.24
-rect via1 35 249.78 273.8 250.1
-via 35.17 251.2
-via 51.46 251.2
-rect metal1 43.2 253.33 43.43 254.33
-via 43.315 254.33
-via 52.26 251.2
-via 68.55 252
-rect metal1 60.29 253.33 60.52 255.13
-via 60.405 255.13
-via 69.35 251.2
-via 85.64 252.8
-rect metal1 77.38 253.33 77.61 255.13
-via 77.495 255.13
-via 86.44 251.2
-via 102.73 252
-rect metal1 94.47 253.33 94.7 255.13
-via 94.585 255.13
-via 103.53 251.2
-via 119.82 252.8
-rect metal1 111.56 253.33 111.79 255.13
-via 111.675 255.13
-via 120.62 251.2
-via 136.91 252
-rect metal1 128.65 253.33 128.88 255.13
-via 128.765 255.13
-via 137.71 251.2
-via 154 252
-rect metal1 145.74 253.33 145.97 255.13
-via 145.855 255.13
-via 154.8 251.2
-via 171.09 252.8
-rect metal1 162.83 253.33 163.06 255.13
-via 162.945 255.13
-via 171.89 251.2
-via 188.18 252
-rect metal1 179.92 253.33 180.15 255.13
-via 180.035 255.13
-via 188.98 251.2
-via 205.27 252.8
-rect metal1 197.01 253.33 197.24 255.13
-via 197.125 255.13
-via 206.07 251.2
-via 222.36 252
-rect metal1 214.1 253.33 214.33 255.13
-via 214.215 255.13
-via 223.16 251.2
-via 239.45 252.8
-rect metal1 231.19 253.33 231.42 255.13
-via 231.305 255.13
-via 240.25 251.2
-via 256.54 252
-rect metal1 248.28 253.33 248.51 255.13
-via 248.395 255.13
-via 257.34 251.2
-via 273.63 251.2
-rect metal1 265.37 253.33 265.6 254.33
-via 265.485 254.33
-rect metal2 1.24 251.05 273.79 251.35
-rect metal2 17.24 251.85 256.7 252.15
-rect metal2 9.24 252.65 239.61 252.95
-rect metal2 1.24 254.18 265.645 254.48
-rect metal2 16.44 254.98 248.555 255.28
-rect metal2 1.24 249.79 274.06 250.09
+place $unit(dac) dummy_dac_ref_11 27.315 105.735
+place $unit(dac) mnd_0 44.405 105.735
+place $unit(dac) mfx_0 61.495 105.735
+place $unit(dac) mnd_1 78.585 105.735
+place $unit(dac) mfx_1 95.675 105.735
+place $unit(dac) mnd_2 112.765 105.735
+place $unit(dac) mfx_2 129.855 105.735
+place $unit(dac) mnd_3 146.945 105.735
+place $unit(dac) mnd_4 164.035 105.735
+place $unit(dac) mfx_3 181.125 105.735
+place $unit(dac) dummy_dac_ref_12 198.215 105.735
+rect psd 18.9 102.08 206.63 102.68
+rect psc 19 102.21 206.53 102.55
+rect locali 18.9 102.13 206.63 102.63
+rect mcon 19 102.21 206.53 102.55
+rect metal1 18.9 102.08 206.63 102.68
+rect via1 19 102.22 206.53 102.54
+via 19.17 105.24
+via 35.46 105.24
+rect metal1 27.2 106.37 27.43 107.37
+via 27.315 107.37
+via 36.26 105.24
+rect metal1 52.435 103.64 52.665 105.18
+via 52.55 103.64
+rect metal1 44.29 106.37 44.52 108.17
+via 44.405 108.17
+via 53.35 105.24
+rect metal1 69.525 104.44 69.755 105.18
+via 69.64 104.44
+rect metal1 61.38 106.37 61.61 108.17
+via 61.495 108.17
+via 70.44 105.24
+rect metal1 86.615 103.64 86.845 105.18
+via 86.73 103.64
+rect metal1 78.47 106.37 78.7 108.17
+via 78.585 108.17
+via 87.53 105.24
+rect metal1 103.705 104.44 103.935 105.18
+via 103.82 104.44
+rect metal1 95.56 106.37 95.79 108.17
+via 95.675 108.17
+via 104.62 105.24
+rect metal1 120.795 103.64 121.025 105.18
+via 120.91 103.64
+rect metal1 112.65 106.37 112.88 108.17
+via 112.765 108.17
+via 121.71 105.24
+rect metal1 137.885 104.44 138.115 105.18
+via 138 104.44
+rect metal1 129.74 106.37 129.97 108.17
+via 129.855 108.17
+via 138.8 105.24
+rect metal1 154.975 103.64 155.205 105.18
+via 155.09 103.64
+rect metal1 146.83 106.37 147.06 108.17
+via 146.945 108.17
+via 155.89 105.24
+rect metal1 172.065 103.64 172.295 105.18
+via 172.18 103.64
+rect metal1 163.92 106.37 164.15 108.17
+via 164.035 108.17
+via 172.98 105.24
+rect metal1 189.155 104.44 189.385 105.18
+via 189.27 104.44
+rect metal1 181.01 106.37 181.24 108.17
+via 181.125 108.17
+via 190.07 105.24
+via 206.36 105.24
+rect metal1 198.1 106.37 198.33 107.37
+via 198.215 107.37
+rect metal2 12.44 103.49 172.34 103.79
+rect metal2 8.44 104.29 189.43 104.59
+rect metal2 1.24 105.09 206.52 105.39
+rect metal2 1.24 107.22 198.375 107.52
+rect metal2 11.64 108.02 181.285 108.32
+rect metal2 1.24 102.23 206.79 102.53
 
 # dac_ref row 2
-place $unit(dac) dummy_dac_ref_16 43.315 258.735
-place $unit(dac) mnd_7 60.405 258.735
-place $unit(dac) mfx_5 77.495 258.735
-place $unit(dac) mnd_8 94.585 258.735
-place $unit(dac) mfx_6 111.675 258.735
-place $unit(dac) mnd_9 128.765 258.735
-place $unit(dac) mnd_10 145.855 258.735
-place $unit(dac) mfx_7 162.945 258.735
-place $unit(dac) mnd_11 180.035 258.735
-place $unit(dac) mfx_8 197.125 258.735
-place $unit(dac) mnd_12 214.215 258.735
-place $unit(dac) mfx_9 231.305 258.735
-place $unit(dac) mnd_13 248.395 258.735
-place $unit(dac) dummy_dac_ref_17 265.485 258.735
-rect psd 34.9 256.18 273.9 256.78
-rect psc 35 256.31 273.8 256.65
-rect locali 34.9 256.23 273.9 256.73
-rect mcon 35 256.31 273.8 256.65
-rect metal1 34.9 256.18 273.9 256.78
-rect via1 35 256.32 273.8 256.64
-via 35.17 257.74
-via 51.46 257.74
-rect metal1 43.2 259.87 43.43 260.87
-via 43.315 260.87
-via 52.26 257.74
-via 68.55 258.54
-rect metal1 60.29 259.87 60.52 261.67
-via 60.405 261.67
-via 69.35 257.74
-via 85.64 259.34
-rect metal1 77.38 259.87 77.61 261.67
-via 77.495 261.67
-via 86.44 257.74
-via 102.73 258.54
-rect metal1 94.47 259.87 94.7 261.67
-via 94.585 261.67
-via 103.53 257.74
-via 119.82 259.34
-rect metal1 111.56 259.87 111.79 261.67
-via 111.675 261.67
-via 120.62 257.74
-via 136.91 258.54
-rect metal1 128.65 259.87 128.88 261.67
-via 128.765 261.67
-via 137.71 257.74
-via 154 258.54
-rect metal1 145.74 259.87 145.97 261.67
-via 145.855 261.67
-via 154.8 257.74
-via 171.09 259.34
-rect metal1 162.83 259.87 163.06 261.67
-via 162.945 261.67
-via 171.89 257.74
-via 188.18 258.54
-rect metal1 179.92 259.87 180.15 261.67
-via 180.035 261.67
-via 188.98 257.74
-via 205.27 259.34
-rect metal1 197.01 259.87 197.24 261.67
-via 197.125 261.67
-via 206.07 257.74
-via 222.36 258.54
-rect metal1 214.1 259.87 214.33 261.67
-via 214.215 261.67
-via 223.16 257.74
-via 239.45 259.34
-rect metal1 231.19 259.87 231.42 261.67
-via 231.305 261.67
-via 240.25 257.74
-via 256.54 258.54
-rect metal1 248.28 259.87 248.51 261.67
-via 248.395 261.67
-via 257.34 257.74
-via 273.63 257.74
-rect metal1 265.37 259.87 265.6 260.87
-via 265.485 260.87
-rect metal2 1.24 257.59 273.79 257.89
-rect metal2 17.24 258.39 256.7 258.69
-rect metal2 9.24 259.19 239.61 259.49
-rect metal2 1.24 260.72 265.645 261.02
-rect metal2 16.44 261.52 248.555 261.82
-rect metal2 1.24 256.33 274.06 256.63
+place $unit(dac) dummy_dac_ref_13 27.315 112.875
+place $unit(dac) mnd_5 44.405 112.875
+place $unit(dac) mfx_4 61.495 112.875
+place $unit(dac) mnd_6 78.585 112.875
+place $unit(dac) mnd_7 95.675 112.875
+place $unit(dac) mfx_5 112.765 112.875
+place $unit(dac) mnd_8 129.855 112.875
+place $unit(dac) mfx_6 146.945 112.875
+place $unit(dac) mnd_9 164.035 112.875
+place $unit(dac) mfx_7 181.125 112.875
+place $unit(dac) dummy_dac_ref_14 198.215 112.875
+rect psd 18.9 109.22 206.63 109.82
+rect psc 19 109.35 206.53 109.69
+rect locali 18.9 109.27 206.63 109.77
+rect mcon 19 109.35 206.53 109.69
+rect metal1 18.9 109.22 206.63 109.82
+rect via1 19 109.36 206.53 109.68
+via 19.17 112.38
+via 35.46 112.38
+rect metal1 27.2 113.51 27.43 114.51
+via 27.315 114.51
+via 36.26 112.38
+rect metal1 52.435 110.78 52.665 112.32
+via 52.55 110.78
+rect metal1 44.29 113.51 44.52 115.31
+via 44.405 115.31
+via 53.35 112.38
+rect metal1 69.525 111.58 69.755 112.32
+via 69.64 111.58
+rect metal1 61.38 113.51 61.61 115.31
+via 61.495 115.31
+via 70.44 112.38
+rect metal1 86.615 110.78 86.845 112.32
+via 86.73 110.78
+rect metal1 78.47 113.51 78.7 115.31
+via 78.585 115.31
+via 87.53 112.38
+rect metal1 103.705 110.78 103.935 112.32
+via 103.82 110.78
+rect metal1 95.56 113.51 95.79 115.31
+via 95.675 115.31
+via 104.62 112.38
+rect metal1 120.795 111.58 121.025 112.32
+via 120.91 111.58
+rect metal1 112.65 113.51 112.88 115.31
+via 112.765 115.31
+via 121.71 112.38
+rect metal1 137.885 110.78 138.115 112.32
+via 138 110.78
+rect metal1 129.74 113.51 129.97 115.31
+via 129.855 115.31
+via 138.8 112.38
+rect metal1 154.975 111.58 155.205 112.32
+via 155.09 111.58
+rect metal1 146.83 113.51 147.06 115.31
+via 146.945 115.31
+via 155.89 112.38
+rect metal1 172.065 110.78 172.295 112.32
+via 172.18 110.78
+rect metal1 163.92 113.51 164.15 115.31
+via 164.035 115.31
+via 172.98 112.38
+rect metal1 189.155 111.58 189.385 112.32
+via 189.27 111.58
+rect metal1 181.01 113.51 181.24 115.31
+via 181.125 115.31
+via 190.07 112.38
+via 206.36 112.38
+rect metal1 198.1 113.51 198.33 114.51
+via 198.215 114.51
+rect metal2 12.44 110.63 172.34 110.93
+rect metal2 8.44 111.43 189.43 111.73
+rect metal2 1.24 112.23 206.52 112.53
+rect metal2 1.24 114.36 198.375 114.66
+rect metal2 11.64 115.16 181.285 115.46
+rect metal2 1.24 109.37 206.79 109.67
 
 # dac_ref row 3
-place $unit(dac) dummy_dac_ref_18 43.315 265.275
-place $unit(dac) mnd_14 60.405 265.275
-place $unit(dac) mfx_10 77.495 265.275
-place $unit(dac) mnd_15 94.585 265.275
-place $unit(dac) mfx_11 111.675 265.275
-place $unit(dac) mnd_16 128.765 265.275
-place $unit(dac) mfx_12 145.855 265.275
-place $unit(dac) mnd_17 162.945 265.275
-place $unit(dac) mnd_18 180.035 265.275
-place $unit(dac) mfx_13 197.125 265.275
-place $unit(dac) mnd_19 214.215 265.275
-place $unit(dac) mfx_14 231.305 265.275
-place $unit(dac) mnd_20 248.395 265.275
-place $unit(dac) dummy_dac_ref_19 265.485 265.275
-rect psd 34.9 262.72 273.9 263.32
-rect psc 35 262.85 273.8 263.19
-rect locali 34.9 262.77 273.9 263.27
-rect mcon 35 262.85 273.8 263.19
-rect metal1 34.9 262.72 273.9 263.32
-rect via1 35 262.86 273.8 263.18
-via 35.17 264.28
-via 51.46 264.28
-rect metal1 43.2 266.41 43.43 267.41
-via 43.315 267.41
-via 52.26 264.28
-via 68.55 265.08
-rect metal1 60.29 266.41 60.52 268.21
-via 60.405 268.21
-via 69.35 264.28
-via 85.64 265.88
-rect metal1 77.38 266.41 77.61 268.21
-via 77.495 268.21
-via 86.44 264.28
-via 102.73 265.08
-rect metal1 94.47 266.41 94.7 268.21
-via 94.585 268.21
-via 103.53 264.28
-via 119.82 265.88
-rect metal1 111.56 266.41 111.79 268.21
-via 111.675 268.21
-via 120.62 264.28
-via 136.91 265.08
-rect metal1 128.65 266.41 128.88 268.21
-via 128.765 268.21
-via 137.71 264.28
-via 154 265.88
-rect metal1 145.74 266.41 145.97 268.21
-via 145.855 268.21
-via 154.8 264.28
-via 171.09 265.08
-rect metal1 162.83 266.41 163.06 268.21
-via 162.945 268.21
-via 171.89 264.28
-via 188.18 265.08
-rect metal1 179.92 266.41 180.15 268.21
-via 180.035 268.21
-via 188.98 264.28
-via 205.27 265.88
-rect metal1 197.01 266.41 197.24 268.21
-via 197.125 268.21
-via 206.07 264.28
-via 222.36 265.08
-rect metal1 214.1 266.41 214.33 268.21
-via 214.215 268.21
-via 223.16 264.28
-via 239.45 265.88
-rect metal1 231.19 266.41 231.42 268.21
-via 231.305 268.21
-via 240.25 264.28
-via 256.54 265.08
-rect metal1 248.28 266.41 248.51 268.21
-via 248.395 268.21
-via 257.34 264.28
-via 273.63 264.28
-rect metal1 265.37 266.41 265.6 267.41
-via 265.485 267.41
-rect metal2 1.24 264.13 273.79 264.43
-rect metal2 17.24 264.93 256.7 265.23
-rect metal2 9.24 265.73 239.61 266.03
-rect metal2 1.24 267.26 265.645 267.56
-rect metal2 16.44 268.06 248.555 268.36
-rect metal2 1.24 262.87 274.06 263.17
+place $unit(dac) dummy_dac_ref_15 27.315 120.015
+place $unit(dac) mnd_10 44.405 120.015
+place $unit(dac) mnd_11 61.495 120.015
+place $unit(dac) mfx_8 78.585 120.015
+place $unit(dac) mnd_12 95.675 120.015
+place $unit(dac) mfx_9 112.765 120.015
+place $unit(dac) mnd_13 129.855 120.015
+place $unit(dac) mfx_10 146.945 120.015
+place $unit(dac) mnd_14 164.035 120.015
+place $unit(dac) mnd_15 181.125 120.015
+place $unit(dac) dummy_dac_ref_16 198.215 120.015
+rect psd 18.9 116.36 206.63 116.96
+rect psc 19 116.49 206.53 116.83
+rect locali 18.9 116.41 206.63 116.91
+rect mcon 19 116.49 206.53 116.83
+rect metal1 18.9 116.36 206.63 116.96
+rect via1 19 116.5 206.53 116.82
+via 19.17 119.52
+via 35.46 119.52
+rect metal1 27.2 120.65 27.43 121.65
+via 27.315 121.65
+via 36.26 119.52
+rect metal1 52.435 117.92 52.665 119.46
+via 52.55 117.92
+rect metal1 44.29 120.65 44.52 122.45
+via 44.405 122.45
+via 53.35 119.52
+rect metal1 69.525 117.92 69.755 119.46
+via 69.64 117.92
+rect metal1 61.38 120.65 61.61 122.45
+via 61.495 122.45
+via 70.44 119.52
+rect metal1 86.615 118.72 86.845 119.46
+via 86.73 118.72
+rect metal1 78.47 120.65 78.7 122.45
+via 78.585 122.45
+via 87.53 119.52
+rect metal1 103.705 117.92 103.935 119.46
+via 103.82 117.92
+rect metal1 95.56 120.65 95.79 122.45
+via 95.675 122.45
+via 104.62 119.52
+rect metal1 120.795 118.72 121.025 119.46
+via 120.91 118.72
+rect metal1 112.65 120.65 112.88 122.45
+via 112.765 122.45
+via 121.71 119.52
+rect metal1 137.885 117.92 138.115 119.46
+via 138 117.92
+rect metal1 129.74 120.65 129.97 122.45
+via 129.855 122.45
+via 138.8 119.52
+rect metal1 154.975 118.72 155.205 119.46
+via 155.09 118.72
+rect metal1 146.83 120.65 147.06 122.45
+via 146.945 122.45
+via 155.89 119.52
+rect metal1 172.065 117.92 172.295 119.46
+via 172.18 117.92
+rect metal1 163.92 120.65 164.15 122.45
+via 164.035 122.45
+via 172.98 119.52
+rect metal1 189.155 117.92 189.385 119.46
+via 189.27 117.92
+rect metal1 181.01 120.65 181.24 122.45
+via 181.125 122.45
+via 190.07 119.52
+via 206.36 119.52
+rect metal1 198.1 120.65 198.33 121.65
+via 198.215 121.65
+rect metal2 12.44 117.77 189.43 118.07
+rect metal2 8.44 118.57 155.25 118.87
+rect metal2 1.24 119.37 206.52 119.67
+rect metal2 1.24 121.5 198.375 121.8
+rect metal2 11.64 122.3 181.285 122.6
+rect metal2 1.24 116.51 206.79 116.81
 
 # dac_ref row 4
-place $unit(dac) dummy_dac_ref_20 43.315 271.815
-place $unit(dac) mnd_21 60.405 271.815
-place $unit(dac) mfx_15 77.495 271.815
-place $unit(dac) mnd_22 94.585 271.815
-place $unit(dac) mfx_16 111.675 271.815
-place $unit(dac) mnd_23 128.765 271.815
-place $unit(dac) mfx_17 145.855 271.815
-place $unit(dac) mnd_24 162.945 271.815
-place $unit(dac) mnd_25 180.035 271.815
-place $unit(dac) mfx_18 197.125 271.815
-place $unit(dac) mnd_26 214.215 271.815
-place $unit(dac) mfx_19 231.305 271.815
-place $unit(dac) mnd_27 248.395 271.815
-place $unit(dac) dummy_dac_ref_21 265.485 271.815
-rect psd 34.9 269.26 273.9 269.86
-rect psc 35 269.39 273.8 269.73
-rect locali 34.9 269.31 273.9 269.81
-rect mcon 35 269.39 273.8 269.73
-rect metal1 34.9 269.26 273.9 269.86
-rect via1 35 269.4 273.8 269.72
-via 35.17 270.82
-via 51.46 270.82
-rect metal1 43.2 272.95 43.43 273.95
-via 43.315 273.95
-via 52.26 270.82
-via 68.55 271.62
-rect metal1 60.29 272.95 60.52 274.75
-via 60.405 274.75
-via 69.35 270.82
-via 85.64 272.42
-rect metal1 77.38 272.95 77.61 274.75
-via 77.495 274.75
-via 86.44 270.82
-via 102.73 271.62
-rect metal1 94.47 272.95 94.7 274.75
-via 94.585 274.75
-via 103.53 270.82
-via 119.82 272.42
-rect metal1 111.56 272.95 111.79 274.75
-via 111.675 274.75
-via 120.62 270.82
-via 136.91 271.62
-rect metal1 128.65 272.95 128.88 274.75
-via 128.765 274.75
-via 137.71 270.82
-via 154 272.42
-rect metal1 145.74 272.95 145.97 274.75
-via 145.855 274.75
-via 154.8 270.82
-via 171.09 271.62
-rect metal1 162.83 272.95 163.06 274.75
-via 162.945 274.75
-via 171.89 270.82
-via 188.18 271.62
-rect metal1 179.92 272.95 180.15 274.75
-via 180.035 274.75
-via 188.98 270.82
-via 205.27 272.42
-rect metal1 197.01 272.95 197.24 274.75
-via 197.125 274.75
-via 206.07 270.82
-via 222.36 271.62
-rect metal1 214.1 272.95 214.33 274.75
-via 214.215 274.75
-via 223.16 270.82
-via 239.45 272.42
-rect metal1 231.19 272.95 231.42 274.75
-via 231.305 274.75
-via 240.25 270.82
-via 256.54 271.62
-rect metal1 248.28 272.95 248.51 274.75
-via 248.395 274.75
-via 257.34 270.82
-via 273.63 270.82
-rect metal1 265.37 272.95 265.6 273.95
-via 265.485 273.95
-rect metal2 1.24 270.67 273.79 270.97
-rect metal2 17.24 271.47 256.7 271.77
-rect metal2 9.24 272.27 239.61 272.57
-rect metal2 1.24 273.8 265.645 274.1
-rect metal2 16.44 274.6 248.555 274.9
-rect metal2 1.24 269.41 274.06 269.71
+place $unit(dac) dummy_dac_ref_17 27.315 127.155
+place $unit(dac) mfx_11 44.405 127.155
+place $unit(dac) mnd_16 61.495 127.155
+place $unit(dac) mfx_12 78.585 127.155
+place $unit(dac) mnd_17 95.675 127.155
+place $unit(dac) mfx_13 112.765 127.155
+place $unit(dac) mnd_18 129.855 127.155
+place $unit(dac) mnd_19 146.945 127.155
+place $unit(dac) mfx_14 164.035 127.155
+place $unit(dac) mnd_20 181.125 127.155
+place $unit(dac) dummy_dac_ref_18 198.215 127.155
+rect psd 18.9 123.5 206.63 124.1
+rect psc 19 123.63 206.53 123.97
+rect locali 18.9 123.55 206.63 124.05
+rect mcon 19 123.63 206.53 123.97
+rect metal1 18.9 123.5 206.63 124.1
+rect via1 19 123.64 206.53 123.96
+via 19.17 126.66
+via 35.46 126.66
+rect metal1 27.2 127.79 27.43 128.79
+via 27.315 128.79
+via 36.26 126.66
+rect metal1 52.435 125.86 52.665 126.6
+via 52.55 125.86
+rect metal1 44.29 127.79 44.52 129.59
+via 44.405 129.59
+via 53.35 126.66
+rect metal1 69.525 125.06 69.755 126.6
+via 69.64 125.06
+rect metal1 61.38 127.79 61.61 129.59
+via 61.495 129.59
+via 70.44 126.66
+rect metal1 86.615 125.86 86.845 126.6
+via 86.73 125.86
+rect metal1 78.47 127.79 78.7 129.59
+via 78.585 129.59
+via 87.53 126.66
+rect metal1 103.705 125.06 103.935 126.6
+via 103.82 125.06
+rect metal1 95.56 127.79 95.79 129.59
+via 95.675 129.59
+via 104.62 126.66
+rect metal1 120.795 125.86 121.025 126.6
+via 120.91 125.86
+rect metal1 112.65 127.79 112.88 129.59
+via 112.765 129.59
+via 121.71 126.66
+rect metal1 137.885 125.06 138.115 126.6
+via 138 125.06
+rect metal1 129.74 127.79 129.97 129.59
+via 129.855 129.59
+via 138.8 126.66
+rect metal1 154.975 125.06 155.205 126.6
+via 155.09 125.06
+rect metal1 146.83 127.79 147.06 129.59
+via 146.945 129.59
+via 155.89 126.66
+rect metal1 172.065 125.86 172.295 126.6
+via 172.18 125.86
+rect metal1 163.92 127.79 164.15 129.59
+via 164.035 129.59
+via 172.98 126.66
+rect metal1 189.155 125.06 189.385 126.6
+via 189.27 125.06
+rect metal1 181.01 127.79 181.24 129.59
+via 181.125 129.59
+via 190.07 126.66
+via 206.36 126.66
+rect metal1 198.1 127.79 198.33 128.79
+via 198.215 128.79
+rect metal2 12.44 124.91 189.43 125.21
+rect metal2 8.44 125.71 172.34 126.01
+rect metal2 1.24 126.51 206.52 126.81
+rect metal2 1.24 128.64 198.375 128.94
+rect metal2 11.64 129.44 181.285 129.74
+rect metal2 1.24 123.65 206.79 123.95
 
 # dac_ref row 5
-place $unit(dac) dummy_dac_ref_22 43.315 278.355
-place $unit(dac) dummy_dac_ref_23 60.405 278.355
-place $unit(dac) dummy_dac_ref_24 77.495 278.355
-place $unit(dac) dummy_dac_ref_25 94.585 278.355
-place $unit(dac) dummy_dac_ref_26 111.675 278.355
-place $unit(dac) dummy_dac_ref_27 128.765 278.355
-place $unit(dac) dummy_dac_ref_28 145.855 278.355
-place $unit(dac) dummy_dac_ref_29 162.945 278.355
-place $unit(dac) dummy_dac_ref_30 180.035 278.355
-place $unit(dac) dummy_dac_ref_31 197.125 278.355
-place $unit(dac) dummy_dac_ref_32 214.215 278.355
-place $unit(dac) dummy_dac_ref_33 231.305 278.355
-place $unit(dac) dummy_dac_ref_34 248.395 278.355
-place $unit(dac) dummy_dac_ref_35 265.485 278.355
-rect psd 34.9 275.8 273.9 276.4
-rect psc 35 275.93 273.8 276.27
-rect locali 34.9 275.85 273.9 276.35
-rect mcon 35 275.93 273.8 276.27
-rect metal1 34.9 275.8 273.9 276.4
-rect via1 35 275.94 273.8 276.26
-via 35.17 277.36
-via 51.46 277.36
-rect metal1 43.2 279.49 43.43 280.49
-via 43.315 280.49
-via 52.26 277.36
-via 68.55 277.36
-rect metal1 60.29 279.49 60.52 280.49
-via 60.405 280.49
-via 69.35 277.36
-via 85.64 277.36
-rect metal1 77.38 279.49 77.61 280.49
-via 77.495 280.49
-via 86.44 277.36
-via 102.73 277.36
-rect metal1 94.47 279.49 94.7 280.49
-via 94.585 280.49
-via 103.53 277.36
-via 119.82 277.36
-rect metal1 111.56 279.49 111.79 280.49
-via 111.675 280.49
-via 120.62 277.36
-via 136.91 277.36
-rect metal1 128.65 279.49 128.88 280.49
-via 128.765 280.49
-via 137.71 277.36
-via 154 277.36
-rect metal1 145.74 279.49 145.97 280.49
-via 145.855 280.49
-via 154.8 277.36
-via 171.09 277.36
-rect metal1 162.83 279.49 163.06 280.49
-via 162.945 280.49
-via 171.89 277.36
-via 188.18 277.36
-rect metal1 179.92 279.49 180.15 280.49
-via 180.035 280.49
-via 188.98 277.36
-via 205.27 277.36
-rect metal1 197.01 279.49 197.24 280.49
-via 197.125 280.49
-via 206.07 277.36
-via 222.36 277.36
-rect metal1 214.1 279.49 214.33 280.49
-via 214.215 280.49
-via 223.16 277.36
-via 239.45 277.36
-rect metal1 231.19 279.49 231.42 280.49
-via 231.305 280.49
-via 240.25 277.36
-via 256.54 277.36
-rect metal1 248.28 279.49 248.51 280.49
-via 248.395 280.49
-via 257.34 277.36
-via 273.63 277.36
-rect metal1 265.37 279.49 265.6 280.49
-via 265.485 280.49
-rect metal2 1.24 277.21 273.79 277.51
-rect metal2 1.24 280.34 265.645 280.64
-rect metal2 1.24 275.95 274.06 276.25
+place $unit(dac) dummy_dac_ref_19 27.315 134.295
+place $unit(dac) mfx_15 44.405 134.295
+place $unit(dac) mnd_21 61.495 134.295
+place $unit(dac) mnd_22 78.585 134.295
+place $unit(dac) mfx_16 95.675 134.295
+place $unit(dac) mnd_23 112.765 134.295
+place $unit(dac) mfx_17 129.855 134.295
+place $unit(dac) mnd_24 146.945 134.295
+place $unit(dac) mfx_18 164.035 134.295
+place $unit(dac) mnd_25 181.125 134.295
+place $unit(dac) dummy_dac_ref_20 198.215 134.295
+rect psd 18.9 130.64 206.63 131.24
+rect psc 19 130.77 206.53 131.11
+rect locali 18.9 130.69 206.63 131.19
+rect mcon 19 130.77 206.53 131.11
+rect metal1 18.9 130.64 206.63 131.24
+rect via1 19 130.78 206.53 131.1
+via 19.17 133.8
+via 35.46 133.8
+rect metal1 27.2 134.93 27.43 135.93
+via 27.315 135.93
+via 36.26 133.8
+rect metal1 52.435 133 52.665 133.74
+via 52.55 133
+rect metal1 44.29 134.93 44.52 136.73
+via 44.405 136.73
+via 53.35 133.8
+rect metal1 69.525 132.2 69.755 133.74
+via 69.64 132.2
+rect metal1 61.38 134.93 61.61 136.73
+via 61.495 136.73
+via 70.44 133.8
+rect metal1 86.615 132.2 86.845 133.74
+via 86.73 132.2
+rect metal1 78.47 134.93 78.7 136.73
+via 78.585 136.73
+via 87.53 133.8
+rect metal1 103.705 133 103.935 133.74
+via 103.82 133
+rect metal1 95.56 134.93 95.79 136.73
+via 95.675 136.73
+via 104.62 133.8
+rect metal1 120.795 132.2 121.025 133.74
+via 120.91 132.2
+rect metal1 112.65 134.93 112.88 136.73
+via 112.765 136.73
+via 121.71 133.8
+rect metal1 137.885 133 138.115 133.74
+via 138 133
+rect metal1 129.74 134.93 129.97 136.73
+via 129.855 136.73
+via 138.8 133.8
+rect metal1 154.975 132.2 155.205 133.74
+via 155.09 132.2
+rect metal1 146.83 134.93 147.06 136.73
+via 146.945 136.73
+via 155.89 133.8
+rect metal1 172.065 133 172.295 133.74
+via 172.18 133
+rect metal1 163.92 134.93 164.15 136.73
+via 164.035 136.73
+via 172.98 133.8
+rect metal1 189.155 132.2 189.385 133.74
+via 189.27 132.2
+rect metal1 181.01 134.93 181.24 136.73
+via 181.125 136.73
+via 190.07 133.8
+via 206.36 133.8
+rect metal1 198.1 134.93 198.33 135.93
+via 198.215 135.93
+rect metal2 12.44 132.05 189.43 132.35
+rect metal2 8.44 132.85 172.34 133.15
+rect metal2 1.24 133.65 206.52 133.95
+rect metal2 1.24 135.78 198.375 136.08
+rect metal2 11.64 136.58 181.285 136.88
+rect metal2 1.24 130.79 206.79 131.09
 
-# dac_low row 0
-place $unit(dac) dummy_dac_low_0 43.315 284.095
-place $unit(dac) mu1_0 60.405 284.095
-place $unit(dac) mu0_0 77.495 284.095
-place $unit(dac) mu1_1 94.585 284.095
-place $unit(dac) dummy_dac_low_1 111.675 284.095
-rect psd 34.9 281.54 120.09 282.14
-rect psc 35 281.67 119.99 282.01
-rect locali 34.9 281.59 120.09 282.09
-rect mcon 35 281.67 119.99 282.01
-rect metal1 34.9 281.54 120.09 282.14
-rect via1 35 281.68 119.99 282
-via 35.17 283.1
-via 51.46 283.1
-rect metal1 43.2 285.23 43.43 286.23
-via 43.315 286.23
-via 52.26 283.1
-via 68.55 283.9
-rect metal1 60.29 285.23 60.52 287.03
-via 60.405 287.03
-via 69.35 283.1
-via 85.64 284.7
-rect metal1 77.38 285.23 77.61 287.03
-via 77.495 287.03
-via 86.44 283.1
-via 102.73 283.9
-rect metal1 94.47 285.23 94.7 287.03
-via 94.585 287.03
-via 103.53 283.1
-via 119.82 283.1
-rect metal1 111.56 285.23 111.79 286.23
-via 111.675 286.23
-rect metal2 1.24 282.95 119.98 283.25
-rect metal2 26.04 283.75 102.89 284.05
-rect metal2 25.24 284.55 85.8 284.85
-rect metal2 1.24 286.08 111.835 286.38
-rect metal2 16.44 286.88 94.745 287.18
-rect metal2 1.24 281.69 120.25 281.99
+# dac_ref row 6
+place $unit(dac) dummy_dac_ref_21 27.315 141.435
+place $unit(dac) mnd_26 44.405 141.435
+place $unit(dac) mfx_19 61.495 141.435
+place $unit(dac) mnd_27 78.585 141.435
+place $unit(dac) mfx_20 95.675 141.435
+place $unit(dac) mnd_28 112.765 141.435
+place $unit(dac) mfx_21 129.855 141.435
+place $unit(dac) mnd_29 146.945 141.435
+place $unit(dac) mnd_30 164.035 141.435
+place $unit(dac) mfx_22 181.125 141.435
+place $unit(dac) dummy_dac_ref_22 198.215 141.435
+rect psd 18.9 137.78 206.63 138.38
+rect psc 19 137.91 206.53 138.25
+rect locali 18.9 137.83 206.63 138.33
+rect mcon 19 137.91 206.53 138.25
+rect metal1 18.9 137.78 206.63 138.38
+rect via1 19 137.92 206.53 138.24
+via 19.17 140.94
+via 35.46 140.94
+rect metal1 27.2 142.07 27.43 143.07
+via 27.315 143.07
+via 36.26 140.94
+rect metal1 52.435 139.34 52.665 140.88
+via 52.55 139.34
+rect metal1 44.29 142.07 44.52 143.87
+via 44.405 143.87
+via 53.35 140.94
+rect metal1 69.525 140.14 69.755 140.88
+via 69.64 140.14
+rect metal1 61.38 142.07 61.61 143.87
+via 61.495 143.87
+via 70.44 140.94
+rect metal1 86.615 139.34 86.845 140.88
+via 86.73 139.34
+rect metal1 78.47 142.07 78.7 143.87
+via 78.585 143.87
+via 87.53 140.94
+rect metal1 103.705 140.14 103.935 140.88
+via 103.82 140.14
+rect metal1 95.56 142.07 95.79 143.87
+via 95.675 143.87
+via 104.62 140.94
+rect metal1 120.795 139.34 121.025 140.88
+via 120.91 139.34
+rect metal1 112.65 142.07 112.88 143.87
+via 112.765 143.87
+via 121.71 140.94
+rect metal1 137.885 140.14 138.115 140.88
+via 138 140.14
+rect metal1 129.74 142.07 129.97 143.87
+via 129.855 143.87
+via 138.8 140.94
+rect metal1 154.975 139.34 155.205 140.88
+via 155.09 139.34
+rect metal1 146.83 142.07 147.06 143.87
+via 146.945 143.87
+via 155.89 140.94
+rect metal1 172.065 139.34 172.295 140.88
+via 172.18 139.34
+rect metal1 163.92 142.07 164.15 143.87
+via 164.035 143.87
+via 172.98 140.94
+rect metal1 189.155 140.14 189.385 140.88
+via 189.27 140.14
+rect metal1 181.01 142.07 181.24 143.87
+via 181.125 143.87
+via 190.07 140.94
+via 206.36 140.94
+rect metal1 198.1 142.07 198.33 143.07
+via 198.215 143.07
+rect metal2 12.44 139.19 172.34 139.49
+rect metal2 8.44 139.99 189.43 140.29
+rect metal2 1.24 140.79 206.52 141.09
+rect metal2 1.24 142.92 198.375 143.22
+rect metal2 11.64 143.72 181.285 144.02
+rect metal2 1.24 137.93 206.79 138.23
 
-# dac_high row 0
-place $unit(dac) dummy_dac_high_0 43.315 290.635
-place $unit(dac) mu3_0 60.405 290.635
-place $unit(dac) mu2_0 77.495 290.635
-place $unit(dac) mu3_1 94.585 290.635
-place $unit(dac) mu3_2 111.675 290.635
-place $unit(dac) mu2_1 128.765 290.635
-place $unit(dac) mu3_3 145.855 290.635
-place $unit(dac) dummy_dac_high_1 162.945 290.635
-rect psd 34.9 288.08 171.36 288.68
-rect psc 35 288.21 171.26 288.55
-rect locali 34.9 288.13 171.36 288.63
-rect mcon 35 288.21 171.26 288.55
-rect metal1 34.9 288.08 171.36 288.68
-rect via1 35 288.22 171.26 288.54
-via 35.17 289.64
-via 51.46 289.64
-rect metal1 43.2 291.77 43.43 292.77
-via 43.315 292.77
-via 52.26 289.64
-via 68.55 290.44
-rect metal1 60.29 291.77 60.52 293.57
-via 60.405 293.57
-via 69.35 289.64
-via 85.64 291.24
-rect metal1 77.38 291.77 77.61 293.57
-via 77.495 293.57
-via 86.44 289.64
-via 102.73 290.44
-rect metal1 94.47 291.77 94.7 293.57
-via 94.585 293.57
-via 103.53 289.64
-via 119.82 290.44
-rect metal1 111.56 291.77 111.79 293.57
-via 111.675 293.57
-via 120.62 289.64
-via 136.91 291.24
-rect metal1 128.65 291.77 128.88 293.57
-via 128.765 293.57
-via 137.71 289.64
-via 154 290.44
-rect metal1 145.74 291.77 145.97 293.57
-via 145.855 293.57
-via 154.8 289.64
-via 171.09 289.64
-rect metal1 162.83 291.77 163.06 292.77
-via 162.945 292.77
-rect metal2 1.24 289.49 171.25 289.79
-rect metal2 27.64 290.29 154.16 290.59
-rect metal2 26.84 291.09 137.07 291.39
-rect metal2 1.24 292.62 163.105 292.92
-rect metal2 16.44 293.42 146.015 293.72
-rect metal2 1.24 288.23 171.52 288.53
+# dac_ref row 7
+place $unit(dac) dummy_dac_ref_23 27.315 148.575
+place $unit(dac) mnd_31 44.405 148.575
+place $unit(dac) mfx_23 61.495 148.575
+place $unit(dac) mnd_32 78.585 148.575
+place $unit(dac) mnd_33 95.675 148.575
+place $unit(dac) mfx_24 112.765 148.575
+place $unit(dac) mnd_34 129.855 148.575
+place $unit(dac) mfx_25 146.945 148.575
+place $unit(dac) mnd_35 164.035 148.575
+place $unit(dac) mfx_26 181.125 148.575
+place $unit(dac) dummy_dac_ref_24 198.215 148.575
+rect psd 18.9 144.92 206.63 145.52
+rect psc 19 145.05 206.53 145.39
+rect locali 18.9 144.97 206.63 145.47
+rect mcon 19 145.05 206.53 145.39
+rect metal1 18.9 144.92 206.63 145.52
+rect via1 19 145.06 206.53 145.38
+via 19.17 148.08
+via 35.46 148.08
+rect metal1 27.2 149.21 27.43 150.21
+via 27.315 150.21
+via 36.26 148.08
+rect metal1 52.435 146.48 52.665 148.02
+via 52.55 146.48
+rect metal1 44.29 149.21 44.52 151.01
+via 44.405 151.01
+via 53.35 148.08
+rect metal1 69.525 147.28 69.755 148.02
+via 69.64 147.28
+rect metal1 61.38 149.21 61.61 151.01
+via 61.495 151.01
+via 70.44 148.08
+rect metal1 86.615 146.48 86.845 148.02
+via 86.73 146.48
+rect metal1 78.47 149.21 78.7 151.01
+via 78.585 151.01
+via 87.53 148.08
+rect metal1 103.705 146.48 103.935 148.02
+via 103.82 146.48
+rect metal1 95.56 149.21 95.79 151.01
+via 95.675 151.01
+via 104.62 148.08
+rect metal1 120.795 147.28 121.025 148.02
+via 120.91 147.28
+rect metal1 112.65 149.21 112.88 151.01
+via 112.765 151.01
+via 121.71 148.08
+rect metal1 137.885 146.48 138.115 148.02
+via 138 146.48
+rect metal1 129.74 149.21 129.97 151.01
+via 129.855 151.01
+via 138.8 148.08
+rect metal1 154.975 147.28 155.205 148.02
+via 155.09 147.28
+rect metal1 146.83 149.21 147.06 151.01
+via 146.945 151.01
+via 155.89 148.08
+rect metal1 172.065 146.48 172.295 148.02
+via 172.18 146.48
+rect metal1 163.92 149.21 164.15 151.01
+via 164.035 151.01
+via 172.98 148.08
+rect metal1 189.155 147.28 189.385 148.02
+via 189.27 147.28
+rect metal1 181.01 149.21 181.24 151.01
+via 181.125 151.01
+via 190.07 148.08
+via 206.36 148.08
+rect metal1 198.1 149.21 198.33 150.21
+via 198.215 150.21
+rect metal2 12.44 146.33 172.34 146.63
+rect metal2 8.44 147.13 189.43 147.43
+rect metal2 1.24 147.93 206.52 148.23
+rect metal2 1.24 150.06 198.375 150.36
+rect metal2 11.64 150.86 181.285 151.16
+rect metal2 1.24 145.07 206.79 145.37
 
-# dac_high row 1
-place $unit(dac) dummy_dac_high_2 43.315 297.175
-place $unit(dac) mu3_4 60.405 297.175
-place $unit(dac) mu2_2 77.495 297.175
-place $unit(dac) mu3_5 94.585 297.175
-place $unit(dac) mu3_6 111.675 297.175
-place $unit(dac) mu2_3 128.765 297.175
-place $unit(dac) mu3_7 145.855 297.175
-place $unit(dac) dummy_dac_high_3 162.945 297.175
-rect psd 34.9 294.62 171.36 295.22
-rect psc 35 294.75 171.26 295.09
-rect locali 34.9 294.67 171.36 295.17
-rect mcon 35 294.75 171.26 295.09
-rect metal1 34.9 294.62 171.36 295.22
-rect via1 35 294.76 171.26 295.08
-via 35.17 296.18
-via 51.46 296.18
-rect metal1 43.2 298.31 43.43 299.31
-via 43.315 299.31
-via 52.26 296.18
-via 68.55 296.98
-rect metal1 60.29 298.31 60.52 300.11
-via 60.405 300.11
-via 69.35 296.18
-via 85.64 297.78
-rect metal1 77.38 298.31 77.61 300.11
-via 77.495 300.11
-via 86.44 296.18
-via 102.73 296.98
-rect metal1 94.47 298.31 94.7 300.11
-via 94.585 300.11
-via 103.53 296.18
-via 119.82 296.98
-rect metal1 111.56 298.31 111.79 300.11
-via 111.675 300.11
-via 120.62 296.18
-via 136.91 297.78
-rect metal1 128.65 298.31 128.88 300.11
-via 128.765 300.11
-via 137.71 296.18
-via 154 296.98
-rect metal1 145.74 298.31 145.97 300.11
-via 145.855 300.11
-via 154.8 296.18
-via 171.09 296.18
-rect metal1 162.83 298.31 163.06 299.31
-via 162.945 299.31
-rect metal2 1.24 296.03 171.25 296.33
-rect metal2 27.64 296.83 154.16 297.13
-rect metal2 26.84 297.63 137.07 297.93
-rect metal2 1.24 299.16 163.105 299.46
-rect metal2 16.44 299.96 146.015 300.26
-rect metal2 1.24 294.77 171.52 295.07
+# dac_ref row 8
+place $unit(dac) dummy_dac_ref_25 27.315 155.715
+place $unit(dac) mnd_36 44.405 155.715
+place $unit(dac) mnd_37 61.495 155.715
+place $unit(dac) mfx_27 78.585 155.715
+place $unit(dac) mnd_38 95.675 155.715
+place $unit(dac) mfx_28 112.765 155.715
+place $unit(dac) mnd_39 129.855 155.715
+place $unit(dac) mfx_29 146.945 155.715
+place $unit(dac) mnd_40 164.035 155.715
+place $unit(dac) mnd_41 181.125 155.715
+place $unit(dac) dummy_dac_ref_26 198.215 155.715
+rect psd 18.9 152.06 206.63 152.66
+rect psc 19 152.19 206.53 152.53
+rect locali 18.9 152.11 206.63 152.61
+rect mcon 19 152.19 206.53 152.53
+rect metal1 18.9 152.06 206.63 152.66
+rect via1 19 152.2 206.53 152.52
+via 19.17 155.22
+via 35.46 155.22
+rect metal1 27.2 156.35 27.43 157.35
+via 27.315 157.35
+via 36.26 155.22
+rect metal1 52.435 153.62 52.665 155.16
+via 52.55 153.62
+rect metal1 44.29 156.35 44.52 158.15
+via 44.405 158.15
+via 53.35 155.22
+rect metal1 69.525 153.62 69.755 155.16
+via 69.64 153.62
+rect metal1 61.38 156.35 61.61 158.15
+via 61.495 158.15
+via 70.44 155.22
+rect metal1 86.615 154.42 86.845 155.16
+via 86.73 154.42
+rect metal1 78.47 156.35 78.7 158.15
+via 78.585 158.15
+via 87.53 155.22
+rect metal1 103.705 153.62 103.935 155.16
+via 103.82 153.62
+rect metal1 95.56 156.35 95.79 158.15
+via 95.675 158.15
+via 104.62 155.22
+rect metal1 120.795 154.42 121.025 155.16
+via 120.91 154.42
+rect metal1 112.65 156.35 112.88 158.15
+via 112.765 158.15
+via 121.71 155.22
+rect metal1 137.885 153.62 138.115 155.16
+via 138 153.62
+rect metal1 129.74 156.35 129.97 158.15
+via 129.855 158.15
+via 138.8 155.22
+rect metal1 154.975 154.42 155.205 155.16
+via 155.09 154.42
+rect metal1 146.83 156.35 147.06 158.15
+via 146.945 158.15
+via 155.89 155.22
+rect metal1 172.065 153.62 172.295 155.16
+via 172.18 153.62
+rect metal1 163.92 156.35 164.15 158.15
+via 164.035 158.15
+via 172.98 155.22
+rect metal1 189.155 153.62 189.385 155.16
+via 189.27 153.62
+rect metal1 181.01 156.35 181.24 158.15
+via 181.125 158.15
+via 190.07 155.22
+via 206.36 155.22
+rect metal1 198.1 156.35 198.33 157.35
+via 198.215 157.35
+rect metal2 12.44 153.47 189.43 153.77
+rect metal2 8.44 154.27 155.25 154.57
+rect metal2 1.24 155.07 206.52 155.37
+rect metal2 1.24 157.2 198.375 157.5
+rect metal2 11.64 158 181.285 158.3
+rect metal2 1.24 152.21 206.79 152.51
 
-# dac_casc row 0
-place $unit(casc_n) dummy_dac_casc_0 36.315 304.715
-place $unit(casc_n) mfxc_0 39.405 304.715
-place $unit(casc_n) mfxc_1 42.495 304.715
-place $unit(casc_n) mu0c_0 45.585 304.715
-place $unit(casc_n) mu0c_1 48.675 304.715
-place $unit(casc_n) dummy_dac_casc_1 51.765 304.715
-rect psd 34.9 301.16 53.18 301.76
-rect psc 35 301.29 53.08 301.63
-rect locali 34.9 301.21 53.18 301.71
-rect mcon 35 301.29 53.08 301.63
-rect metal1 34.9 301.16 53.18 301.76
-rect via1 35 301.3 53.08 301.62
-via 35.17 302.72
-via 37.46 302.72
-rect metal1 36.2 306.85 36.43 307.85
-via 36.315 307.85
-via 38.26 303.52
-via 40.55 304.32
-rect metal1 39.29 306.85 39.52 308.65
-via 39.405 308.65
-via 41.35 303.52
-via 43.64 304.32
-rect metal1 42.38 306.85 42.61 308.65
-via 42.495 308.65
-via 44.44 305.12
-via 46.73 305.92
-rect metal1 45.47 306.85 45.7 308.65
-via 45.585 308.65
-via 47.53 305.12
-via 49.82 305.92
-rect metal1 48.56 306.85 48.79 308.65
-via 48.675 308.65
-via 50.62 302.72
-via 52.91 302.72
-rect metal1 51.65 306.85 51.88 307.85
-via 51.765 307.85
-rect metal2 1.24 302.57 53.07 302.87
-rect metal2 9.24 303.37 41.51 303.67
-rect metal2 23.64 304.17 43.8 304.47
-rect metal2 25.24 304.97 47.69 305.27
-rect metal2 30.04 305.77 49.98 306.07
-rect metal2 1.24 307.7 51.925 308
-rect metal2 28.44 308.5 48.835 308.8
-rect metal2 1.24 301.31 53.34 301.61
+# dac_ref row 9
+place $unit(dac) dummy_dac_ref_27 27.315 162.855
+place $unit(dac) mfx_30 44.405 162.855
+place $unit(dac) mnd_42 61.495 162.855
+place $unit(dac) mfx_31 78.585 162.855
+place $unit(dac) mnd_43 95.675 162.855
+place $unit(dac) mfx_32 112.765 162.855
+place $unit(dac) mnd_44 129.855 162.855
+place $unit(dac) mnd_45 146.945 162.855
+place $unit(dac) mfx_33 164.035 162.855
+place $unit(dac) mnd_46 181.125 162.855
+place $unit(dac) dummy_dac_ref_28 198.215 162.855
+rect psd 18.9 159.2 206.63 159.8
+rect psc 19 159.33 206.53 159.67
+rect locali 18.9 159.25 206.63 159.75
+rect mcon 19 159.33 206.53 159.67
+rect metal1 18.9 159.2 206.63 159.8
+rect via1 19 159.34 206.53 159.66
+via 19.17 162.36
+via 35.46 162.36
+rect metal1 27.2 163.49 27.43 164.49
+via 27.315 164.49
+via 36.26 162.36
+rect metal1 52.435 161.56 52.665 162.3
+via 52.55 161.56
+rect metal1 44.29 163.49 44.52 165.29
+via 44.405 165.29
+via 53.35 162.36
+rect metal1 69.525 160.76 69.755 162.3
+via 69.64 160.76
+rect metal1 61.38 163.49 61.61 165.29
+via 61.495 165.29
+via 70.44 162.36
+rect metal1 86.615 161.56 86.845 162.3
+via 86.73 161.56
+rect metal1 78.47 163.49 78.7 165.29
+via 78.585 165.29
+via 87.53 162.36
+rect metal1 103.705 160.76 103.935 162.3
+via 103.82 160.76
+rect metal1 95.56 163.49 95.79 165.29
+via 95.675 165.29
+via 104.62 162.36
+rect metal1 120.795 161.56 121.025 162.3
+via 120.91 161.56
+rect metal1 112.65 163.49 112.88 165.29
+via 112.765 165.29
+via 121.71 162.36
+rect metal1 137.885 160.76 138.115 162.3
+via 138 160.76
+rect metal1 129.74 163.49 129.97 165.29
+via 129.855 165.29
+via 138.8 162.36
+rect metal1 154.975 160.76 155.205 162.3
+via 155.09 160.76
+rect metal1 146.83 163.49 147.06 165.29
+via 146.945 165.29
+via 155.89 162.36
+rect metal1 172.065 161.56 172.295 162.3
+via 172.18 161.56
+rect metal1 163.92 163.49 164.15 165.29
+via 164.035 165.29
+via 172.98 162.36
+rect metal1 189.155 160.76 189.385 162.3
+via 189.27 160.76
+rect metal1 181.01 163.49 181.24 165.29
+via 181.125 165.29
+via 190.07 162.36
+via 206.36 162.36
+rect metal1 198.1 163.49 198.33 164.49
+via 198.215 164.49
+rect metal2 12.44 160.61 189.43 160.91
+rect metal2 8.44 161.41 172.34 161.71
+rect metal2 1.24 162.21 206.52 162.51
+rect metal2 1.24 164.34 198.375 164.64
+rect metal2 11.64 165.14 181.285 165.44
+rect metal2 1.24 159.35 206.79 159.65
 
-# bit_casc row 0
-place $unit(casc_n) dummy_bit_casc_0 36.315 313.255
-place $unit(casc_n) mu1c_0 39.405 313.255
-place $unit(casc_n) mu1c_1 42.495 313.255
-place $unit(casc_n) mu2c_0 45.585 313.255
-place $unit(casc_n) mu2c_1 48.675 313.255
-place $unit(casc_n) dummy_bit_casc_1 51.765 313.255
-rect psd 34.9 309.7 53.18 310.3
-rect psc 35 309.83 53.08 310.17
-rect locali 34.9 309.75 53.18 310.25
-rect mcon 35 309.83 53.08 310.17
-rect metal1 34.9 309.7 53.18 310.3
-rect via1 35 309.84 53.08 310.16
-via 35.17 311.26
-via 37.46 311.26
-rect metal1 36.2 315.39 36.43 316.39
-via 36.315 316.39
-via 38.26 312.06
-via 40.55 312.86
-rect metal1 39.29 315.39 39.52 317.19
-via 39.405 317.19
-via 41.35 312.06
-via 43.64 312.86
-rect metal1 42.38 315.39 42.61 317.19
-via 42.495 317.19
-via 44.44 313.66
-via 46.73 314.46
-rect metal1 45.47 315.39 45.7 317.19
-via 45.585 317.19
-via 47.53 313.66
-via 49.82 314.46
-rect metal1 48.56 315.39 48.79 317.19
-via 48.675 317.19
-via 50.62 311.26
-via 52.91 311.26
-rect metal1 51.65 315.39 51.88 316.39
-via 51.765 316.39
-rect metal2 1.24 311.11 53.07 311.41
-rect metal2 26.04 311.91 41.51 312.21
-rect metal2 30.84 312.71 43.8 313.01
-rect metal2 26.84 313.51 47.69 313.81
-rect metal2 31.64 314.31 49.98 314.61
-rect metal2 1.24 316.24 51.925 316.54
-rect metal2 28.44 317.04 48.835 317.34
-rect metal2 1.24 309.85 53.34 310.15
+# dac_ref row 10
+place $unit(dac) dummy_dac_ref_29 27.315 169.995
+place $unit(dac) mfx_34 44.405 169.995
+place $unit(dac) mnd_47 61.495 169.995
+place $unit(dac) mnd_48 78.585 169.995
+place $unit(dac) mfx_35 95.675 169.995
+place $unit(dac) mnd_49 112.765 169.995
+place $unit(dac) mfx_36 129.855 169.995
+place $unit(dac) mnd_50 146.945 169.995
+place $unit(dac) mfx_37 164.035 169.995
+place $unit(dac) mnd_51 181.125 169.995
+place $unit(dac) dummy_dac_ref_30 198.215 169.995
+rect psd 18.9 166.34 206.63 166.94
+rect psc 19 166.47 206.53 166.81
+rect locali 18.9 166.39 206.63 166.89
+rect mcon 19 166.47 206.53 166.81
+rect metal1 18.9 166.34 206.63 166.94
+rect via1 19 166.48 206.53 166.8
+via 19.17 169.5
+via 35.46 169.5
+rect metal1 27.2 170.63 27.43 171.63
+via 27.315 171.63
+via 36.26 169.5
+rect metal1 52.435 168.7 52.665 169.44
+via 52.55 168.7
+rect metal1 44.29 170.63 44.52 172.43
+via 44.405 172.43
+via 53.35 169.5
+rect metal1 69.525 167.9 69.755 169.44
+via 69.64 167.9
+rect metal1 61.38 170.63 61.61 172.43
+via 61.495 172.43
+via 70.44 169.5
+rect metal1 86.615 167.9 86.845 169.44
+via 86.73 167.9
+rect metal1 78.47 170.63 78.7 172.43
+via 78.585 172.43
+via 87.53 169.5
+rect metal1 103.705 168.7 103.935 169.44
+via 103.82 168.7
+rect metal1 95.56 170.63 95.79 172.43
+via 95.675 172.43
+via 104.62 169.5
+rect metal1 120.795 167.9 121.025 169.44
+via 120.91 167.9
+rect metal1 112.65 170.63 112.88 172.43
+via 112.765 172.43
+via 121.71 169.5
+rect metal1 137.885 168.7 138.115 169.44
+via 138 168.7
+rect metal1 129.74 170.63 129.97 172.43
+via 129.855 172.43
+via 138.8 169.5
+rect metal1 154.975 167.9 155.205 169.44
+via 155.09 167.9
+rect metal1 146.83 170.63 147.06 172.43
+via 146.945 172.43
+via 155.89 169.5
+rect metal1 172.065 168.7 172.295 169.44
+via 172.18 168.7
+rect metal1 163.92 170.63 164.15 172.43
+via 164.035 172.43
+via 172.98 169.5
+rect metal1 189.155 167.9 189.385 169.44
+via 189.27 167.9
+rect metal1 181.01 170.63 181.24 172.43
+via 181.125 172.43
+via 190.07 169.5
+via 206.36 169.5
+rect metal1 198.1 170.63 198.33 171.63
+via 198.215 171.63
+rect metal2 12.44 167.75 189.43 168.05
+rect metal2 8.44 168.55 172.34 168.85
+rect metal2 1.24 169.35 206.52 169.65
+rect metal2 1.24 171.48 198.375 171.78
+rect metal2 11.64 172.28 181.285 172.58
+rect metal2 1.24 166.49 206.79 166.79
 
-# top_casc row 0
-place $unit(casc_n) dummy_top_casc_0 36.315 321.795
-place $unit(casc_n) mu3c_0 39.405 321.795
-place $unit(casc_n) mu3c_1 42.495 321.795
-place $unit(casc_n) dummy_top_casc_1 45.585 321.795
-rect psd 34.9 318.24 47 318.84
-rect psc 35 318.37 46.9 318.71
-rect locali 34.9 318.29 47 318.79
-rect mcon 35 318.37 46.9 318.71
-rect metal1 34.9 318.24 47 318.84
-rect via1 35 318.38 46.9 318.7
-via 35.17 319.8
-via 37.46 319.8
-rect metal1 36.2 323.93 36.43 324.93
-via 36.315 324.93
-via 38.26 320.6
-via 40.55 321.4
-rect metal1 39.29 323.93 39.52 325.73
-via 39.405 325.73
-via 41.35 320.6
-via 43.64 321.4
-rect metal1 42.38 323.93 42.61 325.73
-via 42.495 325.73
-via 44.44 319.8
-via 46.73 319.8
-rect metal1 45.47 323.93 45.7 324.93
-via 45.585 324.93
-rect metal2 1.24 319.65 46.89 319.95
-rect metal2 27.64 320.45 41.51 320.75
-rect metal2 32.44 321.25 43.8 321.55
-rect metal2 1.24 324.78 45.745 325.08
-rect metal2 28.44 325.58 42.655 325.88
-rect metal2 1.24 318.39 47.16 318.69
+# dac_ref row 11
+place $unit(dac) dummy_dac_ref_31 27.315 175.535
+place $unit(dac) dummy_dac_ref_32 44.405 175.535
+place $unit(dac) dummy_dac_ref_33 61.495 175.535
+place $unit(dac) dummy_dac_ref_34 78.585 175.535
+place $unit(dac) dummy_dac_ref_35 95.675 175.535
+place $unit(dac) dummy_dac_ref_36 112.765 175.535
+place $unit(dac) dummy_dac_ref_37 129.855 175.535
+place $unit(dac) dummy_dac_ref_38 146.945 175.535
+place $unit(dac) dummy_dac_ref_39 164.035 175.535
+place $unit(dac) dummy_dac_ref_40 181.125 175.535
+place $unit(dac) dummy_dac_ref_41 198.215 175.535
+rect psd 18.9 173.48 206.63 174.08
+rect psc 19 173.61 206.53 173.95
+rect locali 18.9 173.53 206.63 174.03
+rect mcon 19 173.61 206.53 173.95
+rect metal1 18.9 173.48 206.63 174.08
+rect via1 19 173.62 206.53 173.94
+via 19.17 175.04
+via 35.46 175.04
+rect metal1 27.2 176.17 27.43 177.17
+via 27.315 177.17
+via 36.26 175.04
+via 52.55 175.04
+rect metal1 44.29 176.17 44.52 177.17
+via 44.405 177.17
+via 53.35 175.04
+via 69.64 175.04
+rect metal1 61.38 176.17 61.61 177.17
+via 61.495 177.17
+via 70.44 175.04
+via 86.73 175.04
+rect metal1 78.47 176.17 78.7 177.17
+via 78.585 177.17
+via 87.53 175.04
+via 103.82 175.04
+rect metal1 95.56 176.17 95.79 177.17
+via 95.675 177.17
+via 104.62 175.04
+via 120.91 175.04
+rect metal1 112.65 176.17 112.88 177.17
+via 112.765 177.17
+via 121.71 175.04
+via 138 175.04
+rect metal1 129.74 176.17 129.97 177.17
+via 129.855 177.17
+via 138.8 175.04
+via 155.09 175.04
+rect metal1 146.83 176.17 147.06 177.17
+via 146.945 177.17
+via 155.89 175.04
+via 172.18 175.04
+rect metal1 163.92 176.17 164.15 177.17
+via 164.035 177.17
+via 172.98 175.04
+via 189.27 175.04
+rect metal1 181.01 176.17 181.24 177.17
+via 181.125 177.17
+via 190.07 175.04
+via 206.36 175.04
+rect metal1 198.1 176.17 198.33 177.17
+via 198.215 177.17
+rect metal2 1.24 174.89 206.52 175.19
+rect metal2 1.24 177.02 198.375 177.32
+rect metal2 1.24 173.63 206.79 173.93
 
-# switch row 0
-place $unit(switch) dummy_switch_0 35.815 331.135
-place $unit(switch) ms0_0 37.905 331.135
-place $unit(switch) ms1_0 39.995 331.135
-place $unit(switch) ms2_0 42.085 331.135
-place $unit(switch) ms3_0 44.175 331.135
-place $unit(switch) dummy_switch_1 46.265 331.135
-rect psd 34.9 326.78 47.18 327.38
-rect psc 35 326.91 47.08 327.25
-rect locali 34.9 326.83 47.18 327.33
-rect mcon 35 326.91 47.08 327.25
-rect metal1 34.9 326.78 47.18 327.38
-rect via1 35 326.92 47.08 327.24
-via 35.17 329.14
-via 36.46 329.14
-rect metal1 35.7 333.27 35.93 334.27
-via 35.815 334.27
-via 37.26 330.74
-via 38.55 329.94
-rect metal1 37.79 333.27 38.02 335.07
-via 37.905 335.07
-via 39.35 331.54
-via 40.64 329.94
-rect metal1 39.88 333.27 40.11 335.87
-via 39.995 335.87
-via 41.44 332.34
-via 42.73 329.94
-rect metal1 41.97 333.27 42.2 336.67
-via 42.085 336.67
-rect metal1 43.415 328.34 43.645 329.08
-via 43.53 328.34
-via 44.82 329.94
-rect metal1 44.06 333.27 44.29 337.47
-via 44.175 337.47
-via 45.62 329.14
-via 46.91 329.14
-rect metal1 46.15 333.27 46.38 334.27
-via 46.265 334.27
-rect metal2 32.44 328.19 43.69 328.49
-rect metal2 1.24 328.99 47.07 329.29
-rect metal2 23.64 329.79 44.98 330.09
-rect metal2 30.04 330.59 37.42 330.89
-rect metal2 30.84 331.39 39.51 331.69
-rect metal2 31.64 332.19 41.6 332.49
-rect metal2 1.24 334.12 46.425 334.42
-rect metal2 2.04 334.92 38.065 335.22
-rect metal2 2.84 335.72 40.155 336.02
-rect metal2 3.64 336.52 42.245 336.82
-rect metal2 4.44 337.32 44.335 337.62
-rect metal2 1.24 326.93 47.34 327.23
-
-# line_casc row 0
-place $unit(casc_n) dummy_line_casc_0 36.315 342.075
-place $unit(casc_n) mnlc_0 39.405 342.075
-place $unit(casc_n) mndc_0 42.495 342.075
-place $unit(casc_n) mnlc_1 45.585 342.075
-place $unit(casc_n) dummy_line_casc_1 48.675 342.075
-rect psd 34.9 338.52 50.09 339.12
-rect psc 35 338.65 49.99 338.99
-rect locali 34.9 338.57 50.09 339.07
-rect mcon 35 338.65 49.99 338.99
-rect metal1 34.9 338.52 50.09 339.12
-rect via1 35 338.66 49.99 338.98
-via 35.17 340.08
-via 37.46 340.08
-rect metal1 36.2 344.21 36.43 345.21
-via 36.315 345.21
-via 38.26 340.88
-via 40.55 341.68
-rect metal1 39.29 344.21 39.52 346.01
-via 39.405 346.01
-via 41.35 342.48
-via 43.64 343.28
-rect metal1 42.38 344.21 42.61 346.01
-via 42.495 346.01
-via 44.44 340.88
-via 46.73 341.68
-rect metal1 45.47 344.21 45.7 346.01
-via 45.585 346.01
-via 47.53 340.08
-via 49.82 340.08
-rect metal1 48.56 344.21 48.79 345.21
-via 48.675 345.21
-rect metal2 1.24 339.93 49.98 340.23
-rect metal2 19.64 340.73 44.6 341.03
-rect metal2 18.84 341.53 46.89 341.83
-rect metal2 17.24 342.33 41.51 342.63
-rect metal2 16.44 343.13 43.8 343.43
-rect metal2 1.24 345.06 48.835 345.36
-rect metal2 28.44 345.86 45.745 346.16
-rect metal2 1.24 338.67 50.25 338.97
-
-# line_casc row 1
-place $unit(casc_n) dummy_line_casc_2 36.315 350.615
-place $unit(casc_n) mnlc_2 39.405 350.615
-place $unit(casc_n) mndc_1 42.495 350.615
-place $unit(casc_n) mnlc_3 45.585 350.615
-place $unit(casc_n) dummy_line_casc_3 48.675 350.615
-rect psd 34.9 347.06 50.09 347.66
-rect psc 35 347.19 49.99 347.53
-rect locali 34.9 347.11 50.09 347.61
-rect mcon 35 347.19 49.99 347.53
-rect metal1 34.9 347.06 50.09 347.66
-rect via1 35 347.2 49.99 347.52
-via 35.17 348.62
-via 37.46 348.62
-rect metal1 36.2 352.75 36.43 353.75
-via 36.315 353.75
-via 38.26 349.42
-via 40.55 350.22
-rect metal1 39.29 352.75 39.52 354.55
-via 39.405 354.55
-via 41.35 351.02
-via 43.64 351.82
-rect metal1 42.38 352.75 42.61 354.55
-via 42.495 354.55
-via 44.44 349.42
-via 46.73 350.22
-rect metal1 45.47 352.75 45.7 354.55
-via 45.585 354.55
-via 47.53 348.62
-via 49.82 348.62
-rect metal1 48.56 352.75 48.79 353.75
-via 48.675 353.75
-rect metal2 1.24 348.47 49.98 348.77
-rect metal2 19.64 349.27 44.6 349.57
-rect metal2 18.84 350.07 46.89 350.37
-rect metal2 17.24 350.87 41.51 351.17
-rect metal2 16.44 351.67 43.8 351.97
-rect metal2 1.24 353.6 48.835 353.9
-rect metal2 28.44 354.4 45.745 354.7
-rect metal2 1.24 347.21 50.25 347.51
-
-# line row 0
-place $unit(line) dummy_line_0 43.315 359.355
-place $unit(line) dummy_line_1 60.405 359.355
-place $unit(line) dummy_line_2 77.495 359.355
-place $unit(line) dummy_line_3 94.585 359.355
-place $unit(line) dummy_line_4 111.675 359.355
-place $unit(line) dummy_line_5 128.765 359.355
-place $unit(line) dummy_line_6 145.855 359.355
-place $unit(line) dummy_line_7 162.945 359.355
-place $unit(line) dummy_line_8 180.035 359.355
-place $unit(line) dummy_line_9 197.125 359.355
-rect psd 34.9 355.6 205.54 356.2
-rect psc 35 355.73 205.44 356.07
-rect locali 34.9 355.65 205.54 356.15
-rect mcon 35 355.73 205.44 356.07
-rect metal1 34.9 355.6 205.54 356.2
-rect via1 35 355.74 205.44 356.06
-via 35.17 357.16
-via 51.46 357.16
-rect metal1 43.2 361.69 43.43 362.69
-via 43.315 362.69
-via 52.26 357.16
-via 68.55 357.16
-rect metal1 60.29 361.69 60.52 362.69
-via 60.405 362.69
-via 69.35 357.16
-via 85.64 357.16
-rect metal1 77.38 361.69 77.61 362.69
-via 77.495 362.69
-via 86.44 357.16
-via 102.73 357.16
-rect metal1 94.47 361.69 94.7 362.69
-via 94.585 362.69
-via 103.53 357.16
-via 119.82 357.16
-rect metal1 111.56 361.69 111.79 362.69
-via 111.675 362.69
-via 120.62 357.16
-via 136.91 357.16
-rect metal1 128.65 361.69 128.88 362.69
-via 128.765 362.69
-via 137.71 357.16
-via 154 357.16
-rect metal1 145.74 361.69 145.97 362.69
-via 145.855 362.69
-via 154.8 357.16
-via 171.09 357.16
-rect metal1 162.83 361.69 163.06 362.69
-via 162.945 362.69
-via 171.89 357.16
-via 188.18 357.16
-rect metal1 179.92 361.69 180.15 362.69
-via 180.035 362.69
-via 188.98 357.16
-via 205.27 357.16
-rect metal1 197.01 361.69 197.24 362.69
-via 197.125 362.69
-rect metal2 1.24 357.01 205.43 357.31
-rect metal2 1.24 362.54 197.285 362.84
-rect metal2 1.24 355.75 205.7 356.05
-
-# line row 1
-place $unit(line) dummy_line_10 43.315 367.495
-place $unit(line) mnl_0 60.405 367.495
-place $unit(line) mnl_1 77.495 367.495
-place $unit(line) mk1_0 94.585 367.495
-place $unit(line) mk1_1 111.675 367.495
-place $unit(line) mnl_2 128.765 367.495
-place $unit(line) mnl_3 145.855 367.495
-place $unit(line) mk2_0 162.945 367.495
-place $unit(line) mk2_1 180.035 367.495
-place $unit(line) dummy_line_11 197.125 367.495
-rect psd 34.9 363.74 205.54 364.34
-rect psc 35 363.87 205.44 364.21
-rect locali 34.9 363.79 205.54 364.29
-rect mcon 35 363.87 205.44 364.21
-rect metal1 34.9 363.74 205.54 364.34
-rect via1 35 363.88 205.44 364.2
-via 35.17 365.3
-via 51.46 365.3
-rect metal1 43.2 369.83 43.43 370.83
-via 43.315 370.83
-via 52.26 365.3
-rect metal1 60.29 369.83 60.52 371.63
-via 60.405 371.63
-via 85.64 366.1
-rect metal1 77.38 369.83 77.61 371.63
-via 77.495 371.63
-via 86.44 365.3
-rect metal1 94.47 369.83 94.7 371.63
-via 94.585 371.63
-via 119.82 366.9
-rect metal1 111.56 369.83 111.79 371.63
-via 111.675 371.63
-via 120.62 365.3
-rect metal1 128.65 369.83 128.88 371.63
-via 128.765 371.63
-via 154 366.1
-rect metal1 145.74 369.83 145.97 371.63
-via 145.855 371.63
-via 154.8 365.3
-rect metal1 162.83 369.83 163.06 371.63
-via 162.945 371.63
-via 188.18 367.7
-rect metal1 179.92 369.83 180.15 371.63
-via 180.035 371.63
-via 188.98 365.3
-via 205.27 365.3
-rect metal1 197.01 369.83 197.24 370.83
-via 197.125 370.83
-rect metal1 68.435 367.19 69.465 367.49
-rect metal1 102.615 367.19 103.645 367.49
-rect metal1 136.795 367.19 137.825 367.49
-rect metal1 170.975 367.19 172.005 367.49
-rect metal2 1.24 365.15 205.43 365.45
-rect metal2 19.64 365.95 154.16 366.25
-rect metal2 10.04 366.75 119.98 367.05
-rect metal2 10.84 367.55 188.34 367.85
-rect metal2 1.24 370.68 197.285 370.98
-rect metal2 18.84 371.48 180.195 371.78
-rect metal2 1.24 363.89 205.7 364.19
-
-# line row 2
-place $unit(line) dummy_line_12 43.315 376.435
-place $unit(line) mk3_0 60.405 376.435
-place $unit(line) mk3_1 77.495 376.435
-place $unit(line) mnl_4 94.585 376.435
-place $unit(line) mnl_5 111.675 376.435
-place $unit(line) mk4_0 128.765 376.435
-place $unit(line) mk4_1 145.855 376.435
-place $unit(line) mnl_6 162.945 376.435
-place $unit(line) mnl_7 180.035 376.435
-place $unit(line) dummy_line_13 197.125 376.435
-rect psd 34.9 372.68 205.54 373.28
-rect psc 35 372.81 205.44 373.15
-rect locali 34.9 372.73 205.54 373.23
-rect mcon 35 372.81 205.44 373.15
-rect metal1 34.9 372.68 205.54 373.28
-rect via1 35 372.82 205.44 373.14
-via 35.17 374.24
-via 51.46 374.24
-rect metal1 43.2 378.77 43.43 379.77
-via 43.315 379.77
-via 52.26 374.24
-rect metal1 60.29 378.77 60.52 380.57
-via 60.405 380.57
-via 85.64 375.04
-rect metal1 77.38 378.77 77.61 380.57
-via 77.495 380.57
-via 86.44 374.24
-rect metal1 94.47 378.77 94.7 380.57
-via 94.585 380.57
-via 119.82 375.84
-rect metal1 111.56 378.77 111.79 380.57
-via 111.675 380.57
-via 120.62 374.24
-rect metal1 128.65 378.77 128.88 380.57
-via 128.765 380.57
-via 154 376.64
-rect metal1 145.74 378.77 145.97 380.57
-via 145.855 380.57
-via 154.8 374.24
-rect metal1 162.83 378.77 163.06 380.57
-via 162.945 380.57
-via 188.18 375.84
-rect metal1 179.92 378.77 180.15 380.57
-via 180.035 380.57
-via 188.98 374.24
-via 205.27 374.24
-rect metal1 197.01 378.77 197.24 379.77
-via 197.125 379.77
-rect metal1 68.435 376.13 69.465 376.43
-rect metal1 102.615 376.13 103.645 376.43
-rect metal1 136.795 376.13 137.825 376.43
-rect metal1 170.975 376.13 172.005 376.43
-rect metal2 1.24 374.09 205.43 374.39
-rect metal2 11.64 374.89 85.8 375.19
-rect metal2 19.64 375.69 188.34 375.99
-rect metal2 12.44 376.49 154.16 376.79
-rect metal2 1.24 379.62 197.285 379.92
-rect metal2 18.84 380.42 180.195 380.72
-rect metal2 1.24 372.83 205.7 373.13
-
-# line row 3
-place $unit(line) dummy_line_14 43.315 385.375
-place $unit(line) mnl_8 60.405 385.375
-place $unit(line) mnl_9 77.495 385.375
-place $unit(line) mk1_2 94.585 385.375
-place $unit(line) mk1_3 111.675 385.375
-place $unit(line) mnl_10 128.765 385.375
-place $unit(line) mnl_11 145.855 385.375
-place $unit(line) mk2_2 162.945 385.375
-place $unit(line) mk2_3 180.035 385.375
-place $unit(line) dummy_line_15 197.125 385.375
-rect psd 34.9 381.62 205.54 382.22
-rect psc 35 381.75 205.44 382.09
-rect locali 34.9 381.67 205.54 382.17
-rect mcon 35 381.75 205.44 382.09
-rect metal1 34.9 381.62 205.54 382.22
-rect via1 35 381.76 205.44 382.08
-via 35.17 383.18
-via 51.46 383.18
-rect metal1 43.2 387.71 43.43 388.71
-via 43.315 388.71
-via 52.26 383.18
-rect metal1 60.29 387.71 60.52 389.51
-via 60.405 389.51
-via 85.64 383.98
-rect metal1 77.38 387.71 77.61 389.51
-via 77.495 389.51
-via 86.44 383.18
-rect metal1 94.47 387.71 94.7 389.51
-via 94.585 389.51
-via 119.82 384.78
-rect metal1 111.56 387.71 111.79 389.51
-via 111.675 389.51
-via 120.62 383.18
-rect metal1 128.65 387.71 128.88 389.51
-via 128.765 389.51
-via 154 383.98
-rect metal1 145.74 387.71 145.97 389.51
-via 145.855 389.51
-via 154.8 383.18
-rect metal1 162.83 387.71 163.06 389.51
-via 162.945 389.51
-via 188.18 385.58
-rect metal1 179.92 387.71 180.15 389.51
-via 180.035 389.51
-via 188.98 383.18
-via 205.27 383.18
-rect metal1 197.01 387.71 197.24 388.71
-via 197.125 388.71
-rect metal1 68.435 385.07 69.465 385.37
-rect metal1 102.615 385.07 103.645 385.37
-rect metal1 136.795 385.07 137.825 385.37
-rect metal1 170.975 385.07 172.005 385.37
-rect metal2 1.24 383.03 205.43 383.33
-rect metal2 19.64 383.83 154.16 384.13
-rect metal2 10.04 384.63 119.98 384.93
-rect metal2 10.84 385.43 188.34 385.73
-rect metal2 1.24 388.56 197.285 388.86
-rect metal2 18.84 389.36 180.195 389.66
-rect metal2 1.24 381.77 205.7 382.07
-
-# line row 4
-place $unit(line) dummy_line_16 43.315 394.315
-place $unit(line) mk3_2 60.405 394.315
-place $unit(line) mk3_3 77.495 394.315
-place $unit(line) mnl_12 94.585 394.315
-place $unit(line) mnl_13 111.675 394.315
-place $unit(line) mk4_2 128.765 394.315
-place $unit(line) mk4_3 145.855 394.315
-place $unit(line) mnl_14 162.945 394.315
-place $unit(line) mnl_15 180.035 394.315
-place $unit(line) dummy_line_17 197.125 394.315
-rect psd 34.9 390.56 205.54 391.16
-rect psc 35 390.69 205.44 391.03
-rect locali 34.9 390.61 205.54 391.11
-rect mcon 35 390.69 205.44 391.03
-rect metal1 34.9 390.56 205.54 391.16
-rect via1 35 390.7 205.44 391.02
-via 35.17 392.12
-via 51.46 392.12
-rect metal1 43.2 396.65 43.43 397.65
-via 43.315 397.65
-via 52.26 392.12
-rect metal1 60.29 396.65 60.52 398.45
-via 60.405 398.45
-via 85.64 392.92
-rect metal1 77.38 396.65 77.61 398.45
-via 77.495 398.45
-via 86.44 392.12
-rect metal1 94.47 396.65 94.7 398.45
-via 94.585 398.45
-via 119.82 393.72
-rect metal1 111.56 396.65 111.79 398.45
-via 111.675 398.45
-via 120.62 392.12
-rect metal1 128.65 396.65 128.88 398.45
-via 128.765 398.45
-via 154 394.52
-rect metal1 145.74 396.65 145.97 398.45
-via 145.855 398.45
-via 154.8 392.12
-rect metal1 162.83 396.65 163.06 398.45
-via 162.945 398.45
-via 188.18 393.72
-rect metal1 179.92 396.65 180.15 398.45
-via 180.035 398.45
-via 188.98 392.12
-via 205.27 392.12
-rect metal1 197.01 396.65 197.24 397.65
-via 197.125 397.65
-rect metal1 68.435 394.01 69.465 394.31
-rect metal1 102.615 394.01 103.645 394.31
-rect metal1 136.795 394.01 137.825 394.31
-rect metal1 170.975 394.01 172.005 394.31
-rect metal2 1.24 391.97 205.43 392.27
-rect metal2 11.64 392.77 85.8 393.07
-rect metal2 19.64 393.57 188.34 393.87
-rect metal2 12.44 394.37 154.16 394.67
-rect metal2 1.24 397.5 197.285 397.8
-rect metal2 18.84 398.3 180.195 398.6
-rect metal2 1.24 390.71 205.7 391.01
-
-# line row 5
-place $unit(line) dummy_line_18 43.315 403.255
-place $unit(line) mnl_16 60.405 403.255
-place $unit(line) mnl_17 77.495 403.255
-place $unit(line) mk4_4 94.585 403.255
-place $unit(line) mk4_5 111.675 403.255
-place $unit(line) mnl_18 128.765 403.255
-place $unit(line) mnl_19 145.855 403.255
-place $unit(line) mk3_4 162.945 403.255
-place $unit(line) mk3_5 180.035 403.255
-place $unit(line) dummy_line_19 197.125 403.255
-rect psd 34.9 399.5 205.54 400.1
-rect psc 35 399.63 205.44 399.97
-rect locali 34.9 399.55 205.54 400.05
-rect mcon 35 399.63 205.44 399.97
-rect metal1 34.9 399.5 205.54 400.1
-rect via1 35 399.64 205.44 399.96
-via 35.17 401.06
-via 51.46 401.06
-rect metal1 43.2 405.59 43.43 406.59
-via 43.315 406.59
-via 52.26 401.06
-rect metal1 60.29 405.59 60.52 407.39
-via 60.405 407.39
-via 85.64 401.86
-rect metal1 77.38 405.59 77.61 407.39
-via 77.495 407.39
-via 86.44 401.06
-rect metal1 94.47 405.59 94.7 407.39
-via 94.585 407.39
-via 119.82 402.66
-rect metal1 111.56 405.59 111.79 407.39
-via 111.675 407.39
-via 120.62 401.06
-rect metal1 128.65 405.59 128.88 407.39
-via 128.765 407.39
-via 154 401.86
-rect metal1 145.74 405.59 145.97 407.39
-via 145.855 407.39
-via 154.8 401.06
-rect metal1 162.83 405.59 163.06 407.39
-via 162.945 407.39
-via 188.18 403.46
-rect metal1 179.92 405.59 180.15 407.39
-via 180.035 407.39
-via 188.98 401.06
-via 205.27 401.06
-rect metal1 197.01 405.59 197.24 406.59
-via 197.125 406.59
-rect metal1 68.435 402.95 69.465 403.25
-rect metal1 102.615 402.95 103.645 403.25
-rect metal1 136.795 402.95 137.825 403.25
-rect metal1 170.975 402.95 172.005 403.25
-rect metal2 1.24 400.91 205.43 401.21
-rect metal2 19.64 401.71 154.16 402.01
-rect metal2 12.44 402.51 119.98 402.81
-rect metal2 11.64 403.31 188.34 403.61
-rect metal2 1.24 406.44 197.285 406.74
-rect metal2 18.84 407.24 180.195 407.54
-rect metal2 1.24 399.65 205.7 399.95
-
-# line row 6
-place $unit(line) dummy_line_20 43.315 412.195
-place $unit(line) mk2_4 60.405 412.195
-place $unit(line) mk2_5 77.495 412.195
-place $unit(line) mnl_20 94.585 412.195
-place $unit(line) mnl_21 111.675 412.195
-place $unit(line) mk1_4 128.765 412.195
-place $unit(line) mk1_5 145.855 412.195
-place $unit(line) mnl_22 162.945 412.195
-place $unit(line) mnl_23 180.035 412.195
-place $unit(line) dummy_line_21 197.125 412.195
-rect psd 34.9 408.44 205.54 409.04
-rect psc 35 408.57 205.44 408.91
-rect locali 34.9 408.49 205.54 408.99
-rect mcon 35 408.57 205.44 408.91
-rect metal1 34.9 408.44 205.54 409.04
-rect via1 35 408.58 205.44 408.9
-via 35.17 410
-via 51.46 410
-rect metal1 43.2 414.53 43.43 415.53
-via 43.315 415.53
-via 52.26 410
-rect metal1 60.29 414.53 60.52 416.33
-via 60.405 416.33
-via 85.64 410.8
-rect metal1 77.38 414.53 77.61 416.33
-via 77.495 416.33
-via 86.44 410
-rect metal1 94.47 414.53 94.7 416.33
-via 94.585 416.33
-via 119.82 411.6
-rect metal1 111.56 414.53 111.79 416.33
-via 111.675 416.33
-via 120.62 410
-rect metal1 128.65 414.53 128.88 416.33
-via 128.765 416.33
-via 154 412.4
-rect metal1 145.74 414.53 145.97 416.33
-via 145.855 416.33
-via 154.8 410
-rect metal1 162.83 414.53 163.06 416.33
-via 162.945 416.33
-via 188.18 411.6
-rect metal1 179.92 414.53 180.15 416.33
-via 180.035 416.33
-via 188.98 410
-via 205.27 410
-rect metal1 197.01 414.53 197.24 415.53
-via 197.125 415.53
-rect metal1 68.435 411.89 69.465 412.19
-rect metal1 102.615 411.89 103.645 412.19
-rect metal1 136.795 411.89 137.825 412.19
-rect metal1 170.975 411.89 172.005 412.19
-rect metal2 1.24 409.85 205.43 410.15
-rect metal2 10.84 410.65 85.8 410.95
-rect metal2 19.64 411.45 188.34 411.75
-rect metal2 10.04 412.25 154.16 412.55
-rect metal2 1.24 415.38 197.285 415.68
-rect metal2 18.84 416.18 180.195 416.48
-rect metal2 1.24 408.59 205.7 408.89
-
-# line row 7
-place $unit(line) dummy_line_22 43.315 421.135
-place $unit(line) mnl_24 60.405 421.135
-place $unit(line) mnl_25 77.495 421.135
-place $unit(line) mk4_6 94.585 421.135
-place $unit(line) mk4_7 111.675 421.135
-place $unit(line) mnl_26 128.765 421.135
-place $unit(line) mnl_27 145.855 421.135
-place $unit(line) mk3_6 162.945 421.135
-place $unit(line) mk3_7 180.035 421.135
-place $unit(line) dummy_line_23 197.125 421.135
-rect psd 34.9 417.38 205.54 417.98
-rect psc 35 417.51 205.44 417.85
-rect locali 34.9 417.43 205.54 417.93
-rect mcon 35 417.51 205.44 417.85
-rect metal1 34.9 417.38 205.54 417.98
-rect via1 35 417.52 205.44 417.84
-via 35.17 418.94
-via 51.46 418.94
-rect metal1 43.2 423.47 43.43 424.47
-via 43.315 424.47
-via 52.26 418.94
-rect metal1 60.29 423.47 60.52 425.27
-via 60.405 425.27
-via 85.64 419.74
-rect metal1 77.38 423.47 77.61 425.27
-via 77.495 425.27
-via 86.44 418.94
-rect metal1 94.47 423.47 94.7 425.27
-via 94.585 425.27
-via 119.82 420.54
-rect metal1 111.56 423.47 111.79 425.27
-via 111.675 425.27
-via 120.62 418.94
-rect metal1 128.65 423.47 128.88 425.27
-via 128.765 425.27
-via 154 419.74
-rect metal1 145.74 423.47 145.97 425.27
-via 145.855 425.27
-via 154.8 418.94
-rect metal1 162.83 423.47 163.06 425.27
-via 162.945 425.27
-via 188.18 421.34
-rect metal1 179.92 423.47 180.15 425.27
-via 180.035 425.27
-via 188.98 418.94
-via 205.27 418.94
-rect metal1 197.01 423.47 197.24 424.47
-via 197.125 424.47
-rect metal1 68.435 420.83 69.465 421.13
-rect metal1 102.615 420.83 103.645 421.13
-rect metal1 136.795 420.83 137.825 421.13
-rect metal1 170.975 420.83 172.005 421.13
-rect metal2 1.24 418.79 205.43 419.09
-rect metal2 19.64 419.59 154.16 419.89
-rect metal2 12.44 420.39 119.98 420.69
-rect metal2 11.64 421.19 188.34 421.49
-rect metal2 1.24 424.32 197.285 424.62
-rect metal2 18.84 425.12 180.195 425.42
-rect metal2 1.24 417.53 205.7 417.83
-
-# line row 8
-place $unit(line) dummy_line_24 43.315 430.075
-place $unit(line) mk2_6 60.405 430.075
-place $unit(line) mk2_7 77.495 430.075
-place $unit(line) mnl_28 94.585 430.075
-place $unit(line) mnl_29 111.675 430.075
-place $unit(line) mk1_6 128.765 430.075
-place $unit(line) mk1_7 145.855 430.075
-place $unit(line) mnl_30 162.945 430.075
-place $unit(line) mnl_31 180.035 430.075
-place $unit(line) dummy_line_25 197.125 430.075
-rect psd 34.9 426.32 205.54 426.92
-rect psc 35 426.45 205.44 426.79
-rect locali 34.9 426.37 205.54 426.87
-rect mcon 35 426.45 205.44 426.79
-rect metal1 34.9 426.32 205.54 426.92
-rect via1 35 426.46 205.44 426.78
-via 35.17 427.88
-via 51.46 427.88
-rect metal1 43.2 432.41 43.43 433.41
-via 43.315 433.41
-via 52.26 427.88
-rect metal1 60.29 432.41 60.52 434.21
-via 60.405 434.21
-via 85.64 428.68
-rect metal1 77.38 432.41 77.61 434.21
-via 77.495 434.21
-via 86.44 427.88
-rect metal1 94.47 432.41 94.7 434.21
-via 94.585 434.21
-via 119.82 429.48
-rect metal1 111.56 432.41 111.79 434.21
-via 111.675 434.21
-via 120.62 427.88
-rect metal1 128.65 432.41 128.88 434.21
-via 128.765 434.21
-via 154 430.28
-rect metal1 145.74 432.41 145.97 434.21
-via 145.855 434.21
-via 154.8 427.88
-rect metal1 162.83 432.41 163.06 434.21
-via 162.945 434.21
-via 188.18 429.48
-rect metal1 179.92 432.41 180.15 434.21
-via 180.035 434.21
-via 188.98 427.88
-via 205.27 427.88
-rect metal1 197.01 432.41 197.24 433.41
-via 197.125 433.41
-rect metal1 68.435 429.77 69.465 430.07
-rect metal1 102.615 429.77 103.645 430.07
-rect metal1 136.795 429.77 137.825 430.07
-rect metal1 170.975 429.77 172.005 430.07
-rect metal2 1.24 427.73 205.43 428.03
-rect metal2 10.84 428.53 85.8 428.83
-rect metal2 19.64 429.33 188.34 429.63
-rect metal2 10.04 430.13 154.16 430.43
-rect metal2 1.24 433.26 197.285 433.56
-rect metal2 18.84 434.06 180.195 434.36
-rect metal2 1.24 426.47 205.7 426.77
-
-# line row 9
-place $unit(line) dummy_line_26 43.315 439.015
-place $unit(line) dummy_line_27 60.405 439.015
-place $unit(line) dummy_line_28 77.495 439.015
-place $unit(line) dummy_line_29 94.585 439.015
-place $unit(line) dummy_line_30 111.675 439.015
-place $unit(line) dummy_line_31 128.765 439.015
-place $unit(line) dummy_line_32 145.855 439.015
-place $unit(line) dummy_line_33 162.945 439.015
-place $unit(line) dummy_line_34 180.035 439.015
-place $unit(line) dummy_line_35 197.125 439.015
-rect psd 34.9 435.26 205.54 435.86
-rect psc 35 435.39 205.44 435.73
-rect locali 34.9 435.31 205.54 435.81
-rect mcon 35 435.39 205.44 435.73
-rect metal1 34.9 435.26 205.54 435.86
-rect via1 35 435.4 205.44 435.72
-via 35.17 436.82
-via 51.46 436.82
-rect metal1 43.2 441.35 43.43 442.35
-via 43.315 442.35
-via 52.26 436.82
-via 68.55 436.82
-rect metal1 60.29 441.35 60.52 442.35
-via 60.405 442.35
-via 69.35 436.82
-via 85.64 436.82
-rect metal1 77.38 441.35 77.61 442.35
-via 77.495 442.35
-via 86.44 436.82
-via 102.73 436.82
-rect metal1 94.47 441.35 94.7 442.35
-via 94.585 442.35
-via 103.53 436.82
-via 119.82 436.82
-rect metal1 111.56 441.35 111.79 442.35
-via 111.675 442.35
-via 120.62 436.82
-via 136.91 436.82
-rect metal1 128.65 441.35 128.88 442.35
-via 128.765 442.35
-via 137.71 436.82
-via 154 436.82
-rect metal1 145.74 441.35 145.97 442.35
-via 145.855 442.35
-via 154.8 436.82
-via 171.09 436.82
-rect metal1 162.83 441.35 163.06 442.35
-via 162.945 442.35
-via 171.89 436.82
-via 188.18 436.82
-rect metal1 179.92 441.35 180.15 442.35
-via 180.035 442.35
-via 188.98 436.82
-via 205.27 436.82
-rect metal1 197.01 441.35 197.24 442.35
-via 197.125 442.35
-rect metal2 1.24 436.67 205.43 436.97
-rect metal2 1.24 442.2 197.285 442.5
-rect metal2 1.24 435.41 205.7 435.71
-
-# copy_casc_a row 0
-place $unit(casc_n) dummy_copy_casc_a_0 36.315 446.955
-place $unit(casc_n) mk1c_0 39.405 446.955
-place $unit(casc_n) mk2c_0 42.495 446.955
-place $unit(casc_n) dummy_copy_casc_a_1 45.585 446.955
-rect psd 34.9 443.4 47 444
-rect psc 35 443.53 46.9 443.87
-rect locali 34.9 443.45 47 443.95
-rect mcon 35 443.53 46.9 443.87
-rect metal1 34.9 443.4 47 444
-rect via1 35 443.54 46.9 443.86
-via 35.17 444.96
-via 37.46 444.96
-rect metal1 36.2 449.09 36.43 450.09
-via 36.315 450.09
-via 38.26 445.76
-via 40.55 446.56
-rect metal1 39.29 449.09 39.52 450.89
-via 39.405 450.89
-via 41.35 447.36
-via 43.64 448.16
-rect metal1 42.38 449.09 42.61 450.89
-via 42.495 450.89
-via 44.44 444.96
-via 46.73 444.96
-rect metal1 45.47 449.09 45.7 450.09
-via 45.585 450.09
-rect metal2 1.24 444.81 46.89 445.11
-rect metal2 10.04 445.61 38.42 445.91
-rect metal2 5.24 446.41 40.71 446.71
-rect metal2 10.84 447.21 41.51 447.51
-rect metal2 6.04 448.01 43.8 448.31
-rect metal2 1.24 449.94 45.745 450.24
-rect metal2 28.44 450.74 42.655 451.04
-rect metal2 1.24 443.55 47.16 443.85
-
-# copy_casc_b row 0
-place $unit(casc_n) dummy_copy_casc_b_0 36.315 455.495
-place $unit(casc_n) mk3c_0 39.405 455.495
-place $unit(casc_n) mk4c_0 42.495 455.495
-place $unit(casc_n) dummy_copy_casc_b_1 45.585 455.495
-rect psd 34.9 451.94 47 452.54
-rect psc 35 452.07 46.9 452.41
-rect locali 34.9 451.99 47 452.49
-rect mcon 35 452.07 46.9 452.41
-rect metal1 34.9 451.94 47 452.54
-rect via1 35 452.08 46.9 452.4
-via 35.17 453.5
-via 37.46 453.5
-rect metal1 36.2 457.63 36.43 458.63
-via 36.315 458.63
-via 38.26 454.3
-via 40.55 455.1
-rect metal1 39.29 457.63 39.52 459.43
-via 39.405 459.43
-via 41.35 455.9
-via 43.64 456.7
-rect metal1 42.38 457.63 42.61 459.43
-via 42.495 459.43
-via 44.44 453.5
-via 46.73 453.5
-rect metal1 45.47 457.63 45.7 458.63
-via 45.585 458.63
-rect metal2 1.24 453.35 46.89 453.65
-rect metal2 11.64 454.15 38.42 454.45
-rect metal2 6.84 454.95 40.71 455.25
-rect metal2 12.44 455.75 41.51 456.05
-rect metal2 7.64 456.55 43.8 456.85
-rect metal2 1.24 458.48 45.745 458.78
-rect metal2 28.44 459.28 42.655 459.58
-rect metal2 1.24 452.09 47.16 452.39
+# cap row 0
+place $unit(cap) dummy_cap_0 235.2 7.28
+place $unit(cap) mkc_0 246.29 7.28
+place $unit(cap) dummy_cap_1 257.38 7.28
+rect nsd 229.73 0.7 262.85 1.3
+rect nsc 229.83 0.83 262.75 1.17
+rect locali 229.73 0.75 262.85 1.25
+rect mcon 229.83 0.83 262.75 1.17
+rect metal1 229.73 0.7 262.85 1.3
+rect via1 229.83 0.84 262.75 1.16
+rect nwell 229.33 0.2 263.25 12.785
+via 230.055 2.26
+via 240.345 2.26
+rect metal1 235.085 12.435 235.315 13.435
+via 235.2 13.435
+via 241.145 2.26
+via 251.435 2.26
+rect metal1 246.175 12.435 246.405 14.235
+via 246.29 14.235
+via 252.235 2.26
+via 262.525 2.26
+rect metal1 257.265 12.435 257.495 13.435
+via 257.38 13.435
+rect metal2 209.67 2.11 262.685 2.41
+rect metal2 209.67 13.285 257.54 13.585
+rect metal2 216.87 14.085 246.45 14.385
+rect metal2 209.67 0.85 263.01 1.15
 
 # pulldown row 0
-place $unit(pulldown) dummy_pulldown_0 37.315 462.635
-place $unit(pulldown) mkp_0 42.405 462.635
-place $unit(pulldown) dummy_pulldown_1 47.495 462.635
-rect psd 34.9 460.48 49.91 461.08
-rect psc 35 460.61 49.81 460.95
-rect locali 34.9 460.53 49.91 461.03
-rect mcon 35 460.61 49.81 460.95
-rect metal1 34.9 460.48 49.91 461.08
-rect via1 35 460.62 49.81 460.94
-via 35.17 462.04
-via 39.46 462.04
-rect metal1 37.2 463.37 37.43 464.37
-via 37.315 464.37
-via 40.26 462.04
-via 44.55 462.84
-rect metal1 42.29 463.37 42.52 465.17
-via 42.405 465.17
-via 45.35 462.04
-via 49.64 462.04
-rect metal1 47.38 463.37 47.61 464.37
-via 47.495 464.37
-rect metal2 1.24 461.89 49.8 462.19
-rect metal2 29.24 462.69 44.71 462.99
-rect metal2 1.24 464.22 47.655 464.52
-rect metal2 13.24 465.02 42.565 465.32
-rect metal2 1.24 460.63 50.07 460.93
+place $unit(pulldown) dummy_pulldown_0 232.145 17.44
+place $unit(pulldown) mkp_0 237.235 17.44
+place $unit(pulldown) dummy_pulldown_1 242.325 17.44
+rect psd 229.73 15.285 244.74 15.885
+rect psc 229.83 15.415 244.64 15.755
+rect locali 229.73 15.335 244.74 15.835
+rect mcon 229.83 15.415 244.64 15.755
+rect metal1 229.73 15.285 244.74 15.885
+rect via1 229.83 15.425 244.64 15.745
+via 230 16.845
+via 234.29 16.845
+rect metal1 232.03 18.175 232.26 19.175
+via 232.145 19.175
+via 235.09 16.845
+via 239.38 17.645
+rect metal1 237.12 18.175 237.35 19.975
+via 237.235 19.975
+via 240.18 16.845
+via 244.47 16.845
+rect metal1 242.21 18.175 242.44 19.175
+via 242.325 19.175
+rect metal2 210.47 16.695 244.63 16.995
+rect metal2 225.67 17.495 239.54 17.795
+rect metal2 210.47 19.025 242.485 19.325
+rect metal2 216.87 19.825 237.395 20.125
+rect metal2 210.47 15.435 244.9 15.735
+
+# dac_low row 0
+place $unit(dac) dummy_dac_low_0 238.145 24.68
+place $unit(dac) mu1_0 255.235 24.68
+place $unit(dac) mu0_0 272.325 24.68
+place $unit(dac) mu1_1 289.415 24.68
+place $unit(dac) mu1_2 306.505 24.68
+place $unit(dac) mu0_1 323.595 24.68
+place $unit(dac) mu1_3 340.685 24.68
+place $unit(dac) dummy_dac_low_1 357.775 24.68
+rect psd 229.73 21.025 366.19 21.625
+rect psc 229.83 21.155 366.09 21.495
+rect locali 229.73 21.075 366.19 21.575
+rect mcon 229.83 21.155 366.09 21.495
+rect metal1 229.73 21.025 366.19 21.625
+rect via1 229.83 21.165 366.09 21.485
+via 230 24.185
+via 246.29 24.185
+rect metal1 238.03 25.315 238.26 26.315
+via 238.145 26.315
+via 247.09 24.185
+rect metal1 263.265 22.585 263.495 24.125
+via 263.38 22.585
+rect metal1 255.12 25.315 255.35 27.115
+via 255.235 27.115
+via 264.18 24.185
+rect metal1 280.355 23.385 280.585 24.125
+via 280.47 23.385
+rect metal1 272.21 25.315 272.44 27.115
+via 272.325 27.115
+via 281.27 24.185
+rect metal1 297.445 22.585 297.675 24.125
+via 297.56 22.585
+rect metal1 289.3 25.315 289.53 27.115
+via 289.415 27.115
+via 298.36 24.185
+rect metal1 314.535 22.585 314.765 24.125
+via 314.65 22.585
+rect metal1 306.39 25.315 306.62 27.115
+via 306.505 27.115
+via 315.45 24.185
+rect metal1 331.625 23.385 331.855 24.125
+via 331.74 23.385
+rect metal1 323.48 25.315 323.71 27.115
+via 323.595 27.115
+via 332.54 24.185
+rect metal1 348.715 22.585 348.945 24.125
+via 348.83 22.585
+rect metal1 340.57 25.315 340.8 27.115
+via 340.685 27.115
+via 349.63 24.185
+via 365.92 24.185
+rect metal1 357.66 25.315 357.89 26.315
+via 357.775 26.315
+rect metal2 222.47 22.435 348.99 22.735
+rect metal2 221.67 23.235 331.9 23.535
+rect metal2 210.47 24.035 366.08 24.335
+rect metal2 210.47 26.165 357.935 26.465
+rect metal2 217.67 26.965 340.845 27.265
+rect metal2 210.47 21.175 366.35 21.475
+
+# dac_casc row 0
+place $unit(casc_n) dummy_dac_casc_0 231.145 31.72
+place $unit(casc_n) mfxc_0 234.235 31.72
+place $unit(casc_n) mfxc_1 237.325 31.72
+place $unit(casc_n) mu0c_0 240.415 31.72
+place $unit(casc_n) dummy_dac_casc_1 243.505 31.72
+rect psd 229.73 28.165 244.92 28.765
+rect psc 229.83 28.295 244.82 28.635
+rect locali 229.73 28.215 244.92 28.715
+rect mcon 229.83 28.295 244.82 28.635
+rect metal1 229.73 28.165 244.92 28.765
+rect via1 229.83 28.305 244.82 28.625
+via 230 29.725
+via 232.29 29.725
+rect metal1 231.03 33.855 231.26 34.855
+via 231.145 34.855
+via 233.09 30.525
+via 235.38 31.325
+rect metal1 234.12 33.855 234.35 35.655
+via 234.235 35.655
+via 236.18 30.525
+via 238.47 31.325
+rect metal1 237.21 33.855 237.44 35.655
+via 237.325 35.655
+via 239.27 32.125
+via 241.56 32.925
+rect metal1 240.3 33.855 240.53 35.655
+via 240.415 35.655
+via 242.36 29.725
+via 244.65 29.725
+rect metal1 243.39 33.855 243.62 34.855
+via 243.505 34.855
+rect metal2 210.47 29.575 244.81 29.875
+rect metal2 212.87 30.375 236.34 30.675
+rect metal2 220.87 31.175 238.63 31.475
+rect metal2 221.67 31.975 239.43 32.275
+rect metal2 226.47 32.775 241.72 33.075
+rect metal2 210.47 34.705 243.665 35.005
+rect metal2 224.87 35.505 240.575 35.805
+rect metal2 210.47 28.315 245.08 28.615
 
 # native row 0
-place $unit(native) dummy_native_0 35.825 471.985
-place $unit(native) mst_0 37.815 471.985
-place $unit(native) mstb_0 39.805 471.985
-place $unit(native) mstc_0 41.795 471.985
-place $unit(native) msv_0 43.785 471.985
-place $unit(native) dummy_native_1 45.775 471.985
-rect psd 34.9 466.22 46.7 466.82
-rect psc 35 466.35 46.6 466.69
-rect locali 34.9 466.27 46.7 466.77
-rect mcon 35 466.35 46.6 466.69
-rect metal1 34.9 466.22 46.7 466.82
-rect via1 35 466.36 46.6 466.68
-via 35.23 471.78
-via 36.42 471.78
-rect metal1 35.71 472.33 35.94 473.33
-via 35.825 473.33
-rect metal1 37.105 470.18 37.335 471.72
-via 37.22 470.18
-rect metal1 38.295 467.78 38.525 471.72
-via 38.41 467.78
-rect metal1 37.7 472.33 37.93 474.13
-via 37.815 474.13
-rect metal1 39.095 467.78 39.325 471.72
-via 39.21 467.78
-rect metal1 40.285 468.58 40.515 471.72
-via 40.4 468.58
-rect metal1 39.69 472.33 39.92 474.13
-via 39.805 474.13
-rect metal1 41.085 468.58 41.315 471.72
-via 41.2 468.58
-rect metal1 42.275 469.38 42.505 471.72
-via 42.39 469.38
-rect metal1 41.68 472.33 41.91 474.13
-via 41.795 474.13
-rect metal1 43.075 470.98 43.305 471.72
-via 43.19 470.98
-rect metal1 44.265 469.38 44.495 471.72
-via 44.38 469.38
-rect metal1 43.67 472.33 43.9 474.13
-via 43.785 474.13
-via 45.18 471.78
-via 46.37 471.78
-rect metal1 45.66 472.33 45.89 473.33
-via 45.775 473.33
-rect metal2 38.25 467.63 39.37 467.93
-rect metal2 40.24 468.43 41.36 468.73
-rect metal2 0.44 469.23 44.54 469.53
-rect metal2 18.04 470.03 37.38 470.33
-rect metal2 28.44 470.83 43.35 471.13
-rect metal2 1.24 471.63 46.53 471.93
-rect metal2 1.24 473.18 45.935 473.48
-rect metal2 13.24 473.98 43.945 474.28
-rect metal2 1.24 466.37 46.86 466.67
+place $unit(native) dummy_native_0 230.655 42.47
+place $unit(native) mst_0 232.645 42.47
+place $unit(native) mstb_0 234.635 42.47
+place $unit(native) mstc_0 236.625 42.47
+place $unit(native) msv_0 238.615 42.47
+place $unit(native) dummy_native_1 240.605 42.47
+rect psd 229.73 36.705 241.53 37.305
+rect psc 229.83 36.835 241.43 37.175
+rect locali 229.73 36.755 241.53 37.255
+rect mcon 229.83 36.835 241.43 37.175
+rect metal1 229.73 36.705 241.53 37.305
+rect via1 229.83 36.845 241.43 37.165
+via 230.06 42.265
+via 231.25 42.265
+rect metal1 230.54 42.815 230.77 43.815
+via 230.655 43.815
+rect metal1 231.935 40.665 232.165 42.205
+via 232.05 40.665
+rect metal1 233.125 38.265 233.355 42.205
+via 233.24 38.265
+rect metal1 232.53 42.815 232.76 44.615
+via 232.645 44.615
+rect metal1 233.925 38.265 234.155 42.205
+via 234.04 38.265
+rect metal1 235.115 39.065 235.345 42.205
+via 235.23 39.065
+rect metal1 234.52 42.815 234.75 44.615
+via 234.635 44.615
+rect metal1 235.915 39.065 236.145 42.205
+via 236.03 39.065
+rect metal1 237.105 39.865 237.335 42.205
+via 237.22 39.865
+rect metal1 236.51 42.815 236.74 44.615
+via 236.625 44.615
+rect metal1 237.905 41.465 238.135 42.205
+via 238.02 41.465
+rect metal1 239.095 39.865 239.325 42.205
+via 239.21 39.865
+rect metal1 238.5 42.815 238.73 44.615
+via 238.615 44.615
+via 240.01 42.265
+via 241.2 42.265
+rect metal1 240.49 42.815 240.72 43.815
+via 240.605 43.815
+rect metal2 233.08 38.115 234.2 38.415
+rect metal2 235.07 38.915 236.19 39.215
+rect metal2 209.67 39.715 239.37 40.015
+rect metal2 218.47 40.515 232.21 40.815
+rect metal2 224.87 41.315 238.18 41.615
+rect metal2 210.47 42.115 241.36 42.415
+rect metal2 210.47 43.665 240.765 43.965
+rect metal2 216.87 44.465 238.775 44.765
+rect metal2 210.47 36.855 241.69 37.155
+
+# dac_high row 0
+place $unit(dac) dummy_dac_high_0 238.145 49.32
+place $unit(dac) mu3_0 255.235 49.32
+place $unit(dac) mu2_0 272.325 49.32
+place $unit(dac) mu3_1 289.415 49.32
+place $unit(dac) mu3_2 306.505 49.32
+place $unit(dac) mu2_1 323.595 49.32
+place $unit(dac) mu3_3 340.685 49.32
+place $unit(dac) dummy_dac_high_1 357.775 49.32
+rect psd 229.73 45.665 366.19 46.265
+rect psc 229.83 45.795 366.09 46.135
+rect locali 229.73 45.715 366.19 46.215
+rect mcon 229.83 45.795 366.09 46.135
+rect metal1 229.73 45.665 366.19 46.265
+rect via1 229.83 45.805 366.09 46.125
+via 230 48.825
+via 246.29 48.825
+rect metal1 238.03 49.955 238.26 50.955
+via 238.145 50.955
+via 247.09 48.825
+rect metal1 263.265 47.225 263.495 48.765
+via 263.38 47.225
+rect metal1 255.12 49.955 255.35 51.755
+via 255.235 51.755
+via 264.18 48.825
+rect metal1 280.355 48.025 280.585 48.765
+via 280.47 48.025
+rect metal1 272.21 49.955 272.44 51.755
+via 272.325 51.755
+via 281.27 48.825
+rect metal1 297.445 47.225 297.675 48.765
+via 297.56 47.225
+rect metal1 289.3 49.955 289.53 51.755
+via 289.415 51.755
+via 298.36 48.825
+rect metal1 314.535 47.225 314.765 48.765
+via 314.65 47.225
+rect metal1 306.39 49.955 306.62 51.755
+via 306.505 51.755
+via 315.45 48.825
+rect metal1 331.625 48.025 331.855 48.765
+via 331.74 48.025
+rect metal1 323.48 49.955 323.71 51.755
+via 323.595 51.755
+via 332.54 48.825
+rect metal1 348.715 47.225 348.945 48.765
+via 348.83 47.225
+rect metal1 340.57 49.955 340.8 51.755
+via 340.685 51.755
+via 349.63 48.825
+via 365.92 48.825
+rect metal1 357.66 49.955 357.89 50.955
+via 357.775 50.955
+rect metal2 224.07 47.075 348.99 47.375
+rect metal2 223.27 47.875 331.9 48.175
+rect metal2 210.47 48.675 366.08 48.975
+rect metal2 210.47 50.805 357.935 51.105
+rect metal2 217.67 51.605 340.845 51.905
+rect metal2 210.47 45.815 366.35 46.115
+
+# dac_high row 1
+place $unit(dac) dummy_dac_high_2 238.145 56.46
+place $unit(dac) mu3_4 255.235 56.46
+place $unit(dac) mu2_2 272.325 56.46
+place $unit(dac) mu3_5 289.415 56.46
+place $unit(dac) mu3_6 306.505 56.46
+place $unit(dac) mu2_3 323.595 56.46
+place $unit(dac) mu3_7 340.685 56.46
+place $unit(dac) dummy_dac_high_3 357.775 56.46
+rect psd 229.73 52.805 366.19 53.405
+rect psc 229.83 52.935 366.09 53.275
+rect locali 229.73 52.855 366.19 53.355
+rect mcon 229.83 52.935 366.09 53.275
+rect metal1 229.73 52.805 366.19 53.405
+rect via1 229.83 52.945 366.09 53.265
+via 230 55.965
+via 246.29 55.965
+rect metal1 238.03 57.095 238.26 58.095
+via 238.145 58.095
+via 247.09 55.965
+rect metal1 263.265 54.365 263.495 55.905
+via 263.38 54.365
+rect metal1 255.12 57.095 255.35 58.895
+via 255.235 58.895
+via 264.18 55.965
+rect metal1 280.355 55.165 280.585 55.905
+via 280.47 55.165
+rect metal1 272.21 57.095 272.44 58.895
+via 272.325 58.895
+via 281.27 55.965
+rect metal1 297.445 54.365 297.675 55.905
+via 297.56 54.365
+rect metal1 289.3 57.095 289.53 58.895
+via 289.415 58.895
+via 298.36 55.965
+rect metal1 314.535 54.365 314.765 55.905
+via 314.65 54.365
+rect metal1 306.39 57.095 306.62 58.895
+via 306.505 58.895
+via 315.45 55.965
+rect metal1 331.625 55.165 331.855 55.905
+via 331.74 55.165
+rect metal1 323.48 57.095 323.71 58.895
+via 323.595 58.895
+via 332.54 55.965
+rect metal1 348.715 54.365 348.945 55.905
+via 348.83 54.365
+rect metal1 340.57 57.095 340.8 58.895
+via 340.685 58.895
+via 349.63 55.965
+via 365.92 55.965
+rect metal1 357.66 57.095 357.89 58.095
+via 357.775 58.095
+rect metal2 224.07 54.215 348.99 54.515
+rect metal2 223.27 55.015 331.9 55.315
+rect metal2 210.47 55.815 366.08 56.115
+rect metal2 210.47 57.945 357.935 58.245
+rect metal2 217.67 58.745 340.845 59.045
+rect metal2 210.47 52.955 366.35 53.255
+
+# dac_high row 2
+place $unit(dac) dummy_dac_high_4 238.145 63.6
+place $unit(dac) mu3_8 255.235 63.6
+place $unit(dac) mu2_4 272.325 63.6
+place $unit(dac) mu3_9 289.415 63.6
+place $unit(dac) mu3_10 306.505 63.6
+place $unit(dac) mu2_5 323.595 63.6
+place $unit(dac) mu3_11 340.685 63.6
+place $unit(dac) dummy_dac_high_5 357.775 63.6
+rect psd 229.73 59.945 366.19 60.545
+rect psc 229.83 60.075 366.09 60.415
+rect locali 229.73 59.995 366.19 60.495
+rect mcon 229.83 60.075 366.09 60.415
+rect metal1 229.73 59.945 366.19 60.545
+rect via1 229.83 60.085 366.09 60.405
+via 230 63.105
+via 246.29 63.105
+rect metal1 238.03 64.235 238.26 65.235
+via 238.145 65.235
+via 247.09 63.105
+rect metal1 263.265 61.505 263.495 63.045
+via 263.38 61.505
+rect metal1 255.12 64.235 255.35 66.035
+via 255.235 66.035
+via 264.18 63.105
+rect metal1 280.355 62.305 280.585 63.045
+via 280.47 62.305
+rect metal1 272.21 64.235 272.44 66.035
+via 272.325 66.035
+via 281.27 63.105
+rect metal1 297.445 61.505 297.675 63.045
+via 297.56 61.505
+rect metal1 289.3 64.235 289.53 66.035
+via 289.415 66.035
+via 298.36 63.105
+rect metal1 314.535 61.505 314.765 63.045
+via 314.65 61.505
+rect metal1 306.39 64.235 306.62 66.035
+via 306.505 66.035
+via 315.45 63.105
+rect metal1 331.625 62.305 331.855 63.045
+via 331.74 62.305
+rect metal1 323.48 64.235 323.71 66.035
+via 323.595 66.035
+via 332.54 63.105
+rect metal1 348.715 61.505 348.945 63.045
+via 348.83 61.505
+rect metal1 340.57 64.235 340.8 66.035
+via 340.685 66.035
+via 349.63 63.105
+via 365.92 63.105
+rect metal1 357.66 64.235 357.89 65.235
+via 357.775 65.235
+rect metal2 224.07 61.355 348.99 61.655
+rect metal2 223.27 62.155 331.9 62.455
+rect metal2 210.47 62.955 366.08 63.255
+rect metal2 210.47 65.085 357.935 65.385
+rect metal2 217.67 65.885 340.845 66.185
+rect metal2 210.47 60.095 366.35 60.395
+
+# dac_high row 3
+place $unit(dac) dummy_dac_high_6 238.145 70.74
+place $unit(dac) mu3_12 255.235 70.74
+place $unit(dac) mu2_6 272.325 70.74
+place $unit(dac) mu3_13 289.415 70.74
+place $unit(dac) mu3_14 306.505 70.74
+place $unit(dac) mu2_7 323.595 70.74
+place $unit(dac) mu3_15 340.685 70.74
+place $unit(dac) dummy_dac_high_7 357.775 70.74
+rect psd 229.73 67.085 366.19 67.685
+rect psc 229.83 67.215 366.09 67.555
+rect locali 229.73 67.135 366.19 67.635
+rect mcon 229.83 67.215 366.09 67.555
+rect metal1 229.73 67.085 366.19 67.685
+rect via1 229.83 67.225 366.09 67.545
+via 230 70.245
+via 246.29 70.245
+rect metal1 238.03 71.375 238.26 72.375
+via 238.145 72.375
+via 247.09 70.245
+rect metal1 263.265 68.645 263.495 70.185
+via 263.38 68.645
+rect metal1 255.12 71.375 255.35 73.175
+via 255.235 73.175
+via 264.18 70.245
+rect metal1 280.355 69.445 280.585 70.185
+via 280.47 69.445
+rect metal1 272.21 71.375 272.44 73.175
+via 272.325 73.175
+via 281.27 70.245
+rect metal1 297.445 68.645 297.675 70.185
+via 297.56 68.645
+rect metal1 289.3 71.375 289.53 73.175
+via 289.415 73.175
+via 298.36 70.245
+rect metal1 314.535 68.645 314.765 70.185
+via 314.65 68.645
+rect metal1 306.39 71.375 306.62 73.175
+via 306.505 73.175
+via 315.45 70.245
+rect metal1 331.625 69.445 331.855 70.185
+via 331.74 69.445
+rect metal1 323.48 71.375 323.71 73.175
+via 323.595 73.175
+via 332.54 70.245
+rect metal1 348.715 68.645 348.945 70.185
+via 348.83 68.645
+rect metal1 340.57 71.375 340.8 73.175
+via 340.685 73.175
+via 349.63 70.245
+via 365.92 70.245
+rect metal1 357.66 71.375 357.89 72.375
+via 357.775 72.375
+rect metal2 224.07 68.495 348.99 68.795
+rect metal2 223.27 69.295 331.9 69.595
+rect metal2 210.47 70.095 366.08 70.395
+rect metal2 210.47 72.225 357.935 72.525
+rect metal2 217.67 73.025 340.845 73.325
+rect metal2 210.47 67.235 366.35 67.535
+
+# top_casc row 0
+place $unit(casc_n) dummy_top_casc_0 231.145 77.78
+place $unit(casc_n) mu3c_0 234.235 77.78
+place $unit(casc_n) mu3c_1 237.325 77.78
+place $unit(casc_n) dummy_top_casc_1 240.415 77.78
+rect psd 229.73 74.225 241.83 74.825
+rect psc 229.83 74.355 241.73 74.695
+rect locali 229.73 74.275 241.83 74.775
+rect mcon 229.83 74.355 241.73 74.695
+rect metal1 229.73 74.225 241.83 74.825
+rect via1 229.83 74.365 241.73 74.685
+via 230 75.785
+via 232.29 75.785
+rect metal1 231.03 79.915 231.26 80.915
+via 231.145 80.915
+via 233.09 76.585
+via 235.38 77.385
+rect metal1 234.12 79.915 234.35 81.715
+via 234.235 81.715
+via 236.18 76.585
+via 238.47 77.385
+rect metal1 237.21 79.915 237.44 81.715
+via 237.325 81.715
+via 239.27 75.785
+via 241.56 75.785
+rect metal1 240.3 79.915 240.53 80.915
+via 240.415 80.915
+rect metal2 210.47 75.635 241.72 75.935
+rect metal2 224.07 76.435 236.34 76.735
+rect metal2 227.27 77.235 238.63 77.535
+rect metal2 210.47 80.765 240.575 81.065
+rect metal2 224.87 81.565 237.485 81.865
+rect metal2 210.47 74.375 241.99 74.675
+
+# line row 0
+place $unit(line) dummy_line_0 238.145 86.52
+place $unit(line) dummy_line_1 255.235 86.52
+place $unit(line) dummy_line_2 272.325 86.52
+place $unit(line) dummy_line_3 289.415 86.52
+place $unit(line) dummy_line_4 306.505 86.52
+place $unit(line) dummy_line_5 323.595 86.52
+place $unit(line) dummy_line_6 340.685 86.52
+place $unit(line) dummy_line_7 357.775 86.52
+place $unit(line) dummy_line_8 374.865 86.52
+place $unit(line) dummy_line_9 391.955 86.52
+rect psd 229.73 82.765 400.37 83.365
+rect psc 229.83 82.895 400.27 83.235
+rect locali 229.73 82.815 400.37 83.315
+rect mcon 229.83 82.895 400.27 83.235
+rect metal1 229.73 82.765 400.37 83.365
+rect via1 229.83 82.905 400.27 83.225
+via 230 84.325
+via 246.29 84.325
+rect metal1 238.03 88.855 238.26 89.855
+via 238.145 89.855
+via 247.09 84.325
+via 263.38 84.325
+rect metal1 255.12 88.855 255.35 89.855
+via 255.235 89.855
+via 264.18 84.325
+via 280.47 84.325
+rect metal1 272.21 88.855 272.44 89.855
+via 272.325 89.855
+via 281.27 84.325
+via 297.56 84.325
+rect metal1 289.3 88.855 289.53 89.855
+via 289.415 89.855
+via 298.36 84.325
+via 314.65 84.325
+rect metal1 306.39 88.855 306.62 89.855
+via 306.505 89.855
+via 315.45 84.325
+via 331.74 84.325
+rect metal1 323.48 88.855 323.71 89.855
+via 323.595 89.855
+via 332.54 84.325
+via 348.83 84.325
+rect metal1 340.57 88.855 340.8 89.855
+via 340.685 89.855
+via 349.63 84.325
+via 365.92 84.325
+rect metal1 357.66 88.855 357.89 89.855
+via 357.775 89.855
+via 366.72 84.325
+via 383.01 84.325
+rect metal1 374.75 88.855 374.98 89.855
+via 374.865 89.855
+via 383.81 84.325
+via 400.1 84.325
+rect metal1 391.84 88.855 392.07 89.855
+via 391.955 89.855
+rect metal2 210.47 84.175 400.26 84.475
+rect metal2 210.47 89.705 392.115 90.005
+rect metal2 210.47 82.915 400.53 83.215
+
+# line row 1
+place $unit(line) dummy_line_10 238.145 94.66
+place $unit(line) mnl_0 255.235 94.66
+place $unit(line) mnl_1 272.325 94.66
+place $unit(line) mk1_0 289.415 94.66
+place $unit(line) mk1_1 306.505 94.66
+place $unit(line) mnl_2 323.595 94.66
+place $unit(line) mnl_3 340.685 94.66
+place $unit(line) mk2_0 357.775 94.66
+place $unit(line) mk2_1 374.865 94.66
+place $unit(line) dummy_line_11 391.955 94.66
+rect psd 229.73 90.905 400.37 91.505
+rect psc 229.83 91.035 400.27 91.375
+rect locali 229.73 90.955 400.37 91.455
+rect mcon 229.83 91.035 400.27 91.375
+rect metal1 229.73 90.905 400.37 91.505
+rect via1 229.83 91.045 400.27 91.365
+via 230 92.465
+via 246.29 92.465
+rect metal1 238.03 96.995 238.26 97.995
+via 238.145 97.995
+via 247.09 92.465
+rect metal1 255.12 96.995 255.35 98.795
+via 255.235 98.795
+via 280.47 93.265
+rect metal1 272.21 96.995 272.44 98.795
+via 272.325 98.795
+via 281.27 92.465
+rect metal1 289.3 96.995 289.53 98.795
+via 289.415 98.795
+via 314.65 94.065
+rect metal1 306.39 96.995 306.62 98.795
+via 306.505 98.795
+via 315.45 92.465
+rect metal1 323.48 96.995 323.71 98.795
+via 323.595 98.795
+via 348.83 93.265
+rect metal1 340.57 96.995 340.8 98.795
+via 340.685 98.795
+via 349.63 92.465
+rect metal1 357.66 96.995 357.89 98.795
+via 357.775 98.795
+via 383.01 94.865
+rect metal1 374.75 96.995 374.98 98.795
+via 374.865 98.795
+via 383.81 92.465
+via 400.1 92.465
+rect metal1 391.84 96.995 392.07 97.995
+via 391.955 97.995
+rect metal1 263.265 94.355 264.295 94.655
+rect metal1 297.445 94.355 298.475 94.655
+rect metal1 331.625 94.355 332.655 94.655
+rect metal1 365.805 94.355 366.835 94.655
+rect metal2 210.47 92.315 400.26 92.615
+rect metal2 220.07 93.115 348.99 93.415
+rect metal2 213.67 93.915 314.81 94.215
+rect metal2 214.47 94.715 383.17 95.015
+rect metal2 210.47 97.845 392.115 98.145
+rect metal2 219.27 98.645 375.025 98.945
+rect metal2 210.47 91.055 400.53 91.355
+
+# line row 2
+place $unit(line) dummy_line_12 238.145 103.6
+place $unit(line) mk3_0 255.235 103.6
+place $unit(line) mk3_1 272.325 103.6
+place $unit(line) mnl_4 289.415 103.6
+place $unit(line) mnl_5 306.505 103.6
+place $unit(line) mk4_0 323.595 103.6
+place $unit(line) mk4_1 340.685 103.6
+place $unit(line) mnl_6 357.775 103.6
+place $unit(line) mnl_7 374.865 103.6
+place $unit(line) dummy_line_13 391.955 103.6
+rect psd 229.73 99.845 400.37 100.445
+rect psc 229.83 99.975 400.27 100.315
+rect locali 229.73 99.895 400.37 100.395
+rect mcon 229.83 99.975 400.27 100.315
+rect metal1 229.73 99.845 400.37 100.445
+rect via1 229.83 99.985 400.27 100.305
+via 230 101.405
+via 246.29 101.405
+rect metal1 238.03 105.935 238.26 106.935
+via 238.145 106.935
+via 247.09 101.405
+rect metal1 255.12 105.935 255.35 107.735
+via 255.235 107.735
+via 280.47 102.205
+rect metal1 272.21 105.935 272.44 107.735
+via 272.325 107.735
+via 281.27 101.405
+rect metal1 289.3 105.935 289.53 107.735
+via 289.415 107.735
+via 314.65 103.005
+rect metal1 306.39 105.935 306.62 107.735
+via 306.505 107.735
+via 315.45 101.405
+rect metal1 323.48 105.935 323.71 107.735
+via 323.595 107.735
+via 348.83 103.805
+rect metal1 340.57 105.935 340.8 107.735
+via 340.685 107.735
+via 349.63 101.405
+rect metal1 357.66 105.935 357.89 107.735
+via 357.775 107.735
+via 383.01 103.005
+rect metal1 374.75 105.935 374.98 107.735
+via 374.865 107.735
+via 383.81 101.405
+via 400.1 101.405
+rect metal1 391.84 105.935 392.07 106.935
+via 391.955 106.935
+rect metal1 263.265 103.295 264.295 103.595
+rect metal1 297.445 103.295 298.475 103.595
+rect metal1 331.625 103.295 332.655 103.595
+rect metal1 365.805 103.295 366.835 103.595
+rect metal2 210.47 101.255 400.26 101.555
+rect metal2 215.27 102.055 280.63 102.355
+rect metal2 220.07 102.855 383.17 103.155
+rect metal2 216.07 103.655 348.99 103.955
+rect metal2 210.47 106.785 392.115 107.085
+rect metal2 219.27 107.585 375.025 107.885
+rect metal2 210.47 99.995 400.53 100.295
+
+# line row 3
+place $unit(line) dummy_line_14 238.145 112.54
+place $unit(line) mnl_8 255.235 112.54
+place $unit(line) mnl_9 272.325 112.54
+place $unit(line) mk1_2 289.415 112.54
+place $unit(line) mk1_3 306.505 112.54
+place $unit(line) mnl_10 323.595 112.54
+place $unit(line) mnl_11 340.685 112.54
+place $unit(line) mk2_2 357.775 112.54
+place $unit(line) mk2_3 374.865 112.54
+place $unit(line) dummy_line_15 391.955 112.54
+rect psd 229.73 108.785 400.37 109.385
+rect psc 229.83 108.915 400.27 109.255
+rect locali 229.73 108.835 400.37 109.335
+rect mcon 229.83 108.915 400.27 109.255
+rect metal1 229.73 108.785 400.37 109.385
+rect via1 229.83 108.925 400.27 109.245
+via 230 110.345
+via 246.29 110.345
+rect metal1 238.03 114.875 238.26 115.875
+via 238.145 115.875
+via 247.09 110.345
+rect metal1 255.12 114.875 255.35 116.675
+via 255.235 116.675
+via 280.47 111.145
+rect metal1 272.21 114.875 272.44 116.675
+via 272.325 116.675
+via 281.27 110.345
+rect metal1 289.3 114.875 289.53 116.675
+via 289.415 116.675
+via 314.65 111.945
+rect metal1 306.39 114.875 306.62 116.675
+via 306.505 116.675
+via 315.45 110.345
+rect metal1 323.48 114.875 323.71 116.675
+via 323.595 116.675
+via 348.83 111.145
+rect metal1 340.57 114.875 340.8 116.675
+via 340.685 116.675
+via 349.63 110.345
+rect metal1 357.66 114.875 357.89 116.675
+via 357.775 116.675
+via 383.01 112.745
+rect metal1 374.75 114.875 374.98 116.675
+via 374.865 116.675
+via 383.81 110.345
+via 400.1 110.345
+rect metal1 391.84 114.875 392.07 115.875
+via 391.955 115.875
+rect metal1 263.265 112.235 264.295 112.535
+rect metal1 297.445 112.235 298.475 112.535
+rect metal1 331.625 112.235 332.655 112.535
+rect metal1 365.805 112.235 366.835 112.535
+rect metal2 210.47 110.195 400.26 110.495
+rect metal2 220.07 110.995 348.99 111.295
+rect metal2 213.67 111.795 314.81 112.095
+rect metal2 214.47 112.595 383.17 112.895
+rect metal2 210.47 115.725 392.115 116.025
+rect metal2 219.27 116.525 375.025 116.825
+rect metal2 210.47 108.935 400.53 109.235
+
+# line row 4
+place $unit(line) dummy_line_16 238.145 121.48
+place $unit(line) mk3_2 255.235 121.48
+place $unit(line) mk3_3 272.325 121.48
+place $unit(line) mnl_12 289.415 121.48
+place $unit(line) mnl_13 306.505 121.48
+place $unit(line) mk4_2 323.595 121.48
+place $unit(line) mk4_3 340.685 121.48
+place $unit(line) mnl_14 357.775 121.48
+place $unit(line) mnl_15 374.865 121.48
+place $unit(line) dummy_line_17 391.955 121.48
+rect psd 229.73 117.725 400.37 118.325
+rect psc 229.83 117.855 400.27 118.195
+rect locali 229.73 117.775 400.37 118.275
+rect mcon 229.83 117.855 400.27 118.195
+rect metal1 229.73 117.725 400.37 118.325
+rect via1 229.83 117.865 400.27 118.185
+via 230 119.285
+via 246.29 119.285
+rect metal1 238.03 123.815 238.26 124.815
+via 238.145 124.815
+via 247.09 119.285
+rect metal1 255.12 123.815 255.35 125.615
+via 255.235 125.615
+via 280.47 120.085
+rect metal1 272.21 123.815 272.44 125.615
+via 272.325 125.615
+via 281.27 119.285
+rect metal1 289.3 123.815 289.53 125.615
+via 289.415 125.615
+via 314.65 120.885
+rect metal1 306.39 123.815 306.62 125.615
+via 306.505 125.615
+via 315.45 119.285
+rect metal1 323.48 123.815 323.71 125.615
+via 323.595 125.615
+via 348.83 121.685
+rect metal1 340.57 123.815 340.8 125.615
+via 340.685 125.615
+via 349.63 119.285
+rect metal1 357.66 123.815 357.89 125.615
+via 357.775 125.615
+via 383.01 120.885
+rect metal1 374.75 123.815 374.98 125.615
+via 374.865 125.615
+via 383.81 119.285
+via 400.1 119.285
+rect metal1 391.84 123.815 392.07 124.815
+via 391.955 124.815
+rect metal1 263.265 121.175 264.295 121.475
+rect metal1 297.445 121.175 298.475 121.475
+rect metal1 331.625 121.175 332.655 121.475
+rect metal1 365.805 121.175 366.835 121.475
+rect metal2 210.47 119.135 400.26 119.435
+rect metal2 215.27 119.935 280.63 120.235
+rect metal2 220.07 120.735 383.17 121.035
+rect metal2 216.07 121.535 348.99 121.835
+rect metal2 210.47 124.665 392.115 124.965
+rect metal2 219.27 125.465 375.025 125.765
+rect metal2 210.47 117.875 400.53 118.175
+
+# line row 5
+place $unit(line) dummy_line_18 238.145 130.42
+place $unit(line) mnl_16 255.235 130.42
+place $unit(line) mnl_17 272.325 130.42
+place $unit(line) mk4_4 289.415 130.42
+place $unit(line) mk4_5 306.505 130.42
+place $unit(line) mnl_18 323.595 130.42
+place $unit(line) mnl_19 340.685 130.42
+place $unit(line) mk3_4 357.775 130.42
+place $unit(line) mk3_5 374.865 130.42
+place $unit(line) dummy_line_19 391.955 130.42
+rect psd 229.73 126.665 400.37 127.265
+rect psc 229.83 126.795 400.27 127.135
+rect locali 229.73 126.715 400.37 127.215
+rect mcon 229.83 126.795 400.27 127.135
+rect metal1 229.73 126.665 400.37 127.265
+rect via1 229.83 126.805 400.27 127.125
+via 230 128.225
+via 246.29 128.225
+rect metal1 238.03 132.755 238.26 133.755
+via 238.145 133.755
+via 247.09 128.225
+rect metal1 255.12 132.755 255.35 134.555
+via 255.235 134.555
+via 280.47 129.025
+rect metal1 272.21 132.755 272.44 134.555
+via 272.325 134.555
+via 281.27 128.225
+rect metal1 289.3 132.755 289.53 134.555
+via 289.415 134.555
+via 314.65 129.825
+rect metal1 306.39 132.755 306.62 134.555
+via 306.505 134.555
+via 315.45 128.225
+rect metal1 323.48 132.755 323.71 134.555
+via 323.595 134.555
+via 348.83 129.025
+rect metal1 340.57 132.755 340.8 134.555
+via 340.685 134.555
+via 349.63 128.225
+rect metal1 357.66 132.755 357.89 134.555
+via 357.775 134.555
+via 383.01 130.625
+rect metal1 374.75 132.755 374.98 134.555
+via 374.865 134.555
+via 383.81 128.225
+via 400.1 128.225
+rect metal1 391.84 132.755 392.07 133.755
+via 391.955 133.755
+rect metal1 263.265 130.115 264.295 130.415
+rect metal1 297.445 130.115 298.475 130.415
+rect metal1 331.625 130.115 332.655 130.415
+rect metal1 365.805 130.115 366.835 130.415
+rect metal2 210.47 128.075 400.26 128.375
+rect metal2 220.07 128.875 348.99 129.175
+rect metal2 216.07 129.675 314.81 129.975
+rect metal2 215.27 130.475 383.17 130.775
+rect metal2 210.47 133.605 392.115 133.905
+rect metal2 219.27 134.405 375.025 134.705
+rect metal2 210.47 126.815 400.53 127.115
+
+# line row 6
+place $unit(line) dummy_line_20 238.145 139.36
+place $unit(line) mk2_4 255.235 139.36
+place $unit(line) mk2_5 272.325 139.36
+place $unit(line) mnl_20 289.415 139.36
+place $unit(line) mnl_21 306.505 139.36
+place $unit(line) mk1_4 323.595 139.36
+place $unit(line) mk1_5 340.685 139.36
+place $unit(line) mnl_22 357.775 139.36
+place $unit(line) mnl_23 374.865 139.36
+place $unit(line) dummy_line_21 391.955 139.36
+rect psd 229.73 135.605 400.37 136.205
+rect psc 229.83 135.735 400.27 136.075
+rect locali 229.73 135.655 400.37 136.155
+rect mcon 229.83 135.735 400.27 136.075
+rect metal1 229.73 135.605 400.37 136.205
+rect via1 229.83 135.745 400.27 136.065
+via 230 137.165
+via 246.29 137.165
+rect metal1 238.03 141.695 238.26 142.695
+via 238.145 142.695
+via 247.09 137.165
+rect metal1 255.12 141.695 255.35 143.495
+via 255.235 143.495
+via 280.47 137.965
+rect metal1 272.21 141.695 272.44 143.495
+via 272.325 143.495
+via 281.27 137.165
+rect metal1 289.3 141.695 289.53 143.495
+via 289.415 143.495
+via 314.65 138.765
+rect metal1 306.39 141.695 306.62 143.495
+via 306.505 143.495
+via 315.45 137.165
+rect metal1 323.48 141.695 323.71 143.495
+via 323.595 143.495
+via 348.83 139.565
+rect metal1 340.57 141.695 340.8 143.495
+via 340.685 143.495
+via 349.63 137.165
+rect metal1 357.66 141.695 357.89 143.495
+via 357.775 143.495
+via 383.01 138.765
+rect metal1 374.75 141.695 374.98 143.495
+via 374.865 143.495
+via 383.81 137.165
+via 400.1 137.165
+rect metal1 391.84 141.695 392.07 142.695
+via 391.955 142.695
+rect metal1 263.265 139.055 264.295 139.355
+rect metal1 297.445 139.055 298.475 139.355
+rect metal1 331.625 139.055 332.655 139.355
+rect metal1 365.805 139.055 366.835 139.355
+rect metal2 210.47 137.015 400.26 137.315
+rect metal2 214.47 137.815 280.63 138.115
+rect metal2 220.07 138.615 383.17 138.915
+rect metal2 213.67 139.415 348.99 139.715
+rect metal2 210.47 142.545 392.115 142.845
+rect metal2 219.27 143.345 375.025 143.645
+rect metal2 210.47 135.755 400.53 136.055
+
+# line row 7
+place $unit(line) dummy_line_22 238.145 148.3
+place $unit(line) mnl_24 255.235 148.3
+place $unit(line) mnl_25 272.325 148.3
+place $unit(line) mk4_6 289.415 148.3
+place $unit(line) mk4_7 306.505 148.3
+place $unit(line) mnl_26 323.595 148.3
+place $unit(line) mnl_27 340.685 148.3
+place $unit(line) mk3_6 357.775 148.3
+place $unit(line) mk3_7 374.865 148.3
+place $unit(line) dummy_line_23 391.955 148.3
+rect psd 229.73 144.545 400.37 145.145
+rect psc 229.83 144.675 400.27 145.015
+rect locali 229.73 144.595 400.37 145.095
+rect mcon 229.83 144.675 400.27 145.015
+rect metal1 229.73 144.545 400.37 145.145
+rect via1 229.83 144.685 400.27 145.005
+via 230 146.105
+via 246.29 146.105
+rect metal1 238.03 150.635 238.26 151.635
+via 238.145 151.635
+via 247.09 146.105
+rect metal1 255.12 150.635 255.35 152.435
+via 255.235 152.435
+via 280.47 146.905
+rect metal1 272.21 150.635 272.44 152.435
+via 272.325 152.435
+via 281.27 146.105
+rect metal1 289.3 150.635 289.53 152.435
+via 289.415 152.435
+via 314.65 147.705
+rect metal1 306.39 150.635 306.62 152.435
+via 306.505 152.435
+via 315.45 146.105
+rect metal1 323.48 150.635 323.71 152.435
+via 323.595 152.435
+via 348.83 146.905
+rect metal1 340.57 150.635 340.8 152.435
+via 340.685 152.435
+via 349.63 146.105
+rect metal1 357.66 150.635 357.89 152.435
+via 357.775 152.435
+via 383.01 148.505
+rect metal1 374.75 150.635 374.98 152.435
+via 374.865 152.435
+via 383.81 146.105
+via 400.1 146.105
+rect metal1 391.84 150.635 392.07 151.635
+via 391.955 151.635
+rect metal1 263.265 147.995 264.295 148.295
+rect metal1 297.445 147.995 298.475 148.295
+rect metal1 331.625 147.995 332.655 148.295
+rect metal1 365.805 147.995 366.835 148.295
+rect metal2 210.47 145.955 400.26 146.255
+rect metal2 220.07 146.755 348.99 147.055
+rect metal2 216.07 147.555 314.81 147.855
+rect metal2 215.27 148.355 383.17 148.655
+rect metal2 210.47 151.485 392.115 151.785
+rect metal2 219.27 152.285 375.025 152.585
+rect metal2 210.47 144.695 400.53 144.995
+
+# line row 8
+place $unit(line) dummy_line_24 238.145 157.24
+place $unit(line) mk2_6 255.235 157.24
+place $unit(line) mk2_7 272.325 157.24
+place $unit(line) mnl_28 289.415 157.24
+place $unit(line) mnl_29 306.505 157.24
+place $unit(line) mk1_6 323.595 157.24
+place $unit(line) mk1_7 340.685 157.24
+place $unit(line) mnl_30 357.775 157.24
+place $unit(line) mnl_31 374.865 157.24
+place $unit(line) dummy_line_25 391.955 157.24
+rect psd 229.73 153.485 400.37 154.085
+rect psc 229.83 153.615 400.27 153.955
+rect locali 229.73 153.535 400.37 154.035
+rect mcon 229.83 153.615 400.27 153.955
+rect metal1 229.73 153.485 400.37 154.085
+rect via1 229.83 153.625 400.27 153.945
+via 230 155.045
+via 246.29 155.045
+rect metal1 238.03 159.575 238.26 160.575
+via 238.145 160.575
+via 247.09 155.045
+rect metal1 255.12 159.575 255.35 161.375
+via 255.235 161.375
+via 280.47 155.845
+rect metal1 272.21 159.575 272.44 161.375
+via 272.325 161.375
+via 281.27 155.045
+rect metal1 289.3 159.575 289.53 161.375
+via 289.415 161.375
+via 314.65 156.645
+rect metal1 306.39 159.575 306.62 161.375
+via 306.505 161.375
+via 315.45 155.045
+rect metal1 323.48 159.575 323.71 161.375
+via 323.595 161.375
+via 348.83 157.445
+rect metal1 340.57 159.575 340.8 161.375
+via 340.685 161.375
+via 349.63 155.045
+rect metal1 357.66 159.575 357.89 161.375
+via 357.775 161.375
+via 383.01 156.645
+rect metal1 374.75 159.575 374.98 161.375
+via 374.865 161.375
+via 383.81 155.045
+via 400.1 155.045
+rect metal1 391.84 159.575 392.07 160.575
+via 391.955 160.575
+rect metal1 263.265 156.935 264.295 157.235
+rect metal1 297.445 156.935 298.475 157.235
+rect metal1 331.625 156.935 332.655 157.235
+rect metal1 365.805 156.935 366.835 157.235
+rect metal2 210.47 154.895 400.26 155.195
+rect metal2 214.47 155.695 280.63 155.995
+rect metal2 220.07 156.495 383.17 156.795
+rect metal2 213.67 157.295 348.99 157.595
+rect metal2 210.47 160.425 392.115 160.725
+rect metal2 219.27 161.225 375.025 161.525
+rect metal2 210.47 153.635 400.53 153.935
+
+# line row 9
+place $unit(line) dummy_line_26 238.145 166.18
+place $unit(line) dummy_line_27 255.235 166.18
+place $unit(line) dummy_line_28 272.325 166.18
+place $unit(line) dummy_line_29 289.415 166.18
+place $unit(line) dummy_line_30 306.505 166.18
+place $unit(line) dummy_line_31 323.595 166.18
+place $unit(line) dummy_line_32 340.685 166.18
+place $unit(line) dummy_line_33 357.775 166.18
+place $unit(line) dummy_line_34 374.865 166.18
+place $unit(line) dummy_line_35 391.955 166.18
+rect psd 229.73 162.425 400.37 163.025
+rect psc 229.83 162.555 400.27 162.895
+rect locali 229.73 162.475 400.37 162.975
+rect mcon 229.83 162.555 400.27 162.895
+rect metal1 229.73 162.425 400.37 163.025
+rect via1 229.83 162.565 400.27 162.885
+via 230 163.985
+via 246.29 163.985
+rect metal1 238.03 168.515 238.26 169.515
+via 238.145 169.515
+via 247.09 163.985
+via 263.38 163.985
+rect metal1 255.12 168.515 255.35 169.515
+via 255.235 169.515
+via 264.18 163.985
+via 280.47 163.985
+rect metal1 272.21 168.515 272.44 169.515
+via 272.325 169.515
+via 281.27 163.985
+via 297.56 163.985
+rect metal1 289.3 168.515 289.53 169.515
+via 289.415 169.515
+via 298.36 163.985
+via 314.65 163.985
+rect metal1 306.39 168.515 306.62 169.515
+via 306.505 169.515
+via 315.45 163.985
+via 331.74 163.985
+rect metal1 323.48 168.515 323.71 169.515
+via 323.595 169.515
+via 332.54 163.985
+via 348.83 163.985
+rect metal1 340.57 168.515 340.8 169.515
+via 340.685 169.515
+via 349.63 163.985
+via 365.92 163.985
+rect metal1 357.66 168.515 357.89 169.515
+via 357.775 169.515
+via 366.72 163.985
+via 383.01 163.985
+rect metal1 374.75 168.515 374.98 169.515
+via 374.865 169.515
+via 383.81 163.985
+via 400.1 163.985
+rect metal1 391.84 168.515 392.07 169.515
+via 391.955 169.515
+rect metal2 210.47 163.835 400.26 164.135
+rect metal2 210.47 169.365 392.115 169.665
+rect metal2 210.47 162.575 400.53 162.875
+
+# copy_casc_b row 0
+place $unit(casc_n) dummy_copy_casc_b_0 231.145 174.12
+place $unit(casc_n) mk3c_0 234.235 174.12
+place $unit(casc_n) mk4c_0 237.325 174.12
+place $unit(casc_n) dummy_copy_casc_b_1 240.415 174.12
+rect psd 229.73 170.565 241.83 171.165
+rect psc 229.83 170.695 241.73 171.035
+rect locali 229.73 170.615 241.83 171.115
+rect mcon 229.83 170.695 241.73 171.035
+rect metal1 229.73 170.565 241.83 171.165
+rect via1 229.83 170.705 241.73 171.025
+via 230 172.125
+via 232.29 172.125
+rect metal1 231.03 176.255 231.26 177.255
+via 231.145 177.255
+via 233.09 172.925
+via 235.38 173.725
+rect metal1 234.12 176.255 234.35 178.055
+via 234.235 178.055
+via 236.18 174.525
+via 238.47 175.325
+rect metal1 237.21 176.255 237.44 178.055
+via 237.325 178.055
+via 239.27 172.125
+via 241.56 172.125
+rect metal1 240.3 176.255 240.53 177.255
+via 240.415 177.255
+rect metal2 210.47 171.975 241.72 172.275
+rect metal2 215.27 172.775 233.25 173.075
+rect metal2 211.27 173.575 235.54 173.875
+rect metal2 216.07 174.375 236.34 174.675
+rect metal2 212.07 175.175 238.63 175.475
+rect metal2 210.47 177.105 240.575 177.405
+rect metal2 224.87 177.905 237.485 178.205
+rect metal2 210.47 170.715 241.99 171.015
+
+# mirror_p row 0
+place $unit(core_p) dummy_mirror_p_0 435.94 7.08
+place $unit(core_p) dummy_mirror_p_1 453.03 7.08
+place $unit(core_p) dummy_mirror_p_2 470.12 7.08
+place $unit(core_p) dummy_mirror_p_3 487.21 7.08
+place $unit(core_p) dummy_mirror_p_4 504.3 7.08
+place $unit(core_p) dummy_mirror_p_5 521.39 7.08
+rect nsd 427.47 3.5 529.86 4.1
+rect nsc 427.57 3.63 529.76 3.97
+rect locali 427.47 3.55 529.86 4.05
+rect mcon 427.57 3.63 529.76 3.97
+rect metal1 427.47 3.5 529.86 4.1
+rect via1 427.57 3.64 529.76 3.96
+rect nwell 427.07 3 530.26 10.785
+via 427.795 5.06
+via 444.085 5.06
+rect metal1 435.825 9.235 436.055 10.235
+via 435.94 10.235
+via 444.885 5.06
+via 461.175 5.06
+rect metal1 452.915 9.235 453.145 10.235
+via 453.03 10.235
+via 461.975 5.06
+via 478.265 5.06
+rect metal1 470.005 9.235 470.235 10.235
+via 470.12 10.235
+via 479.065 5.06
+via 495.355 5.06
+rect metal1 487.095 9.235 487.325 10.235
+via 487.21 10.235
+via 496.155 5.06
+via 512.445 5.06
+rect metal1 504.185 9.235 504.415 10.235
+via 504.3 10.235
+via 513.245 5.06
+via 529.535 5.06
+rect metal1 521.275 9.235 521.505 10.235
+via 521.39 10.235
+rect metal2 401.81 4.91 529.695 5.21
+rect metal2 401.81 10.085 521.55 10.385
+rect metal2 401.81 3.65 530.02 3.95
+
+# mirror_p row 1
+place $unit(core_p) dummy_mirror_p_6 435.94 14.865
+place $unit(core_p) m3_0 453.03 14.865
+place $unit(core_p) m3_1 470.12 14.865
+place $unit(core_p) m3_2 487.21 14.865
+place $unit(core_p) m3_3 504.3 14.865
+place $unit(core_p) dummy_mirror_p_7 521.39 14.865
+rect nsd 427.47 11.285 529.86 11.885
+rect nsc 427.57 11.415 529.76 11.755
+rect locali 427.47 11.335 529.86 11.835
+rect mcon 427.57 11.415 529.76 11.755
+rect metal1 427.47 11.285 529.86 11.885
+rect via1 427.57 11.425 529.76 11.745
+rect nwell 427.07 10.785 530.26 19.37
+via 427.795 12.845
+via 444.085 12.845
+rect metal1 435.825 17.02 436.055 18.02
+via 435.94 18.02
+via 444.885 12.845
+rect metal1 452.915 17.02 453.145 18.82
+via 453.03 18.82
+rect metal1 470.005 17.02 470.235 18.82
+via 470.12 18.82
+rect metal1 487.095 17.02 487.325 18.82
+via 487.21 18.82
+via 512.445 13.645
+rect metal1 504.185 17.02 504.415 18.82
+via 504.3 18.82
+via 513.245 12.845
+via 529.535 12.845
+rect metal1 521.275 17.02 521.505 18.02
+via 521.39 18.02
+rect metal1 461.06 14.535 462.09 14.835
+rect metal1 478.15 14.535 479.18 14.835
+rect metal1 495.24 14.535 496.27 14.835
+rect metal2 401.81 12.695 529.695 12.995
+rect metal2 416.21 13.495 512.605 13.795
+rect metal2 401.81 17.87 521.55 18.17
+rect metal2 415.41 18.67 504.46 18.97
+rect metal2 401.81 11.435 530.02 11.735
+
+# mirror_p row 2
+place $unit(core_p) dummy_mirror_p_8 435.94 23.45
+place $unit(core_p) m4_0 453.03 23.45
+place $unit(core_p) m4_1 470.12 23.45
+place $unit(core_p) m4_2 487.21 23.45
+place $unit(core_p) m4_3 504.3 23.45
+place $unit(core_p) dummy_mirror_p_9 521.39 23.45
+rect nsd 427.47 19.87 529.86 20.47
+rect nsc 427.57 20 529.76 20.34
+rect locali 427.47 19.92 529.86 20.42
+rect mcon 427.57 20 529.76 20.34
+rect metal1 427.47 19.87 529.86 20.47
+rect via1 427.57 20.01 529.76 20.33
+rect nwell 427.07 19.37 530.26 27.955
+via 427.795 21.43
+via 444.085 21.43
+rect metal1 435.825 25.605 436.055 26.605
+via 435.94 26.605
+via 444.885 21.43
+rect metal1 452.915 25.605 453.145 27.405
+via 453.03 27.405
+rect metal1 470.005 25.605 470.235 27.405
+via 470.12 27.405
+rect metal1 487.095 25.605 487.325 27.405
+via 487.21 27.405
+via 512.445 22.23
+rect metal1 504.185 25.605 504.415 27.405
+via 504.3 27.405
+via 513.245 21.43
+via 529.535 21.43
+rect metal1 521.275 25.605 521.505 26.605
+via 521.39 26.605
+rect metal1 461.06 23.12 462.09 23.42
+rect metal1 478.15 23.12 479.18 23.42
+rect metal1 495.24 23.12 496.27 23.42
+rect metal2 401.81 21.28 529.695 21.58
+rect metal2 417.01 22.08 512.605 22.38
+rect metal2 401.81 26.455 521.55 26.755
+rect metal2 415.41 27.255 504.46 27.555
+rect metal2 401.81 20.02 530.02 20.32
+
+# mirror_p row 3
+place $unit(core_p) dummy_mirror_p_10 435.94 32.035
+place $unit(core_p) mdd_0 453.03 32.035
+place $unit(core_p) mdd_1 470.12 32.035
+place $unit(core_p) mdd_2 487.21 32.035
+place $unit(core_p) mdd_3 504.3 32.035
+place $unit(core_p) dummy_mirror_p_11 521.39 32.035
+rect nsd 427.47 28.455 529.86 29.055
+rect nsc 427.57 28.585 529.76 28.925
+rect locali 427.47 28.505 529.86 29.005
+rect mcon 427.57 28.585 529.76 28.925
+rect metal1 427.47 28.455 529.86 29.055
+rect via1 427.57 28.595 529.76 28.915
+rect nwell 427.07 27.955 530.26 36.54
+via 427.795 30.015
+via 444.085 30.015
+rect metal1 435.825 34.19 436.055 35.19
+via 435.94 35.19
+via 444.885 30.015
+rect metal1 452.915 34.19 453.145 35.99
+via 453.03 35.99
+rect metal1 470.005 34.19 470.235 35.99
+via 470.12 35.99
+rect metal1 487.095 34.19 487.325 35.99
+via 487.21 35.99
+via 512.445 30.815
+rect metal1 504.185 34.19 504.415 35.99
+via 504.3 35.99
+via 513.245 30.015
+via 529.535 30.015
+rect metal1 521.275 34.19 521.505 35.19
+via 521.39 35.19
+rect metal1 461.06 31.705 462.09 32.005
+rect metal1 478.15 31.705 479.18 32.005
+rect metal1 495.24 31.705 496.27 32.005
+rect metal2 401.81 29.865 529.695 30.165
+rect metal2 408.21 30.665 512.605 30.965
+rect metal2 401.81 35.04 521.55 35.34
+rect metal2 415.41 35.84 504.46 36.14
+rect metal2 401.81 28.605 530.02 28.905
+
+# mirror_p row 4
+place $unit(core_p) dummy_mirror_p_12 435.94 40.62
+place $unit(core_p) mpl_0 453.03 40.62
+place $unit(core_p) mpl_1 470.12 40.62
+place $unit(core_p) mpl_2 487.21 40.62
+place $unit(core_p) mpl_3 504.3 40.62
+place $unit(core_p) dummy_mirror_p_13 521.39 40.62
+rect nsd 427.47 37.04 529.86 37.64
+rect nsc 427.57 37.17 529.76 37.51
+rect locali 427.47 37.09 529.86 37.59
+rect mcon 427.57 37.17 529.76 37.51
+rect metal1 427.47 37.04 529.86 37.64
+rect via1 427.57 37.18 529.76 37.5
+rect nwell 427.07 36.54 530.26 45.125
+via 427.795 38.6
+via 444.085 38.6
+rect metal1 435.825 42.775 436.055 43.775
+via 435.94 43.775
+via 444.885 38.6
+rect metal1 452.915 42.775 453.145 44.575
+via 453.03 44.575
+rect metal1 470.005 42.775 470.235 44.575
+via 470.12 44.575
+rect metal1 487.095 42.775 487.325 44.575
+via 487.21 44.575
+via 512.445 39.4
+rect metal1 504.185 42.775 504.415 44.575
+via 504.3 44.575
+via 513.245 38.6
+via 529.535 38.6
+rect metal1 521.275 42.775 521.505 43.775
+via 521.39 43.775
+rect metal1 461.06 40.29 462.09 40.59
+rect metal1 478.15 40.29 479.18 40.59
+rect metal1 495.24 40.29 496.27 40.59
+rect metal2 401.81 38.45 529.695 38.75
+rect metal2 418.61 39.25 512.605 39.55
+rect metal2 401.81 43.625 521.55 43.925
+rect metal2 417.81 44.425 504.46 44.725
+rect metal2 401.81 37.19 530.02 37.49
+
+# mirror_p row 5
+place $unit(core_p) dummy_mirror_p_14 435.94 49.205
+place $unit(core_p) mlf_0 453.03 49.205
+place $unit(core_p) mlf_1 470.12 49.205
+place $unit(core_p) mlf_2 487.21 49.205
+place $unit(core_p) mlf_3 504.3 49.205
+place $unit(core_p) dummy_mirror_p_15 521.39 49.205
+rect nsd 427.47 45.625 529.86 46.225
+rect nsc 427.57 45.755 529.76 46.095
+rect locali 427.47 45.675 529.86 46.175
+rect mcon 427.57 45.755 529.76 46.095
+rect metal1 427.47 45.625 529.86 46.225
+rect via1 427.57 45.765 529.76 46.085
+rect nwell 427.07 45.125 530.26 53.71
+via 427.795 47.185
+via 444.085 47.185
+rect metal1 435.825 51.36 436.055 52.36
+via 435.94 52.36
+via 444.885 47.185
+rect metal1 452.915 51.36 453.145 53.16
+via 453.03 53.16
+rect metal1 470.005 51.36 470.235 53.16
+via 470.12 53.16
+rect metal1 487.095 51.36 487.325 53.16
+via 487.21 53.16
+via 512.445 47.985
+rect metal1 504.185 51.36 504.415 53.16
+via 504.3 53.16
+via 513.245 47.185
+via 529.535 47.185
+rect metal1 521.275 51.36 521.505 52.36
+via 521.39 52.36
+rect metal1 461.06 48.875 462.09 49.175
+rect metal1 478.15 48.875 479.18 49.175
+rect metal1 495.24 48.875 496.27 49.175
+rect metal2 401.81 47.035 529.695 47.335
+rect metal2 410.61 47.835 512.605 48.135
+rect metal2 401.81 52.21 521.55 52.51
+rect metal2 417.81 53.01 504.46 53.31
+rect metal2 401.81 45.775 530.02 46.075
+
+# mirror_p row 6
+place $unit(core_p) dummy_mirror_p_16 435.94 57.79
+place $unit(core_p) mlf_4 453.03 57.79
+place $unit(core_p) mlf_5 470.12 57.79
+place $unit(core_p) mlf_6 487.21 57.79
+place $unit(core_p) mlf_7 504.3 57.79
+place $unit(core_p) dummy_mirror_p_17 521.39 57.79
+rect nsd 427.47 54.21 529.86 54.81
+rect nsc 427.57 54.34 529.76 54.68
+rect locali 427.47 54.26 529.86 54.76
+rect mcon 427.57 54.34 529.76 54.68
+rect metal1 427.47 54.21 529.86 54.81
+rect via1 427.57 54.35 529.76 54.67
+rect nwell 427.07 53.71 530.26 62.295
+via 427.795 55.77
+via 444.085 55.77
+rect metal1 435.825 59.945 436.055 60.945
+via 435.94 60.945
+via 444.885 55.77
+rect metal1 452.915 59.945 453.145 61.745
+via 453.03 61.745
+rect metal1 470.005 59.945 470.235 61.745
+via 470.12 61.745
+rect metal1 487.095 59.945 487.325 61.745
+via 487.21 61.745
+via 512.445 56.57
+rect metal1 504.185 59.945 504.415 61.745
+via 504.3 61.745
+via 513.245 55.77
+via 529.535 55.77
+rect metal1 521.275 59.945 521.505 60.945
+via 521.39 60.945
+rect metal1 461.06 57.46 462.09 57.76
+rect metal1 478.15 57.46 479.18 57.76
+rect metal1 495.24 57.46 496.27 57.76
+rect metal2 401.81 55.62 529.695 55.92
+rect metal2 410.61 56.42 512.605 56.72
+rect metal2 401.81 60.795 521.55 61.095
+rect metal2 417.81 61.595 504.46 61.895
+rect metal2 401.81 54.36 530.02 54.66
+
+# mirror_p row 7
+place $unit(core_p) dummy_mirror_p_18 435.94 66.375
+place $unit(core_p) mpl_4 453.03 66.375
+place $unit(core_p) mpl_5 470.12 66.375
+place $unit(core_p) mpl_6 487.21 66.375
+place $unit(core_p) mpl_7 504.3 66.375
+place $unit(core_p) dummy_mirror_p_19 521.39 66.375
+rect nsd 427.47 62.795 529.86 63.395
+rect nsc 427.57 62.925 529.76 63.265
+rect locali 427.47 62.845 529.86 63.345
+rect mcon 427.57 62.925 529.76 63.265
+rect metal1 427.47 62.795 529.86 63.395
+rect via1 427.57 62.935 529.76 63.255
+rect nwell 427.07 62.295 530.26 70.88
+via 427.795 64.355
+via 444.085 64.355
+rect metal1 435.825 68.53 436.055 69.53
+via 435.94 69.53
+via 444.885 64.355
+rect metal1 452.915 68.53 453.145 70.33
+via 453.03 70.33
+rect metal1 470.005 68.53 470.235 70.33
+via 470.12 70.33
+rect metal1 487.095 68.53 487.325 70.33
+via 487.21 70.33
+via 512.445 65.155
+rect metal1 504.185 68.53 504.415 70.33
+via 504.3 70.33
+via 513.245 64.355
+via 529.535 64.355
+rect metal1 521.275 68.53 521.505 69.53
+via 521.39 69.53
+rect metal1 461.06 66.045 462.09 66.345
+rect metal1 478.15 66.045 479.18 66.345
+rect metal1 495.24 66.045 496.27 66.345
+rect metal2 401.81 64.205 529.695 64.505
+rect metal2 418.61 65.005 512.605 65.305
+rect metal2 401.81 69.38 521.55 69.68
+rect metal2 417.81 70.18 504.46 70.48
+rect metal2 401.81 62.945 530.02 63.245
+
+# mirror_p row 8
+place $unit(core_p) dummy_mirror_p_20 435.94 74.96
+place $unit(core_p) mdd_4 453.03 74.96
+place $unit(core_p) mdd_5 470.12 74.96
+place $unit(core_p) mdd_6 487.21 74.96
+place $unit(core_p) mdd_7 504.3 74.96
+place $unit(core_p) dummy_mirror_p_21 521.39 74.96
+rect nsd 427.47 71.38 529.86 71.98
+rect nsc 427.57 71.51 529.76 71.85
+rect locali 427.47 71.43 529.86 71.93
+rect mcon 427.57 71.51 529.76 71.85
+rect metal1 427.47 71.38 529.86 71.98
+rect via1 427.57 71.52 529.76 71.84
+rect nwell 427.07 70.88 530.26 79.465
+via 427.795 72.94
+via 444.085 72.94
+rect metal1 435.825 77.115 436.055 78.115
+via 435.94 78.115
+via 444.885 72.94
+rect metal1 452.915 77.115 453.145 78.915
+via 453.03 78.915
+rect metal1 470.005 77.115 470.235 78.915
+via 470.12 78.915
+rect metal1 487.095 77.115 487.325 78.915
+via 487.21 78.915
+via 512.445 73.74
+rect metal1 504.185 77.115 504.415 78.915
+via 504.3 78.915
+via 513.245 72.94
+via 529.535 72.94
+rect metal1 521.275 77.115 521.505 78.115
+via 521.39 78.115
+rect metal1 461.06 74.63 462.09 74.93
+rect metal1 478.15 74.63 479.18 74.93
+rect metal1 495.24 74.63 496.27 74.93
+rect metal2 401.81 72.79 529.695 73.09
+rect metal2 408.21 73.59 512.605 73.89
+rect metal2 401.81 77.965 521.55 78.265
+rect metal2 415.41 78.765 504.46 79.065
+rect metal2 401.81 71.53 530.02 71.83
+
+# mirror_p row 9
+place $unit(core_p) dummy_mirror_p_22 435.94 83.545
+place $unit(core_p) m4_4 453.03 83.545
+place $unit(core_p) m4_5 470.12 83.545
+place $unit(core_p) m4_6 487.21 83.545
+place $unit(core_p) m4_7 504.3 83.545
+place $unit(core_p) dummy_mirror_p_23 521.39 83.545
+rect nsd 427.47 79.965 529.86 80.565
+rect nsc 427.57 80.095 529.76 80.435
+rect locali 427.47 80.015 529.86 80.515
+rect mcon 427.57 80.095 529.76 80.435
+rect metal1 427.47 79.965 529.86 80.565
+rect via1 427.57 80.105 529.76 80.425
+rect nwell 427.07 79.465 530.26 88.05
+via 427.795 81.525
+via 444.085 81.525
+rect metal1 435.825 85.7 436.055 86.7
+via 435.94 86.7
+via 444.885 81.525
+rect metal1 452.915 85.7 453.145 87.5
+via 453.03 87.5
+rect metal1 470.005 85.7 470.235 87.5
+via 470.12 87.5
+rect metal1 487.095 85.7 487.325 87.5
+via 487.21 87.5
+via 512.445 82.325
+rect metal1 504.185 85.7 504.415 87.5
+via 504.3 87.5
+via 513.245 81.525
+via 529.535 81.525
+rect metal1 521.275 85.7 521.505 86.7
+via 521.39 86.7
+rect metal1 461.06 83.215 462.09 83.515
+rect metal1 478.15 83.215 479.18 83.515
+rect metal1 495.24 83.215 496.27 83.515
+rect metal2 401.81 81.375 529.695 81.675
+rect metal2 417.01 82.175 512.605 82.475
+rect metal2 401.81 86.55 521.55 86.85
+rect metal2 415.41 87.35 504.46 87.65
+rect metal2 401.81 80.115 530.02 80.415
+
+# mirror_p row 10
+place $unit(core_p) dummy_mirror_p_24 435.94 92.13
+place $unit(core_p) m3_4 453.03 92.13
+place $unit(core_p) m3_5 470.12 92.13
+place $unit(core_p) m3_6 487.21 92.13
+place $unit(core_p) m3_7 504.3 92.13
+place $unit(core_p) dummy_mirror_p_25 521.39 92.13
+rect nsd 427.47 88.55 529.86 89.15
+rect nsc 427.57 88.68 529.76 89.02
+rect locali 427.47 88.6 529.86 89.1
+rect mcon 427.57 88.68 529.76 89.02
+rect metal1 427.47 88.55 529.86 89.15
+rect via1 427.57 88.69 529.76 89.01
+rect nwell 427.07 88.05 530.26 96.635
+via 427.795 90.11
+via 444.085 90.11
+rect metal1 435.825 94.285 436.055 95.285
+via 435.94 95.285
+via 444.885 90.11
+rect metal1 452.915 94.285 453.145 96.085
+via 453.03 96.085
+rect metal1 470.005 94.285 470.235 96.085
+via 470.12 96.085
+rect metal1 487.095 94.285 487.325 96.085
+via 487.21 96.085
+via 512.445 90.91
+rect metal1 504.185 94.285 504.415 96.085
+via 504.3 96.085
+via 513.245 90.11
+via 529.535 90.11
+rect metal1 521.275 94.285 521.505 95.285
+via 521.39 95.285
+rect metal1 461.06 91.8 462.09 92.1
+rect metal1 478.15 91.8 479.18 92.1
+rect metal1 495.24 91.8 496.27 92.1
+rect metal2 401.81 89.96 529.695 90.26
+rect metal2 416.21 90.76 512.605 91.06
+rect metal2 401.81 95.135 521.55 95.435
+rect metal2 415.41 95.935 504.46 96.235
+rect metal2 401.81 88.7 530.02 89
+
+# mirror_p row 11
+place $unit(core_p) dummy_mirror_p_26 435.94 100.715
+place $unit(core_p) dummy_mirror_p_27 453.03 100.715
+place $unit(core_p) dummy_mirror_p_28 470.12 100.715
+place $unit(core_p) dummy_mirror_p_29 487.21 100.715
+place $unit(core_p) dummy_mirror_p_30 504.3 100.715
+place $unit(core_p) dummy_mirror_p_31 521.39 100.715
+rect nsd 427.47 97.135 529.86 97.735
+rect nsc 427.57 97.265 529.76 97.605
+rect locali 427.47 97.185 529.86 97.685
+rect mcon 427.57 97.265 529.76 97.605
+rect metal1 427.47 97.135 529.86 97.735
+rect via1 427.57 97.275 529.76 97.595
+rect nwell 427.07 96.635 530.26 104.42
+via 427.795 98.695
+via 444.085 98.695
+rect metal1 435.825 102.87 436.055 103.87
+via 435.94 103.87
+via 444.885 98.695
+via 461.175 98.695
+rect metal1 452.915 102.87 453.145 103.87
+via 453.03 103.87
+via 461.975 98.695
+via 478.265 98.695
+rect metal1 470.005 102.87 470.235 103.87
+via 470.12 103.87
+via 479.065 98.695
+via 495.355 98.695
+rect metal1 487.095 102.87 487.325 103.87
+via 487.21 103.87
+via 496.155 98.695
+via 512.445 98.695
+rect metal1 504.185 102.87 504.415 103.87
+via 504.3 103.87
+via 513.245 98.695
+via 529.535 98.695
+rect metal1 521.275 102.87 521.505 103.87
+via 521.39 103.87
+rect metal2 401.81 98.545 529.695 98.845
+rect metal2 401.81 103.72 521.55 104.02
+rect metal2 401.81 97.285 530.02 97.585
+
+# mirror_pc row 0
+place $unit(casc_p) dummy_mirror_pc_0 429.94 113.3
+place $unit(casc_p) m3c_0 435.03 113.3
+place $unit(casc_p) m3c_1 440.12 113.3
+place $unit(casc_p) m3c_2 445.21 113.3
+place $unit(casc_p) m4c_0 450.3 113.3
+place $unit(casc_p) m4c_1 455.39 113.3
+place $unit(casc_p) m4c_2 460.48 113.3
+place $unit(casc_p) mddc_0 465.57 113.3
+place $unit(casc_p) mddc_1 470.66 113.3
+place $unit(casc_p) mddc_2 475.75 113.3
+place $unit(casc_p) mplc_0 480.84 113.3
+place $unit(casc_p) mplc_1 485.93 113.3
+place $unit(casc_p) mplc_2 491.02 113.3
+place $unit(casc_p) mlfc_0 496.11 113.3
+place $unit(casc_p) mlfc_1 501.2 113.3
+place $unit(casc_p) mlfc_2 506.29 113.3
+place $unit(casc_p) dummy_mirror_pc_1 511.38 113.3
+rect nsd 427.47 104.92 513.85 105.52
+rect nsc 427.57 105.05 513.75 105.39
+rect locali 427.47 104.97 513.85 105.47
+rect mcon 427.57 105.05 513.75 105.39
+rect metal1 427.47 104.92 513.85 105.52
+rect via1 427.57 105.06 513.75 105.38
+rect nwell 427.07 104.42 514.25 117.805
+via 427.795 111.28
+via 432.085 111.28
+rect metal1 429.825 115.455 430.055 116.455
+via 429.94 116.455
+via 432.885 112.08
+via 437.175 112.88
+rect metal1 434.915 115.455 435.145 117.255
+via 435.03 117.255
+via 437.975 112.08
+via 442.265 112.88
+rect metal1 440.005 115.455 440.235 117.255
+via 440.12 117.255
+via 443.065 112.08
+via 447.355 112.88
+rect metal1 445.095 115.455 445.325 117.255
+via 445.21 117.255
+via 448.155 113.68
+via 452.445 114.48
+rect metal1 450.185 115.455 450.415 117.255
+via 450.3 117.255
+via 453.245 113.68
+via 457.535 114.48
+rect metal1 455.275 115.455 455.505 117.255
+via 455.39 117.255
+via 458.335 113.68
+via 462.625 114.48
+rect metal1 460.365 115.455 460.595 117.255
+via 460.48 117.255
+rect metal1 463.31 106.48 463.54 111.22
+via 463.425 106.48
+rect metal1 467.6 107.28 467.83 111.22
+via 467.715 107.28
+rect metal1 465.455 115.455 465.685 117.255
+via 465.57 117.255
+rect metal1 468.4 106.48 468.63 111.22
+via 468.515 106.48
+rect metal1 472.69 107.28 472.92 111.22
+via 472.805 107.28
+rect metal1 470.545 115.455 470.775 117.255
+via 470.66 117.255
+rect metal1 473.49 106.48 473.72 111.22
+via 473.605 106.48
+rect metal1 477.78 107.28 478.01 111.22
+via 477.895 107.28
+rect metal1 475.635 115.455 475.865 117.255
+via 475.75 117.255
+rect metal1 478.58 108.08 478.81 111.22
+via 478.695 108.08
+rect metal1 482.87 108.88 483.1 111.22
+via 482.985 108.88
+rect metal1 480.725 115.455 480.955 117.255
+via 480.84 117.255
+rect metal1 483.67 108.08 483.9 111.22
+via 483.785 108.08
+rect metal1 487.96 108.88 488.19 111.22
+via 488.075 108.88
+rect metal1 485.815 115.455 486.045 117.255
+via 485.93 117.255
+rect metal1 488.76 108.08 488.99 111.22
+via 488.875 108.08
+rect metal1 493.05 108.88 493.28 111.22
+via 493.165 108.88
+rect metal1 490.905 115.455 491.135 117.255
+via 491.02 117.255
+rect metal1 493.85 109.68 494.08 111.22
+via 493.965 109.68
+rect metal1 498.14 110.48 498.37 111.22
+via 498.255 110.48
+rect metal1 495.995 115.455 496.225 117.255
+via 496.11 117.255
+rect metal1 498.94 109.68 499.17 111.22
+via 499.055 109.68
+rect metal1 503.23 110.48 503.46 111.22
+via 503.345 110.48
+rect metal1 501.085 115.455 501.315 117.255
+via 501.2 117.255
+rect metal1 504.03 109.68 504.26 111.22
+via 504.145 109.68
+rect metal1 508.32 110.48 508.55 111.22
+via 508.435 110.48
+rect metal1 506.175 115.455 506.405 117.255
+via 506.29 117.255
+via 509.235 111.28
+via 513.525 111.28
+rect metal1 511.265 115.455 511.495 116.455
+via 511.38 116.455
+rect metal2 408.21 106.33 473.765 106.63
+rect metal2 411.41 107.13 478.055 107.43
+rect metal2 418.61 107.93 489.035 108.23
+rect metal2 417.81 108.73 493.325 109.03
+rect metal2 410.61 109.53 504.305 109.83
+rect metal2 413.81 110.33 508.595 110.63
+rect metal2 401.81 111.13 513.685 111.43
+rect metal2 416.21 111.93 443.225 112.23
+rect metal2 413.01 112.73 447.515 113.03
+rect metal2 417.01 113.53 458.495 113.83
+rect metal2 415.41 114.33 462.785 114.63
+rect metal2 401.81 116.305 511.54 116.605
+rect metal2 421.81 117.105 506.45 117.405
+rect metal2 401.81 105.07 514.01 105.37
+
+# bias_pd row 0
+place $unit(bias_p) dummy_bias_pd_0 435.94 120.485
+place $unit(bias_p) mbpd_0 453.03 120.485
+place $unit(bias_p) dummy_bias_pd_1 470.12 120.485
+rect nsd 427.47 118.305 478.59 118.905
+rect nsc 427.57 118.435 478.49 118.775
+rect locali 427.47 118.355 478.59 118.855
+rect mcon 427.57 118.435 478.49 118.775
+rect metal1 427.47 118.305 478.59 118.905
+rect via1 427.57 118.445 478.49 118.765
+rect nwell 427.07 117.805 478.99 123.59
+via 427.795 119.865
+via 444.085 119.865
+rect metal1 435.825 121.24 436.055 122.24
+via 435.94 122.24
+via 444.885 119.865
+via 461.175 120.665
+rect metal1 452.915 121.24 453.145 123.04
+via 453.03 123.04
+via 461.975 119.865
+via 478.265 119.865
+rect metal1 470.005 121.24 470.235 122.24
+via 470.12 122.24
+rect metal2 401.81 119.715 478.425 120.015
+rect metal2 421.81 120.515 461.335 120.815
+rect metal2 401.81 122.09 470.28 122.39
+rect metal2 421.81 122.89 453.19 123.19
+rect metal2 401.81 118.455 478.75 118.755
+
+# bias_pn row 0
+place $unit(bias_p) dummy_bias_pn_0 435.94 126.27
+place $unit(bias_p) mbn_0 453.03 126.27
+place $unit(bias_p) dummy_bias_pn_1 470.12 126.27
+rect nsd 427.47 124.09 478.59 124.69
+rect nsc 427.57 124.22 478.49 124.56
+rect locali 427.47 124.14 478.59 124.64
+rect mcon 427.57 124.22 478.49 124.56
+rect metal1 427.47 124.09 478.59 124.69
+rect via1 427.57 124.23 478.49 124.55
+rect nwell 427.07 123.59 478.99 127.375
+via 427.795 125.65
+via 444.085 125.65
+rect metal1 435.825 127.025 436.055 128.025
+via 435.94 128.025
+via 444.885 125.65
+via 461.175 126.45
+rect metal1 452.915 127.025 453.145 128.825
+via 453.03 128.825
+via 461.975 125.65
+via 478.265 125.65
+rect metal1 470.005 127.025 470.235 128.025
+via 470.12 128.025
+rect metal2 401.81 125.5 478.425 125.8
+rect metal2 421.01 126.3 461.335 126.6
+rect metal2 401.81 127.875 470.28 128.175
+rect metal2 421.81 128.675 453.19 128.975
+rect metal2 401.81 124.24 478.75 124.54
+
+# copy_casc_a row 0
+place $unit(casc_n) dummy_copy_casc_a_0 428.885 136.23
+place $unit(casc_n) mk1c_0 431.975 136.23
+place $unit(casc_n) mk2c_0 435.065 136.23
+place $unit(casc_n) dummy_copy_casc_a_1 438.155 136.23
+rect psd 427.47 132.675 439.57 133.275
+rect psc 427.57 132.805 439.47 133.145
+rect locali 427.47 132.725 439.57 133.225
+rect mcon 427.57 132.805 439.47 133.145
+rect metal1 427.47 132.675 439.57 133.275
+rect via1 427.57 132.815 439.47 133.135
+via 427.74 134.235
+via 430.03 134.235
+rect metal1 428.77 138.365 429 139.365
+via 428.885 139.365
+via 430.83 135.035
+via 433.12 135.835
+rect metal1 431.86 138.365 432.09 140.165
+via 431.975 140.165
+via 433.92 136.635
+via 436.21 137.435
+rect metal1 434.95 138.365 435.18 140.165
+via 435.065 140.165
+via 437.01 134.235
+via 439.3 134.235
+rect metal1 438.04 138.365 438.27 139.365
+via 438.155 139.365
+rect metal2 402.61 134.085 439.46 134.385
+rect metal2 409.01 134.885 430.99 135.185
+rect metal2 406.61 135.685 433.28 135.985
+rect metal2 409.81 136.485 434.08 136.785
+rect metal2 407.41 137.285 436.37 137.585
+rect metal2 402.61 139.215 438.315 139.515
+rect metal2 421.01 140.015 435.225 140.315
+rect metal2 402.61 132.825 439.73 133.125
+
+# bit_casc row 0
+place $unit(casc_n) dummy_bit_casc_0 428.885 144.77
+place $unit(casc_n) mu1c_0 431.975 144.77
+place $unit(casc_n) mu1c_1 435.065 144.77
+place $unit(casc_n) mu2c_0 438.155 144.77
+place $unit(casc_n) mu2c_1 441.245 144.77
+place $unit(casc_n) dummy_bit_casc_1 444.335 144.77
+rect psd 427.47 141.215 445.75 141.815
+rect psc 427.57 141.345 445.65 141.685
+rect locali 427.47 141.265 445.75 141.765
+rect mcon 427.57 141.345 445.65 141.685
+rect metal1 427.47 141.215 445.75 141.815
+rect via1 427.57 141.355 445.65 141.675
+via 427.74 142.775
+via 430.03 142.775
+rect metal1 428.77 146.905 429 147.905
+via 428.885 147.905
+via 430.83 143.575
+via 433.12 144.375
+rect metal1 431.86 146.905 432.09 148.705
+via 431.975 148.705
+via 433.92 143.575
+via 436.21 144.375
+rect metal1 434.95 146.905 435.18 148.705
+via 435.065 148.705
+via 437.01 145.175
+via 439.3 145.975
+rect metal1 438.04 146.905 438.27 148.705
+via 438.155 148.705
+via 440.1 145.175
+via 442.39 145.975
+rect metal1 441.13 146.905 441.36 148.705
+via 441.245 148.705
+via 443.19 142.775
+via 445.48 142.775
+rect metal1 444.22 146.905 444.45 147.905
+via 444.335 147.905
+rect metal2 402.61 142.625 445.64 142.925
+rect metal2 419.41 143.425 434.08 143.725
+rect metal2 423.41 144.225 436.37 144.525
+rect metal2 420.21 145.025 440.26 145.325
+rect metal2 424.21 145.825 442.55 146.125
+rect metal2 402.61 147.755 444.495 148.055
+rect metal2 421.01 148.555 441.405 148.855
+rect metal2 402.61 141.365 445.91 141.665
+
+# line_casc row 0
+place $unit(casc_n) dummy_line_casc_0 428.885 153.31
+place $unit(casc_n) mnlc_0 431.975 153.31
+place $unit(casc_n) mndc_0 435.065 153.31
+place $unit(casc_n) mnlc_1 438.155 153.31
+place $unit(casc_n) dummy_line_casc_1 441.245 153.31
+rect psd 427.47 149.755 442.66 150.355
+rect psc 427.57 149.885 442.56 150.225
+rect locali 427.47 149.805 442.66 150.305
+rect mcon 427.57 149.885 442.56 150.225
+rect metal1 427.47 149.755 442.66 150.355
+rect via1 427.57 149.895 442.56 150.215
+via 427.74 151.315
+via 430.03 151.315
+rect metal1 428.77 155.445 429 156.445
+via 428.885 156.445
+via 430.83 152.115
+via 433.12 152.915
+rect metal1 431.86 155.445 432.09 157.245
+via 431.975 157.245
+via 433.92 153.715
+via 436.21 154.515
+rect metal1 434.95 155.445 435.18 157.245
+via 435.065 157.245
+via 437.01 152.115
+via 439.3 152.915
+rect metal1 438.04 155.445 438.27 157.245
+via 438.155 157.245
+via 440.1 151.315
+via 442.39 151.315
+rect metal1 441.13 155.445 441.36 156.445
+via 441.245 156.445
+rect metal2 402.61 151.165 442.55 151.465
+rect metal2 414.61 151.965 437.17 152.265
+rect metal2 413.81 152.765 439.46 153.065
+rect metal2 412.21 153.565 434.08 153.865
+rect metal2 411.41 154.365 436.37 154.665
+rect metal2 402.61 156.295 441.405 156.595
+rect metal2 421.01 157.095 438.315 157.395
+rect metal2 402.61 149.905 442.82 150.205
+
+# line_casc row 1
+place $unit(casc_n) dummy_line_casc_2 428.885 161.85
+place $unit(casc_n) mnlc_2 431.975 161.85
+place $unit(casc_n) mndc_1 435.065 161.85
+place $unit(casc_n) mnlc_3 438.155 161.85
+place $unit(casc_n) dummy_line_casc_3 441.245 161.85
+rect psd 427.47 158.295 442.66 158.895
+rect psc 427.57 158.425 442.56 158.765
+rect locali 427.47 158.345 442.66 158.845
+rect mcon 427.57 158.425 442.56 158.765
+rect metal1 427.47 158.295 442.66 158.895
+rect via1 427.57 158.435 442.56 158.755
+via 427.74 159.855
+via 430.03 159.855
+rect metal1 428.77 163.985 429 164.985
+via 428.885 164.985
+via 430.83 160.655
+via 433.12 161.455
+rect metal1 431.86 163.985 432.09 165.785
+via 431.975 165.785
+via 433.92 162.255
+via 436.21 163.055
+rect metal1 434.95 163.985 435.18 165.785
+via 435.065 165.785
+via 437.01 160.655
+via 439.3 161.455
+rect metal1 438.04 163.985 438.27 165.785
+via 438.155 165.785
+via 440.1 159.855
+via 442.39 159.855
+rect metal1 441.13 163.985 441.36 164.985
+via 441.245 164.985
+rect metal2 402.61 159.705 442.55 160.005
+rect metal2 414.61 160.505 437.17 160.805
+rect metal2 413.81 161.305 439.46 161.605
+rect metal2 412.21 162.105 434.08 162.405
+rect metal2 411.41 162.905 436.37 163.205
+rect metal2 402.61 164.835 441.405 165.135
+rect metal2 421.01 165.635 438.315 165.935
+rect metal2 402.61 158.445 442.82 158.745
+
+# switch row 0
+place $unit(switch) dummy_switch_0 428.385 171.19
+place $unit(switch) ms0_0 430.475 171.19
+place $unit(switch) ms1_0 432.565 171.19
+place $unit(switch) ms2_0 434.655 171.19
+place $unit(switch) ms3_0 436.745 171.19
+place $unit(switch) dummy_switch_1 438.835 171.19
+rect psd 427.47 166.835 439.75 167.435
+rect psc 427.57 166.965 439.65 167.305
+rect locali 427.47 166.885 439.75 167.385
+rect mcon 427.57 166.965 439.65 167.305
+rect metal1 427.47 166.835 439.75 167.435
+rect via1 427.57 166.975 439.65 167.295
+via 427.74 169.195
+via 429.03 169.195
+rect metal1 428.27 173.325 428.5 174.325
+via 428.385 174.325
+via 429.83 170.795
+via 431.12 169.995
+rect metal1 430.36 173.325 430.59 175.125
+via 430.475 175.125
+via 431.92 171.595
+via 433.21 169.995
+rect metal1 432.45 173.325 432.68 175.925
+via 432.565 175.925
+via 434.01 172.395
+via 435.3 169.995
+rect metal1 434.54 173.325 434.77 176.725
+via 434.655 176.725
+rect metal1 435.985 168.395 436.215 169.135
+via 436.1 168.395
+via 437.39 169.995
+rect metal1 436.63 173.325 436.86 177.525
+via 436.745 177.525
+via 438.19 169.195
+via 439.48 169.195
+rect metal1 438.72 173.325 438.95 174.325
+via 438.835 174.325
+rect metal2 425.01 168.245 436.26 168.545
+rect metal2 402.61 169.045 439.64 169.345
+rect metal2 417.81 169.845 437.55 170.145
+rect metal2 422.61 170.645 429.99 170.945
+rect metal2 423.41 171.445 432.08 171.745
+rect metal2 424.21 172.245 434.17 172.545
+rect metal2 402.61 174.175 438.995 174.475
+rect metal2 403.41 174.975 430.635 175.275
+rect metal2 404.21 175.775 432.725 176.075
+rect metal2 405.01 176.575 434.815 176.875
+rect metal2 405.81 177.375 436.905 177.675
+rect metal2 402.61 166.985 439.91 167.285
 
 # rings
 # reference_n ring
-rect nwell 33 1.5 139.19 130.875
-rect nsd 33.3 1.8 138.89 2.4
-rect nsc 33.43 1.93 138.76 2.27
-rect locali 33.35 1.85 138.84 2.35
-rect nsd 33.3 129.975 138.89 130.575
-rect nsc 33.43 130.105 138.76 130.445
-rect locali 33.35 130.025 138.84 130.525
-rect nsd 33.3 1.8 33.9 130.575
-rect nsc 33.43 1.93 33.77 130.445
-rect locali 33.35 1.85 33.85 130.525
-rect nsd 138.29 1.8 138.89 130.575
-rect nsc 138.42 1.93 138.76 130.445
-rect locali 138.34 1.85 138.84 130.525
-rect mcon 33.43 1.93 33.77 2.27
-rect metal1 33.4 1.9 33.8 2.3
-via 33.6 2.1
-rect metal2 0.44 1.95 33.76 2.25
+rect nwell 425.57 1.5 531.76 130.875
+rect nsd 425.87 1.8 531.46 2.4
+rect nsc 426 1.93 531.33 2.27
+rect locali 425.92 1.85 531.41 2.35
+rect nsd 425.87 129.975 531.46 130.575
+rect nsc 426 130.105 531.33 130.445
+rect locali 425.92 130.025 531.41 130.525
+rect nsd 425.87 1.8 426.47 130.575
+rect nsc 426 1.93 426.34 130.445
+rect locali 425.92 1.85 426.42 130.525
+rect nsd 530.86 1.8 531.46 130.575
+rect nsc 530.99 1.93 531.33 130.445
+rect locali 530.91 1.85 531.41 130.525
+rect mcon 426 1.93 426.34 2.27
+rect metal1 425.97 1.9 426.37 2.3
+via 426.17 2.1
+rect metal2 401.81 1.95 426.33 2.25
 # reference_p ring
-rect psd 33.3 133.775 224.23 134.375
-rect psc 33.43 133.905 224.1 134.245
-rect locali 33.35 133.825 224.18 134.325
-rect psd 33.3 226.615 224.23 227.215
-rect psc 33.43 226.745 224.1 227.085
-rect locali 33.35 226.665 224.18 227.165
-rect psd 33.3 133.775 33.9 227.215
-rect psc 33.43 133.905 33.77 227.085
-rect locali 33.35 133.825 33.85 227.165
-rect psd 223.63 133.775 224.23 227.215
-rect psc 223.76 133.905 224.1 227.085
-rect locali 223.68 133.825 224.18 227.165
-rect mcon 33.43 133.905 33.77 134.245
-rect metal1 33.4 133.875 33.8 134.275
-via 33.6 134.075
-rect metal2 1.24 133.925 33.76 134.225
+rect psd 17.3 1.8 208.23 2.4
+rect psc 17.43 1.93 208.1 2.27
+rect locali 17.35 1.85 208.18 2.35
+rect psd 17.3 94.64 208.23 95.24
+rect psc 17.43 94.77 208.1 95.11
+rect locali 17.35 94.69 208.18 95.19
+rect psd 17.3 1.8 17.9 95.24
+rect psc 17.43 1.93 17.77 95.11
+rect locali 17.35 1.85 17.85 95.19
+rect psd 207.63 1.8 208.23 95.24
+rect psc 207.76 1.93 208.1 95.11
+rect locali 207.68 1.85 208.18 95.19
+rect mcon 17.43 1.93 17.77 2.27
+rect metal1 17.4 1.9 17.8 2.3
+via 17.6 2.1
+rect metal2 1.24 1.95 17.76 2.25
+
+# bridges
+# vdd bridge
+rect metal3 0.4 178.805 402.17 179.205
+rect metal2 0.39 178.795 0.81 179.215
+rect via2 0.44 178.845 0.76 179.165
+rect metal2 209.62 178.795 210.04 179.215
+rect via2 209.67 178.845 209.99 179.165
+rect metal2 401.76 178.795 402.18 179.215
+rect via2 401.81 178.845 402.13 179.165
+# vss bridge
+rect metal3 1.2 179.605 402.97 180.005
+rect metal2 1.19 179.595 1.61 180.015
+rect via2 1.24 179.645 1.56 179.965
+rect metal2 210.42 179.595 210.84 180.015
+rect via2 210.47 179.645 210.79 179.965
+rect metal2 402.56 179.595 402.98 180.015
+rect via2 402.61 179.645 402.93 179.965
+# trim0 bridge
+rect metal3 2 180.405 403.77 180.805
+rect metal2 1.99 180.395 2.41 180.815
+rect via2 2.04 180.445 2.36 180.765
+rect metal2 403.36 180.395 403.78 180.815
+rect via2 403.41 180.445 403.73 180.765
+# trim1 bridge
+rect metal3 2.8 181.205 404.57 181.605
+rect metal2 2.79 181.195 3.21 181.615
+rect via2 2.84 181.245 3.16 181.565
+rect metal2 404.16 181.195 404.58 181.615
+rect via2 404.21 181.245 404.53 181.565
+# trim2 bridge
+rect metal3 3.6 182.005 405.37 182.405
+rect metal2 3.59 181.995 4.01 182.415
+rect via2 3.64 182.045 3.96 182.365
+rect metal2 404.96 181.995 405.38 182.415
+rect via2 405.01 182.045 405.33 182.365
+# trim3 bridge
+rect metal3 4.4 182.805 406.17 183.205
+rect metal2 4.39 182.795 4.81 183.215
+rect via2 4.44 182.845 4.76 183.165
+rect metal2 405.76 182.795 406.18 183.215
+rect via2 405.81 182.845 406.13 183.165
+# ib1 bridge
+rect metal3 5.2 183.605 406.97 184.005
+rect metal2 5.19 183.595 5.61 184.015
+rect via2 5.24 183.645 5.56 183.965
+rect metal2 406.56 183.595 406.98 184.015
+rect via2 406.61 183.645 406.93 183.965
+# ib2 bridge
+rect metal3 6 184.405 407.77 184.805
+rect metal2 5.99 184.395 6.41 184.815
+rect via2 6.04 184.445 6.36 184.765
+rect metal2 407.36 184.395 407.78 184.815
+rect via2 407.41 184.445 407.73 184.765
+# ib3 bridge
+rect metal3 6.8 185.205 211.63 185.605
+rect metal2 6.79 185.195 7.21 185.615
+rect via2 6.84 185.245 7.16 185.565
+rect metal2 211.22 185.195 211.64 185.615
+rect via2 211.27 185.245 211.59 185.565
+# ib4 bridge
+rect metal3 7.6 186.005 212.43 186.405
+rect metal2 7.59 185.995 8.01 186.415
+rect via2 7.64 186.045 7.96 186.365
+rect metal2 212.02 185.995 212.44 186.415
+rect via2 212.07 186.045 212.39 186.365
+# fx bridge
+rect metal3 8.4 186.805 213.23 187.205
+rect metal2 8.39 186.795 8.81 187.215
+rect via2 8.44 186.845 8.76 187.165
+rect metal2 212.82 186.795 213.24 187.215
+rect via2 212.87 186.845 213.19 187.165
+# kick bridge
+rect metal3 9.2 187.605 217.23 188.005
+rect metal2 9.19 187.595 9.61 188.015
+rect via2 9.24 187.645 9.56 187.965
+rect metal2 216.82 187.595 217.24 188.015
+rect via2 216.87 187.645 217.19 187.965
+# nd bridge
+rect metal3 11.6 188.405 411.77 188.805
+rect metal2 11.59 188.395 12.01 188.815
+rect via2 11.64 188.445 11.96 188.765
+rect metal2 217.62 188.395 218.04 188.815
+rect via2 217.67 188.445 217.99 188.765
+rect metal2 411.36 188.395 411.78 188.815
+rect via2 411.41 188.445 411.73 188.765
+# ndx bridge
+rect metal3 12.4 189.205 412.57 189.605
+rect metal2 12.39 189.195 12.81 189.615
+rect via2 12.44 189.245 12.76 189.565
+rect metal2 412.16 189.195 412.58 189.615
+rect via2 412.21 189.245 412.53 189.565
+# ng bridge
+rect metal3 13.2 190.005 413.37 190.405
+rect metal2 13.19 189.995 13.61 190.415
+rect via2 13.24 190.045 13.56 190.365
+rect metal2 218.42 189.995 218.84 190.415
+rect via2 218.47 190.045 218.79 190.365
+rect metal2 412.96 189.995 413.38 190.415
+rect via2 413.01 190.045 413.33 190.365
+# np bridge
+rect metal3 14 190.805 415.77 191.205
+rect metal2 13.99 190.795 14.41 191.215
+rect via2 14.04 190.845 14.36 191.165
+rect metal2 415.36 190.795 415.78 191.215
+rect via2 415.41 190.845 415.73 191.165
+# vbn bridge
+rect metal3 15.6 191.605 421.37 192.005
+rect metal2 15.59 191.595 16.01 192.015
+rect via2 15.64 191.645 15.96 191.965
+rect metal2 224.82 191.595 225.24 192.015
+rect via2 224.87 191.645 225.19 191.965
+rect metal2 420.96 191.595 421.38 192.015
+rect via2 421.01 191.645 421.33 191.965
+# vbp bridge
+rect metal3 16.4 192.405 422.17 192.805
+rect metal2 16.39 192.395 16.81 192.815
+rect via2 16.44 192.445 16.76 192.765
+rect metal2 225.62 192.395 226.04 192.815
+rect via2 225.67 192.445 225.99 192.765
+rect metal2 421.76 192.395 422.18 192.815
+rect via2 421.81 192.445 422.13 192.765
+# k1 bridge
+rect metal3 213.63 193.205 409.37 193.605
+rect metal2 213.62 193.195 214.04 193.615
+rect via2 213.67 193.245 213.99 193.565
+rect metal2 408.96 193.195 409.38 193.615
+rect via2 409.01 193.245 409.33 193.565
+# k2 bridge
+rect metal3 214.43 194.005 410.17 194.405
+rect metal2 214.42 193.995 214.84 194.415
+rect via2 214.47 194.045 214.79 194.365
+rect metal2 409.76 193.995 410.18 194.415
+rect via2 409.81 194.045 410.13 194.365
+# nl bridge
+rect metal3 219.23 194.805 414.17 195.205
+rect metal2 219.22 194.795 219.64 195.215
+rect via2 219.27 194.845 219.59 195.165
+rect metal2 413.76 194.795 414.18 195.215
+rect via2 413.81 194.845 414.13 195.165
+# nlx bridge
+rect metal3 220.03 195.605 414.97 196.005
+rect metal2 220.02 195.595 220.44 196.015
+rect via2 220.07 195.645 220.39 195.965
+rect metal2 414.56 195.595 414.98 196.015
+rect via2 414.61 195.645 414.93 195.965
+# pl bridge
+rect metal3 220.83 196.405 418.17 196.805
+rect metal2 220.82 196.395 221.24 196.815
+rect via2 220.87 196.445 221.19 196.765
+rect metal2 417.76 196.395 418.18 196.815
+rect via2 417.81 196.445 418.13 196.765
+# u1 bridge
+rect metal3 222.43 197.205 419.77 197.605
+rect metal2 222.42 197.195 222.84 197.615
+rect via2 222.47 197.245 222.79 197.565
+rect metal2 419.36 197.195 419.78 197.615
+rect via2 419.41 197.245 419.73 197.565
+# u2 bridge
+rect metal3 223.23 198.005 420.57 198.405
+rect metal2 223.22 197.995 223.64 198.415
+rect via2 223.27 198.045 223.59 198.365
+rect metal2 420.16 197.995 420.58 198.415
+rect via2 420.21 198.045 420.53 198.365
+# w0 bridge
+rect metal3 226.43 198.805 422.97 199.205
+rect metal2 226.42 198.795 226.84 199.215
+rect via2 226.47 198.845 226.79 199.165
+rect metal2 422.56 198.795 422.98 199.215
+rect via2 422.61 198.845 422.93 199.165
+# w3 bridge
+rect metal3 227.23 199.605 425.37 200.005
+rect metal2 227.22 199.595 227.64 200.015
+rect via2 227.27 199.645 227.59 199.965
+rect metal2 424.96 199.595 425.38 200.015
+rect via2 425.01 199.645 425.33 199.965
 
 # trunks
-rect metal1 0.44 1.94 0.76 469.54
-via 0.6 5.06
-via 0.6 10.235
-via 0.6 3.8
-via 0.6 12.845
-via 0.6 18.02
-via 0.6 11.585
-via 0.6 21.43
-via 0.6 26.605
-via 0.6 20.17
-via 0.6 30.015
-via 0.6 35.19
-via 0.6 28.755
-via 0.6 38.6
-via 0.6 43.775
-via 0.6 37.34
-via 0.6 47.185
-via 0.6 52.36
-via 0.6 45.925
-via 0.6 55.77
-via 0.6 60.945
-via 0.6 54.51
-via 0.6 64.355
-via 0.6 69.53
-via 0.6 63.095
-via 0.6 72.94
-via 0.6 78.115
-via 0.6 71.68
-via 0.6 81.525
-via 0.6 86.7
-via 0.6 80.265
-via 0.6 90.11
-via 0.6 95.285
-via 0.6 88.85
-via 0.6 98.695
-via 0.6 103.87
-via 0.6 97.435
-via 0.6 111.28
-via 0.6 116.455
-via 0.6 105.22
-via 0.6 119.865
-via 0.6 122.24
-via 0.6 118.605
-via 0.6 125.65
-via 0.6 128.025
-via 0.6 124.39
-via 0.6 230.875
-via 0.6 242.05
-via 0.6 229.615
-via 0.6 469.38
-via 0.6 2.1
-rect metal1 1.24 133.915 1.56 473.49
-via 1.4 137.035
-via 1.4 142.165
-via 1.4 135.775
-via 1.4 144.775
-via 1.4 149.905
-via 1.4 143.515
-via 1.4 153.315
-via 1.4 158.445
-via 1.4 152.055
-via 1.4 161.855
-via 1.4 166.985
-via 1.4 160.595
-via 1.4 169.595
-via 1.4 174.725
-via 1.4 168.335
-via 1.4 178.135
-via 1.4 183.265
-via 1.4 176.875
-via 1.4 186.675
-via 1.4 191.805
-via 1.4 185.415
-via 1.4 195.215
-via 1.4 200.345
-via 1.4 193.955
-via 1.4 224.98
-via 1.4 202.495
-via 1.4 245.46
-via 1.4 248.59
-via 1.4 244.2
-via 1.4 251.2
-via 1.4 254.33
-via 1.4 249.94
-via 1.4 257.74
-via 1.4 260.87
-via 1.4 256.48
-via 1.4 264.28
-via 1.4 267.41
-via 1.4 263.02
-via 1.4 270.82
-via 1.4 273.95
-via 1.4 269.56
-via 1.4 277.36
-via 1.4 280.49
-via 1.4 276.1
-via 1.4 283.1
-via 1.4 286.23
-via 1.4 281.84
-via 1.4 289.64
-via 1.4 292.77
-via 1.4 288.38
-via 1.4 296.18
-via 1.4 299.31
-via 1.4 294.92
-via 1.4 302.72
-via 1.4 307.85
-via 1.4 301.46
-via 1.4 311.26
-via 1.4 316.39
-via 1.4 310
-via 1.4 319.8
-via 1.4 324.93
-via 1.4 318.54
-via 1.4 329.14
-via 1.4 334.27
-via 1.4 327.08
-via 1.4 340.08
-via 1.4 345.21
-via 1.4 338.82
-via 1.4 348.62
-via 1.4 353.75
-via 1.4 347.36
-via 1.4 357.16
-via 1.4 362.69
-via 1.4 355.9
-via 1.4 365.3
-via 1.4 370.83
-via 1.4 364.04
-via 1.4 374.24
-via 1.4 379.77
-via 1.4 372.98
-via 1.4 383.18
-via 1.4 388.71
-via 1.4 381.92
-via 1.4 392.12
-via 1.4 397.65
-via 1.4 390.86
-via 1.4 401.06
-via 1.4 406.59
-via 1.4 399.8
-via 1.4 410
-via 1.4 415.53
-via 1.4 408.74
-via 1.4 418.94
-via 1.4 424.47
-via 1.4 417.68
-via 1.4 427.88
-via 1.4 433.41
-via 1.4 426.62
-via 1.4 436.82
-via 1.4 442.35
-via 1.4 435.56
-via 1.4 444.96
-via 1.4 450.09
-via 1.4 443.7
-via 1.4 453.5
-via 1.4 458.63
-via 1.4 452.24
-via 1.4 462.04
-via 1.4 464.37
-via 1.4 460.78
-via 1.4 471.78
-via 1.4 473.33
-via 1.4 466.52
-via 1.4 134.075
-rect metal1 2.04 334.91 2.36 335.23
-via 2.2 335.07
-rect metal1 2.84 335.71 3.16 336.03
-via 3 335.87
-rect metal1 3.64 336.51 3.96 336.83
-via 3.8 336.67
-rect metal1 4.44 337.31 4.76 337.63
-via 4.6 337.47
-rect metal1 5.24 446.4 5.56 446.72
-via 5.4 446.56
-rect metal1 6.04 448 6.36 448.32
-via 6.2 448.16
-rect metal1 6.84 454.94 7.16 455.26
-via 7 455.1
-rect metal1 7.64 456.54 7.96 456.86
-via 7.8 456.7
-rect metal1 8.44 30.655 8.76 106.64
-via 8.6 30.815
-via 8.6 73.74
-via 8.6 106.48
-rect metal1 9.24 252.64 9.56 303.68
-via 9.4 252.8
-via 9.4 259.34
-via 9.4 265.88
-via 9.4 272.42
-via 9.4 303.52
-rect metal1 10.04 366.74 10.36 445.92
-via 10.2 366.9
-via 10.2 384.78
-via 10.2 412.4
-via 10.2 430.28
-via 10.2 445.76
-rect metal1 10.84 367.54 11.16 447.52
-via 11 367.7
-via 11 385.58
-via 11 410.8
-via 11 428.68
-via 11 447.36
-rect metal1 11.64 374.88 11.96 454.46
-via 11.8 375.04
-via 11.8 392.92
-via 11.8 403.46
-via 11.8 421.34
-via 11.8 454.3
-rect metal1 12.44 376.48 12.76 456.06
-via 12.6 376.64
-via 12.6 394.52
-via 12.6 402.66
-via 12.6 420.54
-via 12.6 455.9
-rect metal1 13.24 188.115 13.56 474.29
-via 13.4 188.275
-via 13.4 242.85
-via 13.4 465.17
-via 13.4 474.13
-rect metal1 14.04 47.825 14.36 109.84
-via 14.2 47.985
-via 14.2 56.57
-via 14.2 109.68
-rect metal1 14.84 147.015 15.16 180.695
-via 15 147.175
-via 15 155.715
-via 15 171.995
-via 15 180.535
-rect metal1 15.64 146.215 15.96 179.095
-via 15.8 146.375
-via 15.8 154.915
-via 15.8 170.395
-via 15.8 178.935
-rect metal1 16.44 107.12 16.76 351.98
-via 16.6 107.28
-via 16.6 255.13
-via 16.6 261.67
-via 16.6 268.21
-via 16.6 274.75
-via 16.6 287.03
-via 16.6 293.57
-via 16.6 300.11
-via 16.6 343.28
-via 16.6 351.82
-rect metal1 17.24 251.84 17.56 351.18
-via 17.4 252
-via 17.4 258.54
-via 17.4 265.08
-via 17.4 271.62
-via 17.4 342.48
-via 17.4 351.02
-rect metal1 18.04 112.72 18.36 470.34
-via 18.2 112.88
-via 18.2 150.705
-via 18.2 159.245
-via 18.2 172.795
-via 18.2 181.335
-via 18.2 192.605
-via 18.2 470.18
-rect metal1 18.84 110.32 19.16 434.37
-via 19 110.48
-via 19 341.68
-via 19 350.22
-via 19 371.63
-via 19 380.57
-via 19 389.51
-via 19 398.45
-via 19 407.39
-via 19 416.33
-via 19 425.27
-via 19 434.21
-rect metal1 19.64 340.72 19.96 429.64
-via 19.8 340.88
-via 19.8 349.42
-via 19.8 366.1
-via 19.8 375.84
-via 19.8 383.98
-via 19.8 393.72
-via 19.8 401.86
-via 19.8 411.6
-via 19.8 419.74
-via 19.8 429.48
-rect metal1 20.44 18.66 20.76 179.895
-via 20.6 18.82
-via 20.6 27.405
-via 20.6 35.99
-via 20.6 78.915
-via 20.6 87.5
-via 20.6 96.085
-via 20.6 114.48
-via 20.6 171.195
-via 20.6 179.735
-rect metal1 21.24 145.415 21.56 205.22
-via 21.4 145.575
-via 21.4 154.115
-via 21.4 205.06
-rect metal1 22.04 13.485 22.36 112.24
-via 22.2 13.645
-via 22.2 90.91
-via 22.2 112.08
-rect metal1 22.84 22.07 23.16 113.84
-via 23 22.23
-via 23 82.325
-via 23 113.68
-rect metal1 23.64 44.415 23.96 330.1
-via 23.8 44.575
-via 23.8 53.16
-via 23.8 61.745
-via 23.8 70.33
-via 23.8 108.88
-via 23.8 304.32
-via 23.8 329.94
-rect metal1 24.44 39.24 24.76 108.24
-via 24.6 39.4
-via 24.6 65.155
-via 24.6 108.08
-rect metal1 25.24 284.54 25.56 305.28
-via 25.4 284.7
-via 25.4 305.12
-rect metal1 26.04 283.74 26.36 312.22
-via 26.2 283.9
-via 26.2 312.06
-rect metal1 26.84 291.08 27.16 313.82
-via 27 291.24
-via 27 297.78
-via 27 313.66
-rect metal1 27.64 290.28 27.96 320.76
-via 27.8 290.44
-via 27.8 296.98
-via 27.8 320.6
-rect metal1 28.44 126.29 28.76 471.14
-via 28.6 126.45
-via 28.6 175.525
-via 28.6 184.065
-via 28.6 196.015
-via 28.6 201.145
-via 28.6 308.65
-via 28.6 317.19
-via 28.6 325.73
-via 28.6 346.01
-via 28.6 354.55
-via 28.6 450.89
-via 28.6 459.43
-via 28.6 470.98
-rect metal1 29.24 117.095 29.56 463
-via 29.4 117.255
-via 29.4 120.665
-via 29.4 123.04
-via 29.4 128.825
-via 29.4 187.475
-via 29.4 462.84
-rect metal1 30.04 305.76 30.36 330.9
-via 30.2 305.92
-via 30.2 330.74
-rect metal1 30.84 312.7 31.16 331.7
-via 31 312.86
-via 31 331.54
-rect metal1 31.64 314.3 31.96 332.5
-via 31.8 314.46
-via 31.8 332.34
-rect metal1 32.44 321.24 32.76 328.5
-via 32.6 321.4
-via 32.6 328.34
+rect metal1 0.44 178.845 0.76 179.165
+via 0.6 179.005
+rect metal1 1.24 1.94 1.56 179.965
+via 1.4 5.06
+via 1.4 10.19
+via 1.4 3.8
+via 1.4 12.8
+via 1.4 17.93
+via 1.4 11.54
+via 1.4 21.34
+via 1.4 26.47
+via 1.4 20.08
+via 1.4 29.88
+via 1.4 35.01
+via 1.4 28.62
+via 1.4 37.62
+via 1.4 42.75
+via 1.4 36.36
+via 1.4 46.16
+via 1.4 51.29
+via 1.4 44.9
+via 1.4 54.7
+via 1.4 59.83
+via 1.4 53.44
+via 1.4 63.24
+via 1.4 68.37
+via 1.4 61.98
+via 1.4 93.005
+via 1.4 70.52
+via 1.4 98.9
+via 1.4 101.03
+via 1.4 97.64
+via 1.4 105.24
+via 1.4 107.37
+via 1.4 102.38
+via 1.4 112.38
+via 1.4 114.51
+via 1.4 109.52
+via 1.4 119.52
+via 1.4 121.65
+via 1.4 116.66
+via 1.4 126.66
+via 1.4 128.79
+via 1.4 123.8
+via 1.4 133.8
+via 1.4 135.93
+via 1.4 130.94
+via 1.4 140.94
+via 1.4 143.07
+via 1.4 138.08
+via 1.4 148.08
+via 1.4 150.21
+via 1.4 145.22
+via 1.4 155.22
+via 1.4 157.35
+via 1.4 152.36
+via 1.4 162.36
+via 1.4 164.49
+via 1.4 159.5
+via 1.4 169.5
+via 1.4 171.63
+via 1.4 166.64
+via 1.4 175.04
+via 1.4 177.17
+via 1.4 173.78
+via 1.4 2.1
+via 1.4 179.805
+rect metal1 2.04 180.445 2.36 180.765
+via 2.2 180.605
+rect metal1 2.84 181.245 3.16 181.565
+via 3 181.405
+rect metal1 3.64 182.045 3.96 182.365
+via 3.8 182.205
+rect metal1 4.44 182.845 4.76 183.165
+via 4.6 183.005
+rect metal1 5.24 183.645 5.56 183.965
+via 5.4 183.805
+rect metal1 6.04 184.445 6.36 184.765
+via 6.2 184.605
+rect metal1 6.84 185.245 7.16 185.565
+via 7 185.405
+rect metal1 7.64 186.045 7.96 186.365
+via 7.8 186.205
+rect metal1 8.44 104.28 8.76 187.165
+via 8.6 104.44
+via 8.6 111.58
+via 8.6 118.72
+via 8.6 125.86
+via 8.6 133
+via 8.6 140.14
+via 8.6 147.28
+via 8.6 154.42
+via 8.6 161.56
+via 8.6 168.7
+via 8.6 187.005
+rect metal1 9.24 56.14 9.56 187.965
+via 9.4 56.3
+via 9.4 187.805
+rect metal1 10.04 15.04 10.36 48.72
+via 10.2 15.2
+via 10.2 23.74
+via 10.2 40.02
+via 10.2 48.56
+rect metal1 10.84 14.24 11.16 47.12
+via 11 14.4
+via 11 22.94
+via 11 38.42
+via 11 46.96
+rect metal1 11.64 108.01 11.96 188.765
+via 11.8 108.17
+via 11.8 115.31
+via 11.8 122.45
+via 11.8 129.59
+via 11.8 136.73
+via 11.8 143.87
+via 11.8 151.01
+via 11.8 158.15
+via 11.8 165.29
+via 11.8 172.43
+via 11.8 188.605
+rect metal1 12.44 103.48 12.76 189.565
+via 12.6 103.64
+via 12.6 110.78
+via 12.6 117.92
+via 12.6 125.06
+via 12.6 132.2
+via 12.6 139.34
+via 12.6 146.48
+via 12.6 153.62
+via 12.6 160.76
+via 12.6 167.9
+via 12.6 189.405
+rect metal1 13.24 18.57 13.56 190.365
+via 13.4 18.73
+via 13.4 27.27
+via 13.4 40.82
+via 13.4 49.36
+via 13.4 60.63
+via 13.4 190.205
+rect metal1 14.04 39.06 14.36 191.165
+via 14.2 39.22
+via 14.2 47.76
+via 14.2 191.005
+rect metal1 14.84 13.44 15.16 73.245
+via 15 13.6
+via 15 22.14
+via 15 73.085
+rect metal1 15.64 43.39 15.96 191.965
+via 15.8 43.55
+via 15.8 52.09
+via 15.8 64.04
+via 15.8 69.17
+via 15.8 191.805
+rect metal1 16.44 55.34 16.76 192.765
+via 16.6 55.5
+via 16.6 192.605
+rect metal1 209.67 0.84 209.99 179.165
+via 209.83 2.26
+via 209.83 13.435
+via 209.83 1
+via 209.83 39.865
+via 209.83 179.005
+rect metal1 210.47 15.425 210.79 179.965
+via 210.63 16.845
+via 210.63 19.175
+via 210.63 15.585
+via 210.63 24.185
+via 210.63 26.315
+via 210.63 21.325
+via 210.63 29.725
+via 210.63 34.855
+via 210.63 28.465
+via 210.63 42.265
+via 210.63 43.815
+via 210.63 37.005
+via 210.63 48.825
+via 210.63 50.955
+via 210.63 45.965
+via 210.63 55.965
+via 210.63 58.095
+via 210.63 53.105
+via 210.63 63.105
+via 210.63 65.235
+via 210.63 60.245
+via 210.63 70.245
+via 210.63 72.375
+via 210.63 67.385
+via 210.63 75.785
+via 210.63 80.915
+via 210.63 74.525
+via 210.63 84.325
+via 210.63 89.855
+via 210.63 83.065
+via 210.63 92.465
+via 210.63 97.995
+via 210.63 91.205
+via 210.63 101.405
+via 210.63 106.935
+via 210.63 100.145
+via 210.63 110.345
+via 210.63 115.875
+via 210.63 109.085
+via 210.63 119.285
+via 210.63 124.815
+via 210.63 118.025
+via 210.63 128.225
+via 210.63 133.755
+via 210.63 126.965
+via 210.63 137.165
+via 210.63 142.695
+via 210.63 135.905
+via 210.63 146.105
+via 210.63 151.635
+via 210.63 144.845
+via 210.63 155.045
+via 210.63 160.575
+via 210.63 153.785
+via 210.63 163.985
+via 210.63 169.515
+via 210.63 162.725
+via 210.63 172.125
+via 210.63 177.255
+via 210.63 170.865
+via 210.63 179.805
+rect metal1 211.27 173.565 211.59 185.565
+via 211.43 173.725
+via 211.43 185.405
+rect metal1 212.07 175.165 212.39 186.365
+via 212.23 175.325
+via 212.23 186.205
+rect metal1 212.87 30.365 213.19 187.165
+via 213.03 30.525
+via 213.03 187.005
+rect metal1 213.67 93.905 213.99 193.565
+via 213.83 94.065
+via 213.83 111.945
+via 213.83 139.565
+via 213.83 157.445
+via 213.83 193.405
+rect metal1 214.47 94.705 214.79 194.365
+via 214.63 94.865
+via 214.63 112.745
+via 214.63 137.965
+via 214.63 155.845
+via 214.63 194.205
+rect metal1 215.27 102.045 215.59 173.085
+via 215.43 102.205
+via 215.43 120.085
+via 215.43 130.625
+via 215.43 148.505
+via 215.43 172.925
+rect metal1 216.07 103.645 216.39 174.685
+via 216.23 103.805
+via 216.23 121.685
+via 216.23 129.825
+via 216.23 147.705
+via 216.23 174.525
+rect metal1 216.87 14.075 217.19 187.965
+via 217.03 14.235
+via 217.03 19.975
+via 217.03 44.615
+via 217.03 187.805
+rect metal1 217.67 26.955 217.99 188.765
+via 217.83 27.115
+via 217.83 51.755
+via 217.83 58.895
+via 217.83 66.035
+via 217.83 73.175
+via 217.83 188.605
+rect metal1 218.47 40.505 218.79 190.365
+via 218.63 40.665
+via 218.63 190.205
+rect metal1 219.27 98.635 219.59 195.165
+via 219.43 98.795
+via 219.43 107.735
+via 219.43 116.675
+via 219.43 125.615
+via 219.43 134.555
+via 219.43 143.495
+via 219.43 152.435
+via 219.43 161.375
+via 219.43 195.005
+rect metal1 220.07 93.105 220.39 195.965
+via 220.23 93.265
+via 220.23 103.005
+via 220.23 111.145
+via 220.23 120.885
+via 220.23 129.025
+via 220.23 138.765
+via 220.23 146.905
+via 220.23 156.645
+via 220.23 195.805
+rect metal1 220.87 31.165 221.19 196.765
+via 221.03 31.325
+via 221.03 196.605
+rect metal1 221.67 23.225 221.99 32.285
+via 221.83 23.385
+via 221.83 32.125
+rect metal1 222.47 22.425 222.79 197.565
+via 222.63 22.585
+via 222.63 197.405
+rect metal1 223.27 47.865 223.59 198.365
+via 223.43 48.025
+via 223.43 55.165
+via 223.43 62.305
+via 223.43 69.445
+via 223.43 198.205
+rect metal1 224.07 47.065 224.39 76.745
+via 224.23 47.225
+via 224.23 54.365
+via 224.23 61.505
+via 224.23 68.645
+via 224.23 76.585
+rect metal1 224.87 35.495 225.19 191.965
+via 225.03 35.655
+via 225.03 41.465
+via 225.03 81.715
+via 225.03 178.055
+via 225.03 191.805
+rect metal1 225.67 17.485 225.99 192.765
+via 225.83 17.645
+via 225.83 192.605
+rect metal1 226.47 32.765 226.79 199.165
+via 226.63 32.925
+via 226.63 199.005
+rect metal1 227.27 77.225 227.59 199.965
+via 227.43 77.385
+via 227.43 199.805
+rect metal1 401.81 1.94 402.13 179.165
+via 401.97 5.06
+via 401.97 10.235
+via 401.97 3.8
+via 401.97 12.845
+via 401.97 18.02
+via 401.97 11.585
+via 401.97 21.43
+via 401.97 26.605
+via 401.97 20.17
+via 401.97 30.015
+via 401.97 35.19
+via 401.97 28.755
+via 401.97 38.6
+via 401.97 43.775
+via 401.97 37.34
+via 401.97 47.185
+via 401.97 52.36
+via 401.97 45.925
+via 401.97 55.77
+via 401.97 60.945
+via 401.97 54.51
+via 401.97 64.355
+via 401.97 69.53
+via 401.97 63.095
+via 401.97 72.94
+via 401.97 78.115
+via 401.97 71.68
+via 401.97 81.525
+via 401.97 86.7
+via 401.97 80.265
+via 401.97 90.11
+via 401.97 95.285
+via 401.97 88.85
+via 401.97 98.695
+via 401.97 103.87
+via 401.97 97.435
+via 401.97 111.28
+via 401.97 116.455
+via 401.97 105.22
+via 401.97 119.865
+via 401.97 122.24
+via 401.97 118.605
+via 401.97 125.65
+via 401.97 128.025
+via 401.97 124.39
+via 401.97 2.1
+via 401.97 179.005
+rect metal1 402.61 132.815 402.93 179.965
+via 402.77 134.235
+via 402.77 139.365
+via 402.77 132.975
+via 402.77 142.775
+via 402.77 147.905
+via 402.77 141.515
+via 402.77 151.315
+via 402.77 156.445
+via 402.77 150.055
+via 402.77 159.855
+via 402.77 164.985
+via 402.77 158.595
+via 402.77 169.195
+via 402.77 174.325
+via 402.77 167.135
+via 402.77 179.805
+rect metal1 403.41 174.965 403.73 180.765
+via 403.57 175.125
+via 403.57 180.605
+rect metal1 404.21 175.765 404.53 181.565
+via 404.37 175.925
+via 404.37 181.405
+rect metal1 405.01 176.565 405.33 182.365
+via 405.17 176.725
+via 405.17 182.205
+rect metal1 405.81 177.365 406.13 183.165
+via 405.97 177.525
+via 405.97 183.005
+rect metal1 406.61 135.675 406.93 183.965
+via 406.77 135.835
+via 406.77 183.805
+rect metal1 407.41 137.275 407.73 184.765
+via 407.57 137.435
+via 407.57 184.605
+rect metal1 408.21 30.655 408.53 106.64
+via 408.37 30.815
+via 408.37 73.74
+via 408.37 106.48
+rect metal1 409.01 134.875 409.33 193.565
+via 409.17 135.035
+via 409.17 193.405
+rect metal1 409.81 136.475 410.13 194.365
+via 409.97 136.635
+via 409.97 194.205
+rect metal1 410.61 47.825 410.93 109.84
+via 410.77 47.985
+via 410.77 56.57
+via 410.77 109.68
+rect metal1 411.41 107.12 411.73 188.765
+via 411.57 107.28
+via 411.57 154.515
+via 411.57 163.055
+via 411.57 188.605
+rect metal1 412.21 153.555 412.53 189.565
+via 412.37 153.715
+via 412.37 162.255
+via 412.37 189.405
+rect metal1 413.01 112.72 413.33 190.365
+via 413.17 112.88
+via 413.17 190.205
+rect metal1 413.81 110.32 414.13 195.165
+via 413.97 110.48
+via 413.97 152.915
+via 413.97 161.455
+via 413.97 195.005
+rect metal1 414.61 151.955 414.93 195.965
+via 414.77 152.115
+via 414.77 160.655
+via 414.77 195.805
+rect metal1 415.41 18.66 415.73 191.165
+via 415.57 18.82
+via 415.57 27.405
+via 415.57 35.99
+via 415.57 78.915
+via 415.57 87.5
+via 415.57 96.085
+via 415.57 114.48
+via 415.57 191.005
+rect metal1 416.21 13.485 416.53 112.24
+via 416.37 13.645
+via 416.37 90.91
+via 416.37 112.08
+rect metal1 417.01 22.07 417.33 113.84
+via 417.17 22.23
+via 417.17 82.325
+via 417.17 113.68
+rect metal1 417.81 44.415 418.13 196.765
+via 417.97 44.575
+via 417.97 53.16
+via 417.97 61.745
+via 417.97 70.33
+via 417.97 108.88
+via 417.97 169.995
+via 417.97 196.605
+rect metal1 418.61 39.24 418.93 108.24
+via 418.77 39.4
+via 418.77 65.155
+via 418.77 108.08
+rect metal1 419.41 143.415 419.73 197.565
+via 419.57 143.575
+via 419.57 197.405
+rect metal1 420.21 145.015 420.53 198.365
+via 420.37 145.175
+via 420.37 198.205
+rect metal1 421.01 126.29 421.33 191.965
+via 421.17 126.45
+via 421.17 140.165
+via 421.17 148.705
+via 421.17 157.245
+via 421.17 165.785
+via 421.17 191.805
+rect metal1 421.81 117.095 422.13 192.765
+via 421.97 117.255
+via 421.97 120.665
+via 421.97 123.04
+via 421.97 128.825
+via 421.97 192.605
+rect metal1 422.61 170.635 422.93 199.165
+via 422.77 170.795
+via 422.77 199.005
+rect metal1 423.41 144.215 423.73 171.755
+via 423.57 144.375
+via 423.57 171.595
+rect metal1 424.21 145.815 424.53 172.555
+via 424.37 145.975
+via 424.37 172.395
+rect metal1 425.01 168.235 425.33 199.965
+via 425.17 168.395
+via 425.17 199.805
 
 # ports
-port_label vdd 1 0.5 235.64 0.7 235.84
-port_label vss 2 1.3 303.6 1.5 303.8
-port_label trim0 3 2.1 334.97 2.3 335.17
-port_label trim1 4 2.9 335.77 3.1 335.97
-port_label trim2 5 3.7 336.57 3.9 336.77
-port_label trim3 6 4.5 337.37 4.7 337.57
-port_label ib1 7 5.3 446.46 5.5 446.66
-port_label ib2 8 6.1 448.06 6.3 448.26
-port_label ib3 9 6.9 455 7.1 455.2
-port_label ib4 10 7.7 456.6 7.9 456.8
+port_label vdd 1 0.5 178.905 0.7 179.105
+port_label vss 2 1.3 90.85 1.5 91.05
+port_label trim0 3 2.1 180.505 2.3 180.705
+port_label trim1 4 2.9 181.305 3.1 181.505
+port_label trim2 5 3.7 182.105 3.9 182.305
+port_label trim3 6 4.5 182.905 4.7 183.105
+port_label ib1 7 5.3 183.705 5.5 183.905
+port_label ib2 8 6.1 184.505 6.3 184.705
+port_label ib3 9 6.9 185.305 7.1 185.505
+port_label ib4 10 7.7 186.105 7.9 186.305
 
 gds write nano_bias.gds
 quit -noprompt

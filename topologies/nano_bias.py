@@ -111,34 +111,37 @@ def define(options):
         # one cascode unit a copy runs at the density of mnlc, so copies and line diode share their VDS
         devices[f"mk{copy}c"] = ("casc_n", 1, f"ib{copy}", "vbn", f"k{copy}", "vss", "cascode")
 
-    # rows from the bottom; "sequence" places the units in the order listed, without a centroid
+    # rows from the bottom of each column; "sequence" places the units in the order listed, without a centroid.
+    # the columns were chosen for the least bounding box of the plan
     arrays = [
-        # every pfet mirror from the core to the line, in one array so that each pair shares a centroid
-        {"name": "mirror_p", "devices": ["m3", "m4", "mdd", "mpl", "mlf"], "rows": 10, "dummy": "vdd",
-         "dummy_rows": True, "matched": True},
-        {"name": "mirror_pc", "devices": ["m3c", "m4c", "mddc", "mplc", "mlfc"], "pattern": "sequence", "dummy": "vdd"},
-        {"name": "bias_pd", "devices": ["mbpd"], "dummy": "vdd"},
-        {"name": "bias_pn", "devices": ["mbn"], "dummy": "vdd"},
         {"name": "core", "devices": ["m1", "m2"], "rows": 2, "dummy": "vss", "dummy_rows": True, "matched": True},
         {"name": "core_casc", "devices": ["m1c", "m2c"], "rows": 2, "dummy": "vss"},
         {"name": "aux_n", "devices": ["mbp", "mkd"], "pattern": "sequence", "dummy": "vss"},
         {"name": "bias_nd", "devices": ["mbnd"], "dummy": "vss"},
         {"name": "resistor", "resistor": "r", "dummy": "vss"},
-        {"name": "cap", "devices": ["mkc"], "dummy": "vdd"},
         {"name": "dac_ref", "devices": ["mnd", "mfx"], "rows": 10, "dummy": "vss", "dummy_rows": True, "matched": True},
-        {"name": "dac_low", "devices": ["mu0", "mu1"], "dummy": "vss"},
-        {"name": "dac_high", "devices": ["mu2", "mu3"], "rows": 4, "dummy": "vss"},
-        {"name": "dac_casc", "devices": ["mfxc", "mu0c"], "pattern": "sequence", "dummy": "vss"},
-        {"name": "bit_casc", "devices": ["mu1c", "mu2c"], "pattern": "sequence", "dummy": "vss"},
-        {"name": "top_casc", "devices": ["mu3c"], "dummy": "vss"},
-        {"name": "switch", "devices": ["ms0", "ms1", "ms2", "ms3"], "pattern": "sequence", "dummy": "vss"},
-        {"name": "line_casc", "devices": ["mnlc", "mndc"], "rows": 2, "dummy": "vss"},
+        {"name": "cap", "devices": ["mkc"], "dummy": "vdd", "column": 1},
+        {"name": "pulldown", "devices": ["mkp"], "dummy": "vss", "column": 1},
+        {"name": "dac_low", "devices": ["mu0", "mu1"], "dummy": "vss", "column": 1},
+        {"name": "dac_casc", "devices": ["mfxc", "mu0c"], "pattern": "sequence", "dummy": "vss", "column": 1},
+        {"name": "native", "devices": ["mst", "mstb", "mstc", "msv"], "pattern": "sequence", "dummy": "vss",
+         "column": 1},
+        {"name": "dac_high", "devices": ["mu2", "mu3"], "rows": 4, "dummy": "vss", "column": 1},
+        {"name": "top_casc", "devices": ["mu3c"], "dummy": "vss", "column": 1},
         {"name": "line", "devices": ["mnl", "mk1", "mk2", "mk3", "mk4"], "rows": 8, "dummy": "vss",
-         "dummy_rows": True, "matched": True},
-        {"name": "copy_casc_a", "devices": ["mk1c", "mk2c"], "pattern": "sequence", "dummy": "vss"},
-        {"name": "copy_casc_b", "devices": ["mk3c", "mk4c"], "pattern": "sequence", "dummy": "vss"},
-        {"name": "pulldown", "devices": ["mkp"], "dummy": "vss"},
-        {"name": "native", "devices": ["mst", "mstb", "mstc", "msv"], "pattern": "sequence", "dummy": "vss"},
+         "dummy_rows": True, "matched": True, "column": 1},
+        {"name": "copy_casc_b", "devices": ["mk3c", "mk4c"], "pattern": "sequence", "dummy": "vss", "column": 1},
+        # every pfet mirror from the core to the line, in one array so that each pair shares a centroid
+        {"name": "mirror_p", "devices": ["m3", "m4", "mdd", "mpl", "mlf"], "rows": 10, "dummy": "vdd",
+         "dummy_rows": True, "matched": True, "column": 2},
+        {"name": "mirror_pc", "devices": ["m3c", "m4c", "mddc", "mplc", "mlfc"], "pattern": "sequence", "dummy": "vdd",
+         "column": 2},
+        {"name": "bias_pd", "devices": ["mbpd"], "dummy": "vdd", "column": 2},
+        {"name": "bias_pn", "devices": ["mbn"], "dummy": "vdd", "column": 2},
+        {"name": "copy_casc_a", "devices": ["mk1c", "mk2c"], "pattern": "sequence", "dummy": "vss", "column": 2},
+        {"name": "bit_casc", "devices": ["mu1c", "mu2c"], "pattern": "sequence", "dummy": "vss", "column": 2},
+        {"name": "line_casc", "devices": ["mnlc", "mndc"], "rows": 2, "dummy": "vss", "column": 2},
+        {"name": "switch", "devices": ["ms0", "ms1", "ms2", "ms3"], "pattern": "sequence", "dummy": "vss", "column": 2},
     ]
     rings = [
         {"name": "reference_n", "kind": "n", "net": "vdd", "arrays": ["mirror_p", "mirror_pc", "bias_pd", "bias_pn"]},

@@ -44,10 +44,11 @@ has ramped. Row startup_time must fail.
 """
 COPY_HEADER = """\
 Deliberate test bug, not a fix: signoff applies it to a copy of the project.
-Written by tests/faults/make_patches.py. It drops the via that ties the drain
-of the second unit of the copy mk3 of nano_bias to its k3 track, and the netlist
-gives that drain a net of its own, so ib3 is built with one unit of two and
-carries half its current. Rows copy3_ratio and copy3_mean must fail.
+Written by tests/faults/make_patches.py. The copy mk3 of nano_bias is two
+strings of two units in series. It drops the via that ties the drain of unit
+mk3_1, the end of the first string, to its k3 track, and the netlist gives that
+drain a net of its own, so ib3 is built with one string of two and carries half
+its current. Rows copy3_ratio and copy3_mean must fail.
 
 """
 DIVISION_HEADER = """\
