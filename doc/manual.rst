@@ -387,7 +387,7 @@ without it still sizes the OTA.
      - 1 % of Iref, the natives' current once the core runs
      - at most 1 %
    * - ``trim_low``, ``trim_high``, ``trim_step``
-     - 0.80 and 1.25 of the code-8 current at codes 0 and 15, steps of 4 %
+     - 0.80 and 1.25 of the nominal code's current at codes 0 and 15, steps of 4 %
      - at most 0.80, at least 1.25, at most 4 %
 
 Sizing
@@ -437,13 +437,35 @@ each signal-path device times its gain to the input: 1 / (1 - c) for the pair,
 c / (1 - c) for the replica, gm_narrow (K - 1) / K / Gm for the narrow and wide
 division devices and gm / Gm for the conversion mirror.
 
-The bias block's devices, ratios and flavours are fixed in its topology, and
-``ensweak size nano_bias`` sets the length of the resistor. It first predicts
+The bias block's devices, ratios and flavours are fixed in its topology.
+``ensweak size nano_bias`` sizes the mirrors between the reference branch and
+the copies for matching and sets the length of the resistor. It first predicts
 ulgm_ota from its sizing result at every point of the grid, for the voltages
 at which the OTA holds its ``ib1`` and ``ib2`` pins, and takes the OTA's
 ``ib1`` current as the target of each copy. A bisection on the resistor's
 length, in 24 equal segments, then gives that current in copy ``ib1`` at
-tt, 27 C, 1.2 V and code 8, with the pins at the OTA's voltages. The core is
+tt, 27 C, 1.2 V and the nominal code, with the pins at the OTA's voltages.
+
+The matched groups (the pfet mirrors, the DAC and the line) each climb a
+ladder of rungs of unit W, units in series and scale that the topology lists.
+Every rung keeps W times scale over the units in series, so a device keeps its
+current density and VGS while its gate area grows. A string of units in series
+is predicted as one unit of 1/n its width, which is exact for a long channel
+with a common bulk. Until each copy's predicted sigma against the reference
+branch meets ``copy_sigma``, the sizer takes the rung that buys the most
+variance per um2 of gate, judged from the present shares, and solves again.
+The resistor is then tuned again for the new mirrors.
+
+The sigma of a figure is the root sum of squares over every predicted device
+of its sensitivity times its threshold sigma, the fitted A_VT over the square
+root of its whole gate area, and over the resistor of its sensitivity times
+the kit's body matching over the root of its area. Each sensitivity comes from
+the whole operating point solved again with that device's threshold moved by
+1 mV either way, so the core's loop counts as well as each mirror on the way.
+The figures are the reference branch's current, each copy against it and
+``ib1`` itself. Each is printed with the share of every device in its
+variance, and the three sigmas and the shares of ``ib1`` against the
+reference branch are written to the sizing result. The core is
 solved from the tables with body effect: for a branch current I2 of the K
 device, the pfet diode's gate follows, then the nfet diode's current through
 the pfet mirror and its gate, and the K device's current at that gate less
@@ -453,7 +475,7 @@ copies follow from the tables in turn until no node moves by 1 uV.
 
 Every point of the grid is then checked at all 16 codes. The checks, which
 refuse a design, are the operating point, the VDS of every device that
-carries current at code 8 at 1.0 V against ``vds_margin``, the natives'
+carries current at the nominal code at 1.0 V against ``vds_margin``, the natives'
 leakage against Iref, the trim range at codes 0 and 15 and every step. The
 targets, printed and written with their margins, are the VDS of the copies'
 cascodes at the OTA's pin voltages, the copies' mean error against a quarter
@@ -467,11 +489,12 @@ and L, the predicted Iref, line and copy currents, the block's current, the
 copy sigma, the working point at tt, 27 C, 1.2 V that the benches take as
 their nodeset, and the least margins.
 
-``ensweak verify nano_bias`` compares the prediction with ngspice at code 8
-with the pins held as the sizing result's fixture says, at half ``vdd`` for
-``ib1`` and ``ib3`` and a quarter for ``ib2`` and ``ib4``. The start-up
-devices, the capacitor, the switches, which sit below the tables' least VDS
-when on, and the DAC bits that code 8 leaves off are not predicted.
+``ensweak verify nano_bias`` compares the prediction with ngspice at the
+nominal code with the pins held as the sizing result's fixture says, at half
+``vdd`` for ``ib1`` and ``ib3`` and a quarter for ``ib2`` and ``ib4``. The
+start-up devices, the capacitor, the switches, which sit below the tables'
+least VDS when on, and the DAC bits that the nominal code leaves off are not
+predicted.
 
 The OTA
 -------
@@ -755,32 +778,43 @@ Bias block
    * - ``vdd``, ``vss``
      - supply; ``vss`` taps the substrate, as in the OTA
    * - ``trim0`` to ``trim3``
-     - trim code at logic levels, ``trim3`` the most significant bit; code 8
+     - trim code at logic levels, ``trim3`` the most significant bit; code 7
        gives the nominal current
    * - ``ib1`` to ``ib4``
      - copies sunk from ulgm_ota's ``ib1`` and ``ib2`` and from a second
-       OTA's, a quarter of the line current each, 4.69 nA at code 8, tt,
+       OTA's, a quarter of the line current each, 4.69 nA at code 7, tt,
        27 C and 1.2 V
 
 The reference is a beta multiplier. The nfet diode m1 (2 units of
 nfet_01v8_lvt 4/16 um) and the K device m2 (16 units, K = 8) share the gate
 line ``ng``, m2's source sits on 24 segments of res_high_po 0.35/138 um
-(3.32 Mohm at tt, 27 C), and the pfet mirror m3, m4 (pfet_01v8_lvt 2/16 um)
-forces equal branch currents, 18.6 nA at tt, 27 C (sizing of 2026-12-24). Both mirrors have
+(3.32 Mohm at tt, 27 C), and the pfet mirror m3, m4 forces equal branch
+currents, 18.6 nA at tt, 27 C (sizing of 2026-12-25). Both mirrors have
 low-voltage cascodes, nfet_01v8_lvt 4/2 um under ``vbn`` and pfet_01v8_lvt
 4/4 um under ``vbp``. ``vbp`` is the gate of a narrow pfet diode fed by a copy
 of m1, and ``vbn`` the gate of an nfet_01v8 diode fed by a copy of that pfet
 diode, so both bias branches hang off ``ng``. The pfet mirror runs at some
 150 nA per square, because its gate voltage must leave 4 UT to each of m4
-and its cascode at fs, 85 C, while the nfet side runs near 37 nA per square.
+and its cascode at fs, 85 C, where m4's VSG is 283 mV at that density, while
+the nfet side runs near 37 nA per square.
 
-mdd copies m4 into ``nd``, a diode of 28 units of nfet_01v8 2/16 um. The DAC
-units mirror ``nd`` into ``pl``, a pfet diode: 20 fixed units and groups of 1,
-2, 4 and 8 units switched by nfet_01v8 4/1 um switches on ``trim0`` to
-``trim3``, each group under its own cascode. mlf copies ``pl`` into the line
-diode ``nl``, 8 units of nfet_01v8 4.4/16 um, and each copy is 2 of those
-units under a cascode unit that runs at the density of the line diode's
-cascode, so copies and line diode share their VDS. Every diode of the chain is
+Each pfet mirror from the core to the line (m3, m4, mdd, mpl and mlf) is two
+strings of four pfet_01v8_lvt 4/16 um units in series, which conducts as one
+8/64 um device. A wider mirror would match better but run at a lower density,
+and its VSG would fall under the 8 UT that m4 and its cascode need at fs,
+85 C. The kit's continuous models end at L = 20.2 um, so the strings give the
+area at the density that the cascodes need, 16 times a single 2/16 um unit's.
+
+mdd copies m4 into ``nd``, a diode of 26 steps of two nfet_01v8 1/16 um units.
+The DAC mirrors ``nd`` into ``pl``, a pfet diode: 19 fixed steps and groups of
+1, 2, 4 and 8 steps switched by nfet_01v8 4/1 um switches on ``trim0`` to
+``trim3``, each group under its own cascode, so code 0 gives 19/26 of the
+nominal current, code 15 gives 34/26 and a step is 1/26 (3.85 %). Two units a
+step keep every device of the DAC's arrays at an even unit count. mlf copies
+``pl`` into the line diode ``nl``, 16 strings of two nfet_01v8 4.4/16 um units
+in series, and each copy is 4 such strings under a cascode unit that runs at
+the density of the line diode's cascode, so copies and line diode share their
+VDS. Every diode of the chain is
 drawn through its cascode, so each mirror's two sides see the same VDS at
 every supply. The copy rows refer each copy to the reference branch, the
 current that the resistor sets, so the chain from m4 through mdd, the DAC and
@@ -796,8 +830,13 @@ sit at VGS = -V(ng) and -V(vbn), and the stack of three leaks at most 0.55 %
 of Iref into ``ng`` (sizing, sf, 85 C, 1.4 V).
 
 The substrate ring on ``vss`` encloses the nfet core, its cascodes, the bias
-branches' nfets and the resistor; the n-well ring on ``vdd`` encloses the pfet
-core, its cascodes and the pfet bias diodes.
+branches' nfets and the resistor. The n-well ring on ``vdd`` encloses the pfet
+mirrors from m3 to mlf, one string a row in a common-centroid array of ten
+rows with dummy rows above and below, their cascodes and the pfet bias diodes.
+The arrays sit in three columns joined by metal3 bridges: the nfet core, the
+resistor and the DAC's reference array in the first, the DAC's bit groups, the
+line and the start-up devices in the second, and the pfet ring, the switches
+and the remaining cascodes in the third.
 
 The sign-off run within the clean-clone CI run of commit 2da48a8 found both
 cells clean in DRC and LVS and measured on the extracted bias block:
@@ -853,7 +892,7 @@ These rules stand for the benches that run both blocks in one deck.
   sigma, at every corner, supply and temperature (rows copy1_mean to
   copy4_mean of the copy bench). A mean error over 2 %, the sigma limit of the
   copy rows, fails, so a copy that is wrong in every sample or dead fails. The
-  fault ``copy_units``, ``ib3`` built with one of its two units, fails row
+  fault ``copy_units``, ``ib3`` built with one of its two strings, fails row
   copy3_mean and row copy3_ratio; sign-off counts the catch on copy3_ratio, as
   copy3_mean fails without the fault at ff and fs, 85 C.
 

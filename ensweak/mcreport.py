@@ -397,7 +397,7 @@ def write_report(values_path=SIM_VALUES, out=REPORT, design=DESIGN, folder=luts.
               "", offset_verdict, "",
               "## Copies against the reference branch", "",
               "The same samples' copy errors, 100 (Ik / (rk Iref) - 1) with Iref the current that the resistor sets "
-              "and rk the design ratio at code 8 (rows copy1_match to copy4_match, whose limit is 2 % of sigma).", "",
+              "and rk the design ratio at the nominal code (rows copy1_match to copy4_match, whose limit is 2 % of sigma).", "",
               "| Row | Mean | Sigma | Sigma, 95 % interval |", "|---|---|---|---|"]
     lines += [f"| {row} | {copy_mean:+.3f} % | {copy_sigma:.3f} % | {copy_low:.3f} to {copy_high:.3f} % |"
               for row, (copy_mean, copy_sigma, copy_low, copy_high) in copies.items()]

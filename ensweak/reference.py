@@ -186,7 +186,7 @@ def ota_pins(tables, design_path):
 
 
 def tune(defined, design, tables, target, loads):
-    """Resistor length at which copy ib1 carries the target current at tt, 27 C, 1.2 V and code 8."""
+    """Resistor length at which copy ib1 carries the target current at tt, 27 C, 1.2 V and the nominal code."""
     low, high = LENGTHS
     for _ in range(40):
         design.length = math.sqrt(low * high)
@@ -206,7 +206,7 @@ _CONTEXT = {}
 
 
 def judge(key):
-    """Every check at one point of the grid: the notes, the result at code 8 and the line at each code."""
+    """Every check at one point of the grid: the notes, the result at the nominal code and the line at each code."""
     defined, design, tables, targets, pins = _CONTEXT["arguments"]
     loads = pins[key]
     corner, temperature, vdd = key
@@ -247,7 +247,7 @@ def judge(key):
 
 
 def margins(defined, design, tables, targets, pins, fits, jobs=None):
-    """Least margin of every check over the grid, the results at code 8 and the trim's line currents."""
+    """Least margin of every check over the grid, the results at the nominal code and the trim's line currents."""
     _CONTEXT["arguments"] = (defined, design, tables, targets, pins)
     jobs = jobs or len(os.sched_getaffinity(0))
     with multiprocessing.get_context("fork").Pool(jobs) as pool:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import EnsweakError, benches, sizing, topology
 from .layout import write_whole
-from .mcreport import CONFIG, configuration, section, spread
+from .mcreport import CONFIG, configuration, predicted_bias_sigmas, section, spread
 
 BENCH = "trim_yield"
 ROW = "gm_trimmed"
@@ -127,7 +127,7 @@ def extremes(runs, points, ota):
 
 
 def nominal_spread(runs, ota):
-    """Mean Gm of one OTA at code 8, 27 C and 1.2 V, its sigma and the sigma's 95 % interval in percent of the
+    """Mean Gm of one OTA at the nominal code, 27 C and 1.2 V, its sigma and the sigma's 95 % interval in percent of the
     mean, and the number of samples."""
     mean, sigma, low, high = spread(values[f"gm{ota}_nominal_nav"] for values in runs.values())
     if mean <= 0:
@@ -145,14 +145,6 @@ def copy_spread(runs):
     return (relative_sigma(values["iref_na"] for values in runs.values()),
             statistics.stdev(values["ib1_pct"] for values in runs.values()),
             relative_sigma(values["ib1_na"] for values in runs.values()))
-
-
-def predicted_copy_sigma(design=BIAS_DESIGN):
-    sized = sizing.read_file(design)
-    try:
-        return float(sized["predicted"]["copy_sigma_pct"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise EnsweakError(f"{design}: garbled sizing ({type(error).__name__}: {error})") from None
 
 
 def nominal_code(design=BIAS_DESIGN):
@@ -240,11 +232,12 @@ def write_report(runs=RUNS, out=REPORT, corners=CORNERS, samples=SAMPLES, points
     for corner, found in by_corner.items():
         counts = [sum(1 for values in found.values() if values["code"] == code) for code in range(CODES)]
         lines.append(f"| {corner} | {' | '.join(str(count) for count in counts)} |")
-    lines += ["", "## Copies at code 8, 27 C and 1.2 V", "",
+    predicted = predicted_bias_sigmas(design)
+    lines += ["", f"## Copies at code {nominal_code(design)}, 27 C and 1.2 V", "",
               "Sigma over the samples of the core branch (the current that the resistor sets), of ib1 against it "
-              "(ib1_pct of the mc bench) and of ib1 itself. The sizer predicts the sigma of a copy against the line "
-              f"diode alone, {predicted_copy_sigma(design):.2f} % (sizing result of nano_bias), which no pin shows; "
-              "it predicts neither the core branch nor ib1 against it.", "",
+              "(ib1_pct of the mc bench) and of ib1 itself. The sizing result of nano_bias predicts "
+              f"{predicted['core_sigma_pct']:.2f}, {predicted['copy_sigma_pct']:.2f} and "
+              f"{predicted['ib1_sigma_pct']:.2f} % at tt.", "",
               "| Corner | Core branch, % | ib1 against the core branch, % | ib1, % |", "|---|---|---|---|"]
     for corner, found in by_corner.items():
         lines.append(f"| {corner} | {' | '.join(f'{sigma:.2f}' for sigma in copy_spread(found))} |")

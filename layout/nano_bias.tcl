@@ -69,4217 +69,4233 @@ set segment(r) [segment r sky130_fd_pr__res_high_po_0p35 0.35 138.21]
 load nano_bias
 box 0um 0um 0um 0um
 
-# core row 0
-place $unit(core_n) dummy_core_0 27.315 7.055
-place $unit(core_n) dummy_core_1 44.405 7.055
-place $unit(core_n) dummy_core_2 61.495 7.055
-place $unit(core_n) dummy_core_3 78.585 7.055
-place $unit(core_n) dummy_core_4 95.675 7.055
-place $unit(core_n) dummy_core_5 112.765 7.055
-place $unit(core_n) dummy_core_6 129.855 7.055
-place $unit(core_n) dummy_core_7 146.945 7.055
-place $unit(core_n) dummy_core_8 164.035 7.055
-place $unit(core_n) dummy_core_9 181.125 7.055
-place $unit(core_n) dummy_core_10 198.215 7.055
-rect psd 18.9 3.5 206.63 4.1
-rect psc 19 3.63 206.53 3.97
-rect locali 18.9 3.55 206.63 4.05
-rect mcon 19 3.63 206.53 3.97
-rect metal1 18.9 3.5 206.63 4.1
-rect via1 19 3.64 206.53 3.96
-via 19.17 5.06
-via 35.46 5.06
-rect metal1 27.2 9.19 27.43 10.19
-via 27.315 10.19
-via 36.26 5.06
-via 52.55 5.06
-rect metal1 44.29 9.19 44.52 10.19
-via 44.405 10.19
-via 53.35 5.06
-via 69.64 5.06
-rect metal1 61.38 9.19 61.61 10.19
-via 61.495 10.19
-via 70.44 5.06
-via 86.73 5.06
-rect metal1 78.47 9.19 78.7 10.19
-via 78.585 10.19
-via 87.53 5.06
-via 103.82 5.06
-rect metal1 95.56 9.19 95.79 10.19
-via 95.675 10.19
-via 104.62 5.06
-via 120.91 5.06
-rect metal1 112.65 9.19 112.88 10.19
-via 112.765 10.19
-via 121.71 5.06
-via 138 5.06
-rect metal1 129.74 9.19 129.97 10.19
-via 129.855 10.19
-via 138.8 5.06
-via 155.09 5.06
-rect metal1 146.83 9.19 147.06 10.19
-via 146.945 10.19
-via 155.89 5.06
-via 172.18 5.06
-rect metal1 163.92 9.19 164.15 10.19
-via 164.035 10.19
-via 172.98 5.06
-via 189.27 5.06
-rect metal1 181.01 9.19 181.24 10.19
-via 181.125 10.19
-via 190.07 5.06
-via 206.36 5.06
-rect metal1 198.1 9.19 198.33 10.19
-via 198.215 10.19
-rect metal2 1.24 4.91 206.52 5.21
-rect metal2 1.24 10.04 198.375 10.34
-rect metal2 1.24 3.65 206.79 3.95
-
-# core row 1
-place $unit(core_n) dummy_core_11 27.315 14.795
-place $unit(core_n) m2_0 44.405 14.795
-place $unit(core_n) m2_1 61.495 14.795
-place $unit(core_n) m2_2 78.585 14.795
-place $unit(core_n) m2_3 95.675 14.795
-place $unit(core_n) m1_0 112.765 14.795
-place $unit(core_n) m2_4 129.855 14.795
-place $unit(core_n) m2_5 146.945 14.795
-place $unit(core_n) m2_6 164.035 14.795
-place $unit(core_n) m2_7 181.125 14.795
-place $unit(core_n) dummy_core_12 198.215 14.795
-rect psd 18.9 11.24 206.63 11.84
-rect psc 19 11.37 206.53 11.71
-rect locali 18.9 11.29 206.63 11.79
-rect mcon 19 11.37 206.53 11.71
-rect metal1 18.9 11.24 206.63 11.84
-rect via1 19 11.38 206.53 11.7
-via 19.17 12.8
-via 35.46 12.8
-rect metal1 27.2 16.93 27.43 17.93
-via 27.315 17.93
-via 36.26 13.6
-via 52.55 14.4
-rect metal1 44.29 16.93 44.52 18.73
-via 44.405 18.73
-via 53.35 13.6
-via 69.64 14.4
-rect metal1 61.38 16.93 61.61 18.73
-via 61.495 18.73
-via 70.44 13.6
-via 86.73 14.4
-rect metal1 78.47 16.93 78.7 18.73
-via 78.585 18.73
-via 87.53 13.6
-via 103.82 14.4
-rect metal1 95.56 16.93 95.79 18.73
-via 95.675 18.73
-via 104.62 12.8
-via 120.91 15.2
-rect metal1 112.65 16.93 112.88 18.73
-via 112.765 18.73
-via 121.71 13.6
-via 138 14.4
-rect metal1 129.74 16.93 129.97 18.73
-via 129.855 18.73
-via 138.8 13.6
-via 155.09 14.4
-rect metal1 146.83 16.93 147.06 18.73
-via 146.945 18.73
-via 155.89 13.6
-via 172.18 14.4
-rect metal1 163.92 16.93 164.15 18.73
-via 164.035 18.73
-via 172.98 13.6
-via 189.27 14.4
-rect metal1 181.01 16.93 181.24 18.73
-via 181.125 18.73
-via 190.07 12.8
-via 206.36 12.8
-rect metal1 198.1 16.93 198.33 17.93
-via 198.215 17.93
-rect metal2 1.24 12.65 206.52 12.95
-rect metal2 14.84 13.45 173.14 13.75
-rect metal2 10.84 14.25 189.43 14.55
-rect metal2 10.04 15.05 121.07 15.35
-rect metal2 1.24 17.78 198.375 18.08
-rect metal2 13.24 18.58 181.285 18.88
-rect metal2 1.24 11.39 206.79 11.69
-
-# core row 2
-place $unit(core_n) dummy_core_13 27.315 23.335
-place $unit(core_n) m2_8 44.405 23.335
-place $unit(core_n) m2_9 61.495 23.335
-place $unit(core_n) m2_10 78.585 23.335
-place $unit(core_n) m2_11 95.675 23.335
-place $unit(core_n) m1_1 112.765 23.335
-place $unit(core_n) m2_12 129.855 23.335
-place $unit(core_n) m2_13 146.945 23.335
-place $unit(core_n) m2_14 164.035 23.335
-place $unit(core_n) m2_15 181.125 23.335
-place $unit(core_n) dummy_core_14 198.215 23.335
-rect psd 18.9 19.78 206.63 20.38
-rect psc 19 19.91 206.53 20.25
-rect locali 18.9 19.83 206.63 20.33
-rect mcon 19 19.91 206.53 20.25
-rect metal1 18.9 19.78 206.63 20.38
-rect via1 19 19.92 206.53 20.24
-via 19.17 21.34
-via 35.46 21.34
-rect metal1 27.2 25.47 27.43 26.47
-via 27.315 26.47
-via 36.26 22.14
-via 52.55 22.94
-rect metal1 44.29 25.47 44.52 27.27
-via 44.405 27.27
-via 53.35 22.14
-via 69.64 22.94
-rect metal1 61.38 25.47 61.61 27.27
-via 61.495 27.27
-via 70.44 22.14
-via 86.73 22.94
-rect metal1 78.47 25.47 78.7 27.27
-via 78.585 27.27
-via 87.53 22.14
-via 103.82 22.94
-rect metal1 95.56 25.47 95.79 27.27
-via 95.675 27.27
-via 104.62 21.34
-via 120.91 23.74
-rect metal1 112.65 25.47 112.88 27.27
-via 112.765 27.27
-via 121.71 22.14
-via 138 22.94
-rect metal1 129.74 25.47 129.97 27.27
-via 129.855 27.27
-via 138.8 22.14
-via 155.09 22.94
-rect metal1 146.83 25.47 147.06 27.27
-via 146.945 27.27
-via 155.89 22.14
-via 172.18 22.94
-rect metal1 163.92 25.47 164.15 27.27
-via 164.035 27.27
-via 172.98 22.14
-via 189.27 22.94
-rect metal1 181.01 25.47 181.24 27.27
-via 181.125 27.27
-via 190.07 21.34
-via 206.36 21.34
-rect metal1 198.1 25.47 198.33 26.47
-via 198.215 26.47
-rect metal2 1.24 21.19 206.52 21.49
-rect metal2 14.84 21.99 173.14 22.29
-rect metal2 10.84 22.79 189.43 23.09
-rect metal2 10.04 23.59 121.07 23.89
-rect metal2 1.24 26.32 198.375 26.62
-rect metal2 13.24 27.12 181.285 27.42
-rect metal2 1.24 19.93 206.79 20.23
-
-# core row 3
-place $unit(core_n) dummy_core_15 27.315 31.875
-place $unit(core_n) dummy_core_16 44.405 31.875
-place $unit(core_n) dummy_core_17 61.495 31.875
-place $unit(core_n) dummy_core_18 78.585 31.875
-place $unit(core_n) dummy_core_19 95.675 31.875
-place $unit(core_n) dummy_core_20 112.765 31.875
-place $unit(core_n) dummy_core_21 129.855 31.875
-place $unit(core_n) dummy_core_22 146.945 31.875
-place $unit(core_n) dummy_core_23 164.035 31.875
-place $unit(core_n) dummy_core_24 181.125 31.875
-place $unit(core_n) dummy_core_25 198.215 31.875
-rect psd 18.9 28.32 206.63 28.92
-rect psc 19 28.45 206.53 28.79
-rect locali 18.9 28.37 206.63 28.87
-rect mcon 19 28.45 206.53 28.79
-rect metal1 18.9 28.32 206.63 28.92
-rect via1 19 28.46 206.53 28.78
-via 19.17 29.88
-via 35.46 29.88
-rect metal1 27.2 34.01 27.43 35.01
-via 27.315 35.01
-via 36.26 29.88
-via 52.55 29.88
-rect metal1 44.29 34.01 44.52 35.01
-via 44.405 35.01
-via 53.35 29.88
-via 69.64 29.88
-rect metal1 61.38 34.01 61.61 35.01
-via 61.495 35.01
-via 70.44 29.88
-via 86.73 29.88
-rect metal1 78.47 34.01 78.7 35.01
-via 78.585 35.01
-via 87.53 29.88
-via 103.82 29.88
-rect metal1 95.56 34.01 95.79 35.01
-via 95.675 35.01
-via 104.62 29.88
-via 120.91 29.88
-rect metal1 112.65 34.01 112.88 35.01
-via 112.765 35.01
-via 121.71 29.88
-via 138 29.88
-rect metal1 129.74 34.01 129.97 35.01
-via 129.855 35.01
-via 138.8 29.88
-via 155.09 29.88
-rect metal1 146.83 34.01 147.06 35.01
-via 146.945 35.01
-via 155.89 29.88
-via 172.18 29.88
-rect metal1 163.92 34.01 164.15 35.01
-via 164.035 35.01
-via 172.98 29.88
-via 189.27 29.88
-rect metal1 181.01 34.01 181.24 35.01
-via 181.125 35.01
-via 190.07 29.88
-via 206.36 29.88
-rect metal1 198.1 34.01 198.33 35.01
-via 198.215 35.01
-rect metal2 1.24 29.73 206.52 30.03
-rect metal2 1.24 34.86 198.375 35.16
-rect metal2 1.24 28.47 206.79 28.77
-
-# core_casc row 0
-place $unit(casc_n) dummy_core_casc_0 20.315 39.615
-place $unit(casc_n) m2c_0 23.405 39.615
-place $unit(casc_n) m2c_1 26.495 39.615
-place $unit(casc_n) m2c_2 29.585 39.615
-place $unit(casc_n) m2c_3 32.675 39.615
-place $unit(casc_n) m1c_0 35.765 39.615
-place $unit(casc_n) m2c_4 38.855 39.615
-place $unit(casc_n) m2c_5 41.945 39.615
-place $unit(casc_n) m2c_6 45.035 39.615
-place $unit(casc_n) m2c_7 48.125 39.615
-place $unit(casc_n) dummy_core_casc_1 51.215 39.615
-rect psd 18.9 36.06 52.63 36.66
-rect psc 19 36.19 52.53 36.53
-rect locali 18.9 36.11 52.63 36.61
-rect mcon 19 36.19 52.53 36.53
-rect metal1 18.9 36.06 52.63 36.66
-rect via1 19 36.2 52.53 36.52
-via 19.17 37.62
-via 21.46 37.62
-rect metal1 20.2 41.75 20.43 42.75
-via 20.315 42.75
-via 22.26 38.42
-via 24.55 39.22
-rect metal1 23.29 41.75 23.52 43.55
-via 23.405 43.55
-via 25.35 38.42
-via 27.64 39.22
-rect metal1 26.38 41.75 26.61 43.55
-via 26.495 43.55
-via 28.44 38.42
-via 30.73 39.22
-rect metal1 29.47 41.75 29.7 43.55
-via 29.585 43.55
-via 31.53 38.42
-via 33.82 39.22
-rect metal1 32.56 41.75 32.79 43.55
-via 32.675 43.55
-via 34.62 40.02
-via 36.91 40.82
-rect metal1 35.65 41.75 35.88 43.55
-via 35.765 43.55
-via 37.71 38.42
-via 40 39.22
-rect metal1 38.74 41.75 38.97 43.55
-via 38.855 43.55
-via 40.8 38.42
-via 43.09 39.22
-rect metal1 41.83 41.75 42.06 43.55
-via 41.945 43.55
-via 43.89 38.42
-via 46.18 39.22
-rect metal1 44.92 41.75 45.15 43.55
-via 45.035 43.55
-via 46.98 38.42
-via 49.27 39.22
-rect metal1 48.01 41.75 48.24 43.55
-via 48.125 43.55
-via 50.07 37.62
-via 52.36 37.62
-rect metal1 51.1 41.75 51.33 42.75
-via 51.215 42.75
-rect metal2 1.24 37.47 52.52 37.77
-rect metal2 10.84 38.27 47.14 38.57
-rect metal2 14.04 39.07 49.43 39.37
-rect metal2 10.04 39.87 34.78 40.17
-rect metal2 13.24 40.67 37.07 40.97
-rect metal2 1.24 42.6 51.375 42.9
-rect metal2 15.64 43.4 48.285 43.7
-rect metal2 1.24 36.21 52.79 36.51
-
-# core_casc row 1
-place $unit(casc_n) dummy_core_casc_2 20.315 48.155
-place $unit(casc_n) m2c_8 23.405 48.155
-place $unit(casc_n) m2c_9 26.495 48.155
-place $unit(casc_n) m2c_10 29.585 48.155
-place $unit(casc_n) m2c_11 32.675 48.155
-place $unit(casc_n) m1c_1 35.765 48.155
-place $unit(casc_n) m2c_12 38.855 48.155
-place $unit(casc_n) m2c_13 41.945 48.155
-place $unit(casc_n) m2c_14 45.035 48.155
-place $unit(casc_n) m2c_15 48.125 48.155
-place $unit(casc_n) dummy_core_casc_3 51.215 48.155
-rect psd 18.9 44.6 52.63 45.2
-rect psc 19 44.73 52.53 45.07
-rect locali 18.9 44.65 52.63 45.15
-rect mcon 19 44.73 52.53 45.07
-rect metal1 18.9 44.6 52.63 45.2
-rect via1 19 44.74 52.53 45.06
-via 19.17 46.16
-via 21.46 46.16
-rect metal1 20.2 50.29 20.43 51.29
-via 20.315 51.29
-via 22.26 46.96
-via 24.55 47.76
-rect metal1 23.29 50.29 23.52 52.09
-via 23.405 52.09
-via 25.35 46.96
-via 27.64 47.76
-rect metal1 26.38 50.29 26.61 52.09
-via 26.495 52.09
-via 28.44 46.96
-via 30.73 47.76
-rect metal1 29.47 50.29 29.7 52.09
-via 29.585 52.09
-via 31.53 46.96
-via 33.82 47.76
-rect metal1 32.56 50.29 32.79 52.09
-via 32.675 52.09
-via 34.62 48.56
-via 36.91 49.36
-rect metal1 35.65 50.29 35.88 52.09
-via 35.765 52.09
-via 37.71 46.96
-via 40 47.76
-rect metal1 38.74 50.29 38.97 52.09
-via 38.855 52.09
-via 40.8 46.96
-via 43.09 47.76
-rect metal1 41.83 50.29 42.06 52.09
-via 41.945 52.09
-via 43.89 46.96
-via 46.18 47.76
-rect metal1 44.92 50.29 45.15 52.09
-via 45.035 52.09
-via 46.98 46.96
-via 49.27 47.76
-rect metal1 48.01 50.29 48.24 52.09
-via 48.125 52.09
-via 50.07 46.16
-via 52.36 46.16
-rect metal1 51.1 50.29 51.33 51.29
-via 51.215 51.29
-rect metal2 1.24 46.01 52.52 46.31
-rect metal2 10.84 46.81 47.14 47.11
-rect metal2 14.04 47.61 49.43 47.91
-rect metal2 10.04 48.41 34.78 48.71
-rect metal2 13.24 49.21 37.07 49.51
-rect metal2 1.24 51.14 51.375 51.44
-rect metal2 15.64 51.94 48.285 52.24
-rect metal2 1.24 44.75 52.79 45.05
-
-# aux_n row 0
-place $unit(core_n) dummy_aux_n_0 27.315 56.695
-place $unit(core_n) mbp_0 44.405 56.695
-place $unit(core_n) mkd_0 61.495 56.695
-place $unit(core_n) dummy_aux_n_1 78.585 56.695
-rect psd 18.9 53.14 87 53.74
-rect psc 19 53.27 86.9 53.61
-rect locali 18.9 53.19 87 53.69
-rect mcon 19 53.27 86.9 53.61
-rect metal1 18.9 53.14 87 53.74
-rect via1 19 53.28 86.9 53.6
-via 19.17 54.7
-via 35.46 54.7
-rect metal1 27.2 58.83 27.43 59.83
-via 27.315 59.83
-via 36.26 54.7
-via 52.55 55.5
-rect metal1 44.29 58.83 44.52 60.63
-via 44.405 60.63
-via 53.35 54.7
-via 69.64 56.3
-rect metal1 61.38 58.83 61.61 60.63
-via 61.495 60.63
-via 70.44 54.7
-via 86.73 54.7
-rect metal1 78.47 58.83 78.7 59.83
-via 78.585 59.83
-rect metal2 1.24 54.55 86.89 54.85
-rect metal2 16.44 55.35 52.71 55.65
-rect metal2 9.24 56.15 69.8 56.45
-rect metal2 1.24 59.68 78.745 59.98
-rect metal2 13.24 60.48 61.655 60.78
-rect metal2 1.24 53.29 87.16 53.59
-
-# bias_nd row 0
-place $unit(bias_n) dummy_bias_nd_0 27.315 65.235
-place $unit(bias_n) mbnd_0 44.405 65.235
-place $unit(bias_n) dummy_bias_nd_1 61.495 65.235
-rect psd 18.9 61.68 69.91 62.28
-rect psc 19 61.81 69.81 62.15
-rect locali 18.9 61.73 69.91 62.23
-rect mcon 19 61.81 69.81 62.15
-rect metal1 18.9 61.68 69.91 62.28
-rect via1 19 61.82 69.81 62.14
-via 19.17 63.24
-via 35.46 63.24
-rect metal1 27.2 67.37 27.43 68.37
-via 27.315 68.37
-via 36.26 63.24
-via 52.55 64.04
-rect metal1 44.29 67.37 44.52 69.17
-via 44.405 69.17
-via 53.35 63.24
-via 69.64 63.24
-rect metal1 61.38 67.37 61.61 68.37
-via 61.495 68.37
-rect metal2 1.24 63.09 69.8 63.39
-rect metal2 15.64 63.89 52.71 64.19
-rect metal2 1.24 68.22 61.655 68.52
-rect metal2 15.64 69.02 44.565 69.32
-rect metal2 1.24 61.83 70.07 62.13
-
-# resistor row 0
-place_turned $segment(r) dummy_resistor_0 90.285 72.255
-place_turned $segment(r) r_0 90.285 73.085
-place_turned $segment(r) r_1 90.285 73.915
-place_turned $segment(r) r_2 90.285 74.745
-place_turned $segment(r) r_3 90.285 75.575
-place_turned $segment(r) r_4 90.285 76.405
-place_turned $segment(r) r_5 90.285 77.235
-place_turned $segment(r) r_6 90.285 78.065
-place_turned $segment(r) r_7 90.285 78.895
-place_turned $segment(r) r_8 90.285 79.725
-place_turned $segment(r) r_9 90.285 80.555
-place_turned $segment(r) r_10 90.285 81.385
-place_turned $segment(r) r_11 90.285 82.215
-place_turned $segment(r) r_12 90.285 83.045
-place_turned $segment(r) r_13 90.285 83.875
-place_turned $segment(r) r_14 90.285 84.705
-place_turned $segment(r) r_15 90.285 85.535
-place_turned $segment(r) r_16 90.285 86.365
-place_turned $segment(r) r_17 90.285 87.195
-place_turned $segment(r) r_18 90.285 88.025
-place_turned $segment(r) r_19 90.285 88.855
-place_turned $segment(r) r_20 90.285 89.685
-place_turned $segment(r) r_21 90.285 90.515
-place_turned $segment(r) r_22 90.285 91.345
-place_turned $segment(r) r_23 90.285 92.175
-place_turned $segment(r) dummy_resistor_1 90.285 93.005
-rect psd 18.9 70.22 161.67 70.82
-rect psc 19 70.35 161.57 70.69
-rect locali 18.9 70.27 161.67 70.77
-rect mcon 19 70.35 161.57 70.69
-rect metal1 18.9 70.22 161.67 70.82
-rect via1 19 70.36 161.57 70.68
-rect metal1 159.335 72.96 161.44 74.04
-rect metal1 19.13 73.79 21.235 74.87
-rect metal1 159.335 74.62 161.44 75.7
-rect metal1 19.13 75.45 21.235 76.53
-rect metal1 159.335 76.28 161.44 77.36
-rect metal1 19.13 77.11 21.235 78.19
-rect metal1 159.335 77.94 161.44 79.02
-rect metal1 19.13 78.77 21.235 79.85
-rect metal1 159.335 79.6 161.44 80.68
-rect metal1 19.13 80.43 21.235 81.51
-rect metal1 159.335 81.26 161.44 82.34
-rect metal1 19.13 82.09 21.235 83.17
-rect metal1 159.335 82.92 161.44 84
-rect metal1 19.13 83.75 21.235 84.83
-rect metal1 159.335 84.58 161.44 85.66
-rect metal1 19.13 85.41 21.235 86.49
-rect metal1 159.335 86.24 161.44 87.32
-rect metal1 19.13 87.07 21.235 88.15
-rect metal1 159.335 87.9 161.44 88.98
-rect metal1 19.13 88.73 21.235 89.81
-rect metal1 159.335 89.56 161.44 90.64
-rect metal1 19.13 90.39 21.235 91.47
-rect metal1 159.335 91.22 161.44 92.3
-rect metal1 19.13 92.05 21.235 93.13
-rect metal1 20.035 70.52 20.335 72.255
-rect metal1 160.235 70.52 160.535 72.255
-via 20.185 73.085
-via 20.185 93.005
-via 160.385 93.005
-rect metal2 14.84 72.935 20.345 73.235
-rect metal2 1.24 92.855 160.545 93.155
-rect metal2 1.24 70.37 161.83 70.67
-
-# dac_ref row 0
-place $unit(dac) dummy_dac_ref_0 27.315 99.395
-place $unit(dac) dummy_dac_ref_1 44.405 99.395
-place $unit(dac) dummy_dac_ref_2 61.495 99.395
-place $unit(dac) dummy_dac_ref_3 78.585 99.395
-place $unit(dac) dummy_dac_ref_4 95.675 99.395
-place $unit(dac) dummy_dac_ref_5 112.765 99.395
-place $unit(dac) dummy_dac_ref_6 129.855 99.395
-place $unit(dac) dummy_dac_ref_7 146.945 99.395
-place $unit(dac) dummy_dac_ref_8 164.035 99.395
-place $unit(dac) dummy_dac_ref_9 181.125 99.395
-place $unit(dac) dummy_dac_ref_10 198.215 99.395
-rect psd 18.9 97.34 206.63 97.94
-rect psc 19 97.47 206.53 97.81
-rect locali 18.9 97.39 206.63 97.89
-rect mcon 19 97.47 206.53 97.81
-rect metal1 18.9 97.34 206.63 97.94
-rect via1 19 97.48 206.53 97.8
-via 19.17 98.9
-via 35.46 98.9
-rect metal1 27.2 100.03 27.43 101.03
-via 27.315 101.03
-via 36.26 98.9
-via 52.55 98.9
-rect metal1 44.29 100.03 44.52 101.03
-via 44.405 101.03
-via 53.35 98.9
-via 69.64 98.9
-rect metal1 61.38 100.03 61.61 101.03
-via 61.495 101.03
-via 70.44 98.9
-via 86.73 98.9
-rect metal1 78.47 100.03 78.7 101.03
-via 78.585 101.03
-via 87.53 98.9
-via 103.82 98.9
-rect metal1 95.56 100.03 95.79 101.03
-via 95.675 101.03
-via 104.62 98.9
-via 120.91 98.9
-rect metal1 112.65 100.03 112.88 101.03
-via 112.765 101.03
-via 121.71 98.9
-via 138 98.9
-rect metal1 129.74 100.03 129.97 101.03
-via 129.855 101.03
-via 138.8 98.9
-via 155.09 98.9
-rect metal1 146.83 100.03 147.06 101.03
-via 146.945 101.03
-via 155.89 98.9
-via 172.18 98.9
-rect metal1 163.92 100.03 164.15 101.03
-via 164.035 101.03
-via 172.98 98.9
-via 189.27 98.9
-rect metal1 181.01 100.03 181.24 101.03
-via 181.125 101.03
-via 190.07 98.9
-via 206.36 98.9
-rect metal1 198.1 100.03 198.33 101.03
-via 198.215 101.03
-rect metal2 1.24 98.75 206.52 99.05
-rect metal2 1.24 100.88 198.375 101.18
-rect metal2 1.24 97.49 206.79 97.79
-
-# dac_ref row 1
-place $unit(dac) dummy_dac_ref_11 27.315 105.735
-place $unit(dac) mnd_0 44.405 105.735
-place $unit(dac) mfx_0 61.495 105.735
-place $unit(dac) mnd_1 78.585 105.735
-place $unit(dac) mfx_1 95.675 105.735
-place $unit(dac) mnd_2 112.765 105.735
-place $unit(dac) mfx_2 129.855 105.735
-place $unit(dac) mnd_3 146.945 105.735
-place $unit(dac) mnd_4 164.035 105.735
-place $unit(dac) mfx_3 181.125 105.735
-place $unit(dac) dummy_dac_ref_12 198.215 105.735
-rect psd 18.9 102.08 206.63 102.68
-rect psc 19 102.21 206.53 102.55
-rect locali 18.9 102.13 206.63 102.63
-rect mcon 19 102.21 206.53 102.55
-rect metal1 18.9 102.08 206.63 102.68
-rect via1 19 102.22 206.53 102.54
-via 19.17 105.24
-via 35.46 105.24
-rect metal1 27.2 106.37 27.43 107.37
-via 27.315 107.37
-via 36.26 105.24
-rect metal1 52.435 103.64 52.665 105.18
-via 52.55 103.64
-rect metal1 44.29 106.37 44.52 108.17
-via 44.405 108.17
-via 53.35 105.24
-rect metal1 69.525 104.44 69.755 105.18
-via 69.64 104.44
-rect metal1 61.38 106.37 61.61 108.17
-via 61.495 108.17
-via 70.44 105.24
-rect metal1 86.615 103.64 86.845 105.18
-via 86.73 103.64
-rect metal1 78.47 106.37 78.7 108.17
-via 78.585 108.17
-via 87.53 105.24
-rect metal1 103.705 104.44 103.935 105.18
-via 103.82 104.44
-rect metal1 95.56 106.37 95.79 108.17
-via 95.675 108.17
-via 104.62 105.24
-rect metal1 120.795 103.64 121.025 105.18
-via 120.91 103.64
-rect metal1 112.65 106.37 112.88 108.17
-via 112.765 108.17
-via 121.71 105.24
-rect metal1 137.885 104.44 138.115 105.18
-via 138 104.44
-rect metal1 129.74 106.37 129.97 108.17
-via 129.855 108.17
-via 138.8 105.24
-rect metal1 154.975 103.64 155.205 105.18
-via 155.09 103.64
-rect metal1 146.83 106.37 147.06 108.17
-via 146.945 108.17
-via 155.89 105.24
-rect metal1 172.065 103.64 172.295 105.18
-via 172.18 103.64
-rect metal1 163.92 106.37 164.15 108.17
-via 164.035 108.17
-via 172.98 105.24
-rect metal1 189.155 104.44 189.385 105.18
-via 189.27 104.44
-rect metal1 181.01 106.37 181.24 108.17
-via 181.125 108.17
-via 190.07 105.24
-via 206.36 105.24
-rect metal1 198.1 106.37 198.33 107.37
-via 198.215 107.37
-rect metal2 12.44 103.49 172.34 103.79
-rect metal2 8.44 104.29 189.43 104.59
-rect metal2 1.24 105.09 206.52 105.39
-rect metal2 1.24 107.22 198.375 107.52
-rect metal2 11.64 108.02 181.285 108.32
-rect metal2 1.24 102.23 206.79 102.53
-
-# dac_ref row 2
-place $unit(dac) dummy_dac_ref_13 27.315 112.875
-place $unit(dac) mnd_5 44.405 112.875
-place $unit(dac) mfx_4 61.495 112.875
-place $unit(dac) mnd_6 78.585 112.875
-place $unit(dac) mnd_7 95.675 112.875
-place $unit(dac) mfx_5 112.765 112.875
-place $unit(dac) mnd_8 129.855 112.875
-place $unit(dac) mfx_6 146.945 112.875
-place $unit(dac) mnd_9 164.035 112.875
-place $unit(dac) mfx_7 181.125 112.875
-place $unit(dac) dummy_dac_ref_14 198.215 112.875
-rect psd 18.9 109.22 206.63 109.82
-rect psc 19 109.35 206.53 109.69
-rect locali 18.9 109.27 206.63 109.77
-rect mcon 19 109.35 206.53 109.69
-rect metal1 18.9 109.22 206.63 109.82
-rect via1 19 109.36 206.53 109.68
-via 19.17 112.38
-via 35.46 112.38
-rect metal1 27.2 113.51 27.43 114.51
-via 27.315 114.51
-via 36.26 112.38
-rect metal1 52.435 110.78 52.665 112.32
-via 52.55 110.78
-rect metal1 44.29 113.51 44.52 115.31
-via 44.405 115.31
-via 53.35 112.38
-rect metal1 69.525 111.58 69.755 112.32
-via 69.64 111.58
-rect metal1 61.38 113.51 61.61 115.31
-via 61.495 115.31
-via 70.44 112.38
-rect metal1 86.615 110.78 86.845 112.32
-via 86.73 110.78
-rect metal1 78.47 113.51 78.7 115.31
-via 78.585 115.31
-via 87.53 112.38
-rect metal1 103.705 110.78 103.935 112.32
-via 103.82 110.78
-rect metal1 95.56 113.51 95.79 115.31
-via 95.675 115.31
-via 104.62 112.38
-rect metal1 120.795 111.58 121.025 112.32
-via 120.91 111.58
-rect metal1 112.65 113.51 112.88 115.31
-via 112.765 115.31
-via 121.71 112.38
-rect metal1 137.885 110.78 138.115 112.32
-via 138 110.78
-rect metal1 129.74 113.51 129.97 115.31
-via 129.855 115.31
-via 138.8 112.38
-rect metal1 154.975 111.58 155.205 112.32
-via 155.09 111.58
-rect metal1 146.83 113.51 147.06 115.31
-via 146.945 115.31
-via 155.89 112.38
-rect metal1 172.065 110.78 172.295 112.32
-via 172.18 110.78
-rect metal1 163.92 113.51 164.15 115.31
-via 164.035 115.31
-via 172.98 112.38
-rect metal1 189.155 111.58 189.385 112.32
-via 189.27 111.58
-rect metal1 181.01 113.51 181.24 115.31
-via 181.125 115.31
-via 190.07 112.38
-via 206.36 112.38
-rect metal1 198.1 113.51 198.33 114.51
-via 198.215 114.51
-rect metal2 12.44 110.63 172.34 110.93
-rect metal2 8.44 111.43 189.43 111.73
-rect metal2 1.24 112.23 206.52 112.53
-rect metal2 1.24 114.36 198.375 114.66
-rect metal2 11.64 115.16 181.285 115.46
-rect metal2 1.24 109.37 206.79 109.67
-
-# dac_ref row 3
-place $unit(dac) dummy_dac_ref_15 27.315 120.015
-place $unit(dac) mnd_10 44.405 120.015
-place $unit(dac) mnd_11 61.495 120.015
-place $unit(dac) mfx_8 78.585 120.015
-place $unit(dac) mnd_12 95.675 120.015
-place $unit(dac) mfx_9 112.765 120.015
-place $unit(dac) mnd_13 129.855 120.015
-place $unit(dac) mfx_10 146.945 120.015
-place $unit(dac) mnd_14 164.035 120.015
-place $unit(dac) mnd_15 181.125 120.015
-place $unit(dac) dummy_dac_ref_16 198.215 120.015
-rect psd 18.9 116.36 206.63 116.96
-rect psc 19 116.49 206.53 116.83
-rect locali 18.9 116.41 206.63 116.91
-rect mcon 19 116.49 206.53 116.83
-rect metal1 18.9 116.36 206.63 116.96
-rect via1 19 116.5 206.53 116.82
-via 19.17 119.52
-via 35.46 119.52
-rect metal1 27.2 120.65 27.43 121.65
-via 27.315 121.65
-via 36.26 119.52
-rect metal1 52.435 117.92 52.665 119.46
-via 52.55 117.92
-rect metal1 44.29 120.65 44.52 122.45
-via 44.405 122.45
-via 53.35 119.52
-rect metal1 69.525 117.92 69.755 119.46
-via 69.64 117.92
-rect metal1 61.38 120.65 61.61 122.45
-via 61.495 122.45
-via 70.44 119.52
-rect metal1 86.615 118.72 86.845 119.46
-via 86.73 118.72
-rect metal1 78.47 120.65 78.7 122.45
-via 78.585 122.45
-via 87.53 119.52
-rect metal1 103.705 117.92 103.935 119.46
-via 103.82 117.92
-rect metal1 95.56 120.65 95.79 122.45
-via 95.675 122.45
-via 104.62 119.52
-rect metal1 120.795 118.72 121.025 119.46
-via 120.91 118.72
-rect metal1 112.65 120.65 112.88 122.45
-via 112.765 122.45
-via 121.71 119.52
-rect metal1 137.885 117.92 138.115 119.46
-via 138 117.92
-rect metal1 129.74 120.65 129.97 122.45
-via 129.855 122.45
-via 138.8 119.52
-rect metal1 154.975 118.72 155.205 119.46
-via 155.09 118.72
-rect metal1 146.83 120.65 147.06 122.45
-via 146.945 122.45
-via 155.89 119.52
-rect metal1 172.065 117.92 172.295 119.46
-via 172.18 117.92
-rect metal1 163.92 120.65 164.15 122.45
-via 164.035 122.45
-via 172.98 119.52
-rect metal1 189.155 117.92 189.385 119.46
-via 189.27 117.92
-rect metal1 181.01 120.65 181.24 122.45
-via 181.125 122.45
-via 190.07 119.52
-via 206.36 119.52
-rect metal1 198.1 120.65 198.33 121.65
-via 198.215 121.65
-rect metal2 12.44 117.77 189.43 118.07
-rect metal2 8.44 118.57 155.25 118.87
-rect metal2 1.24 119.37 206.52 119.67
-rect metal2 1.24 121.5 198.375 121.8
-rect metal2 11.64 122.3 181.285 122.6
-rect metal2 1.24 116.51 206.79 116.81
-
-# dac_ref row 4
-place $unit(dac) dummy_dac_ref_17 27.315 127.155
-place $unit(dac) mfx_11 44.405 127.155
-place $unit(dac) mnd_16 61.495 127.155
-place $unit(dac) mfx_12 78.585 127.155
-place $unit(dac) mnd_17 95.675 127.155
-place $unit(dac) mfx_13 112.765 127.155
-place $unit(dac) mnd_18 129.855 127.155
-place $unit(dac) mnd_19 146.945 127.155
-place $unit(dac) mfx_14 164.035 127.155
-place $unit(dac) mnd_20 181.125 127.155
-place $unit(dac) dummy_dac_ref_18 198.215 127.155
-rect psd 18.9 123.5 206.63 124.1
-rect psc 19 123.63 206.53 123.97
-rect locali 18.9 123.55 206.63 124.05
-rect mcon 19 123.63 206.53 123.97
-rect metal1 18.9 123.5 206.63 124.1
-rect via1 19 123.64 206.53 123.96
-via 19.17 126.66
-via 35.46 126.66
-rect metal1 27.2 127.79 27.43 128.79
-via 27.315 128.79
-via 36.26 126.66
-rect metal1 52.435 125.86 52.665 126.6
-via 52.55 125.86
-rect metal1 44.29 127.79 44.52 129.59
-via 44.405 129.59
-via 53.35 126.66
-rect metal1 69.525 125.06 69.755 126.6
-via 69.64 125.06
-rect metal1 61.38 127.79 61.61 129.59
-via 61.495 129.59
-via 70.44 126.66
-rect metal1 86.615 125.86 86.845 126.6
-via 86.73 125.86
-rect metal1 78.47 127.79 78.7 129.59
-via 78.585 129.59
-via 87.53 126.66
-rect metal1 103.705 125.06 103.935 126.6
-via 103.82 125.06
-rect metal1 95.56 127.79 95.79 129.59
-via 95.675 129.59
-via 104.62 126.66
-rect metal1 120.795 125.86 121.025 126.6
-via 120.91 125.86
-rect metal1 112.65 127.79 112.88 129.59
-via 112.765 129.59
-via 121.71 126.66
-rect metal1 137.885 125.06 138.115 126.6
-via 138 125.06
-rect metal1 129.74 127.79 129.97 129.59
-via 129.855 129.59
-via 138.8 126.66
-rect metal1 154.975 125.06 155.205 126.6
-via 155.09 125.06
-rect metal1 146.83 127.79 147.06 129.59
-via 146.945 129.59
-via 155.89 126.66
-rect metal1 172.065 125.86 172.295 126.6
-via 172.18 125.86
-rect metal1 163.92 127.79 164.15 129.59
-via 164.035 129.59
-via 172.98 126.66
-rect metal1 189.155 125.06 189.385 126.6
-via 189.27 125.06
-rect metal1 181.01 127.79 181.24 129.59
-via 181.125 129.59
-via 190.07 126.66
-via 206.36 126.66
-rect metal1 198.1 127.79 198.33 128.79
-via 198.215 128.79
-rect metal2 12.44 124.91 189.43 125.21
-rect metal2 8.44 125.71 172.34 126.01
-rect metal2 1.24 126.51 206.52 126.81
-rect metal2 1.24 128.64 198.375 128.94
-rect metal2 11.64 129.44 181.285 129.74
-rect metal2 1.24 123.65 206.79 123.95
-
-# dac_ref row 5
-place $unit(dac) dummy_dac_ref_19 27.315 134.295
-place $unit(dac) mfx_15 44.405 134.295
-place $unit(dac) mnd_21 61.495 134.295
-place $unit(dac) mnd_22 78.585 134.295
-place $unit(dac) mfx_16 95.675 134.295
-place $unit(dac) mnd_23 112.765 134.295
-place $unit(dac) mfx_17 129.855 134.295
-place $unit(dac) mnd_24 146.945 134.295
-place $unit(dac) mfx_18 164.035 134.295
-place $unit(dac) mnd_25 181.125 134.295
-place $unit(dac) dummy_dac_ref_20 198.215 134.295
-rect psd 18.9 130.64 206.63 131.24
-rect psc 19 130.77 206.53 131.11
-rect locali 18.9 130.69 206.63 131.19
-rect mcon 19 130.77 206.53 131.11
-rect metal1 18.9 130.64 206.63 131.24
-rect via1 19 130.78 206.53 131.1
-via 19.17 133.8
-via 35.46 133.8
-rect metal1 27.2 134.93 27.43 135.93
-via 27.315 135.93
-via 36.26 133.8
-rect metal1 52.435 133 52.665 133.74
-via 52.55 133
-rect metal1 44.29 134.93 44.52 136.73
-via 44.405 136.73
-via 53.35 133.8
-rect metal1 69.525 132.2 69.755 133.74
-via 69.64 132.2
-rect metal1 61.38 134.93 61.61 136.73
-via 61.495 136.73
-via 70.44 133.8
-rect metal1 86.615 132.2 86.845 133.74
-via 86.73 132.2
-rect metal1 78.47 134.93 78.7 136.73
-via 78.585 136.73
-via 87.53 133.8
-rect metal1 103.705 133 103.935 133.74
-via 103.82 133
-rect metal1 95.56 134.93 95.79 136.73
-via 95.675 136.73
-via 104.62 133.8
-rect metal1 120.795 132.2 121.025 133.74
-via 120.91 132.2
-rect metal1 112.65 134.93 112.88 136.73
-via 112.765 136.73
-via 121.71 133.8
-rect metal1 137.885 133 138.115 133.74
-via 138 133
-rect metal1 129.74 134.93 129.97 136.73
-via 129.855 136.73
-via 138.8 133.8
-rect metal1 154.975 132.2 155.205 133.74
-via 155.09 132.2
-rect metal1 146.83 134.93 147.06 136.73
-via 146.945 136.73
-via 155.89 133.8
-rect metal1 172.065 133 172.295 133.74
-via 172.18 133
-rect metal1 163.92 134.93 164.15 136.73
-via 164.035 136.73
-via 172.98 133.8
-rect metal1 189.155 132.2 189.385 133.74
-via 189.27 132.2
-rect metal1 181.01 134.93 181.24 136.73
-via 181.125 136.73
-via 190.07 133.8
-via 206.36 133.8
-rect metal1 198.1 134.93 198.33 135.93
-via 198.215 135.93
-rect metal2 12.44 132.05 189.43 132.35
-rect metal2 8.44 132.85 172.34 133.15
-rect metal2 1.24 133.65 206.52 133.95
-rect metal2 1.24 135.78 198.375 136.08
-rect metal2 11.64 136.58 181.285 136.88
-rect metal2 1.24 130.79 206.79 131.09
-
-# dac_ref row 6
-place $unit(dac) dummy_dac_ref_21 27.315 141.435
-place $unit(dac) mnd_26 44.405 141.435
-place $unit(dac) mfx_19 61.495 141.435
-place $unit(dac) mnd_27 78.585 141.435
-place $unit(dac) mfx_20 95.675 141.435
-place $unit(dac) mnd_28 112.765 141.435
-place $unit(dac) mfx_21 129.855 141.435
-place $unit(dac) mnd_29 146.945 141.435
-place $unit(dac) mnd_30 164.035 141.435
-place $unit(dac) mfx_22 181.125 141.435
-place $unit(dac) dummy_dac_ref_22 198.215 141.435
-rect psd 18.9 137.78 206.63 138.38
-rect psc 19 137.91 206.53 138.25
-rect locali 18.9 137.83 206.63 138.33
-rect mcon 19 137.91 206.53 138.25
-rect metal1 18.9 137.78 206.63 138.38
-rect via1 19 137.92 206.53 138.24
-via 19.17 140.94
-via 35.46 140.94
-rect metal1 27.2 142.07 27.43 143.07
-via 27.315 143.07
-via 36.26 140.94
-rect metal1 52.435 139.34 52.665 140.88
-via 52.55 139.34
-rect metal1 44.29 142.07 44.52 143.87
-via 44.405 143.87
-via 53.35 140.94
-rect metal1 69.525 140.14 69.755 140.88
-via 69.64 140.14
-rect metal1 61.38 142.07 61.61 143.87
-via 61.495 143.87
-via 70.44 140.94
-rect metal1 86.615 139.34 86.845 140.88
-via 86.73 139.34
-rect metal1 78.47 142.07 78.7 143.87
-via 78.585 143.87
-via 87.53 140.94
-rect metal1 103.705 140.14 103.935 140.88
-via 103.82 140.14
-rect metal1 95.56 142.07 95.79 143.87
-via 95.675 143.87
-via 104.62 140.94
-rect metal1 120.795 139.34 121.025 140.88
-via 120.91 139.34
-rect metal1 112.65 142.07 112.88 143.87
-via 112.765 143.87
-via 121.71 140.94
-rect metal1 137.885 140.14 138.115 140.88
-via 138 140.14
-rect metal1 129.74 142.07 129.97 143.87
-via 129.855 143.87
-via 138.8 140.94
-rect metal1 154.975 139.34 155.205 140.88
-via 155.09 139.34
-rect metal1 146.83 142.07 147.06 143.87
-via 146.945 143.87
-via 155.89 140.94
-rect metal1 172.065 139.34 172.295 140.88
-via 172.18 139.34
-rect metal1 163.92 142.07 164.15 143.87
-via 164.035 143.87
-via 172.98 140.94
-rect metal1 189.155 140.14 189.385 140.88
-via 189.27 140.14
-rect metal1 181.01 142.07 181.24 143.87
-via 181.125 143.87
-via 190.07 140.94
-via 206.36 140.94
-rect metal1 198.1 142.07 198.33 143.07
-via 198.215 143.07
-rect metal2 12.44 139.19 172.34 139.49
-rect metal2 8.44 139.99 189.43 140.29
-rect metal2 1.24 140.79 206.52 141.09
-rect metal2 1.24 142.92 198.375 143.22
-rect metal2 11.64 143.72 181.285 144.02
-rect metal2 1.24 137.93 206.79 138.23
-
-# dac_ref row 7
-place $unit(dac) dummy_dac_ref_23 27.315 148.575
-place $unit(dac) mnd_31 44.405 148.575
-place $unit(dac) mfx_23 61.495 148.575
-place $unit(dac) mnd_32 78.585 148.575
-place $unit(dac) mnd_33 95.675 148.575
-place $unit(dac) mfx_24 112.765 148.575
-place $unit(dac) mnd_34 129.855 148.575
-place $unit(dac) mfx_25 146.945 148.575
-place $unit(dac) mnd_35 164.035 148.575
-place $unit(dac) mfx_26 181.125 148.575
-place $unit(dac) dummy_dac_ref_24 198.215 148.575
-rect psd 18.9 144.92 206.63 145.52
-rect psc 19 145.05 206.53 145.39
-rect locali 18.9 144.97 206.63 145.47
-rect mcon 19 145.05 206.53 145.39
-rect metal1 18.9 144.92 206.63 145.52
-rect via1 19 145.06 206.53 145.38
-via 19.17 148.08
-via 35.46 148.08
-rect metal1 27.2 149.21 27.43 150.21
-via 27.315 150.21
-via 36.26 148.08
-rect metal1 52.435 146.48 52.665 148.02
-via 52.55 146.48
-rect metal1 44.29 149.21 44.52 151.01
-via 44.405 151.01
-via 53.35 148.08
-rect metal1 69.525 147.28 69.755 148.02
-via 69.64 147.28
-rect metal1 61.38 149.21 61.61 151.01
-via 61.495 151.01
-via 70.44 148.08
-rect metal1 86.615 146.48 86.845 148.02
-via 86.73 146.48
-rect metal1 78.47 149.21 78.7 151.01
-via 78.585 151.01
-via 87.53 148.08
-rect metal1 103.705 146.48 103.935 148.02
-via 103.82 146.48
-rect metal1 95.56 149.21 95.79 151.01
-via 95.675 151.01
-via 104.62 148.08
-rect metal1 120.795 147.28 121.025 148.02
-via 120.91 147.28
-rect metal1 112.65 149.21 112.88 151.01
-via 112.765 151.01
-via 121.71 148.08
-rect metal1 137.885 146.48 138.115 148.02
-via 138 146.48
-rect metal1 129.74 149.21 129.97 151.01
-via 129.855 151.01
-via 138.8 148.08
-rect metal1 154.975 147.28 155.205 148.02
-via 155.09 147.28
-rect metal1 146.83 149.21 147.06 151.01
-via 146.945 151.01
-via 155.89 148.08
-rect metal1 172.065 146.48 172.295 148.02
-via 172.18 146.48
-rect metal1 163.92 149.21 164.15 151.01
-via 164.035 151.01
-via 172.98 148.08
-rect metal1 189.155 147.28 189.385 148.02
-via 189.27 147.28
-rect metal1 181.01 149.21 181.24 151.01
-via 181.125 151.01
-via 190.07 148.08
-via 206.36 148.08
-rect metal1 198.1 149.21 198.33 150.21
-via 198.215 150.21
-rect metal2 12.44 146.33 172.34 146.63
-rect metal2 8.44 147.13 189.43 147.43
-rect metal2 1.24 147.93 206.52 148.23
-rect metal2 1.24 150.06 198.375 150.36
-rect metal2 11.64 150.86 181.285 151.16
-rect metal2 1.24 145.07 206.79 145.37
-
-# dac_ref row 8
-place $unit(dac) dummy_dac_ref_25 27.315 155.715
-place $unit(dac) mnd_36 44.405 155.715
-place $unit(dac) mnd_37 61.495 155.715
-place $unit(dac) mfx_27 78.585 155.715
-place $unit(dac) mnd_38 95.675 155.715
-place $unit(dac) mfx_28 112.765 155.715
-place $unit(dac) mnd_39 129.855 155.715
-place $unit(dac) mfx_29 146.945 155.715
-place $unit(dac) mnd_40 164.035 155.715
-place $unit(dac) mnd_41 181.125 155.715
-place $unit(dac) dummy_dac_ref_26 198.215 155.715
-rect psd 18.9 152.06 206.63 152.66
-rect psc 19 152.19 206.53 152.53
-rect locali 18.9 152.11 206.63 152.61
-rect mcon 19 152.19 206.53 152.53
-rect metal1 18.9 152.06 206.63 152.66
-rect via1 19 152.2 206.53 152.52
-via 19.17 155.22
-via 35.46 155.22
-rect metal1 27.2 156.35 27.43 157.35
-via 27.315 157.35
-via 36.26 155.22
-rect metal1 52.435 153.62 52.665 155.16
-via 52.55 153.62
-rect metal1 44.29 156.35 44.52 158.15
-via 44.405 158.15
-via 53.35 155.22
-rect metal1 69.525 153.62 69.755 155.16
-via 69.64 153.62
-rect metal1 61.38 156.35 61.61 158.15
-via 61.495 158.15
-via 70.44 155.22
-rect metal1 86.615 154.42 86.845 155.16
-via 86.73 154.42
-rect metal1 78.47 156.35 78.7 158.15
-via 78.585 158.15
-via 87.53 155.22
-rect metal1 103.705 153.62 103.935 155.16
-via 103.82 153.62
-rect metal1 95.56 156.35 95.79 158.15
-via 95.675 158.15
-via 104.62 155.22
-rect metal1 120.795 154.42 121.025 155.16
-via 120.91 154.42
-rect metal1 112.65 156.35 112.88 158.15
-via 112.765 158.15
-via 121.71 155.22
-rect metal1 137.885 153.62 138.115 155.16
-via 138 153.62
-rect metal1 129.74 156.35 129.97 158.15
-via 129.855 158.15
-via 138.8 155.22
-rect metal1 154.975 154.42 155.205 155.16
-via 155.09 154.42
-rect metal1 146.83 156.35 147.06 158.15
-via 146.945 158.15
-via 155.89 155.22
-rect metal1 172.065 153.62 172.295 155.16
-via 172.18 153.62
-rect metal1 163.92 156.35 164.15 158.15
-via 164.035 158.15
-via 172.98 155.22
-rect metal1 189.155 153.62 189.385 155.16
-via 189.27 153.62
-rect metal1 181.01 156.35 181.24 158.15
-via 181.125 158.15
-via 190.07 155.22
-via 206.36 155.22
-rect metal1 198.1 156.35 198.33 157.35
-via 198.215 157.35
-rect metal2 12.44 153.47 189.43 153.77
-rect metal2 8.44 154.27 155.25 154.57
-rect metal2 1.24 155.07 206.52 155.37
-rect metal2 1.24 157.2 198.375 157.5
-rect metal2 11.64 158 181.285 158.3
-rect metal2 1.24 152.21 206.79 152.51
-
-# dac_ref row 9
-place $unit(dac) dummy_dac_ref_27 27.315 162.855
-place $unit(dac) mfx_30 44.405 162.855
-place $unit(dac) mnd_42 61.495 162.855
-place $unit(dac) mfx_31 78.585 162.855
-place $unit(dac) mnd_43 95.675 162.855
-place $unit(dac) mfx_32 112.765 162.855
-place $unit(dac) mnd_44 129.855 162.855
-place $unit(dac) mnd_45 146.945 162.855
-place $unit(dac) mfx_33 164.035 162.855
-place $unit(dac) mnd_46 181.125 162.855
-place $unit(dac) dummy_dac_ref_28 198.215 162.855
-rect psd 18.9 159.2 206.63 159.8
-rect psc 19 159.33 206.53 159.67
-rect locali 18.9 159.25 206.63 159.75
-rect mcon 19 159.33 206.53 159.67
-rect metal1 18.9 159.2 206.63 159.8
-rect via1 19 159.34 206.53 159.66
-via 19.17 162.36
-via 35.46 162.36
-rect metal1 27.2 163.49 27.43 164.49
-via 27.315 164.49
-via 36.26 162.36
-rect metal1 52.435 161.56 52.665 162.3
-via 52.55 161.56
-rect metal1 44.29 163.49 44.52 165.29
-via 44.405 165.29
-via 53.35 162.36
-rect metal1 69.525 160.76 69.755 162.3
-via 69.64 160.76
-rect metal1 61.38 163.49 61.61 165.29
-via 61.495 165.29
-via 70.44 162.36
-rect metal1 86.615 161.56 86.845 162.3
-via 86.73 161.56
-rect metal1 78.47 163.49 78.7 165.29
-via 78.585 165.29
-via 87.53 162.36
-rect metal1 103.705 160.76 103.935 162.3
-via 103.82 160.76
-rect metal1 95.56 163.49 95.79 165.29
-via 95.675 165.29
-via 104.62 162.36
-rect metal1 120.795 161.56 121.025 162.3
-via 120.91 161.56
-rect metal1 112.65 163.49 112.88 165.29
-via 112.765 165.29
-via 121.71 162.36
-rect metal1 137.885 160.76 138.115 162.3
-via 138 160.76
-rect metal1 129.74 163.49 129.97 165.29
-via 129.855 165.29
-via 138.8 162.36
-rect metal1 154.975 160.76 155.205 162.3
-via 155.09 160.76
-rect metal1 146.83 163.49 147.06 165.29
-via 146.945 165.29
-via 155.89 162.36
-rect metal1 172.065 161.56 172.295 162.3
-via 172.18 161.56
-rect metal1 163.92 163.49 164.15 165.29
-via 164.035 165.29
-via 172.98 162.36
-rect metal1 189.155 160.76 189.385 162.3
-via 189.27 160.76
-rect metal1 181.01 163.49 181.24 165.29
-via 181.125 165.29
-via 190.07 162.36
-via 206.36 162.36
-rect metal1 198.1 163.49 198.33 164.49
-via 198.215 164.49
-rect metal2 12.44 160.61 189.43 160.91
-rect metal2 8.44 161.41 172.34 161.71
-rect metal2 1.24 162.21 206.52 162.51
-rect metal2 1.24 164.34 198.375 164.64
-rect metal2 11.64 165.14 181.285 165.44
-rect metal2 1.24 159.35 206.79 159.65
-
-# dac_ref row 10
-place $unit(dac) dummy_dac_ref_29 27.315 169.995
-place $unit(dac) mfx_34 44.405 169.995
-place $unit(dac) mnd_47 61.495 169.995
-place $unit(dac) mnd_48 78.585 169.995
-place $unit(dac) mfx_35 95.675 169.995
-place $unit(dac) mnd_49 112.765 169.995
-place $unit(dac) mfx_36 129.855 169.995
-place $unit(dac) mnd_50 146.945 169.995
-place $unit(dac) mfx_37 164.035 169.995
-place $unit(dac) mnd_51 181.125 169.995
-place $unit(dac) dummy_dac_ref_30 198.215 169.995
-rect psd 18.9 166.34 206.63 166.94
-rect psc 19 166.47 206.53 166.81
-rect locali 18.9 166.39 206.63 166.89
-rect mcon 19 166.47 206.53 166.81
-rect metal1 18.9 166.34 206.63 166.94
-rect via1 19 166.48 206.53 166.8
-via 19.17 169.5
-via 35.46 169.5
-rect metal1 27.2 170.63 27.43 171.63
-via 27.315 171.63
-via 36.26 169.5
-rect metal1 52.435 168.7 52.665 169.44
-via 52.55 168.7
-rect metal1 44.29 170.63 44.52 172.43
-via 44.405 172.43
-via 53.35 169.5
-rect metal1 69.525 167.9 69.755 169.44
-via 69.64 167.9
-rect metal1 61.38 170.63 61.61 172.43
-via 61.495 172.43
-via 70.44 169.5
-rect metal1 86.615 167.9 86.845 169.44
-via 86.73 167.9
-rect metal1 78.47 170.63 78.7 172.43
-via 78.585 172.43
-via 87.53 169.5
-rect metal1 103.705 168.7 103.935 169.44
-via 103.82 168.7
-rect metal1 95.56 170.63 95.79 172.43
-via 95.675 172.43
-via 104.62 169.5
-rect metal1 120.795 167.9 121.025 169.44
-via 120.91 167.9
-rect metal1 112.65 170.63 112.88 172.43
-via 112.765 172.43
-via 121.71 169.5
-rect metal1 137.885 168.7 138.115 169.44
-via 138 168.7
-rect metal1 129.74 170.63 129.97 172.43
-via 129.855 172.43
-via 138.8 169.5
-rect metal1 154.975 167.9 155.205 169.44
-via 155.09 167.9
-rect metal1 146.83 170.63 147.06 172.43
-via 146.945 172.43
-via 155.89 169.5
-rect metal1 172.065 168.7 172.295 169.44
-via 172.18 168.7
-rect metal1 163.92 170.63 164.15 172.43
-via 164.035 172.43
-via 172.98 169.5
-rect metal1 189.155 167.9 189.385 169.44
-via 189.27 167.9
-rect metal1 181.01 170.63 181.24 172.43
-via 181.125 172.43
-via 190.07 169.5
-via 206.36 169.5
-rect metal1 198.1 170.63 198.33 171.63
-via 198.215 171.63
-rect metal2 12.44 167.75 189.43 168.05
-rect metal2 8.44 168.55 172.34 168.85
-rect metal2 1.24 169.35 206.52 169.65
-rect metal2 1.24 171.48 198.375 171.78
-rect metal2 11.64 172.28 181.285 172.58
-rect metal2 1.24 166.49 206.79 166.79
-
-# dac_ref row 11
-place $unit(dac) dummy_dac_ref_31 27.315 175.535
-place $unit(dac) dummy_dac_ref_32 44.405 175.535
-place $unit(dac) dummy_dac_ref_33 61.495 175.535
-place $unit(dac) dummy_dac_ref_34 78.585 175.535
-place $unit(dac) dummy_dac_ref_35 95.675 175.535
-place $unit(dac) dummy_dac_ref_36 112.765 175.535
-place $unit(dac) dummy_dac_ref_37 129.855 175.535
-place $unit(dac) dummy_dac_ref_38 146.945 175.535
-place $unit(dac) dummy_dac_ref_39 164.035 175.535
-place $unit(dac) dummy_dac_ref_40 181.125 175.535
-place $unit(dac) dummy_dac_ref_41 198.215 175.535
-rect psd 18.9 173.48 206.63 174.08
-rect psc 19 173.61 206.53 173.95
-rect locali 18.9 173.53 206.63 174.03
-rect mcon 19 173.61 206.53 173.95
-rect metal1 18.9 173.48 206.63 174.08
-rect via1 19 173.62 206.53 173.94
-via 19.17 175.04
-via 35.46 175.04
-rect metal1 27.2 176.17 27.43 177.17
-via 27.315 177.17
-via 36.26 175.04
-via 52.55 175.04
-rect metal1 44.29 176.17 44.52 177.17
-via 44.405 177.17
-via 53.35 175.04
-via 69.64 175.04
-rect metal1 61.38 176.17 61.61 177.17
-via 61.495 177.17
-via 70.44 175.04
-via 86.73 175.04
-rect metal1 78.47 176.17 78.7 177.17
-via 78.585 177.17
-via 87.53 175.04
-via 103.82 175.04
-rect metal1 95.56 176.17 95.79 177.17
-via 95.675 177.17
-via 104.62 175.04
-via 120.91 175.04
-rect metal1 112.65 176.17 112.88 177.17
-via 112.765 177.17
-via 121.71 175.04
-via 138 175.04
-rect metal1 129.74 176.17 129.97 177.17
-via 129.855 177.17
-via 138.8 175.04
-via 155.09 175.04
-rect metal1 146.83 176.17 147.06 177.17
-via 146.945 177.17
-via 155.89 175.04
-via 172.18 175.04
-rect metal1 163.92 176.17 164.15 177.17
-via 164.035 177.17
-via 172.98 175.04
-via 189.27 175.04
-rect metal1 181.01 176.17 181.24 177.17
-via 181.125 177.17
-via 190.07 175.04
-via 206.36 175.04
-rect metal1 198.1 176.17 198.33 177.17
-via 198.215 177.17
-rect metal2 1.24 174.89 206.52 175.19
-rect metal2 1.24 177.02 198.375 177.32
-rect metal2 1.24 173.63 206.79 173.93
+# copy_casc_a row 0
+place $unit(casc_n) dummy_copy_casc_a_0 25.115 4.255
+place $unit(casc_n) mk1c_0 28.205 4.255
+place $unit(casc_n) mk2c_0 31.295 4.255
+place $unit(casc_n) dummy_copy_casc_a_1 34.385 4.255
+rect psd 23.7 0.7 35.8 1.3
+rect psc 23.8 0.83 35.7 1.17
+rect locali 23.7 0.75 35.8 1.25
+rect mcon 23.8 0.83 35.7 1.17
+rect metal1 23.7 0.7 35.8 1.3
+rect via1 23.8 0.84 35.7 1.16
+via 23.97 2.26
+via 26.26 2.26
+rect metal1 25 6.39 25.23 7.39
+via 25.115 7.39
+via 27.06 3.06
+via 29.35 3.86
+rect metal1 28.09 6.39 28.32 8.19
+via 28.205 8.19
+via 30.15 4.66
+via 32.44 5.46
+rect metal1 31.18 6.39 31.41 8.19
+via 31.295 8.19
+via 33.24 2.26
+via 35.53 2.26
+rect metal1 34.27 6.39 34.5 7.39
+via 34.385 7.39
+rect metal2 1.24 2.11 35.69 2.41
+rect metal2 9.24 2.91 27.22 3.21
+rect metal2 5.24 3.71 29.51 4.01
+rect metal2 10.04 4.51 30.31 4.81
+rect metal2 6.04 5.31 32.6 5.61
+rect metal2 1.24 7.24 34.545 7.54
+rect metal2 20.44 8.04 31.455 8.34
+rect metal2 1.24 0.85 35.96 1.15
 
 # cap row 0
-place $unit(cap) dummy_cap_0 235.2 7.28
-place $unit(cap) mkc_0 246.29 7.28
-place $unit(cap) dummy_cap_1 257.38 7.28
-rect nsd 229.73 0.7 262.85 1.3
-rect nsc 229.83 0.83 262.75 1.17
-rect locali 229.73 0.75 262.85 1.25
-rect mcon 229.83 0.83 262.75 1.17
-rect metal1 229.73 0.7 262.85 1.3
-rect via1 229.83 0.84 262.75 1.16
-rect nwell 229.33 0.2 263.25 12.785
-via 230.055 2.26
-via 240.345 2.26
-rect metal1 235.085 12.435 235.315 13.435
-via 235.2 13.435
-via 241.145 2.26
-via 251.435 2.26
-rect metal1 246.175 12.435 246.405 14.235
-via 246.29 14.235
-via 252.235 2.26
-via 262.525 2.26
-rect metal1 257.265 12.435 257.495 13.435
-via 257.38 13.435
-rect metal2 209.67 2.11 262.685 2.41
-rect metal2 209.67 13.285 257.54 13.585
-rect metal2 216.87 14.085 246.45 14.385
-rect metal2 209.67 0.85 263.01 1.15
+place $unit(cap) dummy_cap_0 29.17 15.82
+place $unit(cap) mkc_0 40.26 15.82
+place $unit(cap) mkc_1 51.35 15.82
+place $unit(cap) mkc_2 62.44 15.82
+place $unit(cap) mkc_3 73.53 15.82
+place $unit(cap) mkc_4 84.62 15.82
+place $unit(cap) mkc_5 95.71 15.82
+place $unit(cap) mkc_6 106.8 15.82
+place $unit(cap) mkc_7 117.89 15.82
+place $unit(cap) dummy_cap_1 128.98 15.82
+rect nsd 23.7 9.24 134.45 9.84
+rect nsc 23.8 9.37 134.35 9.71
+rect locali 23.7 9.29 134.45 9.79
+rect mcon 23.8 9.37 134.35 9.71
+rect metal1 23.7 9.24 134.45 9.84
+rect via1 23.8 9.38 134.35 9.7
+rect nwell 23.3 8.74 134.85 21.325
+via 24.025 10.8
+via 34.315 10.8
+rect metal1 29.055 20.975 29.285 21.975
+via 29.17 21.975
+via 35.115 10.8
+via 45.405 10.8
+rect metal1 40.145 20.975 40.375 22.775
+via 40.26 22.775
+via 46.205 10.8
+via 56.495 10.8
+rect metal1 51.235 20.975 51.465 22.775
+via 51.35 22.775
+via 57.295 10.8
+via 67.585 10.8
+rect metal1 62.325 20.975 62.555 22.775
+via 62.44 22.775
+via 68.385 10.8
+via 78.675 10.8
+rect metal1 73.415 20.975 73.645 22.775
+via 73.53 22.775
+via 79.475 10.8
+via 89.765 10.8
+rect metal1 84.505 20.975 84.735 22.775
+via 84.62 22.775
+via 90.565 10.8
+via 100.855 10.8
+rect metal1 95.595 20.975 95.825 22.775
+via 95.71 22.775
+via 101.655 10.8
+via 111.945 10.8
+rect metal1 106.685 20.975 106.915 22.775
+via 106.8 22.775
+via 112.745 10.8
+via 123.035 10.8
+rect metal1 117.775 20.975 118.005 22.775
+via 117.89 22.775
+via 123.835 10.8
+via 134.125 10.8
+rect metal1 128.865 20.975 129.095 21.975
+via 128.98 21.975
+rect metal2 0.44 10.65 134.285 10.95
+rect metal2 0.44 21.825 129.14 22.125
+rect metal2 12.44 22.625 118.05 22.925
+rect metal2 0.44 9.39 134.61 9.69
 
-# pulldown row 0
-place $unit(pulldown) dummy_pulldown_0 232.145 17.44
-place $unit(pulldown) mkp_0 237.235 17.44
-place $unit(pulldown) dummy_pulldown_1 242.325 17.44
-rect psd 229.73 15.285 244.74 15.885
-rect psc 229.83 15.415 244.64 15.755
-rect locali 229.73 15.335 244.74 15.835
-rect mcon 229.83 15.415 244.64 15.755
-rect metal1 229.73 15.285 244.74 15.885
-rect via1 229.83 15.425 244.64 15.745
-via 230 16.845
-via 234.29 16.845
-rect metal1 232.03 18.175 232.26 19.175
-via 232.145 19.175
-via 235.09 16.845
-via 239.38 17.645
-rect metal1 237.12 18.175 237.35 19.975
-via 237.235 19.975
-via 240.18 16.845
-via 244.47 16.845
-rect metal1 242.21 18.175 242.44 19.175
-via 242.325 19.175
-rect metal2 210.47 16.695 244.63 16.995
-rect metal2 225.67 17.495 239.54 17.795
-rect metal2 210.47 19.025 242.485 19.325
-rect metal2 216.87 19.825 237.395 20.125
-rect metal2 210.47 15.435 244.9 15.735
-
-# dac_low row 0
-place $unit(dac) dummy_dac_low_0 238.145 24.68
-place $unit(dac) mu1_0 255.235 24.68
-place $unit(dac) mu0_0 272.325 24.68
-place $unit(dac) mu1_1 289.415 24.68
-place $unit(dac) mu1_2 306.505 24.68
-place $unit(dac) mu0_1 323.595 24.68
-place $unit(dac) mu1_3 340.685 24.68
-place $unit(dac) dummy_dac_low_1 357.775 24.68
-rect psd 229.73 21.025 366.19 21.625
-rect psc 229.83 21.155 366.09 21.495
-rect locali 229.73 21.075 366.19 21.575
-rect mcon 229.83 21.155 366.09 21.495
-rect metal1 229.73 21.025 366.19 21.625
-rect via1 229.83 21.165 366.09 21.485
-via 230 24.185
-via 246.29 24.185
-rect metal1 238.03 25.315 238.26 26.315
-via 238.145 26.315
-via 247.09 24.185
-rect metal1 263.265 22.585 263.495 24.125
-via 263.38 22.585
-rect metal1 255.12 25.315 255.35 27.115
-via 255.235 27.115
-via 264.18 24.185
-rect metal1 280.355 23.385 280.585 24.125
-via 280.47 23.385
-rect metal1 272.21 25.315 272.44 27.115
-via 272.325 27.115
-via 281.27 24.185
-rect metal1 297.445 22.585 297.675 24.125
-via 297.56 22.585
-rect metal1 289.3 25.315 289.53 27.115
-via 289.415 27.115
-via 298.36 24.185
-rect metal1 314.535 22.585 314.765 24.125
-via 314.65 22.585
-rect metal1 306.39 25.315 306.62 27.115
-via 306.505 27.115
-via 315.45 24.185
-rect metal1 331.625 23.385 331.855 24.125
-via 331.74 23.385
-rect metal1 323.48 25.315 323.71 27.115
-via 323.595 27.115
-via 332.54 24.185
-rect metal1 348.715 22.585 348.945 24.125
-via 348.83 22.585
-rect metal1 340.57 25.315 340.8 27.115
-via 340.685 27.115
-via 349.63 24.185
-via 365.92 24.185
-rect metal1 357.66 25.315 357.89 26.315
-via 357.775 26.315
-rect metal2 222.47 22.435 348.99 22.735
-rect metal2 221.67 23.235 331.9 23.535
-rect metal2 210.47 24.035 366.08 24.335
-rect metal2 210.47 26.165 357.935 26.465
-rect metal2 217.67 26.965 340.845 27.265
-rect metal2 210.47 21.175 366.35 21.475
-
-# dac_casc row 0
-place $unit(casc_n) dummy_dac_casc_0 231.145 31.72
-place $unit(casc_n) mfxc_0 234.235 31.72
-place $unit(casc_n) mfxc_1 237.325 31.72
-place $unit(casc_n) mu0c_0 240.415 31.72
-place $unit(casc_n) dummy_dac_casc_1 243.505 31.72
-rect psd 229.73 28.165 244.92 28.765
-rect psc 229.83 28.295 244.82 28.635
-rect locali 229.73 28.215 244.92 28.715
-rect mcon 229.83 28.295 244.82 28.635
-rect metal1 229.73 28.165 244.92 28.765
-rect via1 229.83 28.305 244.82 28.625
-via 230 29.725
-via 232.29 29.725
-rect metal1 231.03 33.855 231.26 34.855
-via 231.145 34.855
-via 233.09 30.525
-via 235.38 31.325
-rect metal1 234.12 33.855 234.35 35.655
-via 234.235 35.655
-via 236.18 30.525
-via 238.47 31.325
-rect metal1 237.21 33.855 237.44 35.655
-via 237.325 35.655
-via 239.27 32.125
-via 241.56 32.925
-rect metal1 240.3 33.855 240.53 35.655
-via 240.415 35.655
-via 242.36 29.725
-via 244.65 29.725
-rect metal1 243.39 33.855 243.62 34.855
-via 243.505 34.855
-rect metal2 210.47 29.575 244.81 29.875
-rect metal2 212.87 30.375 236.34 30.675
-rect metal2 220.87 31.175 238.63 31.475
-rect metal2 221.67 31.975 239.43 32.275
-rect metal2 226.47 32.775 241.72 33.075
-rect metal2 210.47 34.705 243.665 35.005
-rect metal2 224.87 35.505 240.575 35.805
-rect metal2 210.47 28.315 245.08 28.615
-
-# native row 0
-place $unit(native) dummy_native_0 230.655 42.47
-place $unit(native) mst_0 232.645 42.47
-place $unit(native) mstb_0 234.635 42.47
-place $unit(native) mstc_0 236.625 42.47
-place $unit(native) msv_0 238.615 42.47
-place $unit(native) dummy_native_1 240.605 42.47
-rect psd 229.73 36.705 241.53 37.305
-rect psc 229.83 36.835 241.43 37.175
-rect locali 229.73 36.755 241.53 37.255
-rect mcon 229.83 36.835 241.43 37.175
-rect metal1 229.73 36.705 241.53 37.305
-rect via1 229.83 36.845 241.43 37.165
-via 230.06 42.265
-via 231.25 42.265
-rect metal1 230.54 42.815 230.77 43.815
-via 230.655 43.815
-rect metal1 231.935 40.665 232.165 42.205
-via 232.05 40.665
-rect metal1 233.125 38.265 233.355 42.205
-via 233.24 38.265
-rect metal1 232.53 42.815 232.76 44.615
-via 232.645 44.615
-rect metal1 233.925 38.265 234.155 42.205
-via 234.04 38.265
-rect metal1 235.115 39.065 235.345 42.205
-via 235.23 39.065
-rect metal1 234.52 42.815 234.75 44.615
-via 234.635 44.615
-rect metal1 235.915 39.065 236.145 42.205
-via 236.03 39.065
-rect metal1 237.105 39.865 237.335 42.205
-via 237.22 39.865
-rect metal1 236.51 42.815 236.74 44.615
-via 236.625 44.615
-rect metal1 237.905 41.465 238.135 42.205
-via 238.02 41.465
-rect metal1 239.095 39.865 239.325 42.205
-via 239.21 39.865
-rect metal1 238.5 42.815 238.73 44.615
-via 238.615 44.615
-via 240.01 42.265
-via 241.2 42.265
-rect metal1 240.49 42.815 240.72 43.815
-via 240.605 43.815
-rect metal2 233.08 38.115 234.2 38.415
-rect metal2 235.07 38.915 236.19 39.215
-rect metal2 209.67 39.715 239.37 40.015
-rect metal2 218.47 40.515 232.21 40.815
-rect metal2 224.87 41.315 238.18 41.615
-rect metal2 210.47 42.115 241.36 42.415
-rect metal2 210.47 43.665 240.765 43.965
-rect metal2 216.87 44.465 238.775 44.765
-rect metal2 210.47 36.855 241.69 37.155
-
-# dac_high row 0
-place $unit(dac) dummy_dac_high_0 238.145 49.32
-place $unit(dac) mu3_0 255.235 49.32
-place $unit(dac) mu2_0 272.325 49.32
-place $unit(dac) mu3_1 289.415 49.32
-place $unit(dac) mu3_2 306.505 49.32
-place $unit(dac) mu2_1 323.595 49.32
-place $unit(dac) mu3_3 340.685 49.32
-place $unit(dac) dummy_dac_high_1 357.775 49.32
-rect psd 229.73 45.665 366.19 46.265
-rect psc 229.83 45.795 366.09 46.135
-rect locali 229.73 45.715 366.19 46.215
-rect mcon 229.83 45.795 366.09 46.135
-rect metal1 229.73 45.665 366.19 46.265
-rect via1 229.83 45.805 366.09 46.125
-via 230 48.825
-via 246.29 48.825
-rect metal1 238.03 49.955 238.26 50.955
-via 238.145 50.955
-via 247.09 48.825
-rect metal1 263.265 47.225 263.495 48.765
-via 263.38 47.225
-rect metal1 255.12 49.955 255.35 51.755
-via 255.235 51.755
-via 264.18 48.825
-rect metal1 280.355 48.025 280.585 48.765
-via 280.47 48.025
-rect metal1 272.21 49.955 272.44 51.755
-via 272.325 51.755
-via 281.27 48.825
-rect metal1 297.445 47.225 297.675 48.765
-via 297.56 47.225
-rect metal1 289.3 49.955 289.53 51.755
-via 289.415 51.755
-via 298.36 48.825
-rect metal1 314.535 47.225 314.765 48.765
-via 314.65 47.225
-rect metal1 306.39 49.955 306.62 51.755
-via 306.505 51.755
-via 315.45 48.825
-rect metal1 331.625 48.025 331.855 48.765
-via 331.74 48.025
-rect metal1 323.48 49.955 323.71 51.755
-via 323.595 51.755
-via 332.54 48.825
-rect metal1 348.715 47.225 348.945 48.765
-via 348.83 47.225
-rect metal1 340.57 49.955 340.8 51.755
-via 340.685 51.755
-via 349.63 48.825
-via 365.92 48.825
-rect metal1 357.66 49.955 357.89 50.955
-via 357.775 50.955
-rect metal2 224.07 47.075 348.99 47.375
-rect metal2 223.27 47.875 331.9 48.175
-rect metal2 210.47 48.675 366.08 48.975
-rect metal2 210.47 50.805 357.935 51.105
-rect metal2 217.67 51.605 340.845 51.905
-rect metal2 210.47 45.815 366.35 46.115
-
-# dac_high row 1
-place $unit(dac) dummy_dac_high_2 238.145 56.46
-place $unit(dac) mu3_4 255.235 56.46
-place $unit(dac) mu2_2 272.325 56.46
-place $unit(dac) mu3_5 289.415 56.46
-place $unit(dac) mu3_6 306.505 56.46
-place $unit(dac) mu2_3 323.595 56.46
-place $unit(dac) mu3_7 340.685 56.46
-place $unit(dac) dummy_dac_high_3 357.775 56.46
-rect psd 229.73 52.805 366.19 53.405
-rect psc 229.83 52.935 366.09 53.275
-rect locali 229.73 52.855 366.19 53.355
-rect mcon 229.83 52.935 366.09 53.275
-rect metal1 229.73 52.805 366.19 53.405
-rect via1 229.83 52.945 366.09 53.265
-via 230 55.965
-via 246.29 55.965
-rect metal1 238.03 57.095 238.26 58.095
-via 238.145 58.095
-via 247.09 55.965
-rect metal1 263.265 54.365 263.495 55.905
-via 263.38 54.365
-rect metal1 255.12 57.095 255.35 58.895
-via 255.235 58.895
-via 264.18 55.965
-rect metal1 280.355 55.165 280.585 55.905
-via 280.47 55.165
-rect metal1 272.21 57.095 272.44 58.895
-via 272.325 58.895
-via 281.27 55.965
-rect metal1 297.445 54.365 297.675 55.905
-via 297.56 54.365
-rect metal1 289.3 57.095 289.53 58.895
-via 289.415 58.895
-via 298.36 55.965
-rect metal1 314.535 54.365 314.765 55.905
-via 314.65 54.365
-rect metal1 306.39 57.095 306.62 58.895
-via 306.505 58.895
-via 315.45 55.965
-rect metal1 331.625 55.165 331.855 55.905
-via 331.74 55.165
-rect metal1 323.48 57.095 323.71 58.895
-via 323.595 58.895
-via 332.54 55.965
-rect metal1 348.715 54.365 348.945 55.905
-via 348.83 54.365
-rect metal1 340.57 57.095 340.8 58.895
-via 340.685 58.895
-via 349.63 55.965
-via 365.92 55.965
-rect metal1 357.66 57.095 357.89 58.095
-via 357.775 58.095
-rect metal2 224.07 54.215 348.99 54.515
-rect metal2 223.27 55.015 331.9 55.315
-rect metal2 210.47 55.815 366.08 56.115
-rect metal2 210.47 57.945 357.935 58.245
-rect metal2 217.67 58.745 340.845 59.045
-rect metal2 210.47 52.955 366.35 53.255
-
-# dac_high row 2
-place $unit(dac) dummy_dac_high_4 238.145 63.6
-place $unit(dac) mu3_8 255.235 63.6
-place $unit(dac) mu2_4 272.325 63.6
-place $unit(dac) mu3_9 289.415 63.6
-place $unit(dac) mu3_10 306.505 63.6
-place $unit(dac) mu2_5 323.595 63.6
-place $unit(dac) mu3_11 340.685 63.6
-place $unit(dac) dummy_dac_high_5 357.775 63.6
-rect psd 229.73 59.945 366.19 60.545
-rect psc 229.83 60.075 366.09 60.415
-rect locali 229.73 59.995 366.19 60.495
-rect mcon 229.83 60.075 366.09 60.415
-rect metal1 229.73 59.945 366.19 60.545
-rect via1 229.83 60.085 366.09 60.405
-via 230 63.105
-via 246.29 63.105
-rect metal1 238.03 64.235 238.26 65.235
-via 238.145 65.235
-via 247.09 63.105
-rect metal1 263.265 61.505 263.495 63.045
-via 263.38 61.505
-rect metal1 255.12 64.235 255.35 66.035
-via 255.235 66.035
-via 264.18 63.105
-rect metal1 280.355 62.305 280.585 63.045
-via 280.47 62.305
-rect metal1 272.21 64.235 272.44 66.035
-via 272.325 66.035
-via 281.27 63.105
-rect metal1 297.445 61.505 297.675 63.045
-via 297.56 61.505
-rect metal1 289.3 64.235 289.53 66.035
-via 289.415 66.035
-via 298.36 63.105
-rect metal1 314.535 61.505 314.765 63.045
-via 314.65 61.505
-rect metal1 306.39 64.235 306.62 66.035
-via 306.505 66.035
-via 315.45 63.105
-rect metal1 331.625 62.305 331.855 63.045
-via 331.74 62.305
-rect metal1 323.48 64.235 323.71 66.035
-via 323.595 66.035
-via 332.54 63.105
-rect metal1 348.715 61.505 348.945 63.045
-via 348.83 61.505
-rect metal1 340.57 64.235 340.8 66.035
-via 340.685 66.035
-via 349.63 63.105
-via 365.92 63.105
-rect metal1 357.66 64.235 357.89 65.235
-via 357.775 65.235
-rect metal2 224.07 61.355 348.99 61.655
-rect metal2 223.27 62.155 331.9 62.455
-rect metal2 210.47 62.955 366.08 63.255
-rect metal2 210.47 65.085 357.935 65.385
-rect metal2 217.67 65.885 340.845 66.185
-rect metal2 210.47 60.095 366.35 60.395
-
-# dac_high row 3
-place $unit(dac) dummy_dac_high_6 238.145 70.74
-place $unit(dac) mu3_12 255.235 70.74
-place $unit(dac) mu2_6 272.325 70.74
-place $unit(dac) mu3_13 289.415 70.74
-place $unit(dac) mu3_14 306.505 70.74
-place $unit(dac) mu2_7 323.595 70.74
-place $unit(dac) mu3_15 340.685 70.74
-place $unit(dac) dummy_dac_high_7 357.775 70.74
-rect psd 229.73 67.085 366.19 67.685
-rect psc 229.83 67.215 366.09 67.555
-rect locali 229.73 67.135 366.19 67.635
-rect mcon 229.83 67.215 366.09 67.555
-rect metal1 229.73 67.085 366.19 67.685
-rect via1 229.83 67.225 366.09 67.545
-via 230 70.245
-via 246.29 70.245
-rect metal1 238.03 71.375 238.26 72.375
-via 238.145 72.375
-via 247.09 70.245
-rect metal1 263.265 68.645 263.495 70.185
-via 263.38 68.645
-rect metal1 255.12 71.375 255.35 73.175
-via 255.235 73.175
-via 264.18 70.245
-rect metal1 280.355 69.445 280.585 70.185
-via 280.47 69.445
-rect metal1 272.21 71.375 272.44 73.175
-via 272.325 73.175
-via 281.27 70.245
-rect metal1 297.445 68.645 297.675 70.185
-via 297.56 68.645
-rect metal1 289.3 71.375 289.53 73.175
-via 289.415 73.175
-via 298.36 70.245
-rect metal1 314.535 68.645 314.765 70.185
-via 314.65 68.645
-rect metal1 306.39 71.375 306.62 73.175
-via 306.505 73.175
-via 315.45 70.245
-rect metal1 331.625 69.445 331.855 70.185
-via 331.74 69.445
-rect metal1 323.48 71.375 323.71 73.175
-via 323.595 73.175
-via 332.54 70.245
-rect metal1 348.715 68.645 348.945 70.185
-via 348.83 68.645
-rect metal1 340.57 71.375 340.8 73.175
-via 340.685 73.175
-via 349.63 70.245
-via 365.92 70.245
-rect metal1 357.66 71.375 357.89 72.375
-via 357.775 72.375
-rect metal2 224.07 68.495 348.99 68.795
-rect metal2 223.27 69.295 331.9 69.595
-rect metal2 210.47 70.095 366.08 70.395
-rect metal2 210.47 72.225 357.935 72.525
-rect metal2 217.67 73.025 340.845 73.325
-rect metal2 210.47 67.235 366.35 67.535
-
-# top_casc row 0
-place $unit(casc_n) dummy_top_casc_0 231.145 77.78
-place $unit(casc_n) mu3c_0 234.235 77.78
-place $unit(casc_n) mu3c_1 237.325 77.78
-place $unit(casc_n) dummy_top_casc_1 240.415 77.78
-rect psd 229.73 74.225 241.83 74.825
-rect psc 229.83 74.355 241.73 74.695
-rect locali 229.73 74.275 241.83 74.775
-rect mcon 229.83 74.355 241.73 74.695
-rect metal1 229.73 74.225 241.83 74.825
-rect via1 229.83 74.365 241.73 74.685
-via 230 75.785
-via 232.29 75.785
-rect metal1 231.03 79.915 231.26 80.915
-via 231.145 80.915
-via 233.09 76.585
-via 235.38 77.385
-rect metal1 234.12 79.915 234.35 81.715
-via 234.235 81.715
-via 236.18 76.585
-via 238.47 77.385
-rect metal1 237.21 79.915 237.44 81.715
-via 237.325 81.715
-via 239.27 75.785
-via 241.56 75.785
-rect metal1 240.3 79.915 240.53 80.915
-via 240.415 80.915
-rect metal2 210.47 75.635 241.72 75.935
-rect metal2 224.07 76.435 236.34 76.735
-rect metal2 227.27 77.235 238.63 77.535
-rect metal2 210.47 80.765 240.575 81.065
-rect metal2 224.87 81.565 237.485 81.865
-rect metal2 210.47 74.375 241.99 74.675
-
-# line row 0
-place $unit(line) dummy_line_0 238.145 86.52
-place $unit(line) dummy_line_1 255.235 86.52
-place $unit(line) dummy_line_2 272.325 86.52
-place $unit(line) dummy_line_3 289.415 86.52
-place $unit(line) dummy_line_4 306.505 86.52
-place $unit(line) dummy_line_5 323.595 86.52
-place $unit(line) dummy_line_6 340.685 86.52
-place $unit(line) dummy_line_7 357.775 86.52
-place $unit(line) dummy_line_8 374.865 86.52
-place $unit(line) dummy_line_9 391.955 86.52
-rect psd 229.73 82.765 400.37 83.365
-rect psc 229.83 82.895 400.27 83.235
-rect locali 229.73 82.815 400.37 83.315
-rect mcon 229.83 82.895 400.27 83.235
-rect metal1 229.73 82.765 400.37 83.365
-rect via1 229.83 82.905 400.27 83.225
-via 230 84.325
-via 246.29 84.325
-rect metal1 238.03 88.855 238.26 89.855
-via 238.145 89.855
-via 247.09 84.325
-via 263.38 84.325
-rect metal1 255.12 88.855 255.35 89.855
-via 255.235 89.855
-via 264.18 84.325
-via 280.47 84.325
-rect metal1 272.21 88.855 272.44 89.855
-via 272.325 89.855
-via 281.27 84.325
-via 297.56 84.325
-rect metal1 289.3 88.855 289.53 89.855
-via 289.415 89.855
-via 298.36 84.325
-via 314.65 84.325
-rect metal1 306.39 88.855 306.62 89.855
-via 306.505 89.855
-via 315.45 84.325
-via 331.74 84.325
-rect metal1 323.48 88.855 323.71 89.855
-via 323.595 89.855
-via 332.54 84.325
-via 348.83 84.325
-rect metal1 340.57 88.855 340.8 89.855
-via 340.685 89.855
-via 349.63 84.325
-via 365.92 84.325
-rect metal1 357.66 88.855 357.89 89.855
-via 357.775 89.855
-via 366.72 84.325
-via 383.01 84.325
-rect metal1 374.75 88.855 374.98 89.855
-via 374.865 89.855
-via 383.81 84.325
-via 400.1 84.325
-rect metal1 391.84 88.855 392.07 89.855
-via 391.955 89.855
-rect metal2 210.47 84.175 400.26 84.475
-rect metal2 210.47 89.705 392.115 90.005
-rect metal2 210.47 82.915 400.53 83.215
-
-# line row 1
-place $unit(line) dummy_line_10 238.145 94.66
-place $unit(line) mnl_0 255.235 94.66
-place $unit(line) mnl_1 272.325 94.66
-place $unit(line) mk1_0 289.415 94.66
-place $unit(line) mk1_1 306.505 94.66
-place $unit(line) mnl_2 323.595 94.66
-place $unit(line) mnl_3 340.685 94.66
-place $unit(line) mk2_0 357.775 94.66
-place $unit(line) mk2_1 374.865 94.66
-place $unit(line) dummy_line_11 391.955 94.66
-rect psd 229.73 90.905 400.37 91.505
-rect psc 229.83 91.035 400.27 91.375
-rect locali 229.73 90.955 400.37 91.455
-rect mcon 229.83 91.035 400.27 91.375
-rect metal1 229.73 90.905 400.37 91.505
-rect via1 229.83 91.045 400.27 91.365
-via 230 92.465
-via 246.29 92.465
-rect metal1 238.03 96.995 238.26 97.995
-via 238.145 97.995
-via 247.09 92.465
-rect metal1 255.12 96.995 255.35 98.795
-via 255.235 98.795
-via 280.47 93.265
-rect metal1 272.21 96.995 272.44 98.795
-via 272.325 98.795
-via 281.27 92.465
-rect metal1 289.3 96.995 289.53 98.795
-via 289.415 98.795
-via 314.65 94.065
-rect metal1 306.39 96.995 306.62 98.795
-via 306.505 98.795
-via 315.45 92.465
-rect metal1 323.48 96.995 323.71 98.795
-via 323.595 98.795
-via 348.83 93.265
-rect metal1 340.57 96.995 340.8 98.795
-via 340.685 98.795
-via 349.63 92.465
-rect metal1 357.66 96.995 357.89 98.795
-via 357.775 98.795
-via 383.01 94.865
-rect metal1 374.75 96.995 374.98 98.795
-via 374.865 98.795
-via 383.81 92.465
-via 400.1 92.465
-rect metal1 391.84 96.995 392.07 97.995
-via 391.955 97.995
-rect metal1 263.265 94.355 264.295 94.655
-rect metal1 297.445 94.355 298.475 94.655
-rect metal1 331.625 94.355 332.655 94.655
-rect metal1 365.805 94.355 366.835 94.655
-rect metal2 210.47 92.315 400.26 92.615
-rect metal2 220.07 93.115 348.99 93.415
-rect metal2 213.67 93.915 314.81 94.215
-rect metal2 214.47 94.715 383.17 95.015
-rect metal2 210.47 97.845 392.115 98.145
-rect metal2 219.27 98.645 375.025 98.945
-rect metal2 210.47 91.055 400.53 91.355
-
-# line row 2
-place $unit(line) dummy_line_12 238.145 103.6
-place $unit(line) mk3_0 255.235 103.6
-place $unit(line) mk3_1 272.325 103.6
-place $unit(line) mnl_4 289.415 103.6
-place $unit(line) mnl_5 306.505 103.6
-place $unit(line) mk4_0 323.595 103.6
-place $unit(line) mk4_1 340.685 103.6
-place $unit(line) mnl_6 357.775 103.6
-place $unit(line) mnl_7 374.865 103.6
-place $unit(line) dummy_line_13 391.955 103.6
-rect psd 229.73 99.845 400.37 100.445
-rect psc 229.83 99.975 400.27 100.315
-rect locali 229.73 99.895 400.37 100.395
-rect mcon 229.83 99.975 400.27 100.315
-rect metal1 229.73 99.845 400.37 100.445
-rect via1 229.83 99.985 400.27 100.305
-via 230 101.405
-via 246.29 101.405
-rect metal1 238.03 105.935 238.26 106.935
-via 238.145 106.935
-via 247.09 101.405
-rect metal1 255.12 105.935 255.35 107.735
-via 255.235 107.735
-via 280.47 102.205
-rect metal1 272.21 105.935 272.44 107.735
-via 272.325 107.735
-via 281.27 101.405
-rect metal1 289.3 105.935 289.53 107.735
-via 289.415 107.735
-via 314.65 103.005
-rect metal1 306.39 105.935 306.62 107.735
-via 306.505 107.735
-via 315.45 101.405
-rect metal1 323.48 105.935 323.71 107.735
-via 323.595 107.735
-via 348.83 103.805
-rect metal1 340.57 105.935 340.8 107.735
-via 340.685 107.735
-via 349.63 101.405
-rect metal1 357.66 105.935 357.89 107.735
-via 357.775 107.735
-via 383.01 103.005
-rect metal1 374.75 105.935 374.98 107.735
-via 374.865 107.735
-via 383.81 101.405
-via 400.1 101.405
-rect metal1 391.84 105.935 392.07 106.935
-via 391.955 106.935
-rect metal1 263.265 103.295 264.295 103.595
-rect metal1 297.445 103.295 298.475 103.595
-rect metal1 331.625 103.295 332.655 103.595
-rect metal1 365.805 103.295 366.835 103.595
-rect metal2 210.47 101.255 400.26 101.555
-rect metal2 215.27 102.055 280.63 102.355
-rect metal2 220.07 102.855 383.17 103.155
-rect metal2 216.07 103.655 348.99 103.955
-rect metal2 210.47 106.785 392.115 107.085
-rect metal2 219.27 107.585 375.025 107.885
-rect metal2 210.47 99.995 400.53 100.295
-
-# line row 3
-place $unit(line) dummy_line_14 238.145 112.54
-place $unit(line) mnl_8 255.235 112.54
-place $unit(line) mnl_9 272.325 112.54
-place $unit(line) mk1_2 289.415 112.54
-place $unit(line) mk1_3 306.505 112.54
-place $unit(line) mnl_10 323.595 112.54
-place $unit(line) mnl_11 340.685 112.54
-place $unit(line) mk2_2 357.775 112.54
-place $unit(line) mk2_3 374.865 112.54
-place $unit(line) dummy_line_15 391.955 112.54
-rect psd 229.73 108.785 400.37 109.385
-rect psc 229.83 108.915 400.27 109.255
-rect locali 229.73 108.835 400.37 109.335
-rect mcon 229.83 108.915 400.27 109.255
-rect metal1 229.73 108.785 400.37 109.385
-rect via1 229.83 108.925 400.27 109.245
-via 230 110.345
-via 246.29 110.345
-rect metal1 238.03 114.875 238.26 115.875
-via 238.145 115.875
-via 247.09 110.345
-rect metal1 255.12 114.875 255.35 116.675
-via 255.235 116.675
-via 280.47 111.145
-rect metal1 272.21 114.875 272.44 116.675
-via 272.325 116.675
-via 281.27 110.345
-rect metal1 289.3 114.875 289.53 116.675
-via 289.415 116.675
-via 314.65 111.945
-rect metal1 306.39 114.875 306.62 116.675
-via 306.505 116.675
-via 315.45 110.345
-rect metal1 323.48 114.875 323.71 116.675
-via 323.595 116.675
-via 348.83 111.145
-rect metal1 340.57 114.875 340.8 116.675
-via 340.685 116.675
-via 349.63 110.345
-rect metal1 357.66 114.875 357.89 116.675
-via 357.775 116.675
-via 383.01 112.745
-rect metal1 374.75 114.875 374.98 116.675
-via 374.865 116.675
-via 383.81 110.345
-via 400.1 110.345
-rect metal1 391.84 114.875 392.07 115.875
-via 391.955 115.875
-rect metal1 263.265 112.235 264.295 112.535
-rect metal1 297.445 112.235 298.475 112.535
-rect metal1 331.625 112.235 332.655 112.535
-rect metal1 365.805 112.235 366.835 112.535
-rect metal2 210.47 110.195 400.26 110.495
-rect metal2 220.07 110.995 348.99 111.295
-rect metal2 213.67 111.795 314.81 112.095
-rect metal2 214.47 112.595 383.17 112.895
-rect metal2 210.47 115.725 392.115 116.025
-rect metal2 219.27 116.525 375.025 116.825
-rect metal2 210.47 108.935 400.53 109.235
-
-# line row 4
-place $unit(line) dummy_line_16 238.145 121.48
-place $unit(line) mk3_2 255.235 121.48
-place $unit(line) mk3_3 272.325 121.48
-place $unit(line) mnl_12 289.415 121.48
-place $unit(line) mnl_13 306.505 121.48
-place $unit(line) mk4_2 323.595 121.48
-place $unit(line) mk4_3 340.685 121.48
-place $unit(line) mnl_14 357.775 121.48
-place $unit(line) mnl_15 374.865 121.48
-place $unit(line) dummy_line_17 391.955 121.48
-rect psd 229.73 117.725 400.37 118.325
-rect psc 229.83 117.855 400.27 118.195
-rect locali 229.73 117.775 400.37 118.275
-rect mcon 229.83 117.855 400.27 118.195
-rect metal1 229.73 117.725 400.37 118.325
-rect via1 229.83 117.865 400.27 118.185
-via 230 119.285
-via 246.29 119.285
-rect metal1 238.03 123.815 238.26 124.815
-via 238.145 124.815
-via 247.09 119.285
-rect metal1 255.12 123.815 255.35 125.615
-via 255.235 125.615
-via 280.47 120.085
-rect metal1 272.21 123.815 272.44 125.615
-via 272.325 125.615
-via 281.27 119.285
-rect metal1 289.3 123.815 289.53 125.615
-via 289.415 125.615
-via 314.65 120.885
-rect metal1 306.39 123.815 306.62 125.615
-via 306.505 125.615
-via 315.45 119.285
-rect metal1 323.48 123.815 323.71 125.615
-via 323.595 125.615
-via 348.83 121.685
-rect metal1 340.57 123.815 340.8 125.615
-via 340.685 125.615
-via 349.63 119.285
-rect metal1 357.66 123.815 357.89 125.615
-via 357.775 125.615
-via 383.01 120.885
-rect metal1 374.75 123.815 374.98 125.615
-via 374.865 125.615
-via 383.81 119.285
-via 400.1 119.285
-rect metal1 391.84 123.815 392.07 124.815
-via 391.955 124.815
-rect metal1 263.265 121.175 264.295 121.475
-rect metal1 297.445 121.175 298.475 121.475
-rect metal1 331.625 121.175 332.655 121.475
-rect metal1 365.805 121.175 366.835 121.475
-rect metal2 210.47 119.135 400.26 119.435
-rect metal2 215.27 119.935 280.63 120.235
-rect metal2 220.07 120.735 383.17 121.035
-rect metal2 216.07 121.535 348.99 121.835
-rect metal2 210.47 124.665 392.115 124.965
-rect metal2 219.27 125.465 375.025 125.765
-rect metal2 210.47 117.875 400.53 118.175
-
-# line row 5
-place $unit(line) dummy_line_18 238.145 130.42
-place $unit(line) mnl_16 255.235 130.42
-place $unit(line) mnl_17 272.325 130.42
-place $unit(line) mk4_4 289.415 130.42
-place $unit(line) mk4_5 306.505 130.42
-place $unit(line) mnl_18 323.595 130.42
-place $unit(line) mnl_19 340.685 130.42
-place $unit(line) mk3_4 357.775 130.42
-place $unit(line) mk3_5 374.865 130.42
-place $unit(line) dummy_line_19 391.955 130.42
-rect psd 229.73 126.665 400.37 127.265
-rect psc 229.83 126.795 400.27 127.135
-rect locali 229.73 126.715 400.37 127.215
-rect mcon 229.83 126.795 400.27 127.135
-rect metal1 229.73 126.665 400.37 127.265
-rect via1 229.83 126.805 400.27 127.125
-via 230 128.225
-via 246.29 128.225
-rect metal1 238.03 132.755 238.26 133.755
-via 238.145 133.755
-via 247.09 128.225
-rect metal1 255.12 132.755 255.35 134.555
-via 255.235 134.555
-via 280.47 129.025
-rect metal1 272.21 132.755 272.44 134.555
-via 272.325 134.555
-via 281.27 128.225
-rect metal1 289.3 132.755 289.53 134.555
-via 289.415 134.555
-via 314.65 129.825
-rect metal1 306.39 132.755 306.62 134.555
-via 306.505 134.555
-via 315.45 128.225
-rect metal1 323.48 132.755 323.71 134.555
-via 323.595 134.555
-via 348.83 129.025
-rect metal1 340.57 132.755 340.8 134.555
-via 340.685 134.555
-via 349.63 128.225
-rect metal1 357.66 132.755 357.89 134.555
-via 357.775 134.555
-via 383.01 130.625
-rect metal1 374.75 132.755 374.98 134.555
-via 374.865 134.555
-via 383.81 128.225
-via 400.1 128.225
-rect metal1 391.84 132.755 392.07 133.755
-via 391.955 133.755
-rect metal1 263.265 130.115 264.295 130.415
-rect metal1 297.445 130.115 298.475 130.415
-rect metal1 331.625 130.115 332.655 130.415
-rect metal1 365.805 130.115 366.835 130.415
-rect metal2 210.47 128.075 400.26 128.375
-rect metal2 220.07 128.875 348.99 129.175
-rect metal2 216.07 129.675 314.81 129.975
-rect metal2 215.27 130.475 383.17 130.775
-rect metal2 210.47 133.605 392.115 133.905
-rect metal2 219.27 134.405 375.025 134.705
-rect metal2 210.47 126.815 400.53 127.115
-
-# line row 6
-place $unit(line) dummy_line_20 238.145 139.36
-place $unit(line) mk2_4 255.235 139.36
-place $unit(line) mk2_5 272.325 139.36
-place $unit(line) mnl_20 289.415 139.36
-place $unit(line) mnl_21 306.505 139.36
-place $unit(line) mk1_4 323.595 139.36
-place $unit(line) mk1_5 340.685 139.36
-place $unit(line) mnl_22 357.775 139.36
-place $unit(line) mnl_23 374.865 139.36
-place $unit(line) dummy_line_21 391.955 139.36
-rect psd 229.73 135.605 400.37 136.205
-rect psc 229.83 135.735 400.27 136.075
-rect locali 229.73 135.655 400.37 136.155
-rect mcon 229.83 135.735 400.27 136.075
-rect metal1 229.73 135.605 400.37 136.205
-rect via1 229.83 135.745 400.27 136.065
-via 230 137.165
-via 246.29 137.165
-rect metal1 238.03 141.695 238.26 142.695
-via 238.145 142.695
-via 247.09 137.165
-rect metal1 255.12 141.695 255.35 143.495
-via 255.235 143.495
-via 280.47 137.965
-rect metal1 272.21 141.695 272.44 143.495
-via 272.325 143.495
-via 281.27 137.165
-rect metal1 289.3 141.695 289.53 143.495
-via 289.415 143.495
-via 314.65 138.765
-rect metal1 306.39 141.695 306.62 143.495
-via 306.505 143.495
-via 315.45 137.165
-rect metal1 323.48 141.695 323.71 143.495
-via 323.595 143.495
-via 348.83 139.565
-rect metal1 340.57 141.695 340.8 143.495
-via 340.685 143.495
-via 349.63 137.165
-rect metal1 357.66 141.695 357.89 143.495
-via 357.775 143.495
-via 383.01 138.765
-rect metal1 374.75 141.695 374.98 143.495
-via 374.865 143.495
-via 383.81 137.165
-via 400.1 137.165
-rect metal1 391.84 141.695 392.07 142.695
-via 391.955 142.695
-rect metal1 263.265 139.055 264.295 139.355
-rect metal1 297.445 139.055 298.475 139.355
-rect metal1 331.625 139.055 332.655 139.355
-rect metal1 365.805 139.055 366.835 139.355
-rect metal2 210.47 137.015 400.26 137.315
-rect metal2 214.47 137.815 280.63 138.115
-rect metal2 220.07 138.615 383.17 138.915
-rect metal2 213.67 139.415 348.99 139.715
-rect metal2 210.47 142.545 392.115 142.845
-rect metal2 219.27 143.345 375.025 143.645
-rect metal2 210.47 135.755 400.53 136.055
-
-# line row 7
-place $unit(line) dummy_line_22 238.145 148.3
-place $unit(line) mnl_24 255.235 148.3
-place $unit(line) mnl_25 272.325 148.3
-place $unit(line) mk4_6 289.415 148.3
-place $unit(line) mk4_7 306.505 148.3
-place $unit(line) mnl_26 323.595 148.3
-place $unit(line) mnl_27 340.685 148.3
-place $unit(line) mk3_6 357.775 148.3
-place $unit(line) mk3_7 374.865 148.3
-place $unit(line) dummy_line_23 391.955 148.3
-rect psd 229.73 144.545 400.37 145.145
-rect psc 229.83 144.675 400.27 145.015
-rect locali 229.73 144.595 400.37 145.095
-rect mcon 229.83 144.675 400.27 145.015
-rect metal1 229.73 144.545 400.37 145.145
-rect via1 229.83 144.685 400.27 145.005
-via 230 146.105
-via 246.29 146.105
-rect metal1 238.03 150.635 238.26 151.635
-via 238.145 151.635
-via 247.09 146.105
-rect metal1 255.12 150.635 255.35 152.435
-via 255.235 152.435
-via 280.47 146.905
-rect metal1 272.21 150.635 272.44 152.435
-via 272.325 152.435
-via 281.27 146.105
-rect metal1 289.3 150.635 289.53 152.435
-via 289.415 152.435
-via 314.65 147.705
-rect metal1 306.39 150.635 306.62 152.435
-via 306.505 152.435
-via 315.45 146.105
-rect metal1 323.48 150.635 323.71 152.435
-via 323.595 152.435
-via 348.83 146.905
-rect metal1 340.57 150.635 340.8 152.435
-via 340.685 152.435
-via 349.63 146.105
-rect metal1 357.66 150.635 357.89 152.435
-via 357.775 152.435
-via 383.01 148.505
-rect metal1 374.75 150.635 374.98 152.435
-via 374.865 152.435
-via 383.81 146.105
-via 400.1 146.105
-rect metal1 391.84 150.635 392.07 151.635
-via 391.955 151.635
-rect metal1 263.265 147.995 264.295 148.295
-rect metal1 297.445 147.995 298.475 148.295
-rect metal1 331.625 147.995 332.655 148.295
-rect metal1 365.805 147.995 366.835 148.295
-rect metal2 210.47 145.955 400.26 146.255
-rect metal2 220.07 146.755 348.99 147.055
-rect metal2 216.07 147.555 314.81 147.855
-rect metal2 215.27 148.355 383.17 148.655
-rect metal2 210.47 151.485 392.115 151.785
-rect metal2 219.27 152.285 375.025 152.585
-rect metal2 210.47 144.695 400.53 144.995
-
-# line row 8
-place $unit(line) dummy_line_24 238.145 157.24
-place $unit(line) mk2_6 255.235 157.24
-place $unit(line) mk2_7 272.325 157.24
-place $unit(line) mnl_28 289.415 157.24
-place $unit(line) mnl_29 306.505 157.24
-place $unit(line) mk1_6 323.595 157.24
-place $unit(line) mk1_7 340.685 157.24
-place $unit(line) mnl_30 357.775 157.24
-place $unit(line) mnl_31 374.865 157.24
-place $unit(line) dummy_line_25 391.955 157.24
-rect psd 229.73 153.485 400.37 154.085
-rect psc 229.83 153.615 400.27 153.955
-rect locali 229.73 153.535 400.37 154.035
-rect mcon 229.83 153.615 400.27 153.955
-rect metal1 229.73 153.485 400.37 154.085
-rect via1 229.83 153.625 400.27 153.945
-via 230 155.045
-via 246.29 155.045
-rect metal1 238.03 159.575 238.26 160.575
-via 238.145 160.575
-via 247.09 155.045
-rect metal1 255.12 159.575 255.35 161.375
-via 255.235 161.375
-via 280.47 155.845
-rect metal1 272.21 159.575 272.44 161.375
-via 272.325 161.375
-via 281.27 155.045
-rect metal1 289.3 159.575 289.53 161.375
-via 289.415 161.375
-via 314.65 156.645
-rect metal1 306.39 159.575 306.62 161.375
-via 306.505 161.375
-via 315.45 155.045
-rect metal1 323.48 159.575 323.71 161.375
-via 323.595 161.375
-via 348.83 157.445
-rect metal1 340.57 159.575 340.8 161.375
-via 340.685 161.375
-via 349.63 155.045
-rect metal1 357.66 159.575 357.89 161.375
-via 357.775 161.375
-via 383.01 156.645
-rect metal1 374.75 159.575 374.98 161.375
-via 374.865 161.375
-via 383.81 155.045
-via 400.1 155.045
-rect metal1 391.84 159.575 392.07 160.575
-via 391.955 160.575
-rect metal1 263.265 156.935 264.295 157.235
-rect metal1 297.445 156.935 298.475 157.235
-rect metal1 331.625 156.935 332.655 157.235
-rect metal1 365.805 156.935 366.835 157.235
-rect metal2 210.47 154.895 400.26 155.195
-rect metal2 214.47 155.695 280.63 155.995
-rect metal2 220.07 156.495 383.17 156.795
-rect metal2 213.67 157.295 348.99 157.595
-rect metal2 210.47 160.425 392.115 160.725
-rect metal2 219.27 161.225 375.025 161.525
-rect metal2 210.47 153.635 400.53 153.935
-
-# line row 9
-place $unit(line) dummy_line_26 238.145 166.18
-place $unit(line) dummy_line_27 255.235 166.18
-place $unit(line) dummy_line_28 272.325 166.18
-place $unit(line) dummy_line_29 289.415 166.18
-place $unit(line) dummy_line_30 306.505 166.18
-place $unit(line) dummy_line_31 323.595 166.18
-place $unit(line) dummy_line_32 340.685 166.18
-place $unit(line) dummy_line_33 357.775 166.18
-place $unit(line) dummy_line_34 374.865 166.18
-place $unit(line) dummy_line_35 391.955 166.18
-rect psd 229.73 162.425 400.37 163.025
-rect psc 229.83 162.555 400.27 162.895
-rect locali 229.73 162.475 400.37 162.975
-rect mcon 229.83 162.555 400.27 162.895
-rect metal1 229.73 162.425 400.37 163.025
-rect via1 229.83 162.565 400.27 162.885
-via 230 163.985
-via 246.29 163.985
-rect metal1 238.03 168.515 238.26 169.515
-via 238.145 169.515
-via 247.09 163.985
-via 263.38 163.985
-rect metal1 255.12 168.515 255.35 169.515
-via 255.235 169.515
-via 264.18 163.985
-via 280.47 163.985
-rect metal1 272.21 168.515 272.44 169.515
-via 272.325 169.515
-via 281.27 163.985
-via 297.56 163.985
-rect metal1 289.3 168.515 289.53 169.515
-via 289.415 169.515
-via 298.36 163.985
-via 314.65 163.985
-rect metal1 306.39 168.515 306.62 169.515
-via 306.505 169.515
-via 315.45 163.985
-via 331.74 163.985
-rect metal1 323.48 168.515 323.71 169.515
-via 323.595 169.515
-via 332.54 163.985
-via 348.83 163.985
-rect metal1 340.57 168.515 340.8 169.515
-via 340.685 169.515
-via 349.63 163.985
-via 365.92 163.985
-rect metal1 357.66 168.515 357.89 169.515
-via 357.775 169.515
-via 366.72 163.985
-via 383.01 163.985
-rect metal1 374.75 168.515 374.98 169.515
-via 374.865 169.515
-via 383.81 163.985
-via 400.1 163.985
-rect metal1 391.84 168.515 392.07 169.515
-via 391.955 169.515
-rect metal2 210.47 163.835 400.26 164.135
-rect metal2 210.47 169.365 392.115 169.665
-rect metal2 210.47 162.575 400.53 162.875
-
-# copy_casc_b row 0
-place $unit(casc_n) dummy_copy_casc_b_0 231.145 174.12
-place $unit(casc_n) mk3c_0 234.235 174.12
-place $unit(casc_n) mk4c_0 237.325 174.12
-place $unit(casc_n) dummy_copy_casc_b_1 240.415 174.12
-rect psd 229.73 170.565 241.83 171.165
-rect psc 229.83 170.695 241.73 171.035
-rect locali 229.73 170.615 241.83 171.115
-rect mcon 229.83 170.695 241.73 171.035
-rect metal1 229.73 170.565 241.83 171.165
-rect via1 229.83 170.705 241.73 171.025
-via 230 172.125
-via 232.29 172.125
-rect metal1 231.03 176.255 231.26 177.255
-via 231.145 177.255
-via 233.09 172.925
-via 235.38 173.725
-rect metal1 234.12 176.255 234.35 178.055
-via 234.235 178.055
-via 236.18 174.525
-via 238.47 175.325
-rect metal1 237.21 176.255 237.44 178.055
-via 237.325 178.055
-via 239.27 172.125
-via 241.56 172.125
-rect metal1 240.3 176.255 240.53 177.255
-via 240.415 177.255
-rect metal2 210.47 171.975 241.72 172.275
-rect metal2 215.27 172.775 233.25 173.075
-rect metal2 211.27 173.575 235.54 173.875
-rect metal2 216.07 174.375 236.34 174.675
-rect metal2 212.07 175.175 238.63 175.475
-rect metal2 210.47 177.105 240.575 177.405
-rect metal2 224.87 177.905 237.485 178.205
-rect metal2 210.47 170.715 241.99 171.015
+# pull row 0
+place $unit(switch) dummy_pull_0 24.615 27.38
+place $unit(switch) mkn_0 26.705 27.38
+place $unit(switch) mkl_0 28.795 27.38
+place $unit(switch) dummy_pull_1 30.885 27.38
+rect psd 23.7 23.825 31.8 24.425
+rect psc 23.8 23.955 31.7 24.295
+rect locali 23.7 23.875 31.8 24.375
+rect mcon 23.8 23.955 31.7 24.295
+rect metal1 23.7 23.825 31.8 24.425
+rect via1 23.8 23.965 31.7 24.285
+via 23.97 25.385
+via 25.26 25.385
+rect metal1 24.5 29.515 24.73 30.515
+via 24.615 30.515
+via 26.06 25.385
+via 27.35 26.185
+rect metal1 26.59 29.515 26.82 31.315
+via 26.705 31.315
+via 28.15 25.385
+via 29.44 26.985
+rect metal1 28.68 29.515 28.91 31.315
+via 28.795 31.315
+via 30.24 25.385
+via 31.53 25.385
+rect metal1 30.77 29.515 31 30.515
+via 30.885 30.515
+rect metal2 1.24 25.235 31.69 25.535
+rect metal2 16.44 26.035 27.51 26.335
+rect metal2 18.84 26.835 29.6 27.135
+rect metal2 1.24 30.365 31.045 30.665
+rect metal2 12.44 31.165 28.955 31.465
+rect metal2 1.24 23.975 31.96 24.275
 
 # mirror_p row 0
-place $unit(core_p) dummy_mirror_p_0 435.94 7.08
-place $unit(core_p) dummy_mirror_p_1 453.03 7.08
-place $unit(core_p) dummy_mirror_p_2 470.12 7.08
-place $unit(core_p) dummy_mirror_p_3 487.21 7.08
-place $unit(core_p) dummy_mirror_p_4 504.3 7.08
-place $unit(core_p) dummy_mirror_p_5 521.39 7.08
-rect nsd 427.47 3.5 529.86 4.1
-rect nsc 427.57 3.63 529.76 3.97
-rect locali 427.47 3.55 529.86 4.05
-rect mcon 427.57 3.63 529.76 3.97
-rect metal1 427.47 3.5 529.86 4.1
-rect via1 427.57 3.64 529.76 3.96
-rect nwell 427.07 3 530.26 10.785
-via 427.795 5.06
-via 444.085 5.06
-rect metal1 435.825 9.235 436.055 10.235
-via 435.94 10.235
-via 444.885 5.06
-via 461.175 5.06
-rect metal1 452.915 9.235 453.145 10.235
-via 453.03 10.235
-via 461.975 5.06
-via 478.265 5.06
-rect metal1 470.005 9.235 470.235 10.235
-via 470.12 10.235
-via 479.065 5.06
-via 495.355 5.06
-rect metal1 487.095 9.235 487.325 10.235
-via 487.21 10.235
-via 496.155 5.06
-via 512.445 5.06
-rect metal1 504.185 9.235 504.415 10.235
-via 504.3 10.235
-via 513.245 5.06
-via 529.535 5.06
-rect metal1 521.275 9.235 521.505 10.235
-via 521.39 10.235
-rect metal2 401.81 4.91 529.695 5.21
-rect metal2 401.81 10.085 521.55 10.385
-rect metal2 401.81 3.65 530.02 3.95
+place $unit(core_p) dummy_mirror_p_0 32.17 38.745
+place $unit(core_p) dummy_mirror_p_1 49.26 38.745
+place $unit(core_p) dummy_mirror_p_2 66.35 38.745
+place $unit(core_p) dummy_mirror_p_3 83.44 38.745
+place $unit(core_p) dummy_mirror_p_4 100.53 38.745
+place $unit(core_p) dummy_mirror_p_5 117.62 38.745
+rect nsd 23.7 35.165 126.09 35.765
+rect nsc 23.8 35.295 125.99 35.635
+rect locali 23.7 35.215 126.09 35.715
+rect mcon 23.8 35.295 125.99 35.635
+rect metal1 23.7 35.165 126.09 35.765
+rect via1 23.8 35.305 125.99 35.625
+rect nwell 23.3 34.665 126.49 42.45
+via 24.025 36.725
+via 40.315 36.725
+rect metal1 32.055 40.9 32.285 41.9
+via 32.17 41.9
+via 41.115 36.725
+via 57.405 36.725
+rect metal1 49.145 40.9 49.375 41.9
+via 49.26 41.9
+via 58.205 36.725
+via 74.495 36.725
+rect metal1 66.235 40.9 66.465 41.9
+via 66.35 41.9
+via 75.295 36.725
+via 91.585 36.725
+rect metal1 83.325 40.9 83.555 41.9
+via 83.44 41.9
+via 92.385 36.725
+via 108.675 36.725
+rect metal1 100.415 40.9 100.645 41.9
+via 100.53 41.9
+via 109.475 36.725
+via 125.765 36.725
+rect metal1 117.505 40.9 117.735 41.9
+via 117.62 41.9
+rect metal2 0.44 36.575 125.925 36.875
+rect metal2 0.44 41.75 117.78 42.05
+rect metal2 0.44 35.315 126.25 35.615
 
 # mirror_p row 1
-place $unit(core_p) dummy_mirror_p_6 435.94 14.865
-place $unit(core_p) m3_0 453.03 14.865
-place $unit(core_p) m3_1 470.12 14.865
-place $unit(core_p) m3_2 487.21 14.865
-place $unit(core_p) m3_3 504.3 14.865
-place $unit(core_p) dummy_mirror_p_7 521.39 14.865
-rect nsd 427.47 11.285 529.86 11.885
-rect nsc 427.57 11.415 529.76 11.755
-rect locali 427.47 11.335 529.86 11.835
-rect mcon 427.57 11.415 529.76 11.755
-rect metal1 427.47 11.285 529.86 11.885
-rect via1 427.57 11.425 529.76 11.745
-rect nwell 427.07 10.785 530.26 19.37
-via 427.795 12.845
-via 444.085 12.845
-rect metal1 435.825 17.02 436.055 18.02
-via 435.94 18.02
-via 444.885 12.845
-rect metal1 452.915 17.02 453.145 18.82
-via 453.03 18.82
-rect metal1 470.005 17.02 470.235 18.82
-via 470.12 18.82
-rect metal1 487.095 17.02 487.325 18.82
-via 487.21 18.82
-via 512.445 13.645
-rect metal1 504.185 17.02 504.415 18.82
-via 504.3 18.82
-via 513.245 12.845
-via 529.535 12.845
-rect metal1 521.275 17.02 521.505 18.02
-via 521.39 18.02
-rect metal1 461.06 14.535 462.09 14.835
-rect metal1 478.15 14.535 479.18 14.835
-rect metal1 495.24 14.535 496.27 14.835
-rect metal2 401.81 12.695 529.695 12.995
-rect metal2 416.21 13.495 512.605 13.795
-rect metal2 401.81 17.87 521.55 18.17
-rect metal2 415.41 18.67 504.46 18.97
-rect metal2 401.81 11.435 530.02 11.735
+place $unit(core_p) dummy_mirror_p_6 32.17 46.53
+place $unit(core_p) m3_0 49.26 46.53
+place $unit(core_p) m3_1 66.35 46.53
+place $unit(core_p) m3_2 83.44 46.53
+place $unit(core_p) m3_3 100.53 46.53
+place $unit(core_p) dummy_mirror_p_7 117.62 46.53
+rect nsd 23.7 42.95 126.09 43.55
+rect nsc 23.8 43.08 125.99 43.42
+rect locali 23.7 43 126.09 43.5
+rect mcon 23.8 43.08 125.99 43.42
+rect metal1 23.7 42.95 126.09 43.55
+rect via1 23.8 43.09 125.99 43.41
+rect nwell 23.3 42.45 126.49 51.035
+via 24.025 44.51
+via 40.315 44.51
+rect metal1 32.055 48.685 32.285 49.685
+via 32.17 49.685
+via 41.115 44.51
+rect metal1 49.145 48.685 49.375 50.485
+via 49.26 50.485
+rect metal1 66.235 48.685 66.465 50.485
+via 66.35 50.485
+rect metal1 83.325 48.685 83.555 50.485
+via 83.44 50.485
+via 108.675 45.31
+rect metal1 100.415 48.685 100.645 50.485
+via 100.53 50.485
+via 109.475 44.51
+via 125.765 44.51
+rect metal1 117.505 48.685 117.735 49.685
+via 117.62 49.685
+rect metal1 57.29 46.2 58.32 46.5
+rect metal1 74.38 46.2 75.41 46.5
+rect metal1 91.47 46.2 92.5 46.5
+rect metal2 0.44 44.36 125.925 44.66
+rect metal2 17.24 45.16 108.835 45.46
+rect metal2 0.44 49.535 117.78 49.835
+rect metal2 16.44 50.335 100.69 50.635
+rect metal2 0.44 43.1 126.25 43.4
 
 # mirror_p row 2
-place $unit(core_p) dummy_mirror_p_8 435.94 23.45
-place $unit(core_p) m4_0 453.03 23.45
-place $unit(core_p) m4_1 470.12 23.45
-place $unit(core_p) m4_2 487.21 23.45
-place $unit(core_p) m4_3 504.3 23.45
-place $unit(core_p) dummy_mirror_p_9 521.39 23.45
-rect nsd 427.47 19.87 529.86 20.47
-rect nsc 427.57 20 529.76 20.34
-rect locali 427.47 19.92 529.86 20.42
-rect mcon 427.57 20 529.76 20.34
-rect metal1 427.47 19.87 529.86 20.47
-rect via1 427.57 20.01 529.76 20.33
-rect nwell 427.07 19.37 530.26 27.955
-via 427.795 21.43
-via 444.085 21.43
-rect metal1 435.825 25.605 436.055 26.605
-via 435.94 26.605
-via 444.885 21.43
-rect metal1 452.915 25.605 453.145 27.405
-via 453.03 27.405
-rect metal1 470.005 25.605 470.235 27.405
-via 470.12 27.405
-rect metal1 487.095 25.605 487.325 27.405
-via 487.21 27.405
-via 512.445 22.23
-rect metal1 504.185 25.605 504.415 27.405
-via 504.3 27.405
-via 513.245 21.43
-via 529.535 21.43
-rect metal1 521.275 25.605 521.505 26.605
-via 521.39 26.605
-rect metal1 461.06 23.12 462.09 23.42
-rect metal1 478.15 23.12 479.18 23.42
-rect metal1 495.24 23.12 496.27 23.42
-rect metal2 401.81 21.28 529.695 21.58
-rect metal2 417.01 22.08 512.605 22.38
-rect metal2 401.81 26.455 521.55 26.755
-rect metal2 415.41 27.255 504.46 27.555
-rect metal2 401.81 20.02 530.02 20.32
+place $unit(core_p) dummy_mirror_p_8 32.17 55.115
+place $unit(core_p) m4_0 49.26 55.115
+place $unit(core_p) m4_1 66.35 55.115
+place $unit(core_p) m4_2 83.44 55.115
+place $unit(core_p) m4_3 100.53 55.115
+place $unit(core_p) dummy_mirror_p_9 117.62 55.115
+rect nsd 23.7 51.535 126.09 52.135
+rect nsc 23.8 51.665 125.99 52.005
+rect locali 23.7 51.585 126.09 52.085
+rect mcon 23.8 51.665 125.99 52.005
+rect metal1 23.7 51.535 126.09 52.135
+rect via1 23.8 51.675 125.99 51.995
+rect nwell 23.3 51.035 126.49 59.62
+via 24.025 53.095
+via 40.315 53.095
+rect metal1 32.055 57.27 32.285 58.27
+via 32.17 58.27
+via 41.115 53.095
+rect metal1 49.145 57.27 49.375 59.07
+via 49.26 59.07
+rect metal1 66.235 57.27 66.465 59.07
+via 66.35 59.07
+rect metal1 83.325 57.27 83.555 59.07
+via 83.44 59.07
+via 108.675 53.895
+rect metal1 100.415 57.27 100.645 59.07
+via 100.53 59.07
+via 109.475 53.095
+via 125.765 53.095
+rect metal1 117.505 57.27 117.735 58.27
+via 117.62 58.27
+rect metal1 57.29 54.785 58.32 55.085
+rect metal1 74.38 54.785 75.41 55.085
+rect metal1 91.47 54.785 92.5 55.085
+rect metal2 0.44 52.945 125.925 53.245
+rect metal2 18.04 53.745 108.835 54.045
+rect metal2 0.44 58.12 117.78 58.42
+rect metal2 16.44 58.92 100.69 59.22
+rect metal2 0.44 51.685 126.25 51.985
 
 # mirror_p row 3
-place $unit(core_p) dummy_mirror_p_10 435.94 32.035
-place $unit(core_p) mdd_0 453.03 32.035
-place $unit(core_p) mdd_1 470.12 32.035
-place $unit(core_p) mdd_2 487.21 32.035
-place $unit(core_p) mdd_3 504.3 32.035
-place $unit(core_p) dummy_mirror_p_11 521.39 32.035
-rect nsd 427.47 28.455 529.86 29.055
-rect nsc 427.57 28.585 529.76 28.925
-rect locali 427.47 28.505 529.86 29.005
-rect mcon 427.57 28.585 529.76 28.925
-rect metal1 427.47 28.455 529.86 29.055
-rect via1 427.57 28.595 529.76 28.915
-rect nwell 427.07 27.955 530.26 36.54
-via 427.795 30.015
-via 444.085 30.015
-rect metal1 435.825 34.19 436.055 35.19
-via 435.94 35.19
-via 444.885 30.015
-rect metal1 452.915 34.19 453.145 35.99
-via 453.03 35.99
-rect metal1 470.005 34.19 470.235 35.99
-via 470.12 35.99
-rect metal1 487.095 34.19 487.325 35.99
-via 487.21 35.99
-via 512.445 30.815
-rect metal1 504.185 34.19 504.415 35.99
-via 504.3 35.99
-via 513.245 30.015
-via 529.535 30.015
-rect metal1 521.275 34.19 521.505 35.19
-via 521.39 35.19
-rect metal1 461.06 31.705 462.09 32.005
-rect metal1 478.15 31.705 479.18 32.005
-rect metal1 495.24 31.705 496.27 32.005
-rect metal2 401.81 29.865 529.695 30.165
-rect metal2 408.21 30.665 512.605 30.965
-rect metal2 401.81 35.04 521.55 35.34
-rect metal2 415.41 35.84 504.46 36.14
-rect metal2 401.81 28.605 530.02 28.905
+place $unit(core_p) dummy_mirror_p_10 32.17 63.7
+place $unit(core_p) mdd_0 49.26 63.7
+place $unit(core_p) mdd_1 66.35 63.7
+place $unit(core_p) mdd_2 83.44 63.7
+place $unit(core_p) mdd_3 100.53 63.7
+place $unit(core_p) dummy_mirror_p_11 117.62 63.7
+rect nsd 23.7 60.12 126.09 60.72
+rect nsc 23.8 60.25 125.99 60.59
+rect locali 23.7 60.17 126.09 60.67
+rect mcon 23.8 60.25 125.99 60.59
+rect metal1 23.7 60.12 126.09 60.72
+rect via1 23.8 60.26 125.99 60.58
+rect nwell 23.3 59.62 126.49 68.205
+via 24.025 61.68
+via 40.315 61.68
+rect metal1 32.055 65.855 32.285 66.855
+via 32.17 66.855
+via 41.115 61.68
+rect metal1 49.145 65.855 49.375 67.655
+via 49.26 67.655
+rect metal1 66.235 65.855 66.465 67.655
+via 66.35 67.655
+rect metal1 83.325 65.855 83.555 67.655
+via 83.44 67.655
+via 108.675 62.48
+rect metal1 100.415 65.855 100.645 67.655
+via 100.53 67.655
+via 109.475 61.68
+via 125.765 61.68
+rect metal1 117.505 65.855 117.735 66.855
+via 117.62 66.855
+rect metal1 57.29 63.37 58.32 63.67
+rect metal1 74.38 63.37 75.41 63.67
+rect metal1 91.47 63.37 92.5 63.67
+rect metal2 0.44 61.53 125.925 61.83
+rect metal2 8.44 62.33 108.835 62.63
+rect metal2 0.44 66.705 117.78 67.005
+rect metal2 16.44 67.505 100.69 67.805
+rect metal2 0.44 60.27 126.25 60.57
 
 # mirror_p row 4
-place $unit(core_p) dummy_mirror_p_12 435.94 40.62
-place $unit(core_p) mpl_0 453.03 40.62
-place $unit(core_p) mpl_1 470.12 40.62
-place $unit(core_p) mpl_2 487.21 40.62
-place $unit(core_p) mpl_3 504.3 40.62
-place $unit(core_p) dummy_mirror_p_13 521.39 40.62
-rect nsd 427.47 37.04 529.86 37.64
-rect nsc 427.57 37.17 529.76 37.51
-rect locali 427.47 37.09 529.86 37.59
-rect mcon 427.57 37.17 529.76 37.51
-rect metal1 427.47 37.04 529.86 37.64
-rect via1 427.57 37.18 529.76 37.5
-rect nwell 427.07 36.54 530.26 45.125
-via 427.795 38.6
-via 444.085 38.6
-rect metal1 435.825 42.775 436.055 43.775
-via 435.94 43.775
-via 444.885 38.6
-rect metal1 452.915 42.775 453.145 44.575
-via 453.03 44.575
-rect metal1 470.005 42.775 470.235 44.575
-via 470.12 44.575
-rect metal1 487.095 42.775 487.325 44.575
-via 487.21 44.575
-via 512.445 39.4
-rect metal1 504.185 42.775 504.415 44.575
-via 504.3 44.575
-via 513.245 38.6
-via 529.535 38.6
-rect metal1 521.275 42.775 521.505 43.775
-via 521.39 43.775
-rect metal1 461.06 40.29 462.09 40.59
-rect metal1 478.15 40.29 479.18 40.59
-rect metal1 495.24 40.29 496.27 40.59
-rect metal2 401.81 38.45 529.695 38.75
-rect metal2 418.61 39.25 512.605 39.55
-rect metal2 401.81 43.625 521.55 43.925
-rect metal2 417.81 44.425 504.46 44.725
-rect metal2 401.81 37.19 530.02 37.49
+place $unit(core_p) dummy_mirror_p_12 32.17 72.285
+place $unit(core_p) mpl_0 49.26 72.285
+place $unit(core_p) mpl_1 66.35 72.285
+place $unit(core_p) mpl_2 83.44 72.285
+place $unit(core_p) mpl_3 100.53 72.285
+place $unit(core_p) dummy_mirror_p_13 117.62 72.285
+rect nsd 23.7 68.705 126.09 69.305
+rect nsc 23.8 68.835 125.99 69.175
+rect locali 23.7 68.755 126.09 69.255
+rect mcon 23.8 68.835 125.99 69.175
+rect metal1 23.7 68.705 126.09 69.305
+rect via1 23.8 68.845 125.99 69.165
+rect nwell 23.3 68.205 126.49 76.79
+via 24.025 70.265
+via 40.315 70.265
+rect metal1 32.055 74.44 32.285 75.44
+via 32.17 75.44
+via 41.115 70.265
+rect metal1 49.145 74.44 49.375 76.24
+via 49.26 76.24
+rect metal1 66.235 74.44 66.465 76.24
+via 66.35 76.24
+rect metal1 83.325 74.44 83.555 76.24
+via 83.44 76.24
+via 108.675 71.065
+rect metal1 100.415 74.44 100.645 76.24
+via 100.53 76.24
+via 109.475 70.265
+via 125.765 70.265
+rect metal1 117.505 74.44 117.735 75.44
+via 117.62 75.44
+rect metal1 57.29 71.955 58.32 72.255
+rect metal1 74.38 71.955 75.41 72.255
+rect metal1 91.47 71.955 92.5 72.255
+rect metal2 0.44 70.115 125.925 70.415
+rect metal2 19.64 70.915 108.835 71.215
+rect metal2 0.44 75.29 117.78 75.59
+rect metal2 18.84 76.09 100.69 76.39
+rect metal2 0.44 68.855 126.25 69.155
 
 # mirror_p row 5
-place $unit(core_p) dummy_mirror_p_14 435.94 49.205
-place $unit(core_p) mlf_0 453.03 49.205
-place $unit(core_p) mlf_1 470.12 49.205
-place $unit(core_p) mlf_2 487.21 49.205
-place $unit(core_p) mlf_3 504.3 49.205
-place $unit(core_p) dummy_mirror_p_15 521.39 49.205
-rect nsd 427.47 45.625 529.86 46.225
-rect nsc 427.57 45.755 529.76 46.095
-rect locali 427.47 45.675 529.86 46.175
-rect mcon 427.57 45.755 529.76 46.095
-rect metal1 427.47 45.625 529.86 46.225
-rect via1 427.57 45.765 529.76 46.085
-rect nwell 427.07 45.125 530.26 53.71
-via 427.795 47.185
-via 444.085 47.185
-rect metal1 435.825 51.36 436.055 52.36
-via 435.94 52.36
-via 444.885 47.185
-rect metal1 452.915 51.36 453.145 53.16
-via 453.03 53.16
-rect metal1 470.005 51.36 470.235 53.16
-via 470.12 53.16
-rect metal1 487.095 51.36 487.325 53.16
-via 487.21 53.16
-via 512.445 47.985
-rect metal1 504.185 51.36 504.415 53.16
-via 504.3 53.16
-via 513.245 47.185
-via 529.535 47.185
-rect metal1 521.275 51.36 521.505 52.36
-via 521.39 52.36
-rect metal1 461.06 48.875 462.09 49.175
-rect metal1 478.15 48.875 479.18 49.175
-rect metal1 495.24 48.875 496.27 49.175
-rect metal2 401.81 47.035 529.695 47.335
-rect metal2 410.61 47.835 512.605 48.135
-rect metal2 401.81 52.21 521.55 52.51
-rect metal2 417.81 53.01 504.46 53.31
-rect metal2 401.81 45.775 530.02 46.075
+place $unit(core_p) dummy_mirror_p_14 32.17 80.87
+place $unit(core_p) mlf_0 49.26 80.87
+place $unit(core_p) mlf_1 66.35 80.87
+place $unit(core_p) mlf_2 83.44 80.87
+place $unit(core_p) mlf_3 100.53 80.87
+place $unit(core_p) dummy_mirror_p_15 117.62 80.87
+rect nsd 23.7 77.29 126.09 77.89
+rect nsc 23.8 77.42 125.99 77.76
+rect locali 23.7 77.34 126.09 77.84
+rect mcon 23.8 77.42 125.99 77.76
+rect metal1 23.7 77.29 126.09 77.89
+rect via1 23.8 77.43 125.99 77.75
+rect nwell 23.3 76.79 126.49 85.375
+via 24.025 78.85
+via 40.315 78.85
+rect metal1 32.055 83.025 32.285 84.025
+via 32.17 84.025
+via 41.115 78.85
+rect metal1 49.145 83.025 49.375 84.825
+via 49.26 84.825
+rect metal1 66.235 83.025 66.465 84.825
+via 66.35 84.825
+rect metal1 83.325 83.025 83.555 84.825
+via 83.44 84.825
+via 108.675 79.65
+rect metal1 100.415 83.025 100.645 84.825
+via 100.53 84.825
+via 109.475 78.85
+via 125.765 78.85
+rect metal1 117.505 83.025 117.735 84.025
+via 117.62 84.025
+rect metal1 57.29 80.54 58.32 80.84
+rect metal1 74.38 80.54 75.41 80.84
+rect metal1 91.47 80.54 92.5 80.84
+rect metal2 0.44 78.7 125.925 79
+rect metal2 13.24 79.5 108.835 79.8
+rect metal2 0.44 83.875 117.78 84.175
+rect metal2 18.84 84.675 100.69 84.975
+rect metal2 0.44 77.44 126.25 77.74
 
 # mirror_p row 6
-place $unit(core_p) dummy_mirror_p_16 435.94 57.79
-place $unit(core_p) mlf_4 453.03 57.79
-place $unit(core_p) mlf_5 470.12 57.79
-place $unit(core_p) mlf_6 487.21 57.79
-place $unit(core_p) mlf_7 504.3 57.79
-place $unit(core_p) dummy_mirror_p_17 521.39 57.79
-rect nsd 427.47 54.21 529.86 54.81
-rect nsc 427.57 54.34 529.76 54.68
-rect locali 427.47 54.26 529.86 54.76
-rect mcon 427.57 54.34 529.76 54.68
-rect metal1 427.47 54.21 529.86 54.81
-rect via1 427.57 54.35 529.76 54.67
-rect nwell 427.07 53.71 530.26 62.295
-via 427.795 55.77
-via 444.085 55.77
-rect metal1 435.825 59.945 436.055 60.945
-via 435.94 60.945
-via 444.885 55.77
-rect metal1 452.915 59.945 453.145 61.745
-via 453.03 61.745
-rect metal1 470.005 59.945 470.235 61.745
-via 470.12 61.745
-rect metal1 487.095 59.945 487.325 61.745
-via 487.21 61.745
-via 512.445 56.57
-rect metal1 504.185 59.945 504.415 61.745
-via 504.3 61.745
-via 513.245 55.77
-via 529.535 55.77
-rect metal1 521.275 59.945 521.505 60.945
-via 521.39 60.945
-rect metal1 461.06 57.46 462.09 57.76
-rect metal1 478.15 57.46 479.18 57.76
-rect metal1 495.24 57.46 496.27 57.76
-rect metal2 401.81 55.62 529.695 55.92
-rect metal2 410.61 56.42 512.605 56.72
-rect metal2 401.81 60.795 521.55 61.095
-rect metal2 417.81 61.595 504.46 61.895
-rect metal2 401.81 54.36 530.02 54.66
+place $unit(core_p) dummy_mirror_p_16 32.17 89.455
+place $unit(core_p) mlf_4 49.26 89.455
+place $unit(core_p) mlf_5 66.35 89.455
+place $unit(core_p) mlf_6 83.44 89.455
+place $unit(core_p) mlf_7 100.53 89.455
+place $unit(core_p) dummy_mirror_p_17 117.62 89.455
+rect nsd 23.7 85.875 126.09 86.475
+rect nsc 23.8 86.005 125.99 86.345
+rect locali 23.7 85.925 126.09 86.425
+rect mcon 23.8 86.005 125.99 86.345
+rect metal1 23.7 85.875 126.09 86.475
+rect via1 23.8 86.015 125.99 86.335
+rect nwell 23.3 85.375 126.49 93.96
+via 24.025 87.435
+via 40.315 87.435
+rect metal1 32.055 91.61 32.285 92.61
+via 32.17 92.61
+via 41.115 87.435
+rect metal1 49.145 91.61 49.375 93.41
+via 49.26 93.41
+rect metal1 66.235 91.61 66.465 93.41
+via 66.35 93.41
+rect metal1 83.325 91.61 83.555 93.41
+via 83.44 93.41
+via 108.675 88.235
+rect metal1 100.415 91.61 100.645 93.41
+via 100.53 93.41
+via 109.475 87.435
+via 125.765 87.435
+rect metal1 117.505 91.61 117.735 92.61
+via 117.62 92.61
+rect metal1 57.29 89.125 58.32 89.425
+rect metal1 74.38 89.125 75.41 89.425
+rect metal1 91.47 89.125 92.5 89.425
+rect metal2 0.44 87.285 125.925 87.585
+rect metal2 13.24 88.085 108.835 88.385
+rect metal2 0.44 92.46 117.78 92.76
+rect metal2 18.84 93.26 100.69 93.56
+rect metal2 0.44 86.025 126.25 86.325
 
 # mirror_p row 7
-place $unit(core_p) dummy_mirror_p_18 435.94 66.375
-place $unit(core_p) mpl_4 453.03 66.375
-place $unit(core_p) mpl_5 470.12 66.375
-place $unit(core_p) mpl_6 487.21 66.375
-place $unit(core_p) mpl_7 504.3 66.375
-place $unit(core_p) dummy_mirror_p_19 521.39 66.375
-rect nsd 427.47 62.795 529.86 63.395
-rect nsc 427.57 62.925 529.76 63.265
-rect locali 427.47 62.845 529.86 63.345
-rect mcon 427.57 62.925 529.76 63.265
-rect metal1 427.47 62.795 529.86 63.395
-rect via1 427.57 62.935 529.76 63.255
-rect nwell 427.07 62.295 530.26 70.88
-via 427.795 64.355
-via 444.085 64.355
-rect metal1 435.825 68.53 436.055 69.53
-via 435.94 69.53
-via 444.885 64.355
-rect metal1 452.915 68.53 453.145 70.33
-via 453.03 70.33
-rect metal1 470.005 68.53 470.235 70.33
-via 470.12 70.33
-rect metal1 487.095 68.53 487.325 70.33
-via 487.21 70.33
-via 512.445 65.155
-rect metal1 504.185 68.53 504.415 70.33
-via 504.3 70.33
-via 513.245 64.355
-via 529.535 64.355
-rect metal1 521.275 68.53 521.505 69.53
-via 521.39 69.53
-rect metal1 461.06 66.045 462.09 66.345
-rect metal1 478.15 66.045 479.18 66.345
-rect metal1 495.24 66.045 496.27 66.345
-rect metal2 401.81 64.205 529.695 64.505
-rect metal2 418.61 65.005 512.605 65.305
-rect metal2 401.81 69.38 521.55 69.68
-rect metal2 417.81 70.18 504.46 70.48
-rect metal2 401.81 62.945 530.02 63.245
+place $unit(core_p) dummy_mirror_p_18 32.17 98.04
+place $unit(core_p) mpl_4 49.26 98.04
+place $unit(core_p) mpl_5 66.35 98.04
+place $unit(core_p) mpl_6 83.44 98.04
+place $unit(core_p) mpl_7 100.53 98.04
+place $unit(core_p) dummy_mirror_p_19 117.62 98.04
+rect nsd 23.7 94.46 126.09 95.06
+rect nsc 23.8 94.59 125.99 94.93
+rect locali 23.7 94.51 126.09 95.01
+rect mcon 23.8 94.59 125.99 94.93
+rect metal1 23.7 94.46 126.09 95.06
+rect via1 23.8 94.6 125.99 94.92
+rect nwell 23.3 93.96 126.49 102.545
+via 24.025 96.02
+via 40.315 96.02
+rect metal1 32.055 100.195 32.285 101.195
+via 32.17 101.195
+via 41.115 96.02
+rect metal1 49.145 100.195 49.375 101.995
+via 49.26 101.995
+rect metal1 66.235 100.195 66.465 101.995
+via 66.35 101.995
+rect metal1 83.325 100.195 83.555 101.995
+via 83.44 101.995
+via 108.675 96.82
+rect metal1 100.415 100.195 100.645 101.995
+via 100.53 101.995
+via 109.475 96.02
+via 125.765 96.02
+rect metal1 117.505 100.195 117.735 101.195
+via 117.62 101.195
+rect metal1 57.29 97.71 58.32 98.01
+rect metal1 74.38 97.71 75.41 98.01
+rect metal1 91.47 97.71 92.5 98.01
+rect metal2 0.44 95.87 125.925 96.17
+rect metal2 19.64 96.67 108.835 96.97
+rect metal2 0.44 101.045 117.78 101.345
+rect metal2 18.84 101.845 100.69 102.145
+rect metal2 0.44 94.61 126.25 94.91
 
 # mirror_p row 8
-place $unit(core_p) dummy_mirror_p_20 435.94 74.96
-place $unit(core_p) mdd_4 453.03 74.96
-place $unit(core_p) mdd_5 470.12 74.96
-place $unit(core_p) mdd_6 487.21 74.96
-place $unit(core_p) mdd_7 504.3 74.96
-place $unit(core_p) dummy_mirror_p_21 521.39 74.96
-rect nsd 427.47 71.38 529.86 71.98
-rect nsc 427.57 71.51 529.76 71.85
-rect locali 427.47 71.43 529.86 71.93
-rect mcon 427.57 71.51 529.76 71.85
-rect metal1 427.47 71.38 529.86 71.98
-rect via1 427.57 71.52 529.76 71.84
-rect nwell 427.07 70.88 530.26 79.465
-via 427.795 72.94
-via 444.085 72.94
-rect metal1 435.825 77.115 436.055 78.115
-via 435.94 78.115
-via 444.885 72.94
-rect metal1 452.915 77.115 453.145 78.915
-via 453.03 78.915
-rect metal1 470.005 77.115 470.235 78.915
-via 470.12 78.915
-rect metal1 487.095 77.115 487.325 78.915
-via 487.21 78.915
-via 512.445 73.74
-rect metal1 504.185 77.115 504.415 78.915
-via 504.3 78.915
-via 513.245 72.94
-via 529.535 72.94
-rect metal1 521.275 77.115 521.505 78.115
-via 521.39 78.115
-rect metal1 461.06 74.63 462.09 74.93
-rect metal1 478.15 74.63 479.18 74.93
-rect metal1 495.24 74.63 496.27 74.93
-rect metal2 401.81 72.79 529.695 73.09
-rect metal2 408.21 73.59 512.605 73.89
-rect metal2 401.81 77.965 521.55 78.265
-rect metal2 415.41 78.765 504.46 79.065
-rect metal2 401.81 71.53 530.02 71.83
+place $unit(core_p) dummy_mirror_p_20 32.17 106.625
+place $unit(core_p) mdd_4 49.26 106.625
+place $unit(core_p) mdd_5 66.35 106.625
+place $unit(core_p) mdd_6 83.44 106.625
+place $unit(core_p) mdd_7 100.53 106.625
+place $unit(core_p) dummy_mirror_p_21 117.62 106.625
+rect nsd 23.7 103.045 126.09 103.645
+rect nsc 23.8 103.175 125.99 103.515
+rect locali 23.7 103.095 126.09 103.595
+rect mcon 23.8 103.175 125.99 103.515
+rect metal1 23.7 103.045 126.09 103.645
+rect via1 23.8 103.185 125.99 103.505
+rect nwell 23.3 102.545 126.49 111.13
+via 24.025 104.605
+via 40.315 104.605
+rect metal1 32.055 108.78 32.285 109.78
+via 32.17 109.78
+via 41.115 104.605
+rect metal1 49.145 108.78 49.375 110.58
+via 49.26 110.58
+rect metal1 66.235 108.78 66.465 110.58
+via 66.35 110.58
+rect metal1 83.325 108.78 83.555 110.58
+via 83.44 110.58
+via 108.675 105.405
+rect metal1 100.415 108.78 100.645 110.58
+via 100.53 110.58
+via 109.475 104.605
+via 125.765 104.605
+rect metal1 117.505 108.78 117.735 109.78
+via 117.62 109.78
+rect metal1 57.29 106.295 58.32 106.595
+rect metal1 74.38 106.295 75.41 106.595
+rect metal1 91.47 106.295 92.5 106.595
+rect metal2 0.44 104.455 125.925 104.755
+rect metal2 8.44 105.255 108.835 105.555
+rect metal2 0.44 109.63 117.78 109.93
+rect metal2 16.44 110.43 100.69 110.73
+rect metal2 0.44 103.195 126.25 103.495
 
 # mirror_p row 9
-place $unit(core_p) dummy_mirror_p_22 435.94 83.545
-place $unit(core_p) m4_4 453.03 83.545
-place $unit(core_p) m4_5 470.12 83.545
-place $unit(core_p) m4_6 487.21 83.545
-place $unit(core_p) m4_7 504.3 83.545
-place $unit(core_p) dummy_mirror_p_23 521.39 83.545
-rect nsd 427.47 79.965 529.86 80.565
-rect nsc 427.57 80.095 529.76 80.435
-rect locali 427.47 80.015 529.86 80.515
-rect mcon 427.57 80.095 529.76 80.435
-rect metal1 427.47 79.965 529.86 80.565
-rect via1 427.57 80.105 529.76 80.425
-rect nwell 427.07 79.465 530.26 88.05
-via 427.795 81.525
-via 444.085 81.525
-rect metal1 435.825 85.7 436.055 86.7
-via 435.94 86.7
-via 444.885 81.525
-rect metal1 452.915 85.7 453.145 87.5
-via 453.03 87.5
-rect metal1 470.005 85.7 470.235 87.5
-via 470.12 87.5
-rect metal1 487.095 85.7 487.325 87.5
-via 487.21 87.5
-via 512.445 82.325
-rect metal1 504.185 85.7 504.415 87.5
-via 504.3 87.5
-via 513.245 81.525
-via 529.535 81.525
-rect metal1 521.275 85.7 521.505 86.7
-via 521.39 86.7
-rect metal1 461.06 83.215 462.09 83.515
-rect metal1 478.15 83.215 479.18 83.515
-rect metal1 495.24 83.215 496.27 83.515
-rect metal2 401.81 81.375 529.695 81.675
-rect metal2 417.01 82.175 512.605 82.475
-rect metal2 401.81 86.55 521.55 86.85
-rect metal2 415.41 87.35 504.46 87.65
-rect metal2 401.81 80.115 530.02 80.415
+place $unit(core_p) dummy_mirror_p_22 32.17 115.21
+place $unit(core_p) m4_4 49.26 115.21
+place $unit(core_p) m4_5 66.35 115.21
+place $unit(core_p) m4_6 83.44 115.21
+place $unit(core_p) m4_7 100.53 115.21
+place $unit(core_p) dummy_mirror_p_23 117.62 115.21
+rect nsd 23.7 111.63 126.09 112.23
+rect nsc 23.8 111.76 125.99 112.1
+rect locali 23.7 111.68 126.09 112.18
+rect mcon 23.8 111.76 125.99 112.1
+rect metal1 23.7 111.63 126.09 112.23
+rect via1 23.8 111.77 125.99 112.09
+rect nwell 23.3 111.13 126.49 119.715
+via 24.025 113.19
+via 40.315 113.19
+rect metal1 32.055 117.365 32.285 118.365
+via 32.17 118.365
+via 41.115 113.19
+rect metal1 49.145 117.365 49.375 119.165
+via 49.26 119.165
+rect metal1 66.235 117.365 66.465 119.165
+via 66.35 119.165
+rect metal1 83.325 117.365 83.555 119.165
+via 83.44 119.165
+via 108.675 113.99
+rect metal1 100.415 117.365 100.645 119.165
+via 100.53 119.165
+via 109.475 113.19
+via 125.765 113.19
+rect metal1 117.505 117.365 117.735 118.365
+via 117.62 118.365
+rect metal1 57.29 114.88 58.32 115.18
+rect metal1 74.38 114.88 75.41 115.18
+rect metal1 91.47 114.88 92.5 115.18
+rect metal2 0.44 113.04 125.925 113.34
+rect metal2 18.04 113.84 108.835 114.14
+rect metal2 0.44 118.215 117.78 118.515
+rect metal2 16.44 119.015 100.69 119.315
+rect metal2 0.44 111.78 126.25 112.08
 
 # mirror_p row 10
-place $unit(core_p) dummy_mirror_p_24 435.94 92.13
-place $unit(core_p) m3_4 453.03 92.13
-place $unit(core_p) m3_5 470.12 92.13
-place $unit(core_p) m3_6 487.21 92.13
-place $unit(core_p) m3_7 504.3 92.13
-place $unit(core_p) dummy_mirror_p_25 521.39 92.13
-rect nsd 427.47 88.55 529.86 89.15
-rect nsc 427.57 88.68 529.76 89.02
-rect locali 427.47 88.6 529.86 89.1
-rect mcon 427.57 88.68 529.76 89.02
-rect metal1 427.47 88.55 529.86 89.15
-rect via1 427.57 88.69 529.76 89.01
-rect nwell 427.07 88.05 530.26 96.635
-via 427.795 90.11
-via 444.085 90.11
-rect metal1 435.825 94.285 436.055 95.285
-via 435.94 95.285
-via 444.885 90.11
-rect metal1 452.915 94.285 453.145 96.085
-via 453.03 96.085
-rect metal1 470.005 94.285 470.235 96.085
-via 470.12 96.085
-rect metal1 487.095 94.285 487.325 96.085
-via 487.21 96.085
-via 512.445 90.91
-rect metal1 504.185 94.285 504.415 96.085
-via 504.3 96.085
-via 513.245 90.11
-via 529.535 90.11
-rect metal1 521.275 94.285 521.505 95.285
-via 521.39 95.285
-rect metal1 461.06 91.8 462.09 92.1
-rect metal1 478.15 91.8 479.18 92.1
-rect metal1 495.24 91.8 496.27 92.1
-rect metal2 401.81 89.96 529.695 90.26
-rect metal2 416.21 90.76 512.605 91.06
-rect metal2 401.81 95.135 521.55 95.435
-rect metal2 415.41 95.935 504.46 96.235
-rect metal2 401.81 88.7 530.02 89
+place $unit(core_p) dummy_mirror_p_24 32.17 123.795
+place $unit(core_p) m3_4 49.26 123.795
+place $unit(core_p) m3_5 66.35 123.795
+place $unit(core_p) m3_6 83.44 123.795
+place $unit(core_p) m3_7 100.53 123.795
+place $unit(core_p) dummy_mirror_p_25 117.62 123.795
+rect nsd 23.7 120.215 126.09 120.815
+rect nsc 23.8 120.345 125.99 120.685
+rect locali 23.7 120.265 126.09 120.765
+rect mcon 23.8 120.345 125.99 120.685
+rect metal1 23.7 120.215 126.09 120.815
+rect via1 23.8 120.355 125.99 120.675
+rect nwell 23.3 119.715 126.49 128.3
+via 24.025 121.775
+via 40.315 121.775
+rect metal1 32.055 125.95 32.285 126.95
+via 32.17 126.95
+via 41.115 121.775
+rect metal1 49.145 125.95 49.375 127.75
+via 49.26 127.75
+rect metal1 66.235 125.95 66.465 127.75
+via 66.35 127.75
+rect metal1 83.325 125.95 83.555 127.75
+via 83.44 127.75
+via 108.675 122.575
+rect metal1 100.415 125.95 100.645 127.75
+via 100.53 127.75
+via 109.475 121.775
+via 125.765 121.775
+rect metal1 117.505 125.95 117.735 126.95
+via 117.62 126.95
+rect metal1 57.29 123.465 58.32 123.765
+rect metal1 74.38 123.465 75.41 123.765
+rect metal1 91.47 123.465 92.5 123.765
+rect metal2 0.44 121.625 125.925 121.925
+rect metal2 17.24 122.425 108.835 122.725
+rect metal2 0.44 126.8 117.78 127.1
+rect metal2 16.44 127.6 100.69 127.9
+rect metal2 0.44 120.365 126.25 120.665
 
 # mirror_p row 11
-place $unit(core_p) dummy_mirror_p_26 435.94 100.715
-place $unit(core_p) dummy_mirror_p_27 453.03 100.715
-place $unit(core_p) dummy_mirror_p_28 470.12 100.715
-place $unit(core_p) dummy_mirror_p_29 487.21 100.715
-place $unit(core_p) dummy_mirror_p_30 504.3 100.715
-place $unit(core_p) dummy_mirror_p_31 521.39 100.715
-rect nsd 427.47 97.135 529.86 97.735
-rect nsc 427.57 97.265 529.76 97.605
-rect locali 427.47 97.185 529.86 97.685
-rect mcon 427.57 97.265 529.76 97.605
-rect metal1 427.47 97.135 529.86 97.735
-rect via1 427.57 97.275 529.76 97.595
-rect nwell 427.07 96.635 530.26 104.42
-via 427.795 98.695
-via 444.085 98.695
-rect metal1 435.825 102.87 436.055 103.87
-via 435.94 103.87
-via 444.885 98.695
-via 461.175 98.695
-rect metal1 452.915 102.87 453.145 103.87
-via 453.03 103.87
-via 461.975 98.695
-via 478.265 98.695
-rect metal1 470.005 102.87 470.235 103.87
-via 470.12 103.87
-via 479.065 98.695
-via 495.355 98.695
-rect metal1 487.095 102.87 487.325 103.87
-via 487.21 103.87
-via 496.155 98.695
-via 512.445 98.695
-rect metal1 504.185 102.87 504.415 103.87
-via 504.3 103.87
-via 513.245 98.695
-via 529.535 98.695
-rect metal1 521.275 102.87 521.505 103.87
-via 521.39 103.87
-rect metal2 401.81 98.545 529.695 98.845
-rect metal2 401.81 103.72 521.55 104.02
-rect metal2 401.81 97.285 530.02 97.585
+place $unit(core_p) dummy_mirror_p_26 32.17 132.38
+place $unit(core_p) dummy_mirror_p_27 49.26 132.38
+place $unit(core_p) dummy_mirror_p_28 66.35 132.38
+place $unit(core_p) dummy_mirror_p_29 83.44 132.38
+place $unit(core_p) dummy_mirror_p_30 100.53 132.38
+place $unit(core_p) dummy_mirror_p_31 117.62 132.38
+rect nsd 23.7 128.8 126.09 129.4
+rect nsc 23.8 128.93 125.99 129.27
+rect locali 23.7 128.85 126.09 129.35
+rect mcon 23.8 128.93 125.99 129.27
+rect metal1 23.7 128.8 126.09 129.4
+rect via1 23.8 128.94 125.99 129.26
+rect nwell 23.3 128.3 126.49 136.085
+via 24.025 130.36
+via 40.315 130.36
+rect metal1 32.055 134.535 32.285 135.535
+via 32.17 135.535
+via 41.115 130.36
+via 57.405 130.36
+rect metal1 49.145 134.535 49.375 135.535
+via 49.26 135.535
+via 58.205 130.36
+via 74.495 130.36
+rect metal1 66.235 134.535 66.465 135.535
+via 66.35 135.535
+via 75.295 130.36
+via 91.585 130.36
+rect metal1 83.325 134.535 83.555 135.535
+via 83.44 135.535
+via 92.385 130.36
+via 108.675 130.36
+rect metal1 100.415 134.535 100.645 135.535
+via 100.53 135.535
+via 109.475 130.36
+via 125.765 130.36
+rect metal1 117.505 134.535 117.735 135.535
+via 117.62 135.535
+rect metal2 0.44 130.21 125.925 130.51
+rect metal2 0.44 135.385 117.78 135.685
+rect metal2 0.44 128.95 126.25 129.25
 
 # mirror_pc row 0
-place $unit(casc_p) dummy_mirror_pc_0 429.94 113.3
-place $unit(casc_p) m3c_0 435.03 113.3
-place $unit(casc_p) m3c_1 440.12 113.3
-place $unit(casc_p) m3c_2 445.21 113.3
-place $unit(casc_p) m4c_0 450.3 113.3
-place $unit(casc_p) m4c_1 455.39 113.3
-place $unit(casc_p) m4c_2 460.48 113.3
-place $unit(casc_p) mddc_0 465.57 113.3
-place $unit(casc_p) mddc_1 470.66 113.3
-place $unit(casc_p) mddc_2 475.75 113.3
-place $unit(casc_p) mplc_0 480.84 113.3
-place $unit(casc_p) mplc_1 485.93 113.3
-place $unit(casc_p) mplc_2 491.02 113.3
-place $unit(casc_p) mlfc_0 496.11 113.3
-place $unit(casc_p) mlfc_1 501.2 113.3
-place $unit(casc_p) mlfc_2 506.29 113.3
-place $unit(casc_p) dummy_mirror_pc_1 511.38 113.3
-rect nsd 427.47 104.92 513.85 105.52
-rect nsc 427.57 105.05 513.75 105.39
-rect locali 427.47 104.97 513.85 105.47
-rect mcon 427.57 105.05 513.75 105.39
-rect metal1 427.47 104.92 513.85 105.52
-rect via1 427.57 105.06 513.75 105.38
-rect nwell 427.07 104.42 514.25 117.805
-via 427.795 111.28
-via 432.085 111.28
-rect metal1 429.825 115.455 430.055 116.455
-via 429.94 116.455
-via 432.885 112.08
-via 437.175 112.88
-rect metal1 434.915 115.455 435.145 117.255
-via 435.03 117.255
-via 437.975 112.08
-via 442.265 112.88
-rect metal1 440.005 115.455 440.235 117.255
-via 440.12 117.255
-via 443.065 112.08
-via 447.355 112.88
-rect metal1 445.095 115.455 445.325 117.255
-via 445.21 117.255
-via 448.155 113.68
-via 452.445 114.48
-rect metal1 450.185 115.455 450.415 117.255
-via 450.3 117.255
-via 453.245 113.68
-via 457.535 114.48
-rect metal1 455.275 115.455 455.505 117.255
-via 455.39 117.255
-via 458.335 113.68
-via 462.625 114.48
-rect metal1 460.365 115.455 460.595 117.255
-via 460.48 117.255
-rect metal1 463.31 106.48 463.54 111.22
-via 463.425 106.48
-rect metal1 467.6 107.28 467.83 111.22
-via 467.715 107.28
-rect metal1 465.455 115.455 465.685 117.255
-via 465.57 117.255
-rect metal1 468.4 106.48 468.63 111.22
-via 468.515 106.48
-rect metal1 472.69 107.28 472.92 111.22
-via 472.805 107.28
-rect metal1 470.545 115.455 470.775 117.255
-via 470.66 117.255
-rect metal1 473.49 106.48 473.72 111.22
-via 473.605 106.48
-rect metal1 477.78 107.28 478.01 111.22
-via 477.895 107.28
-rect metal1 475.635 115.455 475.865 117.255
-via 475.75 117.255
-rect metal1 478.58 108.08 478.81 111.22
-via 478.695 108.08
-rect metal1 482.87 108.88 483.1 111.22
-via 482.985 108.88
-rect metal1 480.725 115.455 480.955 117.255
-via 480.84 117.255
-rect metal1 483.67 108.08 483.9 111.22
-via 483.785 108.08
-rect metal1 487.96 108.88 488.19 111.22
-via 488.075 108.88
-rect metal1 485.815 115.455 486.045 117.255
-via 485.93 117.255
-rect metal1 488.76 108.08 488.99 111.22
-via 488.875 108.08
-rect metal1 493.05 108.88 493.28 111.22
-via 493.165 108.88
-rect metal1 490.905 115.455 491.135 117.255
-via 491.02 117.255
-rect metal1 493.85 109.68 494.08 111.22
-via 493.965 109.68
-rect metal1 498.14 110.48 498.37 111.22
-via 498.255 110.48
-rect metal1 495.995 115.455 496.225 117.255
-via 496.11 117.255
-rect metal1 498.94 109.68 499.17 111.22
-via 499.055 109.68
-rect metal1 503.23 110.48 503.46 111.22
-via 503.345 110.48
-rect metal1 501.085 115.455 501.315 117.255
-via 501.2 117.255
-rect metal1 504.03 109.68 504.26 111.22
-via 504.145 109.68
-rect metal1 508.32 110.48 508.55 111.22
-via 508.435 110.48
-rect metal1 506.175 115.455 506.405 117.255
-via 506.29 117.255
-via 509.235 111.28
-via 513.525 111.28
-rect metal1 511.265 115.455 511.495 116.455
-via 511.38 116.455
-rect metal2 408.21 106.33 473.765 106.63
-rect metal2 411.41 107.13 478.055 107.43
-rect metal2 418.61 107.93 489.035 108.23
-rect metal2 417.81 108.73 493.325 109.03
-rect metal2 410.61 109.53 504.305 109.83
-rect metal2 413.81 110.33 508.595 110.63
-rect metal2 401.81 111.13 513.685 111.43
-rect metal2 416.21 111.93 443.225 112.23
-rect metal2 413.01 112.73 447.515 113.03
-rect metal2 417.01 113.53 458.495 113.83
-rect metal2 415.41 114.33 462.785 114.63
-rect metal2 401.81 116.305 511.54 116.605
-rect metal2 421.81 117.105 506.45 117.405
-rect metal2 401.81 105.07 514.01 105.37
+place $unit(casc_p) dummy_mirror_pc_0 26.17 144.965
+place $unit(casc_p) m3c_0 31.26 144.965
+place $unit(casc_p) m3c_1 36.35 144.965
+place $unit(casc_p) m3c_2 41.44 144.965
+place $unit(casc_p) m4c_0 46.53 144.965
+place $unit(casc_p) m4c_1 51.62 144.965
+place $unit(casc_p) m4c_2 56.71 144.965
+place $unit(casc_p) mddc_0 61.8 144.965
+place $unit(casc_p) mddc_1 66.89 144.965
+place $unit(casc_p) mddc_2 71.98 144.965
+place $unit(casc_p) mplc_0 77.07 144.965
+place $unit(casc_p) mplc_1 82.16 144.965
+place $unit(casc_p) mplc_2 87.25 144.965
+place $unit(casc_p) mlfc_0 92.34 144.965
+place $unit(casc_p) mlfc_1 97.43 144.965
+place $unit(casc_p) mlfc_2 102.52 144.965
+place $unit(casc_p) dummy_mirror_pc_1 107.61 144.965
+rect nsd 23.7 136.585 110.08 137.185
+rect nsc 23.8 136.715 109.98 137.055
+rect locali 23.7 136.635 110.08 137.135
+rect mcon 23.8 136.715 109.98 137.055
+rect metal1 23.7 136.585 110.08 137.185
+rect via1 23.8 136.725 109.98 137.045
+rect nwell 23.3 136.085 110.48 149.47
+via 24.025 142.945
+via 28.315 142.945
+rect metal1 26.055 147.12 26.285 148.12
+via 26.17 148.12
+via 29.115 143.745
+via 33.405 144.545
+rect metal1 31.145 147.12 31.375 148.92
+via 31.26 148.92
+via 34.205 143.745
+via 38.495 144.545
+rect metal1 36.235 147.12 36.465 148.92
+via 36.35 148.92
+via 39.295 143.745
+via 43.585 144.545
+rect metal1 41.325 147.12 41.555 148.92
+via 41.44 148.92
+via 44.385 145.345
+via 48.675 146.145
+rect metal1 46.415 147.12 46.645 148.92
+via 46.53 148.92
+via 49.475 145.345
+via 53.765 146.145
+rect metal1 51.505 147.12 51.735 148.92
+via 51.62 148.92
+via 54.565 145.345
+via 58.855 146.145
+rect metal1 56.595 147.12 56.825 148.92
+via 56.71 148.92
+rect metal1 59.54 138.145 59.77 142.885
+via 59.655 138.145
+rect metal1 63.83 138.945 64.06 142.885
+via 63.945 138.945
+rect metal1 61.685 147.12 61.915 148.92
+via 61.8 148.92
+rect metal1 64.63 138.145 64.86 142.885
+via 64.745 138.145
+rect metal1 68.92 138.945 69.15 142.885
+via 69.035 138.945
+rect metal1 66.775 147.12 67.005 148.92
+via 66.89 148.92
+rect metal1 69.72 138.145 69.95 142.885
+via 69.835 138.145
+rect metal1 74.01 138.945 74.24 142.885
+via 74.125 138.945
+rect metal1 71.865 147.12 72.095 148.92
+via 71.98 148.92
+rect metal1 74.81 139.745 75.04 142.885
+via 74.925 139.745
+rect metal1 79.1 140.545 79.33 142.885
+via 79.215 140.545
+rect metal1 76.955 147.12 77.185 148.92
+via 77.07 148.92
+rect metal1 79.9 139.745 80.13 142.885
+via 80.015 139.745
+rect metal1 84.19 140.545 84.42 142.885
+via 84.305 140.545
+rect metal1 82.045 147.12 82.275 148.92
+via 82.16 148.92
+rect metal1 84.99 139.745 85.22 142.885
+via 85.105 139.745
+rect metal1 89.28 140.545 89.51 142.885
+via 89.395 140.545
+rect metal1 87.135 147.12 87.365 148.92
+via 87.25 148.92
+rect metal1 90.08 141.345 90.31 142.885
+via 90.195 141.345
+rect metal1 94.37 142.145 94.6 142.885
+via 94.485 142.145
+rect metal1 92.225 147.12 92.455 148.92
+via 92.34 148.92
+rect metal1 95.17 141.345 95.4 142.885
+via 95.285 141.345
+rect metal1 99.46 142.145 99.69 142.885
+via 99.575 142.145
+rect metal1 97.315 147.12 97.545 148.92
+via 97.43 148.92
+rect metal1 100.26 141.345 100.49 142.885
+via 100.375 141.345
+rect metal1 104.55 142.145 104.78 142.885
+via 104.665 142.145
+rect metal1 102.405 147.12 102.635 148.92
+via 102.52 148.92
+via 105.465 142.945
+via 109.755 142.945
+rect metal1 107.495 147.12 107.725 148.12
+via 107.61 148.12
+rect metal2 8.44 137.995 69.995 138.295
+rect metal2 14.04 138.795 74.285 139.095
+rect metal2 19.64 139.595 85.265 139.895
+rect metal2 18.84 140.395 89.555 140.695
+rect metal2 13.24 141.195 100.535 141.495
+rect metal2 15.64 141.995 104.825 142.295
+rect metal2 0.44 142.795 109.915 143.095
+rect metal2 17.24 143.595 39.455 143.895
+rect metal2 14.84 144.395 43.745 144.695
+rect metal2 18.04 145.195 54.725 145.495
+rect metal2 16.44 145.995 59.015 146.295
+rect metal2 0.44 147.97 107.77 148.27
+rect metal2 21.24 148.77 102.68 149.07
+rect metal2 0.44 136.735 110.24 137.035
 
 # bias_pd row 0
-place $unit(bias_p) dummy_bias_pd_0 435.94 120.485
-place $unit(bias_p) mbpd_0 453.03 120.485
-place $unit(bias_p) dummy_bias_pd_1 470.12 120.485
-rect nsd 427.47 118.305 478.59 118.905
-rect nsc 427.57 118.435 478.49 118.775
-rect locali 427.47 118.355 478.59 118.855
-rect mcon 427.57 118.435 478.49 118.775
-rect metal1 427.47 118.305 478.59 118.905
-rect via1 427.57 118.445 478.49 118.765
-rect nwell 427.07 117.805 478.99 123.59
-via 427.795 119.865
-via 444.085 119.865
-rect metal1 435.825 121.24 436.055 122.24
-via 435.94 122.24
-via 444.885 119.865
-via 461.175 120.665
-rect metal1 452.915 121.24 453.145 123.04
-via 453.03 123.04
-via 461.975 119.865
-via 478.265 119.865
-rect metal1 470.005 121.24 470.235 122.24
-via 470.12 122.24
-rect metal2 401.81 119.715 478.425 120.015
-rect metal2 421.81 120.515 461.335 120.815
-rect metal2 401.81 122.09 470.28 122.39
-rect metal2 421.81 122.89 453.19 123.19
-rect metal2 401.81 118.455 478.75 118.755
+place $unit(bias_p) dummy_bias_pd_0 32.17 152.15
+place $unit(bias_p) mbpd_0 49.26 152.15
+place $unit(bias_p) dummy_bias_pd_1 66.35 152.15
+rect nsd 23.7 149.97 74.82 150.57
+rect nsc 23.8 150.1 74.72 150.44
+rect locali 23.7 150.02 74.82 150.52
+rect mcon 23.8 150.1 74.72 150.44
+rect metal1 23.7 149.97 74.82 150.57
+rect via1 23.8 150.11 74.72 150.43
+rect nwell 23.3 149.47 75.22 155.255
+via 24.025 151.53
+via 40.315 151.53
+rect metal1 32.055 152.905 32.285 153.905
+via 32.17 153.905
+via 41.115 151.53
+via 57.405 152.33
+rect metal1 49.145 152.905 49.375 154.705
+via 49.26 154.705
+via 58.205 151.53
+via 74.495 151.53
+rect metal1 66.235 152.905 66.465 153.905
+via 66.35 153.905
+rect metal2 0.44 151.38 74.655 151.68
+rect metal2 21.24 152.18 57.565 152.48
+rect metal2 0.44 153.755 66.51 154.055
+rect metal2 21.24 154.555 49.42 154.855
+rect metal2 0.44 150.12 74.98 150.42
 
 # bias_pn row 0
-place $unit(bias_p) dummy_bias_pn_0 435.94 126.27
-place $unit(bias_p) mbn_0 453.03 126.27
-place $unit(bias_p) dummy_bias_pn_1 470.12 126.27
-rect nsd 427.47 124.09 478.59 124.69
-rect nsc 427.57 124.22 478.49 124.56
-rect locali 427.47 124.14 478.59 124.64
-rect mcon 427.57 124.22 478.49 124.56
-rect metal1 427.47 124.09 478.59 124.69
-rect via1 427.57 124.23 478.49 124.55
-rect nwell 427.07 123.59 478.99 127.375
-via 427.795 125.65
-via 444.085 125.65
-rect metal1 435.825 127.025 436.055 128.025
-via 435.94 128.025
-via 444.885 125.65
-via 461.175 126.45
-rect metal1 452.915 127.025 453.145 128.825
-via 453.03 128.825
-via 461.975 125.65
-via 478.265 125.65
-rect metal1 470.005 127.025 470.235 128.025
-via 470.12 128.025
-rect metal2 401.81 125.5 478.425 125.8
-rect metal2 421.01 126.3 461.335 126.6
-rect metal2 401.81 127.875 470.28 128.175
-rect metal2 421.81 128.675 453.19 128.975
-rect metal2 401.81 124.24 478.75 124.54
+place $unit(bias_p) dummy_bias_pn_0 32.17 157.935
+place $unit(bias_p) mbn_0 49.26 157.935
+place $unit(bias_p) dummy_bias_pn_1 66.35 157.935
+rect nsd 23.7 155.755 74.82 156.355
+rect nsc 23.8 155.885 74.72 156.225
+rect locali 23.7 155.805 74.82 156.305
+rect mcon 23.8 155.885 74.72 156.225
+rect metal1 23.7 155.755 74.82 156.355
+rect via1 23.8 155.895 74.72 156.215
+rect nwell 23.3 155.255 75.22 159.04
+via 24.025 157.315
+via 40.315 157.315
+rect metal1 32.055 158.69 32.285 159.69
+via 32.17 159.69
+via 41.115 157.315
+via 57.405 158.115
+rect metal1 49.145 158.69 49.375 160.49
+via 49.26 160.49
+via 58.205 157.315
+via 74.495 157.315
+rect metal1 66.235 158.69 66.465 159.69
+via 66.35 159.69
+rect metal2 0.44 157.165 74.655 157.465
+rect metal2 20.44 157.965 57.565 158.265
+rect metal2 0.44 159.54 66.51 159.84
+rect metal2 21.24 160.34 49.42 160.64
+rect metal2 0.44 155.905 74.98 156.205
 
-# copy_casc_a row 0
-place $unit(casc_n) dummy_copy_casc_a_0 428.885 136.23
-place $unit(casc_n) mk1c_0 431.975 136.23
-place $unit(casc_n) mk2c_0 435.065 136.23
-place $unit(casc_n) dummy_copy_casc_a_1 438.155 136.23
-rect psd 427.47 132.675 439.57 133.275
-rect psc 427.57 132.805 439.47 133.145
-rect locali 427.47 132.725 439.57 133.225
-rect mcon 427.57 132.805 439.47 133.145
-rect metal1 427.47 132.675 439.57 133.275
-rect via1 427.57 132.815 439.47 133.135
-via 427.74 134.235
-via 430.03 134.235
-rect metal1 428.77 138.365 429 139.365
-via 428.885 139.365
-via 430.83 135.035
-via 433.12 135.835
-rect metal1 431.86 138.365 432.09 140.165
-via 431.975 140.165
-via 433.92 136.635
-via 436.21 137.435
-rect metal1 434.95 138.365 435.18 140.165
-via 435.065 140.165
-via 437.01 134.235
-via 439.3 134.235
-rect metal1 438.04 138.365 438.27 139.365
-via 438.155 139.365
-rect metal2 402.61 134.085 439.46 134.385
-rect metal2 409.01 134.885 430.99 135.185
-rect metal2 406.61 135.685 433.28 135.985
-rect metal2 409.81 136.485 434.08 136.785
-rect metal2 407.41 137.285 436.37 137.585
-rect metal2 402.61 139.215 438.315 139.515
-rect metal2 421.01 140.015 435.225 140.315
-rect metal2 402.61 132.825 439.73 133.125
+# pulldown row 0
+place $unit(pulldown) dummy_pulldown_0 26.115 166.495
+place $unit(pulldown) mkp_0 31.205 166.495
+place $unit(pulldown) dummy_pulldown_1 36.295 166.495
+rect psd 23.7 164.34 38.71 164.94
+rect psc 23.8 164.47 38.61 164.81
+rect locali 23.7 164.39 38.71 164.89
+rect mcon 23.8 164.47 38.61 164.81
+rect metal1 23.7 164.34 38.71 164.94
+rect via1 23.8 164.48 38.61 164.8
+via 23.97 165.9
+via 28.26 165.9
+rect metal1 26 167.23 26.23 168.23
+via 26.115 168.23
+via 29.06 165.9
+via 33.35 166.7
+rect metal1 31.09 167.23 31.32 169.03
+via 31.205 169.03
+via 34.15 165.9
+via 38.44 165.9
+rect metal1 36.18 167.23 36.41 168.23
+via 36.295 168.23
+rect metal2 1.24 165.75 38.6 166.05
+rect metal2 21.24 166.55 33.51 166.85
+rect metal2 1.24 168.08 36.455 168.38
+rect metal2 12.44 168.88 31.365 169.18
+rect metal2 1.24 164.49 38.87 164.79
 
-# bit_casc row 0
-place $unit(casc_n) dummy_bit_casc_0 428.885 144.77
-place $unit(casc_n) mu1c_0 431.975 144.77
-place $unit(casc_n) mu1c_1 435.065 144.77
-place $unit(casc_n) mu2c_0 438.155 144.77
-place $unit(casc_n) mu2c_1 441.245 144.77
-place $unit(casc_n) dummy_bit_casc_1 444.335 144.77
-rect psd 427.47 141.215 445.75 141.815
-rect psc 427.57 141.345 445.65 141.685
-rect locali 427.47 141.265 445.75 141.765
-rect mcon 427.57 141.345 445.65 141.685
-rect metal1 427.47 141.215 445.75 141.815
-rect via1 427.57 141.355 445.65 141.675
-via 427.74 142.775
-via 430.03 142.775
-rect metal1 428.77 146.905 429 147.905
-via 428.885 147.905
-via 430.83 143.575
-via 433.12 144.375
-rect metal1 431.86 146.905 432.09 148.705
-via 431.975 148.705
-via 433.92 143.575
-via 436.21 144.375
-rect metal1 434.95 146.905 435.18 148.705
-via 435.065 148.705
-via 437.01 145.175
-via 439.3 145.975
-rect metal1 438.04 146.905 438.27 148.705
-via 438.155 148.705
-via 440.1 145.175
-via 442.39 145.975
-rect metal1 441.13 146.905 441.36 148.705
-via 441.245 148.705
-via 443.19 142.775
-via 445.48 142.775
-rect metal1 444.22 146.905 444.45 147.905
-via 444.335 147.905
-rect metal2 402.61 142.625 445.64 142.925
-rect metal2 419.41 143.425 434.08 143.725
-rect metal2 423.41 144.225 436.37 144.525
-rect metal2 420.21 145.025 440.26 145.325
-rect metal2 424.21 145.825 442.55 146.125
-rect metal2 402.61 147.755 444.495 148.055
-rect metal2 421.01 148.555 441.405 148.855
-rect metal2 402.61 141.365 445.91 141.665
+# copy_casc_b row 0
+place $unit(casc_n) dummy_copy_casc_b_0 25.115 173.635
+place $unit(casc_n) mk3c_0 28.205 173.635
+place $unit(casc_n) mk4c_0 31.295 173.635
+place $unit(casc_n) dummy_copy_casc_b_1 34.385 173.635
+rect psd 23.7 170.08 35.8 170.68
+rect psc 23.8 170.21 35.7 170.55
+rect locali 23.7 170.13 35.8 170.63
+rect mcon 23.8 170.21 35.7 170.55
+rect metal1 23.7 170.08 35.8 170.68
+rect via1 23.8 170.22 35.7 170.54
+via 23.97 171.64
+via 26.26 171.64
+rect metal1 25 175.77 25.23 176.77
+via 25.115 176.77
+via 27.06 172.44
+via 29.35 173.24
+rect metal1 28.09 175.77 28.32 177.57
+via 28.205 177.57
+via 30.15 174.04
+via 32.44 174.84
+rect metal1 31.18 175.77 31.41 177.57
+via 31.295 177.57
+via 33.24 171.64
+via 35.53 171.64
+rect metal1 34.27 175.77 34.5 176.77
+via 34.385 176.77
+rect metal2 1.24 171.49 35.69 171.79
+rect metal2 10.84 172.29 27.22 172.59
+rect metal2 6.84 173.09 29.51 173.39
+rect metal2 11.64 173.89 30.31 174.19
+rect metal2 7.64 174.69 32.6 174.99
+rect metal2 1.24 176.62 34.545 176.92
+rect metal2 20.44 177.42 31.455 177.72
+rect metal2 1.24 170.23 35.96 170.53
 
-# line_casc row 0
-place $unit(casc_n) dummy_line_casc_0 428.885 153.31
-place $unit(casc_n) mnlc_0 431.975 153.31
-place $unit(casc_n) mndc_0 435.065 153.31
-place $unit(casc_n) mnlc_1 438.155 153.31
-place $unit(casc_n) dummy_line_casc_1 441.245 153.31
-rect psd 427.47 149.755 442.66 150.355
-rect psc 427.57 149.885 442.56 150.225
-rect locali 427.47 149.805 442.66 150.305
-rect mcon 427.57 149.885 442.56 150.225
-rect metal1 427.47 149.755 442.66 150.355
-rect via1 427.57 149.895 442.56 150.215
-via 427.74 151.315
-via 430.03 151.315
-rect metal1 428.77 155.445 429 156.445
-via 428.885 156.445
-via 430.83 152.115
-via 433.12 152.915
-rect metal1 431.86 155.445 432.09 157.245
-via 431.975 157.245
-via 433.92 153.715
-via 436.21 154.515
-rect metal1 434.95 155.445 435.18 157.245
-via 435.065 157.245
-via 437.01 152.115
-via 439.3 152.915
-rect metal1 438.04 155.445 438.27 157.245
-via 438.155 157.245
-via 440.1 151.315
-via 442.39 151.315
-rect metal1 441.13 155.445 441.36 156.445
-via 441.245 156.445
-rect metal2 402.61 151.165 442.55 151.465
-rect metal2 414.61 151.965 437.17 152.265
-rect metal2 413.81 152.765 439.46 153.065
-rect metal2 412.21 153.565 434.08 153.865
-rect metal2 411.41 154.365 436.37 154.665
-rect metal2 402.61 156.295 441.405 156.595
-rect metal2 421.01 157.095 438.315 157.395
-rect metal2 402.61 149.905 442.82 150.205
+# top_casc row 0
+place $unit(casc_n) dummy_top_casc_0 158.165 4.255
+place $unit(casc_n) mu3c_0 161.255 4.255
+place $unit(casc_n) mu3c_1 164.345 4.255
+place $unit(casc_n) dummy_top_casc_1 167.435 4.255
+rect psd 156.75 0.7 168.85 1.3
+rect psc 156.85 0.83 168.75 1.17
+rect locali 156.75 0.75 168.85 1.25
+rect mcon 156.85 0.83 168.75 1.17
+rect metal1 156.75 0.7 168.85 1.3
+rect via1 156.85 0.84 168.75 1.16
+via 157.02 2.26
+via 159.31 2.26
+rect metal1 158.05 6.39 158.28 7.39
+via 158.165 7.39
+via 160.11 3.06
+via 162.4 3.86
+rect metal1 161.14 6.39 161.37 8.19
+via 161.255 8.19
+via 163.2 3.06
+via 165.49 3.86
+rect metal1 164.23 6.39 164.46 8.19
+via 164.345 8.19
+via 166.29 2.26
+via 168.58 2.26
+rect metal1 167.32 6.39 167.55 7.39
+via 167.435 7.39
+rect metal2 135.89 2.11 168.74 2.41
+rect metal2 150.29 2.91 163.36 3.21
+rect metal2 154.29 3.71 165.65 4.01
+rect metal2 135.89 7.24 167.595 7.54
+rect metal2 151.09 8.04 164.505 8.34
+rect metal2 135.89 0.85 169.01 1.15
 
-# line_casc row 1
-place $unit(casc_n) dummy_line_casc_2 428.885 161.85
-place $unit(casc_n) mnlc_2 431.975 161.85
-place $unit(casc_n) mndc_1 435.065 161.85
-place $unit(casc_n) mnlc_3 438.155 161.85
-place $unit(casc_n) dummy_line_casc_3 441.245 161.85
-rect psd 427.47 158.295 442.66 158.895
-rect psc 427.57 158.425 442.56 158.765
-rect locali 427.47 158.345 442.66 158.845
-rect mcon 427.57 158.425 442.56 158.765
-rect metal1 427.47 158.295 442.66 158.895
-rect via1 427.57 158.435 442.56 158.755
-via 427.74 159.855
-via 430.03 159.855
-rect metal1 428.77 163.985 429 164.985
-via 428.885 164.985
-via 430.83 160.655
-via 433.12 161.455
-rect metal1 431.86 163.985 432.09 165.785
-via 431.975 165.785
-via 433.92 162.255
-via 436.21 163.055
-rect metal1 434.95 163.985 435.18 165.785
-via 435.065 165.785
-via 437.01 160.655
-via 439.3 161.455
-rect metal1 438.04 163.985 438.27 165.785
-via 438.155 165.785
-via 440.1 159.855
-via 442.39 159.855
-rect metal1 441.13 163.985 441.36 164.985
-via 441.245 164.985
-rect metal2 402.61 159.705 442.55 160.005
-rect metal2 414.61 160.505 437.17 160.805
-rect metal2 413.81 161.305 439.46 161.605
-rect metal2 412.21 162.105 434.08 162.405
-rect metal2 411.41 162.905 436.37 163.205
-rect metal2 402.61 164.835 441.405 165.135
-rect metal2 421.01 165.635 438.315 165.935
-rect metal2 402.61 158.445 442.82 158.745
+# line row 0
+place $unit(line) dummy_line_0 165.165 12.995
+place $unit(line) dummy_line_1 182.255 12.995
+place $unit(line) dummy_line_2 199.345 12.995
+place $unit(line) dummy_line_3 216.435 12.995
+place $unit(line) dummy_line_4 233.525 12.995
+place $unit(line) dummy_line_5 250.615 12.995
+place $unit(line) dummy_line_6 267.705 12.995
+place $unit(line) dummy_line_7 284.795 12.995
+place $unit(line) dummy_line_8 301.885 12.995
+place $unit(line) dummy_line_9 318.975 12.995
+rect psd 156.75 9.24 327.39 9.84
+rect psc 156.85 9.37 327.29 9.71
+rect locali 156.75 9.29 327.39 9.79
+rect mcon 156.85 9.37 327.29 9.71
+rect metal1 156.75 9.24 327.39 9.84
+rect via1 156.85 9.38 327.29 9.7
+via 157.02 10.8
+via 173.31 10.8
+rect metal1 165.05 15.33 165.28 16.33
+via 165.165 16.33
+via 174.11 10.8
+via 190.4 10.8
+rect metal1 182.14 15.33 182.37 16.33
+via 182.255 16.33
+via 191.2 10.8
+via 207.49 10.8
+rect metal1 199.23 15.33 199.46 16.33
+via 199.345 16.33
+via 208.29 10.8
+via 224.58 10.8
+rect metal1 216.32 15.33 216.55 16.33
+via 216.435 16.33
+via 225.38 10.8
+via 241.67 10.8
+rect metal1 233.41 15.33 233.64 16.33
+via 233.525 16.33
+via 242.47 10.8
+via 258.76 10.8
+rect metal1 250.5 15.33 250.73 16.33
+via 250.615 16.33
+via 259.56 10.8
+via 275.85 10.8
+rect metal1 267.59 15.33 267.82 16.33
+via 267.705 16.33
+via 276.65 10.8
+via 292.94 10.8
+rect metal1 284.68 15.33 284.91 16.33
+via 284.795 16.33
+via 293.74 10.8
+via 310.03 10.8
+rect metal1 301.77 15.33 302 16.33
+via 301.885 16.33
+via 310.83 10.8
+via 327.12 10.8
+rect metal1 318.86 15.33 319.09 16.33
+via 318.975 16.33
+rect metal2 135.89 10.65 327.28 10.95
+rect metal2 135.89 16.18 319.135 16.48
+rect metal2 135.89 9.39 327.55 9.69
+
+# line row 1
+place $unit(line) dummy_line_10 165.165 21.135
+place $unit(line) mnl_0 182.255 21.135
+place $unit(line) mnl_1 199.345 21.135
+place $unit(line) mk1_0 216.435 21.135
+place $unit(line) mk1_1 233.525 21.135
+place $unit(line) mnl_2 250.615 21.135
+place $unit(line) mnl_3 267.705 21.135
+place $unit(line) mk2_0 284.795 21.135
+place $unit(line) mk2_1 301.885 21.135
+place $unit(line) dummy_line_11 318.975 21.135
+rect psd 156.75 17.38 327.39 17.98
+rect psc 156.85 17.51 327.29 17.85
+rect locali 156.75 17.43 327.39 17.93
+rect mcon 156.85 17.51 327.29 17.85
+rect metal1 156.75 17.38 327.39 17.98
+rect via1 156.85 17.52 327.29 17.84
+via 157.02 18.94
+via 173.31 18.94
+rect metal1 165.05 23.47 165.28 24.47
+via 165.165 24.47
+via 174.11 18.94
+rect metal1 182.14 23.47 182.37 25.27
+via 182.255 25.27
+via 207.49 19.74
+rect metal1 199.23 23.47 199.46 25.27
+via 199.345 25.27
+via 208.29 18.94
+rect metal1 216.32 23.47 216.55 25.27
+via 216.435 25.27
+via 241.67 20.54
+rect metal1 233.41 23.47 233.64 25.27
+via 233.525 25.27
+via 242.47 18.94
+rect metal1 250.5 23.47 250.73 25.27
+via 250.615 25.27
+via 275.85 19.74
+rect metal1 267.59 23.47 267.82 25.27
+via 267.705 25.27
+via 276.65 18.94
+rect metal1 284.68 23.47 284.91 25.27
+via 284.795 25.27
+via 310.03 21.34
+rect metal1 301.77 23.47 302 25.27
+via 301.885 25.27
+via 310.83 18.94
+via 327.12 18.94
+rect metal1 318.86 23.47 319.09 24.47
+via 318.975 24.47
+rect metal1 190.285 20.83 191.315 21.13
+rect metal1 224.465 20.83 225.495 21.13
+rect metal1 258.645 20.83 259.675 21.13
+rect metal1 292.825 20.83 293.855 21.13
+rect metal2 135.89 18.79 327.28 19.09
+rect metal2 146.29 19.59 276.01 19.89
+rect metal2 140.69 20.39 241.83 20.69
+rect metal2 141.49 21.19 310.19 21.49
+rect metal2 135.89 24.32 319.135 24.62
+rect metal2 145.49 25.12 302.045 25.42
+rect metal2 135.89 17.53 327.55 17.83
+
+# line row 2
+place $unit(line) dummy_line_12 165.165 30.075
+place $unit(line) mk3_0 182.255 30.075
+place $unit(line) mk3_1 199.345 30.075
+place $unit(line) mnl_4 216.435 30.075
+place $unit(line) mnl_5 233.525 30.075
+place $unit(line) mk4_0 250.615 30.075
+place $unit(line) mk4_1 267.705 30.075
+place $unit(line) mnl_6 284.795 30.075
+place $unit(line) mnl_7 301.885 30.075
+place $unit(line) dummy_line_13 318.975 30.075
+rect psd 156.75 26.32 327.39 26.92
+rect psc 156.85 26.45 327.29 26.79
+rect locali 156.75 26.37 327.39 26.87
+rect mcon 156.85 26.45 327.29 26.79
+rect metal1 156.75 26.32 327.39 26.92
+rect via1 156.85 26.46 327.29 26.78
+via 157.02 27.88
+via 173.31 27.88
+rect metal1 165.05 32.41 165.28 33.41
+via 165.165 33.41
+via 174.11 27.88
+rect metal1 182.14 32.41 182.37 34.21
+via 182.255 34.21
+via 207.49 28.68
+rect metal1 199.23 32.41 199.46 34.21
+via 199.345 34.21
+via 208.29 27.88
+rect metal1 216.32 32.41 216.55 34.21
+via 216.435 34.21
+via 241.67 29.48
+rect metal1 233.41 32.41 233.64 34.21
+via 233.525 34.21
+via 242.47 27.88
+rect metal1 250.5 32.41 250.73 34.21
+via 250.615 34.21
+via 275.85 30.28
+rect metal1 267.59 32.41 267.82 34.21
+via 267.705 34.21
+via 276.65 27.88
+rect metal1 284.68 32.41 284.91 34.21
+via 284.795 34.21
+via 310.03 29.48
+rect metal1 301.77 32.41 302 34.21
+via 301.885 34.21
+via 310.83 27.88
+via 327.12 27.88
+rect metal1 318.86 32.41 319.09 33.41
+via 318.975 33.41
+rect metal1 190.285 29.77 191.315 30.07
+rect metal1 224.465 29.77 225.495 30.07
+rect metal1 258.645 29.77 259.675 30.07
+rect metal1 292.825 29.77 293.855 30.07
+rect metal2 135.89 27.73 327.28 28.03
+rect metal2 142.29 28.53 207.65 28.83
+rect metal2 146.29 29.33 310.19 29.63
+rect metal2 143.09 30.13 276.01 30.43
+rect metal2 135.89 33.26 319.135 33.56
+rect metal2 145.49 34.06 302.045 34.36
+rect metal2 135.89 26.47 327.55 26.77
+
+# line row 3
+place $unit(line) dummy_line_14 165.165 39.015
+place $unit(line) mnl_8 182.255 39.015
+place $unit(line) mnl_9 199.345 39.015
+place $unit(line) mk1_2 216.435 39.015
+place $unit(line) mk1_3 233.525 39.015
+place $unit(line) mnl_10 250.615 39.015
+place $unit(line) mnl_11 267.705 39.015
+place $unit(line) mk2_2 284.795 39.015
+place $unit(line) mk2_3 301.885 39.015
+place $unit(line) dummy_line_15 318.975 39.015
+rect psd 156.75 35.26 327.39 35.86
+rect psc 156.85 35.39 327.29 35.73
+rect locali 156.75 35.31 327.39 35.81
+rect mcon 156.85 35.39 327.29 35.73
+rect metal1 156.75 35.26 327.39 35.86
+rect via1 156.85 35.4 327.29 35.72
+via 157.02 36.82
+via 173.31 36.82
+rect metal1 165.05 41.35 165.28 42.35
+via 165.165 42.35
+via 174.11 36.82
+rect metal1 182.14 41.35 182.37 43.15
+via 182.255 43.15
+via 207.49 37.62
+rect metal1 199.23 41.35 199.46 43.15
+via 199.345 43.15
+via 208.29 36.82
+rect metal1 216.32 41.35 216.55 43.15
+via 216.435 43.15
+via 241.67 38.42
+rect metal1 233.41 41.35 233.64 43.15
+via 233.525 43.15
+via 242.47 36.82
+rect metal1 250.5 41.35 250.73 43.15
+via 250.615 43.15
+via 275.85 37.62
+rect metal1 267.59 41.35 267.82 43.15
+via 267.705 43.15
+via 276.65 36.82
+rect metal1 284.68 41.35 284.91 43.15
+via 284.795 43.15
+via 310.03 39.22
+rect metal1 301.77 41.35 302 43.15
+via 301.885 43.15
+via 310.83 36.82
+via 327.12 36.82
+rect metal1 318.86 41.35 319.09 42.35
+via 318.975 42.35
+rect metal1 190.285 38.71 191.315 39.01
+rect metal1 224.465 38.71 225.495 39.01
+rect metal1 258.645 38.71 259.675 39.01
+rect metal1 292.825 38.71 293.855 39.01
+rect metal2 135.89 36.67 327.28 36.97
+rect metal2 146.29 37.47 276.01 37.77
+rect metal2 140.69 38.27 241.83 38.57
+rect metal2 141.49 39.07 310.19 39.37
+rect metal2 135.89 42.2 319.135 42.5
+rect metal2 145.49 43 302.045 43.3
+rect metal2 135.89 35.41 327.55 35.71
+
+# line row 4
+place $unit(line) dummy_line_16 165.165 47.955
+place $unit(line) mk3_2 182.255 47.955
+place $unit(line) mk3_3 199.345 47.955
+place $unit(line) mnl_12 216.435 47.955
+place $unit(line) mnl_13 233.525 47.955
+place $unit(line) mk4_2 250.615 47.955
+place $unit(line) mk4_3 267.705 47.955
+place $unit(line) mnl_14 284.795 47.955
+place $unit(line) mnl_15 301.885 47.955
+place $unit(line) dummy_line_17 318.975 47.955
+rect psd 156.75 44.2 327.39 44.8
+rect psc 156.85 44.33 327.29 44.67
+rect locali 156.75 44.25 327.39 44.75
+rect mcon 156.85 44.33 327.29 44.67
+rect metal1 156.75 44.2 327.39 44.8
+rect via1 156.85 44.34 327.29 44.66
+via 157.02 45.76
+via 173.31 45.76
+rect metal1 165.05 50.29 165.28 51.29
+via 165.165 51.29
+via 174.11 45.76
+rect metal1 182.14 50.29 182.37 52.09
+via 182.255 52.09
+via 207.49 46.56
+rect metal1 199.23 50.29 199.46 52.09
+via 199.345 52.09
+via 208.29 45.76
+rect metal1 216.32 50.29 216.55 52.09
+via 216.435 52.09
+via 241.67 47.36
+rect metal1 233.41 50.29 233.64 52.09
+via 233.525 52.09
+via 242.47 45.76
+rect metal1 250.5 50.29 250.73 52.09
+via 250.615 52.09
+via 275.85 48.16
+rect metal1 267.59 50.29 267.82 52.09
+via 267.705 52.09
+via 276.65 45.76
+rect metal1 284.68 50.29 284.91 52.09
+via 284.795 52.09
+via 310.03 47.36
+rect metal1 301.77 50.29 302 52.09
+via 301.885 52.09
+via 310.83 45.76
+via 327.12 45.76
+rect metal1 318.86 50.29 319.09 51.29
+via 318.975 51.29
+rect metal1 190.285 47.65 191.315 47.95
+rect metal1 224.465 47.65 225.495 47.95
+rect metal1 258.645 47.65 259.675 47.95
+rect metal1 292.825 47.65 293.855 47.95
+rect metal2 135.89 45.61 327.28 45.91
+rect metal2 142.29 46.41 207.65 46.71
+rect metal2 146.29 47.21 310.19 47.51
+rect metal2 143.09 48.01 276.01 48.31
+rect metal2 135.89 51.14 319.135 51.44
+rect metal2 145.49 51.94 302.045 52.24
+rect metal2 135.89 44.35 327.55 44.65
+
+# line row 5
+place $unit(line) dummy_line_18 165.165 56.895
+place $unit(line) mnl_16 182.255 56.895
+place $unit(line) mnl_17 199.345 56.895
+place $unit(line) mk4_4 216.435 56.895
+place $unit(line) mk4_5 233.525 56.895
+place $unit(line) mnl_18 250.615 56.895
+place $unit(line) mnl_19 267.705 56.895
+place $unit(line) mk3_4 284.795 56.895
+place $unit(line) mk3_5 301.885 56.895
+place $unit(line) dummy_line_19 318.975 56.895
+rect psd 156.75 53.14 327.39 53.74
+rect psc 156.85 53.27 327.29 53.61
+rect locali 156.75 53.19 327.39 53.69
+rect mcon 156.85 53.27 327.29 53.61
+rect metal1 156.75 53.14 327.39 53.74
+rect via1 156.85 53.28 327.29 53.6
+via 157.02 54.7
+via 173.31 54.7
+rect metal1 165.05 59.23 165.28 60.23
+via 165.165 60.23
+via 174.11 54.7
+rect metal1 182.14 59.23 182.37 61.03
+via 182.255 61.03
+via 207.49 55.5
+rect metal1 199.23 59.23 199.46 61.03
+via 199.345 61.03
+via 208.29 54.7
+rect metal1 216.32 59.23 216.55 61.03
+via 216.435 61.03
+via 241.67 56.3
+rect metal1 233.41 59.23 233.64 61.03
+via 233.525 61.03
+via 242.47 54.7
+rect metal1 250.5 59.23 250.73 61.03
+via 250.615 61.03
+via 275.85 55.5
+rect metal1 267.59 59.23 267.82 61.03
+via 267.705 61.03
+via 276.65 54.7
+rect metal1 284.68 59.23 284.91 61.03
+via 284.795 61.03
+via 310.03 57.1
+rect metal1 301.77 59.23 302 61.03
+via 301.885 61.03
+via 310.83 54.7
+via 327.12 54.7
+rect metal1 318.86 59.23 319.09 60.23
+via 318.975 60.23
+rect metal1 190.285 56.59 191.315 56.89
+rect metal1 224.465 56.59 225.495 56.89
+rect metal1 258.645 56.59 259.675 56.89
+rect metal1 292.825 56.59 293.855 56.89
+rect metal2 135.89 54.55 327.28 54.85
+rect metal2 146.29 55.35 276.01 55.65
+rect metal2 143.09 56.15 241.83 56.45
+rect metal2 142.29 56.95 310.19 57.25
+rect metal2 135.89 60.08 319.135 60.38
+rect metal2 145.49 60.88 302.045 61.18
+rect metal2 135.89 53.29 327.55 53.59
+
+# line row 6
+place $unit(line) dummy_line_20 165.165 65.835
+place $unit(line) mk2_4 182.255 65.835
+place $unit(line) mk2_5 199.345 65.835
+place $unit(line) mnl_20 216.435 65.835
+place $unit(line) mnl_21 233.525 65.835
+place $unit(line) mk1_4 250.615 65.835
+place $unit(line) mk1_5 267.705 65.835
+place $unit(line) mnl_22 284.795 65.835
+place $unit(line) mnl_23 301.885 65.835
+place $unit(line) dummy_line_21 318.975 65.835
+rect psd 156.75 62.08 327.39 62.68
+rect psc 156.85 62.21 327.29 62.55
+rect locali 156.75 62.13 327.39 62.63
+rect mcon 156.85 62.21 327.29 62.55
+rect metal1 156.75 62.08 327.39 62.68
+rect via1 156.85 62.22 327.29 62.54
+via 157.02 63.64
+via 173.31 63.64
+rect metal1 165.05 68.17 165.28 69.17
+via 165.165 69.17
+via 174.11 63.64
+rect metal1 182.14 68.17 182.37 69.97
+via 182.255 69.97
+via 207.49 64.44
+rect metal1 199.23 68.17 199.46 69.97
+via 199.345 69.97
+via 208.29 63.64
+rect metal1 216.32 68.17 216.55 69.97
+via 216.435 69.97
+via 241.67 65.24
+rect metal1 233.41 68.17 233.64 69.97
+via 233.525 69.97
+via 242.47 63.64
+rect metal1 250.5 68.17 250.73 69.97
+via 250.615 69.97
+via 275.85 66.04
+rect metal1 267.59 68.17 267.82 69.97
+via 267.705 69.97
+via 276.65 63.64
+rect metal1 284.68 68.17 284.91 69.97
+via 284.795 69.97
+via 310.03 65.24
+rect metal1 301.77 68.17 302 69.97
+via 301.885 69.97
+via 310.83 63.64
+via 327.12 63.64
+rect metal1 318.86 68.17 319.09 69.17
+via 318.975 69.17
+rect metal1 190.285 65.53 191.315 65.83
+rect metal1 224.465 65.53 225.495 65.83
+rect metal1 258.645 65.53 259.675 65.83
+rect metal1 292.825 65.53 293.855 65.83
+rect metal2 135.89 63.49 327.28 63.79
+rect metal2 141.49 64.29 207.65 64.59
+rect metal2 146.29 65.09 310.19 65.39
+rect metal2 140.69 65.89 276.01 66.19
+rect metal2 135.89 69.02 319.135 69.32
+rect metal2 145.49 69.82 302.045 70.12
+rect metal2 135.89 62.23 327.55 62.53
+
+# line row 7
+place $unit(line) dummy_line_22 165.165 74.775
+place $unit(line) mnl_24 182.255 74.775
+place $unit(line) mnl_25 199.345 74.775
+place $unit(line) mk4_6 216.435 74.775
+place $unit(line) mk4_7 233.525 74.775
+place $unit(line) mnl_26 250.615 74.775
+place $unit(line) mnl_27 267.705 74.775
+place $unit(line) mk3_6 284.795 74.775
+place $unit(line) mk3_7 301.885 74.775
+place $unit(line) dummy_line_23 318.975 74.775
+rect psd 156.75 71.02 327.39 71.62
+rect psc 156.85 71.15 327.29 71.49
+rect locali 156.75 71.07 327.39 71.57
+rect mcon 156.85 71.15 327.29 71.49
+rect metal1 156.75 71.02 327.39 71.62
+rect via1 156.85 71.16 327.29 71.48
+via 157.02 72.58
+via 173.31 72.58
+rect metal1 165.05 77.11 165.28 78.11
+via 165.165 78.11
+via 174.11 72.58
+rect metal1 182.14 77.11 182.37 78.91
+via 182.255 78.91
+via 207.49 73.38
+rect metal1 199.23 77.11 199.46 78.91
+via 199.345 78.91
+via 208.29 72.58
+rect metal1 216.32 77.11 216.55 78.91
+via 216.435 78.91
+via 241.67 74.18
+rect metal1 233.41 77.11 233.64 78.91
+via 233.525 78.91
+via 242.47 72.58
+rect metal1 250.5 77.11 250.73 78.91
+via 250.615 78.91
+via 275.85 73.38
+rect metal1 267.59 77.11 267.82 78.91
+via 267.705 78.91
+via 276.65 72.58
+rect metal1 284.68 77.11 284.91 78.91
+via 284.795 78.91
+via 310.03 74.98
+rect metal1 301.77 77.11 302 78.91
+via 301.885 78.91
+via 310.83 72.58
+via 327.12 72.58
+rect metal1 318.86 77.11 319.09 78.11
+via 318.975 78.11
+rect metal1 190.285 74.47 191.315 74.77
+rect metal1 224.465 74.47 225.495 74.77
+rect metal1 258.645 74.47 259.675 74.77
+rect metal1 292.825 74.47 293.855 74.77
+rect metal2 135.89 72.43 327.28 72.73
+rect metal2 146.29 73.23 276.01 73.53
+rect metal2 143.09 74.03 241.83 74.33
+rect metal2 142.29 74.83 310.19 75.13
+rect metal2 135.89 77.96 319.135 78.26
+rect metal2 145.49 78.76 302.045 79.06
+rect metal2 135.89 71.17 327.55 71.47
+
+# line row 8
+place $unit(line) dummy_line_24 165.165 83.715
+place $unit(line) mk2_6 182.255 83.715
+place $unit(line) mk2_7 199.345 83.715
+place $unit(line) mnl_28 216.435 83.715
+place $unit(line) mnl_29 233.525 83.715
+place $unit(line) mk1_6 250.615 83.715
+place $unit(line) mk1_7 267.705 83.715
+place $unit(line) mnl_30 284.795 83.715
+place $unit(line) mnl_31 301.885 83.715
+place $unit(line) dummy_line_25 318.975 83.715
+rect psd 156.75 79.96 327.39 80.56
+rect psc 156.85 80.09 327.29 80.43
+rect locali 156.75 80.01 327.39 80.51
+rect mcon 156.85 80.09 327.29 80.43
+rect metal1 156.75 79.96 327.39 80.56
+rect via1 156.85 80.1 327.29 80.42
+via 157.02 81.52
+via 173.31 81.52
+rect metal1 165.05 86.05 165.28 87.05
+via 165.165 87.05
+via 174.11 81.52
+rect metal1 182.14 86.05 182.37 87.85
+via 182.255 87.85
+via 207.49 82.32
+rect metal1 199.23 86.05 199.46 87.85
+via 199.345 87.85
+via 208.29 81.52
+rect metal1 216.32 86.05 216.55 87.85
+via 216.435 87.85
+via 241.67 83.12
+rect metal1 233.41 86.05 233.64 87.85
+via 233.525 87.85
+via 242.47 81.52
+rect metal1 250.5 86.05 250.73 87.85
+via 250.615 87.85
+via 275.85 83.92
+rect metal1 267.59 86.05 267.82 87.85
+via 267.705 87.85
+via 276.65 81.52
+rect metal1 284.68 86.05 284.91 87.85
+via 284.795 87.85
+via 310.03 83.12
+rect metal1 301.77 86.05 302 87.85
+via 301.885 87.85
+via 310.83 81.52
+via 327.12 81.52
+rect metal1 318.86 86.05 319.09 87.05
+via 318.975 87.05
+rect metal1 190.285 83.41 191.315 83.71
+rect metal1 224.465 83.41 225.495 83.71
+rect metal1 258.645 83.41 259.675 83.71
+rect metal1 292.825 83.41 293.855 83.71
+rect metal2 135.89 81.37 327.28 81.67
+rect metal2 141.49 82.17 207.65 82.47
+rect metal2 146.29 82.97 310.19 83.27
+rect metal2 140.69 83.77 276.01 84.07
+rect metal2 135.89 86.9 319.135 87.2
+rect metal2 145.49 87.7 302.045 88
+rect metal2 135.89 80.11 327.55 80.41
+
+# line row 9
+place $unit(line) dummy_line_26 165.165 92.655
+place $unit(line) dummy_line_27 182.255 92.655
+place $unit(line) dummy_line_28 199.345 92.655
+place $unit(line) dummy_line_29 216.435 92.655
+place $unit(line) dummy_line_30 233.525 92.655
+place $unit(line) dummy_line_31 250.615 92.655
+place $unit(line) dummy_line_32 267.705 92.655
+place $unit(line) dummy_line_33 284.795 92.655
+place $unit(line) dummy_line_34 301.885 92.655
+place $unit(line) dummy_line_35 318.975 92.655
+rect psd 156.75 88.9 327.39 89.5
+rect psc 156.85 89.03 327.29 89.37
+rect locali 156.75 88.95 327.39 89.45
+rect mcon 156.85 89.03 327.29 89.37
+rect metal1 156.75 88.9 327.39 89.5
+rect via1 156.85 89.04 327.29 89.36
+via 157.02 90.46
+via 173.31 90.46
+rect metal1 165.05 94.99 165.28 95.99
+via 165.165 95.99
+via 174.11 90.46
+via 190.4 90.46
+rect metal1 182.14 94.99 182.37 95.99
+via 182.255 95.99
+via 191.2 90.46
+via 207.49 90.46
+rect metal1 199.23 94.99 199.46 95.99
+via 199.345 95.99
+via 208.29 90.46
+via 224.58 90.46
+rect metal1 216.32 94.99 216.55 95.99
+via 216.435 95.99
+via 225.38 90.46
+via 241.67 90.46
+rect metal1 233.41 94.99 233.64 95.99
+via 233.525 95.99
+via 242.47 90.46
+via 258.76 90.46
+rect metal1 250.5 94.99 250.73 95.99
+via 250.615 95.99
+via 259.56 90.46
+via 275.85 90.46
+rect metal1 267.59 94.99 267.82 95.99
+via 267.705 95.99
+via 276.65 90.46
+via 292.94 90.46
+rect metal1 284.68 94.99 284.91 95.99
+via 284.795 95.99
+via 293.74 90.46
+via 310.03 90.46
+rect metal1 301.77 94.99 302 95.99
+via 301.885 95.99
+via 310.83 90.46
+via 327.12 90.46
+rect metal1 318.86 94.99 319.09 95.99
+via 318.975 95.99
+rect metal2 135.89 90.31 327.28 90.61
+rect metal2 135.89 95.84 319.135 96.14
+rect metal2 135.89 89.05 327.55 89.35
+
+# dac_low row 0
+place $unit(dac) dummy_dac_low_0 165.165 100.695
+place $unit(dac) mu1_0 182.255 100.695
+place $unit(dac) mu0_0 199.345 100.695
+place $unit(dac) mu1_1 216.435 100.695
+place $unit(dac) mu1_2 233.525 100.695
+place $unit(dac) mu0_1 250.615 100.695
+place $unit(dac) mu1_3 267.705 100.695
+place $unit(dac) dummy_dac_low_1 284.795 100.695
+rect psd 156.75 97.04 293.21 97.64
+rect psc 156.85 97.17 293.11 97.51
+rect locali 156.75 97.09 293.21 97.59
+rect mcon 156.85 97.17 293.11 97.51
+rect metal1 156.75 97.04 293.21 97.64
+rect via1 156.85 97.18 293.11 97.5
+via 157.02 100.2
+via 173.31 100.2
+rect metal1 165.05 101.33 165.28 102.33
+via 165.165 102.33
+via 174.11 100.2
+rect metal1 190.285 98.6 190.515 100.14
+via 190.4 98.6
+rect metal1 182.14 101.33 182.37 103.13
+via 182.255 103.13
+via 191.2 100.2
+rect metal1 207.375 99.4 207.605 100.14
+via 207.49 99.4
+rect metal1 199.23 101.33 199.46 103.13
+via 199.345 103.13
+via 208.29 100.2
+rect metal1 224.465 98.6 224.695 100.14
+via 224.58 98.6
+rect metal1 216.32 101.33 216.55 103.13
+via 216.435 103.13
+via 225.38 100.2
+rect metal1 241.555 98.6 241.785 100.14
+via 241.67 98.6
+rect metal1 233.41 101.33 233.64 103.13
+via 233.525 103.13
+via 242.47 100.2
+rect metal1 258.645 99.4 258.875 100.14
+via 258.76 99.4
+rect metal1 250.5 101.33 250.73 103.13
+via 250.615 103.13
+via 259.56 100.2
+rect metal1 275.735 98.6 275.965 100.14
+via 275.85 98.6
+rect metal1 267.59 101.33 267.82 103.13
+via 267.705 103.13
+via 276.65 100.2
+via 292.94 100.2
+rect metal1 284.68 101.33 284.91 102.33
+via 284.795 102.33
+rect metal2 148.69 98.45 276.01 98.75
+rect metal2 147.89 99.25 258.92 99.55
+rect metal2 135.89 100.05 293.1 100.35
+rect metal2 135.89 102.18 284.955 102.48
+rect metal2 143.89 102.98 267.865 103.28
+rect metal2 135.89 97.19 293.37 97.49
 
 # switch row 0
-place $unit(switch) dummy_switch_0 428.385 171.19
-place $unit(switch) ms0_0 430.475 171.19
-place $unit(switch) ms1_0 432.565 171.19
-place $unit(switch) ms2_0 434.655 171.19
-place $unit(switch) ms3_0 436.745 171.19
-place $unit(switch) dummy_switch_1 438.835 171.19
-rect psd 427.47 166.835 439.75 167.435
-rect psc 427.57 166.965 439.65 167.305
-rect locali 427.47 166.885 439.75 167.385
-rect mcon 427.57 166.965 439.65 167.305
-rect metal1 427.47 166.835 439.75 167.435
-rect via1 427.57 166.975 439.65 167.295
-via 427.74 169.195
-via 429.03 169.195
-rect metal1 428.27 173.325 428.5 174.325
-via 428.385 174.325
-via 429.83 170.795
-via 431.12 169.995
-rect metal1 430.36 173.325 430.59 175.125
-via 430.475 175.125
-via 431.92 171.595
-via 433.21 169.995
-rect metal1 432.45 173.325 432.68 175.925
-via 432.565 175.925
-via 434.01 172.395
-via 435.3 169.995
-rect metal1 434.54 173.325 434.77 176.725
-via 434.655 176.725
-rect metal1 435.985 168.395 436.215 169.135
-via 436.1 168.395
-via 437.39 169.995
-rect metal1 436.63 173.325 436.86 177.525
-via 436.745 177.525
-via 438.19 169.195
-via 439.48 169.195
-rect metal1 438.72 173.325 438.95 174.325
-via 438.835 174.325
-rect metal2 425.01 168.245 436.26 168.545
-rect metal2 402.61 169.045 439.64 169.345
-rect metal2 417.81 169.845 437.55 170.145
-rect metal2 422.61 170.645 429.99 170.945
-rect metal2 423.41 171.445 432.08 171.745
-rect metal2 424.21 172.245 434.17 172.545
-rect metal2 402.61 174.175 438.995 174.475
-rect metal2 403.41 174.975 430.635 175.275
-rect metal2 404.21 175.775 432.725 176.075
-rect metal2 405.01 176.575 434.815 176.875
-rect metal2 405.81 177.375 436.905 177.675
-rect metal2 402.61 166.985 439.91 167.285
+place $unit(switch) dummy_switch_0 157.665 108.535
+place $unit(switch) ms0_0 159.755 108.535
+place $unit(switch) ms1_0 161.845 108.535
+place $unit(switch) ms2_0 163.935 108.535
+place $unit(switch) ms3_0 166.025 108.535
+place $unit(switch) dummy_switch_1 168.115 108.535
+rect psd 156.75 104.18 169.03 104.78
+rect psc 156.85 104.31 168.93 104.65
+rect locali 156.75 104.23 169.03 104.73
+rect mcon 156.85 104.31 168.93 104.65
+rect metal1 156.75 104.18 169.03 104.78
+rect via1 156.85 104.32 168.93 104.64
+via 157.02 106.54
+via 158.31 106.54
+rect metal1 157.55 110.67 157.78 111.67
+via 157.665 111.67
+via 159.11 108.14
+via 160.4 107.34
+rect metal1 159.64 110.67 159.87 112.47
+via 159.755 112.47
+via 161.2 108.94
+via 162.49 107.34
+rect metal1 161.73 110.67 161.96 113.27
+via 161.845 113.27
+via 163.29 109.74
+via 164.58 107.34
+rect metal1 163.82 110.67 164.05 114.07
+via 163.935 114.07
+rect metal1 165.265 105.74 165.495 106.48
+via 165.38 105.74
+via 166.67 107.34
+rect metal1 165.91 110.67 166.14 114.87
+via 166.025 114.87
+via 167.47 106.54
+via 168.76 106.54
+rect metal1 168 110.67 168.23 111.67
+via 168.115 111.67
+rect metal2 154.29 105.59 165.54 105.89
+rect metal2 135.89 106.39 168.92 106.69
+rect metal2 147.09 107.19 166.83 107.49
+rect metal2 151.89 107.99 159.27 108.29
+rect metal2 152.69 108.79 161.36 109.09
+rect metal2 153.49 109.59 163.45 109.89
+rect metal2 135.89 111.52 168.275 111.82
+rect metal2 136.69 112.32 159.915 112.62
+rect metal2 137.49 113.12 162.005 113.42
+rect metal2 138.29 113.92 164.095 114.22
+rect metal2 139.09 114.72 166.185 115.02
+rect metal2 135.89 104.33 169.19 104.63
+
+# line_casc row 0
+place $unit(casc_n) dummy_line_casc_0 158.165 119.475
+place $unit(casc_n) mnlc_0 161.255 119.475
+place $unit(casc_n) mndc_0 164.345 119.475
+place $unit(casc_n) mnlc_1 167.435 119.475
+place $unit(casc_n) dummy_line_casc_1 170.525 119.475
+rect psd 156.75 115.92 171.94 116.52
+rect psc 156.85 116.05 171.84 116.39
+rect locali 156.75 115.97 171.94 116.47
+rect mcon 156.85 116.05 171.84 116.39
+rect metal1 156.75 115.92 171.94 116.52
+rect via1 156.85 116.06 171.84 116.38
+via 157.02 117.48
+via 159.31 117.48
+rect metal1 158.05 121.61 158.28 122.61
+via 158.165 122.61
+via 160.11 118.28
+via 162.4 119.08
+rect metal1 161.14 121.61 161.37 123.41
+via 161.255 123.41
+via 163.2 119.88
+via 165.49 120.68
+rect metal1 164.23 121.61 164.46 123.41
+via 164.345 123.41
+via 166.29 118.28
+via 168.58 119.08
+rect metal1 167.32 121.61 167.55 123.41
+via 167.435 123.41
+via 169.38 117.48
+via 171.67 117.48
+rect metal1 170.41 121.61 170.64 122.61
+via 170.525 122.61
+rect metal2 135.89 117.33 171.83 117.63
+rect metal2 146.29 118.13 166.45 118.43
+rect metal2 145.49 118.93 168.74 119.23
+rect metal2 144.69 119.73 163.36 120.03
+rect metal2 143.89 120.53 165.65 120.83
+rect metal2 135.89 122.46 170.685 122.76
+rect metal2 151.09 123.26 167.595 123.56
+rect metal2 135.89 116.07 172.1 116.37
+
+# line_casc row 1
+place $unit(casc_n) dummy_line_casc_2 158.165 128.015
+place $unit(casc_n) mnlc_2 161.255 128.015
+place $unit(casc_n) mndc_1 164.345 128.015
+place $unit(casc_n) mnlc_3 167.435 128.015
+place $unit(casc_n) dummy_line_casc_3 170.525 128.015
+rect psd 156.75 124.46 171.94 125.06
+rect psc 156.85 124.59 171.84 124.93
+rect locali 156.75 124.51 171.94 125.01
+rect mcon 156.85 124.59 171.84 124.93
+rect metal1 156.75 124.46 171.94 125.06
+rect via1 156.85 124.6 171.84 124.92
+via 157.02 126.02
+via 159.31 126.02
+rect metal1 158.05 130.15 158.28 131.15
+via 158.165 131.15
+via 160.11 126.82
+via 162.4 127.62
+rect metal1 161.14 130.15 161.37 131.95
+via 161.255 131.95
+via 163.2 128.42
+via 165.49 129.22
+rect metal1 164.23 130.15 164.46 131.95
+via 164.345 131.95
+via 166.29 126.82
+via 168.58 127.62
+rect metal1 167.32 130.15 167.55 131.95
+via 167.435 131.95
+via 169.38 126.02
+via 171.67 126.02
+rect metal1 170.41 130.15 170.64 131.15
+via 170.525 131.15
+rect metal2 135.89 125.87 171.83 126.17
+rect metal2 146.29 126.67 166.45 126.97
+rect metal2 145.49 127.47 168.74 127.77
+rect metal2 144.69 128.27 163.36 128.57
+rect metal2 143.89 129.07 165.65 129.37
+rect metal2 135.89 131 170.685 131.3
+rect metal2 151.09 131.8 167.595 132.1
+rect metal2 135.89 124.61 172.1 124.91
+
+# bit_casc row 0
+place $unit(casc_n) dummy_bit_casc_0 158.165 136.555
+place $unit(casc_n) mu1c_0 161.255 136.555
+place $unit(casc_n) mu1c_1 164.345 136.555
+place $unit(casc_n) mu2c_0 167.435 136.555
+place $unit(casc_n) mu2c_1 170.525 136.555
+place $unit(casc_n) dummy_bit_casc_1 173.615 136.555
+rect psd 156.75 133 175.03 133.6
+rect psc 156.85 133.13 174.93 133.47
+rect locali 156.75 133.05 175.03 133.55
+rect mcon 156.85 133.13 174.93 133.47
+rect metal1 156.75 133 175.03 133.6
+rect via1 156.85 133.14 174.93 133.46
+via 157.02 134.56
+via 159.31 134.56
+rect metal1 158.05 138.69 158.28 139.69
+via 158.165 139.69
+via 160.11 135.36
+via 162.4 136.16
+rect metal1 161.14 138.69 161.37 140.49
+via 161.255 140.49
+via 163.2 135.36
+via 165.49 136.16
+rect metal1 164.23 138.69 164.46 140.49
+via 164.345 140.49
+via 166.29 136.96
+via 168.58 137.76
+rect metal1 167.32 138.69 167.55 140.49
+via 167.435 140.49
+via 169.38 136.96
+via 171.67 137.76
+rect metal1 170.41 138.69 170.64 140.49
+via 170.525 140.49
+via 172.47 134.56
+via 174.76 134.56
+rect metal1 173.5 138.69 173.73 139.69
+via 173.615 139.69
+rect metal2 135.89 134.41 174.92 134.71
+rect metal2 148.69 135.21 163.36 135.51
+rect metal2 152.69 136.01 165.65 136.31
+rect metal2 149.49 136.81 169.54 137.11
+rect metal2 153.49 137.61 171.83 137.91
+rect metal2 135.89 139.54 173.775 139.84
+rect metal2 151.09 140.34 170.685 140.64
+rect metal2 135.89 133.15 175.19 133.45
+
+# dac_high row 0
+place $unit(dac) dummy_dac_high_0 165.165 145.195
+place $unit(dac) mu3_0 182.255 145.195
+place $unit(dac) mu2_0 199.345 145.195
+place $unit(dac) mu3_1 216.435 145.195
+place $unit(dac) mu3_2 233.525 145.195
+place $unit(dac) mu2_1 250.615 145.195
+place $unit(dac) mu3_3 267.705 145.195
+place $unit(dac) dummy_dac_high_1 284.795 145.195
+rect psd 156.75 141.54 293.21 142.14
+rect psc 156.85 141.67 293.11 142.01
+rect locali 156.75 141.59 293.21 142.09
+rect mcon 156.85 141.67 293.11 142.01
+rect metal1 156.75 141.54 293.21 142.14
+rect via1 156.85 141.68 293.11 142
+via 157.02 144.7
+via 173.31 144.7
+rect metal1 165.05 145.83 165.28 146.83
+via 165.165 146.83
+via 174.11 144.7
+rect metal1 190.285 143.1 190.515 144.64
+via 190.4 143.1
+rect metal1 182.14 145.83 182.37 147.63
+via 182.255 147.63
+via 191.2 144.7
+rect metal1 207.375 143.9 207.605 144.64
+via 207.49 143.9
+rect metal1 199.23 145.83 199.46 147.63
+via 199.345 147.63
+via 208.29 144.7
+rect metal1 224.465 143.1 224.695 144.64
+via 224.58 143.1
+rect metal1 216.32 145.83 216.55 147.63
+via 216.435 147.63
+via 225.38 144.7
+rect metal1 241.555 143.1 241.785 144.64
+via 241.67 143.1
+rect metal1 233.41 145.83 233.64 147.63
+via 233.525 147.63
+via 242.47 144.7
+rect metal1 258.645 143.9 258.875 144.64
+via 258.76 143.9
+rect metal1 250.5 145.83 250.73 147.63
+via 250.615 147.63
+via 259.56 144.7
+rect metal1 275.735 143.1 275.965 144.64
+via 275.85 143.1
+rect metal1 267.59 145.83 267.82 147.63
+via 267.705 147.63
+via 276.65 144.7
+via 292.94 144.7
+rect metal1 284.68 145.83 284.91 146.83
+via 284.795 146.83
+rect metal2 150.29 142.95 276.01 143.25
+rect metal2 149.49 143.75 258.92 144.05
+rect metal2 135.89 144.55 293.1 144.85
+rect metal2 135.89 146.68 284.955 146.98
+rect metal2 143.89 147.48 267.865 147.78
+rect metal2 135.89 141.69 293.37 141.99
+
+# dac_high row 1
+place $unit(dac) dummy_dac_high_2 165.165 152.335
+place $unit(dac) mu3_4 182.255 152.335
+place $unit(dac) mu2_2 199.345 152.335
+place $unit(dac) mu3_5 216.435 152.335
+place $unit(dac) mu3_6 233.525 152.335
+place $unit(dac) mu2_3 250.615 152.335
+place $unit(dac) mu3_7 267.705 152.335
+place $unit(dac) dummy_dac_high_3 284.795 152.335
+rect psd 156.75 148.68 293.21 149.28
+rect psc 156.85 148.81 293.11 149.15
+rect locali 156.75 148.73 293.21 149.23
+rect mcon 156.85 148.81 293.11 149.15
+rect metal1 156.75 148.68 293.21 149.28
+rect via1 156.85 148.82 293.11 149.14
+via 157.02 151.84
+via 173.31 151.84
+rect metal1 165.05 152.97 165.28 153.97
+via 165.165 153.97
+via 174.11 151.84
+rect metal1 190.285 150.24 190.515 151.78
+via 190.4 150.24
+rect metal1 182.14 152.97 182.37 154.77
+via 182.255 154.77
+via 191.2 151.84
+rect metal1 207.375 151.04 207.605 151.78
+via 207.49 151.04
+rect metal1 199.23 152.97 199.46 154.77
+via 199.345 154.77
+via 208.29 151.84
+rect metal1 224.465 150.24 224.695 151.78
+via 224.58 150.24
+rect metal1 216.32 152.97 216.55 154.77
+via 216.435 154.77
+via 225.38 151.84
+rect metal1 241.555 150.24 241.785 151.78
+via 241.67 150.24
+rect metal1 233.41 152.97 233.64 154.77
+via 233.525 154.77
+via 242.47 151.84
+rect metal1 258.645 151.04 258.875 151.78
+via 258.76 151.04
+rect metal1 250.5 152.97 250.73 154.77
+via 250.615 154.77
+via 259.56 151.84
+rect metal1 275.735 150.24 275.965 151.78
+via 275.85 150.24
+rect metal1 267.59 152.97 267.82 154.77
+via 267.705 154.77
+via 276.65 151.84
+via 292.94 151.84
+rect metal1 284.68 152.97 284.91 153.97
+via 284.795 153.97
+rect metal2 150.29 150.09 276.01 150.39
+rect metal2 149.49 150.89 258.92 151.19
+rect metal2 135.89 151.69 293.1 151.99
+rect metal2 135.89 153.82 284.955 154.12
+rect metal2 143.89 154.62 267.865 154.92
+rect metal2 135.89 148.83 293.37 149.13
+
+# dac_high row 2
+place $unit(dac) dummy_dac_high_4 165.165 159.475
+place $unit(dac) mu3_8 182.255 159.475
+place $unit(dac) mu2_4 199.345 159.475
+place $unit(dac) mu3_9 216.435 159.475
+place $unit(dac) mu3_10 233.525 159.475
+place $unit(dac) mu2_5 250.615 159.475
+place $unit(dac) mu3_11 267.705 159.475
+place $unit(dac) dummy_dac_high_5 284.795 159.475
+rect psd 156.75 155.82 293.21 156.42
+rect psc 156.85 155.95 293.11 156.29
+rect locali 156.75 155.87 293.21 156.37
+rect mcon 156.85 155.95 293.11 156.29
+rect metal1 156.75 155.82 293.21 156.42
+rect via1 156.85 155.96 293.11 156.28
+via 157.02 158.98
+via 173.31 158.98
+rect metal1 165.05 160.11 165.28 161.11
+via 165.165 161.11
+via 174.11 158.98
+rect metal1 190.285 157.38 190.515 158.92
+via 190.4 157.38
+rect metal1 182.14 160.11 182.37 161.91
+via 182.255 161.91
+via 191.2 158.98
+rect metal1 207.375 158.18 207.605 158.92
+via 207.49 158.18
+rect metal1 199.23 160.11 199.46 161.91
+via 199.345 161.91
+via 208.29 158.98
+rect metal1 224.465 157.38 224.695 158.92
+via 224.58 157.38
+rect metal1 216.32 160.11 216.55 161.91
+via 216.435 161.91
+via 225.38 158.98
+rect metal1 241.555 157.38 241.785 158.92
+via 241.67 157.38
+rect metal1 233.41 160.11 233.64 161.91
+via 233.525 161.91
+via 242.47 158.98
+rect metal1 258.645 158.18 258.875 158.92
+via 258.76 158.18
+rect metal1 250.5 160.11 250.73 161.91
+via 250.615 161.91
+via 259.56 158.98
+rect metal1 275.735 157.38 275.965 158.92
+via 275.85 157.38
+rect metal1 267.59 160.11 267.82 161.91
+via 267.705 161.91
+via 276.65 158.98
+via 292.94 158.98
+rect metal1 284.68 160.11 284.91 161.11
+via 284.795 161.11
+rect metal2 150.29 157.23 276.01 157.53
+rect metal2 149.49 158.03 258.92 158.33
+rect metal2 135.89 158.83 293.1 159.13
+rect metal2 135.89 160.96 284.955 161.26
+rect metal2 143.89 161.76 267.865 162.06
+rect metal2 135.89 155.97 293.37 156.27
+
+# dac_high row 3
+place $unit(dac) dummy_dac_high_6 165.165 166.615
+place $unit(dac) mu3_12 182.255 166.615
+place $unit(dac) mu2_6 199.345 166.615
+place $unit(dac) mu3_13 216.435 166.615
+place $unit(dac) mu3_14 233.525 166.615
+place $unit(dac) mu2_7 250.615 166.615
+place $unit(dac) mu3_15 267.705 166.615
+place $unit(dac) dummy_dac_high_7 284.795 166.615
+rect psd 156.75 162.96 293.21 163.56
+rect psc 156.85 163.09 293.11 163.43
+rect locali 156.75 163.01 293.21 163.51
+rect mcon 156.85 163.09 293.11 163.43
+rect metal1 156.75 162.96 293.21 163.56
+rect via1 156.85 163.1 293.11 163.42
+via 157.02 166.12
+via 173.31 166.12
+rect metal1 165.05 167.25 165.28 168.25
+via 165.165 168.25
+via 174.11 166.12
+rect metal1 190.285 164.52 190.515 166.06
+via 190.4 164.52
+rect metal1 182.14 167.25 182.37 169.05
+via 182.255 169.05
+via 191.2 166.12
+rect metal1 207.375 165.32 207.605 166.06
+via 207.49 165.32
+rect metal1 199.23 167.25 199.46 169.05
+via 199.345 169.05
+via 208.29 166.12
+rect metal1 224.465 164.52 224.695 166.06
+via 224.58 164.52
+rect metal1 216.32 167.25 216.55 169.05
+via 216.435 169.05
+via 225.38 166.12
+rect metal1 241.555 164.52 241.785 166.06
+via 241.67 164.52
+rect metal1 233.41 167.25 233.64 169.05
+via 233.525 169.05
+via 242.47 166.12
+rect metal1 258.645 165.32 258.875 166.06
+via 258.76 165.32
+rect metal1 250.5 167.25 250.73 169.05
+via 250.615 169.05
+via 259.56 166.12
+rect metal1 275.735 164.52 275.965 166.06
+via 275.85 164.52
+rect metal1 267.59 167.25 267.82 169.05
+via 267.705 169.05
+via 276.65 166.12
+via 292.94 166.12
+rect metal1 284.68 167.25 284.91 168.25
+via 284.795 168.25
+rect metal2 150.29 164.37 276.01 164.67
+rect metal2 149.49 165.17 258.92 165.47
+rect metal2 135.89 165.97 293.1 166.27
+rect metal2 135.89 168.1 284.955 168.4
+rect metal2 143.89 168.9 267.865 169.2
+rect metal2 135.89 163.11 293.37 163.41
+
+# dac_casc row 0
+place $unit(casc_n) dummy_dac_casc_0 158.165 173.655
+place $unit(casc_n) mfxc_0 161.255 173.655
+place $unit(casc_n) mfxc_1 164.345 173.655
+place $unit(casc_n) mu0c_0 167.435 173.655
+place $unit(casc_n) dummy_dac_casc_1 170.525 173.655
+rect psd 156.75 170.1 171.94 170.7
+rect psc 156.85 170.23 171.84 170.57
+rect locali 156.75 170.15 171.94 170.65
+rect mcon 156.85 170.23 171.84 170.57
+rect metal1 156.75 170.1 171.94 170.7
+rect via1 156.85 170.24 171.84 170.56
+via 157.02 171.66
+via 159.31 171.66
+rect metal1 158.05 175.79 158.28 176.79
+via 158.165 176.79
+via 160.11 172.46
+via 162.4 173.26
+rect metal1 161.14 175.79 161.37 177.59
+via 161.255 177.59
+via 163.2 172.46
+via 165.49 173.26
+rect metal1 164.23 175.79 164.46 177.59
+via 164.345 177.59
+via 166.29 174.06
+via 168.58 174.86
+rect metal1 167.32 175.79 167.55 177.59
+via 167.435 177.59
+via 169.38 171.66
+via 171.67 171.66
+rect metal1 170.41 175.79 170.64 176.79
+via 170.525 176.79
+rect metal2 135.89 171.51 171.83 171.81
+rect metal2 139.89 172.31 163.36 172.61
+rect metal2 147.09 173.11 165.65 173.41
+rect metal2 147.89 173.91 166.45 174.21
+rect metal2 151.89 174.71 168.74 175.01
+rect metal2 135.89 176.64 170.685 176.94
+rect metal2 151.09 177.44 167.595 177.74
+rect metal2 135.89 170.25 172.1 170.55
+
+# native row 0
+place $unit(native) dummy_native_0 335.415 6.465
+place $unit(native) mst_0 337.405 6.465
+place $unit(native) mstb_0 339.395 6.465
+place $unit(native) mstc_0 341.385 6.465
+place $unit(native) msv_0 343.375 6.465
+place $unit(native) dummy_native_1 345.365 6.465
+rect psd 334.49 0.7 346.29 1.3
+rect psc 334.59 0.83 346.19 1.17
+rect locali 334.49 0.75 346.29 1.25
+rect mcon 334.59 0.83 346.19 1.17
+rect metal1 334.49 0.7 346.29 1.3
+rect via1 334.59 0.84 346.19 1.16
+via 334.82 6.26
+via 336.01 6.26
+rect metal1 335.3 6.81 335.53 7.81
+via 335.415 7.81
+rect metal1 336.695 4.66 336.925 6.2
+via 336.81 4.66
+rect metal1 337.885 2.26 338.115 6.2
+via 338 2.26
+rect metal1 337.29 6.81 337.52 8.61
+via 337.405 8.61
+rect metal1 338.685 2.26 338.915 6.2
+via 338.8 2.26
+rect metal1 339.875 3.06 340.105 6.2
+via 339.99 3.06
+rect metal1 339.28 6.81 339.51 8.61
+via 339.395 8.61
+rect metal1 340.675 3.06 340.905 6.2
+via 340.79 3.06
+rect metal1 341.865 3.86 342.095 6.2
+via 341.98 3.86
+rect metal1 341.27 6.81 341.5 8.61
+via 341.385 8.61
+rect metal1 342.665 5.46 342.895 6.2
+via 342.78 5.46
+rect metal1 343.855 3.86 344.085 6.2
+via 343.97 3.86
+rect metal1 343.26 6.81 343.49 8.61
+via 343.375 8.61
+via 344.77 6.26
+via 345.96 6.26
+rect metal1 345.25 6.81 345.48 7.81
+via 345.365 7.81
+rect metal2 337.84 2.11 338.96 2.41
+rect metal2 339.83 2.91 340.95 3.21
+rect metal2 328.83 3.71 344.13 4.01
+rect metal2 331.23 4.51 336.97 4.81
+rect metal2 332.03 5.31 342.94 5.61
+rect metal2 329.63 6.11 346.12 6.41
+rect metal2 329.63 7.66 345.525 7.96
+rect metal2 330.43 8.46 343.535 8.76
+rect metal2 329.63 0.85 346.45 1.15
+
+# dac_ref row 0
+place $unit(dac) dummy_dac_ref_0 367.405 2.755
+place $unit(dac) dummy_dac_ref_1 384.495 2.755
+place $unit(dac) dummy_dac_ref_2 401.585 2.755
+place $unit(dac) dummy_dac_ref_3 418.675 2.755
+place $unit(dac) dummy_dac_ref_4 435.765 2.755
+place $unit(dac) dummy_dac_ref_5 452.855 2.755
+place $unit(dac) dummy_dac_ref_6 469.945 2.755
+place $unit(dac) dummy_dac_ref_7 487.035 2.755
+place $unit(dac) dummy_dac_ref_8 504.125 2.755
+place $unit(dac) dummy_dac_ref_9 521.215 2.755
+place $unit(dac) dummy_dac_ref_10 538.305 2.755
+rect psd 358.99 0.7 546.72 1.3
+rect psc 359.09 0.83 546.62 1.17
+rect locali 358.99 0.75 546.72 1.25
+rect mcon 359.09 0.83 546.62 1.17
+rect metal1 358.99 0.7 546.72 1.3
+rect via1 359.09 0.84 546.62 1.16
+via 359.26 2.26
+via 375.55 2.26
+rect metal1 367.29 3.39 367.52 4.39
+via 367.405 4.39
+via 376.35 2.26
+via 392.64 2.26
+rect metal1 384.38 3.39 384.61 4.39
+via 384.495 4.39
+via 393.44 2.26
+via 409.73 2.26
+rect metal1 401.47 3.39 401.7 4.39
+via 401.585 4.39
+via 410.53 2.26
+via 426.82 2.26
+rect metal1 418.56 3.39 418.79 4.39
+via 418.675 4.39
+via 427.62 2.26
+via 443.91 2.26
+rect metal1 435.65 3.39 435.88 4.39
+via 435.765 4.39
+via 444.71 2.26
+via 461 2.26
+rect metal1 452.74 3.39 452.97 4.39
+via 452.855 4.39
+via 461.8 2.26
+via 478.09 2.26
+rect metal1 469.83 3.39 470.06 4.39
+via 469.945 4.39
+via 478.89 2.26
+via 495.18 2.26
+rect metal1 486.92 3.39 487.15 4.39
+via 487.035 4.39
+via 495.98 2.26
+via 512.27 2.26
+rect metal1 504.01 3.39 504.24 4.39
+via 504.125 4.39
+via 513.07 2.26
+via 529.36 2.26
+rect metal1 521.1 3.39 521.33 4.39
+via 521.215 4.39
+via 530.16 2.26
+via 546.45 2.26
+rect metal1 538.19 3.39 538.42 4.39
+via 538.305 4.39
+rect metal2 347.73 2.11 546.61 2.41
+rect metal2 347.73 4.24 538.465 4.54
+rect metal2 347.73 0.85 546.88 1.15
+
+# dac_ref row 1
+place $unit(dac) dummy_dac_ref_11 367.405 9.095
+place $unit(dac) mnd_0 384.495 9.095
+place $unit(dac) mfx_0 401.585 9.095
+place $unit(dac) mnd_1 418.675 9.095
+place $unit(dac) mfx_1 435.765 9.095
+place $unit(dac) mnd_2 452.855 9.095
+place $unit(dac) mfx_2 469.945 9.095
+place $unit(dac) mnd_3 487.035 9.095
+place $unit(dac) mnd_4 504.125 9.095
+place $unit(dac) mfx_3 521.215 9.095
+place $unit(dac) dummy_dac_ref_12 538.305 9.095
+rect psd 358.99 5.44 546.72 6.04
+rect psc 359.09 5.57 546.62 5.91
+rect locali 358.99 5.49 546.72 5.99
+rect mcon 359.09 5.57 546.62 5.91
+rect metal1 358.99 5.44 546.72 6.04
+rect via1 359.09 5.58 546.62 5.9
+via 359.26 8.6
+via 375.55 8.6
+rect metal1 367.29 9.73 367.52 10.73
+via 367.405 10.73
+via 376.35 8.6
+rect metal1 392.525 7 392.755 8.54
+via 392.64 7
+rect metal1 384.38 9.73 384.61 11.53
+via 384.495 11.53
+via 393.44 8.6
+rect metal1 409.615 7.8 409.845 8.54
+via 409.73 7.8
+rect metal1 401.47 9.73 401.7 11.53
+via 401.585 11.53
+via 410.53 8.6
+rect metal1 426.705 7 426.935 8.54
+via 426.82 7
+rect metal1 418.56 9.73 418.79 11.53
+via 418.675 11.53
+via 427.62 8.6
+rect metal1 443.795 7.8 444.025 8.54
+via 443.91 7.8
+rect metal1 435.65 9.73 435.88 11.53
+via 435.765 11.53
+via 444.71 8.6
+rect metal1 460.885 7 461.115 8.54
+via 461 7
+rect metal1 452.74 9.73 452.97 11.53
+via 452.855 11.53
+via 461.8 8.6
+rect metal1 477.975 7.8 478.205 8.54
+via 478.09 7.8
+rect metal1 469.83 9.73 470.06 11.53
+via 469.945 11.53
+via 478.89 8.6
+rect metal1 495.065 7 495.295 8.54
+via 495.18 7
+rect metal1 486.92 9.73 487.15 11.53
+via 487.035 11.53
+via 495.98 8.6
+rect metal1 512.155 7 512.385 8.54
+via 512.27 7
+rect metal1 504.01 9.73 504.24 11.53
+via 504.125 11.53
+via 513.07 8.6
+rect metal1 529.245 7.8 529.475 8.54
+via 529.36 7.8
+rect metal1 521.1 9.73 521.33 11.53
+via 521.215 11.53
+via 530.16 8.6
+via 546.45 8.6
+rect metal1 538.19 9.73 538.42 10.73
+via 538.305 10.73
+rect metal2 352.53 6.85 512.43 7.15
+rect metal2 348.53 7.65 529.52 7.95
+rect metal2 347.73 8.45 546.61 8.75
+rect metal2 347.73 10.58 538.465 10.88
+rect metal2 351.73 11.38 521.375 11.68
+rect metal2 347.73 5.59 546.88 5.89
+
+# dac_ref row 2
+place $unit(dac) dummy_dac_ref_13 367.405 16.235
+place $unit(dac) mnd_5 384.495 16.235
+place $unit(dac) mfx_4 401.585 16.235
+place $unit(dac) mnd_6 418.675 16.235
+place $unit(dac) mnd_7 435.765 16.235
+place $unit(dac) mfx_5 452.855 16.235
+place $unit(dac) mnd_8 469.945 16.235
+place $unit(dac) mfx_6 487.035 16.235
+place $unit(dac) mnd_9 504.125 16.235
+place $unit(dac) mfx_7 521.215 16.235
+place $unit(dac) dummy_dac_ref_14 538.305 16.235
+rect psd 358.99 12.58 546.72 13.18
+rect psc 359.09 12.71 546.62 13.05
+rect locali 358.99 12.63 546.72 13.13
+rect mcon 359.09 12.71 546.62 13.05
+rect metal1 358.99 12.58 546.72 13.18
+rect via1 359.09 12.72 546.62 13.04
+via 359.26 15.74
+via 375.55 15.74
+rect metal1 367.29 16.87 367.52 17.87
+via 367.405 17.87
+via 376.35 15.74
+rect metal1 392.525 14.14 392.755 15.68
+via 392.64 14.14
+rect metal1 384.38 16.87 384.61 18.67
+via 384.495 18.67
+via 393.44 15.74
+rect metal1 409.615 14.94 409.845 15.68
+via 409.73 14.94
+rect metal1 401.47 16.87 401.7 18.67
+via 401.585 18.67
+via 410.53 15.74
+rect metal1 426.705 14.14 426.935 15.68
+via 426.82 14.14
+rect metal1 418.56 16.87 418.79 18.67
+via 418.675 18.67
+via 427.62 15.74
+rect metal1 443.795 14.14 444.025 15.68
+via 443.91 14.14
+rect metal1 435.65 16.87 435.88 18.67
+via 435.765 18.67
+via 444.71 15.74
+rect metal1 460.885 14.94 461.115 15.68
+via 461 14.94
+rect metal1 452.74 16.87 452.97 18.67
+via 452.855 18.67
+via 461.8 15.74
+rect metal1 477.975 14.14 478.205 15.68
+via 478.09 14.14
+rect metal1 469.83 16.87 470.06 18.67
+via 469.945 18.67
+via 478.89 15.74
+rect metal1 495.065 14.94 495.295 15.68
+via 495.18 14.94
+rect metal1 486.92 16.87 487.15 18.67
+via 487.035 18.67
+via 495.98 15.74
+rect metal1 512.155 14.14 512.385 15.68
+via 512.27 14.14
+rect metal1 504.01 16.87 504.24 18.67
+via 504.125 18.67
+via 513.07 15.74
+rect metal1 529.245 14.94 529.475 15.68
+via 529.36 14.94
+rect metal1 521.1 16.87 521.33 18.67
+via 521.215 18.67
+via 530.16 15.74
+via 546.45 15.74
+rect metal1 538.19 16.87 538.42 17.87
+via 538.305 17.87
+rect metal2 352.53 13.99 512.43 14.29
+rect metal2 348.53 14.79 529.52 15.09
+rect metal2 347.73 15.59 546.61 15.89
+rect metal2 347.73 17.72 538.465 18.02
+rect metal2 351.73 18.52 521.375 18.82
+rect metal2 347.73 12.73 546.88 13.03
+
+# dac_ref row 3
+place $unit(dac) dummy_dac_ref_15 367.405 23.375
+place $unit(dac) mnd_10 384.495 23.375
+place $unit(dac) mnd_11 401.585 23.375
+place $unit(dac) mfx_8 418.675 23.375
+place $unit(dac) mnd_12 435.765 23.375
+place $unit(dac) mfx_9 452.855 23.375
+place $unit(dac) mnd_13 469.945 23.375
+place $unit(dac) mfx_10 487.035 23.375
+place $unit(dac) mnd_14 504.125 23.375
+place $unit(dac) mnd_15 521.215 23.375
+place $unit(dac) dummy_dac_ref_16 538.305 23.375
+rect psd 358.99 19.72 546.72 20.32
+rect psc 359.09 19.85 546.62 20.19
+rect locali 358.99 19.77 546.72 20.27
+rect mcon 359.09 19.85 546.62 20.19
+rect metal1 358.99 19.72 546.72 20.32
+rect via1 359.09 19.86 546.62 20.18
+via 359.26 22.88
+via 375.55 22.88
+rect metal1 367.29 24.01 367.52 25.01
+via 367.405 25.01
+via 376.35 22.88
+rect metal1 392.525 21.28 392.755 22.82
+via 392.64 21.28
+rect metal1 384.38 24.01 384.61 25.81
+via 384.495 25.81
+via 393.44 22.88
+rect metal1 409.615 21.28 409.845 22.82
+via 409.73 21.28
+rect metal1 401.47 24.01 401.7 25.81
+via 401.585 25.81
+via 410.53 22.88
+rect metal1 426.705 22.08 426.935 22.82
+via 426.82 22.08
+rect metal1 418.56 24.01 418.79 25.81
+via 418.675 25.81
+via 427.62 22.88
+rect metal1 443.795 21.28 444.025 22.82
+via 443.91 21.28
+rect metal1 435.65 24.01 435.88 25.81
+via 435.765 25.81
+via 444.71 22.88
+rect metal1 460.885 22.08 461.115 22.82
+via 461 22.08
+rect metal1 452.74 24.01 452.97 25.81
+via 452.855 25.81
+via 461.8 22.88
+rect metal1 477.975 21.28 478.205 22.82
+via 478.09 21.28
+rect metal1 469.83 24.01 470.06 25.81
+via 469.945 25.81
+via 478.89 22.88
+rect metal1 495.065 22.08 495.295 22.82
+via 495.18 22.08
+rect metal1 486.92 24.01 487.15 25.81
+via 487.035 25.81
+via 495.98 22.88
+rect metal1 512.155 21.28 512.385 22.82
+via 512.27 21.28
+rect metal1 504.01 24.01 504.24 25.81
+via 504.125 25.81
+via 513.07 22.88
+rect metal1 529.245 21.28 529.475 22.82
+via 529.36 21.28
+rect metal1 521.1 24.01 521.33 25.81
+via 521.215 25.81
+via 530.16 22.88
+via 546.45 22.88
+rect metal1 538.19 24.01 538.42 25.01
+via 538.305 25.01
+rect metal2 352.53 21.13 529.52 21.43
+rect metal2 348.53 21.93 495.34 22.23
+rect metal2 347.73 22.73 546.61 23.03
+rect metal2 347.73 24.86 538.465 25.16
+rect metal2 351.73 25.66 521.375 25.96
+rect metal2 347.73 19.87 546.88 20.17
+
+# dac_ref row 4
+place $unit(dac) dummy_dac_ref_17 367.405 30.515
+place $unit(dac) mfx_11 384.495 30.515
+place $unit(dac) mnd_16 401.585 30.515
+place $unit(dac) mfx_12 418.675 30.515
+place $unit(dac) mnd_17 435.765 30.515
+place $unit(dac) mfx_13 452.855 30.515
+place $unit(dac) mnd_18 469.945 30.515
+place $unit(dac) mnd_19 487.035 30.515
+place $unit(dac) mfx_14 504.125 30.515
+place $unit(dac) mnd_20 521.215 30.515
+place $unit(dac) dummy_dac_ref_18 538.305 30.515
+rect psd 358.99 26.86 546.72 27.46
+rect psc 359.09 26.99 546.62 27.33
+rect locali 358.99 26.91 546.72 27.41
+rect mcon 359.09 26.99 546.62 27.33
+rect metal1 358.99 26.86 546.72 27.46
+rect via1 359.09 27 546.62 27.32
+via 359.26 30.02
+via 375.55 30.02
+rect metal1 367.29 31.15 367.52 32.15
+via 367.405 32.15
+via 376.35 30.02
+rect metal1 392.525 29.22 392.755 29.96
+via 392.64 29.22
+rect metal1 384.38 31.15 384.61 32.95
+via 384.495 32.95
+via 393.44 30.02
+rect metal1 409.615 28.42 409.845 29.96
+via 409.73 28.42
+rect metal1 401.47 31.15 401.7 32.95
+via 401.585 32.95
+via 410.53 30.02
+rect metal1 426.705 29.22 426.935 29.96
+via 426.82 29.22
+rect metal1 418.56 31.15 418.79 32.95
+via 418.675 32.95
+via 427.62 30.02
+rect metal1 443.795 28.42 444.025 29.96
+via 443.91 28.42
+rect metal1 435.65 31.15 435.88 32.95
+via 435.765 32.95
+via 444.71 30.02
+rect metal1 460.885 29.22 461.115 29.96
+via 461 29.22
+rect metal1 452.74 31.15 452.97 32.95
+via 452.855 32.95
+via 461.8 30.02
+rect metal1 477.975 28.42 478.205 29.96
+via 478.09 28.42
+rect metal1 469.83 31.15 470.06 32.95
+via 469.945 32.95
+via 478.89 30.02
+rect metal1 495.065 28.42 495.295 29.96
+via 495.18 28.42
+rect metal1 486.92 31.15 487.15 32.95
+via 487.035 32.95
+via 495.98 30.02
+rect metal1 512.155 29.22 512.385 29.96
+via 512.27 29.22
+rect metal1 504.01 31.15 504.24 32.95
+via 504.125 32.95
+via 513.07 30.02
+rect metal1 529.245 28.42 529.475 29.96
+via 529.36 28.42
+rect metal1 521.1 31.15 521.33 32.95
+via 521.215 32.95
+via 530.16 30.02
+via 546.45 30.02
+rect metal1 538.19 31.15 538.42 32.15
+via 538.305 32.15
+rect metal2 352.53 28.27 529.52 28.57
+rect metal2 348.53 29.07 512.43 29.37
+rect metal2 347.73 29.87 546.61 30.17
+rect metal2 347.73 32 538.465 32.3
+rect metal2 351.73 32.8 521.375 33.1
+rect metal2 347.73 27.01 546.88 27.31
+
+# dac_ref row 5
+place $unit(dac) dummy_dac_ref_19 367.405 37.655
+place $unit(dac) mfx_15 384.495 37.655
+place $unit(dac) mnd_21 401.585 37.655
+place $unit(dac) mnd_22 418.675 37.655
+place $unit(dac) mfx_16 435.765 37.655
+place $unit(dac) mnd_23 452.855 37.655
+place $unit(dac) mfx_17 469.945 37.655
+place $unit(dac) mnd_24 487.035 37.655
+place $unit(dac) mfx_18 504.125 37.655
+place $unit(dac) mnd_25 521.215 37.655
+place $unit(dac) dummy_dac_ref_20 538.305 37.655
+rect psd 358.99 34 546.72 34.6
+rect psc 359.09 34.13 546.62 34.47
+rect locali 358.99 34.05 546.72 34.55
+rect mcon 359.09 34.13 546.62 34.47
+rect metal1 358.99 34 546.72 34.6
+rect via1 359.09 34.14 546.62 34.46
+via 359.26 37.16
+via 375.55 37.16
+rect metal1 367.29 38.29 367.52 39.29
+via 367.405 39.29
+via 376.35 37.16
+rect metal1 392.525 36.36 392.755 37.1
+via 392.64 36.36
+rect metal1 384.38 38.29 384.61 40.09
+via 384.495 40.09
+via 393.44 37.16
+rect metal1 409.615 35.56 409.845 37.1
+via 409.73 35.56
+rect metal1 401.47 38.29 401.7 40.09
+via 401.585 40.09
+via 410.53 37.16
+rect metal1 426.705 35.56 426.935 37.1
+via 426.82 35.56
+rect metal1 418.56 38.29 418.79 40.09
+via 418.675 40.09
+via 427.62 37.16
+rect metal1 443.795 36.36 444.025 37.1
+via 443.91 36.36
+rect metal1 435.65 38.29 435.88 40.09
+via 435.765 40.09
+via 444.71 37.16
+rect metal1 460.885 35.56 461.115 37.1
+via 461 35.56
+rect metal1 452.74 38.29 452.97 40.09
+via 452.855 40.09
+via 461.8 37.16
+rect metal1 477.975 36.36 478.205 37.1
+via 478.09 36.36
+rect metal1 469.83 38.29 470.06 40.09
+via 469.945 40.09
+via 478.89 37.16
+rect metal1 495.065 35.56 495.295 37.1
+via 495.18 35.56
+rect metal1 486.92 38.29 487.15 40.09
+via 487.035 40.09
+via 495.98 37.16
+rect metal1 512.155 36.36 512.385 37.1
+via 512.27 36.36
+rect metal1 504.01 38.29 504.24 40.09
+via 504.125 40.09
+via 513.07 37.16
+rect metal1 529.245 35.56 529.475 37.1
+via 529.36 35.56
+rect metal1 521.1 38.29 521.33 40.09
+via 521.215 40.09
+via 530.16 37.16
+via 546.45 37.16
+rect metal1 538.19 38.29 538.42 39.29
+via 538.305 39.29
+rect metal2 352.53 35.41 529.52 35.71
+rect metal2 348.53 36.21 512.43 36.51
+rect metal2 347.73 37.01 546.61 37.31
+rect metal2 347.73 39.14 538.465 39.44
+rect metal2 351.73 39.94 521.375 40.24
+rect metal2 347.73 34.15 546.88 34.45
+
+# dac_ref row 6
+place $unit(dac) dummy_dac_ref_21 367.405 44.795
+place $unit(dac) mnd_26 384.495 44.795
+place $unit(dac) mfx_19 401.585 44.795
+place $unit(dac) mnd_27 418.675 44.795
+place $unit(dac) mfx_20 435.765 44.795
+place $unit(dac) mnd_28 452.855 44.795
+place $unit(dac) mfx_21 469.945 44.795
+place $unit(dac) mnd_29 487.035 44.795
+place $unit(dac) mnd_30 504.125 44.795
+place $unit(dac) mfx_22 521.215 44.795
+place $unit(dac) dummy_dac_ref_22 538.305 44.795
+rect psd 358.99 41.14 546.72 41.74
+rect psc 359.09 41.27 546.62 41.61
+rect locali 358.99 41.19 546.72 41.69
+rect mcon 359.09 41.27 546.62 41.61
+rect metal1 358.99 41.14 546.72 41.74
+rect via1 359.09 41.28 546.62 41.6
+via 359.26 44.3
+via 375.55 44.3
+rect metal1 367.29 45.43 367.52 46.43
+via 367.405 46.43
+via 376.35 44.3
+rect metal1 392.525 42.7 392.755 44.24
+via 392.64 42.7
+rect metal1 384.38 45.43 384.61 47.23
+via 384.495 47.23
+via 393.44 44.3
+rect metal1 409.615 43.5 409.845 44.24
+via 409.73 43.5
+rect metal1 401.47 45.43 401.7 47.23
+via 401.585 47.23
+via 410.53 44.3
+rect metal1 426.705 42.7 426.935 44.24
+via 426.82 42.7
+rect metal1 418.56 45.43 418.79 47.23
+via 418.675 47.23
+via 427.62 44.3
+rect metal1 443.795 43.5 444.025 44.24
+via 443.91 43.5
+rect metal1 435.65 45.43 435.88 47.23
+via 435.765 47.23
+via 444.71 44.3
+rect metal1 460.885 42.7 461.115 44.24
+via 461 42.7
+rect metal1 452.74 45.43 452.97 47.23
+via 452.855 47.23
+via 461.8 44.3
+rect metal1 477.975 43.5 478.205 44.24
+via 478.09 43.5
+rect metal1 469.83 45.43 470.06 47.23
+via 469.945 47.23
+via 478.89 44.3
+rect metal1 495.065 42.7 495.295 44.24
+via 495.18 42.7
+rect metal1 486.92 45.43 487.15 47.23
+via 487.035 47.23
+via 495.98 44.3
+rect metal1 512.155 42.7 512.385 44.24
+via 512.27 42.7
+rect metal1 504.01 45.43 504.24 47.23
+via 504.125 47.23
+via 513.07 44.3
+rect metal1 529.245 43.5 529.475 44.24
+via 529.36 43.5
+rect metal1 521.1 45.43 521.33 47.23
+via 521.215 47.23
+via 530.16 44.3
+via 546.45 44.3
+rect metal1 538.19 45.43 538.42 46.43
+via 538.305 46.43
+rect metal2 352.53 42.55 512.43 42.85
+rect metal2 348.53 43.35 529.52 43.65
+rect metal2 347.73 44.15 546.61 44.45
+rect metal2 347.73 46.28 538.465 46.58
+rect metal2 351.73 47.08 521.375 47.38
+rect metal2 347.73 41.29 546.88 41.59
+
+# dac_ref row 7
+place $unit(dac) dummy_dac_ref_23 367.405 51.935
+place $unit(dac) mnd_31 384.495 51.935
+place $unit(dac) mfx_23 401.585 51.935
+place $unit(dac) mnd_32 418.675 51.935
+place $unit(dac) mnd_33 435.765 51.935
+place $unit(dac) mfx_24 452.855 51.935
+place $unit(dac) mnd_34 469.945 51.935
+place $unit(dac) mfx_25 487.035 51.935
+place $unit(dac) mnd_35 504.125 51.935
+place $unit(dac) mfx_26 521.215 51.935
+place $unit(dac) dummy_dac_ref_24 538.305 51.935
+rect psd 358.99 48.28 546.72 48.88
+rect psc 359.09 48.41 546.62 48.75
+rect locali 358.99 48.33 546.72 48.83
+rect mcon 359.09 48.41 546.62 48.75
+rect metal1 358.99 48.28 546.72 48.88
+rect via1 359.09 48.42 546.62 48.74
+via 359.26 51.44
+via 375.55 51.44
+rect metal1 367.29 52.57 367.52 53.57
+via 367.405 53.57
+via 376.35 51.44
+rect metal1 392.525 49.84 392.755 51.38
+via 392.64 49.84
+rect metal1 384.38 52.57 384.61 54.37
+via 384.495 54.37
+via 393.44 51.44
+rect metal1 409.615 50.64 409.845 51.38
+via 409.73 50.64
+rect metal1 401.47 52.57 401.7 54.37
+via 401.585 54.37
+via 410.53 51.44
+rect metal1 426.705 49.84 426.935 51.38
+via 426.82 49.84
+rect metal1 418.56 52.57 418.79 54.37
+via 418.675 54.37
+via 427.62 51.44
+rect metal1 443.795 49.84 444.025 51.38
+via 443.91 49.84
+rect metal1 435.65 52.57 435.88 54.37
+via 435.765 54.37
+via 444.71 51.44
+rect metal1 460.885 50.64 461.115 51.38
+via 461 50.64
+rect metal1 452.74 52.57 452.97 54.37
+via 452.855 54.37
+via 461.8 51.44
+rect metal1 477.975 49.84 478.205 51.38
+via 478.09 49.84
+rect metal1 469.83 52.57 470.06 54.37
+via 469.945 54.37
+via 478.89 51.44
+rect metal1 495.065 50.64 495.295 51.38
+via 495.18 50.64
+rect metal1 486.92 52.57 487.15 54.37
+via 487.035 54.37
+via 495.98 51.44
+rect metal1 512.155 49.84 512.385 51.38
+via 512.27 49.84
+rect metal1 504.01 52.57 504.24 54.37
+via 504.125 54.37
+via 513.07 51.44
+rect metal1 529.245 50.64 529.475 51.38
+via 529.36 50.64
+rect metal1 521.1 52.57 521.33 54.37
+via 521.215 54.37
+via 530.16 51.44
+via 546.45 51.44
+rect metal1 538.19 52.57 538.42 53.57
+via 538.305 53.57
+rect metal2 352.53 49.69 512.43 49.99
+rect metal2 348.53 50.49 529.52 50.79
+rect metal2 347.73 51.29 546.61 51.59
+rect metal2 347.73 53.42 538.465 53.72
+rect metal2 351.73 54.22 521.375 54.52
+rect metal2 347.73 48.43 546.88 48.73
+
+# dac_ref row 8
+place $unit(dac) dummy_dac_ref_25 367.405 59.075
+place $unit(dac) mnd_36 384.495 59.075
+place $unit(dac) mnd_37 401.585 59.075
+place $unit(dac) mfx_27 418.675 59.075
+place $unit(dac) mnd_38 435.765 59.075
+place $unit(dac) mfx_28 452.855 59.075
+place $unit(dac) mnd_39 469.945 59.075
+place $unit(dac) mfx_29 487.035 59.075
+place $unit(dac) mnd_40 504.125 59.075
+place $unit(dac) mnd_41 521.215 59.075
+place $unit(dac) dummy_dac_ref_26 538.305 59.075
+rect psd 358.99 55.42 546.72 56.02
+rect psc 359.09 55.55 546.62 55.89
+rect locali 358.99 55.47 546.72 55.97
+rect mcon 359.09 55.55 546.62 55.89
+rect metal1 358.99 55.42 546.72 56.02
+rect via1 359.09 55.56 546.62 55.88
+via 359.26 58.58
+via 375.55 58.58
+rect metal1 367.29 59.71 367.52 60.71
+via 367.405 60.71
+via 376.35 58.58
+rect metal1 392.525 56.98 392.755 58.52
+via 392.64 56.98
+rect metal1 384.38 59.71 384.61 61.51
+via 384.495 61.51
+via 393.44 58.58
+rect metal1 409.615 56.98 409.845 58.52
+via 409.73 56.98
+rect metal1 401.47 59.71 401.7 61.51
+via 401.585 61.51
+via 410.53 58.58
+rect metal1 426.705 57.78 426.935 58.52
+via 426.82 57.78
+rect metal1 418.56 59.71 418.79 61.51
+via 418.675 61.51
+via 427.62 58.58
+rect metal1 443.795 56.98 444.025 58.52
+via 443.91 56.98
+rect metal1 435.65 59.71 435.88 61.51
+via 435.765 61.51
+via 444.71 58.58
+rect metal1 460.885 57.78 461.115 58.52
+via 461 57.78
+rect metal1 452.74 59.71 452.97 61.51
+via 452.855 61.51
+via 461.8 58.58
+rect metal1 477.975 56.98 478.205 58.52
+via 478.09 56.98
+rect metal1 469.83 59.71 470.06 61.51
+via 469.945 61.51
+via 478.89 58.58
+rect metal1 495.065 57.78 495.295 58.52
+via 495.18 57.78
+rect metal1 486.92 59.71 487.15 61.51
+via 487.035 61.51
+via 495.98 58.58
+rect metal1 512.155 56.98 512.385 58.52
+via 512.27 56.98
+rect metal1 504.01 59.71 504.24 61.51
+via 504.125 61.51
+via 513.07 58.58
+rect metal1 529.245 56.98 529.475 58.52
+via 529.36 56.98
+rect metal1 521.1 59.71 521.33 61.51
+via 521.215 61.51
+via 530.16 58.58
+via 546.45 58.58
+rect metal1 538.19 59.71 538.42 60.71
+via 538.305 60.71
+rect metal2 352.53 56.83 529.52 57.13
+rect metal2 348.53 57.63 495.34 57.93
+rect metal2 347.73 58.43 546.61 58.73
+rect metal2 347.73 60.56 538.465 60.86
+rect metal2 351.73 61.36 521.375 61.66
+rect metal2 347.73 55.57 546.88 55.87
+
+# dac_ref row 9
+place $unit(dac) dummy_dac_ref_27 367.405 66.215
+place $unit(dac) mfx_30 384.495 66.215
+place $unit(dac) mnd_42 401.585 66.215
+place $unit(dac) mfx_31 418.675 66.215
+place $unit(dac) mnd_43 435.765 66.215
+place $unit(dac) mfx_32 452.855 66.215
+place $unit(dac) mnd_44 469.945 66.215
+place $unit(dac) mnd_45 487.035 66.215
+place $unit(dac) mfx_33 504.125 66.215
+place $unit(dac) mnd_46 521.215 66.215
+place $unit(dac) dummy_dac_ref_28 538.305 66.215
+rect psd 358.99 62.56 546.72 63.16
+rect psc 359.09 62.69 546.62 63.03
+rect locali 358.99 62.61 546.72 63.11
+rect mcon 359.09 62.69 546.62 63.03
+rect metal1 358.99 62.56 546.72 63.16
+rect via1 359.09 62.7 546.62 63.02
+via 359.26 65.72
+via 375.55 65.72
+rect metal1 367.29 66.85 367.52 67.85
+via 367.405 67.85
+via 376.35 65.72
+rect metal1 392.525 64.92 392.755 65.66
+via 392.64 64.92
+rect metal1 384.38 66.85 384.61 68.65
+via 384.495 68.65
+via 393.44 65.72
+rect metal1 409.615 64.12 409.845 65.66
+via 409.73 64.12
+rect metal1 401.47 66.85 401.7 68.65
+via 401.585 68.65
+via 410.53 65.72
+rect metal1 426.705 64.92 426.935 65.66
+via 426.82 64.92
+rect metal1 418.56 66.85 418.79 68.65
+via 418.675 68.65
+via 427.62 65.72
+rect metal1 443.795 64.12 444.025 65.66
+via 443.91 64.12
+rect metal1 435.65 66.85 435.88 68.65
+via 435.765 68.65
+via 444.71 65.72
+rect metal1 460.885 64.92 461.115 65.66
+via 461 64.92
+rect metal1 452.74 66.85 452.97 68.65
+via 452.855 68.65
+via 461.8 65.72
+rect metal1 477.975 64.12 478.205 65.66
+via 478.09 64.12
+rect metal1 469.83 66.85 470.06 68.65
+via 469.945 68.65
+via 478.89 65.72
+rect metal1 495.065 64.12 495.295 65.66
+via 495.18 64.12
+rect metal1 486.92 66.85 487.15 68.65
+via 487.035 68.65
+via 495.98 65.72
+rect metal1 512.155 64.92 512.385 65.66
+via 512.27 64.92
+rect metal1 504.01 66.85 504.24 68.65
+via 504.125 68.65
+via 513.07 65.72
+rect metal1 529.245 64.12 529.475 65.66
+via 529.36 64.12
+rect metal1 521.1 66.85 521.33 68.65
+via 521.215 68.65
+via 530.16 65.72
+via 546.45 65.72
+rect metal1 538.19 66.85 538.42 67.85
+via 538.305 67.85
+rect metal2 352.53 63.97 529.52 64.27
+rect metal2 348.53 64.77 512.43 65.07
+rect metal2 347.73 65.57 546.61 65.87
+rect metal2 347.73 67.7 538.465 68
+rect metal2 351.73 68.5 521.375 68.8
+rect metal2 347.73 62.71 546.88 63.01
+
+# dac_ref row 10
+place $unit(dac) dummy_dac_ref_29 367.405 73.355
+place $unit(dac) mfx_34 384.495 73.355
+place $unit(dac) mnd_47 401.585 73.355
+place $unit(dac) mnd_48 418.675 73.355
+place $unit(dac) mfx_35 435.765 73.355
+place $unit(dac) mnd_49 452.855 73.355
+place $unit(dac) mfx_36 469.945 73.355
+place $unit(dac) mnd_50 487.035 73.355
+place $unit(dac) mfx_37 504.125 73.355
+place $unit(dac) mnd_51 521.215 73.355
+place $unit(dac) dummy_dac_ref_30 538.305 73.355
+rect psd 358.99 69.7 546.72 70.3
+rect psc 359.09 69.83 546.62 70.17
+rect locali 358.99 69.75 546.72 70.25
+rect mcon 359.09 69.83 546.62 70.17
+rect metal1 358.99 69.7 546.72 70.3
+rect via1 359.09 69.84 546.62 70.16
+via 359.26 72.86
+via 375.55 72.86
+rect metal1 367.29 73.99 367.52 74.99
+via 367.405 74.99
+via 376.35 72.86
+rect metal1 392.525 72.06 392.755 72.8
+via 392.64 72.06
+rect metal1 384.38 73.99 384.61 75.79
+via 384.495 75.79
+via 393.44 72.86
+rect metal1 409.615 71.26 409.845 72.8
+via 409.73 71.26
+rect metal1 401.47 73.99 401.7 75.79
+via 401.585 75.79
+via 410.53 72.86
+rect metal1 426.705 71.26 426.935 72.8
+via 426.82 71.26
+rect metal1 418.56 73.99 418.79 75.79
+via 418.675 75.79
+via 427.62 72.86
+rect metal1 443.795 72.06 444.025 72.8
+via 443.91 72.06
+rect metal1 435.65 73.99 435.88 75.79
+via 435.765 75.79
+via 444.71 72.86
+rect metal1 460.885 71.26 461.115 72.8
+via 461 71.26
+rect metal1 452.74 73.99 452.97 75.79
+via 452.855 75.79
+via 461.8 72.86
+rect metal1 477.975 72.06 478.205 72.8
+via 478.09 72.06
+rect metal1 469.83 73.99 470.06 75.79
+via 469.945 75.79
+via 478.89 72.86
+rect metal1 495.065 71.26 495.295 72.8
+via 495.18 71.26
+rect metal1 486.92 73.99 487.15 75.79
+via 487.035 75.79
+via 495.98 72.86
+rect metal1 512.155 72.06 512.385 72.8
+via 512.27 72.06
+rect metal1 504.01 73.99 504.24 75.79
+via 504.125 75.79
+via 513.07 72.86
+rect metal1 529.245 71.26 529.475 72.8
+via 529.36 71.26
+rect metal1 521.1 73.99 521.33 75.79
+via 521.215 75.79
+via 530.16 72.86
+via 546.45 72.86
+rect metal1 538.19 73.99 538.42 74.99
+via 538.305 74.99
+rect metal2 352.53 71.11 529.52 71.41
+rect metal2 348.53 71.91 512.43 72.21
+rect metal2 347.73 72.71 546.61 73.01
+rect metal2 347.73 74.84 538.465 75.14
+rect metal2 351.73 75.64 521.375 75.94
+rect metal2 347.73 69.85 546.88 70.15
+
+# dac_ref row 11
+place $unit(dac) dummy_dac_ref_31 367.405 78.895
+place $unit(dac) dummy_dac_ref_32 384.495 78.895
+place $unit(dac) dummy_dac_ref_33 401.585 78.895
+place $unit(dac) dummy_dac_ref_34 418.675 78.895
+place $unit(dac) dummy_dac_ref_35 435.765 78.895
+place $unit(dac) dummy_dac_ref_36 452.855 78.895
+place $unit(dac) dummy_dac_ref_37 469.945 78.895
+place $unit(dac) dummy_dac_ref_38 487.035 78.895
+place $unit(dac) dummy_dac_ref_39 504.125 78.895
+place $unit(dac) dummy_dac_ref_40 521.215 78.895
+place $unit(dac) dummy_dac_ref_41 538.305 78.895
+rect psd 358.99 76.84 546.72 77.44
+rect psc 359.09 76.97 546.62 77.31
+rect locali 358.99 76.89 546.72 77.39
+rect mcon 359.09 76.97 546.62 77.31
+rect metal1 358.99 76.84 546.72 77.44
+rect via1 359.09 76.98 546.62 77.3
+via 359.26 78.4
+via 375.55 78.4
+rect metal1 367.29 79.53 367.52 80.53
+via 367.405 80.53
+via 376.35 78.4
+via 392.64 78.4
+rect metal1 384.38 79.53 384.61 80.53
+via 384.495 80.53
+via 393.44 78.4
+via 409.73 78.4
+rect metal1 401.47 79.53 401.7 80.53
+via 401.585 80.53
+via 410.53 78.4
+via 426.82 78.4
+rect metal1 418.56 79.53 418.79 80.53
+via 418.675 80.53
+via 427.62 78.4
+via 443.91 78.4
+rect metal1 435.65 79.53 435.88 80.53
+via 435.765 80.53
+via 444.71 78.4
+via 461 78.4
+rect metal1 452.74 79.53 452.97 80.53
+via 452.855 80.53
+via 461.8 78.4
+via 478.09 78.4
+rect metal1 469.83 79.53 470.06 80.53
+via 469.945 80.53
+via 478.89 78.4
+via 495.18 78.4
+rect metal1 486.92 79.53 487.15 80.53
+via 487.035 80.53
+via 495.98 78.4
+via 512.27 78.4
+rect metal1 504.01 79.53 504.24 80.53
+via 504.125 80.53
+via 513.07 78.4
+via 529.36 78.4
+rect metal1 521.1 79.53 521.33 80.53
+via 521.215 80.53
+via 530.16 78.4
+via 546.45 78.4
+rect metal1 538.19 79.53 538.42 80.53
+via 538.305 80.53
+rect metal2 347.73 78.25 546.61 78.55
+rect metal2 347.73 80.38 538.465 80.68
+rect metal2 347.73 76.99 546.88 77.29
+
+# core row 0
+place $unit(core_n) dummy_core_0 367.405 87.935
+place $unit(core_n) dummy_core_1 384.495 87.935
+place $unit(core_n) dummy_core_2 401.585 87.935
+place $unit(core_n) dummy_core_3 418.675 87.935
+place $unit(core_n) dummy_core_4 435.765 87.935
+place $unit(core_n) dummy_core_5 452.855 87.935
+place $unit(core_n) dummy_core_6 469.945 87.935
+place $unit(core_n) dummy_core_7 487.035 87.935
+place $unit(core_n) dummy_core_8 504.125 87.935
+place $unit(core_n) dummy_core_9 521.215 87.935
+place $unit(core_n) dummy_core_10 538.305 87.935
+rect psd 358.99 84.38 546.72 84.98
+rect psc 359.09 84.51 546.62 84.85
+rect locali 358.99 84.43 546.72 84.93
+rect mcon 359.09 84.51 546.62 84.85
+rect metal1 358.99 84.38 546.72 84.98
+rect via1 359.09 84.52 546.62 84.84
+via 359.26 85.94
+via 375.55 85.94
+rect metal1 367.29 90.07 367.52 91.07
+via 367.405 91.07
+via 376.35 85.94
+via 392.64 85.94
+rect metal1 384.38 90.07 384.61 91.07
+via 384.495 91.07
+via 393.44 85.94
+via 409.73 85.94
+rect metal1 401.47 90.07 401.7 91.07
+via 401.585 91.07
+via 410.53 85.94
+via 426.82 85.94
+rect metal1 418.56 90.07 418.79 91.07
+via 418.675 91.07
+via 427.62 85.94
+via 443.91 85.94
+rect metal1 435.65 90.07 435.88 91.07
+via 435.765 91.07
+via 444.71 85.94
+via 461 85.94
+rect metal1 452.74 90.07 452.97 91.07
+via 452.855 91.07
+via 461.8 85.94
+via 478.09 85.94
+rect metal1 469.83 90.07 470.06 91.07
+via 469.945 91.07
+via 478.89 85.94
+via 495.18 85.94
+rect metal1 486.92 90.07 487.15 91.07
+via 487.035 91.07
+via 495.98 85.94
+via 512.27 85.94
+rect metal1 504.01 90.07 504.24 91.07
+via 504.125 91.07
+via 513.07 85.94
+via 529.36 85.94
+rect metal1 521.1 90.07 521.33 91.07
+via 521.215 91.07
+via 530.16 85.94
+via 546.45 85.94
+rect metal1 538.19 90.07 538.42 91.07
+via 538.305 91.07
+rect metal2 347.73 85.79 546.61 86.09
+rect metal2 347.73 90.92 538.465 91.22
+rect metal2 347.73 84.53 546.88 84.83
+
+# core row 1
+place $unit(core_n) dummy_core_11 367.405 95.675
+place $unit(core_n) m2_0 384.495 95.675
+place $unit(core_n) m2_1 401.585 95.675
+place $unit(core_n) m2_2 418.675 95.675
+place $unit(core_n) m2_3 435.765 95.675
+place $unit(core_n) m1_0 452.855 95.675
+place $unit(core_n) m2_4 469.945 95.675
+place $unit(core_n) m2_5 487.035 95.675
+place $unit(core_n) m2_6 504.125 95.675
+place $unit(core_n) m2_7 521.215 95.675
+place $unit(core_n) dummy_core_12 538.305 95.675
+rect psd 358.99 92.12 546.72 92.72
+rect psc 359.09 92.25 546.62 92.59
+rect locali 358.99 92.17 546.72 92.67
+rect mcon 359.09 92.25 546.62 92.59
+rect metal1 358.99 92.12 546.72 92.72
+rect via1 359.09 92.26 546.62 92.58
+via 359.26 93.68
+via 375.55 93.68
+rect metal1 367.29 97.81 367.52 98.81
+via 367.405 98.81
+via 376.35 94.48
+via 392.64 95.28
+rect metal1 384.38 97.81 384.61 99.61
+via 384.495 99.61
+via 393.44 94.48
+via 409.73 95.28
+rect metal1 401.47 97.81 401.7 99.61
+via 401.585 99.61
+via 410.53 94.48
+via 426.82 95.28
+rect metal1 418.56 97.81 418.79 99.61
+via 418.675 99.61
+via 427.62 94.48
+via 443.91 95.28
+rect metal1 435.65 97.81 435.88 99.61
+via 435.765 99.61
+via 444.71 93.68
+via 461 96.08
+rect metal1 452.74 97.81 452.97 99.61
+via 452.855 99.61
+via 461.8 94.48
+via 478.09 95.28
+rect metal1 469.83 97.81 470.06 99.61
+via 469.945 99.61
+via 478.89 94.48
+via 495.18 95.28
+rect metal1 486.92 97.81 487.15 99.61
+via 487.035 99.61
+via 495.98 94.48
+via 512.27 95.28
+rect metal1 504.01 97.81 504.24 99.61
+via 504.125 99.61
+via 513.07 94.48
+via 529.36 95.28
+rect metal1 521.1 97.81 521.33 99.61
+via 521.215 99.61
+via 530.16 93.68
+via 546.45 93.68
+rect metal1 538.19 97.81 538.42 98.81
+via 538.305 98.81
+rect metal2 347.73 93.53 546.61 93.83
+rect metal2 354.93 94.33 513.23 94.63
+rect metal2 350.93 95.13 529.52 95.43
+rect metal2 350.13 95.93 461.16 96.23
+rect metal2 347.73 98.66 538.465 98.96
+rect metal2 353.33 99.46 521.375 99.76
+rect metal2 347.73 92.27 546.88 92.57
+
+# core row 2
+place $unit(core_n) dummy_core_13 367.405 104.215
+place $unit(core_n) m2_8 384.495 104.215
+place $unit(core_n) m2_9 401.585 104.215
+place $unit(core_n) m2_10 418.675 104.215
+place $unit(core_n) m2_11 435.765 104.215
+place $unit(core_n) m1_1 452.855 104.215
+place $unit(core_n) m2_12 469.945 104.215
+place $unit(core_n) m2_13 487.035 104.215
+place $unit(core_n) m2_14 504.125 104.215
+place $unit(core_n) m2_15 521.215 104.215
+place $unit(core_n) dummy_core_14 538.305 104.215
+rect psd 358.99 100.66 546.72 101.26
+rect psc 359.09 100.79 546.62 101.13
+rect locali 358.99 100.71 546.72 101.21
+rect mcon 359.09 100.79 546.62 101.13
+rect metal1 358.99 100.66 546.72 101.26
+rect via1 359.09 100.8 546.62 101.12
+via 359.26 102.22
+via 375.55 102.22
+rect metal1 367.29 106.35 367.52 107.35
+via 367.405 107.35
+via 376.35 103.02
+via 392.64 103.82
+rect metal1 384.38 106.35 384.61 108.15
+via 384.495 108.15
+via 393.44 103.02
+via 409.73 103.82
+rect metal1 401.47 106.35 401.7 108.15
+via 401.585 108.15
+via 410.53 103.02
+via 426.82 103.82
+rect metal1 418.56 106.35 418.79 108.15
+via 418.675 108.15
+via 427.62 103.02
+via 443.91 103.82
+rect metal1 435.65 106.35 435.88 108.15
+via 435.765 108.15
+via 444.71 102.22
+via 461 104.62
+rect metal1 452.74 106.35 452.97 108.15
+via 452.855 108.15
+via 461.8 103.02
+via 478.09 103.82
+rect metal1 469.83 106.35 470.06 108.15
+via 469.945 108.15
+via 478.89 103.02
+via 495.18 103.82
+rect metal1 486.92 106.35 487.15 108.15
+via 487.035 108.15
+via 495.98 103.02
+via 512.27 103.82
+rect metal1 504.01 106.35 504.24 108.15
+via 504.125 108.15
+via 513.07 103.02
+via 529.36 103.82
+rect metal1 521.1 106.35 521.33 108.15
+via 521.215 108.15
+via 530.16 102.22
+via 546.45 102.22
+rect metal1 538.19 106.35 538.42 107.35
+via 538.305 107.35
+rect metal2 347.73 102.07 546.61 102.37
+rect metal2 354.93 102.87 513.23 103.17
+rect metal2 350.93 103.67 529.52 103.97
+rect metal2 350.13 104.47 461.16 104.77
+rect metal2 347.73 107.2 538.465 107.5
+rect metal2 353.33 108 521.375 108.3
+rect metal2 347.73 100.81 546.88 101.11
+
+# core row 3
+place $unit(core_n) dummy_core_15 367.405 112.755
+place $unit(core_n) dummy_core_16 384.495 112.755
+place $unit(core_n) dummy_core_17 401.585 112.755
+place $unit(core_n) dummy_core_18 418.675 112.755
+place $unit(core_n) dummy_core_19 435.765 112.755
+place $unit(core_n) dummy_core_20 452.855 112.755
+place $unit(core_n) dummy_core_21 469.945 112.755
+place $unit(core_n) dummy_core_22 487.035 112.755
+place $unit(core_n) dummy_core_23 504.125 112.755
+place $unit(core_n) dummy_core_24 521.215 112.755
+place $unit(core_n) dummy_core_25 538.305 112.755
+rect psd 358.99 109.2 546.72 109.8
+rect psc 359.09 109.33 546.62 109.67
+rect locali 358.99 109.25 546.72 109.75
+rect mcon 359.09 109.33 546.62 109.67
+rect metal1 358.99 109.2 546.72 109.8
+rect via1 359.09 109.34 546.62 109.66
+via 359.26 110.76
+via 375.55 110.76
+rect metal1 367.29 114.89 367.52 115.89
+via 367.405 115.89
+via 376.35 110.76
+via 392.64 110.76
+rect metal1 384.38 114.89 384.61 115.89
+via 384.495 115.89
+via 393.44 110.76
+via 409.73 110.76
+rect metal1 401.47 114.89 401.7 115.89
+via 401.585 115.89
+via 410.53 110.76
+via 426.82 110.76
+rect metal1 418.56 114.89 418.79 115.89
+via 418.675 115.89
+via 427.62 110.76
+via 443.91 110.76
+rect metal1 435.65 114.89 435.88 115.89
+via 435.765 115.89
+via 444.71 110.76
+via 461 110.76
+rect metal1 452.74 114.89 452.97 115.89
+via 452.855 115.89
+via 461.8 110.76
+via 478.09 110.76
+rect metal1 469.83 114.89 470.06 115.89
+via 469.945 115.89
+via 478.89 110.76
+via 495.18 110.76
+rect metal1 486.92 114.89 487.15 115.89
+via 487.035 115.89
+via 495.98 110.76
+via 512.27 110.76
+rect metal1 504.01 114.89 504.24 115.89
+via 504.125 115.89
+via 513.07 110.76
+via 529.36 110.76
+rect metal1 521.1 114.89 521.33 115.89
+via 521.215 115.89
+via 530.16 110.76
+via 546.45 110.76
+rect metal1 538.19 114.89 538.42 115.89
+via 538.305 115.89
+rect metal2 347.73 110.61 546.61 110.91
+rect metal2 347.73 115.74 538.465 116.04
+rect metal2 347.73 109.35 546.88 109.65
+
+# core_casc row 0
+place $unit(casc_n) dummy_core_casc_0 360.405 120.495
+place $unit(casc_n) m2c_0 363.495 120.495
+place $unit(casc_n) m2c_1 366.585 120.495
+place $unit(casc_n) m2c_2 369.675 120.495
+place $unit(casc_n) m2c_3 372.765 120.495
+place $unit(casc_n) m1c_0 375.855 120.495
+place $unit(casc_n) m2c_4 378.945 120.495
+place $unit(casc_n) m2c_5 382.035 120.495
+place $unit(casc_n) m2c_6 385.125 120.495
+place $unit(casc_n) m2c_7 388.215 120.495
+place $unit(casc_n) dummy_core_casc_1 391.305 120.495
+rect psd 358.99 116.94 392.72 117.54
+rect psc 359.09 117.07 392.62 117.41
+rect locali 358.99 116.99 392.72 117.49
+rect mcon 359.09 117.07 392.62 117.41
+rect metal1 358.99 116.94 392.72 117.54
+rect via1 359.09 117.08 392.62 117.4
+via 359.26 118.5
+via 361.55 118.5
+rect metal1 360.29 122.63 360.52 123.63
+via 360.405 123.63
+via 362.35 119.3
+via 364.64 120.1
+rect metal1 363.38 122.63 363.61 124.43
+via 363.495 124.43
+via 365.44 119.3
+via 367.73 120.1
+rect metal1 366.47 122.63 366.7 124.43
+via 366.585 124.43
+via 368.53 119.3
+via 370.82 120.1
+rect metal1 369.56 122.63 369.79 124.43
+via 369.675 124.43
+via 371.62 119.3
+via 373.91 120.1
+rect metal1 372.65 122.63 372.88 124.43
+via 372.765 124.43
+via 374.71 120.9
+via 377 121.7
+rect metal1 375.74 122.63 375.97 124.43
+via 375.855 124.43
+via 377.8 119.3
+via 380.09 120.1
+rect metal1 378.83 122.63 379.06 124.43
+via 378.945 124.43
+via 380.89 119.3
+via 383.18 120.1
+rect metal1 381.92 122.63 382.15 124.43
+via 382.035 124.43
+via 383.98 119.3
+via 386.27 120.1
+rect metal1 385.01 122.63 385.24 124.43
+via 385.125 124.43
+via 387.07 119.3
+via 389.36 120.1
+rect metal1 388.1 122.63 388.33 124.43
+via 388.215 124.43
+via 390.16 118.5
+via 392.45 118.5
+rect metal1 391.19 122.63 391.42 123.63
+via 391.305 123.63
+rect metal2 347.73 118.35 392.61 118.65
+rect metal2 350.93 119.15 387.23 119.45
+rect metal2 354.13 119.95 389.52 120.25
+rect metal2 350.13 120.75 374.87 121.05
+rect metal2 353.33 121.55 377.16 121.85
+rect metal2 347.73 123.48 391.465 123.78
+rect metal2 355.73 124.28 388.375 124.58
+rect metal2 347.73 117.09 392.88 117.39
+
+# core_casc row 1
+place $unit(casc_n) dummy_core_casc_2 360.405 129.035
+place $unit(casc_n) m2c_8 363.495 129.035
+place $unit(casc_n) m2c_9 366.585 129.035
+place $unit(casc_n) m2c_10 369.675 129.035
+place $unit(casc_n) m2c_11 372.765 129.035
+place $unit(casc_n) m1c_1 375.855 129.035
+place $unit(casc_n) m2c_12 378.945 129.035
+place $unit(casc_n) m2c_13 382.035 129.035
+place $unit(casc_n) m2c_14 385.125 129.035
+place $unit(casc_n) m2c_15 388.215 129.035
+place $unit(casc_n) dummy_core_casc_3 391.305 129.035
+rect psd 358.99 125.48 392.72 126.08
+rect psc 359.09 125.61 392.62 125.95
+rect locali 358.99 125.53 392.72 126.03
+rect mcon 359.09 125.61 392.62 125.95
+rect metal1 358.99 125.48 392.72 126.08
+rect via1 359.09 125.62 392.62 125.94
+via 359.26 127.04
+via 361.55 127.04
+rect metal1 360.29 131.17 360.52 132.17
+via 360.405 132.17
+via 362.35 127.84
+via 364.64 128.64
+rect metal1 363.38 131.17 363.61 132.97
+via 363.495 132.97
+via 365.44 127.84
+via 367.73 128.64
+rect metal1 366.47 131.17 366.7 132.97
+via 366.585 132.97
+via 368.53 127.84
+via 370.82 128.64
+rect metal1 369.56 131.17 369.79 132.97
+via 369.675 132.97
+via 371.62 127.84
+via 373.91 128.64
+rect metal1 372.65 131.17 372.88 132.97
+via 372.765 132.97
+via 374.71 129.44
+via 377 130.24
+rect metal1 375.74 131.17 375.97 132.97
+via 375.855 132.97
+via 377.8 127.84
+via 380.09 128.64
+rect metal1 378.83 131.17 379.06 132.97
+via 378.945 132.97
+via 380.89 127.84
+via 383.18 128.64
+rect metal1 381.92 131.17 382.15 132.97
+via 382.035 132.97
+via 383.98 127.84
+via 386.27 128.64
+rect metal1 385.01 131.17 385.24 132.97
+via 385.125 132.97
+via 387.07 127.84
+via 389.36 128.64
+rect metal1 388.1 131.17 388.33 132.97
+via 388.215 132.97
+via 390.16 127.04
+via 392.45 127.04
+rect metal1 391.19 131.17 391.42 132.17
+via 391.305 132.17
+rect metal2 347.73 126.89 392.61 127.19
+rect metal2 350.93 127.69 387.23 127.99
+rect metal2 354.13 128.49 389.52 128.79
+rect metal2 350.13 129.29 374.87 129.59
+rect metal2 353.33 130.09 377.16 130.39
+rect metal2 347.73 132.02 391.465 132.32
+rect metal2 355.73 132.82 388.375 133.12
+rect metal2 347.73 125.63 392.88 125.93
+
+# aux_n row 0
+place $unit(core_n) dummy_aux_n_0 367.405 137.575
+place $unit(core_n) mbp_0 384.495 137.575
+place $unit(core_n) mkd_0 401.585 137.575
+place $unit(core_n) dummy_aux_n_1 418.675 137.575
+rect psd 358.99 134.02 427.09 134.62
+rect psc 359.09 134.15 426.99 134.49
+rect locali 358.99 134.07 427.09 134.57
+rect mcon 359.09 134.15 426.99 134.49
+rect metal1 358.99 134.02 427.09 134.62
+rect via1 359.09 134.16 426.99 134.48
+via 359.26 135.58
+via 375.55 135.58
+rect metal1 367.29 139.71 367.52 140.71
+via 367.405 140.71
+via 376.35 135.58
+via 392.64 136.38
+rect metal1 384.38 139.71 384.61 141.51
+via 384.495 141.51
+via 393.44 135.58
+via 409.73 137.18
+rect metal1 401.47 139.71 401.7 141.51
+via 401.585 141.51
+via 410.53 135.58
+via 426.82 135.58
+rect metal1 418.56 139.71 418.79 140.71
+via 418.675 140.71
+rect metal2 347.73 135.43 426.98 135.73
+rect metal2 356.53 136.23 392.8 136.53
+rect metal2 349.33 137.03 409.89 137.33
+rect metal2 347.73 140.56 418.835 140.86
+rect metal2 353.33 141.36 401.745 141.66
+rect metal2 347.73 134.17 427.25 134.47
+
+# bias_nd row 0
+place $unit(bias_n) dummy_bias_nd_0 367.405 146.115
+place $unit(bias_n) mbnd_0 384.495 146.115
+place $unit(bias_n) dummy_bias_nd_1 401.585 146.115
+rect psd 358.99 142.56 410 143.16
+rect psc 359.09 142.69 409.9 143.03
+rect locali 358.99 142.61 410 143.11
+rect mcon 359.09 142.69 409.9 143.03
+rect metal1 358.99 142.56 410 143.16
+rect via1 359.09 142.7 409.9 143.02
+via 359.26 144.12
+via 375.55 144.12
+rect metal1 367.29 148.25 367.52 149.25
+via 367.405 149.25
+via 376.35 144.12
+via 392.64 144.92
+rect metal1 384.38 148.25 384.61 150.05
+via 384.495 150.05
+via 393.44 144.12
+via 409.73 144.12
+rect metal1 401.47 148.25 401.7 149.25
+via 401.585 149.25
+rect metal2 347.73 143.97 409.89 144.27
+rect metal2 355.73 144.77 392.8 145.07
+rect metal2 347.73 149.1 401.745 149.4
+rect metal2 355.73 149.9 384.655 150.2
+rect metal2 347.73 142.71 410.16 143.01
+
+# resistor row 0
+place_turned $segment(r) dummy_resistor_0 430.375 153.135
+place_turned $segment(r) r_0 430.375 153.965
+place_turned $segment(r) r_1 430.375 154.795
+place_turned $segment(r) r_2 430.375 155.625
+place_turned $segment(r) r_3 430.375 156.455
+place_turned $segment(r) r_4 430.375 157.285
+place_turned $segment(r) r_5 430.375 158.115
+place_turned $segment(r) r_6 430.375 158.945
+place_turned $segment(r) r_7 430.375 159.775
+place_turned $segment(r) r_8 430.375 160.605
+place_turned $segment(r) r_9 430.375 161.435
+place_turned $segment(r) r_10 430.375 162.265
+place_turned $segment(r) r_11 430.375 163.095
+place_turned $segment(r) r_12 430.375 163.925
+place_turned $segment(r) r_13 430.375 164.755
+place_turned $segment(r) r_14 430.375 165.585
+place_turned $segment(r) r_15 430.375 166.415
+place_turned $segment(r) r_16 430.375 167.245
+place_turned $segment(r) r_17 430.375 168.075
+place_turned $segment(r) r_18 430.375 168.905
+place_turned $segment(r) r_19 430.375 169.735
+place_turned $segment(r) r_20 430.375 170.565
+place_turned $segment(r) r_21 430.375 171.395
+place_turned $segment(r) r_22 430.375 172.225
+place_turned $segment(r) r_23 430.375 173.055
+place_turned $segment(r) dummy_resistor_1 430.375 173.885
+rect psd 358.99 151.1 501.76 151.7
+rect psc 359.09 151.23 501.66 151.57
+rect locali 358.99 151.15 501.76 151.65
+rect mcon 359.09 151.23 501.66 151.57
+rect metal1 358.99 151.1 501.76 151.7
+rect via1 359.09 151.24 501.66 151.56
+rect metal1 499.425 153.84 501.53 154.92
+rect metal1 359.22 154.67 361.325 155.75
+rect metal1 499.425 155.5 501.53 156.58
+rect metal1 359.22 156.33 361.325 157.41
+rect metal1 499.425 157.16 501.53 158.24
+rect metal1 359.22 157.99 361.325 159.07
+rect metal1 499.425 158.82 501.53 159.9
+rect metal1 359.22 159.65 361.325 160.73
+rect metal1 499.425 160.48 501.53 161.56
+rect metal1 359.22 161.31 361.325 162.39
+rect metal1 499.425 162.14 501.53 163.22
+rect metal1 359.22 162.97 361.325 164.05
+rect metal1 499.425 163.8 501.53 164.88
+rect metal1 359.22 164.63 361.325 165.71
+rect metal1 499.425 165.46 501.53 166.54
+rect metal1 359.22 166.29 361.325 167.37
+rect metal1 499.425 167.12 501.53 168.2
+rect metal1 359.22 167.95 361.325 169.03
+rect metal1 499.425 168.78 501.53 169.86
+rect metal1 359.22 169.61 361.325 170.69
+rect metal1 499.425 170.44 501.53 171.52
+rect metal1 359.22 171.27 361.325 172.35
+rect metal1 499.425 172.1 501.53 173.18
+rect metal1 359.22 172.93 361.325 174.01
+rect metal1 360.125 151.4 360.425 153.135
+rect metal1 500.325 151.4 500.625 153.135
+via 360.275 153.965
+via 360.275 173.885
+via 500.475 173.885
+rect metal2 354.93 153.815 360.435 154.115
+rect metal2 347.73 173.735 500.635 174.035
+rect metal2 347.73 151.25 501.92 151.55
 
 # rings
 # reference_n ring
-rect nwell 425.57 1.5 531.76 130.875
-rect nsd 425.87 1.8 531.46 2.4
-rect nsc 426 1.93 531.33 2.27
-rect locali 425.92 1.85 531.41 2.35
-rect nsd 425.87 129.975 531.46 130.575
-rect nsc 426 130.105 531.33 130.445
-rect locali 425.92 130.025 531.41 130.525
-rect nsd 425.87 1.8 426.47 130.575
-rect nsc 426 1.93 426.34 130.445
-rect locali 425.92 1.85 426.42 130.525
-rect nsd 530.86 1.8 531.46 130.575
-rect nsc 530.99 1.93 531.33 130.445
-rect locali 530.91 1.85 531.41 130.525
-rect mcon 426 1.93 426.34 2.27
-rect metal1 425.97 1.9 426.37 2.3
-via 426.17 2.1
-rect metal2 401.81 1.95 426.33 2.25
+rect nwell 21.8 33.165 127.99 162.54
+rect nsd 22.1 33.465 127.69 34.065
+rect nsc 22.23 33.595 127.56 33.935
+rect locali 22.15 33.515 127.64 34.015
+rect nsd 22.1 161.64 127.69 162.24
+rect nsc 22.23 161.77 127.56 162.11
+rect locali 22.15 161.69 127.64 162.19
+rect nsd 22.1 33.465 22.7 162.24
+rect nsc 22.23 33.595 22.57 162.11
+rect locali 22.15 33.515 22.65 162.19
+rect nsd 127.09 33.465 127.69 162.24
+rect nsc 127.22 33.595 127.56 162.11
+rect locali 127.14 33.515 127.64 162.19
+rect mcon 22.23 33.595 22.57 33.935
+rect metal1 22.2 33.565 22.6 33.965
+via 22.4 33.765
+rect metal2 0.44 33.615 22.56 33.915
 # reference_p ring
-rect psd 17.3 1.8 208.23 2.4
-rect psc 17.43 1.93 208.1 2.27
-rect locali 17.35 1.85 208.18 2.35
-rect psd 17.3 94.64 208.23 95.24
-rect psc 17.43 94.77 208.1 95.11
-rect locali 17.35 94.69 208.18 95.19
-rect psd 17.3 1.8 17.9 95.24
-rect psc 17.43 1.93 17.77 95.11
-rect locali 17.35 1.85 17.85 95.19
-rect psd 207.63 1.8 208.23 95.24
-rect psc 207.76 1.93 208.1 95.11
-rect locali 207.68 1.85 208.18 95.19
-rect mcon 17.43 1.93 17.77 2.27
-rect metal1 17.4 1.9 17.8 2.3
-via 17.6 2.1
-rect metal2 1.24 1.95 17.76 2.25
+rect psd 357.39 82.68 548.32 83.28
+rect psc 357.52 82.81 548.19 83.15
+rect locali 357.44 82.73 548.27 83.23
+rect psd 357.39 175.52 548.32 176.12
+rect psc 357.52 175.65 548.19 175.99
+rect locali 357.44 175.57 548.27 176.07
+rect psd 357.39 82.68 357.99 176.12
+rect psc 357.52 82.81 357.86 175.99
+rect locali 357.44 82.73 357.94 176.07
+rect psd 547.72 82.68 548.32 176.12
+rect psc 547.85 82.81 548.19 175.99
+rect locali 547.77 82.73 548.27 176.07
+rect mcon 357.52 82.81 357.86 83.15
+rect metal1 357.49 82.78 357.89 83.18
+via 357.69 82.98
+rect metal2 347.73 82.83 357.85 83.13
 
 # bridges
 # vdd bridge
-rect metal3 0.4 178.805 402.17 179.205
-rect metal2 0.39 178.795 0.81 179.215
-rect via2 0.44 178.845 0.76 179.165
-rect metal2 209.62 178.795 210.04 179.215
-rect via2 209.67 178.845 209.99 179.165
-rect metal2 401.76 178.795 402.18 179.215
-rect via2 401.81 178.845 402.13 179.165
+rect metal3 0.4 178.34 329.19 178.74
+rect metal2 0.39 178.33 0.81 178.75
+rect via2 0.44 178.38 0.76 178.7
+rect metal2 328.78 178.33 329.2 178.75
+rect via2 328.83 178.38 329.15 178.7
 # vss bridge
-rect metal3 1.2 179.605 402.97 180.005
-rect metal2 1.19 179.595 1.61 180.015
-rect via2 1.24 179.645 1.56 179.965
-rect metal2 210.42 179.595 210.84 180.015
-rect via2 210.47 179.645 210.79 179.965
-rect metal2 402.56 179.595 402.98 180.015
-rect via2 402.61 179.645 402.93 179.965
+rect metal3 1.2 179.14 348.09 179.54
+rect metal2 1.19 179.13 1.61 179.55
+rect via2 1.24 179.18 1.56 179.5
+rect metal2 135.84 179.13 136.26 179.55
+rect via2 135.89 179.18 136.21 179.5
+rect metal2 329.58 179.13 330 179.55
+rect via2 329.63 179.18 329.95 179.5
+rect metal2 347.68 179.13 348.1 179.55
+rect via2 347.73 179.18 348.05 179.5
 # trim0 bridge
-rect metal3 2 180.405 403.77 180.805
-rect metal2 1.99 180.395 2.41 180.815
-rect via2 2.04 180.445 2.36 180.765
-rect metal2 403.36 180.395 403.78 180.815
-rect via2 403.41 180.445 403.73 180.765
+rect metal3 2 179.94 137.05 180.34
+rect metal2 1.99 179.93 2.41 180.35
+rect via2 2.04 179.98 2.36 180.3
+rect metal2 136.64 179.93 137.06 180.35
+rect via2 136.69 179.98 137.01 180.3
 # trim1 bridge
-rect metal3 2.8 181.205 404.57 181.605
-rect metal2 2.79 181.195 3.21 181.615
-rect via2 2.84 181.245 3.16 181.565
-rect metal2 404.16 181.195 404.58 181.615
-rect via2 404.21 181.245 404.53 181.565
+rect metal3 2.8 180.74 137.85 181.14
+rect metal2 2.79 180.73 3.21 181.15
+rect via2 2.84 180.78 3.16 181.1
+rect metal2 137.44 180.73 137.86 181.15
+rect via2 137.49 180.78 137.81 181.1
 # trim2 bridge
-rect metal3 3.6 182.005 405.37 182.405
-rect metal2 3.59 181.995 4.01 182.415
-rect via2 3.64 182.045 3.96 182.365
-rect metal2 404.96 181.995 405.38 182.415
-rect via2 405.01 182.045 405.33 182.365
+rect metal3 3.6 181.54 138.65 181.94
+rect metal2 3.59 181.53 4.01 181.95
+rect via2 3.64 181.58 3.96 181.9
+rect metal2 138.24 181.53 138.66 181.95
+rect via2 138.29 181.58 138.61 181.9
 # trim3 bridge
-rect metal3 4.4 182.805 406.17 183.205
-rect metal2 4.39 182.795 4.81 183.215
-rect via2 4.44 182.845 4.76 183.165
-rect metal2 405.76 182.795 406.18 183.215
-rect via2 405.81 182.845 406.13 183.165
-# ib1 bridge
-rect metal3 5.2 183.605 406.97 184.005
-rect metal2 5.19 183.595 5.61 184.015
-rect via2 5.24 183.645 5.56 183.965
-rect metal2 406.56 183.595 406.98 184.015
-rect via2 406.61 183.645 406.93 183.965
-# ib2 bridge
-rect metal3 6 184.405 407.77 184.805
-rect metal2 5.99 184.395 6.41 184.815
-rect via2 6.04 184.445 6.36 184.765
-rect metal2 407.36 184.395 407.78 184.815
-rect via2 407.41 184.445 407.73 184.765
-# ib3 bridge
-rect metal3 6.8 185.205 211.63 185.605
-rect metal2 6.79 185.195 7.21 185.615
-rect via2 6.84 185.245 7.16 185.565
-rect metal2 211.22 185.195 211.64 185.615
-rect via2 211.27 185.245 211.59 185.565
-# ib4 bridge
-rect metal3 7.6 186.005 212.43 186.405
-rect metal2 7.59 185.995 8.01 186.415
-rect via2 7.64 186.045 7.96 186.365
-rect metal2 212.02 185.995 212.44 186.415
-rect via2 212.07 186.045 212.39 186.365
-# fx bridge
-rect metal3 8.4 186.805 213.23 187.205
-rect metal2 8.39 186.795 8.81 187.215
-rect via2 8.44 186.845 8.76 187.165
-rect metal2 212.82 186.795 213.24 187.215
-rect via2 212.87 186.845 213.19 187.165
-# kick bridge
-rect metal3 9.2 187.605 217.23 188.005
-rect metal2 9.19 187.595 9.61 188.015
-rect via2 9.24 187.645 9.56 187.965
-rect metal2 216.82 187.595 217.24 188.015
-rect via2 216.87 187.645 217.19 187.965
-# nd bridge
-rect metal3 11.6 188.405 411.77 188.805
-rect metal2 11.59 188.395 12.01 188.815
-rect via2 11.64 188.445 11.96 188.765
-rect metal2 217.62 188.395 218.04 188.815
-rect via2 217.67 188.445 217.99 188.765
-rect metal2 411.36 188.395 411.78 188.815
-rect via2 411.41 188.445 411.73 188.765
-# ndx bridge
-rect metal3 12.4 189.205 412.57 189.605
-rect metal2 12.39 189.195 12.81 189.615
-rect via2 12.44 189.245 12.76 189.565
-rect metal2 412.16 189.195 412.58 189.615
-rect via2 412.21 189.245 412.53 189.565
-# ng bridge
-rect metal3 13.2 190.005 413.37 190.405
-rect metal2 13.19 189.995 13.61 190.415
-rect via2 13.24 190.045 13.56 190.365
-rect metal2 218.42 189.995 218.84 190.415
-rect via2 218.47 190.045 218.79 190.365
-rect metal2 412.96 189.995 413.38 190.415
-rect via2 413.01 190.045 413.33 190.365
-# np bridge
-rect metal3 14 190.805 415.77 191.205
-rect metal2 13.99 190.795 14.41 191.215
-rect via2 14.04 190.845 14.36 191.165
-rect metal2 415.36 190.795 415.78 191.215
-rect via2 415.41 190.845 415.73 191.165
-# vbn bridge
-rect metal3 15.6 191.605 421.37 192.005
-rect metal2 15.59 191.595 16.01 192.015
-rect via2 15.64 191.645 15.96 191.965
-rect metal2 224.82 191.595 225.24 192.015
-rect via2 224.87 191.645 225.19 191.965
-rect metal2 420.96 191.595 421.38 192.015
-rect via2 421.01 191.645 421.33 191.965
-# vbp bridge
-rect metal3 16.4 192.405 422.17 192.805
-rect metal2 16.39 192.395 16.81 192.815
-rect via2 16.44 192.445 16.76 192.765
-rect metal2 225.62 192.395 226.04 192.815
-rect via2 225.67 192.445 225.99 192.765
-rect metal2 421.76 192.395 422.18 192.815
-rect via2 421.81 192.445 422.13 192.765
+rect metal3 4.4 182.34 139.45 182.74
+rect metal2 4.39 182.33 4.81 182.75
+rect via2 4.44 182.38 4.76 182.7
+rect metal2 139.04 182.33 139.46 182.75
+rect via2 139.09 182.38 139.41 182.7
 # k1 bridge
-rect metal3 213.63 193.205 409.37 193.605
-rect metal2 213.62 193.195 214.04 193.615
-rect via2 213.67 193.245 213.99 193.565
-rect metal2 408.96 193.195 409.38 193.615
-rect via2 409.01 193.245 409.33 193.565
+rect metal3 9.2 183.14 141.05 183.54
+rect metal2 9.19 183.13 9.61 183.55
+rect via2 9.24 183.18 9.56 183.5
+rect metal2 140.64 183.13 141.06 183.55
+rect via2 140.69 183.18 141.01 183.5
 # k2 bridge
-rect metal3 214.43 194.005 410.17 194.405
-rect metal2 214.42 193.995 214.84 194.415
-rect via2 214.47 194.045 214.79 194.365
-rect metal2 409.76 193.995 410.18 194.415
-rect via2 409.81 194.045 410.13 194.365
+rect metal3 10 183.94 141.85 184.34
+rect metal2 9.99 183.93 10.41 184.35
+rect via2 10.04 183.98 10.36 184.3
+rect metal2 141.44 183.93 141.86 184.35
+rect via2 141.49 183.98 141.81 184.3
+# k3 bridge
+rect metal3 10.8 184.74 142.65 185.14
+rect metal2 10.79 184.73 11.21 185.15
+rect via2 10.84 184.78 11.16 185.1
+rect metal2 142.24 184.73 142.66 185.15
+rect via2 142.29 184.78 142.61 185.1
+# k4 bridge
+rect metal3 11.6 185.54 143.45 185.94
+rect metal2 11.59 185.53 12.01 185.95
+rect via2 11.64 185.58 11.96 185.9
+rect metal2 143.04 185.53 143.46 185.95
+rect via2 143.09 185.58 143.41 185.9
+# kick bridge
+rect metal3 12.4 186.34 349.69 186.74
+rect metal2 12.39 186.33 12.81 186.75
+rect via2 12.44 186.38 12.76 186.7
+rect metal2 330.38 186.33 330.8 186.75
+rect via2 330.43 186.38 330.75 186.7
+rect metal2 349.28 186.33 349.7 186.75
+rect via2 349.33 186.38 349.65 186.7
+# nd bridge
+rect metal3 14 187.14 352.09 187.54
+rect metal2 13.99 187.13 14.41 187.55
+rect via2 14.04 187.18 14.36 187.5
+rect metal2 143.84 187.13 144.26 187.55
+rect via2 143.89 187.18 144.21 187.5
+rect metal2 351.68 187.13 352.1 187.55
+rect via2 351.73 187.18 352.05 187.5
+# ng bridge
+rect metal3 14.8 187.94 353.69 188.34
+rect metal2 14.79 187.93 15.21 188.35
+rect via2 14.84 187.98 15.16 188.3
+rect metal2 331.18 187.93 331.6 188.35
+rect via2 331.23 187.98 331.55 188.3
+rect metal2 353.28 187.93 353.7 188.35
+rect via2 353.33 187.98 353.65 188.3
 # nl bridge
-rect metal3 219.23 194.805 414.17 195.205
-rect metal2 219.22 194.795 219.64 195.215
-rect via2 219.27 194.845 219.59 195.165
-rect metal2 413.76 194.795 414.18 195.215
-rect via2 413.81 194.845 414.13 195.165
-# nlx bridge
-rect metal3 220.03 195.605 414.97 196.005
-rect metal2 220.02 195.595 220.44 196.015
-rect via2 220.07 195.645 220.39 195.965
-rect metal2 414.56 195.595 414.98 196.015
-rect via2 414.61 195.645 414.93 195.965
+rect metal3 15.6 188.74 145.85 189.14
+rect metal2 15.59 188.73 16.01 189.15
+rect via2 15.64 188.78 15.96 189.1
+rect metal2 145.44 188.73 145.86 189.15
+rect via2 145.49 188.78 145.81 189.1
+# np bridge
+rect metal3 16.4 189.54 354.49 189.94
+rect metal2 16.39 189.53 16.81 189.95
+rect via2 16.44 189.58 16.76 189.9
+rect metal2 354.08 189.53 354.5 189.95
+rect via2 354.13 189.58 354.45 189.9
 # pl bridge
-rect metal3 220.83 196.405 418.17 196.805
-rect metal2 220.82 196.395 221.24 196.815
-rect via2 220.87 196.445 221.19 196.765
-rect metal2 417.76 196.395 418.18 196.815
-rect via2 417.81 196.445 418.13 196.765
-# u1 bridge
-rect metal3 222.43 197.205 419.77 197.605
-rect metal2 222.42 197.195 222.84 197.615
-rect via2 222.47 197.245 222.79 197.565
-rect metal2 419.36 197.195 419.78 197.615
-rect via2 419.41 197.245 419.73 197.565
-# u2 bridge
-rect metal3 223.23 198.005 420.57 198.405
-rect metal2 223.22 197.995 223.64 198.415
-rect via2 223.27 198.045 223.59 198.365
-rect metal2 420.16 197.995 420.58 198.415
-rect via2 420.21 198.045 420.53 198.365
-# w0 bridge
-rect metal3 226.43 198.805 422.97 199.205
-rect metal2 226.42 198.795 226.84 199.215
-rect via2 226.47 198.845 226.79 199.165
-rect metal2 422.56 198.795 422.98 199.215
-rect via2 422.61 198.845 422.93 199.165
-# w3 bridge
-rect metal3 227.23 199.605 425.37 200.005
-rect metal2 227.22 199.595 227.64 200.015
-rect via2 227.27 199.645 227.59 199.965
-rect metal2 424.96 199.595 425.38 200.015
-rect via2 425.01 199.645 425.33 199.965
+rect metal3 18.8 190.34 147.45 190.74
+rect metal2 18.79 190.33 19.21 190.75
+rect via2 18.84 190.38 19.16 190.7
+rect metal2 147.04 190.33 147.46 190.75
+rect via2 147.09 190.38 147.41 190.7
+# vbn bridge
+rect metal3 20.4 191.14 356.09 191.54
+rect metal2 20.39 191.13 20.81 191.55
+rect via2 20.44 191.18 20.76 191.5
+rect metal2 151.04 191.13 151.46 191.55
+rect via2 151.09 191.18 151.41 191.5
+rect metal2 331.98 191.13 332.4 191.55
+rect via2 332.03 191.18 332.35 191.5
+rect metal2 355.68 191.13 356.1 191.55
+rect via2 355.73 191.18 356.05 191.5
+# vbp bridge
+rect metal3 21.2 191.94 356.89 192.34
+rect metal2 21.19 191.93 21.61 192.35
+rect via2 21.24 191.98 21.56 192.3
+rect metal2 356.48 191.93 356.9 192.35
+rect via2 356.53 191.98 356.85 192.3
+# fx bridge
+rect metal3 139.85 192.74 348.89 193.14
+rect metal2 139.84 192.73 140.26 193.15
+rect via2 139.89 192.78 140.21 193.1
+rect metal2 348.48 192.73 348.9 193.15
+rect via2 348.53 192.78 348.85 193.1
+# ndx bridge
+rect metal3 144.65 193.54 352.89 193.94
+rect metal2 144.64 193.53 145.06 193.95
+rect via2 144.69 193.58 145.01 193.9
+rect metal2 352.48 193.53 352.9 193.95
+rect via2 352.53 193.58 352.85 193.9
 
 # trunks
-rect metal1 0.44 178.845 0.76 179.165
-via 0.6 179.005
-rect metal1 1.24 1.94 1.56 179.965
-via 1.4 5.06
-via 1.4 10.19
-via 1.4 3.8
-via 1.4 12.8
-via 1.4 17.93
-via 1.4 11.54
-via 1.4 21.34
-via 1.4 26.47
-via 1.4 20.08
-via 1.4 29.88
-via 1.4 35.01
-via 1.4 28.62
-via 1.4 37.62
-via 1.4 42.75
-via 1.4 36.36
-via 1.4 46.16
-via 1.4 51.29
-via 1.4 44.9
-via 1.4 54.7
-via 1.4 59.83
-via 1.4 53.44
-via 1.4 63.24
-via 1.4 68.37
-via 1.4 61.98
-via 1.4 93.005
-via 1.4 70.52
-via 1.4 98.9
-via 1.4 101.03
-via 1.4 97.64
-via 1.4 105.24
-via 1.4 107.37
-via 1.4 102.38
-via 1.4 112.38
-via 1.4 114.51
-via 1.4 109.52
-via 1.4 119.52
-via 1.4 121.65
-via 1.4 116.66
-via 1.4 126.66
-via 1.4 128.79
-via 1.4 123.8
-via 1.4 133.8
-via 1.4 135.93
-via 1.4 130.94
-via 1.4 140.94
-via 1.4 143.07
-via 1.4 138.08
-via 1.4 148.08
-via 1.4 150.21
-via 1.4 145.22
-via 1.4 155.22
-via 1.4 157.35
-via 1.4 152.36
-via 1.4 162.36
-via 1.4 164.49
-via 1.4 159.5
-via 1.4 169.5
-via 1.4 171.63
-via 1.4 166.64
-via 1.4 175.04
-via 1.4 177.17
-via 1.4 173.78
-via 1.4 2.1
-via 1.4 179.805
-rect metal1 2.04 180.445 2.36 180.765
-via 2.2 180.605
-rect metal1 2.84 181.245 3.16 181.565
-via 3 181.405
-rect metal1 3.64 182.045 3.96 182.365
-via 3.8 182.205
-rect metal1 4.44 182.845 4.76 183.165
-via 4.6 183.005
-rect metal1 5.24 183.645 5.56 183.965
-via 5.4 183.805
-rect metal1 6.04 184.445 6.36 184.765
-via 6.2 184.605
-rect metal1 6.84 185.245 7.16 185.565
-via 7 185.405
-rect metal1 7.64 186.045 7.96 186.365
-via 7.8 186.205
-rect metal1 8.44 104.28 8.76 187.165
-via 8.6 104.44
-via 8.6 111.58
-via 8.6 118.72
-via 8.6 125.86
-via 8.6 133
-via 8.6 140.14
-via 8.6 147.28
-via 8.6 154.42
-via 8.6 161.56
-via 8.6 168.7
-via 8.6 187.005
-rect metal1 9.24 56.14 9.56 187.965
-via 9.4 56.3
-via 9.4 187.805
-rect metal1 10.04 15.04 10.36 48.72
-via 10.2 15.2
-via 10.2 23.74
-via 10.2 40.02
-via 10.2 48.56
-rect metal1 10.84 14.24 11.16 47.12
-via 11 14.4
-via 11 22.94
-via 11 38.42
-via 11 46.96
-rect metal1 11.64 108.01 11.96 188.765
-via 11.8 108.17
-via 11.8 115.31
-via 11.8 122.45
-via 11.8 129.59
-via 11.8 136.73
-via 11.8 143.87
-via 11.8 151.01
-via 11.8 158.15
-via 11.8 165.29
-via 11.8 172.43
-via 11.8 188.605
-rect metal1 12.44 103.48 12.76 189.565
-via 12.6 103.64
-via 12.6 110.78
-via 12.6 117.92
-via 12.6 125.06
-via 12.6 132.2
-via 12.6 139.34
-via 12.6 146.48
-via 12.6 153.62
-via 12.6 160.76
-via 12.6 167.9
-via 12.6 189.405
-rect metal1 13.24 18.57 13.56 190.365
-via 13.4 18.73
-via 13.4 27.27
-via 13.4 40.82
-via 13.4 49.36
-via 13.4 60.63
-via 13.4 190.205
-rect metal1 14.04 39.06 14.36 191.165
-via 14.2 39.22
-via 14.2 47.76
-via 14.2 191.005
-rect metal1 14.84 13.44 15.16 73.245
-via 15 13.6
-via 15 22.14
-via 15 73.085
-rect metal1 15.64 43.39 15.96 191.965
-via 15.8 43.55
-via 15.8 52.09
-via 15.8 64.04
-via 15.8 69.17
-via 15.8 191.805
-rect metal1 16.44 55.34 16.76 192.765
-via 16.6 55.5
-via 16.6 192.605
-rect metal1 209.67 0.84 209.99 179.165
-via 209.83 2.26
-via 209.83 13.435
-via 209.83 1
-via 209.83 39.865
-via 209.83 179.005
-rect metal1 210.47 15.425 210.79 179.965
-via 210.63 16.845
-via 210.63 19.175
-via 210.63 15.585
-via 210.63 24.185
-via 210.63 26.315
-via 210.63 21.325
-via 210.63 29.725
-via 210.63 34.855
-via 210.63 28.465
-via 210.63 42.265
-via 210.63 43.815
-via 210.63 37.005
-via 210.63 48.825
-via 210.63 50.955
-via 210.63 45.965
-via 210.63 55.965
-via 210.63 58.095
-via 210.63 53.105
-via 210.63 63.105
-via 210.63 65.235
-via 210.63 60.245
-via 210.63 70.245
-via 210.63 72.375
-via 210.63 67.385
-via 210.63 75.785
-via 210.63 80.915
-via 210.63 74.525
-via 210.63 84.325
-via 210.63 89.855
-via 210.63 83.065
-via 210.63 92.465
-via 210.63 97.995
-via 210.63 91.205
-via 210.63 101.405
-via 210.63 106.935
-via 210.63 100.145
-via 210.63 110.345
-via 210.63 115.875
-via 210.63 109.085
-via 210.63 119.285
-via 210.63 124.815
-via 210.63 118.025
-via 210.63 128.225
-via 210.63 133.755
-via 210.63 126.965
-via 210.63 137.165
-via 210.63 142.695
-via 210.63 135.905
-via 210.63 146.105
-via 210.63 151.635
-via 210.63 144.845
-via 210.63 155.045
-via 210.63 160.575
-via 210.63 153.785
-via 210.63 163.985
-via 210.63 169.515
-via 210.63 162.725
-via 210.63 172.125
-via 210.63 177.255
-via 210.63 170.865
-via 210.63 179.805
-rect metal1 211.27 173.565 211.59 185.565
-via 211.43 173.725
-via 211.43 185.405
-rect metal1 212.07 175.165 212.39 186.365
-via 212.23 175.325
-via 212.23 186.205
-rect metal1 212.87 30.365 213.19 187.165
-via 213.03 30.525
-via 213.03 187.005
-rect metal1 213.67 93.905 213.99 193.565
-via 213.83 94.065
-via 213.83 111.945
-via 213.83 139.565
-via 213.83 157.445
-via 213.83 193.405
-rect metal1 214.47 94.705 214.79 194.365
-via 214.63 94.865
-via 214.63 112.745
-via 214.63 137.965
-via 214.63 155.845
-via 214.63 194.205
-rect metal1 215.27 102.045 215.59 173.085
-via 215.43 102.205
-via 215.43 120.085
-via 215.43 130.625
-via 215.43 148.505
-via 215.43 172.925
-rect metal1 216.07 103.645 216.39 174.685
-via 216.23 103.805
-via 216.23 121.685
-via 216.23 129.825
-via 216.23 147.705
-via 216.23 174.525
-rect metal1 216.87 14.075 217.19 187.965
-via 217.03 14.235
-via 217.03 19.975
-via 217.03 44.615
-via 217.03 187.805
-rect metal1 217.67 26.955 217.99 188.765
-via 217.83 27.115
-via 217.83 51.755
-via 217.83 58.895
-via 217.83 66.035
-via 217.83 73.175
-via 217.83 188.605
-rect metal1 218.47 40.505 218.79 190.365
-via 218.63 40.665
-via 218.63 190.205
-rect metal1 219.27 98.635 219.59 195.165
-via 219.43 98.795
-via 219.43 107.735
-via 219.43 116.675
-via 219.43 125.615
-via 219.43 134.555
-via 219.43 143.495
-via 219.43 152.435
-via 219.43 161.375
-via 219.43 195.005
-rect metal1 220.07 93.105 220.39 195.965
-via 220.23 93.265
-via 220.23 103.005
-via 220.23 111.145
-via 220.23 120.885
-via 220.23 129.025
-via 220.23 138.765
-via 220.23 146.905
-via 220.23 156.645
-via 220.23 195.805
-rect metal1 220.87 31.165 221.19 196.765
-via 221.03 31.325
-via 221.03 196.605
-rect metal1 221.67 23.225 221.99 32.285
-via 221.83 23.385
-via 221.83 32.125
-rect metal1 222.47 22.425 222.79 197.565
-via 222.63 22.585
-via 222.63 197.405
-rect metal1 223.27 47.865 223.59 198.365
-via 223.43 48.025
-via 223.43 55.165
-via 223.43 62.305
-via 223.43 69.445
-via 223.43 198.205
-rect metal1 224.07 47.065 224.39 76.745
-via 224.23 47.225
-via 224.23 54.365
-via 224.23 61.505
-via 224.23 68.645
-via 224.23 76.585
-rect metal1 224.87 35.495 225.19 191.965
-via 225.03 35.655
-via 225.03 41.465
-via 225.03 81.715
-via 225.03 178.055
-via 225.03 191.805
-rect metal1 225.67 17.485 225.99 192.765
-via 225.83 17.645
-via 225.83 192.605
-rect metal1 226.47 32.765 226.79 199.165
-via 226.63 32.925
-via 226.63 199.005
-rect metal1 227.27 77.225 227.59 199.965
-via 227.43 77.385
-via 227.43 199.805
-rect metal1 401.81 1.94 402.13 179.165
-via 401.97 5.06
-via 401.97 10.235
-via 401.97 3.8
-via 401.97 12.845
-via 401.97 18.02
-via 401.97 11.585
-via 401.97 21.43
-via 401.97 26.605
-via 401.97 20.17
-via 401.97 30.015
-via 401.97 35.19
-via 401.97 28.755
-via 401.97 38.6
-via 401.97 43.775
-via 401.97 37.34
-via 401.97 47.185
-via 401.97 52.36
-via 401.97 45.925
-via 401.97 55.77
-via 401.97 60.945
-via 401.97 54.51
-via 401.97 64.355
-via 401.97 69.53
-via 401.97 63.095
-via 401.97 72.94
-via 401.97 78.115
-via 401.97 71.68
-via 401.97 81.525
-via 401.97 86.7
-via 401.97 80.265
-via 401.97 90.11
-via 401.97 95.285
-via 401.97 88.85
-via 401.97 98.695
-via 401.97 103.87
-via 401.97 97.435
-via 401.97 111.28
-via 401.97 116.455
-via 401.97 105.22
-via 401.97 119.865
-via 401.97 122.24
-via 401.97 118.605
-via 401.97 125.65
-via 401.97 128.025
-via 401.97 124.39
-via 401.97 2.1
-via 401.97 179.005
-rect metal1 402.61 132.815 402.93 179.965
-via 402.77 134.235
-via 402.77 139.365
-via 402.77 132.975
-via 402.77 142.775
-via 402.77 147.905
-via 402.77 141.515
-via 402.77 151.315
-via 402.77 156.445
-via 402.77 150.055
-via 402.77 159.855
-via 402.77 164.985
-via 402.77 158.595
-via 402.77 169.195
-via 402.77 174.325
-via 402.77 167.135
-via 402.77 179.805
-rect metal1 403.41 174.965 403.73 180.765
-via 403.57 175.125
-via 403.57 180.605
-rect metal1 404.21 175.765 404.53 181.565
-via 404.37 175.925
-via 404.37 181.405
-rect metal1 405.01 176.565 405.33 182.365
-via 405.17 176.725
-via 405.17 182.205
-rect metal1 405.81 177.365 406.13 183.165
-via 405.97 177.525
-via 405.97 183.005
-rect metal1 406.61 135.675 406.93 183.965
-via 406.77 135.835
-via 406.77 183.805
-rect metal1 407.41 137.275 407.73 184.765
-via 407.57 137.435
-via 407.57 184.605
-rect metal1 408.21 30.655 408.53 106.64
-via 408.37 30.815
-via 408.37 73.74
-via 408.37 106.48
-rect metal1 409.01 134.875 409.33 193.565
-via 409.17 135.035
-via 409.17 193.405
-rect metal1 409.81 136.475 410.13 194.365
-via 409.97 136.635
-via 409.97 194.205
-rect metal1 410.61 47.825 410.93 109.84
-via 410.77 47.985
-via 410.77 56.57
-via 410.77 109.68
-rect metal1 411.41 107.12 411.73 188.765
-via 411.57 107.28
-via 411.57 154.515
-via 411.57 163.055
-via 411.57 188.605
-rect metal1 412.21 153.555 412.53 189.565
-via 412.37 153.715
-via 412.37 162.255
-via 412.37 189.405
-rect metal1 413.01 112.72 413.33 190.365
-via 413.17 112.88
-via 413.17 190.205
-rect metal1 413.81 110.32 414.13 195.165
-via 413.97 110.48
-via 413.97 152.915
-via 413.97 161.455
-via 413.97 195.005
-rect metal1 414.61 151.955 414.93 195.965
-via 414.77 152.115
-via 414.77 160.655
-via 414.77 195.805
-rect metal1 415.41 18.66 415.73 191.165
-via 415.57 18.82
-via 415.57 27.405
-via 415.57 35.99
-via 415.57 78.915
-via 415.57 87.5
-via 415.57 96.085
-via 415.57 114.48
-via 415.57 191.005
-rect metal1 416.21 13.485 416.53 112.24
-via 416.37 13.645
-via 416.37 90.91
-via 416.37 112.08
-rect metal1 417.01 22.07 417.33 113.84
-via 417.17 22.23
-via 417.17 82.325
-via 417.17 113.68
-rect metal1 417.81 44.415 418.13 196.765
-via 417.97 44.575
-via 417.97 53.16
-via 417.97 61.745
-via 417.97 70.33
-via 417.97 108.88
-via 417.97 169.995
-via 417.97 196.605
-rect metal1 418.61 39.24 418.93 108.24
-via 418.77 39.4
-via 418.77 65.155
-via 418.77 108.08
-rect metal1 419.41 143.415 419.73 197.565
-via 419.57 143.575
-via 419.57 197.405
-rect metal1 420.21 145.015 420.53 198.365
-via 420.37 145.175
-via 420.37 198.205
-rect metal1 421.01 126.29 421.33 191.965
-via 421.17 126.45
-via 421.17 140.165
-via 421.17 148.705
-via 421.17 157.245
-via 421.17 165.785
-via 421.17 191.805
-rect metal1 421.81 117.095 422.13 192.765
-via 421.97 117.255
-via 421.97 120.665
-via 421.97 123.04
-via 421.97 128.825
-via 421.97 192.605
-rect metal1 422.61 170.635 422.93 199.165
-via 422.77 170.795
-via 422.77 199.005
-rect metal1 423.41 144.215 423.73 171.755
-via 423.57 144.375
-via 423.57 171.595
-rect metal1 424.21 145.815 424.53 172.555
-via 424.37 145.975
-via 424.37 172.395
-rect metal1 425.01 168.235 425.33 199.965
-via 425.17 168.395
-via 425.17 199.805
+rect metal1 0.44 9.38 0.76 178.7
+via 0.6 10.8
+via 0.6 21.975
+via 0.6 9.54
+via 0.6 36.725
+via 0.6 41.9
+via 0.6 35.465
+via 0.6 44.51
+via 0.6 49.685
+via 0.6 43.25
+via 0.6 53.095
+via 0.6 58.27
+via 0.6 51.835
+via 0.6 61.68
+via 0.6 66.855
+via 0.6 60.42
+via 0.6 70.265
+via 0.6 75.44
+via 0.6 69.005
+via 0.6 78.85
+via 0.6 84.025
+via 0.6 77.59
+via 0.6 87.435
+via 0.6 92.61
+via 0.6 86.175
+via 0.6 96.02
+via 0.6 101.195
+via 0.6 94.76
+via 0.6 104.605
+via 0.6 109.78
+via 0.6 103.345
+via 0.6 113.19
+via 0.6 118.365
+via 0.6 111.93
+via 0.6 121.775
+via 0.6 126.95
+via 0.6 120.515
+via 0.6 130.36
+via 0.6 135.535
+via 0.6 129.1
+via 0.6 142.945
+via 0.6 148.12
+via 0.6 136.885
+via 0.6 151.53
+via 0.6 153.905
+via 0.6 150.27
+via 0.6 157.315
+via 0.6 159.69
+via 0.6 156.055
+via 0.6 33.765
+via 0.6 178.54
+rect metal1 1.24 0.84 1.56 179.5
+via 1.4 2.26
+via 1.4 7.39
+via 1.4 1
+via 1.4 25.385
+via 1.4 30.515
+via 1.4 24.125
+via 1.4 165.9
+via 1.4 168.23
+via 1.4 164.64
+via 1.4 171.64
+via 1.4 176.77
+via 1.4 170.38
+via 1.4 179.34
+rect metal1 2.04 179.98 2.36 180.3
+via 2.2 180.14
+rect metal1 2.84 180.78 3.16 181.1
+via 3 180.94
+rect metal1 3.64 181.58 3.96 181.9
+via 3.8 181.74
+rect metal1 4.44 182.38 4.76 182.7
+via 4.6 182.54
+rect metal1 5.24 3.7 5.56 4.02
+via 5.4 3.86
+rect metal1 6.04 5.3 6.36 5.62
+via 6.2 5.46
+rect metal1 6.84 173.08 7.16 173.4
+via 7 173.24
+rect metal1 7.64 174.68 7.96 175
+via 7.8 174.84
+rect metal1 8.44 62.32 8.76 138.305
+via 8.6 62.48
+via 8.6 105.405
+via 8.6 138.145
+rect metal1 9.24 2.9 9.56 183.5
+via 9.4 3.06
+via 9.4 183.34
+rect metal1 10.04 4.5 10.36 184.3
+via 10.2 4.66
+via 10.2 184.14
+rect metal1 10.84 172.28 11.16 185.1
+via 11 172.44
+via 11 184.94
+rect metal1 11.64 173.88 11.96 185.9
+via 11.8 174.04
+via 11.8 185.74
+rect metal1 12.44 22.615 12.76 186.7
+via 12.6 22.775
+via 12.6 31.315
+via 12.6 169.03
+via 12.6 186.54
+rect metal1 13.24 79.49 13.56 141.505
+via 13.4 79.65
+via 13.4 88.235
+via 13.4 141.345
+rect metal1 14.04 138.785 14.36 187.5
+via 14.2 138.945
+via 14.2 187.34
+rect metal1 14.84 144.385 15.16 188.3
+via 15 144.545
+via 15 188.14
+rect metal1 15.64 141.985 15.96 189.1
+via 15.8 142.145
+via 15.8 188.94
+rect metal1 16.44 26.025 16.76 189.9
+via 16.6 26.185
+via 16.6 50.485
+via 16.6 59.07
+via 16.6 67.655
+via 16.6 110.58
+via 16.6 119.165
+via 16.6 127.75
+via 16.6 146.145
+via 16.6 189.74
+rect metal1 17.24 45.15 17.56 143.905
+via 17.4 45.31
+via 17.4 122.575
+via 17.4 143.745
+rect metal1 18.04 53.735 18.36 145.505
+via 18.2 53.895
+via 18.2 113.99
+via 18.2 145.345
+rect metal1 18.84 26.825 19.16 190.7
+via 19 26.985
+via 19 76.24
+via 19 84.825
+via 19 93.41
+via 19 101.995
+via 19 140.545
+via 19 190.54
+rect metal1 19.64 70.905 19.96 139.905
+via 19.8 71.065
+via 19.8 96.82
+via 19.8 139.745
+rect metal1 20.44 8.03 20.76 191.5
+via 20.6 8.19
+via 20.6 158.115
+via 20.6 177.57
+via 20.6 191.34
+rect metal1 21.24 148.76 21.56 192.3
+via 21.4 148.92
+via 21.4 152.33
+via 21.4 154.705
+via 21.4 160.49
+via 21.4 166.7
+via 21.4 192.14
+rect metal1 135.89 0.84 136.21 179.5
+via 136.05 2.26
+via 136.05 7.39
+via 136.05 1
+via 136.05 10.8
+via 136.05 16.33
+via 136.05 9.54
+via 136.05 18.94
+via 136.05 24.47
+via 136.05 17.68
+via 136.05 27.88
+via 136.05 33.41
+via 136.05 26.62
+via 136.05 36.82
+via 136.05 42.35
+via 136.05 35.56
+via 136.05 45.76
+via 136.05 51.29
+via 136.05 44.5
+via 136.05 54.7
+via 136.05 60.23
+via 136.05 53.44
+via 136.05 63.64
+via 136.05 69.17
+via 136.05 62.38
+via 136.05 72.58
+via 136.05 78.11
+via 136.05 71.32
+via 136.05 81.52
+via 136.05 87.05
+via 136.05 80.26
+via 136.05 90.46
+via 136.05 95.99
+via 136.05 89.2
+via 136.05 100.2
+via 136.05 102.33
+via 136.05 97.34
+via 136.05 106.54
+via 136.05 111.67
+via 136.05 104.48
+via 136.05 117.48
+via 136.05 122.61
+via 136.05 116.22
+via 136.05 126.02
+via 136.05 131.15
+via 136.05 124.76
+via 136.05 134.56
+via 136.05 139.69
+via 136.05 133.3
+via 136.05 144.7
+via 136.05 146.83
+via 136.05 141.84
+via 136.05 151.84
+via 136.05 153.97
+via 136.05 148.98
+via 136.05 158.98
+via 136.05 161.11
+via 136.05 156.12
+via 136.05 166.12
+via 136.05 168.25
+via 136.05 163.26
+via 136.05 171.66
+via 136.05 176.79
+via 136.05 170.4
+via 136.05 179.34
+rect metal1 136.69 112.31 137.01 180.3
+via 136.85 112.47
+via 136.85 180.14
+rect metal1 137.49 113.11 137.81 181.1
+via 137.65 113.27
+via 137.65 180.94
+rect metal1 138.29 113.91 138.61 181.9
+via 138.45 114.07
+via 138.45 181.74
+rect metal1 139.09 114.71 139.41 182.7
+via 139.25 114.87
+via 139.25 182.54
+rect metal1 139.89 172.3 140.21 193.1
+via 140.05 172.46
+via 140.05 192.94
+rect metal1 140.69 20.38 141.01 183.5
+via 140.85 20.54
+via 140.85 38.42
+via 140.85 66.04
+via 140.85 83.92
+via 140.85 183.34
+rect metal1 141.49 21.18 141.81 184.3
+via 141.65 21.34
+via 141.65 39.22
+via 141.65 64.44
+via 141.65 82.32
+via 141.65 184.14
+rect metal1 142.29 28.52 142.61 185.1
+via 142.45 28.68
+via 142.45 46.56
+via 142.45 57.1
+via 142.45 74.98
+via 142.45 184.94
+rect metal1 143.09 30.12 143.41 185.9
+via 143.25 30.28
+via 143.25 48.16
+via 143.25 56.3
+via 143.25 74.18
+via 143.25 185.74
+rect metal1 143.89 102.97 144.21 187.5
+via 144.05 103.13
+via 144.05 120.68
+via 144.05 129.22
+via 144.05 147.63
+via 144.05 154.77
+via 144.05 161.91
+via 144.05 169.05
+via 144.05 187.34
+rect metal1 144.69 119.72 145.01 193.9
+via 144.85 119.88
+via 144.85 128.42
+via 144.85 193.74
+rect metal1 145.49 25.11 145.81 189.1
+via 145.65 25.27
+via 145.65 34.21
+via 145.65 43.15
+via 145.65 52.09
+via 145.65 61.03
+via 145.65 69.97
+via 145.65 78.91
+via 145.65 87.85
+via 145.65 119.08
+via 145.65 127.62
+via 145.65 188.94
+rect metal1 146.29 19.58 146.61 126.98
+via 146.45 19.74
+via 146.45 29.48
+via 146.45 37.62
+via 146.45 47.36
+via 146.45 55.5
+via 146.45 65.24
+via 146.45 73.38
+via 146.45 83.12
+via 146.45 118.28
+via 146.45 126.82
+rect metal1 147.09 107.18 147.41 190.7
+via 147.25 107.34
+via 147.25 173.26
+via 147.25 190.54
+rect metal1 147.89 99.24 148.21 174.22
+via 148.05 99.4
+via 148.05 174.06
+rect metal1 148.69 98.44 149.01 135.52
+via 148.85 98.6
+via 148.85 135.36
+rect metal1 149.49 136.8 149.81 165.48
+via 149.65 136.96
+via 149.65 143.9
+via 149.65 151.04
+via 149.65 158.18
+via 149.65 165.32
+rect metal1 150.29 2.9 150.61 164.68
+via 150.45 3.06
+via 150.45 143.1
+via 150.45 150.24
+via 150.45 157.38
+via 150.45 164.52
+rect metal1 151.09 8.03 151.41 191.5
+via 151.25 8.19
+via 151.25 123.41
+via 151.25 131.95
+via 151.25 140.49
+via 151.25 177.59
+via 151.25 191.34
+rect metal1 151.89 107.98 152.21 175.02
+via 152.05 108.14
+via 152.05 174.86
+rect metal1 152.69 108.78 153.01 136.32
+via 152.85 108.94
+via 152.85 136.16
+rect metal1 153.49 109.58 153.81 137.92
+via 153.65 109.74
+via 153.65 137.76
+rect metal1 154.29 3.7 154.61 105.9
+via 154.45 3.86
+via 154.45 105.74
+rect metal1 328.83 3.7 329.15 178.7
+via 328.99 3.86
+via 328.99 178.54
+rect metal1 329.63 0.84 329.95 179.5
+via 329.79 6.26
+via 329.79 7.81
+via 329.79 1
+via 329.79 179.34
+rect metal1 330.43 8.45 330.75 186.7
+via 330.59 8.61
+via 330.59 186.54
+rect metal1 331.23 4.5 331.55 188.3
+via 331.39 4.66
+via 331.39 188.14
+rect metal1 332.03 5.3 332.35 191.5
+via 332.19 5.46
+via 332.19 191.34
+rect metal1 347.73 0.84 348.05 179.5
+via 347.89 2.26
+via 347.89 4.39
+via 347.89 1
+via 347.89 8.6
+via 347.89 10.73
+via 347.89 5.74
+via 347.89 15.74
+via 347.89 17.87
+via 347.89 12.88
+via 347.89 22.88
+via 347.89 25.01
+via 347.89 20.02
+via 347.89 30.02
+via 347.89 32.15
+via 347.89 27.16
+via 347.89 37.16
+via 347.89 39.29
+via 347.89 34.3
+via 347.89 44.3
+via 347.89 46.43
+via 347.89 41.44
+via 347.89 51.44
+via 347.89 53.57
+via 347.89 48.58
+via 347.89 58.58
+via 347.89 60.71
+via 347.89 55.72
+via 347.89 65.72
+via 347.89 67.85
+via 347.89 62.86
+via 347.89 72.86
+via 347.89 74.99
+via 347.89 70
+via 347.89 78.4
+via 347.89 80.53
+via 347.89 77.14
+via 347.89 85.94
+via 347.89 91.07
+via 347.89 84.68
+via 347.89 93.68
+via 347.89 98.81
+via 347.89 92.42
+via 347.89 102.22
+via 347.89 107.35
+via 347.89 100.96
+via 347.89 110.76
+via 347.89 115.89
+via 347.89 109.5
+via 347.89 118.5
+via 347.89 123.63
+via 347.89 117.24
+via 347.89 127.04
+via 347.89 132.17
+via 347.89 125.78
+via 347.89 135.58
+via 347.89 140.71
+via 347.89 134.32
+via 347.89 144.12
+via 347.89 149.25
+via 347.89 142.86
+via 347.89 173.885
+via 347.89 151.4
+via 347.89 82.98
+via 347.89 179.34
+rect metal1 348.53 7.64 348.85 193.1
+via 348.69 7.8
+via 348.69 14.94
+via 348.69 22.08
+via 348.69 29.22
+via 348.69 36.36
+via 348.69 43.5
+via 348.69 50.64
+via 348.69 57.78
+via 348.69 64.92
+via 348.69 72.06
+via 348.69 192.94
+rect metal1 349.33 137.02 349.65 186.7
+via 349.49 137.18
+via 349.49 186.54
+rect metal1 350.13 95.92 350.45 129.6
+via 350.29 96.08
+via 350.29 104.62
+via 350.29 120.9
+via 350.29 129.44
+rect metal1 350.93 95.12 351.25 128
+via 351.09 95.28
+via 351.09 103.82
+via 351.09 119.3
+via 351.09 127.84
+rect metal1 351.73 11.37 352.05 187.5
+via 351.89 11.53
+via 351.89 18.67
+via 351.89 25.81
+via 351.89 32.95
+via 351.89 40.09
+via 351.89 47.23
+via 351.89 54.37
+via 351.89 61.51
+via 351.89 68.65
+via 351.89 75.79
+via 351.89 187.34
+rect metal1 352.53 6.84 352.85 193.9
+via 352.69 7
+via 352.69 14.14
+via 352.69 21.28
+via 352.69 28.42
+via 352.69 35.56
+via 352.69 42.7
+via 352.69 49.84
+via 352.69 56.98
+via 352.69 64.12
+via 352.69 71.26
+via 352.69 193.74
+rect metal1 353.33 99.45 353.65 188.3
+via 353.49 99.61
+via 353.49 108.15
+via 353.49 121.7
+via 353.49 130.24
+via 353.49 141.51
+via 353.49 188.14
+rect metal1 354.13 119.94 354.45 189.9
+via 354.29 120.1
+via 354.29 128.64
+via 354.29 189.74
+rect metal1 354.93 94.32 355.25 154.125
+via 355.09 94.48
+via 355.09 103.02
+via 355.09 153.965
+rect metal1 355.73 124.27 356.05 191.5
+via 355.89 124.43
+via 355.89 132.97
+via 355.89 144.92
+via 355.89 150.05
+via 355.89 191.34
+rect metal1 356.53 136.22 356.85 192.3
+via 356.69 136.38
+via 356.69 192.14
 
 # ports
-port_label vdd 1 0.5 178.905 0.7 179.105
-port_label vss 2 1.3 90.85 1.5 91.05
-port_label trim0 3 2.1 180.505 2.3 180.705
-port_label trim1 4 2.9 181.305 3.1 181.505
-port_label trim2 5 3.7 182.105 3.9 182.305
-port_label trim3 6 4.5 182.905 4.7 183.105
-port_label ib1 7 5.3 183.705 5.5 183.905
-port_label ib2 8 6.1 184.505 6.3 184.705
-port_label ib3 9 6.9 185.305 7.1 185.505
-port_label ib4 10 7.7 186.105 7.9 186.305
+port_label vdd 1 0.5 93.94 0.7 94.14
+port_label vss 2 1.3 90.07 1.5 90.27
+port_label trim0 3 2.1 180.04 2.3 180.24
+port_label trim1 4 2.9 180.84 3.1 181.04
+port_label trim2 5 3.7 181.64 3.9 181.84
+port_label trim3 6 4.5 182.44 4.7 182.64
+port_label ib1 7 5.3 3.76 5.5 3.96
+port_label ib2 8 6.1 5.36 6.3 5.56
+port_label ib3 9 6.9 173.14 7.1 173.34
+port_label ib4 10 7.7 174.74 7.9 174.94
 
 gds write nano_bias.gds
 quit -noprompt

@@ -15,11 +15,12 @@ def bias(lut_folder):
 
 def test_dac_line_follows_the_unit_counts(bias):
     defined, design, tables = bias
-    lines = [reference.evaluate(defined, design, tables, *sizing.NOMINAL, code=code)["line"]
-             for code in (0, 7, 8, 15)]
-    # 20 fixed units and the code's units, over the 28 of code 8
-    for code, line in zip((0, 7, 8, 15), lines):
-        assert line / lines[2] == pytest.approx((20 + code) / 28, rel=0.005), code
+    codes = (0, 7, 8, 15)
+    lines = [reference.evaluate(defined, design, tables, *sizing.NOMINAL, code=code)["line"] for code in codes]
+    # 19 fixed steps and the code's steps, over the 26 of the nominal code 7
+    assert defined["nominal_code"] == 7
+    for code, line in zip(codes, lines):
+        assert line / lines[1] == pytest.approx((19 + code) / 26, rel=0.005), code
 
 
 def test_copy_error_refers_each_copy_to_a_quarter_of_the_line_diode(bias):

@@ -15,6 +15,8 @@ GM_FIGURES = ["gm_untrimmed_nav", "code", "gm_nav", "gm2_nav", "itotal_na", "ib1
               "ib4_ratio_pct"]
 COPY_FIGURES = ["iref_na", *(f"ib{index}_{unit}" for index in range(1, 5) for unit in ("na", "pct"))]
 NOMINAL_FIGURES = ["gm1_nominal_nav", "gm2_nominal_nav", "code", "gm1_27c_1v2_nav", "ib1_pct"]
+BIAS = topology.module("nano_bias")
+FIXED, NOMINAL_CODE, STEPS = BIAS.FIXED_STEPS, BIAS.NOMINAL_CODE, BIAS.REFERENCE_STEPS
 
 
 def bench_lines(name):
@@ -47,12 +49,14 @@ def test_committed_bias_decks_are_the_generated_ones():
         assert bench("nano_bias", topo.ports, design, "ensweak design") == (ROOT / "benches" / f"{name}.sp").read_text(), name
 
 
-@pytest.mark.parametrize("code, line", [(8, 28), (0, 20), (15, 35), (5, 25)])
-def test_copy_ratio_against_the_unit_counts(code, line):
-    # the DAC passes (20 fixed + code) of the 28 units of nd's diode into the line, whose diode of 8 units
+@pytest.mark.parametrize("code", [NOMINAL_CODE, 0, 15, 5])
+def test_copy_ratio_against_the_unit_counts(code):
+    # the DAC passes (19 fixed + code) of the 26 steps of nd's diode into the line, whose diode of 8 units
     # feeds copies of 2 units each
+    assert (FIXED, STEPS) == (19, 26)
     ratios = benches.copy_ratios("nano_bias", code)
-    assert ratios == pytest.approx({f"ib{index}": line / 28 * 2 / 8 for index in range(1, 5)}, rel=1e-12)
+    line = (FIXED + code) / STEPS
+    assert ratios == pytest.approx({f"ib{index}": line * 2 / 8 for index in range(1, 5)}, rel=1e-12)
 
 
 @pytest.mark.parametrize("temperature, vdd, tag", [(-20, 1.0, "m20c_1v0"), (85, 1.4, "85c_1v4"), (27, 1.2, "27c_1v2")])
@@ -95,19 +99,20 @@ def test_the_second_ota_sits_at_the_first_ones_gm_and_copies(gm_run):
     found, _ = gm_run
     assert found["gm2_nav"] == pytest.approx(found["gm_nav"], rel=1e-4)
     assert abs(found["ib3_ratio_pct"]) < 1e-4 and abs(found["ib4_ratio_pct"]) < 1e-4
-    # code 8 sits within a few steps of the target at tt, and the trim moves gm towards it
+    # mid-scale sits within a few steps of the target at tt, and the trim moves gm towards it
     target = spec.load()["ulgm_ota"].gm * 1e9
     assert abs(found["gm_nav"] - target) <= abs(found["gm_untrimmed_nav"] - target)
 
 
 def test_the_code_is_chosen_at_27_c_and_gm_read_back_at_the_rows_point(gm_run, tmp_path):
     """A run at -20 C and 1.4 V chooses the code that a run at 27 C and 1.2 V chooses, and reads Gm at its own
-    point again: with Gm following the DAC's line current, code 9 gives 29/28 of code 8's Gm at the same point."""
+    point again: with Gm following the DAC's line current, code c gives (19 + c) / 27 of mid-scale's Gm there."""
     found, _ = gm_run
     lines = deck("gm", ("tt", -20, 1.4)).splitlines()
     cold = ngspice.values(ngspice.run("\n".join(lines), tmp_path, "gm"), GM_FIGURES, tmp_path / "gm.log")
-    assert cold["code"] == found["code"] == 9
-    assert cold["gm_nav"] / cold["gm_untrimmed_nav"] == pytest.approx(29 / 28, rel=3e-3)
+    assert cold["code"] == found["code"]
+    ratio = (FIXED + found["code"]) / (FIXED + benches.MID_SCALE)
+    assert cold["gm_nav"] / cold["gm_untrimmed_nav"] == pytest.approx(ratio, rel=3e-3)
     assert abs(cold["gm_nav"] / found["gm_nav"] - 1) > 0.02
 
 
@@ -126,17 +131,17 @@ LAST_CURRENT = ["let i_last_na = -i(vdd) * 1e9", "echo i_last_na = $&i_last_na"]
 
 
 def test_the_supply_current_is_code_15s_when_it_draws_more(gm_run, tmp_path):
-    # the deck's last analysis is at the calibrated code, 9 here, which draws less than code 15
+    # the deck's last analysis is at the calibrated code, 8 here, which draws less than code 15
     found, _ = gm_run
-    assert found["code"] == 9, "the test expects code 9 at tt, 27 C, 1.2 V"
+    assert found["code"] == 8, "the test expects code 8 at tt, 27 C, 1.2 V"
     last, _ = run_bench("gm", tmp_path, ["itotal_na", "i_last_na"], lambda lines: before_end(lines, *LAST_CURRENT))
     assert last["itotal_na"] == pytest.approx(found["itotal_na"], rel=1e-9)
-    # the DAC's six more units raise the line and the four copies by 6 / 29 of their current
+    # the DAC's seven more steps raise the line and the four copies by 7 / 27 of their current
     assert last["itotal_na"] > last["i_last_na"] * 1.02
 
 
 def test_the_supply_current_is_the_calibrated_codes_when_it_draws_more(gm_run, tmp_path):
-    # a load drawing 1 uA from vdd only while trim1 is low: code 9 (1001) draws it and code 15 does not
+    # a load drawing 1 uA from vdd only while trim1 is low: code 8 (1000) draws it and code 15 does not
     plant = "bplant vdd 0 i = 1e-6 * (1 - v(trim1) / v(vdd))"
     planted, _ = run_bench("gm", tmp_path, ["itotal_na", "i_last_na"],
                            lambda lines: before_end([*lines[:2], plant, *lines[2:]], *LAST_CURRENT))
@@ -179,19 +184,19 @@ def calibration_deck(code_at_target, power=1):
     """A deck with the bench's trim sources and code search, where Gm is a(20 + code)^power exactly and reaches the
     spec's target at a chosen, possibly fractional, code."""
     target = spec.load()["ulgm_ota"].gm
-    scale = target / (20 + code_at_target) ** power
+    scale = target / (FIXED + code_at_target) ** power
     code = " + ".join(f"{2 ** bit} * v(trim{bit}) / v(vdd)" for bit in range(benches.BIAS_BITS))
     lines = ["* Gm set by the trim code alone", "vdd vdd 0 1.2", "vid id 0 0",
              *(f"et{bit} trim{bit} 0 vdd 0 0" for bit in range(benches.BIAS_BITS)),
-             "eout1 out1 0 vdd 0 0.5", f"bgm out1 0 i = {scale:.6g} * v(id) * (20 + {code}) ** {power}",
+             "eout1 out1 0 vdd 0 0.5", f"bgm out1 0 i = {scale:.6g} * v(id) * ({FIXED} + {code}) ** {power}",
              "rid id 0 1g"]
-    control = ["alter @vid[acmag] = 1", *benches._calibration("nano_bias", 8), "echo code = $&code"]
+    control = ["alter @vid[acmag] = 1", *benches._calibration("nano_bias", NOMINAL_CODE), "echo code = $&code"]
     return "\n".join([*lines, *benches._control(control)])
 
 
 @pytest.mark.parametrize("code_at_target, power, chosen", [
-    (9.3, 1, 9), (9.7, 1, 10),      # above code 8, the closer side either way
-    (3.4, 1, 3), (3.6, 1, 4),       # below code 8
+    (9.3, 1, 9), (9.7, 1, 10),      # above the nominal code, the closer side either way
+    (3.4, 1, 3), (3.6, 1, 4),       # below it
     (14.8, 1, 15), (0.2, 1, 0),     # inside the last step at either end
     (17.0, 1, 15), (-2.0, 1, 0),    # out of reach: the code at that end
     (12.4, 2, 12), (5.6, 2, 6),     # Gm bending with the code
@@ -208,34 +213,37 @@ def trim_run(tmp_path_factory):
     return run_bench("trim_yield", tmp_path_factory.mktemp("trim_yield"), NOMINAL_FIGURES)
 
 
-def test_gm_at_the_nominal_code_is_the_gm_benchs_untrimmed_gm(trim_run, gm_run):
-    # second simulation: the gm bench reads code 8 at the row's point, here 27 C and 1.2 V
+def test_gm_at_the_nominal_code_against_the_gm_benchs_mid_scale_gm(trim_run, gm_run):
+    # second simulation: the gm bench reads mid-scale at the row's point, here 27 C and 1.2 V, and Gm follows
+    # the DAC's line current from there to the nominal code
     found, text = trim_run
     untrimmed, _ = gm_run
-    assert found["gm1_nominal_nav"] == pytest.approx(untrimmed["gm_untrimmed_nav"], rel=1e-4)
+    ratio = (FIXED + NOMINAL_CODE) / (FIXED + benches.MID_SCALE)
+    assert found["gm1_nominal_nav"] == pytest.approx(untrimmed["gm_untrimmed_nav"] * ratio, rel=3e-3)
     # without mismatch both OTAs sit at the same Gm
     assert found["gm2_nominal_nav"] == pytest.approx(found["gm1_nominal_nav"], rel=1e-4)
-    assert found["code"] == untrimmed["code"] == 9
+    assert found["code"] == untrimmed["code"]
     assert found["gm1_27c_1v2_nav"] == pytest.approx(untrimmed["gm_nav"], rel=1e-4)
     # the nominal point is read before the code search begins
     assert text.index("gm1_nominal_nav =") < text.index("code =")
 
 
-def test_gm_at_the_nominal_code_sets_code_8_itself(trim_run, tmp_path):
-    # the fixture's trim sources set to code 7 (0111): the bench must still read code 8's Gm, 28/27 of code 7's
+def test_gm_at_the_nominal_code_sets_that_code_itself(trim_run, tmp_path):
+    # the fixture's trim sources set to the next code up: the bench must still read the nominal code's Gm
     found, _ = trim_run
+    planted_code = NOMINAL_CODE + 1
 
-    def code_7(lines):
-        for bit, level in enumerate((1, 1, 1, 0)):
-            lines = with_line(lines, f"et{bit} trim{bit} 0 vdd 0 {1 if bit == 3 else 0}",
-                              f"et{bit} trim{bit} 0 vdd 0 {level}")
+    def moved_code(lines):
+        for bit in range(benches.BIAS_BITS):
+            lines = with_line(lines, f"et{bit} trim{bit} 0 vdd 0 {NOMINAL_CODE >> bit & 1}",
+                              f"et{bit} trim{bit} 0 vdd 0 {planted_code >> bit & 1}")
         return lines
 
-    planted, _ = run_bench("trim_yield", tmp_path, ["gm1_nominal_nav", "ib1_pct"], code_7)
+    planted, _ = run_bench("trim_yield", tmp_path, ["gm1_nominal_nav", "ib1_pct"], moved_code)
     assert planted["gm1_nominal_nav"] == pytest.approx(found["gm1_nominal_nav"], rel=1e-4)
-    # the copies are read at the fixture's code, before the bits are set, so ib1 falls by some 1/28
+    # the copies are read at the fixture's code, before the bits are set, so ib1 rises by one step in 26
     moved = (1 + planted["ib1_pct"] / 100) / (1 + found["ib1_pct"] / 100)
-    assert moved == pytest.approx(27 / 28, abs=0.01)
+    assert moved == pytest.approx((FIXED + planted_code) / STEPS, abs=0.01)
 
 
 @pytest.fixture(scope="module")
@@ -266,7 +274,7 @@ def test_copy_errors_against_the_printed_currents_and_the_core_devices(offset_ru
     """Hand calculation from the printed currents, and a second reading of the reference branch: the summed drain
     currents of its 16 units of m2 on the schematic, in place of the replica resistor."""
     found, _ = offset_run
-    ratio = benches.copy_ratios("nano_bias", 8)
+    ratio = benches.copy_ratios("nano_bias", NOMINAL_CODE)
     for index in range(1, 5):
         hand = 100 * (found[f"ib{index}_na"] / (ratio[f"ib{index}"] * found["iref_na"]) - 1)
         assert found[f"ib{index}_pct"] == pytest.approx(hand, abs=1e-3)

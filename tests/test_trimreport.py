@@ -7,7 +7,7 @@ import statistics
 import pytest
 
 from conftest import CASES, ROOT
-from ensweak import EnsweakError, benches, trimreport
+from ensweak import EnsweakError, benches, topology, trimreport
 
 POINTS = benches.YIELD_POINTS
 FIXTURE = ROOT / "tests" / "fixtures" / "trimreport"
@@ -94,21 +94,25 @@ def test_copy_spread_against_hand_calculation():
 @pytest.mark.parametrize("text, reason", [
     (None, "no sizing"),
     ("[predicted\n", "garbled sizing"),
-    ("[predicted]\ncode = 8\n", "garbled sizing (KeyError"),
-    ("[predicted]\ncopy_sigma_pct = \"x\"\n", "garbled sizing (ValueError"),
+    ("[predicted]\ncode = 7\n", "no core_sigma_pct"),
+    ("[predicted]\ncode = 7\ncore_sigma_pct = 0.8\ncopy_sigma_pct = \"x\"\nib1_sigma_pct = 1.7\n", "garbled copy_sigma_pct"),
 ])
 def test_a_missing_or_garbled_sizing_fails(tmp_path, text, reason):
     design = tmp_path / "nano_bias.toml"
     if text is not None:
         design.write_text(text)
     with pytest.raises(EnsweakError, match=re.escape(reason)):
-        trimreport.predicted_copy_sigma(design)
+        trimreport.write_report(nominal_runs(tmp_path / "runs"), tmp_path / "report.md", corners=("tt", "sf"),
+                                samples=3, design=design)
 
 
-def test_the_predicted_copy_sigma_is_the_sizing_result_s(tmp_path):
+def test_the_copies_section_gives_the_sizing_result_s_sigmas(tmp_path):
     design = tmp_path / "nano_bias.toml"
-    design.write_text("[predicted]\ncopy_sigma_pct = 0.75\n")
-    assert trimreport.predicted_copy_sigma(design) == 0.75
+    design.write_text("[predicted]\ncode = 7\ncore_sigma_pct = 0.84\ncopy_sigma_pct = 1.36\nib1_sigma_pct = 1.72\n")
+    out = tmp_path / "report.md"
+    trimreport.write_report(nominal_runs(tmp_path / "runs"), out, corners=("tt", "sf"), samples=3, design=design)
+    rows = trimreport.section(out, "## Copies at code 7, 27 C and 1.2 V", "copies table", "make mc")
+    assert any(line.endswith("predicts 0.84, 1.36 and 1.72 % at tt.") for line in rows)
 
 
 @pytest.mark.parametrize("text, reason", [
@@ -199,7 +203,8 @@ def test_the_report_gives_gm_at_the_nominal_code(tmp_path):
     assert "| tt | 2 | 10.0000 | 2.00 | 1.04 to 12.57 | 3 |" in rows
     assert "| sf | 1 | 8.0000 | 5.00 | 2.60 to 31.42 | 3 |" in rows
     assert "| sf | 2 | 8.0000 | 10.00 | 5.21 to 62.85 | 3 |" in rows
-    assert any(line.startswith("Gm of each OTA at code 8, the sizing's nominal code,") for line in rows)
+    code = topology.module("nano_bias").NOMINAL_CODE
+    assert any(line.startswith(f"Gm of each OTA at code {code}, the sizing's nominal code,") for line in rows)
     # every trimmed Gm is 10 nA/V, so the failing samples table stays and lists none
     assert trimreport.section(out, "## Failing samples", "failing table", "make mc")[-2:] == ["None.", ""]
 

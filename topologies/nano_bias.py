@@ -18,8 +18,11 @@ W/L while their gate area grows, so that the cascodes keep their headroom at fs,
 
 Three natives in series start the core from the kick node, which a pfet capacitor couples up with the
 supply; in series they leak a few times less than one once the core runs. A fourth native lifts vbn
-and an nfet pulls vbp down while kick is high, so neither cascode bias can hold the core at zero. Once the core runs, mkd pulls kick to vss and the natives sit at
-VGS = -V(ng) and -V(vbn).
+and an nfet pulls vbp down while kick is high, so neither cascode bias can hold the core at zero. The
+mirrors' strings put some 12 pF on np and 8 pF on pl, which the core's own current would take a
+millisecond to pull down at -20 C, so mkn and mkl pull np and pl down while kick is high as well, and
+the line charges nl at once. Once the core runs, mkd pulls kick to vss, the natives sit at
+VGS = -V(ng) and -V(vbn) and mkn and mkl at VGS = 0.
 """
 
 import math
@@ -87,7 +90,11 @@ def define(options):
         "msv": ("native", 1, "vdd", "kick", "vbn", "vss", "start-up"),
         "mkp": ("pulldown", 1, "vbp", "kick", "vss", "vss", "start-up"),
         "mkd": ("core_n", 1, "kick", "ng", "vss", "vss", "start-up"),
-        "mkc": ("cap", 1, "vdd", "kick", "vdd", "vdd", "capacitor"),
+        # the pull-downs are switch units, which the layout draws from one generated cell
+        "mkn": ("switch", 1, "np", "kick", "vss", "vss", "start-up"),
+        "mkl": ("switch", 1, "pl", "kick", "vss", "vss", "start-up"),
+        # eight units hold kick up through a supply ramp of 100 us, so that mkn and mkl conduct at -20 C
+        "mkc": ("cap", 8, "vdd", "kick", "vdd", "vdd", "capacitor"),
         "mdd": ("core_p", 1, "dd", "np", "vdd", "vdd", "mirror"),
         "mddc": ("casc_p", 3, "nd", "vbp", "dd", "vdd", "cascode"),
         "mnd": ("dac", REFERENCE_STEPS * STEP_UNITS, "ndx", "nd", "vss", "vss", "diode"),
@@ -114,34 +121,36 @@ def define(options):
     # rows from the bottom of each column; "sequence" places the units in the order listed, without a centroid.
     # the columns were chosen for the least bounding box of the plan
     arrays = [
-        {"name": "core", "devices": ["m1", "m2"], "rows": 2, "dummy": "vss", "dummy_rows": True, "matched": True},
-        {"name": "core_casc", "devices": ["m1c", "m2c"], "rows": 2, "dummy": "vss"},
-        {"name": "aux_n", "devices": ["mbp", "mkd"], "pattern": "sequence", "dummy": "vss"},
-        {"name": "bias_nd", "devices": ["mbnd"], "dummy": "vss"},
-        {"name": "resistor", "resistor": "r", "dummy": "vss"},
-        {"name": "dac_ref", "devices": ["mnd", "mfx"], "rows": 10, "dummy": "vss", "dummy_rows": True, "matched": True},
-        {"name": "cap", "devices": ["mkc"], "dummy": "vdd", "column": 1},
-        {"name": "pulldown", "devices": ["mkp"], "dummy": "vss", "column": 1},
-        {"name": "dac_low", "devices": ["mu0", "mu1"], "dummy": "vss", "column": 1},
-        {"name": "dac_casc", "devices": ["mfxc", "mu0c"], "pattern": "sequence", "dummy": "vss", "column": 1},
-        {"name": "native", "devices": ["mst", "mstb", "mstc", "msv"], "pattern": "sequence", "dummy": "vss",
-         "column": 1},
-        {"name": "dac_high", "devices": ["mu2", "mu3"], "rows": 4, "dummy": "vss", "column": 1},
+        {"name": "copy_casc_a", "devices": ["mk1c", "mk2c"], "pattern": "sequence", "dummy": "vss"},
+        {"name": "cap", "devices": ["mkc"], "dummy": "vdd"},
+        {"name": "pull", "devices": ["mkn", "mkl"], "pattern": "sequence", "dummy": "vss"},
+        # every pfet mirror from the core to the line, in one array so that each pair shares a centroid
+        {"name": "mirror_p", "devices": ["m3", "m4", "mdd", "mpl", "mlf"], "rows": 10, "dummy": "vdd",
+         "dummy_rows": True, "matched": True},
+        {"name": "mirror_pc", "devices": ["m3c", "m4c", "mddc", "mplc", "mlfc"], "pattern": "sequence", "dummy": "vdd"},
+        {"name": "bias_pd", "devices": ["mbpd"], "dummy": "vdd"},
+        {"name": "bias_pn", "devices": ["mbn"], "dummy": "vdd"},
+        {"name": "pulldown", "devices": ["mkp"], "dummy": "vss"},
+        {"name": "copy_casc_b", "devices": ["mk3c", "mk4c"], "pattern": "sequence", "dummy": "vss"},
         {"name": "top_casc", "devices": ["mu3c"], "dummy": "vss", "column": 1},
         {"name": "line", "devices": ["mnl", "mk1", "mk2", "mk3", "mk4"], "rows": 8, "dummy": "vss",
          "dummy_rows": True, "matched": True, "column": 1},
-        {"name": "copy_casc_b", "devices": ["mk3c", "mk4c"], "pattern": "sequence", "dummy": "vss", "column": 1},
-        # every pfet mirror from the core to the line, in one array so that each pair shares a centroid
-        {"name": "mirror_p", "devices": ["m3", "m4", "mdd", "mpl", "mlf"], "rows": 10, "dummy": "vdd",
-         "dummy_rows": True, "matched": True, "column": 2},
-        {"name": "mirror_pc", "devices": ["m3c", "m4c", "mddc", "mplc", "mlfc"], "pattern": "sequence", "dummy": "vdd",
+        {"name": "dac_low", "devices": ["mu0", "mu1"], "dummy": "vss", "column": 1},
+        {"name": "switch", "devices": ["ms0", "ms1", "ms2", "ms3"], "pattern": "sequence", "dummy": "vss", "column": 1},
+        {"name": "line_casc", "devices": ["mnlc", "mndc"], "rows": 2, "dummy": "vss", "column": 1},
+        {"name": "bit_casc", "devices": ["mu1c", "mu2c"], "pattern": "sequence", "dummy": "vss", "column": 1},
+        {"name": "dac_high", "devices": ["mu2", "mu3"], "rows": 4, "dummy": "vss", "column": 1},
+        {"name": "dac_casc", "devices": ["mfxc", "mu0c"], "pattern": "sequence", "dummy": "vss", "column": 1},
+        {"name": "native", "devices": ["mst", "mstb", "mstc", "msv"], "pattern": "sequence", "dummy": "vss",
          "column": 2},
-        {"name": "bias_pd", "devices": ["mbpd"], "dummy": "vdd", "column": 2},
-        {"name": "bias_pn", "devices": ["mbn"], "dummy": "vdd", "column": 2},
-        {"name": "copy_casc_a", "devices": ["mk1c", "mk2c"], "pattern": "sequence", "dummy": "vss", "column": 2},
-        {"name": "bit_casc", "devices": ["mu1c", "mu2c"], "pattern": "sequence", "dummy": "vss", "column": 2},
-        {"name": "line_casc", "devices": ["mnlc", "mndc"], "rows": 2, "dummy": "vss", "column": 2},
-        {"name": "switch", "devices": ["ms0", "ms1", "ms2", "ms3"], "pattern": "sequence", "dummy": "vss", "column": 2},
+        {"name": "dac_ref", "devices": ["mnd", "mfx"], "rows": 10, "dummy": "vss", "dummy_rows": True, "matched": True,
+         "column": 3},
+        {"name": "core", "devices": ["m1", "m2"], "rows": 2, "dummy": "vss", "dummy_rows": True, "matched": True,
+         "column": 3},
+        {"name": "core_casc", "devices": ["m1c", "m2c"], "rows": 2, "dummy": "vss", "column": 3},
+        {"name": "aux_n", "devices": ["mbp", "mkd"], "pattern": "sequence", "dummy": "vss", "column": 3},
+        {"name": "bias_nd", "devices": ["mbnd"], "dummy": "vss", "column": 3},
+        {"name": "resistor", "resistor": "r", "dummy": "vss", "column": 3},
     ]
     rings = [
         {"name": "reference_n", "kind": "n", "net": "vdd", "arrays": ["mirror_p", "mirror_pc", "bias_pd", "bias_pn"]},
@@ -156,7 +165,7 @@ def define(options):
     held.update({"ib1": 0.5, "ib2": 0.25, "ib3": 0.5, "ib4": 0.25})
     # not predicted: the start-up devices and the capacitor carry no current once the core runs, an on
     # switch sits below the tables' least VDS, and the bits that the nominal code leaves off carry no current
-    skipped = ["mst", "mstb", "mstc", "msv", "mkp", "mkd", "mkc"] + [f"ms{bit}" for bit in range(BITS)]
+    skipped = ["mst", "mstb", "mstc", "msv", "mkp", "mkn", "mkl", "mkd", "mkc"] + [f"ms{bit}" for bit in range(BITS)]
     skipped += [f"{name}{bit}{end}" for bit in range(BITS) if not NOMINAL_CODE >> bit & 1
                 for name in ("mu",) for end in ("", "c")]
     return {
@@ -168,7 +177,7 @@ def define(options):
         "held": held,
         "skipped": skipped,
         # the leakage of each start-up path, against the reference branch current
-        "off": {"mst": "m1", "msv": "m1"},
+        "off": {"mst": "m1", "msv": "m1", "mkn": "m1", "mkl": "m1"},
         # each copy and its ratio to the line diode, which the copy errors are referred to
         "copies": {f"ib{copy}": (f"mk{copy}", COPY_UNITS / LINE_UNITS) for copy in range(1, COPIES + 1)},
         # the resistor's branch is the one the copies are matched to, as the system benches measure them
@@ -342,7 +351,9 @@ def stack_nodes(point, v):
 
 
 def leakage(point, v):
-    """Current that the start-up natives push into ng and vbn once the core runs."""
+    """Current that the start-up devices push into ng and vbn and pull from np and pl once the core runs."""
     into_ng = off_current(point, "mst", -v["ng"], v["stm"] - v["ng"], v["ng"])
     into_vbn = off_current(point, "msv", -v["vbn"], point.vdd - v["vbn"], v["vbn"])
-    return {"mst": into_ng, "msv": into_vbn}
+    from_np = off_current(point, "mkn", 0.0, v["np"], 0.0)
+    from_pl = off_current(point, "mkl", 0.0, v["pl"], 0.0)
+    return {"mst": into_ng, "msv": into_vbn, "mkn": from_np, "mkl": from_pl}

@@ -37,9 +37,10 @@ DRC must fail.
 STARTUP_HEADER = """\
 Deliberate test bug, not a fix: signoff applies it to a copy of the project.
 Written by tests/faults/make_patches.py. It drops the via that ties the source
-of the lowest start-up native mst of nano_bias to the ng track, and the netlist
-gives that source a net of its own, so nothing starts the core once the supply
-has ramped. Row startup_time must fail.
+of the lowest start-up native mst of nano_bias to the ng track and the via that
+ties the drain of the pull-down mkn to the np track, and the netlist gives each
+of those terminals a net of its own, so neither path starts the core once the
+supply has ramped. Row startup_time must fail.
 
 """
 COPY_HEADER = """\
@@ -78,38 +79,40 @@ def _patch(header, before, after, script=SCRIPT):
     return header + "\n".join(diff) + "\n"
 
 
-def _open_terminal(header, instance, terminal, net):
-    """A bias-block fault: the via of one unit's terminal dropped from the layout script, and the netlist giving
-    that terminal a net of its own."""
+def _open_terminals(header, *cuts):
+    """A bias-block fault: the via of each (unit, terminal, net) dropped from the layout script, and the netlist
+    giving each of those terminals a net of its own."""
     bias = topology.load("nano_bias")
     layout_plan = plan_module.build(bias)
-    row = next(r for r in layout_plan.rows for s in r.slots if s.instance == instance)
-    slot = next(s for s in row.slots if s.instance == instance)
-    x0, _, x1, _ = row.shape.terminals()[terminal]
-    x = _f(slot.x + (x0 + x1) / 2)
-    lines = (ROOT / BIAS_SCRIPT).read_text().splitlines()
-    start = lines.index(f"place $unit({row.unit}) {instance} {_f(slot.x)} {_f(slot.y)}")
-    via = next(index for index in range(start, len(lines)) if lines[index].startswith(f"via {x} "))
-    layout = _patch(header, lines, lines[:via] + lines[via + 1:], BIAS_SCRIPT)
+    before = (ROOT / BIAS_SCRIPT).read_text().splitlines()
+    netlist_before = (ROOT / BIAS_NETLIST).read_text().splitlines()
+    lines, netlist = list(before), list(netlist_before)
+    for instance, terminal, net in cuts:
+        row = next(r for r in layout_plan.rows for s in r.slots if s.instance == instance)
+        slot = next(s for s in row.slots if s.instance == instance)
+        x0, _, x1, _ = row.shape.terminals()[terminal]
+        x = _f(slot.x + (x0 + x1) / 2)
+        start = lines.index(f"place $unit({row.unit}) {instance} {_f(slot.x)} {_f(slot.y)}")
+        via = next(index for index in range(start, len(lines)) if lines[index].startswith(f"via {x} "))
+        lines = lines[:via] + lines[via + 1:]
 
-    netlist = (ROOT / BIAS_NETLIST).read_text().splitlines()
-    index = next(index for index, line in enumerate(netlist) if line.startswith(f"x{instance} "))
-    words = netlist[index].split()
-    position = {"d": 1, "s": 3}[terminal]
-    assert words[position] == net, netlist[index]
-    words[position] = f"{net}_open"
-    opened = netlist[:index] + [" ".join(words)] + netlist[index + 1:]
-    return layout + _patch("", netlist, opened, BIAS_NETLIST)
+        index = next(index for index, line in enumerate(netlist) if line.startswith(f"x{instance} "))
+        words = netlist[index].split()
+        position = {"d": 1, "s": 3}[terminal]
+        assert words[position] == net, netlist[index]
+        words[position] = f"{net}_open"
+        netlist = netlist[:index] + [" ".join(words)] + netlist[index + 1:]
+    return _patch(header, before, lines, BIAS_SCRIPT) + _patch("", netlist_before, netlist, BIAS_NETLIST)
 
 
 def startup_open():
-    """The fault of the start-up native's source opened, in the layout script and the netlist alike."""
-    return _open_terminal(STARTUP_HEADER, "mst_0", "s", "ng")
+    """The fault of both start-up paths opened, in the layout script and the netlist alike."""
+    return _open_terminals(STARTUP_HEADER, ("mst_0", "s", "ng"), ("mkn_0", "d", "np"))
 
 
 def copy_units():
-    """The fault of ib3 built with one unit fewer: the drain of the copy's second unit opened."""
-    return _open_terminal(COPY_HEADER, "mk3_1", "d", "k3")
+    """The fault of ib3 built with one string fewer: the drain of the copy's first string opened."""
+    return _open_terminals(COPY_HEADER, ("mk3_1", "d", "k3"))
 
 
 def division_width():
