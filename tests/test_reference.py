@@ -96,9 +96,11 @@ def test_a_missing_sizing_result_fails(bias, tmp_path):
         reference.read(bias[0], tmp_path / "absent.toml")
 
 
-# each copy's path from the reference branch at code 8: the mirror into the DAC, the DAC's two on groups against
-# its diode, the mirror into the line and the copy against the line diode
-CHAIN = ("m4", "mdd", "mnd", "mfx", "mu3", "mpl", "mlf", "mnl", "mk1")
+# each copy's path from the reference branch at the nominal code: the mirror into the DAC, the DAC's on groups
+# against its diode, the mirror into the line and the copy against the line diode
+NOMINAL_BITS = tuple(f"mu{bit}" for bit in range(4) if reference.defined_cell()["nominal_code"] >> bit & 1)
+DAC = ("mfx", *NOMINAL_BITS)
+CHAIN = ("m4", "mdd", "mnd", *DAC, "mpl", "mlf", "mnl", "mk1")
 
 
 @pytest.fixture(scope="module")
@@ -118,8 +120,8 @@ def test_copy_spread_against_a_hand_sum_of_squares(bias, nominal_spread):
     defined, design, _ = bias
     result, fits, spreads = nominal_spread
     currents = result["currents"]
-    dac = currents["mfx"] + currents["mu3"]
-    weight = {"mfx": currents["mfx"] / dac, "mu3": currents["mu3"] / dac}
+    dac = sum(currents[name] for name in DAC)
+    weight = {name: currents[name] / dac for name in DAC}
     terms = {}
     for name in CHAIN:
         group = design.groups[defined["devices"][name][0]]

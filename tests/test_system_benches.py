@@ -176,7 +176,8 @@ def test_the_supply_current_holds_both_blocks(gm_run, tmp_path):
     c, k = int(options["replica"]) / 8, int(options["wide"])
     for ota in ("xota1", "xota2"):
         assert parts[f"i_{ota}_na"] == pytest.approx(parts["ib1_na"] * (3 + c + (1 + c) / k), rel=0.03)
-    assert sum(parts[f"i_{name}_na"] for name in cells) == pytest.approx(parts["i_last_na"], rel=1e-6)
+    # each part is printed to six digits
+    assert sum(parts[f"i_{name}_na"] for name in cells) == pytest.approx(parts["i_last_na"], rel=2e-5)
     assert parts["i_xdut_na"] > 0
 
 
