@@ -105,8 +105,9 @@ Plan review
        reference that never enters the band prints the whole window.
      - ``tests/test_startup.py``: a flat-leakage waveform prints the 2000 us
        window, as does an on-state current at or under half the predicted
-       one. The planted fault ``startup_open`` (``tests/faults/``) opens the
-       lowest native's source in the netlist and the layout, and sign-off
+       one. The planted fault ``startup_open`` (``tests/faults/``) opens both
+       start-up paths, the lowest native's source and the drain of the
+       pull-down mkn, in the netlist and the layout, and sign-off
        must see row startup_time fail under it, which it did in the CI run
        of commit 2da48a8.
    * - R8
@@ -297,9 +298,9 @@ block, the sizing tool and the benches that run both blocks together.
        ``design/ulgm_ota.toml`` (wide 6 to 3), which ``make design`` writes
        into the netlist and layout, and fails row gm_trimmed. The copies'
        unit counts are the topology's, not the sizing result's, so
-       ``copy_units`` opens the drain of one of ib3's two units in the
+       ``copy_units`` opens the end of one of ib3's two strings in the
        generated netlist and layout script, as ``startup_open`` does with the
-       start-up native, and fails rows copy3_mean and copy3_ratio.
+       start-up paths, and fails rows copy3_mean and copy3_ratio.
    * - N5
      - Every 1 ms ramp settled before it ended in the feasibility runs, so a
        time from the ramp's end is negative or missing for a third of the
@@ -516,3 +517,76 @@ measurements stand beside what the project's benches show now.
        (``signoff sim signoff/ensweak.toml gm`` of 2026-12-24). Report Trim of Gm under
        mismatch: at sf 27 of 100 samples end at code 15 and four of them stay
        under 9 nA/V at -20 C, 1.0 V.
+
+Findings of the matched bias chain
+----------------------------------
+
+These cases came up while the mirrors from the reference branch to the copies
+were sized for matching and the trim range was centred on the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Widening the five pfet_01v8_lvt mirrors from m3 to mlf 16 times, as in
+       finding B2, lowers their current density, and m4's VSG, 283 mV at
+       fs, 85 C, 1.0 V as drawn, can no longer leave 4 UT to m4 and to its
+       cascode: the sizer's tables gave the cascode 44 mV at fs, 27 C and
+       -43 mV at fs, 85 C, and still 35 mV with the bias diode 13 times
+       wider. Mirrors of pfet_01v8 match better (A_VT 5.9 against
+       10.0 mV um) but left m2's cascode -303 mV at sf, -20 C, 1.0 V. A
+       longer channel keeps the density while the area grows, but the kit's
+       continuous models end at L = 20.2 um.
+     - breaks rows copy1_match to copy4_match, or the VDS target
+     - Each mirror is two strings of four 4/16 um units in series, which
+       conducts as one 8/64 um device at the density of the 2/16 um unit, so
+       every VGS stays and the gate area is 16 times larger. The sizer climbs
+       a ladder of such rungs for the pfet mirrors, the DAC and the line by
+       the variance each rung buys per um2; it took the pfet mirrors to the
+       fourth rung and the line to its second.
+     - ``ensweak size nano_bias`` of 2026-12-25: copy sigma against the
+       reference branch 1.36 % predicted at tt, 27 C, 1.2 V, least VDS
+       margin +4.1 % (m2 at ss, 85 C, 1.0 V), as before the change. Report
+       OTA input offset over mismatch samples in ``runs/`` (``make mc`` of
+       2026-12-25, 500 samples): ib1 to ib4 against the reference branch
+       1.32 to 1.36 %. The sign-off run of the same day passes rows
+       copy1_match to copy4_match (SIGNOFF_COPY_FIGURES).
+   * - M2
+     - The copy sigma was predicted against the line diode, 0.93 %, while
+       the rows measure against the reference branch, 4.6 %; the core branch
+       and ib1 itself were not predicted at all.
+     - a prediction that no pin shows
+     - The sizer solves the whole operating point again with each device's
+       threshold, or the resistor's value, moved both ways, and gives the
+       sigma of the reference branch, of each copy against it and of ib1,
+       with each device's share of the variance.
+     - ``tests/test_reference.py`` holds the shares of ib1 against the
+       reference branch to a hand sum of squares of gm/ID times the threshold
+       sigma of the nine devices on its path within 0.02, and the sigma
+       within 3 %. Report OTA input offset over mismatch samples: the three
+       predictions lie -3.2, +3.4 and +1.5 % from 500 samples.
+   * - M3
+     - The strings put some 12 pF on ``np`` and 8 pF on ``pl``, and the line
+       16 strings on ``nl``, so the core's own current took up to 2000 us to
+       start the reference at ss, -20 C, 1.0 V (sign-off bench on the
+       extracted block, 2026-12-25), where it had taken 525 us.
+     - breaks row startup_time
+     - Two nfet_01v8 4/1 um pull-downs, mkn on ``np`` and mkl on ``pl``,
+       conduct while ``kick`` is high, and the kick capacitor has eight
+       units so that ``kick`` stays up through a ramp of 100 us. Off, they
+       leak at most 0.05 % of Iref, which the sizer's leakage check counts.
+       Fault ``startup_open`` now opens both start-up paths.
+     - On the schematics the worst start of the 60 points took 507 us (sf,
+       -20 C, 1.0 V, ramp of 100 us). Sign-off row startup_time
+       (SIGNOFF_STARTUP_FIGURES).
+   * - M4
+     - TRIM_ROW_CASE
+     - parts out of trim range
+     - TRIM_ROW_FIX
+     - TRIM_ROW_RUN

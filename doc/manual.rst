@@ -823,20 +823,26 @@ systematic error (design review, findings S3 and B2).
 
 Three natives in series, nfet_03v3_nvt 0.42/0.9 um, inject into ``ng`` while
 the kick node is high, a fourth lifts ``vbn`` and an nfet pulls ``vbp`` down,
-so that no cascode bias can hold the core at zero. A pfet of 10/10 um with its
-source, drain and well on ``vdd`` couples ``kick`` up with the supply, and
-mkd, a copy of m1, pulls it to ``vss`` once the core runs. The natives then
-sit at VGS = -V(ng) and -V(vbn), and the stack of three leaks at most 0.55 %
-of Iref into ``ng`` (sizing, sf, 85 C, 1.4 V).
+so that no cascode bias can hold the core at zero. The strings put some 12 pF
+on ``np`` and 8 pF on ``pl``, which the core's own current would take over a
+millisecond to pull down at -20 C, so two nfet_01v8 4/1 um pull-downs, mkn on
+``np`` and mkl on ``pl``, conduct while ``kick`` is high as well, and the line
+charges ``nl`` at once. Eight pfets of 10/10 um with their source, drain and
+well on ``vdd`` couple ``kick`` up with the supply and hold it up through a
+ramp of 100 us, and mkd, a copy of m1, pulls it to ``vss`` once the core runs.
+The natives then sit at VGS = -V(ng) and -V(vbn) and the pull-downs at
+VGS = 0, and the stack of three natives leaks at most 0.56 % of Iref into
+``ng`` (sizing, sf, 85 C, 1.4 V).
 
 The substrate ring on ``vss`` encloses the nfet core, its cascodes, the bias
 branches' nfets and the resistor. The n-well ring on ``vdd`` encloses the pfet
 mirrors from m3 to mlf, one string a row in a common-centroid array of ten
 rows with dummy rows above and below, their cascodes and the pfet bias diodes.
-The arrays sit in three columns joined by metal3 bridges: the nfet core, the
-resistor and the DAC's reference array in the first, the DAC's bit groups, the
-line and the start-up devices in the second, and the pfet ring, the switches
-and the remaining cascodes in the third.
+The arrays sit in four columns joined by metal3 bridges: the pfet ring, the
+kick capacitor, the pull-downs and two copy cascodes in the first, the line
+and the DAC's bit groups, switches and cascodes in the second, the natives in
+the third, and the DAC's reference array and the nfet ring in the fourth. The
+columns are the ones of least bounding box that a search over the plan found.
 
 The sign-off run within the clean-clone CI run of commit 2da48a8 found both
 cells clean in DRC and LVS and measured on the extracted bias block:
@@ -865,8 +871,8 @@ cells clean in DRC and LVS and measured on the extracted bias block:
      -
      - missed
 
-With the lowest native's source opened (fault ``startup_open``) row
-startup_time failed, as it must. ``ensweak verify nano_bias`` found the
+With both start-up paths opened (fault ``startup_open``: the lowest native's
+source and the drain of mkn) row startup_time failed, as it must. ``ensweak verify nano_bias`` found the
 predicted ID and gm/ID of every device within 4.2 % of ngspice at all 45
 points (largest at mpl, gm/ID, fs, 85 C, 1.0 V; run of 2026-12-24).
 

@@ -54,7 +54,7 @@ proc place_turned {cell name x y} {
 load nano_bias_units
 set unit(core_n) [unit core_n sky130_fd_pr__nfet_01v8_lvt 4 16]
 set unit(casc_n) [unit casc_n sky130_fd_pr__nfet_01v8_lvt 4 2]
-set unit(core_p) [unit core_p sky130_fd_pr__pfet_01v8_lvt 4 16]
+set unit(core_p) [unit core_p sky130_fd_pr__pfet_01v8_lvt 5 16]
 set unit(casc_p) [unit casc_p sky130_fd_pr__pfet_01v8_lvt 4 4]
 set unit(bias_p) [unit bias_p sky130_fd_pr__pfet_01v8_lvt 1.2 16]
 set unit(bias_n) [unit bias_n sky130_fd_pr__nfet_01v8 4 16]
@@ -64,4238 +64,3823 @@ set unit(switch) [unit switch sky130_fd_pr__nfet_01v8 4 1]
 set unit(pulldown) [unit pulldown sky130_fd_pr__nfet_01v8 1.2 4]
 set unit(native) [unit native sky130_fd_pr__nfet_03v3_nvt 0.42 0.9]
 set unit(cap) [unit cap sky130_fd_pr__pfet_01v8_lvt 10 10]
-set segment(r) [segment r sky130_fd_pr__res_high_po_0p35 0.35 138.21]
+set segment(r) [segment r sky130_fd_pr__res_high_po_0p35 0.35 138.17]
 
 load nano_bias
 box 0um 0um 0um 0um
 
-# copy_casc_a row 0
-place $unit(casc_n) dummy_copy_casc_a_0 25.115 4.255
-place $unit(casc_n) mk1c_0 28.205 4.255
-place $unit(casc_n) mk2c_0 31.295 4.255
-place $unit(casc_n) dummy_copy_casc_a_1 34.385 4.255
-rect psd 23.7 0.7 35.8 1.3
-rect psc 23.8 0.83 35.7 1.17
-rect locali 23.7 0.75 35.8 1.25
-rect mcon 23.8 0.83 35.7 1.17
-rect metal1 23.7 0.7 35.8 1.3
-rect via1 23.8 0.84 35.7 1.16
-via 23.97 2.26
-via 26.26 2.26
-rect metal1 25 6.39 25.23 7.39
-via 25.115 7.39
-via 27.06 3.06
-via 29.35 3.86
-rect metal1 28.09 6.39 28.32 8.19
-via 28.205 8.19
-via 30.15 4.66
-via 32.44 5.46
-rect metal1 31.18 6.39 31.41 8.19
-via 31.295 8.19
-via 33.24 2.26
-via 35.53 2.26
-rect metal1 34.27 6.39 34.5 7.39
-via 34.385 7.39
-rect metal2 1.24 2.11 35.69 2.41
-rect metal2 9.24 2.91 27.22 3.21
-rect metal2 5.24 3.71 29.51 4.01
-rect metal2 10.04 4.51 30.31 4.81
-rect metal2 6.04 5.31 32.6 5.61
-rect metal2 1.24 7.24 34.545 7.54
-rect metal2 20.44 8.04 31.455 8.34
-rect metal2 1.24 0.85 35.96 1.15
-
 # cap row 0
-place $unit(cap) dummy_cap_0 29.17 15.82
-place $unit(cap) mkc_0 40.26 15.82
-place $unit(cap) mkc_1 51.35 15.82
-place $unit(cap) mkc_2 62.44 15.82
-place $unit(cap) mkc_3 73.53 15.82
-place $unit(cap) mkc_4 84.62 15.82
-place $unit(cap) mkc_5 95.71 15.82
-place $unit(cap) mkc_6 106.8 15.82
-place $unit(cap) mkc_7 117.89 15.82
-place $unit(cap) dummy_cap_1 128.98 15.82
-rect nsd 23.7 9.24 134.45 9.84
-rect nsc 23.8 9.37 134.35 9.71
-rect locali 23.7 9.29 134.45 9.79
-rect mcon 23.8 9.37 134.35 9.71
-rect metal1 23.7 9.24 134.45 9.84
-rect via1 23.8 9.38 134.35 9.7
-rect nwell 23.3 8.74 134.85 21.325
-via 24.025 10.8
-via 34.315 10.8
-rect metal1 29.055 20.975 29.285 21.975
-via 29.17 21.975
-via 35.115 10.8
-via 45.405 10.8
-rect metal1 40.145 20.975 40.375 22.775
-via 40.26 22.775
-via 46.205 10.8
-via 56.495 10.8
-rect metal1 51.235 20.975 51.465 22.775
-via 51.35 22.775
-via 57.295 10.8
-via 67.585 10.8
-rect metal1 62.325 20.975 62.555 22.775
-via 62.44 22.775
-via 68.385 10.8
-via 78.675 10.8
-rect metal1 73.415 20.975 73.645 22.775
-via 73.53 22.775
-via 79.475 10.8
-via 89.765 10.8
-rect metal1 84.505 20.975 84.735 22.775
-via 84.62 22.775
-via 90.565 10.8
-via 100.855 10.8
-rect metal1 95.595 20.975 95.825 22.775
-via 95.71 22.775
-via 101.655 10.8
-via 111.945 10.8
-rect metal1 106.685 20.975 106.915 22.775
-via 106.8 22.775
-via 112.745 10.8
-via 123.035 10.8
-rect metal1 117.775 20.975 118.005 22.775
-via 117.89 22.775
-via 123.835 10.8
-via 134.125 10.8
-rect metal1 128.865 20.975 129.095 21.975
-via 128.98 21.975
-rect metal2 0.44 10.65 134.285 10.95
-rect metal2 0.44 21.825 129.14 22.125
-rect metal2 12.44 22.625 118.05 22.925
-rect metal2 0.44 9.39 134.61 9.69
+place $unit(cap) dummy_cap_0 34.77 7.28
+place $unit(cap) mkc_0 45.86 7.28
+place $unit(cap) mkc_1 56.95 7.28
+place $unit(cap) mkc_2 68.04 7.28
+place $unit(cap) mkc_3 79.13 7.28
+place $unit(cap) mkc_4 90.22 7.28
+place $unit(cap) mkc_5 101.31 7.28
+place $unit(cap) mkc_6 112.4 7.28
+place $unit(cap) mkc_7 123.49 7.28
+place $unit(cap) dummy_cap_1 134.58 7.28
+rect nsd 29.3 0.7 140.05 1.3
+rect nsc 29.4 0.83 139.95 1.17
+rect locali 29.3 0.75 140.05 1.25
+rect mcon 29.4 0.83 139.95 1.17
+rect metal1 29.3 0.7 140.05 1.3
+rect via1 29.4 0.84 139.95 1.16
+rect nwell 28.9 0.2 140.45 12.785
+via 29.625 2.26
+via 39.915 2.26
+rect metal1 34.655 12.435 34.885 13.435
+via 34.77 13.435
+via 40.715 2.26
+via 51.005 2.26
+rect metal1 45.745 12.435 45.975 14.235
+via 45.86 14.235
+via 51.805 2.26
+via 62.095 2.26
+rect metal1 56.835 12.435 57.065 14.235
+via 56.95 14.235
+via 62.895 2.26
+via 73.185 2.26
+rect metal1 67.925 12.435 68.155 14.235
+via 68.04 14.235
+via 73.985 2.26
+via 84.275 2.26
+rect metal1 79.015 12.435 79.245 14.235
+via 79.13 14.235
+via 85.075 2.26
+via 95.365 2.26
+rect metal1 90.105 12.435 90.335 14.235
+via 90.22 14.235
+via 96.165 2.26
+via 106.455 2.26
+rect metal1 101.195 12.435 101.425 14.235
+via 101.31 14.235
+via 107.255 2.26
+via 117.545 2.26
+rect metal1 112.285 12.435 112.515 14.235
+via 112.4 14.235
+via 118.345 2.26
+via 128.635 2.26
+rect metal1 123.375 12.435 123.605 14.235
+via 123.49 14.235
+via 129.435 2.26
+via 139.725 2.26
+rect metal1 134.465 12.435 134.695 13.435
+via 134.58 13.435
+rect metal2 0.44 2.11 139.885 2.41
+rect metal2 0.44 13.285 134.74 13.585
+rect metal2 12.44 14.085 123.65 14.385
+rect metal2 0.44 0.85 140.21 1.15
 
-# pull row 0
-place $unit(switch) dummy_pull_0 24.615 27.38
-place $unit(switch) mkn_0 26.705 27.38
-place $unit(switch) mkl_0 28.795 27.38
-place $unit(switch) dummy_pull_1 30.885 27.38
-rect psd 23.7 23.825 31.8 24.425
-rect psc 23.8 23.955 31.7 24.295
-rect locali 23.7 23.875 31.8 24.375
-rect mcon 23.8 23.955 31.7 24.295
-rect metal1 23.7 23.825 31.8 24.425
-rect via1 23.8 23.965 31.7 24.285
-via 23.97 25.385
-via 25.26 25.385
-rect metal1 24.5 29.515 24.73 30.515
-via 24.615 30.515
-via 26.06 25.385
-via 27.35 26.185
-rect metal1 26.59 29.515 26.82 31.315
-via 26.705 31.315
-via 28.15 25.385
-via 29.44 26.985
-rect metal1 28.68 29.515 28.91 31.315
-via 28.795 31.315
-via 30.24 25.385
-via 31.53 25.385
-rect metal1 30.77 29.515 31 30.515
-via 30.885 30.515
-rect metal2 1.24 25.235 31.69 25.535
-rect metal2 16.44 26.035 27.51 26.335
-rect metal2 18.84 26.835 29.6 27.135
-rect metal2 1.24 30.365 31.045 30.665
-rect metal2 12.44 31.165 28.955 31.465
-rect metal2 1.24 23.975 31.96 24.275
-
-# mirror_p row 0
-place $unit(core_p) dummy_mirror_p_0 32.17 38.745
-place $unit(core_p) dummy_mirror_p_1 49.26 38.745
-place $unit(core_p) dummy_mirror_p_2 66.35 38.745
-place $unit(core_p) dummy_mirror_p_3 83.44 38.745
-place $unit(core_p) dummy_mirror_p_4 100.53 38.745
-place $unit(core_p) dummy_mirror_p_5 117.62 38.745
-rect nsd 23.7 35.165 126.09 35.765
-rect nsc 23.8 35.295 125.99 35.635
-rect locali 23.7 35.215 126.09 35.715
-rect mcon 23.8 35.295 125.99 35.635
-rect metal1 23.7 35.165 126.09 35.765
-rect via1 23.8 35.305 125.99 35.625
-rect nwell 23.3 34.665 126.49 42.45
-via 24.025 36.725
-via 40.315 36.725
-rect metal1 32.055 40.9 32.285 41.9
-via 32.17 41.9
-via 41.115 36.725
-via 57.405 36.725
-rect metal1 49.145 40.9 49.375 41.9
-via 49.26 41.9
-via 58.205 36.725
-via 74.495 36.725
-rect metal1 66.235 40.9 66.465 41.9
-via 66.35 41.9
-via 75.295 36.725
-via 91.585 36.725
-rect metal1 83.325 40.9 83.555 41.9
-via 83.44 41.9
-via 92.385 36.725
-via 108.675 36.725
-rect metal1 100.415 40.9 100.645 41.9
-via 100.53 41.9
-via 109.475 36.725
-via 125.765 36.725
-rect metal1 117.505 40.9 117.735 41.9
-via 117.62 41.9
-rect metal2 0.44 36.575 125.925 36.875
-rect metal2 0.44 41.75 117.78 42.05
-rect metal2 0.44 35.315 126.25 35.615
-
-# mirror_p row 1
-place $unit(core_p) dummy_mirror_p_6 32.17 46.53
-place $unit(core_p) m3_0 49.26 46.53
-place $unit(core_p) m3_1 66.35 46.53
-place $unit(core_p) m3_2 83.44 46.53
-place $unit(core_p) m3_3 100.53 46.53
-place $unit(core_p) dummy_mirror_p_7 117.62 46.53
-rect nsd 23.7 42.95 126.09 43.55
-rect nsc 23.8 43.08 125.99 43.42
-rect locali 23.7 43 126.09 43.5
-rect mcon 23.8 43.08 125.99 43.42
-rect metal1 23.7 42.95 126.09 43.55
-rect via1 23.8 43.09 125.99 43.41
-rect nwell 23.3 42.45 126.49 51.035
-via 24.025 44.51
-via 40.315 44.51
-rect metal1 32.055 48.685 32.285 49.685
-via 32.17 49.685
-via 41.115 44.51
-rect metal1 49.145 48.685 49.375 50.485
-via 49.26 50.485
-rect metal1 66.235 48.685 66.465 50.485
-via 66.35 50.485
-rect metal1 83.325 48.685 83.555 50.485
-via 83.44 50.485
-via 108.675 45.31
-rect metal1 100.415 48.685 100.645 50.485
-via 100.53 50.485
-via 109.475 44.51
-via 125.765 44.51
-rect metal1 117.505 48.685 117.735 49.685
-via 117.62 49.685
-rect metal1 57.29 46.2 58.32 46.5
-rect metal1 74.38 46.2 75.41 46.5
-rect metal1 91.47 46.2 92.5 46.5
-rect metal2 0.44 44.36 125.925 44.66
-rect metal2 17.24 45.16 108.835 45.46
-rect metal2 0.44 49.535 117.78 49.835
-rect metal2 16.44 50.335 100.69 50.635
-rect metal2 0.44 43.1 126.25 43.4
-
-# mirror_p row 2
-place $unit(core_p) dummy_mirror_p_8 32.17 55.115
-place $unit(core_p) m4_0 49.26 55.115
-place $unit(core_p) m4_1 66.35 55.115
-place $unit(core_p) m4_2 83.44 55.115
-place $unit(core_p) m4_3 100.53 55.115
-place $unit(core_p) dummy_mirror_p_9 117.62 55.115
-rect nsd 23.7 51.535 126.09 52.135
-rect nsc 23.8 51.665 125.99 52.005
-rect locali 23.7 51.585 126.09 52.085
-rect mcon 23.8 51.665 125.99 52.005
-rect metal1 23.7 51.535 126.09 52.135
-rect via1 23.8 51.675 125.99 51.995
-rect nwell 23.3 51.035 126.49 59.62
-via 24.025 53.095
-via 40.315 53.095
-rect metal1 32.055 57.27 32.285 58.27
-via 32.17 58.27
-via 41.115 53.095
-rect metal1 49.145 57.27 49.375 59.07
-via 49.26 59.07
-rect metal1 66.235 57.27 66.465 59.07
-via 66.35 59.07
-rect metal1 83.325 57.27 83.555 59.07
-via 83.44 59.07
-via 108.675 53.895
-rect metal1 100.415 57.27 100.645 59.07
-via 100.53 59.07
-via 109.475 53.095
-via 125.765 53.095
-rect metal1 117.505 57.27 117.735 58.27
-via 117.62 58.27
-rect metal1 57.29 54.785 58.32 55.085
-rect metal1 74.38 54.785 75.41 55.085
-rect metal1 91.47 54.785 92.5 55.085
-rect metal2 0.44 52.945 125.925 53.245
-rect metal2 18.04 53.745 108.835 54.045
-rect metal2 0.44 58.12 117.78 58.42
-rect metal2 16.44 58.92 100.69 59.22
-rect metal2 0.44 51.685 126.25 51.985
-
-# mirror_p row 3
-place $unit(core_p) dummy_mirror_p_10 32.17 63.7
-place $unit(core_p) mdd_0 49.26 63.7
-place $unit(core_p) mdd_1 66.35 63.7
-place $unit(core_p) mdd_2 83.44 63.7
-place $unit(core_p) mdd_3 100.53 63.7
-place $unit(core_p) dummy_mirror_p_11 117.62 63.7
-rect nsd 23.7 60.12 126.09 60.72
-rect nsc 23.8 60.25 125.99 60.59
-rect locali 23.7 60.17 126.09 60.67
-rect mcon 23.8 60.25 125.99 60.59
-rect metal1 23.7 60.12 126.09 60.72
-rect via1 23.8 60.26 125.99 60.58
-rect nwell 23.3 59.62 126.49 68.205
-via 24.025 61.68
-via 40.315 61.68
-rect metal1 32.055 65.855 32.285 66.855
-via 32.17 66.855
-via 41.115 61.68
-rect metal1 49.145 65.855 49.375 67.655
-via 49.26 67.655
-rect metal1 66.235 65.855 66.465 67.655
-via 66.35 67.655
-rect metal1 83.325 65.855 83.555 67.655
-via 83.44 67.655
-via 108.675 62.48
-rect metal1 100.415 65.855 100.645 67.655
-via 100.53 67.655
-via 109.475 61.68
-via 125.765 61.68
-rect metal1 117.505 65.855 117.735 66.855
-via 117.62 66.855
-rect metal1 57.29 63.37 58.32 63.67
-rect metal1 74.38 63.37 75.41 63.67
-rect metal1 91.47 63.37 92.5 63.67
-rect metal2 0.44 61.53 125.925 61.83
-rect metal2 8.44 62.33 108.835 62.63
-rect metal2 0.44 66.705 117.78 67.005
-rect metal2 16.44 67.505 100.69 67.805
-rect metal2 0.44 60.27 126.25 60.57
-
-# mirror_p row 4
-place $unit(core_p) dummy_mirror_p_12 32.17 72.285
-place $unit(core_p) mpl_0 49.26 72.285
-place $unit(core_p) mpl_1 66.35 72.285
-place $unit(core_p) mpl_2 83.44 72.285
-place $unit(core_p) mpl_3 100.53 72.285
-place $unit(core_p) dummy_mirror_p_13 117.62 72.285
-rect nsd 23.7 68.705 126.09 69.305
-rect nsc 23.8 68.835 125.99 69.175
-rect locali 23.7 68.755 126.09 69.255
-rect mcon 23.8 68.835 125.99 69.175
-rect metal1 23.7 68.705 126.09 69.305
-rect via1 23.8 68.845 125.99 69.165
-rect nwell 23.3 68.205 126.49 76.79
-via 24.025 70.265
-via 40.315 70.265
-rect metal1 32.055 74.44 32.285 75.44
-via 32.17 75.44
-via 41.115 70.265
-rect metal1 49.145 74.44 49.375 76.24
-via 49.26 76.24
-rect metal1 66.235 74.44 66.465 76.24
-via 66.35 76.24
-rect metal1 83.325 74.44 83.555 76.24
-via 83.44 76.24
-via 108.675 71.065
-rect metal1 100.415 74.44 100.645 76.24
-via 100.53 76.24
-via 109.475 70.265
-via 125.765 70.265
-rect metal1 117.505 74.44 117.735 75.44
-via 117.62 75.44
-rect metal1 57.29 71.955 58.32 72.255
-rect metal1 74.38 71.955 75.41 72.255
-rect metal1 91.47 71.955 92.5 72.255
-rect metal2 0.44 70.115 125.925 70.415
-rect metal2 19.64 70.915 108.835 71.215
-rect metal2 0.44 75.29 117.78 75.59
-rect metal2 18.84 76.09 100.69 76.39
-rect metal2 0.44 68.855 126.25 69.155
-
-# mirror_p row 5
-place $unit(core_p) dummy_mirror_p_14 32.17 80.87
-place $unit(core_p) mlf_0 49.26 80.87
-place $unit(core_p) mlf_1 66.35 80.87
-place $unit(core_p) mlf_2 83.44 80.87
-place $unit(core_p) mlf_3 100.53 80.87
-place $unit(core_p) dummy_mirror_p_15 117.62 80.87
-rect nsd 23.7 77.29 126.09 77.89
-rect nsc 23.8 77.42 125.99 77.76
-rect locali 23.7 77.34 126.09 77.84
-rect mcon 23.8 77.42 125.99 77.76
-rect metal1 23.7 77.29 126.09 77.89
-rect via1 23.8 77.43 125.99 77.75
-rect nwell 23.3 76.79 126.49 85.375
-via 24.025 78.85
-via 40.315 78.85
-rect metal1 32.055 83.025 32.285 84.025
-via 32.17 84.025
-via 41.115 78.85
-rect metal1 49.145 83.025 49.375 84.825
-via 49.26 84.825
-rect metal1 66.235 83.025 66.465 84.825
-via 66.35 84.825
-rect metal1 83.325 83.025 83.555 84.825
-via 83.44 84.825
-via 108.675 79.65
-rect metal1 100.415 83.025 100.645 84.825
-via 100.53 84.825
-via 109.475 78.85
-via 125.765 78.85
-rect metal1 117.505 83.025 117.735 84.025
-via 117.62 84.025
-rect metal1 57.29 80.54 58.32 80.84
-rect metal1 74.38 80.54 75.41 80.84
-rect metal1 91.47 80.54 92.5 80.84
-rect metal2 0.44 78.7 125.925 79
-rect metal2 13.24 79.5 108.835 79.8
-rect metal2 0.44 83.875 117.78 84.175
-rect metal2 18.84 84.675 100.69 84.975
-rect metal2 0.44 77.44 126.25 77.74
-
-# mirror_p row 6
-place $unit(core_p) dummy_mirror_p_16 32.17 89.455
-place $unit(core_p) mlf_4 49.26 89.455
-place $unit(core_p) mlf_5 66.35 89.455
-place $unit(core_p) mlf_6 83.44 89.455
-place $unit(core_p) mlf_7 100.53 89.455
-place $unit(core_p) dummy_mirror_p_17 117.62 89.455
-rect nsd 23.7 85.875 126.09 86.475
-rect nsc 23.8 86.005 125.99 86.345
-rect locali 23.7 85.925 126.09 86.425
-rect mcon 23.8 86.005 125.99 86.345
-rect metal1 23.7 85.875 126.09 86.475
-rect via1 23.8 86.015 125.99 86.335
-rect nwell 23.3 85.375 126.49 93.96
-via 24.025 87.435
-via 40.315 87.435
-rect metal1 32.055 91.61 32.285 92.61
-via 32.17 92.61
-via 41.115 87.435
-rect metal1 49.145 91.61 49.375 93.41
-via 49.26 93.41
-rect metal1 66.235 91.61 66.465 93.41
-via 66.35 93.41
-rect metal1 83.325 91.61 83.555 93.41
-via 83.44 93.41
-via 108.675 88.235
-rect metal1 100.415 91.61 100.645 93.41
-via 100.53 93.41
-via 109.475 87.435
-via 125.765 87.435
-rect metal1 117.505 91.61 117.735 92.61
-via 117.62 92.61
-rect metal1 57.29 89.125 58.32 89.425
-rect metal1 74.38 89.125 75.41 89.425
-rect metal1 91.47 89.125 92.5 89.425
-rect metal2 0.44 87.285 125.925 87.585
-rect metal2 13.24 88.085 108.835 88.385
-rect metal2 0.44 92.46 117.78 92.76
-rect metal2 18.84 93.26 100.69 93.56
-rect metal2 0.44 86.025 126.25 86.325
-
-# mirror_p row 7
-place $unit(core_p) dummy_mirror_p_18 32.17 98.04
-place $unit(core_p) mpl_4 49.26 98.04
-place $unit(core_p) mpl_5 66.35 98.04
-place $unit(core_p) mpl_6 83.44 98.04
-place $unit(core_p) mpl_7 100.53 98.04
-place $unit(core_p) dummy_mirror_p_19 117.62 98.04
-rect nsd 23.7 94.46 126.09 95.06
-rect nsc 23.8 94.59 125.99 94.93
-rect locali 23.7 94.51 126.09 95.01
-rect mcon 23.8 94.59 125.99 94.93
-rect metal1 23.7 94.46 126.09 95.06
-rect via1 23.8 94.6 125.99 94.92
-rect nwell 23.3 93.96 126.49 102.545
-via 24.025 96.02
-via 40.315 96.02
-rect metal1 32.055 100.195 32.285 101.195
-via 32.17 101.195
-via 41.115 96.02
-rect metal1 49.145 100.195 49.375 101.995
-via 49.26 101.995
-rect metal1 66.235 100.195 66.465 101.995
-via 66.35 101.995
-rect metal1 83.325 100.195 83.555 101.995
-via 83.44 101.995
-via 108.675 96.82
-rect metal1 100.415 100.195 100.645 101.995
-via 100.53 101.995
-via 109.475 96.02
-via 125.765 96.02
-rect metal1 117.505 100.195 117.735 101.195
-via 117.62 101.195
-rect metal1 57.29 97.71 58.32 98.01
-rect metal1 74.38 97.71 75.41 98.01
-rect metal1 91.47 97.71 92.5 98.01
-rect metal2 0.44 95.87 125.925 96.17
-rect metal2 19.64 96.67 108.835 96.97
-rect metal2 0.44 101.045 117.78 101.345
-rect metal2 18.84 101.845 100.69 102.145
-rect metal2 0.44 94.61 126.25 94.91
-
-# mirror_p row 8
-place $unit(core_p) dummy_mirror_p_20 32.17 106.625
-place $unit(core_p) mdd_4 49.26 106.625
-place $unit(core_p) mdd_5 66.35 106.625
-place $unit(core_p) mdd_6 83.44 106.625
-place $unit(core_p) mdd_7 100.53 106.625
-place $unit(core_p) dummy_mirror_p_21 117.62 106.625
-rect nsd 23.7 103.045 126.09 103.645
-rect nsc 23.8 103.175 125.99 103.515
-rect locali 23.7 103.095 126.09 103.595
-rect mcon 23.8 103.175 125.99 103.515
-rect metal1 23.7 103.045 126.09 103.645
-rect via1 23.8 103.185 125.99 103.505
-rect nwell 23.3 102.545 126.49 111.13
-via 24.025 104.605
-via 40.315 104.605
-rect metal1 32.055 108.78 32.285 109.78
-via 32.17 109.78
-via 41.115 104.605
-rect metal1 49.145 108.78 49.375 110.58
-via 49.26 110.58
-rect metal1 66.235 108.78 66.465 110.58
-via 66.35 110.58
-rect metal1 83.325 108.78 83.555 110.58
-via 83.44 110.58
-via 108.675 105.405
-rect metal1 100.415 108.78 100.645 110.58
-via 100.53 110.58
-via 109.475 104.605
-via 125.765 104.605
-rect metal1 117.505 108.78 117.735 109.78
-via 117.62 109.78
-rect metal1 57.29 106.295 58.32 106.595
-rect metal1 74.38 106.295 75.41 106.595
-rect metal1 91.47 106.295 92.5 106.595
-rect metal2 0.44 104.455 125.925 104.755
-rect metal2 8.44 105.255 108.835 105.555
-rect metal2 0.44 109.63 117.78 109.93
-rect metal2 16.44 110.43 100.69 110.73
-rect metal2 0.44 103.195 126.25 103.495
-
-# mirror_p row 9
-place $unit(core_p) dummy_mirror_p_22 32.17 115.21
-place $unit(core_p) m4_4 49.26 115.21
-place $unit(core_p) m4_5 66.35 115.21
-place $unit(core_p) m4_6 83.44 115.21
-place $unit(core_p) m4_7 100.53 115.21
-place $unit(core_p) dummy_mirror_p_23 117.62 115.21
-rect nsd 23.7 111.63 126.09 112.23
-rect nsc 23.8 111.76 125.99 112.1
-rect locali 23.7 111.68 126.09 112.18
-rect mcon 23.8 111.76 125.99 112.1
-rect metal1 23.7 111.63 126.09 112.23
-rect via1 23.8 111.77 125.99 112.09
-rect nwell 23.3 111.13 126.49 119.715
-via 24.025 113.19
-via 40.315 113.19
-rect metal1 32.055 117.365 32.285 118.365
-via 32.17 118.365
-via 41.115 113.19
-rect metal1 49.145 117.365 49.375 119.165
-via 49.26 119.165
-rect metal1 66.235 117.365 66.465 119.165
-via 66.35 119.165
-rect metal1 83.325 117.365 83.555 119.165
-via 83.44 119.165
-via 108.675 113.99
-rect metal1 100.415 117.365 100.645 119.165
-via 100.53 119.165
-via 109.475 113.19
-via 125.765 113.19
-rect metal1 117.505 117.365 117.735 118.365
-via 117.62 118.365
-rect metal1 57.29 114.88 58.32 115.18
-rect metal1 74.38 114.88 75.41 115.18
-rect metal1 91.47 114.88 92.5 115.18
-rect metal2 0.44 113.04 125.925 113.34
-rect metal2 18.04 113.84 108.835 114.14
-rect metal2 0.44 118.215 117.78 118.515
-rect metal2 16.44 119.015 100.69 119.315
-rect metal2 0.44 111.78 126.25 112.08
-
-# mirror_p row 10
-place $unit(core_p) dummy_mirror_p_24 32.17 123.795
-place $unit(core_p) m3_4 49.26 123.795
-place $unit(core_p) m3_5 66.35 123.795
-place $unit(core_p) m3_6 83.44 123.795
-place $unit(core_p) m3_7 100.53 123.795
-place $unit(core_p) dummy_mirror_p_25 117.62 123.795
-rect nsd 23.7 120.215 126.09 120.815
-rect nsc 23.8 120.345 125.99 120.685
-rect locali 23.7 120.265 126.09 120.765
-rect mcon 23.8 120.345 125.99 120.685
-rect metal1 23.7 120.215 126.09 120.815
-rect via1 23.8 120.355 125.99 120.675
-rect nwell 23.3 119.715 126.49 128.3
-via 24.025 121.775
-via 40.315 121.775
-rect metal1 32.055 125.95 32.285 126.95
-via 32.17 126.95
-via 41.115 121.775
-rect metal1 49.145 125.95 49.375 127.75
-via 49.26 127.75
-rect metal1 66.235 125.95 66.465 127.75
-via 66.35 127.75
-rect metal1 83.325 125.95 83.555 127.75
-via 83.44 127.75
-via 108.675 122.575
-rect metal1 100.415 125.95 100.645 127.75
-via 100.53 127.75
-via 109.475 121.775
-via 125.765 121.775
-rect metal1 117.505 125.95 117.735 126.95
-via 117.62 126.95
-rect metal1 57.29 123.465 58.32 123.765
-rect metal1 74.38 123.465 75.41 123.765
-rect metal1 91.47 123.465 92.5 123.765
-rect metal2 0.44 121.625 125.925 121.925
-rect metal2 17.24 122.425 108.835 122.725
-rect metal2 0.44 126.8 117.78 127.1
-rect metal2 16.44 127.6 100.69 127.9
-rect metal2 0.44 120.365 126.25 120.665
-
-# mirror_p row 11
-place $unit(core_p) dummy_mirror_p_26 32.17 132.38
-place $unit(core_p) dummy_mirror_p_27 49.26 132.38
-place $unit(core_p) dummy_mirror_p_28 66.35 132.38
-place $unit(core_p) dummy_mirror_p_29 83.44 132.38
-place $unit(core_p) dummy_mirror_p_30 100.53 132.38
-place $unit(core_p) dummy_mirror_p_31 117.62 132.38
-rect nsd 23.7 128.8 126.09 129.4
-rect nsc 23.8 128.93 125.99 129.27
-rect locali 23.7 128.85 126.09 129.35
-rect mcon 23.8 128.93 125.99 129.27
-rect metal1 23.7 128.8 126.09 129.4
-rect via1 23.8 128.94 125.99 129.26
-rect nwell 23.3 128.3 126.49 136.085
-via 24.025 130.36
-via 40.315 130.36
-rect metal1 32.055 134.535 32.285 135.535
-via 32.17 135.535
-via 41.115 130.36
-via 57.405 130.36
-rect metal1 49.145 134.535 49.375 135.535
-via 49.26 135.535
-via 58.205 130.36
-via 74.495 130.36
-rect metal1 66.235 134.535 66.465 135.535
-via 66.35 135.535
-via 75.295 130.36
-via 91.585 130.36
-rect metal1 83.325 134.535 83.555 135.535
-via 83.44 135.535
-via 92.385 130.36
-via 108.675 130.36
-rect metal1 100.415 134.535 100.645 135.535
-via 100.53 135.535
-via 109.475 130.36
-via 125.765 130.36
-rect metal1 117.505 134.535 117.735 135.535
-via 117.62 135.535
-rect metal2 0.44 130.21 125.925 130.51
-rect metal2 0.44 135.385 117.78 135.685
-rect metal2 0.44 128.95 126.25 129.25
-
-# mirror_pc row 0
-place $unit(casc_p) dummy_mirror_pc_0 26.17 144.965
-place $unit(casc_p) m3c_0 31.26 144.965
-place $unit(casc_p) m3c_1 36.35 144.965
-place $unit(casc_p) m3c_2 41.44 144.965
-place $unit(casc_p) m4c_0 46.53 144.965
-place $unit(casc_p) m4c_1 51.62 144.965
-place $unit(casc_p) m4c_2 56.71 144.965
-place $unit(casc_p) mddc_0 61.8 144.965
-place $unit(casc_p) mddc_1 66.89 144.965
-place $unit(casc_p) mddc_2 71.98 144.965
-place $unit(casc_p) mplc_0 77.07 144.965
-place $unit(casc_p) mplc_1 82.16 144.965
-place $unit(casc_p) mplc_2 87.25 144.965
-place $unit(casc_p) mlfc_0 92.34 144.965
-place $unit(casc_p) mlfc_1 97.43 144.965
-place $unit(casc_p) mlfc_2 102.52 144.965
-place $unit(casc_p) dummy_mirror_pc_1 107.61 144.965
-rect nsd 23.7 136.585 110.08 137.185
-rect nsc 23.8 136.715 109.98 137.055
-rect locali 23.7 136.635 110.08 137.135
-rect mcon 23.8 136.715 109.98 137.055
-rect metal1 23.7 136.585 110.08 137.185
-rect via1 23.8 136.725 109.98 137.045
-rect nwell 23.3 136.085 110.48 149.47
-via 24.025 142.945
-via 28.315 142.945
-rect metal1 26.055 147.12 26.285 148.12
-via 26.17 148.12
-via 29.115 143.745
-via 33.405 144.545
-rect metal1 31.145 147.12 31.375 148.92
-via 31.26 148.92
-via 34.205 143.745
-via 38.495 144.545
-rect metal1 36.235 147.12 36.465 148.92
-via 36.35 148.92
-via 39.295 143.745
-via 43.585 144.545
-rect metal1 41.325 147.12 41.555 148.92
-via 41.44 148.92
-via 44.385 145.345
-via 48.675 146.145
-rect metal1 46.415 147.12 46.645 148.92
-via 46.53 148.92
-via 49.475 145.345
-via 53.765 146.145
-rect metal1 51.505 147.12 51.735 148.92
-via 51.62 148.92
-via 54.565 145.345
-via 58.855 146.145
-rect metal1 56.595 147.12 56.825 148.92
-via 56.71 148.92
-rect metal1 59.54 138.145 59.77 142.885
-via 59.655 138.145
-rect metal1 63.83 138.945 64.06 142.885
-via 63.945 138.945
-rect metal1 61.685 147.12 61.915 148.92
-via 61.8 148.92
-rect metal1 64.63 138.145 64.86 142.885
-via 64.745 138.145
-rect metal1 68.92 138.945 69.15 142.885
-via 69.035 138.945
-rect metal1 66.775 147.12 67.005 148.92
-via 66.89 148.92
-rect metal1 69.72 138.145 69.95 142.885
-via 69.835 138.145
-rect metal1 74.01 138.945 74.24 142.885
-via 74.125 138.945
-rect metal1 71.865 147.12 72.095 148.92
-via 71.98 148.92
-rect metal1 74.81 139.745 75.04 142.885
-via 74.925 139.745
-rect metal1 79.1 140.545 79.33 142.885
-via 79.215 140.545
-rect metal1 76.955 147.12 77.185 148.92
-via 77.07 148.92
-rect metal1 79.9 139.745 80.13 142.885
-via 80.015 139.745
-rect metal1 84.19 140.545 84.42 142.885
-via 84.305 140.545
-rect metal1 82.045 147.12 82.275 148.92
-via 82.16 148.92
-rect metal1 84.99 139.745 85.22 142.885
-via 85.105 139.745
-rect metal1 89.28 140.545 89.51 142.885
-via 89.395 140.545
-rect metal1 87.135 147.12 87.365 148.92
-via 87.25 148.92
-rect metal1 90.08 141.345 90.31 142.885
-via 90.195 141.345
-rect metal1 94.37 142.145 94.6 142.885
-via 94.485 142.145
-rect metal1 92.225 147.12 92.455 148.92
-via 92.34 148.92
-rect metal1 95.17 141.345 95.4 142.885
-via 95.285 141.345
-rect metal1 99.46 142.145 99.69 142.885
-via 99.575 142.145
-rect metal1 97.315 147.12 97.545 148.92
-via 97.43 148.92
-rect metal1 100.26 141.345 100.49 142.885
-via 100.375 141.345
-rect metal1 104.55 142.145 104.78 142.885
-via 104.665 142.145
-rect metal1 102.405 147.12 102.635 148.92
-via 102.52 148.92
-via 105.465 142.945
-via 109.755 142.945
-rect metal1 107.495 147.12 107.725 148.12
-via 107.61 148.12
-rect metal2 8.44 137.995 69.995 138.295
-rect metal2 14.04 138.795 74.285 139.095
-rect metal2 19.64 139.595 85.265 139.895
-rect metal2 18.84 140.395 89.555 140.695
-rect metal2 13.24 141.195 100.535 141.495
-rect metal2 15.64 141.995 104.825 142.295
-rect metal2 0.44 142.795 109.915 143.095
-rect metal2 17.24 143.595 39.455 143.895
-rect metal2 14.84 144.395 43.745 144.695
-rect metal2 18.04 145.195 54.725 145.495
-rect metal2 16.44 145.995 59.015 146.295
-rect metal2 0.44 147.97 107.77 148.27
-rect metal2 21.24 148.77 102.68 149.07
-rect metal2 0.44 136.735 110.24 137.035
-
-# bias_pd row 0
-place $unit(bias_p) dummy_bias_pd_0 32.17 152.15
-place $unit(bias_p) mbpd_0 49.26 152.15
-place $unit(bias_p) dummy_bias_pd_1 66.35 152.15
-rect nsd 23.7 149.97 74.82 150.57
-rect nsc 23.8 150.1 74.72 150.44
-rect locali 23.7 150.02 74.82 150.52
-rect mcon 23.8 150.1 74.72 150.44
-rect metal1 23.7 149.97 74.82 150.57
-rect via1 23.8 150.11 74.72 150.43
-rect nwell 23.3 149.47 75.22 155.255
-via 24.025 151.53
-via 40.315 151.53
-rect metal1 32.055 152.905 32.285 153.905
-via 32.17 153.905
-via 41.115 151.53
-via 57.405 152.33
-rect metal1 49.145 152.905 49.375 154.705
-via 49.26 154.705
-via 58.205 151.53
-via 74.495 151.53
-rect metal1 66.235 152.905 66.465 153.905
-via 66.35 153.905
-rect metal2 0.44 151.38 74.655 151.68
-rect metal2 21.24 152.18 57.565 152.48
-rect metal2 0.44 153.755 66.51 154.055
-rect metal2 21.24 154.555 49.42 154.855
-rect metal2 0.44 150.12 74.98 150.42
-
-# bias_pn row 0
-place $unit(bias_p) dummy_bias_pn_0 32.17 157.935
-place $unit(bias_p) mbn_0 49.26 157.935
-place $unit(bias_p) dummy_bias_pn_1 66.35 157.935
-rect nsd 23.7 155.755 74.82 156.355
-rect nsc 23.8 155.885 74.72 156.225
-rect locali 23.7 155.805 74.82 156.305
-rect mcon 23.8 155.885 74.72 156.225
-rect metal1 23.7 155.755 74.82 156.355
-rect via1 23.8 155.895 74.72 156.215
-rect nwell 23.3 155.255 75.22 159.04
-via 24.025 157.315
-via 40.315 157.315
-rect metal1 32.055 158.69 32.285 159.69
-via 32.17 159.69
-via 41.115 157.315
-via 57.405 158.115
-rect metal1 49.145 158.69 49.375 160.49
-via 49.26 160.49
-via 58.205 157.315
-via 74.495 157.315
-rect metal1 66.235 158.69 66.465 159.69
-via 66.35 159.69
-rect metal2 0.44 157.165 74.655 157.465
-rect metal2 20.44 157.965 57.565 158.265
-rect metal2 0.44 159.54 66.51 159.84
-rect metal2 21.24 160.34 49.42 160.64
-rect metal2 0.44 155.905 74.98 156.205
-
-# pulldown row 0
-place $unit(pulldown) dummy_pulldown_0 26.115 166.495
-place $unit(pulldown) mkp_0 31.205 166.495
-place $unit(pulldown) dummy_pulldown_1 36.295 166.495
-rect psd 23.7 164.34 38.71 164.94
-rect psc 23.8 164.47 38.61 164.81
-rect locali 23.7 164.39 38.71 164.89
-rect mcon 23.8 164.47 38.61 164.81
-rect metal1 23.7 164.34 38.71 164.94
-rect via1 23.8 164.48 38.61 164.8
-via 23.97 165.9
-via 28.26 165.9
-rect metal1 26 167.23 26.23 168.23
-via 26.115 168.23
-via 29.06 165.9
-via 33.35 166.7
-rect metal1 31.09 167.23 31.32 169.03
-via 31.205 169.03
-via 34.15 165.9
-via 38.44 165.9
-rect metal1 36.18 167.23 36.41 168.23
-via 36.295 168.23
-rect metal2 1.24 165.75 38.6 166.05
-rect metal2 21.24 166.55 33.51 166.85
-rect metal2 1.24 168.08 36.455 168.38
-rect metal2 12.44 168.88 31.365 169.18
-rect metal2 1.24 164.49 38.87 164.79
+# copy_casc_a row 0
+place $unit(casc_n) dummy_copy_casc_a_0 30.715 18.84
+place $unit(casc_n) mk1c_0 33.805 18.84
+place $unit(casc_n) mk2c_0 36.895 18.84
+place $unit(casc_n) dummy_copy_casc_a_1 39.985 18.84
+rect psd 29.3 15.285 41.4 15.885
+rect psc 29.4 15.415 41.3 15.755
+rect locali 29.3 15.335 41.4 15.835
+rect mcon 29.4 15.415 41.3 15.755
+rect metal1 29.3 15.285 41.4 15.885
+rect via1 29.4 15.425 41.3 15.745
+via 29.57 16.845
+via 31.86 16.845
+rect metal1 30.6 20.975 30.83 21.975
+via 30.715 21.975
+via 32.66 17.645
+via 34.95 18.445
+rect metal1 33.69 20.975 33.92 22.775
+via 33.805 22.775
+via 35.75 19.245
+via 38.04 20.045
+rect metal1 36.78 20.975 37.01 22.775
+via 36.895 22.775
+via 38.84 16.845
+via 41.13 16.845
+rect metal1 39.87 20.975 40.1 21.975
+via 39.985 21.975
+rect metal2 1.24 16.695 41.29 16.995
+rect metal2 9.24 17.495 32.82 17.795
+rect metal2 5.24 18.295 35.11 18.595
+rect metal2 10.04 19.095 35.91 19.395
+rect metal2 6.04 19.895 38.2 20.195
+rect metal2 1.24 21.825 40.145 22.125
+rect metal2 22.84 22.625 37.055 22.925
+rect metal2 1.24 15.435 41.56 15.735
 
 # copy_casc_b row 0
-place $unit(casc_n) dummy_copy_casc_b_0 25.115 173.635
-place $unit(casc_n) mk3c_0 28.205 173.635
-place $unit(casc_n) mk4c_0 31.295 173.635
-place $unit(casc_n) dummy_copy_casc_b_1 34.385 173.635
-rect psd 23.7 170.08 35.8 170.68
-rect psc 23.8 170.21 35.7 170.55
-rect locali 23.7 170.13 35.8 170.63
-rect mcon 23.8 170.21 35.7 170.55
-rect metal1 23.7 170.08 35.8 170.68
-rect via1 23.8 170.22 35.7 170.54
-via 23.97 171.64
-via 26.26 171.64
-rect metal1 25 175.77 25.23 176.77
-via 25.115 176.77
-via 27.06 172.44
-via 29.35 173.24
-rect metal1 28.09 175.77 28.32 177.57
-via 28.205 177.57
-via 30.15 174.04
-via 32.44 174.84
-rect metal1 31.18 175.77 31.41 177.57
-via 31.295 177.57
-via 33.24 171.64
-via 35.53 171.64
-rect metal1 34.27 175.77 34.5 176.77
-via 34.385 176.77
-rect metal2 1.24 171.49 35.69 171.79
-rect metal2 10.84 172.29 27.22 172.59
-rect metal2 6.84 173.09 29.51 173.39
-rect metal2 11.64 173.89 30.31 174.19
-rect metal2 7.64 174.69 32.6 174.99
-rect metal2 1.24 176.62 34.545 176.92
-rect metal2 20.44 177.42 31.455 177.72
-rect metal2 1.24 170.23 35.96 170.53
+place $unit(casc_n) dummy_copy_casc_b_0 30.715 27.38
+place $unit(casc_n) mk3c_0 33.805 27.38
+place $unit(casc_n) mk4c_0 36.895 27.38
+place $unit(casc_n) dummy_copy_casc_b_1 39.985 27.38
+rect psd 29.3 23.825 41.4 24.425
+rect psc 29.4 23.955 41.3 24.295
+rect locali 29.3 23.875 41.4 24.375
+rect mcon 29.4 23.955 41.3 24.295
+rect metal1 29.3 23.825 41.4 24.425
+rect via1 29.4 23.965 41.3 24.285
+via 29.57 25.385
+via 31.86 25.385
+rect metal1 30.6 29.515 30.83 30.515
+via 30.715 30.515
+via 32.66 26.185
+via 34.95 26.985
+rect metal1 33.69 29.515 33.92 31.315
+via 33.805 31.315
+via 35.75 27.785
+via 38.04 28.585
+rect metal1 36.78 29.515 37.01 31.315
+via 36.895 31.315
+via 38.84 25.385
+via 41.13 25.385
+rect metal1 39.87 29.515 40.1 30.515
+via 39.985 30.515
+rect metal2 1.24 25.235 41.29 25.535
+rect metal2 10.84 26.035 32.82 26.335
+rect metal2 6.84 26.835 35.11 27.135
+rect metal2 11.64 27.635 35.91 27.935
+rect metal2 7.64 28.435 38.2 28.735
+rect metal2 1.24 30.365 40.145 30.665
+rect metal2 22.84 31.165 37.055 31.465
+rect metal2 1.24 23.975 41.56 24.275
+
+# mirror_p row 0
+place $unit(core_p) dummy_mirror_p_0 37.77 39.245
+place $unit(core_p) dummy_mirror_p_1 54.86 39.245
+place $unit(core_p) dummy_mirror_p_2 71.95 39.245
+place $unit(core_p) dummy_mirror_p_3 89.04 39.245
+place $unit(core_p) dummy_mirror_p_4 106.13 39.245
+place $unit(core_p) dummy_mirror_p_5 123.22 39.245
+place $unit(core_p) dummy_mirror_p_6 140.31 39.245
+rect nsd 29.3 35.165 148.78 35.765
+rect nsc 29.4 35.295 148.68 35.635
+rect locali 29.3 35.215 148.78 35.715
+rect mcon 29.4 35.295 148.68 35.635
+rect metal1 29.3 35.165 148.78 35.765
+rect via1 29.4 35.305 148.68 35.625
+rect nwell 28.9 34.665 149.18 43.45
+via 29.625 36.725
+via 45.915 36.725
+rect metal1 37.655 41.9 37.885 42.9
+via 37.77 42.9
+via 46.715 36.725
+via 63.005 36.725
+rect metal1 54.745 41.9 54.975 42.9
+via 54.86 42.9
+via 63.805 36.725
+via 80.095 36.725
+rect metal1 71.835 41.9 72.065 42.9
+via 71.95 42.9
+via 80.895 36.725
+via 97.185 36.725
+rect metal1 88.925 41.9 89.155 42.9
+via 89.04 42.9
+via 97.985 36.725
+via 114.275 36.725
+rect metal1 106.015 41.9 106.245 42.9
+via 106.13 42.9
+via 115.075 36.725
+via 131.365 36.725
+rect metal1 123.105 41.9 123.335 42.9
+via 123.22 42.9
+via 132.165 36.725
+via 148.455 36.725
+rect metal1 140.195 41.9 140.425 42.9
+via 140.31 42.9
+rect metal2 0.44 36.575 148.615 36.875
+rect metal2 0.44 42.75 140.47 43.05
+rect metal2 0.44 35.315 148.94 35.615
+
+# mirror_p row 1
+place $unit(core_p) dummy_mirror_p_7 37.77 48.03
+place $unit(core_p) m3_0 54.86 48.03
+place $unit(core_p) m3_1 71.95 48.03
+place $unit(core_p) m3_2 89.04 48.03
+place $unit(core_p) m3_3 106.13 48.03
+place $unit(core_p) m3_4 123.22 48.03
+place $unit(core_p) dummy_mirror_p_8 140.31 48.03
+rect nsd 29.3 43.95 148.78 44.55
+rect nsc 29.4 44.08 148.68 44.42
+rect locali 29.3 44 148.78 44.5
+rect mcon 29.4 44.08 148.68 44.42
+rect metal1 29.3 43.95 148.78 44.55
+rect via1 29.4 44.09 148.68 44.41
+rect nwell 28.9 43.45 149.18 53.035
+via 29.625 45.51
+via 45.915 45.51
+rect metal1 37.655 50.685 37.885 51.685
+via 37.77 51.685
+via 46.715 45.51
+rect metal1 54.745 50.685 54.975 52.485
+via 54.86 52.485
+rect metal1 71.835 50.685 72.065 52.485
+via 71.95 52.485
+rect metal1 88.925 50.685 89.155 52.485
+via 89.04 52.485
+rect metal1 106.015 50.685 106.245 52.485
+via 106.13 52.485
+via 131.365 46.31
+rect metal1 123.105 50.685 123.335 52.485
+via 123.22 52.485
+via 132.165 45.51
+via 148.455 45.51
+rect metal1 140.195 50.685 140.425 51.685
+via 140.31 51.685
+rect metal1 62.89 47.7 63.92 48
+rect metal1 79.98 47.7 81.01 48
+rect metal1 97.07 47.7 98.1 48
+rect metal1 114.16 47.7 115.19 48
+rect metal2 0.44 45.36 148.615 45.66
+rect metal2 17.24 46.16 131.525 46.46
+rect metal2 0.44 51.535 140.47 51.835
+rect metal2 16.44 52.335 123.38 52.635
+rect metal2 0.44 44.1 148.94 44.4
+
+# mirror_p row 2
+place $unit(core_p) dummy_mirror_p_9 37.77 57.615
+place $unit(core_p) m4_0 54.86 57.615
+place $unit(core_p) m4_1 71.95 57.615
+place $unit(core_p) m4_2 89.04 57.615
+place $unit(core_p) m4_3 106.13 57.615
+place $unit(core_p) m4_4 123.22 57.615
+place $unit(core_p) dummy_mirror_p_10 140.31 57.615
+rect nsd 29.3 53.535 148.78 54.135
+rect nsc 29.4 53.665 148.68 54.005
+rect locali 29.3 53.585 148.78 54.085
+rect mcon 29.4 53.665 148.68 54.005
+rect metal1 29.3 53.535 148.78 54.135
+rect via1 29.4 53.675 148.68 53.995
+rect nwell 28.9 53.035 149.18 62.62
+via 29.625 55.095
+via 45.915 55.095
+rect metal1 37.655 60.27 37.885 61.27
+via 37.77 61.27
+via 46.715 55.095
+rect metal1 54.745 60.27 54.975 62.07
+via 54.86 62.07
+rect metal1 71.835 60.27 72.065 62.07
+via 71.95 62.07
+rect metal1 88.925 60.27 89.155 62.07
+via 89.04 62.07
+rect metal1 106.015 60.27 106.245 62.07
+via 106.13 62.07
+via 131.365 55.895
+rect metal1 123.105 60.27 123.335 62.07
+via 123.22 62.07
+via 132.165 55.095
+via 148.455 55.095
+rect metal1 140.195 60.27 140.425 61.27
+via 140.31 61.27
+rect metal1 62.89 57.285 63.92 57.585
+rect metal1 79.98 57.285 81.01 57.585
+rect metal1 97.07 57.285 98.1 57.585
+rect metal1 114.16 57.285 115.19 57.585
+rect metal2 0.44 54.945 148.615 55.245
+rect metal2 18.04 55.745 131.525 56.045
+rect metal2 0.44 61.12 140.47 61.42
+rect metal2 16.44 61.92 123.38 62.22
+rect metal2 0.44 53.685 148.94 53.985
+
+# mirror_p row 3
+place $unit(core_p) dummy_mirror_p_11 37.77 67.2
+place $unit(core_p) mdd_0 54.86 67.2
+place $unit(core_p) mdd_1 71.95 67.2
+place $unit(core_p) mdd_2 89.04 67.2
+place $unit(core_p) mdd_3 106.13 67.2
+place $unit(core_p) mdd_4 123.22 67.2
+place $unit(core_p) dummy_mirror_p_12 140.31 67.2
+rect nsd 29.3 63.12 148.78 63.72
+rect nsc 29.4 63.25 148.68 63.59
+rect locali 29.3 63.17 148.78 63.67
+rect mcon 29.4 63.25 148.68 63.59
+rect metal1 29.3 63.12 148.78 63.72
+rect via1 29.4 63.26 148.68 63.58
+rect nwell 28.9 62.62 149.18 72.205
+via 29.625 64.68
+via 45.915 64.68
+rect metal1 37.655 69.855 37.885 70.855
+via 37.77 70.855
+via 46.715 64.68
+rect metal1 54.745 69.855 54.975 71.655
+via 54.86 71.655
+rect metal1 71.835 69.855 72.065 71.655
+via 71.95 71.655
+rect metal1 88.925 69.855 89.155 71.655
+via 89.04 71.655
+rect metal1 106.015 69.855 106.245 71.655
+via 106.13 71.655
+via 131.365 65.48
+rect metal1 123.105 69.855 123.335 71.655
+via 123.22 71.655
+via 132.165 64.68
+via 148.455 64.68
+rect metal1 140.195 69.855 140.425 70.855
+via 140.31 70.855
+rect metal1 62.89 66.87 63.92 67.17
+rect metal1 79.98 66.87 81.01 67.17
+rect metal1 97.07 66.87 98.1 67.17
+rect metal1 114.16 66.87 115.19 67.17
+rect metal2 0.44 64.53 148.615 64.83
+rect metal2 8.44 65.33 131.525 65.63
+rect metal2 0.44 70.705 140.47 71.005
+rect metal2 16.44 71.505 123.38 71.805
+rect metal2 0.44 63.27 148.94 63.57
+
+# mirror_p row 4
+place $unit(core_p) dummy_mirror_p_13 37.77 76.785
+place $unit(core_p) mpl_0 54.86 76.785
+place $unit(core_p) mpl_1 71.95 76.785
+place $unit(core_p) mpl_2 89.04 76.785
+place $unit(core_p) mpl_3 106.13 76.785
+place $unit(core_p) mpl_4 123.22 76.785
+place $unit(core_p) dummy_mirror_p_14 140.31 76.785
+rect nsd 29.3 72.705 148.78 73.305
+rect nsc 29.4 72.835 148.68 73.175
+rect locali 29.3 72.755 148.78 73.255
+rect mcon 29.4 72.835 148.68 73.175
+rect metal1 29.3 72.705 148.78 73.305
+rect via1 29.4 72.845 148.68 73.165
+rect nwell 28.9 72.205 149.18 81.79
+via 29.625 74.265
+via 45.915 74.265
+rect metal1 37.655 79.44 37.885 80.44
+via 37.77 80.44
+via 46.715 74.265
+rect metal1 54.745 79.44 54.975 81.24
+via 54.86 81.24
+rect metal1 71.835 79.44 72.065 81.24
+via 71.95 81.24
+rect metal1 88.925 79.44 89.155 81.24
+via 89.04 81.24
+rect metal1 106.015 79.44 106.245 81.24
+via 106.13 81.24
+via 131.365 75.065
+rect metal1 123.105 79.44 123.335 81.24
+via 123.22 81.24
+via 132.165 74.265
+via 148.455 74.265
+rect metal1 140.195 79.44 140.425 80.44
+via 140.31 80.44
+rect metal1 62.89 76.455 63.92 76.755
+rect metal1 79.98 76.455 81.01 76.755
+rect metal1 97.07 76.455 98.1 76.755
+rect metal1 114.16 76.455 115.19 76.755
+rect metal2 0.44 74.115 148.615 74.415
+rect metal2 19.64 74.915 131.525 75.215
+rect metal2 0.44 80.29 140.47 80.59
+rect metal2 18.84 81.09 123.38 81.39
+rect metal2 0.44 72.855 148.94 73.155
+
+# mirror_p row 5
+place $unit(core_p) dummy_mirror_p_15 37.77 86.37
+place $unit(core_p) mlf_0 54.86 86.37
+place $unit(core_p) mlf_1 71.95 86.37
+place $unit(core_p) mlf_2 89.04 86.37
+place $unit(core_p) mlf_3 106.13 86.37
+place $unit(core_p) mlf_4 123.22 86.37
+place $unit(core_p) dummy_mirror_p_16 140.31 86.37
+rect nsd 29.3 82.29 148.78 82.89
+rect nsc 29.4 82.42 148.68 82.76
+rect locali 29.3 82.34 148.78 82.84
+rect mcon 29.4 82.42 148.68 82.76
+rect metal1 29.3 82.29 148.78 82.89
+rect via1 29.4 82.43 148.68 82.75
+rect nwell 28.9 81.79 149.18 91.375
+via 29.625 83.85
+via 45.915 83.85
+rect metal1 37.655 89.025 37.885 90.025
+via 37.77 90.025
+via 46.715 83.85
+rect metal1 54.745 89.025 54.975 90.825
+via 54.86 90.825
+rect metal1 71.835 89.025 72.065 90.825
+via 71.95 90.825
+rect metal1 88.925 89.025 89.155 90.825
+via 89.04 90.825
+rect metal1 106.015 89.025 106.245 90.825
+via 106.13 90.825
+via 131.365 84.65
+rect metal1 123.105 89.025 123.335 90.825
+via 123.22 90.825
+via 132.165 83.85
+via 148.455 83.85
+rect metal1 140.195 89.025 140.425 90.025
+via 140.31 90.025
+rect metal1 62.89 86.04 63.92 86.34
+rect metal1 79.98 86.04 81.01 86.34
+rect metal1 97.07 86.04 98.1 86.34
+rect metal1 114.16 86.04 115.19 86.34
+rect metal2 0.44 83.7 148.615 84
+rect metal2 13.24 84.5 131.525 84.8
+rect metal2 0.44 89.875 140.47 90.175
+rect metal2 18.84 90.675 123.38 90.975
+rect metal2 0.44 82.44 148.94 82.74
+
+# mirror_p row 6
+place $unit(core_p) dummy_mirror_p_17 37.77 95.955
+place $unit(core_p) mlf_5 54.86 95.955
+place $unit(core_p) mlf_6 71.95 95.955
+place $unit(core_p) mlf_7 89.04 95.955
+place $unit(core_p) mlf_8 106.13 95.955
+place $unit(core_p) mlf_9 123.22 95.955
+place $unit(core_p) dummy_mirror_p_18 140.31 95.955
+rect nsd 29.3 91.875 148.78 92.475
+rect nsc 29.4 92.005 148.68 92.345
+rect locali 29.3 91.925 148.78 92.425
+rect mcon 29.4 92.005 148.68 92.345
+rect metal1 29.3 91.875 148.78 92.475
+rect via1 29.4 92.015 148.68 92.335
+rect nwell 28.9 91.375 149.18 100.96
+via 29.625 93.435
+via 45.915 93.435
+rect metal1 37.655 98.61 37.885 99.61
+via 37.77 99.61
+via 46.715 93.435
+rect metal1 54.745 98.61 54.975 100.41
+via 54.86 100.41
+rect metal1 71.835 98.61 72.065 100.41
+via 71.95 100.41
+rect metal1 88.925 98.61 89.155 100.41
+via 89.04 100.41
+rect metal1 106.015 98.61 106.245 100.41
+via 106.13 100.41
+via 131.365 94.235
+rect metal1 123.105 98.61 123.335 100.41
+via 123.22 100.41
+via 132.165 93.435
+via 148.455 93.435
+rect metal1 140.195 98.61 140.425 99.61
+via 140.31 99.61
+rect metal1 62.89 95.625 63.92 95.925
+rect metal1 79.98 95.625 81.01 95.925
+rect metal1 97.07 95.625 98.1 95.925
+rect metal1 114.16 95.625 115.19 95.925
+rect metal2 0.44 93.285 148.615 93.585
+rect metal2 13.24 94.085 131.525 94.385
+rect metal2 0.44 99.46 140.47 99.76
+rect metal2 18.84 100.26 123.38 100.56
+rect metal2 0.44 92.025 148.94 92.325
+
+# mirror_p row 7
+place $unit(core_p) dummy_mirror_p_19 37.77 105.54
+place $unit(core_p) mpl_5 54.86 105.54
+place $unit(core_p) mpl_6 71.95 105.54
+place $unit(core_p) mpl_7 89.04 105.54
+place $unit(core_p) mpl_8 106.13 105.54
+place $unit(core_p) mpl_9 123.22 105.54
+place $unit(core_p) dummy_mirror_p_20 140.31 105.54
+rect nsd 29.3 101.46 148.78 102.06
+rect nsc 29.4 101.59 148.68 101.93
+rect locali 29.3 101.51 148.78 102.01
+rect mcon 29.4 101.59 148.68 101.93
+rect metal1 29.3 101.46 148.78 102.06
+rect via1 29.4 101.6 148.68 101.92
+rect nwell 28.9 100.96 149.18 110.545
+via 29.625 103.02
+via 45.915 103.02
+rect metal1 37.655 108.195 37.885 109.195
+via 37.77 109.195
+via 46.715 103.02
+rect metal1 54.745 108.195 54.975 109.995
+via 54.86 109.995
+rect metal1 71.835 108.195 72.065 109.995
+via 71.95 109.995
+rect metal1 88.925 108.195 89.155 109.995
+via 89.04 109.995
+rect metal1 106.015 108.195 106.245 109.995
+via 106.13 109.995
+via 131.365 103.82
+rect metal1 123.105 108.195 123.335 109.995
+via 123.22 109.995
+via 132.165 103.02
+via 148.455 103.02
+rect metal1 140.195 108.195 140.425 109.195
+via 140.31 109.195
+rect metal1 62.89 105.21 63.92 105.51
+rect metal1 79.98 105.21 81.01 105.51
+rect metal1 97.07 105.21 98.1 105.51
+rect metal1 114.16 105.21 115.19 105.51
+rect metal2 0.44 102.87 148.615 103.17
+rect metal2 19.64 103.67 131.525 103.97
+rect metal2 0.44 109.045 140.47 109.345
+rect metal2 18.84 109.845 123.38 110.145
+rect metal2 0.44 101.61 148.94 101.91
+
+# mirror_p row 8
+place $unit(core_p) dummy_mirror_p_21 37.77 115.125
+place $unit(core_p) mdd_5 54.86 115.125
+place $unit(core_p) mdd_6 71.95 115.125
+place $unit(core_p) mdd_7 89.04 115.125
+place $unit(core_p) mdd_8 106.13 115.125
+place $unit(core_p) mdd_9 123.22 115.125
+place $unit(core_p) dummy_mirror_p_22 140.31 115.125
+rect nsd 29.3 111.045 148.78 111.645
+rect nsc 29.4 111.175 148.68 111.515
+rect locali 29.3 111.095 148.78 111.595
+rect mcon 29.4 111.175 148.68 111.515
+rect metal1 29.3 111.045 148.78 111.645
+rect via1 29.4 111.185 148.68 111.505
+rect nwell 28.9 110.545 149.18 120.13
+via 29.625 112.605
+via 45.915 112.605
+rect metal1 37.655 117.78 37.885 118.78
+via 37.77 118.78
+via 46.715 112.605
+rect metal1 54.745 117.78 54.975 119.58
+via 54.86 119.58
+rect metal1 71.835 117.78 72.065 119.58
+via 71.95 119.58
+rect metal1 88.925 117.78 89.155 119.58
+via 89.04 119.58
+rect metal1 106.015 117.78 106.245 119.58
+via 106.13 119.58
+via 131.365 113.405
+rect metal1 123.105 117.78 123.335 119.58
+via 123.22 119.58
+via 132.165 112.605
+via 148.455 112.605
+rect metal1 140.195 117.78 140.425 118.78
+via 140.31 118.78
+rect metal1 62.89 114.795 63.92 115.095
+rect metal1 79.98 114.795 81.01 115.095
+rect metal1 97.07 114.795 98.1 115.095
+rect metal1 114.16 114.795 115.19 115.095
+rect metal2 0.44 112.455 148.615 112.755
+rect metal2 8.44 113.255 131.525 113.555
+rect metal2 0.44 118.63 140.47 118.93
+rect metal2 16.44 119.43 123.38 119.73
+rect metal2 0.44 111.195 148.94 111.495
+
+# mirror_p row 9
+place $unit(core_p) dummy_mirror_p_23 37.77 124.71
+place $unit(core_p) m4_5 54.86 124.71
+place $unit(core_p) m4_6 71.95 124.71
+place $unit(core_p) m4_7 89.04 124.71
+place $unit(core_p) m4_8 106.13 124.71
+place $unit(core_p) m4_9 123.22 124.71
+place $unit(core_p) dummy_mirror_p_24 140.31 124.71
+rect nsd 29.3 120.63 148.78 121.23
+rect nsc 29.4 120.76 148.68 121.1
+rect locali 29.3 120.68 148.78 121.18
+rect mcon 29.4 120.76 148.68 121.1
+rect metal1 29.3 120.63 148.78 121.23
+rect via1 29.4 120.77 148.68 121.09
+rect nwell 28.9 120.13 149.18 129.715
+via 29.625 122.19
+via 45.915 122.19
+rect metal1 37.655 127.365 37.885 128.365
+via 37.77 128.365
+via 46.715 122.19
+rect metal1 54.745 127.365 54.975 129.165
+via 54.86 129.165
+rect metal1 71.835 127.365 72.065 129.165
+via 71.95 129.165
+rect metal1 88.925 127.365 89.155 129.165
+via 89.04 129.165
+rect metal1 106.015 127.365 106.245 129.165
+via 106.13 129.165
+via 131.365 122.99
+rect metal1 123.105 127.365 123.335 129.165
+via 123.22 129.165
+via 132.165 122.19
+via 148.455 122.19
+rect metal1 140.195 127.365 140.425 128.365
+via 140.31 128.365
+rect metal1 62.89 124.38 63.92 124.68
+rect metal1 79.98 124.38 81.01 124.68
+rect metal1 97.07 124.38 98.1 124.68
+rect metal1 114.16 124.38 115.19 124.68
+rect metal2 0.44 122.04 148.615 122.34
+rect metal2 18.04 122.84 131.525 123.14
+rect metal2 0.44 128.215 140.47 128.515
+rect metal2 16.44 129.015 123.38 129.315
+rect metal2 0.44 120.78 148.94 121.08
+
+# mirror_p row 10
+place $unit(core_p) dummy_mirror_p_25 37.77 134.295
+place $unit(core_p) m3_5 54.86 134.295
+place $unit(core_p) m3_6 71.95 134.295
+place $unit(core_p) m3_7 89.04 134.295
+place $unit(core_p) m3_8 106.13 134.295
+place $unit(core_p) m3_9 123.22 134.295
+place $unit(core_p) dummy_mirror_p_26 140.31 134.295
+rect nsd 29.3 130.215 148.78 130.815
+rect nsc 29.4 130.345 148.68 130.685
+rect locali 29.3 130.265 148.78 130.765
+rect mcon 29.4 130.345 148.68 130.685
+rect metal1 29.3 130.215 148.78 130.815
+rect via1 29.4 130.355 148.68 130.675
+rect nwell 28.9 129.715 149.18 139.3
+via 29.625 131.775
+via 45.915 131.775
+rect metal1 37.655 136.95 37.885 137.95
+via 37.77 137.95
+via 46.715 131.775
+rect metal1 54.745 136.95 54.975 138.75
+via 54.86 138.75
+rect metal1 71.835 136.95 72.065 138.75
+via 71.95 138.75
+rect metal1 88.925 136.95 89.155 138.75
+via 89.04 138.75
+rect metal1 106.015 136.95 106.245 138.75
+via 106.13 138.75
+via 131.365 132.575
+rect metal1 123.105 136.95 123.335 138.75
+via 123.22 138.75
+via 132.165 131.775
+via 148.455 131.775
+rect metal1 140.195 136.95 140.425 137.95
+via 140.31 137.95
+rect metal1 62.89 133.965 63.92 134.265
+rect metal1 79.98 133.965 81.01 134.265
+rect metal1 97.07 133.965 98.1 134.265
+rect metal1 114.16 133.965 115.19 134.265
+rect metal2 0.44 131.625 148.615 131.925
+rect metal2 17.24 132.425 131.525 132.725
+rect metal2 0.44 137.8 140.47 138.1
+rect metal2 16.44 138.6 123.38 138.9
+rect metal2 0.44 130.365 148.94 130.665
+
+# mirror_p row 11
+place $unit(core_p) dummy_mirror_p_27 37.77 143.88
+place $unit(core_p) dummy_mirror_p_28 54.86 143.88
+place $unit(core_p) dummy_mirror_p_29 71.95 143.88
+place $unit(core_p) dummy_mirror_p_30 89.04 143.88
+place $unit(core_p) dummy_mirror_p_31 106.13 143.88
+place $unit(core_p) dummy_mirror_p_32 123.22 143.88
+place $unit(core_p) dummy_mirror_p_33 140.31 143.88
+rect nsd 29.3 139.8 148.78 140.4
+rect nsc 29.4 139.93 148.68 140.27
+rect locali 29.3 139.85 148.78 140.35
+rect mcon 29.4 139.93 148.68 140.27
+rect metal1 29.3 139.8 148.78 140.4
+rect via1 29.4 139.94 148.68 140.26
+rect nwell 28.9 139.3 149.18 148.085
+via 29.625 141.36
+via 45.915 141.36
+rect metal1 37.655 146.535 37.885 147.535
+via 37.77 147.535
+via 46.715 141.36
+via 63.005 141.36
+rect metal1 54.745 146.535 54.975 147.535
+via 54.86 147.535
+via 63.805 141.36
+via 80.095 141.36
+rect metal1 71.835 146.535 72.065 147.535
+via 71.95 147.535
+via 80.895 141.36
+via 97.185 141.36
+rect metal1 88.925 146.535 89.155 147.535
+via 89.04 147.535
+via 97.985 141.36
+via 114.275 141.36
+rect metal1 106.015 146.535 106.245 147.535
+via 106.13 147.535
+via 115.075 141.36
+via 131.365 141.36
+rect metal1 123.105 146.535 123.335 147.535
+via 123.22 147.535
+via 132.165 141.36
+via 148.455 141.36
+rect metal1 140.195 146.535 140.425 147.535
+via 140.31 147.535
+rect metal2 0.44 141.21 148.615 141.51
+rect metal2 0.44 147.385 140.47 147.685
+rect metal2 0.44 139.95 148.94 140.25
+
+# mirror_pc row 0
+place $unit(casc_p) dummy_mirror_pc_0 31.77 156.965
+place $unit(casc_p) m3c_0 36.86 156.965
+place $unit(casc_p) m3c_1 41.95 156.965
+place $unit(casc_p) m3c_2 47.04 156.965
+place $unit(casc_p) m4c_0 52.13 156.965
+place $unit(casc_p) m4c_1 57.22 156.965
+place $unit(casc_p) m4c_2 62.31 156.965
+place $unit(casc_p) mddc_0 67.4 156.965
+place $unit(casc_p) mddc_1 72.49 156.965
+place $unit(casc_p) mddc_2 77.58 156.965
+place $unit(casc_p) mplc_0 82.67 156.965
+place $unit(casc_p) mplc_1 87.76 156.965
+place $unit(casc_p) mplc_2 92.85 156.965
+place $unit(casc_p) mlfc_0 97.94 156.965
+place $unit(casc_p) mlfc_1 103.03 156.965
+place $unit(casc_p) mlfc_2 108.12 156.965
+place $unit(casc_p) dummy_mirror_pc_1 113.21 156.965
+rect nsd 29.3 148.585 115.68 149.185
+rect nsc 29.4 148.715 115.58 149.055
+rect locali 29.3 148.635 115.68 149.135
+rect mcon 29.4 148.715 115.58 149.055
+rect metal1 29.3 148.585 115.68 149.185
+rect via1 29.4 148.725 115.58 149.045
+rect nwell 28.9 148.085 116.08 161.47
+via 29.625 154.945
+via 33.915 154.945
+rect metal1 31.655 159.12 31.885 160.12
+via 31.77 160.12
+via 34.715 155.745
+via 39.005 156.545
+rect metal1 36.745 159.12 36.975 160.92
+via 36.86 160.92
+via 39.805 155.745
+via 44.095 156.545
+rect metal1 41.835 159.12 42.065 160.92
+via 41.95 160.92
+via 44.895 155.745
+via 49.185 156.545
+rect metal1 46.925 159.12 47.155 160.92
+via 47.04 160.92
+via 49.985 157.345
+via 54.275 158.145
+rect metal1 52.015 159.12 52.245 160.92
+via 52.13 160.92
+via 55.075 157.345
+via 59.365 158.145
+rect metal1 57.105 159.12 57.335 160.92
+via 57.22 160.92
+via 60.165 157.345
+via 64.455 158.145
+rect metal1 62.195 159.12 62.425 160.92
+via 62.31 160.92
+rect metal1 65.14 150.145 65.37 154.885
+via 65.255 150.145
+rect metal1 69.43 150.945 69.66 154.885
+via 69.545 150.945
+rect metal1 67.285 159.12 67.515 160.92
+via 67.4 160.92
+rect metal1 70.23 150.145 70.46 154.885
+via 70.345 150.145
+rect metal1 74.52 150.945 74.75 154.885
+via 74.635 150.945
+rect metal1 72.375 159.12 72.605 160.92
+via 72.49 160.92
+rect metal1 75.32 150.145 75.55 154.885
+via 75.435 150.145
+rect metal1 79.61 150.945 79.84 154.885
+via 79.725 150.945
+rect metal1 77.465 159.12 77.695 160.92
+via 77.58 160.92
+rect metal1 80.41 151.745 80.64 154.885
+via 80.525 151.745
+rect metal1 84.7 152.545 84.93 154.885
+via 84.815 152.545
+rect metal1 82.555 159.12 82.785 160.92
+via 82.67 160.92
+rect metal1 85.5 151.745 85.73 154.885
+via 85.615 151.745
+rect metal1 89.79 152.545 90.02 154.885
+via 89.905 152.545
+rect metal1 87.645 159.12 87.875 160.92
+via 87.76 160.92
+rect metal1 90.59 151.745 90.82 154.885
+via 90.705 151.745
+rect metal1 94.88 152.545 95.11 154.885
+via 94.995 152.545
+rect metal1 92.735 159.12 92.965 160.92
+via 92.85 160.92
+rect metal1 95.68 153.345 95.91 154.885
+via 95.795 153.345
+rect metal1 99.97 154.145 100.2 154.885
+via 100.085 154.145
+rect metal1 97.825 159.12 98.055 160.92
+via 97.94 160.92
+rect metal1 100.77 153.345 101 154.885
+via 100.885 153.345
+rect metal1 105.06 154.145 105.29 154.885
+via 105.175 154.145
+rect metal1 102.915 159.12 103.145 160.92
+via 103.03 160.92
+rect metal1 105.86 153.345 106.09 154.885
+via 105.975 153.345
+rect metal1 110.15 154.145 110.38 154.885
+via 110.265 154.145
+rect metal1 108.005 159.12 108.235 160.92
+via 108.12 160.92
+via 111.065 154.945
+via 115.355 154.945
+rect metal1 113.095 159.12 113.325 160.12
+via 113.21 160.12
+rect metal2 8.44 149.995 75.595 150.295
+rect metal2 14.04 150.795 79.885 151.095
+rect metal2 19.64 151.595 90.865 151.895
+rect metal2 18.84 152.395 95.155 152.695
+rect metal2 13.24 153.195 106.135 153.495
+rect metal2 15.64 153.995 110.425 154.295
+rect metal2 0.44 154.795 115.515 155.095
+rect metal2 17.24 155.595 45.055 155.895
+rect metal2 14.84 156.395 49.345 156.695
+rect metal2 18.04 157.195 60.325 157.495
+rect metal2 16.44 157.995 64.615 158.295
+rect metal2 0.44 159.97 113.37 160.27
+rect metal2 23.64 160.77 108.28 161.07
+rect metal2 0.44 148.735 115.84 149.035
+
+# bias_pd row 0
+place $unit(bias_p) dummy_bias_pd_0 37.77 164.15
+place $unit(bias_p) mbpd_0 54.86 164.15
+place $unit(bias_p) dummy_bias_pd_1 71.95 164.15
+rect nsd 29.3 161.97 80.42 162.57
+rect nsc 29.4 162.1 80.32 162.44
+rect locali 29.3 162.02 80.42 162.52
+rect mcon 29.4 162.1 80.32 162.44
+rect metal1 29.3 161.97 80.42 162.57
+rect via1 29.4 162.11 80.32 162.43
+rect nwell 28.9 161.47 80.82 167.255
+via 29.625 163.53
+via 45.915 163.53
+rect metal1 37.655 164.905 37.885 165.905
+via 37.77 165.905
+via 46.715 163.53
+via 63.005 164.33
+rect metal1 54.745 164.905 54.975 166.705
+via 54.86 166.705
+via 63.805 163.53
+via 80.095 163.53
+rect metal1 71.835 164.905 72.065 165.905
+via 71.95 165.905
+rect metal2 0.44 163.38 80.255 163.68
+rect metal2 23.64 164.18 63.165 164.48
+rect metal2 0.44 165.755 72.11 166.055
+rect metal2 23.64 166.555 55.02 166.855
+rect metal2 0.44 162.12 80.58 162.42
+
+# bias_pn row 0
+place $unit(bias_p) dummy_bias_pn_0 37.77 169.935
+place $unit(bias_p) mbn_0 54.86 169.935
+place $unit(bias_p) dummy_bias_pn_1 71.95 169.935
+rect nsd 29.3 167.755 80.42 168.355
+rect nsc 29.4 167.885 80.32 168.225
+rect locali 29.3 167.805 80.42 168.305
+rect mcon 29.4 167.885 80.32 168.225
+rect metal1 29.3 167.755 80.42 168.355
+rect via1 29.4 167.895 80.32 168.215
+rect nwell 28.9 167.255 80.82 171.04
+via 29.625 169.315
+via 45.915 169.315
+rect metal1 37.655 170.69 37.885 171.69
+via 37.77 171.69
+via 46.715 169.315
+via 63.005 170.115
+rect metal1 54.745 170.69 54.975 172.49
+via 54.86 172.49
+via 63.805 169.315
+via 80.095 169.315
+rect metal1 71.835 170.69 72.065 171.69
+via 71.95 171.69
+rect metal2 0.44 169.165 80.255 169.465
+rect metal2 22.84 169.965 63.165 170.265
+rect metal2 0.44 171.54 72.11 171.84
+rect metal2 23.64 172.34 55.02 172.64
+rect metal2 0.44 167.905 80.58 168.205
 
 # top_casc row 0
-place $unit(casc_n) dummy_top_casc_0 158.165 4.255
-place $unit(casc_n) mu3c_0 161.255 4.255
-place $unit(casc_n) mu3c_1 164.345 4.255
-place $unit(casc_n) dummy_top_casc_1 167.435 4.255
-rect psd 156.75 0.7 168.85 1.3
-rect psc 156.85 0.83 168.75 1.17
-rect locali 156.75 0.75 168.85 1.25
-rect mcon 156.85 0.83 168.75 1.17
-rect metal1 156.75 0.7 168.85 1.3
-rect via1 156.85 0.84 168.75 1.16
-via 157.02 2.26
-via 159.31 2.26
-rect metal1 158.05 6.39 158.28 7.39
-via 158.165 7.39
-via 160.11 3.06
-via 162.4 3.86
-rect metal1 161.14 6.39 161.37 8.19
-via 161.255 8.19
-via 163.2 3.06
-via 165.49 3.86
-rect metal1 164.23 6.39 164.46 8.19
-via 164.345 8.19
-via 166.29 2.26
-via 168.58 2.26
-rect metal1 167.32 6.39 167.55 7.39
-via 167.435 7.39
-rect metal2 135.89 2.11 168.74 2.41
-rect metal2 150.29 2.91 163.36 3.21
-rect metal2 154.29 3.71 165.65 4.01
-rect metal2 135.89 7.24 167.595 7.54
-rect metal2 151.09 8.04 164.505 8.34
-rect metal2 135.89 0.85 169.01 1.15
-
-# line row 0
-place $unit(line) dummy_line_0 165.165 12.995
-place $unit(line) dummy_line_1 182.255 12.995
-place $unit(line) dummy_line_2 199.345 12.995
-place $unit(line) dummy_line_3 216.435 12.995
-place $unit(line) dummy_line_4 233.525 12.995
-place $unit(line) dummy_line_5 250.615 12.995
-place $unit(line) dummy_line_6 267.705 12.995
-place $unit(line) dummy_line_7 284.795 12.995
-place $unit(line) dummy_line_8 301.885 12.995
-place $unit(line) dummy_line_9 318.975 12.995
-rect psd 156.75 9.24 327.39 9.84
-rect psc 156.85 9.37 327.29 9.71
-rect locali 156.75 9.29 327.39 9.79
-rect mcon 156.85 9.37 327.29 9.71
-rect metal1 156.75 9.24 327.39 9.84
-rect via1 156.85 9.38 327.29 9.7
-via 157.02 10.8
-via 173.31 10.8
-rect metal1 165.05 15.33 165.28 16.33
-via 165.165 16.33
-via 174.11 10.8
-via 190.4 10.8
-rect metal1 182.14 15.33 182.37 16.33
-via 182.255 16.33
-via 191.2 10.8
-via 207.49 10.8
-rect metal1 199.23 15.33 199.46 16.33
-via 199.345 16.33
-via 208.29 10.8
-via 224.58 10.8
-rect metal1 216.32 15.33 216.55 16.33
-via 216.435 16.33
-via 225.38 10.8
-via 241.67 10.8
-rect metal1 233.41 15.33 233.64 16.33
-via 233.525 16.33
-via 242.47 10.8
-via 258.76 10.8
-rect metal1 250.5 15.33 250.73 16.33
-via 250.615 16.33
-via 259.56 10.8
-via 275.85 10.8
-rect metal1 267.59 15.33 267.82 16.33
-via 267.705 16.33
-via 276.65 10.8
-via 292.94 10.8
-rect metal1 284.68 15.33 284.91 16.33
-via 284.795 16.33
-via 293.74 10.8
-via 310.03 10.8
-rect metal1 301.77 15.33 302 16.33
-via 301.885 16.33
-via 310.83 10.8
-via 327.12 10.8
-rect metal1 318.86 15.33 319.09 16.33
-via 318.975 16.33
-rect metal2 135.89 10.65 327.28 10.95
-rect metal2 135.89 16.18 319.135 16.48
-rect metal2 135.89 9.39 327.55 9.69
-
-# line row 1
-place $unit(line) dummy_line_10 165.165 21.135
-place $unit(line) mnl_0 182.255 21.135
-place $unit(line) mnl_1 199.345 21.135
-place $unit(line) mk1_0 216.435 21.135
-place $unit(line) mk1_1 233.525 21.135
-place $unit(line) mnl_2 250.615 21.135
-place $unit(line) mnl_3 267.705 21.135
-place $unit(line) mk2_0 284.795 21.135
-place $unit(line) mk2_1 301.885 21.135
-place $unit(line) dummy_line_11 318.975 21.135
-rect psd 156.75 17.38 327.39 17.98
-rect psc 156.85 17.51 327.29 17.85
-rect locali 156.75 17.43 327.39 17.93
-rect mcon 156.85 17.51 327.29 17.85
-rect metal1 156.75 17.38 327.39 17.98
-rect via1 156.85 17.52 327.29 17.84
-via 157.02 18.94
-via 173.31 18.94
-rect metal1 165.05 23.47 165.28 24.47
-via 165.165 24.47
-via 174.11 18.94
-rect metal1 182.14 23.47 182.37 25.27
-via 182.255 25.27
-via 207.49 19.74
-rect metal1 199.23 23.47 199.46 25.27
-via 199.345 25.27
-via 208.29 18.94
-rect metal1 216.32 23.47 216.55 25.27
-via 216.435 25.27
-via 241.67 20.54
-rect metal1 233.41 23.47 233.64 25.27
-via 233.525 25.27
-via 242.47 18.94
-rect metal1 250.5 23.47 250.73 25.27
-via 250.615 25.27
-via 275.85 19.74
-rect metal1 267.59 23.47 267.82 25.27
-via 267.705 25.27
-via 276.65 18.94
-rect metal1 284.68 23.47 284.91 25.27
-via 284.795 25.27
-via 310.03 21.34
-rect metal1 301.77 23.47 302 25.27
-via 301.885 25.27
-via 310.83 18.94
-via 327.12 18.94
-rect metal1 318.86 23.47 319.09 24.47
-via 318.975 24.47
-rect metal1 190.285 20.83 191.315 21.13
-rect metal1 224.465 20.83 225.495 21.13
-rect metal1 258.645 20.83 259.675 21.13
-rect metal1 292.825 20.83 293.855 21.13
-rect metal2 135.89 18.79 327.28 19.09
-rect metal2 146.29 19.59 276.01 19.89
-rect metal2 140.69 20.39 241.83 20.69
-rect metal2 141.49 21.19 310.19 21.49
-rect metal2 135.89 24.32 319.135 24.62
-rect metal2 145.49 25.12 302.045 25.42
-rect metal2 135.89 17.53 327.55 17.83
-
-# line row 2
-place $unit(line) dummy_line_12 165.165 30.075
-place $unit(line) mk3_0 182.255 30.075
-place $unit(line) mk3_1 199.345 30.075
-place $unit(line) mnl_4 216.435 30.075
-place $unit(line) mnl_5 233.525 30.075
-place $unit(line) mk4_0 250.615 30.075
-place $unit(line) mk4_1 267.705 30.075
-place $unit(line) mnl_6 284.795 30.075
-place $unit(line) mnl_7 301.885 30.075
-place $unit(line) dummy_line_13 318.975 30.075
-rect psd 156.75 26.32 327.39 26.92
-rect psc 156.85 26.45 327.29 26.79
-rect locali 156.75 26.37 327.39 26.87
-rect mcon 156.85 26.45 327.29 26.79
-rect metal1 156.75 26.32 327.39 26.92
-rect via1 156.85 26.46 327.29 26.78
-via 157.02 27.88
-via 173.31 27.88
-rect metal1 165.05 32.41 165.28 33.41
-via 165.165 33.41
-via 174.11 27.88
-rect metal1 182.14 32.41 182.37 34.21
-via 182.255 34.21
-via 207.49 28.68
-rect metal1 199.23 32.41 199.46 34.21
-via 199.345 34.21
-via 208.29 27.88
-rect metal1 216.32 32.41 216.55 34.21
-via 216.435 34.21
-via 241.67 29.48
-rect metal1 233.41 32.41 233.64 34.21
-via 233.525 34.21
-via 242.47 27.88
-rect metal1 250.5 32.41 250.73 34.21
-via 250.615 34.21
-via 275.85 30.28
-rect metal1 267.59 32.41 267.82 34.21
-via 267.705 34.21
-via 276.65 27.88
-rect metal1 284.68 32.41 284.91 34.21
-via 284.795 34.21
-via 310.03 29.48
-rect metal1 301.77 32.41 302 34.21
-via 301.885 34.21
-via 310.83 27.88
-via 327.12 27.88
-rect metal1 318.86 32.41 319.09 33.41
-via 318.975 33.41
-rect metal1 190.285 29.77 191.315 30.07
-rect metal1 224.465 29.77 225.495 30.07
-rect metal1 258.645 29.77 259.675 30.07
-rect metal1 292.825 29.77 293.855 30.07
-rect metal2 135.89 27.73 327.28 28.03
-rect metal2 142.29 28.53 207.65 28.83
-rect metal2 146.29 29.33 310.19 29.63
-rect metal2 143.09 30.13 276.01 30.43
-rect metal2 135.89 33.26 319.135 33.56
-rect metal2 145.49 34.06 302.045 34.36
-rect metal2 135.89 26.47 327.55 26.77
-
-# line row 3
-place $unit(line) dummy_line_14 165.165 39.015
-place $unit(line) mnl_8 182.255 39.015
-place $unit(line) mnl_9 199.345 39.015
-place $unit(line) mk1_2 216.435 39.015
-place $unit(line) mk1_3 233.525 39.015
-place $unit(line) mnl_10 250.615 39.015
-place $unit(line) mnl_11 267.705 39.015
-place $unit(line) mk2_2 284.795 39.015
-place $unit(line) mk2_3 301.885 39.015
-place $unit(line) dummy_line_15 318.975 39.015
-rect psd 156.75 35.26 327.39 35.86
-rect psc 156.85 35.39 327.29 35.73
-rect locali 156.75 35.31 327.39 35.81
-rect mcon 156.85 35.39 327.29 35.73
-rect metal1 156.75 35.26 327.39 35.86
-rect via1 156.85 35.4 327.29 35.72
-via 157.02 36.82
-via 173.31 36.82
-rect metal1 165.05 41.35 165.28 42.35
-via 165.165 42.35
-via 174.11 36.82
-rect metal1 182.14 41.35 182.37 43.15
-via 182.255 43.15
-via 207.49 37.62
-rect metal1 199.23 41.35 199.46 43.15
-via 199.345 43.15
-via 208.29 36.82
-rect metal1 216.32 41.35 216.55 43.15
-via 216.435 43.15
-via 241.67 38.42
-rect metal1 233.41 41.35 233.64 43.15
-via 233.525 43.15
-via 242.47 36.82
-rect metal1 250.5 41.35 250.73 43.15
-via 250.615 43.15
-via 275.85 37.62
-rect metal1 267.59 41.35 267.82 43.15
-via 267.705 43.15
-via 276.65 36.82
-rect metal1 284.68 41.35 284.91 43.15
-via 284.795 43.15
-via 310.03 39.22
-rect metal1 301.77 41.35 302 43.15
-via 301.885 43.15
-via 310.83 36.82
-via 327.12 36.82
-rect metal1 318.86 41.35 319.09 42.35
-via 318.975 42.35
-rect metal1 190.285 38.71 191.315 39.01
-rect metal1 224.465 38.71 225.495 39.01
-rect metal1 258.645 38.71 259.675 39.01
-rect metal1 292.825 38.71 293.855 39.01
-rect metal2 135.89 36.67 327.28 36.97
-rect metal2 146.29 37.47 276.01 37.77
-rect metal2 140.69 38.27 241.83 38.57
-rect metal2 141.49 39.07 310.19 39.37
-rect metal2 135.89 42.2 319.135 42.5
-rect metal2 145.49 43 302.045 43.3
-rect metal2 135.89 35.41 327.55 35.71
-
-# line row 4
-place $unit(line) dummy_line_16 165.165 47.955
-place $unit(line) mk3_2 182.255 47.955
-place $unit(line) mk3_3 199.345 47.955
-place $unit(line) mnl_12 216.435 47.955
-place $unit(line) mnl_13 233.525 47.955
-place $unit(line) mk4_2 250.615 47.955
-place $unit(line) mk4_3 267.705 47.955
-place $unit(line) mnl_14 284.795 47.955
-place $unit(line) mnl_15 301.885 47.955
-place $unit(line) dummy_line_17 318.975 47.955
-rect psd 156.75 44.2 327.39 44.8
-rect psc 156.85 44.33 327.29 44.67
-rect locali 156.75 44.25 327.39 44.75
-rect mcon 156.85 44.33 327.29 44.67
-rect metal1 156.75 44.2 327.39 44.8
-rect via1 156.85 44.34 327.29 44.66
-via 157.02 45.76
-via 173.31 45.76
-rect metal1 165.05 50.29 165.28 51.29
-via 165.165 51.29
-via 174.11 45.76
-rect metal1 182.14 50.29 182.37 52.09
-via 182.255 52.09
-via 207.49 46.56
-rect metal1 199.23 50.29 199.46 52.09
-via 199.345 52.09
-via 208.29 45.76
-rect metal1 216.32 50.29 216.55 52.09
-via 216.435 52.09
-via 241.67 47.36
-rect metal1 233.41 50.29 233.64 52.09
-via 233.525 52.09
-via 242.47 45.76
-rect metal1 250.5 50.29 250.73 52.09
-via 250.615 52.09
-via 275.85 48.16
-rect metal1 267.59 50.29 267.82 52.09
-via 267.705 52.09
-via 276.65 45.76
-rect metal1 284.68 50.29 284.91 52.09
-via 284.795 52.09
-via 310.03 47.36
-rect metal1 301.77 50.29 302 52.09
-via 301.885 52.09
-via 310.83 45.76
-via 327.12 45.76
-rect metal1 318.86 50.29 319.09 51.29
-via 318.975 51.29
-rect metal1 190.285 47.65 191.315 47.95
-rect metal1 224.465 47.65 225.495 47.95
-rect metal1 258.645 47.65 259.675 47.95
-rect metal1 292.825 47.65 293.855 47.95
-rect metal2 135.89 45.61 327.28 45.91
-rect metal2 142.29 46.41 207.65 46.71
-rect metal2 146.29 47.21 310.19 47.51
-rect metal2 143.09 48.01 276.01 48.31
-rect metal2 135.89 51.14 319.135 51.44
-rect metal2 145.49 51.94 302.045 52.24
-rect metal2 135.89 44.35 327.55 44.65
-
-# line row 5
-place $unit(line) dummy_line_18 165.165 56.895
-place $unit(line) mnl_16 182.255 56.895
-place $unit(line) mnl_17 199.345 56.895
-place $unit(line) mk4_4 216.435 56.895
-place $unit(line) mk4_5 233.525 56.895
-place $unit(line) mnl_18 250.615 56.895
-place $unit(line) mnl_19 267.705 56.895
-place $unit(line) mk3_4 284.795 56.895
-place $unit(line) mk3_5 301.885 56.895
-place $unit(line) dummy_line_19 318.975 56.895
-rect psd 156.75 53.14 327.39 53.74
-rect psc 156.85 53.27 327.29 53.61
-rect locali 156.75 53.19 327.39 53.69
-rect mcon 156.85 53.27 327.29 53.61
-rect metal1 156.75 53.14 327.39 53.74
-rect via1 156.85 53.28 327.29 53.6
-via 157.02 54.7
-via 173.31 54.7
-rect metal1 165.05 59.23 165.28 60.23
-via 165.165 60.23
-via 174.11 54.7
-rect metal1 182.14 59.23 182.37 61.03
-via 182.255 61.03
-via 207.49 55.5
-rect metal1 199.23 59.23 199.46 61.03
-via 199.345 61.03
-via 208.29 54.7
-rect metal1 216.32 59.23 216.55 61.03
-via 216.435 61.03
-via 241.67 56.3
-rect metal1 233.41 59.23 233.64 61.03
-via 233.525 61.03
-via 242.47 54.7
-rect metal1 250.5 59.23 250.73 61.03
-via 250.615 61.03
-via 275.85 55.5
-rect metal1 267.59 59.23 267.82 61.03
-via 267.705 61.03
-via 276.65 54.7
-rect metal1 284.68 59.23 284.91 61.03
-via 284.795 61.03
-via 310.03 57.1
-rect metal1 301.77 59.23 302 61.03
-via 301.885 61.03
-via 310.83 54.7
-via 327.12 54.7
-rect metal1 318.86 59.23 319.09 60.23
-via 318.975 60.23
-rect metal1 190.285 56.59 191.315 56.89
-rect metal1 224.465 56.59 225.495 56.89
-rect metal1 258.645 56.59 259.675 56.89
-rect metal1 292.825 56.59 293.855 56.89
-rect metal2 135.89 54.55 327.28 54.85
-rect metal2 146.29 55.35 276.01 55.65
-rect metal2 143.09 56.15 241.83 56.45
-rect metal2 142.29 56.95 310.19 57.25
-rect metal2 135.89 60.08 319.135 60.38
-rect metal2 145.49 60.88 302.045 61.18
-rect metal2 135.89 53.29 327.55 53.59
-
-# line row 6
-place $unit(line) dummy_line_20 165.165 65.835
-place $unit(line) mk2_4 182.255 65.835
-place $unit(line) mk2_5 199.345 65.835
-place $unit(line) mnl_20 216.435 65.835
-place $unit(line) mnl_21 233.525 65.835
-place $unit(line) mk1_4 250.615 65.835
-place $unit(line) mk1_5 267.705 65.835
-place $unit(line) mnl_22 284.795 65.835
-place $unit(line) mnl_23 301.885 65.835
-place $unit(line) dummy_line_21 318.975 65.835
-rect psd 156.75 62.08 327.39 62.68
-rect psc 156.85 62.21 327.29 62.55
-rect locali 156.75 62.13 327.39 62.63
-rect mcon 156.85 62.21 327.29 62.55
-rect metal1 156.75 62.08 327.39 62.68
-rect via1 156.85 62.22 327.29 62.54
-via 157.02 63.64
-via 173.31 63.64
-rect metal1 165.05 68.17 165.28 69.17
-via 165.165 69.17
-via 174.11 63.64
-rect metal1 182.14 68.17 182.37 69.97
-via 182.255 69.97
-via 207.49 64.44
-rect metal1 199.23 68.17 199.46 69.97
-via 199.345 69.97
-via 208.29 63.64
-rect metal1 216.32 68.17 216.55 69.97
-via 216.435 69.97
-via 241.67 65.24
-rect metal1 233.41 68.17 233.64 69.97
-via 233.525 69.97
-via 242.47 63.64
-rect metal1 250.5 68.17 250.73 69.97
-via 250.615 69.97
-via 275.85 66.04
-rect metal1 267.59 68.17 267.82 69.97
-via 267.705 69.97
-via 276.65 63.64
-rect metal1 284.68 68.17 284.91 69.97
-via 284.795 69.97
-via 310.03 65.24
-rect metal1 301.77 68.17 302 69.97
-via 301.885 69.97
-via 310.83 63.64
-via 327.12 63.64
-rect metal1 318.86 68.17 319.09 69.17
-via 318.975 69.17
-rect metal1 190.285 65.53 191.315 65.83
-rect metal1 224.465 65.53 225.495 65.83
-rect metal1 258.645 65.53 259.675 65.83
-rect metal1 292.825 65.53 293.855 65.83
-rect metal2 135.89 63.49 327.28 63.79
-rect metal2 141.49 64.29 207.65 64.59
-rect metal2 146.29 65.09 310.19 65.39
-rect metal2 140.69 65.89 276.01 66.19
-rect metal2 135.89 69.02 319.135 69.32
-rect metal2 145.49 69.82 302.045 70.12
-rect metal2 135.89 62.23 327.55 62.53
-
-# line row 7
-place $unit(line) dummy_line_22 165.165 74.775
-place $unit(line) mnl_24 182.255 74.775
-place $unit(line) mnl_25 199.345 74.775
-place $unit(line) mk4_6 216.435 74.775
-place $unit(line) mk4_7 233.525 74.775
-place $unit(line) mnl_26 250.615 74.775
-place $unit(line) mnl_27 267.705 74.775
-place $unit(line) mk3_6 284.795 74.775
-place $unit(line) mk3_7 301.885 74.775
-place $unit(line) dummy_line_23 318.975 74.775
-rect psd 156.75 71.02 327.39 71.62
-rect psc 156.85 71.15 327.29 71.49
-rect locali 156.75 71.07 327.39 71.57
-rect mcon 156.85 71.15 327.29 71.49
-rect metal1 156.75 71.02 327.39 71.62
-rect via1 156.85 71.16 327.29 71.48
-via 157.02 72.58
-via 173.31 72.58
-rect metal1 165.05 77.11 165.28 78.11
-via 165.165 78.11
-via 174.11 72.58
-rect metal1 182.14 77.11 182.37 78.91
-via 182.255 78.91
-via 207.49 73.38
-rect metal1 199.23 77.11 199.46 78.91
-via 199.345 78.91
-via 208.29 72.58
-rect metal1 216.32 77.11 216.55 78.91
-via 216.435 78.91
-via 241.67 74.18
-rect metal1 233.41 77.11 233.64 78.91
-via 233.525 78.91
-via 242.47 72.58
-rect metal1 250.5 77.11 250.73 78.91
-via 250.615 78.91
-via 275.85 73.38
-rect metal1 267.59 77.11 267.82 78.91
-via 267.705 78.91
-via 276.65 72.58
-rect metal1 284.68 77.11 284.91 78.91
-via 284.795 78.91
-via 310.03 74.98
-rect metal1 301.77 77.11 302 78.91
-via 301.885 78.91
-via 310.83 72.58
-via 327.12 72.58
-rect metal1 318.86 77.11 319.09 78.11
-via 318.975 78.11
-rect metal1 190.285 74.47 191.315 74.77
-rect metal1 224.465 74.47 225.495 74.77
-rect metal1 258.645 74.47 259.675 74.77
-rect metal1 292.825 74.47 293.855 74.77
-rect metal2 135.89 72.43 327.28 72.73
-rect metal2 146.29 73.23 276.01 73.53
-rect metal2 143.09 74.03 241.83 74.33
-rect metal2 142.29 74.83 310.19 75.13
-rect metal2 135.89 77.96 319.135 78.26
-rect metal2 145.49 78.76 302.045 79.06
-rect metal2 135.89 71.17 327.55 71.47
-
-# line row 8
-place $unit(line) dummy_line_24 165.165 83.715
-place $unit(line) mk2_6 182.255 83.715
-place $unit(line) mk2_7 199.345 83.715
-place $unit(line) mnl_28 216.435 83.715
-place $unit(line) mnl_29 233.525 83.715
-place $unit(line) mk1_6 250.615 83.715
-place $unit(line) mk1_7 267.705 83.715
-place $unit(line) mnl_30 284.795 83.715
-place $unit(line) mnl_31 301.885 83.715
-place $unit(line) dummy_line_25 318.975 83.715
-rect psd 156.75 79.96 327.39 80.56
-rect psc 156.85 80.09 327.29 80.43
-rect locali 156.75 80.01 327.39 80.51
-rect mcon 156.85 80.09 327.29 80.43
-rect metal1 156.75 79.96 327.39 80.56
-rect via1 156.85 80.1 327.29 80.42
-via 157.02 81.52
-via 173.31 81.52
-rect metal1 165.05 86.05 165.28 87.05
-via 165.165 87.05
-via 174.11 81.52
-rect metal1 182.14 86.05 182.37 87.85
-via 182.255 87.85
-via 207.49 82.32
-rect metal1 199.23 86.05 199.46 87.85
-via 199.345 87.85
-via 208.29 81.52
-rect metal1 216.32 86.05 216.55 87.85
-via 216.435 87.85
-via 241.67 83.12
-rect metal1 233.41 86.05 233.64 87.85
-via 233.525 87.85
-via 242.47 81.52
-rect metal1 250.5 86.05 250.73 87.85
-via 250.615 87.85
-via 275.85 83.92
-rect metal1 267.59 86.05 267.82 87.85
-via 267.705 87.85
-via 276.65 81.52
-rect metal1 284.68 86.05 284.91 87.85
-via 284.795 87.85
-via 310.03 83.12
-rect metal1 301.77 86.05 302 87.85
-via 301.885 87.85
-via 310.83 81.52
-via 327.12 81.52
-rect metal1 318.86 86.05 319.09 87.05
-via 318.975 87.05
-rect metal1 190.285 83.41 191.315 83.71
-rect metal1 224.465 83.41 225.495 83.71
-rect metal1 258.645 83.41 259.675 83.71
-rect metal1 292.825 83.41 293.855 83.71
-rect metal2 135.89 81.37 327.28 81.67
-rect metal2 141.49 82.17 207.65 82.47
-rect metal2 146.29 82.97 310.19 83.27
-rect metal2 140.69 83.77 276.01 84.07
-rect metal2 135.89 86.9 319.135 87.2
-rect metal2 145.49 87.7 302.045 88
-rect metal2 135.89 80.11 327.55 80.41
-
-# line row 9
-place $unit(line) dummy_line_26 165.165 92.655
-place $unit(line) dummy_line_27 182.255 92.655
-place $unit(line) dummy_line_28 199.345 92.655
-place $unit(line) dummy_line_29 216.435 92.655
-place $unit(line) dummy_line_30 233.525 92.655
-place $unit(line) dummy_line_31 250.615 92.655
-place $unit(line) dummy_line_32 267.705 92.655
-place $unit(line) dummy_line_33 284.795 92.655
-place $unit(line) dummy_line_34 301.885 92.655
-place $unit(line) dummy_line_35 318.975 92.655
-rect psd 156.75 88.9 327.39 89.5
-rect psc 156.85 89.03 327.29 89.37
-rect locali 156.75 88.95 327.39 89.45
-rect mcon 156.85 89.03 327.29 89.37
-rect metal1 156.75 88.9 327.39 89.5
-rect via1 156.85 89.04 327.29 89.36
-via 157.02 90.46
-via 173.31 90.46
-rect metal1 165.05 94.99 165.28 95.99
-via 165.165 95.99
-via 174.11 90.46
-via 190.4 90.46
-rect metal1 182.14 94.99 182.37 95.99
-via 182.255 95.99
-via 191.2 90.46
-via 207.49 90.46
-rect metal1 199.23 94.99 199.46 95.99
-via 199.345 95.99
-via 208.29 90.46
-via 224.58 90.46
-rect metal1 216.32 94.99 216.55 95.99
-via 216.435 95.99
-via 225.38 90.46
-via 241.67 90.46
-rect metal1 233.41 94.99 233.64 95.99
-via 233.525 95.99
-via 242.47 90.46
-via 258.76 90.46
-rect metal1 250.5 94.99 250.73 95.99
-via 250.615 95.99
-via 259.56 90.46
-via 275.85 90.46
-rect metal1 267.59 94.99 267.82 95.99
-via 267.705 95.99
-via 276.65 90.46
-via 292.94 90.46
-rect metal1 284.68 94.99 284.91 95.99
-via 284.795 95.99
-via 293.74 90.46
-via 310.03 90.46
-rect metal1 301.77 94.99 302 95.99
-via 301.885 95.99
-via 310.83 90.46
-via 327.12 90.46
-rect metal1 318.86 94.99 319.09 95.99
-via 318.975 95.99
-rect metal2 135.89 90.31 327.28 90.61
-rect metal2 135.89 95.84 319.135 96.14
-rect metal2 135.89 89.05 327.55 89.35
-
-# dac_low row 0
-place $unit(dac) dummy_dac_low_0 165.165 100.695
-place $unit(dac) mu1_0 182.255 100.695
-place $unit(dac) mu0_0 199.345 100.695
-place $unit(dac) mu1_1 216.435 100.695
-place $unit(dac) mu1_2 233.525 100.695
-place $unit(dac) mu0_1 250.615 100.695
-place $unit(dac) mu1_3 267.705 100.695
-place $unit(dac) dummy_dac_low_1 284.795 100.695
-rect psd 156.75 97.04 293.21 97.64
-rect psc 156.85 97.17 293.11 97.51
-rect locali 156.75 97.09 293.21 97.59
-rect mcon 156.85 97.17 293.11 97.51
-rect metal1 156.75 97.04 293.21 97.64
-rect via1 156.85 97.18 293.11 97.5
-via 157.02 100.2
-via 173.31 100.2
-rect metal1 165.05 101.33 165.28 102.33
-via 165.165 102.33
-via 174.11 100.2
-rect metal1 190.285 98.6 190.515 100.14
-via 190.4 98.6
-rect metal1 182.14 101.33 182.37 103.13
-via 182.255 103.13
-via 191.2 100.2
-rect metal1 207.375 99.4 207.605 100.14
-via 207.49 99.4
-rect metal1 199.23 101.33 199.46 103.13
-via 199.345 103.13
-via 208.29 100.2
-rect metal1 224.465 98.6 224.695 100.14
-via 224.58 98.6
-rect metal1 216.32 101.33 216.55 103.13
-via 216.435 103.13
-via 225.38 100.2
-rect metal1 241.555 98.6 241.785 100.14
-via 241.67 98.6
-rect metal1 233.41 101.33 233.64 103.13
-via 233.525 103.13
-via 242.47 100.2
-rect metal1 258.645 99.4 258.875 100.14
-via 258.76 99.4
-rect metal1 250.5 101.33 250.73 103.13
-via 250.615 103.13
-via 259.56 100.2
-rect metal1 275.735 98.6 275.965 100.14
-via 275.85 98.6
-rect metal1 267.59 101.33 267.82 103.13
-via 267.705 103.13
-via 276.65 100.2
-via 292.94 100.2
-rect metal1 284.68 101.33 284.91 102.33
-via 284.795 102.33
-rect metal2 148.69 98.45 276.01 98.75
-rect metal2 147.89 99.25 258.92 99.55
-rect metal2 135.89 100.05 293.1 100.35
-rect metal2 135.89 102.18 284.955 102.48
-rect metal2 143.89 102.98 267.865 103.28
-rect metal2 135.89 97.19 293.37 97.49
+place $unit(casc_n) dummy_top_casc_0 30.715 179.895
+place $unit(casc_n) mu3c_0 33.805 179.895
+place $unit(casc_n) mu3c_1 36.895 179.895
+place $unit(casc_n) dummy_top_casc_1 39.985 179.895
+rect psd 29.3 176.34 41.4 176.94
+rect psc 29.4 176.47 41.3 176.81
+rect locali 29.3 176.39 41.4 176.89
+rect mcon 29.4 176.47 41.3 176.81
+rect metal1 29.3 176.34 41.4 176.94
+rect via1 29.4 176.48 41.3 176.8
+via 29.57 177.9
+via 31.86 177.9
+rect metal1 30.6 182.03 30.83 183.03
+via 30.715 183.03
+via 32.66 178.7
+via 34.95 179.5
+rect metal1 33.69 182.03 33.92 183.83
+via 33.805 183.83
+via 35.75 178.7
+via 38.04 179.5
+rect metal1 36.78 182.03 37.01 183.83
+via 36.895 183.83
+via 38.84 177.9
+via 41.13 177.9
+rect metal1 39.87 182.03 40.1 183.03
+via 39.985 183.03
+rect metal2 1.24 177.75 41.29 178.05
+rect metal2 22.04 178.55 35.91 178.85
+rect metal2 26.84 179.35 38.2 179.65
+rect metal2 1.24 182.88 40.145 183.18
+rect metal2 22.84 183.68 37.055 183.98
+rect metal2 1.24 176.49 41.56 176.79
 
 # switch row 0
-place $unit(switch) dummy_switch_0 157.665 108.535
-place $unit(switch) ms0_0 159.755 108.535
-place $unit(switch) ms1_0 161.845 108.535
-place $unit(switch) ms2_0 163.935 108.535
-place $unit(switch) ms3_0 166.025 108.535
-place $unit(switch) dummy_switch_1 168.115 108.535
-rect psd 156.75 104.18 169.03 104.78
-rect psc 156.85 104.31 168.93 104.65
-rect locali 156.75 104.23 169.03 104.73
-rect mcon 156.85 104.31 168.93 104.65
-rect metal1 156.75 104.18 169.03 104.78
-rect via1 156.85 104.32 168.93 104.64
-via 157.02 106.54
-via 158.31 106.54
-rect metal1 157.55 110.67 157.78 111.67
-via 157.665 111.67
-via 159.11 108.14
-via 160.4 107.34
-rect metal1 159.64 110.67 159.87 112.47
-via 159.755 112.47
-via 161.2 108.94
-via 162.49 107.34
-rect metal1 161.73 110.67 161.96 113.27
-via 161.845 113.27
-via 163.29 109.74
-via 164.58 107.34
-rect metal1 163.82 110.67 164.05 114.07
-via 163.935 114.07
-rect metal1 165.265 105.74 165.495 106.48
-via 165.38 105.74
-via 166.67 107.34
-rect metal1 165.91 110.67 166.14 114.87
-via 166.025 114.87
-via 167.47 106.54
-via 168.76 106.54
-rect metal1 168 110.67 168.23 111.67
-via 168.115 111.67
-rect metal2 154.29 105.59 165.54 105.89
-rect metal2 135.89 106.39 168.92 106.69
-rect metal2 147.09 107.19 166.83 107.49
-rect metal2 151.89 107.99 159.27 108.29
-rect metal2 152.69 108.79 161.36 109.09
-rect metal2 153.49 109.59 163.45 109.89
-rect metal2 135.89 111.52 168.275 111.82
-rect metal2 136.69 112.32 159.915 112.62
-rect metal2 137.49 113.12 162.005 113.42
-rect metal2 138.29 113.92 164.095 114.22
-rect metal2 139.09 114.72 166.185 115.02
-rect metal2 135.89 104.33 169.19 104.63
-
-# line_casc row 0
-place $unit(casc_n) dummy_line_casc_0 158.165 119.475
-place $unit(casc_n) mnlc_0 161.255 119.475
-place $unit(casc_n) mndc_0 164.345 119.475
-place $unit(casc_n) mnlc_1 167.435 119.475
-place $unit(casc_n) dummy_line_casc_1 170.525 119.475
-rect psd 156.75 115.92 171.94 116.52
-rect psc 156.85 116.05 171.84 116.39
-rect locali 156.75 115.97 171.94 116.47
-rect mcon 156.85 116.05 171.84 116.39
-rect metal1 156.75 115.92 171.94 116.52
-rect via1 156.85 116.06 171.84 116.38
-via 157.02 117.48
-via 159.31 117.48
-rect metal1 158.05 121.61 158.28 122.61
-via 158.165 122.61
-via 160.11 118.28
-via 162.4 119.08
-rect metal1 161.14 121.61 161.37 123.41
-via 161.255 123.41
-via 163.2 119.88
-via 165.49 120.68
-rect metal1 164.23 121.61 164.46 123.41
-via 164.345 123.41
-via 166.29 118.28
-via 168.58 119.08
-rect metal1 167.32 121.61 167.55 123.41
-via 167.435 123.41
-via 169.38 117.48
-via 171.67 117.48
-rect metal1 170.41 121.61 170.64 122.61
-via 170.525 122.61
-rect metal2 135.89 117.33 171.83 117.63
-rect metal2 146.29 118.13 166.45 118.43
-rect metal2 145.49 118.93 168.74 119.23
-rect metal2 144.69 119.73 163.36 120.03
-rect metal2 143.89 120.53 165.65 120.83
-rect metal2 135.89 122.46 170.685 122.76
-rect metal2 151.09 123.26 167.595 123.56
-rect metal2 135.89 116.07 172.1 116.37
-
-# line_casc row 1
-place $unit(casc_n) dummy_line_casc_2 158.165 128.015
-place $unit(casc_n) mnlc_2 161.255 128.015
-place $unit(casc_n) mndc_1 164.345 128.015
-place $unit(casc_n) mnlc_3 167.435 128.015
-place $unit(casc_n) dummy_line_casc_3 170.525 128.015
-rect psd 156.75 124.46 171.94 125.06
-rect psc 156.85 124.59 171.84 124.93
-rect locali 156.75 124.51 171.94 125.01
-rect mcon 156.85 124.59 171.84 124.93
-rect metal1 156.75 124.46 171.94 125.06
-rect via1 156.85 124.6 171.84 124.92
-via 157.02 126.02
-via 159.31 126.02
-rect metal1 158.05 130.15 158.28 131.15
-via 158.165 131.15
-via 160.11 126.82
-via 162.4 127.62
-rect metal1 161.14 130.15 161.37 131.95
-via 161.255 131.95
-via 163.2 128.42
-via 165.49 129.22
-rect metal1 164.23 130.15 164.46 131.95
-via 164.345 131.95
-via 166.29 126.82
-via 168.58 127.62
-rect metal1 167.32 130.15 167.55 131.95
-via 167.435 131.95
-via 169.38 126.02
-via 171.67 126.02
-rect metal1 170.41 130.15 170.64 131.15
-via 170.525 131.15
-rect metal2 135.89 125.87 171.83 126.17
-rect metal2 146.29 126.67 166.45 126.97
-rect metal2 145.49 127.47 168.74 127.77
-rect metal2 144.69 128.27 163.36 128.57
-rect metal2 143.89 129.07 165.65 129.37
-rect metal2 135.89 131 170.685 131.3
-rect metal2 151.09 131.8 167.595 132.1
-rect metal2 135.89 124.61 172.1 124.91
+place $unit(switch) dummy_switch_0 30.215 189.235
+place $unit(switch) ms0_0 32.305 189.235
+place $unit(switch) ms1_0 34.395 189.235
+place $unit(switch) ms2_0 36.485 189.235
+place $unit(switch) ms3_0 38.575 189.235
+place $unit(switch) dummy_switch_1 40.665 189.235
+rect psd 29.3 184.88 41.58 185.48
+rect psc 29.4 185.01 41.48 185.35
+rect locali 29.3 184.93 41.58 185.43
+rect mcon 29.4 185.01 41.48 185.35
+rect metal1 29.3 184.88 41.58 185.48
+rect via1 29.4 185.02 41.48 185.34
+via 29.57 187.24
+via 30.86 187.24
+rect metal1 30.1 191.37 30.33 192.37
+via 30.215 192.37
+via 31.66 188.84
+via 32.95 188.04
+rect metal1 32.19 191.37 32.42 193.17
+via 32.305 193.17
+via 33.75 189.64
+via 35.04 188.04
+rect metal1 34.28 191.37 34.51 193.97
+via 34.395 193.97
+via 35.84 190.44
+via 37.13 188.04
+rect metal1 36.37 191.37 36.6 194.77
+via 36.485 194.77
+rect metal1 37.815 186.44 38.045 187.18
+via 37.93 186.44
+via 39.22 188.04
+rect metal1 38.46 191.37 38.69 195.57
+via 38.575 195.57
+via 40.02 187.24
+via 41.31 187.24
+rect metal1 40.55 191.37 40.78 192.37
+via 40.665 192.37
+rect metal2 26.84 186.29 38.09 186.59
+rect metal2 1.24 187.09 41.47 187.39
+rect metal2 18.84 187.89 39.38 188.19
+rect metal2 24.44 188.69 31.82 188.99
+rect metal2 25.24 189.49 33.91 189.79
+rect metal2 26.04 190.29 36 190.59
+rect metal2 1.24 192.22 40.825 192.52
+rect metal2 2.04 193.02 32.465 193.32
+rect metal2 2.84 193.82 34.555 194.12
+rect metal2 3.64 194.62 36.645 194.92
+rect metal2 4.44 195.42 38.735 195.72
+rect metal2 1.24 185.03 41.74 185.33
 
 # bit_casc row 0
-place $unit(casc_n) dummy_bit_casc_0 158.165 136.555
-place $unit(casc_n) mu1c_0 161.255 136.555
-place $unit(casc_n) mu1c_1 164.345 136.555
-place $unit(casc_n) mu2c_0 167.435 136.555
-place $unit(casc_n) mu2c_1 170.525 136.555
-place $unit(casc_n) dummy_bit_casc_1 173.615 136.555
-rect psd 156.75 133 175.03 133.6
-rect psc 156.85 133.13 174.93 133.47
-rect locali 156.75 133.05 175.03 133.55
-rect mcon 156.85 133.13 174.93 133.47
-rect metal1 156.75 133 175.03 133.6
-rect via1 156.85 133.14 174.93 133.46
-via 157.02 134.56
-via 159.31 134.56
-rect metal1 158.05 138.69 158.28 139.69
-via 158.165 139.69
-via 160.11 135.36
-via 162.4 136.16
-rect metal1 161.14 138.69 161.37 140.49
-via 161.255 140.49
-via 163.2 135.36
-via 165.49 136.16
-rect metal1 164.23 138.69 164.46 140.49
-via 164.345 140.49
-via 166.29 136.96
-via 168.58 137.76
-rect metal1 167.32 138.69 167.55 140.49
-via 167.435 140.49
-via 169.38 136.96
-via 171.67 137.76
-rect metal1 170.41 138.69 170.64 140.49
-via 170.525 140.49
-via 172.47 134.56
-via 174.76 134.56
-rect metal1 173.5 138.69 173.73 139.69
-via 173.615 139.69
-rect metal2 135.89 134.41 174.92 134.71
-rect metal2 148.69 135.21 163.36 135.51
-rect metal2 152.69 136.01 165.65 136.31
-rect metal2 149.49 136.81 169.54 137.11
-rect metal2 153.49 137.61 171.83 137.91
-rect metal2 135.89 139.54 173.775 139.84
-rect metal2 151.09 140.34 170.685 140.64
-rect metal2 135.89 133.15 175.19 133.45
-
-# dac_high row 0
-place $unit(dac) dummy_dac_high_0 165.165 145.195
-place $unit(dac) mu3_0 182.255 145.195
-place $unit(dac) mu2_0 199.345 145.195
-place $unit(dac) mu3_1 216.435 145.195
-place $unit(dac) mu3_2 233.525 145.195
-place $unit(dac) mu2_1 250.615 145.195
-place $unit(dac) mu3_3 267.705 145.195
-place $unit(dac) dummy_dac_high_1 284.795 145.195
-rect psd 156.75 141.54 293.21 142.14
-rect psc 156.85 141.67 293.11 142.01
-rect locali 156.75 141.59 293.21 142.09
-rect mcon 156.85 141.67 293.11 142.01
-rect metal1 156.75 141.54 293.21 142.14
-rect via1 156.85 141.68 293.11 142
-via 157.02 144.7
-via 173.31 144.7
-rect metal1 165.05 145.83 165.28 146.83
-via 165.165 146.83
-via 174.11 144.7
-rect metal1 190.285 143.1 190.515 144.64
-via 190.4 143.1
-rect metal1 182.14 145.83 182.37 147.63
-via 182.255 147.63
-via 191.2 144.7
-rect metal1 207.375 143.9 207.605 144.64
-via 207.49 143.9
-rect metal1 199.23 145.83 199.46 147.63
-via 199.345 147.63
-via 208.29 144.7
-rect metal1 224.465 143.1 224.695 144.64
-via 224.58 143.1
-rect metal1 216.32 145.83 216.55 147.63
-via 216.435 147.63
-via 225.38 144.7
-rect metal1 241.555 143.1 241.785 144.64
-via 241.67 143.1
-rect metal1 233.41 145.83 233.64 147.63
-via 233.525 147.63
-via 242.47 144.7
-rect metal1 258.645 143.9 258.875 144.64
-via 258.76 143.9
-rect metal1 250.5 145.83 250.73 147.63
-via 250.615 147.63
-via 259.56 144.7
-rect metal1 275.735 143.1 275.965 144.64
-via 275.85 143.1
-rect metal1 267.59 145.83 267.82 147.63
-via 267.705 147.63
-via 276.65 144.7
-via 292.94 144.7
-rect metal1 284.68 145.83 284.91 146.83
-via 284.795 146.83
-rect metal2 150.29 142.95 276.01 143.25
-rect metal2 149.49 143.75 258.92 144.05
-rect metal2 135.89 144.55 293.1 144.85
-rect metal2 135.89 146.68 284.955 146.98
-rect metal2 143.89 147.48 267.865 147.78
-rect metal2 135.89 141.69 293.37 141.99
-
-# dac_high row 1
-place $unit(dac) dummy_dac_high_2 165.165 152.335
-place $unit(dac) mu3_4 182.255 152.335
-place $unit(dac) mu2_2 199.345 152.335
-place $unit(dac) mu3_5 216.435 152.335
-place $unit(dac) mu3_6 233.525 152.335
-place $unit(dac) mu2_3 250.615 152.335
-place $unit(dac) mu3_7 267.705 152.335
-place $unit(dac) dummy_dac_high_3 284.795 152.335
-rect psd 156.75 148.68 293.21 149.28
-rect psc 156.85 148.81 293.11 149.15
-rect locali 156.75 148.73 293.21 149.23
-rect mcon 156.85 148.81 293.11 149.15
-rect metal1 156.75 148.68 293.21 149.28
-rect via1 156.85 148.82 293.11 149.14
-via 157.02 151.84
-via 173.31 151.84
-rect metal1 165.05 152.97 165.28 153.97
-via 165.165 153.97
-via 174.11 151.84
-rect metal1 190.285 150.24 190.515 151.78
-via 190.4 150.24
-rect metal1 182.14 152.97 182.37 154.77
-via 182.255 154.77
-via 191.2 151.84
-rect metal1 207.375 151.04 207.605 151.78
-via 207.49 151.04
-rect metal1 199.23 152.97 199.46 154.77
-via 199.345 154.77
-via 208.29 151.84
-rect metal1 224.465 150.24 224.695 151.78
-via 224.58 150.24
-rect metal1 216.32 152.97 216.55 154.77
-via 216.435 154.77
-via 225.38 151.84
-rect metal1 241.555 150.24 241.785 151.78
-via 241.67 150.24
-rect metal1 233.41 152.97 233.64 154.77
-via 233.525 154.77
-via 242.47 151.84
-rect metal1 258.645 151.04 258.875 151.78
-via 258.76 151.04
-rect metal1 250.5 152.97 250.73 154.77
-via 250.615 154.77
-via 259.56 151.84
-rect metal1 275.735 150.24 275.965 151.78
-via 275.85 150.24
-rect metal1 267.59 152.97 267.82 154.77
-via 267.705 154.77
-via 276.65 151.84
-via 292.94 151.84
-rect metal1 284.68 152.97 284.91 153.97
-via 284.795 153.97
-rect metal2 150.29 150.09 276.01 150.39
-rect metal2 149.49 150.89 258.92 151.19
-rect metal2 135.89 151.69 293.1 151.99
-rect metal2 135.89 153.82 284.955 154.12
-rect metal2 143.89 154.62 267.865 154.92
-rect metal2 135.89 148.83 293.37 149.13
-
-# dac_high row 2
-place $unit(dac) dummy_dac_high_4 165.165 159.475
-place $unit(dac) mu3_8 182.255 159.475
-place $unit(dac) mu2_4 199.345 159.475
-place $unit(dac) mu3_9 216.435 159.475
-place $unit(dac) mu3_10 233.525 159.475
-place $unit(dac) mu2_5 250.615 159.475
-place $unit(dac) mu3_11 267.705 159.475
-place $unit(dac) dummy_dac_high_5 284.795 159.475
-rect psd 156.75 155.82 293.21 156.42
-rect psc 156.85 155.95 293.11 156.29
-rect locali 156.75 155.87 293.21 156.37
-rect mcon 156.85 155.95 293.11 156.29
-rect metal1 156.75 155.82 293.21 156.42
-rect via1 156.85 155.96 293.11 156.28
-via 157.02 158.98
-via 173.31 158.98
-rect metal1 165.05 160.11 165.28 161.11
-via 165.165 161.11
-via 174.11 158.98
-rect metal1 190.285 157.38 190.515 158.92
-via 190.4 157.38
-rect metal1 182.14 160.11 182.37 161.91
-via 182.255 161.91
-via 191.2 158.98
-rect metal1 207.375 158.18 207.605 158.92
-via 207.49 158.18
-rect metal1 199.23 160.11 199.46 161.91
-via 199.345 161.91
-via 208.29 158.98
-rect metal1 224.465 157.38 224.695 158.92
-via 224.58 157.38
-rect metal1 216.32 160.11 216.55 161.91
-via 216.435 161.91
-via 225.38 158.98
-rect metal1 241.555 157.38 241.785 158.92
-via 241.67 157.38
-rect metal1 233.41 160.11 233.64 161.91
-via 233.525 161.91
-via 242.47 158.98
-rect metal1 258.645 158.18 258.875 158.92
-via 258.76 158.18
-rect metal1 250.5 160.11 250.73 161.91
-via 250.615 161.91
-via 259.56 158.98
-rect metal1 275.735 157.38 275.965 158.92
-via 275.85 157.38
-rect metal1 267.59 160.11 267.82 161.91
-via 267.705 161.91
-via 276.65 158.98
-via 292.94 158.98
-rect metal1 284.68 160.11 284.91 161.11
-via 284.795 161.11
-rect metal2 150.29 157.23 276.01 157.53
-rect metal2 149.49 158.03 258.92 158.33
-rect metal2 135.89 158.83 293.1 159.13
-rect metal2 135.89 160.96 284.955 161.26
-rect metal2 143.89 161.76 267.865 162.06
-rect metal2 135.89 155.97 293.37 156.27
-
-# dac_high row 3
-place $unit(dac) dummy_dac_high_6 165.165 166.615
-place $unit(dac) mu3_12 182.255 166.615
-place $unit(dac) mu2_6 199.345 166.615
-place $unit(dac) mu3_13 216.435 166.615
-place $unit(dac) mu3_14 233.525 166.615
-place $unit(dac) mu2_7 250.615 166.615
-place $unit(dac) mu3_15 267.705 166.615
-place $unit(dac) dummy_dac_high_7 284.795 166.615
-rect psd 156.75 162.96 293.21 163.56
-rect psc 156.85 163.09 293.11 163.43
-rect locali 156.75 163.01 293.21 163.51
-rect mcon 156.85 163.09 293.11 163.43
-rect metal1 156.75 162.96 293.21 163.56
-rect via1 156.85 163.1 293.11 163.42
-via 157.02 166.12
-via 173.31 166.12
-rect metal1 165.05 167.25 165.28 168.25
-via 165.165 168.25
-via 174.11 166.12
-rect metal1 190.285 164.52 190.515 166.06
-via 190.4 164.52
-rect metal1 182.14 167.25 182.37 169.05
-via 182.255 169.05
-via 191.2 166.12
-rect metal1 207.375 165.32 207.605 166.06
-via 207.49 165.32
-rect metal1 199.23 167.25 199.46 169.05
-via 199.345 169.05
-via 208.29 166.12
-rect metal1 224.465 164.52 224.695 166.06
-via 224.58 164.52
-rect metal1 216.32 167.25 216.55 169.05
-via 216.435 169.05
-via 225.38 166.12
-rect metal1 241.555 164.52 241.785 166.06
-via 241.67 164.52
-rect metal1 233.41 167.25 233.64 169.05
-via 233.525 169.05
-via 242.47 166.12
-rect metal1 258.645 165.32 258.875 166.06
-via 258.76 165.32
-rect metal1 250.5 167.25 250.73 169.05
-via 250.615 169.05
-via 259.56 166.12
-rect metal1 275.735 164.52 275.965 166.06
-via 275.85 164.52
-rect metal1 267.59 167.25 267.82 169.05
-via 267.705 169.05
-via 276.65 166.12
-via 292.94 166.12
-rect metal1 284.68 167.25 284.91 168.25
-via 284.795 168.25
-rect metal2 150.29 164.37 276.01 164.67
-rect metal2 149.49 165.17 258.92 165.47
-rect metal2 135.89 165.97 293.1 166.27
-rect metal2 135.89 168.1 284.955 168.4
-rect metal2 143.89 168.9 267.865 169.2
-rect metal2 135.89 163.11 293.37 163.41
-
-# dac_casc row 0
-place $unit(casc_n) dummy_dac_casc_0 158.165 173.655
-place $unit(casc_n) mfxc_0 161.255 173.655
-place $unit(casc_n) mfxc_1 164.345 173.655
-place $unit(casc_n) mu0c_0 167.435 173.655
-place $unit(casc_n) dummy_dac_casc_1 170.525 173.655
-rect psd 156.75 170.1 171.94 170.7
-rect psc 156.85 170.23 171.84 170.57
-rect locali 156.75 170.15 171.94 170.65
-rect mcon 156.85 170.23 171.84 170.57
-rect metal1 156.75 170.1 171.94 170.7
-rect via1 156.85 170.24 171.84 170.56
-via 157.02 171.66
-via 159.31 171.66
-rect metal1 158.05 175.79 158.28 176.79
-via 158.165 176.79
-via 160.11 172.46
-via 162.4 173.26
-rect metal1 161.14 175.79 161.37 177.59
-via 161.255 177.59
-via 163.2 172.46
-via 165.49 173.26
-rect metal1 164.23 175.79 164.46 177.59
-via 164.345 177.59
-via 166.29 174.06
-via 168.58 174.86
-rect metal1 167.32 175.79 167.55 177.59
-via 167.435 177.59
-via 169.38 171.66
-via 171.67 171.66
-rect metal1 170.41 175.79 170.64 176.79
-via 170.525 176.79
-rect metal2 135.89 171.51 171.83 171.81
-rect metal2 139.89 172.31 163.36 172.61
-rect metal2 147.09 173.11 165.65 173.41
-rect metal2 147.89 173.91 166.45 174.21
-rect metal2 151.89 174.71 168.74 175.01
-rect metal2 135.89 176.64 170.685 176.94
-rect metal2 151.09 177.44 167.595 177.74
-rect metal2 135.89 170.25 172.1 170.55
+place $unit(casc_n) dummy_bit_casc_0 30.715 200.175
+place $unit(casc_n) mu1c_0 33.805 200.175
+place $unit(casc_n) mu1c_1 36.895 200.175
+place $unit(casc_n) mu2c_0 39.985 200.175
+place $unit(casc_n) mu2c_1 43.075 200.175
+place $unit(casc_n) dummy_bit_casc_1 46.165 200.175
+rect psd 29.3 196.62 47.58 197.22
+rect psc 29.4 196.75 47.48 197.09
+rect locali 29.3 196.67 47.58 197.17
+rect mcon 29.4 196.75 47.48 197.09
+rect metal1 29.3 196.62 47.58 197.22
+rect via1 29.4 196.76 47.48 197.08
+via 29.57 198.18
+via 31.86 198.18
+rect metal1 30.6 202.31 30.83 203.31
+via 30.715 203.31
+via 32.66 198.98
+via 34.95 199.78
+rect metal1 33.69 202.31 33.92 204.11
+via 33.805 204.11
+via 35.75 198.98
+via 38.04 199.78
+rect metal1 36.78 202.31 37.01 204.11
+via 36.895 204.11
+via 38.84 200.58
+via 41.13 201.38
+rect metal1 39.87 202.31 40.1 204.11
+via 39.985 204.11
+via 41.93 200.58
+via 44.22 201.38
+rect metal1 42.96 202.31 43.19 204.11
+via 43.075 204.11
+via 45.02 198.18
+via 47.31 198.18
+rect metal1 46.05 202.31 46.28 203.31
+via 46.165 203.31
+rect metal2 1.24 198.03 47.47 198.33
+rect metal2 20.44 198.83 35.91 199.13
+rect metal2 25.24 199.63 38.2 199.93
+rect metal2 21.24 200.43 42.09 200.73
+rect metal2 26.04 201.23 44.38 201.53
+rect metal2 1.24 203.16 46.325 203.46
+rect metal2 22.84 203.96 43.235 204.26
+rect metal2 1.24 196.77 47.74 197.07
 
 # native row 0
-place $unit(native) dummy_native_0 335.415 6.465
-place $unit(native) mst_0 337.405 6.465
-place $unit(native) mstb_0 339.395 6.465
-place $unit(native) mstc_0 341.385 6.465
-place $unit(native) msv_0 343.375 6.465
-place $unit(native) dummy_native_1 345.365 6.465
-rect psd 334.49 0.7 346.29 1.3
-rect psc 334.59 0.83 346.19 1.17
-rect locali 334.49 0.75 346.29 1.25
-rect mcon 334.59 0.83 346.19 1.17
-rect metal1 334.49 0.7 346.29 1.3
-rect via1 334.59 0.84 346.19 1.16
-via 334.82 6.26
-via 336.01 6.26
-rect metal1 335.3 6.81 335.53 7.81
-via 335.415 7.81
-rect metal1 336.695 4.66 336.925 6.2
-via 336.81 4.66
-rect metal1 337.885 2.26 338.115 6.2
-via 338 2.26
-rect metal1 337.29 6.81 337.52 8.61
-via 337.405 8.61
-rect metal1 338.685 2.26 338.915 6.2
-via 338.8 2.26
-rect metal1 339.875 3.06 340.105 6.2
-via 339.99 3.06
-rect metal1 339.28 6.81 339.51 8.61
-via 339.395 8.61
-rect metal1 340.675 3.06 340.905 6.2
-via 340.79 3.06
-rect metal1 341.865 3.86 342.095 6.2
-via 341.98 3.86
-rect metal1 341.27 6.81 341.5 8.61
-via 341.385 8.61
-rect metal1 342.665 5.46 342.895 6.2
-via 342.78 5.46
-rect metal1 343.855 3.86 344.085 6.2
-via 343.97 3.86
-rect metal1 343.26 6.81 343.49 8.61
-via 343.375 8.61
-via 344.77 6.26
-via 345.96 6.26
-rect metal1 345.25 6.81 345.48 7.81
-via 345.365 7.81
-rect metal2 337.84 2.11 338.96 2.41
-rect metal2 339.83 2.91 340.95 3.21
-rect metal2 328.83 3.71 344.13 4.01
-rect metal2 331.23 4.51 336.97 4.81
-rect metal2 332.03 5.31 342.94 5.61
-rect metal2 329.63 6.11 346.12 6.41
-rect metal2 329.63 7.66 345.525 7.96
-rect metal2 330.43 8.46 343.535 8.76
-rect metal2 329.63 0.85 346.45 1.15
+place $unit(native) dummy_native_0 30.225 210.925
+place $unit(native) mst_0 32.215 210.925
+place $unit(native) mstb_0 34.205 210.925
+place $unit(native) mstc_0 36.195 210.925
+place $unit(native) msv_0 38.185 210.925
+place $unit(native) dummy_native_1 40.175 210.925
+rect psd 29.3 205.16 41.1 205.76
+rect psc 29.4 205.29 41 205.63
+rect locali 29.3 205.21 41.1 205.71
+rect mcon 29.4 205.29 41 205.63
+rect metal1 29.3 205.16 41.1 205.76
+rect via1 29.4 205.3 41 205.62
+via 29.63 210.72
+via 30.82 210.72
+rect metal1 30.11 211.27 30.34 212.27
+via 30.225 212.27
+rect metal1 31.505 209.12 31.735 210.66
+via 31.62 209.12
+rect metal1 32.695 206.72 32.925 210.66
+via 32.81 206.72
+rect metal1 32.1 211.27 32.33 213.07
+via 32.215 213.07
+rect metal1 33.495 206.72 33.725 210.66
+via 33.61 206.72
+rect metal1 34.685 207.52 34.915 210.66
+via 34.8 207.52
+rect metal1 34.09 211.27 34.32 213.07
+via 34.205 213.07
+rect metal1 35.485 207.52 35.715 210.66
+via 35.6 207.52
+rect metal1 36.675 208.32 36.905 210.66
+via 36.79 208.32
+rect metal1 36.08 211.27 36.31 213.07
+via 36.195 213.07
+rect metal1 37.475 209.92 37.705 210.66
+via 37.59 209.92
+rect metal1 38.665 208.32 38.895 210.66
+via 38.78 208.32
+rect metal1 38.07 211.27 38.3 213.07
+via 38.185 213.07
+via 39.58 210.72
+via 40.77 210.72
+rect metal1 40.06 211.27 40.29 212.27
+via 40.175 212.27
+rect metal2 32.65 206.57 33.77 206.87
+rect metal2 34.64 207.37 35.76 207.67
+rect metal2 0.44 208.17 38.94 208.47
+rect metal2 14.84 208.97 31.78 209.27
+rect metal2 22.84 209.77 37.75 210.07
+rect metal2 1.24 210.57 40.93 210.87
+rect metal2 1.24 212.12 40.335 212.42
+rect metal2 12.44 212.92 38.345 213.22
+rect metal2 1.24 205.31 41.26 205.61
 
-# dac_ref row 0
-place $unit(dac) dummy_dac_ref_0 367.405 2.755
-place $unit(dac) dummy_dac_ref_1 384.495 2.755
-place $unit(dac) dummy_dac_ref_2 401.585 2.755
-place $unit(dac) dummy_dac_ref_3 418.675 2.755
-place $unit(dac) dummy_dac_ref_4 435.765 2.755
-place $unit(dac) dummy_dac_ref_5 452.855 2.755
-place $unit(dac) dummy_dac_ref_6 469.945 2.755
-place $unit(dac) dummy_dac_ref_7 487.035 2.755
-place $unit(dac) dummy_dac_ref_8 504.125 2.755
-place $unit(dac) dummy_dac_ref_9 521.215 2.755
-place $unit(dac) dummy_dac_ref_10 538.305 2.755
-rect psd 358.99 0.7 546.72 1.3
-rect psc 359.09 0.83 546.62 1.17
-rect locali 358.99 0.75 546.72 1.25
-rect mcon 359.09 0.83 546.62 1.17
-rect metal1 358.99 0.7 546.72 1.3
-rect via1 359.09 0.84 546.62 1.16
-via 359.26 2.26
-via 375.55 2.26
-rect metal1 367.29 3.39 367.52 4.39
-via 367.405 4.39
-via 376.35 2.26
-via 392.64 2.26
-rect metal1 384.38 3.39 384.61 4.39
-via 384.495 4.39
-via 393.44 2.26
-via 409.73 2.26
-rect metal1 401.47 3.39 401.7 4.39
-via 401.585 4.39
-via 410.53 2.26
-via 426.82 2.26
-rect metal1 418.56 3.39 418.79 4.39
-via 418.675 4.39
-via 427.62 2.26
-via 443.91 2.26
-rect metal1 435.65 3.39 435.88 4.39
-via 435.765 4.39
-via 444.71 2.26
-via 461 2.26
-rect metal1 452.74 3.39 452.97 4.39
-via 452.855 4.39
-via 461.8 2.26
-via 478.09 2.26
-rect metal1 469.83 3.39 470.06 4.39
-via 469.945 4.39
-via 478.89 2.26
-via 495.18 2.26
-rect metal1 486.92 3.39 487.15 4.39
-via 487.035 4.39
-via 495.98 2.26
-via 512.27 2.26
-rect metal1 504.01 3.39 504.24 4.39
-via 504.125 4.39
-via 513.07 2.26
-via 529.36 2.26
-rect metal1 521.1 3.39 521.33 4.39
-via 521.215 4.39
-via 530.16 2.26
-via 546.45 2.26
-rect metal1 538.19 3.39 538.42 4.39
-via 538.305 4.39
-rect metal2 347.73 2.11 546.61 2.41
-rect metal2 347.73 4.24 538.465 4.54
-rect metal2 347.73 0.85 546.88 1.15
+# pulldown row 0
+place $unit(pulldown) dummy_pulldown_0 31.715 216.275
+place $unit(pulldown) mkp_0 36.805 216.275
+place $unit(pulldown) dummy_pulldown_1 41.895 216.275
+rect psd 29.3 214.12 44.31 214.72
+rect psc 29.4 214.25 44.21 214.59
+rect locali 29.3 214.17 44.31 214.67
+rect mcon 29.4 214.25 44.21 214.59
+rect metal1 29.3 214.12 44.31 214.72
+rect via1 29.4 214.26 44.21 214.58
+via 29.57 215.68
+via 33.86 215.68
+rect metal1 31.6 217.01 31.83 218.01
+via 31.715 218.01
+via 34.66 215.68
+via 38.95 216.48
+rect metal1 36.69 217.01 36.92 218.81
+via 36.805 218.81
+via 39.75 215.68
+via 44.04 215.68
+rect metal1 41.78 217.01 42.01 218.01
+via 41.895 218.01
+rect metal2 1.24 215.53 44.2 215.83
+rect metal2 23.64 216.33 39.11 216.63
+rect metal2 1.24 217.86 42.055 218.16
+rect metal2 12.44 218.66 36.965 218.96
+rect metal2 1.24 214.27 44.47 214.57
 
-# dac_ref row 1
-place $unit(dac) dummy_dac_ref_11 367.405 9.095
-place $unit(dac) mnd_0 384.495 9.095
-place $unit(dac) mfx_0 401.585 9.095
-place $unit(dac) mnd_1 418.675 9.095
-place $unit(dac) mfx_1 435.765 9.095
-place $unit(dac) mnd_2 452.855 9.095
-place $unit(dac) mfx_2 469.945 9.095
-place $unit(dac) mnd_3 487.035 9.095
-place $unit(dac) mnd_4 504.125 9.095
-place $unit(dac) mfx_3 521.215 9.095
-place $unit(dac) dummy_dac_ref_12 538.305 9.095
-rect psd 358.99 5.44 546.72 6.04
-rect psc 359.09 5.57 546.62 5.91
-rect locali 358.99 5.49 546.72 5.99
-rect mcon 359.09 5.57 546.62 5.91
-rect metal1 358.99 5.44 546.72 6.04
-rect via1 359.09 5.58 546.62 5.9
-via 359.26 8.6
-via 375.55 8.6
-rect metal1 367.29 9.73 367.52 10.73
-via 367.405 10.73
-via 376.35 8.6
-rect metal1 392.525 7 392.755 8.54
-via 392.64 7
-rect metal1 384.38 9.73 384.61 11.53
-via 384.495 11.53
-via 393.44 8.6
-rect metal1 409.615 7.8 409.845 8.54
-via 409.73 7.8
-rect metal1 401.47 9.73 401.7 11.53
-via 401.585 11.53
-via 410.53 8.6
-rect metal1 426.705 7 426.935 8.54
-via 426.82 7
-rect metal1 418.56 9.73 418.79 11.53
-via 418.675 11.53
-via 427.62 8.6
-rect metal1 443.795 7.8 444.025 8.54
-via 443.91 7.8
-rect metal1 435.65 9.73 435.88 11.53
-via 435.765 11.53
-via 444.71 8.6
-rect metal1 460.885 7 461.115 8.54
-via 461 7
-rect metal1 452.74 9.73 452.97 11.53
-via 452.855 11.53
-via 461.8 8.6
-rect metal1 477.975 7.8 478.205 8.54
-via 478.09 7.8
-rect metal1 469.83 9.73 470.06 11.53
-via 469.945 11.53
-via 478.89 8.6
-rect metal1 495.065 7 495.295 8.54
-via 495.18 7
-rect metal1 486.92 9.73 487.15 11.53
-via 487.035 11.53
-via 495.98 8.6
-rect metal1 512.155 7 512.385 8.54
-via 512.27 7
-rect metal1 504.01 9.73 504.24 11.53
-via 504.125 11.53
-via 513.07 8.6
-rect metal1 529.245 7.8 529.475 8.54
-via 529.36 7.8
-rect metal1 521.1 9.73 521.33 11.53
-via 521.215 11.53
-via 530.16 8.6
-via 546.45 8.6
-rect metal1 538.19 9.73 538.42 10.73
-via 538.305 10.73
-rect metal2 352.53 6.85 512.43 7.15
-rect metal2 348.53 7.65 529.52 7.95
-rect metal2 347.73 8.45 546.61 8.75
-rect metal2 347.73 10.58 538.465 10.88
-rect metal2 351.73 11.38 521.375 11.68
-rect metal2 347.73 5.59 546.88 5.89
+# dac_high row 0
+place $unit(dac) dummy_dac_high_0 37.715 223.515
+place $unit(dac) mu3_0 54.805 223.515
+place $unit(dac) mu2_0 71.895 223.515
+place $unit(dac) mu3_1 88.985 223.515
+place $unit(dac) mu3_2 106.075 223.515
+place $unit(dac) mu2_1 123.165 223.515
+place $unit(dac) mu3_3 140.255 223.515
+place $unit(dac) dummy_dac_high_1 157.345 223.515
+rect psd 29.3 219.86 165.76 220.46
+rect psc 29.4 219.99 165.66 220.33
+rect locali 29.3 219.91 165.76 220.41
+rect mcon 29.4 219.99 165.66 220.33
+rect metal1 29.3 219.86 165.76 220.46
+rect via1 29.4 220 165.66 220.32
+via 29.57 223.02
+via 45.86 223.02
+rect metal1 37.6 224.15 37.83 225.15
+via 37.715 225.15
+via 46.66 223.02
+rect metal1 62.835 221.42 63.065 222.96
+via 62.95 221.42
+rect metal1 54.69 224.15 54.92 225.95
+via 54.805 225.95
+via 63.75 223.02
+rect metal1 79.925 222.22 80.155 222.96
+via 80.04 222.22
+rect metal1 71.78 224.15 72.01 225.95
+via 71.895 225.95
+via 80.84 223.02
+rect metal1 97.015 221.42 97.245 222.96
+via 97.13 221.42
+rect metal1 88.87 224.15 89.1 225.95
+via 88.985 225.95
+via 97.93 223.02
+rect metal1 114.105 221.42 114.335 222.96
+via 114.22 221.42
+rect metal1 105.96 224.15 106.19 225.95
+via 106.075 225.95
+via 115.02 223.02
+rect metal1 131.195 222.22 131.425 222.96
+via 131.31 222.22
+rect metal1 123.05 224.15 123.28 225.95
+via 123.165 225.95
+via 132.11 223.02
+rect metal1 148.285 221.42 148.515 222.96
+via 148.4 221.42
+rect metal1 140.14 224.15 140.37 225.95
+via 140.255 225.95
+via 149.2 223.02
+via 165.49 223.02
+rect metal1 157.23 224.15 157.46 225.15
+via 157.345 225.15
+rect metal2 22.04 221.27 148.56 221.57
+rect metal2 21.24 222.07 131.47 222.37
+rect metal2 1.24 222.87 165.65 223.17
+rect metal2 1.24 225 157.505 225.3
+rect metal2 14.04 225.8 140.415 226.1
+rect metal2 1.24 220.01 165.92 220.31
 
-# dac_ref row 2
-place $unit(dac) dummy_dac_ref_13 367.405 16.235
-place $unit(dac) mnd_5 384.495 16.235
-place $unit(dac) mfx_4 401.585 16.235
-place $unit(dac) mnd_6 418.675 16.235
-place $unit(dac) mnd_7 435.765 16.235
-place $unit(dac) mfx_5 452.855 16.235
-place $unit(dac) mnd_8 469.945 16.235
-place $unit(dac) mfx_6 487.035 16.235
-place $unit(dac) mnd_9 504.125 16.235
-place $unit(dac) mfx_7 521.215 16.235
-place $unit(dac) dummy_dac_ref_14 538.305 16.235
-rect psd 358.99 12.58 546.72 13.18
-rect psc 359.09 12.71 546.62 13.05
-rect locali 358.99 12.63 546.72 13.13
-rect mcon 359.09 12.71 546.62 13.05
-rect metal1 358.99 12.58 546.72 13.18
-rect via1 359.09 12.72 546.62 13.04
-via 359.26 15.74
-via 375.55 15.74
-rect metal1 367.29 16.87 367.52 17.87
-via 367.405 17.87
-via 376.35 15.74
-rect metal1 392.525 14.14 392.755 15.68
-via 392.64 14.14
-rect metal1 384.38 16.87 384.61 18.67
-via 384.495 18.67
-via 393.44 15.74
-rect metal1 409.615 14.94 409.845 15.68
-via 409.73 14.94
-rect metal1 401.47 16.87 401.7 18.67
-via 401.585 18.67
-via 410.53 15.74
-rect metal1 426.705 14.14 426.935 15.68
-via 426.82 14.14
-rect metal1 418.56 16.87 418.79 18.67
-via 418.675 18.67
-via 427.62 15.74
-rect metal1 443.795 14.14 444.025 15.68
-via 443.91 14.14
-rect metal1 435.65 16.87 435.88 18.67
-via 435.765 18.67
-via 444.71 15.74
-rect metal1 460.885 14.94 461.115 15.68
-via 461 14.94
-rect metal1 452.74 16.87 452.97 18.67
-via 452.855 18.67
-via 461.8 15.74
-rect metal1 477.975 14.14 478.205 15.68
-via 478.09 14.14
-rect metal1 469.83 16.87 470.06 18.67
-via 469.945 18.67
-via 478.89 15.74
-rect metal1 495.065 14.94 495.295 15.68
-via 495.18 14.94
-rect metal1 486.92 16.87 487.15 18.67
-via 487.035 18.67
-via 495.98 15.74
-rect metal1 512.155 14.14 512.385 15.68
-via 512.27 14.14
-rect metal1 504.01 16.87 504.24 18.67
-via 504.125 18.67
-via 513.07 15.74
-rect metal1 529.245 14.94 529.475 15.68
-via 529.36 14.94
-rect metal1 521.1 16.87 521.33 18.67
-via 521.215 18.67
-via 530.16 15.74
-via 546.45 15.74
-rect metal1 538.19 16.87 538.42 17.87
-via 538.305 17.87
-rect metal2 352.53 13.99 512.43 14.29
-rect metal2 348.53 14.79 529.52 15.09
-rect metal2 347.73 15.59 546.61 15.89
-rect metal2 347.73 17.72 538.465 18.02
-rect metal2 351.73 18.52 521.375 18.82
-rect metal2 347.73 12.73 546.88 13.03
+# dac_high row 1
+place $unit(dac) dummy_dac_high_2 37.715 230.655
+place $unit(dac) mu3_4 54.805 230.655
+place $unit(dac) mu2_2 71.895 230.655
+place $unit(dac) mu3_5 88.985 230.655
+place $unit(dac) mu3_6 106.075 230.655
+place $unit(dac) mu2_3 123.165 230.655
+place $unit(dac) mu3_7 140.255 230.655
+place $unit(dac) dummy_dac_high_3 157.345 230.655
+rect psd 29.3 227 165.76 227.6
+rect psc 29.4 227.13 165.66 227.47
+rect locali 29.3 227.05 165.76 227.55
+rect mcon 29.4 227.13 165.66 227.47
+rect metal1 29.3 227 165.76 227.6
+rect via1 29.4 227.14 165.66 227.46
+via 29.57 230.16
+via 45.86 230.16
+rect metal1 37.6 231.29 37.83 232.29
+via 37.715 232.29
+via 46.66 230.16
+rect metal1 62.835 228.56 63.065 230.1
+via 62.95 228.56
+rect metal1 54.69 231.29 54.92 233.09
+via 54.805 233.09
+via 63.75 230.16
+rect metal1 79.925 229.36 80.155 230.1
+via 80.04 229.36
+rect metal1 71.78 231.29 72.01 233.09
+via 71.895 233.09
+via 80.84 230.16
+rect metal1 97.015 228.56 97.245 230.1
+via 97.13 228.56
+rect metal1 88.87 231.29 89.1 233.09
+via 88.985 233.09
+via 97.93 230.16
+rect metal1 114.105 228.56 114.335 230.1
+via 114.22 228.56
+rect metal1 105.96 231.29 106.19 233.09
+via 106.075 233.09
+via 115.02 230.16
+rect metal1 131.195 229.36 131.425 230.1
+via 131.31 229.36
+rect metal1 123.05 231.29 123.28 233.09
+via 123.165 233.09
+via 132.11 230.16
+rect metal1 148.285 228.56 148.515 230.1
+via 148.4 228.56
+rect metal1 140.14 231.29 140.37 233.09
+via 140.255 233.09
+via 149.2 230.16
+via 165.49 230.16
+rect metal1 157.23 231.29 157.46 232.29
+via 157.345 232.29
+rect metal2 22.04 228.41 148.56 228.71
+rect metal2 21.24 229.21 131.47 229.51
+rect metal2 1.24 230.01 165.65 230.31
+rect metal2 1.24 232.14 157.505 232.44
+rect metal2 14.04 232.94 140.415 233.24
+rect metal2 1.24 227.15 165.92 227.45
 
-# dac_ref row 3
-place $unit(dac) dummy_dac_ref_15 367.405 23.375
-place $unit(dac) mnd_10 384.495 23.375
-place $unit(dac) mnd_11 401.585 23.375
-place $unit(dac) mfx_8 418.675 23.375
-place $unit(dac) mnd_12 435.765 23.375
-place $unit(dac) mfx_9 452.855 23.375
-place $unit(dac) mnd_13 469.945 23.375
-place $unit(dac) mfx_10 487.035 23.375
-place $unit(dac) mnd_14 504.125 23.375
-place $unit(dac) mnd_15 521.215 23.375
-place $unit(dac) dummy_dac_ref_16 538.305 23.375
-rect psd 358.99 19.72 546.72 20.32
-rect psc 359.09 19.85 546.62 20.19
-rect locali 358.99 19.77 546.72 20.27
-rect mcon 359.09 19.85 546.62 20.19
-rect metal1 358.99 19.72 546.72 20.32
-rect via1 359.09 19.86 546.62 20.18
-via 359.26 22.88
-via 375.55 22.88
-rect metal1 367.29 24.01 367.52 25.01
-via 367.405 25.01
-via 376.35 22.88
-rect metal1 392.525 21.28 392.755 22.82
-via 392.64 21.28
-rect metal1 384.38 24.01 384.61 25.81
-via 384.495 25.81
-via 393.44 22.88
-rect metal1 409.615 21.28 409.845 22.82
-via 409.73 21.28
-rect metal1 401.47 24.01 401.7 25.81
-via 401.585 25.81
-via 410.53 22.88
-rect metal1 426.705 22.08 426.935 22.82
-via 426.82 22.08
-rect metal1 418.56 24.01 418.79 25.81
-via 418.675 25.81
-via 427.62 22.88
-rect metal1 443.795 21.28 444.025 22.82
-via 443.91 21.28
-rect metal1 435.65 24.01 435.88 25.81
-via 435.765 25.81
-via 444.71 22.88
-rect metal1 460.885 22.08 461.115 22.82
-via 461 22.08
-rect metal1 452.74 24.01 452.97 25.81
-via 452.855 25.81
-via 461.8 22.88
-rect metal1 477.975 21.28 478.205 22.82
-via 478.09 21.28
-rect metal1 469.83 24.01 470.06 25.81
-via 469.945 25.81
-via 478.89 22.88
-rect metal1 495.065 22.08 495.295 22.82
-via 495.18 22.08
-rect metal1 486.92 24.01 487.15 25.81
-via 487.035 25.81
-via 495.98 22.88
-rect metal1 512.155 21.28 512.385 22.82
-via 512.27 21.28
-rect metal1 504.01 24.01 504.24 25.81
-via 504.125 25.81
-via 513.07 22.88
-rect metal1 529.245 21.28 529.475 22.82
-via 529.36 21.28
-rect metal1 521.1 24.01 521.33 25.81
-via 521.215 25.81
-via 530.16 22.88
-via 546.45 22.88
-rect metal1 538.19 24.01 538.42 25.01
-via 538.305 25.01
-rect metal2 352.53 21.13 529.52 21.43
-rect metal2 348.53 21.93 495.34 22.23
-rect metal2 347.73 22.73 546.61 23.03
-rect metal2 347.73 24.86 538.465 25.16
-rect metal2 351.73 25.66 521.375 25.96
-rect metal2 347.73 19.87 546.88 20.17
+# dac_high row 2
+place $unit(dac) dummy_dac_high_4 37.715 237.795
+place $unit(dac) mu3_8 54.805 237.795
+place $unit(dac) mu2_4 71.895 237.795
+place $unit(dac) mu3_9 88.985 237.795
+place $unit(dac) mu3_10 106.075 237.795
+place $unit(dac) mu2_5 123.165 237.795
+place $unit(dac) mu3_11 140.255 237.795
+place $unit(dac) dummy_dac_high_5 157.345 237.795
+rect psd 29.3 234.14 165.76 234.74
+rect psc 29.4 234.27 165.66 234.61
+rect locali 29.3 234.19 165.76 234.69
+rect mcon 29.4 234.27 165.66 234.61
+rect metal1 29.3 234.14 165.76 234.74
+rect via1 29.4 234.28 165.66 234.6
+via 29.57 237.3
+via 45.86 237.3
+rect metal1 37.6 238.43 37.83 239.43
+via 37.715 239.43
+via 46.66 237.3
+rect metal1 62.835 235.7 63.065 237.24
+via 62.95 235.7
+rect metal1 54.69 238.43 54.92 240.23
+via 54.805 240.23
+via 63.75 237.3
+rect metal1 79.925 236.5 80.155 237.24
+via 80.04 236.5
+rect metal1 71.78 238.43 72.01 240.23
+via 71.895 240.23
+via 80.84 237.3
+rect metal1 97.015 235.7 97.245 237.24
+via 97.13 235.7
+rect metal1 88.87 238.43 89.1 240.23
+via 88.985 240.23
+via 97.93 237.3
+rect metal1 114.105 235.7 114.335 237.24
+via 114.22 235.7
+rect metal1 105.96 238.43 106.19 240.23
+via 106.075 240.23
+via 115.02 237.3
+rect metal1 131.195 236.5 131.425 237.24
+via 131.31 236.5
+rect metal1 123.05 238.43 123.28 240.23
+via 123.165 240.23
+via 132.11 237.3
+rect metal1 148.285 235.7 148.515 237.24
+via 148.4 235.7
+rect metal1 140.14 238.43 140.37 240.23
+via 140.255 240.23
+via 149.2 237.3
+via 165.49 237.3
+rect metal1 157.23 238.43 157.46 239.43
+via 157.345 239.43
+rect metal2 22.04 235.55 148.56 235.85
+rect metal2 21.24 236.35 131.47 236.65
+rect metal2 1.24 237.15 165.65 237.45
+rect metal2 1.24 239.28 157.505 239.58
+rect metal2 14.04 240.08 140.415 240.38
+rect metal2 1.24 234.29 165.92 234.59
 
-# dac_ref row 4
-place $unit(dac) dummy_dac_ref_17 367.405 30.515
-place $unit(dac) mfx_11 384.495 30.515
-place $unit(dac) mnd_16 401.585 30.515
-place $unit(dac) mfx_12 418.675 30.515
-place $unit(dac) mnd_17 435.765 30.515
-place $unit(dac) mfx_13 452.855 30.515
-place $unit(dac) mnd_18 469.945 30.515
-place $unit(dac) mnd_19 487.035 30.515
-place $unit(dac) mfx_14 504.125 30.515
-place $unit(dac) mnd_20 521.215 30.515
-place $unit(dac) dummy_dac_ref_18 538.305 30.515
-rect psd 358.99 26.86 546.72 27.46
-rect psc 359.09 26.99 546.62 27.33
-rect locali 358.99 26.91 546.72 27.41
-rect mcon 359.09 26.99 546.62 27.33
-rect metal1 358.99 26.86 546.72 27.46
-rect via1 359.09 27 546.62 27.32
-via 359.26 30.02
-via 375.55 30.02
-rect metal1 367.29 31.15 367.52 32.15
-via 367.405 32.15
-via 376.35 30.02
-rect metal1 392.525 29.22 392.755 29.96
-via 392.64 29.22
-rect metal1 384.38 31.15 384.61 32.95
-via 384.495 32.95
-via 393.44 30.02
-rect metal1 409.615 28.42 409.845 29.96
-via 409.73 28.42
-rect metal1 401.47 31.15 401.7 32.95
-via 401.585 32.95
-via 410.53 30.02
-rect metal1 426.705 29.22 426.935 29.96
-via 426.82 29.22
-rect metal1 418.56 31.15 418.79 32.95
-via 418.675 32.95
-via 427.62 30.02
-rect metal1 443.795 28.42 444.025 29.96
-via 443.91 28.42
-rect metal1 435.65 31.15 435.88 32.95
-via 435.765 32.95
-via 444.71 30.02
-rect metal1 460.885 29.22 461.115 29.96
-via 461 29.22
-rect metal1 452.74 31.15 452.97 32.95
-via 452.855 32.95
-via 461.8 30.02
-rect metal1 477.975 28.42 478.205 29.96
-via 478.09 28.42
-rect metal1 469.83 31.15 470.06 32.95
-via 469.945 32.95
-via 478.89 30.02
-rect metal1 495.065 28.42 495.295 29.96
-via 495.18 28.42
-rect metal1 486.92 31.15 487.15 32.95
-via 487.035 32.95
-via 495.98 30.02
-rect metal1 512.155 29.22 512.385 29.96
-via 512.27 29.22
-rect metal1 504.01 31.15 504.24 32.95
-via 504.125 32.95
-via 513.07 30.02
-rect metal1 529.245 28.42 529.475 29.96
-via 529.36 28.42
-rect metal1 521.1 31.15 521.33 32.95
-via 521.215 32.95
-via 530.16 30.02
-via 546.45 30.02
-rect metal1 538.19 31.15 538.42 32.15
-via 538.305 32.15
-rect metal2 352.53 28.27 529.52 28.57
-rect metal2 348.53 29.07 512.43 29.37
-rect metal2 347.73 29.87 546.61 30.17
-rect metal2 347.73 32 538.465 32.3
-rect metal2 351.73 32.8 521.375 33.1
-rect metal2 347.73 27.01 546.88 27.31
+# dac_high row 3
+place $unit(dac) dummy_dac_high_6 37.715 244.935
+place $unit(dac) mu3_12 54.805 244.935
+place $unit(dac) mu2_6 71.895 244.935
+place $unit(dac) mu3_13 88.985 244.935
+place $unit(dac) mu3_14 106.075 244.935
+place $unit(dac) mu2_7 123.165 244.935
+place $unit(dac) mu3_15 140.255 244.935
+place $unit(dac) dummy_dac_high_7 157.345 244.935
+rect psd 29.3 241.28 165.76 241.88
+rect psc 29.4 241.41 165.66 241.75
+rect locali 29.3 241.33 165.76 241.83
+rect mcon 29.4 241.41 165.66 241.75
+rect metal1 29.3 241.28 165.76 241.88
+rect via1 29.4 241.42 165.66 241.74
+via 29.57 244.44
+via 45.86 244.44
+rect metal1 37.6 245.57 37.83 246.57
+via 37.715 246.57
+via 46.66 244.44
+rect metal1 62.835 242.84 63.065 244.38
+via 62.95 242.84
+rect metal1 54.69 245.57 54.92 247.37
+via 54.805 247.37
+via 63.75 244.44
+rect metal1 79.925 243.64 80.155 244.38
+via 80.04 243.64
+rect metal1 71.78 245.57 72.01 247.37
+via 71.895 247.37
+via 80.84 244.44
+rect metal1 97.015 242.84 97.245 244.38
+via 97.13 242.84
+rect metal1 88.87 245.57 89.1 247.37
+via 88.985 247.37
+via 97.93 244.44
+rect metal1 114.105 242.84 114.335 244.38
+via 114.22 242.84
+rect metal1 105.96 245.57 106.19 247.37
+via 106.075 247.37
+via 115.02 244.44
+rect metal1 131.195 243.64 131.425 244.38
+via 131.31 243.64
+rect metal1 123.05 245.57 123.28 247.37
+via 123.165 247.37
+via 132.11 244.44
+rect metal1 148.285 242.84 148.515 244.38
+via 148.4 242.84
+rect metal1 140.14 245.57 140.37 247.37
+via 140.255 247.37
+via 149.2 244.44
+via 165.49 244.44
+rect metal1 157.23 245.57 157.46 246.57
+via 157.345 246.57
+rect metal2 22.04 242.69 148.56 242.99
+rect metal2 21.24 243.49 131.47 243.79
+rect metal2 1.24 244.29 165.65 244.59
+rect metal2 1.24 246.42 157.505 246.72
+rect metal2 14.04 247.22 140.415 247.52
+rect metal2 1.24 241.43 165.92 241.73
 
-# dac_ref row 5
-place $unit(dac) dummy_dac_ref_19 367.405 37.655
-place $unit(dac) mfx_15 384.495 37.655
-place $unit(dac) mnd_21 401.585 37.655
-place $unit(dac) mnd_22 418.675 37.655
-place $unit(dac) mfx_16 435.765 37.655
-place $unit(dac) mnd_23 452.855 37.655
-place $unit(dac) mfx_17 469.945 37.655
-place $unit(dac) mnd_24 487.035 37.655
-place $unit(dac) mfx_18 504.125 37.655
-place $unit(dac) mnd_25 521.215 37.655
-place $unit(dac) dummy_dac_ref_20 538.305 37.655
-rect psd 358.99 34 546.72 34.6
-rect psc 359.09 34.13 546.62 34.47
-rect locali 358.99 34.05 546.72 34.55
-rect mcon 359.09 34.13 546.62 34.47
-rect metal1 358.99 34 546.72 34.6
-rect via1 359.09 34.14 546.62 34.46
-via 359.26 37.16
-via 375.55 37.16
-rect metal1 367.29 38.29 367.52 39.29
-via 367.405 39.29
-via 376.35 37.16
-rect metal1 392.525 36.36 392.755 37.1
-via 392.64 36.36
-rect metal1 384.38 38.29 384.61 40.09
-via 384.495 40.09
-via 393.44 37.16
-rect metal1 409.615 35.56 409.845 37.1
-via 409.73 35.56
-rect metal1 401.47 38.29 401.7 40.09
-via 401.585 40.09
-via 410.53 37.16
-rect metal1 426.705 35.56 426.935 37.1
-via 426.82 35.56
-rect metal1 418.56 38.29 418.79 40.09
-via 418.675 40.09
-via 427.62 37.16
-rect metal1 443.795 36.36 444.025 37.1
-via 443.91 36.36
-rect metal1 435.65 38.29 435.88 40.09
-via 435.765 40.09
-via 444.71 37.16
-rect metal1 460.885 35.56 461.115 37.1
-via 461 35.56
-rect metal1 452.74 38.29 452.97 40.09
-via 452.855 40.09
-via 461.8 37.16
-rect metal1 477.975 36.36 478.205 37.1
-via 478.09 36.36
-rect metal1 469.83 38.29 470.06 40.09
-via 469.945 40.09
-via 478.89 37.16
-rect metal1 495.065 35.56 495.295 37.1
-via 495.18 35.56
-rect metal1 486.92 38.29 487.15 40.09
-via 487.035 40.09
-via 495.98 37.16
-rect metal1 512.155 36.36 512.385 37.1
-via 512.27 36.36
-rect metal1 504.01 38.29 504.24 40.09
-via 504.125 40.09
-via 513.07 37.16
-rect metal1 529.245 35.56 529.475 37.1
-via 529.36 35.56
-rect metal1 521.1 38.29 521.33 40.09
-via 521.215 40.09
-via 530.16 37.16
-via 546.45 37.16
-rect metal1 538.19 38.29 538.42 39.29
-via 538.305 39.29
-rect metal2 352.53 35.41 529.52 35.71
-rect metal2 348.53 36.21 512.43 36.51
-rect metal2 347.73 37.01 546.61 37.31
-rect metal2 347.73 39.14 538.465 39.44
-rect metal2 351.73 39.94 521.375 40.24
-rect metal2 347.73 34.15 546.88 34.45
+# pull row 0
+place $unit(switch) dummy_pull_0 187.375 4.255
+place $unit(switch) mkn_0 189.465 4.255
+place $unit(switch) mkl_0 191.555 4.255
+place $unit(switch) dummy_pull_1 193.645 4.255
+rect psd 186.46 0.7 194.56 1.3
+rect psc 186.56 0.83 194.46 1.17
+rect locali 186.46 0.75 194.56 1.25
+rect mcon 186.56 0.83 194.46 1.17
+rect metal1 186.46 0.7 194.56 1.3
+rect via1 186.56 0.84 194.46 1.16
+via 186.73 2.26
+via 188.02 2.26
+rect metal1 187.26 6.39 187.49 7.39
+via 187.375 7.39
+via 188.82 2.26
+via 190.11 3.06
+rect metal1 189.35 6.39 189.58 8.19
+via 189.465 8.19
+via 190.91 2.26
+via 192.2 3.86
+rect metal1 191.44 6.39 191.67 8.19
+via 191.555 8.19
+via 193 2.26
+via 194.29 2.26
+rect metal1 193.53 6.39 193.76 7.39
+via 193.645 7.39
+rect metal2 167.2 2.11 194.45 2.41
+rect metal2 178.4 2.91 190.27 3.21
+rect metal2 180 3.71 192.36 4.01
+rect metal2 167.2 7.24 193.805 7.54
+rect metal2 172 8.04 191.715 8.34
+rect metal2 167.2 0.85 194.72 1.15
 
-# dac_ref row 6
-place $unit(dac) dummy_dac_ref_21 367.405 44.795
-place $unit(dac) mnd_26 384.495 44.795
-place $unit(dac) mfx_19 401.585 44.795
-place $unit(dac) mnd_27 418.675 44.795
-place $unit(dac) mfx_20 435.765 44.795
-place $unit(dac) mnd_28 452.855 44.795
-place $unit(dac) mfx_21 469.945 44.795
-place $unit(dac) mnd_29 487.035 44.795
-place $unit(dac) mnd_30 504.125 44.795
-place $unit(dac) mfx_22 521.215 44.795
-place $unit(dac) dummy_dac_ref_22 538.305 44.795
-rect psd 358.99 41.14 546.72 41.74
-rect psc 359.09 41.27 546.62 41.61
-rect locali 358.99 41.19 546.72 41.69
-rect mcon 359.09 41.27 546.62 41.61
-rect metal1 358.99 41.14 546.72 41.74
-rect via1 359.09 41.28 546.62 41.6
-via 359.26 44.3
-via 375.55 44.3
-rect metal1 367.29 45.43 367.52 46.43
-via 367.405 46.43
-via 376.35 44.3
-rect metal1 392.525 42.7 392.755 44.24
-via 392.64 42.7
-rect metal1 384.38 45.43 384.61 47.23
-via 384.495 47.23
-via 393.44 44.3
-rect metal1 409.615 43.5 409.845 44.24
-via 409.73 43.5
-rect metal1 401.47 45.43 401.7 47.23
-via 401.585 47.23
-via 410.53 44.3
-rect metal1 426.705 42.7 426.935 44.24
-via 426.82 42.7
-rect metal1 418.56 45.43 418.79 47.23
-via 418.675 47.23
-via 427.62 44.3
-rect metal1 443.795 43.5 444.025 44.24
-via 443.91 43.5
-rect metal1 435.65 45.43 435.88 47.23
-via 435.765 47.23
-via 444.71 44.3
-rect metal1 460.885 42.7 461.115 44.24
-via 461 42.7
-rect metal1 452.74 45.43 452.97 47.23
-via 452.855 47.23
-via 461.8 44.3
-rect metal1 477.975 43.5 478.205 44.24
-via 478.09 43.5
-rect metal1 469.83 45.43 470.06 47.23
-via 469.945 47.23
-via 478.89 44.3
-rect metal1 495.065 42.7 495.295 44.24
-via 495.18 42.7
-rect metal1 486.92 45.43 487.15 47.23
-via 487.035 47.23
-via 495.98 44.3
-rect metal1 512.155 42.7 512.385 44.24
-via 512.27 42.7
-rect metal1 504.01 45.43 504.24 47.23
-via 504.125 47.23
-via 513.07 44.3
-rect metal1 529.245 43.5 529.475 44.24
-via 529.36 43.5
-rect metal1 521.1 45.43 521.33 47.23
-via 521.215 47.23
-via 530.16 44.3
-via 546.45 44.3
-rect metal1 538.19 45.43 538.42 46.43
-via 538.305 46.43
-rect metal2 352.53 42.55 512.43 42.85
-rect metal2 348.53 43.35 529.52 43.65
-rect metal2 347.73 44.15 546.61 44.45
-rect metal2 347.73 46.28 538.465 46.58
-rect metal2 351.73 47.08 521.375 47.38
-rect metal2 347.73 41.29 546.88 41.59
+# dac_low row 0
+place $unit(dac) dummy_dac_low_0 194.875 12.895
+place $unit(dac) mu1_0 211.965 12.895
+place $unit(dac) mu0_0 229.055 12.895
+place $unit(dac) mu1_1 246.145 12.895
+place $unit(dac) mu1_2 263.235 12.895
+place $unit(dac) mu0_1 280.325 12.895
+place $unit(dac) mu1_3 297.415 12.895
+place $unit(dac) dummy_dac_low_1 314.505 12.895
+rect psd 186.46 9.24 322.92 9.84
+rect psc 186.56 9.37 322.82 9.71
+rect locali 186.46 9.29 322.92 9.79
+rect mcon 186.56 9.37 322.82 9.71
+rect metal1 186.46 9.24 322.92 9.84
+rect via1 186.56 9.38 322.82 9.7
+via 186.73 12.4
+via 203.02 12.4
+rect metal1 194.76 13.53 194.99 14.53
+via 194.875 14.53
+via 203.82 12.4
+rect metal1 219.995 10.8 220.225 12.34
+via 220.11 10.8
+rect metal1 211.85 13.53 212.08 15.33
+via 211.965 15.33
+via 220.91 12.4
+rect metal1 237.085 11.6 237.315 12.34
+via 237.2 11.6
+rect metal1 228.94 13.53 229.17 15.33
+via 229.055 15.33
+via 238 12.4
+rect metal1 254.175 10.8 254.405 12.34
+via 254.29 10.8
+rect metal1 246.03 13.53 246.26 15.33
+via 246.145 15.33
+via 255.09 12.4
+rect metal1 271.265 10.8 271.495 12.34
+via 271.38 10.8
+rect metal1 263.12 13.53 263.35 15.33
+via 263.235 15.33
+via 272.18 12.4
+rect metal1 288.355 11.6 288.585 12.34
+via 288.47 11.6
+rect metal1 280.21 13.53 280.44 15.33
+via 280.325 15.33
+via 289.27 12.4
+rect metal1 305.445 10.8 305.675 12.34
+via 305.56 10.8
+rect metal1 297.3 13.53 297.53 15.33
+via 297.415 15.33
+via 306.36 12.4
+via 322.65 12.4
+rect metal1 314.39 13.53 314.62 14.53
+via 314.505 14.53
+rect metal2 181.6 10.65 305.72 10.95
+rect metal2 180.8 11.45 288.63 11.75
+rect metal2 167.2 12.25 322.81 12.55
+rect metal2 167.2 14.38 314.665 14.68
+rect metal2 174.4 15.18 297.575 15.48
+rect metal2 167.2 9.39 323.08 9.69
 
-# dac_ref row 7
-place $unit(dac) dummy_dac_ref_23 367.405 51.935
-place $unit(dac) mnd_31 384.495 51.935
-place $unit(dac) mfx_23 401.585 51.935
-place $unit(dac) mnd_32 418.675 51.935
-place $unit(dac) mnd_33 435.765 51.935
-place $unit(dac) mfx_24 452.855 51.935
-place $unit(dac) mnd_34 469.945 51.935
-place $unit(dac) mfx_25 487.035 51.935
-place $unit(dac) mnd_35 504.125 51.935
-place $unit(dac) mfx_26 521.215 51.935
-place $unit(dac) dummy_dac_ref_24 538.305 51.935
-rect psd 358.99 48.28 546.72 48.88
-rect psc 359.09 48.41 546.62 48.75
-rect locali 358.99 48.33 546.72 48.83
-rect mcon 359.09 48.41 546.62 48.75
-rect metal1 358.99 48.28 546.72 48.88
-rect via1 359.09 48.42 546.62 48.74
-via 359.26 51.44
-via 375.55 51.44
-rect metal1 367.29 52.57 367.52 53.57
-via 367.405 53.57
-via 376.35 51.44
-rect metal1 392.525 49.84 392.755 51.38
-via 392.64 49.84
-rect metal1 384.38 52.57 384.61 54.37
-via 384.495 54.37
-via 393.44 51.44
-rect metal1 409.615 50.64 409.845 51.38
-via 409.73 50.64
-rect metal1 401.47 52.57 401.7 54.37
-via 401.585 54.37
-via 410.53 51.44
-rect metal1 426.705 49.84 426.935 51.38
-via 426.82 49.84
-rect metal1 418.56 52.57 418.79 54.37
-via 418.675 54.37
-via 427.62 51.44
-rect metal1 443.795 49.84 444.025 51.38
-via 443.91 49.84
-rect metal1 435.65 52.57 435.88 54.37
-via 435.765 54.37
-via 444.71 51.44
-rect metal1 460.885 50.64 461.115 51.38
-via 461 50.64
-rect metal1 452.74 52.57 452.97 54.37
-via 452.855 54.37
-via 461.8 51.44
-rect metal1 477.975 49.84 478.205 51.38
-via 478.09 49.84
-rect metal1 469.83 52.57 470.06 54.37
-via 469.945 54.37
-via 478.89 51.44
-rect metal1 495.065 50.64 495.295 51.38
-via 495.18 50.64
-rect metal1 486.92 52.57 487.15 54.37
-via 487.035 54.37
-via 495.98 51.44
-rect metal1 512.155 49.84 512.385 51.38
-via 512.27 49.84
-rect metal1 504.01 52.57 504.24 54.37
-via 504.125 54.37
-via 513.07 51.44
-rect metal1 529.245 50.64 529.475 51.38
-via 529.36 50.64
-rect metal1 521.1 52.57 521.33 54.37
-via 521.215 54.37
-via 530.16 51.44
-via 546.45 51.44
-rect metal1 538.19 52.57 538.42 53.57
-via 538.305 53.57
-rect metal2 352.53 49.69 512.43 49.99
-rect metal2 348.53 50.49 529.52 50.79
-rect metal2 347.73 51.29 546.61 51.59
-rect metal2 347.73 53.42 538.465 53.72
-rect metal2 351.73 54.22 521.375 54.52
-rect metal2 347.73 48.43 546.88 48.73
+# line_casc row 0
+place $unit(casc_n) dummy_line_casc_0 187.875 19.935
+place $unit(casc_n) mnlc_0 190.965 19.935
+place $unit(casc_n) mndc_0 194.055 19.935
+place $unit(casc_n) mnlc_1 197.145 19.935
+place $unit(casc_n) dummy_line_casc_1 200.235 19.935
+rect psd 186.46 16.38 201.65 16.98
+rect psc 186.56 16.51 201.55 16.85
+rect locali 186.46 16.43 201.65 16.93
+rect mcon 186.56 16.51 201.55 16.85
+rect metal1 186.46 16.38 201.65 16.98
+rect via1 186.56 16.52 201.55 16.84
+via 186.73 17.94
+via 189.02 17.94
+rect metal1 187.76 22.07 187.99 23.07
+via 187.875 23.07
+via 189.82 18.74
+via 192.11 19.54
+rect metal1 190.85 22.07 191.08 23.87
+via 190.965 23.87
+via 192.91 20.34
+via 195.2 21.14
+rect metal1 193.94 22.07 194.17 23.87
+via 194.055 23.87
+via 196 18.74
+via 198.29 19.54
+rect metal1 197.03 22.07 197.26 23.87
+via 197.145 23.87
+via 199.09 17.94
+via 201.38 17.94
+rect metal1 200.12 22.07 200.35 23.07
+via 200.235 23.07
+rect metal2 167.2 17.79 201.54 18.09
+rect metal2 177.6 18.59 196.16 18.89
+rect metal2 176.8 19.39 198.45 19.69
+rect metal2 175.2 20.19 193.07 20.49
+rect metal2 174.4 20.99 195.36 21.29
+rect metal2 167.2 22.92 200.395 23.22
+rect metal2 182.4 23.72 197.305 24.02
+rect metal2 167.2 16.53 201.81 16.83
 
-# dac_ref row 8
-place $unit(dac) dummy_dac_ref_25 367.405 59.075
-place $unit(dac) mnd_36 384.495 59.075
-place $unit(dac) mnd_37 401.585 59.075
-place $unit(dac) mfx_27 418.675 59.075
-place $unit(dac) mnd_38 435.765 59.075
-place $unit(dac) mfx_28 452.855 59.075
-place $unit(dac) mnd_39 469.945 59.075
-place $unit(dac) mfx_29 487.035 59.075
-place $unit(dac) mnd_40 504.125 59.075
-place $unit(dac) mnd_41 521.215 59.075
-place $unit(dac) dummy_dac_ref_26 538.305 59.075
-rect psd 358.99 55.42 546.72 56.02
-rect psc 359.09 55.55 546.62 55.89
-rect locali 358.99 55.47 546.72 55.97
-rect mcon 359.09 55.55 546.62 55.89
-rect metal1 358.99 55.42 546.72 56.02
-rect via1 359.09 55.56 546.62 55.88
-via 359.26 58.58
-via 375.55 58.58
-rect metal1 367.29 59.71 367.52 60.71
-via 367.405 60.71
-via 376.35 58.58
-rect metal1 392.525 56.98 392.755 58.52
-via 392.64 56.98
-rect metal1 384.38 59.71 384.61 61.51
-via 384.495 61.51
-via 393.44 58.58
-rect metal1 409.615 56.98 409.845 58.52
-via 409.73 56.98
-rect metal1 401.47 59.71 401.7 61.51
-via 401.585 61.51
-via 410.53 58.58
-rect metal1 426.705 57.78 426.935 58.52
-via 426.82 57.78
-rect metal1 418.56 59.71 418.79 61.51
-via 418.675 61.51
-via 427.62 58.58
-rect metal1 443.795 56.98 444.025 58.52
-via 443.91 56.98
-rect metal1 435.65 59.71 435.88 61.51
-via 435.765 61.51
-via 444.71 58.58
-rect metal1 460.885 57.78 461.115 58.52
-via 461 57.78
-rect metal1 452.74 59.71 452.97 61.51
-via 452.855 61.51
-via 461.8 58.58
-rect metal1 477.975 56.98 478.205 58.52
-via 478.09 56.98
-rect metal1 469.83 59.71 470.06 61.51
-via 469.945 61.51
-via 478.89 58.58
-rect metal1 495.065 57.78 495.295 58.52
-via 495.18 57.78
-rect metal1 486.92 59.71 487.15 61.51
-via 487.035 61.51
-via 495.98 58.58
-rect metal1 512.155 56.98 512.385 58.52
-via 512.27 56.98
-rect metal1 504.01 59.71 504.24 61.51
-via 504.125 61.51
-via 513.07 58.58
-rect metal1 529.245 56.98 529.475 58.52
-via 529.36 56.98
-rect metal1 521.1 59.71 521.33 61.51
-via 521.215 61.51
-via 530.16 58.58
-via 546.45 58.58
-rect metal1 538.19 59.71 538.42 60.71
-via 538.305 60.71
-rect metal2 352.53 56.83 529.52 57.13
-rect metal2 348.53 57.63 495.34 57.93
-rect metal2 347.73 58.43 546.61 58.73
-rect metal2 347.73 60.56 538.465 60.86
-rect metal2 351.73 61.36 521.375 61.66
-rect metal2 347.73 55.57 546.88 55.87
+# line_casc row 1
+place $unit(casc_n) dummy_line_casc_2 187.875 28.475
+place $unit(casc_n) mnlc_2 190.965 28.475
+place $unit(casc_n) mndc_1 194.055 28.475
+place $unit(casc_n) mnlc_3 197.145 28.475
+place $unit(casc_n) dummy_line_casc_3 200.235 28.475
+rect psd 186.46 24.92 201.65 25.52
+rect psc 186.56 25.05 201.55 25.39
+rect locali 186.46 24.97 201.65 25.47
+rect mcon 186.56 25.05 201.55 25.39
+rect metal1 186.46 24.92 201.65 25.52
+rect via1 186.56 25.06 201.55 25.38
+via 186.73 26.48
+via 189.02 26.48
+rect metal1 187.76 30.61 187.99 31.61
+via 187.875 31.61
+via 189.82 27.28
+via 192.11 28.08
+rect metal1 190.85 30.61 191.08 32.41
+via 190.965 32.41
+via 192.91 28.88
+via 195.2 29.68
+rect metal1 193.94 30.61 194.17 32.41
+via 194.055 32.41
+via 196 27.28
+via 198.29 28.08
+rect metal1 197.03 30.61 197.26 32.41
+via 197.145 32.41
+via 199.09 26.48
+via 201.38 26.48
+rect metal1 200.12 30.61 200.35 31.61
+via 200.235 31.61
+rect metal2 167.2 26.33 201.54 26.63
+rect metal2 177.6 27.13 196.16 27.43
+rect metal2 176.8 27.93 198.45 28.23
+rect metal2 175.2 28.73 193.07 29.03
+rect metal2 174.4 29.53 195.36 29.83
+rect metal2 167.2 31.46 200.395 31.76
+rect metal2 182.4 32.26 197.305 32.56
+rect metal2 167.2 25.07 201.81 25.37
 
-# dac_ref row 9
-place $unit(dac) dummy_dac_ref_27 367.405 66.215
-place $unit(dac) mfx_30 384.495 66.215
-place $unit(dac) mnd_42 401.585 66.215
-place $unit(dac) mfx_31 418.675 66.215
-place $unit(dac) mnd_43 435.765 66.215
-place $unit(dac) mfx_32 452.855 66.215
-place $unit(dac) mnd_44 469.945 66.215
-place $unit(dac) mnd_45 487.035 66.215
-place $unit(dac) mfx_33 504.125 66.215
-place $unit(dac) mnd_46 521.215 66.215
-place $unit(dac) dummy_dac_ref_28 538.305 66.215
-rect psd 358.99 62.56 546.72 63.16
-rect psc 359.09 62.69 546.62 63.03
-rect locali 358.99 62.61 546.72 63.11
-rect mcon 359.09 62.69 546.62 63.03
-rect metal1 358.99 62.56 546.72 63.16
-rect via1 359.09 62.7 546.62 63.02
-via 359.26 65.72
-via 375.55 65.72
-rect metal1 367.29 66.85 367.52 67.85
-via 367.405 67.85
-via 376.35 65.72
-rect metal1 392.525 64.92 392.755 65.66
-via 392.64 64.92
-rect metal1 384.38 66.85 384.61 68.65
-via 384.495 68.65
-via 393.44 65.72
-rect metal1 409.615 64.12 409.845 65.66
-via 409.73 64.12
-rect metal1 401.47 66.85 401.7 68.65
-via 401.585 68.65
-via 410.53 65.72
-rect metal1 426.705 64.92 426.935 65.66
-via 426.82 64.92
-rect metal1 418.56 66.85 418.79 68.65
-via 418.675 68.65
-via 427.62 65.72
-rect metal1 443.795 64.12 444.025 65.66
-via 443.91 64.12
-rect metal1 435.65 66.85 435.88 68.65
-via 435.765 68.65
-via 444.71 65.72
-rect metal1 460.885 64.92 461.115 65.66
-via 461 64.92
-rect metal1 452.74 66.85 452.97 68.65
-via 452.855 68.65
-via 461.8 65.72
-rect metal1 477.975 64.12 478.205 65.66
-via 478.09 64.12
-rect metal1 469.83 66.85 470.06 68.65
-via 469.945 68.65
-via 478.89 65.72
-rect metal1 495.065 64.12 495.295 65.66
-via 495.18 64.12
-rect metal1 486.92 66.85 487.15 68.65
-via 487.035 68.65
-via 495.98 65.72
-rect metal1 512.155 64.92 512.385 65.66
-via 512.27 64.92
-rect metal1 504.01 66.85 504.24 68.65
-via 504.125 68.65
-via 513.07 65.72
-rect metal1 529.245 64.12 529.475 65.66
-via 529.36 64.12
-rect metal1 521.1 66.85 521.33 68.65
-via 521.215 68.65
-via 530.16 65.72
-via 546.45 65.72
-rect metal1 538.19 66.85 538.42 67.85
-via 538.305 67.85
-rect metal2 352.53 63.97 529.52 64.27
-rect metal2 348.53 64.77 512.43 65.07
-rect metal2 347.73 65.57 546.61 65.87
-rect metal2 347.73 67.7 538.465 68
-rect metal2 351.73 68.5 521.375 68.8
-rect metal2 347.73 62.71 546.88 63.01
+# line row 0
+place $unit(line) dummy_line_0 194.875 37.215
+place $unit(line) dummy_line_1 211.965 37.215
+place $unit(line) dummy_line_2 229.055 37.215
+place $unit(line) dummy_line_3 246.145 37.215
+place $unit(line) dummy_line_4 263.235 37.215
+place $unit(line) dummy_line_5 280.325 37.215
+place $unit(line) dummy_line_6 297.415 37.215
+place $unit(line) dummy_line_7 314.505 37.215
+place $unit(line) dummy_line_8 331.595 37.215
+place $unit(line) dummy_line_9 348.685 37.215
+rect psd 186.46 33.46 357.1 34.06
+rect psc 186.56 33.59 357 33.93
+rect locali 186.46 33.51 357.1 34.01
+rect mcon 186.56 33.59 357 33.93
+rect metal1 186.46 33.46 357.1 34.06
+rect via1 186.56 33.6 357 33.92
+via 186.73 35.02
+via 203.02 35.02
+rect metal1 194.76 39.55 194.99 40.55
+via 194.875 40.55
+via 203.82 35.02
+via 220.11 35.02
+rect metal1 211.85 39.55 212.08 40.55
+via 211.965 40.55
+via 220.91 35.02
+via 237.2 35.02
+rect metal1 228.94 39.55 229.17 40.55
+via 229.055 40.55
+via 238 35.02
+via 254.29 35.02
+rect metal1 246.03 39.55 246.26 40.55
+via 246.145 40.55
+via 255.09 35.02
+via 271.38 35.02
+rect metal1 263.12 39.55 263.35 40.55
+via 263.235 40.55
+via 272.18 35.02
+via 288.47 35.02
+rect metal1 280.21 39.55 280.44 40.55
+via 280.325 40.55
+via 289.27 35.02
+via 305.56 35.02
+rect metal1 297.3 39.55 297.53 40.55
+via 297.415 40.55
+via 306.36 35.02
+via 322.65 35.02
+rect metal1 314.39 39.55 314.62 40.55
+via 314.505 40.55
+via 323.45 35.02
+via 339.74 35.02
+rect metal1 331.48 39.55 331.71 40.55
+via 331.595 40.55
+via 340.54 35.02
+via 356.83 35.02
+rect metal1 348.57 39.55 348.8 40.55
+via 348.685 40.55
+rect metal2 167.2 34.87 356.99 35.17
+rect metal2 167.2 40.4 348.845 40.7
+rect metal2 167.2 33.61 357.26 33.91
 
-# dac_ref row 10
-place $unit(dac) dummy_dac_ref_29 367.405 73.355
-place $unit(dac) mfx_34 384.495 73.355
-place $unit(dac) mnd_47 401.585 73.355
-place $unit(dac) mnd_48 418.675 73.355
-place $unit(dac) mfx_35 435.765 73.355
-place $unit(dac) mnd_49 452.855 73.355
-place $unit(dac) mfx_36 469.945 73.355
-place $unit(dac) mnd_50 487.035 73.355
-place $unit(dac) mfx_37 504.125 73.355
-place $unit(dac) mnd_51 521.215 73.355
-place $unit(dac) dummy_dac_ref_30 538.305 73.355
-rect psd 358.99 69.7 546.72 70.3
-rect psc 359.09 69.83 546.62 70.17
-rect locali 358.99 69.75 546.72 70.25
-rect mcon 359.09 69.83 546.62 70.17
-rect metal1 358.99 69.7 546.72 70.3
-rect via1 359.09 69.84 546.62 70.16
-via 359.26 72.86
-via 375.55 72.86
-rect metal1 367.29 73.99 367.52 74.99
-via 367.405 74.99
-via 376.35 72.86
-rect metal1 392.525 72.06 392.755 72.8
-via 392.64 72.06
-rect metal1 384.38 73.99 384.61 75.79
-via 384.495 75.79
-via 393.44 72.86
-rect metal1 409.615 71.26 409.845 72.8
-via 409.73 71.26
-rect metal1 401.47 73.99 401.7 75.79
-via 401.585 75.79
-via 410.53 72.86
-rect metal1 426.705 71.26 426.935 72.8
-via 426.82 71.26
-rect metal1 418.56 73.99 418.79 75.79
-via 418.675 75.79
-via 427.62 72.86
-rect metal1 443.795 72.06 444.025 72.8
-via 443.91 72.06
-rect metal1 435.65 73.99 435.88 75.79
-via 435.765 75.79
-via 444.71 72.86
-rect metal1 460.885 71.26 461.115 72.8
-via 461 71.26
-rect metal1 452.74 73.99 452.97 75.79
-via 452.855 75.79
-via 461.8 72.86
-rect metal1 477.975 72.06 478.205 72.8
-via 478.09 72.06
-rect metal1 469.83 73.99 470.06 75.79
-via 469.945 75.79
-via 478.89 72.86
-rect metal1 495.065 71.26 495.295 72.8
-via 495.18 71.26
-rect metal1 486.92 73.99 487.15 75.79
-via 487.035 75.79
-via 495.98 72.86
-rect metal1 512.155 72.06 512.385 72.8
-via 512.27 72.06
-rect metal1 504.01 73.99 504.24 75.79
-via 504.125 75.79
-via 513.07 72.86
-rect metal1 529.245 71.26 529.475 72.8
-via 529.36 71.26
-rect metal1 521.1 73.99 521.33 75.79
-via 521.215 75.79
-via 530.16 72.86
-via 546.45 72.86
-rect metal1 538.19 73.99 538.42 74.99
-via 538.305 74.99
-rect metal2 352.53 71.11 529.52 71.41
-rect metal2 348.53 71.91 512.43 72.21
-rect metal2 347.73 72.71 546.61 73.01
-rect metal2 347.73 74.84 538.465 75.14
-rect metal2 351.73 75.64 521.375 75.94
-rect metal2 347.73 69.85 546.88 70.15
+# line row 1
+place $unit(line) dummy_line_10 194.875 45.355
+place $unit(line) mnl_0 211.965 45.355
+place $unit(line) mk1_0 229.055 45.355
+place $unit(line) mnl_1 246.145 45.355
+place $unit(line) mk2_0 263.235 45.355
+place $unit(line) mk3_0 280.325 45.355
+place $unit(line) mnl_2 297.415 45.355
+place $unit(line) mk4_0 314.505 45.355
+place $unit(line) mnl_3 331.595 45.355
+place $unit(line) dummy_line_11 348.685 45.355
+rect psd 186.46 41.6 357.1 42.2
+rect psc 186.56 41.73 357 42.07
+rect locali 186.46 41.65 357.1 42.15
+rect mcon 186.56 41.73 357 42.07
+rect metal1 186.46 41.6 357.1 42.2
+rect via1 186.56 41.74 357 42.06
+via 186.73 43.16
+via 203.02 43.16
+rect metal1 194.76 47.69 194.99 48.69
+via 194.875 48.69
+via 203.82 43.16
+via 220.11 43.96
+rect metal1 211.85 47.69 212.08 49.49
+via 211.965 49.49
+via 220.91 43.16
+via 237.2 44.76
+rect metal1 228.94 47.69 229.17 49.49
+via 229.055 49.49
+via 238 43.16
+via 254.29 43.96
+rect metal1 246.03 47.69 246.26 49.49
+via 246.145 49.49
+via 255.09 43.16
+via 271.38 45.56
+rect metal1 263.12 47.69 263.35 49.49
+via 263.235 49.49
+via 272.18 43.16
+via 288.47 46.36
+rect metal1 280.21 47.69 280.44 49.49
+via 280.325 49.49
+via 289.27 43.16
+via 305.56 43.96
+rect metal1 297.3 47.69 297.53 49.49
+via 297.415 49.49
+via 306.36 43.16
+via 322.65 47.16
+rect metal1 314.39 47.69 314.62 49.49
+via 314.505 49.49
+via 323.45 43.16
+via 339.74 43.96
+rect metal1 331.48 47.69 331.71 49.49
+via 331.595 49.49
+via 340.54 43.16
+via 356.83 43.16
+rect metal1 348.57 47.69 348.8 48.69
+via 348.685 48.69
+rect metal2 167.2 43.01 356.99 43.31
+rect metal2 177.6 43.81 339.9 44.11
+rect metal2 168.8 44.61 237.36 44.91
+rect metal2 169.6 45.41 271.54 45.71
+rect metal2 170.4 46.21 288.63 46.51
+rect metal2 171.2 47.01 322.81 47.31
+rect metal2 167.2 48.54 348.845 48.84
+rect metal2 176.8 49.34 331.755 49.64
+rect metal2 167.2 41.75 357.26 42.05
 
-# dac_ref row 11
-place $unit(dac) dummy_dac_ref_31 367.405 78.895
-place $unit(dac) dummy_dac_ref_32 384.495 78.895
-place $unit(dac) dummy_dac_ref_33 401.585 78.895
-place $unit(dac) dummy_dac_ref_34 418.675 78.895
-place $unit(dac) dummy_dac_ref_35 435.765 78.895
-place $unit(dac) dummy_dac_ref_36 452.855 78.895
-place $unit(dac) dummy_dac_ref_37 469.945 78.895
-place $unit(dac) dummy_dac_ref_38 487.035 78.895
-place $unit(dac) dummy_dac_ref_39 504.125 78.895
-place $unit(dac) dummy_dac_ref_40 521.215 78.895
-place $unit(dac) dummy_dac_ref_41 538.305 78.895
-rect psd 358.99 76.84 546.72 77.44
-rect psc 359.09 76.97 546.62 77.31
-rect locali 358.99 76.89 546.72 77.39
-rect mcon 359.09 76.97 546.62 77.31
-rect metal1 358.99 76.84 546.72 77.44
-rect via1 359.09 76.98 546.62 77.3
-via 359.26 78.4
-via 375.55 78.4
-rect metal1 367.29 79.53 367.52 80.53
-via 367.405 80.53
-via 376.35 78.4
-via 392.64 78.4
-rect metal1 384.38 79.53 384.61 80.53
-via 384.495 80.53
-via 393.44 78.4
-via 409.73 78.4
-rect metal1 401.47 79.53 401.7 80.53
-via 401.585 80.53
-via 410.53 78.4
-via 426.82 78.4
-rect metal1 418.56 79.53 418.79 80.53
-via 418.675 80.53
-via 427.62 78.4
-via 443.91 78.4
-rect metal1 435.65 79.53 435.88 80.53
-via 435.765 80.53
-via 444.71 78.4
-via 461 78.4
-rect metal1 452.74 79.53 452.97 80.53
-via 452.855 80.53
-via 461.8 78.4
-via 478.09 78.4
-rect metal1 469.83 79.53 470.06 80.53
-via 469.945 80.53
-via 478.89 78.4
-via 495.18 78.4
-rect metal1 486.92 79.53 487.15 80.53
-via 487.035 80.53
-via 495.98 78.4
-via 512.27 78.4
-rect metal1 504.01 79.53 504.24 80.53
-via 504.125 80.53
-via 513.07 78.4
-via 529.36 78.4
-rect metal1 521.1 79.53 521.33 80.53
-via 521.215 80.53
-via 530.16 78.4
-via 546.45 78.4
-rect metal1 538.19 79.53 538.42 80.53
-via 538.305 80.53
-rect metal2 347.73 78.25 546.61 78.55
-rect metal2 347.73 80.38 538.465 80.68
-rect metal2 347.73 76.99 546.88 77.29
+# line row 2
+place $unit(line) dummy_line_12 194.875 54.295
+place $unit(line) mnl_4 211.965 54.295
+place $unit(line) mk4_1 229.055 54.295
+place $unit(line) mnl_5 246.145 54.295
+place $unit(line) mk3_1 263.235 54.295
+place $unit(line) mk2_1 280.325 54.295
+place $unit(line) mnl_6 297.415 54.295
+place $unit(line) mk1_1 314.505 54.295
+place $unit(line) mnl_7 331.595 54.295
+place $unit(line) dummy_line_13 348.685 54.295
+rect psd 186.46 50.54 357.1 51.14
+rect psc 186.56 50.67 357 51.01
+rect locali 186.46 50.59 357.1 51.09
+rect mcon 186.56 50.67 357 51.01
+rect metal1 186.46 50.54 357.1 51.14
+rect via1 186.56 50.68 357 51
+via 186.73 52.1
+via 203.02 52.1
+rect metal1 194.76 56.63 194.99 57.63
+via 194.875 57.63
+via 203.82 52.1
+via 220.11 52.9
+rect metal1 211.85 56.63 212.08 58.43
+via 211.965 58.43
+via 220.91 52.1
+via 237.2 53.7
+rect metal1 228.94 56.63 229.17 58.43
+via 229.055 58.43
+via 238 52.1
+via 254.29 52.9
+rect metal1 246.03 56.63 246.26 58.43
+via 246.145 58.43
+via 255.09 52.1
+via 271.38 54.5
+rect metal1 263.12 56.63 263.35 58.43
+via 263.235 58.43
+via 272.18 52.1
+via 288.47 55.3
+rect metal1 280.21 56.63 280.44 58.43
+via 280.325 58.43
+via 289.27 52.1
+via 305.56 52.9
+rect metal1 297.3 56.63 297.53 58.43
+via 297.415 58.43
+via 306.36 52.1
+via 322.65 56.1
+rect metal1 314.39 56.63 314.62 58.43
+via 314.505 58.43
+via 323.45 52.1
+via 339.74 52.9
+rect metal1 331.48 56.63 331.71 58.43
+via 331.595 58.43
+via 340.54 52.1
+via 356.83 52.1
+rect metal1 348.57 56.63 348.8 57.63
+via 348.685 57.63
+rect metal2 167.2 51.95 356.99 52.25
+rect metal2 177.6 52.75 339.9 53.05
+rect metal2 171.2 53.55 237.36 53.85
+rect metal2 170.4 54.35 271.54 54.65
+rect metal2 169.6 55.15 288.63 55.45
+rect metal2 168.8 55.95 322.81 56.25
+rect metal2 167.2 57.48 348.845 57.78
+rect metal2 176.8 58.28 331.755 58.58
+rect metal2 167.2 50.69 357.26 50.99
+
+# line row 3
+place $unit(line) dummy_line_14 194.875 63.235
+place $unit(line) dummy_line_15 211.965 63.235
+place $unit(line) dummy_line_16 229.055 63.235
+place $unit(line) dummy_line_17 246.145 63.235
+place $unit(line) dummy_line_18 263.235 63.235
+place $unit(line) dummy_line_19 280.325 63.235
+place $unit(line) dummy_line_20 297.415 63.235
+place $unit(line) dummy_line_21 314.505 63.235
+place $unit(line) dummy_line_22 331.595 63.235
+place $unit(line) dummy_line_23 348.685 63.235
+rect psd 186.46 59.48 357.1 60.08
+rect psc 186.56 59.61 357 59.95
+rect locali 186.46 59.53 357.1 60.03
+rect mcon 186.56 59.61 357 59.95
+rect metal1 186.46 59.48 357.1 60.08
+rect via1 186.56 59.62 357 59.94
+via 186.73 61.04
+via 203.02 61.04
+rect metal1 194.76 65.57 194.99 66.57
+via 194.875 66.57
+via 203.82 61.04
+via 220.11 61.04
+rect metal1 211.85 65.57 212.08 66.57
+via 211.965 66.57
+via 220.91 61.04
+via 237.2 61.04
+rect metal1 228.94 65.57 229.17 66.57
+via 229.055 66.57
+via 238 61.04
+via 254.29 61.04
+rect metal1 246.03 65.57 246.26 66.57
+via 246.145 66.57
+via 255.09 61.04
+via 271.38 61.04
+rect metal1 263.12 65.57 263.35 66.57
+via 263.235 66.57
+via 272.18 61.04
+via 288.47 61.04
+rect metal1 280.21 65.57 280.44 66.57
+via 280.325 66.57
+via 289.27 61.04
+via 305.56 61.04
+rect metal1 297.3 65.57 297.53 66.57
+via 297.415 66.57
+via 306.36 61.04
+via 322.65 61.04
+rect metal1 314.39 65.57 314.62 66.57
+via 314.505 66.57
+via 323.45 61.04
+via 339.74 61.04
+rect metal1 331.48 65.57 331.71 66.57
+via 331.595 66.57
+via 340.54 61.04
+via 356.83 61.04
+rect metal1 348.57 65.57 348.8 66.57
+via 348.685 66.57
+rect metal2 167.2 60.89 356.99 61.19
+rect metal2 167.2 66.42 348.845 66.72
+rect metal2 167.2 59.63 357.26 59.93
 
 # core row 0
-place $unit(core_n) dummy_core_0 367.405 87.935
-place $unit(core_n) dummy_core_1 384.495 87.935
-place $unit(core_n) dummy_core_2 401.585 87.935
-place $unit(core_n) dummy_core_3 418.675 87.935
-place $unit(core_n) dummy_core_4 435.765 87.935
-place $unit(core_n) dummy_core_5 452.855 87.935
-place $unit(core_n) dummy_core_6 469.945 87.935
-place $unit(core_n) dummy_core_7 487.035 87.935
-place $unit(core_n) dummy_core_8 504.125 87.935
-place $unit(core_n) dummy_core_9 521.215 87.935
-place $unit(core_n) dummy_core_10 538.305 87.935
-rect psd 358.99 84.38 546.72 84.98
-rect psc 359.09 84.51 546.62 84.85
-rect locali 358.99 84.43 546.72 84.93
-rect mcon 359.09 84.51 546.62 84.85
-rect metal1 358.99 84.38 546.72 84.98
-rect via1 359.09 84.52 546.62 84.84
-via 359.26 85.94
-via 375.55 85.94
-rect metal1 367.29 90.07 367.52 91.07
-via 367.405 91.07
-via 376.35 85.94
-via 392.64 85.94
-rect metal1 384.38 90.07 384.61 91.07
-via 384.495 91.07
-via 393.44 85.94
-via 409.73 85.94
-rect metal1 401.47 90.07 401.7 91.07
-via 401.585 91.07
-via 410.53 85.94
-via 426.82 85.94
-rect metal1 418.56 90.07 418.79 91.07
-via 418.675 91.07
-via 427.62 85.94
-via 443.91 85.94
-rect metal1 435.65 90.07 435.88 91.07
-via 435.765 91.07
-via 444.71 85.94
-via 461 85.94
-rect metal1 452.74 90.07 452.97 91.07
-via 452.855 91.07
-via 461.8 85.94
-via 478.09 85.94
-rect metal1 469.83 90.07 470.06 91.07
-via 469.945 91.07
-via 478.89 85.94
-via 495.18 85.94
-rect metal1 486.92 90.07 487.15 91.07
-via 487.035 91.07
-via 495.98 85.94
-via 512.27 85.94
-rect metal1 504.01 90.07 504.24 91.07
-via 504.125 91.07
-via 513.07 85.94
-via 529.36 85.94
-rect metal1 521.1 90.07 521.33 91.07
-via 521.215 91.07
-via 530.16 85.94
-via 546.45 85.94
-rect metal1 538.19 90.07 538.42 91.07
-via 538.305 91.07
-rect metal2 347.73 85.79 546.61 86.09
-rect metal2 347.73 90.92 538.465 91.22
-rect metal2 347.73 84.53 546.88 84.83
+place $unit(core_n) dummy_core_0 194.875 73.975
+place $unit(core_n) dummy_core_1 211.965 73.975
+place $unit(core_n) dummy_core_2 229.055 73.975
+place $unit(core_n) dummy_core_3 246.145 73.975
+place $unit(core_n) dummy_core_4 263.235 73.975
+place $unit(core_n) dummy_core_5 280.325 73.975
+place $unit(core_n) dummy_core_6 297.415 73.975
+place $unit(core_n) dummy_core_7 314.505 73.975
+place $unit(core_n) dummy_core_8 331.595 73.975
+place $unit(core_n) dummy_core_9 348.685 73.975
+place $unit(core_n) dummy_core_10 365.775 73.975
+rect psd 186.46 70.42 374.19 71.02
+rect psc 186.56 70.55 374.09 70.89
+rect locali 186.46 70.47 374.19 70.97
+rect mcon 186.56 70.55 374.09 70.89
+rect metal1 186.46 70.42 374.19 71.02
+rect via1 186.56 70.56 374.09 70.88
+via 186.73 71.98
+via 203.02 71.98
+rect metal1 194.76 76.11 194.99 77.11
+via 194.875 77.11
+via 203.82 71.98
+via 220.11 71.98
+rect metal1 211.85 76.11 212.08 77.11
+via 211.965 77.11
+via 220.91 71.98
+via 237.2 71.98
+rect metal1 228.94 76.11 229.17 77.11
+via 229.055 77.11
+via 238 71.98
+via 254.29 71.98
+rect metal1 246.03 76.11 246.26 77.11
+via 246.145 77.11
+via 255.09 71.98
+via 271.38 71.98
+rect metal1 263.12 76.11 263.35 77.11
+via 263.235 77.11
+via 272.18 71.98
+via 288.47 71.98
+rect metal1 280.21 76.11 280.44 77.11
+via 280.325 77.11
+via 289.27 71.98
+via 305.56 71.98
+rect metal1 297.3 76.11 297.53 77.11
+via 297.415 77.11
+via 306.36 71.98
+via 322.65 71.98
+rect metal1 314.39 76.11 314.62 77.11
+via 314.505 77.11
+via 323.45 71.98
+via 339.74 71.98
+rect metal1 331.48 76.11 331.71 77.11
+via 331.595 77.11
+via 340.54 71.98
+via 356.83 71.98
+rect metal1 348.57 76.11 348.8 77.11
+via 348.685 77.11
+via 357.63 71.98
+via 373.92 71.98
+rect metal1 365.66 76.11 365.89 77.11
+via 365.775 77.11
+rect metal2 167.2 71.83 374.08 72.13
+rect metal2 167.2 76.96 365.935 77.26
+rect metal2 167.2 70.57 374.35 70.87
 
 # core row 1
-place $unit(core_n) dummy_core_11 367.405 95.675
-place $unit(core_n) m2_0 384.495 95.675
-place $unit(core_n) m2_1 401.585 95.675
-place $unit(core_n) m2_2 418.675 95.675
-place $unit(core_n) m2_3 435.765 95.675
-place $unit(core_n) m1_0 452.855 95.675
-place $unit(core_n) m2_4 469.945 95.675
-place $unit(core_n) m2_5 487.035 95.675
-place $unit(core_n) m2_6 504.125 95.675
-place $unit(core_n) m2_7 521.215 95.675
-place $unit(core_n) dummy_core_12 538.305 95.675
-rect psd 358.99 92.12 546.72 92.72
-rect psc 359.09 92.25 546.62 92.59
-rect locali 358.99 92.17 546.72 92.67
-rect mcon 359.09 92.25 546.62 92.59
-rect metal1 358.99 92.12 546.72 92.72
-rect via1 359.09 92.26 546.62 92.58
-via 359.26 93.68
-via 375.55 93.68
-rect metal1 367.29 97.81 367.52 98.81
-via 367.405 98.81
-via 376.35 94.48
-via 392.64 95.28
-rect metal1 384.38 97.81 384.61 99.61
-via 384.495 99.61
-via 393.44 94.48
-via 409.73 95.28
-rect metal1 401.47 97.81 401.7 99.61
-via 401.585 99.61
-via 410.53 94.48
-via 426.82 95.28
-rect metal1 418.56 97.81 418.79 99.61
-via 418.675 99.61
-via 427.62 94.48
-via 443.91 95.28
-rect metal1 435.65 97.81 435.88 99.61
-via 435.765 99.61
-via 444.71 93.68
-via 461 96.08
-rect metal1 452.74 97.81 452.97 99.61
-via 452.855 99.61
-via 461.8 94.48
-via 478.09 95.28
-rect metal1 469.83 97.81 470.06 99.61
-via 469.945 99.61
-via 478.89 94.48
-via 495.18 95.28
-rect metal1 486.92 97.81 487.15 99.61
-via 487.035 99.61
-via 495.98 94.48
-via 512.27 95.28
-rect metal1 504.01 97.81 504.24 99.61
-via 504.125 99.61
-via 513.07 94.48
-via 529.36 95.28
-rect metal1 521.1 97.81 521.33 99.61
-via 521.215 99.61
-via 530.16 93.68
-via 546.45 93.68
-rect metal1 538.19 97.81 538.42 98.81
-via 538.305 98.81
-rect metal2 347.73 93.53 546.61 93.83
-rect metal2 354.93 94.33 513.23 94.63
-rect metal2 350.93 95.13 529.52 95.43
-rect metal2 350.13 95.93 461.16 96.23
-rect metal2 347.73 98.66 538.465 98.96
-rect metal2 353.33 99.46 521.375 99.76
-rect metal2 347.73 92.27 546.88 92.57
+place $unit(core_n) dummy_core_11 194.875 81.715
+place $unit(core_n) m2_0 211.965 81.715
+place $unit(core_n) m2_1 229.055 81.715
+place $unit(core_n) m2_2 246.145 81.715
+place $unit(core_n) m2_3 263.235 81.715
+place $unit(core_n) m1_0 280.325 81.715
+place $unit(core_n) m2_4 297.415 81.715
+place $unit(core_n) m2_5 314.505 81.715
+place $unit(core_n) m2_6 331.595 81.715
+place $unit(core_n) m2_7 348.685 81.715
+place $unit(core_n) dummy_core_12 365.775 81.715
+rect psd 186.46 78.16 374.19 78.76
+rect psc 186.56 78.29 374.09 78.63
+rect locali 186.46 78.21 374.19 78.71
+rect mcon 186.56 78.29 374.09 78.63
+rect metal1 186.46 78.16 374.19 78.76
+rect via1 186.56 78.3 374.09 78.62
+via 186.73 79.72
+via 203.02 79.72
+rect metal1 194.76 83.85 194.99 84.85
+via 194.875 84.85
+via 203.82 80.52
+via 220.11 81.32
+rect metal1 211.85 83.85 212.08 85.65
+via 211.965 85.65
+via 220.91 80.52
+via 237.2 81.32
+rect metal1 228.94 83.85 229.17 85.65
+via 229.055 85.65
+via 238 80.52
+via 254.29 81.32
+rect metal1 246.03 83.85 246.26 85.65
+via 246.145 85.65
+via 255.09 80.52
+via 271.38 81.32
+rect metal1 263.12 83.85 263.35 85.65
+via 263.235 85.65
+via 272.18 79.72
+via 288.47 82.12
+rect metal1 280.21 83.85 280.44 85.65
+via 280.325 85.65
+via 289.27 80.52
+via 305.56 81.32
+rect metal1 297.3 83.85 297.53 85.65
+via 297.415 85.65
+via 306.36 80.52
+via 322.65 81.32
+rect metal1 314.39 83.85 314.62 85.65
+via 314.505 85.65
+via 323.45 80.52
+via 339.74 81.32
+rect metal1 331.48 83.85 331.71 85.65
+via 331.595 85.65
+via 340.54 80.52
+via 356.83 81.32
+rect metal1 348.57 83.85 348.8 85.65
+via 348.685 85.65
+via 357.63 79.72
+via 373.92 79.72
+rect metal1 365.66 83.85 365.89 84.85
+via 365.775 84.85
+rect metal2 167.2 79.57 374.08 79.87
+rect metal2 179.2 80.37 340.7 80.67
+rect metal2 173.6 81.17 356.99 81.47
+rect metal2 172.8 81.97 288.63 82.27
+rect metal2 167.2 84.7 365.935 85
+rect metal2 176 85.5 348.845 85.8
+rect metal2 167.2 78.31 374.35 78.61
 
 # core row 2
-place $unit(core_n) dummy_core_13 367.405 104.215
-place $unit(core_n) m2_8 384.495 104.215
-place $unit(core_n) m2_9 401.585 104.215
-place $unit(core_n) m2_10 418.675 104.215
-place $unit(core_n) m2_11 435.765 104.215
-place $unit(core_n) m1_1 452.855 104.215
-place $unit(core_n) m2_12 469.945 104.215
-place $unit(core_n) m2_13 487.035 104.215
-place $unit(core_n) m2_14 504.125 104.215
-place $unit(core_n) m2_15 521.215 104.215
-place $unit(core_n) dummy_core_14 538.305 104.215
-rect psd 358.99 100.66 546.72 101.26
-rect psc 359.09 100.79 546.62 101.13
-rect locali 358.99 100.71 546.72 101.21
-rect mcon 359.09 100.79 546.62 101.13
-rect metal1 358.99 100.66 546.72 101.26
-rect via1 359.09 100.8 546.62 101.12
-via 359.26 102.22
-via 375.55 102.22
-rect metal1 367.29 106.35 367.52 107.35
-via 367.405 107.35
-via 376.35 103.02
-via 392.64 103.82
-rect metal1 384.38 106.35 384.61 108.15
-via 384.495 108.15
-via 393.44 103.02
-via 409.73 103.82
-rect metal1 401.47 106.35 401.7 108.15
-via 401.585 108.15
-via 410.53 103.02
-via 426.82 103.82
-rect metal1 418.56 106.35 418.79 108.15
-via 418.675 108.15
-via 427.62 103.02
-via 443.91 103.82
-rect metal1 435.65 106.35 435.88 108.15
-via 435.765 108.15
-via 444.71 102.22
-via 461 104.62
-rect metal1 452.74 106.35 452.97 108.15
-via 452.855 108.15
-via 461.8 103.02
-via 478.09 103.82
-rect metal1 469.83 106.35 470.06 108.15
-via 469.945 108.15
-via 478.89 103.02
-via 495.18 103.82
-rect metal1 486.92 106.35 487.15 108.15
-via 487.035 108.15
-via 495.98 103.02
-via 512.27 103.82
-rect metal1 504.01 106.35 504.24 108.15
-via 504.125 108.15
-via 513.07 103.02
-via 529.36 103.82
-rect metal1 521.1 106.35 521.33 108.15
-via 521.215 108.15
-via 530.16 102.22
-via 546.45 102.22
-rect metal1 538.19 106.35 538.42 107.35
-via 538.305 107.35
-rect metal2 347.73 102.07 546.61 102.37
-rect metal2 354.93 102.87 513.23 103.17
-rect metal2 350.93 103.67 529.52 103.97
-rect metal2 350.13 104.47 461.16 104.77
-rect metal2 347.73 107.2 538.465 107.5
-rect metal2 353.33 108 521.375 108.3
-rect metal2 347.73 100.81 546.88 101.11
+place $unit(core_n) dummy_core_13 194.875 90.255
+place $unit(core_n) m2_8 211.965 90.255
+place $unit(core_n) m2_9 229.055 90.255
+place $unit(core_n) m2_10 246.145 90.255
+place $unit(core_n) m2_11 263.235 90.255
+place $unit(core_n) m1_1 280.325 90.255
+place $unit(core_n) m2_12 297.415 90.255
+place $unit(core_n) m2_13 314.505 90.255
+place $unit(core_n) m2_14 331.595 90.255
+place $unit(core_n) m2_15 348.685 90.255
+place $unit(core_n) dummy_core_14 365.775 90.255
+rect psd 186.46 86.7 374.19 87.3
+rect psc 186.56 86.83 374.09 87.17
+rect locali 186.46 86.75 374.19 87.25
+rect mcon 186.56 86.83 374.09 87.17
+rect metal1 186.46 86.7 374.19 87.3
+rect via1 186.56 86.84 374.09 87.16
+via 186.73 88.26
+via 203.02 88.26
+rect metal1 194.76 92.39 194.99 93.39
+via 194.875 93.39
+via 203.82 89.06
+via 220.11 89.86
+rect metal1 211.85 92.39 212.08 94.19
+via 211.965 94.19
+via 220.91 89.06
+via 237.2 89.86
+rect metal1 228.94 92.39 229.17 94.19
+via 229.055 94.19
+via 238 89.06
+via 254.29 89.86
+rect metal1 246.03 92.39 246.26 94.19
+via 246.145 94.19
+via 255.09 89.06
+via 271.38 89.86
+rect metal1 263.12 92.39 263.35 94.19
+via 263.235 94.19
+via 272.18 88.26
+via 288.47 90.66
+rect metal1 280.21 92.39 280.44 94.19
+via 280.325 94.19
+via 289.27 89.06
+via 305.56 89.86
+rect metal1 297.3 92.39 297.53 94.19
+via 297.415 94.19
+via 306.36 89.06
+via 322.65 89.86
+rect metal1 314.39 92.39 314.62 94.19
+via 314.505 94.19
+via 323.45 89.06
+via 339.74 89.86
+rect metal1 331.48 92.39 331.71 94.19
+via 331.595 94.19
+via 340.54 89.06
+via 356.83 89.86
+rect metal1 348.57 92.39 348.8 94.19
+via 348.685 94.19
+via 357.63 88.26
+via 373.92 88.26
+rect metal1 365.66 92.39 365.89 93.39
+via 365.775 93.39
+rect metal2 167.2 88.11 374.08 88.41
+rect metal2 179.2 88.91 340.7 89.21
+rect metal2 173.6 89.71 356.99 90.01
+rect metal2 172.8 90.51 288.63 90.81
+rect metal2 167.2 93.24 365.935 93.54
+rect metal2 176 94.04 348.845 94.34
+rect metal2 167.2 86.85 374.35 87.15
 
 # core row 3
-place $unit(core_n) dummy_core_15 367.405 112.755
-place $unit(core_n) dummy_core_16 384.495 112.755
-place $unit(core_n) dummy_core_17 401.585 112.755
-place $unit(core_n) dummy_core_18 418.675 112.755
-place $unit(core_n) dummy_core_19 435.765 112.755
-place $unit(core_n) dummy_core_20 452.855 112.755
-place $unit(core_n) dummy_core_21 469.945 112.755
-place $unit(core_n) dummy_core_22 487.035 112.755
-place $unit(core_n) dummy_core_23 504.125 112.755
-place $unit(core_n) dummy_core_24 521.215 112.755
-place $unit(core_n) dummy_core_25 538.305 112.755
-rect psd 358.99 109.2 546.72 109.8
-rect psc 359.09 109.33 546.62 109.67
-rect locali 358.99 109.25 546.72 109.75
-rect mcon 359.09 109.33 546.62 109.67
-rect metal1 358.99 109.2 546.72 109.8
-rect via1 359.09 109.34 546.62 109.66
-via 359.26 110.76
-via 375.55 110.76
-rect metal1 367.29 114.89 367.52 115.89
-via 367.405 115.89
-via 376.35 110.76
-via 392.64 110.76
-rect metal1 384.38 114.89 384.61 115.89
-via 384.495 115.89
-via 393.44 110.76
-via 409.73 110.76
-rect metal1 401.47 114.89 401.7 115.89
-via 401.585 115.89
-via 410.53 110.76
-via 426.82 110.76
-rect metal1 418.56 114.89 418.79 115.89
-via 418.675 115.89
-via 427.62 110.76
-via 443.91 110.76
-rect metal1 435.65 114.89 435.88 115.89
-via 435.765 115.89
-via 444.71 110.76
-via 461 110.76
-rect metal1 452.74 114.89 452.97 115.89
-via 452.855 115.89
-via 461.8 110.76
-via 478.09 110.76
-rect metal1 469.83 114.89 470.06 115.89
-via 469.945 115.89
-via 478.89 110.76
-via 495.18 110.76
-rect metal1 486.92 114.89 487.15 115.89
-via 487.035 115.89
-via 495.98 110.76
-via 512.27 110.76
-rect metal1 504.01 114.89 504.24 115.89
-via 504.125 115.89
-via 513.07 110.76
-via 529.36 110.76
-rect metal1 521.1 114.89 521.33 115.89
-via 521.215 115.89
-via 530.16 110.76
-via 546.45 110.76
-rect metal1 538.19 114.89 538.42 115.89
-via 538.305 115.89
-rect metal2 347.73 110.61 546.61 110.91
-rect metal2 347.73 115.74 538.465 116.04
-rect metal2 347.73 109.35 546.88 109.65
+place $unit(core_n) dummy_core_15 194.875 98.795
+place $unit(core_n) dummy_core_16 211.965 98.795
+place $unit(core_n) dummy_core_17 229.055 98.795
+place $unit(core_n) dummy_core_18 246.145 98.795
+place $unit(core_n) dummy_core_19 263.235 98.795
+place $unit(core_n) dummy_core_20 280.325 98.795
+place $unit(core_n) dummy_core_21 297.415 98.795
+place $unit(core_n) dummy_core_22 314.505 98.795
+place $unit(core_n) dummy_core_23 331.595 98.795
+place $unit(core_n) dummy_core_24 348.685 98.795
+place $unit(core_n) dummy_core_25 365.775 98.795
+rect psd 186.46 95.24 374.19 95.84
+rect psc 186.56 95.37 374.09 95.71
+rect locali 186.46 95.29 374.19 95.79
+rect mcon 186.56 95.37 374.09 95.71
+rect metal1 186.46 95.24 374.19 95.84
+rect via1 186.56 95.38 374.09 95.7
+via 186.73 96.8
+via 203.02 96.8
+rect metal1 194.76 100.93 194.99 101.93
+via 194.875 101.93
+via 203.82 96.8
+via 220.11 96.8
+rect metal1 211.85 100.93 212.08 101.93
+via 211.965 101.93
+via 220.91 96.8
+via 237.2 96.8
+rect metal1 228.94 100.93 229.17 101.93
+via 229.055 101.93
+via 238 96.8
+via 254.29 96.8
+rect metal1 246.03 100.93 246.26 101.93
+via 246.145 101.93
+via 255.09 96.8
+via 271.38 96.8
+rect metal1 263.12 100.93 263.35 101.93
+via 263.235 101.93
+via 272.18 96.8
+via 288.47 96.8
+rect metal1 280.21 100.93 280.44 101.93
+via 280.325 101.93
+via 289.27 96.8
+via 305.56 96.8
+rect metal1 297.3 100.93 297.53 101.93
+via 297.415 101.93
+via 306.36 96.8
+via 322.65 96.8
+rect metal1 314.39 100.93 314.62 101.93
+via 314.505 101.93
+via 323.45 96.8
+via 339.74 96.8
+rect metal1 331.48 100.93 331.71 101.93
+via 331.595 101.93
+via 340.54 96.8
+via 356.83 96.8
+rect metal1 348.57 100.93 348.8 101.93
+via 348.685 101.93
+via 357.63 96.8
+via 373.92 96.8
+rect metal1 365.66 100.93 365.89 101.93
+via 365.775 101.93
+rect metal2 167.2 96.65 374.08 96.95
+rect metal2 167.2 101.78 365.935 102.08
+rect metal2 167.2 95.39 374.35 95.69
 
 # core_casc row 0
-place $unit(casc_n) dummy_core_casc_0 360.405 120.495
-place $unit(casc_n) m2c_0 363.495 120.495
-place $unit(casc_n) m2c_1 366.585 120.495
-place $unit(casc_n) m2c_2 369.675 120.495
-place $unit(casc_n) m2c_3 372.765 120.495
-place $unit(casc_n) m1c_0 375.855 120.495
-place $unit(casc_n) m2c_4 378.945 120.495
-place $unit(casc_n) m2c_5 382.035 120.495
-place $unit(casc_n) m2c_6 385.125 120.495
-place $unit(casc_n) m2c_7 388.215 120.495
-place $unit(casc_n) dummy_core_casc_1 391.305 120.495
-rect psd 358.99 116.94 392.72 117.54
-rect psc 359.09 117.07 392.62 117.41
-rect locali 358.99 116.99 392.72 117.49
-rect mcon 359.09 117.07 392.62 117.41
-rect metal1 358.99 116.94 392.72 117.54
-rect via1 359.09 117.08 392.62 117.4
-via 359.26 118.5
-via 361.55 118.5
-rect metal1 360.29 122.63 360.52 123.63
-via 360.405 123.63
-via 362.35 119.3
-via 364.64 120.1
-rect metal1 363.38 122.63 363.61 124.43
-via 363.495 124.43
-via 365.44 119.3
-via 367.73 120.1
-rect metal1 366.47 122.63 366.7 124.43
-via 366.585 124.43
-via 368.53 119.3
-via 370.82 120.1
-rect metal1 369.56 122.63 369.79 124.43
-via 369.675 124.43
-via 371.62 119.3
-via 373.91 120.1
-rect metal1 372.65 122.63 372.88 124.43
-via 372.765 124.43
-via 374.71 120.9
-via 377 121.7
-rect metal1 375.74 122.63 375.97 124.43
-via 375.855 124.43
-via 377.8 119.3
-via 380.09 120.1
-rect metal1 378.83 122.63 379.06 124.43
-via 378.945 124.43
-via 380.89 119.3
-via 383.18 120.1
-rect metal1 381.92 122.63 382.15 124.43
-via 382.035 124.43
-via 383.98 119.3
-via 386.27 120.1
-rect metal1 385.01 122.63 385.24 124.43
-via 385.125 124.43
-via 387.07 119.3
-via 389.36 120.1
-rect metal1 388.1 122.63 388.33 124.43
-via 388.215 124.43
-via 390.16 118.5
-via 392.45 118.5
-rect metal1 391.19 122.63 391.42 123.63
-via 391.305 123.63
-rect metal2 347.73 118.35 392.61 118.65
-rect metal2 350.93 119.15 387.23 119.45
-rect metal2 354.13 119.95 389.52 120.25
-rect metal2 350.13 120.75 374.87 121.05
-rect metal2 353.33 121.55 377.16 121.85
-rect metal2 347.73 123.48 391.465 123.78
-rect metal2 355.73 124.28 388.375 124.58
-rect metal2 347.73 117.09 392.88 117.39
+place $unit(casc_n) dummy_core_casc_0 187.875 106.535
+place $unit(casc_n) m2c_0 190.965 106.535
+place $unit(casc_n) m2c_1 194.055 106.535
+place $unit(casc_n) m2c_2 197.145 106.535
+place $unit(casc_n) m2c_3 200.235 106.535
+place $unit(casc_n) m1c_0 203.325 106.535
+place $unit(casc_n) m2c_4 206.415 106.535
+place $unit(casc_n) m2c_5 209.505 106.535
+place $unit(casc_n) m2c_6 212.595 106.535
+place $unit(casc_n) m2c_7 215.685 106.535
+place $unit(casc_n) dummy_core_casc_1 218.775 106.535
+rect psd 186.46 102.98 220.19 103.58
+rect psc 186.56 103.11 220.09 103.45
+rect locali 186.46 103.03 220.19 103.53
+rect mcon 186.56 103.11 220.09 103.45
+rect metal1 186.46 102.98 220.19 103.58
+rect via1 186.56 103.12 220.09 103.44
+via 186.73 104.54
+via 189.02 104.54
+rect metal1 187.76 108.67 187.99 109.67
+via 187.875 109.67
+via 189.82 105.34
+via 192.11 106.14
+rect metal1 190.85 108.67 191.08 110.47
+via 190.965 110.47
+via 192.91 105.34
+via 195.2 106.14
+rect metal1 193.94 108.67 194.17 110.47
+via 194.055 110.47
+via 196 105.34
+via 198.29 106.14
+rect metal1 197.03 108.67 197.26 110.47
+via 197.145 110.47
+via 199.09 105.34
+via 201.38 106.14
+rect metal1 200.12 108.67 200.35 110.47
+via 200.235 110.47
+via 202.18 106.94
+via 204.47 107.74
+rect metal1 203.21 108.67 203.44 110.47
+via 203.325 110.47
+via 205.27 105.34
+via 207.56 106.14
+rect metal1 206.3 108.67 206.53 110.47
+via 206.415 110.47
+via 208.36 105.34
+via 210.65 106.14
+rect metal1 209.39 108.67 209.62 110.47
+via 209.505 110.47
+via 211.45 105.34
+via 213.74 106.14
+rect metal1 212.48 108.67 212.71 110.47
+via 212.595 110.47
+via 214.54 105.34
+via 216.83 106.14
+rect metal1 215.57 108.67 215.8 110.47
+via 215.685 110.47
+via 217.63 104.54
+via 219.92 104.54
+rect metal1 218.66 108.67 218.89 109.67
+via 218.775 109.67
+rect metal2 167.2 104.39 220.08 104.69
+rect metal2 173.6 105.19 214.7 105.49
+rect metal2 178.4 105.99 216.99 106.29
+rect metal2 172.8 106.79 202.34 107.09
+rect metal2 176 107.59 204.63 107.89
+rect metal2 167.2 109.52 218.935 109.82
+rect metal2 182.4 110.32 215.845 110.62
+rect metal2 167.2 103.13 220.35 103.43
 
 # core_casc row 1
-place $unit(casc_n) dummy_core_casc_2 360.405 129.035
-place $unit(casc_n) m2c_8 363.495 129.035
-place $unit(casc_n) m2c_9 366.585 129.035
-place $unit(casc_n) m2c_10 369.675 129.035
-place $unit(casc_n) m2c_11 372.765 129.035
-place $unit(casc_n) m1c_1 375.855 129.035
-place $unit(casc_n) m2c_12 378.945 129.035
-place $unit(casc_n) m2c_13 382.035 129.035
-place $unit(casc_n) m2c_14 385.125 129.035
-place $unit(casc_n) m2c_15 388.215 129.035
-place $unit(casc_n) dummy_core_casc_3 391.305 129.035
-rect psd 358.99 125.48 392.72 126.08
-rect psc 359.09 125.61 392.62 125.95
-rect locali 358.99 125.53 392.72 126.03
-rect mcon 359.09 125.61 392.62 125.95
-rect metal1 358.99 125.48 392.72 126.08
-rect via1 359.09 125.62 392.62 125.94
-via 359.26 127.04
-via 361.55 127.04
-rect metal1 360.29 131.17 360.52 132.17
-via 360.405 132.17
-via 362.35 127.84
-via 364.64 128.64
-rect metal1 363.38 131.17 363.61 132.97
-via 363.495 132.97
-via 365.44 127.84
-via 367.73 128.64
-rect metal1 366.47 131.17 366.7 132.97
-via 366.585 132.97
-via 368.53 127.84
-via 370.82 128.64
-rect metal1 369.56 131.17 369.79 132.97
-via 369.675 132.97
-via 371.62 127.84
-via 373.91 128.64
-rect metal1 372.65 131.17 372.88 132.97
-via 372.765 132.97
-via 374.71 129.44
-via 377 130.24
-rect metal1 375.74 131.17 375.97 132.97
-via 375.855 132.97
-via 377.8 127.84
-via 380.09 128.64
-rect metal1 378.83 131.17 379.06 132.97
-via 378.945 132.97
-via 380.89 127.84
-via 383.18 128.64
-rect metal1 381.92 131.17 382.15 132.97
-via 382.035 132.97
-via 383.98 127.84
-via 386.27 128.64
-rect metal1 385.01 131.17 385.24 132.97
-via 385.125 132.97
-via 387.07 127.84
-via 389.36 128.64
-rect metal1 388.1 131.17 388.33 132.97
-via 388.215 132.97
-via 390.16 127.04
-via 392.45 127.04
-rect metal1 391.19 131.17 391.42 132.17
-via 391.305 132.17
-rect metal2 347.73 126.89 392.61 127.19
-rect metal2 350.93 127.69 387.23 127.99
-rect metal2 354.13 128.49 389.52 128.79
-rect metal2 350.13 129.29 374.87 129.59
-rect metal2 353.33 130.09 377.16 130.39
-rect metal2 347.73 132.02 391.465 132.32
-rect metal2 355.73 132.82 388.375 133.12
-rect metal2 347.73 125.63 392.88 125.93
+place $unit(casc_n) dummy_core_casc_2 187.875 115.075
+place $unit(casc_n) m2c_8 190.965 115.075
+place $unit(casc_n) m2c_9 194.055 115.075
+place $unit(casc_n) m2c_10 197.145 115.075
+place $unit(casc_n) m2c_11 200.235 115.075
+place $unit(casc_n) m1c_1 203.325 115.075
+place $unit(casc_n) m2c_12 206.415 115.075
+place $unit(casc_n) m2c_13 209.505 115.075
+place $unit(casc_n) m2c_14 212.595 115.075
+place $unit(casc_n) m2c_15 215.685 115.075
+place $unit(casc_n) dummy_core_casc_3 218.775 115.075
+rect psd 186.46 111.52 220.19 112.12
+rect psc 186.56 111.65 220.09 111.99
+rect locali 186.46 111.57 220.19 112.07
+rect mcon 186.56 111.65 220.09 111.99
+rect metal1 186.46 111.52 220.19 112.12
+rect via1 186.56 111.66 220.09 111.98
+via 186.73 113.08
+via 189.02 113.08
+rect metal1 187.76 117.21 187.99 118.21
+via 187.875 118.21
+via 189.82 113.88
+via 192.11 114.68
+rect metal1 190.85 117.21 191.08 119.01
+via 190.965 119.01
+via 192.91 113.88
+via 195.2 114.68
+rect metal1 193.94 117.21 194.17 119.01
+via 194.055 119.01
+via 196 113.88
+via 198.29 114.68
+rect metal1 197.03 117.21 197.26 119.01
+via 197.145 119.01
+via 199.09 113.88
+via 201.38 114.68
+rect metal1 200.12 117.21 200.35 119.01
+via 200.235 119.01
+via 202.18 115.48
+via 204.47 116.28
+rect metal1 203.21 117.21 203.44 119.01
+via 203.325 119.01
+via 205.27 113.88
+via 207.56 114.68
+rect metal1 206.3 117.21 206.53 119.01
+via 206.415 119.01
+via 208.36 113.88
+via 210.65 114.68
+rect metal1 209.39 117.21 209.62 119.01
+via 209.505 119.01
+via 211.45 113.88
+via 213.74 114.68
+rect metal1 212.48 117.21 212.71 119.01
+via 212.595 119.01
+via 214.54 113.88
+via 216.83 114.68
+rect metal1 215.57 117.21 215.8 119.01
+via 215.685 119.01
+via 217.63 113.08
+via 219.92 113.08
+rect metal1 218.66 117.21 218.89 118.21
+via 218.775 118.21
+rect metal2 167.2 112.93 220.08 113.23
+rect metal2 173.6 113.73 214.7 114.03
+rect metal2 178.4 114.53 216.99 114.83
+rect metal2 172.8 115.33 202.34 115.63
+rect metal2 176 116.13 204.63 116.43
+rect metal2 167.2 118.06 218.935 118.36
+rect metal2 182.4 118.86 215.845 119.16
+rect metal2 167.2 111.67 220.35 111.97
 
 # aux_n row 0
-place $unit(core_n) dummy_aux_n_0 367.405 137.575
-place $unit(core_n) mbp_0 384.495 137.575
-place $unit(core_n) mkd_0 401.585 137.575
-place $unit(core_n) dummy_aux_n_1 418.675 137.575
-rect psd 358.99 134.02 427.09 134.62
-rect psc 359.09 134.15 426.99 134.49
-rect locali 358.99 134.07 427.09 134.57
-rect mcon 359.09 134.15 426.99 134.49
-rect metal1 358.99 134.02 427.09 134.62
-rect via1 359.09 134.16 426.99 134.48
-via 359.26 135.58
-via 375.55 135.58
-rect metal1 367.29 139.71 367.52 140.71
-via 367.405 140.71
-via 376.35 135.58
-via 392.64 136.38
-rect metal1 384.38 139.71 384.61 141.51
-via 384.495 141.51
-via 393.44 135.58
-via 409.73 137.18
-rect metal1 401.47 139.71 401.7 141.51
-via 401.585 141.51
-via 410.53 135.58
-via 426.82 135.58
-rect metal1 418.56 139.71 418.79 140.71
-via 418.675 140.71
-rect metal2 347.73 135.43 426.98 135.73
-rect metal2 356.53 136.23 392.8 136.53
-rect metal2 349.33 137.03 409.89 137.33
-rect metal2 347.73 140.56 418.835 140.86
-rect metal2 353.33 141.36 401.745 141.66
-rect metal2 347.73 134.17 427.25 134.47
+place $unit(core_n) dummy_aux_n_0 194.875 123.615
+place $unit(core_n) mbp_0 211.965 123.615
+place $unit(core_n) mkd_0 229.055 123.615
+place $unit(core_n) dummy_aux_n_1 246.145 123.615
+rect psd 186.46 120.06 254.56 120.66
+rect psc 186.56 120.19 254.46 120.53
+rect locali 186.46 120.11 254.56 120.61
+rect mcon 186.56 120.19 254.46 120.53
+rect metal1 186.46 120.06 254.56 120.66
+rect via1 186.56 120.2 254.46 120.52
+via 186.73 121.62
+via 203.02 121.62
+rect metal1 194.76 125.75 194.99 126.75
+via 194.875 126.75
+via 203.82 121.62
+via 220.11 122.42
+rect metal1 211.85 125.75 212.08 127.55
+via 211.965 127.55
+via 220.91 121.62
+via 237.2 123.22
+rect metal1 228.94 125.75 229.17 127.55
+via 229.055 127.55
+via 238 121.62
+via 254.29 121.62
+rect metal1 246.03 125.75 246.26 126.75
+via 246.145 126.75
+rect metal2 167.2 121.47 254.45 121.77
+rect metal2 183.2 122.27 220.27 122.57
+rect metal2 172 123.07 237.36 123.37
+rect metal2 167.2 126.6 246.305 126.9
+rect metal2 176 127.4 229.215 127.7
+rect metal2 167.2 120.21 254.72 120.51
 
 # bias_nd row 0
-place $unit(bias_n) dummy_bias_nd_0 367.405 146.115
-place $unit(bias_n) mbnd_0 384.495 146.115
-place $unit(bias_n) dummy_bias_nd_1 401.585 146.115
-rect psd 358.99 142.56 410 143.16
-rect psc 359.09 142.69 409.9 143.03
-rect locali 358.99 142.61 410 143.11
-rect mcon 359.09 142.69 409.9 143.03
-rect metal1 358.99 142.56 410 143.16
-rect via1 359.09 142.7 409.9 143.02
-via 359.26 144.12
-via 375.55 144.12
-rect metal1 367.29 148.25 367.52 149.25
-via 367.405 149.25
-via 376.35 144.12
-via 392.64 144.92
-rect metal1 384.38 148.25 384.61 150.05
-via 384.495 150.05
-via 393.44 144.12
-via 409.73 144.12
-rect metal1 401.47 148.25 401.7 149.25
-via 401.585 149.25
-rect metal2 347.73 143.97 409.89 144.27
-rect metal2 355.73 144.77 392.8 145.07
-rect metal2 347.73 149.1 401.745 149.4
-rect metal2 355.73 149.9 384.655 150.2
-rect metal2 347.73 142.71 410.16 143.01
+place $unit(bias_n) dummy_bias_nd_0 194.875 132.155
+place $unit(bias_n) mbnd_0 211.965 132.155
+place $unit(bias_n) dummy_bias_nd_1 229.055 132.155
+rect psd 186.46 128.6 237.47 129.2
+rect psc 186.56 128.73 237.37 129.07
+rect locali 186.46 128.65 237.47 129.15
+rect mcon 186.56 128.73 237.37 129.07
+rect metal1 186.46 128.6 237.47 129.2
+rect via1 186.56 128.74 237.37 129.06
+via 186.73 130.16
+via 203.02 130.16
+rect metal1 194.76 134.29 194.99 135.29
+via 194.875 135.29
+via 203.82 130.16
+via 220.11 130.96
+rect metal1 211.85 134.29 212.08 136.09
+via 211.965 136.09
+via 220.91 130.16
+via 237.2 130.16
+rect metal1 228.94 134.29 229.17 135.29
+via 229.055 135.29
+rect metal2 167.2 130.01 237.36 130.31
+rect metal2 182.4 130.81 220.27 131.11
+rect metal2 167.2 135.14 229.215 135.44
+rect metal2 182.4 135.94 212.125 136.24
+rect metal2 167.2 128.75 237.63 129.05
 
 # resistor row 0
-place_turned $segment(r) dummy_resistor_0 430.375 153.135
-place_turned $segment(r) r_0 430.375 153.965
-place_turned $segment(r) r_1 430.375 154.795
-place_turned $segment(r) r_2 430.375 155.625
-place_turned $segment(r) r_3 430.375 156.455
-place_turned $segment(r) r_4 430.375 157.285
-place_turned $segment(r) r_5 430.375 158.115
-place_turned $segment(r) r_6 430.375 158.945
-place_turned $segment(r) r_7 430.375 159.775
-place_turned $segment(r) r_8 430.375 160.605
-place_turned $segment(r) r_9 430.375 161.435
-place_turned $segment(r) r_10 430.375 162.265
-place_turned $segment(r) r_11 430.375 163.095
-place_turned $segment(r) r_12 430.375 163.925
-place_turned $segment(r) r_13 430.375 164.755
-place_turned $segment(r) r_14 430.375 165.585
-place_turned $segment(r) r_15 430.375 166.415
-place_turned $segment(r) r_16 430.375 167.245
-place_turned $segment(r) r_17 430.375 168.075
-place_turned $segment(r) r_18 430.375 168.905
-place_turned $segment(r) r_19 430.375 169.735
-place_turned $segment(r) r_20 430.375 170.565
-place_turned $segment(r) r_21 430.375 171.395
-place_turned $segment(r) r_22 430.375 172.225
-place_turned $segment(r) r_23 430.375 173.055
-place_turned $segment(r) dummy_resistor_1 430.375 173.885
-rect psd 358.99 151.1 501.76 151.7
-rect psc 359.09 151.23 501.66 151.57
-rect locali 358.99 151.15 501.76 151.65
-rect mcon 359.09 151.23 501.66 151.57
-rect metal1 358.99 151.1 501.76 151.7
-rect via1 359.09 151.24 501.66 151.56
-rect metal1 499.425 153.84 501.53 154.92
-rect metal1 359.22 154.67 361.325 155.75
-rect metal1 499.425 155.5 501.53 156.58
-rect metal1 359.22 156.33 361.325 157.41
-rect metal1 499.425 157.16 501.53 158.24
-rect metal1 359.22 157.99 361.325 159.07
-rect metal1 499.425 158.82 501.53 159.9
-rect metal1 359.22 159.65 361.325 160.73
-rect metal1 499.425 160.48 501.53 161.56
-rect metal1 359.22 161.31 361.325 162.39
-rect metal1 499.425 162.14 501.53 163.22
-rect metal1 359.22 162.97 361.325 164.05
-rect metal1 499.425 163.8 501.53 164.88
-rect metal1 359.22 164.63 361.325 165.71
-rect metal1 499.425 165.46 501.53 166.54
-rect metal1 359.22 166.29 361.325 167.37
-rect metal1 499.425 167.12 501.53 168.2
-rect metal1 359.22 167.95 361.325 169.03
-rect metal1 499.425 168.78 501.53 169.86
-rect metal1 359.22 169.61 361.325 170.69
-rect metal1 499.425 170.44 501.53 171.52
-rect metal1 359.22 171.27 361.325 172.35
-rect metal1 499.425 172.1 501.53 173.18
-rect metal1 359.22 172.93 361.325 174.01
-rect metal1 360.125 151.4 360.425 153.135
-rect metal1 500.325 151.4 500.625 153.135
-via 360.275 153.965
-via 360.275 173.885
-via 500.475 173.885
-rect metal2 354.93 153.815 360.435 154.115
-rect metal2 347.73 173.735 500.635 174.035
-rect metal2 347.73 151.25 501.92 151.55
+place_turned $segment(r) dummy_resistor_0 257.825 139.175
+place_turned $segment(r) r_0 257.825 140.005
+place_turned $segment(r) r_1 257.825 140.835
+place_turned $segment(r) r_2 257.825 141.665
+place_turned $segment(r) r_3 257.825 142.495
+place_turned $segment(r) r_4 257.825 143.325
+place_turned $segment(r) r_5 257.825 144.155
+place_turned $segment(r) r_6 257.825 144.985
+place_turned $segment(r) r_7 257.825 145.815
+place_turned $segment(r) r_8 257.825 146.645
+place_turned $segment(r) r_9 257.825 147.475
+place_turned $segment(r) r_10 257.825 148.305
+place_turned $segment(r) r_11 257.825 149.135
+place_turned $segment(r) r_12 257.825 149.965
+place_turned $segment(r) r_13 257.825 150.795
+place_turned $segment(r) r_14 257.825 151.625
+place_turned $segment(r) r_15 257.825 152.455
+place_turned $segment(r) r_16 257.825 153.285
+place_turned $segment(r) r_17 257.825 154.115
+place_turned $segment(r) r_18 257.825 154.945
+place_turned $segment(r) r_19 257.825 155.775
+place_turned $segment(r) r_20 257.825 156.605
+place_turned $segment(r) r_21 257.825 157.435
+place_turned $segment(r) r_22 257.825 158.265
+place_turned $segment(r) r_23 257.825 159.095
+place_turned $segment(r) dummy_resistor_1 257.825 159.925
+rect psd 186.46 137.14 329.19 137.74
+rect psc 186.56 137.27 329.09 137.61
+rect locali 186.46 137.19 329.19 137.69
+rect mcon 186.56 137.27 329.09 137.61
+rect metal1 186.46 137.14 329.19 137.74
+rect via1 186.56 137.28 329.09 137.6
+rect metal1 326.855 139.88 328.96 140.96
+rect metal1 186.69 140.71 188.795 141.79
+rect metal1 326.855 141.54 328.96 142.62
+rect metal1 186.69 142.37 188.795 143.45
+rect metal1 326.855 143.2 328.96 144.28
+rect metal1 186.69 144.03 188.795 145.11
+rect metal1 326.855 144.86 328.96 145.94
+rect metal1 186.69 145.69 188.795 146.77
+rect metal1 326.855 146.52 328.96 147.6
+rect metal1 186.69 147.35 188.795 148.43
+rect metal1 326.855 148.18 328.96 149.26
+rect metal1 186.69 149.01 188.795 150.09
+rect metal1 326.855 149.84 328.96 150.92
+rect metal1 186.69 150.67 188.795 151.75
+rect metal1 326.855 151.5 328.96 152.58
+rect metal1 186.69 152.33 188.795 153.41
+rect metal1 326.855 153.16 328.96 154.24
+rect metal1 186.69 153.99 188.795 155.07
+rect metal1 326.855 154.82 328.96 155.9
+rect metal1 186.69 155.65 188.795 156.73
+rect metal1 326.855 156.48 328.96 157.56
+rect metal1 186.69 157.31 188.795 158.39
+rect metal1 326.855 158.14 328.96 159.22
+rect metal1 186.69 158.97 188.795 160.05
+rect metal1 187.59 137.44 187.89 139.175
+rect metal1 327.76 137.44 328.06 139.175
+via 187.74 140.005
+via 187.74 159.925
+via 327.91 159.925
+rect metal2 179.2 139.855 187.9 140.155
+rect metal2 167.2 159.775 328.07 160.075
+rect metal2 167.2 137.29 329.35 137.59
+
+# dac_casc row 0
+place $unit(casc_n) dummy_dac_casc_0 187.875 167.815
+place $unit(casc_n) mfxc_0 190.965 167.815
+place $unit(casc_n) mfxc_1 194.055 167.815
+place $unit(casc_n) mu0c_0 197.145 167.815
+place $unit(casc_n) dummy_dac_casc_1 200.235 167.815
+rect psd 186.46 164.26 201.65 164.86
+rect psc 186.56 164.39 201.55 164.73
+rect locali 186.46 164.31 201.65 164.81
+rect mcon 186.56 164.39 201.55 164.73
+rect metal1 186.46 164.26 201.65 164.86
+rect via1 186.56 164.4 201.55 164.72
+via 186.73 165.82
+via 189.02 165.82
+rect metal1 187.76 169.95 187.99 170.95
+via 187.875 170.95
+via 189.82 166.62
+via 192.11 167.42
+rect metal1 190.85 169.95 191.08 171.75
+via 190.965 171.75
+via 192.91 166.62
+via 195.2 167.42
+rect metal1 193.94 169.95 194.17 171.75
+via 194.055 171.75
+via 196 168.22
+via 198.29 169.02
+rect metal1 197.03 169.95 197.26 171.75
+via 197.145 171.75
+via 199.09 165.82
+via 201.38 165.82
+rect metal1 200.12 169.95 200.35 170.95
+via 200.235 170.95
+rect metal2 167.2 165.67 201.54 165.97
+rect metal2 168 166.47 193.07 166.77
+rect metal2 180 167.27 195.36 167.57
+rect metal2 180.8 168.07 196.16 168.37
+rect metal2 184 168.87 198.45 169.17
+rect metal2 167.2 170.8 200.395 171.1
+rect metal2 182.4 171.6 197.305 171.9
+rect metal2 167.2 164.41 201.81 164.71
+
+# dac_ref row 0
+place $unit(dac) dummy_dac_ref_0 194.875 174.855
+place $unit(dac) dummy_dac_ref_1 211.965 174.855
+place $unit(dac) dummy_dac_ref_2 229.055 174.855
+place $unit(dac) dummy_dac_ref_3 246.145 174.855
+place $unit(dac) dummy_dac_ref_4 263.235 174.855
+place $unit(dac) dummy_dac_ref_5 280.325 174.855
+place $unit(dac) dummy_dac_ref_6 297.415 174.855
+place $unit(dac) dummy_dac_ref_7 314.505 174.855
+place $unit(dac) dummy_dac_ref_8 331.595 174.855
+place $unit(dac) dummy_dac_ref_9 348.685 174.855
+place $unit(dac) dummy_dac_ref_10 365.775 174.855
+rect psd 186.46 172.8 374.19 173.4
+rect psc 186.56 172.93 374.09 173.27
+rect locali 186.46 172.85 374.19 173.35
+rect mcon 186.56 172.93 374.09 173.27
+rect metal1 186.46 172.8 374.19 173.4
+rect via1 186.56 172.94 374.09 173.26
+via 186.73 174.36
+via 203.02 174.36
+rect metal1 194.76 175.49 194.99 176.49
+via 194.875 176.49
+via 203.82 174.36
+via 220.11 174.36
+rect metal1 211.85 175.49 212.08 176.49
+via 211.965 176.49
+via 220.91 174.36
+via 237.2 174.36
+rect metal1 228.94 175.49 229.17 176.49
+via 229.055 176.49
+via 238 174.36
+via 254.29 174.36
+rect metal1 246.03 175.49 246.26 176.49
+via 246.145 176.49
+via 255.09 174.36
+via 271.38 174.36
+rect metal1 263.12 175.49 263.35 176.49
+via 263.235 176.49
+via 272.18 174.36
+via 288.47 174.36
+rect metal1 280.21 175.49 280.44 176.49
+via 280.325 176.49
+via 289.27 174.36
+via 305.56 174.36
+rect metal1 297.3 175.49 297.53 176.49
+via 297.415 176.49
+via 306.36 174.36
+via 322.65 174.36
+rect metal1 314.39 175.49 314.62 176.49
+via 314.505 176.49
+via 323.45 174.36
+via 339.74 174.36
+rect metal1 331.48 175.49 331.71 176.49
+via 331.595 176.49
+via 340.54 174.36
+via 356.83 174.36
+rect metal1 348.57 175.49 348.8 176.49
+via 348.685 176.49
+via 357.63 174.36
+via 373.92 174.36
+rect metal1 365.66 175.49 365.89 176.49
+via 365.775 176.49
+rect metal2 167.2 174.21 374.08 174.51
+rect metal2 167.2 176.34 365.935 176.64
+rect metal2 167.2 172.95 374.35 173.25
+
+# dac_ref row 1
+place $unit(dac) dummy_dac_ref_11 194.875 181.195
+place $unit(dac) mnd_0 211.965 181.195
+place $unit(dac) mfx_0 229.055 181.195
+place $unit(dac) mnd_1 246.145 181.195
+place $unit(dac) mfx_1 263.235 181.195
+place $unit(dac) mnd_2 280.325 181.195
+place $unit(dac) mfx_2 297.415 181.195
+place $unit(dac) mnd_3 314.505 181.195
+place $unit(dac) mnd_4 331.595 181.195
+place $unit(dac) mfx_3 348.685 181.195
+place $unit(dac) dummy_dac_ref_12 365.775 181.195
+rect psd 186.46 177.54 374.19 178.14
+rect psc 186.56 177.67 374.09 178.01
+rect locali 186.46 177.59 374.19 178.09
+rect mcon 186.56 177.67 374.09 178.01
+rect metal1 186.46 177.54 374.19 178.14
+rect via1 186.56 177.68 374.09 178
+via 186.73 180.7
+via 203.02 180.7
+rect metal1 194.76 181.83 194.99 182.83
+via 194.875 182.83
+via 203.82 180.7
+rect metal1 219.995 179.1 220.225 180.64
+via 220.11 179.1
+rect metal1 211.85 181.83 212.08 183.63
+via 211.965 183.63
+via 220.91 180.7
+rect metal1 237.085 179.9 237.315 180.64
+via 237.2 179.9
+rect metal1 228.94 181.83 229.17 183.63
+via 229.055 183.63
+via 238 180.7
+rect metal1 254.175 179.1 254.405 180.64
+via 254.29 179.1
+rect metal1 246.03 181.83 246.26 183.63
+via 246.145 183.63
+via 255.09 180.7
+rect metal1 271.265 179.9 271.495 180.64
+via 271.38 179.9
+rect metal1 263.12 181.83 263.35 183.63
+via 263.235 183.63
+via 272.18 180.7
+rect metal1 288.355 179.1 288.585 180.64
+via 288.47 179.1
+rect metal1 280.21 181.83 280.44 183.63
+via 280.325 183.63
+via 289.27 180.7
+rect metal1 305.445 179.9 305.675 180.64
+via 305.56 179.9
+rect metal1 297.3 181.83 297.53 183.63
+via 297.415 183.63
+via 306.36 180.7
+rect metal1 322.535 179.1 322.765 180.64
+via 322.65 179.1
+rect metal1 314.39 181.83 314.62 183.63
+via 314.505 183.63
+via 323.45 180.7
+rect metal1 339.625 179.1 339.855 180.64
+via 339.74 179.1
+rect metal1 331.48 181.83 331.71 183.63
+via 331.595 183.63
+via 340.54 180.7
+rect metal1 356.715 179.9 356.945 180.64
+via 356.83 179.9
+rect metal1 348.57 181.83 348.8 183.63
+via 348.685 183.63
+via 357.63 180.7
+via 373.92 180.7
+rect metal1 365.66 181.83 365.89 182.83
+via 365.775 182.83
+rect metal2 175.2 178.95 339.9 179.25
+rect metal2 168 179.75 356.99 180.05
+rect metal2 167.2 180.55 374.08 180.85
+rect metal2 167.2 182.68 365.935 182.98
+rect metal2 174.4 183.48 348.845 183.78
+rect metal2 167.2 177.69 374.35 177.99
+
+# dac_ref row 2
+place $unit(dac) dummy_dac_ref_13 194.875 188.335
+place $unit(dac) mnd_5 211.965 188.335
+place $unit(dac) mfx_4 229.055 188.335
+place $unit(dac) mnd_6 246.145 188.335
+place $unit(dac) mnd_7 263.235 188.335
+place $unit(dac) mfx_5 280.325 188.335
+place $unit(dac) mnd_8 297.415 188.335
+place $unit(dac) mfx_6 314.505 188.335
+place $unit(dac) mnd_9 331.595 188.335
+place $unit(dac) mfx_7 348.685 188.335
+place $unit(dac) dummy_dac_ref_14 365.775 188.335
+rect psd 186.46 184.68 374.19 185.28
+rect psc 186.56 184.81 374.09 185.15
+rect locali 186.46 184.73 374.19 185.23
+rect mcon 186.56 184.81 374.09 185.15
+rect metal1 186.46 184.68 374.19 185.28
+rect via1 186.56 184.82 374.09 185.14
+via 186.73 187.84
+via 203.02 187.84
+rect metal1 194.76 188.97 194.99 189.97
+via 194.875 189.97
+via 203.82 187.84
+rect metal1 219.995 186.24 220.225 187.78
+via 220.11 186.24
+rect metal1 211.85 188.97 212.08 190.77
+via 211.965 190.77
+via 220.91 187.84
+rect metal1 237.085 187.04 237.315 187.78
+via 237.2 187.04
+rect metal1 228.94 188.97 229.17 190.77
+via 229.055 190.77
+via 238 187.84
+rect metal1 254.175 186.24 254.405 187.78
+via 254.29 186.24
+rect metal1 246.03 188.97 246.26 190.77
+via 246.145 190.77
+via 255.09 187.84
+rect metal1 271.265 186.24 271.495 187.78
+via 271.38 186.24
+rect metal1 263.12 188.97 263.35 190.77
+via 263.235 190.77
+via 272.18 187.84
+rect metal1 288.355 187.04 288.585 187.78
+via 288.47 187.04
+rect metal1 280.21 188.97 280.44 190.77
+via 280.325 190.77
+via 289.27 187.84
+rect metal1 305.445 186.24 305.675 187.78
+via 305.56 186.24
+rect metal1 297.3 188.97 297.53 190.77
+via 297.415 190.77
+via 306.36 187.84
+rect metal1 322.535 187.04 322.765 187.78
+via 322.65 187.04
+rect metal1 314.39 188.97 314.62 190.77
+via 314.505 190.77
+via 323.45 187.84
+rect metal1 339.625 186.24 339.855 187.78
+via 339.74 186.24
+rect metal1 331.48 188.97 331.71 190.77
+via 331.595 190.77
+via 340.54 187.84
+rect metal1 356.715 187.04 356.945 187.78
+via 356.83 187.04
+rect metal1 348.57 188.97 348.8 190.77
+via 348.685 190.77
+via 357.63 187.84
+via 373.92 187.84
+rect metal1 365.66 188.97 365.89 189.97
+via 365.775 189.97
+rect metal2 175.2 186.09 339.9 186.39
+rect metal2 168 186.89 356.99 187.19
+rect metal2 167.2 187.69 374.08 187.99
+rect metal2 167.2 189.82 365.935 190.12
+rect metal2 174.4 190.62 348.845 190.92
+rect metal2 167.2 184.83 374.35 185.13
+
+# dac_ref row 3
+place $unit(dac) dummy_dac_ref_15 194.875 195.475
+place $unit(dac) mnd_10 211.965 195.475
+place $unit(dac) mnd_11 229.055 195.475
+place $unit(dac) mfx_8 246.145 195.475
+place $unit(dac) mnd_12 263.235 195.475
+place $unit(dac) mfx_9 280.325 195.475
+place $unit(dac) mnd_13 297.415 195.475
+place $unit(dac) mfx_10 314.505 195.475
+place $unit(dac) mnd_14 331.595 195.475
+place $unit(dac) mnd_15 348.685 195.475
+place $unit(dac) dummy_dac_ref_16 365.775 195.475
+rect psd 186.46 191.82 374.19 192.42
+rect psc 186.56 191.95 374.09 192.29
+rect locali 186.46 191.87 374.19 192.37
+rect mcon 186.56 191.95 374.09 192.29
+rect metal1 186.46 191.82 374.19 192.42
+rect via1 186.56 191.96 374.09 192.28
+via 186.73 194.98
+via 203.02 194.98
+rect metal1 194.76 196.11 194.99 197.11
+via 194.875 197.11
+via 203.82 194.98
+rect metal1 219.995 193.38 220.225 194.92
+via 220.11 193.38
+rect metal1 211.85 196.11 212.08 197.91
+via 211.965 197.91
+via 220.91 194.98
+rect metal1 237.085 193.38 237.315 194.92
+via 237.2 193.38
+rect metal1 228.94 196.11 229.17 197.91
+via 229.055 197.91
+via 238 194.98
+rect metal1 254.175 194.18 254.405 194.92
+via 254.29 194.18
+rect metal1 246.03 196.11 246.26 197.91
+via 246.145 197.91
+via 255.09 194.98
+rect metal1 271.265 193.38 271.495 194.92
+via 271.38 193.38
+rect metal1 263.12 196.11 263.35 197.91
+via 263.235 197.91
+via 272.18 194.98
+rect metal1 288.355 194.18 288.585 194.92
+via 288.47 194.18
+rect metal1 280.21 196.11 280.44 197.91
+via 280.325 197.91
+via 289.27 194.98
+rect metal1 305.445 193.38 305.675 194.92
+via 305.56 193.38
+rect metal1 297.3 196.11 297.53 197.91
+via 297.415 197.91
+via 306.36 194.98
+rect metal1 322.535 194.18 322.765 194.92
+via 322.65 194.18
+rect metal1 314.39 196.11 314.62 197.91
+via 314.505 197.91
+via 323.45 194.98
+rect metal1 339.625 193.38 339.855 194.92
+via 339.74 193.38
+rect metal1 331.48 196.11 331.71 197.91
+via 331.595 197.91
+via 340.54 194.98
+rect metal1 356.715 193.38 356.945 194.92
+via 356.83 193.38
+rect metal1 348.57 196.11 348.8 197.91
+via 348.685 197.91
+via 357.63 194.98
+via 373.92 194.98
+rect metal1 365.66 196.11 365.89 197.11
+via 365.775 197.11
+rect metal2 175.2 193.23 356.99 193.53
+rect metal2 168 194.03 322.81 194.33
+rect metal2 167.2 194.83 374.08 195.13
+rect metal2 167.2 196.96 365.935 197.26
+rect metal2 174.4 197.76 348.845 198.06
+rect metal2 167.2 191.97 374.35 192.27
+
+# dac_ref row 4
+place $unit(dac) dummy_dac_ref_17 194.875 202.615
+place $unit(dac) mfx_11 211.965 202.615
+place $unit(dac) mnd_16 229.055 202.615
+place $unit(dac) mfx_12 246.145 202.615
+place $unit(dac) mnd_17 263.235 202.615
+place $unit(dac) mfx_13 280.325 202.615
+place $unit(dac) mnd_18 297.415 202.615
+place $unit(dac) mnd_19 314.505 202.615
+place $unit(dac) mfx_14 331.595 202.615
+place $unit(dac) mnd_20 348.685 202.615
+place $unit(dac) dummy_dac_ref_18 365.775 202.615
+rect psd 186.46 198.96 374.19 199.56
+rect psc 186.56 199.09 374.09 199.43
+rect locali 186.46 199.01 374.19 199.51
+rect mcon 186.56 199.09 374.09 199.43
+rect metal1 186.46 198.96 374.19 199.56
+rect via1 186.56 199.1 374.09 199.42
+via 186.73 202.12
+via 203.02 202.12
+rect metal1 194.76 203.25 194.99 204.25
+via 194.875 204.25
+via 203.82 202.12
+rect metal1 219.995 201.32 220.225 202.06
+via 220.11 201.32
+rect metal1 211.85 203.25 212.08 205.05
+via 211.965 205.05
+via 220.91 202.12
+rect metal1 237.085 200.52 237.315 202.06
+via 237.2 200.52
+rect metal1 228.94 203.25 229.17 205.05
+via 229.055 205.05
+via 238 202.12
+rect metal1 254.175 201.32 254.405 202.06
+via 254.29 201.32
+rect metal1 246.03 203.25 246.26 205.05
+via 246.145 205.05
+via 255.09 202.12
+rect metal1 271.265 200.52 271.495 202.06
+via 271.38 200.52
+rect metal1 263.12 203.25 263.35 205.05
+via 263.235 205.05
+via 272.18 202.12
+rect metal1 288.355 201.32 288.585 202.06
+via 288.47 201.32
+rect metal1 280.21 203.25 280.44 205.05
+via 280.325 205.05
+via 289.27 202.12
+rect metal1 305.445 200.52 305.675 202.06
+via 305.56 200.52
+rect metal1 297.3 203.25 297.53 205.05
+via 297.415 205.05
+via 306.36 202.12
+rect metal1 322.535 200.52 322.765 202.06
+via 322.65 200.52
+rect metal1 314.39 203.25 314.62 205.05
+via 314.505 205.05
+via 323.45 202.12
+rect metal1 339.625 201.32 339.855 202.06
+via 339.74 201.32
+rect metal1 331.48 203.25 331.71 205.05
+via 331.595 205.05
+via 340.54 202.12
+rect metal1 356.715 200.52 356.945 202.06
+via 356.83 200.52
+rect metal1 348.57 203.25 348.8 205.05
+via 348.685 205.05
+via 357.63 202.12
+via 373.92 202.12
+rect metal1 365.66 203.25 365.89 204.25
+via 365.775 204.25
+rect metal2 175.2 200.37 356.99 200.67
+rect metal2 168 201.17 339.9 201.47
+rect metal2 167.2 201.97 374.08 202.27
+rect metal2 167.2 204.1 365.935 204.4
+rect metal2 174.4 204.9 348.845 205.2
+rect metal2 167.2 199.11 374.35 199.41
+
+# dac_ref row 5
+place $unit(dac) dummy_dac_ref_19 194.875 209.755
+place $unit(dac) mfx_15 211.965 209.755
+place $unit(dac) mnd_21 229.055 209.755
+place $unit(dac) mnd_22 246.145 209.755
+place $unit(dac) mfx_16 263.235 209.755
+place $unit(dac) mnd_23 280.325 209.755
+place $unit(dac) mfx_17 297.415 209.755
+place $unit(dac) mnd_24 314.505 209.755
+place $unit(dac) mfx_18 331.595 209.755
+place $unit(dac) mnd_25 348.685 209.755
+place $unit(dac) dummy_dac_ref_20 365.775 209.755
+rect psd 186.46 206.1 374.19 206.7
+rect psc 186.56 206.23 374.09 206.57
+rect locali 186.46 206.15 374.19 206.65
+rect mcon 186.56 206.23 374.09 206.57
+rect metal1 186.46 206.1 374.19 206.7
+rect via1 186.56 206.24 374.09 206.56
+via 186.73 209.26
+via 203.02 209.26
+rect metal1 194.76 210.39 194.99 211.39
+via 194.875 211.39
+via 203.82 209.26
+rect metal1 219.995 208.46 220.225 209.2
+via 220.11 208.46
+rect metal1 211.85 210.39 212.08 212.19
+via 211.965 212.19
+via 220.91 209.26
+rect metal1 237.085 207.66 237.315 209.2
+via 237.2 207.66
+rect metal1 228.94 210.39 229.17 212.19
+via 229.055 212.19
+via 238 209.26
+rect metal1 254.175 207.66 254.405 209.2
+via 254.29 207.66
+rect metal1 246.03 210.39 246.26 212.19
+via 246.145 212.19
+via 255.09 209.26
+rect metal1 271.265 208.46 271.495 209.2
+via 271.38 208.46
+rect metal1 263.12 210.39 263.35 212.19
+via 263.235 212.19
+via 272.18 209.26
+rect metal1 288.355 207.66 288.585 209.2
+via 288.47 207.66
+rect metal1 280.21 210.39 280.44 212.19
+via 280.325 212.19
+via 289.27 209.26
+rect metal1 305.445 208.46 305.675 209.2
+via 305.56 208.46
+rect metal1 297.3 210.39 297.53 212.19
+via 297.415 212.19
+via 306.36 209.26
+rect metal1 322.535 207.66 322.765 209.2
+via 322.65 207.66
+rect metal1 314.39 210.39 314.62 212.19
+via 314.505 212.19
+via 323.45 209.26
+rect metal1 339.625 208.46 339.855 209.2
+via 339.74 208.46
+rect metal1 331.48 210.39 331.71 212.19
+via 331.595 212.19
+via 340.54 209.26
+rect metal1 356.715 207.66 356.945 209.2
+via 356.83 207.66
+rect metal1 348.57 210.39 348.8 212.19
+via 348.685 212.19
+via 357.63 209.26
+via 373.92 209.26
+rect metal1 365.66 210.39 365.89 211.39
+via 365.775 211.39
+rect metal2 175.2 207.51 356.99 207.81
+rect metal2 168 208.31 339.9 208.61
+rect metal2 167.2 209.11 374.08 209.41
+rect metal2 167.2 211.24 365.935 211.54
+rect metal2 174.4 212.04 348.845 212.34
+rect metal2 167.2 206.25 374.35 206.55
+
+# dac_ref row 6
+place $unit(dac) dummy_dac_ref_21 194.875 216.895
+place $unit(dac) mnd_26 211.965 216.895
+place $unit(dac) mfx_19 229.055 216.895
+place $unit(dac) mnd_27 246.145 216.895
+place $unit(dac) mfx_20 263.235 216.895
+place $unit(dac) mnd_28 280.325 216.895
+place $unit(dac) mfx_21 297.415 216.895
+place $unit(dac) mnd_29 314.505 216.895
+place $unit(dac) mnd_30 331.595 216.895
+place $unit(dac) mfx_22 348.685 216.895
+place $unit(dac) dummy_dac_ref_22 365.775 216.895
+rect psd 186.46 213.24 374.19 213.84
+rect psc 186.56 213.37 374.09 213.71
+rect locali 186.46 213.29 374.19 213.79
+rect mcon 186.56 213.37 374.09 213.71
+rect metal1 186.46 213.24 374.19 213.84
+rect via1 186.56 213.38 374.09 213.7
+via 186.73 216.4
+via 203.02 216.4
+rect metal1 194.76 217.53 194.99 218.53
+via 194.875 218.53
+via 203.82 216.4
+rect metal1 219.995 214.8 220.225 216.34
+via 220.11 214.8
+rect metal1 211.85 217.53 212.08 219.33
+via 211.965 219.33
+via 220.91 216.4
+rect metal1 237.085 215.6 237.315 216.34
+via 237.2 215.6
+rect metal1 228.94 217.53 229.17 219.33
+via 229.055 219.33
+via 238 216.4
+rect metal1 254.175 214.8 254.405 216.34
+via 254.29 214.8
+rect metal1 246.03 217.53 246.26 219.33
+via 246.145 219.33
+via 255.09 216.4
+rect metal1 271.265 215.6 271.495 216.34
+via 271.38 215.6
+rect metal1 263.12 217.53 263.35 219.33
+via 263.235 219.33
+via 272.18 216.4
+rect metal1 288.355 214.8 288.585 216.34
+via 288.47 214.8
+rect metal1 280.21 217.53 280.44 219.33
+via 280.325 219.33
+via 289.27 216.4
+rect metal1 305.445 215.6 305.675 216.34
+via 305.56 215.6
+rect metal1 297.3 217.53 297.53 219.33
+via 297.415 219.33
+via 306.36 216.4
+rect metal1 322.535 214.8 322.765 216.34
+via 322.65 214.8
+rect metal1 314.39 217.53 314.62 219.33
+via 314.505 219.33
+via 323.45 216.4
+rect metal1 339.625 214.8 339.855 216.34
+via 339.74 214.8
+rect metal1 331.48 217.53 331.71 219.33
+via 331.595 219.33
+via 340.54 216.4
+rect metal1 356.715 215.6 356.945 216.34
+via 356.83 215.6
+rect metal1 348.57 217.53 348.8 219.33
+via 348.685 219.33
+via 357.63 216.4
+via 373.92 216.4
+rect metal1 365.66 217.53 365.89 218.53
+via 365.775 218.53
+rect metal2 175.2 214.65 339.9 214.95
+rect metal2 168 215.45 356.99 215.75
+rect metal2 167.2 216.25 374.08 216.55
+rect metal2 167.2 218.38 365.935 218.68
+rect metal2 174.4 219.18 348.845 219.48
+rect metal2 167.2 213.39 374.35 213.69
+
+# dac_ref row 7
+place $unit(dac) dummy_dac_ref_23 194.875 224.035
+place $unit(dac) mnd_31 211.965 224.035
+place $unit(dac) mfx_23 229.055 224.035
+place $unit(dac) mnd_32 246.145 224.035
+place $unit(dac) mnd_33 263.235 224.035
+place $unit(dac) mfx_24 280.325 224.035
+place $unit(dac) mnd_34 297.415 224.035
+place $unit(dac) mfx_25 314.505 224.035
+place $unit(dac) mnd_35 331.595 224.035
+place $unit(dac) mfx_26 348.685 224.035
+place $unit(dac) dummy_dac_ref_24 365.775 224.035
+rect psd 186.46 220.38 374.19 220.98
+rect psc 186.56 220.51 374.09 220.85
+rect locali 186.46 220.43 374.19 220.93
+rect mcon 186.56 220.51 374.09 220.85
+rect metal1 186.46 220.38 374.19 220.98
+rect via1 186.56 220.52 374.09 220.84
+via 186.73 223.54
+via 203.02 223.54
+rect metal1 194.76 224.67 194.99 225.67
+via 194.875 225.67
+via 203.82 223.54
+rect metal1 219.995 221.94 220.225 223.48
+via 220.11 221.94
+rect metal1 211.85 224.67 212.08 226.47
+via 211.965 226.47
+via 220.91 223.54
+rect metal1 237.085 222.74 237.315 223.48
+via 237.2 222.74
+rect metal1 228.94 224.67 229.17 226.47
+via 229.055 226.47
+via 238 223.54
+rect metal1 254.175 221.94 254.405 223.48
+via 254.29 221.94
+rect metal1 246.03 224.67 246.26 226.47
+via 246.145 226.47
+via 255.09 223.54
+rect metal1 271.265 221.94 271.495 223.48
+via 271.38 221.94
+rect metal1 263.12 224.67 263.35 226.47
+via 263.235 226.47
+via 272.18 223.54
+rect metal1 288.355 222.74 288.585 223.48
+via 288.47 222.74
+rect metal1 280.21 224.67 280.44 226.47
+via 280.325 226.47
+via 289.27 223.54
+rect metal1 305.445 221.94 305.675 223.48
+via 305.56 221.94
+rect metal1 297.3 224.67 297.53 226.47
+via 297.415 226.47
+via 306.36 223.54
+rect metal1 322.535 222.74 322.765 223.48
+via 322.65 222.74
+rect metal1 314.39 224.67 314.62 226.47
+via 314.505 226.47
+via 323.45 223.54
+rect metal1 339.625 221.94 339.855 223.48
+via 339.74 221.94
+rect metal1 331.48 224.67 331.71 226.47
+via 331.595 226.47
+via 340.54 223.54
+rect metal1 356.715 222.74 356.945 223.48
+via 356.83 222.74
+rect metal1 348.57 224.67 348.8 226.47
+via 348.685 226.47
+via 357.63 223.54
+via 373.92 223.54
+rect metal1 365.66 224.67 365.89 225.67
+via 365.775 225.67
+rect metal2 175.2 221.79 339.9 222.09
+rect metal2 168 222.59 356.99 222.89
+rect metal2 167.2 223.39 374.08 223.69
+rect metal2 167.2 225.52 365.935 225.82
+rect metal2 174.4 226.32 348.845 226.62
+rect metal2 167.2 220.53 374.35 220.83
+
+# dac_ref row 8
+place $unit(dac) dummy_dac_ref_25 194.875 231.175
+place $unit(dac) mnd_36 211.965 231.175
+place $unit(dac) mnd_37 229.055 231.175
+place $unit(dac) mfx_27 246.145 231.175
+place $unit(dac) mnd_38 263.235 231.175
+place $unit(dac) mfx_28 280.325 231.175
+place $unit(dac) mnd_39 297.415 231.175
+place $unit(dac) mfx_29 314.505 231.175
+place $unit(dac) mnd_40 331.595 231.175
+place $unit(dac) mnd_41 348.685 231.175
+place $unit(dac) dummy_dac_ref_26 365.775 231.175
+rect psd 186.46 227.52 374.19 228.12
+rect psc 186.56 227.65 374.09 227.99
+rect locali 186.46 227.57 374.19 228.07
+rect mcon 186.56 227.65 374.09 227.99
+rect metal1 186.46 227.52 374.19 228.12
+rect via1 186.56 227.66 374.09 227.98
+via 186.73 230.68
+via 203.02 230.68
+rect metal1 194.76 231.81 194.99 232.81
+via 194.875 232.81
+via 203.82 230.68
+rect metal1 219.995 229.08 220.225 230.62
+via 220.11 229.08
+rect metal1 211.85 231.81 212.08 233.61
+via 211.965 233.61
+via 220.91 230.68
+rect metal1 237.085 229.08 237.315 230.62
+via 237.2 229.08
+rect metal1 228.94 231.81 229.17 233.61
+via 229.055 233.61
+via 238 230.68
+rect metal1 254.175 229.88 254.405 230.62
+via 254.29 229.88
+rect metal1 246.03 231.81 246.26 233.61
+via 246.145 233.61
+via 255.09 230.68
+rect metal1 271.265 229.08 271.495 230.62
+via 271.38 229.08
+rect metal1 263.12 231.81 263.35 233.61
+via 263.235 233.61
+via 272.18 230.68
+rect metal1 288.355 229.88 288.585 230.62
+via 288.47 229.88
+rect metal1 280.21 231.81 280.44 233.61
+via 280.325 233.61
+via 289.27 230.68
+rect metal1 305.445 229.08 305.675 230.62
+via 305.56 229.08
+rect metal1 297.3 231.81 297.53 233.61
+via 297.415 233.61
+via 306.36 230.68
+rect metal1 322.535 229.88 322.765 230.62
+via 322.65 229.88
+rect metal1 314.39 231.81 314.62 233.61
+via 314.505 233.61
+via 323.45 230.68
+rect metal1 339.625 229.08 339.855 230.62
+via 339.74 229.08
+rect metal1 331.48 231.81 331.71 233.61
+via 331.595 233.61
+via 340.54 230.68
+rect metal1 356.715 229.08 356.945 230.62
+via 356.83 229.08
+rect metal1 348.57 231.81 348.8 233.61
+via 348.685 233.61
+via 357.63 230.68
+via 373.92 230.68
+rect metal1 365.66 231.81 365.89 232.81
+via 365.775 232.81
+rect metal2 175.2 228.93 356.99 229.23
+rect metal2 168 229.73 322.81 230.03
+rect metal2 167.2 230.53 374.08 230.83
+rect metal2 167.2 232.66 365.935 232.96
+rect metal2 174.4 233.46 348.845 233.76
+rect metal2 167.2 227.67 374.35 227.97
+
+# dac_ref row 9
+place $unit(dac) dummy_dac_ref_27 194.875 238.315
+place $unit(dac) mfx_30 211.965 238.315
+place $unit(dac) mnd_42 229.055 238.315
+place $unit(dac) mfx_31 246.145 238.315
+place $unit(dac) mnd_43 263.235 238.315
+place $unit(dac) mfx_32 280.325 238.315
+place $unit(dac) mnd_44 297.415 238.315
+place $unit(dac) mnd_45 314.505 238.315
+place $unit(dac) mfx_33 331.595 238.315
+place $unit(dac) mnd_46 348.685 238.315
+place $unit(dac) dummy_dac_ref_28 365.775 238.315
+rect psd 186.46 234.66 374.19 235.26
+rect psc 186.56 234.79 374.09 235.13
+rect locali 186.46 234.71 374.19 235.21
+rect mcon 186.56 234.79 374.09 235.13
+rect metal1 186.46 234.66 374.19 235.26
+rect via1 186.56 234.8 374.09 235.12
+via 186.73 237.82
+via 203.02 237.82
+rect metal1 194.76 238.95 194.99 239.95
+via 194.875 239.95
+via 203.82 237.82
+rect metal1 219.995 237.02 220.225 237.76
+via 220.11 237.02
+rect metal1 211.85 238.95 212.08 240.75
+via 211.965 240.75
+via 220.91 237.82
+rect metal1 237.085 236.22 237.315 237.76
+via 237.2 236.22
+rect metal1 228.94 238.95 229.17 240.75
+via 229.055 240.75
+via 238 237.82
+rect metal1 254.175 237.02 254.405 237.76
+via 254.29 237.02
+rect metal1 246.03 238.95 246.26 240.75
+via 246.145 240.75
+via 255.09 237.82
+rect metal1 271.265 236.22 271.495 237.76
+via 271.38 236.22
+rect metal1 263.12 238.95 263.35 240.75
+via 263.235 240.75
+via 272.18 237.82
+rect metal1 288.355 237.02 288.585 237.76
+via 288.47 237.02
+rect metal1 280.21 238.95 280.44 240.75
+via 280.325 240.75
+via 289.27 237.82
+rect metal1 305.445 236.22 305.675 237.76
+via 305.56 236.22
+rect metal1 297.3 238.95 297.53 240.75
+via 297.415 240.75
+via 306.36 237.82
+rect metal1 322.535 236.22 322.765 237.76
+via 322.65 236.22
+rect metal1 314.39 238.95 314.62 240.75
+via 314.505 240.75
+via 323.45 237.82
+rect metal1 339.625 237.02 339.855 237.76
+via 339.74 237.02
+rect metal1 331.48 238.95 331.71 240.75
+via 331.595 240.75
+via 340.54 237.82
+rect metal1 356.715 236.22 356.945 237.76
+via 356.83 236.22
+rect metal1 348.57 238.95 348.8 240.75
+via 348.685 240.75
+via 357.63 237.82
+via 373.92 237.82
+rect metal1 365.66 238.95 365.89 239.95
+via 365.775 239.95
+rect metal2 175.2 236.07 356.99 236.37
+rect metal2 168 236.87 339.9 237.17
+rect metal2 167.2 237.67 374.08 237.97
+rect metal2 167.2 239.8 365.935 240.1
+rect metal2 174.4 240.6 348.845 240.9
+rect metal2 167.2 234.81 374.35 235.11
+
+# dac_ref row 10
+place $unit(dac) dummy_dac_ref_29 194.875 245.455
+place $unit(dac) mfx_34 211.965 245.455
+place $unit(dac) mnd_47 229.055 245.455
+place $unit(dac) mnd_48 246.145 245.455
+place $unit(dac) mfx_35 263.235 245.455
+place $unit(dac) mnd_49 280.325 245.455
+place $unit(dac) mfx_36 297.415 245.455
+place $unit(dac) mnd_50 314.505 245.455
+place $unit(dac) mfx_37 331.595 245.455
+place $unit(dac) mnd_51 348.685 245.455
+place $unit(dac) dummy_dac_ref_30 365.775 245.455
+rect psd 186.46 241.8 374.19 242.4
+rect psc 186.56 241.93 374.09 242.27
+rect locali 186.46 241.85 374.19 242.35
+rect mcon 186.56 241.93 374.09 242.27
+rect metal1 186.46 241.8 374.19 242.4
+rect via1 186.56 241.94 374.09 242.26
+via 186.73 244.96
+via 203.02 244.96
+rect metal1 194.76 246.09 194.99 247.09
+via 194.875 247.09
+via 203.82 244.96
+rect metal1 219.995 244.16 220.225 244.9
+via 220.11 244.16
+rect metal1 211.85 246.09 212.08 247.89
+via 211.965 247.89
+via 220.91 244.96
+rect metal1 237.085 243.36 237.315 244.9
+via 237.2 243.36
+rect metal1 228.94 246.09 229.17 247.89
+via 229.055 247.89
+via 238 244.96
+rect metal1 254.175 243.36 254.405 244.9
+via 254.29 243.36
+rect metal1 246.03 246.09 246.26 247.89
+via 246.145 247.89
+via 255.09 244.96
+rect metal1 271.265 244.16 271.495 244.9
+via 271.38 244.16
+rect metal1 263.12 246.09 263.35 247.89
+via 263.235 247.89
+via 272.18 244.96
+rect metal1 288.355 243.36 288.585 244.9
+via 288.47 243.36
+rect metal1 280.21 246.09 280.44 247.89
+via 280.325 247.89
+via 289.27 244.96
+rect metal1 305.445 244.16 305.675 244.9
+via 305.56 244.16
+rect metal1 297.3 246.09 297.53 247.89
+via 297.415 247.89
+via 306.36 244.96
+rect metal1 322.535 243.36 322.765 244.9
+via 322.65 243.36
+rect metal1 314.39 246.09 314.62 247.89
+via 314.505 247.89
+via 323.45 244.96
+rect metal1 339.625 244.16 339.855 244.9
+via 339.74 244.16
+rect metal1 331.48 246.09 331.71 247.89
+via 331.595 247.89
+via 340.54 244.96
+rect metal1 356.715 243.36 356.945 244.9
+via 356.83 243.36
+rect metal1 348.57 246.09 348.8 247.89
+via 348.685 247.89
+via 357.63 244.96
+via 373.92 244.96
+rect metal1 365.66 246.09 365.89 247.09
+via 365.775 247.09
+rect metal2 175.2 243.21 356.99 243.51
+rect metal2 168 244.01 339.9 244.31
+rect metal2 167.2 244.81 374.08 245.11
+rect metal2 167.2 246.94 365.935 247.24
+rect metal2 174.4 247.74 348.845 248.04
+rect metal2 167.2 241.95 374.35 242.25
+
+# dac_ref row 11
+place $unit(dac) dummy_dac_ref_31 194.875 250.995
+place $unit(dac) dummy_dac_ref_32 211.965 250.995
+place $unit(dac) dummy_dac_ref_33 229.055 250.995
+place $unit(dac) dummy_dac_ref_34 246.145 250.995
+place $unit(dac) dummy_dac_ref_35 263.235 250.995
+place $unit(dac) dummy_dac_ref_36 280.325 250.995
+place $unit(dac) dummy_dac_ref_37 297.415 250.995
+place $unit(dac) dummy_dac_ref_38 314.505 250.995
+place $unit(dac) dummy_dac_ref_39 331.595 250.995
+place $unit(dac) dummy_dac_ref_40 348.685 250.995
+place $unit(dac) dummy_dac_ref_41 365.775 250.995
+rect psd 186.46 248.94 374.19 249.54
+rect psc 186.56 249.07 374.09 249.41
+rect locali 186.46 248.99 374.19 249.49
+rect mcon 186.56 249.07 374.09 249.41
+rect metal1 186.46 248.94 374.19 249.54
+rect via1 186.56 249.08 374.09 249.4
+via 186.73 250.5
+via 203.02 250.5
+rect metal1 194.76 251.63 194.99 252.63
+via 194.875 252.63
+via 203.82 250.5
+via 220.11 250.5
+rect metal1 211.85 251.63 212.08 252.63
+via 211.965 252.63
+via 220.91 250.5
+via 237.2 250.5
+rect metal1 228.94 251.63 229.17 252.63
+via 229.055 252.63
+via 238 250.5
+via 254.29 250.5
+rect metal1 246.03 251.63 246.26 252.63
+via 246.145 252.63
+via 255.09 250.5
+via 271.38 250.5
+rect metal1 263.12 251.63 263.35 252.63
+via 263.235 252.63
+via 272.18 250.5
+via 288.47 250.5
+rect metal1 280.21 251.63 280.44 252.63
+via 280.325 252.63
+via 289.27 250.5
+via 305.56 250.5
+rect metal1 297.3 251.63 297.53 252.63
+via 297.415 252.63
+via 306.36 250.5
+via 322.65 250.5
+rect metal1 314.39 251.63 314.62 252.63
+via 314.505 252.63
+via 323.45 250.5
+via 339.74 250.5
+rect metal1 331.48 251.63 331.71 252.63
+via 331.595 252.63
+via 340.54 250.5
+via 356.83 250.5
+rect metal1 348.57 251.63 348.8 252.63
+via 348.685 252.63
+via 357.63 250.5
+via 373.92 250.5
+rect metal1 365.66 251.63 365.89 252.63
+via 365.775 252.63
+rect metal2 167.2 250.35 374.08 250.65
+rect metal2 167.2 252.48 365.935 252.78
+rect metal2 167.2 249.09 374.35 249.39
 
 # rings
 # reference_n ring
-rect nwell 21.8 33.165 127.99 162.54
-rect nsd 22.1 33.465 127.69 34.065
-rect nsc 22.23 33.595 127.56 33.935
-rect locali 22.15 33.515 127.64 34.015
-rect nsd 22.1 161.64 127.69 162.24
-rect nsc 22.23 161.77 127.56 162.11
-rect locali 22.15 161.69 127.64 162.19
-rect nsd 22.1 33.465 22.7 162.24
-rect nsc 22.23 33.595 22.57 162.11
-rect locali 22.15 33.515 22.65 162.19
-rect nsd 127.09 33.465 127.69 162.24
-rect nsc 127.22 33.595 127.56 162.11
-rect locali 127.14 33.515 127.64 162.19
-rect mcon 22.23 33.595 22.57 33.935
-rect metal1 22.2 33.565 22.6 33.965
-via 22.4 33.765
-rect metal2 0.44 33.615 22.56 33.915
+rect nwell 27.4 33.165 150.68 174.54
+rect nsd 27.7 33.465 150.38 34.065
+rect nsc 27.83 33.595 150.25 33.935
+rect locali 27.75 33.515 150.33 34.015
+rect nsd 27.7 173.64 150.38 174.24
+rect nsc 27.83 173.77 150.25 174.11
+rect locali 27.75 173.69 150.33 174.19
+rect nsd 27.7 33.465 28.3 174.24
+rect nsc 27.83 33.595 28.17 174.11
+rect locali 27.75 33.515 28.25 174.19
+rect nsd 149.78 33.465 150.38 174.24
+rect nsc 149.91 33.595 150.25 174.11
+rect locali 149.83 33.515 150.33 174.19
+rect mcon 27.83 33.595 28.17 33.935
+rect metal1 27.8 33.565 28.2 33.965
+via 28 33.765
+rect metal2 0.44 33.615 28.16 33.915
 # reference_p ring
-rect psd 357.39 82.68 548.32 83.28
-rect psc 357.52 82.81 548.19 83.15
-rect locali 357.44 82.73 548.27 83.23
-rect psd 357.39 175.52 548.32 176.12
-rect psc 357.52 175.65 548.19 175.99
-rect locali 357.44 175.57 548.27 176.07
-rect psd 357.39 82.68 357.99 176.12
-rect psc 357.52 82.81 357.86 175.99
-rect locali 357.44 82.73 357.94 176.07
-rect psd 547.72 82.68 548.32 176.12
-rect psc 547.85 82.81 548.19 175.99
-rect locali 547.77 82.73 548.27 176.07
-rect mcon 357.52 82.81 357.86 83.15
-rect metal1 357.49 82.78 357.89 83.18
-via 357.69 82.98
-rect metal2 347.73 82.83 357.85 83.13
+rect psd 184.86 68.72 375.79 69.32
+rect psc 184.99 68.85 375.66 69.19
+rect locali 184.91 68.77 375.74 69.27
+rect psd 184.86 161.56 375.79 162.16
+rect psc 184.99 161.69 375.66 162.03
+rect locali 184.91 161.61 375.74 162.11
+rect psd 184.86 68.72 185.46 162.16
+rect psc 184.99 68.85 185.33 162.03
+rect locali 184.91 68.77 185.41 162.11
+rect psd 375.19 68.72 375.79 162.16
+rect psc 375.32 68.85 375.66 162.03
+rect locali 375.24 68.77 375.74 162.11
+rect mcon 184.99 68.85 185.33 69.19
+rect metal1 184.96 68.82 185.36 69.22
+via 185.16 69.02
+rect metal2 167.2 68.87 185.32 69.17
 
 # bridges
-# vdd bridge
-rect metal3 0.4 178.34 329.19 178.74
-rect metal2 0.39 178.33 0.81 178.75
-rect via2 0.44 178.38 0.76 178.7
-rect metal2 328.78 178.33 329.2 178.75
-rect via2 328.83 178.38 329.15 178.7
 # vss bridge
-rect metal3 1.2 179.14 348.09 179.54
-rect metal2 1.19 179.13 1.61 179.55
-rect via2 1.24 179.18 1.56 179.5
-rect metal2 135.84 179.13 136.26 179.55
-rect via2 135.89 179.18 136.21 179.5
-rect metal2 329.58 179.13 330 179.55
-rect via2 329.63 179.18 329.95 179.5
-rect metal2 347.68 179.13 348.1 179.55
-rect via2 347.73 179.18 348.05 179.5
-# trim0 bridge
-rect metal3 2 179.94 137.05 180.34
-rect metal2 1.99 179.93 2.41 180.35
-rect via2 2.04 179.98 2.36 180.3
-rect metal2 136.64 179.93 137.06 180.35
-rect via2 136.69 179.98 137.01 180.3
-# trim1 bridge
-rect metal3 2.8 180.74 137.85 181.14
-rect metal2 2.79 180.73 3.21 181.15
-rect via2 2.84 180.78 3.16 181.1
-rect metal2 137.44 180.73 137.86 181.15
-rect via2 137.49 180.78 137.81 181.1
-# trim2 bridge
-rect metal3 3.6 181.54 138.65 181.94
-rect metal2 3.59 181.53 4.01 181.95
-rect via2 3.64 181.58 3.96 181.9
-rect metal2 138.24 181.53 138.66 181.95
-rect via2 138.29 181.58 138.61 181.9
-# trim3 bridge
-rect metal3 4.4 182.34 139.45 182.74
-rect metal2 4.39 182.33 4.81 182.75
-rect via2 4.44 182.38 4.76 182.7
-rect metal2 139.04 182.33 139.46 182.75
-rect via2 139.09 182.38 139.41 182.7
+rect metal3 1.2 253.38 167.56 253.78
+rect metal2 1.19 253.37 1.61 253.79
+rect via2 1.24 253.42 1.56 253.74
+rect metal2 167.15 253.37 167.57 253.79
+rect via2 167.2 253.42 167.52 253.74
 # k1 bridge
-rect metal3 9.2 183.14 141.05 183.54
-rect metal2 9.19 183.13 9.61 183.55
-rect via2 9.24 183.18 9.56 183.5
-rect metal2 140.64 183.13 141.06 183.55
-rect via2 140.69 183.18 141.01 183.5
+rect metal3 9.2 254.18 169.16 254.58
+rect metal2 9.19 254.17 9.61 254.59
+rect via2 9.24 254.22 9.56 254.54
+rect metal2 168.75 254.17 169.17 254.59
+rect via2 168.8 254.22 169.12 254.54
 # k2 bridge
-rect metal3 10 183.94 141.85 184.34
-rect metal2 9.99 183.93 10.41 184.35
-rect via2 10.04 183.98 10.36 184.3
-rect metal2 141.44 183.93 141.86 184.35
-rect via2 141.49 183.98 141.81 184.3
+rect metal3 10 254.98 169.96 255.38
+rect metal2 9.99 254.97 10.41 255.39
+rect via2 10.04 255.02 10.36 255.34
+rect metal2 169.55 254.97 169.97 255.39
+rect via2 169.6 255.02 169.92 255.34
 # k3 bridge
-rect metal3 10.8 184.74 142.65 185.14
-rect metal2 10.79 184.73 11.21 185.15
-rect via2 10.84 184.78 11.16 185.1
-rect metal2 142.24 184.73 142.66 185.15
-rect via2 142.29 184.78 142.61 185.1
+rect metal3 10.8 255.78 170.76 256.18
+rect metal2 10.79 255.77 11.21 256.19
+rect via2 10.84 255.82 11.16 256.14
+rect metal2 170.35 255.77 170.77 256.19
+rect via2 170.4 255.82 170.72 256.14
 # k4 bridge
-rect metal3 11.6 185.54 143.45 185.94
-rect metal2 11.59 185.53 12.01 185.95
-rect via2 11.64 185.58 11.96 185.9
-rect metal2 143.04 185.53 143.46 185.95
-rect via2 143.09 185.58 143.41 185.9
+rect metal3 11.6 256.58 171.56 256.98
+rect metal2 11.59 256.57 12.01 256.99
+rect via2 11.64 256.62 11.96 256.94
+rect metal2 171.15 256.57 171.57 256.99
+rect via2 171.2 256.62 171.52 256.94
 # kick bridge
-rect metal3 12.4 186.34 349.69 186.74
-rect metal2 12.39 186.33 12.81 186.75
-rect via2 12.44 186.38 12.76 186.7
-rect metal2 330.38 186.33 330.8 186.75
-rect via2 330.43 186.38 330.75 186.7
-rect metal2 349.28 186.33 349.7 186.75
-rect via2 349.33 186.38 349.65 186.7
+rect metal3 12.4 257.38 172.36 257.78
+rect metal2 12.39 257.37 12.81 257.79
+rect via2 12.44 257.42 12.76 257.74
+rect metal2 171.95 257.37 172.37 257.79
+rect via2 172 257.42 172.32 257.74
 # nd bridge
-rect metal3 14 187.14 352.09 187.54
-rect metal2 13.99 187.13 14.41 187.55
-rect via2 14.04 187.18 14.36 187.5
-rect metal2 143.84 187.13 144.26 187.55
-rect via2 143.89 187.18 144.21 187.5
-rect metal2 351.68 187.13 352.1 187.55
-rect via2 351.73 187.18 352.05 187.5
+rect metal3 14 258.18 174.76 258.58
+rect metal2 13.99 258.17 14.41 258.59
+rect via2 14.04 258.22 14.36 258.54
+rect metal2 174.35 258.17 174.77 258.59
+rect via2 174.4 258.22 174.72 258.54
 # ng bridge
-rect metal3 14.8 187.94 353.69 188.34
-rect metal2 14.79 187.93 15.21 188.35
-rect via2 14.84 187.98 15.16 188.3
-rect metal2 331.18 187.93 331.6 188.35
-rect via2 331.23 187.98 331.55 188.3
-rect metal2 353.28 187.93 353.7 188.35
-rect via2 353.33 187.98 353.65 188.3
+rect metal3 14.8 258.98 176.36 259.38
+rect metal2 14.79 258.97 15.21 259.39
+rect via2 14.84 259.02 15.16 259.34
+rect metal2 175.95 258.97 176.37 259.39
+rect via2 176 259.02 176.32 259.34
 # nl bridge
-rect metal3 15.6 188.74 145.85 189.14
-rect metal2 15.59 188.73 16.01 189.15
-rect via2 15.64 188.78 15.96 189.1
-rect metal2 145.44 188.73 145.86 189.15
-rect via2 145.49 188.78 145.81 189.1
+rect metal3 15.6 259.78 177.16 260.18
+rect metal2 15.59 259.77 16.01 260.19
+rect via2 15.64 259.82 15.96 260.14
+rect metal2 176.75 259.77 177.17 260.19
+rect via2 176.8 259.82 177.12 260.14
 # np bridge
-rect metal3 16.4 189.54 354.49 189.94
-rect metal2 16.39 189.53 16.81 189.95
-rect via2 16.44 189.58 16.76 189.9
-rect metal2 354.08 189.53 354.5 189.95
-rect via2 354.13 189.58 354.45 189.9
+rect metal3 16.4 260.58 178.76 260.98
+rect metal2 16.39 260.57 16.81 260.99
+rect via2 16.44 260.62 16.76 260.94
+rect metal2 178.35 260.57 178.77 260.99
+rect via2 178.4 260.62 178.72 260.94
 # pl bridge
-rect metal3 18.8 190.34 147.45 190.74
-rect metal2 18.79 190.33 19.21 190.75
-rect via2 18.84 190.38 19.16 190.7
-rect metal2 147.04 190.33 147.46 190.75
-rect via2 147.09 190.38 147.41 190.7
+rect metal3 18.8 261.38 180.36 261.78
+rect metal2 18.79 261.37 19.21 261.79
+rect via2 18.84 261.42 19.16 261.74
+rect metal2 179.95 261.37 180.37 261.79
+rect via2 180 261.42 180.32 261.74
+# u1 bridge
+rect metal3 20.4 262.18 181.96 262.58
+rect metal2 20.39 262.17 20.81 262.59
+rect via2 20.44 262.22 20.76 262.54
+rect metal2 181.55 262.17 181.97 262.59
+rect via2 181.6 262.22 181.92 262.54
 # vbn bridge
-rect metal3 20.4 191.14 356.09 191.54
-rect metal2 20.39 191.13 20.81 191.55
-rect via2 20.44 191.18 20.76 191.5
-rect metal2 151.04 191.13 151.46 191.55
-rect via2 151.09 191.18 151.41 191.5
-rect metal2 331.98 191.13 332.4 191.55
-rect via2 332.03 191.18 332.35 191.5
-rect metal2 355.68 191.13 356.1 191.55
-rect via2 355.73 191.18 356.05 191.5
+rect metal3 22.8 262.98 182.76 263.38
+rect metal2 22.79 262.97 23.21 263.39
+rect via2 22.84 263.02 23.16 263.34
+rect metal2 182.35 262.97 182.77 263.39
+rect via2 182.4 263.02 182.72 263.34
 # vbp bridge
-rect metal3 21.2 191.94 356.89 192.34
-rect metal2 21.19 191.93 21.61 192.35
-rect via2 21.24 191.98 21.56 192.3
-rect metal2 356.48 191.93 356.9 192.35
-rect via2 356.53 191.98 356.85 192.3
-# fx bridge
-rect metal3 139.85 192.74 348.89 193.14
-rect metal2 139.84 192.73 140.26 193.15
-rect via2 139.89 192.78 140.21 193.1
-rect metal2 348.48 192.73 348.9 193.15
-rect via2 348.53 192.78 348.85 193.1
-# ndx bridge
-rect metal3 144.65 193.54 352.89 193.94
-rect metal2 144.64 193.53 145.06 193.95
-rect via2 144.69 193.58 145.01 193.9
-rect metal2 352.48 193.53 352.9 193.95
-rect via2 352.53 193.58 352.85 193.9
+rect metal3 23.6 263.78 183.56 264.18
+rect metal2 23.59 263.77 24.01 264.19
+rect via2 23.64 263.82 23.96 264.14
+rect metal2 183.15 263.77 183.57 264.19
+rect via2 183.2 263.82 183.52 264.14
+# w0 bridge
+rect metal3 24.4 264.58 184.36 264.98
+rect metal2 24.39 264.57 24.81 264.99
+rect via2 24.44 264.62 24.76 264.94
+rect metal2 183.95 264.57 184.37 264.99
+rect via2 184 264.62 184.32 264.94
 
 # trunks
-rect metal1 0.44 9.38 0.76 178.7
-via 0.6 10.8
-via 0.6 21.975
-via 0.6 9.54
+rect metal1 0.44 0.84 0.76 208.48
+via 0.6 2.26
+via 0.6 13.435
+via 0.6 1
 via 0.6 36.725
-via 0.6 41.9
+via 0.6 42.9
 via 0.6 35.465
-via 0.6 44.51
-via 0.6 49.685
-via 0.6 43.25
-via 0.6 53.095
-via 0.6 58.27
-via 0.6 51.835
-via 0.6 61.68
-via 0.6 66.855
-via 0.6 60.42
-via 0.6 70.265
-via 0.6 75.44
-via 0.6 69.005
-via 0.6 78.85
-via 0.6 84.025
-via 0.6 77.59
-via 0.6 87.435
-via 0.6 92.61
-via 0.6 86.175
-via 0.6 96.02
-via 0.6 101.195
-via 0.6 94.76
-via 0.6 104.605
-via 0.6 109.78
-via 0.6 103.345
-via 0.6 113.19
-via 0.6 118.365
-via 0.6 111.93
-via 0.6 121.775
-via 0.6 126.95
-via 0.6 120.515
-via 0.6 130.36
-via 0.6 135.535
-via 0.6 129.1
-via 0.6 142.945
-via 0.6 148.12
-via 0.6 136.885
-via 0.6 151.53
-via 0.6 153.905
-via 0.6 150.27
-via 0.6 157.315
-via 0.6 159.69
-via 0.6 156.055
+via 0.6 45.51
+via 0.6 51.685
+via 0.6 44.25
+via 0.6 55.095
+via 0.6 61.27
+via 0.6 53.835
+via 0.6 64.68
+via 0.6 70.855
+via 0.6 63.42
+via 0.6 74.265
+via 0.6 80.44
+via 0.6 73.005
+via 0.6 83.85
+via 0.6 90.025
+via 0.6 82.59
+via 0.6 93.435
+via 0.6 99.61
+via 0.6 92.175
+via 0.6 103.02
+via 0.6 109.195
+via 0.6 101.76
+via 0.6 112.605
+via 0.6 118.78
+via 0.6 111.345
+via 0.6 122.19
+via 0.6 128.365
+via 0.6 120.93
+via 0.6 131.775
+via 0.6 137.95
+via 0.6 130.515
+via 0.6 141.36
+via 0.6 147.535
+via 0.6 140.1
+via 0.6 154.945
+via 0.6 160.12
+via 0.6 148.885
+via 0.6 163.53
+via 0.6 165.905
+via 0.6 162.27
+via 0.6 169.315
+via 0.6 171.69
+via 0.6 168.055
+via 0.6 208.32
 via 0.6 33.765
-via 0.6 178.54
-rect metal1 1.24 0.84 1.56 179.5
-via 1.4 2.26
-via 1.4 7.39
-via 1.4 1
+rect metal1 1.24 15.425 1.56 253.74
+via 1.4 16.845
+via 1.4 21.975
+via 1.4 15.585
 via 1.4 25.385
 via 1.4 30.515
 via 1.4 24.125
-via 1.4 165.9
-via 1.4 168.23
-via 1.4 164.64
-via 1.4 171.64
-via 1.4 176.77
-via 1.4 170.38
-via 1.4 179.34
-rect metal1 2.04 179.98 2.36 180.3
-via 2.2 180.14
-rect metal1 2.84 180.78 3.16 181.1
-via 3 180.94
-rect metal1 3.64 181.58 3.96 181.9
-via 3.8 181.74
-rect metal1 4.44 182.38 4.76 182.7
-via 4.6 182.54
-rect metal1 5.24 3.7 5.56 4.02
-via 5.4 3.86
-rect metal1 6.04 5.3 6.36 5.62
-via 6.2 5.46
-rect metal1 6.84 173.08 7.16 173.4
-via 7 173.24
-rect metal1 7.64 174.68 7.96 175
-via 7.8 174.84
-rect metal1 8.44 62.32 8.76 138.305
-via 8.6 62.48
-via 8.6 105.405
-via 8.6 138.145
-rect metal1 9.24 2.9 9.56 183.5
-via 9.4 3.06
-via 9.4 183.34
-rect metal1 10.04 4.5 10.36 184.3
-via 10.2 4.66
-via 10.2 184.14
-rect metal1 10.84 172.28 11.16 185.1
-via 11 172.44
-via 11 184.94
-rect metal1 11.64 173.88 11.96 185.9
-via 11.8 174.04
-via 11.8 185.74
-rect metal1 12.44 22.615 12.76 186.7
-via 12.6 22.775
-via 12.6 31.315
-via 12.6 169.03
-via 12.6 186.54
-rect metal1 13.24 79.49 13.56 141.505
-via 13.4 79.65
-via 13.4 88.235
-via 13.4 141.345
-rect metal1 14.04 138.785 14.36 187.5
-via 14.2 138.945
-via 14.2 187.34
-rect metal1 14.84 144.385 15.16 188.3
-via 15 144.545
-via 15 188.14
-rect metal1 15.64 141.985 15.96 189.1
-via 15.8 142.145
-via 15.8 188.94
-rect metal1 16.44 26.025 16.76 189.9
-via 16.6 26.185
-via 16.6 50.485
-via 16.6 59.07
-via 16.6 67.655
-via 16.6 110.58
-via 16.6 119.165
-via 16.6 127.75
-via 16.6 146.145
-via 16.6 189.74
-rect metal1 17.24 45.15 17.56 143.905
-via 17.4 45.31
-via 17.4 122.575
-via 17.4 143.745
-rect metal1 18.04 53.735 18.36 145.505
-via 18.2 53.895
-via 18.2 113.99
-via 18.2 145.345
-rect metal1 18.84 26.825 19.16 190.7
-via 19 26.985
-via 19 76.24
-via 19 84.825
-via 19 93.41
-via 19 101.995
-via 19 140.545
-via 19 190.54
-rect metal1 19.64 70.905 19.96 139.905
-via 19.8 71.065
-via 19.8 96.82
-via 19.8 139.745
-rect metal1 20.44 8.03 20.76 191.5
-via 20.6 8.19
-via 20.6 158.115
-via 20.6 177.57
-via 20.6 191.34
-rect metal1 21.24 148.76 21.56 192.3
-via 21.4 148.92
-via 21.4 152.33
-via 21.4 154.705
-via 21.4 160.49
-via 21.4 166.7
-via 21.4 192.14
-rect metal1 135.89 0.84 136.21 179.5
-via 136.05 2.26
-via 136.05 7.39
-via 136.05 1
-via 136.05 10.8
-via 136.05 16.33
-via 136.05 9.54
-via 136.05 18.94
-via 136.05 24.47
-via 136.05 17.68
-via 136.05 27.88
-via 136.05 33.41
-via 136.05 26.62
-via 136.05 36.82
-via 136.05 42.35
-via 136.05 35.56
-via 136.05 45.76
-via 136.05 51.29
-via 136.05 44.5
-via 136.05 54.7
-via 136.05 60.23
-via 136.05 53.44
-via 136.05 63.64
-via 136.05 69.17
-via 136.05 62.38
-via 136.05 72.58
-via 136.05 78.11
-via 136.05 71.32
-via 136.05 81.52
-via 136.05 87.05
-via 136.05 80.26
-via 136.05 90.46
-via 136.05 95.99
-via 136.05 89.2
-via 136.05 100.2
-via 136.05 102.33
-via 136.05 97.34
-via 136.05 106.54
-via 136.05 111.67
-via 136.05 104.48
-via 136.05 117.48
-via 136.05 122.61
-via 136.05 116.22
-via 136.05 126.02
-via 136.05 131.15
-via 136.05 124.76
-via 136.05 134.56
-via 136.05 139.69
-via 136.05 133.3
-via 136.05 144.7
-via 136.05 146.83
-via 136.05 141.84
-via 136.05 151.84
-via 136.05 153.97
-via 136.05 148.98
-via 136.05 158.98
-via 136.05 161.11
-via 136.05 156.12
-via 136.05 166.12
-via 136.05 168.25
-via 136.05 163.26
-via 136.05 171.66
-via 136.05 176.79
-via 136.05 170.4
-via 136.05 179.34
-rect metal1 136.69 112.31 137.01 180.3
-via 136.85 112.47
-via 136.85 180.14
-rect metal1 137.49 113.11 137.81 181.1
-via 137.65 113.27
-via 137.65 180.94
-rect metal1 138.29 113.91 138.61 181.9
-via 138.45 114.07
-via 138.45 181.74
-rect metal1 139.09 114.71 139.41 182.7
-via 139.25 114.87
-via 139.25 182.54
-rect metal1 139.89 172.3 140.21 193.1
-via 140.05 172.46
-via 140.05 192.94
-rect metal1 140.69 20.38 141.01 183.5
-via 140.85 20.54
-via 140.85 38.42
-via 140.85 66.04
-via 140.85 83.92
-via 140.85 183.34
-rect metal1 141.49 21.18 141.81 184.3
-via 141.65 21.34
-via 141.65 39.22
-via 141.65 64.44
-via 141.65 82.32
-via 141.65 184.14
-rect metal1 142.29 28.52 142.61 185.1
-via 142.45 28.68
-via 142.45 46.56
-via 142.45 57.1
-via 142.45 74.98
-via 142.45 184.94
-rect metal1 143.09 30.12 143.41 185.9
-via 143.25 30.28
-via 143.25 48.16
-via 143.25 56.3
-via 143.25 74.18
-via 143.25 185.74
-rect metal1 143.89 102.97 144.21 187.5
-via 144.05 103.13
-via 144.05 120.68
-via 144.05 129.22
-via 144.05 147.63
-via 144.05 154.77
-via 144.05 161.91
-via 144.05 169.05
-via 144.05 187.34
-rect metal1 144.69 119.72 145.01 193.9
-via 144.85 119.88
-via 144.85 128.42
-via 144.85 193.74
-rect metal1 145.49 25.11 145.81 189.1
-via 145.65 25.27
-via 145.65 34.21
-via 145.65 43.15
-via 145.65 52.09
-via 145.65 61.03
-via 145.65 69.97
-via 145.65 78.91
-via 145.65 87.85
-via 145.65 119.08
-via 145.65 127.62
-via 145.65 188.94
-rect metal1 146.29 19.58 146.61 126.98
-via 146.45 19.74
-via 146.45 29.48
-via 146.45 37.62
-via 146.45 47.36
-via 146.45 55.5
-via 146.45 65.24
-via 146.45 73.38
-via 146.45 83.12
-via 146.45 118.28
-via 146.45 126.82
-rect metal1 147.09 107.18 147.41 190.7
-via 147.25 107.34
-via 147.25 173.26
-via 147.25 190.54
-rect metal1 147.89 99.24 148.21 174.22
-via 148.05 99.4
-via 148.05 174.06
-rect metal1 148.69 98.44 149.01 135.52
-via 148.85 98.6
-via 148.85 135.36
-rect metal1 149.49 136.8 149.81 165.48
-via 149.65 136.96
-via 149.65 143.9
-via 149.65 151.04
-via 149.65 158.18
-via 149.65 165.32
-rect metal1 150.29 2.9 150.61 164.68
-via 150.45 3.06
-via 150.45 143.1
-via 150.45 150.24
-via 150.45 157.38
-via 150.45 164.52
-rect metal1 151.09 8.03 151.41 191.5
-via 151.25 8.19
-via 151.25 123.41
-via 151.25 131.95
-via 151.25 140.49
-via 151.25 177.59
-via 151.25 191.34
-rect metal1 151.89 107.98 152.21 175.02
-via 152.05 108.14
-via 152.05 174.86
-rect metal1 152.69 108.78 153.01 136.32
-via 152.85 108.94
-via 152.85 136.16
-rect metal1 153.49 109.58 153.81 137.92
-via 153.65 109.74
-via 153.65 137.76
-rect metal1 154.29 3.7 154.61 105.9
-via 154.45 3.86
-via 154.45 105.74
-rect metal1 328.83 3.7 329.15 178.7
-via 328.99 3.86
-via 328.99 178.54
-rect metal1 329.63 0.84 329.95 179.5
-via 329.79 6.26
-via 329.79 7.81
-via 329.79 1
-via 329.79 179.34
-rect metal1 330.43 8.45 330.75 186.7
-via 330.59 8.61
-via 330.59 186.54
-rect metal1 331.23 4.5 331.55 188.3
-via 331.39 4.66
-via 331.39 188.14
-rect metal1 332.03 5.3 332.35 191.5
-via 332.19 5.46
-via 332.19 191.34
-rect metal1 347.73 0.84 348.05 179.5
-via 347.89 2.26
-via 347.89 4.39
-via 347.89 1
-via 347.89 8.6
-via 347.89 10.73
-via 347.89 5.74
-via 347.89 15.74
-via 347.89 17.87
-via 347.89 12.88
-via 347.89 22.88
-via 347.89 25.01
-via 347.89 20.02
-via 347.89 30.02
-via 347.89 32.15
-via 347.89 27.16
-via 347.89 37.16
-via 347.89 39.29
-via 347.89 34.3
-via 347.89 44.3
-via 347.89 46.43
-via 347.89 41.44
-via 347.89 51.44
-via 347.89 53.57
-via 347.89 48.58
-via 347.89 58.58
-via 347.89 60.71
-via 347.89 55.72
-via 347.89 65.72
-via 347.89 67.85
-via 347.89 62.86
-via 347.89 72.86
-via 347.89 74.99
-via 347.89 70
-via 347.89 78.4
-via 347.89 80.53
-via 347.89 77.14
-via 347.89 85.94
-via 347.89 91.07
-via 347.89 84.68
-via 347.89 93.68
-via 347.89 98.81
-via 347.89 92.42
-via 347.89 102.22
-via 347.89 107.35
-via 347.89 100.96
-via 347.89 110.76
-via 347.89 115.89
-via 347.89 109.5
-via 347.89 118.5
-via 347.89 123.63
-via 347.89 117.24
-via 347.89 127.04
-via 347.89 132.17
-via 347.89 125.78
-via 347.89 135.58
-via 347.89 140.71
-via 347.89 134.32
-via 347.89 144.12
-via 347.89 149.25
-via 347.89 142.86
-via 347.89 173.885
-via 347.89 151.4
-via 347.89 82.98
-via 347.89 179.34
-rect metal1 348.53 7.64 348.85 193.1
-via 348.69 7.8
-via 348.69 14.94
-via 348.69 22.08
-via 348.69 29.22
-via 348.69 36.36
-via 348.69 43.5
-via 348.69 50.64
-via 348.69 57.78
-via 348.69 64.92
-via 348.69 72.06
-via 348.69 192.94
-rect metal1 349.33 137.02 349.65 186.7
-via 349.49 137.18
-via 349.49 186.54
-rect metal1 350.13 95.92 350.45 129.6
-via 350.29 96.08
-via 350.29 104.62
-via 350.29 120.9
-via 350.29 129.44
-rect metal1 350.93 95.12 351.25 128
-via 351.09 95.28
-via 351.09 103.82
-via 351.09 119.3
-via 351.09 127.84
-rect metal1 351.73 11.37 352.05 187.5
-via 351.89 11.53
-via 351.89 18.67
-via 351.89 25.81
-via 351.89 32.95
-via 351.89 40.09
-via 351.89 47.23
-via 351.89 54.37
-via 351.89 61.51
-via 351.89 68.65
-via 351.89 75.79
-via 351.89 187.34
-rect metal1 352.53 6.84 352.85 193.9
-via 352.69 7
-via 352.69 14.14
-via 352.69 21.28
-via 352.69 28.42
-via 352.69 35.56
-via 352.69 42.7
-via 352.69 49.84
-via 352.69 56.98
-via 352.69 64.12
-via 352.69 71.26
-via 352.69 193.74
-rect metal1 353.33 99.45 353.65 188.3
-via 353.49 99.61
-via 353.49 108.15
-via 353.49 121.7
-via 353.49 130.24
-via 353.49 141.51
-via 353.49 188.14
-rect metal1 354.13 119.94 354.45 189.9
-via 354.29 120.1
-via 354.29 128.64
-via 354.29 189.74
-rect metal1 354.93 94.32 355.25 154.125
-via 355.09 94.48
-via 355.09 103.02
-via 355.09 153.965
-rect metal1 355.73 124.27 356.05 191.5
-via 355.89 124.43
-via 355.89 132.97
-via 355.89 144.92
-via 355.89 150.05
-via 355.89 191.34
-rect metal1 356.53 136.22 356.85 192.3
-via 356.69 136.38
-via 356.69 192.14
+via 1.4 177.9
+via 1.4 183.03
+via 1.4 176.64
+via 1.4 187.24
+via 1.4 192.37
+via 1.4 185.18
+via 1.4 198.18
+via 1.4 203.31
+via 1.4 196.92
+via 1.4 210.72
+via 1.4 212.27
+via 1.4 205.46
+via 1.4 215.68
+via 1.4 218.01
+via 1.4 214.42
+via 1.4 223.02
+via 1.4 225.15
+via 1.4 220.16
+via 1.4 230.16
+via 1.4 232.29
+via 1.4 227.3
+via 1.4 237.3
+via 1.4 239.43
+via 1.4 234.44
+via 1.4 244.44
+via 1.4 246.57
+via 1.4 241.58
+via 1.4 253.58
+rect metal1 2.04 193.01 2.36 193.33
+via 2.2 193.17
+rect metal1 2.84 193.81 3.16 194.13
+via 3 193.97
+rect metal1 3.64 194.61 3.96 194.93
+via 3.8 194.77
+rect metal1 4.44 195.41 4.76 195.73
+via 4.6 195.57
+rect metal1 5.24 18.285 5.56 18.605
+via 5.4 18.445
+rect metal1 6.04 19.885 6.36 20.205
+via 6.2 20.045
+rect metal1 6.84 26.825 7.16 27.145
+via 7 26.985
+rect metal1 7.64 28.425 7.96 28.745
+via 7.8 28.585
+rect metal1 8.44 65.32 8.76 150.305
+via 8.6 65.48
+via 8.6 113.405
+via 8.6 150.145
+rect metal1 9.24 17.485 9.56 254.54
+via 9.4 17.645
+via 9.4 254.38
+rect metal1 10.04 19.085 10.36 255.34
+via 10.2 19.245
+via 10.2 255.18
+rect metal1 10.84 26.025 11.16 256.14
+via 11 26.185
+via 11 255.98
+rect metal1 11.64 27.625 11.96 256.94
+via 11.8 27.785
+via 11.8 256.78
+rect metal1 12.44 14.075 12.76 257.74
+via 12.6 14.235
+via 12.6 213.07
+via 12.6 218.81
+via 12.6 257.58
+rect metal1 13.24 84.49 13.56 153.505
+via 13.4 84.65
+via 13.4 94.235
+via 13.4 153.345
+rect metal1 14.04 150.785 14.36 258.54
+via 14.2 150.945
+via 14.2 225.95
+via 14.2 233.09
+via 14.2 240.23
+via 14.2 247.37
+via 14.2 258.38
+rect metal1 14.84 156.385 15.16 259.34
+via 15 156.545
+via 15 209.12
+via 15 259.18
+rect metal1 15.64 153.985 15.96 260.14
+via 15.8 154.145
+via 15.8 259.98
+rect metal1 16.44 52.325 16.76 260.94
+via 16.6 52.485
+via 16.6 62.07
+via 16.6 71.655
+via 16.6 119.58
+via 16.6 129.165
+via 16.6 138.75
+via 16.6 158.145
+via 16.6 260.78
+rect metal1 17.24 46.15 17.56 155.905
+via 17.4 46.31
+via 17.4 132.575
+via 17.4 155.745
+rect metal1 18.04 55.735 18.36 157.505
+via 18.2 55.895
+via 18.2 122.99
+via 18.2 157.345
+rect metal1 18.84 81.08 19.16 261.74
+via 19 81.24
+via 19 90.825
+via 19 100.41
+via 19 109.995
+via 19 152.545
+via 19 188.04
+via 19 261.58
+rect metal1 19.64 74.905 19.96 151.905
+via 19.8 75.065
+via 19.8 103.82
+via 19.8 151.745
+rect metal1 20.44 198.82 20.76 262.54
+via 20.6 198.98
+via 20.6 262.38
+rect metal1 21.24 200.42 21.56 243.8
+via 21.4 200.58
+via 21.4 222.22
+via 21.4 229.36
+via 21.4 236.5
+via 21.4 243.64
+rect metal1 22.04 178.54 22.36 243
+via 22.2 178.7
+via 22.2 221.42
+via 22.2 228.56
+via 22.2 235.7
+via 22.2 242.84
+rect metal1 22.84 22.615 23.16 263.34
+via 23 22.775
+via 23 31.315
+via 23 170.115
+via 23 183.83
+via 23 204.11
+via 23 209.92
+via 23 263.18
+rect metal1 23.64 160.76 23.96 264.14
+via 23.8 160.92
+via 23.8 164.33
+via 23.8 166.705
+via 23.8 172.49
+via 23.8 216.48
+via 23.8 263.98
+rect metal1 24.44 188.68 24.76 264.94
+via 24.6 188.84
+via 24.6 264.78
+rect metal1 25.24 189.48 25.56 199.94
+via 25.4 189.64
+via 25.4 199.78
+rect metal1 26.04 190.28 26.36 201.54
+via 26.2 190.44
+via 26.2 201.38
+rect metal1 26.84 179.34 27.16 186.6
+via 27 179.5
+via 27 186.44
+rect metal1 167.2 0.84 167.52 253.74
+via 167.36 2.26
+via 167.36 7.39
+via 167.36 1
+via 167.36 12.4
+via 167.36 14.53
+via 167.36 9.54
+via 167.36 17.94
+via 167.36 23.07
+via 167.36 16.68
+via 167.36 26.48
+via 167.36 31.61
+via 167.36 25.22
+via 167.36 35.02
+via 167.36 40.55
+via 167.36 33.76
+via 167.36 43.16
+via 167.36 48.69
+via 167.36 41.9
+via 167.36 52.1
+via 167.36 57.63
+via 167.36 50.84
+via 167.36 61.04
+via 167.36 66.57
+via 167.36 59.78
+via 167.36 71.98
+via 167.36 77.11
+via 167.36 70.72
+via 167.36 79.72
+via 167.36 84.85
+via 167.36 78.46
+via 167.36 88.26
+via 167.36 93.39
+via 167.36 87
+via 167.36 96.8
+via 167.36 101.93
+via 167.36 95.54
+via 167.36 104.54
+via 167.36 109.67
+via 167.36 103.28
+via 167.36 113.08
+via 167.36 118.21
+via 167.36 111.82
+via 167.36 121.62
+via 167.36 126.75
+via 167.36 120.36
+via 167.36 130.16
+via 167.36 135.29
+via 167.36 128.9
+via 167.36 159.925
+via 167.36 137.44
+via 167.36 165.82
+via 167.36 170.95
+via 167.36 164.56
+via 167.36 174.36
+via 167.36 176.49
+via 167.36 173.1
+via 167.36 180.7
+via 167.36 182.83
+via 167.36 177.84
+via 167.36 187.84
+via 167.36 189.97
+via 167.36 184.98
+via 167.36 194.98
+via 167.36 197.11
+via 167.36 192.12
+via 167.36 202.12
+via 167.36 204.25
+via 167.36 199.26
+via 167.36 209.26
+via 167.36 211.39
+via 167.36 206.4
+via 167.36 216.4
+via 167.36 218.53
+via 167.36 213.54
+via 167.36 223.54
+via 167.36 225.67
+via 167.36 220.68
+via 167.36 230.68
+via 167.36 232.81
+via 167.36 227.82
+via 167.36 237.82
+via 167.36 239.95
+via 167.36 234.96
+via 167.36 244.96
+via 167.36 247.09
+via 167.36 242.1
+via 167.36 250.5
+via 167.36 252.63
+via 167.36 249.24
+via 167.36 69.02
+via 167.36 253.58
+rect metal1 168 166.46 168.32 244.32
+via 168.16 166.62
+via 168.16 179.9
+via 168.16 187.04
+via 168.16 194.18
+via 168.16 201.32
+via 168.16 208.46
+via 168.16 215.6
+via 168.16 222.74
+via 168.16 229.88
+via 168.16 237.02
+via 168.16 244.16
+rect metal1 168.8 44.6 169.12 254.54
+via 168.96 44.76
+via 168.96 56.1
+via 168.96 254.38
+rect metal1 169.6 45.4 169.92 255.34
+via 169.76 45.56
+via 169.76 55.3
+via 169.76 255.18
+rect metal1 170.4 46.2 170.72 256.14
+via 170.56 46.36
+via 170.56 54.5
+via 170.56 255.98
+rect metal1 171.2 47 171.52 256.94
+via 171.36 47.16
+via 171.36 53.7
+via 171.36 256.78
+rect metal1 172 8.03 172.32 257.74
+via 172.16 8.19
+via 172.16 123.22
+via 172.16 257.58
+rect metal1 172.8 81.96 173.12 115.64
+via 172.96 82.12
+via 172.96 90.66
+via 172.96 106.94
+via 172.96 115.48
+rect metal1 173.6 81.16 173.92 114.04
+via 173.76 81.32
+via 173.76 89.86
+via 173.76 105.34
+via 173.76 113.88
+rect metal1 174.4 15.17 174.72 258.54
+via 174.56 15.33
+via 174.56 21.14
+via 174.56 29.68
+via 174.56 183.63
+via 174.56 190.77
+via 174.56 197.91
+via 174.56 205.05
+via 174.56 212.19
+via 174.56 219.33
+via 174.56 226.47
+via 174.56 233.61
+via 174.56 240.75
+via 174.56 247.89
+via 174.56 258.38
+rect metal1 175.2 20.18 175.52 243.52
+via 175.36 20.34
+via 175.36 28.88
+via 175.36 179.1
+via 175.36 186.24
+via 175.36 193.38
+via 175.36 200.52
+via 175.36 207.66
+via 175.36 214.8
+via 175.36 221.94
+via 175.36 229.08
+via 175.36 236.22
+via 175.36 243.36
+rect metal1 176 85.49 176.32 259.34
+via 176.16 85.65
+via 176.16 94.19
+via 176.16 107.74
+via 176.16 116.28
+via 176.16 127.55
+via 176.16 259.18
+rect metal1 176.8 19.38 177.12 260.14
+via 176.96 19.54
+via 176.96 28.08
+via 176.96 49.49
+via 176.96 58.43
+via 176.96 259.98
+rect metal1 177.6 18.58 177.92 53.06
+via 177.76 18.74
+via 177.76 27.28
+via 177.76 43.96
+via 177.76 52.9
+rect metal1 178.4 2.9 178.72 260.94
+via 178.56 3.06
+via 178.56 106.14
+via 178.56 114.68
+via 178.56 260.78
+rect metal1 179.2 80.36 179.52 140.165
+via 179.36 80.52
+via 179.36 89.06
+via 179.36 140.005
+rect metal1 180 3.7 180.32 261.74
+via 180.16 3.86
+via 180.16 167.42
+via 180.16 261.58
+rect metal1 180.8 11.44 181.12 168.38
+via 180.96 11.6
+via 180.96 168.22
+rect metal1 181.6 10.64 181.92 262.54
+via 181.76 10.8
+via 181.76 262.38
+rect metal1 182.4 23.71 182.72 263.34
+via 182.56 23.87
+via 182.56 32.41
+via 182.56 110.47
+via 182.56 119.01
+via 182.56 130.96
+via 182.56 136.09
+via 182.56 171.75
+via 182.56 263.18
+rect metal1 183.2 122.26 183.52 264.14
+via 183.36 122.42
+via 183.36 263.98
+rect metal1 184 168.86 184.32 264.94
+via 184.16 169.02
+via 184.16 264.78
 
 # ports
-port_label vdd 1 0.5 93.94 0.7 94.14
-port_label vss 2 1.3 90.07 1.5 90.27
-port_label trim0 3 2.1 180.04 2.3 180.24
-port_label trim1 4 2.9 180.84 3.1 181.04
-port_label trim2 5 3.7 181.64 3.9 181.84
-port_label trim3 6 4.5 182.44 4.7 182.64
-port_label ib1 7 5.3 3.76 5.5 3.96
-port_label ib2 8 6.1 5.36 6.3 5.56
-port_label ib3 9 6.9 173.14 7.1 173.34
-port_label ib4 10 7.7 174.74 7.9 174.94
+port_label vdd 1 0.5 104.56 0.7 104.76
+port_label vss 2 1.3 134.48 1.5 134.68
+port_label trim0 3 2.1 193.07 2.3 193.27
+port_label trim1 4 2.9 193.87 3.1 194.07
+port_label trim2 5 3.7 194.67 3.9 194.87
+port_label trim3 6 4.5 195.47 4.7 195.67
+port_label ib1 7 5.3 18.345 5.5 18.545
+port_label ib2 8 6.1 19.945 6.3 20.145
+port_label ib3 9 6.9 26.885 7.1 27.085
+port_label ib4 10 7.7 28.485 7.9 28.685
 
 gds write nano_bias.gds
 quit -noprompt

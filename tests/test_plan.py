@@ -265,3 +265,70 @@ def test_the_highest_column_without_a_gap_is_placed(strip):
     layout_plan = plan_module.build(_in_columns(strip, {"mirror": 1, "start": 2}, rings=[]))
     assert len(layout_plan.channels) == 3
     assert [row.column for row in layout_plan.rows] == [0, 0, 1, 2]
+
+
+def _strings(stack, pattern="centroid"):
+    module = types.SimpleNamespace(
+        NAME="strings", KIT="sky130", PORTS=["a", "b", "vdd"],
+        UNITS={"p": {"device": "pfet_01v8_lvt", "w": 4.0, "l": 16.0, "stack": stack}},
+        DEVICES={"m1": ("p", 2, "a", "a", "vdd", "vdd", "diode"),
+                 "m2": ("p", 2, "b", "a", "vdd", "vdd", "mirror")},
+        ARRAYS=[{"name": "one", "devices": ["m1", "m2"], "rows": 2, "dummy": "vdd", "pattern": pattern}])
+    return topology.from_module(module, "tests/test_plan.py")
+
+
+def test_a_stacked_device_is_placed_string_by_string_from_source_to_drain():
+    layout_plan = plan_module.build(_strings(3))
+    rows = [row for row in layout_plan.rows]
+    units = [slot for row in rows for slot in row.slots if slot.device != "dummy"]
+    # two strings of three units for each device
+    assert sum(slot.device == "m1" for slot in units) == 6
+    for row in rows:
+        inner = [slot for slot in row.slots if slot.device != "dummy"]
+        for start in range(0, len(inner), 3):
+            string = inner[start:start + 3]
+            assert len({slot.device for slot in string}) == 1
+            assert string[0].nets["s"] == "vdd" and string[-1].nets["d"] in ("a", "b")
+            # each joint is the drain of one unit and the source of the next
+            for lower, upper in zip(string, string[1:]):
+                assert lower.nets["d"] == upper.nets["s"] in row.joints
+
+
+def test_joints_take_no_track_and_a_strap_joins_neighbours():
+    layout_plan = plan_module.build(_strings(2))
+    script = magic.script(layout_plan, "out.gds", "test")
+    for row in layout_plan.rows:
+        assert not set(row.sd_tracks) & row.joints
+        assert set(row.sd_tracks) <= {"vdd", "a", "b"}
+    straps = sum(len(row.joints) for row in layout_plan.rows)
+    assert straps == 4
+    # one metal1 strap a joint, between the drain stripe of a unit and the source stripe of the next
+    row = next(row for row in layout_plan.rows if row.joints)
+    left = next(slot for slot in row.slots if slot.nets["d"] in row.joints)
+    right = row.slots[row.slots.index(left) + 1]
+    x0 = left.x + row.shape.terminals()["d"][0]
+    x1 = right.x + row.shape.terminals()["s"][2]
+    assert any(line.startswith(f"rect metal1 {magic._f(x0)} ") and f" {magic._f(x1)} " in line
+               for line in script.splitlines())
+
+
+def test_a_string_of_one_is_the_plain_unit():
+    single = plan_module.build(_strings(1))
+    assert all(not row.joints for row in single.rows)
+    assert [slot.nets for slot in single.slots] == [slot.nets for slot in plan_module.build(_mirror_p()).slots]
+
+
+def _mirror_p():
+    module = types.SimpleNamespace(
+        NAME="strings", KIT="sky130", PORTS=["a", "b", "vdd"],
+        UNITS={"p": {"device": "pfet_01v8_lvt", "w": 4.0, "l": 16.0}},
+        DEVICES={"m1": ("p", 2, "a", "a", "vdd", "vdd", "diode"),
+                 "m2": ("p", 2, "b", "a", "vdd", "vdd", "mirror")},
+        ARRAYS=[{"name": "one", "devices": ["m1", "m2"], "rows": 2, "dummy": "vdd"}])
+    return topology.from_module(module, "tests/test_plan.py")
+
+
+@pytest.mark.parametrize("stack", [0, "2", 1.0])
+def test_a_unit_stack_that_is_not_a_positive_integer_is_refused(stack):
+    with pytest.raises(EnsweakError, match="stack"):
+        _strings(stack)

@@ -168,11 +168,14 @@ def _rungs(design, **rungs):
 
 @pytest.mark.parametrize("shares, chosen", [({"m4": 0.5, "mnl": 0.5}, "core_p"), ({"m4": 0.01, "mnl": 0.9}, "line")])
 def test_next_rung_takes_the_most_variance_per_area(bias, shares, chosen):
+    """Hand figures: the pfet mirrors' next rung quadruples 5 x 32 um2 of gate, the line's 16 x 70.4 um2, so the
+    mirrors buy 0.75 of their variance for 480 um2 and the line 0.75 of its for 3379 um2."""
     defined, design, _ = bias
-    start = _rungs(design, core_p=(2.0, 1, 1), dac=(2.0, 1, 1), line=(4.4, 1, 1))
-    name, rung = reference.next_rung(defined, start, {"sigma": 2.0, "shares": shares})
+    ladders = dict(defined, matched={"core_p": [(2.0, 1, 1), (2.0, 2, 2)], "line": [(4.4, 1, 1), (4.4, 2, 2)]})
+    start = _rungs(design, core_p=(2.0, 1, 1), line=(4.4, 1, 1))
+    name, rung = reference.next_rung(ladders, start, {"sigma": 2.0, "shares": shares})
     assert name == chosen
-    assert rung == defined["matched"][chosen][1]
+    assert rung == ladders["matched"][chosen][1]
 
 
 def test_next_rung_is_none_at_the_top_of_every_ladder(bias):
@@ -181,18 +184,28 @@ def test_next_rung_is_none_at_the_top_of_every_ladder(bias):
     assert reference.next_rung(defined, top, {"sigma": 2.0, "shares": {"m4": 1.0}}) is None
 
 
-@pytest.mark.parametrize("above, moves", [(0.01, False), (-0.01, True)])
-def test_match_stops_at_its_target_and_climbs_just_past_it(bias, nominal_spread, above, moves):
-    from types import SimpleNamespace
+@pytest.fixture(scope="module")
+def rung_below(bias, nominal_spread):
+    """The pfet mirrors one rung under the sizing's, and the largest copy sigma that the spread gives there."""
     defined, design, tables = bias
-    _, fits, spreads = nominal_spread
-    target = SimpleNamespace(copy_sigma=reference.copy_sigma(defined, spreads) + above)
+    below = _rungs(design, core_p=(4.0, 4, 2))
     loads = reference.held(defined, sizing.NOMINAL[2])
-    trial = _rungs(design)
-    reference.match(defined, trial, tables, target, fits, loads, jobs=2, log=lambda line: None)
-    before = {name: (group.w, group.stack, group.scale) for name, group in design.groups.items()}
-    after = {name: (group.w, group.stack, group.scale) for name, group in trial.groups.items()}
-    assert (before != after) == moves
+    result = reference.evaluate(defined, below, tables, *sizing.NOMINAL)
+    spreads = reference.spread(defined, below, tables, nominal_spread[1], sizing.NOMINAL, loads, result, jobs=2)
+    return below, reference.copy_sigma(defined, spreads)
+
+
+@pytest.mark.parametrize("above, moves", [(0.01, False), (-0.01, True)])
+def test_match_stops_at_its_target_and_climbs_just_past_it(bias, nominal_spread, rung_below, above, moves):
+    from types import SimpleNamespace
+    defined, _, tables = bias
+    below, sigma = rung_below
+    target = SimpleNamespace(copy_sigma=sigma + above)
+    trial = _rungs(below)
+    reference.match(defined, trial, tables, target, nominal_spread[1], reference.held(defined, sizing.NOMINAL[2]),
+                    jobs=2, log=lambda line: None)
+    rung = trial.groups["core_p"]
+    assert ((rung.w, rung.stack, rung.scale) == (5.0, 5, 2)) == moves
 
 
 def test_match_refuses_a_target_out_of_reach(bias, nominal_spread):
@@ -209,3 +222,16 @@ def test_resistor_matching_is_the_kit_s_body_term():
     assert pdk.resistor_matching("sky130_fd_pr__res_high_po_0p35") == pytest.approx(0.0347)
     with pytest.raises(EnsweakError, match="no model file"):
         pdk.resistor_matching("nokit_res_high_po")
+
+
+def test_a_string_conducts_as_one_unit_of_its_length_times_the_stack(bias):
+    """Hand figures for the pfet mirrors, two strings of five 5/16 um units: 2 um of width at L = 16 um to the
+    tables, and 800 um2 of gate each."""
+    defined, design, tables = bias
+    assert (design.groups["core_p"].w, design.groups["core_p"].stack, design.groups["core_p"].scale) == (5.0, 5, 2)
+    point = reference.Point(defined, design, tables, *sizing.NOMINAL, 7, reference.held(defined, 1.2))
+    assert point.width("m4") == pytest.approx(2.0)
+    single = _rungs(design, core_p=(5.0, 1, 2))
+    members = [name for name, row in defined["devices"].items() if row[0] == "core_p"]
+    assert sorted(members) == ["m3", "m4", "mdd", "mlf", "mpl"]
+    assert sizing.area(defined, design) - sizing.area(defined, single) == pytest.approx(5 * 2 * 5 * 16 * 4)

@@ -121,36 +121,35 @@ def define(options):
     # rows from the bottom of each column; "sequence" places the units in the order listed, without a centroid.
     # the columns were chosen for the least bounding box of the plan
     arrays = [
-        {"name": "copy_casc_a", "devices": ["mk1c", "mk2c"], "pattern": "sequence", "dummy": "vss"},
         {"name": "cap", "devices": ["mkc"], "dummy": "vdd"},
-        {"name": "pull", "devices": ["mkn", "mkl"], "pattern": "sequence", "dummy": "vss"},
+        {"name": "copy_casc_a", "devices": ["mk1c", "mk2c"], "pattern": "sequence", "dummy": "vss"},
+        {"name": "copy_casc_b", "devices": ["mk3c", "mk4c"], "pattern": "sequence", "dummy": "vss"},
         # every pfet mirror from the core to the line, in one array so that each pair shares a centroid
         {"name": "mirror_p", "devices": ["m3", "m4", "mdd", "mpl", "mlf"], "rows": 10, "dummy": "vdd",
          "dummy_rows": True, "matched": True},
         {"name": "mirror_pc", "devices": ["m3c", "m4c", "mddc", "mplc", "mlfc"], "pattern": "sequence", "dummy": "vdd"},
         {"name": "bias_pd", "devices": ["mbpd"], "dummy": "vdd"},
         {"name": "bias_pn", "devices": ["mbn"], "dummy": "vdd"},
+        {"name": "top_casc", "devices": ["mu3c"], "dummy": "vss"},
+        {"name": "switch", "devices": ["ms0", "ms1", "ms2", "ms3"], "pattern": "sequence", "dummy": "vss"},
+        {"name": "bit_casc", "devices": ["mu1c", "mu2c"], "pattern": "sequence", "dummy": "vss"},
+        {"name": "native", "devices": ["mst", "mstb", "mstc", "msv"], "pattern": "sequence", "dummy": "vss"},
         {"name": "pulldown", "devices": ["mkp"], "dummy": "vss"},
-        {"name": "copy_casc_b", "devices": ["mk3c", "mk4c"], "pattern": "sequence", "dummy": "vss"},
-        {"name": "top_casc", "devices": ["mu3c"], "dummy": "vss", "column": 1},
-        {"name": "line", "devices": ["mnl", "mk1", "mk2", "mk3", "mk4"], "rows": 8, "dummy": "vss",
-         "dummy_rows": True, "matched": True, "column": 1},
+        {"name": "dac_high", "devices": ["mu2", "mu3"], "rows": 4, "dummy": "vss"},
+        {"name": "pull", "devices": ["mkn", "mkl"], "pattern": "sequence", "dummy": "vss", "column": 1},
         {"name": "dac_low", "devices": ["mu0", "mu1"], "dummy": "vss", "column": 1},
-        {"name": "switch", "devices": ["ms0", "ms1", "ms2", "ms3"], "pattern": "sequence", "dummy": "vss", "column": 1},
         {"name": "line_casc", "devices": ["mnlc", "mndc"], "rows": 2, "dummy": "vss", "column": 1},
-        {"name": "bit_casc", "devices": ["mu1c", "mu2c"], "pattern": "sequence", "dummy": "vss", "column": 1},
-        {"name": "dac_high", "devices": ["mu2", "mu3"], "rows": 4, "dummy": "vss", "column": 1},
-        {"name": "dac_casc", "devices": ["mfxc", "mu0c"], "pattern": "sequence", "dummy": "vss", "column": 1},
-        {"name": "native", "devices": ["mst", "mstb", "mstc", "msv"], "pattern": "sequence", "dummy": "vss",
-         "column": 2},
-        {"name": "dac_ref", "devices": ["mnd", "mfx"], "rows": 10, "dummy": "vss", "dummy_rows": True, "matched": True,
-         "column": 3},
+        {"name": "line", "devices": ["mnl", "mk1", "mk2", "mk3", "mk4"], "rows": 2, "dummy": "vss",
+         "dummy_rows": True, "matched": True, "column": 1},
         {"name": "core", "devices": ["m1", "m2"], "rows": 2, "dummy": "vss", "dummy_rows": True, "matched": True,
-         "column": 3},
-        {"name": "core_casc", "devices": ["m1c", "m2c"], "rows": 2, "dummy": "vss", "column": 3},
-        {"name": "aux_n", "devices": ["mbp", "mkd"], "pattern": "sequence", "dummy": "vss", "column": 3},
-        {"name": "bias_nd", "devices": ["mbnd"], "dummy": "vss", "column": 3},
-        {"name": "resistor", "resistor": "r", "dummy": "vss", "column": 3},
+         "column": 1},
+        {"name": "core_casc", "devices": ["m1c", "m2c"], "rows": 2, "dummy": "vss", "column": 1},
+        {"name": "aux_n", "devices": ["mbp", "mkd"], "pattern": "sequence", "dummy": "vss", "column": 1},
+        {"name": "bias_nd", "devices": ["mbnd"], "dummy": "vss", "column": 1},
+        {"name": "resistor", "resistor": "r", "dummy": "vss", "column": 1},
+        {"name": "dac_casc", "devices": ["mfxc", "mu0c"], "pattern": "sequence", "dummy": "vss", "column": 1},
+        {"name": "dac_ref", "devices": ["mnd", "mfx"], "rows": 10, "dummy": "vss", "dummy_rows": True, "matched": True,
+         "column": 1},
     ]
     rings = [
         {"name": "reference_n", "kind": "n", "net": "vdd", "arrays": ["mirror_p", "mirror_pc", "bias_pd", "bias_pn"]},
@@ -183,10 +182,12 @@ def define(options):
         # the resistor's branch is the one the copies are matched to, as the system benches measure them
         "branches": {"reference": "m1", "resistor": "m2", "dac": "mpl", "line_diode": "mnl"},
         # rungs of (W, units in series, scale) that the sizer climbs for matching; W scale / stack stays, so the
-        # mirrors keep their VGS and the low-voltage cascodes their headroom
-        "matched": {"core_p": [(2.0, 1, 1), (2.0, 2, 2), (3.0, 3, 2), (4.0, 4, 2)],
-                    "dac": [(1.0, 1, 1), (1.0, 2, 2)],
-                    "line": [(4.4, 1, 1), (4.4, 2, 2), (4.4, 3, 3)]},
+        # mirrors keep their VGS and the low-voltage cascodes their headroom. the DAC and the line keep single
+        # units: strings of nfets there, their joints coupled to the copies' nodes, held ngspice's start-up
+        # transient to steps of nanoseconds at 85 C on the extracted block
+        "matched": {"core_p": [(2.0, 1, 1), (2.0, 2, 2), (3.0, 3, 2), (4.0, 4, 2), (5.0, 5, 2)],
+                    "dac": [(1.0, 1, 1)],
+                    "line": [(4.4, 1, 1)]},
         "codes": 2 ** BITS,
         "nominal_code": NOMINAL_CODE,
         "solve": solve,

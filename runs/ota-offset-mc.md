@@ -24,35 +24,35 @@ The run was made for these groups of design/ulgm_ota.toml.
 | Quantity | Value |
 |---|---|
 | Samples | 500 |
-| Mean | +0.1920 mV |
-| Sigma, simulated | 1.1959 mV |
-| Sigma, 95 % interval | 1.1261 to 1.2750 mV |
+| Mean | +0.1425 mV |
+| Sigma, simulated | 1.2171 mV |
+| Sigma, 95 % interval | 1.1460 to 1.2976 mV |
 | Sigma, predicted | 1.2134 mV |
-| Predicted against simulated sigma | +1.5 % |
+| Predicted against simulated sigma | -0.3 % |
 | Systematic offset, predicted | +0.2143 mV |
-| Worst sample | +3.9428 mV (seed 131) |
+| Worst sample | +4.0967 mV (seed 16) |
 
-The predicted sigma lies 1.5 % above the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
+The predicted sigma lies 0.3 % below the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
 
 ## Copies against the reference branch
 
-The same samples' copy errors, 100 (Ik / (rk Iref) - 1) with Iref the current that the resistor sets and rk the design ratio at code 8 (rows copy1_match to copy4_match, whose limit is 2 % of sigma).
+The same samples' copy errors, 100 (Ik / (rk Iref) - 1) with Iref the current that the resistor sets and rk the design ratio at the nominal code (rows copy1_match to copy4_match, whose limit is 2 % of sigma).
 
 | Row | Mean | Sigma | Sigma, 95 % interval |
 |---|---|---|---|
-| copy1_match | +0.864 % | 1.354 % | 1.275 to 1.444 % |
-| copy2_match | +0.839 % | 1.356 % | 1.277 to 1.446 % |
-| copy3_match | +0.859 % | 1.352 % | 1.273 to 1.441 % |
-| copy4_match | +0.825 % | 1.376 % | 1.296 to 1.467 % |
+| copy1_match | +0.922 % | 1.319 % | 1.242 to 1.406 % |
+| copy2_match | +0.883 % | 1.331 % | 1.253 to 1.419 % |
+| copy3_match | +0.917 % | 1.361 % | 1.282 to 1.451 % |
+| copy4_match | +0.855 % | 1.318 % | 1.241 to 1.405 % |
 
 The sizing result of nano_bias (design/nano_bias.toml, table [predicted]) gives three sigmas at tt, 27 C, 1.2 V, which are held to the same 500 samples. The sigma of iref (iref_na) and of ib1 (ib1_na) is taken in percent of its mean, and that of ib1 against the reference branch is the sigma of ib1_pct. The sizer's copy_sigma_pct is the largest of the four copies, which are drawn alike, so it is held to ib1's.
 
 | Key | Sigma of | Sigma, simulated | Sigma, 95 % interval | Sigma, predicted | Predicted against simulated | Within 10 % |
 |---|---|---|---|---|---|---|
-| core_sigma_pct | the reference branch (iref) | 0.878 % | 0.827 to 0.936 % | 0.843 % | -4.0 % | yes |
-| copy_sigma_pct | ib1 against the reference branch | 1.354 % | 1.275 to 1.444 % | 1.364 % | +0.7 % | yes |
-| ib1_sigma_pct | ib1 | 1.723 % | 1.622 to 1.837 % | 1.721 % | -0.1 % | yes |
+| core_sigma_pct | the reference branch (iref) | 0.871 % | 0.820 to 0.928 % | 0.843 % | -3.2 % | yes |
+| copy_sigma_pct | ib1 against the reference branch | 1.319 % | 1.242 to 1.406 % | 1.364 % | +3.4 % | yes |
+| ib1_sigma_pct | ib1 | 1.696 % | 1.597 to 1.808 % | 1.721 % | +1.5 % | yes |
 
-The predicted sigma of the reference branch (iref) lies 4.0 % below the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
-The predicted sigma of ib1 against the reference branch lies 0.7 % above the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
-The predicted sigma of ib1 lies 0.1 % below the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
+The predicted sigma of the reference branch (iref) lies 3.2 % below the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
+The predicted sigma of ib1 against the reference branch lies 3.4 % above the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
+The predicted sigma of ib1 lies 1.5 % above the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
