@@ -544,18 +544,17 @@ were sized for matching and the trim range was centred on the corners.
        longer channel keeps the density while the area grows, but the kit's
        continuous models end at L = 20.2 um.
      - breaks rows copy1_match to copy4_match, or the VDS target
-     - Each mirror is two strings of four 4/16 um units in series, which
-       conducts as one 8/64 um device at the density of the 2/16 um unit, so
-       every VGS stays and the gate area is 16 times larger. The sizer climbs
-       a ladder of such rungs for the pfet mirrors, the DAC and the line by
-       the variance each rung buys per um2; it took the pfet mirrors to the
-       fourth rung and the line to its second.
+     - Each mirror is two strings of five 5/16 um units in series, which
+       conducts as one 10/80 um device at the density of the 2/16 um unit, so
+       every VGS stays and the gate area is 25 times larger. The sizer climbs
+       a ladder of such rungs by the variance each rung buys per um2, and
+       took the pfet mirrors to the fifth.
      - ``ensweak size nano_bias`` of 2026-12-25: copy sigma against the
-       reference branch 1.36 % predicted at tt, 27 C, 1.2 V, least VDS
+       reference branch 1.42 % predicted at tt, 27 C, 1.2 V, least VDS
        margin +4.1 % (m2 at ss, 85 C, 1.0 V), as before the change. Report
        OTA input offset over mismatch samples in ``runs/`` (``make mc`` of
        2026-12-25, 500 samples): ib1 to ib4 against the reference branch
-       1.32 to 1.36 %. The sign-off run of the same day passes rows
+       1.31 to 1.35 %. The sign-off run of the same day passes rows
        copy1_match to copy4_match (SIGNOFF_COPY_FIGURES).
    * - M2
      - The copy sigma was predicted against the line diode, 0.93 %, while
@@ -570,21 +569,28 @@ were sized for matching and the trim range was centred on the corners.
        reference branch to a hand sum of squares of gm/ID times the threshold
        sigma of the nine devices on its path within 0.02, and the sigma
        within 3 %. Report OTA input offset over mismatch samples: the three
-       predictions lie -3.2, +3.4 and +1.5 % from 500 samples.
+       predictions lie +1.0, +8.1 and +8.2 % from the figures of 500
+       samples.
    * - M3
-     - The strings put some 12 pF on ``np`` and 8 pF on ``pl``, and the line
-       16 strings on ``nl``, so the core's own current took up to 2000 us to
-       start the reference at ss, -20 C, 1.0 V (sign-off bench on the
-       extracted block, 2026-12-25), where it had taken 525 us.
+     - The strings put some 12 to 20 pF on ``np`` and 8 to 13 pF on ``pl``,
+       so the core's own current took up to 2000 us to start the reference at
+       ss, -20 C, 1.0 V (sign-off bench on the extracted block, 2026-12-25,
+       with strings of four), where it had taken 525 us. With the line in
+       strings of two as well, each start-up deck at 85 C with a 1 ms ramp
+       took 170 to 456 s on the extracted block against some 10 s before;
+       without the parasitic capacitances of the line's joints the same deck
+       ran in 15 s.
      - breaks row startup_time
      - Two nfet_01v8 4/1 um pull-downs, mkn on ``np`` and mkl on ``pl``,
        conduct while ``kick`` is high, and the kick capacitor has eight
        units so that ``kick`` stays up through a ramp of 100 us. Off, they
        leak at most 0.05 % of Iref, which the sizer's leakage check counts.
-       Fault ``startup_open`` now opens both start-up paths.
-     - On the schematics the worst start of the 60 points took 507 us (sf,
-       -20 C, 1.0 V, ramp of 100 us). Sign-off row startup_time
-       (SIGNOFF_STARTUP_FIGURES).
+       Fault ``startup_open`` now opens both start-up paths. The line and the
+       DAC keep single units.
+     - On the schematics the worst start of the 60 points took 327 us (sf,
+       -20 C, 1.0 V, ramp of 100 us), and four decks at tt and ss, 85 C, 1 ms
+       ramp took 26 s in all on the extracted block with ``signoff sim``.
+       Sign-off row startup_time (SIGNOFF_STARTUP_FIGURES).
    * - M4
      - TRIM_ROW_CASE
      - parts out of trim range

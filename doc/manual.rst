@@ -446,8 +446,11 @@ at which the OTA holds its ``ib1`` and ``ib2`` pins, and takes the OTA's
 length, in 24 equal segments, then gives that current in copy ``ib1`` at
 tt, 27 C, 1.2 V and the nominal code, with the pins at the OTA's voltages.
 
-The matched groups (the pfet mirrors, the DAC and the line) each climb a
-ladder of rungs of unit W, units in series and scale that the topology lists.
+The matched groups each climb a ladder of rungs of unit W, units in series
+and scale that the topology lists. Only the pfet mirrors have more than one
+rung: strings of nfets in the line, whose joints couple to the copies' nodes,
+held ngspice's start-up transient to steps of nanoseconds at 85 C on the
+extracted block, so the DAC and the line keep single units.
 Every rung keeps W times scale over the units in series, so a device keeps its
 current density and VGS while its gate area grows. A string of units in series
 is predicted as one unit of 1/n its width, which is exact for a long channel
@@ -799,11 +802,11 @@ and its cascode at fs, 85 C, where m4's VSG is 283 mV at that density, while
 the nfet side runs near 37 nA per square.
 
 Each pfet mirror from the core to the line (m3, m4, mdd, mpl and mlf) is two
-strings of four pfet_01v8_lvt 4/16 um units in series, which conducts as one
-8/64 um device. A wider mirror would match better but run at a lower density,
+strings of five pfet_01v8_lvt 5/16 um units in series, which conducts as one
+10/80 um device. A wider mirror would match better but run at a lower density,
 and its VSG would fall under the 8 UT that m4 and its cascode need at fs,
 85 C. The kit's continuous models end at L = 20.2 um, so the strings give the
-area at the density that the cascodes need, 16 times a single 2/16 um unit's.
+area at the density that the cascodes need, 25 times a single 2/16 um unit's.
 
 mdd copies m4 into ``nd``, a diode of 26 steps of two nfet_01v8 1/16 um units.
 The DAC mirrors ``nd`` into ``pl``, a pfet diode: 19 fixed steps and groups of
@@ -811,10 +814,9 @@ The DAC mirrors ``nd`` into ``pl``, a pfet diode: 19 fixed steps and groups of
 ``trim3``, each group under its own cascode, so code 0 gives 19/26 of the
 nominal current, code 15 gives 34/26 and a step is 1/26 (3.85 %). Two units a
 step keep every device of the DAC's arrays at an even unit count. mlf copies
-``pl`` into the line diode ``nl``, 16 strings of two nfet_01v8 4.4/16 um units
-in series, and each copy is 4 such strings under a cascode unit that runs at
-the density of the line diode's cascode, so copies and line diode share their
-VDS. Every diode of the chain is
+``pl`` into the line diode ``nl``, 8 units of nfet_01v8 4.4/16 um, and each
+copy is 2 of those units under a cascode unit that runs at the density of the
+line diode's cascode, so copies and line diode share their VDS. Every diode of the chain is
 drawn through its cascode, so each mirror's two sides see the same VDS at
 every supply. The copy rows refer each copy to the reference branch, the
 current that the resistor sets, so the chain from m4 through mdd, the DAC and
@@ -823,8 +825,8 @@ systematic error (design review, findings S3 and B2).
 
 Three natives in series, nfet_03v3_nvt 0.42/0.9 um, inject into ``ng`` while
 the kick node is high, a fourth lifts ``vbn`` and an nfet pulls ``vbp`` down,
-so that no cascode bias can hold the core at zero. The strings put some 12 pF
-on ``np`` and 8 pF on ``pl``, which the core's own current would take over a
+so that no cascode bias can hold the core at zero. The strings put some 20 pF
+on ``np`` and 13 pF on ``pl``, which the core's own current would take over a
 millisecond to pull down at -20 C, so two nfet_01v8 4/1 um pull-downs, mkn on
 ``np`` and mkl on ``pl``, conduct while ``kick`` is high as well, and the line
 charges ``nl`` at once. Eight pfets of 10/10 um with their source, drain and
@@ -838,11 +840,11 @@ The substrate ring on ``vss`` encloses the nfet core, its cascodes, the bias
 branches' nfets and the resistor. The n-well ring on ``vdd`` encloses the pfet
 mirrors from m3 to mlf, one string a row in a common-centroid array of ten
 rows with dummy rows above and below, their cascodes and the pfet bias diodes.
-The arrays sit in four columns joined by metal3 bridges: the pfet ring, the
-kick capacitor, the pull-downs and two copy cascodes in the first, the line
-and the DAC's bit groups, switches and cascodes in the second, the natives in
-the third, and the DAC's reference array and the nfet ring in the fourth. The
-columns are the ones of least bounding box that a search over the plan found.
+The arrays sit in two columns joined by metal3 bridges: the kick capacitor,
+the copies' cascodes, the pfet ring, the DAC's bit groups, switches and
+cascodes and the natives in the first, and the pull-downs, the line, the nfet
+ring and the DAC's reference array in the second. The columns are the ones of
+least bounding box that a search over the plan found.
 
 The sign-off run within the clean-clone CI run of commit 2da48a8 found both
 cells clean in DRC and LVS and measured on the extracted bias block:
@@ -873,8 +875,10 @@ cells clean in DRC and LVS and measured on the extracted bias block:
 
 With both start-up paths opened (fault ``startup_open``: the lowest native's
 source and the drain of mkn) row startup_time failed, as it must. ``ensweak verify nano_bias`` found the
-predicted ID and gm/ID of every device within 4.2 % of ngspice at all 45
-points (largest at mpl, gm/ID, fs, 85 C, 1.0 V; run of 2026-12-24).
+predicted ID and gm/ID of every device within 1.6 % of ngspice at all 45
+points (largest at m1c, ID, sf, 85 C, 1.2 V; run of 2026-12-25). A string of
+units in series is read at the last unit of each string, and its gm/ID is not
+compared, as no unit's gm is the string's.
 
 The copies ``ib2`` and ``ib4`` feed the OTA's tail gate line, which ulgm_ota
 holds at 0.144 V at sf, -20 C, 1.0 V, so their cascodes keep only 4 mV of VDS
@@ -888,11 +892,11 @@ These rules stand for the benches that run both blocks in one deck.
   code the gm bench fails when ``ib3`` or ``ib4`` departs from ``ib1`` or
   ``ib2`` by more than 2 % (rows copy3_ratio and copy4_ratio), and the second
   OTA's Gm is held to 9 to 11 nA/V as the first one's is (row gm2_trimmed).
-- The DAC's range and step are to be sized so that a part at 3 sigma of
-  offset and copy mismatch, with resistors at either corner, still trims into
-  the gm row. ``make mc`` simulates the trimmed Gm of both OTAs under mismatch
-  at tt, ss, sf and fs with sign-off's resistor and capacitor corners; the 16
-  DAC steps under mismatch are not simulated yet
+- The DAC's range and nominal code are chosen so that a part at 3 sigma of
+  Gm, with resistors at either corner, keeps a code of room (section Trim
+  range below). ``make mc`` simulates the trimmed Gm of both OTAs under
+  mismatch at tt, ss, sf and fs with sign-off's resistor and capacitor
+  corners; the 16 DAC steps under mismatch are not simulated yet
   (``brief:review2:trim_mismatch``).
 - Each copy is held to its stated ratio by its mean error as well as by its
   sigma, at every corner, supply and temperature (rows copy1_mean to
@@ -901,6 +905,37 @@ These rules stand for the benches that run both blocks in one deck.
   fault ``copy_units``, ``ib3`` built with one of its two strings, fails row
   copy3_mean and row copy3_ratio; sign-off counts the catch on copy3_ratio, as
   copy3_mean fails without the fault at ff and fs, 85 C.
+
+Trim range
+~~~~~~~~~~
+
+The trim is chosen at 27 C and 1.2 V on the first OTA, as the gm bench does,
+and Gm follows the line current, so a part whose Gm at the nominal code is G
+needs (10 nA/V) / G of the nominal code's current. Code c gives (19 + c) / 26
+of it, so that part takes the continuous code 26 x 10 / G - 19 and is trimmed
+to the nearest code. A part keeps a code of room at its end when that code is
+at most 14 at the top and at least 1 at the bottom.
+
+The ends are set by sf with sign-off's high resistors, where Gm is lowest, and
+fs with its low resistors, where it is highest. The trim report of ``make mc``
+TRIM_RUN_SENTENCE
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Gm at code 7, nA/V
+     - Needed current
+     - Continuous code
+     - Code
+   TRIM_TABLE_ROWS
+
+A step is 1/26 of the nominal code's current, 3.85 %, under the 4 % of
+``trim_step``; the sizer finds the largest step at 3.90 % and the least at
+3.65 % over the grid (ss, 85 C, 1.0 V), so every step rises. With 20 fixed
+steps and code 8 nominal, as before, the part at sf would need code
+TRIM_OLD_SF and leave no room; 19 fixed steps and code 7 centre the two ends
+on the range.
 
 Both blocks together
 --------------------

@@ -140,8 +140,10 @@ def command_verify(args):
         print(f"  {'device':8} {'ID predicted':>13} {'simulated':>11} {'gm/ID predicted':>16} {'simulated':>10}")
         for device, entry in sorted(predicted["devices"].items()):
             other = simulated["devices"][device]
+            # a string's gm/ID is not read, as no unit's gm is the string's
+            simulated_gm_id = "-" if other["gm_id"] is None else f"{other['gm_id']:.2f}"
             print(f"  {device:8} {entry['id'] * 1e9:10.4f} nA {other['id'] * 1e9:8.4f} nA "
-                  f"{entry['gm_id']:13.2f} /V {other['gm_id']:7.2f} /V")
+                  f"{entry['gm_id']:13.2f} /V {simulated_gm_id:>7} /V")
         # the resistor's joints are not predicted
         print("  nodes   " + ", ".join(f"{net} {predicted['nodes'][net]:.3f}/{simulated['nodes'][net]:.3f} V"
                                        for net in sorted(simulated["nodes"]) if net in predicted["nodes"]))

@@ -23,11 +23,18 @@ def simulate(netlist, cell_name, design_path, point, work):
     corner, temperature, vdd = point
     cell = wi.read_cell(netlist, cell_name)
     names = {transistor.name: device_of(transistor.name) for transistor in cell.transistors}
-    return operating_point(cell, wi.read_design(design_path), wi.header(corner, temperature, vdd), vdd, names, work)
+    topo = topology.load(cell_name, design=design_path)
+    ends = {name: device.nets["d"] for name, device in topo.devices.items() if topo.units[device.unit].stack > 1}
+    return operating_point(cell, wi.read_design(design_path), wi.header(corner, temperature, vdd), vdd, names, work,
+                           ends)
 
 
-def operating_point(cell, fixture, header_lines, vdd, names, work):
-    """ID, gm/ID of every device (its units summed, each unit named to its device by names) and the inner node voltages."""
+def operating_point(cell, fixture, header_lines, vdd, names, work, ends=None):
+    """ID, gm/ID of every device (its units summed, each unit named to its device by names) and the inner node voltages.
+
+    A device of strings of units in series, named in ends with its drain net, is read at the last unit of each
+    string, which carries the string's current. Its gm/ID is left out, as no unit's gm is the string's."""
+    ends = ends or {}
     transistors = wi.measured(cell, fixture)
     nets = sorted({net for transistor in transistors for net in transistor.nets} - set(cell.ports))
     probes = [f"{transistor.probe}[{quantity}]" for transistor in transistors for quantity in ("id", "gm")]
@@ -39,10 +46,13 @@ def operating_point(cell, fixture, header_lines, vdd, names, work):
     found = ngspice.values(ngspice.run("\n".join(lines), work, "op"), probes, work / "op.log")
     devices = {}
     for transistor in transistors:
-        entry = devices.setdefault(names[transistor.name], {"id": 0.0, "gm": 0.0})
+        name = names[transistor.name]
+        if name in ends and transistor.nets[0].lower() != ends[name].lower():
+            continue
+        entry = devices.setdefault(name, {"id": 0.0, "gm": 0.0})
         entry["id"] += abs(found[f"{transistor.probe}[id]"])
         entry["gm"] += found[f"{transistor.probe}[gm]"]
-    return {"devices": {name: {"id": entry["id"], "gm_id": entry["gm"] / entry["id"]}
+    return {"devices": {name: {"id": entry["id"], "gm_id": None if name in ends else entry["gm"] / entry["id"]}
                         for name, entry in devices.items() if entry["id"] >= wi.FLOOR_A},
             "nodes": {net: found[f"v(xdut.{net})"] for net in nets}}
 
@@ -93,7 +103,7 @@ def errors(predicted, simulated):
     """Error in % of every predicted ID and gm/ID against ngspice's, by device and quantity."""
     return {(device, quantity): 100 * (entry[quantity] / simulated["devices"][device][quantity] - 1)
             for device, entry in predicted["devices"].items() if device in simulated["devices"]
-            for quantity in QUANTITIES}
+            for quantity in QUANTITIES if simulated["devices"][device][quantity] is not None}
 
 
 def largest(found):

@@ -83,3 +83,11 @@ def test_rows_are_read_from_the_pending_list(tmp_path):
     assert predict.pending_keys("ulgm_ota", path) == {"sizing:predict:ulgm_ota/mp1/id/sf/-20/1"}
     with pytest.raises(EnsweakError, match="no pending list"):
         predict.pending_keys("ulgm_ota", tmp_path / "missing")
+
+
+def test_a_strings_gm_id_is_not_compared_but_its_id_is():
+    predicted = {"devices": {"m4": {"id": 1.0e-8, "gm_id": 20.0}, "m1": {"id": 2.0e-8, "gm_id": 25.0}}}
+    simulated = {"devices": {"m4": {"id": 1.1e-8, "gm_id": None}, "m1": {"id": 2.0e-8, "gm_id": 24.0}}}
+    found = predict.errors(predicted, simulated)
+    assert set(found) == {("m4", "id"), ("m1", "id"), ("m1", "gm_id")}
+    assert found[("m4", "id")] == pytest.approx(100 * (1.0 / 1.1 - 1))

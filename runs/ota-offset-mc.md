@@ -24,15 +24,15 @@ The run was made for these groups of design/ulgm_ota.toml.
 | Quantity | Value |
 |---|---|
 | Samples | 500 |
-| Mean | +0.1425 mV |
-| Sigma, simulated | 1.2171 mV |
-| Sigma, 95 % interval | 1.1460 to 1.2976 mV |
+| Mean | +0.1661 mV |
+| Sigma, simulated | 1.1347 mV |
+| Sigma, 95 % interval | 1.0685 to 1.2098 mV |
 | Sigma, predicted | 1.2134 mV |
-| Predicted against simulated sigma | -0.3 % |
+| Predicted against simulated sigma | +6.9 % |
 | Systematic offset, predicted | +0.2143 mV |
-| Worst sample | +4.0967 mV (seed 16) |
+| Worst sample | -3.6420 mV (seed 5) |
 
-The predicted sigma lies 0.3 % below the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
+The predicted sigma lies 6.9 % above the simulated one, within the 10 % that the sizing is held to, and outside the 95 % interval.
 
 ## Copies against the reference branch
 
@@ -40,19 +40,19 @@ The same samples' copy errors, 100 (Ik / (rk Iref) - 1) with Iref the current th
 
 | Row | Mean | Sigma | Sigma, 95 % interval |
 |---|---|---|---|
-| copy1_match | +0.922 % | 1.319 % | 1.242 to 1.406 % |
-| copy2_match | +0.883 % | 1.331 % | 1.253 to 1.419 % |
-| copy3_match | +0.917 % | 1.361 % | 1.282 to 1.451 % |
-| copy4_match | +0.855 % | 1.318 % | 1.241 to 1.405 % |
+| copy1_match | +0.810 % | 1.315 % | 1.238 to 1.402 % |
+| copy2_match | +0.765 % | 1.350 % | 1.271 to 1.439 % |
+| copy3_match | +0.889 % | 1.325 % | 1.247 to 1.412 % |
+| copy4_match | +0.749 % | 1.312 % | 1.235 to 1.399 % |
 
 The sizing result of nano_bias (design/nano_bias.toml, table [predicted]) gives three sigmas at tt, 27 C, 1.2 V, which are held to the same 500 samples. The sigma of iref (iref_na) and of ib1 (ib1_na) is taken in percent of its mean, and that of ib1 against the reference branch is the sigma of ib1_pct. The sizer's copy_sigma_pct is the largest of the four copies, which are drawn alike, so it is held to ib1's.
 
 | Key | Sigma of | Sigma, simulated | Sigma, 95 % interval | Sigma, predicted | Predicted against simulated | Within 10 % |
 |---|---|---|---|---|---|---|
-| core_sigma_pct | the reference branch (iref) | 0.871 % | 0.820 to 0.928 % | 0.843 % | -3.2 % | yes |
-| copy_sigma_pct | ib1 against the reference branch | 1.319 % | 1.242 to 1.406 % | 1.364 % | +3.4 % | yes |
-| ib1_sigma_pct | ib1 | 1.696 % | 1.597 to 1.808 % | 1.721 % | +1.5 % | yes |
+| core_sigma_pct | the reference branch (iref) | 0.789 % | 0.743 to 0.841 % | 0.797 % | +1.0 % | yes |
+| copy_sigma_pct | ib1 against the reference branch | 1.315 % | 1.238 to 1.402 % | 1.422 % | +8.1 % | yes |
+| ib1_sigma_pct | ib1 | 1.578 % | 1.486 to 1.682 % | 1.707 % | +8.2 % | yes |
 
-The predicted sigma of the reference branch (iref) lies 3.2 % below the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
-The predicted sigma of ib1 against the reference branch lies 3.4 % above the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
-The predicted sigma of ib1 lies 1.5 % above the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
+The predicted sigma of the reference branch (iref) lies 1.0 % above the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
+The predicted sigma of ib1 against the reference branch lies 8.1 % above the simulated one, within the 10 % that the sizing is held to, and outside the 95 % interval.
+The predicted sigma of ib1 lies 8.2 % above the simulated one, within the 10 % that the sizing is held to, and outside the 95 % interval.
