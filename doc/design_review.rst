@@ -555,7 +555,8 @@ were sized for matching and the trim range was centred on the corners.
        OTA input offset over mismatch samples in ``runs/`` (``make mc`` of
        2026-12-25, 500 samples): ib1 to ib4 against the reference branch
        1.31 to 1.35 %. The sign-off run of the same day passes rows
-       copy1_match to copy4_match (SIGNOFF_COPY_FIGURES).
+       copy1_match to copy4_match over 40 samples: 1.48 to 1.57 % at
+       tt, -20 C and 1.11 to 1.18 % at 85 C.
    * - M2
      - The copy sigma was predicted against the line diode, 0.93 %, while
        the rows measure against the reference branch, 4.6 %; the core branch
@@ -590,9 +591,25 @@ were sized for matching and the trim range was centred on the corners.
      - On the schematics the worst start of the 60 points took 327 us (sf,
        -20 C, 1.0 V, ramp of 100 us), and four decks at tt and ss, 85 C, 1 ms
        ramp took 26 s in all on the extracted block with ``signoff sim``.
-       Sign-off row startup_time (SIGNOFF_STARTUP_FIGURES).
+       The sign-off run of 2026-12-25 measured row startup_time at 0 to
+       399.6 us on the extracted block (worst at sf, -20 C, 1.0 V, ramp of
+       100 us), every deck within 7 s.
    * - M4
      - TRIM_ROW_CASE
      - parts out of trim range
      - TRIM_ROW_FIX
      - TRIM_ROW_RUN
+   * - M5
+     - The mirrors' strings add rows of some 20,000 um2 to a block whose arrays
+       sat in one column, 95,946 um2 against the 40,000 um2 goal of the bias
+       block.
+     - area
+     - The layout places arrays in columns side by side, each with its own
+       trunks, and joins the nets they share on metal3 above them; the
+       columns of nano_bias are those of least bounding box that a search
+       over the plan found. The strings sit one to a row inside the pfet
+       ring, in a common-centroid array with dummies.
+     - The sign-off run of 2026-12-25: DRC, LVS and extraction clean, area
+       99,422 um2 (rows 49,974 um2 of the plan, from 29,534 um2), so the box
+       grew by 3,476 um2 for the 20,440 um2 of rows added. The goal stays
+       missed (``brief:area:nano_bias``).

@@ -846,8 +846,8 @@ cascodes and the natives in the first, and the pull-downs, the line, the nfet
 ring and the DAC's reference array in the second. The columns are the ones of
 least bounding box that a search over the plan found.
 
-The sign-off run within the clean-clone CI run of commit 2da48a8 found both
-cells clean in DRC and LVS and measured on the extracted bias block:
+The sign-off run of 2026-12-25 on commit 63eaab6 found both cells clean in
+DRC and LVS and measured on the extracted bias block:
 
 .. list-table::
    :header-rows: 1
@@ -859,19 +859,32 @@ cells clean in DRC and LVS and measured on the extracted bias block:
      - Status
    * - line_sensitivity
      - 5 %/V max
-     - 1.22 to 1.74 %/V
+     - 1.21 to 1.60 %/V
      - fs, -20 C
      - met
    * - startup_time
      - 1000 us max
-     - 0 to 525.0 us, 0 at 15 of 60 points
-     - sf, -20 C, 1.0 V, 1 ms ramp
+     - 0 to 399.6 us, 0 at 4 of 60 points
+     - sf, -20 C, 1.0 V, 100 us ramp
      - met
+   * - copy1_match to copy4_match
+     - 2 % max, sigma of 40 samples
+     - 1.11 to 1.57 %
+     - tt, -20 C
+     - met
+   * - copy1_mean to copy4_mean
+     - -2 to 2 %
+     - 0.02 to 2.38 %, 7 of 45 points over
+     - fs, 85 C, 1.4 V
+     - missed
    * - bias_area (stretch)
      - 40,000 um2 max
-     - 95,946 um2
+     - 99,422 um2, from 95,946 um2 before the mirrors grew
      -
      - missed
+
+The plan's rows take 49,974 um2, from 29,534 um2 before the mirrors grew,
+while the bounding box grew by 3,476 um2.
 
 With both start-up paths opened (fault ``startup_open``: the lowest native's
 source and the drain of mkn) row startup_time failed, as it must. ``ensweak verify nano_bias`` found the
