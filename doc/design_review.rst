@@ -595,10 +595,21 @@ were sized for matching and the trim range was centred on the corners.
        399.6 us on the extracted block (worst at sf, -20 C, 1.0 V, ramp of
        100 us), every deck within 7 s.
    * - M4
-     - TRIM_ROW_CASE
+     - With 20 fixed units and code 8 nominal, in steps of 1/28, a part
+       3 sigma low in Gm at sf with high resistors needs code 15.38, past the
+       range, while a part 3 sigma high at fs keeps two codes (finding B3).
      - parts out of trim range
-     - TRIM_ROW_FIX
-     - TRIM_ROW_RUN
+     - 19 fixed steps and code 7 nominal, in steps of 1/26 (3.85 %), so that
+       the part at sf needs code 13.85 and the part at fs code 1.87, each
+       trimmed to a code with one of room or more, the sigma of Gm taken
+       from the trim report (Ensweak reference manual, section Trim range).
+     - Report Trim of Gm under mismatch in ``runs/`` (``make mc`` of
+       2026-12-25, 250 samples at each of tt, ss, sf and fs): Gm at code 7
+       has a sigma of 1.91 to 2.04 %, the samples chose codes 2 to 14, and
+       every sample of the first OTA, on which the code is chosen, held 9 to
+       11 nA/V at all five points. The second OTA held it in 85.2 to 90.8 %
+       of the samples; each failing seed is listed there, all at -20 C,
+       1.4 V or 85 C, 1.0 V.
    * - M5
      - The mirrors' strings add rows of some 20,000 um2 to a block whose arrays
        sat in one column, 95,946 um2 against the 40,000 um2 goal of the bias

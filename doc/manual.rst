@@ -930,8 +930,10 @@ to the nearest code. A part keeps a code of room at its end when that code is
 at most 14 at the top and at least 1 at the bottom.
 
 The ends are set by sf with sign-off's high resistors, where Gm is lowest, and
-fs with its low resistors, where it is highest. The trim report of ``make mc``
-TRIM_RUN_SENTENCE
+fs with its low resistors, where it is highest. The report Trim of Gm under
+mismatch in ``runs/`` (``make mc`` of 2026-12-25, 250 samples a corner) gives
+the first OTA's Gm at code 7, 27 C and 1.2 V as 8.430 nA/V with a sigma of
+2.04 % at sf and 11.777 nA/V with 1.93 % at fs.
 
 .. list-table::
    :header-rows: 1
@@ -941,14 +943,24 @@ TRIM_RUN_SENTENCE
      - Needed current
      - Continuous code
      - Code
-   TRIM_TABLE_ROWS
+   * - 3 sigma low at sf
+     - 7.914
+     - 1.264
+     - 13.85
+     - 14
+   * - 3 sigma high at fs
+     - 12.459
+     - 0.803
+     - 1.87
+     - 2
 
 A step is 1/26 of the nominal code's current, 3.85 %, under the 4 % of
 ``trim_step``; the sizer finds the largest step at 3.90 % and the least at
 3.65 % over the grid (ss, 85 C, 1.0 V), so every step rises. With 20 fixed
-steps and code 8 nominal, as before, the part at sf would need code
-TRIM_OLD_SF and leave no room; 19 fixed steps and code 7 centre the two ends
-on the range.
+steps and code 8 nominal, as before, the part at sf would need code 15.38,
+past the range; 19 fixed steps and code 7 centre the two ends on the range. In
+the same run the samples chose codes 2 to 14, and every sample of the first
+OTA held 9 to 11 nA/V at all five points at each corner.
 
 Both blocks together
 --------------------

@@ -16,7 +16,7 @@ ulgm_ota need.
 The pfet mirrors from m3 to mlf are strings of units in series, which keep the VGS of one unit of their
 W/L while their gate area grows, so that the cascodes keep their headroom at fs, 85 C.
 
-Three natives in series start the core from the kick node, which a pfet capacitor couples up with the
+Three natives in series start the core from the kick node, which pfet capacitors couple up with the
 supply; in series they leak a few times less than one once the core runs. A fourth native lifts vbn
 and an nfet pulls vbp down while kick is high, so neither cascode bias can hold the core at zero. The
 mirrors' strings put some 20 pF on np and 13 pF on pl, which the core's own current would take a
@@ -35,7 +35,7 @@ PORTS = ["vdd", "vss", "trim0", "trim1", "trim2", "trim3", "ib1", "ib2", "ib3", 
 OPTIONS = {}
 
 BITS = 4
-# the range is centred on the corners by the arithmetic in the manual, section on the trim range
+# the range is centred on the corners by the arithmetic of the Ensweak reference manual, section Trim range
 FIXED_STEPS = 19
 NOMINAL_CODE = 7
 STEP_UNITS = 2
