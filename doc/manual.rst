@@ -966,10 +966,9 @@ Both blocks together
 --------------------
 
 The figures are from ``signoff run signoff/ensweak.toml`` of 2026-12-25 on
-the tree of the change that brought the gm, copy, mc and trim_yield benches,
-on both extracted cells, nano_bias feeding two ulgm_ota (section Benches);
-the CI run of commit 1cc438b on a clean clone gave the same figures. The
-worst point is the one nearest a limit, as sign-off names it.
+commit 63eaab6, the bias block with its matched chain, on both extracted
+cells, nano_bias feeding two ulgm_ota (section Benches). The worst point is
+the one nearest a limit, as sign-off names it.
 
 .. list-table::
    :header-rows: 1
@@ -981,17 +980,17 @@ worst point is the one nearest a limit, as sign-off names it.
      - Status
    * - supply_current
      - 300 nA max
-     - 126.0 to 220.6 nA
+     - 128.9 to 225.6 nA
      - fs, 85 C, 1.4 V
      - met
    * - gm_trimmed
      - 9 to 11 nA/V
-     - 9.556 to 10.860 nA/V, codes 4 (fs) to 13 (sf)
+     - 9.550 to 10.865 nA/V, codes 3 (fs) to 12 (sf)
      - tt, -20 C, 1.4 V
      - met
    * - gm2_trimmed (project row)
      - 9 to 11 nA/V
-     - 9.556 to 10.860 nA/V
+     - 9.550 to 10.865 nA/V
      - tt, -20 C, 1.4 V
      - met
    * - copy3_ratio, copy4_ratio (project rows)
@@ -1001,36 +1000,34 @@ worst point is the one nearest a limit, as sign-off names it.
      - met
    * - offset_sigma (40 samples, real bias)
      - 3 mV max
-     - 1.04 mV at -20 C, 0.99 mV at 85 C
+     - 1.20 mV at -20 C, 1.14 mV at 85 C
      - tt, -20 C
      - met
    * - copy1_match to copy4_match (40 samples)
      - 2 % max
-     - 4.58 to 4.93 % at -20 C, 3.47 to 3.73 % at 85 C
+     - 1.48 to 1.57 % at -20 C, 1.11 to 1.18 % at 85 C
      - tt, -20 C
-     - missed, pending
+     - met
    * - copy1_mean to copy4_mean (project rows)
      - +/-2 %
-     - -0.12 to +2.27 %
+     - +0.02 to +2.38 %
      - fs, 85 C, 1.4 V
-     - missed at 3 of 45 points, pending
-   * - gm_untrimmed (stretch)
+     - missed at 7 of 45 points, pending
+   * - gm_untrimmed (stretch, at mid-scale code 8)
      - 7.5 to 12.5 nA/V
-     - 8.133 to 12.566 nA/V
+     - 8.429 to 13.009 nA/V
      - fs, -20 C, 1.4 V
-     - missed at 1 of 45 points
+     - missed at 4 of 45 points
 
 Without mismatch the second OTA's Gm equals the first one's and ``ib3`` and
 ``ib4`` equal ``ib1`` and ``ib2``, so rows gm2_trimmed and copy3_ratio and
-copy4_ratio bite only on mismatch or a fault. The copies match each other but
-not the reference branch: over 500 samples at tt, 27 C, 1.2 V each has a
-sigma of 4.61 to 4.66 % against it (report OTA input offset over mismatch
-samples in ``runs/``), of which the core branch itself, which the trim
-corrects, is about 2 % (report Trim of Gm under mismatch). Trimmed at 27 C
-and 1.2 V, the first OTA holds 9 to 11 nA/V at all five points of the trim
-report in 96 to 100 % of the samples at tt, ss, sf and fs, and the second in
-84 to 89 %; at sf 27 of 100 samples need code 15 and four of them stay under
-9 nA/V at -20 C, 1.0 V. The fault ``division_width`` read 11.63 to
+copy4_ratio bite only on mismatch or a fault. Over 500 samples at tt, 27 C,
+1.2 V each copy has a sigma of 1.31 to 1.35 % against the reference branch
+(report OTA input offset over mismatch samples in ``runs/``, ``make mc`` of
+2026-12-25), against 1.42 % predicted, and the core branch itself, which the
+trim corrects, 0.79 %. Trimmed at 27 C and 1.2 V, the first OTA holds 9 to
+11 nA/V at all five points of the trim report in every sample at tt, ss, sf
+and fs, and the second in 85.2 to 90.8 % (section Trim range). The fault ``division_width`` read 11.63 to
 18.02 nA/V at code 0 and failed row gm_trimmed (``signoff run --only
 faults`` of 2026-12-24). The fault ``copy_units`` read -48.7 to -49.7 % on
 row copy3_mean in that run, which sign-off cannot count as a catch while the
