@@ -56,7 +56,7 @@ Commands
        ``iref``, of ``ib1`` against it and of ``ib1``, each held to 10 % of the
        simulated one; then 250 samples of the trim_yield bench at each of tt,
        ss, sf and fs and ``runs/trim-yield-mc.md`` from them (``python3 -m
-       ensweak.trimreport report``), with Gm at code 8 before the trim beside
+       ensweak.trimreport report``), with Gm at the nominal code before the trim beside
        the trimmed yield. ``MC_JOBS`` sets the cores
    * - ``python3 -m ensweak.trimreport check``
      - exit 1 when the committed trim report was not judged at 27 C and 1.2 V
@@ -335,7 +335,7 @@ and the derivation of each number is given beside it in the file.
      - Target
      - Held to
    * - ``gm``
-     - 10 nA/V at code 8, tt, 27 C, 1.2 V
+     - 10 nA/V at the nominal code, tt, 27 C, 1.2 V
      - row gm_trimmed
    * - ``supply_share``
      - 30 nA, the OTA's part of the supply current with ib1 and ib2
@@ -563,7 +563,7 @@ reference branch, the one that the resistor sets, is read through a replica of
 the resistor (24 segments of res_high_po_0p35 at L = 138 um) held at the
 voltage of ``nr`` by a unity VCVS; the replica's own mismatch, some 0.1 % of
 sigma by the card's Pelgrom term over 24 segments, adds to the copies'. The
-line and start-up benches hold the trim at code 8 and read ``ib1`` through
+line and start-up benches hold the trim at the nominal code, 7, and read ``ib1`` through
 ``vs1``.
 
 .. list-table::
@@ -643,7 +643,7 @@ line and start-up benches hold the trim at code 8 and read ``ib1`` through
        value fails
 
    * - ``gm``
-     - ``benches/gm.sp``: Gm of the first OTA at code 8 and the row's point,
+     - ``benches/gm.sp``: Gm of the first OTA at mid-scale, code 8, and the row's point,
        ``gm_untrimmed_nav`` (stretch row gm_untrimmed), as the AC current into
        its output source at 1 mHz with Vid driven; the supply current at code
        15; then at 27 C and 1.2 V the code search below; then, back at the
@@ -656,10 +656,10 @@ line and start-up benches hold the trim at code 8 and read ``ib1`` through
        the run with ``option temp`` and the row's is read back from a 1 Ohm
        resistor, so the search costs no second run
    * - ``copy``
-     - ``benches/copy.sp``: one operating point at code 8, ``iref_na`` and
+     - ``benches/copy.sp``: one operating point at the nominal code, ``iref_na`` and
        each copy's ``ibK_na`` and ``ibK_pct`` = 100 (IK / (rK Iref) - 1),
        rK the design ratio of the copy to the reference branch from the unit
-       counts of the topology (a quarter at code 8), without mismatch (rows
+       counts of the topology (a quarter at the nominal code), without mismatch (rows
        copy1_mean to copy4_mean)
    * - ``mc``
      - ``benches/mc.sp``: one mismatch sample, the copies' errors as in the
@@ -671,14 +671,14 @@ line and start-up benches hold the trim at code 8 and read ``ib1`` through
        two
    * - ``trim_yield``
      - ``benches/trim_yield.sp`` (``make mc`` alone): the copies and Gm of
-       both OTAs (``gm1_nominal_nav``, ``gm2_nominal_nav``) at code 8 at 27 C
+       both OTAs (``gm1_nominal_nav``, ``gm2_nominal_nav``) at the nominal code at 27 C
        and 1.2 V, the code search, and Gm of both OTAs at the chosen code at
        27 C and 1.2 V and at -20 and 85 C by 1.0 and 1.4 V, printed as
        ``gm1_m20c_1v0_nav`` and so on
 
-The code search of the gm and trim_yield benches probes code 8 first, then the
-code at which Gm would reach the target of the spec file: with Gm taken as
-following the DAC's line current, (20 + code) units, until codes on both sides
+The code search of the gm and trim_yield benches probes the nominal code first,
+then the code at which Gm would reach the target of the spec file: with Gm
+taken as following the DAC's line current, (19 + code) steps, until codes on both sides
 of the target are probed, and on the line through the two ends of that bracket
 afterwards. Each estimate is rounded towards the far side of the target and
 kept inside the bracket, and the search stops when the bracket is one step
