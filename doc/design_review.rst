@@ -535,7 +535,8 @@ were sized for matching and the trim range was centred on the corners.
      - Test or run
    * - M1
      - Widening the five pfet_01v8_lvt mirrors from m3 to mlf 16 times, as in
-       finding B2, lowers their current density, and m4's VSG, 283 mV at
+       finding B2, lowers their current density, and m4's VSG, 283 mV (sizer's
+       tables, 2026-12-25) at
        fs, 85 C, 1.0 V as drawn, can no longer leave 4 UT to m4 and to its
        cascode: the sizer's tables gave the cascode 44 mV at fs, 27 C and
        -43 mV at fs, 85 C, and still 35 mV with the bias diode 13 times
@@ -573,19 +574,23 @@ were sized for matching and the trim range was centred on the corners.
        predictions lie +1.0, +8.1 and +8.2 % from the figures of 500
        samples.
    * - M3
-     - The strings put some 12 to 20 pF on ``np`` and 8 to 13 pF on ``pl``,
+     - The strings put some 12 to 20 pF on ``np`` and 8 to 13 pF on ``pl``
+       (gate area at about 8.4 fF/um2, an estimate),
        so the core's own current took up to 2000 us to start the reference at
        ss, -20 C, 1.0 V (sign-off bench on the extracted block, 2026-12-25,
        with strings of four), where it had taken 525 us. With the line in
        strings of two as well, each start-up deck at 85 C with a 1 ms ramp
-       took 170 to 456 s on the extracted block against some 10 s before;
+       took 170 to 456 s on the extracted block (sign-off runs of
+       2026-12-25) against some 10 s before;
        without the parasitic capacitances of the line's joints the same deck
-       ran in 15 s.
+       ran in 15 s (ngspice on one such deck with those capacitors taken
+       out, 2026-12-25).
      - breaks row startup_time
      - Two nfet_01v8 4/1 um pull-downs, mkn on ``np`` and mkl on ``pl``,
        conduct while ``kick`` is high, and the kick capacitor has eight
        units so that ``kick`` stays up through a ramp of 100 us. Off, they
-       leak at most 0.05 % of Iref, which the sizer's leakage check counts.
+       leak some 0.05 % of Iref by the tables at ff and sf, 85 C (an estimate
+       from the tables, not a run), and the sizer's leakage check counts them.
        Fault ``startup_open`` now opens both start-up paths. The line and the
        DAC keep single units.
      - On the schematics the worst start of the 60 points took 327 us (sf,

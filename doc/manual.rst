@@ -798,7 +798,8 @@ low-voltage cascodes, nfet_01v8_lvt 4/2 um under ``vbn`` and pfet_01v8_lvt
 of m1, and ``vbn`` the gate of an nfet_01v8 diode fed by a copy of that pfet
 diode, so both bias branches hang off ``ng``. The pfet mirror runs at some
 150 nA per square, because its gate voltage must leave 4 UT to each of m4
-and its cascode at fs, 85 C, where m4's VSG is 283 mV at that density, while
+and its cascode at fs, 85 C, where m4's VSG is 283 mV at that density (sizer's
+tables, 2026-12-25), while
 the nfet side runs near 37 nA per square.
 
 Each pfet mirror from the core to the line (m3, m4, mdd, mpl and mlf) is two
@@ -826,6 +827,7 @@ systematic error (design review, findings S3 and B2).
 Three natives in series, nfet_03v3_nvt 0.42/0.9 um, inject into ``ng`` while
 the kick node is high, a fourth lifts ``vbn`` and an nfet pulls ``vbp`` down,
 so that no cascode bias can hold the core at zero. The strings put some 20 pF
+(their gate area at about 8.4 fF/um2, an estimate, not a run)
 on ``np`` and 13 pF on ``pl``, which the core's own current would take over a
 millisecond to pull down at -20 C, so two nfet_01v8 4/1 um pull-downs, mkn on
 ``np`` and mkl on ``pl``, conduct while ``kick`` is high as well, and the line
@@ -955,7 +957,7 @@ the first OTA's Gm at code 7, 27 C and 1.2 V as 8.430 nA/V with a sigma of
      - 2
 
 A step is 1/26 of the nominal code's current, 3.85 %, under the 4 % of
-``trim_step``; the sizer finds the largest step at 3.90 % and the least at
+``trim_step``; the sizing of 2026-12-25 finds the largest step at 3.90 % and the least at
 3.65 % over the grid (ss, 85 C, 1.0 V), so every step rises. With 20 fixed
 steps and code 8 nominal, as before, the part at sf would need code 15.38,
 past the range; 19 fixed steps and code 7 centre the two ends on the range. In

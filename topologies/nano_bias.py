@@ -19,10 +19,10 @@ W/L while their gate area grows, so that the cascodes keep their headroom at fs,
 Three natives in series start the core from the kick node, which pfet capacitors couple up with the
 supply; in series they leak a few times less than one once the core runs. A fourth native lifts vbn
 and an nfet pulls vbp down while kick is high, so neither cascode bias can hold the core at zero. The
-mirrors' strings put some 20 pF on np and 13 pF on pl, which the core's own current would take a
-millisecond to pull down at -20 C, so mkn and mkl pull np and pl down while kick is high as well, and
-the line charges nl at once. Once the core runs, mkd pulls kick to vss, the natives sit at
-VGS = -V(ng) and -V(vbn) and mkn and mkl at VGS = 0.
+mirrors' strings put some 20 pF on np and 13 pF on pl (estimated from their gate area), which the
+core's own current would take a millisecond to pull down at -20 C, so mkn and mkl pull np and pl down
+while kick is high as well, and the line charges nl at once. Once the core runs, mkd pulls kick to vss,
+the natives sit at VGS = -V(ng) and -V(vbn) and mkn and mkl at VGS = 0.
 """
 
 import math

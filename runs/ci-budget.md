@@ -52,6 +52,7 @@ pinned to the cores named.
 | the spec check with all twelve benches, the bias block with its matched chain | signoff, within the CI run of a575084 | 2 | 926 s |
 | the five faults, two at a time (mirror_finger_short 14 s, metal_spacing_cut 43 s, startup_open 272 s: both start-up paths open, 60 startup runs; division_width 455 s; copy_units on row copy3_ratio 458 s: 45 faulted gm runs) | signoff, within the CI run of a575084 | 2 | 749 s |
 | whole CI on a clean clone with the shared folder beside it, tables and fits built from nothing, the matched chain | `taskset -c 0,1 bash .ci/run` with an empty HOME, commit a575084, while `make mc` ran its trim samples on the other six cores until 07:36 and a pytest ran on two of them for five minutes | 2 | 45:23.2 |
+| whole CI as above, commit 7f941f7, the other cores idle (spec 839 s, faults 713 s, pytest 290 s) | `taskset -c 0,1 bash .ci/run` with an empty HOME | 2 | 41:53.9 |
 | earlier whole CI, before the matched chain | as above, commit 6fc277b, the other cores idle | 2 | 39:31.8 |
 | earlier whole CI, copy_units counted on row copy3_mean | as above, commit 1cc438b | 2 | 40:57.9 |
 | earlier whole CI, the bias block with the line and start-up benches | as above, commit 2da48a8 | 2 | 30:00 |
