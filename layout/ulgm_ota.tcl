@@ -40,6 +40,9 @@ set unit(pair) [unit pair sky130_fd_pr__pfet_01v8_lvt 8.96 2]
 set unit(tail) [unit tail sky130_fd_pr__pfet_01v8_hvt 11.72 2]
 set unit(division) [unit division sky130_fd_pr__nfet_01v8 4 8]
 set unit(conversion) [unit conversion sky130_fd_pr__pfet_01v8_hvt 13.98 2]
+set unit(start_p) [unit start_p sky130_fd_pr__pfet_01v8_hvt 1 2]
+set unit(start_n) [unit start_n sky130_fd_pr__nfet_01v8_lvt 1 2]
+set unit(start_pd) [unit start_pd sky130_fd_pr__nfet_01v8 1 8]
 set unit(follower) [unit follower sky130_fd_pr__nfet_01v8_lvt 12.11 2]
 set unit(compensation) [unit compensation sky130_fd_pr__nfet_01v8_lvt 10 10]
 
@@ -47,2007 +50,2102 @@ load ulgm_ota
 box 0um 0um 0um 0um
 
 # division row 0
-place $unit(division) dummy_division_0 16.115 4.255
-place $unit(division) dummy_division_1 25.205 4.255
-place $unit(division) dummy_division_2 34.295 4.255
-place $unit(division) dummy_division_3 43.385 4.255
-place $unit(division) dummy_division_4 52.475 4.255
-place $unit(division) dummy_division_5 61.565 4.255
-place $unit(division) dummy_division_6 70.655 4.255
-place $unit(division) dummy_division_7 79.745 4.255
-place $unit(division) dummy_division_8 88.835 4.255
-place $unit(division) dummy_division_9 97.925 4.255
-place $unit(division) dummy_division_10 107.015 4.255
-place $unit(division) dummy_division_11 116.105 4.255
-place $unit(division) dummy_division_12 125.195 4.255
-place $unit(division) dummy_division_13 134.285 4.255
-place $unit(division) dummy_division_14 143.375 4.255
-place $unit(division) dummy_division_15 152.465 4.255
-rect psd 11.7 0.7 156.88 1.3
-rect psc 11.8 0.83 156.78 1.17
-rect locali 11.7 0.75 156.88 1.25
-rect mcon 11.8 0.83 156.78 1.17
-rect metal1 11.7 0.7 156.88 1.3
-rect via1 11.8 0.84 156.78 1.16
-via 11.97 2.26
-via 20.26 2.26
-rect metal1 16 6.39 16.23 7.39
-via 16.115 7.39
+place $unit(division) dummy_division_0 16.915 4.255
+place $unit(division) dummy_division_1 26.005 4.255
+place $unit(division) dummy_division_2 35.095 4.255
+place $unit(division) dummy_division_3 44.185 4.255
+place $unit(division) dummy_division_4 53.275 4.255
+place $unit(division) dummy_division_5 62.365 4.255
+place $unit(division) dummy_division_6 71.455 4.255
+place $unit(division) dummy_division_7 80.545 4.255
+place $unit(division) dummy_division_8 89.635 4.255
+place $unit(division) dummy_division_9 98.725 4.255
+place $unit(division) dummy_division_10 107.815 4.255
+place $unit(division) dummy_division_11 116.905 4.255
+place $unit(division) dummy_division_12 125.995 4.255
+place $unit(division) dummy_division_13 135.085 4.255
+place $unit(division) dummy_division_14 144.175 4.255
+place $unit(division) dummy_division_15 153.265 4.255
+rect psd 12.5 0.7 157.68 1.3
+rect psc 12.6 0.83 157.58 1.17
+rect locali 12.5 0.75 157.68 1.25
+rect mcon 12.6 0.83 157.58 1.17
+rect metal1 12.5 0.7 157.68 1.3
+rect via1 12.6 0.84 157.58 1.16
+via 12.77 2.26
 via 21.06 2.26
-via 29.35 2.26
-rect metal1 25.09 6.39 25.32 7.39
-via 25.205 7.39
+rect metal1 16.8 6.39 17.03 7.39
+via 16.915 7.39
+via 21.86 2.26
 via 30.15 2.26
-via 38.44 2.26
-rect metal1 34.18 6.39 34.41 7.39
-via 34.295 7.39
+rect metal1 25.89 6.39 26.12 7.39
+via 26.005 7.39
+via 30.95 2.26
 via 39.24 2.26
-via 47.53 2.26
-rect metal1 43.27 6.39 43.5 7.39
-via 43.385 7.39
+rect metal1 34.98 6.39 35.21 7.39
+via 35.095 7.39
+via 40.04 2.26
 via 48.33 2.26
-via 56.62 2.26
-rect metal1 52.36 6.39 52.59 7.39
-via 52.475 7.39
+rect metal1 44.07 6.39 44.3 7.39
+via 44.185 7.39
+via 49.13 2.26
 via 57.42 2.26
-via 65.71 2.26
-rect metal1 61.45 6.39 61.68 7.39
-via 61.565 7.39
+rect metal1 53.16 6.39 53.39 7.39
+via 53.275 7.39
+via 58.22 2.26
 via 66.51 2.26
-via 74.8 2.26
-rect metal1 70.54 6.39 70.77 7.39
-via 70.655 7.39
+rect metal1 62.25 6.39 62.48 7.39
+via 62.365 7.39
+via 67.31 2.26
 via 75.6 2.26
-via 83.89 2.26
-rect metal1 79.63 6.39 79.86 7.39
-via 79.745 7.39
+rect metal1 71.34 6.39 71.57 7.39
+via 71.455 7.39
+via 76.4 2.26
 via 84.69 2.26
-via 92.98 2.26
-rect metal1 88.72 6.39 88.95 7.39
-via 88.835 7.39
+rect metal1 80.43 6.39 80.66 7.39
+via 80.545 7.39
+via 85.49 2.26
 via 93.78 2.26
-via 102.07 2.26
-rect metal1 97.81 6.39 98.04 7.39
-via 97.925 7.39
+rect metal1 89.52 6.39 89.75 7.39
+via 89.635 7.39
+via 94.58 2.26
 via 102.87 2.26
-via 111.16 2.26
-rect metal1 106.9 6.39 107.13 7.39
-via 107.015 7.39
+rect metal1 98.61 6.39 98.84 7.39
+via 98.725 7.39
+via 103.67 2.26
 via 111.96 2.26
-via 120.25 2.26
-rect metal1 115.99 6.39 116.22 7.39
-via 116.105 7.39
+rect metal1 107.7 6.39 107.93 7.39
+via 107.815 7.39
+via 112.76 2.26
 via 121.05 2.26
-via 129.34 2.26
-rect metal1 125.08 6.39 125.31 7.39
-via 125.195 7.39
+rect metal1 116.79 6.39 117.02 7.39
+via 116.905 7.39
+via 121.85 2.26
 via 130.14 2.26
-via 138.43 2.26
-rect metal1 134.17 6.39 134.4 7.39
-via 134.285 7.39
+rect metal1 125.88 6.39 126.11 7.39
+via 125.995 7.39
+via 130.94 2.26
 via 139.23 2.26
-via 147.52 2.26
-rect metal1 143.26 6.39 143.49 7.39
-via 143.375 7.39
+rect metal1 134.97 6.39 135.2 7.39
+via 135.085 7.39
+via 140.03 2.26
 via 148.32 2.26
-via 156.61 2.26
-rect metal1 152.35 6.39 152.58 7.39
-via 152.465 7.39
-rect metal2 5.24 2.11 156.77 2.41
-rect metal2 5.24 7.24 152.625 7.54
-rect metal2 5.24 0.85 157.04 1.15
+rect metal1 144.06 6.39 144.29 7.39
+via 144.175 7.39
+via 149.12 2.26
+via 157.41 2.26
+rect metal1 153.15 6.39 153.38 7.39
+via 153.265 7.39
+rect metal2 5.24 2.11 157.57 2.41
+rect metal2 5.24 7.24 153.425 7.54
+rect metal2 5.24 0.85 157.84 1.15
 
 # division row 1
-place $unit(division) dummy_division_16 16.115 11.995
-place $unit(division) mwa_0 25.205 11.995
-place $unit(division) mwb_0 34.295 11.995
-place $unit(division) mwa_1 43.385 11.995
-place $unit(division) mwb_1 52.475 11.995
-place $unit(division) mna_0 61.565 11.995
-place $unit(division) mwa_2 70.655 11.995
-place $unit(division) mwb_2 79.745 11.995
-place $unit(division) mnb_0 88.835 11.995
-place $unit(division) mwa_3 97.925 11.995
-place $unit(division) mwb_3 107.015 11.995
-place $unit(division) mwa_4 116.105 11.995
-place $unit(division) mwb_4 125.195 11.995
-place $unit(division) mwa_5 134.285 11.995
-place $unit(division) mwb_5 143.375 11.995
-place $unit(division) dummy_division_17 152.465 11.995
-rect psd 11.7 8.44 156.88 9.04
-rect psc 11.8 8.57 156.78 8.91
-rect locali 11.7 8.49 156.88 8.99
-rect mcon 11.8 8.57 156.78 8.91
-rect metal1 11.7 8.44 156.88 9.04
-rect via1 11.8 8.58 156.78 8.9
-via 11.97 10
-via 20.26 10
-rect metal1 16 14.13 16.23 15.13
-via 16.115 15.13
+place $unit(division) dummy_division_16 16.915 11.995
+place $unit(division) mwa_0 26.005 11.995
+place $unit(division) mwb_0 35.095 11.995
+place $unit(division) mwa_1 44.185 11.995
+place $unit(division) mwb_1 53.275 11.995
+place $unit(division) mna_0 62.365 11.995
+place $unit(division) mwa_2 71.455 11.995
+place $unit(division) mwb_2 80.545 11.995
+place $unit(division) mnb_0 89.635 11.995
+place $unit(division) mwa_3 98.725 11.995
+place $unit(division) mwb_3 107.815 11.995
+place $unit(division) mwa_4 116.905 11.995
+place $unit(division) mwb_4 125.995 11.995
+place $unit(division) mwa_5 135.085 11.995
+place $unit(division) mwb_5 144.175 11.995
+place $unit(division) dummy_division_17 153.265 11.995
+rect psd 12.5 8.44 157.68 9.04
+rect psc 12.6 8.57 157.58 8.91
+rect locali 12.5 8.49 157.68 8.99
+rect mcon 12.6 8.57 157.58 8.91
+rect metal1 12.5 8.44 157.68 9.04
+rect via1 12.6 8.58 157.58 8.9
+via 12.77 10
 via 21.06 10
-via 29.35 10.8
-rect metal1 25.09 14.13 25.32 15.93
-via 25.205 15.93
-via 30.15 10
-via 38.44 11.6
-rect metal1 34.18 14.13 34.41 16.73
-via 34.295 16.73
-via 39.24 10
-via 47.53 10.8
-rect metal1 43.27 14.13 43.5 15.93
-via 43.385 15.93
-via 48.33 10
-via 56.62 11.6
-rect metal1 52.36 14.13 52.59 16.73
-via 52.475 16.73
-via 57.42 10
-via 65.71 12.4
-rect metal1 61.45 14.13 61.68 15.93
-via 61.565 15.93
-via 66.51 10
-via 74.8 10.8
-rect metal1 70.54 14.13 70.77 15.93
-via 70.655 15.93
-via 75.6 10
-via 83.89 11.6
-rect metal1 79.63 14.13 79.86 16.73
-via 79.745 16.73
-via 84.69 10
-via 92.98 13.2
-rect metal1 88.72 14.13 88.95 16.73
-via 88.835 16.73
-via 93.78 10
-via 102.07 10.8
-rect metal1 97.81 14.13 98.04 15.93
-via 97.925 15.93
-via 102.87 10
-via 111.16 11.6
-rect metal1 106.9 14.13 107.13 16.73
-via 107.015 16.73
-via 111.96 10
-via 120.25 10.8
-rect metal1 115.99 14.13 116.22 15.93
-via 116.105 15.93
-via 121.05 10
-via 129.34 11.6
-rect metal1 125.08 14.13 125.31 16.73
-via 125.195 16.73
-via 130.14 10
-via 138.43 10.8
-rect metal1 134.17 14.13 134.4 15.93
-via 134.285 15.93
-via 139.23 10
-via 147.52 11.6
-rect metal1 143.26 14.13 143.49 16.73
-via 143.375 16.73
-via 148.32 10
-via 156.61 10
-rect metal1 152.35 14.13 152.58 15.13
-via 152.465 15.13
-rect metal2 5.24 9.85 156.77 10.15
-rect metal2 6.04 10.65 138.59 10.95
-rect metal2 6.84 11.45 147.68 11.75
-rect metal2 2.04 12.25 65.87 12.55
-rect metal2 7.64 13.05 93.14 13.35
-rect metal2 5.24 14.98 152.625 15.28
-rect metal2 6.04 15.78 134.445 16.08
-rect metal2 6.84 16.58 143.535 16.88
-rect metal2 5.24 8.59 157.04 8.89
+rect metal1 16.8 14.13 17.03 15.13
+via 16.915 15.13
+via 21.86 10
+via 30.15 10.8
+rect metal1 25.89 14.13 26.12 15.93
+via 26.005 15.93
+via 30.95 10
+via 39.24 11.6
+rect metal1 34.98 14.13 35.21 16.73
+via 35.095 16.73
+via 40.04 10
+via 48.33 10.8
+rect metal1 44.07 14.13 44.3 15.93
+via 44.185 15.93
+via 49.13 10
+via 57.42 11.6
+rect metal1 53.16 14.13 53.39 16.73
+via 53.275 16.73
+via 58.22 10
+via 66.51 12.4
+rect metal1 62.25 14.13 62.48 15.93
+via 62.365 15.93
+via 67.31 10
+via 75.6 10.8
+rect metal1 71.34 14.13 71.57 15.93
+via 71.455 15.93
+via 76.4 10
+via 84.69 11.6
+rect metal1 80.43 14.13 80.66 16.73
+via 80.545 16.73
+via 85.49 10
+via 93.78 13.2
+rect metal1 89.52 14.13 89.75 16.73
+via 89.635 16.73
+via 94.58 10
+via 102.87 10.8
+rect metal1 98.61 14.13 98.84 15.93
+via 98.725 15.93
+via 103.67 10
+via 111.96 11.6
+rect metal1 107.7 14.13 107.93 16.73
+via 107.815 16.73
+via 112.76 10
+via 121.05 10.8
+rect metal1 116.79 14.13 117.02 15.93
+via 116.905 15.93
+via 121.85 10
+via 130.14 11.6
+rect metal1 125.88 14.13 126.11 16.73
+via 125.995 16.73
+via 130.94 10
+via 139.23 10.8
+rect metal1 134.97 14.13 135.2 15.93
+via 135.085 15.93
+via 140.03 10
+via 148.32 11.6
+rect metal1 144.06 14.13 144.29 16.73
+via 144.175 16.73
+via 149.12 10
+via 157.41 10
+rect metal1 153.15 14.13 153.38 15.13
+via 153.265 15.13
+rect metal2 5.24 9.85 157.57 10.15
+rect metal2 6.04 10.65 139.39 10.95
+rect metal2 6.84 11.45 148.48 11.75
+rect metal2 2.04 12.25 66.67 12.55
+rect metal2 7.64 13.05 93.94 13.35
+rect metal2 5.24 14.98 153.425 15.28
+rect metal2 6.04 15.78 135.245 16.08
+rect metal2 6.84 16.58 144.335 16.88
+rect metal2 5.24 8.59 157.84 8.89
 
 # division row 2
-place $unit(division) dummy_division_18 16.115 21.335
-place $unit(division) mwb_6 25.205 21.335
-place $unit(division) mwa_6 34.295 21.335
-place $unit(division) mwb_7 43.385 21.335
-place $unit(division) mwa_7 52.475 21.335
-place $unit(division) mwb_8 61.565 21.335
-place $unit(division) mwa_8 70.655 21.335
-place $unit(division) mnb_1 79.745 21.335
-place $unit(division) mwb_9 88.835 21.335
-place $unit(division) mwa_9 97.925 21.335
-place $unit(division) mna_1 107.015 21.335
-place $unit(division) mwb_10 116.105 21.335
-place $unit(division) mwa_10 125.195 21.335
-place $unit(division) mwb_11 134.285 21.335
-place $unit(division) mwa_11 143.375 21.335
-place $unit(division) dummy_division_19 152.465 21.335
-rect psd 11.7 17.78 156.88 18.38
-rect psc 11.8 17.91 156.78 18.25
-rect locali 11.7 17.83 156.88 18.33
-rect mcon 11.8 17.91 156.78 18.25
-rect metal1 11.7 17.78 156.88 18.38
-rect via1 11.8 17.92 156.78 18.24
-via 11.97 19.34
-via 20.26 19.34
-rect metal1 16 23.47 16.23 24.47
-via 16.115 24.47
+place $unit(division) dummy_division_18 16.915 21.335
+place $unit(division) mwb_6 26.005 21.335
+place $unit(division) mwa_6 35.095 21.335
+place $unit(division) mwb_7 44.185 21.335
+place $unit(division) mwa_7 53.275 21.335
+place $unit(division) mwb_8 62.365 21.335
+place $unit(division) mwa_8 71.455 21.335
+place $unit(division) mnb_1 80.545 21.335
+place $unit(division) mwb_9 89.635 21.335
+place $unit(division) mwa_9 98.725 21.335
+place $unit(division) mna_1 107.815 21.335
+place $unit(division) mwb_10 116.905 21.335
+place $unit(division) mwa_10 125.995 21.335
+place $unit(division) mwb_11 135.085 21.335
+place $unit(division) mwa_11 144.175 21.335
+place $unit(division) dummy_division_19 153.265 21.335
+rect psd 12.5 17.78 157.68 18.38
+rect psc 12.6 17.91 157.58 18.25
+rect locali 12.5 17.83 157.68 18.33
+rect mcon 12.6 17.91 157.58 18.25
+rect metal1 12.5 17.78 157.68 18.38
+rect via1 12.6 17.92 157.58 18.24
+via 12.77 19.34
 via 21.06 19.34
-via 29.35 20.14
-rect metal1 25.09 23.47 25.32 25.27
-via 25.205 25.27
-via 30.15 19.34
-via 38.44 20.94
-rect metal1 34.18 23.47 34.41 26.07
-via 34.295 26.07
-via 39.24 19.34
-via 47.53 20.14
-rect metal1 43.27 23.47 43.5 25.27
-via 43.385 25.27
-via 48.33 19.34
-via 56.62 20.94
-rect metal1 52.36 23.47 52.59 26.07
-via 52.475 26.07
-via 57.42 19.34
-via 65.71 20.14
-rect metal1 61.45 23.47 61.68 25.27
-via 61.565 25.27
-via 66.51 19.34
-via 74.8 20.94
-rect metal1 70.54 23.47 70.77 26.07
-via 70.655 26.07
-via 75.6 19.34
-via 83.89 21.74
-rect metal1 79.63 23.47 79.86 25.27
-via 79.745 25.27
-via 84.69 19.34
-via 92.98 20.14
-rect metal1 88.72 23.47 88.95 25.27
-via 88.835 25.27
-via 93.78 19.34
-via 102.07 20.94
-rect metal1 97.81 23.47 98.04 26.07
-via 97.925 26.07
-via 102.87 19.34
-via 111.16 22.54
-rect metal1 106.9 23.47 107.13 26.07
-via 107.015 26.07
-via 111.96 19.34
-via 120.25 20.14
-rect metal1 115.99 23.47 116.22 25.27
-via 116.105 25.27
-via 121.05 19.34
-via 129.34 20.94
-rect metal1 125.08 23.47 125.31 26.07
-via 125.195 26.07
-via 130.14 19.34
-via 138.43 20.14
-rect metal1 134.17 23.47 134.4 25.27
-via 134.285 25.27
-via 139.23 19.34
-via 147.52 20.94
-rect metal1 143.26 23.47 143.49 26.07
-via 143.375 26.07
-via 148.32 19.34
-via 156.61 19.34
-rect metal1 152.35 23.47 152.58 24.47
-via 152.465 24.47
-rect metal2 5.24 19.19 156.77 19.49
-rect metal2 6.84 19.99 138.59 20.29
-rect metal2 6.04 20.79 147.68 21.09
-rect metal2 7.64 21.59 84.05 21.89
-rect metal2 2.04 22.39 111.32 22.69
-rect metal2 5.24 24.32 152.625 24.62
-rect metal2 6.84 25.12 134.445 25.42
-rect metal2 6.04 25.92 143.535 26.22
-rect metal2 5.24 17.93 157.04 18.23
+rect metal1 16.8 23.47 17.03 24.47
+via 16.915 24.47
+via 21.86 19.34
+via 30.15 20.14
+rect metal1 25.89 23.47 26.12 25.27
+via 26.005 25.27
+via 30.95 19.34
+via 39.24 20.94
+rect metal1 34.98 23.47 35.21 26.07
+via 35.095 26.07
+via 40.04 19.34
+via 48.33 20.14
+rect metal1 44.07 23.47 44.3 25.27
+via 44.185 25.27
+via 49.13 19.34
+via 57.42 20.94
+rect metal1 53.16 23.47 53.39 26.07
+via 53.275 26.07
+via 58.22 19.34
+via 66.51 20.14
+rect metal1 62.25 23.47 62.48 25.27
+via 62.365 25.27
+via 67.31 19.34
+via 75.6 20.94
+rect metal1 71.34 23.47 71.57 26.07
+via 71.455 26.07
+via 76.4 19.34
+via 84.69 21.74
+rect metal1 80.43 23.47 80.66 25.27
+via 80.545 25.27
+via 85.49 19.34
+via 93.78 20.14
+rect metal1 89.52 23.47 89.75 25.27
+via 89.635 25.27
+via 94.58 19.34
+via 102.87 20.94
+rect metal1 98.61 23.47 98.84 26.07
+via 98.725 26.07
+via 103.67 19.34
+via 111.96 22.54
+rect metal1 107.7 23.47 107.93 26.07
+via 107.815 26.07
+via 112.76 19.34
+via 121.05 20.14
+rect metal1 116.79 23.47 117.02 25.27
+via 116.905 25.27
+via 121.85 19.34
+via 130.14 20.94
+rect metal1 125.88 23.47 126.11 26.07
+via 125.995 26.07
+via 130.94 19.34
+via 139.23 20.14
+rect metal1 134.97 23.47 135.2 25.27
+via 135.085 25.27
+via 140.03 19.34
+via 148.32 20.94
+rect metal1 144.06 23.47 144.29 26.07
+via 144.175 26.07
+via 149.12 19.34
+via 157.41 19.34
+rect metal1 153.15 23.47 153.38 24.47
+via 153.265 24.47
+rect metal2 5.24 19.19 157.57 19.49
+rect metal2 6.84 19.99 139.39 20.29
+rect metal2 6.04 20.79 148.48 21.09
+rect metal2 7.64 21.59 84.85 21.89
+rect metal2 2.04 22.39 112.12 22.69
+rect metal2 5.24 24.32 153.425 24.62
+rect metal2 6.84 25.12 135.245 25.42
+rect metal2 6.04 25.92 144.335 26.22
+rect metal2 5.24 17.93 157.84 18.23
 
 # division row 3
-place $unit(division) dummy_division_20 16.115 30.675
-place $unit(division) dummy_division_21 25.205 30.675
-place $unit(division) dummy_division_22 34.295 30.675
-place $unit(division) dummy_division_23 43.385 30.675
-place $unit(division) dummy_division_24 52.475 30.675
-place $unit(division) dummy_division_25 61.565 30.675
-place $unit(division) dummy_division_26 70.655 30.675
-place $unit(division) dummy_division_27 79.745 30.675
-place $unit(division) dummy_division_28 88.835 30.675
-place $unit(division) dummy_division_29 97.925 30.675
-place $unit(division) dummy_division_30 107.015 30.675
-place $unit(division) dummy_division_31 116.105 30.675
-place $unit(division) dummy_division_32 125.195 30.675
-place $unit(division) dummy_division_33 134.285 30.675
-place $unit(division) dummy_division_34 143.375 30.675
-place $unit(division) dummy_division_35 152.465 30.675
-rect psd 11.7 27.12 156.88 27.72
-rect psc 11.8 27.25 156.78 27.59
-rect locali 11.7 27.17 156.88 27.67
-rect mcon 11.8 27.25 156.78 27.59
-rect metal1 11.7 27.12 156.88 27.72
-rect via1 11.8 27.26 156.78 27.58
-via 11.97 28.68
-via 20.26 28.68
-rect metal1 16 32.81 16.23 33.81
-via 16.115 33.81
+place $unit(division) dummy_division_20 16.915 30.675
+place $unit(division) dummy_division_21 26.005 30.675
+place $unit(division) dummy_division_22 35.095 30.675
+place $unit(division) dummy_division_23 44.185 30.675
+place $unit(division) dummy_division_24 53.275 30.675
+place $unit(division) dummy_division_25 62.365 30.675
+place $unit(division) dummy_division_26 71.455 30.675
+place $unit(division) dummy_division_27 80.545 30.675
+place $unit(division) dummy_division_28 89.635 30.675
+place $unit(division) dummy_division_29 98.725 30.675
+place $unit(division) dummy_division_30 107.815 30.675
+place $unit(division) dummy_division_31 116.905 30.675
+place $unit(division) dummy_division_32 125.995 30.675
+place $unit(division) dummy_division_33 135.085 30.675
+place $unit(division) dummy_division_34 144.175 30.675
+place $unit(division) dummy_division_35 153.265 30.675
+rect psd 12.5 27.12 157.68 27.72
+rect psc 12.6 27.25 157.58 27.59
+rect locali 12.5 27.17 157.68 27.67
+rect mcon 12.6 27.25 157.58 27.59
+rect metal1 12.5 27.12 157.68 27.72
+rect via1 12.6 27.26 157.58 27.58
+via 12.77 28.68
 via 21.06 28.68
-via 29.35 28.68
-rect metal1 25.09 32.81 25.32 33.81
-via 25.205 33.81
+rect metal1 16.8 32.81 17.03 33.81
+via 16.915 33.81
+via 21.86 28.68
 via 30.15 28.68
-via 38.44 28.68
-rect metal1 34.18 32.81 34.41 33.81
-via 34.295 33.81
+rect metal1 25.89 32.81 26.12 33.81
+via 26.005 33.81
+via 30.95 28.68
 via 39.24 28.68
-via 47.53 28.68
-rect metal1 43.27 32.81 43.5 33.81
-via 43.385 33.81
+rect metal1 34.98 32.81 35.21 33.81
+via 35.095 33.81
+via 40.04 28.68
 via 48.33 28.68
-via 56.62 28.68
-rect metal1 52.36 32.81 52.59 33.81
-via 52.475 33.81
+rect metal1 44.07 32.81 44.3 33.81
+via 44.185 33.81
+via 49.13 28.68
 via 57.42 28.68
-via 65.71 28.68
-rect metal1 61.45 32.81 61.68 33.81
-via 61.565 33.81
+rect metal1 53.16 32.81 53.39 33.81
+via 53.275 33.81
+via 58.22 28.68
 via 66.51 28.68
-via 74.8 28.68
-rect metal1 70.54 32.81 70.77 33.81
-via 70.655 33.81
+rect metal1 62.25 32.81 62.48 33.81
+via 62.365 33.81
+via 67.31 28.68
 via 75.6 28.68
-via 83.89 28.68
-rect metal1 79.63 32.81 79.86 33.81
-via 79.745 33.81
+rect metal1 71.34 32.81 71.57 33.81
+via 71.455 33.81
+via 76.4 28.68
 via 84.69 28.68
-via 92.98 28.68
-rect metal1 88.72 32.81 88.95 33.81
-via 88.835 33.81
+rect metal1 80.43 32.81 80.66 33.81
+via 80.545 33.81
+via 85.49 28.68
 via 93.78 28.68
-via 102.07 28.68
-rect metal1 97.81 32.81 98.04 33.81
-via 97.925 33.81
+rect metal1 89.52 32.81 89.75 33.81
+via 89.635 33.81
+via 94.58 28.68
 via 102.87 28.68
-via 111.16 28.68
-rect metal1 106.9 32.81 107.13 33.81
-via 107.015 33.81
+rect metal1 98.61 32.81 98.84 33.81
+via 98.725 33.81
+via 103.67 28.68
 via 111.96 28.68
-via 120.25 28.68
-rect metal1 115.99 32.81 116.22 33.81
-via 116.105 33.81
+rect metal1 107.7 32.81 107.93 33.81
+via 107.815 33.81
+via 112.76 28.68
 via 121.05 28.68
-via 129.34 28.68
-rect metal1 125.08 32.81 125.31 33.81
-via 125.195 33.81
+rect metal1 116.79 32.81 117.02 33.81
+via 116.905 33.81
+via 121.85 28.68
 via 130.14 28.68
-via 138.43 28.68
-rect metal1 134.17 32.81 134.4 33.81
-via 134.285 33.81
+rect metal1 125.88 32.81 126.11 33.81
+via 125.995 33.81
+via 130.94 28.68
 via 139.23 28.68
-via 147.52 28.68
-rect metal1 143.26 32.81 143.49 33.81
-via 143.375 33.81
+rect metal1 134.97 32.81 135.2 33.81
+via 135.085 33.81
+via 140.03 28.68
 via 148.32 28.68
-via 156.61 28.68
-rect metal1 152.35 32.81 152.58 33.81
-via 152.465 33.81
-rect metal2 5.24 28.53 156.77 28.83
-rect metal2 5.24 33.66 152.625 33.96
-rect metal2 5.24 27.27 157.04 27.57
+rect metal1 144.06 32.81 144.29 33.81
+via 144.175 33.81
+via 149.12 28.68
+via 157.41 28.68
+rect metal1 153.15 32.81 153.38 33.81
+via 153.265 33.81
+rect metal2 5.24 28.53 157.57 28.83
+rect metal2 5.24 33.66 153.425 33.96
+rect metal2 5.24 27.27 157.84 27.57
 
 # conversion row 0
-place $unit(conversion) dummy_conversion_0 13.17 43.43
-place $unit(conversion) mcd_0 16.26 43.43
-place $unit(conversion) mco_0 19.35 43.43
-place $unit(conversion) mcd_1 22.44 43.43
-place $unit(conversion) mco_1 25.53 43.43
-place $unit(conversion) mcd_2 28.62 43.43
-place $unit(conversion) mco_2 31.71 43.43
-place $unit(conversion) mcd_3 34.8 43.43
-place $unit(conversion) mco_3 37.89 43.43
-place $unit(conversion) mcd_4 40.98 43.43
-place $unit(conversion) mco_4 44.07 43.43
-place $unit(conversion) mcd_5 47.16 43.43
-place $unit(conversion) mco_5 50.25 43.43
-place $unit(conversion) mcd_6 53.34 43.43
-place $unit(conversion) mco_6 56.43 43.43
-place $unit(conversion) mcd_7 59.52 43.43
-place $unit(conversion) mco_7 62.61 43.43
-place $unit(conversion) mcd_8 65.7 43.43
-place $unit(conversion) mco_8 68.79 43.43
-place $unit(conversion) mcd_9 71.88 43.43
-place $unit(conversion) mco_9 74.97 43.43
-place $unit(conversion) mcd_10 78.06 43.43
-place $unit(conversion) mco_10 81.15 43.43
-place $unit(conversion) mcd_11 84.24 43.43
-place $unit(conversion) mco_11 87.33 43.43
-place $unit(conversion) mcd_12 90.42 43.43
-place $unit(conversion) mco_12 93.51 43.43
-place $unit(conversion) mcd_13 96.6 43.43
-place $unit(conversion) mco_13 99.69 43.43
-place $unit(conversion) dummy_conversion_1 102.78 43.43
-rect nsd 11.7 34.86 104.25 35.46
-rect nsc 11.8 34.99 104.15 35.33
-rect locali 11.7 34.91 104.25 35.41
-rect mcon 11.8 34.99 104.15 35.33
-rect metal1 11.7 34.86 104.25 35.46
-rect via1 11.8 35 104.15 35.32
-rect nwell 11.3 34.36 104.65 52.925
-via 12.025 36.42
-via 14.315 36.42
-rect metal1 13.055 50.575 13.285 51.575
-via 13.17 51.575
+place $unit(conversion) dummy_conversion_0 13.97 43.43
+place $unit(conversion) mcd_0 17.06 43.43
+place $unit(conversion) mco_0 20.15 43.43
+place $unit(conversion) mcd_1 23.24 43.43
+place $unit(conversion) mco_1 26.33 43.43
+place $unit(conversion) mcd_2 29.42 43.43
+place $unit(conversion) mco_2 32.51 43.43
+place $unit(conversion) mcd_3 35.6 43.43
+place $unit(conversion) mco_3 38.69 43.43
+place $unit(conversion) mcd_4 41.78 43.43
+place $unit(conversion) mco_4 44.87 43.43
+place $unit(conversion) mcd_5 47.96 43.43
+place $unit(conversion) mco_5 51.05 43.43
+place $unit(conversion) mcd_6 54.14 43.43
+place $unit(conversion) mco_6 57.23 43.43
+place $unit(conversion) mcd_7 60.32 43.43
+place $unit(conversion) mco_7 63.41 43.43
+place $unit(conversion) mcd_8 66.5 43.43
+place $unit(conversion) mco_8 69.59 43.43
+place $unit(conversion) mcd_9 72.68 43.43
+place $unit(conversion) mco_9 75.77 43.43
+place $unit(conversion) mcd_10 78.86 43.43
+place $unit(conversion) mco_10 81.95 43.43
+place $unit(conversion) mcd_11 85.04 43.43
+place $unit(conversion) mco_11 88.13 43.43
+place $unit(conversion) mcd_12 91.22 43.43
+place $unit(conversion) mco_12 94.31 43.43
+place $unit(conversion) mcd_13 97.4 43.43
+place $unit(conversion) mco_13 100.49 43.43
+place $unit(conversion) dummy_conversion_1 103.58 43.43
+rect nsd 12.5 34.86 105.05 35.46
+rect nsc 12.6 34.99 104.95 35.33
+rect locali 12.5 34.91 105.05 35.41
+rect mcon 12.6 34.99 104.95 35.33
+rect metal1 12.5 34.86 105.05 35.46
+rect via1 12.6 35 104.95 35.32
+rect nwell 12.1 34.36 105.45 52.925
+via 12.825 36.42
 via 15.115 36.42
-via 17.405 37.22
-rect metal1 16.145 50.575 16.375 52.375
-via 16.26 52.375
-via 18.205 36.42
-via 20.495 38.02
-rect metal1 19.235 50.575 19.465 52.375
-via 19.35 52.375
-via 21.295 36.42
-via 23.585 37.22
-rect metal1 22.325 50.575 22.555 52.375
-via 22.44 52.375
-via 24.385 36.42
-via 26.675 38.02
-rect metal1 25.415 50.575 25.645 52.375
-via 25.53 52.375
-via 27.475 36.42
-via 29.765 37.22
-rect metal1 28.505 50.575 28.735 52.375
-via 28.62 52.375
-via 30.565 36.42
-via 32.855 38.02
-rect metal1 31.595 50.575 31.825 52.375
-via 31.71 52.375
-via 33.655 36.42
-via 35.945 37.22
-rect metal1 34.685 50.575 34.915 52.375
-via 34.8 52.375
-via 36.745 36.42
-via 39.035 38.02
-rect metal1 37.775 50.575 38.005 52.375
-via 37.89 52.375
-via 39.835 36.42
-via 42.125 37.22
-rect metal1 40.865 50.575 41.095 52.375
-via 40.98 52.375
-via 42.925 36.42
-via 45.215 38.02
-rect metal1 43.955 50.575 44.185 52.375
-via 44.07 52.375
-via 46.015 36.42
-via 48.305 37.22
-rect metal1 47.045 50.575 47.275 52.375
-via 47.16 52.375
-via 49.105 36.42
-via 51.395 38.02
-rect metal1 50.135 50.575 50.365 52.375
-via 50.25 52.375
-via 52.195 36.42
-via 54.485 37.22
-rect metal1 53.225 50.575 53.455 52.375
-via 53.34 52.375
-via 55.285 36.42
-via 57.575 38.02
-rect metal1 56.315 50.575 56.545 52.375
-via 56.43 52.375
-via 58.375 36.42
-via 60.665 37.22
-rect metal1 59.405 50.575 59.635 52.375
-via 59.52 52.375
-via 61.465 36.42
-via 63.755 38.02
-rect metal1 62.495 50.575 62.725 52.375
-via 62.61 52.375
-via 64.555 36.42
-via 66.845 37.22
-rect metal1 65.585 50.575 65.815 52.375
-via 65.7 52.375
-via 67.645 36.42
-via 69.935 38.02
-rect metal1 68.675 50.575 68.905 52.375
-via 68.79 52.375
-via 70.735 36.42
-via 73.025 37.22
-rect metal1 71.765 50.575 71.995 52.375
-via 71.88 52.375
-via 73.825 36.42
-via 76.115 38.02
-rect metal1 74.855 50.575 75.085 52.375
-via 74.97 52.375
-via 76.915 36.42
-via 79.205 37.22
-rect metal1 77.945 50.575 78.175 52.375
-via 78.06 52.375
-via 80.005 36.42
-via 82.295 38.02
-rect metal1 81.035 50.575 81.265 52.375
-via 81.15 52.375
-via 83.095 36.42
-via 85.385 37.22
-rect metal1 84.125 50.575 84.355 52.375
-via 84.24 52.375
-via 86.185 36.42
-via 88.475 38.02
-rect metal1 87.215 50.575 87.445 52.375
-via 87.33 52.375
-via 89.275 36.42
-via 91.565 37.22
-rect metal1 90.305 50.575 90.535 52.375
-via 90.42 52.375
-via 92.365 36.42
-via 94.655 38.02
-rect metal1 93.395 50.575 93.625 52.375
-via 93.51 52.375
-via 95.455 36.42
-via 97.745 37.22
-rect metal1 96.485 50.575 96.715 52.375
-via 96.6 52.375
-via 98.545 36.42
-via 100.835 38.02
-rect metal1 99.575 50.575 99.805 52.375
-via 99.69 52.375
-via 101.635 36.42
-via 103.925 36.42
-rect metal1 102.665 50.575 102.895 51.575
-via 102.78 51.575
-rect metal2 4.44 36.27 104.085 36.57
-rect metal2 7.64 37.07 97.905 37.37
-rect metal2 2.04 37.87 100.995 38.17
-rect metal2 4.44 51.425 102.94 51.725
-rect metal2 7.64 52.225 99.85 52.525
-rect metal2 4.44 35.01 104.41 35.31
+rect metal1 13.855 50.575 14.085 51.575
+via 13.97 51.575
+via 15.915 36.42
+via 18.205 37.22
+rect metal1 16.945 50.575 17.175 52.375
+via 17.06 52.375
+via 19.005 36.42
+via 21.295 38.02
+rect metal1 20.035 50.575 20.265 52.375
+via 20.15 52.375
+via 22.095 36.42
+via 24.385 37.22
+rect metal1 23.125 50.575 23.355 52.375
+via 23.24 52.375
+via 25.185 36.42
+via 27.475 38.02
+rect metal1 26.215 50.575 26.445 52.375
+via 26.33 52.375
+via 28.275 36.42
+via 30.565 37.22
+rect metal1 29.305 50.575 29.535 52.375
+via 29.42 52.375
+via 31.365 36.42
+via 33.655 38.02
+rect metal1 32.395 50.575 32.625 52.375
+via 32.51 52.375
+via 34.455 36.42
+via 36.745 37.22
+rect metal1 35.485 50.575 35.715 52.375
+via 35.6 52.375
+via 37.545 36.42
+via 39.835 38.02
+rect metal1 38.575 50.575 38.805 52.375
+via 38.69 52.375
+via 40.635 36.42
+via 42.925 37.22
+rect metal1 41.665 50.575 41.895 52.375
+via 41.78 52.375
+via 43.725 36.42
+via 46.015 38.02
+rect metal1 44.755 50.575 44.985 52.375
+via 44.87 52.375
+via 46.815 36.42
+via 49.105 37.22
+rect metal1 47.845 50.575 48.075 52.375
+via 47.96 52.375
+via 49.905 36.42
+via 52.195 38.02
+rect metal1 50.935 50.575 51.165 52.375
+via 51.05 52.375
+via 52.995 36.42
+via 55.285 37.22
+rect metal1 54.025 50.575 54.255 52.375
+via 54.14 52.375
+via 56.085 36.42
+via 58.375 38.02
+rect metal1 57.115 50.575 57.345 52.375
+via 57.23 52.375
+via 59.175 36.42
+via 61.465 37.22
+rect metal1 60.205 50.575 60.435 52.375
+via 60.32 52.375
+via 62.265 36.42
+via 64.555 38.02
+rect metal1 63.295 50.575 63.525 52.375
+via 63.41 52.375
+via 65.355 36.42
+via 67.645 37.22
+rect metal1 66.385 50.575 66.615 52.375
+via 66.5 52.375
+via 68.445 36.42
+via 70.735 38.02
+rect metal1 69.475 50.575 69.705 52.375
+via 69.59 52.375
+via 71.535 36.42
+via 73.825 37.22
+rect metal1 72.565 50.575 72.795 52.375
+via 72.68 52.375
+via 74.625 36.42
+via 76.915 38.02
+rect metal1 75.655 50.575 75.885 52.375
+via 75.77 52.375
+via 77.715 36.42
+via 80.005 37.22
+rect metal1 78.745 50.575 78.975 52.375
+via 78.86 52.375
+via 80.805 36.42
+via 83.095 38.02
+rect metal1 81.835 50.575 82.065 52.375
+via 81.95 52.375
+via 83.895 36.42
+via 86.185 37.22
+rect metal1 84.925 50.575 85.155 52.375
+via 85.04 52.375
+via 86.985 36.42
+via 89.275 38.02
+rect metal1 88.015 50.575 88.245 52.375
+via 88.13 52.375
+via 90.075 36.42
+via 92.365 37.22
+rect metal1 91.105 50.575 91.335 52.375
+via 91.22 52.375
+via 93.165 36.42
+via 95.455 38.02
+rect metal1 94.195 50.575 94.425 52.375
+via 94.31 52.375
+via 96.255 36.42
+via 98.545 37.22
+rect metal1 97.285 50.575 97.515 52.375
+via 97.4 52.375
+via 99.345 36.42
+via 101.635 38.02
+rect metal1 100.375 50.575 100.605 52.375
+via 100.49 52.375
+via 102.435 36.42
+via 104.725 36.42
+rect metal1 103.465 50.575 103.695 51.575
+via 103.58 51.575
+rect metal2 4.44 36.27 104.885 36.57
+rect metal2 7.64 37.07 98.705 37.37
+rect metal2 2.04 37.87 101.795 38.17
+rect metal2 4.44 51.425 103.74 51.725
+rect metal2 7.64 52.225 100.65 52.525
+rect metal2 4.44 35.01 105.21 35.31
 
 # conversion row 1
-place $unit(conversion) dummy_conversion_2 13.17 61.995
-place $unit(conversion) mco_14 16.26 61.995
-place $unit(conversion) mcd_14 19.35 61.995
-place $unit(conversion) mco_15 22.44 61.995
-place $unit(conversion) mcd_15 25.53 61.995
-place $unit(conversion) mco_16 28.62 61.995
-place $unit(conversion) mcd_16 31.71 61.995
-place $unit(conversion) mco_17 34.8 61.995
-place $unit(conversion) mcd_17 37.89 61.995
-place $unit(conversion) mco_18 40.98 61.995
-place $unit(conversion) mcd_18 44.07 61.995
-place $unit(conversion) mco_19 47.16 61.995
-place $unit(conversion) mcd_19 50.25 61.995
-place $unit(conversion) mco_20 53.34 61.995
-place $unit(conversion) mcd_20 56.43 61.995
-place $unit(conversion) mco_21 59.52 61.995
-place $unit(conversion) mcd_21 62.61 61.995
-place $unit(conversion) mco_22 65.7 61.995
-place $unit(conversion) mcd_22 68.79 61.995
-place $unit(conversion) mco_23 71.88 61.995
-place $unit(conversion) mcd_23 74.97 61.995
-place $unit(conversion) mco_24 78.06 61.995
-place $unit(conversion) mcd_24 81.15 61.995
-place $unit(conversion) mco_25 84.24 61.995
-place $unit(conversion) mcd_25 87.33 61.995
-place $unit(conversion) mco_26 90.42 61.995
-place $unit(conversion) mcd_26 93.51 61.995
-place $unit(conversion) mco_27 96.6 61.995
-place $unit(conversion) mcd_27 99.69 61.995
-place $unit(conversion) dummy_conversion_3 102.78 61.995
-rect nsd 11.7 53.425 104.25 54.025
-rect nsc 11.8 53.555 104.15 53.895
-rect locali 11.7 53.475 104.25 53.975
-rect mcon 11.8 53.555 104.15 53.895
-rect metal1 11.7 53.425 104.25 54.025
-rect via1 11.8 53.565 104.15 53.885
-rect nwell 11.3 52.925 228.25 71.49
-via 12.025 54.985
-via 14.315 54.985
-rect metal1 13.055 69.14 13.285 70.14
-via 13.17 70.14
+place $unit(conversion) dummy_conversion_2 13.97 61.995
+place $unit(conversion) mco_14 17.06 61.995
+place $unit(conversion) mcd_14 20.15 61.995
+place $unit(conversion) mco_15 23.24 61.995
+place $unit(conversion) mcd_15 26.33 61.995
+place $unit(conversion) mco_16 29.42 61.995
+place $unit(conversion) mcd_16 32.51 61.995
+place $unit(conversion) mco_17 35.6 61.995
+place $unit(conversion) mcd_17 38.69 61.995
+place $unit(conversion) mco_18 41.78 61.995
+place $unit(conversion) mcd_18 44.87 61.995
+place $unit(conversion) mco_19 47.96 61.995
+place $unit(conversion) mcd_19 51.05 61.995
+place $unit(conversion) mco_20 54.14 61.995
+place $unit(conversion) mcd_20 57.23 61.995
+place $unit(conversion) mco_21 60.32 61.995
+place $unit(conversion) mcd_21 63.41 61.995
+place $unit(conversion) mco_22 66.5 61.995
+place $unit(conversion) mcd_22 69.59 61.995
+place $unit(conversion) mco_23 72.68 61.995
+place $unit(conversion) mcd_23 75.77 61.995
+place $unit(conversion) mco_24 78.86 61.995
+place $unit(conversion) mcd_24 81.95 61.995
+place $unit(conversion) mco_25 85.04 61.995
+place $unit(conversion) mcd_25 88.13 61.995
+place $unit(conversion) mco_26 91.22 61.995
+place $unit(conversion) mcd_26 94.31 61.995
+place $unit(conversion) mco_27 97.4 61.995
+place $unit(conversion) mcd_27 100.49 61.995
+place $unit(conversion) dummy_conversion_3 103.58 61.995
+rect nsd 12.5 53.425 105.05 54.025
+rect nsc 12.6 53.555 104.95 53.895
+rect locali 12.5 53.475 105.05 53.975
+rect mcon 12.6 53.555 104.95 53.895
+rect metal1 12.5 53.425 105.05 54.025
+rect via1 12.6 53.565 104.95 53.885
+rect nwell 12.1 52.925 229.05 71.49
+via 12.825 54.985
 via 15.115 54.985
-via 17.405 55.785
-rect metal1 16.145 69.14 16.375 70.94
-via 16.26 70.94
-via 18.205 54.985
-via 20.495 56.585
-rect metal1 19.235 69.14 19.465 70.94
-via 19.35 70.94
-via 21.295 54.985
-via 23.585 55.785
-rect metal1 22.325 69.14 22.555 70.94
-via 22.44 70.94
-via 24.385 54.985
-via 26.675 56.585
-rect metal1 25.415 69.14 25.645 70.94
-via 25.53 70.94
-via 27.475 54.985
-via 29.765 55.785
-rect metal1 28.505 69.14 28.735 70.94
-via 28.62 70.94
-via 30.565 54.985
-via 32.855 56.585
-rect metal1 31.595 69.14 31.825 70.94
-via 31.71 70.94
-via 33.655 54.985
-via 35.945 55.785
-rect metal1 34.685 69.14 34.915 70.94
-via 34.8 70.94
-via 36.745 54.985
-via 39.035 56.585
-rect metal1 37.775 69.14 38.005 70.94
-via 37.89 70.94
-via 39.835 54.985
-via 42.125 55.785
-rect metal1 40.865 69.14 41.095 70.94
-via 40.98 70.94
-via 42.925 54.985
-via 45.215 56.585
-rect metal1 43.955 69.14 44.185 70.94
-via 44.07 70.94
-via 46.015 54.985
-via 48.305 55.785
-rect metal1 47.045 69.14 47.275 70.94
-via 47.16 70.94
-via 49.105 54.985
-via 51.395 56.585
-rect metal1 50.135 69.14 50.365 70.94
-via 50.25 70.94
-via 52.195 54.985
-via 54.485 55.785
-rect metal1 53.225 69.14 53.455 70.94
-via 53.34 70.94
-via 55.285 54.985
-via 57.575 56.585
-rect metal1 56.315 69.14 56.545 70.94
-via 56.43 70.94
-via 58.375 54.985
-via 60.665 55.785
-rect metal1 59.405 69.14 59.635 70.94
-via 59.52 70.94
-via 61.465 54.985
-via 63.755 56.585
-rect metal1 62.495 69.14 62.725 70.94
-via 62.61 70.94
-via 64.555 54.985
-via 66.845 55.785
-rect metal1 65.585 69.14 65.815 70.94
-via 65.7 70.94
-via 67.645 54.985
-via 69.935 56.585
-rect metal1 68.675 69.14 68.905 70.94
-via 68.79 70.94
-via 70.735 54.985
-via 73.025 55.785
-rect metal1 71.765 69.14 71.995 70.94
-via 71.88 70.94
-via 73.825 54.985
-via 76.115 56.585
-rect metal1 74.855 69.14 75.085 70.94
-via 74.97 70.94
-via 76.915 54.985
-via 79.205 55.785
-rect metal1 77.945 69.14 78.175 70.94
-via 78.06 70.94
-via 80.005 54.985
-via 82.295 56.585
-rect metal1 81.035 69.14 81.265 70.94
-via 81.15 70.94
-via 83.095 54.985
-via 85.385 55.785
-rect metal1 84.125 69.14 84.355 70.94
-via 84.24 70.94
-via 86.185 54.985
-via 88.475 56.585
-rect metal1 87.215 69.14 87.445 70.94
-via 87.33 70.94
-via 89.275 54.985
-via 91.565 55.785
-rect metal1 90.305 69.14 90.535 70.94
-via 90.42 70.94
-via 92.365 54.985
-via 94.655 56.585
-rect metal1 93.395 69.14 93.625 70.94
-via 93.51 70.94
-via 95.455 54.985
-via 97.745 55.785
-rect metal1 96.485 69.14 96.715 70.94
-via 96.6 70.94
-via 98.545 54.985
-via 100.835 56.585
-rect metal1 99.575 69.14 99.805 70.94
-via 99.69 70.94
-via 101.635 54.985
-via 103.925 54.985
-rect metal1 102.665 69.14 102.895 70.14
-via 102.78 70.14
-rect metal2 4.44 54.835 104.085 55.135
-rect metal2 2.04 55.635 97.905 55.935
-rect metal2 7.64 56.435 100.995 56.735
-rect metal2 4.44 69.99 102.94 70.29
-rect metal2 7.64 70.79 99.85 71.09
-rect metal2 4.44 53.575 104.41 53.875
+rect metal1 13.855 69.14 14.085 70.14
+via 13.97 70.14
+via 15.915 54.985
+via 18.205 55.785
+rect metal1 16.945 69.14 17.175 70.94
+via 17.06 70.94
+via 19.005 54.985
+via 21.295 56.585
+rect metal1 20.035 69.14 20.265 70.94
+via 20.15 70.94
+via 22.095 54.985
+via 24.385 55.785
+rect metal1 23.125 69.14 23.355 70.94
+via 23.24 70.94
+via 25.185 54.985
+via 27.475 56.585
+rect metal1 26.215 69.14 26.445 70.94
+via 26.33 70.94
+via 28.275 54.985
+via 30.565 55.785
+rect metal1 29.305 69.14 29.535 70.94
+via 29.42 70.94
+via 31.365 54.985
+via 33.655 56.585
+rect metal1 32.395 69.14 32.625 70.94
+via 32.51 70.94
+via 34.455 54.985
+via 36.745 55.785
+rect metal1 35.485 69.14 35.715 70.94
+via 35.6 70.94
+via 37.545 54.985
+via 39.835 56.585
+rect metal1 38.575 69.14 38.805 70.94
+via 38.69 70.94
+via 40.635 54.985
+via 42.925 55.785
+rect metal1 41.665 69.14 41.895 70.94
+via 41.78 70.94
+via 43.725 54.985
+via 46.015 56.585
+rect metal1 44.755 69.14 44.985 70.94
+via 44.87 70.94
+via 46.815 54.985
+via 49.105 55.785
+rect metal1 47.845 69.14 48.075 70.94
+via 47.96 70.94
+via 49.905 54.985
+via 52.195 56.585
+rect metal1 50.935 69.14 51.165 70.94
+via 51.05 70.94
+via 52.995 54.985
+via 55.285 55.785
+rect metal1 54.025 69.14 54.255 70.94
+via 54.14 70.94
+via 56.085 54.985
+via 58.375 56.585
+rect metal1 57.115 69.14 57.345 70.94
+via 57.23 70.94
+via 59.175 54.985
+via 61.465 55.785
+rect metal1 60.205 69.14 60.435 70.94
+via 60.32 70.94
+via 62.265 54.985
+via 64.555 56.585
+rect metal1 63.295 69.14 63.525 70.94
+via 63.41 70.94
+via 65.355 54.985
+via 67.645 55.785
+rect metal1 66.385 69.14 66.615 70.94
+via 66.5 70.94
+via 68.445 54.985
+via 70.735 56.585
+rect metal1 69.475 69.14 69.705 70.94
+via 69.59 70.94
+via 71.535 54.985
+via 73.825 55.785
+rect metal1 72.565 69.14 72.795 70.94
+via 72.68 70.94
+via 74.625 54.985
+via 76.915 56.585
+rect metal1 75.655 69.14 75.885 70.94
+via 75.77 70.94
+via 77.715 54.985
+via 80.005 55.785
+rect metal1 78.745 69.14 78.975 70.94
+via 78.86 70.94
+via 80.805 54.985
+via 83.095 56.585
+rect metal1 81.835 69.14 82.065 70.94
+via 81.95 70.94
+via 83.895 54.985
+via 86.185 55.785
+rect metal1 84.925 69.14 85.155 70.94
+via 85.04 70.94
+via 86.985 54.985
+via 89.275 56.585
+rect metal1 88.015 69.14 88.245 70.94
+via 88.13 70.94
+via 90.075 54.985
+via 92.365 55.785
+rect metal1 91.105 69.14 91.335 70.94
+via 91.22 70.94
+via 93.165 54.985
+via 95.455 56.585
+rect metal1 94.195 69.14 94.425 70.94
+via 94.31 70.94
+via 96.255 54.985
+via 98.545 55.785
+rect metal1 97.285 69.14 97.515 70.94
+via 97.4 70.94
+via 99.345 54.985
+via 101.635 56.585
+rect metal1 100.375 69.14 100.605 70.94
+via 100.49 70.94
+via 102.435 54.985
+via 104.725 54.985
+rect metal1 103.465 69.14 103.695 70.14
+via 103.58 70.14
+rect metal2 4.44 54.835 104.885 55.135
+rect metal2 2.04 55.635 98.705 55.935
+rect metal2 7.64 56.435 101.795 56.735
+rect metal2 4.44 69.99 103.74 70.29
+rect metal2 7.64 70.79 100.65 71.09
+rect metal2 4.44 53.575 105.21 53.875
 
 # tail row 0
-place $unit(tail) dummy_tail_0 13.17 79.43
-place $unit(tail) mb1_0 16.26 79.43
-place $unit(tail) mt1_0 19.35 79.43
-place $unit(tail) mb1_1 22.44 79.43
-place $unit(tail) mt1_1 25.53 79.43
-place $unit(tail) mb1_2 28.62 79.43
-place $unit(tail) mt1_2 31.71 79.43
-place $unit(tail) mt2_0 34.8 79.43
-place $unit(tail) mb1_3 37.89 79.43
-place $unit(tail) mt1_3 40.98 79.43
-place $unit(tail) mb1_4 44.07 79.43
-place $unit(tail) mt1_4 47.16 79.43
-place $unit(tail) mb1_5 50.25 79.43
-place $unit(tail) mt1_5 53.34 79.43
-place $unit(tail) mb1_6 56.43 79.43
-place $unit(tail) mt1_6 59.52 79.43
-place $unit(tail) mb1_7 62.61 79.43
-place $unit(tail) mt1_7 65.7 79.43
-place $unit(tail) mb1_8 68.79 79.43
-place $unit(tail) mt1_8 71.88 79.43
-place $unit(tail) mb1_9 74.97 79.43
-place $unit(tail) mt1_9 78.06 79.43
-place $unit(tail) mb1_10 81.15 79.43
-place $unit(tail) mt1_10 84.24 79.43
-place $unit(tail) mt2_1 87.33 79.43
-place $unit(tail) mb1_11 90.42 79.43
-place $unit(tail) mt1_11 93.51 79.43
-place $unit(tail) mb1_12 96.6 79.43
-place $unit(tail) mt1_12 99.69 79.43
-place $unit(tail) mb1_13 102.78 79.43
-place $unit(tail) mt1_13 105.87 79.43
-place $unit(tail) mb1_14 108.96 79.43
-place $unit(tail) mt1_14 112.05 79.43
-place $unit(tail) mb1_15 115.14 79.43
-place $unit(tail) mt1_15 118.23 79.43
-place $unit(tail) mt1_16 121.32 79.43
-place $unit(tail) mb1_16 124.41 79.43
-place $unit(tail) mt1_17 127.5 79.43
-place $unit(tail) mb1_17 130.59 79.43
-place $unit(tail) mt1_18 133.68 79.43
-place $unit(tail) mb1_18 136.77 79.43
-place $unit(tail) mt1_19 139.86 79.43
-place $unit(tail) mb1_19 142.95 79.43
-place $unit(tail) mt1_20 146.04 79.43
-place $unit(tail) mb1_20 149.13 79.43
-place $unit(tail) mt2_2 152.22 79.43
-place $unit(tail) mt1_21 155.31 79.43
-place $unit(tail) mb1_21 158.4 79.43
-place $unit(tail) mt1_22 161.49 79.43
-place $unit(tail) mb1_22 164.58 79.43
-place $unit(tail) mt1_23 167.67 79.43
-place $unit(tail) mb1_23 170.76 79.43
-place $unit(tail) mt1_24 173.85 79.43
-place $unit(tail) mb1_24 176.94 79.43
-place $unit(tail) mt1_25 180.03 79.43
-place $unit(tail) mb1_25 183.12 79.43
-place $unit(tail) mt1_26 186.21 79.43
-place $unit(tail) mb1_26 189.3 79.43
-place $unit(tail) mt1_27 192.39 79.43
-place $unit(tail) mb1_27 195.48 79.43
-place $unit(tail) mt1_28 198.57 79.43
-place $unit(tail) mb1_28 201.66 79.43
-place $unit(tail) mt2_3 204.75 79.43
-place $unit(tail) mt1_29 207.84 79.43
-place $unit(tail) mb1_29 210.93 79.43
-place $unit(tail) mt1_30 214.02 79.43
-place $unit(tail) mb1_30 217.11 79.43
-place $unit(tail) mt1_31 220.2 79.43
-place $unit(tail) mb1_31 223.29 79.43
-place $unit(tail) dummy_tail_1 226.38 79.43
-rect nsd 11.7 71.99 227.85 72.59
-rect nsc 11.8 72.12 227.75 72.46
-rect locali 11.7 72.04 227.85 72.54
-rect mcon 11.8 72.12 227.75 72.46
-rect metal1 11.7 71.99 227.85 72.59
-rect via1 11.8 72.13 227.75 72.45
-rect nwell 11.3 71.49 228.25 85.795
-via 12.025 73.55
-via 14.315 73.55
-rect metal1 13.055 85.445 13.285 86.445
-via 13.17 86.445
+place $unit(tail) dummy_tail_0 13.97 79.43
+place $unit(tail) mb1_0 17.06 79.43
+place $unit(tail) mt1_0 20.15 79.43
+place $unit(tail) mb1_1 23.24 79.43
+place $unit(tail) mt1_1 26.33 79.43
+place $unit(tail) mb1_2 29.42 79.43
+place $unit(tail) mt1_2 32.51 79.43
+place $unit(tail) mt2_0 35.6 79.43
+place $unit(tail) mb1_3 38.69 79.43
+place $unit(tail) mt1_3 41.78 79.43
+place $unit(tail) mb1_4 44.87 79.43
+place $unit(tail) mt1_4 47.96 79.43
+place $unit(tail) mb1_5 51.05 79.43
+place $unit(tail) mt1_5 54.14 79.43
+place $unit(tail) mb1_6 57.23 79.43
+place $unit(tail) mt1_6 60.32 79.43
+place $unit(tail) mb1_7 63.41 79.43
+place $unit(tail) mt1_7 66.5 79.43
+place $unit(tail) mb1_8 69.59 79.43
+place $unit(tail) mt1_8 72.68 79.43
+place $unit(tail) mb1_9 75.77 79.43
+place $unit(tail) mt1_9 78.86 79.43
+place $unit(tail) mb1_10 81.95 79.43
+place $unit(tail) mt1_10 85.04 79.43
+place $unit(tail) mt2_1 88.13 79.43
+place $unit(tail) mb1_11 91.22 79.43
+place $unit(tail) mt1_11 94.31 79.43
+place $unit(tail) mb1_12 97.4 79.43
+place $unit(tail) mt1_12 100.49 79.43
+place $unit(tail) mb1_13 103.58 79.43
+place $unit(tail) mt1_13 106.67 79.43
+place $unit(tail) mb1_14 109.76 79.43
+place $unit(tail) mt1_14 112.85 79.43
+place $unit(tail) mb1_15 115.94 79.43
+place $unit(tail) mt1_15 119.03 79.43
+place $unit(tail) mt1_16 122.12 79.43
+place $unit(tail) mb1_16 125.21 79.43
+place $unit(tail) mt1_17 128.3 79.43
+place $unit(tail) mb1_17 131.39 79.43
+place $unit(tail) mt1_18 134.48 79.43
+place $unit(tail) mb1_18 137.57 79.43
+place $unit(tail) mt1_19 140.66 79.43
+place $unit(tail) mb1_19 143.75 79.43
+place $unit(tail) mt1_20 146.84 79.43
+place $unit(tail) mb1_20 149.93 79.43
+place $unit(tail) mt2_2 153.02 79.43
+place $unit(tail) mt1_21 156.11 79.43
+place $unit(tail) mb1_21 159.2 79.43
+place $unit(tail) mt1_22 162.29 79.43
+place $unit(tail) mb1_22 165.38 79.43
+place $unit(tail) mt1_23 168.47 79.43
+place $unit(tail) mb1_23 171.56 79.43
+place $unit(tail) mt1_24 174.65 79.43
+place $unit(tail) mb1_24 177.74 79.43
+place $unit(tail) mt1_25 180.83 79.43
+place $unit(tail) mb1_25 183.92 79.43
+place $unit(tail) mt1_26 187.01 79.43
+place $unit(tail) mb1_26 190.1 79.43
+place $unit(tail) mt1_27 193.19 79.43
+place $unit(tail) mb1_27 196.28 79.43
+place $unit(tail) mt1_28 199.37 79.43
+place $unit(tail) mb1_28 202.46 79.43
+place $unit(tail) mt2_3 205.55 79.43
+place $unit(tail) mt1_29 208.64 79.43
+place $unit(tail) mb1_29 211.73 79.43
+place $unit(tail) mt1_30 214.82 79.43
+place $unit(tail) mb1_30 217.91 79.43
+place $unit(tail) mt1_31 221 79.43
+place $unit(tail) mb1_31 224.09 79.43
+place $unit(tail) dummy_tail_1 227.18 79.43
+rect nsd 12.5 71.99 228.65 72.59
+rect nsc 12.6 72.12 228.55 72.46
+rect locali 12.5 72.04 228.65 72.54
+rect mcon 12.6 72.12 228.55 72.46
+rect metal1 12.5 71.99 228.65 72.59
+rect via1 12.6 72.13 228.55 72.45
+rect nwell 12.1 71.49 229.05 85.795
+via 12.825 73.55
 via 15.115 73.55
-via 17.405 74.35
-rect metal1 16.145 85.445 16.375 87.245
-via 16.26 87.245
-via 18.205 73.55
-via 20.495 75.15
-rect metal1 19.235 85.445 19.465 87.245
-via 19.35 87.245
-via 21.295 73.55
-via 23.585 74.35
-rect metal1 22.325 85.445 22.555 87.245
-via 22.44 87.245
-via 24.385 73.55
-via 26.675 75.15
-rect metal1 25.415 85.445 25.645 87.245
-via 25.53 87.245
-via 27.475 73.55
-via 29.765 74.35
-rect metal1 28.505 85.445 28.735 87.245
-via 28.62 87.245
-via 30.565 73.55
-via 32.855 75.15
-rect metal1 31.595 85.445 31.825 87.245
-via 31.71 87.245
-via 33.655 73.55
-via 35.945 75.95
-rect metal1 34.685 85.445 34.915 87.245
-via 34.8 87.245
-via 36.745 73.55
-via 39.035 74.35
-rect metal1 37.775 85.445 38.005 87.245
-via 37.89 87.245
-via 39.835 73.55
-via 42.125 75.15
-rect metal1 40.865 85.445 41.095 87.245
-via 40.98 87.245
-via 42.925 73.55
-via 45.215 74.35
-rect metal1 43.955 85.445 44.185 87.245
-via 44.07 87.245
-via 46.015 73.55
-via 48.305 75.15
-rect metal1 47.045 85.445 47.275 87.245
-via 47.16 87.245
-via 49.105 73.55
-via 51.395 74.35
-rect metal1 50.135 85.445 50.365 87.245
-via 50.25 87.245
-via 52.195 73.55
-via 54.485 75.15
-rect metal1 53.225 85.445 53.455 87.245
-via 53.34 87.245
-via 55.285 73.55
-via 57.575 74.35
-rect metal1 56.315 85.445 56.545 87.245
-via 56.43 87.245
-via 58.375 73.55
-via 60.665 75.15
-rect metal1 59.405 85.445 59.635 87.245
-via 59.52 87.245
-via 61.465 73.55
-via 63.755 74.35
-rect metal1 62.495 85.445 62.725 87.245
-via 62.61 87.245
-via 64.555 73.55
-via 66.845 75.15
-rect metal1 65.585 85.445 65.815 87.245
-via 65.7 87.245
-via 67.645 73.55
-via 69.935 74.35
-rect metal1 68.675 85.445 68.905 87.245
-via 68.79 87.245
-via 70.735 73.55
-via 73.025 75.15
-rect metal1 71.765 85.445 71.995 87.245
-via 71.88 87.245
-via 73.825 73.55
-via 76.115 74.35
-rect metal1 74.855 85.445 75.085 87.245
-via 74.97 87.245
-via 76.915 73.55
-via 79.205 75.15
-rect metal1 77.945 85.445 78.175 87.245
-via 78.06 87.245
-via 80.005 73.55
-via 82.295 74.35
-rect metal1 81.035 85.445 81.265 87.245
-via 81.15 87.245
-via 83.095 73.55
-via 85.385 75.15
-rect metal1 84.125 85.445 84.355 87.245
-via 84.24 87.245
-via 86.185 73.55
-via 88.475 75.95
-rect metal1 87.215 85.445 87.445 87.245
-via 87.33 87.245
-via 89.275 73.55
-via 91.565 74.35
-rect metal1 90.305 85.445 90.535 87.245
-via 90.42 87.245
-via 92.365 73.55
-via 94.655 75.15
-rect metal1 93.395 85.445 93.625 87.245
-via 93.51 87.245
-via 95.455 73.55
-via 97.745 74.35
-rect metal1 96.485 85.445 96.715 87.245
-via 96.6 87.245
-via 98.545 73.55
-via 100.835 75.15
-rect metal1 99.575 85.445 99.805 87.245
-via 99.69 87.245
-via 101.635 73.55
-via 103.925 74.35
-rect metal1 102.665 85.445 102.895 87.245
-via 102.78 87.245
-via 104.725 73.55
-via 107.015 75.15
-rect metal1 105.755 85.445 105.985 87.245
-via 105.87 87.245
-via 107.815 73.55
-via 110.105 74.35
-rect metal1 108.845 85.445 109.075 87.245
-via 108.96 87.245
-via 110.905 73.55
-via 113.195 75.15
-rect metal1 111.935 85.445 112.165 87.245
-via 112.05 87.245
-via 113.995 73.55
-via 116.285 74.35
-rect metal1 115.025 85.445 115.255 87.245
-via 115.14 87.245
-via 117.085 73.55
-via 119.375 75.15
-rect metal1 118.115 85.445 118.345 87.245
-via 118.23 87.245
-via 120.175 73.55
-via 122.465 75.15
-rect metal1 121.205 85.445 121.435 87.245
-via 121.32 87.245
-via 123.265 73.55
-via 125.555 74.35
-rect metal1 124.295 85.445 124.525 87.245
-via 124.41 87.245
-via 126.355 73.55
-via 128.645 75.15
-rect metal1 127.385 85.445 127.615 87.245
-via 127.5 87.245
-via 129.445 73.55
-via 131.735 74.35
-rect metal1 130.475 85.445 130.705 87.245
-via 130.59 87.245
-via 132.535 73.55
-via 134.825 75.15
-rect metal1 133.565 85.445 133.795 87.245
-via 133.68 87.245
-via 135.625 73.55
-via 137.915 74.35
-rect metal1 136.655 85.445 136.885 87.245
-via 136.77 87.245
-via 138.715 73.55
-via 141.005 75.15
-rect metal1 139.745 85.445 139.975 87.245
-via 139.86 87.245
-via 141.805 73.55
-via 144.095 74.35
-rect metal1 142.835 85.445 143.065 87.245
-via 142.95 87.245
-via 144.895 73.55
-via 147.185 75.15
-rect metal1 145.925 85.445 146.155 87.245
-via 146.04 87.245
-via 147.985 73.55
-via 150.275 74.35
-rect metal1 149.015 85.445 149.245 87.245
-via 149.13 87.245
-via 151.075 73.55
-via 153.365 75.95
-rect metal1 152.105 85.445 152.335 87.245
-via 152.22 87.245
-via 154.165 73.55
-via 156.455 75.15
-rect metal1 155.195 85.445 155.425 87.245
-via 155.31 87.245
-via 157.255 73.55
-via 159.545 74.35
-rect metal1 158.285 85.445 158.515 87.245
-via 158.4 87.245
-via 160.345 73.55
-via 162.635 75.15
-rect metal1 161.375 85.445 161.605 87.245
-via 161.49 87.245
-via 163.435 73.55
-via 165.725 74.35
-rect metal1 164.465 85.445 164.695 87.245
-via 164.58 87.245
-via 166.525 73.55
-via 168.815 75.15
-rect metal1 167.555 85.445 167.785 87.245
-via 167.67 87.245
-via 169.615 73.55
-via 171.905 74.35
-rect metal1 170.645 85.445 170.875 87.245
-via 170.76 87.245
-via 172.705 73.55
-via 174.995 75.15
-rect metal1 173.735 85.445 173.965 87.245
-via 173.85 87.245
-via 175.795 73.55
-via 178.085 74.35
-rect metal1 176.825 85.445 177.055 87.245
-via 176.94 87.245
-via 178.885 73.55
-via 181.175 75.15
-rect metal1 179.915 85.445 180.145 87.245
-via 180.03 87.245
-via 181.975 73.55
-via 184.265 74.35
-rect metal1 183.005 85.445 183.235 87.245
-via 183.12 87.245
-via 185.065 73.55
-via 187.355 75.15
-rect metal1 186.095 85.445 186.325 87.245
-via 186.21 87.245
-via 188.155 73.55
-via 190.445 74.35
-rect metal1 189.185 85.445 189.415 87.245
-via 189.3 87.245
-via 191.245 73.55
-via 193.535 75.15
-rect metal1 192.275 85.445 192.505 87.245
-via 192.39 87.245
-via 194.335 73.55
-via 196.625 74.35
-rect metal1 195.365 85.445 195.595 87.245
-via 195.48 87.245
-via 197.425 73.55
-via 199.715 75.15
-rect metal1 198.455 85.445 198.685 87.245
-via 198.57 87.245
-via 200.515 73.55
-via 202.805 74.35
-rect metal1 201.545 85.445 201.775 87.245
-via 201.66 87.245
-via 203.605 73.55
-via 205.895 75.95
-rect metal1 204.635 85.445 204.865 87.245
-via 204.75 87.245
-via 206.695 73.55
-via 208.985 75.15
-rect metal1 207.725 85.445 207.955 87.245
-via 207.84 87.245
-via 209.785 73.55
-via 212.075 74.35
-rect metal1 210.815 85.445 211.045 87.245
-via 210.93 87.245
-via 212.875 73.55
-via 215.165 75.15
-rect metal1 213.905 85.445 214.135 87.245
-via 214.02 87.245
-via 215.965 73.55
-via 218.255 74.35
-rect metal1 216.995 85.445 217.225 87.245
-via 217.11 87.245
-via 219.055 73.55
-via 221.345 75.15
-rect metal1 220.085 85.445 220.315 87.245
-via 220.2 87.245
-via 222.145 73.55
-via 224.435 74.35
-rect metal1 223.175 85.445 223.405 87.245
-via 223.29 87.245
-via 225.235 73.55
-via 227.525 73.55
-rect metal1 226.265 85.445 226.495 86.445
-via 226.38 86.445
-rect metal2 4.44 73.4 227.685 73.7
-rect metal2 2.84 74.2 224.595 74.5
-rect metal2 8.44 75 221.505 75.3
-rect metal2 9.24 75.8 206.055 76.1
-rect metal2 4.44 86.295 226.54 86.595
-rect metal2 3.64 87.095 223.45 87.395
-rect metal2 4.44 72.14 228.01 72.44
+rect metal1 13.855 85.445 14.085 86.445
+via 13.97 86.445
+via 15.915 73.55
+via 18.205 74.35
+rect metal1 16.945 85.445 17.175 87.245
+via 17.06 87.245
+via 19.005 73.55
+via 21.295 75.15
+rect metal1 20.035 85.445 20.265 87.245
+via 20.15 87.245
+via 22.095 73.55
+via 24.385 74.35
+rect metal1 23.125 85.445 23.355 87.245
+via 23.24 87.245
+via 25.185 73.55
+via 27.475 75.15
+rect metal1 26.215 85.445 26.445 87.245
+via 26.33 87.245
+via 28.275 73.55
+via 30.565 74.35
+rect metal1 29.305 85.445 29.535 87.245
+via 29.42 87.245
+via 31.365 73.55
+via 33.655 75.15
+rect metal1 32.395 85.445 32.625 87.245
+via 32.51 87.245
+via 34.455 73.55
+via 36.745 75.95
+rect metal1 35.485 85.445 35.715 87.245
+via 35.6 87.245
+via 37.545 73.55
+via 39.835 74.35
+rect metal1 38.575 85.445 38.805 87.245
+via 38.69 87.245
+via 40.635 73.55
+via 42.925 75.15
+rect metal1 41.665 85.445 41.895 87.245
+via 41.78 87.245
+via 43.725 73.55
+via 46.015 74.35
+rect metal1 44.755 85.445 44.985 87.245
+via 44.87 87.245
+via 46.815 73.55
+via 49.105 75.15
+rect metal1 47.845 85.445 48.075 87.245
+via 47.96 87.245
+via 49.905 73.55
+via 52.195 74.35
+rect metal1 50.935 85.445 51.165 87.245
+via 51.05 87.245
+via 52.995 73.55
+via 55.285 75.15
+rect metal1 54.025 85.445 54.255 87.245
+via 54.14 87.245
+via 56.085 73.55
+via 58.375 74.35
+rect metal1 57.115 85.445 57.345 87.245
+via 57.23 87.245
+via 59.175 73.55
+via 61.465 75.15
+rect metal1 60.205 85.445 60.435 87.245
+via 60.32 87.245
+via 62.265 73.55
+via 64.555 74.35
+rect metal1 63.295 85.445 63.525 87.245
+via 63.41 87.245
+via 65.355 73.55
+via 67.645 75.15
+rect metal1 66.385 85.445 66.615 87.245
+via 66.5 87.245
+via 68.445 73.55
+via 70.735 74.35
+rect metal1 69.475 85.445 69.705 87.245
+via 69.59 87.245
+via 71.535 73.55
+via 73.825 75.15
+rect metal1 72.565 85.445 72.795 87.245
+via 72.68 87.245
+via 74.625 73.55
+via 76.915 74.35
+rect metal1 75.655 85.445 75.885 87.245
+via 75.77 87.245
+via 77.715 73.55
+via 80.005 75.15
+rect metal1 78.745 85.445 78.975 87.245
+via 78.86 87.245
+via 80.805 73.55
+via 83.095 74.35
+rect metal1 81.835 85.445 82.065 87.245
+via 81.95 87.245
+via 83.895 73.55
+via 86.185 75.15
+rect metal1 84.925 85.445 85.155 87.245
+via 85.04 87.245
+via 86.985 73.55
+via 89.275 75.95
+rect metal1 88.015 85.445 88.245 87.245
+via 88.13 87.245
+via 90.075 73.55
+via 92.365 74.35
+rect metal1 91.105 85.445 91.335 87.245
+via 91.22 87.245
+via 93.165 73.55
+via 95.455 75.15
+rect metal1 94.195 85.445 94.425 87.245
+via 94.31 87.245
+via 96.255 73.55
+via 98.545 74.35
+rect metal1 97.285 85.445 97.515 87.245
+via 97.4 87.245
+via 99.345 73.55
+via 101.635 75.15
+rect metal1 100.375 85.445 100.605 87.245
+via 100.49 87.245
+via 102.435 73.55
+via 104.725 74.35
+rect metal1 103.465 85.445 103.695 87.245
+via 103.58 87.245
+via 105.525 73.55
+via 107.815 75.15
+rect metal1 106.555 85.445 106.785 87.245
+via 106.67 87.245
+via 108.615 73.55
+via 110.905 74.35
+rect metal1 109.645 85.445 109.875 87.245
+via 109.76 87.245
+via 111.705 73.55
+via 113.995 75.15
+rect metal1 112.735 85.445 112.965 87.245
+via 112.85 87.245
+via 114.795 73.55
+via 117.085 74.35
+rect metal1 115.825 85.445 116.055 87.245
+via 115.94 87.245
+via 117.885 73.55
+via 120.175 75.15
+rect metal1 118.915 85.445 119.145 87.245
+via 119.03 87.245
+via 120.975 73.55
+via 123.265 75.15
+rect metal1 122.005 85.445 122.235 87.245
+via 122.12 87.245
+via 124.065 73.55
+via 126.355 74.35
+rect metal1 125.095 85.445 125.325 87.245
+via 125.21 87.245
+via 127.155 73.55
+via 129.445 75.15
+rect metal1 128.185 85.445 128.415 87.245
+via 128.3 87.245
+via 130.245 73.55
+via 132.535 74.35
+rect metal1 131.275 85.445 131.505 87.245
+via 131.39 87.245
+via 133.335 73.55
+via 135.625 75.15
+rect metal1 134.365 85.445 134.595 87.245
+via 134.48 87.245
+via 136.425 73.55
+via 138.715 74.35
+rect metal1 137.455 85.445 137.685 87.245
+via 137.57 87.245
+via 139.515 73.55
+via 141.805 75.15
+rect metal1 140.545 85.445 140.775 87.245
+via 140.66 87.245
+via 142.605 73.55
+via 144.895 74.35
+rect metal1 143.635 85.445 143.865 87.245
+via 143.75 87.245
+via 145.695 73.55
+via 147.985 75.15
+rect metal1 146.725 85.445 146.955 87.245
+via 146.84 87.245
+via 148.785 73.55
+via 151.075 74.35
+rect metal1 149.815 85.445 150.045 87.245
+via 149.93 87.245
+via 151.875 73.55
+via 154.165 75.95
+rect metal1 152.905 85.445 153.135 87.245
+via 153.02 87.245
+via 154.965 73.55
+via 157.255 75.15
+rect metal1 155.995 85.445 156.225 87.245
+via 156.11 87.245
+via 158.055 73.55
+via 160.345 74.35
+rect metal1 159.085 85.445 159.315 87.245
+via 159.2 87.245
+via 161.145 73.55
+via 163.435 75.15
+rect metal1 162.175 85.445 162.405 87.245
+via 162.29 87.245
+via 164.235 73.55
+via 166.525 74.35
+rect metal1 165.265 85.445 165.495 87.245
+via 165.38 87.245
+via 167.325 73.55
+via 169.615 75.15
+rect metal1 168.355 85.445 168.585 87.245
+via 168.47 87.245
+via 170.415 73.55
+via 172.705 74.35
+rect metal1 171.445 85.445 171.675 87.245
+via 171.56 87.245
+via 173.505 73.55
+via 175.795 75.15
+rect metal1 174.535 85.445 174.765 87.245
+via 174.65 87.245
+via 176.595 73.55
+via 178.885 74.35
+rect metal1 177.625 85.445 177.855 87.245
+via 177.74 87.245
+via 179.685 73.55
+via 181.975 75.15
+rect metal1 180.715 85.445 180.945 87.245
+via 180.83 87.245
+via 182.775 73.55
+via 185.065 74.35
+rect metal1 183.805 85.445 184.035 87.245
+via 183.92 87.245
+via 185.865 73.55
+via 188.155 75.15
+rect metal1 186.895 85.445 187.125 87.245
+via 187.01 87.245
+via 188.955 73.55
+via 191.245 74.35
+rect metal1 189.985 85.445 190.215 87.245
+via 190.1 87.245
+via 192.045 73.55
+via 194.335 75.15
+rect metal1 193.075 85.445 193.305 87.245
+via 193.19 87.245
+via 195.135 73.55
+via 197.425 74.35
+rect metal1 196.165 85.445 196.395 87.245
+via 196.28 87.245
+via 198.225 73.55
+via 200.515 75.15
+rect metal1 199.255 85.445 199.485 87.245
+via 199.37 87.245
+via 201.315 73.55
+via 203.605 74.35
+rect metal1 202.345 85.445 202.575 87.245
+via 202.46 87.245
+via 204.405 73.55
+via 206.695 75.95
+rect metal1 205.435 85.445 205.665 87.245
+via 205.55 87.245
+via 207.495 73.55
+via 209.785 75.15
+rect metal1 208.525 85.445 208.755 87.245
+via 208.64 87.245
+via 210.585 73.55
+via 212.875 74.35
+rect metal1 211.615 85.445 211.845 87.245
+via 211.73 87.245
+via 213.675 73.55
+via 215.965 75.15
+rect metal1 214.705 85.445 214.935 87.245
+via 214.82 87.245
+via 216.765 73.55
+via 219.055 74.35
+rect metal1 217.795 85.445 218.025 87.245
+via 217.91 87.245
+via 219.855 73.55
+via 222.145 75.15
+rect metal1 220.885 85.445 221.115 87.245
+via 221 87.245
+via 222.945 73.55
+via 225.235 74.35
+rect metal1 223.975 85.445 224.205 87.245
+via 224.09 87.245
+via 226.035 73.55
+via 228.325 73.55
+rect metal1 227.065 85.445 227.295 86.445
+via 227.18 86.445
+rect metal2 4.44 73.4 228.485 73.7
+rect metal2 2.84 74.2 225.395 74.5
+rect metal2 8.44 75 222.305 75.3
+rect metal2 9.24 75.8 206.855 76.1
+rect metal2 4.44 86.295 227.34 86.595
+rect metal2 3.64 87.095 224.25 87.395
+rect metal2 4.44 72.14 228.81 72.44
 
 # follower row 0
-place $unit(follower) dummy_follower_0 13.115 95.905
-place $unit(follower) mf_0 16.205 95.905
-place $unit(follower) dummy_follower_1 19.295 95.905
-rect psd 11.7 88.295 20.71 88.895
-rect psc 11.8 88.425 20.61 88.765
-rect locali 11.7 88.345 20.71 88.845
-rect mcon 11.8 88.425 20.61 88.765
-rect metal1 11.7 88.295 20.71 88.895
-rect via1 11.8 88.435 20.61 88.755
-via 11.97 89.855
-via 14.26 89.855
-rect metal1 13 102.095 13.23 103.095
-via 13.115 103.095
-via 15.06 90.655
-via 17.35 91.455
-rect metal1 16.09 102.095 16.32 103.895
-via 16.205 103.895
-via 18.15 89.855
-via 20.44 89.855
-rect metal1 19.18 102.095 19.41 103.095
-via 19.295 103.095
-rect metal2 5.24 89.705 20.6 90.005
-rect metal2 3.64 90.505 15.22 90.805
-rect metal2 4.44 91.305 17.51 91.605
-rect metal2 5.24 102.945 19.455 103.245
-rect metal2 2.84 103.745 16.365 104.045
-rect metal2 5.24 88.445 20.87 88.745
+place $unit(follower) dummy_follower_0 13.915 95.905
+place $unit(follower) mf_0 17.005 95.905
+place $unit(follower) dummy_follower_1 20.095 95.905
+rect psd 12.5 88.295 21.51 88.895
+rect psc 12.6 88.425 21.41 88.765
+rect locali 12.5 88.345 21.51 88.845
+rect mcon 12.6 88.425 21.41 88.765
+rect metal1 12.5 88.295 21.51 88.895
+rect via1 12.6 88.435 21.41 88.755
+via 12.77 89.855
+via 15.06 89.855
+rect metal1 13.8 102.095 14.03 103.095
+via 13.915 103.095
+via 15.86 90.655
+via 18.15 91.455
+rect metal1 16.89 102.095 17.12 103.895
+via 17.005 103.895
+via 18.95 89.855
+via 21.24 89.855
+rect metal1 19.98 102.095 20.21 103.095
+via 20.095 103.095
+rect metal2 5.24 89.705 21.4 90.005
+rect metal2 3.64 90.505 16.02 90.805
+rect metal2 4.44 91.305 18.31 91.605
+rect metal2 5.24 102.945 20.255 103.245
+rect metal2 2.84 103.745 17.165 104.045
+rect metal2 5.24 88.445 21.67 88.745
 
 # compensation row 0
-place $unit(compensation) dummy_compensation_0 17.115 111.5
-place $unit(compensation) mc_0 28.205 111.5
-place $unit(compensation) mc_1 39.295 111.5
-place $unit(compensation) mc_2 50.385 111.5
-place $unit(compensation) mc_3 61.475 111.5
-place $unit(compensation) mc_4 72.565 111.5
-place $unit(compensation) mc_5 83.655 111.5
-place $unit(compensation) mc_6 94.745 111.5
-place $unit(compensation) mc_7 105.835 111.5
-place $unit(compensation) mc_8 116.925 111.5
-place $unit(compensation) mc_9 128.015 111.5
-place $unit(compensation) mc_10 139.105 111.5
-place $unit(compensation) mc_11 150.195 111.5
-place $unit(compensation) dummy_compensation_1 161.285 111.5
-rect psd 11.7 104.945 166.7 105.545
-rect psc 11.8 105.075 166.6 105.415
-rect locali 11.7 104.995 166.7 105.495
-rect mcon 11.8 105.075 166.6 105.415
-rect metal1 11.7 104.945 166.7 105.545
-rect via1 11.8 105.085 166.6 105.405
-via 11.97 106.505
-via 22.26 106.505
-rect metal1 17 116.635 17.23 117.635
-via 17.115 117.635
+place $unit(compensation) dummy_compensation_0 17.915 111.5
+place $unit(compensation) mc_0 29.005 111.5
+place $unit(compensation) mc_1 40.095 111.5
+place $unit(compensation) mc_2 51.185 111.5
+place $unit(compensation) mc_3 62.275 111.5
+place $unit(compensation) mc_4 73.365 111.5
+place $unit(compensation) mc_5 84.455 111.5
+place $unit(compensation) mc_6 95.545 111.5
+place $unit(compensation) mc_7 106.635 111.5
+place $unit(compensation) mc_8 117.725 111.5
+place $unit(compensation) mc_9 128.815 111.5
+place $unit(compensation) mc_10 139.905 111.5
+place $unit(compensation) mc_11 150.995 111.5
+place $unit(compensation) dummy_compensation_1 162.085 111.5
+rect psd 12.5 104.945 167.5 105.545
+rect psc 12.6 105.075 167.4 105.415
+rect locali 12.5 104.995 167.5 105.495
+rect mcon 12.6 105.075 167.4 105.415
+rect metal1 12.5 104.945 167.5 105.545
+rect via1 12.6 105.085 167.4 105.405
+via 12.77 106.505
 via 23.06 106.505
-via 33.35 106.505
-rect metal1 28.09 116.635 28.32 118.435
-via 28.205 118.435
+rect metal1 17.8 116.635 18.03 117.635
+via 17.915 117.635
+via 23.86 106.505
 via 34.15 106.505
-via 44.44 106.505
-rect metal1 39.18 116.635 39.41 118.435
-via 39.295 118.435
+rect metal1 28.89 116.635 29.12 118.435
+via 29.005 118.435
+via 34.95 106.505
 via 45.24 106.505
-via 55.53 106.505
-rect metal1 50.27 116.635 50.5 118.435
-via 50.385 118.435
+rect metal1 39.98 116.635 40.21 118.435
+via 40.095 118.435
+via 46.04 106.505
 via 56.33 106.505
-via 66.62 106.505
-rect metal1 61.36 116.635 61.59 118.435
-via 61.475 118.435
+rect metal1 51.07 116.635 51.3 118.435
+via 51.185 118.435
+via 57.13 106.505
 via 67.42 106.505
-via 77.71 106.505
-rect metal1 72.45 116.635 72.68 118.435
-via 72.565 118.435
+rect metal1 62.16 116.635 62.39 118.435
+via 62.275 118.435
+via 68.22 106.505
 via 78.51 106.505
-via 88.8 106.505
-rect metal1 83.54 116.635 83.77 118.435
-via 83.655 118.435
+rect metal1 73.25 116.635 73.48 118.435
+via 73.365 118.435
+via 79.31 106.505
 via 89.6 106.505
-via 99.89 106.505
-rect metal1 94.63 116.635 94.86 118.435
-via 94.745 118.435
+rect metal1 84.34 116.635 84.57 118.435
+via 84.455 118.435
+via 90.4 106.505
 via 100.69 106.505
-via 110.98 106.505
-rect metal1 105.72 116.635 105.95 118.435
-via 105.835 118.435
+rect metal1 95.43 116.635 95.66 118.435
+via 95.545 118.435
+via 101.49 106.505
 via 111.78 106.505
-via 122.07 106.505
-rect metal1 116.81 116.635 117.04 118.435
-via 116.925 118.435
+rect metal1 106.52 116.635 106.75 118.435
+via 106.635 118.435
+via 112.58 106.505
 via 122.87 106.505
-via 133.16 106.505
-rect metal1 127.9 116.635 128.13 118.435
-via 128.015 118.435
+rect metal1 117.61 116.635 117.84 118.435
+via 117.725 118.435
+via 123.67 106.505
 via 133.96 106.505
-via 144.25 106.505
-rect metal1 138.99 116.635 139.22 118.435
-via 139.105 118.435
+rect metal1 128.7 116.635 128.93 118.435
+via 128.815 118.435
+via 134.76 106.505
 via 145.05 106.505
-via 155.34 106.505
-rect metal1 150.08 116.635 150.31 118.435
-via 150.195 118.435
+rect metal1 139.79 116.635 140.02 118.435
+via 139.905 118.435
+via 145.85 106.505
 via 156.14 106.505
-via 166.43 106.505
-rect metal1 161.17 116.635 161.4 117.635
-via 161.285 117.635
-rect metal2 5.24 106.355 166.59 106.655
-rect metal2 5.24 117.485 161.445 117.785
-rect metal2 2.84 118.285 150.355 118.585
-rect metal2 5.24 105.095 166.86 105.395
+rect metal1 150.88 116.635 151.11 118.435
+via 150.995 118.435
+via 156.94 106.505
+via 167.23 106.505
+rect metal1 161.97 116.635 162.2 117.635
+via 162.085 117.635
+rect metal2 5.24 106.355 167.39 106.655
+rect metal2 5.24 117.485 162.245 117.785
+rect metal2 2.84 118.285 151.155 118.585
+rect metal2 5.24 105.095 167.66 105.395
 
 # pair row 0
-place $unit(pair) dummy_pair_0 13.17 125.545
-place $unit(pair) dummy_pair_1 16.26 125.545
-place $unit(pair) dummy_pair_2 19.35 125.545
-place $unit(pair) dummy_pair_3 22.44 125.545
-place $unit(pair) dummy_pair_4 25.53 125.545
-place $unit(pair) dummy_pair_5 28.62 125.545
-place $unit(pair) dummy_pair_6 31.71 125.545
-place $unit(pair) dummy_pair_7 34.8 125.545
-place $unit(pair) dummy_pair_8 37.89 125.545
-place $unit(pair) dummy_pair_9 40.98 125.545
-place $unit(pair) dummy_pair_10 44.07 125.545
-place $unit(pair) dummy_pair_11 47.16 125.545
-place $unit(pair) dummy_pair_12 50.25 125.545
-place $unit(pair) dummy_pair_13 53.34 125.545
-place $unit(pair) dummy_pair_14 56.43 125.545
-place $unit(pair) dummy_pair_15 59.52 125.545
-place $unit(pair) dummy_pair_16 62.61 125.545
-place $unit(pair) dummy_pair_17 65.7 125.545
-place $unit(pair) dummy_pair_18 68.79 125.545
-place $unit(pair) dummy_pair_19 71.88 125.545
-place $unit(pair) dummy_pair_20 74.97 125.545
-place $unit(pair) dummy_pair_21 78.06 125.545
-place $unit(pair) dummy_pair_22 81.15 125.545
-place $unit(pair) dummy_pair_23 84.24 125.545
-place $unit(pair) dummy_pair_24 87.33 125.545
-place $unit(pair) dummy_pair_25 90.42 125.545
-place $unit(pair) dummy_pair_26 93.51 125.545
-place $unit(pair) dummy_pair_27 96.6 125.545
-place $unit(pair) dummy_pair_28 99.69 125.545
-place $unit(pair) dummy_pair_29 102.78 125.545
-place $unit(pair) dummy_pair_30 105.87 125.545
-place $unit(pair) dummy_pair_31 108.96 125.545
-place $unit(pair) dummy_pair_32 112.05 125.545
-place $unit(pair) dummy_pair_33 115.14 125.545
-place $unit(pair) dummy_pair_34 118.23 125.545
-place $unit(pair) dummy_pair_35 121.32 125.545
-place $unit(pair) dummy_pair_36 124.41 125.545
-place $unit(pair) dummy_pair_37 127.5 125.545
-rect nsd 11.7 119.485 128.97 120.085
-rect nsc 11.8 119.615 128.87 119.955
-rect locali 11.7 119.535 128.97 120.035
-rect mcon 11.8 119.615 128.87 119.955
-rect metal1 11.7 119.485 128.97 120.085
-rect via1 11.8 119.625 128.87 119.945
-rect nwell 11.3 118.985 129.37 131.73
-via 12.025 121.045
-via 14.315 121.045
-rect metal1 13.055 130.18 13.285 131.18
-via 13.17 131.18
+place $unit(pair) dummy_pair_0 13.97 125.545
+place $unit(pair) dummy_pair_1 17.06 125.545
+place $unit(pair) dummy_pair_2 20.15 125.545
+place $unit(pair) dummy_pair_3 23.24 125.545
+place $unit(pair) dummy_pair_4 26.33 125.545
+place $unit(pair) dummy_pair_5 29.42 125.545
+place $unit(pair) dummy_pair_6 32.51 125.545
+place $unit(pair) dummy_pair_7 35.6 125.545
+place $unit(pair) dummy_pair_8 38.69 125.545
+place $unit(pair) dummy_pair_9 41.78 125.545
+place $unit(pair) dummy_pair_10 44.87 125.545
+place $unit(pair) dummy_pair_11 47.96 125.545
+place $unit(pair) dummy_pair_12 51.05 125.545
+place $unit(pair) dummy_pair_13 54.14 125.545
+place $unit(pair) dummy_pair_14 57.23 125.545
+place $unit(pair) dummy_pair_15 60.32 125.545
+place $unit(pair) dummy_pair_16 63.41 125.545
+place $unit(pair) dummy_pair_17 66.5 125.545
+place $unit(pair) dummy_pair_18 69.59 125.545
+place $unit(pair) dummy_pair_19 72.68 125.545
+place $unit(pair) dummy_pair_20 75.77 125.545
+place $unit(pair) dummy_pair_21 78.86 125.545
+place $unit(pair) dummy_pair_22 81.95 125.545
+place $unit(pair) dummy_pair_23 85.04 125.545
+place $unit(pair) dummy_pair_24 88.13 125.545
+place $unit(pair) dummy_pair_25 91.22 125.545
+place $unit(pair) dummy_pair_26 94.31 125.545
+place $unit(pair) dummy_pair_27 97.4 125.545
+place $unit(pair) dummy_pair_28 100.49 125.545
+place $unit(pair) dummy_pair_29 103.58 125.545
+place $unit(pair) dummy_pair_30 106.67 125.545
+place $unit(pair) dummy_pair_31 109.76 125.545
+place $unit(pair) dummy_pair_32 112.85 125.545
+place $unit(pair) dummy_pair_33 115.94 125.545
+place $unit(pair) dummy_pair_34 119.03 125.545
+place $unit(pair) dummy_pair_35 122.12 125.545
+place $unit(pair) dummy_pair_36 125.21 125.545
+place $unit(pair) dummy_pair_37 128.3 125.545
+rect nsd 12.5 119.485 129.77 120.085
+rect nsc 12.6 119.615 129.67 119.955
+rect locali 12.5 119.535 129.77 120.035
+rect mcon 12.6 119.615 129.67 119.955
+rect metal1 12.5 119.485 129.77 120.085
+rect via1 12.6 119.625 129.67 119.945
+rect nwell 12.1 118.985 130.17 131.73
+via 12.825 121.045
 via 15.115 121.045
-via 17.405 121.045
-rect metal1 16.145 130.18 16.375 131.18
-via 16.26 131.18
+rect metal1 13.855 130.18 14.085 131.18
+via 13.97 131.18
+via 15.915 121.045
 via 18.205 121.045
-via 20.495 121.045
-rect metal1 19.235 130.18 19.465 131.18
-via 19.35 131.18
+rect metal1 16.945 130.18 17.175 131.18
+via 17.06 131.18
+via 19.005 121.045
 via 21.295 121.045
-via 23.585 121.045
-rect metal1 22.325 130.18 22.555 131.18
-via 22.44 131.18
+rect metal1 20.035 130.18 20.265 131.18
+via 20.15 131.18
+via 22.095 121.045
 via 24.385 121.045
-via 26.675 121.045
-rect metal1 25.415 130.18 25.645 131.18
-via 25.53 131.18
+rect metal1 23.125 130.18 23.355 131.18
+via 23.24 131.18
+via 25.185 121.045
 via 27.475 121.045
-via 29.765 121.045
-rect metal1 28.505 130.18 28.735 131.18
-via 28.62 131.18
+rect metal1 26.215 130.18 26.445 131.18
+via 26.33 131.18
+via 28.275 121.045
 via 30.565 121.045
-via 32.855 121.045
-rect metal1 31.595 130.18 31.825 131.18
-via 31.71 131.18
+rect metal1 29.305 130.18 29.535 131.18
+via 29.42 131.18
+via 31.365 121.045
 via 33.655 121.045
-via 35.945 121.045
-rect metal1 34.685 130.18 34.915 131.18
-via 34.8 131.18
+rect metal1 32.395 130.18 32.625 131.18
+via 32.51 131.18
+via 34.455 121.045
 via 36.745 121.045
-via 39.035 121.045
-rect metal1 37.775 130.18 38.005 131.18
-via 37.89 131.18
+rect metal1 35.485 130.18 35.715 131.18
+via 35.6 131.18
+via 37.545 121.045
 via 39.835 121.045
-via 42.125 121.045
-rect metal1 40.865 130.18 41.095 131.18
-via 40.98 131.18
+rect metal1 38.575 130.18 38.805 131.18
+via 38.69 131.18
+via 40.635 121.045
 via 42.925 121.045
-via 45.215 121.045
-rect metal1 43.955 130.18 44.185 131.18
-via 44.07 131.18
+rect metal1 41.665 130.18 41.895 131.18
+via 41.78 131.18
+via 43.725 121.045
 via 46.015 121.045
-via 48.305 121.045
-rect metal1 47.045 130.18 47.275 131.18
-via 47.16 131.18
+rect metal1 44.755 130.18 44.985 131.18
+via 44.87 131.18
+via 46.815 121.045
 via 49.105 121.045
-via 51.395 121.045
-rect metal1 50.135 130.18 50.365 131.18
-via 50.25 131.18
+rect metal1 47.845 130.18 48.075 131.18
+via 47.96 131.18
+via 49.905 121.045
 via 52.195 121.045
-via 54.485 121.045
-rect metal1 53.225 130.18 53.455 131.18
-via 53.34 131.18
+rect metal1 50.935 130.18 51.165 131.18
+via 51.05 131.18
+via 52.995 121.045
 via 55.285 121.045
-via 57.575 121.045
-rect metal1 56.315 130.18 56.545 131.18
-via 56.43 131.18
+rect metal1 54.025 130.18 54.255 131.18
+via 54.14 131.18
+via 56.085 121.045
 via 58.375 121.045
-via 60.665 121.045
-rect metal1 59.405 130.18 59.635 131.18
-via 59.52 131.18
+rect metal1 57.115 130.18 57.345 131.18
+via 57.23 131.18
+via 59.175 121.045
 via 61.465 121.045
-via 63.755 121.045
-rect metal1 62.495 130.18 62.725 131.18
-via 62.61 131.18
+rect metal1 60.205 130.18 60.435 131.18
+via 60.32 131.18
+via 62.265 121.045
 via 64.555 121.045
-via 66.845 121.045
-rect metal1 65.585 130.18 65.815 131.18
-via 65.7 131.18
+rect metal1 63.295 130.18 63.525 131.18
+via 63.41 131.18
+via 65.355 121.045
 via 67.645 121.045
-via 69.935 121.045
-rect metal1 68.675 130.18 68.905 131.18
-via 68.79 131.18
+rect metal1 66.385 130.18 66.615 131.18
+via 66.5 131.18
+via 68.445 121.045
 via 70.735 121.045
-via 73.025 121.045
-rect metal1 71.765 130.18 71.995 131.18
-via 71.88 131.18
+rect metal1 69.475 130.18 69.705 131.18
+via 69.59 131.18
+via 71.535 121.045
 via 73.825 121.045
-via 76.115 121.045
-rect metal1 74.855 130.18 75.085 131.18
-via 74.97 131.18
+rect metal1 72.565 130.18 72.795 131.18
+via 72.68 131.18
+via 74.625 121.045
 via 76.915 121.045
-via 79.205 121.045
-rect metal1 77.945 130.18 78.175 131.18
-via 78.06 131.18
+rect metal1 75.655 130.18 75.885 131.18
+via 75.77 131.18
+via 77.715 121.045
 via 80.005 121.045
-via 82.295 121.045
-rect metal1 81.035 130.18 81.265 131.18
-via 81.15 131.18
+rect metal1 78.745 130.18 78.975 131.18
+via 78.86 131.18
+via 80.805 121.045
 via 83.095 121.045
-via 85.385 121.045
-rect metal1 84.125 130.18 84.355 131.18
-via 84.24 131.18
+rect metal1 81.835 130.18 82.065 131.18
+via 81.95 131.18
+via 83.895 121.045
 via 86.185 121.045
-via 88.475 121.045
-rect metal1 87.215 130.18 87.445 131.18
-via 87.33 131.18
+rect metal1 84.925 130.18 85.155 131.18
+via 85.04 131.18
+via 86.985 121.045
 via 89.275 121.045
-via 91.565 121.045
-rect metal1 90.305 130.18 90.535 131.18
-via 90.42 131.18
+rect metal1 88.015 130.18 88.245 131.18
+via 88.13 131.18
+via 90.075 121.045
 via 92.365 121.045
-via 94.655 121.045
-rect metal1 93.395 130.18 93.625 131.18
-via 93.51 131.18
+rect metal1 91.105 130.18 91.335 131.18
+via 91.22 131.18
+via 93.165 121.045
 via 95.455 121.045
-via 97.745 121.045
-rect metal1 96.485 130.18 96.715 131.18
-via 96.6 131.18
+rect metal1 94.195 130.18 94.425 131.18
+via 94.31 131.18
+via 96.255 121.045
 via 98.545 121.045
-via 100.835 121.045
-rect metal1 99.575 130.18 99.805 131.18
-via 99.69 131.18
+rect metal1 97.285 130.18 97.515 131.18
+via 97.4 131.18
+via 99.345 121.045
 via 101.635 121.045
-via 103.925 121.045
-rect metal1 102.665 130.18 102.895 131.18
-via 102.78 131.18
+rect metal1 100.375 130.18 100.605 131.18
+via 100.49 131.18
+via 102.435 121.045
 via 104.725 121.045
-via 107.015 121.045
-rect metal1 105.755 130.18 105.985 131.18
-via 105.87 131.18
+rect metal1 103.465 130.18 103.695 131.18
+via 103.58 131.18
+via 105.525 121.045
 via 107.815 121.045
-via 110.105 121.045
-rect metal1 108.845 130.18 109.075 131.18
-via 108.96 131.18
+rect metal1 106.555 130.18 106.785 131.18
+via 106.67 131.18
+via 108.615 121.045
 via 110.905 121.045
-via 113.195 121.045
-rect metal1 111.935 130.18 112.165 131.18
-via 112.05 131.18
+rect metal1 109.645 130.18 109.875 131.18
+via 109.76 131.18
+via 111.705 121.045
 via 113.995 121.045
-via 116.285 121.045
-rect metal1 115.025 130.18 115.255 131.18
-via 115.14 131.18
+rect metal1 112.735 130.18 112.965 131.18
+via 112.85 131.18
+via 114.795 121.045
 via 117.085 121.045
-via 119.375 121.045
-rect metal1 118.115 130.18 118.345 131.18
-via 118.23 131.18
+rect metal1 115.825 130.18 116.055 131.18
+via 115.94 131.18
+via 117.885 121.045
 via 120.175 121.045
-via 122.465 121.045
-rect metal1 121.205 130.18 121.435 131.18
-via 121.32 131.18
+rect metal1 118.915 130.18 119.145 131.18
+via 119.03 131.18
+via 120.975 121.045
 via 123.265 121.045
-via 125.555 121.045
-rect metal1 124.295 130.18 124.525 131.18
-via 124.41 131.18
+rect metal1 122.005 130.18 122.235 131.18
+via 122.12 131.18
+via 124.065 121.045
 via 126.355 121.045
-via 128.645 121.045
-rect metal1 127.385 130.18 127.615 131.18
-via 127.5 131.18
-rect metal2 4.44 120.895 128.805 121.195
-rect metal2 4.44 131.03 127.66 131.33
-rect metal2 4.44 119.635 129.13 119.935
+rect metal1 125.095 130.18 125.325 131.18
+via 125.21 131.18
+via 127.155 121.045
+via 129.445 121.045
+rect metal1 128.185 130.18 128.415 131.18
+via 128.3 131.18
+rect metal2 4.44 120.895 129.605 121.195
+rect metal2 4.44 131.03 128.46 131.33
+rect metal2 4.44 119.635 129.93 119.935
 
 # pair row 1
-place $unit(pair) dummy_pair_38 13.17 138.29
-place $unit(pair) mp1_0 16.26 138.29
-place $unit(pair) mp2_0 19.35 138.29
-place $unit(pair) mp1_1 22.44 138.29
-place $unit(pair) mp2_1 25.53 138.29
-place $unit(pair) mr1_0 28.62 138.29
-place $unit(pair) mp1_2 31.71 138.29
-place $unit(pair) mp2_2 34.8 138.29
-place $unit(pair) mp1_3 37.89 138.29
-place $unit(pair) mp2_3 40.98 138.29
-place $unit(pair) mr2_0 44.07 138.29
-place $unit(pair) mp1_4 47.16 138.29
-place $unit(pair) mp2_4 50.25 138.29
-place $unit(pair) mp1_5 53.34 138.29
-place $unit(pair) mp2_5 56.43 138.29
-place $unit(pair) mp1_6 59.52 138.29
-place $unit(pair) mp2_6 62.61 138.29
-place $unit(pair) mp1_7 65.7 138.29
-place $unit(pair) mp2_7 68.79 138.29
-place $unit(pair) mp1_8 71.88 138.29
-place $unit(pair) mp2_8 74.97 138.29
-place $unit(pair) mp1_9 78.06 138.29
-place $unit(pair) mp2_9 81.15 138.29
-place $unit(pair) mr1_1 84.24 138.29
-place $unit(pair) mp1_10 87.33 138.29
-place $unit(pair) mp2_10 90.42 138.29
-place $unit(pair) mp1_11 93.51 138.29
-place $unit(pair) mp2_11 96.6 138.29
-place $unit(pair) mr2_1 99.69 138.29
-place $unit(pair) mp1_12 102.78 138.29
-place $unit(pair) mp2_12 105.87 138.29
-place $unit(pair) mp1_13 108.96 138.29
-place $unit(pair) mp2_13 112.05 138.29
-place $unit(pair) mp1_14 115.14 138.29
-place $unit(pair) mp2_14 118.23 138.29
-place $unit(pair) mp1_15 121.32 138.29
-place $unit(pair) mp2_15 124.41 138.29
-place $unit(pair) dummy_pair_39 127.5 138.29
-rect nsd 11.7 132.23 128.97 132.83
-rect nsc 11.8 132.36 128.87 132.7
-rect locali 11.7 132.28 128.97 132.78
-rect mcon 11.8 132.36 128.87 132.7
-rect metal1 11.7 132.23 128.97 132.83
-rect via1 11.8 132.37 128.87 132.69
-rect nwell 11.3 131.73 129.37 146.075
-via 12.025 133.79
-via 14.315 133.79
-rect metal1 13.055 142.925 13.285 143.925
-via 13.17 143.925
-via 15.115 134.59
-via 17.405 135.39
-rect metal1 16.145 142.925 16.375 144.725
-via 16.26 144.725
-via 18.205 134.59
-via 20.495 136.19
-rect metal1 19.235 142.925 19.465 145.525
-via 19.35 145.525
-via 21.295 134.59
-via 23.585 135.39
-rect metal1 22.325 142.925 22.555 144.725
-via 22.44 144.725
-via 24.385 134.59
-via 26.675 136.19
-rect metal1 25.415 142.925 25.645 145.525
-via 25.53 145.525
-via 27.475 136.99
-via 29.765 135.39
-rect metal1 28.505 142.925 28.735 145.525
-via 28.62 145.525
-via 30.565 134.59
-via 32.855 135.39
-rect metal1 31.595 142.925 31.825 144.725
-via 31.71 144.725
-via 33.655 134.59
-via 35.945 136.19
-rect metal1 34.685 142.925 34.915 145.525
-via 34.8 145.525
-via 36.745 134.59
-via 39.035 135.39
-rect metal1 37.775 142.925 38.005 144.725
-via 37.89 144.725
-via 39.835 134.59
-via 42.125 136.19
-rect metal1 40.865 142.925 41.095 145.525
-via 40.98 145.525
-via 42.925 136.99
-via 45.215 136.19
-rect metal1 43.955 142.925 44.185 144.725
-via 44.07 144.725
-via 46.015 134.59
-via 48.305 135.39
-rect metal1 47.045 142.925 47.275 144.725
-via 47.16 144.725
-via 49.105 134.59
-via 51.395 136.19
-rect metal1 50.135 142.925 50.365 145.525
-via 50.25 145.525
-via 52.195 134.59
-via 54.485 135.39
-rect metal1 53.225 142.925 53.455 144.725
-via 53.34 144.725
-via 55.285 134.59
-via 57.575 136.19
-rect metal1 56.315 142.925 56.545 145.525
-via 56.43 145.525
-via 58.375 134.59
-via 60.665 135.39
-rect metal1 59.405 142.925 59.635 144.725
-via 59.52 144.725
-via 61.465 134.59
-via 63.755 136.19
-rect metal1 62.495 142.925 62.725 145.525
-via 62.61 145.525
-via 64.555 134.59
-via 66.845 135.39
-rect metal1 65.585 142.925 65.815 144.725
-via 65.7 144.725
-via 67.645 134.59
-via 69.935 136.19
-rect metal1 68.675 142.925 68.905 145.525
-via 68.79 145.525
-via 70.735 134.59
-via 73.025 135.39
-rect metal1 71.765 142.925 71.995 144.725
-via 71.88 144.725
-via 73.825 134.59
-via 76.115 136.19
-rect metal1 74.855 142.925 75.085 145.525
-via 74.97 145.525
-via 76.915 134.59
-via 79.205 135.39
-rect metal1 77.945 142.925 78.175 144.725
-via 78.06 144.725
-via 80.005 134.59
-via 82.295 136.19
-rect metal1 81.035 142.925 81.265 145.525
-via 81.15 145.525
-via 83.095 136.99
-via 85.385 135.39
-rect metal1 84.125 142.925 84.355 145.525
-via 84.24 145.525
-via 86.185 134.59
-via 88.475 135.39
-rect metal1 87.215 142.925 87.445 144.725
-via 87.33 144.725
-via 89.275 134.59
-via 91.565 136.19
-rect metal1 90.305 142.925 90.535 145.525
-via 90.42 145.525
-via 92.365 134.59
-via 94.655 135.39
-rect metal1 93.395 142.925 93.625 144.725
-via 93.51 144.725
-via 95.455 134.59
-via 97.745 136.19
-rect metal1 96.485 142.925 96.715 145.525
-via 96.6 145.525
-via 98.545 136.99
-via 100.835 136.19
-rect metal1 99.575 142.925 99.805 144.725
-via 99.69 144.725
-via 101.635 134.59
-via 103.925 135.39
-rect metal1 102.665 142.925 102.895 144.725
-via 102.78 144.725
-via 104.725 134.59
-via 107.015 136.19
-rect metal1 105.755 142.925 105.985 145.525
-via 105.87 145.525
-via 107.815 134.59
-via 110.105 135.39
-rect metal1 108.845 142.925 109.075 144.725
-via 108.96 144.725
-via 110.905 134.59
-via 113.195 136.19
-rect metal1 111.935 142.925 112.165 145.525
-via 112.05 145.525
-via 113.995 134.59
-via 116.285 135.39
-rect metal1 115.025 142.925 115.255 144.725
-via 115.14 144.725
-via 117.085 134.59
-via 119.375 136.19
-rect metal1 118.115 142.925 118.345 145.525
-via 118.23 145.525
-via 120.175 134.59
-via 122.465 135.39
-rect metal1 121.205 142.925 121.435 144.725
-via 121.32 144.725
-via 123.265 134.59
-via 125.555 136.19
-rect metal1 124.295 142.925 124.525 145.525
-via 124.41 145.525
-via 126.355 133.79
-via 128.645 133.79
-rect metal1 127.385 142.925 127.615 143.925
-via 127.5 143.925
-rect metal2 4.44 133.64 128.805 133.94
-rect metal2 8.44 134.44 123.425 134.74
-rect metal2 6.04 135.24 122.625 135.54
-rect metal2 6.84 136.04 125.715 136.34
-rect metal2 9.24 136.84 98.705 137.14
-rect metal2 4.44 143.775 127.66 144.075
-rect metal2 0.44 144.575 121.48 144.875
-rect metal2 1.24 145.375 124.57 145.675
-rect metal2 4.44 132.38 129.13 132.68
+place $unit(pair) dummy_pair_38 13.97 138.29
+place $unit(pair) mp1_0 17.06 138.29
+place $unit(pair) mp2_0 20.15 138.29
+place $unit(pair) mp1_1 23.24 138.29
+place $unit(pair) mp2_1 26.33 138.29
+place $unit(pair) mr1_0 29.42 138.29
+place $unit(pair) mp1_2 32.51 138.29
+place $unit(pair) mp2_2 35.6 138.29
+place $unit(pair) mp1_3 38.69 138.29
+place $unit(pair) mp2_3 41.78 138.29
+place $unit(pair) mr2_0 44.87 138.29
+place $unit(pair) mp1_4 47.96 138.29
+place $unit(pair) mp2_4 51.05 138.29
+place $unit(pair) mp1_5 54.14 138.29
+place $unit(pair) mp2_5 57.23 138.29
+place $unit(pair) mp1_6 60.32 138.29
+place $unit(pair) mp2_6 63.41 138.29
+place $unit(pair) mp1_7 66.5 138.29
+place $unit(pair) mp2_7 69.59 138.29
+place $unit(pair) mp1_8 72.68 138.29
+place $unit(pair) mp2_8 75.77 138.29
+place $unit(pair) mp1_9 78.86 138.29
+place $unit(pair) mp2_9 81.95 138.29
+place $unit(pair) mr1_1 85.04 138.29
+place $unit(pair) mp1_10 88.13 138.29
+place $unit(pair) mp2_10 91.22 138.29
+place $unit(pair) mp1_11 94.31 138.29
+place $unit(pair) mp2_11 97.4 138.29
+place $unit(pair) mr2_1 100.49 138.29
+place $unit(pair) mp1_12 103.58 138.29
+place $unit(pair) mp2_12 106.67 138.29
+place $unit(pair) mp1_13 109.76 138.29
+place $unit(pair) mp2_13 112.85 138.29
+place $unit(pair) mp1_14 115.94 138.29
+place $unit(pair) mp2_14 119.03 138.29
+place $unit(pair) mp1_15 122.12 138.29
+place $unit(pair) mp2_15 125.21 138.29
+place $unit(pair) dummy_pair_39 128.3 138.29
+rect nsd 12.5 132.23 129.77 132.83
+rect nsc 12.6 132.36 129.67 132.7
+rect locali 12.5 132.28 129.77 132.78
+rect mcon 12.6 132.36 129.67 132.7
+rect metal1 12.5 132.23 129.77 132.83
+rect via1 12.6 132.37 129.67 132.69
+rect nwell 12.1 131.73 130.17 146.075
+via 12.825 133.79
+via 15.115 133.79
+rect metal1 13.855 142.925 14.085 143.925
+via 13.97 143.925
+via 15.915 134.59
+via 18.205 135.39
+rect metal1 16.945 142.925 17.175 144.725
+via 17.06 144.725
+via 19.005 134.59
+via 21.295 136.19
+rect metal1 20.035 142.925 20.265 145.525
+via 20.15 145.525
+via 22.095 134.59
+via 24.385 135.39
+rect metal1 23.125 142.925 23.355 144.725
+via 23.24 144.725
+via 25.185 134.59
+via 27.475 136.19
+rect metal1 26.215 142.925 26.445 145.525
+via 26.33 145.525
+via 28.275 136.99
+via 30.565 135.39
+rect metal1 29.305 142.925 29.535 145.525
+via 29.42 145.525
+via 31.365 134.59
+via 33.655 135.39
+rect metal1 32.395 142.925 32.625 144.725
+via 32.51 144.725
+via 34.455 134.59
+via 36.745 136.19
+rect metal1 35.485 142.925 35.715 145.525
+via 35.6 145.525
+via 37.545 134.59
+via 39.835 135.39
+rect metal1 38.575 142.925 38.805 144.725
+via 38.69 144.725
+via 40.635 134.59
+via 42.925 136.19
+rect metal1 41.665 142.925 41.895 145.525
+via 41.78 145.525
+via 43.725 136.99
+via 46.015 136.19
+rect metal1 44.755 142.925 44.985 144.725
+via 44.87 144.725
+via 46.815 134.59
+via 49.105 135.39
+rect metal1 47.845 142.925 48.075 144.725
+via 47.96 144.725
+via 49.905 134.59
+via 52.195 136.19
+rect metal1 50.935 142.925 51.165 145.525
+via 51.05 145.525
+via 52.995 134.59
+via 55.285 135.39
+rect metal1 54.025 142.925 54.255 144.725
+via 54.14 144.725
+via 56.085 134.59
+via 58.375 136.19
+rect metal1 57.115 142.925 57.345 145.525
+via 57.23 145.525
+via 59.175 134.59
+via 61.465 135.39
+rect metal1 60.205 142.925 60.435 144.725
+via 60.32 144.725
+via 62.265 134.59
+via 64.555 136.19
+rect metal1 63.295 142.925 63.525 145.525
+via 63.41 145.525
+via 65.355 134.59
+via 67.645 135.39
+rect metal1 66.385 142.925 66.615 144.725
+via 66.5 144.725
+via 68.445 134.59
+via 70.735 136.19
+rect metal1 69.475 142.925 69.705 145.525
+via 69.59 145.525
+via 71.535 134.59
+via 73.825 135.39
+rect metal1 72.565 142.925 72.795 144.725
+via 72.68 144.725
+via 74.625 134.59
+via 76.915 136.19
+rect metal1 75.655 142.925 75.885 145.525
+via 75.77 145.525
+via 77.715 134.59
+via 80.005 135.39
+rect metal1 78.745 142.925 78.975 144.725
+via 78.86 144.725
+via 80.805 134.59
+via 83.095 136.19
+rect metal1 81.835 142.925 82.065 145.525
+via 81.95 145.525
+via 83.895 136.99
+via 86.185 135.39
+rect metal1 84.925 142.925 85.155 145.525
+via 85.04 145.525
+via 86.985 134.59
+via 89.275 135.39
+rect metal1 88.015 142.925 88.245 144.725
+via 88.13 144.725
+via 90.075 134.59
+via 92.365 136.19
+rect metal1 91.105 142.925 91.335 145.525
+via 91.22 145.525
+via 93.165 134.59
+via 95.455 135.39
+rect metal1 94.195 142.925 94.425 144.725
+via 94.31 144.725
+via 96.255 134.59
+via 98.545 136.19
+rect metal1 97.285 142.925 97.515 145.525
+via 97.4 145.525
+via 99.345 136.99
+via 101.635 136.19
+rect metal1 100.375 142.925 100.605 144.725
+via 100.49 144.725
+via 102.435 134.59
+via 104.725 135.39
+rect metal1 103.465 142.925 103.695 144.725
+via 103.58 144.725
+via 105.525 134.59
+via 107.815 136.19
+rect metal1 106.555 142.925 106.785 145.525
+via 106.67 145.525
+via 108.615 134.59
+via 110.905 135.39
+rect metal1 109.645 142.925 109.875 144.725
+via 109.76 144.725
+via 111.705 134.59
+via 113.995 136.19
+rect metal1 112.735 142.925 112.965 145.525
+via 112.85 145.525
+via 114.795 134.59
+via 117.085 135.39
+rect metal1 115.825 142.925 116.055 144.725
+via 115.94 144.725
+via 117.885 134.59
+via 120.175 136.19
+rect metal1 118.915 142.925 119.145 145.525
+via 119.03 145.525
+via 120.975 134.59
+via 123.265 135.39
+rect metal1 122.005 142.925 122.235 144.725
+via 122.12 144.725
+via 124.065 134.59
+via 126.355 136.19
+rect metal1 125.095 142.925 125.325 145.525
+via 125.21 145.525
+via 127.155 133.79
+via 129.445 133.79
+rect metal1 128.185 142.925 128.415 143.925
+via 128.3 143.925
+rect metal2 4.44 133.64 129.605 133.94
+rect metal2 8.44 134.44 124.225 134.74
+rect metal2 6.04 135.24 123.425 135.54
+rect metal2 6.84 136.04 126.515 136.34
+rect metal2 9.24 136.84 99.505 137.14
+rect metal2 4.44 143.775 128.46 144.075
+rect metal2 0.44 144.575 122.28 144.875
+rect metal2 1.24 145.375 125.37 145.675
+rect metal2 4.44 132.38 129.93 132.68
 
 # pair row 2
-place $unit(pair) dummy_pair_40 13.17 152.635
-place $unit(pair) mp2_16 16.26 152.635
-place $unit(pair) mp1_16 19.35 152.635
-place $unit(pair) mp2_17 22.44 152.635
-place $unit(pair) mp1_17 25.53 152.635
-place $unit(pair) mp2_18 28.62 152.635
-place $unit(pair) mp1_18 31.71 152.635
-place $unit(pair) mp2_19 34.8 152.635
-place $unit(pair) mp1_19 37.89 152.635
-place $unit(pair) mr2_2 40.98 152.635
-place $unit(pair) mp2_20 44.07 152.635
-place $unit(pair) mp1_20 47.16 152.635
-place $unit(pair) mp2_21 50.25 152.635
-place $unit(pair) mp1_21 53.34 152.635
-place $unit(pair) mr1_2 56.43 152.635
-place $unit(pair) mp2_22 59.52 152.635
-place $unit(pair) mp1_22 62.61 152.635
-place $unit(pair) mp2_23 65.7 152.635
-place $unit(pair) mp1_23 68.79 152.635
-place $unit(pair) mp2_24 71.88 152.635
-place $unit(pair) mp1_24 74.97 152.635
-place $unit(pair) mp2_25 78.06 152.635
-place $unit(pair) mp1_25 81.15 152.635
-place $unit(pair) mp2_26 84.24 152.635
-place $unit(pair) mp1_26 87.33 152.635
-place $unit(pair) mp2_27 90.42 152.635
-place $unit(pair) mp1_27 93.51 152.635
-place $unit(pair) mr2_3 96.6 152.635
-place $unit(pair) mp2_28 99.69 152.635
-place $unit(pair) mp1_28 102.78 152.635
-place $unit(pair) mp2_29 105.87 152.635
-place $unit(pair) mp1_29 108.96 152.635
-place $unit(pair) mr1_3 112.05 152.635
-place $unit(pair) mp2_30 115.14 152.635
-place $unit(pair) mp1_30 118.23 152.635
-place $unit(pair) mp2_31 121.32 152.635
-place $unit(pair) mp1_31 124.41 152.635
-place $unit(pair) dummy_pair_41 127.5 152.635
-rect nsd 11.7 146.575 128.97 147.175
-rect nsc 11.8 146.705 128.87 147.045
-rect locali 11.7 146.625 128.97 147.125
-rect mcon 11.8 146.705 128.87 147.045
-rect metal1 11.7 146.575 128.97 147.175
-rect via1 11.8 146.715 128.87 147.035
-rect nwell 11.3 146.075 129.37 160.42
-via 12.025 148.135
-via 14.315 148.135
-rect metal1 13.055 157.27 13.285 158.27
-via 13.17 158.27
-via 15.115 148.935
-via 17.405 149.735
-rect metal1 16.145 157.27 16.375 159.07
-via 16.26 159.07
-via 18.205 148.935
-via 20.495 150.535
-rect metal1 19.235 157.27 19.465 159.87
-via 19.35 159.87
-via 21.295 148.935
-via 23.585 149.735
-rect metal1 22.325 157.27 22.555 159.07
-via 22.44 159.07
-via 24.385 148.935
-via 26.675 150.535
-rect metal1 25.415 157.27 25.645 159.87
-via 25.53 159.87
-via 27.475 148.935
-via 29.765 149.735
-rect metal1 28.505 157.27 28.735 159.07
-via 28.62 159.07
-via 30.565 148.935
-via 32.855 150.535
-rect metal1 31.595 157.27 31.825 159.87
-via 31.71 159.87
-via 33.655 148.935
-via 35.945 149.735
-rect metal1 34.685 157.27 34.915 159.07
-via 34.8 159.07
-via 36.745 148.935
-via 39.035 150.535
-rect metal1 37.775 157.27 38.005 159.87
-via 37.89 159.87
-via 39.835 151.335
-via 42.125 149.735
-rect metal1 40.865 157.27 41.095 159.87
-via 40.98 159.87
-via 42.925 148.935
-via 45.215 149.735
-rect metal1 43.955 157.27 44.185 159.07
-via 44.07 159.07
-via 46.015 148.935
-via 48.305 150.535
-rect metal1 47.045 157.27 47.275 159.87
-via 47.16 159.87
-via 49.105 148.935
-via 51.395 149.735
-rect metal1 50.135 157.27 50.365 159.07
-via 50.25 159.07
-via 52.195 148.935
-via 54.485 150.535
-rect metal1 53.225 157.27 53.455 159.87
-via 53.34 159.87
-via 55.285 151.335
-via 57.575 150.535
-rect metal1 56.315 157.27 56.545 159.07
-via 56.43 159.07
-via 58.375 148.935
-via 60.665 149.735
-rect metal1 59.405 157.27 59.635 159.07
-via 59.52 159.07
-via 61.465 148.935
-via 63.755 150.535
-rect metal1 62.495 157.27 62.725 159.87
-via 62.61 159.87
-via 64.555 148.935
-via 66.845 149.735
-rect metal1 65.585 157.27 65.815 159.07
-via 65.7 159.07
-via 67.645 148.935
-via 69.935 150.535
-rect metal1 68.675 157.27 68.905 159.87
-via 68.79 159.87
-via 70.735 148.935
-via 73.025 149.735
-rect metal1 71.765 157.27 71.995 159.07
-via 71.88 159.07
-via 73.825 148.935
-via 76.115 150.535
-rect metal1 74.855 157.27 75.085 159.87
-via 74.97 159.87
-via 76.915 148.935
-via 79.205 149.735
-rect metal1 77.945 157.27 78.175 159.07
-via 78.06 159.07
-via 80.005 148.935
-via 82.295 150.535
-rect metal1 81.035 157.27 81.265 159.87
-via 81.15 159.87
-via 83.095 148.935
-via 85.385 149.735
-rect metal1 84.125 157.27 84.355 159.07
-via 84.24 159.07
-via 86.185 148.935
-via 88.475 150.535
-rect metal1 87.215 157.27 87.445 159.87
-via 87.33 159.87
-via 89.275 148.935
-via 91.565 149.735
-rect metal1 90.305 157.27 90.535 159.07
-via 90.42 159.07
-via 92.365 148.935
-via 94.655 150.535
-rect metal1 93.395 157.27 93.625 159.87
-via 93.51 159.87
-via 95.455 151.335
-via 97.745 149.735
-rect metal1 96.485 157.27 96.715 159.87
-via 96.6 159.87
-via 98.545 148.935
-via 100.835 149.735
-rect metal1 99.575 157.27 99.805 159.07
-via 99.69 159.07
-via 101.635 148.935
-via 103.925 150.535
-rect metal1 102.665 157.27 102.895 159.87
-via 102.78 159.87
-via 104.725 148.935
-via 107.015 149.735
-rect metal1 105.755 157.27 105.985 159.07
-via 105.87 159.07
-via 107.815 148.935
-via 110.105 150.535
-rect metal1 108.845 157.27 109.075 159.87
-via 108.96 159.87
-via 110.905 151.335
-via 113.195 150.535
-rect metal1 111.935 157.27 112.165 159.07
-via 112.05 159.07
-via 113.995 148.935
-via 116.285 149.735
-rect metal1 115.025 157.27 115.255 159.07
-via 115.14 159.07
-via 117.085 148.935
-via 119.375 150.535
-rect metal1 118.115 157.27 118.345 159.87
-via 118.23 159.87
-via 120.175 148.935
-via 122.465 149.735
-rect metal1 121.205 157.27 121.435 159.07
-via 121.32 159.07
-via 123.265 148.935
-via 125.555 150.535
-rect metal1 124.295 157.27 124.525 159.87
-via 124.41 159.87
-via 126.355 148.135
-via 128.645 148.135
-rect metal1 127.385 157.27 127.615 158.27
-via 127.5 158.27
-rect metal2 4.44 147.985 128.805 148.285
-rect metal2 8.44 148.785 123.425 149.085
-rect metal2 6.84 149.585 122.625 149.885
-rect metal2 6.04 150.385 125.715 150.685
-rect metal2 9.24 151.185 111.065 151.485
-rect metal2 4.44 158.12 127.66 158.42
-rect metal2 1.24 158.92 121.48 159.22
-rect metal2 0.44 159.72 124.57 160.02
-rect metal2 4.44 146.725 129.13 147.025
+place $unit(pair) dummy_pair_40 13.97 152.635
+place $unit(pair) mp2_16 17.06 152.635
+place $unit(pair) mp1_16 20.15 152.635
+place $unit(pair) mp2_17 23.24 152.635
+place $unit(pair) mp1_17 26.33 152.635
+place $unit(pair) mp2_18 29.42 152.635
+place $unit(pair) mp1_18 32.51 152.635
+place $unit(pair) mp2_19 35.6 152.635
+place $unit(pair) mp1_19 38.69 152.635
+place $unit(pair) mr2_2 41.78 152.635
+place $unit(pair) mp2_20 44.87 152.635
+place $unit(pair) mp1_20 47.96 152.635
+place $unit(pair) mp2_21 51.05 152.635
+place $unit(pair) mp1_21 54.14 152.635
+place $unit(pair) mr1_2 57.23 152.635
+place $unit(pair) mp2_22 60.32 152.635
+place $unit(pair) mp1_22 63.41 152.635
+place $unit(pair) mp2_23 66.5 152.635
+place $unit(pair) mp1_23 69.59 152.635
+place $unit(pair) mp2_24 72.68 152.635
+place $unit(pair) mp1_24 75.77 152.635
+place $unit(pair) mp2_25 78.86 152.635
+place $unit(pair) mp1_25 81.95 152.635
+place $unit(pair) mp2_26 85.04 152.635
+place $unit(pair) mp1_26 88.13 152.635
+place $unit(pair) mp2_27 91.22 152.635
+place $unit(pair) mp1_27 94.31 152.635
+place $unit(pair) mr2_3 97.4 152.635
+place $unit(pair) mp2_28 100.49 152.635
+place $unit(pair) mp1_28 103.58 152.635
+place $unit(pair) mp2_29 106.67 152.635
+place $unit(pair) mp1_29 109.76 152.635
+place $unit(pair) mr1_3 112.85 152.635
+place $unit(pair) mp2_30 115.94 152.635
+place $unit(pair) mp1_30 119.03 152.635
+place $unit(pair) mp2_31 122.12 152.635
+place $unit(pair) mp1_31 125.21 152.635
+place $unit(pair) dummy_pair_41 128.3 152.635
+rect nsd 12.5 146.575 129.77 147.175
+rect nsc 12.6 146.705 129.67 147.045
+rect locali 12.5 146.625 129.77 147.125
+rect mcon 12.6 146.705 129.67 147.045
+rect metal1 12.5 146.575 129.77 147.175
+rect via1 12.6 146.715 129.67 147.035
+rect nwell 12.1 146.075 130.17 160.42
+via 12.825 148.135
+via 15.115 148.135
+rect metal1 13.855 157.27 14.085 158.27
+via 13.97 158.27
+via 15.915 148.935
+via 18.205 149.735
+rect metal1 16.945 157.27 17.175 159.07
+via 17.06 159.07
+via 19.005 148.935
+via 21.295 150.535
+rect metal1 20.035 157.27 20.265 159.87
+via 20.15 159.87
+via 22.095 148.935
+via 24.385 149.735
+rect metal1 23.125 157.27 23.355 159.07
+via 23.24 159.07
+via 25.185 148.935
+via 27.475 150.535
+rect metal1 26.215 157.27 26.445 159.87
+via 26.33 159.87
+via 28.275 148.935
+via 30.565 149.735
+rect metal1 29.305 157.27 29.535 159.07
+via 29.42 159.07
+via 31.365 148.935
+via 33.655 150.535
+rect metal1 32.395 157.27 32.625 159.87
+via 32.51 159.87
+via 34.455 148.935
+via 36.745 149.735
+rect metal1 35.485 157.27 35.715 159.07
+via 35.6 159.07
+via 37.545 148.935
+via 39.835 150.535
+rect metal1 38.575 157.27 38.805 159.87
+via 38.69 159.87
+via 40.635 151.335
+via 42.925 149.735
+rect metal1 41.665 157.27 41.895 159.87
+via 41.78 159.87
+via 43.725 148.935
+via 46.015 149.735
+rect metal1 44.755 157.27 44.985 159.07
+via 44.87 159.07
+via 46.815 148.935
+via 49.105 150.535
+rect metal1 47.845 157.27 48.075 159.87
+via 47.96 159.87
+via 49.905 148.935
+via 52.195 149.735
+rect metal1 50.935 157.27 51.165 159.07
+via 51.05 159.07
+via 52.995 148.935
+via 55.285 150.535
+rect metal1 54.025 157.27 54.255 159.87
+via 54.14 159.87
+via 56.085 151.335
+via 58.375 150.535
+rect metal1 57.115 157.27 57.345 159.07
+via 57.23 159.07
+via 59.175 148.935
+via 61.465 149.735
+rect metal1 60.205 157.27 60.435 159.07
+via 60.32 159.07
+via 62.265 148.935
+via 64.555 150.535
+rect metal1 63.295 157.27 63.525 159.87
+via 63.41 159.87
+via 65.355 148.935
+via 67.645 149.735
+rect metal1 66.385 157.27 66.615 159.07
+via 66.5 159.07
+via 68.445 148.935
+via 70.735 150.535
+rect metal1 69.475 157.27 69.705 159.87
+via 69.59 159.87
+via 71.535 148.935
+via 73.825 149.735
+rect metal1 72.565 157.27 72.795 159.07
+via 72.68 159.07
+via 74.625 148.935
+via 76.915 150.535
+rect metal1 75.655 157.27 75.885 159.87
+via 75.77 159.87
+via 77.715 148.935
+via 80.005 149.735
+rect metal1 78.745 157.27 78.975 159.07
+via 78.86 159.07
+via 80.805 148.935
+via 83.095 150.535
+rect metal1 81.835 157.27 82.065 159.87
+via 81.95 159.87
+via 83.895 148.935
+via 86.185 149.735
+rect metal1 84.925 157.27 85.155 159.07
+via 85.04 159.07
+via 86.985 148.935
+via 89.275 150.535
+rect metal1 88.015 157.27 88.245 159.87
+via 88.13 159.87
+via 90.075 148.935
+via 92.365 149.735
+rect metal1 91.105 157.27 91.335 159.07
+via 91.22 159.07
+via 93.165 148.935
+via 95.455 150.535
+rect metal1 94.195 157.27 94.425 159.87
+via 94.31 159.87
+via 96.255 151.335
+via 98.545 149.735
+rect metal1 97.285 157.27 97.515 159.87
+via 97.4 159.87
+via 99.345 148.935
+via 101.635 149.735
+rect metal1 100.375 157.27 100.605 159.07
+via 100.49 159.07
+via 102.435 148.935
+via 104.725 150.535
+rect metal1 103.465 157.27 103.695 159.87
+via 103.58 159.87
+via 105.525 148.935
+via 107.815 149.735
+rect metal1 106.555 157.27 106.785 159.07
+via 106.67 159.07
+via 108.615 148.935
+via 110.905 150.535
+rect metal1 109.645 157.27 109.875 159.87
+via 109.76 159.87
+via 111.705 151.335
+via 113.995 150.535
+rect metal1 112.735 157.27 112.965 159.07
+via 112.85 159.07
+via 114.795 148.935
+via 117.085 149.735
+rect metal1 115.825 157.27 116.055 159.07
+via 115.94 159.07
+via 117.885 148.935
+via 120.175 150.535
+rect metal1 118.915 157.27 119.145 159.87
+via 119.03 159.87
+via 120.975 148.935
+via 123.265 149.735
+rect metal1 122.005 157.27 122.235 159.07
+via 122.12 159.07
+via 124.065 148.935
+via 126.355 150.535
+rect metal1 125.095 157.27 125.325 159.87
+via 125.21 159.87
+via 127.155 148.135
+via 129.445 148.135
+rect metal1 128.185 157.27 128.415 158.27
+via 128.3 158.27
+rect metal2 4.44 147.985 129.605 148.285
+rect metal2 8.44 148.785 124.225 149.085
+rect metal2 6.84 149.585 123.425 149.885
+rect metal2 6.04 150.385 126.515 150.685
+rect metal2 9.24 151.185 111.865 151.485
+rect metal2 4.44 158.12 128.46 158.42
+rect metal2 1.24 158.92 122.28 159.22
+rect metal2 0.44 159.72 125.37 160.02
+rect metal2 4.44 146.725 129.93 147.025
 
 # pair row 3
-place $unit(pair) dummy_pair_42 13.17 166.98
-place $unit(pair) dummy_pair_43 16.26 166.98
-place $unit(pair) dummy_pair_44 19.35 166.98
-place $unit(pair) dummy_pair_45 22.44 166.98
-place $unit(pair) dummy_pair_46 25.53 166.98
-place $unit(pair) dummy_pair_47 28.62 166.98
-place $unit(pair) dummy_pair_48 31.71 166.98
-place $unit(pair) dummy_pair_49 34.8 166.98
-place $unit(pair) dummy_pair_50 37.89 166.98
-place $unit(pair) dummy_pair_51 40.98 166.98
-place $unit(pair) dummy_pair_52 44.07 166.98
-place $unit(pair) dummy_pair_53 47.16 166.98
-place $unit(pair) dummy_pair_54 50.25 166.98
-place $unit(pair) dummy_pair_55 53.34 166.98
-place $unit(pair) dummy_pair_56 56.43 166.98
-place $unit(pair) dummy_pair_57 59.52 166.98
-place $unit(pair) dummy_pair_58 62.61 166.98
-place $unit(pair) dummy_pair_59 65.7 166.98
-place $unit(pair) dummy_pair_60 68.79 166.98
-place $unit(pair) dummy_pair_61 71.88 166.98
-place $unit(pair) dummy_pair_62 74.97 166.98
-place $unit(pair) dummy_pair_63 78.06 166.98
-place $unit(pair) dummy_pair_64 81.15 166.98
-place $unit(pair) dummy_pair_65 84.24 166.98
-place $unit(pair) dummy_pair_66 87.33 166.98
-place $unit(pair) dummy_pair_67 90.42 166.98
-place $unit(pair) dummy_pair_68 93.51 166.98
-place $unit(pair) dummy_pair_69 96.6 166.98
-place $unit(pair) dummy_pair_70 99.69 166.98
-place $unit(pair) dummy_pair_71 102.78 166.98
-place $unit(pair) dummy_pair_72 105.87 166.98
-place $unit(pair) dummy_pair_73 108.96 166.98
-place $unit(pair) dummy_pair_74 112.05 166.98
-place $unit(pair) dummy_pair_75 115.14 166.98
-place $unit(pair) dummy_pair_76 118.23 166.98
-place $unit(pair) dummy_pair_77 121.32 166.98
-place $unit(pair) dummy_pair_78 124.41 166.98
-place $unit(pair) dummy_pair_79 127.5 166.98
-rect nsd 11.7 160.92 128.97 161.52
-rect nsc 11.8 161.05 128.87 161.39
-rect locali 11.7 160.97 128.97 161.47
-rect mcon 11.8 161.05 128.87 161.39
-rect metal1 11.7 160.92 128.97 161.52
-rect via1 11.8 161.06 128.87 161.38
-rect nwell 11.3 160.42 129.37 171.965
-via 12.025 162.48
-via 14.315 162.48
-rect metal1 13.055 171.615 13.285 172.615
-via 13.17 172.615
+place $unit(pair) dummy_pair_42 13.97 166.98
+place $unit(pair) dummy_pair_43 17.06 166.98
+place $unit(pair) dummy_pair_44 20.15 166.98
+place $unit(pair) dummy_pair_45 23.24 166.98
+place $unit(pair) dummy_pair_46 26.33 166.98
+place $unit(pair) dummy_pair_47 29.42 166.98
+place $unit(pair) dummy_pair_48 32.51 166.98
+place $unit(pair) dummy_pair_49 35.6 166.98
+place $unit(pair) dummy_pair_50 38.69 166.98
+place $unit(pair) dummy_pair_51 41.78 166.98
+place $unit(pair) dummy_pair_52 44.87 166.98
+place $unit(pair) dummy_pair_53 47.96 166.98
+place $unit(pair) dummy_pair_54 51.05 166.98
+place $unit(pair) dummy_pair_55 54.14 166.98
+place $unit(pair) dummy_pair_56 57.23 166.98
+place $unit(pair) dummy_pair_57 60.32 166.98
+place $unit(pair) dummy_pair_58 63.41 166.98
+place $unit(pair) dummy_pair_59 66.5 166.98
+place $unit(pair) dummy_pair_60 69.59 166.98
+place $unit(pair) dummy_pair_61 72.68 166.98
+place $unit(pair) dummy_pair_62 75.77 166.98
+place $unit(pair) dummy_pair_63 78.86 166.98
+place $unit(pair) dummy_pair_64 81.95 166.98
+place $unit(pair) dummy_pair_65 85.04 166.98
+place $unit(pair) dummy_pair_66 88.13 166.98
+place $unit(pair) dummy_pair_67 91.22 166.98
+place $unit(pair) dummy_pair_68 94.31 166.98
+place $unit(pair) dummy_pair_69 97.4 166.98
+place $unit(pair) dummy_pair_70 100.49 166.98
+place $unit(pair) dummy_pair_71 103.58 166.98
+place $unit(pair) dummy_pair_72 106.67 166.98
+place $unit(pair) dummy_pair_73 109.76 166.98
+place $unit(pair) dummy_pair_74 112.85 166.98
+place $unit(pair) dummy_pair_75 115.94 166.98
+place $unit(pair) dummy_pair_76 119.03 166.98
+place $unit(pair) dummy_pair_77 122.12 166.98
+place $unit(pair) dummy_pair_78 125.21 166.98
+place $unit(pair) dummy_pair_79 128.3 166.98
+rect nsd 12.5 160.92 129.77 161.52
+rect nsc 12.6 161.05 129.67 161.39
+rect locali 12.5 160.97 129.77 161.47
+rect mcon 12.6 161.05 129.67 161.39
+rect metal1 12.5 160.92 129.77 161.52
+rect via1 12.6 161.06 129.67 161.38
+rect nwell 12.1 160.42 130.17 173.165
+via 12.825 162.48
 via 15.115 162.48
-via 17.405 162.48
-rect metal1 16.145 171.615 16.375 172.615
-via 16.26 172.615
+rect metal1 13.855 171.615 14.085 172.615
+via 13.97 172.615
+via 15.915 162.48
 via 18.205 162.48
-via 20.495 162.48
-rect metal1 19.235 171.615 19.465 172.615
-via 19.35 172.615
+rect metal1 16.945 171.615 17.175 172.615
+via 17.06 172.615
+via 19.005 162.48
 via 21.295 162.48
-via 23.585 162.48
-rect metal1 22.325 171.615 22.555 172.615
-via 22.44 172.615
+rect metal1 20.035 171.615 20.265 172.615
+via 20.15 172.615
+via 22.095 162.48
 via 24.385 162.48
-via 26.675 162.48
-rect metal1 25.415 171.615 25.645 172.615
-via 25.53 172.615
+rect metal1 23.125 171.615 23.355 172.615
+via 23.24 172.615
+via 25.185 162.48
 via 27.475 162.48
-via 29.765 162.48
-rect metal1 28.505 171.615 28.735 172.615
-via 28.62 172.615
+rect metal1 26.215 171.615 26.445 172.615
+via 26.33 172.615
+via 28.275 162.48
 via 30.565 162.48
-via 32.855 162.48
-rect metal1 31.595 171.615 31.825 172.615
-via 31.71 172.615
+rect metal1 29.305 171.615 29.535 172.615
+via 29.42 172.615
+via 31.365 162.48
 via 33.655 162.48
-via 35.945 162.48
-rect metal1 34.685 171.615 34.915 172.615
-via 34.8 172.615
+rect metal1 32.395 171.615 32.625 172.615
+via 32.51 172.615
+via 34.455 162.48
 via 36.745 162.48
-via 39.035 162.48
-rect metal1 37.775 171.615 38.005 172.615
-via 37.89 172.615
+rect metal1 35.485 171.615 35.715 172.615
+via 35.6 172.615
+via 37.545 162.48
 via 39.835 162.48
-via 42.125 162.48
-rect metal1 40.865 171.615 41.095 172.615
-via 40.98 172.615
+rect metal1 38.575 171.615 38.805 172.615
+via 38.69 172.615
+via 40.635 162.48
 via 42.925 162.48
-via 45.215 162.48
-rect metal1 43.955 171.615 44.185 172.615
-via 44.07 172.615
+rect metal1 41.665 171.615 41.895 172.615
+via 41.78 172.615
+via 43.725 162.48
 via 46.015 162.48
-via 48.305 162.48
-rect metal1 47.045 171.615 47.275 172.615
-via 47.16 172.615
+rect metal1 44.755 171.615 44.985 172.615
+via 44.87 172.615
+via 46.815 162.48
 via 49.105 162.48
-via 51.395 162.48
-rect metal1 50.135 171.615 50.365 172.615
-via 50.25 172.615
+rect metal1 47.845 171.615 48.075 172.615
+via 47.96 172.615
+via 49.905 162.48
 via 52.195 162.48
-via 54.485 162.48
-rect metal1 53.225 171.615 53.455 172.615
-via 53.34 172.615
+rect metal1 50.935 171.615 51.165 172.615
+via 51.05 172.615
+via 52.995 162.48
 via 55.285 162.48
-via 57.575 162.48
-rect metal1 56.315 171.615 56.545 172.615
-via 56.43 172.615
+rect metal1 54.025 171.615 54.255 172.615
+via 54.14 172.615
+via 56.085 162.48
 via 58.375 162.48
-via 60.665 162.48
-rect metal1 59.405 171.615 59.635 172.615
-via 59.52 172.615
+rect metal1 57.115 171.615 57.345 172.615
+via 57.23 172.615
+via 59.175 162.48
 via 61.465 162.48
-via 63.755 162.48
-rect metal1 62.495 171.615 62.725 172.615
-via 62.61 172.615
+rect metal1 60.205 171.615 60.435 172.615
+via 60.32 172.615
+via 62.265 162.48
 via 64.555 162.48
-via 66.845 162.48
-rect metal1 65.585 171.615 65.815 172.615
-via 65.7 172.615
+rect metal1 63.295 171.615 63.525 172.615
+via 63.41 172.615
+via 65.355 162.48
 via 67.645 162.48
-via 69.935 162.48
-rect metal1 68.675 171.615 68.905 172.615
-via 68.79 172.615
+rect metal1 66.385 171.615 66.615 172.615
+via 66.5 172.615
+via 68.445 162.48
 via 70.735 162.48
-via 73.025 162.48
-rect metal1 71.765 171.615 71.995 172.615
-via 71.88 172.615
+rect metal1 69.475 171.615 69.705 172.615
+via 69.59 172.615
+via 71.535 162.48
 via 73.825 162.48
-via 76.115 162.48
-rect metal1 74.855 171.615 75.085 172.615
-via 74.97 172.615
+rect metal1 72.565 171.615 72.795 172.615
+via 72.68 172.615
+via 74.625 162.48
 via 76.915 162.48
-via 79.205 162.48
-rect metal1 77.945 171.615 78.175 172.615
-via 78.06 172.615
+rect metal1 75.655 171.615 75.885 172.615
+via 75.77 172.615
+via 77.715 162.48
 via 80.005 162.48
-via 82.295 162.48
-rect metal1 81.035 171.615 81.265 172.615
-via 81.15 172.615
+rect metal1 78.745 171.615 78.975 172.615
+via 78.86 172.615
+via 80.805 162.48
 via 83.095 162.48
-via 85.385 162.48
-rect metal1 84.125 171.615 84.355 172.615
-via 84.24 172.615
+rect metal1 81.835 171.615 82.065 172.615
+via 81.95 172.615
+via 83.895 162.48
 via 86.185 162.48
-via 88.475 162.48
-rect metal1 87.215 171.615 87.445 172.615
-via 87.33 172.615
+rect metal1 84.925 171.615 85.155 172.615
+via 85.04 172.615
+via 86.985 162.48
 via 89.275 162.48
-via 91.565 162.48
-rect metal1 90.305 171.615 90.535 172.615
-via 90.42 172.615
+rect metal1 88.015 171.615 88.245 172.615
+via 88.13 172.615
+via 90.075 162.48
 via 92.365 162.48
-via 94.655 162.48
-rect metal1 93.395 171.615 93.625 172.615
-via 93.51 172.615
+rect metal1 91.105 171.615 91.335 172.615
+via 91.22 172.615
+via 93.165 162.48
 via 95.455 162.48
-via 97.745 162.48
-rect metal1 96.485 171.615 96.715 172.615
-via 96.6 172.615
+rect metal1 94.195 171.615 94.425 172.615
+via 94.31 172.615
+via 96.255 162.48
 via 98.545 162.48
-via 100.835 162.48
-rect metal1 99.575 171.615 99.805 172.615
-via 99.69 172.615
+rect metal1 97.285 171.615 97.515 172.615
+via 97.4 172.615
+via 99.345 162.48
 via 101.635 162.48
-via 103.925 162.48
-rect metal1 102.665 171.615 102.895 172.615
-via 102.78 172.615
+rect metal1 100.375 171.615 100.605 172.615
+via 100.49 172.615
+via 102.435 162.48
 via 104.725 162.48
-via 107.015 162.48
-rect metal1 105.755 171.615 105.985 172.615
-via 105.87 172.615
+rect metal1 103.465 171.615 103.695 172.615
+via 103.58 172.615
+via 105.525 162.48
 via 107.815 162.48
-via 110.105 162.48
-rect metal1 108.845 171.615 109.075 172.615
-via 108.96 172.615
+rect metal1 106.555 171.615 106.785 172.615
+via 106.67 172.615
+via 108.615 162.48
 via 110.905 162.48
-via 113.195 162.48
-rect metal1 111.935 171.615 112.165 172.615
-via 112.05 172.615
+rect metal1 109.645 171.615 109.875 172.615
+via 109.76 172.615
+via 111.705 162.48
 via 113.995 162.48
-via 116.285 162.48
-rect metal1 115.025 171.615 115.255 172.615
-via 115.14 172.615
+rect metal1 112.735 171.615 112.965 172.615
+via 112.85 172.615
+via 114.795 162.48
 via 117.085 162.48
-via 119.375 162.48
-rect metal1 118.115 171.615 118.345 172.615
-via 118.23 172.615
+rect metal1 115.825 171.615 116.055 172.615
+via 115.94 172.615
+via 117.885 162.48
 via 120.175 162.48
-via 122.465 162.48
-rect metal1 121.205 171.615 121.435 172.615
-via 121.32 172.615
+rect metal1 118.915 171.615 119.145 172.615
+via 119.03 172.615
+via 120.975 162.48
 via 123.265 162.48
-via 125.555 162.48
-rect metal1 124.295 171.615 124.525 172.615
-via 124.41 172.615
+rect metal1 122.005 171.615 122.235 172.615
+via 122.12 172.615
+via 124.065 162.48
 via 126.355 162.48
-via 128.645 162.48
-rect metal1 127.385 171.615 127.615 172.615
-via 127.5 172.615
-rect metal2 4.44 162.33 128.805 162.63
-rect metal2 4.44 172.465 127.66 172.765
-rect metal2 4.44 161.07 129.13 161.37
+rect metal1 125.095 171.615 125.325 172.615
+via 125.21 172.615
+via 127.155 162.48
+via 129.445 162.48
+rect metal1 128.185 171.615 128.415 172.615
+via 128.3 172.615
+rect metal2 4.44 162.33 129.605 162.63
+rect metal2 4.44 172.465 128.46 172.765
+rect metal2 4.44 161.07 129.93 161.37
+
+# start_p row 0
+place $unit(start_p) dummy_start_p_0 13.97 176.545
+place $unit(start_p) mip_0 17.06 176.545
+place $unit(start_p) dummy_start_p_1 20.15 176.545
+rect nsd 12.5 173.665 21.62 174.265
+rect nsc 12.6 173.795 21.52 174.135
+rect locali 12.5 173.715 21.62 174.215
+rect mcon 12.6 173.795 21.52 174.135
+rect metal1 12.5 173.665 21.62 174.265
+rect via1 12.6 173.805 21.52 174.125
+rect nwell 12.1 173.165 22.02 177.55
+via 12.825 176.025
+via 15.115 176.025
+rect metal1 13.855 177.2 14.085 178.2
+via 13.97 178.2
+via 15.915 176.025
+rect metal1 18.09 175.225 18.32 175.965
+via 18.205 175.225
+rect metal1 16.945 177.2 17.175 179
+via 17.06 179
+via 19.005 176.025
+via 21.295 176.025
+rect metal1 20.035 177.2 20.265 178.2
+via 20.15 178.2
+rect metal2 10.04 175.075 18.365 175.375
+rect metal2 4.44 175.875 21.455 176.175
+rect metal2 4.44 178.05 20.31 178.35
+rect metal2 2.84 178.85 17.22 179.15
+rect metal2 4.44 173.815 21.78 174.115
+
+# start_n row 0
+place $unit(start_n) dummy_start_n_0 13.915 182.905
+place $unit(start_n) min_0 17.005 182.905
+place $unit(start_n) dummy_start_n_1 20.095 182.905
+rect psd 12.5 180.05 21.51 180.65
+rect psc 12.6 180.18 21.41 180.52
+rect locali 12.5 180.1 21.51 180.6
+rect mcon 12.6 180.18 21.41 180.52
+rect metal1 12.5 180.05 21.51 180.65
+rect via1 12.6 180.19 21.41 180.51
+via 12.77 182.41
+via 15.06 182.41
+rect metal1 13.8 183.54 14.03 184.54
+via 13.915 184.54
+via 15.86 182.41
+rect metal1 18.035 181.61 18.265 182.35
+via 18.15 181.61
+rect metal1 16.89 183.54 17.12 185.34
+via 17.005 185.34
+via 18.95 182.41
+via 21.24 182.41
+rect metal1 19.98 183.54 20.21 184.54
+via 20.095 184.54
+rect metal2 10.04 181.46 18.31 181.76
+rect metal2 5.24 182.26 21.4 182.56
+rect metal2 5.24 184.39 20.255 184.69
+rect metal2 2.84 185.19 17.165 185.49
+rect metal2 5.24 180.2 21.67 180.5
+
+# start_pd row 0
+place $unit(start_pd) dummy_start_pd_0 16.915 190.045
+place $unit(start_pd) mpd_0 26.005 190.045
+place $unit(start_pd) mpx_0 35.095 190.045
+place $unit(start_pd) dummy_start_pd_1 44.185 190.045
+rect psd 12.5 186.39 48.6 186.99
+rect psc 12.6 186.52 48.5 186.86
+rect locali 12.5 186.44 48.6 186.94
+rect mcon 12.6 186.52 48.5 186.86
+rect metal1 12.5 186.39 48.6 186.99
+rect via1 12.6 186.53 48.5 186.85
+via 12.77 189.55
+via 21.06 189.55
+rect metal1 16.8 190.68 17.03 191.68
+via 16.915 191.68
+via 21.86 189.55
+rect metal1 30.035 187.95 30.265 189.49
+via 30.15 187.95
+rect metal1 25.89 190.68 26.12 192.48
+via 26.005 192.48
+via 30.95 189.55
+rect metal1 39.125 188.75 39.355 189.49
+via 39.24 188.75
+rect metal1 34.98 190.68 35.21 192.48
+via 35.095 192.48
+via 40.04 189.55
+via 48.33 189.55
+rect metal1 44.07 190.68 44.3 191.68
+via 44.185 191.68
+rect metal2 3.64 187.8 30.31 188.1
+rect metal2 7.64 188.6 39.4 188.9
+rect metal2 5.24 189.4 48.49 189.7
+rect metal2 5.24 191.53 44.345 191.83
+rect metal2 10.04 192.33 35.255 192.63
+rect metal2 5.24 186.54 48.76 186.84
 
 # trunks
 rect metal1 0.44 144.565 0.76 160.03
@@ -2061,14 +2159,17 @@ via 2.2 12.4
 via 2.2 22.54
 via 2.2 38.02
 via 2.2 55.785
-rect metal1 2.84 74.19 3.16 118.595
+rect metal1 2.84 74.19 3.16 185.5
 via 3 74.35
 via 3 103.895
 via 3 118.435
-rect metal1 3.64 87.085 3.96 90.815
+via 3 179
+via 3 185.34
+rect metal1 3.64 87.085 3.96 188.11
 via 3.8 87.245
 via 3.8 90.655
-rect metal1 4.44 35 4.76 172.775
+via 3.8 187.95
+rect metal1 4.44 35 4.76 178.36
 via 4.6 36.42
 via 4.6 51.575
 via 4.6 35.16
@@ -2091,7 +2192,10 @@ via 4.6 146.875
 via 4.6 162.48
 via 4.6 172.615
 via 4.6 161.22
-rect metal1 5.24 0.84 5.56 117.795
+via 4.6 176.025
+via 4.6 178.2
+via 4.6 173.965
+rect metal1 5.24 0.84 5.56 191.84
 via 5.4 2.26
 via 5.4 7.39
 via 5.4 1
@@ -2110,6 +2214,12 @@ via 5.4 88.595
 via 5.4 106.505
 via 5.4 117.635
 via 5.4 105.245
+via 5.4 182.41
+via 5.4 184.54
+via 5.4 180.35
+via 5.4 189.55
+via 5.4 191.68
+via 5.4 186.69
 rect metal1 6.04 10.64 6.36 150.695
 via 6.2 10.8
 via 6.2 15.93
@@ -2124,13 +2234,14 @@ via 7 20.14
 via 7 25.27
 via 7 136.19
 via 7 149.735
-rect metal1 7.64 13.04 7.96 71.1
+rect metal1 7.64 13.04 7.96 188.91
 via 7.8 13.2
 via 7.8 21.74
 via 7.8 37.22
 via 7.8 52.375
 via 7.8 56.585
 via 7.8 70.94
+via 7.8 188.75
 rect metal1 8.44 74.99 8.76 149.095
 via 8.6 75.15
 via 8.6 134.59
@@ -2139,15 +2250,19 @@ rect metal1 9.24 75.79 9.56 151.495
 via 9.4 75.95
 via 9.4 136.99
 via 9.4 151.335
+rect metal1 10.04 175.065 10.36 192.64
+via 10.2 175.225
+via 10.2 181.61
+via 10.2 192.48
 
 # ports
 port_label inp 1 0.5 152.2 0.7 152.4
 port_label inn 2 1.3 152.2 1.5 152.4
 port_label out 3 2.1 33.99 2.3 34.19
-port_label ib1 4 2.9 96.29 3.1 96.49
-port_label ib2 5 3.7 88.85 3.9 89.05
-port_label vdd 6 4.5 103.79 4.7 103.99
-port_label vss 7 5.3 59.22 5.5 59.42
+port_label ib1 4 2.9 129.745 3.1 129.945
+port_label ib2 5 3.7 137.5 3.9 137.7
+port_label vdd 6 4.5 106.58 4.7 106.78
+port_label vss 7 5.3 96.24 5.5 96.44
 
 gds write ulgm_ota.gds
 quit -noprompt

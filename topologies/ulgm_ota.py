@@ -11,6 +11,13 @@ The tail and the ib1 reference device share a gate line, which is the ib2
 pin. A follower on ib1 drives the line and ib2 sinks its current, so the
 reference device carries exactly ib1 whatever ib2 is. Both bias pins sink
 current. The pair's wells sit on vdd.
+
+At power-up the gate line and the conversion mirror's gate nx start near vdd, and the bias currents
+alone would take milliseconds to pull them down. An inverter of hvt pfet and lvt nfet reads ib1, which
+stays near vss until the reference device conducts, and while its output y is high two small nfets
+pull the line and nx down. Once the reference device carries ib1, ib1 sits one follower VGS over the
+line and one tail VSG less that VGS under vdd, so the pfet of the inverter is off by the follower's VGS
+and y rests at vss.
 """
 
 from ensweak import EnsweakError
@@ -23,13 +30,18 @@ PORTS = ["inp", "inn", "out", "ib1", "ib2", "vdd", "vss"]
 # replica: replica units per 8 pair units, so c = replica / 8
 # wide: wide diode units per narrow unit, which is K
 # tail, division, conversion: one flavour for the group, or "any" of those listed below
-OPTIONS = {"drive": "follower", "replica": 1, "wide": 6, "tail": "any", "division": "any", "conversion": "any"}
+# start: "release" (pull-downs on the gate line and nx while ib1 is low, with the follower) or "none"
+OPTIONS = {"drive": "follower", "replica": 1, "wide": 6, "tail": "any", "division": "any", "conversion": "any",
+           "start": "release"}
 
 
 def define(options):
     drive, replica, wide = options["drive"], int(options["replica"]), int(options["wide"])
+    start = options.get("start", "none")
     if drive not in ("follower", "diode"):
         raise ValueError(f"drive '{drive}': follower or diode")
+    if start not in ("release", "none"):
+        raise ValueError(f"start '{start}': release or none")
     if not 0 < replica < 8 or wide < 1:
         raise ValueError("replica must lie in 1 to 7 and wide must be 1 or more")
     line = "ib2" if drive == "follower" else "ib1"
@@ -81,6 +93,21 @@ def define(options):
          "dummy_rows": True, "matched": True},
     ]
     bias = {"ib1": "sink"}
+    off = {}
+    # start-up aid; its groups stay in every arrangement, so that a design file reads the same without it
+    groups["start_p"] = {"flavours": ["pfet_01v8_hvt"], "lengths": [2.0], "fixed": (1.0, 1)}
+    groups["start_n"] = {"flavours": ["nfet_01v8_lvt"], "lengths": [2.0], "fixed": (1.0, 1)}
+    groups["start_pd"] = {"flavours": ["nfet_01v8"], "lengths": [8.0], "fixed": (1.0, 1)}
+    if drive == "follower" and start == "release":
+        devices["mip"] = ("start_p", 1, "y", "ib1", "vdd", "vdd", "start-up sense")
+        devices["min"] = ("start_n", 1, "y", "ib1", "vss", "vss", "start-up sense")
+        devices["mpd"] = ("start_pd", 1, "ib2", "y", "vss", "vss", "start-up pull-down")
+        devices["mpx"] = ("start_pd", 1, "nx", "y", "vss", "vss", "start-up pull-down")
+        arrays += [{"name": "start_p", "devices": ["mip"], "rows": 1, "dummy": "vdd"},
+                   {"name": "start_n", "devices": ["min"], "rows": 1, "dummy": "vss"},
+                   {"name": "start_pd", "devices": ["mpd", "mpx"], "pattern": "sequence", "dummy": "vss"}]
+        # once the line has settled the aid carries only leakage, which must not disturb the follower and nx
+        off = {"mip": "mf", "min": "mf", "mpd": "mf", "mpx": "mcd"}
     if drive == "follower":
         groups["follower"] = {"flavours": ["nfet_01v8_lvt"], "lengths": [2.0],
                               "start": ("nfet_01v8_lvt", 2.0, 0.31e-9)}
@@ -128,7 +155,7 @@ def define(options):
         "gains": gains,
         "held": {"inp": 0.5, "inn": 0.5, "out": 0.5},
         # devices meant to be off, each with the device whose current its leakage must not disturb
-        "off": {},
+        "off": off,
         "c": c,
         "k": k,
         "solve": lambda point: solve(point, drive),
@@ -140,7 +167,8 @@ def solve(point, drive):
     vdd = point.vdd
     ib1, ib2 = point.bias["ib1"], point.bias.get("ib2", 0.0)
     v = {"vdd": vdd, "vss": 0.0, "inp": vdd / 2, "inn": vdd / 2, "out": vdd / 2,
-         "ib1": vdd / 2, "ib2": vdd / 2, "s1": vdd - 0.1, "s2": vdd - 0.1, "na": 0.3, "nb": 0.3, "nx": vdd / 2}
+         "ib1": vdd / 2, "ib2": vdd / 2, "s1": vdd - 0.1, "s2": vdd - 0.1, "na": 0.3, "nb": 0.3, "nx": vdd / 2,
+         "y": 0.0}
     current = {}
     for _ in range(40):
         before = dict(v)

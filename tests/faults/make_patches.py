@@ -60,6 +60,16 @@ and layout writers read, so K falls from 6 to 3 and Gm doubles, past what code 0
 of the trim can bring back. Row gm_trimmed must fail.
 
 """
+AID_HEADER = """\
+Deliberate test bug, not a fix: signoff applies it to a copy of the project.
+Written by tests/faults/make_patches.py. It sets the OTA's option start from
+release to none in the sizing result that the netlist and layout writers read,
+so both OTAs are drawn without the inverter on ib1 and the two pull-downs on the
+tail's gate line and on nx. The line then comes down on ib2 alone and nx on the
+conversion current alone. Row startup_time must fail.
+
+"""
+
 OTA_DESIGN = "design/ulgm_ota.toml"
 BIAS_SCRIPT = "layout/nano_bias.tcl"
 BIAS_NETLIST = "cells/nano_bias.spice"
@@ -125,6 +135,13 @@ def division_width():
     return _patch(DIVISION_HEADER, lines, halved, OTA_DESIGN)
 
 
+def startup_aid():
+    """The fault of both OTAs drawn without their start-up aid, in the OTA's sizing result."""
+    lines = (ROOT / OTA_DESIGN).read_text().splitlines()
+    index = lines.index('start = "release"')
+    return _patch(AID_HEADER, lines, lines[:index] + ['start = "none"'] + lines[index + 1:], OTA_DESIGN)
+
+
 def patches():
     ota = topology.load("ulgm_ota")
     layout_plan = plan_module.build(ota)
@@ -148,7 +165,7 @@ def patches():
     spacing = _patch(SPACING_HEADER, lines, _insert_after(lines, track, square))
     return {"mirror_finger_short.patch": short, "metal_spacing_cut.patch": spacing,
             "startup_open.patch": startup_open(), "copy_units.patch": copy_units(),
-            "division_width.patch": division_width()}
+            "division_width.patch": division_width(), "startup_aid.patch": startup_aid()}
 
 
 if __name__ == "__main__":

@@ -1,0 +1,143 @@
+"""Hand figures of the OTA's start-up and follower loop from the tables, beside ngspice.
+
+    python3 runs/ota-startup-hand.py
+
+Loop: at ss and ff, -20 and 85 C, 1.0 V the two closed-loop poles of the follower loop follow from
+gm and cgg of the tables at the sizer's operating point, with ib1 and ib2 at the sizing's currents,
+and the 1 % settling time of a step of ib1 is read from them. The step of the loop bench in
+runs/ota-follower-loop.py is simulated beside it.
+
+Line: at sf, -20 C, 1.0 V and code 0, the charge that ib2 must take off the gate line is the sum
+over the tail's gates of cgg integrated from VSG = 0 to the operating VSG, and the time is that
+charge over ib2. The start-up bench is simulated beside it with the OTA drawn without its start-up
+aid (option start = "none"), and the bench's time from ib2 settling to the later OTA supply current
+settling is the line's share.
+"""
+import importlib.util
+import math
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ensweak import luts, ngspice, sizing, topology  # noqa: E402
+
+LOOP_POINTS = [("ss", -20, 1.0), ("ss", 85, 1.0), ("ff", -20, 1.0), ("ff", 85, 1.0)]
+LINE_POINT = ("sf", -20, 1.0)
+SETTLE = 0.01
+LINE_GATES = ("mb1", "mt1", "mt2")
+WORK = ROOT / "build" / "startup-hand"
+
+
+def load_design():
+    module = topology.module("ulgm_ota")
+    path = ROOT / "design" / "ulgm_ota.toml"
+    cell = topology.cell(module, sizing.read_options(path))
+    return cell, sizing.read(cell, path)
+
+
+class Caps:
+    """cgg, gm and gmbs of a device from its flavour's table, per um of W times its width."""
+
+    def __init__(self, cell, design, corner, temperature):
+        self.cell, self.design, self.corner, self.temperature = cell, design, corner, temperature
+        self.tables = {}
+
+    def _table(self, flavour):
+        if flavour not in self.tables:
+            self.tables[flavour] = luts.Table.load(flavour, self.corner, self.temperature, luts.BUILD,
+                                                   ("id", "gm", "gmbs", "cgg"))
+        return self.tables[flavour]
+
+    def value(self, name, quantity, vgs, vds, vsb):
+        group_name, share = self.cell["devices"][name][:2]
+        group = self.design.groups[group_name]
+        width = share * group.scale * group.w
+        table = self._table(group.flavour)
+        # the tables start at VDS = 50 mV, where a weak-inversion cgg is that of VDS = 0 within a few %
+        vds, vsb = np.clip(vds, *sizing.VDS_RANGE), np.clip(vsb, *sizing.VSB_RANGE)
+        return float(table.per_width(quantity, vgs, group.l, vds, vsb, group.w)) * width
+
+
+def step_settling(poles, level=SETTLE):
+    """Time after which the unit step response of two poles and no zero stays within level of its end."""
+    first, second = poles
+    times = np.linspace(0.0, 40.0 / min(abs(first.real), abs(second.real)), 200001)
+    if abs(first - second) < 1e-9 * abs(first):
+        response = 1 - (1 - first.real * times) * np.exp(first.real * times)
+    else:
+        response = 1 + (second * np.exp(first * times) - first * np.exp(second * times)) / (first - second)
+    outside = np.flatnonzero(np.abs(response.real - 1) > level)
+    return float(times[outside[-1]]) if outside.size else 0.0
+
+
+def hand_loop(cell, design, corner, temperature, vdd):
+    """Closed-loop poles of the follower loop and the 1 % settling of a step of ib1."""
+    result = sizing.evaluate(cell, design, sizing_tables(), corner, temperature, vdd)
+    devices = result["devices"]
+    caps = Caps(cell, design, corner, temperature)
+
+    def at(name, quantity):
+        entry = devices[name]
+        return caps.value(name, quantity, entry["vgs"], entry["vds"], entry["vsb"])
+
+    gm_reference = at("mb1", "gm")
+    gm_follower, gmbs_follower = at("mf", "gm"), at("mf", "gmbs")
+    # the capacitor's gate sits on ib1 with drain, source and bulk on vss
+    node_ib1 = caps.value("mc", "cgg", result["nodes"]["ib1"], 0.0, 0.0)
+    line = sum(at(name, "cgg") for name in LINE_GATES)
+
+    # (s C1)(s Cl + gm + gmbs) + gm(mb1) gm(mf) = 0
+    a, b, c = node_ib1 * line, node_ib1 * (gm_follower + gmbs_follower), gm_reference * gm_follower
+    root = np.sqrt(complex(b * b - 4 * a * c))
+    poles = ((-b + root) / (2 * a), (-b - root) / (2 * a))
+    damping = b / (2 * math.sqrt(a * c))
+    return {"c_ib1": node_ib1, "c_line": line, "gm_mb1": gm_reference, "gm_mf": gm_follower,
+            "poles": poles, "damping": damping, "settle_us": step_settling(poles) * 1e6}
+
+
+_TABLES = []
+
+
+def sizing_tables():
+    if not _TABLES:
+        _TABLES.append(sizing.Tables(luts.BUILD))
+    return _TABLES[0]
+
+
+def bench_loop(point):
+    """The loop bench's step of ib1 at one point: overshoot and 1 % settling of the line."""
+    spec = importlib.util.spec_from_file_location("loop", ROOT / "runs" / "ota-follower-loop.py")
+    loop = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop)
+    corner, temperature, vdd = point
+    folder = WORK / "loop" / f"{corner}_{temperature}_{vdd}"
+    ngspice.run(loop.deck(*point), folder, "loop")
+    overshoot, settle, _ = loop.settling(folder / "line.txt")
+    return overshoot, settle
+
+
+def main():
+    cell, design = load_design()
+    print("| Corner | Temperature | Supply | C(ib1) | C(line) | gm(mb1) | gm(mf) | Damping | Poles, hand "
+          "| Settling to 1 %, hand | Settling to 1 %, ngspice | Overshoot, ngspice | Ratio |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for point in LOOP_POINTS:
+        hand = hand_loop(cell, design, *point)
+        overshoot, settle = bench_loop(point)
+        poles = ", ".join(f"{pole.real / (2 * math.pi):.0f}{pole.imag / (2 * math.pi):+.0f}j Hz"
+                          for pole in hand["poles"])
+        corner, temperature, vdd = point
+        print(f"| {corner} | {temperature} C | {vdd} V | {hand['c_ib1'] * 1e12:.2f} pF | {hand['c_line'] * 1e12:.2f} pF "
+              f"| {hand['gm_mb1'] * 1e9:.1f} nS | {hand['gm_mf'] * 1e9:.1f} nS | {hand['damping']:.2f} | {poles} "
+              f"| {hand['settle_us']:.0f} us | {settle:.0f} us | {overshoot:.1f} % | {settle / hand['settle_us']:.2f} |")
+
+
+if __name__ == "__main__":
+    main()
