@@ -35,7 +35,7 @@ def operating_point(cell, fixture, header_lines, vdd, names, work, ends=None):
     A device of strings of units in series, named in ends with its drain net, is read at the last unit of each
     string, which carries the string's current. Its gm/ID is left out, as no unit's gm is the string's."""
     ends = ends or {}
-    transistors = wi.measured(cell, fixture)
+    transistors = wi.measured(cell, fixture, names)
     nets = sorted({net for transistor in transistors for net in transistor.nets} - set(cell.ports))
     probes = [f"{transistor.probe}[{quantity}]" for transistor in transistors for quantity in ("id", "gm")]
     probes += [f"v(xdut.{net})" for net in nets]

@@ -56,9 +56,10 @@ def test_dummy_just_past_tolerance_fails(ota, ota_gds, tmp_path):
     assert [s.instance for s in layout_check.check(ota, moved).missing] == [slot.instance]
 
 
-def test_dummy_inside_tolerance_passes(ota, ota_gds, tmp_path):
+@pytest.mark.parametrize("dx", [0.005, 0.01])
+def test_dummy_inside_tolerance_passes(ota, ota_gds, tmp_path, dx):
     slot = _slot(ota, "pair")
-    moved = _move_instance(ota_gds, tmp_path / "ulgm_ota.gds", slot, dx=0.005)
+    moved = _move_instance(ota_gds, tmp_path / "ulgm_ota.gds", slot, dx=dx)
     assert layout_check.check(ota, moved).passed
 
 

@@ -57,14 +57,14 @@ def test_every_extracted_unit_finds_its_device():
 
 
 def test_drain_and_source_may_swap_in_extraction(tmp_path):
-    path = netlist_with(tmp_path, "X8 nb inp s2 vdd", "X8 s2 inp nb vdd")
+    path = netlist_with(tmp_path, "X168 nb inp s2 vdd", "X168 s2 inp nb vdd")
     names = predict.match(wi.read_cell(SCHEMATIC, "ulgm_ota"), wi.read_cell(path, "ulgm_ota"))
-    assert names["X8"] == "mr2"
+    assert names["X168"] == "mr2"
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("X8 nb inp s2 vdd", "X8 nb inp s9 vdd", "X8 of"),
-    ("X8 nb inp s2 vdd sky130_fd_pr__pfet_01v8_lvt", "X8 nb inp s2 vdd sky130_fd_pr__pfet_01v8_hvt", "X8 of"),
+    ("X168 nb inp s2 vdd", "X168 nb inp s9 vdd", "X168 of"),
+    ("X168 nb inp s2 vdd sky130_fd_pr__pfet_01v8_lvt", "X168 nb inp s2 vdd sky130_fd_pr__pfet_01v8_hvt", "X168 of"),
 ])
 def test_a_unit_on_other_nets_or_of_another_type_fails(tmp_path, old, new, words):
     path = netlist_with(tmp_path, old, new)
@@ -161,8 +161,8 @@ def test_the_command_fails_on_bad_input(tmp_path, change, words):
 
 
 def test_a_garbled_extraction_fails(tmp_path):
-    path = netlist_with(tmp_path, "X8 nb inp s2 vdd sky130_fd_pr__pfet_01v8_lvt ad=2.5984",
-                        "X8 nb inp s2 vdd sky130_fd_pr__pfet_01v8_lvt ad=")
+    path = netlist_with(tmp_path, "X168 nb inp s2 vdd sky130_fd_pr__pfet_01v8_lvt ad=2.5984",
+                        "X168 nb inp s2 vdd sky130_fd_pr__pfet_01v8_lvt ad=")
     result = run_command(environment(tmp_path, netlist=path))
     assert result.returncode != 0 and "garbled parameter" in result.stderr
 
@@ -172,3 +172,27 @@ def test_point_of_environment_reads_whole_degrees(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "-20.0")
     monkeypatch.setenv("SIGNOFF_VDD", "1.4")
     assert bench.point_of_environment() == ("ff", -20, 1.4)
+
+
+# devices meant to be off in an extraction, which keeps no instance names
+def test_off_devices_of_an_extraction_are_found_through_the_schematic():
+    fixture = wi.read_design(DESIGN)
+    assert fixture.off
+    extracted = wi.read_cell(EXTRACTED, "ulgm_ota")
+    names = predict.match(wi.read_cell(SCHEMATIC, "ulgm_ota"), extracted)
+    kept = wi.measured(extracted, fixture, names)
+    left = [transistor for transistor in extracted.transistors if not transistor.dummy and transistor not in kept]
+    assert sorted(names[transistor.name] for transistor in left) == sorted(fixture.off)
+
+
+def test_an_off_device_missing_from_the_extraction_fails():
+    fixture = wi.read_design(DESIGN)
+    extracted = wi.read_cell(EXTRACTED, "ulgm_ota")
+    names = predict.match(wi.read_cell(SCHEMATIC, "ulgm_ota"), extracted)
+    with pytest.raises(EnsweakError, match="device mzz of the off list is not in ulgm_ota"):
+        wi.measured(extracted, wi.Fixture(fixture.held, fixture.bias, (*fixture.off, "mzz")), names)
+
+
+def test_off_devices_of_an_extraction_without_the_schematic_fail():
+    with pytest.raises(EnsweakError, match="of the off list is not in ulgm_ota"):
+        wi.measured(wi.read_cell(EXTRACTED, "ulgm_ota"), wi.read_design(DESIGN))

@@ -138,8 +138,12 @@ def test_an_off_device_just_over_one_percent_is_refused(share, refused, cell, lu
 def test_bias_devices_are_not_judged_by_leakage(cell, lut_folder):
     design = sizing.read(cell, DESIGN)
     design.groups["tail"].flavour = "pfet_01v8_lvt"
-    least, _ = sizing.margins(cell, design, sizing.Tables(lut_folder), spec.load()[spec.CELL], {}, [("ff", 85, 1.4)])
+    # the start-up aid is judged by its leakage, so the tail's is seen only without it
+    least, _ = sizing.margins(dict(cell, off={}), design, sizing.Tables(lut_folder), spec.load()[spec.CELL], {},
+                              [("ff", 85, 1.4)])
     assert "leakage" not in least
+    least, _ = sizing.margins(cell, design, sizing.Tables(lut_folder), spec.load()[spec.CELL], {}, [("ff", 85, 1.4)])
+    assert least["leakage"][1].split()[0] in cell["off"]
 
 
 def test_leakage_is_the_current_at_zero_gate_voltage(cell, lut_folder):

@@ -187,7 +187,8 @@ def check(topo, gds):
     if top.name != topo.name:
         raise EnsweakError(f"{gds}: top cell is '{top.name}', expected '{topo.name}'")
     boxes = _channels(layout, top)
-    found = {(round(b.left, 2), round(b.bottom, 2), round(b.right, 2), round(b.top, 2)) for b in boxes}
+    # to the database unit, as a rounding to 10 nm would let a 15 nm shift pass the 10 nm tolerance
+    found = {(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)) for b in boxes}
     matched = [array["name"] for array in topo.arrays if array.get("matched")]
     if not matched:
         raise EnsweakError(f"{topo.path}: no array is marked matched, so the layout check has nothing to check")
@@ -203,7 +204,7 @@ def check(topo, gds):
             for slot in row.slots:
                 report.checked += 1
                 want = expected_body(slot, row)
-                if not any(all(abs(a - b) <= TOLERANCE_UM for a, b in zip(want, box)) for box in bodies):
+                if not any(all(abs(a - b) <= TOLERANCE_UM + 1e-6 for a, b in zip(want, box)) for box in bodies):
                     report.missing.append(slot)
             continue
         if row.array not in matched:
@@ -211,7 +212,7 @@ def check(topo, gds):
         for slot in row.slots:
             report.checked += 1
             want = expected_channel(slot, row)
-            if not any(all(abs(a - b) <= TOLERANCE_UM for a, b in zip(want, box)) for box in found):
+            if not any(all(abs(a - b) <= TOLERANCE_UM + 1e-6 for a, b in zip(want, box)) for box in found):
                 report.missing.append(slot)
     report.rings = [check_ring(layout, top, ring, box) for ring, box in ring_boxes]
     return report

@@ -260,28 +260,31 @@ def fixture_lines(cell, fixture, vdd):
     return lines
 
 
-def measured(cell, fixture):
+def measured(cell, fixture, names=None):
     """Transistors of the measure: not dummies and not meant to be off.
 
-    The off list names instances, or devices whose units are the instances xNAME_0, xNAME_1 and so on.
+    The off list names instances, or devices whose units are the instances xNAME_0, xNAME_1 and so on. An
+    extraction loses the instance names, so there names maps each extracted instance to its device.
     """
     def owner(transistor):
+        if names is not None:
+            return names.get(transistor.name)
         found = re.fullmatch(r"x(\w+?)_\d+", transistor.name.lower())
         return found[1] if found else None
 
-    names = {transistor.name.lower() for transistor in cell.transistors}
+    instances = {transistor.name.lower() for transistor in cell.transistors}
     devices = {owner(transistor) for transistor in cell.transistors}
     for name in fixture.off:
-        if name.lower() not in names and name.lower() not in devices:
+        if name.lower() not in instances and name.lower() not in devices:
             raise EnsweakError(f"fixture: device {name} of the off list is not in {cell.name} of {cell.path}")
     off = {name.lower() for name in fixture.off}
     return [transistor for transistor in cell.transistors if not transistor.dummy
             and transistor.name.lower() not in off and owner(transistor) not in off]
 
 
-def operating_point(cell, header_lines, fixture, vdd, folder):
+def operating_point(cell, header_lines, fixture, vdd, folder, names=None):
     """ID, gm, VDS and VSB of every measured transistor, in its own sense, from one op."""
-    transistors = measured(cell, fixture)
+    transistors = measured(cell, fixture, names)
     lines = [f"* wi operating point of {cell.name}", *header_lines, f".option gmin={GMIN:g}", *cell.lines,
              *fixture_lines(cell, fixture, vdd), ".control", "op"]
     for transistor in transistors:
@@ -352,11 +355,20 @@ def least(values):
     return name, values[name]
 
 
-def measure(netlist, cell_name, header_lines, fixture, work, vdd):
-    """Ratios of gm/ID to the plateau for every current-carrying device of a cell at its operating point."""
+def measure(netlist, cell_name, header_lines, fixture, work, vdd, schematic=None):
+    """Ratios of gm/ID to the plateau for every current-carrying device of a cell at its operating point.
+
+    With devices meant to be off, an extracted netlist is matched to the schematic to find them."""
     cell = read_cell(netlist, cell_name)
+    names = None
+    unnamed = [transistor for transistor in cell.transistors
+               if not transistor.dummy and not re.fullmatch(r"x\w+?_\d+", transistor.name.lower())]
+    if fixture.off and unnamed and schematic is not None:
+        # predict imports this module
+        from .. import predict
+        names = predict.match(read_cell(schematic, cell_name), cell)
     work = Path(work)
-    points = operating_point(cell, header_lines, fixture, vdd, work / "op")
+    points = operating_point(cell, header_lines, fixture, vdd, work / "op", names)
     if not points:
         raise EnsweakError(f"wi: no device of {cell_name} carries current")
     plateau = plateaus(points, header_lines, work / "plateau")
@@ -377,6 +389,8 @@ def main(argv=None):
                                      description="least gm/ID over its plateau of the devices of a cell, for signoff")
     parser.add_argument("cell")
     parser.add_argument("--design", help="design file with [fixture] and [bias] (default design/CELL.toml)")
+    parser.add_argument("--schematic", help="schematic netlist that names the devices of an extraction "
+                                            "(default cells/CELL.spice)")
     arguments = parser.parse_args(argv)
     try:
         netlist = Path(environment("SIGNOFF_NETLIST"))
@@ -389,7 +403,8 @@ def main(argv=None):
         if not header_path.is_file():
             raise EnsweakError(f"{header_path}: no such header")
         fixture = read_design(arguments.design or Path("design") / f"{arguments.cell}.toml")
-        result = measure(netlist, arguments.cell, [f".include {header_path.resolve()}"], fixture, work, vdd)
+        schematic = Path(arguments.schematic or Path("cells") / f"{arguments.cell}.spice")
+        result = measure(netlist, arguments.cell, [f".include {header_path.resolve()}"], fixture, work, vdd, schematic)
     except EnsweakError as error:
         print(f"wi: {error}", file=sys.stderr)
         return 1
