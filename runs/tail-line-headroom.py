@@ -62,24 +62,52 @@ def sourced(ota, bias):
     return ota + "\n" + bias + "\n"
 
 
+def sourced_half(ota, bias):
+    """As sourced, from one string of five units, half of mpl, into a diode of twice the follower's sink."""
+    lines = []
+    for line in ota.splitlines():
+        if line.startswith("x"):
+            words = line.split()
+            words[1:5] = ["tg" if net == "ib2" else net for net in words[1:5]]
+            line = " ".join(words)
+        lines.append(line)
+    mirror = [f"xmfd_{index} ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=16" for index in range(2)]
+    mirror.append("xmfs_0 tg ib2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=16")
+    ota = "\n".join(lines).replace(".ends ulgm_ota", "\n".join(mirror) + "\n.ends ulgm_ota")
+    lines = [line for line in bias.splitlines() if not re.match(r"xmk[24]c?_\d+ ", line)]
+    strings = []
+    for copy in ("2", "4"):
+        nodes = ["vdd", *(f"s{copy}_{index}" for index in range(1, 5)), f"q{copy}"]
+        strings += [f"xmq{copy}_{index} {nodes[index + 1]} pl {nodes[index]} vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16"
+                    for index in range(5)]
+        strings.append(f"xmq{copy}c_0 ib{copy} vbp q{copy} vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4")
+    bias = "\n".join(lines).replace(".ends nano_bias", "\n".join(strings) + "\n.ends nano_bias")
+    return ota + "\n" + bias + "\n"
+
+
 def drawn(ota, bias):
     return ota + bias
 
 
-VARIANTS = {"drawn": drawn, "uncascoded": uncascoded, "sourced": sourced}
+VARIANTS = {"drawn": drawn, "uncascoded": uncascoded, "sourced": sourced, "sourced_half": sourced_half}
 # VDS of the devices between the ib2 pin and its rail, in each variant
 HEADROOM = {
     "drawn": ["let head_casc = v(ib2) - v(xdut.k2)", "let head_copy = v(xdut.k2)"],
     "uncascoded": ["let head_casc = v(ib2)", "let head_copy = v(ib2)"],
     "sourced": ["let head_casc = v(xdut.q2) - v(ib2)", "let head_copy = v(vdd) - v(xdut.q2)"],
+    "sourced_half": ["let head_casc = v(xdut.q2) - v(ib2)", "let head_copy = v(vdd) - v(xdut.q2)"],
 }
 
 
 def deck(variant, netlist):
     body = (ROOT / "benches" / "copy.sp").read_text().split("\n", 1)[1]
-    if variant == "sourced":
+    if variant.startswith("sourced"):
         # a sourced copy pushes its current into the OTA, so it reads positive
         body = body.replace("let ib2_na = -i(vs2)", "let ib2_na = i(vs2)")
+    if variant == "sourced_half":
+        # twice the quarter of the drawn copy
+        body = re.sub(r"let ib2_pct = 100 \* \(ib2_na / \((\S+) \* iref_na\) - 1\)",
+                      lambda found: f"let ib2_pct = 100 * (ib2_na / ({2 * float(found[1]):.6g} * iref_na) - 1)", body)
     extra = [*HEADROOM[variant], "echo head_casc = $&head_casc", "echo head_copy = $&head_copy"]
     body = body.replace(".endc", "\n".join(extra) + "\n.endc")
     return f".include {netlist}\n{body}"
@@ -97,11 +125,13 @@ def run(job):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("variants", nargs="*", default=list(VARIANTS))
     arguments = parser.parse_args()
     ota = (ROOT / "cells" / "ulgm_ota.spice").read_text()
     bias = (ROOT / "cells" / "nano_bias.spice").read_text()
     jobs = []
-    for variant, build in VARIANTS.items():
+    for variant in arguments.variants:
+        build = VARIANTS[variant]
         netlist = WORK / variant / "cells.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text(build(ota, bias))
