@@ -41,9 +41,8 @@ sourced_half`) of the same day on the same netlists.
   units on pl under one cascode on vbp, into an nfet diode in the OTA whose
   twin sinks the follower's current from the line. The pin then sits one
   nfet VGS above vss and the cascode keeps 386 mV or more, but the string of
-  ten against mpl's two strings of five is 3.6 to 4.9 % high at every point,
+  ten against mpl's two strings of five is up to 4.9 % high,
   as the units of a long string sit at different source-to-well voltages.
-
 - Sourced half: one string of five units on pl, half of mpl with mpl's own
   strings, into an nfet diode of two units in the OTA whose single twin sinks
   the follower's 4.69 nA. The error stays within -1.84 % at every point,
