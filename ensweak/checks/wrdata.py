@@ -7,6 +7,11 @@ from .. import EnsweakError
 
 def pairs(path, names):
     """Line numbers and the two numbers of every line that ngspice's wrdata wrote; a garbled line fails."""
+    return rows(path, 2, names)
+
+
+def rows(path, count, names):
+    """Line numbers and the count numbers of every line that ngspice's wrdata wrote; a garbled line fails."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -14,7 +19,7 @@ def pairs(path, names):
         raise EnsweakError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise EnsweakError(f"{path}: unreadable ({error})") from None
-    rows = []
+    found = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
         if not words:
@@ -23,13 +28,13 @@ def pairs(path, names):
             values = [float(word) for word in words]
         except ValueError:
             values = []
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+        if len(values) != count or not all(math.isfinite(value) for value in values):
             raise EnsweakError(f"{path}:{number}: garbled line '{line.strip()[:60]}', "
-                               f"expected {names} as two numbers")
-        rows.append((number, values))
-    if not rows:
+                               f"expected {names} as {count} numbers")
+        found.append((number, values))
+    if not found:
         raise EnsweakError(f"{path}: no data")
-    return rows
+    return found
 
 
 def run_folder():
