@@ -145,13 +145,13 @@ def _load_diode():
     return unit.device, round(unit.w * device.units, 3), unit.l
 
 
-def _sized(design_path):
+def _sized(design_path, keys=("nodes", "copy", "code")):
     try:
         with open(design_path, "rb") as stream:
             sized = tomllib.load(stream)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise EnsweakError(f"{design_path}: no predicted working point ({type(error).__name__}: {error})") from None
-    missing = [key for key in ("nodes", "copy", "code") if key not in sized.get("predicted", {})]
+    missing = [key for key in keys if key not in sized.get("predicted", {})]
     if missing:
         raise EnsweakError(f"{design_path}: no predicted working point (no {missing[0]} in [predicted])")
     return sized
@@ -206,12 +206,17 @@ def _bit_lines(code):
     return lines
 
 
-def _system_fixture(cell, ports, design_path, title):
+def _system_fixture(cell, ports, design_path, title, code=None, ota_supplies=False, supply=True):
     """nano_bias feeding two ulgm_ota as a gm-C filter does, ib1 and ib2 into the first and ib3 and ib4 into the
     second, each copy through a zero-volt source vsK; both OTAs share the inputs, with the common mode and both
-    outputs at VDD/2, and a replica of the reference resistor carries the core's current at the voltage of nr."""
+    outputs at VDD/2, and a replica of the reference resistor carries the core's current at the voltage of nr.
+
+    The trim code is the sizing's nominal one unless code is given, each OTA draws its supply through its own
+    zero-volt source vsaN with ota_supplies, and without supply the deck gives its own supply and options. The
+    nominal code is returned."""
     sized = _sized(design_path)
-    code = sized["predicted"]["code"]
+    nominal = sized["predicted"]["code"]
+    code = nominal if code is None else code
     ota = topology.load(OTA)
     bias = topology.load(cell, design=design_path)
     copies = [port for port in ports if port.startswith("ib")]
@@ -222,6 +227,9 @@ def _system_fixture(cell, ports, design_path, title):
     for index, feeds in enumerate((copies[:2], copies[2:]), start=1):
         nets = dict({"inp": "inp", "inn": "inn", "out": f"out{index}", "vdd": "vdd", "vss": "0"},
                     **dict(zip(("ib1", "ib2"), feeds)))
+        if ota_supplies:
+            nets["vdd"] = f"sa{index}"
+            lines.append(f"vsa{index} vdd sa{index} 0")
         lines.append(f"xota{index} {' '.join(nets[port] for port in ota.ports)} {OTA}")
     lines += ["ecm cm 0 vdd 0 0.5", "vid id 0 0", "ep inp cm id 0 0.5", "en inn cm id 0 -0.5",
               "eout1 out1 0 vdd 0 0.5", "eout2 out2 0 vdd 0 0.5"]
@@ -234,17 +242,23 @@ def _system_fixture(cell, ports, design_path, title):
     lines.append("vrref rref_end 0 0")
     nodes = sized["predicted"]["nodes"]
     lines.append(".nodeset " + " ".join(f"v(xdut.{net})={value:.4f}" for net, value in nodes.items()))
-    return lines + ["vdd vdd 0 {vdd}", ".option gmin=1e-15"], code
+    if supply:
+        lines += ["vdd vdd 0 {vdd}", ".option gmin=1e-15"]
+    return lines, nominal
 
 
 def copy_ratios(cell, code):
     """Design ratio of each copy to the reference branch, the current through the resistor, at a trim code."""
     devices = topology.load(cell).devices
     units = {name: device.units for name, device in devices.items()}
-    dac = units["mfx"] + sum(units[f"mu{bit}"] for bit in range(BIAS_BITS) if code >> bit & 1)
-    chain = units["mdd"] / units["m4"] * dac / units["mnd"] * units["mlf"] / units["mpl"]
+    chain = units["mdd"] / units["m4"] * _dac_units(units, code) / units["mnd"] * units["mlf"] / units["mpl"]
     return {f"ib{device[2:]}": chain * units[device] / units["mnl"]
             for device in sorted(units) if device[:2] == "mk" and device[2:].isdigit()}
+
+
+def _dac_units(units, code):
+    """Units of the DAC that pass into the line at a trim code."""
+    return units["mfx"] + sum(units[f"mu{bit}"] for bit in range(BIAS_BITS) if code >> bit & 1)
 
 
 def _copy_errors(cell, code):
