@@ -290,7 +290,7 @@ def test_copy_errors_against_the_printed_currents_and_the_core_devices(offset_ru
     assert core["core_na"] == pytest.approx(core["iref_na"], rel=2e-3)
 
 
-@pytest.mark.parametrize("name", ["gm", "copy", "mc", "trim_yield"])
+@pytest.mark.parametrize("name", ["gm", "copy", "mc", "trim_yield", "startup"])
 @pytest.mark.parametrize("text, reason", [
     (None, "FileNotFoundError"),
     ("[predicted]\ncopy = 4.7e-9\ncode = 8\n", "no nodes in [predicted]"),
@@ -303,3 +303,31 @@ def test_a_system_bench_needs_the_predicted_working_point(tmp_path, name, text, 
     ports = wi.read_cell(ROOT / "cells" / "nano_bias.spice", "nano_bias").ports
     with pytest.raises(EnsweakError, match=re.escape(reason)):
         benches.BIAS_BENCHES[name]("nano_bias", ports, design, "ensweak design")
+
+
+@pytest.mark.parametrize("ota, reason", [
+    (None, "ulgm_ota.toml: no predicted working point (FileNotFoundError"),
+    ("[predicted]\ngm = 1e-8\n", "ulgm_ota.toml: no predicted working point (no current in [predicted])"),
+])
+def test_the_startup_predictions_need_the_otas_sizing_beside_the_bias_blocks(tmp_path, ota, reason):
+    design = tmp_path / "nano_bias.toml"
+    design.write_text(topology.design_file("nano_bias").read_text())
+    if ota is not None:
+        (tmp_path / "ulgm_ota.toml").write_text(ota)
+    ports = wi.read_cell(ROOT / "cells" / "nano_bias.spice", "nano_bias").ports
+    with pytest.raises(EnsweakError, match=re.escape(reason)):
+        benches.startup("nano_bias", ports, design, "ensweak design")
+
+
+def test_the_startup_predictions_at_code_0():
+    # each copy 19/26 of a quarter of Iref, each OTA its sized supply current scaled by 19/26 from code 7
+    lines = bench_lines("startup")
+    printed = {line.split()[1]: float(line.split()[3]) for line in lines
+               if line.startswith("echo ") and "_pred_na" in line}
+    bias = benches._sized(topology.design_file("nano_bias"))["predicted"]
+    ota = benches._sized(topology.design_file("ulgm_ota"), ("current",))["predicted"]
+    assert NOMINAL_CODE == 7 and [f"et{bit} trim{bit} 0 vdd 0 0" in lines for bit in range(4)] == [True] * 4
+    expected = {f"ib{index}_pred_na": FIXED / STEPS / 4 * bias["iref"] * 1e9 for index in range(1, 5)}
+    supply = ota["current"] * FIXED / STEPS * 1e9
+    expected.update(ota1_pred_na=supply, ota2_pred_na=supply, core_pred_na=bias["iref"] * 1e9)
+    assert printed == pytest.approx(expected, rel=1e-4)

@@ -11,33 +11,47 @@ from . import wrdata
 
 DATA = "startup.txt"
 LOG = "run.log"
-# the transient ends this long after the ramp, and a reference that is not settled by then is given all of it
+# The transient ends this long after the ramp, and a signal that is not settled by then is given all of it.
+# At sf, -20 C, 1.0 V and a 1 ms ramp ib2 and ib4 enter their band some 300 us after the ramp and leave it
+# at about 1600 us, when the OTAs' supply currents jump, so a window of 1200 us reads them as settled.
 WINDOW_US = 2000.0
 BAND = 0.02
 # with the start-up net open the core sits at its leakage, which is also a settled value, so an on-state
-# current at or below this share of the prediction marks the reference dead
+# current at or below this share of the prediction marks the signal dead
 HALF = 0.5
-VALUES = ("tramp_us", "ion_na", "ipred_na")
-POSITIVE = ("tramp_us", "ipred_na")
+# each signal's zero-volt source and its sense, in the order of the data's columns; the copies sink, so
+# they read negative
+SIGNALS = {"ib1": ("vs1", -1), "ib2": ("vs2", -1), "ib3": ("vs3", -1), "ib4": ("vs4", -1),
+           "ota1": ("vsa1", 1), "ota2": ("vsa2", 1), "core": ("vrref", 1)}
+# the core's time is printed but only what the filter sees is counted
+COUNTED = ("ib1", "ib2", "ib3", "ib4", "ota1", "ota2")
+PREDICTIONS = tuple(f"{name}_pred_na" for name in SIGNALS)
+VALUES = ("tramp_us", *(f"{name}_na" for name in SIGNALS), *PREDICTIONS)
+POSITIVE = ("tramp_us", *PREDICTIONS)
 
 
 def read(path):
-    """Time and output current from the two columns that wrdata writes."""
+    """Time and each signal's current, in its own sense, from the columns that wrdata writes, a time before each."""
     rows = []
-    for number, values in wrdata.pairs(path, "time and current"):
+    for number, values in wrdata.rows(path, 2 * len(SIGNALS), "time and current of " + ", ".join(SIGNALS)):
+        times = values[0::2]
+        if any(time != times[0] for time in times[1:]):
+            raise EnsweakError(f"{path}:{number}: the time columns differ ({min(times):g} to {max(times):g} s)")
         # ngspice can repeat a time at a breakpoint, so only a falling time is refused
-        if rows and values[0] < rows[-1][0]:
-            raise EnsweakError(f"{path}:{number}: time {values[0]:g} s falls below the {rows[-1][0]:g} s "
+        if rows and times[0] < rows[-1][0]:
+            raise EnsweakError(f"{path}:{number}: time {times[0]:g} s falls below the {rows[-1][0]:g} s "
                                f"of the line before")
-        rows.append(values)
+        rows.append([times[0], *values[1::2]])
     if len(rows) < 2:
         raise EnsweakError(f"{path}: at least 2 points are needed, the data holds 1")
     data = np.array(rows)
-    return data[:, 0], data[:, 1]
+    currents = {name: sign * data[:, column] for column, (name, (_, sign)) in enumerate(SIGNALS.items(), start=1)}
+    return data[:, 0], currents
 
 
 def read_log(path):
-    """The last tramp_us, ion_na and ipred_na printed in the run log, in their printed units."""
+    """The last tramp_us and each signal's on-state and predicted current printed in the run log, in their
+    printed units."""
     path = Path(path)
     try:
         text = path.read_text(errors="replace")
@@ -86,7 +100,7 @@ def settle_time(times, currents, tramp, ion, ipred):
     if times[-1] < tramp:
         raise EnsweakError(f"the data ends at {times[-1] * 1e6:g} us, before the ramp ends at {tramp * 1e6:g} us")
 
-    # dead reference
+    # dead signal
     window = WINDOW_US * 1e-6
     if ion <= HALF * ipred:
         return window
@@ -107,10 +121,25 @@ def settle_time(times, currents, tramp, ion, ipred):
     return max(0.0, float(entry - tramp))
 
 
+def settle_times(times, currents, values):
+    """Each signal's settle time in seconds from its column and its printed on-state and prediction."""
+    tramp = values["tramp_us"] * 1e-6
+    if times[-1] < tramp:
+        raise EnsweakError(f"the data ends at {times[-1] * 1e6:g} us, before the ramp ends at {tramp * 1e6:g} us")
+    settled = {}
+    for name in SIGNALS:
+        try:
+            settled[name] = settle_time(times, currents[name], tramp, values[f"{name}_na"] * 1e-9,
+                                        values[f"{name}_pred_na"] * 1e-9)
+        except EnsweakError as error:
+            raise EnsweakError(f"{name}: {error}") from None
+    return settled
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ensweak.checks.startup",
-                                     description=f"start-up time of the bias reference from $SIGNOFF_DIR/{DATA} "
-                                                 f"and {LOG}, for signoff")
+                                     description=f"start-up time of the bias reference and both OTAs from "
+                                                 f"$SIGNOFF_DIR/{DATA} and {LOG}, for signoff")
     parser.parse_args(argv)
     try:
         folder = wrdata.run_folder()
@@ -118,15 +147,16 @@ def main(argv=None):
         times, currents = read(path)
         values = read_log(folder / LOG)
         try:
-            seconds = settle_time(times, currents, values["tramp_us"] * 1e-6, values["ion_na"] * 1e-9,
-                                  values["ipred_na"] * 1e-9)
+            settled = settle_times(times, currents, values)
         except EnsweakError as error:
             raise EnsweakError(f"{path}: {error}") from None
     except EnsweakError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    print(f"t_start_us = {seconds * 1e6:.6g}")
-    print(f"i_end_na = {currents[-1] * 1e9:.6g}")
+    for name, seconds in settled.items():
+        print(f"t_{name}_us = {seconds * 1e6:.6g}")
+    print(f"t_start_us = {max(settled[name] for name in COUNTED) * 1e6:.6g}")
+    print(f"i_end_na = {currents['ib1'][-1] * 1e9:.6g}")
     return 0
 
 
