@@ -121,34 +121,20 @@ def linrange(cell, ports, design_path, command):
     return "\n".join(lines)
 
 
-def _bias_fixture(cell, ports, design_path, title, diodes=False):
-    """The bias block at its nominal trim code, ib1 read through vsense, its copies loaded by two ulgm_ota or, with
-    diodes, each by a diode of the size of the OTA's ib1 reference device."""
+def _bias_fixture(cell, ports, design_path, title):
+    """The bias block at its nominal trim code, ib1 read through vsense, its copies loaded by two ulgm_ota."""
     sized = _sized(design_path)
     pins = {"vdd": "vdd", "vss": "0", "ib1": "ib1", "ib2": "ib2", "ib3": "ib3", "ib4": "ib4"}
     code = sized["predicted"]["code"]
     lines = [title, f"xdut {' '.join(pins.get(port, port) for port in ports)} {cell}", "vsense load1 ib1 0"]
-    if diodes:
-        flavour, w, l = _load_diode()
-        lines += [f"xload{index} {node} {node} vdd vdd sky130_fd_pr__{flavour} w={w:g} l={l:g}"
-                  for index, node in enumerate(("load1", "ib2", "ib3", "ib4"), start=1)]
-    else:
-        # the OTAs take their ib pins as ulgm_ota's inputs need them, with inputs and output at VDD/2
-        lines += ["xload1 cm cm out1 load1 ib2 vdd 0 ulgm_ota", "xload2 cm cm out2 ib3 ib4 vdd 0 ulgm_ota",
-                  "ecm cm 0 vdd 0 0.5", "eout1 out1 0 vdd 0 0.5", "eout2 out2 0 vdd 0 0.5"]
+    # the OTAs take their ib pins as ulgm_ota's inputs need them, with inputs and output at VDD/2
+    lines += ["xload1 cm cm out1 load1 ib2 vdd 0 ulgm_ota", "xload2 cm cm out2 ib3 ib4 vdd 0 ulgm_ota",
+              "ecm cm 0 vdd 0 0.5", "eout1 out1 0 vdd 0 0.5", "eout2 out2 0 vdd 0 0.5"]
     for bit in range(BIAS_BITS):
         lines.append(f"et{bit} trim{bit} 0 vdd 0 {code >> bit & 1}")
     nodes = sized["predicted"]["nodes"]
     lines.append(".nodeset " + " ".join(f"v(xdut.{net})={value:.4f}" for net, value in nodes.items()))
     return lines, sized
-
-
-def _load_diode():
-    """Flavour, W and L of ulgm_ota's ib1 reference device as one transistor of its whole width."""
-    topo = topology.load("ulgm_ota")
-    device = topo.devices["mb1"]
-    unit = topo.units[device.unit]
-    return unit.device, round(unit.w * device.units, 3), unit.l
 
 
 def _sized(design_path, keys=("nodes", "copy", "code")):
