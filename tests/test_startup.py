@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, run_post
-from ensweak import EnsweakError, benches, ngspice
+from ensweak import EnsweakError, ngspice
 from ensweak.checks import startup
 from ensweak.checks.startup import BAND, COUNTED, DATA, LOG, SIGNALS, WINDOW_US
 from test_bias_benches import deck
@@ -43,9 +43,9 @@ def log_text(tramp_us=TRAMP * 1e6, on=None, predicted=None, skip=()):
     return "\n".join([*lines, "No. of Data Rows : 1", ""])
 
 
-def settling(knots=((0, 0), (50, 1), (2100, 1)), times_us=GRID_US, **late):
+def settling(knots=((0, 0), (50, 1), (2100, 1)), **late):
     """Every signal in its own sense through the same knots of its on-state, or through its own knots in late."""
-    return {name: PREDICTED[name] * 1e-9 * np.interp(times_us, *zip(*late.get(name, knots)))
+    return {name: PREDICTED[name] * 1e-9 * np.interp(GRID_US, *zip(*late.get(name, knots)))
             for name in SIGNALS}
 
 
