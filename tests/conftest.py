@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 
-FIGURE = re.compile(r"^([a-z_]+) = ([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)$")
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)$")
 
 
 def run_post(module, folder):

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_post
+from conftest import ROOT, figures, run_post
 from ensweak import EnsweakError, ngspice
 from ensweak.checks import startup
 from ensweak.checks.startup import BAND, COUNTED, DATA, LOG, SIGNALS, WINDOW_US
@@ -19,7 +19,6 @@ IPRED = 20e-9
 GRID_US = np.arange(0.0, TRAMP * 1e6 + WINDOW_US + 1)
 TIMES = GRID_US * 1e-6
 FIGURES = [*(f"t_{name}_us" for name in SIGNALS), "t_start_us", "i_end_na"]
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)$")
 
 
 def wave(*knots, ion=ION):
@@ -62,14 +61,6 @@ def write(folder, currents=None, times=TIMES, log=None):
 
 def run_command(folder):
     return run_post("ensweak.checks.startup", folder)
-
-
-def figures(result):
-    """The figures that the check printed; conftest's reader takes no digit in a name, as in t_ib1_us."""
-    assert result.returncode == 0, result.stderr
-    found = [FIGURE.match(line) for line in result.stdout.splitlines()]
-    assert all(found), result.stdout
-    return {match[1]: float(match[2]) for match in found}
 
 
 # waveforms against hand values
@@ -270,9 +261,6 @@ def test_the_supply_ramps_from_0_v():
     assert "vdd vdd 0 dc 0 pwl(0 0 {tramp} {vdd})" in lines and "alter vdd dc = supply" in lines
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: at tt, 27 C, 1.2 V both OTAs draw 11.00 nA 2 ms after a 10 us ramp against 11.32 nA in the op, "
-    "as the diode node nx of each OTA's output mirror is still coming down (0.927 V against 0.576 V in the op)"))
 def test_the_deck_starts_at_0_and_ends_at_the_on_state(schematic_run):
     times, currents = startup.read(schematic_run / DATA)
     values = startup.read_log(schematic_run / LOG)
