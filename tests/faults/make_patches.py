@@ -40,7 +40,8 @@ Written by tests/faults/make_patches.py. It drops the via that ties the source
 of the lowest start-up native mst of nano_bias to the ng track and the via that
 ties the drain of the pull-down mkn to the np track, and the netlist gives each
 of those terminals a net of its own, so neither path starts the core once the
-supply has ramped. Row startup_time must fail.
+supply has ramped. Rows startup_time and startup_time_cold must fail; sign-off
+tries the fault on startup_time_cold.
 
 """
 COPY_HEADER = """\
@@ -66,7 +67,8 @@ Written by tests/faults/make_patches.py. It sets the OTA's option start from
 release to none in the sizing result that the netlist and layout writers read,
 so both OTAs are drawn without the inverter on ib1 and the two pull-downs on the
 tail's gate line and on nx. The line then comes down on ib2 alone and nx on the
-conversion current alone. Row startup_time must fail.
+conversion current alone. Rows startup_time and startup_time_cold must fail;
+sign-off tries the fault on startup_time_cold.
 
 """
 
