@@ -16,6 +16,9 @@ The run was made for these groups of design/ulgm_ota.toml.
 | tail | pfet_01v8_hvt | 4 | 11.72 | 2 |
 | division | nfet_01v8 | 2 | 4 | 8 |
 | conversion | pfet_01v8_hvt | 28 | 13.98 | 2 |
+| start_p | pfet_01v8_hvt | 1 | 1 | 2 |
+| start_n | nfet_01v8_lvt | 1 | 1 | 2 |
+| start_pd | nfet_01v8 | 1 | 1 | 8 |
 | follower | nfet_01v8_lvt | 1 | 12.11 | 2 |
 | compensation | nfet_01v8_lvt | 12 | 10 | 10 |
 
@@ -24,15 +27,15 @@ The run was made for these groups of design/ulgm_ota.toml.
 | Quantity | Value |
 |---|---|
 | Samples | 500 |
-| Mean | +0.1661 mV |
-| Sigma, simulated | 1.1347 mV |
-| Sigma, 95 % interval | 1.0685 to 1.2098 mV |
+| Mean | +0.2008 mV |
+| Sigma, simulated | 1.1625 mV |
+| Sigma, 95 % interval | 1.0947 to 1.2395 mV |
 | Sigma, predicted | 1.2134 mV |
-| Predicted against simulated sigma | +6.9 % |
-| Systematic offset, predicted | +0.2143 mV |
-| Worst sample | -3.6420 mV (seed 5) |
+| Predicted against simulated sigma | +4.4 % |
+| Systematic offset, predicted | +0.2141 mV |
+| Worst sample | +3.7864 mV (seed 458) |
 
-The predicted sigma lies 6.9 % above the simulated one, within the 10 % that the sizing is held to, and outside the 95 % interval.
+The predicted sigma lies 4.4 % above the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
 
 ## Copies against the reference branch
 
@@ -40,19 +43,19 @@ The same samples' copy errors, 100 (Ik / (rk Iref) - 1) with Iref the current th
 
 | Row | Mean | Sigma | Sigma, 95 % interval |
 |---|---|---|---|
-| copy1_match | +0.810 % | 1.315 % | 1.238 to 1.402 % |
-| copy2_match | +0.765 % | 1.350 % | 1.271 to 1.439 % |
-| copy3_match | +0.889 % | 1.325 % | 1.247 to 1.412 % |
-| copy4_match | +0.749 % | 1.312 % | 1.235 to 1.399 % |
+| copy1_match | +0.809 % | 1.321 % | 1.244 to 1.409 % |
+| copy2_match | +0.764 % | 1.354 % | 1.275 to 1.444 % |
+| copy3_match | +0.888 % | 1.333 % | 1.256 to 1.422 % |
+| copy4_match | +0.748 % | 1.322 % | 1.245 to 1.409 % |
 
 The sizing result of nano_bias (design/nano_bias.toml, table [predicted]) gives three sigmas at tt, 27 C, 1.2 V, which are held to the same 500 samples. The sigma of iref (iref_na) and of ib1 (ib1_na) is taken in percent of its mean, and that of ib1 against the reference branch is the sigma of ib1_pct. The sizer's copy_sigma_pct is the largest of the four copies, which are drawn alike, so it is held to ib1's.
 
 | Key | Sigma of | Sigma, simulated | Sigma, 95 % interval | Sigma, predicted | Predicted against simulated | Within 10 % |
 |---|---|---|---|---|---|---|
 | core_sigma_pct | the reference branch (iref) | 0.789 % | 0.743 to 0.841 % | 0.797 % | +1.0 % | yes |
-| copy_sigma_pct | ib1 against the reference branch | 1.315 % | 1.238 to 1.402 % | 1.422 % | +8.1 % | yes |
+| copy_sigma_pct | ib1 against the reference branch | 1.321 % | 1.244 to 1.409 % | 1.422 % | +7.6 % | yes |
 | ib1_sigma_pct | ib1 | 1.578 % | 1.486 to 1.682 % | 1.707 % | +8.2 % | yes |
 
 The predicted sigma of the reference branch (iref) lies 1.0 % above the simulated one, within the 10 % that the sizing is held to, and inside the 95 % interval.
-The predicted sigma of ib1 against the reference branch lies 8.1 % above the simulated one, within the 10 % that the sizing is held to, and outside the 95 % interval.
+The predicted sigma of ib1 against the reference branch lies 7.6 % above the simulated one, within the 10 % that the sizing is held to, and outside the 95 % interval.
 The predicted sigma of ib1 lies 8.2 % above the simulated one, within the 10 % that the sizing is held to, and outside the 95 % interval.
