@@ -15,6 +15,7 @@ settling is the line's share.
 """
 import importlib.util
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -26,12 +27,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ensweak import luts, ngspice, sizing, topology  # noqa: E402
+from ensweak import benches, luts, ngspice, sizing, topology  # noqa: E402
+from ensweak.checks import startup, wi  # noqa: E402
 
 LOOP_POINTS = [("ss", -20, 1.0), ("ss", 85, 1.0), ("ff", -20, 1.0), ("ff", 85, 1.0)]
 LINE_POINT = ("sf", -20, 1.0)
 SETTLE = 0.01
 LINE_GATES = ("mb1", "mt1", "mt2")
+LINE_RAMP = 1e-3
+# the supply's VGS steps over which a gate's cgg is summed into its charge
+CHARGE_STEPS = 60
 WORK = ROOT / "build" / "startup-hand"
 
 
@@ -123,8 +128,88 @@ def bench_loop(point):
     return overshoot, settle
 
 
+def code_ratio():
+    """Line current at the start-up bench's code over that at the nominal code."""
+    nominal = tomllib.loads((ROOT / "design" / "nano_bias.toml").read_text())["predicted"]["code"]
+    return (benches.copy_ratios("nano_bias", benches.STARTUP_CODE)["ib1"]
+            / benches.copy_ratios("nano_bias", nominal)["ib1"])
+
+
+def hand_line(cell, design, corner, temperature, vdd, current):
+    """Charge on the gate line between vdd and its working point, from cgg of the tables, and its time at current."""
+    design.bias = {pin: value * code_ratio() for pin, value in design.bias.items()}
+    result = sizing.evaluate(cell, design, sizing_tables(), corner, temperature, vdd)
+    caps = Caps(cell, design, corner, temperature)
+    vsg = result["devices"]["mb1"]["vgs"]
+    steps = np.linspace(0.0, vsg, CHARGE_STEPS + 1)
+    charge = 0.0
+    for name in LINE_GATES:
+        entry = result["devices"][name]
+        values = [caps.value(name, "cgg", step, entry["vds"], entry["vsb"]) for step in steps]
+        charge += float(np.sum((np.array(values[1:]) + np.array(values[:-1])) / 2 * np.diff(steps)))
+    return {"vsg": vsg, "charge": charge, "c_mean": charge / vsg, "time_us": charge / current * 1e6}
+
+
+def bench_line(corner, temperature, vdd):
+    """The start-up bench at one point on both schematics, the OTA drawn without its start-up aid."""
+    folder = WORK / "line"
+    designs = folder / "design"
+    designs.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "design" / "ulgm_ota.toml").read_text()
+    if 'start = "release"' not in text:
+        raise SystemExit("design/ulgm_ota.toml holds no start-up aid to remove")
+    (designs / "ulgm_ota.toml").write_text(text.replace('start = "release"', 'start = "none"'))
+    shutil.copy(ROOT / "design" / "nano_bias.toml", designs / "nano_bias.toml")
+    for cell in ("ulgm_ota", "nano_bias"):
+        subprocess.run([sys.executable, "-m", "ensweak", "--designs", str(designs), "--views", str(folder), "netlist",
+                        cell], cwd=ROOT, check=True, capture_output=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((folder / "cells" / f"{cell}.spice").read_text() for cell in ("ulgm_ota", "nano_bias")))
+    ports = topology.load("nano_bias").ports
+    deck = benches.startup("nano_bias", ports, designs / "nano_bias.toml", "runs/ota-startup-hand.py")
+    title, body = deck.split("\n", 1)
+    # the line of the first OTA beside the bench's own columns, and its on-state after the op
+    body = body.replace(f"wrdata {startup.DATA} ", f"wrdata line.txt v(ib2)\nwrdata {startup.DATA} ")
+    body = body.replace(".endc", "print v(ib2)\n.endc")
+    run = folder / "run"
+    text = ngspice.run("\n".join([title, *wi.header(corner, temperature, vdd), f".param tramp={LINE_RAMP:g}",
+                                   f".include {netlist}", body]), run, "run")
+    done = subprocess.run([sys.executable, "-m", "ensweak.checks.startup"], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(run)))
+    if done.returncode:
+        raise SystemExit(done.stderr)
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
+    values = startup.read_log(run / startup.LOG)
+    values["line_v"] = ngspice.values(text, ["v(ib2)"], run / "run.log")["v(ib2)"]
+    times, currents = startup.read(run / startup.DATA)
+    line = np.loadtxt(run / "line.txt")
+    return figures, values, times, currents, line
+
+
 def main():
     cell, design = load_design()
+    point = LINE_POINT
+    figures, values, times, currents, line = bench_line(*point)
+    current = values["ib2_na"] * 1e-9
+    hand = hand_line(cell, sizing.read(cell, ROOT / "design" / "ulgm_ota.toml"), *point, current)
+    # from the copy's rise through half its on-state to the line's entry within 2 % of its swing of its working point
+    rise = times[np.argmax(currents["ib2"] >= 0.5 * current)]
+    near = values["line_v"] + 0.02 * hand["vsg"]
+    late = line[:, 0] > rise
+    arrival = line[late, 0][np.argmax(line[late, 1] <= near)]
+    measured = (arrival - rise) * 1e6
+    corner, temperature, vdd = point
+    print(f"Line at {corner}, {temperature} C, {vdd} V, code {benches.STARTUP_CODE}, ramp of {LINE_RAMP * 1e6:g} us, "
+          f"without the start-up aid:")
+    print()
+    print("| VSG of the tail | Charge on the line | Mean C | ib2 | Time, hand | ib2 at half | Line within 2 % "
+          "| Time, ngspice | Ratio | Start-up time, ngspice |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    print(f"| {hand['vsg'] * 1e3:.0f} mV | {hand['charge'] * 1e12:.2f} pC | {hand['c_mean'] * 1e12:.2f} pF "
+          f"| {current * 1e9:.3f} nA | {hand['time_us']:.0f} us | {(rise - LINE_RAMP) * 1e6:.0f} us "
+          f"| {(arrival - LINE_RAMP) * 1e6:.0f} us | {measured:.0f} us | {measured / hand['time_us']:.2f} "
+          f"| {figures['t_start_us']:.0f} us |")
+    print()
     print("| Corner | Temperature | Supply | C(ib1) | C(line) | gm(mb1) | gm(mf) | Damping | Poles, hand "
           "| Settling to 1 %, hand | Settling to 1 %, ngspice | Overshoot, ngspice | Ratio |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
