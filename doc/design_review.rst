@@ -629,3 +629,70 @@ were sized for matching and the trim range was centred on the corners.
        99,422 um2 (rows 49,974 um2 of the plan, from 29,534 um2), so the box
        grew by 3,476 um2 for the 20,440 um2 of rows added. The goal stays
        missed (``brief:area:nano_bias``).
+
+Findings of the start-up with the OTAs as load
+----------------------------------------------
+
+A review tried nano_bias feeding two ulgm_ota on the netlists of commit
+5ca420c with benches written apart from the project's. The start-up bench
+now loads the copies with the OTAs, as that review did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With the OTAs as load the copy ``ib1`` settled 1,048 to 1,175 us after
+       a 10 us ramp at -20 C and 1,490 us after a 5 ms ramp at ss, -20 C,
+       1.0 V. Only ``ib2`` pulls the tails' gate line down from ``vdd``, and
+       while the line is high mb1 is off and ``ib1`` sits at 0 V. The
+       project's bench loaded the copies with diodes and read 525 us at
+       worst, and a figure taken on a copy current alone would pass a dead
+       OTA.
+     - breaks row startup_time
+     - An inverter of an hvt pfet and an lvt nfet on ``ib1`` drives two small
+       nfets that pull the line and ``nx`` down while ``ib1`` is low, and
+       lets go once the reference device conducts (reference manual, section
+       The OTA). The start-up bench loads the copies with two OTAs at code 0
+       and counts each OTA's supply current with the four copies.
+     - ``signoff sim signoff/ensweak.toml startup`` of 2026-12-25 on the
+       extracted blocks of commit 6e5ac8d: 167.8 to 652.7 us over 60 points, worst at sf,
+       -20 C, 1.0 V, ramp of 100 us, where the copies settle at 444 us and
+       the OTAs at 653 us. Fault ``startup_aid`` removes the aid in the
+       sizing result and is tried on row startup_time_cold.
+       ``tests/test_startup.py`` covers the check. Report OTA start-up and
+       follower loop by hand in ``runs/``: 1,257 us by hand against 1,255 us
+       in ngspice for the line without the aid, and the follower loop's
+       settling with the aid 7 to 15 % under the hand figure from its poles.
+   * - P2
+     - Once the line is down, ``nx``, the gate of the hvt conversion
+       mirror, still comes down on the conversion current alone, a tenth of
+       the tail's: at tt, 85 C, 1.0 V it fell 64 mV/ms and stood at 0.761 V
+       against 0.531 V at the end of the 2 ms window, and each OTA drew 2 %
+       under its on-state (``signoff sim`` of the new start-up bench of
+       2026-12-25 on the extracted blocks of commit 8defa9a, before the aid),
+       so the output current is off for milliseconds after every power-up.
+     - breaks the OTA's output at power-up
+     - The aid's second pull-down holds ``nx`` low while ``ib1`` is low; from
+       below, the diode node recovers on its own current.
+     - The same start-up runs, in which each OTA's supply current, which
+       holds the conversion branch, settles at every point. The bench's
+       deck test in ``tests/test_startup.py`` holds every signal's end of
+       the transient to its operating point at tt, 27 C, 1.2 V.
+   * - P3
+     - The cascodes of the copies ``ib2`` and ``ib4`` have 20.3 mV of VDS at
+       sf, -20 C, 1.0 V in ngspice (4.0 mV in the sizer) against 87 mV,
+       because the OTA holds its ``ib2`` pin one hvt VSG below ``vdd``.
+     - copy error at 1.0 V
+     - Open. Standard pfet tails were refused by the sizer, uncascoded
+       copies reach +9.4 % of error, and a sourced string of ten units +4.9 %.
+       A sourced copy of one string of five, half of mpl, into an nfet
+       mirror of the OTA held -1.84 % and 388 mV on the schematic and is
+       the design to build next.
+     - Report Headroom of the copies on the tail's gate line in ``runs/``;
+       row ``sizing:target:nano_bias/load``.

@@ -541,6 +541,23 @@ the overshoot is 0.5 % at most, the line settles within 0.26 ms and it starts
 within 1.2 ms of the later of the two bias currents (report OTA design study in
 ``runs/``).
 
+At power-up the gate line and ``nx``, the gate of the hvt conversion mirror,
+rise with ``vdd`` through their gate capacitance, and the bias currents alone
+would take milliseconds to pull them down: ``ib2`` moves the line's 3.3 pF of
+tail gates at some 0.6 V/ms at sf, -20 C and code 0, and the conversion
+current is a tenth of the tail's. A start-up aid releases both. An inverter of
+an hvt pfet and an lvt nfet, each 1/2 um, reads ``ib1``, and while its output
+``y`` is high two nfet_01v8 of 1/8 um pull the line and ``nx`` towards
+``vss``. ``ib1`` stays near ``vss`` until the reference device conducts. Once
+it carries ``ib1``, the pin sits one follower VGS above the line and so one
+tail VSG less that VGS under ``vdd``, and the inverter's pfet, of the tails'
+flavour, is off by the follower's VGS at every corner, temperature and supply.
+``y`` then rests at ``vss`` and the pull-downs leak at most 0.40 % of the
+conversion diode's current (mpx at sf, 85 C, 1.0 V, sizing of 2026-12-25),
+which the sizer holds under 1 % as for every device it names off. The option
+``start = "none"`` draws the OTA without the aid, as the fault
+``startup_aid`` does.
+
 Every pfet with its source on ``vdd`` is pfet_01v8_hvt, because an lvt pfet
 there cannot be in weak inversion at -20 C and hold a nA current at 85 C.
 The sizes are in ``design/ulgm_ota.toml``, and the choice of this arrangement
@@ -626,21 +643,23 @@ line and start-up benches hold the trim at the nominal code, 7, and read ``ib1``
        100 (max - min) / I(1.2 V) / 0.4 V is printed as ``sens_pct_v`` in
        %/V (row line_sensitivity)
    * - ``startup``
-     - ``benches/startup.sp``: each copy loaded by a diode-connected
-       pfet_01v8_hvt of the width of the OTA's ``ib1`` reference device. An
-       operating point with a nodeset at the sizing's working point gives the
-       on-state current, printed as ``ion_na`` with the predicted
-       ``ipred_na``; then the supply ramps from 0 V over ``tramp`` with every
-       node at 0 and the transient runs 2 ms past the ramp with Gear
-       integration and steps of 2 us at most, writing ``ib1`` to
-       ``startup.txt``. ``python3 -m
-       ensweak.checks.startup`` prints ``t_start_us``, the time from the end
-       of the ramp to the last entry into 2 % of the on-state current,
-       interpolated at the band's edge: 0 if ``ib1`` is inside the band at
-       the end of the ramp and stays there, and the whole window, 2000 us, if
-       it is outside the band at the end or the on-state current is not above
-       half the predicted one (row startup_time). A missing or garbled file or
-       value fails
+     - ``benches/startup.sp``: the bias block at code 0 feeding two ulgm_ota
+       as the system benches do, each OTA's ``vdd`` through its own
+       zero-volt source. The supply ramps from 0 V over ``tramp`` and the
+       transient runs 2 ms past the ramp with Gear integration and steps of
+       5 us at most, writing the four copies, both OTAs' supply currents and
+       the core's current to ``startup.txt``; then an operating point at
+       the full supply gives each one's on-state, printed as ``ib1_na`` and
+       so on beside its prediction ``ib1_pred_na``. ``python3 -m
+       ensweak.checks.startup`` prints for each of them the time from the end
+       of the ramp to its last entry into 2 % of its on-state, interpolated
+       at the band's edge (``t_ib1_us`` to ``t_ota2_us`` and ``t_core_us``):
+       0 if it is inside the band at the end of the ramp and stays there, and
+       the whole window, 2000 us, if it is outside the band at the end or its
+       on-state is not above half its prediction. ``t_start_us``, the latest
+       of the copies and OTA supply currents, is the figure of rows
+       startup_time and startup_time_cold; the core's time is printed and not
+       counted. A missing or garbled file or value fails
 
    * - ``gm``
      - ``benches/gm.sp``: Gm of the first OTA at mid-scale, code 8, and the row's point,
@@ -687,15 +706,23 @@ beyond an end; three or four AC points in the runs so far. The design ratios
 are written into the decks from the topology and the committed sizing, so a
 fault that changes a built view leaves the bench's ratio as it was.
 
-The start-up bench loads the copies with diodes because the OTA's own bias
-loop has a 6.5 pF capacitor on its ``ib1`` node, which the copy charges at a
-few nA: with two ulgm_ota as loads ``ib1`` settles 1,050 to 1,210 us after a
-10 us ramp at tt and ss, -20 C, 1.0 V, against 296 us with the diodes
-(schematic runs of 2026-12-24), and that time is the OTA's, not the
-reference's. With the trapezoidal rule the current of a source that holds a
-node drifted by 3 % over the 2 ms after the ramp while every node voltage
-stood still (ss, -20 C, 1.0 V, schematic run of 2026-12-24), so the bench
-integrates with Gear.
+The start-up bench loads the copies as a filter does, because the time that
+matters is the OTAs'. An OTA's supply current holds its tails, its reference
+device and its conversion mirror, so it settles only once the tail's gate line
+and ``nx`` have come down, while a copy current can settle long before: before
+the start-up aid, a copy settled 279 us after the ramp with its pin
+pre-charged while the line stood at 0.50 V and the tails carried almost
+nothing (review of commit 5ca420c, finding P1 of the design review). The bench
+runs at code 0, the least line current, as the trim register does not hold its
+reset code from the start of the ramp yet. Row startup_time_cold repeats the
+bench's slowest corner and temperature, sf and -20 C at 1.0 V, and the start-up
+faults are tried on it, so that each runs three decks rather than sixty. With
+the trapezoidal rule the current of a source that holds a node drifted by 3 %
+over the 2 ms after the ramp while every node voltage stood still (ss, -20 C,
+1.0 V, schematic run of 2026-12-24), so the bench integrates with Gear. Steps of
+5 us at most give the settling times of steps of 2 us within 3.1 us and take a
+third of the time (sf, -20 C, 1.0 V, 1 ms ramp, ``signoff sim`` of
+2026-12-25 on the extracted blocks before the start-up aid).
 
 Under sign-off's HSPICE compatibility mode (``ngbehavior=hsa``) ngspice
 falls back to gmin stepping at every point of a DC sweep of the OTA, some

@@ -12,8 +12,9 @@ from . import wrdata
 DATA = "startup.txt"
 LOG = "run.log"
 # The transient ends this long after the ramp, and a signal that is not settled by then is given all of it.
-# At sf, -20 C, 1.0 V and a 1 ms ramp ib2 and ib4 enter their band some 300 us after the ramp and leave it
-# at about 1600 us, when the OTAs' supply currents jump, so a window of 1200 us reads them as settled.
+# Without the OTA's start-up aid, ib2 and ib4 at sf, -20 C, 1.0 V and a 1 ms ramp entered their band some
+# 300 us after the ramp and left it at about 1600 us, when the OTAs' supply currents jumped, which a window
+# of 1200 us would read as settled.
 WINDOW_US = 2000.0
 BAND = 0.02
 # with the start-up net open the core sits at its leakage, which is also a settled value, so an on-state
