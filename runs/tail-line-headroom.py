@@ -40,7 +40,9 @@ def uncascoded(ota, bias):
     return ota + "\n".join(lines) + "\n"
 
 
-def sourced(ota, bias):
+def _sourced(ota, bias, string, diode, sink):
+    """ib2 and ib4 sourced by a string of units on pl under a cascode on vbp, into an nfet diode of the OTA whose
+    twin sinks the follower's current from the tail's gate line, now an inner net tg."""
     lines = []
     for line in ota.splitlines():
         if line.startswith("x"):
@@ -49,40 +51,27 @@ def sourced(ota, bias):
             line = " ".join(words)
         lines.append(line)
     mirror = [f"x{name}_{index} {drain} ib2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=16"
-              for name, drain in (("mfd", "ib2"), ("mfs", "tg")) for index in range(2)]
+              for name, drain, count in (("mfd", "ib2", diode), ("mfs", "tg", sink)) for index in range(count)]
     ota = "\n".join(lines).replace(".ends ulgm_ota", "\n".join(mirror) + "\n.ends ulgm_ota")
     lines = [line for line in bias.splitlines() if not re.match(r"xmk[24]c?_\d+ ", line)]
     strings = []
     for copy in ("2", "4"):
-        nodes = ["vdd", *(f"s{copy}_{index}" for index in range(1, 10)), f"q{copy}"]
+        nodes = ["vdd", *(f"s{copy}_{index}" for index in range(1, string)), f"q{copy}"]
         strings += [f"xmq{copy}_{index} {nodes[index + 1]} pl {nodes[index]} vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16"
-                    for index in range(10)]
+                    for index in range(string)]
         strings.append(f"xmq{copy}c_0 ib{copy} vbp q{copy} vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4")
     bias = "\n".join(lines).replace(".ends nano_bias", "\n".join(strings) + "\n.ends nano_bias")
     return ota + "\n" + bias + "\n"
+
+
+def sourced(ota, bias):
+    """A string of ten units, a quarter of mpl, into a diode and twin of two units each."""
+    return _sourced(ota, bias, 10, 2, 2)
 
 
 def sourced_half(ota, bias):
-    """As sourced, from one string of five units, half of mpl, into a diode of twice the follower's sink."""
-    lines = []
-    for line in ota.splitlines():
-        if line.startswith("x"):
-            words = line.split()
-            words[1:5] = ["tg" if net == "ib2" else net for net in words[1:5]]
-            line = " ".join(words)
-        lines.append(line)
-    mirror = [f"xmfd_{index} ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=16" for index in range(2)]
-    mirror.append("xmfs_0 tg ib2 vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=16")
-    ota = "\n".join(lines).replace(".ends ulgm_ota", "\n".join(mirror) + "\n.ends ulgm_ota")
-    lines = [line for line in bias.splitlines() if not re.match(r"xmk[24]c?_\d+ ", line)]
-    strings = []
-    for copy in ("2", "4"):
-        nodes = ["vdd", *(f"s{copy}_{index}" for index in range(1, 5)), f"q{copy}"]
-        strings += [f"xmq{copy}_{index} {nodes[index + 1]} pl {nodes[index]} vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16"
-                    for index in range(5)]
-        strings.append(f"xmq{copy}c_0 ib{copy} vbp q{copy} vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4")
-    bias = "\n".join(lines).replace(".ends nano_bias", "\n".join(strings) + "\n.ends nano_bias")
-    return ota + "\n" + bias + "\n"
+    """A string of five units, half of mpl, into a diode of two units and a twin of one."""
+    return _sourced(ota, bias, 5, 2, 1)
 
 
 def drawn(ota, bias):
