@@ -20,12 +20,11 @@ search allows.
 
 The other three are circuits, simulated by `python3 runs/tail-line-headroom.py`
 with the deck of the copy bench at all 45 points of the grid on schematics
-written from the committed ones (the run of 2026-12-25, on the netlists of
-commit 8ccb7fe). The error is that of `ib2` against its design ratio to the
-reference branch at the nominal code; the VDS figures are the least at
-1.0 V. The rows drawn, uncascoded and sourced come from one run of all
-three, and sourced_half from a second run (`python3 runs/tail-line-headroom.py
-sourced_half`) of the same day on the same netlists.
+written from the committed ones (one run of all four variants on 2026-12-25,
+on the netlists of commit 8ccb7fe, which the later commits of this report
+leave as they are). The error is that of `ib2` against its design ratio to the
+reference branch at the nominal code, twice the drawn ratio for sourced_half;
+the VDS figures are the least at 1.0 V.
 
 | Variant | ib2 error, worst | at | least VDS of the cascode at 1.0 V | at | least VDS of the copy at 1.0 V | at |
 |---|---|---|---|---|---|---|
