@@ -893,7 +893,7 @@ DRC and LVS and measured on the extracted bias block:
      - met
    * - startup_time
      - 1000 us max
-     - 0 to 399.6 us, 0 at 4 of 60 points
+     - 167.8 to 652.7 us with two OTAs as load at code 0
      - sf, -20 C, 1.0 V, 100 us ramp
      - met
    * - copy1_match to copy4_match
@@ -913,10 +913,15 @@ DRC and LVS and measured on the extracted bias block:
      - missed
 
 The plan's rows take 49,974 um2, from 29,534 um2 before the mirrors grew,
-while the bounding box grew by 3,476 um2.
+while the bounding box grew by 3,476 um2. Row startup_time is from the later
+sign-off run of 2026-12-25 on commit ac0869e, whose start-up bench loads the
+copies with two OTAs that carry their start-up aid; the run above loaded them
+with diodes and read 0 to 399.6 us. At the worst point the core settles
+230 us after the ramp, the copies 444 us and the OTAs' supply currents 653 us.
 
 With both start-up paths opened (fault ``startup_open``: the lowest native's
-source and the drain of mkn) row startup_time failed, as it must. ``ensweak verify nano_bias`` found the
+source and the drain of mkn) row startup_time failed, as it must; sign-off now
+tries that fault on row startup_time_cold. ``ensweak verify nano_bias`` found the
 predicted ID and gm/ID of every device within 1.6 % of ngspice at all 45
 points (largest at m1c, ID, sf, 85 C, 1.2 V; run of 2026-12-25). A string of
 units in series is read at the last unit of each string, and its gm/ID is not
