@@ -264,8 +264,11 @@ block, the sizing tool and the benches that run both blocks together.
        topology names as off. Bias devices are judged by their VDS at 1.0 V
        and their mirror error at 85 C.
      - ``tests/test_sizing.py``: an lvt pfet tail is refused by its mirror
-       error or gm/ID, naming the device and the point. The OTA names no
-       device as off, so the leakage rule has no case yet.
+       error or gm/ID, naming the device and the point, and is not judged by
+       leakage. Since finding P1 the OTA names the four devices of its
+       start-up aid as off, and the sizing of 2026-12-25 holds the largest
+       of their leakages, mpx's, to 0.40 % of mcd (sf, 85 C, 1.0 V); a
+       device just over 1 % is refused in the same test file.
    * - N2
      - An lvt pfet with its source on the supply cannot be in weak inversion
        at -20 C and hold a nA current at 85 C.
