@@ -798,6 +798,14 @@ predicted 1.213 mV (report OTA input offset over mismatch samples in
 bench, and 75 % of the input noise power at 10 Hz at tt, 27 C comes from the
 narrow division devices (``tests/test_noise.py``).
 
+With its start-up aid (finding P1 of the design review) the OTA read, in the
+sign-off run of 2026-12-25 on commit ac0869e with the bias block as its
+source: weak_inversion 0.9388 (sf, -20 C, 1.4 V), prediction 0.082 to
+0.402 %, offset_systematic -1.63 to +1.91 mV, offset_sigma 1.04 and 1.07 mV
+over 40 samples, dc_gain 43.5 dB at least, noise_10hz 3.62 uV/rtHz at most and
+linear_range 41.0 mVpp at least. Its bounding box grew to 43,908 um2, as the
+aid's three rows of one unit each span the width of the column.
+
 Bias block
 ----------
 
