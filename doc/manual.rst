@@ -804,7 +804,7 @@ source: weak_inversion 0.9388 (sf, -20 C, 1.4 V), prediction 0.082 to
 0.402 %, offset_systematic -1.63 to +1.91 mV, offset_sigma 1.04 and 1.07 mV
 over 40 samples, dc_gain 43.5 dB at least, noise_10hz 3.62 uV/rtHz at most and
 linear_range 41.0 mVpp at least. Its bounding box grew to 43,908 um2, as the
-aid's three rows of one unit each span the width of the column.
+aid's three rows of one unit each add their height to the single column.
 
 Bias block
 ----------
