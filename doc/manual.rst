@@ -1070,7 +1070,10 @@ copy4_ratio bite only on mismatch or a fault. Over 500 samples at tt, 27 C,
 2026-12-25), against 1.42 % predicted, and the core branch itself, which the
 trim corrects, 0.79 %. Trimmed at 27 C and 1.2 V, the first OTA holds 9 to
 11 nA/V at all five points of the trim report in every sample at tt, ss, sf
-and fs, and the second in 85.2 to 90.8 % (section Trim range). The fault ``division_width`` read 11.63 to
+and fs, and the second in 85.2 to 90.8 % (section Trim range). The trim
+report was made on the OTA before its start-up aid and was not run again; the
+aid carries only leakage once the OTA runs, and row gm_trimmed read the same
+9.550 to 10.865 nA/V with it (sign-off run of 2026-12-25 on commit ac0869e). The fault ``division_width`` read 11.63 to
 18.02 nA/V at code 0 and failed row gm_trimmed (``signoff run --only
 faults`` of 2026-12-24). The fault ``copy_units`` read -48.7 to -49.7 % on
 row copy3_mean in that run, which sign-off cannot count as a catch while the
