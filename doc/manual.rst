@@ -791,10 +791,11 @@ blocks together.
 
 The predicted offset sigma at tt and 1.2 V is 1.234 mV at -20 C and 1.174 mV
 at 85 C, inside the 95 % intervals of the 40-sample figures (0.885 to
-1.387 mV and 0.821 to 1.286 mV). On 500 samples at tt, 27 C, 1.2 V the
-simulated sigma is 1.227 mV (95 % interval 1.155 to 1.308 mV) against the
-predicted 1.213 mV (report OTA input offset over mismatch samples in
-``runs/``). Gm falls by 3 dB at 476 to 954 Hz over the points of the ac
+1.387 mV and 0.821 to 1.286 mV). On 500 samples at tt, 27 C, 1.2 V of both
+blocks together, the OTA with its start-up aid, the simulated sigma is
+1.163 mV (95 % interval 1.095 to 1.240 mV) against the predicted 1.213 mV
+(report OTA input offset over mismatch samples in ``runs/``, ``make mc`` of
+2026-12-25). Gm falls by 3 dB at 476 to 954 Hz over the points of the ac
 bench, and 75 % of the input noise power at 10 Hz at tt, 27 C comes from the
 narrow division devices (``tests/test_noise.py``).
 
@@ -1065,9 +1066,9 @@ the one nearest a limit, as sign-off names it.
 Without mismatch the second OTA's Gm equals the first one's and ``ib3`` and
 ``ib4`` equal ``ib1`` and ``ib2``, so rows gm2_trimmed and copy3_ratio and
 copy4_ratio bite only on mismatch or a fault. Over 500 samples at tt, 27 C,
-1.2 V each copy has a sigma of 1.31 to 1.35 % against the reference branch
+1.2 V each copy has a sigma of 1.32 to 1.35 % against the reference branch
 (report OTA input offset over mismatch samples in ``runs/``, ``make mc`` of
-2026-12-25), against 1.42 % predicted, and the core branch itself, which the
+2026-12-25 on the OTA with its start-up aid), against 1.42 % predicted, and the core branch itself, which the
 trim corrects, 0.79 %. Trimmed at 27 C and 1.2 V, the first OTA holds 9 to
 11 nA/V at all five points of the trim report in every sample at tt, ss, sf
 and fs, and the second in 85.2 to 90.8 % (section Trim range). The trim
