@@ -667,7 +667,9 @@ now loads the copies with the OTAs, as that review did.
        extracted blocks of commit 6e5ac8d: 167.8 to 652.7 us over 60 points, worst at sf,
        -20 C, 1.0 V, ramp of 100 us, where the copies settle at 444 us and
        the OTAs at 653 us. Fault ``startup_aid`` removes the aid in the
-       sizing result and is tried on row startup_time_cold.
+       sizing result and is tried on row startup_time_cold. Once the OTA
+       runs the line's pull-down leaks 0.033 % of ``ib2`` at ff, 85 C and
+       0.018 % at fs, 85 C (1.0 V, ngspice on the schematic).
        ``tests/test_startup.py`` covers the check. Report OTA start-up and
        follower loop by hand in ``runs/``: 1,257 us by hand against 1,255 us
        in ngspice for the line without the aid, and the follower loop's

@@ -31,6 +31,9 @@ from ensweak import benches, luts, ngspice, sizing, topology  # noqa: E402
 from ensweak.checks import startup, wi  # noqa: E402
 
 LOOP_POINTS = [("ss", -20, 1.0), ("ss", 85, 1.0), ("ff", -20, 1.0), ("ff", 85, 1.0)]
+LEAK_POINTS = [("ff", 85, 1.0), ("ff", 85, 1.4), ("fs", 85, 1.0), ("fs", 85, 1.4)]
+# each pull-down of the aid and the follower-side device whose current its leakage joins
+PULL_DOWNS = {"mpd": ("ib2", "mf"), "mpx": ("nx", "mcd")}
 LINE_POINT = ("sf", -20, 1.0)
 SETTLE = 0.01
 LINE_GATES = ("mb1", "mt1", "mt2")
@@ -186,8 +189,56 @@ def bench_line(corner, temperature, vdd):
     return figures, values, times, currents, line
 
 
+def hand_leakage(cell, design, corner, temperature, vdd):
+    """Each pull-down's current at VGS = 0 from the tables, against its reference device's current."""
+    result = sizing.evaluate(cell, design, sizing_tables(), corner, temperature, vdd)
+    point = sizing.Point(cell, design, sizing_tables(), corner, temperature, vdd)
+    shares = {}
+    for name, (_, reference) in PULL_DOWNS.items():
+        _, vds, vsb = sizing.terminals(cell, name, result["nodes"])
+        shares[name] = sizing.leakage(point, name, vds, vsb) / result["currents"][reference]
+    return shares, result["currents"]
+
+
+def bench_leakage(corner, temperature, vdd):
+    """Each pull-down's current in ngspice, through a zero-volt source in its drain, with ib1 and ib2 ideal sinks."""
+    design = tomllib.loads((ROOT / "design" / "ulgm_ota.toml").read_text())
+    ib1, ib2 = (design["bias"][pin]["current"] for pin in ("ib1", "ib2"))
+    netlist = (ROOT / "cells" / "ulgm_ota.spice").read_text()
+    for name, (net, _) in PULL_DOWNS.items():
+        old = f"x{name}_0 {net} y "
+        if old not in netlist:
+            raise SystemExit(f"cells/ulgm_ota.spice holds no {old.strip()}")
+        netlist = netlist.replace(old, f"v{name} {net} {name}d 0\nx{name}_0 {name}d y ")
+    folder = WORK / "leak" / f"{corner}_{temperature}_{vdd}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ulgm_ota.spice").write_text(netlist)
+    probes = [f"i(v.xdut.v{name})" for name in PULL_DOWNS]
+    text = ngspice.run("\n".join([
+        f"* leakage of the start-up aid at {corner}, {temperature} C, {vdd} V", *wi.header(corner, temperature, vdd),
+        f".include {folder / 'ulgm_ota.spice'}", "xdut inp inn out ib1 ib2 vdd 0 ulgm_ota", f"vdd vdd 0 {vdd}",
+        f"vinp inp 0 {vdd / 2}", f"vinn inn 0 {vdd / 2}", f"vout out 0 {vdd / 2}", f"iib1 ib1 0 {ib1:.4e}",
+        f"iib2 ib2 0 {ib2:.4e}", ".option gmin=1e-15", ".control", "op", *(f"print {probe}" for probe in probes),
+        ".endc", ".end", ""]), folder, "leak")
+    found = ngspice.values(text, probes, folder / "leak.log")
+    return {name: abs(found[f"i(v.xdut.v{name})"]) for name in PULL_DOWNS}, ib2
+
+
 def main():
     cell, design = load_design()
+    print("Leakage of the start-up aid's pull-downs once the OTA runs, ib1 and ib2 at the sizing's currents:")
+    print()
+    print("| Corner | Temperature | Supply | mpd, tables | mpd, ngspice | of ib2, ngspice | mpx, tables "
+          "| mpx, ngspice |")
+    print("|---|---|---|---|---|---|---|---|")
+    for point in LEAK_POINTS:
+        shares, currents = hand_leakage(cell, design, *point)
+        leaks, ib2 = bench_leakage(*point)
+        corner, temperature, vdd = point
+        print(f"| {corner} | {temperature} C | {vdd} V | {shares['mpd'] * 100:.3f} % of mf "
+              f"| {leaks['mpd'] * 1e12:.2f} pA | {leaks['mpd'] / ib2 * 100:.3f} % "
+              f"| {shares['mpx'] * 100:.3f} % of mcd | {leaks['mpx'] * 1e12:.2f} pA |")
+    print()
     point = LINE_POINT
     figures, values, times, currents, line = bench_line(*point)
     current = values["ib2_na"] * 1e-9

@@ -1,11 +1,30 @@
 # OTA start-up and follower loop by hand
 
-Two figures of ulgm_ota are worked out from the lookup tables and set beside
-ngspice: the time that `ib2` alone needs to bring the tail's gate line down
-at power-up, which the start-up aid removes, and the poles of the follower
-loop, which the aid must leave as they were. Every figure below comes from one
+Three figures of ulgm_ota are worked out from the lookup tables and set beside
+ngspice: the leakage of the start-up aid's pull-downs once the OTA runs, the
+time that `ib2` alone needs to bring the tail's gate line down at power-up,
+which the aid removes, and the poles of the follower loop, which the aid must
+leave as they were. Every figure below comes from one
 run of `python3 runs/ota-startup-hand.py` on 2026-12-25 on the tree of this
 report's commit, on the schematic netlists.
+
+## Leakage of the aid
+
+Once `ib1` has risen the aid's output `y` rests at vss, and each pull-down
+passes its current at VGS = 0. The tables give it at the sizer's operating
+point against the current of the device it joins (mf for mpd on the line,
+mcd for mpx on `nx`); ngspice reads it through a zero-volt source in each
+pull-down's drain, with `ib1` and `ib2` ideal sinks at the sizing's 4.69 nA.
+
+| Corner | Temperature | Supply | mpd, tables | mpd, ngspice | of ib2, ngspice | mpx, tables | mpx, ngspice |
+|---|---|---|---|---|---|---|---|
+| ff | 85 C | 1.0 V | 0.022 % of mf | 1.57 pA | 0.033 % | 0.303 % of mcd | 1.58 pA |
+| ff | 85 C | 1.4 V | 0.023 % of mf | 1.61 pA | 0.034 % | 0.297 % of mcd | 1.62 pA |
+| fs | 85 C | 1.0 V | 0.007 % of mf | 0.85 pA | 0.018 % | 0.093 % of mcd | 0.85 pA |
+| fs | 85 C | 1.4 V | 0.007 % of mf | 0.86 pA | 0.018 % | 0.091 % of mcd | 0.87 pA |
+
+The line's pull-down leaks under 0.04 % of `ib2`, where the aid may take
+1 %. The tables read half to two thirds of ngspice's leakage.
 
 ## Gate line without the start-up aid
 
