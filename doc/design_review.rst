@@ -4,8 +4,9 @@ Design review
 The first table holds the findings of the design review that was held on the
 plan before design work. A second set of cases was raised later by reading the
 plan and the specification, a third comes from the first cut of the OTA, and
-the plan's second review round added the N and H findings; the last table
-comes from trying both blocks together.
+the plan's second review round added the N and H findings; the later tables
+come from trying both blocks together, from sizing the bias chain for matching
+and from the start-up with the OTAs as load.
 Each finding has its failing case, its severity, the fix that the project takes
 and the test or run that covers it. A finding whose test belongs to a part that
 is not built yet names that part, and its row stays in ``signoff/pending`` until
