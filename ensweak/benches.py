@@ -133,8 +133,17 @@ def _bias_fixture(cell, ports, design_path, title):
     for bit in range(BIAS_BITS):
         lines.append(f"et{bit} trim{bit} 0 vdd 0 {code >> bit & 1}")
     nodes = sized["predicted"]["nodes"]
-    lines.append(".nodeset " + " ".join(f"v(xdut.{net})={value:.4f}" for net, value in nodes.items()))
+    lines.append(".nodeset " + " ".join([*(f"v(xdut.{net})={value:.4f}" for net, value in nodes.items()),
+                                         *_aid_nodesets(("xload1", "xload2"))]))
     return lines, sized
+
+
+def _aid_nodesets(instances):
+    """The OTAs' start-up aid output at vss, where it rests once they run; under sign-off's HSPICE mode an
+    operating point with two OTAs otherwise takes a quarter longer in gmin stepping."""
+    if "mip" not in topology.load(OTA).devices:
+        return []
+    return [f"v({instance}.y)=0" for instance in instances]
 
 
 def _sized(design_path, keys=("nodes", "copy", "code")):
@@ -255,7 +264,8 @@ def _system_fixture(cell, ports, design_path, title, code=None, ota_supplies=Fal
               for index in range(resistor.segments)]
     lines.append("vrref rref_end 0 0")
     nodes = sized["predicted"]["nodes"]
-    lines.append(".nodeset " + " ".join(f"v(xdut.{net})={value:.4f}" for net, value in nodes.items()))
+    lines.append(".nodeset " + " ".join([*(f"v(xdut.{net})={value:.4f}" for net, value in nodes.items()),
+                                         *_aid_nodesets(("xota1", "xota2"))]))
     if supply:
         lines += ["vdd vdd 0 {vdd}", ".option gmin=1e-15"]
     return lines, nominal
