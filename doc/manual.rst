@@ -648,7 +648,7 @@ line and start-up benches hold the trim at the nominal code, 7, and read ``ib1``
        as the system benches do, each OTA's ``vdd`` through its own
        zero-volt source. The supply ramps from 0 V over ``tramp`` and the
        transient runs 2 ms past the ramp with Gear integration and steps of
-       5 us at most, writing the four copies, both OTAs' supply currents and
+       10 us at most, writing the four copies, both OTAs' supply currents and
        the core's current to ``startup.txt``; then an operating point at
        the full supply gives each one's on-state, printed as ``ib1_na`` and
        so on beside its prediction ``ib1_pred_na``. ``python3 -m
@@ -721,9 +721,12 @@ faults are tried on it, so that each runs three decks rather than sixty. With
 the trapezoidal rule the current of a source that holds a node drifted by 3 %
 over the 2 ms after the ramp while every node voltage stood still (ss, -20 C,
 1.0 V, schematic run of 2026-12-24), so the bench integrates with Gear. Steps of
-5 us at most give the settling times of steps of 2 us within 3.1 us and take a
-third of the time (sf, -20 C, 1.0 V, 1 ms ramp, ``signoff sim`` of
-2026-12-25 on the extracted blocks before the start-up aid).
+5 us at most gave the settling times of steps of 2 us within 3.1 us in a third
+of the time (sf, -20 C, 1.0 V, 1 ms ramp, ``signoff sim`` of 2026-12-25 on the
+extracted blocks before the start-up aid), and steps of 10 us gave those of
+5 us within 8 us in four fifths of the time (sf, -20 C, 1.0 V, 100 us ramp,
+one deck of the sign-off run within the CI run of commit 75c62fb, rerun with
+sign-off's start-up file).
 
 Under sign-off's HSPICE compatibility mode (``ngbehavior=hsa``) ngspice
 falls back to gmin stepping at every point of a DC sweep of the OTA, some

@@ -34,9 +34,10 @@ LINE_DATA = "line.txt"
 # without a largest step ngspice takes the printing step as one, 20,000 steps after a 10 us ramp
 STARTUP_WINDOW = startup_check.WINDOW_US * 1e-6
 STARTUP_STEPS = 100
-# steps of 5 us give the settle times of 2 us steps within 3.1 us at sf, -20 C, 1.0 V and a 1 ms ramp, in
-# 10 s of ngspice against 24 s
-STARTUP_MAX_STEP = 5e-6
+# steps of 5 us gave the settle times of 2 us steps within 3.1 us at sf, -20 C, 1.0 V and a 1 ms ramp, in
+# 10 s of ngspice against 24 s, and steps of 10 us those of 5 us within 8 us at the 100 us ramp, in 10.1 s
+# against 12.5 s
+STARTUP_MAX_STEP = 10e-6
 # the bench runs at code 0, the slowest, because the trim register does not yet guarantee its reset code
 # from the start of the ramp
 STARTUP_CODE = 0
