@@ -543,21 +543,21 @@ within 1.2 ms of the later of the two bias currents (report OTA design study in
 
 At power-up the gate line and ``nx``, the gate of the hvt conversion mirror,
 rise with ``vdd`` through their gate capacitance, and the bias currents alone
-would take milliseconds to pull them down: the tail gates hold 3.35 pC
-between ``vdd`` and the line's working point at sf, -20 C, which ``ib2``
-takes 1.26 ms to remove at code 0 (report OTA start-up and follower loop by
-hand in ``runs/``), and the conversion current is a tenth of the tail's. A start-up aid releases both. An inverter of
-an hvt pfet and an lvt nfet, each 1/2 um, reads ``ib1``, and while its output
-``y`` is high two nfet_01v8 of 1/8 um pull the line and ``nx`` towards
-``vss``. ``ib1`` stays near ``vss`` until the reference device conducts. Once
-it carries ``ib1``, the pin sits one follower VGS above the line and so one
-tail VSG less that VGS under ``vdd``, and the inverter's pfet, of the tails'
-flavour, is off by the follower's VGS at every corner, temperature and supply.
-``y`` then rests at ``vss`` and the pull-downs leak at most 0.40 % of the
-conversion diode's current (mpx at sf, 85 C, 1.0 V, sizing of 2026-12-25),
+would take milliseconds to pull them down: the tail gates hold 3.35 pC between
+``vdd`` and the line's working point at sf, -20 C, which ``ib2`` takes 1.26 ms
+to remove at code 0 (report OTA start-up and follower loop by hand in
+``runs/``), and the conversion current is a tenth of the tail's. A start-up aid
+releases both. An inverter of an hvt pfet and an lvt nfet, each 1/2 um, reads
+``ib1``, and while its output ``y`` is high two nfet_01v8 of 1/8 um pull the
+line and ``nx`` towards ``vss``. ``ib1`` stays near ``vss`` until the reference
+device conducts. Once it carries ``ib1``, the pin sits one follower VGS above
+the line and so one tail VSG less that VGS under ``vdd``, so the inverter's
+pfet, of the tails' flavour, sits the follower's VGS below the tails' VSG and
+is off. ``y`` then rests at ``vss`` and the pull-downs leak at most 0.40 % of
+the conversion diode's current (mpx at sf, 85 C, 1.0 V, sizing of 2026-12-25),
 which the sizer holds under 1 % as for every device it names off. The option
-``start = "none"`` draws the OTA without the aid, as the fault
-``startup_aid`` does.
+``start = "none"`` draws the OTA without the aid, as the fault ``startup_aid``
+does.
 
 Every pfet with its source on ``vdd`` is pfet_01v8_hvt, because an lvt pfet
 there cannot be in weak inversion at -20 C and hold a nA current at 85 C.
@@ -723,10 +723,13 @@ over the 2 ms after the ramp while every node voltage stood still (ss, -20 C,
 1.0 V, schematic run of 2026-12-24), so the bench integrates with Gear. Steps of
 5 us at most gave the settling times of steps of 2 us within 3.1 us in a third
 of the time (sf, -20 C, 1.0 V, 1 ms ramp, ``signoff sim`` of 2026-12-25 on the
-extracted blocks before the start-up aid), and steps of 10 us gave those of
-5 us within 8 us in four fifths of the time (sf, -20 C, 1.0 V, 100 us ramp,
-one deck of the sign-off run within the CI run of commit 75c62fb, rerun with
-sign-off's start-up file).
+extracted blocks before the start-up aid). Steps of 10 us gave those of 5 us
+within 8 us at the worst point (sf, -20 C, 1.0 V, 100 us ramp) in four fifths
+of the time. Where a supply current lingers near the edge of its band the last
+entry can move more: at ss, -20 C, 1.0 V and a 1 ms ramp the second OTA's
+moved from 167.8 to 97.9 us and the figure from 167.8 to 100.3 us. Both
+comparisons are single decks of the CI's extracted blocks rerun with sign-off's
+start-up file on 2026-12-25.
 
 Under sign-off's HSPICE compatibility mode (``ngbehavior=hsa``) ngspice
 falls back to gmin stepping at every point of a DC sweep of the OTA, some
@@ -906,7 +909,7 @@ DRC and LVS and measured on the extracted bias block:
      - met
    * - startup_time
      - 1000 us max
-     - 167.8 to 652.7 us with two OTAs as load at code 0
+     - 100.3 to 654.7 us with two OTAs as load at code 0
      - sf, -20 C, 1.0 V, 100 us ramp
      - met
    * - copy1_match to copy4_match
@@ -926,11 +929,12 @@ DRC and LVS and measured on the extracted bias block:
      - missed
 
 The plan's rows take 49,974 um2, from 29,534 um2 before the mirrors grew,
-while the bounding box grew by 3,476 um2. Row startup_time is from the later
-sign-off run of 2026-12-25 on commit ac0869e, whose start-up bench loads the
-copies with two OTAs that carry their start-up aid; the run above loaded them
-with diodes and read 0 to 399.6 us. At the worst point the core settles
-230 us after the ramp, the copies 444 us and the OTAs' supply currents 653 us.
+while the bounding box grew by 3,476 um2. Row startup_time is from the
+sign-off run within the clean-clone CI run of commit ef7015e, whose start-up
+bench loads the copies with two OTAs that carry their start-up aid; the run
+above loaded them with diodes and read 0 to 399.6 us. At the worst point the
+core settles 229 us after the ramp, the copies 441 us and the OTAs' supply
+currents 655 us.
 
 With both start-up paths opened (fault ``startup_open``: the lowest native's
 source and the drain of mkn) row startup_time failed, as it must; sign-off now
@@ -1068,19 +1072,20 @@ the one nearest a limit, as sign-off names it.
 
 Without mismatch the second OTA's Gm equals the first one's and ``ib3`` and
 ``ib4`` equal ``ib1`` and ``ib2``, so rows gm2_trimmed and copy3_ratio and
-copy4_ratio bite only on mismatch or a fault. Over 500 samples at tt, 27 C,
-1.2 V each copy has a sigma of 1.32 to 1.35 % against the reference branch
-(report OTA input offset over mismatch samples in ``runs/``, ``make mc`` of
-2026-12-25 on the OTA with its start-up aid), against 1.42 % predicted, and the core branch itself, which the
-trim corrects, 0.79 %. Trimmed at 27 C and 1.2 V, the first OTA holds 9 to
-11 nA/V at all five points of the trim report in every sample at tt, ss, sf
-and fs, and the second in 85.2 to 90.8 % (section Trim range). The trim
-report was made on the OTA before its start-up aid and was not run again; the
-aid carries only leakage once the OTA runs, and row gm_trimmed read the same
-9.550 to 10.865 nA/V with it (sign-off run of 2026-12-25 on commit ac0869e). The fault ``division_width`` read 11.63 to
-18.02 nA/V at code 0 and failed row gm_trimmed (``signoff run --only
-faults`` of 2026-12-24). The fault ``copy_units`` read -48.7 to -49.7 % on
-row copy3_mean in that run, which sign-off cannot count as a catch while the
-row fails without the fault, and -49.84 to -49.76 % on row copy3_ratio at all
-45 points, which it counts (``signoff run --only faults`` of 2026-12-25 on a
-clone of the tree with that fault alone).
+copy4_ratio bite only on mismatch or a fault. Over 500 samples at tt, 27 C, 1.2
+V each copy has a sigma of 1.32 to 1.35 % against the reference branch (report
+OTA input offset over mismatch samples in ``runs/``, ``make mc`` of 2026-12-25
+on the OTA with its start-up aid), against 1.42 % predicted, and the core
+branch itself, which the trim corrects, 0.79 %. Trimmed at 27 C and 1.2 V, the
+first OTA holds 9 to 11 nA/V at all five points of the trim report in every
+sample at tt, ss, sf and fs, and the second in 85.2 to 90.8 % (section Trim
+range). The trim report was made on the OTA before its start-up aid and was not
+run again; the aid carries only leakage once the OTA runs, and row gm_trimmed
+read the same 9.550 to 10.865 nA/V with it (sign-off run of 2026-12-25 on
+commit ac0869e). The fault ``division_width`` read 11.63 to 18.02 nA/V at code
+0 and failed row gm_trimmed (``signoff run --only faults`` of 2026-12-24). The
+fault ``copy_units`` read -48.7 to -49.7 % on row copy3_mean in that run, which
+sign-off cannot count as a catch while the row fails without the fault, and
+-49.84 to -49.76 % on row copy3_ratio at all 45 points, which it counts
+(``signoff run --only faults`` of 2026-12-25 on a clone of the tree with that
+fault alone).

@@ -36,7 +36,8 @@ STARTUP_WINDOW = startup_check.WINDOW_US * 1e-6
 STARTUP_STEPS = 100
 # steps of 5 us gave the settle times of 2 us steps within 3.1 us at sf, -20 C, 1.0 V and a 1 ms ramp, in
 # 10 s of ngspice against 24 s, and steps of 10 us those of 5 us within 8 us at the 100 us ramp, in 10.1 s
-# against 12.5 s
+# against 12.5 s. Far from the limit a settle time can move more, up to 70 us where a supply current lingers
+# at the band's edge.
 STARTUP_MAX_STEP = 10e-6
 # the bench runs at code 0, the slowest, because the trim register does not yet guarantee its reset code
 # from the start of the ramp

@@ -51,6 +51,16 @@ pinned to the cores named.
 | pytest (699 passed, 4 listed misses) | within the CI run of a575084 | 2 | 343.2 s |
 | the spec check with all twelve benches, the bias block with its matched chain | signoff, within the CI run of a575084 | 2 | 926 s |
 | the five faults, two at a time (mirror_finger_short 14 s, metal_spacing_cut 43 s, startup_open 272 s: both start-up paths open, 60 startup runs; division_width 455 s; copy_units on row copy3_ratio 458 s: 45 faulted gm runs) | signoff, within the CI run of a575084 | 2 | 749 s |
+| start-up bench with two OTAs as load, one deck at its slowest point (sf, -20 C, 1.0 V, 1 ms ramp), before the rest was written and before the OTA's start-up aid | `taskset -c 6,7 signoff sim signoff/ensweak.toml startup -j 1 --corner sf --at vdd=1.0 --at temp=-20 --at tramp=1e-3` of 2026-12-25 | 2 | 40.1 s with steps of 2 us, 25.0 s with steps of 5 us, sign-off's extraction included; ngspice took 9.65 s of the latter (2.2 s load, 5.9 s transient, 1.4 s operating point) |
+| start-up bench with two OTAs as load, 60 runs, before the start-up aid, steps of 5 us | `taskset -c 6,7 signoff sim signoff/ensweak.toml startup -j 2` of 2026-12-25 | 2 | 6.1 to 18.4 s a run, 5:57 in all |
+| start-up bench with two OTAs as load, 60 runs, with the start-up aid, steps of 10 us | signoff, within the CI run of ef7015e | 2 | 5.9 to 10.9 s a run, 230 s in all |
+| faults startup_open and startup_aid, each tried on row startup_time_cold (3 runs) | signoff, within the CI run of ef7015e | 2 | 40 s and 37 s, from patch to last run |
+| the spec check with all twelve benches, the start-up bench with two OTAs as load | signoff, within the CI run of ef7015e | 2 | 1086 s (gm 285 s, startup 230 s, mc 215 s, offset 68 s, copy 67 s, line 66 s, linrange 38 s, ac 8 s, noise 5 s) |
+| the six faults, two at a time (mirror_finger_short 14 s, metal_spacing_cut 44 s, startup_open 40 s, startup_aid 37 s, division_width 486 s, copy_units 547 s) | signoff, within the CI run of ef7015e | 2 | 633 s |
+| pytest (725 passed, 4 listed misses) | within the CI run of ef7015e | 2 | 361.7 s |
+| ngspice model load, a deck of the kind of `load.sp` (the combined library at tt, one operating point of a res_high_po resistor) | `taskset -c 5 ngspice -b load.sp` and, some minutes later, `taskset -c 7 ngspice -b load.sp` on 2026-12-25, three runs each | 1 | 5.37, 6.37, 5.65 s and 5.00, 4.16, 4.23 s, against 3.49 to 3.66 s on 2026-12-24 |
+| whole CI on a clean clone, commit ef7015e: the start-up bench with two OTAs as load and steps of 10 us, the aid's output as a nodeset of the system benches | `taskset -c 0,1 bash .ci/run` with an empty HOME, the other cores idle but for single decks on one or two of them | 2 | 47:32.3 |
+| whole CI as above, commit 75c62fb: steps of 5 us and no nodeset (spec 1347 s, faults 713 s, pytest 466 s) | as above, the other cores idle but for short runs on two of them | 2 | 57:46.0 |
 | whole CI on a clean clone with the shared folder beside it, tables and fits built from nothing, the matched chain | `taskset -c 0,1 bash .ci/run` with an empty HOME, commit a575084, while `make mc` ran its trim samples on the other six cores until 07:36 and a pytest ran on two of them for five minutes | 2 | 45:23.2 |
 | whole CI as above, commit 7f941f7, the other cores idle (spec 839 s, faults 713 s, pytest 290 s) | `taskset -c 0,1 bash .ci/run` with an empty HOME | 2 | 41:53.9 |
 | earlier whole CI, before the matched chain | as above, commit 6fc277b, the other cores idle | 2 | 39:31.8 |
@@ -89,10 +99,10 @@ run of each point of the grid.
 The line bench sweeps nine supply points, because each point of a DC sweep
 with two OTAs in the deck starts afresh under that mode, some 2 s a point;
 its figure at fs and ss, -20 C matched a sweep of 41 points within 0.01 %/V
-(schematic runs of 2026-12-24). The start-up transient takes steps of 2 us at
-most: without that bound ngspice took the printing step, a hundredth of the
+(schematic runs of 2026-12-24). The start-up transient takes steps of 10 us
+at most: without a bound ngspice took the printing step, a hundredth of the
 ramp, as its largest, and a run after a 10 us ramp took up to 60 s on a loaded
-machine instead of about 5 s.
+machine instead of about 5 s (start-up bench with diodes as load, 2026-12-24).
 
 ## What is not in it yet
 
