@@ -60,6 +60,7 @@ pinned to the cores named.
 | pytest (725 passed, 4 listed misses) | within the CI run of ef7015e | 2 | 361.7 s |
 | ngspice model load, a deck of the kind of `load.sp` (the combined library at tt, one operating point of a res_high_po resistor) | `taskset -c 5 ngspice -b load.sp` and, some minutes later, `taskset -c 7 ngspice -b load.sp` on 2026-12-25, three runs each | 1 | 5.37, 6.37, 5.65 s and 5.00, 4.16, 4.23 s, against 3.49 to 3.66 s on 2026-12-24 |
 | whole CI on a clean clone, commit ef7015e: the start-up bench with two OTAs as load and steps of 10 us, the aid's output as a nodeset of the system benches | `taskset -c 0,1 bash .ci/run` with an empty HOME, the other cores idle but for single decks on one or two of them | 2 | 47:32.3 |
+| whole CI as above, commit 8defa9a (the start-up bench with diodes as load) rerun after that of ef7015e to compare on the machine as it was that day (spec 993 s, faults 940 s with startup_open 332 s, pytest 341.1 s) | as above, the other cores idle | 2 | 50:29.6 |
 | whole CI as above, commit 75c62fb: steps of 5 us and no nodeset (spec 1347 s, faults 713 s, pytest 466 s) | as above, the other cores idle but for short runs on two of them | 2 | 57:46.0 |
 | whole CI on a clean clone with the shared folder beside it, tables and fits built from nothing, the matched chain | `taskset -c 0,1 bash .ci/run` with an empty HOME, commit a575084, while `make mc` ran its trim samples on the other six cores until 07:36 and a pytest ran on two of them for five minutes | 2 | 45:23.2 |
 | whole CI as above, commit 7f941f7, the other cores idle (spec 839 s, faults 713 s, pytest 290 s) | `taskset -c 0,1 bash .ci/run` with an empty HOME | 2 | 41:53.9 |
