@@ -672,9 +672,9 @@ now loads the copies with the OTAs, as that review did.
        runs the line's pull-down leaks 0.033 % of ``ib2`` at ff, 85 C and
        0.018 % at fs, 85 C (1.0 V, ngspice on the schematic).
        ``tests/test_startup.py`` covers the check. Report OTA start-up and
-       follower loop by hand in ``runs/``: 1,257 us by hand against 1,255 us
+       follower loop in closed form in ``runs/``: 1,257 us from the tables against 1,255 us
        in ngspice for the line without the aid, and the follower loop's
-       settling with the aid 7 to 15 % under the hand figure from its poles.
+       settling with the aid 7 to 15 % under the figure from its poles.
    * - P2
      - Once the line is down, ``nx``, the gate of the hvt conversion
        mirror, still comes down on the conversion current alone, a tenth of

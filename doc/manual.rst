@@ -545,8 +545,8 @@ At power-up the gate line and ``nx``, the gate of the hvt conversion mirror,
 rise with ``vdd`` through their gate capacitance, and the bias currents alone
 would take milliseconds to pull them down: the tail gates hold 3.35 pC between
 ``vdd`` and the line's working point at sf, -20 C, which ``ib2`` takes 1.26 ms
-to remove at code 0 (report OTA start-up and follower loop by hand in
-``runs/``), and the conversion current is a tenth of the tail's. A start-up aid
+to remove at code 0 (report OTA start-up and follower loop in closed form
+in ``runs/``), and the conversion current is a tenth of the tail's. A start-up aid
 releases both. An inverter of an hvt pfet and an lvt nfet, each 1/2 um, reads
 ``ib1``, and while its output ``y`` is high two nfet_01v8 of 1/8 um pull the
 line and ``nx`` towards ``vss``. ``ib1`` stays near ``vss`` until the reference

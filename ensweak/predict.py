@@ -1,4 +1,3 @@
-import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -12,7 +11,7 @@ PENDING = Path("signoff") / "pending"
 
 def device_of(instance):
     """The topology's device of a netlist unit, xmp1_3 being unit 3 of mp1."""
-    found = re.fullmatch(r"x(\w+?)_\d+", instance.lower())
+    found = wi.UNIT.fullmatch(instance.lower())
     if found is None:
         raise EnsweakError(f"verify: instance {instance} is not a unit of a named device")
     return found[1]

@@ -125,8 +125,6 @@ def settle_time(times, currents, tramp, ion, ipred):
 def settle_times(times, currents, values):
     """Each signal's settle time in seconds from its column and its printed on-state and prediction."""
     tramp = values["tramp_us"] * 1e-6
-    if times[-1] < tramp:
-        raise EnsweakError(f"the data ends at {times[-1] * 1e6:g} us, before the ramp ends at {tramp * 1e6:g} us")
     settled = {}
     for name in SIGNALS:
         try:

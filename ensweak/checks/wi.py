@@ -21,6 +21,8 @@ GMIN = 1e-15
 DIGITS = 4
 # under this the device carries leakage only and its gm/ID is no measure of its inversion
 FLOOR_A = 1e-14
+# a schematic unit, xmp1_3 being unit 3 of mp1
+UNIT = re.compile(r"x(\w+?)_\d+")
 SENSES = ("sink", "source")
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
@@ -269,7 +271,7 @@ def measured(cell, fixture, names=None):
     def owner(transistor):
         if names is not None:
             return names.get(transistor.name)
-        found = re.fullmatch(r"x(\w+?)_\d+", transistor.name.lower())
+        found = UNIT.fullmatch(transistor.name.lower())
         return found[1] if found else None
 
     instances = {transistor.name.lower() for transistor in cell.transistors}
@@ -362,7 +364,7 @@ def measure(netlist, cell_name, header_lines, fixture, work, vdd, schematic=None
     cell = read_cell(netlist, cell_name)
     names = None
     unnamed = [transistor for transistor in cell.transistors
-               if not transistor.dummy and not re.fullmatch(r"x\w+?_\d+", transistor.name.lower())]
+               if not transistor.dummy and not UNIT.fullmatch(transistor.name.lower())]
     if fixture.off and unnamed and schematic is not None:
         # predict imports this module
         from .. import predict

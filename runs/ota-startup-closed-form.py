@@ -1,6 +1,6 @@
-"""Hand figures of the OTA's start-up and follower loop from the tables, beside ngspice.
+"""Closed-form figures of the OTA's start-up and follower loop from the tables, beside ngspice.
 
-    python3 runs/ota-startup-hand.py
+    python3 runs/ota-startup-closed-form.py
 
 Loop: at ss and ff, -20 and 85 C, 1.0 V the two closed-loop poles of the follower loop follow from
 gm and cgg of the tables at the sizer's operating point, with ib1 and ib2 at the sizing's currents,
@@ -40,7 +40,7 @@ LINE_GATES = ("mb1", "mt1", "mt2")
 LINE_RAMP = 1e-3
 # the supply's VGS steps over which a gate's cgg is summed into its charge
 CHARGE_STEPS = 60
-WORK = ROOT / "build" / "startup-hand"
+WORK = ROOT / "build" / "startup-closed-form"
 
 
 def load_design():
@@ -85,7 +85,7 @@ def step_settling(poles, level=SETTLE):
     return float(times[outside[-1]]) if outside.size else 0.0
 
 
-def hand_loop(cell, design, corner, temperature, vdd):
+def formula_loop(cell, design, corner, temperature, vdd):
     """Closed-loop poles of the follower loop and the 1 % settling of a step of ib1."""
     result = sizing.evaluate(cell, design, sizing_tables(), corner, temperature, vdd)
     devices = result["devices"]
@@ -138,7 +138,7 @@ def code_ratio():
             / benches.copy_ratios("nano_bias", nominal)["ib1"])
 
 
-def hand_line(cell, design, corner, temperature, vdd, current):
+def formula_line(cell, design, corner, temperature, vdd, current):
     """Charge on the gate line between vdd and its working point, from cgg of the tables, and its time at current."""
     design.bias = {pin: value * code_ratio() for pin, value in design.bias.items()}
     result = sizing.evaluate(cell, design, sizing_tables(), corner, temperature, vdd)
@@ -169,7 +169,7 @@ def bench_line(corner, temperature, vdd):
     netlist = folder / "cells.spice"
     netlist.write_text("".join((folder / "cells" / f"{cell}.spice").read_text() for cell in ("ulgm_ota", "nano_bias")))
     ports = topology.load("nano_bias").ports
-    deck = benches.startup("nano_bias", ports, designs / "nano_bias.toml", "runs/ota-startup-hand.py")
+    deck = benches.startup("nano_bias", ports, designs / "nano_bias.toml", "runs/ota-startup-closed-form.py")
     title, body = deck.split("\n", 1)
     # the line of the first OTA beside the bench's own columns, and its on-state after the op
     body = body.replace(f"wrdata {startup.DATA} ", f"wrdata line.txt v(ib2)\nwrdata {startup.DATA} ")
@@ -189,7 +189,7 @@ def bench_line(corner, temperature, vdd):
     return figures, values, times, currents, line
 
 
-def hand_leakage(cell, design, corner, temperature, vdd):
+def formula_leakage(cell, design, corner, temperature, vdd):
     """Each pull-down's current at VGS = 0 from the tables, against its reference device's current."""
     result = sizing.evaluate(cell, design, sizing_tables(), corner, temperature, vdd)
     point = sizing.Point(cell, design, sizing_tables(), corner, temperature, vdd)
@@ -232,7 +232,7 @@ def main():
           "| mpx, ngspice |")
     print("|---|---|---|---|---|---|---|---|")
     for point in LEAK_POINTS:
-        shares, currents = hand_leakage(cell, design, *point)
+        shares, currents = formula_leakage(cell, design, *point)
         leaks, ib2 = bench_leakage(*point)
         corner, temperature, vdd = point
         print(f"| {corner} | {temperature} C | {vdd} V | {shares['mpd'] * 100:.3f} % of mf "
@@ -242,10 +242,10 @@ def main():
     point = LINE_POINT
     figures, values, times, currents, line = bench_line(*point)
     current = values["ib2_na"] * 1e-9
-    hand = hand_line(cell, sizing.read(cell, ROOT / "design" / "ulgm_ota.toml"), *point, current)
+    formula = formula_line(cell, sizing.read(cell, ROOT / "design" / "ulgm_ota.toml"), *point, current)
     # from the copy's rise through half its on-state to the line's entry within 2 % of its swing of its working point
     rise = times[np.argmax(currents["ib2"] >= 0.5 * current)]
-    near = values["line_v"] + 0.02 * hand["vsg"]
+    near = values["line_v"] + 0.02 * formula["vsg"]
     late = line[:, 0] > rise
     arrival = line[late, 0][np.argmax(line[late, 1] <= near)]
     measured = (arrival - rise) * 1e6
@@ -253,26 +253,26 @@ def main():
     print(f"Line at {corner}, {temperature} C, {vdd} V, code {benches.STARTUP_CODE}, ramp of {LINE_RAMP * 1e6:g} us, "
           f"without the start-up aid:")
     print()
-    print("| VSG of the tail | Charge on the line | Mean C | ib2 | Time, hand | ib2 at half | Line within 2 % "
+    print("| VSG of the tail | Charge on the line | Mean C | ib2 | Time, closed form | ib2 at half | Line within 2 % "
           "| Time, ngspice | Ratio | Start-up time, ngspice |")
     print("|---|---|---|---|---|---|---|---|---|---|")
-    print(f"| {hand['vsg'] * 1e3:.0f} mV | {hand['charge'] * 1e12:.2f} pC | {hand['c_mean'] * 1e12:.2f} pF "
-          f"| {current * 1e9:.3f} nA | {hand['time_us']:.0f} us | {(rise - LINE_RAMP) * 1e6:.0f} us "
-          f"| {(arrival - LINE_RAMP) * 1e6:.0f} us | {measured:.0f} us | {measured / hand['time_us']:.2f} "
+    print(f"| {formula['vsg'] * 1e3:.0f} mV | {formula['charge'] * 1e12:.2f} pC | {formula['c_mean'] * 1e12:.2f} pF "
+          f"| {current * 1e9:.3f} nA | {formula['time_us']:.0f} us | {(rise - LINE_RAMP) * 1e6:.0f} us "
+          f"| {(arrival - LINE_RAMP) * 1e6:.0f} us | {measured:.0f} us | {measured / formula['time_us']:.2f} "
           f"| {figures['t_start_us']:.0f} us |")
     print()
-    print("| Corner | Temperature | Supply | C(ib1) | C(line) | gm(mb1) | gm(mf) | Damping | Poles, hand "
-          "| Settling to 1 %, hand | Settling to 1 %, ngspice | Overshoot, ngspice | Ratio |")
+    print("| Corner | Temperature | Supply | C(ib1) | C(line) | gm(mb1) | gm(mf) | Damping | Poles, closed form "
+          "| Settling to 1 %, closed form | Settling to 1 %, ngspice | Overshoot, ngspice | Ratio |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     for point in LOOP_POINTS:
-        hand = hand_loop(cell, design, *point)
+        formula = formula_loop(cell, design, *point)
         overshoot, settle = bench_loop(point)
         poles = ", ".join(f"{pole.real / (2 * math.pi):.0f}{pole.imag / (2 * math.pi):+.0f}j Hz"
-                          for pole in hand["poles"])
+                          for pole in formula["poles"])
         corner, temperature, vdd = point
-        print(f"| {corner} | {temperature} C | {vdd} V | {hand['c_ib1'] * 1e12:.2f} pF | {hand['c_line'] * 1e12:.2f} pF "
-              f"| {hand['gm_mb1'] * 1e9:.1f} nS | {hand['gm_mf'] * 1e9:.1f} nS | {hand['damping']:.2f} | {poles} "
-              f"| {hand['settle_us']:.0f} us | {settle:.0f} us | {overshoot:.1f} % | {settle / hand['settle_us']:.2f} |")
+        print(f"| {corner} | {temperature} C | {vdd} V | {formula['c_ib1'] * 1e12:.2f} pF | {formula['c_line'] * 1e12:.2f} pF "
+              f"| {formula['gm_mb1'] * 1e9:.1f} nS | {formula['gm_mf'] * 1e9:.1f} nS | {formula['damping']:.2f} | {poles} "
+              f"| {formula['settle_us']:.0f} us | {settle:.0f} us | {overshoot:.1f} % | {settle / formula['settle_us']:.2f} |")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,14 @@
-# OTA start-up and follower loop by hand
+# OTA start-up and follower loop in closed form
 
 Three figures of ulgm_ota are worked out from the lookup tables and set beside
 ngspice: the leakage of the start-up aid's pull-downs once the OTA runs, the
 time that `ib2` alone needs to bring the tail's gate line down at power-up,
 which the aid removes, and the poles of the follower loop, which the aid must
-leave as they were. Every figure below comes from one
-run of `python3 runs/ota-startup-hand.py` on 2026-12-25 on the tree of this
-report's commit, on the schematic netlists.
+leave as they were. Every figure below comes from
+`python3 runs/ota-startup-closed-form.py` (then named ota-startup-hand.py) on
+2026-12-25 on the schematic netlists: the gate line and the loop from its run
+on the tree of commit 642ace8, the leakage from its run on the tree of commit
+6110159, which left the netlists as they were.
 
 ## Leakage of the aid
 
@@ -33,14 +35,14 @@ tail VSG below it, so the charge that `ib2` must take off it is the sum over
 those gates of W times cgg of the tables integrated over VSG from 0 to the
 working point (the sizer's operating point at sf, -20 C, 1.0 V with the bias
 currents of code 0). That charge over the on-state `ib2` of the bench is the
-hand time, C_line (VDD - V_line) / I_ib2.
+closed-form time, C_line (VDD - V_line) / I_ib2.
 
 The bench is the start-up deck of `benches/startup.sp` at sf, -20 C, 1.0 V
 and a ramp of 1 ms, on the OTA drawn with option start = "none". Its time
 runs from `ib2` rising through half of its on-state to the line coming within
 2 % of its swing of its working point.
 
-| VSG of the tail | Charge on the line | Mean C | ib2 | Time, hand | ib2 at half | Line within 2 % | Time, ngspice | Ratio | Start-up time, ngspice |
+| VSG of the tail | Charge on the line | Mean C | ib2 | Time, closed form | ib2 at half | Line within 2 % | Time, ngspice | Ratio | Start-up time, ngspice |
 |---|---|---|---|---|---|---|---|---|---|
 | 846 mV | 3.35 pC | 3.96 pF | 2.666 nA | 1257 us | 192 us | 1448 us | 1255 us | 1.00 | 2000 us |
 
@@ -58,7 +60,7 @@ and cgg come from the tables at the sizer's operating point with `ib1` and
 from the two poles. The bench is the 10 % step of `ib1` of
 `runs/ota-follower-loop.py` on the OTA with its start-up aid.
 
-| Corner | Temperature | Supply | C(ib1) | C(line) | gm(mb1) | gm(mf) | Damping | Poles, hand | Settling to 1 %, hand | Settling to 1 %, ngspice | Overshoot, ngspice | Ratio |
+| Corner | Temperature | Supply | C(ib1) | C(line) | gm(mb1) | gm(mf) | Damping | Poles, closed form | Settling to 1 %, closed form | Settling to 1 %, ngspice | Overshoot, ngspice | Ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ss | -20 C | 1.0 V | 7.30 pF | 3.34 pF | 152.9 nS | 170.8 nS | 0.93 | -4847+1915j Hz, -4847-1915j Hz | 170 us | 159 us | 0.3 % | 0.93 |
 | ss | 85 C | 1.0 V | 8.34 pF | 3.49 pF | 109.8 nS | 125.2 nS | 0.97 | -3363+810j Hz, -3363-810j Hz | 286 us | 251 us | 0.1 % | 0.88 |
@@ -66,5 +68,5 @@ from the two poles. The bench is the 10 % step of `ib1` of
 | ff | 85 C | 1.0 V | 8.50 pF | 3.50 pF | 110.0 nS | 125.4 nS | 0.98 | -3352+720j Hz, -3352-720j Hz | 293 us | 255 us | 0.1 % | 0.87 |
 
 The loop stays a pair of nearly critically damped poles at all four points,
-and the hand settling lies 7 to 15 % above ngspice's. The wiring of the
+and the closed-form settling lies 7 to 15 % above ngspice's. The wiring of the
 extracted layout is not in either figure.
