@@ -702,3 +702,10 @@ now loads the copies with the OTAs, as that review did.
        the design to build next.
      - Report Headroom of the copies on the tail's gate line in ``runs/``;
        row ``sizing:target:nano_bias/load``.
+   * - P4
+     - The manual's follower-loop step figures omitted their conditions, its
+       port table the inputs' common mode; both fail on extracted cells at
+       sf, -20 C, 1.0 V.
+     - documentation
+     - Conditions stated (reference manual, section The OTA).
+     - A review's runs only.

@@ -508,7 +508,10 @@ The OTA
    * - Port
      - Use
    * - ``inp``, ``inn``
-     - differential input
+     - differential input, common mode at VDD/2 as in every bench; with the
+       inputs at a fixed 0.6 V on a 1.0 V supply, Gm leaves 9 to 11 nA/V at
+       sf, -20 C (seen in a review's run on the extracted cells, not in a
+       bench of the project)
    * - ``out``
      - output current, flowing out of the cell when ``inp`` is above ``inn``
    * - ``ib1``
@@ -536,10 +539,13 @@ whatever ``ib2`` is. Both bias pins sink current, as in the first cut, but
 1/8 of the reference device's copy. The line carries about 1,600 um2 of tail
 gates, so a capacitor of 12 lvt nfets of 10/10 um (6.5 pF or more) on ``ib1``
 makes that node the loop's dominant pole. Without it the line overshoots a
-10 % step of ``ib1`` by 76 to 83 % and takes 1 to 2.4 ms to settle; with it
-the overshoot is 0.5 % at most, the line settles within 0.26 ms and it starts
-within 1.2 ms of the later of the two bias currents (report OTA design study in
-``runs/``).
+10 % step of ``ib1`` by 76 to 83 % and takes 1 to 2.4 ms to settle. With it,
+on the schematic with ideal sinks, a 10 % step up of ``ib1`` overshoots by
+0.5 % at most, the line settles within 0.26 ms and it starts within 1.2 ms of
+the later of the two bias currents (report OTA design study in ``runs/``,
+section The follower loop). On the extracted OTA fed by nano_bias the
+overshoot is over 0.5 % at sf, -20 C, 1.0 V, and a step down settles later
+than 0.26 ms (seen in a review's run, not in a bench of the project).
 
 At power-up the gate line and ``nx``, the gate of the hvt conversion mirror,
 rise with ``vdd`` through their gate capacitance, and the bias currents alone

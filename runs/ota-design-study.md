@@ -90,18 +90,21 @@ over its low-frequency value. An ideal capacitor on ib1 of an earlier sizing
 left 25 % of overshoot at 2 pF, 7 % at 5 pF and none at 10 pF. The design
 takes 12 lvt nfets of 10/10 um with their gates on ib1 and drain, source and
 bulk on vss, 6.5 pF or more at 0.45 V (5.4 fF/um2 in the tables at sf, -20 C),
-about the lowest voltage that ib1 sees. With it the worst of the 20 points is:
+about the lowest voltage that ib1 sees. With it the worst of the 20 points,
+on the schematic with ib1 and ib2 on ideal sinks at the sizing currents, is:
 
 | Figure | Worst | Where |
 |---|---|---|
 | peaking of the line's response | 1.000 (none) | every point |
-| overshoot of a 10 % step of ib1 | 0.5 % | sf, -20 C, 1.0 V |
-| settling within 1 % of the step | 259 us | 85 C, 1.4 V |
+| overshoot of a 10 % step up of ib1 | 0.5 % | sf, -20 C, 1.0 V |
+| settling within 1 % of the step up | 259 us | 85 C, 1.4 V |
 | start-up, ib1 first | 773 us after ib2 rises | sf, -20 C, 1.0 V |
 | start-up, ib2 first | 1,197 us after ib1 rises | sf, -20 C, 1.0 V |
 
 The start-up time runs from the later of the two bias currents until the line
 stays within 1 mV of its final value, and the line starts in either order.
+These figures hold in the conditions above only; the reference manual, section
+The OTA, says where the extracted OTA fed by nano_bias falls outside them.
 
 ## On the extracted OTA
 
@@ -116,5 +119,5 @@ bench, close to the schematic's 0.939 and +1.91 mV above.
   paths, which would lower the supply sensitivity of Gm and the offset at
   c = 1/4. The sizer's topology has no option for either yet.
 - Monte Carlo of any arrangement, noise, linear range and AC gain.
-- The follower loop with the real bias block, and the uncompensated loop at
-  the other 16 points.
+- The follower loop with the real bias block, a step down of ib1, and the
+  uncompensated loop at the other 16 points.
