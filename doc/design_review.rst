@@ -703,9 +703,9 @@ now loads the copies with the OTAs, as that review did.
      - Report Headroom of the copies on the tail's gate line in ``runs/``;
        row ``sizing:target:nano_bias/load``.
    * - P4
-     - The manual's follower-loop step figures omitted their conditions, its
-       port table the inputs' common mode; both fail on extracted cells at
-       sf, -20 C, 1.0 V.
+     - The manual stated the follower-loop step figures and inputs without
+       conditions; extracted, overshoot and Gm (inputs at 0.6 V) miss at sf,
+       -20 C, 1.0 V.
      - documentation
      - Conditions stated (reference manual, section The OTA).
      - A review's runs only.
